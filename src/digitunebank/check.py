@@ -59,11 +59,13 @@ def judge(lim: dict, x) -> tuple:
     return min(m) >= 0, min(m)
 
 
-def tile_area_mm2(v: dict):
-    """Bounding box of the generated tile (layout/tile.py), mm²; None if the tile cannot be generated."""
+def tile_area_mm2(v: dict, out_dir):
+    """Bounding box of the generated tile (layout/tile.py), mm²; None if the tile cannot be generated.
+    out_dir: a folder of the calling check's own (the layout branch of `signoff` works on build/<v>/tile
+    at the same time)."""
     from .layout.tile import layout_tile, tile_size_um
     try:
-        w, h = tile_size_um(layout_tile(v, build_dir(v) / "tile"))
+        w, h = tile_size_um(layout_tile(v, out_dir))
     except Exception as exc:    # a layout that does not build has no area: the row fails
         print(f"[check] tile layout failed: {exc}")
         return None
@@ -127,7 +129,7 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
                 f"oscillates {st['oscillates']}")
             if not st["oscillates"]:
                 meas["startup_margin"][c] = None
-    meas["tile_area"]["layout"] = tile_area_mm2(v)
+    meas["tile_area"]["layout"] = tile_area_mm2(v, out / "tile")
     if not fault:   # matching rows are held at the Monte Carlo worst case where `digitunebank mc` has run
         from .mc import mc_worst
         mc = mc_worst(v)

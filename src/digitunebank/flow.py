@@ -1,40 +1,76 @@
-"""`digitunebank signoff <variant>`: the main job - every stage in order, each one's wall time and result,
-and a final sign-off table. A failing stage does not stop the later ones (their results are still wanted);
-the job exits non-zero if any stage failed."""
+"""`digitunebank signoff <variant>`: the main job - every stage, each one's wall time and result, and a final
+sign-off table. A failing stage does not stop the later ones (their results are still wanted); the job exits
+non-zero if any stage failed.
+
+The stages run as two branches in parallel (each stage in its own process, its output prefixed with its name):
+the pre-layout branch (Monte Carlo, then the check, which holds the matching rows at the MC worst case) and the
+layout branch (layout, DRC, LVS, PEX, post-layout check). Both take ~the same time, so the job takes about
+half the sum of its stages. Views and datasheet read both branches' results and run last."""
 from __future__ import annotations
 
+import subprocess
 import sys
+import threading
 import time
 
-# (stage, extra CLI options): the order a designer would run them
-STAGES = [("analyze", []), ("netlist", []), ("mc", []), ("check", []), ("layout", []), ("drc", []),
-          ("lvs", []), ("pex", []), ("check", ["--post-layout"]), ("views", []), ("datasheet", [])]
+FIRST = [("analyze", []), ("netlist", [])]
+BRANCHES = {
+    "pre": [("mc", []), ("check", [])],
+    "layout": [("layout", []), ("drc", []), ("lvs", []), ("pex", []), ("check", ["--post-layout"])],
+}
+LAST = [("views", []), ("datasheet", [])]
+STAGES = FIRST + [s for b in BRANCHES.values() for s in b] + LAST   # every stage, once
+
+_PRINT = threading.Lock()
 
 
-def run_flow(variant: str, skip=()) -> int:
-    from .cli import main
-    rows = []
-    for stage, opts in STAGES:
-        label = " ".join([stage, *opts])
-        if stage in skip:
-            rows.append((label, None, "SKIPPED"))
-            continue
-        print(f"\n==== [signoff] stage {label} ({variant}) ====", flush=True)
-        t0 = time.time()
-        try:
-            rc = main([stage, variant, *opts])
-        except Exception as exc:     # a crashed stage is a failed stage; later stages still run
-            print(f"[signoff] stage {label} raised: {exc!r}")
-            rc = 99
-        dt = time.time() - t0
-        rows.append((label, dt, "PASS" if rc == 0 else f"FAIL (rc {rc})"))
-        print(f"[signoff] stage {label}: {'PASS' if rc == 0 else 'FAIL'} in {dt:.0f} s", flush=True)
-    print(f"\n== sign-off {variant}")
+def _say(text: str) -> None:
+    with _PRINT:
+        print(text, flush=True)
+
+
+def run_stage(variant: str, stage: str, opts: list) -> tuple:
+    """Run one stage in its own process, streaming its output with a prefix. Returns (label, seconds, result)."""
+    label = " ".join([stage, *opts])
+    _say(f"\n==== [signoff] stage {label} ({variant}) started ====")
+    t0 = time.time()
+    try:
+        proc = subprocess.Popen([sys.executable, "-u", "-m", "digitunebank.cli", stage, variant, *opts],
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        for line in proc.stdout:
+            _say(f"[{label}] {line.rstrip()}")
+        rc = proc.wait()
+    except OSError as exc:       # a stage that cannot start is a failed stage; later stages still run
+        _say(f"[signoff] stage {label} did not start: {exc!r}")
+        rc = 99
+    dt = time.time() - t0
+    _say(f"[signoff] stage {label}: {'PASS' if rc == 0 else 'FAIL'} in {dt:.0f} s")
+    return label, dt, "PASS" if rc == 0 else f"FAIL (rc {rc})"
+
+
+def _branch(variant: str, stages: list, rows: list) -> None:
+    for stage, opts in stages:
+        rows.append(run_stage(variant, stage, opts))
+
+
+def run_flow(variant: str) -> int:
+    t0 = time.time()
+    rows = {"first": [], "last": [], **{b: [] for b in BRANCHES}}
+    _branch(variant, FIRST, rows["first"])
+    threads = [threading.Thread(target=_branch, args=(variant, st, rows[b])) for b, st in BRANCHES.items()]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    _branch(variant, LAST, rows["last"])
+    table = rows["first"] + [r for b in BRANCHES for r in rows[b]] + rows["last"]
+    print(f"\n== sign-off {variant} (branches {' | '.join(BRANCHES)} ran in parallel; "
+          f"job wall time {time.time() - t0:.0f} s)")
     print(f"{'stage':28s} {'wall s':>8s}  result")
-    for label, dt, res in rows:
-        print(f"{label:28s} {'-' if dt is None else f'{dt:8.0f}':>8s}  {res}")
-    n_fail = sum(not r.startswith(("PASS", "SKIPPED")) for _, _, r in rows)
-    print(f"{len(rows) - n_fail} passed, {n_fail} failed")
+    for label, dt, res in table:
+        print(f"{label:28s} {dt:8.0f}  {res}")
+    n_fail = sum(not r.startswith("PASS") for _, _, r in table)
+    print(f"{len(table) - n_fail} passed, {n_fail} failed")
     return 0 if n_fail == 0 else 1
 
 

@@ -60,7 +60,10 @@ def run_deck(text: str, path: Path, timeout: float = 1800, expect: tuple = ()) -
     Raises SimError when ngspice fails or an expected measurement is missing."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    # atomic: flow branches run in parallel processes and may write the same deck (same text) at once
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(text)
+    os.replace(tmp, path)
     # ngspice is built with OpenMP: by default each run spawns a thread per core, and parallel runs then
     # thrash (measured: 30 s alone, > 7 min with two runs on two cores). One thread per run, one run per core.
     init = path.parent / ".spiceinit"
