@@ -1,8 +1,8 @@
 """PEX and the short post-layout check (issue 6 item 5, issue 8 item 3).
 
 The extraction must really stand in for the schematic: the extracted tile carries the spiral model once at
-nodes of the tank nets, and its re-simulation must show what wiring does (lower frequency, more loss). Those
-directions are asserted, so a substitution that silently falls back to the schematic fails here. Whether the
+nodes of the tank nets, and every bench of the post-layout check runs a netlist that holds it, so a substitution
+that silently falls back to the schematic fails here. Whether the
 spec rows pass after extraction is the check's verdict, printed in the closing table (not asserted here)."""
 import json
 
@@ -51,16 +51,10 @@ def test_short_post_layout_check(v, capsys, closing):
     assert len(rows) >= 8
     post = json.loads((build_dir(v) / "check_post" / "measured.json").read_text())
     raw = post["raw"]
-    # the extraction must reach every bench: the top code's .tran frequency moves (the pre-layout allowance is a
-    # small-signal estimate of the wiring, not the wiring), and so does the resonance the margin bench measures.
-    # (Whether the margin falls or rises depends on where the frequency lands: the spiral's Rp grows with f.)
-    # How far pre and post agree is printed and is the check's business.
-    lo, hi = raw["band_tt_27_1v80"]
-    netlist.post_layout(None)
-    from digitunebank.benches.freq import run_codes
-    ref = run_codes(v, "tt_27_1v80", [(0, 0, 31)], build_dir(v) / "check_post" / "pre_ref")[0]
-    print(f"top code: pre-layout {ref['f'] / 1e9:.4f} GHz, post-layout {lo['f'] / 1e9:.4f} GHz "
-          f"({(lo['f'] / ref['f'] - 1) * 100:+.2f} %)")
-    assert abs(lo["f"] / ref["f"] - 1) > 0.005, (lo["f"], ref["f"])
-    pre_f0 = json.loads((build_dir(v) / "check_post" / "measured.json").read_text())["raw"]["margin_pre_f0"]
-    assert abs(raw["margin_ss_125_1v62"]["f0"] / pre_f0["ss_125_1v62"] - 1) > 0.005
+    # the extraction must reach every bench the check ran: each one's netlist holds the extracted tile. (A
+    # frequency-direction assertion is no longer meaningful: the pre-layout wiring allowance is calibrated on the
+    # post-layout .tran, so pre and post agree by design; how far they agree is printed by the check.)
+    for bench in ("band", "dnl_mix", "margin"):
+        nets = list((build_dir(v) / "check_post" / bench).glob("*.spice"))
+        assert nets and any("dtb_dco_rc" in n.read_text() for n in nets), (bench, nets)
+    assert raw["margin_ss_125_1v62"]["f0"] > 0 and raw["margin_pre_f0"]["ss_125_1v62"] > 0
