@@ -151,8 +151,9 @@ def layout_tile(v: dict, out_dir) -> Path:
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     cp = core_params(v)
-    if cp.cfix_n != 1:
-        raise NotImplementedError("the tile places one fixed tank MIM (cfix_n = 1)")
+    if cp.cfix_n not in (0, 1):
+        raise NotImplementedError("the tile places one fixed tank MIM or none (cfix_n = 0 or 1)")
+    # c_fixed = 0: no fixed MIM; its slot keeps the floorplan of a minimum (2 x 2 um) MIM, which is not placed
     layout_spiral(v, out)
     layout_pair(v, out)
     layout_tail_dac(v, out)
@@ -241,7 +242,8 @@ def layout_tile(v: dict, out_dir) -> Path:
     t.place(PAIR, "xpair", PAIR_X, PAIR_Y)
     t.place(TAIL, "xtail", *TD)
     t.place(DAC, "xtdac", DX, DY)
-    t.place(f"{CELL}_cfix", "cfix0", CF_X, CF_Y)
+    if cp.cfix_n:
+        t.place(f"{CELL}_cfix", "cfix0", CF_X, CF_Y)
     t.place(f"{CELL}_decap", "cdec0", decap_x, decap_y)
     if 1 + len(decap_array) != DECAP_UNITS:
         raise ValueError(f"{1 + len(decap_array)} decap units fit, the schematic has DECAP_UNITS = {DECAP_UNITS}")
@@ -260,10 +262,10 @@ def layout_tile(v: dict, out_dir) -> Path:
     t.via4(Rect(cx - 300, OUTP_Y[0] + 200, cx + 300, OUTP_Y[1] - 200))
     t.paint("metal3", Rect(outnc.x0, outnc.y0, outnc.x1, OUTN_Y[1]))
     t.via("metal3", "metal4", outnc.cx, (OUTN_Y[0] + OUTN_Y[1]) // 2)
-    # cfix: top plate -> outp (met4 up, via4), strap -> outn (met4 up)
-    t.paint("metal4", Rect(cf_t.x0 + 100, cf_t.y1 - 200, cf_t.x1 - 100, OUTP_Y[1]))
-    t.via4(Rect(cf_t.x0 + 100, OUTP_Y[0], cf_t.x1 - 100, OUTP_Y[1]))
-    t.paint("metal4", Rect(cf_s.x0, cf_s.y0, cf_s.x0 + 300, OUTN_Y[1]))
+    if cp.cfix_n:   # cfix: top plate -> outp (met4 up, via4), strap -> outn (met4 up)
+        t.paint("metal4", Rect(cf_t.x0 + 100, cf_t.y1 - 200, cf_t.x1 - 100, OUTP_Y[1]))
+        t.via4(Rect(cf_t.x0 + 100, OUTP_Y[0], cf_t.x1 - 100, OUTP_Y[1]))
+        t.paint("metal4", Rect(cf_s.x0, cf_s.y0, cf_s.x0 + 300, OUTN_Y[1]))
     # DAC p / n: met4 out of the bottom-left corner, risers XP / XN
     p_l, n_l = dc_lab["p"][1].moved(DX, DY), dc_lab["n"][1].moved(DX, DY)
     t.paint("metal4", Rect(XP, p_l.y0, p_l.x1, p_l.y1))
