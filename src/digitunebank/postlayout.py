@@ -54,7 +54,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
     t0 = time.time()
     band_corners = SHORT_CORNERS if short else sorted(set(rows["tuning_range"]["corners"]) |
                                                       set(rows["band_covers_centre"]["corners"]))
-    coarse = list(range(nc + 1))    # every coarse code also in the short form: the Verilog-A test reuses them
+    coarse = list(range(nc + 1)) if not short else list(range(nc // 2 - 1, nc // 2 + 2))
     st_corners = rows["startup_margin"]["corners"] if not short else ["ss_125_1v62"]
     ana = analyze(v, lambda *a: None)
     with ThreadPoolExecutor(4) as ex:   # pre-layout measured margin first, before the netlists switch
@@ -80,8 +80,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
             for mix, f in dnl.items():
                 fr = [x["f"] for x in f.result()]
                 d = step_dnl(fr)
-                raw[f"dnl_tt_27_1v80_{'mix' if mix else 'nomix'}"] = {"codes": coarse, "f": fr, "dnl": d,
-                                                                     "rows": f.result()}
+                raw[f"dnl_tt_27_1v80_{'mix' if mix else 'nomix'}"] = {"codes": coarse, "f": fr, "dnl": d}
                 log(f"[post] step DNL tt {'mixing (tile)' if mix else 'no mixing (extracted DAC)'}: "
                     + " ".join(f"{x:+.4f}" for x in d))
                 if mix:
@@ -105,7 +104,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
                     meas["startup_margin"][c] = None
     finally:
         netlist.post_layout(None)
-    meas["tile_area"]["layout"] = tile_area_mm2(v, out / "tile")
+    meas["tile_area"]["layout"] = tile_area_mm2(v)
     raw["seconds"] = time.time() - t0
     out.mkdir(parents=True, exist_ok=True)
     (out / "measured.json").write_text(json.dumps({"meas": meas, "raw": raw}, indent=1, default=float))

@@ -403,8 +403,7 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
         L += ["", "Band ends (all banks off / all on, tail 31):", "",
               "| source | corner | f max (GHz) | f min (GHz) | core current (mA) |", "|---|---|---|---|---|"] + band
     if ag:
-        L += ["", f"Verilog-A model (`{cmd['agreement']}`; tables from the post-layout .tran sweep of the extracted "
-              f"tile at tt): worst |f model − f post-layout .tran| "
+        L += ["", f"Verilog-A model (`{cmd['agreement']}`): worst |f model − f .tran| "
               f"{fmt(ag['worst_rel'] * 1e6)} ppm over {len(ag['rows'])} codes, stated tolerance "
               f"{fmt(ag['tol_rel'] * 1e6)} ppm: **{'PASS' if ag['ok'] else 'FAIL'}**."]
     lim_dnl = spec["rows"]["coarse_step_dnl"]["limit"].get("max_abs")

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from ..variant import build_dir
 from .lef import CELL, compare, gds_pins, read_lef, write_lef
-from .sweep import default_sweep_path, load_sweep, oscillates, run_post_sweep
+from .sweep import default_sweep_path, load_sweep, oscillates, run_sweep
 from .symbol import netlist_bench, write_bench, write_symbol
 from .veriloga import compile_va, run_model, view_dir, write_va
 
@@ -26,35 +26,27 @@ A_TOL_REL = 0.03      # amplitude and supply current, relative
 
 
 def transistor_freqs(v: dict, codes: list, log=print) -> dict:
-    """Post-layout transistor-level .tran results {(coarse, medium, tail): row} (the model's tables are from the
-    post-layout sweep, so it is compared with the extracted tile), cheapest source first: the views sweep cache,
-    the post-layout check's measured.json (coarse line and band edges at tt), then fresh runs of the rest (the
-    same deck: benches/freq with the post-layout window)."""
+    """Transistor-level .tran results {(coarse, medium, tail): row}, cheapest source first: the views sweep
+    cache, the check's measured.json (coarse line, bit mixing, tt), then fresh runs of the rest."""
     from ..benches.freq import run_codes
-    from ..postlayout import F_GUESS
     got = {}
-    sw = default_sweep_path(v, "post")
+    sw = default_sweep_path(v)
     if sw.exists():
         for r in load_sweep(sw)["points"]:
             if oscillates(r):
-                got[(r["coarse"], r["medium"], r["tail"])] = dict(r, origin="views sweep (post-layout)")
-    mj = build_dir(v) / "check_post" / "measured.json"
+                got[(r["coarse"], r["medium"], r["tail"])] = dict(r, origin="views sweep")
+    mj = build_dir(v) / "check" / "measured.json"
     if mj.exists():
         raw = json.loads(mj.read_text()).get("raw", {})
-        for r in (raw.get("dnl_tt_27_1v80_mix", {}).get("rows") or []) + (raw.get("band_tt_27_1v80") or []):
-            got.setdefault((r["coarse"], r["medium"], r["tail"]), dict(r, origin="check --post-layout"))
+        d = raw.get("dnl_tt_27_1v80_mix")
+        if d:
+            for c, f in zip(d["codes"], d["f"]):
+                got.setdefault((c, 0, 31), dict(coarse=c, medium=0, tail=31, f=f, amp=None, idd=None,
+                                                origin="check measured.json"))
     missing = [c for c in codes if tuple(c) not in got]
     if missing:
-        from .. import netlist
-        from ..pex import pex_tile
-        netlist.post_layout({"__top__": pex_tile(v, regenerate=False)})
-        try:
-            rows = run_codes(v, "tt_27_1v80", missing, build_dir(v) / "views" / "tran_post", log=log,
-                             f_guess=F_GUESS)
-        finally:
-            netlist.post_layout(None)
-        for r in rows:
-            got[(r["coarse"], r["medium"], r["tail"])] = dict(r, origin="fresh post-layout .tran")
+        for r in run_codes(v, "tt_27_1v80", missing, build_dir(v) / "views" / "tran", None, True, True, log=log):
+            got[(r["coarse"], r["medium"], r["tail"])] = dict(r, origin="fresh .tran")
     return {tuple(c): got[tuple(c)] for c in codes}
 
 
@@ -94,8 +86,8 @@ def views_all(v: dict, source=None, log=print) -> dict:
         f"{'match' if not probs else 'MISMATCH ' + probs[0]}")
     # 2. Verilog-A
     if source is None:
-        source = default_sweep_path(v, "post")
-        run_post_sweep(v, source, log=log)      # cached points are reused
+        source = default_sweep_path(v)
+        run_sweep(v, source, log=log)      # cached points are reused
     va = write_va(v, source, vd / f"{CELL}.va", log=log)
     sw = load_sweep(source)
     checks = [(r["coarse"], r["medium"], r["tail"]) for r in sw["points"] if r["kind"] == "check" and oscillates(r)]

@@ -1,9 +1,9 @@
-"""Transistor-level sweep that feeds the Verilog-A model's tables: post-layout (`post_layout_top`: the extracted
-tile with its spiral model, as `check --post-layout` runs it), or pre-layout (`run_sweep(netlist=None)`).
+"""Transistor-level sweep that feeds the Verilog-A model's tables (pre-layout now; a post-layout sweep file of
+the same format can be passed to veriloga.write_va(source=...) later).
 
 Bench: benches/freq.freq_deck (the .tran of the check: 1 ps step, 8 ns skipped, 12 ns measured, 0.2 V kick),
-with the post-layout check's measurement window (postlayout.F_GUESS) so that its .tran and the sweep's are the
-same deck, plus one extra measurement: the output common mode. Points (corner tt_27_1v80 unless told):
+the DCO top with bit mixing and the pre-layout position error model (as the check's step-DNL sweep), plus
+one extra measurement: the output common mode. Points (corner tt_27_1v80 unless told):
 
     coarse   0..Nc at medium 0, tail 31            -> frequency / amplitude / current vs coarse code
     medium   1..Nm at coarse Nc/2, tail 31         -> medium correction (capacitance domain)
@@ -42,31 +42,8 @@ def sweep_points(v: dict) -> list:
     return pts
 
 
-def default_sweep_path(v: dict, kind: str = "post") -> Path:
+def default_sweep_path(v: dict, kind: str = "pre") -> Path:
     return build_dir(v) / "views" / f"sweep_{kind}.json"
-
-
-def post_layout_top(v: dict, work: Path) -> tuple:
-    """(netlist, spiral model, subckt name) of the extracted tile as the top, written into `work`
-    (re-extracts the tile in build/<v>/tile; lays it out if missing)."""
-    from .. import netlist
-    from ..netlists import write_dco
-    from ..pex import pex_tile
-    subst = {"__top__": pex_tile(v, regenerate=False)}
-    netlist.post_layout(subst)
-    try:
-        return write_dco(v, work)
-    finally:
-        netlist.post_layout(None)
-
-
-def run_post_sweep(v: dict, out: Path | None = None, log=print) -> Path:
-    """The post-layout sweep (the Verilog-A model's source), cached points reused."""
-    from ..postlayout import F_GUESS
-    out = Path(out) if out else default_sweep_path(v, "post")
-    net = post_layout_top(v, out.parent / f"{out.stem}_{CORNER}")
-    return run_sweep(v, out, netlist=net, label="post-layout .tran of the extracted tile (benches/freq.freq_deck, "
-                     "as check --post-layout)", log=log, f_guess=F_GUESS, workers=None)
 
 
 def _extra(deck: str) -> str:
@@ -83,15 +60,15 @@ def _extra(deck: str) -> str:
     return deck.replace(".endc", add + ".endc")
 
 
-def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, workers: int | None = 2, netlist=None,
-              label: str | None = None, log=print, f_guess: float = 2.4e9) -> Path:
+def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, workers: int = 2, netlist=None,
+              label: str | None = None, log=print) -> Path:
     """Run the sweep (two ngspice at a time by default) and write it as JSON; returns its path.
 
     netlist: None for the pre-layout top (write_dco, mixing on, error model), or (netlist path, spiral model
     path, subcircuit name) of another netlist with the top's pin order (e.g. post-layout extraction); label
     says in the file what it was. Points of an earlier run of the same netlist text are reused."""
-    out = Path(out) if out else default_sweep_path(v, "pre")
-    work = out.parent / f"{out.stem}_{corner_name}"       # the decks include the netlist by name: same folder
+    out = Path(out) if out else default_sweep_path(v)
+    work = out.parent / f"sweep_{corner_name}"
     if netlist is None:
         net, sp, name = write_dco(v, work, None, True, True)
         label = label or "pre-layout .tran (benches/freq.freq_deck, bit mixing on, pre-layout error model)"
@@ -104,15 +81,14 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
     cached = {}
     if out.exists():    # reuse points of an earlier run of the same netlist and corner
         old = load_sweep(out)
-        if old.get("corner") == corner_name and old.get("netlist_sha") == sha and old.get("step_s") == 1e-12 \
-                and old.get("f_guess", 2.4e9) == f_guess:
+        if old.get("corner") == corner_name and old.get("netlist_sha") == sha and old.get("step_s") == 1e-12:
             cached = {(r["coarse"], r["medium"], r["tail"]): r for r in old["points"]}
 
     def one(p):
         kind, c, m, t = p
         if (c, m, t) in cached:
             return dict(cached[(c, m, t)], kind=kind)
-        deck = _extra(freq_deck(v, corner_name, net, sp, name, c, m, t, f_guess=f_guess))
+        deck = _extra(freq_deck(v, corner_name, net, sp, name, c, m, t))
         try:
             r = run_deck(deck, work / f"sw_c{c}_m{m}_t{t}.sp")
             vals = {k: r.values.get(k) for k in ("f", "amp", "idd", "vcm", "amp_end")}
@@ -126,10 +102,9 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
         log(f"[views] sweep {kind:6s} c{c} m{m} t{t}: f={row['f']} amp={row['amp']} idd={row['idd']}")
         return row
 
-    with ThreadPoolExecutor(workers or len(pts)) as ex:    # None: as many as ngspice slots allow (DTB_JOBS)
+    with ThreadPoolExecutor(workers) as ex:
         rows = list(ex.map(one, pts))
     doc = dict(variant=v["name"], corner=corner_name, source=label, netlist=name, netlist_sha=sha, step_s=1e-12,
-               f_guess=f_guess,
                seconds=round(time.time() - t0, 1), points=rows)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(doc, indent=1))

@@ -1,5 +1,5 @@
 """Verilog-A behavioural model of the DCO top `dtb_dco`, its tables generated from a transistor-level sweep
-(views/sweep.py; the post-layout sweep of the extracted tile by default, any sweep file of the format: `source=`).
+(views/sweep.py; pre-layout now, a post-layout sweep file of the same format later: `source=`).
 
     write_va(v, source=None, out=None) -> Path   .va (default views/<variant>/dtb_dco.va, committed)
     compile_va(va, out=None)           -> Path   .osdi by openvaf (default build/<variant>/views/, not committed)
@@ -19,7 +19,7 @@ The model (a behavioural view, not part of any signed-off block):
   * outp/outn = vcm +/- amp/2 sin(2 pi phi), phi integrated from f on an internal node (code changes keep phase);
     outputs are ideal voltage sources (no tank impedance, no start-up transient, no phase noise); supply
     current is a constant current vdd -> vss. Tables are linear interpolation, clamped at the ends.
-  * valid at the sweep's corner only (tt 27 C 1.8 V).
+  * valid at the sweep's corner only (tt 27 C 1.8 V for the pre-layout sweep).
 """
 from __future__ import annotations
 
@@ -31,7 +31,7 @@ from pathlib import Path
 from ..benches.freq import T_MEAS, T_SKIP, code_bits
 from ..ngspice import run_deck
 from ..variant import ROOT, build_dir
-from .sweep import TAIL_FULL, default_sweep_path, load_sweep, oscillates, run_post_sweep
+from .sweep import TAIL_FULL, default_sweep_path, load_sweep, oscillates, run_sweep
 
 CELL = "dtb_dco"
 
@@ -200,11 +200,11 @@ def va_text(v: dict, sweep: dict, source_name: str) -> str:
 
 
 def write_va(v: dict, source=None, out=None, log=print) -> Path:
-    """Write the .va from a sweep file (default: build/<v>/views/sweep_post.json, run if missing)."""
+    """Write the .va from a sweep file (default: build/<v>/views/sweep_pre.json, run if missing)."""
     if source is None:
-        source = default_sweep_path(v, "post")
+        source = default_sweep_path(v)
         if not Path(source).exists():
-            run_post_sweep(v, source, log=log)
+            run_sweep(v, source, log=log)
     sweep = load_sweep(source)
     out = Path(out) if out else view_dir(v) / f"{CELL}.va"
     out.parent.mkdir(parents=True, exist_ok=True)
