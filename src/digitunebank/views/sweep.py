@@ -60,7 +60,7 @@ def _extra(deck: str) -> str:
     return deck.replace(".endc", add + ".endc")
 
 
-def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, workers: int = 2, netlist=None,
+def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, workers: int | None = None, netlist=None,
               label: str | None = None, log=print) -> Path:
     """Run the sweep (two ngspice at a time by default) and write it as JSON; returns its path.
 
@@ -102,7 +102,7 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
         log(f"[views] sweep {kind:6s} c{c} m{m} t{t}: f={row['f']} amp={row['amp']} idd={row['idd']}")
         return row
 
-    with ThreadPoolExecutor(workers) as ex:
+    with ThreadPoolExecutor(workers or len(pts)) as ex:   # None: as many as the ngspice slots take (DTB_JOBS)
         rows = list(ex.map(one, pts))
     doc = dict(variant=v["name"], corner=corner_name, source=label, netlist=name, netlist_sha=sha, step_s=1e-12,
                seconds=round(time.time() - t0, 1), points=rows)

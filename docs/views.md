@@ -17,7 +17,7 @@ Read-back (`lef.read_lef`): OpenROAD reads the kit's technology LEF
 (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`) and then the macro, and prints
 size, class and every pin rectangle from its database; KLayout in batch reads the tile GDS (`lef.gds_pins`).
 `lef.compare` requires equal size, equal pin names, each GDS label point inside a LEF pin rectangle on its layer,
-and each GDS pin box (datatype 16) equal to a LEF pin rectangle. Measured: 386.110 × 460.050 µm, CLASS BLOCK,
+and each GDS pin box (datatype 16) equal to a LEF pin rectangle. Measured: 386.100 × 485.050 µm (tile of the 325 µm coil), CLASS BLOCK,
 45 pins, no difference.
 
 ### Verilog-A model (`views/dco2g4/dtb_dco.va`)
@@ -46,10 +46,10 @@ tenth of a medium step) at every code compared; amplitude and supply current wit
 
 | code (coarse, medium, tail) | f model (GHz) | f .tran (GHz) | error |
 |---|---|---|---|
-| 0..8, 0, 31 (each) | 2.60399 … 2.21882 | 2.60399 … 2.21882 | 0 ppm (table points) |
-| 2, 2, 31 (off-line) | 2.46825 | 2.46813 | +49 ppm |
-| 6, 3, 20 (off-line) | 2.26440 | 2.26366 | +327 ppm |
-| 7, 1, 12 (off-line) | 2.23022 | 2.22974 | +215 ppm |
+| 0..8, 0, 31 (each) | 2.65198 … 2.22691 | 2.65198 … 2.22691 | 0 ppm (table points) |
+| 2, 2, 31 (off-line) | 2.49765 | 2.49741 | +96 ppm |
+| 6, 3, 20 (off-line) | 2.28070 | 2.27969 | +443 ppm |
+| 7, 1, 12 (off-line) | 2.24251 | 2.24175 | +339 ppm |
 
 At the table points the agreement is by construction; what the test guards there is that the committed model
 still matches the transistor-level netlist as it is now. The off-line codes measure the separable model's error.
