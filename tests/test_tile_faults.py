@@ -41,7 +41,10 @@ def test_mis_size_caught_by_lvs(results):
     r = results["tile_mis_size"]
     assert r["drc"]["magic"]["errors"] == 0 and r["drc"]["klayout"]["errors"] == 0, r["drc"]
     assert not r["lvs"]["match"] and r["lvs"]["unfilled"]["property_errors"] > 0, r["lvs"]
-    assert any("circuit1: 100" in d and "circuit2: 120" in d for d in r["lvs"]["unfilled"]["details"]), r["lvs"]
+    pv = load_variant("dco2g4")["pair"]
+    w_sch = pv["w"] * pv["nf"]          # one unit of six removed: the layout device has 5/6 of the width
+    assert any(f"circuit1: {w_sch * 5 / 6:g}" in d and f"circuit2: {w_sch:g}" in d
+               for d in r["lvs"]["unfilled"]["details"]), r["lvs"]
 
 
 @pytest.mark.parametrize("fault", ["tile_short", "tile_open"])
