@@ -4,6 +4,9 @@ Every number here was printed by `digitunebank analyze dco2g4` (writes `build/dc
 names another command. Kit models: `libs.tech/combined/sky130.lib.spice` (tt/ss/ff, `tt_mm` for mismatch).
 
 ## Chosen sizes and why
+(The tank below is milestone 1's. After extraction it was revised - coil outer 325 µm, pair finger 2.4 µm, no fixed
+MIM, wiring allowance 0.30 pF - for the reasons written beside each value in `variants/dco2g4.yaml` and in the
+README's "After extraction"; the spec limits were not changed.)
 | block | choice | why |
 |---|---|---|
 | spiral | octagon, 3 turns, w 6 µm, s 3 µm, outer 300 µm, met5 ∥ met4, centre tap to vdd | Swept with the own Yue–Wong model for the largest Rp = Q·ωL at 2.4 GHz with f_srf ≥ 3·f: L = 5.37 nH (L_eff 5.91 nH at 2.4 GHz), R_dc 8.1 Ω, R(2.4 GHz) 11.0 Ω (skin + crowding), **Q = 5.6**, f_srf 8.69 GHz, δ = 3.6. The thesis's eq. 3.8.1-4 with this coil's K' = C_par/L = 1.05e-5 F/H and δ gives L = 5.63 nH and eq. 3.8.1-5 C = 0.72 pF: the chosen coil is within 5 % of the thesis's choice. A wide 2-turn coil (12 µm) was rejected: current crowding gives Q 4.5 at 2.7 nH, Rp ~190 Ω, unreachable start-up at 4 mA. |
