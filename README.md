@@ -95,9 +95,10 @@ The iteration, each step measured post-layout before the next (`variants/dco2g4.
 5. At the end of the session the pair went back to 2.0 µm: with 2.4 µm the planted fault "pair at half width" was
    no longer caught (hand margin at half width 2.61 at ss 125 °C, `pytest tests/test_faults.py` failed). With
    2.0 µm and this tank (`digitunebank analyze dco2g4 [--fault pair_half]`): hand margin ss 125 °C 3.01 nominal,
-   2.43 at half width (caught); tt 3.48, ss -40 °C 3.70. Expected post-layout (not measured): the narrower pair
-   takes ~9 fF off the tank, so f up ~0.6 % (centre ~2.445 GHz, limit 2.472) and TR up; the measured margin at
-   ss 125 °C was 2.52 with 2.0 µm on the 320 µm coil at 2.409 GHz, and rises with f.
+   2.43 at half width (caught); tt 3.48, ss -40 °C 3.70. But the views' pre-layout sweep (`digitunebank views
+   dco2g4`, tt) then gives 2.7054 GHz at coarse 0 and 2.2555 GHz at coarse 8 (medium 0): the narrower pair raised
+   f by ~2.5 %, not the ~0.6 % its C suggested, which puts the tt centre near the 2.472 GHz limit pre-layout and
+   likely above it post-layout. **The next step is to re-centre this tank (coil ~330 µm) and re-run `make`.**
 
 Post-layout, final design (`digitunebank check dco2g4 --post-layout`, started 08:29; the .tran of the extracted tile
 took 11-12 min per code on this machine shared with the other branch): **band rows measured at every corner, all

@@ -46,10 +46,10 @@ tenth of a medium step) at every code compared; amplitude and supply current wit
 
 | code (coarse, medium, tail) | f model (GHz) | f .tran (GHz) | error |
 |---|---|---|---|
-| 0..8, 0, 31 (each) | 2.65198 … 2.22691 | 2.65198 … 2.22691 | 0 ppm (table points) |
-| 2, 2, 31 (off-line) | 2.49765 | 2.49741 | +96 ppm |
-| 6, 3, 20 (off-line) | 2.28070 | 2.27969 | +443 ppm |
-| 7, 1, 12 (off-line) | 2.24251 | 2.24175 | +339 ppm |
+| 0..8, 0, 31 (each) | 2.70544 … 2.25547 | 2.70544 … 2.25547 | 0 ppm (table points) |
+| 2, 2, 31 (off-line) | 2.54072 | 2.54048 | +94 ppm |
+| 6, 3, 20 (off-line) | 2.31240 | 2.31142 | +424 ppm |
+| 7, 1, 12 (off-line) | 2.27468 | 2.27395 | +321 ppm |
 
 At the table points the agreement is by construction; what the test guards there is that the committed model
 still matches the transistor-level netlist as it is now. The off-line codes measure the separable model's error.
