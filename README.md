@@ -97,8 +97,9 @@ The iteration, each step measured post-layout before the next (`variants/dco2g4.
    2.0 µm and this tank (`digitunebank analyze dco2g4 [--fault pair_half]`): hand margin ss 125 °C 3.01 nominal,
    2.43 at half width (caught); tt 3.48, ss -40 °C 3.70. But the views' pre-layout sweep (`digitunebank views
    dco2g4`, tt) then gives 2.7054 GHz at coarse 0 and 2.2555 GHz at coarse 8 (medium 0): the narrower pair raised
-   f by ~2.5 %, not the ~0.6 % its C suggested, which puts the tt centre near the 2.472 GHz limit pre-layout and
-   likely above it post-layout. **The next step is to re-centre this tank (coil ~330 µm) and re-run `make`.**
+   f by ~2.5 %, not the ~0.6 % its C suggested: the pre-layout tt band (benches/freq `run_codes`, codes (0,0,31)
+   and (8,4,31)) is 2.211-2.705 GHz, centre 2.458 GHz (limit 2.472), TR 20.1 %; post-layout ran ~0.5 % above
+   pre-layout with the 2.4 µm pair, so the post-layout centre is likely at or above the limit. **The next step is to re-centre this tank (coil ~330 µm) and re-run `make`.**
 
 Post-layout, final design (`digitunebank check dco2g4 --post-layout`, started 08:29; the .tran of the extracted tile
 took 11-12 min per code on this machine shared with the other branch): **band rows measured at every corner, all
