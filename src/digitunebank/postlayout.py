@@ -104,7 +104,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
                     meas["startup_margin"][c] = None
     finally:
         netlist.post_layout(None)
-    meas["tile_area"]["layout"] = tile_area_mm2(v)
+    meas["tile_area"]["layout"] = tile_area_mm2(v, out / "tile")
     raw["seconds"] = time.time() - t0
     out.mkdir(parents=True, exist_ok=True)
     (out / "measured.json").write_text(json.dumps({"meas": meas, "raw": raw}, indent=1, default=float))
