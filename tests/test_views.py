@@ -78,15 +78,31 @@ def test_committed_lef_is_current(lef):
 # ------------------------------------------------------------------------------------------------ Verilog-A
 @needs("ngspice", "openvaf")
 def test_model_frequency_agrees_with_tran_over_all_coarse_codes():
+    """The committed .va against the transistor level it was made from. Post-layout tables: against the
+    extracted tile's .tran rows in build/ - every coarse code after a full `check --post-layout` (make), the
+    codes of the short one otherwise (make test runs it in test_postlayout: coarse 0, 3, 4, 5 at tt)."""
     from digitunebank.views.run import A_TOL_REL, F_TOL_REL, model_agreement
+    from digitunebank.views.post import post_coarse_line
     ag = model_agreement(V)          # the committed .va, compiled into build/, run through OSDI
-    assert len(ag["rows"]) == V["tuning_dac"]["coarse_units"] + 1
+    nc, nm = V["tuning_dac"]["coarse_units"], V["tuning_dac"]["medium_cells"]
+    codes = [tuple(r["code"]) for r in ag["rows"]]
+    assert (nc, nm, 31) in codes and (0, 0, 31) in codes      # both band ends
+    if ag["post_layout"] and post_coarse_line(V) is None:
+        assert len(codes) >= 5, codes
+    else:
+        assert len(codes) == nc + 2, codes
     bad = [(r["code"], r["err_rel"]) for r in ag["rows"] if abs(r["err_rel"]) > F_TOL_REL]
     assert not bad, bad
     for r in ag["rows"]:
         if r["amp_tran"] is not None:
             assert abs(r["amp_model"] / r["amp_tran"] - 1) < A_TOL_REL, r
             assert abs(r["idd_model"] / r["idd_tran"] - 1) < A_TOL_REL, r
+
+
+def _sweep_of_committed_va():
+    from digitunebank.views.run import va_is_post_layout
+    from digitunebank.views.sweep import default_sweep_path
+    return default_sweep_path(V, "post" if va_is_post_layout(VIEWS / "dtb_dco.va") else "pre")
 
 
 def test_va_pins_and_tables_generated():
@@ -98,9 +114,8 @@ def test_va_pins_and_tables_generated():
 
 
 def test_va_regenerates_from_cached_sweep():
-    from digitunebank.views.sweep import default_sweep_path
     from digitunebank.views.veriloga import write_va
-    sw = default_sweep_path(V)
+    sw = _sweep_of_committed_va()
     if not sw.exists():
         pytest.skip("no cached sweep in build/ (digitunebank views dco2g4 makes it)")
     out = write_va(V, sw, build_dir(V) / "views" / "test_va" / "dtb_dco.va")
@@ -111,9 +126,9 @@ def test_model_equations_follow_the_tables():
     """Python form of the model (predict) at the sweep's off-line check codes: the separable model's error
     there is what docs/views.md states; a wrong table would move it far beyond."""
     from digitunebank.views.run import F_TOL_OFF
-    from digitunebank.views.sweep import default_sweep_path, load_sweep, oscillates
+    from digitunebank.views.sweep import load_sweep, oscillates
     from digitunebank.views.veriloga import model_tables, predict
-    sw = default_sweep_path(V)
+    sw = _sweep_of_committed_va()
     if not sw.exists():
         pytest.skip("no cached sweep in build/")
     d = load_sweep(sw)

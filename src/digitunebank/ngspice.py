@@ -5,18 +5,44 @@ so a designer rerunning a deck by hand sees the same numbers the checks read.
 """
 from __future__ import annotations
 
+import fcntl
 import os
 import re
 import subprocess
 import threading
 import time
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)")
-# one ngspice per core across every thread of the process (benches nest thread pools)
-_SLOTS = threading.BoundedSemaphore(int(os.environ.get("DTB_JOBS", os.cpu_count() or 2)))
+N_JOBS = int(os.environ.get("DTB_JOBS", os.cpu_count() or 2))
+# one ngspice per core across every thread (benches nest thread pools) and every process (`signoff` runs its
+# pre- and post-layout branches as two processes: with a per-process limit they ran 2x oversubscribed and an
+# extracted .tran hit the timeout). The slots are N lock files; flock is released by the kernel if a process dies.
+_SLOT_DIR = Path(os.environ.get("DTB_SLOT_DIR", Path(__file__).resolve().parents[2] / "build" / ".ngspice_slots"))
+TIMEOUT = 3600     # s per deck: an extracted-tile .tran is 3-14 min, a healthy pre-layout one under a minute
+
+
+@contextmanager
+def _slot():
+    _SLOT_DIR.mkdir(parents=True, exist_ok=True)
+    while True:
+        for i in range(N_JOBS):
+            fd = os.open(_SLOT_DIR / f"slot{i}", os.O_CREAT | os.O_RDWR, 0o644)
+            try:
+                fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(fd)
+                continue
+            try:
+                yield i
+            finally:
+                fcntl.flock(fd, fcntl.LOCK_UN)
+                os.close(fd)
+            return
+        time.sleep(0.2)
 
 
 class SimError(RuntimeError):
@@ -54,7 +80,7 @@ class SimResult:
         return self.values[name]
 
 
-def run_deck(text: str, path: Path, timeout: float = 1800, expect: tuple = ()) -> SimResult:
+def run_deck(text: str, path: Path, timeout: float = TIMEOUT, expect: tuple = ()) -> SimResult:
     """Write `text` to `path`, run ngspice -b on it, return the RESULT values.
 
     Raises SimError when ngspice fails or an expected measurement is missing."""
@@ -69,7 +95,7 @@ def run_deck(text: str, path: Path, timeout: float = 1800, expect: tuple = ()) -
     init = path.parent / ".spiceinit"
     if not init.exists():
         init.write_text("set num_threads=1\n")
-    with _SLOTS:
+    with _slot():
         return _run(path, timeout, expect)
 
 
@@ -102,7 +128,7 @@ def _run(path: Path, timeout: float, expect: tuple) -> SimResult:
 
 def run_many(jobs: list, workers: int | None = None) -> list:
     """Run (text, path, expect) jobs in parallel, one ngspice per core."""
-    workers = workers or int(os.environ.get("DTB_JOBS", os.cpu_count() or 2))
+    workers = workers or N_JOBS
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = [ex.submit(run_deck, t, p, 1800, e) for (t, p, e) in jobs]
+        futs = [ex.submit(run_deck, t, p, TIMEOUT, e) for (t, p, e) in jobs]
         return [f.result() for f in futs]

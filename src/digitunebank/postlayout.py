@@ -78,9 +78,12 @@ def measure_post(v: dict, short=False, log=print) -> dict:
             for c, f in band.items():
                 band_rows(meas, raw, c, *f.result())
             for mix, f in dnl.items():
-                fr = [x["f"] for x in f.result()]
+                res = f.result()
+                fr = [x["f"] for x in res]
                 d = step_dnl(fr)
-                raw[f"dnl_tt_27_1v80_{'mix' if mix else 'nomix'}"] = {"codes": coarse, "f": fr, "dnl": d}
+                raw[f"dnl_tt_27_1v80_{'mix' if mix else 'nomix'}"] = {    # amp/idd: the Verilog-A coarse line
+                    "codes": coarse, "f": fr, "dnl": d, "amp": [x.get("amp") for x in res],
+                    "idd": [x.get("idd") for x in res]}
                 log(f"[post] step DNL tt {'mixing (tile)' if mix else 'no mixing (extracted DAC)'}: "
                     + " ".join(f"{x:+.4f}" for x in d))
                 if mix:

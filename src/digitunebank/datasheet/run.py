@@ -405,7 +405,11 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
     if ag:
         L += ["", f"Verilog-A model (`{cmd['agreement']}`): worst |f model − f .tran| "
               f"{fmt(ag['worst_rel'] * 1e6)} ppm over {len(ag['rows'])} codes, stated tolerance "
-              f"{fmt(ag['tol_rel'] * 1e6)} ppm: **{'PASS' if ag['ok'] else 'FAIL'}**."]
+              f"{fmt(ag['tol_rel'] * 1e6)} ppm: **{'PASS' if ag['ok'] else 'FAIL'}**. Tables "
+              + ("post-layout: coarse line from the extracted tile's .tran (`check --post-layout`), medium "
+                 "fractions and tail ratios carried over from the pre-layout sweep; compared with the extracted "
+                 "tile's .tran at every coarse code and at the off-line check codes."
+                 if ag.get("post_layout") else "pre-layout (no full post-layout check had run).")]
     lim_dnl = spec["rows"]["coarse_step_dnl"]["limit"].get("max_abs")
     L += ["", "## Coarse step DNL, with and without bit mixing", ""]
     L += img(plots.step_dnl(praw, qraw, lim_dnl, png_dir / "step_dnl.png"), "step DNL",

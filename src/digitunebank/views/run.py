@@ -15,6 +15,7 @@ import shutil
 from pathlib import Path
 
 from ..variant import build_dir
+from .post import post_sweep
 from .lef import CELL, compare, gds_pins, read_lef, write_lef
 from .sweep import default_sweep_path, load_sweep, oscillates, run_sweep
 from .symbol import netlist_bench, write_bench, write_symbol
@@ -25,16 +26,41 @@ F_TOL_OFF = 5e-4      # the same at the sweep's off-line check codes (separable-
 A_TOL_REL = 0.03      # amplitude and supply current, relative
 
 
-def transistor_freqs(v: dict, codes: list, log=print) -> dict:
-    """Transistor-level .tran results {(coarse, medium, tail): row}, cheapest source first: the views sweep
-    cache, the check's measured.json (coarse line, bit mixing, tt), then fresh runs of the rest."""
+def post_check_rows(v: dict) -> dict:
+    """Post-layout .tran rows of `check --post-layout` (short or full): {(c, m, t): row} at tt, bit mixing."""
+    mj = build_dir(v) / "check_post" / "measured.json"
+    got = {}
+    if not mj.exists():
+        return got
+    raw = json.loads(mj.read_text()).get("raw", {})
+    for r in raw.get("band_tt_27_1v80", []):
+        got[(r["coarse"], r["medium"], r["tail"])] = dict(r, origin="check --post-layout (band)")
+    d = raw.get("dnl_tt_27_1v80_mix")
+    if d and "amp" in d:
+        for c, f, a, i in zip(d["codes"], d["f"], d["amp"], d["idd"]):
+            got[(c, 0, 31)] = dict(coarse=c, medium=0, tail=31, f=f, amp=a, idd=i,
+                                   origin="check --post-layout (step DNL)")
+    return got
+
+
+def transistor_freqs(v: dict, codes: list, log=print, sweep_path=None, post=False) -> dict:
+    """Transistor-level .tran results {(coarse, medium, tail): row}, cheapest source first.
+
+    pre-layout (post=False): the pre-layout views sweep, the check's measured.json (coarse line, bit mixing,
+    tt), fresh runs of the rest. post-layout (post=True): the post-layout sweep file's measured rows (never its
+    derived ones) and the post-layout check's rows; codes found in neither are left out (an extracted .tran is
+    minutes: the caller says how many codes it needs)."""
     from ..benches.freq import run_codes
     got = {}
-    sw = default_sweep_path(v)
+    sw = Path(sweep_path) if sweep_path else (default_sweep_path(v, "post" if post else "pre"))
+    if post:
+        got.update(post_check_rows(v))
     if sw.exists():
         for r in load_sweep(sw)["points"]:
-            if oscillates(r):
-                got[(r["coarse"], r["medium"], r["tail"])] = dict(r, origin="views sweep")
+            if oscillates(r) and not r.get("derived"):
+                got[(r["coarse"], r["medium"], r["tail"])] = dict(r, origin=r.get("origin", "views sweep"))
+    if post:
+        return {tuple(c): got[tuple(c)] for c in codes if tuple(c) in got}
     mj = build_dir(v) / "check" / "measured.json"
     if mj.exists():
         raw = json.loads(mj.read_text()).get("raw", {})
@@ -50,24 +76,31 @@ def transistor_freqs(v: dict, codes: list, log=print) -> dict:
     return {tuple(c): got[tuple(c)] for c in codes}
 
 
-def model_agreement(v: dict, va: Path | None = None, codes: list | None = None, log=print) -> dict:
+def va_is_post_layout(va: Path) -> bool:
+    """The .va header names its sweep file; the post-layout one is sweep_post.json."""
+    return "sweep_post.json" in Path(va).read_text().split("\n", 3)[1]
+
+
+def model_agreement(v: dict, va: Path | None = None, codes: list | None = None, log=print, sweep_path=None) -> dict:
     """Compile `va` (default: the committed views/<v>/dtb_dco.va), run it per code, compare with the
-    transistor level. codes default: every coarse code at medium 0, tail 31."""
-    nc = v["tuning_dac"]["coarse_units"]
-    codes = codes or [(c, 0, 31) for c in range(nc + 1)]
+    transistor level. codes default: every coarse code at medium 0, tail 31, and the band's low end (all on)."""
+    nc, nm = v["tuning_dac"]["coarse_units"], v["tuning_dac"]["medium_cells"]
+    codes = codes or [(c, 0, 31) for c in range(nc + 1)] + [(nc, nm, 31)]
     va = Path(va) if va else view_dir(v) / f"{CELL}.va"
     osdi = compile_va(va, build_dir(v) / "views" / f"{CELL}.osdi")
-    model = run_model(v, codes, osdi)
-    tran = transistor_freqs(v, codes, log)
+    post = va_is_post_layout(va)
+    tran = transistor_freqs(v, codes, log, sweep_path, post)
+    model = run_model(v, [c for c in codes if tuple(c) in tran], osdi)
     rows = []
     for m in model:
         key = (m["coarse"], m["medium"], m["tail"])
         t = tran[key]
         rows.append(dict(code=key, f_model=m["f"], f_tran=t["f"], err_rel=(m["f"] - t["f"]) / t["f"],
                          amp_model=m["amp"], amp_tran=t.get("amp"), idd_model=m["idd"], idd_tran=t.get("idd"),
-                         origin=t["origin"]))
+                         origin=t["origin"], kind=t.get("kind")))
     worst = max(abs(r["err_rel"]) for r in rows)
-    return dict(rows=rows, worst_rel=worst, tol_rel=F_TOL_REL, ok=worst <= F_TOL_REL, va=str(va.name))
+    return dict(rows=rows, worst_rel=worst, tol_rel=F_TOL_REL, ok=worst <= F_TOL_REL, va=str(va.name),
+                post_layout=post)
 
 
 def views_all(v: dict, source=None, log=print) -> dict:
@@ -88,11 +121,17 @@ def views_all(v: dict, source=None, log=print) -> dict:
     if source is None:
         source = default_sweep_path(v)
         run_sweep(v, source, log=log)      # cached points are reused
+        source = post_sweep(v, source, log=log) or source   # post-layout tables when check --post-layout ran
     va = write_va(v, source, vd / f"{CELL}.va", log=log)
     sw = load_sweep(source)
     checks = [(r["coarse"], r["medium"], r["tail"]) for r in sw["points"] if r["kind"] == "check" and oscillates(r)]
-    nc = v["tuning_dac"]["coarse_units"]
-    ag = model_agreement(v, va, [(c, 0, 31) for c in range(nc + 1)] + checks, log)
+    nc, nm = v["tuning_dac"]["coarse_units"], v["tuning_dac"]["medium_cells"]
+    want = [(c, 0, 31) for c in range(nc + 1)] + [(nc, nm, 31)] + checks   # (nc, nm): the band's low end
+    ag = model_agreement(v, va, want, log, source)
+    missing = [c for c in want if c not in [tuple(r["code"]) for r in ag["rows"]]]
+    if missing:      # every coarse code and every check code must have been compared
+        ag["ok"] = False
+        log(f"[views] no transistor-level .tran for {missing}: model agreement FAIL")
     for r in ag["rows"]:
         log(f"[views] model c{r['code'][0]} m{r['code'][1]} t{r['code'][2]}: f model {r['f_model'] / 1e9:.5f} GHz"
             f", .tran {r['f_tran'] / 1e9:.5f} GHz ({r['origin']}), error {r['err_rel'] * 1e6:+.0f} ppm")

@@ -1,5 +1,5 @@
-"""Transistor-level sweep that feeds the Verilog-A model's tables (pre-layout now; a post-layout sweep file of
-the same format can be passed to veriloga.write_va(source=...) later).
+"""Transistor-level (pre-layout) sweep that feeds the Verilog-A model's tables; views/post.py turns it into the
+post-layout sweep file (same format) once `check --post-layout` has measured the extracted tile's coarse line.
 
 Bench: benches/freq.freq_deck (the .tran of the check: 1 ps step, 8 ns skipped, 12 ns measured, 0.2 V kick),
 the DCO top with bit mixing and the pre-layout position error model (as the check's step-DNL sweep), plus

@@ -1,5 +1,5 @@
 """Verilog-A behavioural model of the DCO top `dtb_dco`, its tables generated from a transistor-level sweep
-(views/sweep.py; pre-layout now, a post-layout sweep file of the same format later: `source=`).
+(views/sweep.py pre-layout, views/post.py post-layout: the same file format, `source=`).
 
     write_va(v, source=None, out=None) -> Path   .va (default views/<variant>/dtb_dco.va, committed)
     compile_va(va, out=None)           -> Path   .osdi by openvaf (default build/<variant>/views/, not committed)
@@ -18,8 +18,9 @@ The model (a behavioural view, not part of any signed-off block):
     current idd_c(x) * ri(x, tail). Tail codes that did not oscillate have ra = 0.
   * outp/outn = vcm +/- amp/2 sin(2 pi phi), phi integrated from f on an internal node (code changes keep phase);
     outputs are ideal voltage sources (no tank impedance, no start-up transient, no phase noise); supply
-    current is a constant current vdd -> vss. Tables are linear interpolation, clamped at the ends.
-  * valid at the sweep's corner only (tt 27 C 1.8 V for the pre-layout sweep).
+    current is a constant current vdd -> vss. Tables are linear interpolation, clamped at the ends; the coarse
+    line is extended one coarse step past code Nc by linear extrapolation (all medium cells on at coarse Nc).
+  * valid at the sweep's corner only (tt 27 C 1.8 V).
 """
 from __future__ import annotations
 
@@ -93,9 +94,11 @@ def model_tables(sweep: dict) -> dict:
                         idd=[r["idd"] / base["idd"] for r in rows],
                         dvcm=[(r["vcm"] if r.get("vcm") is not None else base["vcm"]) - base["vcm"] for r in rows],
                         osc=[oscillates(r) for r in rows])
+    def ext(ys):   # one coarse step beyond the last code (all cells on: coarse Nc + medium Nm), linear:
+        return list(ys) + [2 * ys[-1] - ys[-2]]   # 1/f^2 is linear in the bank's capacitance
     return dict(ref=ref, corner=sweep["corner"], source=sweep["source"],
-                coarse_x=cx, coarse_y=cy, coarse_amp=[r["amp"] for r in coarse],
-                coarse_idd=[r["idd"] for r in coarse], coarse_vcm=[r["vcm"] for r in coarse],
+                coarse_x=ext(cx), coarse_y=ext(cy), coarse_amp=ext([r["amp"] for r in coarse]),
+                coarse_idd=ext([r["idd"] for r in coarse]), coarse_vcm=ext([r["vcm"] for r in coarse]),
                 medium_x=mx, medium_frac=mfrac, tail_lines=tails)
 
 
