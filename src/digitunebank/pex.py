@@ -202,11 +202,15 @@ def pex_tile(v: dict, regenerate: bool = True) -> dict:
 
 
 def pex_cell(v: dict, cell: str) -> dict:
-    """Extract one block layout (tail_dac, tuning_dac, tuning_dac_nomix) flattened."""
+    """Extract one block layout (tail_dac, tuning_dac, tuning_dac_nomix) flattened. The tuning DACs get R
+    networks on their tank nets p, n only, the policy of the tile (RF_NETS), so that the mixed DAC (in the
+    tile) and the no-mixing one are compared on equal terms; R on every bit line made one .tran ~26 min.
+    The tail DAC gets R everywhere (its DNL is a DC figure: a DC run is seconds)."""
     from .layout.run import _layout_one
     gds, top, _, _ = _layout_one(v, cell)
     mag = Path(gds).with_suffix(".mag")
-    return extract(v, top, mag, [mag.parent], [inst for _, inst, _ in _uses(mag)])
+    include = ("p", "n") if cell.startswith("tuning_dac") else None
+    return extract(v, top, mag, [mag.parent], [inst for _, inst, _ in _uses(mag)], include=include)
 
 
 def cmd_pex(v: dict) -> int:

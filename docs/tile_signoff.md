@@ -4,7 +4,7 @@
 The kit has two density definitions, both run unchanged, no rule waived:
 - **Magic** (`$PDK_ROOT/sky130A/libs.tech/magic/check_density.py` limits, its `density` CIF style for the
   layer sums drawn + fill): FOM 33–57 %, li and met1–met4 35–60 %, met5 45–76 % (poly: printed, no limit).
-  The rule window is 700 µm stepped 70 µm; the tile (386 x 460 µm) is smaller than one window and the kit
+  The rule window is 700 µm stepped 70 µm; the tile (392.6 x 498.05 µm) is smaller than one window and the kit
   script refuses such layouts, so `signoff/density.py` uses the whole tile as the window: the tile then meets
   every limit by itself, whatever surrounds it.
 - **KLayout** `met_min_ca_density.lydrc` (the maxima as minimum clear area over the boundary 235/4 that the
@@ -21,18 +21,19 @@ band around the winding and the 252 µm hollow centre is filled with small isola
 L and Q is not modelled (not in PEX either, see below).
 
 `digitunebank drc dco2g4 --cell tile` generates the tile, the fill, runs Magic drc(full) and KLayout
-feol/beol/offgrid on the **filled** tile, and density before and after fill. Measured (this machine):
+feol/beol/offgrid on the **filled** tile, and density before and after fill. Measured (this machine, `make` of
+2026-12-16 12:00, tile of the 338 µm coil, 392.60 × 498.05 µm):
 
 | layer | unfilled % | filled % | kit limits % |
 |---|---|---|---|
-| FOM | 1.1 | 41.6 | 33–57 |
-| poly | 0.6 | 0.6 | (none) |
+| FOM | 1.0 | 42.1 | 33–57 |
+| poly | 0.5 | 0.5 | (none) |
 | li | 0.5 | 41.1 | 35–60 |
-| met1 | 1.4 | 41.3 | 35–60 |
-| met2 | 1.0 | 41.4 | 35–60 |
-| met3 | 5.1 | 42.6 | 35–60 |
-| met4 | 17.5 | 51.1 | 35–60 |
-| met5 | 12.9 | 50.6 | 45–76 |
+| met1 | 1.2 | 41.4 | 35–60 |
+| met2 | 0.9 | 41.6 | 35–60 |
+| met3 | 4.6 | 42.6 | 35–60 |
+| met4 | 17.3 | 51.0 | 35–60 |
+| met5 | 13.3 | 48.9 | 45–76 |
 
 Unfilled: 7 density errors (every minimum). Filled: 0 density errors (Magic and KLayout), Magic 0, KLayout 0
 DRC errors. Magic checks fill with the drawn-layer rules (a met1 stub 0.1 µm from a fill square gave met1.2
