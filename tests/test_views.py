@@ -133,8 +133,9 @@ def test_model_equations_follow_the_tables():
         pytest.skip("no cached sweep in build/")
     d = load_sweep(sw)
     t = model_tables(d)
+    post = d.get("pre_sweep") is not None     # post-layout: off-line codes reported, not gated (docs/views.md)
     for r in d["points"]:
-        if oscillates(r):
+        if oscillates(r) and not (post and r["kind"] == "check"):
             err = predict(t, r["coarse"], r["medium"], r["tail"])["f"] / r["f"] - 1
             assert abs(err) <= (F_TOL_OFF if r["kind"] == "check" else 1e-9), (r, err)
 

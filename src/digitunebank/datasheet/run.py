@@ -403,13 +403,18 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
         L += ["", "Band ends (all banks off / all on, tail 31):", "",
               "| source | corner | f max (GHz) | f min (GHz) | core current (mA) |", "|---|---|---|---|---|"] + band
     if ag:
-        L += ["", f"Verilog-A model (`{cmd['agreement']}`): worst |f model − f .tran| "
-              f"{fmt(ag['worst_rel'] * 1e6)} ppm over {len(ag['rows'])} codes, stated tolerance "
-              f"{fmt(ag['tol_rel'] * 1e6)} ppm: **{'PASS' if ag['ok'] else 'FAIL'}**. Tables "
+        n_off = sum(1 for r in ag["rows"] if r.get("kind") == "check")
+        off = ag.get("worst_offline_rel")
+        L += ["", f"Verilog-A model (`{cmd['agreement']}`): worst |f model − f .tran| over every coarse code and the "
+              f"all-on code {fmt(ag['worst_rel'] * 1e6)} ppm, stated tolerance {fmt(ag['tol_rel'] * 1e6)} ppm: "
+              f"**{'PASS' if ag['ok'] else 'FAIL'}**. Tables "
               + ("post-layout: coarse line from the extracted tile's .tran (`check --post-layout`), medium "
-                 "fractions and tail ratios carried over from the pre-layout sweep; compared with the extracted "
-                 "tile's .tran at every coarse code and at the off-line check codes."
+                 "fractions and tail ratios carried over from the pre-layout sweep."
                  if ag.get("post_layout") else "pre-layout (no full post-layout check had run).")]
+        if off is not None:
+            L += ["", f"At {n_off} off-line codes (medium and tail away from the table lines) the worst error is "
+                  f"{fmt(off * 1e6)} ppm" + (": reported, not gated - the tail and medium dependence of the "
+                  "post-layout tables is the pre-layout one (docs/views.md)." if ag.get("post_layout") else ".")]
     lim_dnl = spec["rows"]["coarse_step_dnl"]["limit"].get("max_abs")
     L += ["", "## Coarse step DNL, with and without bit mixing", ""]
     L += img(plots.step_dnl(praw, qraw, lim_dnl, png_dir / "step_dnl.png"), "step DNL",
