@@ -194,7 +194,7 @@ def test_datasheet_from_synthetic_results(inputs, tmp_path):
     assert fmt(max(pre["raw"]["tail_tt_27_1v80"]["inl"], key=abs)) in lines[("tail_dac_inl", "tt_27_1v80")]
     # hand analysis, views, LEF, start-up, area
     assert "| L (nH) | 5.432 |" in md and "| 18.23 | 339.9 | 3.142 |" in md and "| 5.358 |" in md
-    assert "287.7 ppm over 12 codes" in md
+    assert "all-on code 287.7 ppm" in md
     assert "size 321.987 × 456.789 µm" in md and "`cb[0:31]` | 32 | INPUT" in md and "`vss` | 1 | INOUT | GROUND" in md
     st = _section(md, "Start-up")
     assert "True, 3.081, 0.6581" in st and "True, 4.432, 0.5543" in st and "2.612 **PASS**" in st
