@@ -26,14 +26,12 @@ from .sweep import load_sweep, oscillates
 
 def post_coarse_line(v: dict) -> dict | None:
     """{coarse: {f, amp, idd}} from the full post-layout check, or None when it has not run (all codes needed)."""
-    mj = build_dir(v) / "check_post" / "measured.json"
-    if not mj.exists():
-        return None
-    d = json.loads(mj.read_text()).get("raw", {}).get("dnl_tt_27_1v80_mix")
+    from .run import post_check_rows
+    rows = post_check_rows(v)
     nc = v["tuning_dac"]["coarse_units"]
-    if not d or list(d["codes"]) != list(range(nc + 1)) or "amp" not in d:
+    if not all((c, 0, 31) in rows for c in range(nc + 1)):
         return None
-    return {c: dict(f=f, amp=a, idd=i) for c, f, a, i in zip(d["codes"], d["f"], d["amp"], d["idd"])}
+    return {c: {k: rows[(c, 0, 31)][k] for k in ("f", "amp", "idd")} for c in range(nc + 1)}
 
 
 def run_post_checks(v: dict, codes: list, log=print) -> dict:

@@ -21,7 +21,7 @@ from .sweep import default_sweep_path, load_sweep, oscillates, run_sweep
 from .symbol import netlist_bench, write_bench, write_symbol
 from .veriloga import compile_va, run_model, view_dir, write_va
 
-F_TOL_REL = 5e-4      # model vs transistor-level .tran, relative, every code compared (stated in docs/views.md)
+F_TOL_REL = 5e-4      # model vs transistor-level .tran, relative, coarse codes + all-on code (docs/views.md)
 F_TOL_OFF = 5e-4      # the same at the sweep's off-line check codes (separable-model error), pre-layout tables
 A_TOL_REL = 0.03      # amplitude and supply current, relative
 
