@@ -4,8 +4,8 @@ Every number here was printed by `digitunebank analyze dco2g4` (writes `build/dc
 names another command. Kit models: `libs.tech/combined/sky130.lib.spice` (tt/ss/ff, `tt_mm` for mismatch).
 
 ## Chosen sizes and why
-(The tank below is milestone 1's. After extraction it was revised - coil outer 325 µm, pair finger 2.4 µm, no fixed
-MIM, wiring allowance 0.30 pF - for the reasons written beside each value in `variants/dco2g4.yaml` and in the
+(The tank below is milestone 1's. After extraction it was revised - coil outer 338 µm, pair finger 2.0 µm (2.4 µm tried and backed out), no fixed
+MIM, wiring allowance 0.29 pF - for the reasons written beside each value in `variants/dco2g4.yaml` and in the
 README's "After extraction"; the spec limits were not changed.)
 | block | choice | why |
 |---|---|---|
