@@ -34,18 +34,34 @@ def post_coarse_line(v: dict) -> dict | None:
     return {c: {k: rows[(c, 0, 31)][k] for k in ("f", "amp", "idd")} for c in range(nc + 1)}
 
 
-def run_post_checks(v: dict, codes: list, log=print) -> dict:
-    """Fresh .tran of the extracted tile (tt, bit mixing) at `codes`: {(c, m, t): row}."""
+def run_post_checks(v: dict, codes: list, old: Path | None = None, log=print) -> tuple:
+    """.tran of the extracted tile (tt, bit mixing) at `codes`: ({(c, m, t): row}, extraction sha). Rows of an
+    earlier post sweep file `old` made from the same layout and variant are reused, not re-simulated."""
+    import hashlib
     from .. import netlist
     from ..benches.freq import run_codes
     from ..postlayout import F_GUESS, extracted
-    netlist.post_layout(extracted(v, log))
+    subst = extracted(v, log)
+    # key: the layout extracted (Magic's R-network node numbering differs run to run, so not the netlist text;
+    # .mag timestamps dropped) and the variant (spiral model, bench settings)
+    h = hashlib.sha1(json.dumps(v, sort_keys=True, default=str).encode())
+    for f in sorted((build_dir(v) / "tile").glob("*.mag")):
+        h.update("".join(ln for ln in f.read_text().splitlines(True) if not ln.startswith("timestamp")).encode())
+    sha = h.hexdigest()[:16]
+    if old and Path(old).exists():
+        d = load_sweep(old)
+        if d.get("post_sha") == sha:
+            rows = {(r["coarse"], r["medium"], r["tail"]): r for r in d["points"] if r["kind"] == "check"}
+            if all(tuple(c) in rows for c in codes):
+                log(f"[views] post-layout check codes reused from {Path(old).name} (same layout and variant)")
+                return rows, sha
+    netlist.post_layout(subst)
     try:
         rows = run_codes(v, "tt_27_1v80", codes, build_dir(v) / "views" / "post_check", None, False, True,
                          log=log, f_guess=F_GUESS)
     finally:
         netlist.post_layout(None)
-    return {(r["coarse"], r["medium"], r["tail"]): r for r in rows}
+    return {(r["coarse"], r["medium"], r["tail"]): r for r in rows}, sha
 
 
 def post_sweep(v: dict, pre_path: Path, out: Path | None = None, log=print) -> Path | None:
@@ -84,7 +100,8 @@ def post_sweep(v: dict, pre_path: Path, out: Path | None = None, log=print) -> P
         if r["kind"] != "check":
             new.append(r)
     checks = [(r["coarse"], r["medium"], r["tail"]) for r in pts if r["kind"] == "check"]
-    got = run_post_checks(v, checks, log)
+    out = Path(out) if out else Path(pre_path).with_name("sweep_post.json")
+    got, sha = run_post_checks(v, checks, out, log)
     for key in checks:
         g = got[key]
         new.append(dict(kind="check", coarse=key[0], medium=key[1], tail=key[2], f=g["f"], amp=g["amp"],
@@ -92,7 +109,6 @@ def post_sweep(v: dict, pre_path: Path, out: Path | None = None, log=print) -> P
                         origin="post-layout .tran (extracted tile)"))
     doc = dict(pre, source="post-layout: coarse line .tran of the extracted tile (check --post-layout), medium "
                "fractions and tail ratios carried over from the pre-layout sweep", points=new,
-               pre_sweep=str(Path(pre_path).name))
-    out = Path(out) if out else Path(pre_path).with_name("sweep_post.json")
+               pre_sweep=str(Path(pre_path).name), post_sha=sha)
     out.write_text(json.dumps(doc, indent=1, default=float))
     return out
