@@ -56,6 +56,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
                                                       set(rows["band_covers_centre"]["corners"]))
     coarse = list(range(nc + 1)) if not short else list(range(nc // 2 - 1, nc // 2 + 2))
     st_corners = rows["startup_margin"]["corners"] if not short else ["ss_125_1v62"]
+    dnl_corners = rows["coarse_step_dnl"]["corners"] if not short else ["tt_27_1v80"]
     ana = analyze(v, lambda *a: None)
     with ThreadPoolExecutor(4) as ex:   # pre-layout measured margin first, before the netlists switch
         pre = {c: ex.submit(run_tank_loss, v, c, out / "margin_pre", ana["startup"][c]["gm"]) for c in st_corners}
@@ -64,12 +65,14 @@ def measure_post(v: dict, short=False, log=print) -> dict:
     subst = extracted(v, log)
     netlist.post_layout(subst)
     try:
-        with ThreadPoolExecutor(4) as ex:
+        with ThreadPoolExecutor(8) as ex:   # the ngspice slots, not this pool, bound the load
             band = {c: ex.submit(run_codes, v, c, [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)], out / "band",
                                  log=log, f_guess=F_GUESS) for c in band_corners}
-            dnl = {mix: ex.submit(run_codes, v, "tt_27_1v80", [(k, 0, TAIL_MAX) for k in coarse],
-                                  out / f"dnl_{'mix' if mix else 'nomix'}", None, False, mix, log=log,
-                                  f_guess=F_GUESS) for mix in ((True,) if short else (True, False))}
+            # with mixing (the tile) at every spec corner of the row; without (the extracted no-mixing DAC) at tt
+            dnl = {(c, mix): ex.submit(run_codes, v, c, [(k, 0, TAIL_MAX) for k in coarse],
+                                       out / f"dnl_{'mix' if mix else 'nomix'}", None, False, mix, log=log,
+                                       f_guess=F_GUESS)
+                   for c in dnl_corners for mix in ((True, False) if c == "tt_27_1v80" and not short else (True,))}
             tail = {c: ex.submit(run_tail_dac, v, c, out / "tail") for c in rows["tail_dac_dnl"]["corners"]
                     if not short or c in SHORT_CORNERS}
             margin = {c: ex.submit(run_tank_loss, v, c, out / "margin", ana["startup"][c]["gm"]) for c in st_corners}
@@ -77,18 +80,18 @@ def measure_post(v: dict, short=False, log=print) -> dict:
                       for c in st_corners if c.startswith("ss") and not short}
             for c, f in band.items():
                 band_rows(meas, raw, c, *f.result())
-            for mix, f in dnl.items():
+            for (c, mix), f in dnl.items():
                 res = f.result()
                 fr = [x["f"] for x in res]
                 d = step_dnl(fr)
-                raw[f"dnl_tt_27_1v80_{'mix' if mix else 'nomix'}"] = {    # amp/idd: the Verilog-A coarse line
+                raw[f"dnl_{c}_{'mix' if mix else 'nomix'}"] = {    # tt amp/idd: the Verilog-A coarse line
                     "codes": coarse, "f": fr, "dnl": d, "amp": [x.get("amp") for x in res],
                     "idd": [x.get("idd") for x in res]}
-                log(f"[post] step DNL tt {'mixing (tile)' if mix else 'no mixing (extracted DAC)'}: "
+                log(f"[post] step DNL {c} {'mixing (tile)' if mix else 'no mixing (extracted DAC)'}: "
                     + " ".join(f"{x:+.4f}" for x in d))
                 if mix:
-                    meas["coarse_step_dnl"]["tt_27_1v80"] = max(d, key=abs)
-                    meas["coarse_monotonic"]["tt_27_1v80"] = bool(np.all(np.diff(fr) < 0))
+                    meas["coarse_step_dnl"][c] = max(d, key=abs)
+                    meas["coarse_monotonic"][c] = bool(np.all(np.diff(fr) < 0))
             for c, f in tail.items():
                 r = f.result()
                 meas["tail_dac_dnl"][c] = max(r["dnl"], key=abs)
