@@ -133,9 +133,8 @@ def test_model_equations_follow_the_tables():
         pytest.skip("no cached sweep in build/")
     d = load_sweep(sw)
     t = model_tables(d)
-    post = d.get("pre_sweep") is not None     # post-layout: off-line codes reported, not gated (docs/views.md)
-    for r in d["points"]:
-        if oscillates(r) and not (post and r["kind"] == "check"):
+    for r in d["points"]:                     # pre- or post-layout: every point measured on the same netlist
+        if oscillates(r):
             err = predict(t, r["coarse"], r["medium"], r["tail"])["f"] / r["f"] - 1
             assert abs(err) <= (F_TOL_OFF if r["kind"] == "check" else 1e-9), (r, err)
 
@@ -155,3 +154,54 @@ def test_xschem_netlists_bench_with_the_symbol(tmp_path):
     assert inst, net
     assert inst.group(1).split() == top_pins() + ["dtb_dco"]
     assert ".subckt dtb_dco " not in net        # the symbol does not emit an empty subcircuit
+
+
+def test_post_sweep_takes_every_table_point_from_the_extracted_tile():
+    """post_sweep (synthetic inputs, no simulation): the coarse line is the post-layout check's, every other
+    point (medium, tail, off-line) the extracted tile's .tran from the views cache; only the common mode is the
+    pre-layout sweep's. A cache of another layout is not used."""
+    import copy
+    import json
+    from digitunebank.postlayout import F_GUESS
+    from digitunebank.views.post import cached_post_points, layout_sha, post_sweep
+    from digitunebank.views.sweep import sweep_points
+    v = copy.deepcopy(V)
+    v["name"] = "dco2g4_test_post_sweep"
+    shutil.rmtree(build_dir(v))
+    d = build_dir(v)
+    (d / "views").mkdir()
+    (d / "check_post").mkdir()
+    pts = sweep_points(v)
+
+    def row(kind, c, m, t, f, tag):
+        return dict(kind=kind, coarse=c, medium=m, tail=t, f=f, amp=0.5 + tag, idd=1e-3 * (1 + tag),
+                    vcm=1.0 + tag, amp_end=0.5 + tag)
+    pre = [row(k, c, m, t, 2.5e9 - 1e7 * c - 1e6 * m + 1e5 * t, 0.0) for k, c, m, t in pts]
+    (d / "views" / "sweep_pre.json").write_text(json.dumps(dict(corner="tt_27_1v80", source="pre", points=pre)))
+    band = [dict(coarse=c, medium=0, tail=31, f=2.4e9 - 2e7 * c, amp=0.9, idd=3e-3)
+            for c in range(v["tuning_dac"]["coarse_units"] + 1)]
+    (d / "check_post" / "measured.json").write_text(json.dumps({"raw": {"band_tt_27_1v80": band}}))
+    post = [row(k, c, m, t, 2.3e9 + 1e5 * t - 1e6 * m - 2e7 * c, 0.2) for k, c, m, t in pts if k != "coarse"]
+    cache = d / "views" / "sweep_post_tran.json"
+    cache.write_text(json.dumps(dict(netlist_sha=layout_sha(v), f_guess=F_GUESS, points=post)))
+    got = json.loads(post_sweep(v, d / "views" / "sweep_pre.json", log=lambda *a: None).read_text())["points"]
+    want = {(r["coarse"], r["medium"], r["tail"]): r for r in post}
+    for r in got:
+        key = (r["coarse"], r["medium"], r["tail"])
+        if r["kind"] == "coarse":
+            assert (r["f"], r["amp"]) == (band[r["coarse"]]["f"], 0.9), r
+        else:
+            assert (r["f"], r["amp"], r["idd"]) == (want[key]["f"], 0.7, want[key]["idd"]), r
+        assert r["vcm"] == 1.0 and "derived" not in r, r
+    keys = list(want)
+    assert cached_post_points(v, keys) is not None
+    # a run that failed is never reused, nor a cache of another layout (the key moves with the tile's .mag)
+    bad = json.loads(cache.read_text())
+    bad["points"][0]["error"] = "ngspice exit 1"
+    cache.write_text(json.dumps(bad))
+    assert cached_post_points(v, keys) is None
+    cache.write_text(json.dumps(dict(netlist_sha=layout_sha(v), f_guess=F_GUESS, points=post)))
+    (d / "tile").mkdir()
+    (d / "tile" / "dtb_dco.mag").write_text("magic\ntech sky130A\n")
+    assert cached_post_points(v, keys) is None
+    shutil.rmtree(d)

@@ -408,13 +408,14 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
         L += ["", f"Verilog-A model (`{cmd['agreement']}`): worst |f model − f .tran| over every coarse code and the "
               f"all-on code {fmt(ag['worst_rel'] * 1e6)} ppm, stated tolerance {fmt(ag['tol_rel'] * 1e6)} ppm: "
               f"**{'PASS' if ag['ok'] else 'FAIL'}**. Tables "
-              + ("post-layout: coarse line from the extracted tile's .tran (`check --post-layout`), medium "
-                 "fractions and tail ratios carried over from the pre-layout sweep."
-                 if ag.get("post_layout") else "pre-layout (no full post-layout check had run).")]
+              + ("post-layout: every frequency, amplitude and current is a .tran of the extracted tile (coarse "
+                 "line from `check --post-layout`, medium and tail lines from `views`); the common mode is the "
+                 "pre-layout one." if ag.get("post_layout") else "pre-layout (no full post-layout check had run).")]
         if off is not None:
+            tol_off = ag.get("tol_offline_rel", ag["tol_rel"])
             L += ["", f"At {n_off} off-line codes (medium and tail away from the table lines) the worst error is "
-                  f"{fmt(off * 1e6)} ppm" + (": reported, not gated - the tail and medium dependence of the "
-                  "post-layout tables is the pre-layout one (docs/views.md)." if ag.get("post_layout") else ".")]
+                  f"{fmt(off * 1e6)} ppm, stated tolerance {fmt(tol_off * 1e6)} ppm: "
+                  f"**{'PASS' if off <= tol_off else 'FAIL'}**."]
     lim_dnl = spec["rows"]["coarse_step_dnl"]["limit"].get("max_abs")
     L += ["", "## Coarse step DNL, with and without bit mixing", ""]
     L += img(plots.step_dnl(praw, qraw, lim_dnl, png_dir / "step_dnl.png"), "step DNL",

@@ -1,27 +1,26 @@
-"""Post-layout tables for the Verilog-A model, without a second 39-point extracted sweep.
+"""Post-layout tables for the Verilog-A model: every frequency, amplitude and supply current the model's tables
+hold is a .tran of the extracted tile (tt, bit mixing); no line is carried over from the pre-layout sweep.
 
-    post_sweep(v, pre_path, out=None) -> Path   a sweep file (sweep.py's format) whose tables are post-layout
+    post_sweep(v, pre_path, out=None) -> Path   a sweep file (sweep.py's format) of the extracted tile
 
-What is measured on the extracted tile and what is carried over (stated in the .va header and docs/views.md):
-  * coarse line (every coarse code, medium 0, tail 31; frequency, amplitude, supply current): the post-layout
-    .tran of `digitunebank check --post-layout` (build/<v>/check_post/measured.json, bit mixing, tt). These are
-    the model's absolute frequencies.
-  * medium line (as a fraction of a coarse step) and tail lines (ratios to tail 31), and the common mode: from the
-    pre-layout sweep, re-expressed on the post-layout coarse line. They are relative quantities of the same bank
-    and mirror; the extraction moves them far less than it moves the absolute frequency.
-  * check codes (off both lines): fresh .tran of the extracted tile. They validate the carried-over parts and are
-    never used by the tables.
+Where each point comes from (stated in the .va header and docs/views.md):
+  * coarse line (every coarse code, medium 0, tail 31): the post-layout .tran of `digitunebank check
+    --post-layout` (build/<v>/check_post/measured.json) - the same runs, not simulated twice;
+  * medium line, tail lines and the off-line check codes: .tran of the extracted tile run here
+    (sweep.run_sweep on the extracted netlist, the check's measurement window), kept in
+    build/<v>/views/sweep_post_tran.json and reused while the layout and the variant are unchanged;
+  * the output common mode only is carried over from the pre-layout sweep (the check's deck does not measure
+    it; the model's frequency, amplitude and current do not depend on it).
 """
 from __future__ import annotations
 
 import copy
+import hashlib
 import json
 from pathlib import Path
 
-import numpy as np
-
 from ..variant import build_dir
-from .sweep import load_sweep, oscillates
+from .sweep import load_sweep, run_sweep
 
 
 def post_coarse_line(v: dict) -> dict | None:
@@ -34,34 +33,52 @@ def post_coarse_line(v: dict) -> dict | None:
     return {c: {k: rows[(c, 0, 31)][k] for k in ("f", "amp", "idd")} for c in range(nc + 1)}
 
 
-def run_post_checks(v: dict, codes: list, old: Path | None = None, log=print) -> tuple:
-    """.tran of the extracted tile (tt, bit mixing) at `codes`: ({(c, m, t): row}, extraction sha). Rows of an
-    earlier post sweep file `old` made from the same layout and variant are reused, not re-simulated."""
-    import hashlib
-    from .. import netlist
-    from ..benches.freq import run_codes
-    from ..postlayout import F_GUESS, extracted
-    subst = extracted(v, log)
-    # key: the layout extracted (Magic's R-network node numbering differs run to run, so not the netlist text;
-    # .mag timestamps dropped) and the variant (spiral model, bench settings)
+def layout_sha(v: dict) -> str:
+    """Key of the extracted layout: the tile's .mag files (timestamps dropped) and the variant. Not the netlist
+    text: Magic numbers the R-network nodes differently on every run."""
     h = hashlib.sha1(json.dumps(v, sort_keys=True, default=str).encode())
     for f in sorted((build_dir(v) / "tile").glob("*.mag")):
         h.update("".join(ln for ln in f.read_text().splitlines(True) if not ln.startswith("timestamp")).encode())
-    sha = h.hexdigest()[:16]
-    if old and Path(old).exists():
-        d = load_sweep(old)
-        if d.get("post_sha") == sha:
-            rows = {(r["coarse"], r["medium"], r["tail"]): r for r in d["points"] if r["kind"] == "check"}
-            if all(tuple(c) in rows for c in codes):
-                log(f"[views] post-layout check codes reused from {Path(old).name} (same layout and variant)")
-                return rows, sha
-    netlist.post_layout(subst)
+    return h.hexdigest()[:16]
+
+
+def cached_post_points(v: dict, keys: list) -> dict | None:
+    """{(c, m, t): row} from build/<v>/views/sweep_post_tran.json if it holds every key, ran without error, of
+    this layout and variant with the check's measurement window; None otherwise."""
+    from ..postlayout import F_GUESS
+    out = build_dir(v) / "views" / "sweep_post_tran.json"
+    if not out.exists():
+        return None
+    d = load_sweep(out)
+    rows = {(r["coarse"], r["medium"], r["tail"]): r for r in d["points"]}
+    if (d.get("netlist_sha") != layout_sha(v) or d.get("f_guess") != F_GUESS
+            or not all(k in rows and not rows[k].get("error") for k in keys)):
+        return None
+    return {k: rows[k] for k in keys}
+
+
+def run_post_points(v: dict, pts: list, log=print) -> dict:
+    """.tran of the extracted tile (tt, bit mixing) at sweep points [(kind, c, m, t)]: {(c, m, t): row}.
+    Reused from build/<v>/views/sweep_post_tran.json when the layout and variant are unchanged."""
+    from .. import netlist
+    from ..netlists import write_dco
+    from ..postlayout import F_GUESS, extracted
+    out = build_dir(v) / "views" / "sweep_post_tran.json"
+    keys = [(c, m, t) for _, c, m, t in pts]
+    got = cached_post_points(v, keys)
+    if got is not None:
+        log(f"[views] {len(keys)} extracted-tile .tran reused from {out.name} (same layout and variant)")
+        return got
+    netlist.post_layout(extracted(v, log))
     try:
-        rows = run_codes(v, "tt_27_1v80", codes, build_dir(v) / "views" / "post_check", None, False, True,
-                         log=log, f_guess=F_GUESS)
+        net = write_dco(v, out.parent / "post_tran", None, False, True)
     finally:
         netlist.post_layout(None)
-    return {(r["coarse"], r["medium"], r["tail"]): r for r in rows}, sha
+    log(f"[views] {len(keys)} .tran of the extracted tile (medium line, tail lines, off-line codes)")
+    run_sweep(v, out, netlist=net, points=pts, sha=layout_sha(v), f_guess=F_GUESS, log=log,
+              label="extracted tile .tran (benches/freq.freq_deck, bit mixing on, tt)")
+    rows = {(r["coarse"], r["medium"], r["tail"]): r for r in load_sweep(out)["points"]}
+    return {k: rows[k] for k in keys}
 
 
 def post_sweep(v: dict, pre_path: Path, out: Path | None = None, log=print) -> Path | None:
@@ -72,43 +89,22 @@ def post_sweep(v: dict, pre_path: Path, out: Path | None = None, log=print) -> P
         return None
     pre = load_sweep(pre_path)
     pts = pre["points"]
-    by_c = {r["coarse"]: r for r in pts if r["kind"] == "coarse"}
-    cx = sorted(by_c)
-    y_pre = [1.0 / by_c[c]["f"] ** 2 for c in cx]
-    y_post = [1.0 / line[c]["f"] ** 2 for c in cx]
+    rest = [(r["kind"], r["coarse"], r["medium"], r["tail"]) for r in pts if r["kind"] != "coarse"]
+    got = run_post_points(v, rest, log)
     new = []
     for r in pts:
-        r = copy.deepcopy(r)
-        c = r["coarse"]
-        base_pre = by_c[c]
+        r = copy.deepcopy(r)          # keeps the pre-layout common mode (vcm), the one carried-over quantity
+        key = (r["coarse"], r["medium"], r["tail"])
         if r["kind"] == "coarse":
-            r.update(f=line[c]["f"], amp=line[c]["amp"], idd=line[c]["idd"], origin="post-layout check .tran")
-        elif r["kind"] == "medium" and oscillates(r):
-            # same fraction of a coarse step on the post-layout coarse line
-            x = float(np.interp(1.0 / r["f"] ** 2, y_pre, cx))
-            r.update(f=float(np.interp(x, cx, y_post)) ** -0.5, origin="pre-layout fraction on post-layout line",
-                     derived=True)
-        elif r["kind"] == "tail":
-            k = line[c]
-            if r["f"] is not None:
-                r["f"] = r["f"] / base_pre["f"] * k["f"]
-            if r["amp"] is not None:
-                r["amp"] = r["amp"] / base_pre["amp"] * k["amp"]
-            if r["idd"] is not None:
-                r["idd"] = r["idd"] / base_pre["idd"] * k["idd"]
-            r.update(origin="pre-layout ratio to tail 31 on post-layout line", derived=True)
-        if r["kind"] != "check":
-            new.append(r)
-    checks = [(r["coarse"], r["medium"], r["tail"]) for r in pts if r["kind"] == "check"]
+            r.update(line[r["coarse"]], amp_end=None, origin="post-layout check .tran (extracted tile)")
+        else:
+            g = got[key]
+            r.update({k: g.get(k) for k in ("f", "amp", "idd", "amp_end", "seconds")},
+                     origin="views .tran (extracted tile)")
+        new.append(r)
     out = Path(out) if out else Path(pre_path).with_name("sweep_post.json")
-    got, sha = run_post_checks(v, checks, out, log)
-    for key in checks:
-        g = got[key]
-        new.append(dict(kind="check", coarse=key[0], medium=key[1], tail=key[2], f=g["f"], amp=g["amp"],
-                        idd=g["idd"], vcm=None, amp_end=None, seconds=g.get("seconds"),
-                        origin="post-layout .tran (extracted tile)"))
-    doc = dict(pre, source="post-layout: coarse line .tran of the extracted tile (check --post-layout), medium "
-               "fractions and tail ratios carried over from the pre-layout sweep", points=new,
-               pre_sweep=str(Path(pre_path).name), post_sha=sha)
+    doc = dict(pre, source="post-layout: .tran of the extracted tile (coarse line from check --post-layout, "
+               "medium and tail lines and check codes from views); common mode from the pre-layout sweep",
+               points=new, pre_sweep=str(Path(pre_path).name), post_sha=layout_sha(v))
     out.write_text(json.dumps(doc, indent=1, default=float))
     return out

@@ -22,7 +22,7 @@ from .symbol import netlist_bench, write_bench, write_symbol
 from .veriloga import compile_va, run_model, view_dir, write_va
 
 F_TOL_REL = 5e-4      # model vs transistor-level .tran, relative, coarse codes + all-on code (docs/views.md)
-F_TOL_OFF = 5e-4      # the same at the sweep's off-line check codes (separable-model error), pre-layout tables
+F_TOL_OFF = 5e-4      # the same at the sweep's off-line check codes (separable-model error)
 A_TOL_REL = 0.03      # amplitude and supply current, relative
 
 
@@ -135,22 +135,19 @@ def views_all(v: dict, source=None, log=print) -> dict:
     for r in ag["rows"]:
         log(f"[views] model c{r['code'][0]} m{r['code'][1]} t{r['code'][2]}: f model {r['f_model'] / 1e9:.5f} GHz"
             f", .tran {r['f_tran'] / 1e9:.5f} GHz ({r['origin']}), error {r['err_rel'] * 1e6:+.0f} ppm")
-    # the stated criterion: every coarse code and the all-on code. The off-line codes measure what the
-    # separable model misses; with post-layout tables their tail/medium parts are carried over from the
-    # pre-layout sweep, and their error is reported, not gated (docs/views.md)
+    # the stated criterion: every coarse code and the all-on code; the off-line codes measure what the separable
+    # model misses (its tables are measured on the same netlist: the extracted tile, or the schematic)
     line = [r for r in ag["rows"] if tuple(r["code"]) not in checks]
     off = [r for r in ag["rows"] if tuple(r["code"]) in checks]
     ag["worst_rel"] = max(abs(r["err_rel"]) for r in line)
     ag["worst_offline_rel"] = max((abs(r["err_rel"]) for r in off), default=None)
-    ag["ok"] = ag["worst_rel"] <= F_TOL_REL and not missing
-    if not ag["post_layout"] and ag["worst_offline_rel"] is not None:
-        ag["ok"] = ag["ok"] and ag["worst_offline_rel"] <= F_TOL_OFF   # pre-layout: all measured, all gated
+    ag["tol_offline_rel"] = F_TOL_OFF
+    ag["ok"] = (ag["worst_rel"] <= F_TOL_REL and not missing
+                and (ag["worst_offline_rel"] is None or ag["worst_offline_rel"] <= F_TOL_OFF))
     log(f"[views] Verilog-A {va.name}: worst |error| over the coarse codes and the all-on code "
-        f"{ag['worst_rel'] * 1e6:.0f} ppm, tolerance {F_TOL_REL * 1e6:.0f} ppm: {'PASS' if ag['ok'] else 'FAIL'}")
-    if off:
-        log(f"[views] off-line codes: worst |error| {ag['worst_offline_rel'] * 1e6:.0f} ppm ("
-            + ("reported, not gated: post-layout tables carry the pre-layout tail and medium lines"
-               if ag["post_layout"] else f"tolerance {F_TOL_OFF * 1e6:.0f} ppm") + ")")
+        f"{ag['worst_rel'] * 1e6:.0f} ppm (tolerance {F_TOL_REL * 1e6:.0f} ppm)"
+        + (f", at {len(off)} off-line codes {ag['worst_offline_rel'] * 1e6:.0f} ppm (tolerance "
+           f"{F_TOL_OFF * 1e6:.0f} ppm)" if off else "") + f": {'PASS' if ag['ok'] else 'FAIL'}")
     (build_dir(v) / "views" / "agreement.json").write_text(json.dumps(ag, indent=1, default=str))
     out["va"] = dict(path=str(va), **{k: ag[k] for k in ("worst_rel", "worst_offline_rel", "tol_rel", "ok")})
     # 3. xschem symbol

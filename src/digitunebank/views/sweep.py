@@ -1,5 +1,5 @@
-"""Transistor-level (pre-layout) sweep that feeds the Verilog-A model's tables; views/post.py turns it into the
-post-layout sweep file (same format) once `check --post-layout` has measured the extracted tile's coarse line.
+"""Transistor-level sweep that feeds the Verilog-A model's tables: the pre-layout top, or (views/post.py) the
+extracted tile once `check --post-layout` has measured its coarse line, in the same format.
 
 Bench: benches/freq.freq_deck (the .tran of the check: 1 ps step, 8 ns skipped, 12 ns measured, 0.2 V kick),
 the DCO top with bit mixing and the pre-layout position error model (as the check's step-DNL sweep), plus
@@ -61,40 +61,46 @@ def _extra(deck: str) -> str:
 
 
 def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, workers: int | None = None, netlist=None,
-              label: str | None = None, log=print) -> Path:
-    """Run the sweep (two ngspice at a time by default) and write it as JSON; returns its path.
+              label: str | None = None, log=print, points: list | None = None, sha: str | None = None,
+              f_guess: float = 2.4e9) -> Path:
+    """Run the sweep (as many ngspice as the slots take) and write it as JSON; returns its path.
 
     netlist: None for the pre-layout top (write_dco, mixing on, error model), or (netlist path, spiral model
     path, subcircuit name) of another netlist with the top's pin order (e.g. post-layout extraction); label
-    says in the file what it was. Points of an earlier run of the same netlist text are reused."""
+    says in the file what it was. points: a subset of sweep_points(v) (default all). Points of an earlier run
+    with the same key are reused: the netlist text, or `sha` where the text is not stable (Magic numbers
+    extracted nodes differently run to run). f_guess sizes the measurement window (freq_deck)."""
     out = Path(out) if out else default_sweep_path(v)
     work = out.parent / f"sweep_{corner_name}"
+    if netlist is not None:      # decks beside the netlist they include by name
+        work = Path(netlist[0]).parent
     if netlist is None:
         net, sp, name = write_dco(v, work, None, True, True)
         label = label or "pre-layout .tran (benches/freq.freq_deck, bit mixing on, pre-layout error model)"
     else:
         net, sp, name = netlist
         label = label or f"{name} .tran (benches/freq.freq_deck)"
-    sha = hashlib.sha1((Path(net).read_text() + Path(sp).read_text()).encode()).hexdigest()[:16]
-    pts = sweep_points(v)
+    sha = sha or hashlib.sha1((Path(net).read_text() + Path(sp).read_text()).encode()).hexdigest()[:16]
+    pts = points if points is not None else sweep_points(v)
     t0 = time.time()
     cached = {}
     if out.exists():    # reuse points of an earlier run of the same netlist and corner
         old = load_sweep(out)
-        if old.get("corner") == corner_name and old.get("netlist_sha") == sha and old.get("step_s") == 1e-12:
-            cached = {(r["coarse"], r["medium"], r["tail"]): r for r in old["points"]}
+        if (old.get("corner") == corner_name and old.get("netlist_sha") == sha and old.get("step_s") == 1e-12
+                and old.get("f_guess", 2.4e9) == f_guess):
+            cached = {(r["coarse"], r["medium"], r["tail"]): r for r in old["points"] if not r.get("error")}
 
     def one(p):
         kind, c, m, t = p
         if (c, m, t) in cached:
             return dict(cached[(c, m, t)], kind=kind)
-        deck = _extra(freq_deck(v, corner_name, net, sp, name, c, m, t))
+        deck = _extra(freq_deck(v, corner_name, net, sp, name, c, m, t, f_guess=f_guess))
         try:
             r = run_deck(deck, work / f"sw_c{c}_m{m}_t{t}.sp")
             vals = {k: r.values.get(k) for k in ("f", "amp", "idd", "vcm", "amp_end")}
             sec = r.seconds
-        except SimError as exc:
-            vals, sec = dict(f=None, amp=None, idd=None, vcm=None, amp_end=None), 0.0
+        except SimError as exc:     # kept as not oscillating, never reused from the cache
+            vals, sec = dict(f=None, amp=None, idd=None, vcm=None, amp_end=None, error=str(exc)[:200]), 0.0
             log(f"[views] sweep c{c} m{m} t{t}: {exc}")
         if not oscillates(vals):
             vals["f"] = None          # no oscillation measured
@@ -105,7 +111,7 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
     with ThreadPoolExecutor(workers or len(pts)) as ex:   # None: as many as the ngspice slots take (DTB_JOBS)
         rows = list(ex.map(one, pts))
     doc = dict(variant=v["name"], corner=corner_name, source=label, netlist=name, netlist_sha=sha, step_s=1e-12,
-               seconds=round(time.time() - t0, 1), points=rows)
+               f_guess=f_guess, seconds=round(time.time() - t0, 1), points=rows)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(doc, indent=1))
     return out
