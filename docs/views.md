@@ -27,46 +27,39 @@ into `build/` and run in ngspice through OSDI (`osdi <file>` in the bench direct
 typed: `veriloga.write_va(v, source=...)`.
 
 **Tables after extraction** (`views/post.py`, used when a full `check --post-layout` has run, as in `make`):
-- the coarse line (coarse 0..8, medium 0, tail 31: frequency, amplitude, supply current) is the extracted tile's
-  `.tran` from `check --post-layout` (`build/dco2g4/check_post/measured.json`, tt, bit mixing): the model's
-  absolute frequencies are post-layout;
-- the medium line (each medium code as a fraction of a coarse step), the tail lines (ratios to tail 31) and the
-  common mode are carried over from the pre-layout sweep and re-expressed on the post-layout coarse line;
-- three off-line codes are simulated fresh on the extracted tile to measure what that costs.
+every frequency, amplitude and supply current in the model's tables is a `.tran` of the extracted tile (tt,
+bit mixing, the check's measurement window):
+- the coarse line (coarse 0..8, medium 0, tail 31) is taken from `check --post-layout`
+  (`build/dco2g4/check_post/measured.json`): the same runs, not simulated twice;
+- the medium line, the tail lines and the three off-line check codes (30 points) are simulated by `views` on the
+  extracted tile (`sweep.run_sweep` on the extracted netlist) and kept in `build/dco2g4/views/sweep_post_tran.json`,
+  keyed on the tile's `.mag` files and the variant (Magic numbers the extracted nodes differently on every run,
+  so the netlist text cannot be the key); a run that failed is never reused;
+- only the output common mode is carried over from the pre-layout sweep (the check's deck does not measure it).
+Until 2026-12-16 the medium and tail lines were carried over from the pre-layout sweep; at (7, 1, 12) that gave
++4680 ppm against the extracted tile (the frequency falls more with the tail code after extraction), which is why
+they are now measured.
+
 The pre-layout sweep `build/dco2g4/views/sweep_pre.json` (`sweep.run_sweep`: the check's `.tran` deck
 `benches/freq.freq_deck`, 1 ps step, 8 ns skipped, 12 ns measured, DCO top with bit mixing and the pre-layout error
 model, tt 27 °C 1.8 V, plus common mode and the amplitude of the last 2 ns) has 39 points: coarse 0..8 (medium 0,
 tail 31); medium 1..4 at coarse 4; tail 0, 2, 4, 8, …, 28 at coarse 4 and tail 4..28 at coarse 0 and 8; three
-off-line check codes that no table uses. A full post-layout sweep (39 extracted `.tran`, 5-20 min each here) is
-not run.
+off-line check codes that no table uses. The post-layout sweep `sweep_post.json` has the same 39 points (9 from
+the post-layout check, 30 run by `views`).
 
 Model: inputs are bits against vdd/2. Effective coarse code x = n(cb high)/4 + the medium code's fraction of a
 coarse step (from the medium line); 1/f² from the coarse line at x (extended one coarse step past code 8 by
 linear extrapolation, for the all-on code), divided by the square of the tail lines' frequency ratio to tail 31
 (interpolated in x between coarse 0, 4 and 8); amplitude, common mode and supply current likewise. Tail codes
-0, 2, 4 did not oscillate in the sweep (amplitude 0 in the model). Outputs are ideal voltage sources
+that did not oscillate in the sweep have amplitude 0 in the model. Outputs are ideal voltage sources
 vcm ± amp/2·sin(2πφ), φ integrated from f on an internal node; supply current is a constant vdd→vss current. Not
 modelled: tank impedance, start-up, phase noise, supply/temperature/corner dependence (one corner).
 
 **Stated tolerance: the model's frequency agrees with the transistor-level `.tran` within 500 ppm (1.2 MHz, a
-tenth of a medium step) at every coarse code (medium 0, tail 31) and at the all-on code (coarse 8, medium 4);
-amplitude and supply current within 3 %.** With pre-layout tables the off-line codes are held to 500 ppm too; with
-post-layout tables they are reported, not gated. Measured (`digitunebank views dco2g4`, 2026-12-16 14:00,
-model vs the extracted tile's `.tran`, same measurement window):
-
-| code (coarse, medium, tail) | f model (GHz) | f .tran, extracted tile (GHz) | error |
-|---|---|---|---|
-| 0..8, 0, 31 (each) | 2.61452 … 2.24281 | 2.61452 … 2.24281 | 0 ppm (table points) |
-| 8, 4, 31 (all on, extrapolated) | 2.20496 | 2.20438 | +263 ppm |
-| 2, 2, 31 (off-line) | 2.48328 | 2.48336 | −32 ppm |
-| 6, 3, 20 (off-line) | 2.29267 | 2.29169 | +428 ppm |
-| 7, 1, 12 (off-line) | 2.25833 | 2.24781 | **+4680 ppm** |
-
-At the table points the agreement is by construction; what the test guards there is that the committed model
-still matches the extracted layout as it is now. **Known limitation:** at low tail codes (tail 12, amplitude
-0.37 V) the frequency after extraction falls 0.47 % more than the pre-layout tail line says (pre-layout tables
-gave +310 ppm at the same code): the tail dependence must be measured post-layout too (the tail lines, 21
-extracted `.tran`) before the model is used below tail ~20.
+tenth of a medium step) at every coarse code (medium 0, tail 31), at the all-on code (coarse 8, medium 4) and at
+the off-line check codes; amplitude and supply current within 3 %.** The transistor level is the extracted tile
+for post-layout tables and the schematic for pre-layout ones. Measured figures: the datasheet
+(`docs/datasheet_dco2g4.md`, section *Frequency vs code*), from `build/dco2g4/views/agreement.json`.
 
 ### xschem symbol (`views/dco2g4/dtb_dco.sym`)
 `type=primitive` (emits `x<name> outp outn vdd vss cb0..cb31 mb0..mb3 itail0..itail4 dtb_dco`, no empty
@@ -81,7 +74,7 @@ the committed model against the transistor level: with post-layout tables agains
 rows in `build/` (every coarse code and the all-on code after a full `check --post-layout`; in `make test` the
 short one, run earlier by `tests/test_postlayout.py`: coarse 0, 3, 4, 5 and the all-on code), with pre-layout
 tables against the views sweep or the check's rows (fresh runs otherwise); its pins, its regeneration from the
-cached sweep, its Python form at the table points (and at the off-line codes for pre-layout tables); the symbol's
+cached sweep, its Python form at the table points and the off-line codes; the composition of the post-layout sweep (synthetic inputs) and its cache key; the symbol's
 pins against the top netlist, the xschem bench.
 
 ### For the datasheet
