@@ -13,12 +13,13 @@ The model (a behavioural view, not part of any signed-off block):
     the fraction of a coarse step that gives the same 1/f^2 on the coarse line (so a medium step follows the
     local slope of the coarse line). Partial coarse units (n_cb not a multiple of 4) interpolate.
   * frequency: 1/f^2 = Yc(x) from the coarse line (medium 0, tail 31), times rf(x, tail)^-2, the tail lines'
-    frequency ratio to tail 31 measured at coarse 0, Nc/2 and Nc and interpolated in x between them.
+    frequency ratio to tail 31 measured at coarse 0, Nc/2 and Nc, quadratic in x through the three lines.
   * amplitude (differential peak) amp_c(x) * ra(x, tail); common mode vcm_c(x) + dvcm(x, tail); supply
     current idd_c(x) * ri(x, tail). Tail codes that did not oscillate have ra = 0.
   * outp/outn = vcm +/- amp/2 sin(2 pi phi), phi integrated from f on an internal node (code changes keep phase);
     outputs are ideal voltage sources (no tank impedance, no start-up transient, no phase noise); supply
-    current is a constant current vdd -> vss. Tables are linear interpolation, clamped at the ends; the coarse
+    current is a constant current vdd -> vss. Tables are linear interpolation, clamped at the ends (across the
+    tail lines: quadratic, x clamped); the coarse
     line is extended one coarse step past code Nc by linear extrapolation (all medium cells on at coarse Nc).
   * valid at the sweep's corner only (tt 27 C 1.8 V).
 """
@@ -28,6 +29,8 @@ import os
 import shutil
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 from ..benches.freq import T_MEAS, T_SKIP, code_bits
 from ..ngspice import run_deck
@@ -106,12 +109,38 @@ def predict(t: dict, coarse: float, medium: int, tail: int) -> dict:
     """The model's equations in Python (same tables as the .va): f, amp, idd for a code."""
     x = coarse + _interp(medium, t["medium_x"], t["medium_frac"])
     ks = sorted(t["tail_lines"])
+    w = _across_weights(x, ks)
     def line(q):
-        vals = [_interp(tail, t["tail_lines"][k]["x"], t["tail_lines"][k][q]) for k in ks]
-        return _interp(x, ks, vals) if len(ks) > 1 else vals[0]
+        return sum(wk * _interp(tail, t["tail_lines"][k]["x"], t["tail_lines"][k][q]) for wk, k in zip(w, ks))
     f = line("rf") / _interp(x, t["coarse_x"], t["coarse_y"]) ** 0.5
     return dict(f=f, amp=_interp(x, t["coarse_x"], t["coarse_amp"]) * line("ra"),
                 idd=_interp(x, t["coarse_x"], t["coarse_idd"]) * line("idd"))
+
+
+def _across_weights(x: float, ks: list) -> list:
+    """Weights of the tail lines at coarse codes ks for effective code x: quadratic (Lagrange) through three lines,
+    linear between two; x clamped to the lines' range. The tail ratio curves with x (at tail 20 it goes +1.7 %,
+    +0.5 %, -0.2 % at coarse 0, 4, 8 on the extracted tile): linear interpolation between the lines was off by
+    up to 570 ppm at the off-line codes, quadratic by under 100 (pre- and post-layout sweeps)."""
+    x = min(max(x, ks[0]), ks[-1])
+    if len(ks) == 1:
+        return [1.0]
+    if len(ks) != 3:
+        return [float(np.interp(x, ks, [1.0 if j == i else 0.0 for j in range(len(ks))])) for i in range(len(ks))]
+    return [np.prod([(x - ks[j]) / (ks[i] - ks[j]) for j in range(3) if j != i]) for i in range(3)]
+
+
+def _across_va(ks: list) -> str:
+    """Verilog-A for the weights lw_i of _across_weights (x clamped into xq)."""
+    s = f"    xq = min(max(x, {ks[0]:.10g}), {ks[-1]:.10g});\n"
+    if len(ks) == 1:
+        return s + "    lw_0 = 1.0;\n"
+    if len(ks) != 3:
+        raise ValueError("the model takes one, or three, tail lines")
+    for i in range(3):
+        terms = [f"(xq - {ks[j]:.10g}) / {ks[i] - ks[j]:.10g}" for j in range(3) if j != i]
+        s += f"    lw_{i} = {' * '.join(terms)};\n"
+    return s
 
 
 def _num(y) -> str:
@@ -162,8 +191,8 @@ def va_text(v: dict, sweep: dict, source_name: str) -> str:
     L.append("  electrical ph;           // phase in cycles")
     ks = sorted(t["tail_lines"])
     tv = [f"{q}_{k}" for q in ("rf", "ra", "it", "dv") for k in ks]
-    L.append("  real vth, ncb, nmb, tail, x, yc, rf, ra, f, ampc, amp, vcmc, dvcm, iddc, idd, ton, mfr, ridd;")
-    L.append(f"  real {', '.join(tv)};")
+    L.append("  real vth, ncb, nmb, tail, x, yc, rf, ra, f, ampc, amp, vcmc, dvcm, iddc, idd, ton, mfr, ridd, xq;")
+    L.append(f"  real {', '.join(tv + [f'lw_{i}' for i in range(len(ks))])};")
     L.append("  analog begin")
     L.append("    vth = 0.5 * V(vdd, vss);")
     L.append("    ncb = " + " + ".join(f"((V({p}, vss) > vth) ? 1 : 0)" for p in cb) + ";")
@@ -185,9 +214,10 @@ def va_text(v: dict, sweep: dict, source_name: str) -> str:
         body += _pwl("tail", tl["x"], tl["ra"], f"ra_{k}")
         body += _pwl("tail", tl["x"], tl["idd"], f"it_{k}")
         body += _pwl("tail", tl["x"], tl["dvcm"], f"dv_{k}")
-    body += "    // between the tail lines: linear in the effective coarse code\n"
+    body += "    // between the tail lines: quadratic (Lagrange) in the effective coarse code, clamped to their range\n"
+    body += _across_va(ks)
     for q, o in (("rf", "rf"), ("ra", "ra"), ("it", "ridd"), ("dv", "dvcm")):
-        body += _pwl("x", ks, [f"{q}_{k}" for k in ks], o)
+        body += f"    {o} = " + " + ".join(f"lw_{i} * {q}_{k}" for i, k in enumerate(ks)) + ";\n"
     L.append(body.rstrip("\n"))
     L.append("    f = rf / sqrt(yc);")
     L.append("    amp = ampc * ra;")
