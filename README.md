@@ -27,18 +27,23 @@ dco2g4`. Output goes to `build/<variant>/` (git-ignored). Options: `--short`, `-
 `make test` ends with a closing table (tests/conftest.py): each stage with its wall time, the spec rows of the short
 pre-layout check and of the short post-layout check with PASS/FAIL and margin, each planted fault with
 CAUGHT/MISSED (from the outcome of the test that plants it; a fault test that fails is MISSED and fails the run),
-and `N passed, N failed`. `.ci/run`'s last run on record (8 cores): 1817 s, 88 passed, 1 failed (a wrong call in
-the post-layout check's area row, fixed since).
+and `N passed, N failed`. `.ci/run` in a fresh clone of `3249788`, 2026-12-16 16:43 (8 cores, shared with the `make` below): 2133 s,
+90 passed, 2 skipped (two views tests that need a full `make`'s build/), 4 xfailed (the kit-coil comparison of
+milestone 1), all 15 planted faults CAUGHT.
 
-**`make` on this machine (8 cores), 2026-12-16 from 11:57:** analyze 19 s, netlist 2 s; pre-layout branch mc
-(40 runs) 2618 s → check 1809 s; layout branch layout 41 s → drc 182 s → lvs 69 s → pex 33 s → check
---post-layout **failed** after 5249 s: one extracted .tran hit the 1800 s timeout. The two branches each
-limited themselves to 8 ngspice, so 16 ran on 8 cores, and the no-mixing DAC was extracted with R on every bit
-line (~26 min per .tran). Both fixed: the ngspice slots are now lock files shared by every process of the checkout
-(`ngspice.py`, tested by `tests/test_ngspice_slots.py`), the timeout is 3600 s, and the tuning DACs get R on their
-tank nets only, as the tile does. The post-layout stage was then run alone (54 min, 28/28 PASS, below), then
-`views` and `datasheet`. So every stage of the main job has passed on the committed design, but not yet in one
-`make` after these fixes; the 20-minute aim is far off (the extracted .tran are 5-20 min each).
+**`make` in a fresh clone, 2026-12-16 16:50-18:27 (8 cores, shared with the test run above for its first 36 min
+and with 30 extracted .tran of the new views code):** job wall time 5780 s. analyze 11 s, netlist 1 s; pre-layout
+branch mc (40 runs) 1564 s → check 3629 s (32/32 PASS); layout branch layout 52 s → drc 188 s → lvs 85 s → pex
+32 s → check --post-layout 5154 s (32/32 PASS); views 249 s **FAIL**, datasheet 9 s: 10 passed, 1 failed. The
+`views` failure was the model, not the tile: with the tail lines now measured on the extracted tile (`views/post.py`,
+commit `55a9aab`, pulled into that clone before its views stage) the off-line code (6, 3, 20) missed the 500 ppm
+tolerance by linear interpolation between the tail lines (+569 ppm). The model now combines the three tail lines
+quadratically in the coarse code (`views/veriloga.py`); `digitunebank views dco2g4` then passed in the same clone
+(off-line codes +4 / +39 / −40 ppm, 19 s with the cached runs) and `digitunebank datasheet dco2g4` regenerated the
+committed datasheet (`--check`: matches its regeneration). So every stage has passed on this design, but one `make`
+of the final commit from a fresh clone has not run end to end. The 20-minute aim is far off: extracted .tran take
+5-10 min each, and the no-mixing comparison (schematic core, extracted no-mixing DAC and extracted tail DAC with R on
+every net) ~25 min each under this load.
 
 ## Where things are
 | what | where |
@@ -82,17 +87,18 @@ by its three pin pads, so none of its geometry is extracted twice; its leads, th
 extracted; the model is attached at the resistance-network node nearest each pin plus a series resistor for the
 lead length Magic prunes (~0.25 ohm per side, 4.4 ohm on the centre tap, printed by `pex`).
 
-`digitunebank check dco2g4 --post-layout`, 2026-12-16 12:53-13:47 (54 min, sharing the machine with a test run):
-**28 rows, 28 PASS** at the spec corners: centre 2.409 GHz (tt; pre 2.406); band and tuning range tt
+`digitunebank check dco2g4 --post-layout`, stage of the `make` above (5154 s, sharing the machine):
+**32 rows, 32 PASS** at the spec corners: centre 2.409 GHz (tt; pre 2.406); band and tuning range tt
 2.204-2.615 GHz 17.02 %, ss -40 °C 2.210-2.653 18.22 %, ss 125 °C 2.195-2.614 17.40 %, ff -40 °C 2.196-2.597
-16.76 %, ff 125 °C 2.175-2.568 16.54 %; step DNL with bit mixing (the tile) ≤ 0.049 LSB, monotonic; core current
-≤ 3.58 mA; start-up margin measured (tank admittance at resonance, `benches/tank_loss.py`) 3.96 / 3.42 / 2.65 at
-tt / ss -40 °C / ss 125 °C (pre 3.18 / 3.27 / 2.77), start-up transients on the extracted tile oscillate at both
-ss corners (t90 2.75 ns cold, 3.22 ns hot); tail DAC (extracted) DNL ≤ 0.055 LSB, INL ≤ 0.060 LSB; tile
-0.1955 mm². Step DNL without bit mixing, the extracted no-mixing DAC in the schematic core: ≤ 0.033 LSB; both are
-dominated by the same smooth ±0.04 LSB trend (amplitude-dependent tank C), the interconnect difference between
-the two layouts is below it. (That comparison's absolute band, 2.04-2.33 GHz, is lower than the tile's because
-the schematic core still carries the wiring allowance: it is a DNL comparison only.)
+16.76 %, ff 125 °C 2.175-2.568 16.54 %; step DNL with bit mixing (the tile) 0.049 / 0.061 / 0.026 LSB at tt /
+ss 125 °C / ff -40 °C, monotonic at each; core current ≤ 3.58 mA; start-up margin measured (tank admittance at
+resonance, `benches/tank_loss.py`) 3.96 / 3.42 / 2.65 at tt / ss -40 °C / ss 125 °C (pre 3.18 / 3.27 / 2.77),
+start-up transients on the extracted tile oscillate at both ss corners (t90 2.75 ns cold, 3.22 ns hot); tail DAC
+(extracted) DNL ≤ 0.055 LSB, INL ≤ 0.060 LSB; tile 0.1955 mm². Step DNL without bit mixing, the extracted
+no-mixing DAC in the schematic core (tt): ≤ 0.033 LSB; both are dominated by the same smooth ±0.04 LSB trend
+(amplitude-dependent tank C), the interconnect difference between the two layouts is below it. (That comparison's
+absolute band is lower than the tile's because the schematic core still carries the wiring allowance: it is a DNL
+comparison only.)
 
 The tank iteration that got here (`variants/dco2g4.yaml` says why beside each value; each step measured
 post-layout before the next):
@@ -146,6 +152,8 @@ The check holds the matching rows at the MC worst case when `build/dco2g4/mc/mc.
 ## Status
 See `docs/milestone1.md` for the sizing and the spec table as confirmed/revised (the tank - coil, pair, fixed MIM,
 wiring allowance - was revised after extraction, see above and the variant file). dco2g4 passes every spec row
-pre-layout (32/32, MC worst case) and after extraction (28/28); the tile is DRC-clean on both decks with fill and
-density, and LVS-clean (unfilled and filled). The Verilog-A model's tables are post-layout for the coarse line
-(`docs/views.md`).
+pre-layout (32/32, MC worst case) and after extraction (32/32); the tile is DRC-clean on both decks with fill and
+density, and LVS-clean (unfilled and filled). The Verilog-A model's frequency, amplitude and current tables are all
+measured on the extracted tile (coarse line from the post-layout check, medium and tail lines from `views`), and it
+agrees with the extracted tile's .tran within 263 ppm at every coarse code and the all-on code and 40 ppm at the
+off-line codes (500 ppm stated; `docs/views.md`).
