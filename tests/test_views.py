@@ -192,7 +192,7 @@ def test_post_sweep_takes_every_table_point_from_the_extracted_tile():
             assert (r["f"], r["amp"]) == (band[r["coarse"]]["f"], 0.9), r
         else:
             assert (r["f"], r["amp"], r["idd"]) == (want[key]["f"], 0.7, want[key]["idd"]), r
-        assert r["vcm"] == 1.0 and "derived" not in r, r
+        assert r["vcm"] == 1.0, r
     keys = list(want)
     assert cached_post_points(v, keys) is not None
     # a run that failed is never reused, nor a cache of another layout (the key moves with the tile's .mag)

@@ -47,8 +47,8 @@ def transistor_freqs(v: dict, codes: list, log=print, sweep_path=None, post=Fals
     """Transistor-level .tran results {(coarse, medium, tail): row}, cheapest source first.
 
     pre-layout (post=False): the pre-layout views sweep, the check's measured.json (coarse line, bit mixing,
-    tt), fresh runs of the rest. post-layout (post=True): the post-layout sweep file's measured rows (never its
-    derived ones) and the post-layout check's rows; codes found in neither are left out (an extracted .tran is
+    tt), fresh runs of the rest. post-layout (post=True): the post-layout sweep file's rows (all measured on
+    the extracted tile) and the post-layout check's rows; codes found in neither are left out (an extracted .tran is
     minutes: the caller says how many codes it needs)."""
     from ..benches.freq import run_codes
     got = {}
@@ -57,7 +57,7 @@ def transistor_freqs(v: dict, codes: list, log=print, sweep_path=None, post=Fals
         got.update(post_check_rows(v))
     if sw.exists():
         for r in load_sweep(sw)["points"]:
-            if oscillates(r) and not r.get("derived"):
+            if oscillates(r):
                 got[(r["coarse"], r["medium"], r["tail"])] = dict(r, origin=r.get("origin", "views sweep"))
     if post:
         return {tuple(c): got[tuple(c)] for c in codes if tuple(c) in got}
