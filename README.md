@@ -30,7 +30,7 @@ CAUGHT/MISSED (from the outcome of the test that plants it; a fault test that fa
 and `N passed, N failed`. `.ci/run` in a fresh clone of `3249788`, 2026-12-16 16:43 (8 cores, shared with the `make` below): 2133 s,
 90 passed, 2 skipped (two views tests that need a full `make`'s build/), 4 xfailed (the kit-coil comparison of
 milestone 1), all 15 planted faults CAUGHT. Of `109ba37` (the views change and the regenerated views), 18:30,
-machine otherwise quiet: 1022 s, 91 passed, 2 skipped, 4 xfailed, 15/15 CAUGHT.
+machine otherwise quiet: 1022 s, 91 passed, 2 skipped, 4 xfailed, 15/15 CAUGHT; of `60529dc`: 822 s, the same counts.
 
 **`make` in a fresh clone, 2026-12-16 16:50-18:27 (8 cores, shared with the test run above for its first 36 min
 and with 30 extracted .tran of the new views code):** job wall time 5780 s. analyze 11 s, netlist 1 s; pre-layout
