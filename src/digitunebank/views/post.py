@@ -105,6 +105,6 @@ def post_sweep(v: dict, pre_path: Path, out: Path | None = None, log=print) -> P
     out = Path(out) if out else Path(pre_path).with_name("sweep_post.json")
     doc = dict(pre, source="post-layout: .tran of the extracted tile (coarse line from check --post-layout, "
                "medium and tail lines and check codes from views); common mode from the pre-layout sweep",
-               points=new, pre_sweep=str(Path(pre_path).name), post_sha=layout_sha(v))
+               points=new, pre_sweep=str(Path(pre_path).name))
     out.write_text(json.dumps(doc, indent=1, default=float))
     return out

@@ -132,6 +132,11 @@ def views_all(v: dict, source=None, log=print) -> dict:
     if missing:      # every coarse code and every check code must have been compared
         ag["ok"] = False
         log(f"[views] no transistor-level .tran for {missing}: model agreement FAIL")
+    # a sweep run that failed (ngspice error) would enter the tables, or drop out of the checks, as a code that
+    # does not oscillate: never a pass
+    failed = [(r["coarse"], r["medium"], r["tail"]) for r in sw["points"] if r.get("error")]
+    if failed:
+        log(f"[views] sweep runs failed at {failed}: model agreement FAIL")
     for r in ag["rows"]:
         log(f"[views] model c{r['code'][0]} m{r['code'][1]} t{r['code'][2]}: f model {r['f_model'] / 1e9:.5f} GHz"
             f", .tran {r['f_tran'] / 1e9:.5f} GHz ({r['origin']}), error {r['err_rel'] * 1e6:+.0f} ppm")
@@ -142,7 +147,7 @@ def views_all(v: dict, source=None, log=print) -> dict:
     ag["worst_rel"] = max(abs(r["err_rel"]) for r in line)
     ag["worst_offline_rel"] = max((abs(r["err_rel"]) for r in off), default=None)
     ag["tol_offline_rel"] = F_TOL_OFF
-    ag["ok"] = (ag["worst_rel"] <= F_TOL_REL and not missing
+    ag["ok"] = (ag["worst_rel"] <= F_TOL_REL and not missing and not failed
                 and (ag["worst_offline_rel"] is None or ag["worst_offline_rel"] <= F_TOL_OFF))
     log(f"[views] Verilog-A {va.name}: worst |error| over the coarse codes and the all-on code "
         f"{ag['worst_rel'] * 1e6:.0f} ppm (tolerance {F_TOL_REL * 1e6:.0f} ppm)"

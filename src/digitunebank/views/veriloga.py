@@ -45,13 +45,11 @@ def view_dir(v: dict) -> Path:
 
 
 def _interp(x, xs, ys):
-    import numpy as np
     return float(np.interp(x, xs, ys))
 
 
 def _inv(y, xs, ys):
     """x where the (monotonic increasing) table ys(xs) reaches y."""
-    import numpy as np
     return float(np.interp(y, ys, xs))
 
 
@@ -118,15 +116,15 @@ def predict(t: dict, coarse: float, medium: int, tail: int) -> dict:
 
 
 def _across_weights(x: float, ks: list) -> list:
-    """Weights of the tail lines at coarse codes ks for effective code x: quadratic (Lagrange) through three lines,
-    linear between two; x clamped to the lines' range. The tail ratio curves with x (at tail 20 it goes +1.7 %,
+    """Weights of the tail lines at coarse codes ks for effective code x: quadratic (Lagrange) through three lines
+    (one line: itself); x clamped to the lines' range. The tail ratio curves with x (at tail 20 it goes +1.7 %,
     +0.5 %, -0.2 % at coarse 0, 4, 8 on the extracted tile): linear interpolation between the lines was off by
     up to 570 ppm at the off-line codes, quadratic by under 100 (pre- and post-layout sweeps)."""
     x = min(max(x, ks[0]), ks[-1])
     if len(ks) == 1:
         return [1.0]
     if len(ks) != 3:
-        return [float(np.interp(x, ks, [1.0 if j == i else 0.0 for j in range(len(ks))])) for i in range(len(ks))]
+        raise ValueError("the model takes one, or three, tail lines")
     return [np.prod([(x - ks[j]) / (ks[i] - ks[j]) for j in range(3) if j != i]) for i in range(3)]
 
 
