@@ -1,13 +1,34 @@
-"""Shared fixtures and the closing table of `make test` (issue 8): stage wall times, spec rows with PASS/FAIL
-and margin (recorded by the check tests through the `closing` fixture), planted faults CAUGHT/MISSED (from
-the outcome of the test that plants each one), and a last line `N passed, N failed`."""
+"""Shared fixtures and the closing table of `make test`: stage wall times, spec rows with PASS/FAIL and margin
+(recorded by the check tests through the `closing` fixture), planted faults CAUGHT/MISSED (from the outcome of
+the test that plants each one), every gate's just-past case (CAUGHT/MISSED) and just-inside case, the list of
+figures not yet met (spec/unmet.yaml), and a last line `N passed, N failed`.
+
+Nothing is skipped or xfailed: a skipped or xfailed test counts as failed and fails the run (a figure not yet
+met belongs in spec/unmet.yaml). Each run builds into a root of its own ($DTB_BUILD, a fresh temporary folder),
+never into the checkout's build/ that `make` and the datasheet read."""
+import os
 import re
+import tempfile
 import time
 from collections import defaultdict
+from pathlib import Path
 
 import pytest
+import yaml
 
-from digitunebank.variant import load_variant
+# before any stage runs: this run's own build root (ngspice slots live in it too)
+RUN_ROOT = Path(tempfile.mkdtemp(prefix="dtb-tests-"))
+os.environ["DTB_BUILD"] = str(RUN_ROOT)
+os.environ.pop("DTB_SLOT_DIR", None)
+
+from digitunebank.unmet import format_rows, load_unmet  # noqa: E402
+from digitunebank.variant import load_variant  # noqa: E402
+
+# gate -> what it holds; every gate needs a collected case just past its limit ("past", must fail the gate)
+# and one just inside ("inside", must pass): tests mark them with @pytest.mark.gate(name, side)
+GATES = yaml.safe_load((Path(__file__).parent / "cases" / "gates.yaml").read_text())["gates"]
+GATES.update({f"spec: {row}": "spec/dco.yaml limit through check.judge"
+              for row in yaml.safe_load((Path(__file__).parents[1] / "spec" / "dco.yaml").read_text())["rows"]})
 
 # test module -> stage of the flow it exercises
 STAGES = {
@@ -44,7 +65,13 @@ FAULTS = {
 }
 
 _ROW = re.compile(r"^(\S+)\s+(\S+)\s+.*\s(PASS|FAIL)\s")
-_state = {"stage_s": defaultdict(float), "outcome": {}, "rows": [], "t0": time.time()}
+_state = {"stage_s": defaultdict(float), "outcome": {}, "rows": [], "t0": time.time(), "gate_items": {},
+          "not_run": []}
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "gate(name, side): a case just past ('past') or just inside ('inside') "
+                                       "the limit of gate `name` (tests/cases/gates.yaml)")
 
 
 @pytest.fixture(scope="session")
@@ -69,6 +96,8 @@ def _key(nodeid: str) -> str:
 def pytest_runtest_logreport(report):
     mod = _key(report.nodeid).split(".py")[0]
     _state["stage_s"][mod] += report.duration
+    if report.skipped or hasattr(report, "wasxfail"):     # never a pass: the run fails (pytest_sessionfinish)
+        _state["not_run"].append(_key(report.nodeid))
     if report.when == "call" or report.outcome != "passed":
         prev = _state["outcome"].get(_key(report.nodeid))
         if prev != "failed":
@@ -91,10 +120,26 @@ def pytest_terminal_summary(terminalreporter):
         o = _state["outcome"].get(node)
         verdict = {"passed": "CAUGHT", "failed": "MISSED"}.get(o, "NOT RUN")
         tr.write_line(f"  {fault:40s} {check:24s} {verdict}")
+    tr.write_line("gates: a case just past each limit (must fail the gate) and one just inside (must pass)")
+    for node, (name, side) in sorted(_state["gate_items"].items(), key=lambda kv: kv[1]):
+        o = _state["outcome"].get(node)
+        ok = {"passed": "CAUGHT" if side == "past" else "PASSES", "failed": "MISSED" if side == "past" else "FAILS"}
+        tr.write_line(f"  {name:44s} {side:6s} {ok.get(o, 'NOT RUN'):8s} {node.split('::', 1)[-1]}")
+    if _state["not_run"]:
+        tr.write_line(f"skipped or xfailed (each counts as failed): {', '.join(_state['not_run'])}")
+    tr.write_line(f"build root of this run: {RUN_ROOT}")
     st = tr.stats
     n_pass = len(st.get("passed", []))
-    n_fail = len(st.get("failed", [])) + len(st.get("error", []))
+    n_fail = len(st.get("failed", [])) + len(st.get("error", [])) + len(_state["not_run"])
     tr.write_line(f"{n_pass} passed, {n_fail} failed")
+    tr.section("figures not yet met (spec/unmet.yaml)")
+    for ln in format_rows(load_unmet()).splitlines():
+        tr.write_line(ln)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if _state["not_run"] and session.exitstatus == 0:
+        session.exitstatus = 1
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -104,3 +149,19 @@ def pytest_collection_modifyitems(session, config, items):
     lost = [k for k in FAULTS if k.split("::")[0] in mods and k not in ids and not config.getoption("-k")]
     if lost:
         raise pytest.UsageError(f"fault tests named in conftest.FAULTS not collected: {lost}")
+    have = defaultdict(set)
+    for i in items:
+        for m in i.iter_markers("gate"):
+            name, side = m.args
+            if name not in GATES or side not in ("past", "inside"):
+                raise pytest.UsageError(f"{i.nodeid}: gate({name!r}, {side!r}) is not in tests/cases/gates.yaml "
+                                        "or side is not past | inside")
+            _state["gate_items"][_key(i.nodeid)] = (name, side)
+            have[name].add(side)
+    whole = not config.getoption("-k") and all(Path(a).resolve() == Path(__file__).parent.resolve()
+                                               for a in config.args)
+    if whole:   # the whole suite: every gate has both cases
+        short = [f"{g} ({', '.join(sorted({'past', 'inside'} - have[g]))})" for g in GATES
+                 if have[g] != {"past", "inside"}]
+        if short:
+            raise pytest.UsageError(f"gates without a just-past and a just-inside case: {short}")

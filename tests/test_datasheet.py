@@ -236,7 +236,7 @@ def test_layout_render_and_area(inputs, tmp_path):
                       "c.shapes(ly.layer(72, 20)).insert(pya.Box(0, 0, 123450, 234560))\n"
                       "c.shapes(ly.layer(68, 20)).insert(pya.Box(1000, 1000, 5000, 5000))\n"
                       f"ly.write('{gds}')\n")
-    subprocess.run(["klayout", "-b", "-r", str(script)], check=True, capture_output=True, timeout=120)
+    subprocess.run(["klayout", "-b", "-r", str(script)], check=True, capture_output=True)
     v = load_variant("dco2g4")
     md_path = tmp_path / "ds.md"
     r = generate(v, dict(inputs, gds=gds), md_path, tmp_path / "ds")

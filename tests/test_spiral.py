@@ -54,7 +54,7 @@ def kit_results(tmp_path_factory):
                     f"echo RESULT L_{tag}{i} $&lv", f"echo RESULT Q_{tag}{i} $&qv"]
     deck = "\n".join(lines + ctl + [".endc", ".end", ""])
     names = [f"{q}_{t}{i}" for i in range(len(KIT)) for t in ("kit", "own") for q in ("L", "Q")]
-    return run_deck(deck, tmp_path_factory.mktemp("spiral") / "kit_coils.sp", timeout=60,
+    return run_deck(deck, tmp_path_factory.mktemp("spiral") / "kit_coils.sp",
                     expect=tuple(names))
 
 

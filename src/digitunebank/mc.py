@@ -90,9 +90,9 @@ def _reference(ex, v, c, cc, out, net, sp, name, step, t_meas, t_skip):
     tails = (TAIL,) + TAIL_SENS
     cs = [[(k, 0, tc) for k in cc] for tc in tails]
     ss = ex.submit(run_mc_session, v, c, sum(cs, []), [], [0], out, net, sp, name, "nom_ss", step, False, None,
-                   t_meas, 3600, t_skip)
+                   t_meas, t_skip)
     tr = [ex.submit(run_mc_session, v, c, [], [(k, 0, tc) for tc in tails], [0], out, net, sp, name,
-                    f"nom_tran_c{k}", step, False, None, t_meas, 3600, t_skip) for k in cc]
+                    f"nom_tran_c{k}", step, False, None, t_meas, t_skip) for k in cc]
     n = len(cc)
     d = ss.result()["draws"][0]
     f_ss = [d["ss"][j * n:(j + 1) * n] for j in range(len(tails))]
@@ -212,7 +212,7 @@ def run_mc(v: dict, runs: int = 40, seed: int = 1, corners=CORNERS, log=_print, 
         for (c, fl) in jobs:
             for j, ch in enumerate(chunks):
                 f = ex.submit(run_mc_session, v, c, codes, [codes[i] for i in tran_idx], ch, out / fl, *nets[fl],
-                              f"{fl}_{j}", step, True, reference[f"{c}/{fl}"]["f_ss"], t_meas, 7200, t_skip)
+                              f"{fl}_{j}", step, True, reference[f"{c}/{fl}"]["f_ss"], t_meas, t_skip)
                 fut[f] = (c, fl, j, ch)
         done = {}
         draws = {}

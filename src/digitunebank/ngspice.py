@@ -17,20 +17,31 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)")
-N_JOBS = int(os.environ.get("DTB_JOBS", os.cpu_count() or 2))
-# one ngspice per core across every thread (benches nest thread pools) and every process (`signoff` runs its
-# pre- and post-layout branches as two processes: with a per-process limit they ran 2x oversubscribed and an
-# extracted .tran hit the timeout). The slots are N lock files; flock is released by the kernel if a process dies.
-_SLOT_DIR = Path(os.environ.get("DTB_SLOT_DIR", Path(__file__).resolve().parents[2] / "build" / ".ngspice_slots"))
-TIMEOUT = 3600     # s per deck: an extracted-tile .tran is 3-14 min, a healthy pre-layout one under a minute
+
+
+def cores() -> int:
+    """Cores this process may run on (its affinity mask, not the machine's count); DTB_JOBS overrides."""
+    return int(os.environ.get("DTB_JOBS") or len(os.sched_getaffinity(0)))
+
+
+N_JOBS = cores()
+
+
+def _slot_dir() -> Path:
+    # one ngspice per core across every thread (benches nest thread pools) and every process (`signoff` runs its
+    # pre- and post-layout branches as two processes: with a per-process limit they ran 2x oversubscribed). The
+    # slots are N lock files in the build root (each test run has its own); flock is released if a process dies.
+    from .variant import build_root
+    return Path(os.environ.get("DTB_SLOT_DIR") or build_root() / ".ngspice_slots")
 
 
 @contextmanager
 def _slot():
-    _SLOT_DIR.mkdir(parents=True, exist_ok=True)
+    d = _slot_dir()
+    d.mkdir(parents=True, exist_ok=True)
     while True:
         for i in range(N_JOBS):
-            fd = os.open(_SLOT_DIR / f"slot{i}", os.O_CREAT | os.O_RDWR, 0o644)
+            fd = os.open(d / f"slot{i}", os.O_CREAT | os.O_RDWR, 0o644)
             try:
                 fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
@@ -59,7 +70,11 @@ def pdk_root() -> Path:
 def model_lib() -> Path:
     """The kit's combined model library (loads ~3x faster than libs.tech/ngspice's)."""
     pdk = os.environ.get("PDK", "sky130A")
-    return pdk_root() / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+    lib = pdk_root() / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not lib.is_file():
+        raise SimError(f"kit '{pdk}': no model library {lib.relative_to(pdk_root())} under $PDK_ROOT "
+                       "(this generator targets sky130A)")
+    return lib
 
 
 def lib_line(section: str) -> str:
@@ -80,7 +95,7 @@ class SimResult:
         return self.values[name]
 
 
-def run_deck(text: str, path: Path, timeout: float = TIMEOUT, expect: tuple = ()) -> SimResult:
+def run_deck(text: str, path: Path, expect: tuple = ()) -> SimResult:
     """Write `text` to `path`, run ngspice -b on it, return the RESULT values.
 
     Raises SimError when ngspice fails or an expected measurement is missing."""
@@ -96,16 +111,14 @@ def run_deck(text: str, path: Path, timeout: float = TIMEOUT, expect: tuple = ()
     if not init.exists():
         init.write_text("set num_threads=1\n")
     with _slot():
-        return _run(path, timeout, expect)
+        return _run(path, expect)
 
 
-def _run(path: Path, timeout: float, expect: tuple) -> SimResult:
+def _run(path: Path, expect: tuple) -> SimResult:
     t0 = time.time()
-    try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimError(f"{path.name}: ngspice timed out after {timeout} s") from exc
+    # no wall-clock limit: a deck's work is bounded by its simulated time and step, not by how loaded the machine is
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     log = proc.stdout + "\n" + proc.stderr
     path.with_suffix(".log").write_text(log)
     res = SimResult(deck=path, seconds=time.time() - t0, log=log)
@@ -130,5 +143,5 @@ def run_many(jobs: list, workers: int | None = None) -> list:
     """Run (text, path, expect) jobs in parallel, one ngspice per core."""
     workers = workers or N_JOBS
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = [ex.submit(run_deck, t, p, TIMEOUT, e) for (t, p, e) in jobs]
+        futs = [ex.submit(run_deck, t, p, e) for (t, p, e) in jobs]
         return [f.result() for f in futs]

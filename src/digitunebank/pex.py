@@ -146,7 +146,7 @@ def extract(v: dict, cell: str, mag: Path, search: list, flatten: list, spiral_u
     tcl += "select top cell\n" + EXTRACT.format(out=f"{cell}_ext.spice",
                                                     include="".join(f"extresist include {n}\n" for n in include or ()))
     t0 = time.time()
-    run_magic(tcl, out, "pex", timeout=1800)
+    run_magic(tcl, out, "pex")
     text = (out / f"{cell}_ext.spice").read_text()
     ports, body = _split_subckt(text, cell)
     extra = []

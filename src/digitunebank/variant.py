@@ -1,6 +1,7 @@
 """Load and validate a variant file: one clear error naming key, value and allowed range; nothing written."""
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 import yaml
@@ -143,7 +144,13 @@ def load_variant(name_or_path: str) -> dict:
     return validate(tree, path.name)
 
 
+def build_root() -> Path:
+    """Where every stage writes: `build/` of the checkout, or $DTB_BUILD (the test suite gives each run a root of
+    its own, so `make test` never writes into the build/ that `make` and the datasheet read)."""
+    return Path(os.environ.get("DTB_BUILD") or ROOT / "build")
+
+
 def build_dir(v: dict) -> Path:
-    d = ROOT / "build" / v["name"]
+    d = build_root() / v["name"]
     d.mkdir(parents=True, exist_ok=True)
     return d

@@ -85,7 +85,7 @@ def small_signal(v: dict, corner_name: str, codes: list, out_dir: Path, fault=No
     out_dir = Path(out_dir)
     net, sp, name = write_dco(v, out_dir, fault, error_model, mixing)
     deck = fast_deck(v, corner_name, net, sp, name, codes)
-    r = run_deck(deck, out_dir / f"fastfreq_{corner_name}.sp", timeout=900,
+    r = run_deck(deck, out_dir / f"fastfreq_{corner_name}.sp",
                  expect=tuple(f"f_{i}" for i in range(len(codes))))
     return [r.get(f"f_{i}") for i in range(len(codes))], r.seconds
 

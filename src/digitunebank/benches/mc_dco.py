@@ -149,13 +149,13 @@ def mc_deck(v: dict, corner_name: str, netlist: Path, spiral: Path, name: str, s
 
 def run_mc_session(v: dict, corner_name: str, ss_codes: list, tran_codes: list, seeds: list, out_dir: Path,
                    netlist: Path, spiral: Path, name: str, tag: str, step: float = 1e-12, mm: bool = True,
-                   near: list | None = None, t_meas: float = T_MEAS, timeout: float = 3600,
+                   near: list | None = None, t_meas: float = T_MEAS,
                    t_skip: float = T_SKIP) -> dict:
     """One session; returns {seed: {"ss": [f per ss code], "iop": [op tail current per ss code],
     "tran": [f per tran code]}} and the wall time."""
     deck = mc_deck(v, corner_name, netlist, spiral, name, ss_codes, tran_codes, seeds, step, mm, near, t_meas=t_meas,
                    t_skip=t_skip)
-    r = run_deck(deck, Path(out_dir) / f"mc_{tag}_{corner_name}.sp", timeout=timeout)
+    r = run_deck(deck, Path(out_dir) / f"mc_{tag}_{corner_name}.sp")
     draws = {}
     for s in seeds:
         try:

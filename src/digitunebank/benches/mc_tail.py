@@ -38,7 +38,7 @@ def run_mc_tail(v: dict, corner_name: str, seeds: list, out_dir: Path, vout: flo
         mod = tail_dac(params_from_variant(v))
         net = write_spice(mod, out_dir / f"{mod.name}.spice")
     deck = mc_tail_deck(v, corner_name, net.name, mod, seeds, vout)
-    r = run_deck(deck, out_dir / f"mc_tail_{corner_name}.cir", timeout=1800)
+    r = run_deck(deck, out_dir / f"mc_tail_{corner_name}.cir")
     draws = {}
     for s in seeds:
         cur = [r.get(f"i_{k}_s{s}") for k in range(2 ** BITS)]

@@ -144,7 +144,7 @@ def run_startup(v: dict, corner_name: str, out_dir, fault=None, save_plot=None, 
                        tstop=f"{T_STOP:.4g}", dat=dat, tfin=f"{T_STOP - T_FINAL:.4g}")
     log(f"[sim] start-up  {name} @ {corner_name}: coarse {cc} medium {mc} tail {tc}, .ic kick {KICK * 1e3:g} mV diff, "
         f"maxstep {STEP * 1e12:.0f} ps, {T_STOP * 1e9:.0f} ns")
-    res = run_deck(deck, out_dir / f"{tag}.sp", timeout=1200, expect=("done",))
+    res = run_deck(deck, out_dir / f"{tag}.sp", expect=("done",))
     try:
         data = np.loadtxt(out_dir / dat)
     except (OSError, ValueError) as exc:

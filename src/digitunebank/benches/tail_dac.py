@@ -54,7 +54,7 @@ def run_tail_dac(v: dict, corner_name: str, out_dir, fault: str | None = None, v
     net = write_spice(mod, out_dir / f"{mod.name}.spice")
     text = deck_text(mod, net.name, c.process, c.temp_c, c.vdd, vout)
     codes = list(range(2 ** BITS))
-    res = run_deck(text, out_dir / f"tail_dac_{mod.name}_{c.name}.cir", timeout=300,
+    res = run_deck(text, out_dir / f"tail_dac_{mod.name}_{c.name}.cir",
                    expect=tuple(f"i_{k}" for k in codes))
     currents = [res.get(f"i_{k}") for k in codes]
     return dict(codes=codes, currents=currents, **linearity(currents))

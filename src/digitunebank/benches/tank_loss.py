@@ -47,7 +47,7 @@ def run_tank_loss(v: dict, corner_name: str, out_dir, gm: float, fault=None) -> 
                        spiral=sp.name, netlist=net.name, temp=c.temp_c, vdd=c.vdd,
                        drivers="\n".join(f"v{p} {p} 0 {c.vdd if b else 0}" for p, b in bits.items()),
                        pins=" ".join(bits))
-    r = run_deck(deck, out_dir / f"tankloss_{name}_{corner_name}.sp", timeout=900, expect=("f0", "gnet"))
+    r = run_deck(deck, out_dir / f"tankloss_{name}_{corner_name}.sp", expect=("f0", "gnet"))
     g_tank = r.get("gnet") + gm / 2
     return {"f0": r.get("f0"), "gnet": r.get("gnet"), "g_tank": g_tank,
             "margin": (gm / 2) / g_tank if g_tank > 0 else float("inf"), "seconds": r.seconds}

@@ -189,7 +189,7 @@ def render_layout(gds: Path, png: Path, lyp: Path | None = None, width: int = 40
         proc = subprocess.run(["klayout", "-b", "-r", str(script), "-rd", f"gds={Path(gds).resolve()}",
                                "-rd", f"lyp={lyp or ''}", "-rd", f"png={png}", "-rd", f"w={width}",
                                "-rd", f"h={width}", "-rd", f"js={js}"],
-                              capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
         if proc.returncode != 0 or not js.exists():
             raise RuntimeError(f"KLayout render failed: {proc.stderr[-500:]}")
         box = json.loads(js.read_text())
@@ -198,7 +198,7 @@ def render_layout(gds: Path, png: Path, lyp: Path | None = None, width: int = 40
             subprocess.run(["klayout", "-b", "-r", str(script), "-rd", f"gds={Path(gds).resolve()}",
                             "-rd", f"lyp={lyp or ''}", "-rd", f"png={png}", "-rd", f"w={width}",
                             "-rd", f"h={h}", "-rd", f"js={js}"],
-                           capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL, check=True)
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL, check=True)
         return box
     finally:
         script.unlink(missing_ok=True)

@@ -145,7 +145,7 @@ def generate_fill(gds, top: str, w_um: float, h_um: float, spiral_cell: str = "d
     (d / "fill_cfg.json").write_text(json.dumps(cfg, indent=1))
     (d / "fill.py").write_text(_SCRIPT)
     proc = subprocess.run(["klayout", "-b", "-r", "fill.py", "-rd", f"cfg_path={d / 'fill_cfg.json'}"], cwd=d,
-                          capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (d / "fill.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not (d / "fill.json").exists():
         raise RuntimeError(f"fill failed ({proc.returncode}): {(proc.stdout + proc.stderr)[-2000:]}")

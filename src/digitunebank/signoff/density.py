@@ -65,7 +65,7 @@ def klayout_density(gds, cell: str, out_dir) -> dict:
     deck = libs_tech() / "klayout" / "drc" / "met_min_ca_density.lydrc"
     proc = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
                            "-rd", f"top_cell={cell}", "-rd", f"report={report}"], cwd=out_dir,
-                          capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (out_dir / "klayout_density.log").write_text(log)
     if proc.returncode != 0 or not report.exists():

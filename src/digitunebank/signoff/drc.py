@@ -53,7 +53,7 @@ def klayout_drc(gds, cell: str, out_dir, threads: int = 4) -> dict:
     deck = libs_tech() / "klayout" / "drc" / "sky130A_mr.drc"
     cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={cell}",
            "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"]
-    proc = subprocess.run(cmd, cwd=out_dir, capture_output=True, text=True, timeout=1200, stdin=subprocess.DEVNULL)
+    proc = subprocess.run(cmd, cwd=out_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (out_dir / "klayout_drc.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not report.exists():
         raise RuntimeError(f"klayout DRC failed ({proc.returncode}): {(proc.stdout + proc.stderr)[-2000:]}")

@@ -39,7 +39,7 @@ def lvs(gds_or_mag, cell: str, schematic_spice: str, out_dir) -> dict:
     sch.write_text(schematic_spice)
     report = out_dir / "lvs.out"
     proc = subprocess.run(["netgen", "-batch", "lvs", f"{lay.name} {cell}", f"{sch.name} {cell}", str(SETUP),
-                           report.name], cwd=out_dir, capture_output=True, text=True, timeout=600,
+                           report.name], cwd=out_dir, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (out_dir / "netgen.log").write_text(log)

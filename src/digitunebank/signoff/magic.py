@@ -14,10 +14,14 @@ def pdk_root() -> Path:
 
 
 def libs_tech() -> Path:
-    return pdk_root() / "sky130A" / "libs.tech"
+    pdk = os.environ.get("PDK", "sky130A")
+    d = pdk_root() / pdk / "libs.tech"
+    if not d.is_dir():
+        raise RuntimeError(f"kit '{pdk}': no libs.tech under $PDK_ROOT (this generator targets sky130A)")
+    return d
 
 
-def run_magic(tcl: str, cwd: Path, name: str = "run", timeout: float = 600) -> str:
+def run_magic(tcl: str, cwd: Path, name: str = "run") -> str:
     """Write `tcl` to cwd/<name>.tcl, run it, return stdout+stderr (also kept in <name>.log).
     The script must end in `quit -noprompt`; a non-zero exit raises."""
     cwd = Path(cwd)
@@ -26,7 +30,7 @@ def run_magic(tcl: str, cwd: Path, name: str = "run", timeout: float = 600) -> s
     script.write_text(tcl)
     rc = libs_tech() / "magic" / "sky130A.magicrc"
     proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-                          cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+                          cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     out = proc.stdout + proc.stderr
     (cwd / f"{name}.log").write_text(out)
     if proc.returncode != 0:

@@ -93,7 +93,7 @@ def read_lef(lef: Path, cell: str = CELL) -> dict:
     work.mkdir(parents=True, exist_ok=True)
     (work / "readback.tcl").write_text(_OR_TCL.format(tech=pdk_root() / TECH_LEF, lef=lef, cell=cell))
     proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "readback.tcl"], cwd=work,
-                          capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (work / "readback.log").write_text(proc.stdout + proc.stderr)
     res = {"pins": {}, "size": None, "class": None, "log": proc.stdout + proc.stderr}
     for ln in proc.stdout.splitlines():
@@ -131,7 +131,7 @@ def gds_pins(gds: Path, cell: str = CELL) -> dict:
     script = gds.parent / "gds_pins_klayout.py"
     script.write_text(_KL_PY)
     proc = subprocess.run([shutil.which("klayout") or "klayout", "-b", "-r", str(script), "-rd", f"gds={gds}",
-                           "-rd", f"cell={cell}"], capture_output=True, text=True, timeout=300,
+                           "-rd", f"cell={cell}"], capture_output=True, text=True,
                           env=dict(os.environ, QT_QPA_PLATFORM="offscreen"))
     line = next((ln for ln in proc.stdout.splitlines() if ln.startswith("JSON ")), None)
     if line is None:

@@ -111,8 +111,7 @@ def netlist_bench(sch: Path, sym_dir: Path, out_dir: Path) -> Path:
     rc = out_dir / "xschemrc"
     rc.write_text(f"append XSCHEM_LIBRARY_PATH :{sym_dir}\n")
     proc = subprocess.run([shutil.which("xschem") or "xschem", "--rcfile", str(rc), "-n", "-s", "-q", "-x",
-                           "--netlist_path", str(out_dir), str(sch)], capture_output=True, text=True,
-                          timeout=120, cwd=out_dir, stdin=subprocess.DEVNULL)
+                           "--netlist_path", str(out_dir), str(sch)], capture_output=True, text=True, cwd=out_dir, stdin=subprocess.DEVNULL)
     (out_dir / "xschem.log").write_text(proc.stdout + proc.stderr)
     net = out_dir / (sch.stem + ".spice")
     if not net.exists():

@@ -249,7 +249,7 @@ def compile_va(va: Path, out: Path | None = None) -> Path:
     out = Path(out).resolve() if out else va.with_suffix(".osdi")
     out.parent.mkdir(parents=True, exist_ok=True)
     proc = subprocess.run([shutil.which("openvaf") or "openvaf", str(va), "-o", str(out)], capture_output=True,
-                          text=True, timeout=300)
+                          text=True)
     if proc.returncode != 0 or not out.exists():
         raise RuntimeError(f"openvaf failed on {va}:\n{proc.stdout}{proc.stderr}")
     return out
@@ -303,7 +303,7 @@ def run_model(v: dict, codes: list, osdi: Path, out_dir: Path | None = None, vdd
 
     def one(code):
         c, m, t = code
-        r = run_deck(model_deck(v, c, m, t, vdd), out_dir / f"va_c{c}_m{m}_t{t}.sp", timeout=300)
+        r = run_deck(model_deck(v, c, m, t, vdd), out_dir / f"va_c{c}_m{m}_t{t}.sp")
         return dict(coarse=c, medium=m, tail=t, f=r.values.get("f"), amp=r.values.get("amp"),
                     idd=r.values.get("idd"))
 

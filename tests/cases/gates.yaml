@@ -1,0 +1,19 @@
+# Every gate the project applies besides the spec rows (those are added from spec/dco.yaml as "spec: <row>").
+# Each needs a collected test case just past its limit, marked @pytest.mark.gate(name, "past") (the gate must
+# fail it), and one just inside, @pytest.mark.gate(name, "inside") (the gate must pass it); conftest.py refuses a
+# whole-suite run where one is missing, and the closing table lists each case as CAUGHT / PASSES.
+gates:
+  "lvs: device width":             "netgen (signoff/netgen_setup.tcl): a MOSFET width one grid step (5 nm) off fails; drawn as in the schematic passes"
+  "lvs: metal-resistor tolerance": "netgen: res_generic_m* W/L within 1 %: the spiral's rm5 marker 1.5 % long fails, 0.5 % passes"
+  "drc: spacing, Magic":           "Magic drc(full): a spacing one grid step below the rule fails, exactly at the rule passes"
+  "drc: spacing, KLayout":         "the kit's sky130A_mr.drc: a spacing one grid step below the rule fails, exactly at the rule passes"
+  "density: minimum":              "signoff/density.py (limits of layout/fill.py): a layer just under its minimum density fails, just over passes"
+  "density: maximum":              "signoff/density.py: a layer just over its maximum density fails, just under passes"
+  "views: model frequency":        "views/run.py F_TOL_REL 500 ppm: Verilog-A vs .tran at the coarse codes and the all-on code"
+  "views: model frequency off-line": "views/run.py F_TOL_OFF 500 ppm: at the sweep's off-line check codes"
+  "views: model amplitude and current": "views/run.py A_TOL_REL 3 %: amplitude and supply current of the model vs .tran"
+  "lef: pin and size geometry":    "views/lef.py compare: LEF vs GDS within 1.5 nm"
+  "mc: tracking":                  "mc.py TRACK_TOL_HZ 1 MHz: |f_est - f_tran| at every .tran code of a draw"
+  "mc: anchor agreement":          "mc.py AGREE_TOL_HZ 0.5 MHz: the middle code after the two-anchor map"
+  "spiral: L vs field solver":     "tests/test_spiral.py: the lumped model's series L vs FastHenry within the stated tolerance"
+  "spiral: R vs field solver":     "tests/test_spiral.py: the lumped model's series R vs FastHenry within the stated tolerance"
