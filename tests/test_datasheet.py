@@ -7,7 +7,6 @@ and finds one when an input changes.
 """
 import json
 import re
-import shutil
 
 import numpy as np
 import pytest
@@ -226,7 +225,6 @@ def test_datasheet_without_mc_and_post(inputs, tmp_path):
     assert "Monte Carlo: **not run**" in md and "mc_hist.png" not in {p.name for p in r["pngs"]}
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="KLayout not on PATH")
 def test_layout_render_and_area(inputs, tmp_path):
     """A two-box GDS written by KLayout, rendered by the datasheet; area is its bounding box."""
     import subprocess

@@ -1,6 +1,4 @@
 """Coarse unit layout (four medium cells, four bit lines to the edge): clean on both DRC decks, LVS match."""
-import os
-import shutil
 
 import pytest
 
@@ -11,9 +9,6 @@ from digitunebank.netlist import to_spice
 from digitunebank.signoff import klayout_drc, lvs, magic_drc
 from digitunebank.variant import build_dir, load_variant
 
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-    reason="needs PDK_ROOT and magic, netgen, klayout")
 
 
 @pytest.fixture(scope="module")

@@ -1,7 +1,5 @@
 """Cross-coupled pair layout (2 x m common-centroid checkerboard of guarded units): clean on both DRC decks
 and LVS against a two-nfet cross-coupled Hdl21 module built here (sizes from the variant's `pair`)."""
-import os
-import shutil
 
 import hdl21 as h
 import pytest
@@ -13,9 +11,6 @@ from digitunebank.netlist import to_spice
 from digitunebank.signoff import klayout_drc, lvs, magic_drc
 from digitunebank.variant import build_dir, load_variant
 
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-    reason="needs PDK_ROOT and magic, netgen, klayout")
 
 
 def pair_module(pv: dict) -> h.Module:

@@ -1,8 +1,6 @@
 """Own differential centre-tapped spiral `dtb_spiral` (layout/spiral.py): clean on Magic drc(full) and the
 KLayout deck (feol/beol/offgrid), LVS-clean against the LVS flavour (cells/spiral.py: a chain of res_generic_m5, one per turn half, of the
 rm5-marked W/L, a-ct and ct-b); a planted turn-to-turn short must fail LVS. Runs in ~30 s."""
-import os
-import shutil
 
 import pytest
 
@@ -13,9 +11,6 @@ from digitunebank.netlist import to_spice
 from digitunebank.signoff import klayout_drc, lvs, magic_drc
 from digitunebank.variant import build_dir, load_variant
 
-tools = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-    reason="needs PDK_ROOT and magic, netgen, klayout")
 
 
 @pytest.fixture(scope="module")
@@ -41,24 +36,20 @@ def test_geometry_is_the_model_geometry():
     assert marker_wl(v) == (g.width, 2.0)
 
 
-@tools
 def test_magic_drc_clean(flow):
     assert flow["magic"]["errors"] == 0, flow["magic"]
 
 
-@tools
 def test_klayout_drc_clean(flow):
     assert flow["klayout"]["errors"] == 0, flow["klayout"]
 
 
-@tools
 def test_lvs_match(flow):
     r = flow["lvs"]
     assert r["match"] and r["property_errors"] == 0 and not r["pin_mismatch"], r
     assert flow["sch"].count("sky130_fd_pr__res_generic_m5") == 2 * flow["v"]["spiral"]["turns"]
 
 
-@tools
 def test_planted_short_fails_lvs(flow, tmp_path):
     gds = layout_spiral(flow["v"], tmp_path / "layout", fault="short")
     r = lvs(gds, CELL, flow["sch"], tmp_path / "lvs")

@@ -1,8 +1,6 @@
 """Tail DAC layout: common-centroid mirror array with dummies, switches, inverters and the xhigh_po bias.
 Healthy: clean on both DRC decks and LVS match with no property errors. Each planted fault is caught by the
 check it targets. LVS reference = schematic + one all-vss dummy line (netgen keeps drawn dummies)."""
-import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -16,9 +14,6 @@ from digitunebank.variant import build_dir, load_variant
 
 FAULTS = ["mis_size", "short", "open", "spacing"]
 
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-    reason="needs PDK_ROOT and magic, netgen, klayout")
 
 
 def _flow(v, fault):

@@ -6,8 +6,6 @@ the KLayout deck (feol/beol/offgrid) and the kit's density rules (Magic density 
 check_density.py, KLayout met_min_ca_density.lydrc); the unfilled tile fails density (so the check can
 fail). LVS-clean against tile_schematic(v) (Hdl21, the spiral in its LVS flavour) both unfilled (what PEX
 reads) and filled (fill floating); bounding box within the spec row tile_area <= 0.5 mm2."""
-import os
-import shutil
 
 import pytest
 
@@ -18,9 +16,6 @@ from digitunebank.layout.tuning_dac import check_placement
 from digitunebank.netlist import to_spice
 from digitunebank.variant import build_dir, load_variant
 
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-    reason="needs PDK_ROOT and magic, netgen, klayout")
 
 
 @pytest.fixture(scope="module")

@@ -1,8 +1,6 @@
 """Tuning DAC layout (coarse array from placement.coarse_array + medium bank), bit mixing on and off: clean on
 both DRC decks, LVS match, and every array cell at the row/column and on the bit line the table gives (read
 back from the .mag and the extracted netlist: LVS alone cannot tell interchangeable cells apart)."""
-import os
-import shutil
 
 import pytest
 
@@ -12,9 +10,6 @@ from digitunebank.netlist import to_spice
 from digitunebank.signoff import klayout_drc, lvs, magic_drc
 from digitunebank.variant import build_dir, load_variant
 
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-    reason="needs PDK_ROOT and magic, netgen, klayout")
 
 
 @pytest.fixture(scope="module", params=[True, False], ids=["mixing", "nomix"])

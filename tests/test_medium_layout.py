@@ -1,7 +1,5 @@
 """Medium unit cell layout: clean on both DRC decks and LVS; each planted fault caught by the check it
 targets. All five layouts and their checks run in parallel once per session (~15 s on 8 cores)."""
-import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -15,9 +13,6 @@ from digitunebank.variant import build_dir, load_variant
 CELL = "dtb_medium"
 FAULTS = ["mis_size", "short", "open", "spacing"]
 
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-    reason="needs PDK_ROOT and magic, netgen, klayout")
 
 
 def _flow(v, fault):

@@ -7,8 +7,6 @@ plant_tile_fault), not re-generations; the same faults from the CLI:
   tile_short     met5 bridge outp-outn at the tile edge                  -> LVS mismatch
   tile_open      the tail run (pair sources to tail DAC out) cut          -> LVS mismatch
   tile_spacing   met3 square 0.2 µm from the vss rail                      -> met3.2 on both DRC decks"""
-import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -17,9 +15,6 @@ from digitunebank.layout.run import tile_drc, tile_lvs
 from digitunebank.layout.tile import CELL, TILE_FAULTS, layout_tile, plant_tile_fault, tile_size_um
 from digitunebank.variant import build_dir, load_variant
 
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-    reason="needs PDK_ROOT and magic, netgen, klayout")
 
 
 def _run(v, fault):
