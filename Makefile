@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DTB := $(VENV)/bin/digitunebank
 
-.PHONY: all test bench clean
+.PHONY: all test bench release clean
 
 all: $(DTB)
 	$(DTB) signoff $(VARIANT)
@@ -20,6 +20,11 @@ test: $(DTB)
 
 bench: $(DTB)
 	$(PY) -m digitunebank.bench $(VARIANT)
+
+# A release is tagged only while spec/unmet.yaml is empty; otherwise it is refused with the rows.
+release: $(DTB)
+	$(PY) -m digitunebank.unmet --release --file spec/unmet.yaml
+	git tag -a v$$($(PY) -c 'import importlib.metadata as m; print(m.version("digitunebank"))') -m "digitunebank release"
 
 clean:
 	rm -rf build
