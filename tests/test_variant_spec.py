@@ -8,7 +8,7 @@ import pytest
 import yaml
 
 from digitunebank.spec import BRIEF_ROWS, load_spec, validate_spec
-from digitunebank.variant import VariantError, validate
+from digitunebank.variant import VariantError, build_root, validate
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -50,7 +50,7 @@ def test_bad_variant_writes_nothing(tmp_path, v):
     r = subprocess.run([sys.executable, "-m", "digitunebank.cli", "analyze", str(f)], capture_output=True, text=True)
     assert r.returncode == 2
     assert "pair.nf" in r.stderr and "1000" in r.stderr and "[1, 64]" in r.stderr
-    assert not (ROOT / "build" / "badcase").exists()
+    assert not (build_root() / "badcase").exists() and not (ROOT / "build" / "badcase").exists()
 
 
 def test_spec_schema():
