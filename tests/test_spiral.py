@@ -1,70 +1,134 @@
 """The own spiral model against references nobody here wrote.
 
-1. The kit's inductor models (sky130_fd_pr__ind_*), simulated by ngspice at 2.4 GHz, on the
-   geometry measured from the kit's own coil layouts (tests/cases/kit_coils.yaml).
-   Tolerances: L (= Im Z / w at 2.4 GHz) within 10 %, Q (= Im Z / Re Z) within 25 %.
-   Misses that survived the physics work are marked in kit_coils.yaml (`known_miss`) and run as
-   strict xfails, so they stay visible and flip to a failure if they ever start passing.
-2. The closed-form L (Mohan et al. 1999) against the published coefficients and an independent
+1. HELD: the field solver. The model's series L (frequency-independent) and series R (R_at(f)) against FastHenry
+   3.0 on two drawn spirals (tests/fixtures/spiral_fieldsolver.yaml; g1 is the dco2g4 coil), every coil x frequency:
+   L within 10 %, R within 25 % (the reasons beside L_TOL / R_TOL in analysis/coilref.py). FastHenry has no
+   substrate and no capacitance, so L_eff and Q are not compared. Each point is a figure held through
+   digitunebank.unmet.hold: a miss must have its row in spec/unmet.yaml, a listed point that passes fails.
+   The gates "spiral: L vs field solver" / "spiral: R vs field solver" (coilref.judge) get a model error just past
+   the tolerance (by the resolution, 0.1 % of the value: must fail) and just inside (must pass), model high and low.
+2. REPORTED, not held: the kit's inductor models (sky130_fd_pr__ind_*) on the geometry measured from the kit's own
+   coil layouts (tests/cases/kit_coils.yaml). They disagree with those layouts (a met3 winding cannot reach the kit
+   model's Q), so `python -m digitunebank.analysis.coilref` prints the comparison (docs/spiral_references.md)
+   instead of a test holding it. The tests here check that the own subckt in that run is the Python model, that the
+   command prints the numbers of the run, that the notes' claims hold for those numbers, and that the doc shows
+   what the command prints.
+3. The closed-form L (Mohan et al. 1999) against the published coefficients and an independent
    Greenhouse/Grover partial-inductance summation, within the paper's claimed accuracy.
 """
 from __future__ import annotations
 
 import math
-import os
+import re
 from pathlib import Path
 
 import pytest
 import yaml
 
+from digitunebank import unmet
+from digitunebank.analysis import coilref
 from digitunebank.analysis.spiral import (SpiralGeom, _SHEET, _WHEELER, from_variant,
                                           l_current_sheet, l_wheeler, spiral_model)
-from digitunebank.ngspice import run_deck
 
 HERE = Path(__file__).parent
-F0 = 2.4e9
-L_TOL, Q_TOL = 0.10, 0.25      # stated in the brief: L within 10 %, Q within 25 %
+F0 = coilref.F0
 MU0 = 4e-7 * math.pi
 
-KIT = yaml.safe_load((HERE / "cases/kit_coils.yaml").read_text())["coils"]
+KIT = coilref.load_kit_coils()
 PUB = yaml.safe_load((HERE / "fixtures/published_inductors.yaml").read_text())
+FS = yaml.safe_load((HERE / "fixtures/spiral_fieldsolver.yaml").read_text())
+DOC = HERE.parent / "docs/spiral_references.md"
 
 
-def _spice_dir() -> Path:
-    return Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_pr/spice"
+def _points(coil):
+    """f (Hz, float: YAML reads the fixture's `1.0e6` keys as strings) -> [L nH, R ohm]."""
+    return {float(f): v for f, v in FS["coils"][coil]["points"].items()}
+
+
+# ---- 1. the field solver: held ----
+
+def _fs_cases():
+    return [pytest.param(coil, float(f), q, id=f"spiral_fieldsolver_{coil}_{q}_{coilref.freq_label(float(f))}")
+            for coil, c in FS["coils"].items() for f in c["points"] for q in ("L", "R")]
+
+
+def test_fixture_is_the_shared_one_and_coilref_reads_it():
+    assert coilref.FIELD_SOLVER.resolve() == (HERE / "fixtures/spiral_fieldsolver.yaml").resolve()
+    assert len(coilref.field_solver_points()) == len(_fs_cases()) == 16
+
+
+@pytest.mark.parametrize("coil,f,quantity", _fs_cases())
+def test_field_solver(coil, f, quantity):
+    p = next(p for p in coilref.field_solver_points()
+             if (p.coil, p.f, p.quantity) == (coil, f, quantity))
+    m = spiral_model(from_variant(FS["coils"][coil]["geom"]))
+    L_nh, R_ohm = _points(coil)[f]
+    # the point compares what the brief says: series L (H -> nH) and R_at(f), against this fixture row
+    assert (p.model, p.ref) == ((m.L * 1e9, L_nh) if quantity == "L" else (float(m.R_at(f)), R_ohm))
+    unmet.hold(p.id, p.ok, p.detail)
+
+
+def _gate_ref(quantity):
+    L_nh, R_ohm = _points("g1")[2.4e9]      # the design coil at the design frequency
+    return L_nh if quantity == "L" else R_ohm
+
+
+SIGNS = [pytest.param(+1, id="model_high"), pytest.param(-1, id="model_low")]
+
+
+@pytest.mark.gate("spiral: L vs field solver", "past")
+@pytest.mark.parametrize("sign", SIGNS)
+def test_L_gate_just_past_fails(sign):
+    ref = _gate_ref("L")
+    ok, err = coilref.judge("L", ref * (1 + sign * (coilref.L_TOL + coilref.RESOLUTION)), ref)
+    assert not ok, err
+
+
+@pytest.mark.gate("spiral: L vs field solver", "inside")
+@pytest.mark.parametrize("sign", SIGNS)
+def test_L_gate_just_inside_passes(sign):
+    ref = _gate_ref("L")
+    ok, err = coilref.judge("L", ref * (1 + sign * (coilref.L_TOL - coilref.RESOLUTION)), ref)
+    assert ok, err
+
+
+@pytest.mark.gate("spiral: R vs field solver", "past")
+@pytest.mark.parametrize("sign", SIGNS)
+def test_R_gate_just_past_fails(sign):
+    ref = _gate_ref("R")
+    ok, err = coilref.judge("R", ref * (1 + sign * (coilref.R_TOL + coilref.RESOLUTION)), ref)
+    assert not ok, err
+
+
+@pytest.mark.gate("spiral: R vs field solver", "inside")
+@pytest.mark.parametrize("sign", SIGNS)
+def test_R_gate_just_inside_passes(sign):
+    ref = _gate_ref("R")
+    ok, err = coilref.judge("R", ref * (1 + sign * (coilref.R_TOL - coilref.RESOLUTION)), ref)
+    assert ok, err
+
+
+def test_tolerances_are_the_stated_ones():
+    assert (coilref.L_TOL, coilref.R_TOL, coilref.RESOLUTION) == (0.10, 0.25, 0.001)
+
+
+# ---- 2. the kit's coil models: reported ----
+
+@pytest.fixture(scope="module")
+def kit_rows(tmp_path_factory):
+    """One ngspice run of the report's deck: each kit model and our own subckt, Z(a-b), ct floating, sub=0."""
+    return coilref.kit_coils(tmp_path_factory.mktemp("spiral"))
 
 
 @pytest.fixture(scope="module")
-def kit_results(tmp_path_factory):
-    """One ngspice run: each kit model and our own subckt, differential a-b, ct floating, sub=0."""
-    if "PDK_ROOT" not in os.environ:
-        pytest.skip("PDK_ROOT not set")
-    lines = ["* kit inductors vs own lumped spiral model, Z(a-b) at 2.4 GHz"]
-    ctl = [".control", f"ac lin 1 {F0:g} {F0:g}"]
-    for i, c in enumerate(KIT):
-        lines.append(f".include {_spice_dir() / (c['model'] + '.model.spice')}")
-        model = spiral_model(from_variant(c["geom"]))
-        lines.append(model.subckt(f"own{i}", F0))
-        for tag, sub in (("kit", c["model"]), ("own", f"own{i}")):
-            a, b = f"a_{tag}{i}", f"b_{tag}{i}"
-            lines += [f"X{tag}{i} {a} {b} ct_{tag}{i} 0 {sub}", f"I{tag}{i} {b} {a} dc 0 ac 1",
-                      f"Rdc{tag}{i} {a} 0 1e12"]  # DC path only: the coil floats on Cox
-            ctl += [f"let z = v({a}) - v({b})",
-                    f"let lv = imag(z) / (2 * pi * {F0:g})", "let qv = imag(z) / real(z)",
-                    f"echo RESULT L_{tag}{i} $&lv", f"echo RESULT Q_{tag}{i} $&qv"]
-    deck = "\n".join(lines + ctl + [".endc", ".end", ""])
-    names = [f"{q}_{t}{i}" for i in range(len(KIT)) for t in ("kit", "own") for q in ("L", "Q")]
-    return run_deck(deck, tmp_path_factory.mktemp("spiral") / "kit_coils.sp",
-                    expect=tuple(names))
-
-
-def _cases(quantity):
-    out = []
-    for i, c in enumerate(KIT):
-        miss = (c.get("known_miss") or {}).get(quantity)
-        marks = [pytest.mark.xfail(strict=True, reason=miss)] if miss else []
-        out.append(pytest.param(i, id=c["model"], marks=marks))
-    return out
+def printed(tmp_path_factory):
+    """What `python -m digitunebank.analysis.coilref` prints (a run of its own) and its exit code."""
+    import contextlib
+    import io
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        rc = coilref.main(["dco2g4", "--workdir", str(tmp_path_factory.mktemp("coilref"))])
+    return rc, out.getvalue()
 
 
 def test_measured_inner_diameter_matches_geometry():
@@ -72,27 +136,67 @@ def test_measured_inner_diameter_matches_geometry():
         assert from_variant(c["geom"]).inner == pytest.approx(c["inner_measured"], abs=0.1)
 
 
-def test_own_subckt_matches_python_model(kit_results):
+def test_own_subckt_matches_python_model(kit_rows):
     """The emitted .subckt is the same network as z_diff (R evaluated at f0 = the AC point)."""
-    for i, c in enumerate(KIT):
-        m = spiral_model(from_variant(c["geom"]))
-        assert kit_results.get(f"L_own{i}") == pytest.approx(float(m.L_eff(F0)), rel=1e-3)
-        assert kit_results.get(f"Q_own{i}") == pytest.approx(float(m.Q(F0)), rel=1e-3)
+    for r in kit_rows:
+        m = spiral_model(r["geom"])
+        assert r["L_own"] == pytest.approx(float(m.L_eff(F0)), rel=1e-3)
+        assert r["Q_own"] == pytest.approx(float(m.Q(F0)), rel=1e-3)
 
 
-@pytest.mark.parametrize("i", _cases("L"))
-def test_L_vs_kit(kit_results, i):
-    own, kit = kit_results.get(f"L_own{i}"), kit_results.get(f"L_kit{i}")
-    assert abs(own / kit - 1) <= L_TOL, f"L own {own*1e9:.3f} nH vs kit {kit*1e9:.3f} nH"
+def _table(text, first_cell):
+    """The cells of the printed markdown row starting with `first_cell` (one row per table)."""
+    return [ln.strip("|").split("|") for ln in text.splitlines() if ln.startswith(f"| {first_cell} |")]
 
 
-@pytest.mark.parametrize("i", _cases("Q"))
-def test_Q_vs_kit(kit_results, i):
-    own, kit = kit_results.get(f"Q_own{i}"), kit_results.get(f"Q_kit{i}")
-    assert abs(own / kit - 1) <= Q_TOL, f"Q own {own:.2f} vs kit {kit:.2f}"
+def _num(cell):
+    return float(cell.replace("%", "").strip())
 
 
-# ---- 2. closed form vs published coefficients and an independent summation ----
+def test_report_prints_the_numbers_of_the_run(kit_rows, printed):
+    rc, text = printed
+    assert rc == 0, text          # 0: every field-solver verdict agrees with spec/unmet.yaml
+    for r in kit_rows:
+        at_f0, static = [[c.strip() for c in row] for row in _table(text, r["model"])]
+        assert at_f0[1] == r["layout"]
+        got = [_num(c) for c in at_f0[2:]]
+        want = [r["L_own"] * 1e9, r["L_kit"] * 1e9, 100 * (r["L_own"] / r["L_kit"] - 1),
+                r["Q_own"], r["Q_kit"], 100 * (r["Q_own"] / r["Q_kit"] - 1)]
+        assert got == pytest.approx(want, abs=0.051), (r["model"], got, want)
+        got = [_num(c) for c in static[1:]]
+        want = [r["Ldc_own"] * 1e9, r["Ldc_kit"] * 1e9, r["Rdc_own"], r["Rdc_kit"], r["rsh_kit"], r["rsh_metal"],
+                r["Qmax_own"], r["Qmax_kit"], r["fsrf_own"] / 1e9, r["fsrf_kit"] / 1e9, F0 / r["fsrf_kit"]]
+        assert got == pytest.approx(want, abs=0.0051), (r["model"], got, want)
+    for p in coilref.field_solver_points():
+        row = next(c for c in _table(text, p.coil) if c[1].strip() == coilref.freq_label(p.f))
+        cells = [c.strip() for c in row]
+        m, ref, err = cells[2:5] if p.quantity == "L" else cells[6:9]
+        assert (_num(m), _num(ref), _num(err)) == pytest.approx((p.model, p.ref, 100 * p.err), abs=0.051)
+        assert (cells[5] if p.quantity == "L" else cells[9]) == ("pass" if p.ok else "miss (spec/unmet.yaml)")
+    assert "the dco2g4 coil is g1" in text
+
+
+def test_notes_hold_for_the_numbers(kit_rows):
+    """What kit_coils.yaml's notes claim, checked on the run: met3-only layouts whose kit R is below met3's sheet
+    resistance, and a kit Q above even the loss-free bound of a met3 winding of the drawn geometry."""
+    for r in kit_rows:
+        assert r["geom"].metal == "met3" and r["geom"].parallel_metal == "none"
+        assert r["rsh_kit"] < 0.5 * r["rsh_metal"]
+        assert r["Qmax_own"] < r["Q_kit"], r["model"]
+    coil3 = next(r for r in kit_rows if r["model"].endswith("05_220"))
+    assert F0 / coil3["fsrf_kit"] > 0.5          # "close to the kit model's self-resonance"
+
+
+def test_doc_shows_what_the_command_prints(printed):
+    """docs/spiral_references.md carries the command's output verbatim in its first fenced block."""
+    doc = DOC.read_text()
+    assert "python -m digitunebank.analysis.coilref" in doc
+    block = re.search(r"```text\n(.*?)```", doc, re.S)
+    assert block, "no ```text block in the doc"
+    assert block.group(1) == printed[1]
+
+
+# ---- 3. closed form vs published coefficients and an independent summation ----
 
 def test_coefficients_are_the_published_ones():
     for shape, k in PUB["modified_wheeler"].items():

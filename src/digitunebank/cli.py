@@ -4,7 +4,8 @@ import sys
 
 from .variant import VariantError, load_variant
 
-STAGES = ("analyze", "netlist", "sim", "check", "mc", "layout", "drc", "lvs", "pex", "views", "datasheet", "signoff")
+STAGES = ("analyze", "netlist", "sim", "check", "mc", "layout", "drc", "lvs", "pex", "views", "datasheet", "signoff",
+          "coils")
 
 
 def cmd_analyze(v, args):
@@ -69,6 +70,12 @@ def cmd_datasheet(v, args):
 def cmd_check(v, args):
     from .check import run_check
     return run_check(v, short=args.short, fault=args.fault, post=args.post_layout)
+
+
+def cmd_coils(v, args):
+    """The spiral model's references: field solver (held) and the kit's coil models (reported)."""
+    from .analysis.coilref import main as run
+    return run([v["name"]])
 
 
 def main(argv=None):

@@ -19,25 +19,23 @@
 # outer = outer edge to outer edge, inner = the hole (matches the LVS 90/125/220 µm).
 # Shape: octagon — at y = ±30 µm coil1's tracks are 10.61 µm = 7.5·√2 wide (45° edges), and the
 # vertical flats span ±0.207·outer as for a regular octagon.
-# known_miss: comparisons that still miss the tolerance after the physics work (see test_spiral.py);
-# they run as strict xfails with these reasons.
+# note: why the own model and the kit model differ for this coil (printed under the kit-coil table by
+# `python -m digitunebank.analysis.coilref`, docs/spiral_references.md). The kit models are REPORTED beside the
+# own model, not held as a reference: they disagree with the kit's own coil layouts (a met3 winding cannot
+# reach the kit model's Q). The model is held to a field solver instead (tests/fixtures/spiral_fieldsolver.yaml).
 coils:
   - model: sky130_fd_pr__ind_03_90
     layout: sky130_fd_pr__rf_test_coil1
     geom: {shape: octagon, turns: 3, width: 7.5, spacing: 2.51, outer: 145.04, metal: met3, parallel_metal: none}
     inner_measured: 90.0
-    known_miss:
-      Q: "own 2.8 vs kit 11.0 at 2.4 GHz; kit R_dc (sum of series R) is 2.04/3.53/4.12 ohm for coil1/2/3 = 0.013/0.011/0.0096 ohm/sq, but the layout is met3 only, 0.047 ohm/sq in the kit's own tlef: with that R the loss-free bound omega*L/R_dc of a met3 coil is 3.4/6.0/9.1 (kit model: 11.2/24.7/36.3); coil3 adds a near-SRF C the model does not share"
+    note: "Q: the layout is met3 only, yet the kit model's series R at 1 MHz, read as a sheet resistance over the drawn winding, is far below met3's (tlef); with met3's sheet resistance even the loss-free bound omega L / R_dc stays below the kit model's Q at 2.4 GHz, so no met3 coil model can meet it"
   - model: sky130_fd_pr__ind_05_125
     layout: sky130_fd_pr__rf_test_coil2
     geom: {shape: octagon, turns: 5, width: 10.0, spacing: 5.0, outer: 265.0, metal: met3, parallel_metal: none}
     inner_measured: 125.0
-    known_miss:
-      Q: "own 3.1 vs kit 15.9 at 2.4 GHz; kit R_dc (sum of series R) is 2.04/3.53/4.12 ohm for coil1/2/3 = 0.013/0.011/0.0096 ohm/sq, but the layout is met3 only, 0.047 ohm/sq in the kit's own tlef: with that R the loss-free bound omega*L/R_dc of a met3 coil is 3.4/6.0/9.1 (kit model: 11.2/24.7/36.3); coil3 adds a near-SRF C the model does not share"
+    note: "Q: the layout is met3 only, yet the kit model's series R at 1 MHz, read as a sheet resistance over the drawn winding, is far below met3's (tlef); with met3's sheet resistance even the loss-free bound omega L / R_dc stays below the kit model's Q at 2.4 GHz, so no met3 coil model can meet it"
   - model: sky130_fd_pr__ind_05_220
     layout: sky130_fd_pr__rf_test_coil3
     geom: {shape: octagon, turns: 5, width: 12.5, spacing: 2.51, outer: 365.08, metal: met3, parallel_metal: none}
     inner_measured: 220.0
-    known_miss:
-      Q: "own 1.0 vs kit 9.9 at 2.4 GHz; kit R_dc (sum of series R) is 2.04/3.53/4.12 ohm for coil1/2/3 = 0.013/0.011/0.0096 ohm/sq, but the layout is met3 only, 0.047 ohm/sq in the kit's own tlef: with that R the loss-free bound omega*L/R_dc of a met3 coil is 3.4/6.0/9.1 (kit model: 11.2/24.7/36.3); coil3 adds a near-SRF C the model does not share"
-      L: "own 16.1 vs kit 18.3 nH (-12 %) at 2.4 GHz = 0.77 f_srf, where Im Z/w depends on R and C; static L 11.0 vs 9.92 nH (+11 %)"
+    note: "Q: the layout is met3 only, yet the kit model's series R at 1 MHz, read as a sheet resistance over the drawn winding, is far below met3's (tlef); with met3's sheet resistance even the loss-free bound omega L / R_dc stays below the kit model's Q at 2.4 GHz, so no met3 coil model can meet it; L: 2.4 GHz lies close to the kit model's self-resonance (column f0/f_srf), where Im Z / omega depends on R and C, not only on L: compare the static L columns"
