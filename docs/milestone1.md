@@ -63,7 +63,9 @@ code 16 against the ±0.5 LSB limit.
 ## Known limits of this analysis
 - The kit's inductor models (`ind_05_125`, `ind_05_220`) are not a clean reference for a met5 coil: their layouts
   (`rf_test_coil2/3`) are met3 with a met2 underpass, and their series R implies ~0.01 Ω/sq, 4–5× below the kit's own
-  met3 sheet resistance. The own model matches their L within 7 % (ind_03_90, ind_05_125) but not their Q; the test
-  records these misses as strict expected failures with the numbers (`tests/test_spiral.py`).
+  met3 sheet resistance. The own model matches their L within 7 % (ind_03_90, ind_05_125) but not their Q. (Milestone 1
+  recorded these as strict expected failures; since issue 14 the comparison is a report, `digitunebank coils dco2g4`,
+  in `docs/spiral_references.md`, and the model is held to a field solver instead, with its misses in
+  `spec/unmet.yaml`.)
 - Substrate resistivity is not published by the kit: Csub/Rsub rest on 10 Ω·cm over 30 µm (`analysis/stack.py`).
 - The combined MIM model is area-only: no perimeter capacitance or plate resistance in Con/Coff.
