@@ -21,6 +21,7 @@ RUN_ROOT = Path(tempfile.mkdtemp(prefix="dtb-tests-"))
 os.environ["DTB_BUILD"] = str(RUN_ROOT)
 os.environ.pop("DTB_SLOT_DIR", None)
 
+from digitunebank import unmet  # noqa: E402
 from digitunebank.unmet import format_rows, load_unmet  # noqa: E402
 from digitunebank.variant import load_variant  # noqa: E402
 
@@ -66,7 +67,7 @@ FAULTS = {
 
 _ROW = re.compile(r"^(\S+)\s+(\S+)\s+.*\s(PASS|FAIL)\s")
 _state = {"stage_s": defaultdict(float), "outcome": {}, "rows": [], "t0": time.time(), "gate_items": {},
-          "not_run": []}
+          "not_run": [], "whole": False}
 
 
 def pytest_configure(config):
@@ -125,20 +126,30 @@ def pytest_terminal_summary(terminalreporter):
         o = _state["outcome"].get(node)
         ok = {"passed": "CAUGHT" if side == "past" else "PASSES", "failed": "MISSED" if side == "past" else "FAILS"}
         tr.write_line(f"  {name:44s} {side:6s} {ok.get(o, 'NOT RUN'):8s} {node.split('::', 1)[-1]}")
+    stale = _stale_unmet()
+    if stale:
+        tr.write_line(f"spec/unmet.yaml rows no check measured in this run (each counts as failed): {', '.join(stale)}")
     if _state["not_run"]:
         tr.write_line(f"skipped or xfailed (each counts as failed): {', '.join(_state['not_run'])}")
     tr.write_line(f"build root of this run: {RUN_ROOT}")
     st = tr.stats
     n_pass = len(st.get("passed", []))
-    n_fail = len(st.get("failed", [])) + len(st.get("error", [])) + len(_state["not_run"])
+    n_fail = len(st.get("failed", [])) + len(st.get("error", [])) + len(_state["not_run"]) + len(stale)
     tr.write_line(f"{n_pass} passed, {n_fail} failed")
     tr.section("figures not yet met (spec/unmet.yaml)")
     for ln in format_rows(load_unmet()).splitlines():
         tr.write_line(ln)
 
 
+def _stale_unmet() -> list:
+    """Listed rows that no check held in a whole-suite run: a row must name a figure the suite measures."""
+    if not _state["whole"]:
+        return []
+    return [r["id"] for r in load_unmet() if r["id"] not in unmet.HELD]
+
+
 def pytest_sessionfinish(session, exitstatus):
-    if _state["not_run"] and session.exitstatus == 0:
+    if (_state["not_run"] or _stale_unmet()) and session.exitstatus == 0:
         session.exitstatus = 1
 
 
@@ -160,6 +171,7 @@ def pytest_collection_modifyitems(session, config, items):
             have[name].add(side)
     whole = not config.getoption("-k") and all(Path(a).resolve() == Path(__file__).parent.resolve()
                                                for a in config.args)
+    _state["whole"] = whole
     if whole:   # the whole suite: every gate has both cases
         short = [f"{g} ({', '.join(sorted({'past', 'inside'} - have[g]))})" for g in GATES
                  if have[g] != {"past", "inside"}]

@@ -20,15 +20,6 @@ def _write(path, rows):
     return path
 
 
-def test_committed_list_loads_and_each_row_is_held_by_a_check():
-    """Every listed id is measured somewhere: a check calls hold() with it (or with the prefix it is built
-    from), so no row outlives the figure it names."""
-    code = "\n".join(p.read_text() for p in list((ROOT / "src").rglob("*.py")) + list((ROOT / "tests").rglob("*.py")))
-    for r in load_unmet():
-        stem = r["id"].split("_")[0]
-        assert r["id"] in code or f'"{stem}_' in code or f"'{stem}_" in code or f'f"{stem}_' in code, r["id"]
-
-
 def test_schema(tmp_path):
     for k in KEYS:
         bad = dict(ROW)

@@ -19,6 +19,9 @@ UNMET = ROOT / "spec" / "unmet.yaml"
 KEYS = ("id", "what", "where", "figure", "limit", "why", "close")
 
 
+HELD: set = set()      # ids held in this process (the test suite checks that every listed row was measured)
+
+
 class UnmetMismatch(AssertionError):
     """A figure's pass/fail disagrees with spec/unmet.yaml."""
 
@@ -44,6 +47,8 @@ def listed(fid: str, path: Path = UNMET) -> dict | None:
 def hold(fid: str, ok: bool, detail: str, path: Path = UNMET) -> None:
     """The figure `fid` passed (ok) or missed its limit; raise unless spec/unmet.yaml says the same."""
     row = listed(fid, path)
+    if Path(path) == UNMET:
+        HELD.add(fid)
     if ok and row:
         raise UnmetMismatch(f"{fid}: met now ({detail}): remove its row from spec/unmet.yaml")
     if not ok and not row:
