@@ -61,6 +61,7 @@ TAIL_SENS = (30, 29)      # further tail codes of the nominal reference (tail-cu
 STEP = 2e-12              # .tran max step (reference and draws alike)
 T_SKIP_MC = 4e-9          # .tran start-up skipped (reference and draws alike)
 T_MEAS_MC = 3e-9          # .tran measurement window (reference and draws alike)
+# Both tolerances are inclusive (docs/mc.md: "<= 1 MHz", "<= 0.5 MHz"); the errors are reported in whole kHz.
 TRACK_TOL_HZ = 1.0e6      # |f_est - f_tran| at every .tran code of a draw (measured <= 0.29 MHz, tt, 4 draws)
 AGREE_TOL_HZ = 0.5e6      # middle code after the draw's two-anchor map; 0.5 MHz is 0.01 of a coarse step (~50 MHz)
 CHUNK = 8                 # draws per ngspice session
@@ -119,6 +120,23 @@ def estimate(ref: dict, f_ss: list, i_tail: list) -> list:
                                            ref["i_tail"])]
 
 
+def agreement_maxima(track_err: dict, verify_err: dict) -> tuple:
+    """(tracking, anchor agreement) of a draw: max |error| over its .tran codes, and over its verification codes
+    after the anchor map (0 when every .tran code is an anchor). Errors are signed, Hz."""
+    return (max(abs(e) for e in track_err.values()), max([abs(e) for e in verify_err.values()] or [0.0]))
+
+
+def check_draw_agreement(t_max: float, v_max: float, label: str) -> None:
+    """Raise SimError when a draw's tracking exceeds TRACK_TOL_HZ or its anchor agreement AGREE_TOL_HZ (a value
+    equal to the tolerance passes)."""
+    if t_max > TRACK_TOL_HZ:
+        raise SimError(f"mc {label}: tracking error {t_max / 1e3:.0f} kHz exceeds {TRACK_TOL_HZ / 1e3:.0f} "
+                       f"kHz: the estimate does not follow this draw's .tran")
+    if v_max > AGREE_TOL_HZ:
+        raise SimError(f"mc {label}: anchor agreement {v_max / 1e3:.0f} kHz exceeds "
+                       f"{AGREE_TOL_HZ / 1e3:.0f} kHz at the verification code")
+
+
 def reduce_draw(codes: list, tran_idx: list, ref: dict, s: int, d: dict, label: str, log) -> dict:
     """One draw: estimate, tracking and anchor agreement (raise beyond tolerance), mapped frequencies, step DNL.
     tran_idx: indices into codes of the draw's .tran codes, first anchor, last anchor, then the others."""
@@ -129,8 +147,7 @@ def reduce_draw(codes: list, tran_idx: list, ref: dict, s: int, d: dict, label: 
     lin = anchor_fit([f_est[a0], f_est[a1]], [ft[a0], ft[a1]])
     f = [correct(x, lin) for x in f_est]
     ver = {i: f[i] - ft[i] for i in tran_idx[2:]}
-    t_max = max(abs(e) for e in track.values())
-    v_max = max([abs(e) for e in ver.values()] or [0.0])
+    t_max, v_max = agreement_maxima(track, ver)
     dnl = step_dnl(f)
     out = {"seed": s, "f": f, "f_est": f_est, "f_ss": d["ss"], "i_tail": d["iop"],
            "tran": {str(codes[i][0]): ft[i] for i in tran_idx}, "track_err_hz": {str(codes[i][0]): e for i, e in
@@ -145,12 +162,7 @@ def reduce_draw(codes: list, tran_idx: list, ref: dict, s: int, d: dict, label: 
         f"tracking {t_max / 1e3:.0f} kHz (tol {TRACK_TOL_HZ / 1e3:.0f}), anchor agreement {v_max / 1e3:.0f} kHz "
         f"(tol {AGREE_TOL_HZ / 1e3:.0f}); worst step DNL {out['dnl_worst']:+.4f} LSB"
         + (f"; |DNL - DNL(.tran every code)| {out['dnl_err']:.4f} LSB" if "dnl_err" in out else ""))
-    if t_max > TRACK_TOL_HZ:
-        raise SimError(f"mc {label} seed {s}: tracking error {t_max / 1e3:.0f} kHz exceeds {TRACK_TOL_HZ / 1e3:.0f} "
-                       f"kHz: the estimate does not follow this draw's .tran")
-    if v_max > AGREE_TOL_HZ:
-        raise SimError(f"mc {label} seed {s}: anchor agreement {v_max / 1e3:.0f} kHz exceeds "
-                       f"{AGREE_TOL_HZ / 1e3:.0f} kHz at the verification code")
+    check_draw_agreement(t_max, v_max, f"{label} seed {s}")
     return out
 
 

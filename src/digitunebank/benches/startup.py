@@ -31,6 +31,20 @@ T_STOP = 40e-9
 KICK = 1e-3           # differential .ic (V): held in the op, it leaves ~10 mV-equivalent in the tank (see above)
 T_FINAL = 1e-9        # final amplitude: mean envelope over the last ns
 AMP_MIN = 0.1         # below this final amplitude (V, differential peak) it does not oscillate
+GROWTH_MIN = 2.0      # ... nor below this many times the kick's first half-cycle peak
+DRIFT_MAX = 0.02      # settled: the envelope moved less than this (relative) over the last 2 ns
+T_DONE = 0.99         # a transient that stopped before this fraction of T_STOP did not run
+
+
+def startup_verdict(amp_final: float, amp_kick: float, drift: float) -> tuple:
+    """(oscillates, settled): amp_final >= AMP_MIN and >= GROWTH_MIN x amp_kick (inclusive); drift < DRIFT_MAX
+    (strict: an envelope that moved 2 % is not settled)."""
+    return bool(amp_final >= AMP_MIN and amp_final >= GROWTH_MIN * amp_kick), bool(drift < DRIFT_MAX)
+
+
+def transient_complete(t_end: float) -> bool:
+    """The transient reached T_DONE x T_STOP (inclusive); shorter means ngspice stopped early (a failed run)."""
+    return t_end >= T_DONE * T_STOP
 
 DECK = """* DCO start-up bench: {name}, corner {corner}, coarse {coarse} medium {medium} tail {tail}
 * kick: .ic {kick_mv} mV differential, operating point solved with the tank held (no uic); maxstep {step}
@@ -88,8 +102,7 @@ def analyse(t: np.ndarray, vd: np.ndarray) -> dict:
     early = ap[(tp >= tend - 2e-9) & (tp < tend - 1.5e-9)]
     late = ap[tp >= tend - 0.5e-9]
     drift = abs(late.mean() / early.mean() - 1) if len(early) and len(late) else 1.0
-    oscillates = bool(amp_final >= AMP_MIN and amp_final >= 2 * amp_kick)
-    settled = bool(drift < 0.02)
+    oscillates, settled = startup_verdict(amp_final, amp_kick, drift)
     t90 = None
     if oscillates and settled:
         above = np.flatnonzero(ap >= 0.9 * amp_final)
@@ -150,7 +163,7 @@ def run_startup(v: dict, corner_name: str, out_dir, fault=None, save_plot=None, 
     except (OSError, ValueError) as exc:
         raise SimError(f"{tag}: waveform file missing or unreadable: {exc}") from exc
     t, vd = data[:, 0], data[:, 1]
-    if t[-1] < 0.99 * T_STOP:
+    if not transient_complete(t[-1]):
         raise SimError(f"{tag}: transient stopped at {t[-1] * 1e9:.2f} ns")
     r = analyse(t, vd)
     tp, ap = r.pop("env_t"), r.pop("env_a")

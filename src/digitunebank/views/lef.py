@@ -147,10 +147,30 @@ def gds_pins(gds: Path, cell: str = CELL) -> dict:
     return {"size": ((x1 - x0) * u, (y1 - y0) * u), "origin": (x0 * u, y0 * u), "labels": labels, "pins": pins}
 
 
-def compare(lef: dict, gds: dict, tol: float = 0.0015) -> list:
-    """Problems between a read-back LEF and the GDS: size, pin names, every label inside a pin rect of its layer."""
+# LEF vs GDS geometry tolerance, inclusive ("within 1.5 nm", tests/cases/gates.yaml). Both read-backs are on a
+# 1 nm database unit (OpenROAD: the kit's tech LEF, DATABASE MICRONS 1000; KLayout: the GDS dbu 0.001 µm) and
+# Magic draws on a 5 nm grid, so a real difference is a whole number of nm: 1 nm passes, 2 nm fails. The
+# tolerance only absorbs float rounding of the µm coordinates; EPS_UM keeps the limit itself inclusive
+# under that rounding (1e-9 µm, a millionth of a database unit).
+TOL_UM = 0.0015
+EPS_UM = 1e-9
+
+
+def within(a: float, b: float, tol: float = TOL_UM) -> bool:
+    """|a - b| <= tol (µm), inclusive."""
+    return abs(a - b) <= tol + EPS_UM
+
+
+def inside(x: float, lo: float, hi: float, tol: float = TOL_UM) -> bool:
+    """lo - tol <= x <= hi + tol (µm), inclusive."""
+    return lo - tol - EPS_UM <= x <= hi + tol + EPS_UM
+
+
+def compare(lef: dict, gds: dict, tol: float = TOL_UM) -> list:
+    """Problems between a read-back LEF and the GDS: size, pin names, every label inside a pin rect of its layer,
+    every GDS pin box a LEF pin rectangle, no two pins sharing metal. Geometry within `tol` (inclusive)."""
     probs = []
-    if any(abs(a - b) > tol for a, b in zip(lef["size"], gds["size"])):
+    if not all(within(a, b, tol) for a, b in zip(lef["size"], gds["size"])):
         probs.append(f"size LEF {lef['size']} vs GDS {gds['size']}")
     if set(lef["pins"]) != set(gds["labels"]):
         probs.append(f"pin names differ: LEF only {sorted(set(lef['pins']) - set(gds['labels']))}, "
@@ -158,8 +178,7 @@ def compare(lef: dict, gds: dict, tol: float = 0.0015) -> list:
     for name, labs in gds["labels"].items():
         rects = lef["pins"].get(name, {}).get("rects", [])
         for layer, x, y in labs:
-            if not any(r[0] == layer and r[1] - tol <= x <= r[3] + tol and r[2] - tol <= y <= r[4] + tol
-                       for r in rects):
+            if not any(r[0] == layer and inside(x, r[1], r[3], tol) and inside(y, r[2], r[4], tol) for r in rects):
                 probs.append(f"{name}: GDS label {layer} ({x:.3f}, {y:.3f}) in no LEF pin rectangle")
     named = [(n, r) for n, p in lef["pins"].items() for r in p["rects"]]
     for i, (n1, a) in enumerate(named):      # two pins sharing metal: a short (or a tile built from stale cells)
@@ -168,6 +187,6 @@ def compare(lef: dict, gds: dict, tol: float = 0.0015) -> list:
                 probs.append(f"pins {n1} and {n2} overlap on {a[0]}")
     allr = [r for p in lef["pins"].values() for r in p["rects"]]
     for layer, *box in gds["pins"]:
-        if not any(r[0] == layer and all(abs(a - b) <= tol for a, b in zip(r[1:], box)) for r in allr):
+        if not any(r[0] == layer and all(within(a, b, tol) for a, b in zip(r[1:], box)) for r in allr):
             probs.append(f"GDS pin box {layer} {box} is no LEF pin rectangle")
     return probs

@@ -4,7 +4,8 @@
     transistor_freqs(v, codes)       -> dict   {(c, m, t): f} from the sweep cache, the check's measured.json,
                                                or fresh .tran runs (benches/freq.run_codes) for what is missing
     model_agreement(v, va=None, ...) -> dict   model (OSDI in ngspice) vs transistor-level .tran per code
-    F_TOL_REL                                  the stated frequency tolerance of the model
+    model_verdict(rows, checks, ...) -> dict   worst errors and pass/fail of compared rows (every tolerance below)
+    F_TOL_REL, F_TOL_OFF, A_TOL_REL            the stated tolerances of the model (docs/views.md), inclusive
 
 Output: build/<variant>/views/ (LEF run, read-back, sweep, .osdi, model benches, agreement.json).
 """
@@ -21,9 +22,43 @@ from .sweep import default_sweep_path, load_sweep, oscillates, run_sweep
 from .symbol import netlist_bench, write_bench, write_symbol
 from .veriloga import compile_va, run_model, view_dir, write_va
 
+# Tolerances are inclusive ("within", docs/views.md): |error| <= tolerance passes. Resolution of the gates: the
+# frequency error is reported in whole ppm, amplitude and supply-current errors in 0.1 % steps.
 F_TOL_REL = 5e-4      # model vs transistor-level .tran, relative, coarse codes + all-on code (docs/views.md)
 F_TOL_OFF = 5e-4      # the same at the sweep's off-line check codes (separable-model error)
-A_TOL_REL = 0.03      # amplitude and supply current, relative
+A_TOL_REL = 0.03      # amplitude and supply current, relative, at the coarse codes and the all-on code
+
+
+def rel_err(model, tran):
+    """(model - tran) / tran; None when the transistor level has no figure (the check's rows carry no amplitude)."""
+    return None if model is None or tran is None else (model - tran) / tran
+
+
+def _worst(xs):
+    xs = [abs(x) for x in xs if x is not None]
+    return max(xs) if xs else None
+
+
+def model_verdict(rows: list, checks=(), missing=(), failed=()) -> dict:
+    """Pass/fail of the model from its compared rows (each: code, err_rel, amp_err_rel, idd_err_rel).
+
+    checks: the off-line check codes (held at F_TOL_OFF); every other row is a line code (coarse codes and the
+    all-on code), held at F_TOL_REL in frequency and A_TOL_REL in amplitude and supply current where the .tran
+    measured them. missing: codes without a transistor-level .tran; failed: sweep runs that failed; either fails.
+    No line code compared is a fail too."""
+    checks = {tuple(c) for c in checks}
+    line = [r for r in rows if tuple(r["code"]) not in checks]
+    off = [r for r in rows if tuple(r["code"]) in checks]
+    out = dict(worst_rel=_worst(r["err_rel"] for r in line),
+               worst_offline_rel=_worst(r["err_rel"] for r in off),
+               worst_amp_rel=_worst(r.get("amp_err_rel") for r in line),
+               worst_idd_rel=_worst(r.get("idd_err_rel") for r in line),
+               tol_rel=F_TOL_REL, tol_offline_rel=F_TOL_OFF, tol_amp_rel=A_TOL_REL)
+    within = lambda x, tol: x is None or x <= tol      # noqa: E731  (None: nothing of that kind compared)
+    out["ok"] = bool(line and within(out["worst_rel"], F_TOL_REL) and within(out["worst_offline_rel"], F_TOL_OFF)
+                     and within(out["worst_amp_rel"], A_TOL_REL) and within(out["worst_idd_rel"], A_TOL_REL)
+                     and not missing and not failed)
+    return out
 
 
 def post_check_rows(v: dict) -> dict:
@@ -95,12 +130,11 @@ def model_agreement(v: dict, va: Path | None = None, codes: list | None = None, 
     for m in model:
         key = (m["coarse"], m["medium"], m["tail"])
         t = tran[key]
-        rows.append(dict(code=key, f_model=m["f"], f_tran=t["f"], err_rel=(m["f"] - t["f"]) / t["f"],
-                         amp_model=m["amp"], amp_tran=t.get("amp"), idd_model=m["idd"], idd_tran=t.get("idd"),
+        rows.append(dict(code=key, f_model=m["f"], f_tran=t["f"], err_rel=rel_err(m["f"], t["f"]),
+                         amp_model=m["amp"], amp_tran=t.get("amp"), amp_err_rel=rel_err(m["amp"], t.get("amp")),
+                         idd_model=m["idd"], idd_tran=t.get("idd"), idd_err_rel=rel_err(m["idd"], t.get("idd")),
                          origin=t["origin"], kind=t.get("kind")))
-    worst = max(abs(r["err_rel"]) for r in rows)
-    return dict(rows=rows, worst_rel=worst, tol_rel=F_TOL_REL, ok=worst <= F_TOL_REL, va=str(va.name),
-                post_layout=post)
+    return dict(rows=rows, va=str(va.name), post_layout=post, **model_verdict(rows))
 
 
 def views_all(v: dict, source=None, log=print) -> dict:
@@ -142,19 +176,19 @@ def views_all(v: dict, source=None, log=print) -> dict:
             f", .tran {r['f_tran'] / 1e9:.5f} GHz ({r['origin']}), error {r['err_rel'] * 1e6:+.0f} ppm")
     # the stated criterion: every coarse code and the all-on code; the off-line codes measure what the separable
     # model misses (its tables are measured on the same netlist: the extracted tile, or the schematic)
-    line = [r for r in ag["rows"] if tuple(r["code"]) not in checks]
-    off = [r for r in ag["rows"] if tuple(r["code"]) in checks]
-    ag["worst_rel"] = max(abs(r["err_rel"]) for r in line)
-    ag["worst_offline_rel"] = max((abs(r["err_rel"]) for r in off), default=None)
-    ag["tol_offline_rel"] = F_TOL_OFF
-    ag["ok"] = (ag["worst_rel"] <= F_TOL_REL and not missing and not failed
-                and (ag["worst_offline_rel"] is None or ag["worst_offline_rel"] <= F_TOL_OFF))
+    ag.update(model_verdict(ag["rows"], checks, missing, failed))
+    n_off = sum(tuple(r["code"]) in checks for r in ag["rows"])
+    pct = lambda x: "none compared" if x is None else f"{x * 100:.1f} %"     # noqa: E731
+    ppm = lambda x: "none compared" if x is None else f"{x * 1e6:.0f} ppm"    # noqa: E731
     log(f"[views] Verilog-A {va.name}: worst |error| over the coarse codes and the all-on code "
-        f"{ag['worst_rel'] * 1e6:.0f} ppm (tolerance {F_TOL_REL * 1e6:.0f} ppm)"
-        + (f", at {len(off)} off-line codes {ag['worst_offline_rel'] * 1e6:.0f} ppm (tolerance "
-           f"{F_TOL_OFF * 1e6:.0f} ppm)" if off else "") + f": {'PASS' if ag['ok'] else 'FAIL'}")
+        f"{ppm(ag['worst_rel'])} (tolerance {F_TOL_REL * 1e6:.0f} ppm)"
+        + (f", at {n_off} off-line codes {ppm(ag['worst_offline_rel'])} (tolerance "
+           f"{F_TOL_OFF * 1e6:.0f} ppm)" if n_off else "")
+        + f"; amplitude {pct(ag['worst_amp_rel'])}, supply current {pct(ag['worst_idd_rel'])} (tolerance "
+        f"{A_TOL_REL * 100:.0f} %): {'PASS' if ag['ok'] else 'FAIL'}")
     (build_dir(v) / "views" / "agreement.json").write_text(json.dumps(ag, indent=1, default=str))
-    out["va"] = dict(path=str(va), **{k: ag[k] for k in ("worst_rel", "worst_offline_rel", "tol_rel", "ok")})
+    out["va"] = dict(path=str(va), **{k: ag[k] for k in ("worst_rel", "worst_offline_rel", "worst_amp_rel",
+                                                        "worst_idd_rel", "tol_rel", "ok")})
     # 3. xschem symbol
     sym = write_symbol(v, vd / f"{CELL}.sym")
     bench = write_bench(v, build_dir(v) / "views" / "xschem" / f"{CELL}_tb.sch")

@@ -117,12 +117,16 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
     return out
 
 
+OSC_AMP_MIN = 0.05     # V: a point oscillates from this amplitude up (inclusive)
+OSC_HELD_MIN = 0.5     # the last 2 ns keep at least this fraction of the window's amplitude (inclusive)
+
+
 def oscillates(r: dict) -> bool:
     """A point oscillates when it has a frequency, an amplitude >= 50 mV and (where measured) the amplitude of
     the last 2 ns is at least half of the whole window's."""
-    if r.get("f") is None or r.get("amp") is None or r["amp"] < 0.05:
+    if r.get("f") is None or r.get("amp") is None or r["amp"] < OSC_AMP_MIN:
         return False
-    return r.get("amp_end") is None or r["amp_end"] >= 0.5 * r["amp"]
+    return r.get("amp_end") is None or r["amp_end"] >= OSC_HELD_MIN * r["amp"]
 
 
 def load_sweep(path) -> dict:
