@@ -17,3 +17,10 @@ gates:
   "mc: anchor agreement":          "mc.py AGREE_TOL_HZ 0.5 MHz: the middle code after the two-anchor map"
   "spiral: L vs field solver":     "tests/test_spiral.py: the lumped model's series L vs FastHenry within the stated tolerance"
   "spiral: R vs field solver":     "tests/test_spiral.py: the lumped model's series R vs FastHenry within the stated tolerance"
+  "startup: oscillates":           "benches/startup.py startup_verdict: final amplitude >= AMP_MIN 0.1 V (1 mV under fails, at it passes)"
+  "startup: grows past the kick":  "benches/startup.py startup_verdict: final amplitude >= 2x the kick's first half-cycle peak"
+  "startup: settled":              "benches/startup.py startup_verdict: envelope drift over the last 2 ns < 2 % (strict)"
+  "startup: transient complete":   "benches/startup.py transient_complete: the transient reached 0.99 T_STOP (one max step short fails)"
+  "views: sweep oscillation amplitude": "views/sweep.py oscillates: amplitude >= 50 mV"
+  "views: sweep amplitude held":   "views/sweep.py oscillates: amplitude of the last 2 ns >= half the window's"
+  "tail dac: full scale above zero code": "benches/tail_dac.py linearity: full-scale current above the zero code's (a dead DAC raises)"
