@@ -57,7 +57,10 @@ modelled: tank impedance, start-up, phase noise, supply/temperature/corner depen
 
 **Stated tolerance: the model's frequency agrees with the transistor-level `.tran` within 500 ppm (1.2 MHz, a
 tenth of a medium step) at every coarse code (medium 0, tail 31), at the all-on code (coarse 8, medium 4) and at
-the off-line check codes; amplitude and supply current within 3 %.** The transistor level is the extracted tile
+the off-line check codes; amplitude and supply current within 3 % at the coarse codes and the all-on code (the
+off-line codes are held on frequency only).** Every limit is inclusive and decided by one function the stage calls,
+`views/run.py model_verdict`; `tests/test_gates_tolerances.py` puts a case one resolution (1 ppm, 0.1 %) past and one
+inside each, on both signs. The transistor level is the extracted tile
 for post-layout tables and the schematic for pre-layout ones. Measured figures: the datasheet
 (`docs/datasheet_dco2g4.md`, section *Frequency vs code*), from `build/dco2g4/views/agreement.json`.
 
