@@ -81,8 +81,9 @@ class Dev:
         return bbox_of(r for k, v in self.layers.items() if k not in ("checkpaint", "pwell") for r in v)
 
 
-def _devices(p, fault, work: Path, top: str) -> dict:
-    """Pass 1: draw the devices with the kit generators and read their geometry back."""
+def _devices(p, fault, work: Path, top: str, sw_w_steps: int = 0) -> dict:
+    """Pass 1: draw the devices with the kit generators and read their geometry back.
+    sw_w_steps: the top switch finger drawn this many 5 nm grid steps wider (negative: narrower)."""
     sw_w = round(p.sw_w * (1.5 if fault == "mis_size" else 1.0), 2)
     n, pf = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     specs = {
@@ -97,7 +98,32 @@ def _devices(p, fault, work: Path, top: str) -> dict:
         gencell_device(tcl, gen, f"{top}_{key}", prm)
     tcl("quit -noprompt")
     run_magic(tcl.text(), work, "devices")
+    if sw_w_steps:
+        _resize_top_finger(work, f"{top}_nsw", sw_w_steps)
     return {k: Dev(f"{top}_{k}", *read_mag(work / f"{top}_{k}.mag")) for k in specs}
+
+
+def _resize_top_finger(work: Path, name: str, steps: int):
+    """Move the far (top) edge of the generated switch's top finger by `steps` grid steps: diffusion painted
+    beyond it (over the gate poly it becomes channel), or erased and the gate poly restored. The kit
+    generator centres each finger and snaps W to 0.01 µm; one 5 nm step on one finger is drawn this way."""
+    layers, _ = read_mag(work / f"{name}.mag")
+    y = max(r.y1 for r in layers["nmos"])                                     # top edge of the top channel
+    diff = [r for r in layers["ndiff"] + layers["nmos"] if r.y1 == y]
+    gate = [r for r in layers["nmos"] if r.y1 == y][0]
+    x0, x1 = min(r.x0 for r in diff), max(r.x1 for r in diff)
+    t = Tcl()
+    t(f"load {name}")
+    if steps > 0:
+        t.paint("ndiff", Rect(x0, y, x1, y + steps))
+    else:
+        t.box(Rect(x0, y + steps, x1, y))
+        t("erase ndiff")
+        t("erase nmos")
+        t.paint("poly", Rect(gate.x0, y + steps, gate.x1, y))
+    t(f"save {name}")
+    t("quit -noprompt")
+    run_magic(t.text(), work, "resize_finger")
 
 
 def _floorplan(d: dict) -> dict:
@@ -202,16 +228,20 @@ def _side(t: Tcl, d: dict, fp: dict, flip: bool, fault):
     return bbx
 
 
-def layout_medium(v: dict, out_dir, fault=None) -> Path:
+def layout_medium(v: dict, out_dir, fault=None, *, sw_w_steps: int = 0, spacing_gap_um: float = 0.10) -> Path:
     """Generate the medium cell (.mag files + .gds) for variant `v` in out_dir; return the GDS.
-    fault: None | mis_size | short | open | spacing (planted errors for the sign-off tests)."""
+    fault: None | mis_size | short | open | spacing (planted errors for the sign-off tests).
+    sw_w_steps: draw the top switch finger this many 5 nm grid steps wider (negative: narrower) than the
+    schematic (the LVS device-width gate's cases; +1 also brings the diffusion 5 nm under licon.14, which only
+    Magic's DRC sees). spacing_gap_um: with fault="spacing", the gap between the planted met1 square and the
+    vss rail (met1.2 is 0.14 µm; on the 5 nm grid)."""
     if fault not in FAULTS:
         raise ValueError(f"fault must be one of {FAULTS}")
     p = params_from_variant(v)
     top = cell_name(p)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    d = _devices(p, fault, out, top)
+    d = _devices(p, fault, out, top, sw_w_steps)
     fp = _floorplan(d)
     nsw, inn, inp = d["nsw"], d["inn"], d["inp"]
     edge, right, lo, hi = fp["edge"], -fp["edge"], fp["vss"].y0, fp["vdd"].y1
@@ -254,9 +284,15 @@ def layout_medium(v: dict, out_dir, fault=None) -> Path:
     t.label("vss", "metal1", Rect(edge, lo, right, fp["vss"].y1), 5)
     nw = inp.layer("nwell").moved(*fp["inp"])
     t.paint("nwell", Rect(nw.x0, nw.y0, nw.x1, hi))
-    if fault == "spacing":  # floating met1 square 0.10 µm above the vss rail (met1.2 is 0.14 µm)
+    if fault == "spacing":
+        # floating met1 square (0.3 µm: above met1.1 width and met1.6 area) `spacing_gap_um` above the vss
+        # rail, well inside the rail's x span: only the edge-to-edge gap to the rail is in play (no corner,
+        # no other met1 within 1 µm; the rail is 0.48 µm tall, no wide-metal rule)
+        gap = round(spacing_gap_um * NM5)
+        if abs(gap - spacing_gap_um * NM5) > 1e-6:
+            raise ValueError(f"spacing_gap_um {spacing_gap_um} is off the 5 nm grid")
         x = edge + STRIP_W + 100
-        t.paint("metal1", Rect(x, fp["vss"].y1 + 20, x + 60, fp["vss"].y1 + 80))
+        t.paint("metal1", Rect(x, fp["vss"].y1 + gap, x + 60, fp["vss"].y1 + gap + 60))
     # Magic takes this property in lambda (10 nm = 2 internal units); the cell size is kept even
     t(f"property FIXED_BBOX {{0 0 {(right - edge) // 2} {(hi - lo) // 2}}}")
     t(f"save {top}")

@@ -94,13 +94,15 @@ class SpiralLayout:
     rm_w: float       # µm, rm5 marker width (= trace width)
     rm_l: float       # µm, rm5 marker length
     ct_top: bool
+    rm_len: int = RM_LEN   # rm5 marker length, internal units (rm_l = rm_len / NM5)
 
     @property
     def parallel(self) -> bool:
         return self.geom.parallel_metal == "met4"
 
 
-def plan(geom: SpiralGeom) -> SpiralLayout:
+def plan(geom: SpiralGeom, rm_len: int = RM_LEN) -> SpiralLayout:
+    """rm_len: rm5 marker length in internal units (default RM_LEN, what the LVS schematic carries)."""
     if geom.metal != "met5":
         raise ValueError("the spiral layout is drawn on met5")
     w, s = _g(geom.width * NM5), _g(geom.spacing * NM5)
@@ -116,6 +118,8 @@ def plan(geom: SpiralGeom) -> SpiralLayout:
         h = _g(geom.outer * NM5 / 2) - hw - r * p
         c = h + _g(h * math.tan(math.pi / 8)) if geom.shape == "octagon" else 4 * h
         rings.append(Ring(h, hw, k2, c))
+    if rm_len <= 0 or rm_len % 2:
+        raise ValueError("rm5 marker length must be a positive multiple of 10 nm (centred on the flat)")
     if rings[-1].hi <= 0:
         raise ValueError("spiral has no inner opening")
     x = p // 2
@@ -126,7 +130,8 @@ def plan(geom: SpiralGeom) -> SpiralLayout:
     for rg in rings[:-1] if geom.turns > 1 else []:
         if rg.t_in < xe + 400:
             raise ValueError("spiral flats too short for the crossings")
-    return SpiralLayout(geom, rings, xc, xe, rm_w=w / NM5, rm_l=RM_LEN / NM5, ct_top=geom.turns % 2 == 1)
+    return SpiralLayout(geom, rings, xc, xe, rm_w=w / NM5, rm_l=rm_len / NM5, ct_top=geom.turns % 2 == 1,
+                        rm_len=rm_len)
 
 
 def _quarter(rg: Ring, sx: int, sy: int) -> list:
@@ -210,7 +215,7 @@ def _draw(t: Tcl, sl: SpiralLayout):
         for r, rg in enumerate(rings):
             tl = rg.t_in - V4_IN - 100
             e = V4_IN
-            ym = RM_LEN // 2 + RM_M4_GAP + 200
+            ym = sl.rm_len // 2 + RM_M4_GAP + 200
             for sx in (1, -1):       # left / right flats, minus the marker
                 x0, x1 = sorted((sx * (rg.hi + e), sx * (rg.ho - e)))
                 t.paint("via4", Rect(x0, ym, x1, tl))
@@ -230,9 +235,9 @@ def _draw(t: Tcl, sl: SpiralLayout):
         for sx in (1, -1):
             x0, x1 = sorted((sx * rg.hi, sx * rg.ho))
             if sl.parallel:
-                t.box(Rect(x0, -RM_LEN // 2 - RM_M4_GAP, x1, RM_LEN // 2 + RM_M4_GAP))
+                t.box(Rect(x0, -sl.rm_len // 2 - RM_M4_GAP, x1, sl.rm_len // 2 + RM_M4_GAP))
                 t("erase metal4")
-            t.paint("rm5", Rect(x0, -RM_LEN // 2, x1, RM_LEN // 2))
+            t.paint("rm5", Rect(x0, -sl.rm_len // 2, x1, sl.rm_len // 2))
     # leads, pins
     ybot = -r0.ho - LEAD_LEN
     for name, sx, idx in (("a", -1, 1), ("b", 1, 2)):
@@ -264,13 +269,18 @@ def bbox(sl: SpiralLayout) -> Rect:
 FAULTS = (None, "short")
 
 
-def layout_spiral(v: dict, out_dir, fault=None) -> Path:
+def layout_spiral(v: dict, out_dir, fault=None, *, rm_len_um: float | None = None) -> Path:
     """Generate dtb_spiral (.mag + .gds) in out_dir from the variant's spiral; return the GDS path.
     The cell's lower-left corner is (0, 0); the coil centre is at spiral_centre(v).
-    fault="short" (a test hook) bridges ring 0 and ring 1 on the right flat with met5."""
+    fault="short" (a test hook) bridges ring 0 and ring 1 on the right flat with met5.
+    rm_len_um: draw every rm5 marker this long instead of RM_LEN (2 µm, which the LVS schematic keeps): the
+    cases of the metal-resistor tolerance gate (on a 10 nm grid: the marker is centred on its flat)."""
     if fault not in FAULTS:
         raise ValueError(f"unknown spiral fault {fault!r}; known: {FAULTS[1:]}")
-    sl = plan(from_variant(v["spiral"]))
+    rm_len = RM_LEN if rm_len_um is None else round(rm_len_um * NM5)
+    if rm_len_um is not None and abs(rm_len - rm_len_um * NM5) > 1e-6:
+        raise ValueError(f"rm_len_um {rm_len_um} is off the 5 nm grid")
+    sl = plan(from_variant(v["spiral"]), rm_len)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     for old in out.glob(f"{CELL}.mag"):

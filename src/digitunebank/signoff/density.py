@@ -18,6 +18,7 @@ from pathlib import Path
 
 from .magic import libs_tech, run_magic
 
+DENS_RES = 1e-6     # density resolution of the judgement (see judge_density)
 MAGIC_LAYERS = {"fom": "fom_all", "poly": "poly_all", "li": "li_all", "m1": "m1_all", "m2": "m2_all",
                 "m3": "m3_all", "m4": "m4_all", "m5": "m5_all"}
 
@@ -40,7 +41,6 @@ quit -noprompt
 
 
 def magic_density(gds, cell: str, out_dir, w_um: float, h_um: float) -> dict:
-    from ..layout.fill import LIMITS
     lines = "\n".join(f'puts "DENS {k} [cif list cover {v}]"' for k, v in MAGIC_LAYERS.items())
     log = run_magic(_TCL.format(gds=Path(gds).resolve(), cell=cell, lines=lines), Path(out_dir), "magic_density")
     box = [int(x) for x in re.search(r"BOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", log).groups()]
@@ -49,13 +49,25 @@ def magic_density(gds, cell: str, out_dir, w_um: float, h_um: float) -> dict:
     dens = {k: float(v) * bbox_area / (w_um * h_um) for k, v in re.findall(r"DENS (\w+) ([0-9.eE+-]+)", log)}
     if set(dens) != set(MAGIC_LAYERS):
         raise RuntimeError(f"magic density: layers missing in {out_dir}/magic_density.log")
+    by_rule = judge_density(dens)
+    return dict(errors=sum(by_rule.values()), by_rule=by_rule, density=dens)
+
+
+def judge_density(dens: dict) -> dict:
+    """{rule key: 1} for each layer of layout/fill.py LIMITS whose density (fraction of the window) lies
+    below its minimum ("<layer>.pd min <lo>") or above its maximum ("<layer>.pd max <hi>"); at a limit passes.
+    Magic's cover fraction carries single-precision error (a layer drawn at exactly 0.6 read 0.59999998): the
+    density is rounded to DENS_RES first, which still resolves one 5 nm strip across a 700 µm rule window
+    (0.005 / 700 = 7.1e-6)."""
+    from ..layout.fill import LIMITS
     by_rule = Counter()
     for k, (lo, hi) in LIMITS.items():
-        if dens[k] < lo:
+        n = round(dens[k] / DENS_RES)          # compared in whole DENS_RES units: no float edge at the limit
+        if n < round(lo / DENS_RES):
             by_rule[f"{k}.pd min {lo:.2f}"] += 1
-        if dens[k] > hi:
+        if n > round(hi / DENS_RES):
             by_rule[f"{k}.pd max {hi:.2f}"] += 1
-    return dict(errors=sum(by_rule.values()), by_rule=dict(by_rule), density=dens)
+    return dict(by_rule)
 
 
 def klayout_density(gds, cell: str, out_dir) -> dict:

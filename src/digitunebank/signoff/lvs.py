@@ -35,18 +35,26 @@ def lvs(gds_or_mag, cell: str, schematic_spice: str, out_dir) -> dict:
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     lay = extract(gds_or_mag, cell, out_dir)
+    res = compare(lay, cell, schematic_spice, out_dir)
+    res["seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def compare(lay_spice, cell: str, schematic_spice: str, out_dir) -> dict:
+    """netgen alone: an extracted netlist (extract()) against schematic SPICE text, our setup, the verdict."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    lay = Path(lay_spice).resolve()
     sch = out_dir / f"{cell}_sch.spice"
     sch.write_text(schematic_spice)
     report = out_dir / "lvs.out"
-    proc = subprocess.run(["netgen", "-batch", "lvs", f"{lay.name} {cell}", f"{sch.name} {cell}", str(SETUP),
+    proc = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{sch.name} {cell}", str(SETUP),
                            report.name], cwd=out_dir, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (out_dir / "netgen.log").write_text(log)
     text = report.read_text() if report.exists() else ""
-    res = _verdict(text + "\n" + log)
-    res["seconds"] = round(time.time() - t0, 1)
-    return res
+    return _verdict(text + "\n" + log)
 
 
 def _verdict(text: str) -> dict:
