@@ -42,6 +42,25 @@ def sweep_points(v: dict) -> list:
     return pts
 
 
+def check_sweep_points(v: dict) -> list:
+    """The subset of sweep_points(v) that still makes the model's tables and keeps every off-line check code (the
+    short sweep of the tests, about half the runs): the coarse codes around each check code's effective code
+    (c and c + 1) and the tail lines' coarse codes, the check codes' medium codes, the tail lines at the check
+    codes' tails. The check codes stay out of the tables, so they still measure what the separable model misses
+    (coarse-medium coupling, the quadratic across the tail lines); the interpolation between table points of a
+    line (coarse, medium or tail) is not exercised by them, as the full sweep's lines are denser."""
+    pts = sweep_points(v)
+    nc = v["tuning_dac"]["coarse_units"]
+    checks = [p for p in pts if p[0] == "check"]
+    lines = {c for k, c, m, t in pts if k == "tail"}
+    coarse = lines | {c for _, c, _, _ in checks} | {min(c + 1, nc) for _, c, m, _ in checks if m}
+    mediums = {m for _, _, m, _ in checks}
+    tails = {t for _, _, _, t in checks if t != TAIL_FULL} or set(TAIL_CODES)   # the model needs tail lines
+    keep = {"coarse": lambda c, m, t: c in coarse, "medium": lambda c, m, t: m in mediums,
+            "tail": lambda c, m, t: t in tails, "check": lambda c, m, t: True}
+    return [p for p in pts if keep[p[0]](*p[1:])]
+
+
 def default_sweep_path(v: dict, kind: str = "pre") -> Path:
     return build_dir(v) / "views" / f"sweep_{kind}.json"
 

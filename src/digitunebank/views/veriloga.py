@@ -5,6 +5,7 @@
     compile_va(va, out=None)           -> Path   .osdi by openvaf (default build/<variant>/views/, not committed)
     run_model(v, codes, osdi)          -> list   model in ngspice through OSDI: [{coarse, medium, tail, f, amp, idd}]
     model_tables(sweep)                -> dict   the tables (also what the datasheet can plot)
+    tables_va(v, tables, source_name)  -> str    the .va text for given tables (write_va's text)
 
 The model (a behavioural view, not part of any signed-off block):
   * code inputs are read as bits against vdd/2: n_cb = number of cb* high, n_mb = number of mb* high,
@@ -168,7 +169,12 @@ def _rel(p: Path) -> str:
 
 
 def va_text(v: dict, sweep: dict, source_name: str) -> str:
-    t = model_tables(sweep)
+    return tables_va(v, model_tables(sweep), source_name)
+
+
+def tables_va(v: dict, t: dict, source_name: str) -> str:
+    """The .va for model tables t (model_tables' form); apart from t, its text depends only on the variant's pins
+    (a test reads the tables back from the committed .va and writes it again through here)."""
     pins = list(code_bits(v, 0, 0, 0))
     cb = [p for p in pins if p.startswith("cb")]
     mb = [p for p in pins if p.startswith("mb")]
