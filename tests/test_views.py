@@ -8,9 +8,9 @@ it has not), and the generator against a pre-layout sweep the suite runs (views/
 through OSDI, against that sweep's own .tran. The committed .va is read back into its tables and written again by
 the current generator (token for token); its table values need the post-layout sweep of a full `make`.
 
-Runtime: LEF ~30 s (tile layout + Magic + OpenROAD + KLayout); the suite's sweep 652 s of ngspice CPU (19 .tran,
-480 s wall on 2 loaded cores), openvaf + ~25 OSDI runs (~10 s); xschem ~1 s; the post-layout check's rows are
-test_postlayout's (run here only when this module runs alone)."""
+Runtime (fresh root after tests/test_postlayout.py, DTB_JOBS=2): 340 s for the module, of which the suite's sweep
+328 s (652 s of ngspice CPU, 19 .tran); LEF, openvaf + ~25 OSDI runs, xschem: the rest. The post-layout check's
+rows are test_postlayout's (the check is run here only when this module runs alone: ~13 min more)."""
 import math
 import re
 import shutil
@@ -152,7 +152,8 @@ def suite_sweep():
     """The project's own pre-layout sweep (views/sweep.run_sweep, tt, bit mixing, error model), run by the suite
     into this run's build root on the short point set (sweep.check_sweep_points: 19 .tran of the 39, the three
     off-line check codes kept, none of them in the tables). Measured: 652 s of ngspice CPU for the 19 (34 s
-    each), 480 s wall at DTB_JOBS=2 on a shared machine (load ~9 on 8 cores); the full 39 would be about twice."""
+    each); wall at DTB_JOBS=2 328 s (fresh root, machine half busy) to 480 s (load ~9 on 8 cores); the full 39
+    would be about twice that."""
     from digitunebank.views.sweep import check_sweep_points, load_sweep, run_sweep
     path = run_sweep(V, build_dir(V) / "views" / "test_sweep" / "sweep_pre.json", points=check_sweep_points(V))
     d = load_sweep(path)
