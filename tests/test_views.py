@@ -131,8 +131,8 @@ def test_model_frequency_agrees_with_tran_over_all_coarse_codes(post_rows, commi
     assert not bad, bad
     for r in ag["rows"]:
         assert r["amp_tran"] is not None and r["idd_tran"] is not None, r
-        assert abs(r["amp_model"] / r["amp_tran"] - 1) < A_TOL_REL, r
-        assert abs(r["idd_model"] / r["idd_tran"] - 1) < A_TOL_REL, r
+        assert abs(r["amp_model"] / r["amp_tran"] - 1) <= A_TOL_REL, r
+        assert abs(r["idd_model"] / r["idd_tran"] - 1) <= A_TOL_REL, r
 
 
 def test_committed_coarse_line_is_this_layouts_tran(committed_agreement):
@@ -224,7 +224,7 @@ def test_suite_va_through_osdi_agrees_with_its_sweep(suite_sweep, tmp_path):
             assert abs(err) <= F_TOL_OFF, (r, m, err)
         else:
             assert abs(m["f"] - r["f"]) <= print_step(r["f"]), (r, m, err)
-        assert abs(m["amp"] / r["amp"] - 1) < A_TOL_REL and abs(m["idd"] / r["idd"] - 1) < A_TOL_REL, (r, m)
+        assert abs(m["amp"] / r["amp"] - 1) <= A_TOL_REL and abs(m["idd"] / r["idd"] - 1) <= A_TOL_REL, (r, m)
     print("model vs sweep .tran, ppm:", {k: round(e * 1e6, 2) for k, e in errs.items()})
     assert len(errs) == len(pts) and sum(k[0] == "check" for k in errs) == 3
     # planted: the coarse-4 table point 3 print steps high (+12 ppm) - the model there is that far from the .tran
