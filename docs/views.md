@@ -71,14 +71,18 @@ Verilog-A model. Pins on the left: code bits; right: outp, outn; top vdd, bottom
 `tests/cases/dtb_dco_tb.sch` (add `views/dco2g4` to `XSCHEM_LIBRARY_PATH`); netlisted in batch by
 `xschem --rcfile <rc> -n -s -q -x --netlist_path <dir> tests/cases/dtb_dco_tb.sch`.
 
-### Tests (`tests/test_views.py`, ~10 s with the build/ caches, a few minutes without)
-LEF size/pins/positions against the GDS, a moved pin is caught, pin directions, the committed LEF is current;
-the committed model against the transistor level: with post-layout tables against the extracted tile's `.tran`
-rows in `build/` (every coarse code and the all-on code after a full `check --post-layout`; in `make test` the
-short one, run earlier by `tests/test_postlayout.py`: coarse 0, 3, 4, 5 and the all-on code), with pre-layout
-tables against the views sweep or the check's rows (fresh runs otherwise); its pins, its regeneration from the
-cached sweep, its Python form at the table points and the off-line codes; the composition of the post-layout sweep (synthetic inputs) and its cache key; the symbol's
-pins against the top netlist, the xschem bench.
+### Tests (`tests/test_views.py`; in the suite's own build root, nothing of a `make` is read)
+LEF size/pins/positions against the GDS, a moved pin is caught, pin directions, the committed LEF is current.
+The committed model against the transistor level: its coarse line against this run's extracted-tile `.tran` rows
+(the short `check --post-layout` that `tests/test_postlayout.py` runs, or the test runs it itself: coarse 0, 3, 4, 5
+and the all-on code); the committed `.va` read back into its tables and rewritten by the generator (line for line),
+and its form against a `.va` the suite writes itself. The generator end to end on a sweep the suite makes itself
+(`views/sweep.py check_sweep_points`: 19 pre-layout `.tran` at tt, ~34 s CPU each, the three off-line codes kept
+out of the tables): regenerated twice identically, compiled by openvaf and run through OSDI, exact at the table
+points and within 500 ppm at the off-line codes; the Python form likewise. The composition of the post-layout
+sweep (synthetic inputs) and its cache key; the symbol's pins against the top netlist, the xschem bench. Not
+proven by the suite: that the committed medium and tail tables are the current extracted tile's (that needs the
+30 extracted `.tran` of a full `make`).
 
 ### For the datasheet
 `views.run.model_agreement(v)` (rows: code, f_model, f_tran, err_rel, amp, idd; `F_TOL_REL`),
