@@ -1,19 +1,84 @@
 """The short form of the check: every spec row at tt and two extreme corners, healthy design passes;
-a missing measurement is a FAIL, never a pass."""
-from digitunebank.check import judge, run_check
+a missing measurement is a FAIL, never a pass. The short check runs once (module fixture); its decks are then
+read back and held against spec/dco.yaml corner by corner (issue 14 item 3)."""
+import contextlib
+import io
+import json
+import re
+
+import pytest
+
+from digitunebank.analysis.run import fmt_limit
+from digitunebank.check import DECKS, ROW_BENCH, corner_plan, judge, row_folders, run_check
+from digitunebank.deckread import hold_decks, read_deck
+from digitunebank.spec import load_spec
+from digitunebank.variant import build_dir
+
+ROW = re.compile(r"^(\S+)\s+(\S+)\s+.*\s(PASS|FAIL)\s")
 
 
-def test_check_short_passes(v, capsys, closing):
-    rc = run_check(v, short=True)
-    out = capsys.readouterr().out
+@pytest.fixture(scope="module")
+def short(v):
+    """run_check(v, short=True) once: {rc, out (what it printed), raw (its measured.json raw)}."""
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = run_check(v, short=True)
+    raw = json.loads((build_dir(v) / "check" / "measured.json").read_text())["raw"]
+    return {"rc": rc, "out": buf.getvalue(), "raw": raw}
+
+
+def test_check_short_passes(short, closing):
+    out = short["out"]
     print(out)
     assert len(closing("pre-layout, short check (tt + extreme corners)", out)) >= 9
-    assert rc == 0, out
+    assert short["rc"] == 0, out
     for row in ("centre_frequency", "tuning_range", "coarse_step_dnl", "core_current", "startup_margin",
                 "tail_dac_dnl", "tail_dac_inl", "coarse_monotonic", "band_covers_centre"):
         assert f"\n{row}" in out
     assert "tile area <= 0.5 mm2" in out and "tile_area" in out   # the brief's figure beside the limit
     assert " FAIL " not in out
+
+
+def test_reported_rows_are_the_short_plan_with_the_spec_limits(short):
+    """The table holds each row at exactly the corners the short plan measures, against the spec's limit."""
+    spec = load_spec()["rows"]
+    lines = [ln for ln in short["out"].splitlines() if ROW.match(ln)]
+    got = {ROW.match(ln).group(1, 2) for ln in lines}
+    assert len(got) == len(lines)
+    assert got == {(r, c) for r, cs in corner_plan(short=True).items() for c in cs}
+    for ln in lines:
+        row = ROW.match(ln).group(1)
+        assert f" {fmt_limit(spec[row]['limit'], spec[row]['unit'])} " in ln, ln
+    assert short["raw"]["plan"] == corner_plan(short=True)
+
+
+def test_decks_read_back_match_the_spec_corners(short, v):
+    """Every figure's decks ran its corner's model section, .temp and supply, the kit's library under $PDK_ROOT,
+    and the schematic; every reported corner has its decks, and none of another corner stands in."""
+    decks = short["raw"]["decks"]
+    assert set(decks) == set(corner_plan(short=True))
+    assert decks["tile_area"] == {"layout": []}     # the bounding box of the layout: no deck, said so here
+    assert "from_mc" not in short["raw"]            # no `mc` in this build root: every figure is the nominal bench's
+    problems = hold_decks(build_dir(v), decks, load_spec(), row_folders(ROW_BENCH, DECKS))
+    assert problems == [], "\n".join(problems)
+    n = sum(len(ds) for per in decks.values() for ds in per.values())
+    assert n >= 40, n
+
+
+def test_each_code_of_a_figure_has_its_deck(short, v):
+    """The band figures read two codes per corner, the step DNL one per coarse code: each its own deck, whose
+    title names that corner and code."""
+    raw, root = short["raw"], build_dir(v)
+    for c, ds in raw["decks"]["tuning_range"].items():
+        codes = {(x["coarse"], x["medium"], x["tail"]) for x in raw[f"band_{c}"]}
+        titles = {tuple(int(t) for t in re.search(r"coarse (\d+) medium (\d+) tail (\d+)",
+                                                  (root / d).read_text().splitlines()[0]).groups()) for d, _ in ds}
+        assert len(ds) == len(codes) == 2 and titles == codes, (c, ds)
+    for c, ds in raw["decks"]["coarse_step_dnl"].items():
+        assert len(ds) == len(raw[f"dnl_{c}_mix"]["codes"]), (c, ds)
+        assert all(read_deck(root / d).dut == ["dtb_dco_err_mix"] for d, _ in ds)   # bit mixing on
+    pair = [d for c, ds in raw["decks"]["startup_margin"].items() for d, _ in ds if "/pair/" in d]
+    assert len(pair) == len(corner_plan(True)["startup_margin"])      # the hand analysis' pair .op, one a corner
 
 
 def test_missing_measurement_is_a_fail():

@@ -1,23 +1,43 @@
-"""PEX and the short post-layout check (issue 6 item 5, issue 8 item 3).
+"""PEX and the short post-layout check (issue 6 item 5, issue 8 item 3, issue 14 item 3).
 
 The extraction must really stand in for the schematic: the extracted tile carries the spiral model once at
-nodes of the tank nets, and every bench of the post-layout check runs a netlist that holds it, so a substitution
-that silently falls back to the schematic fails here. Whether the
-spec rows pass after extraction is the check's verdict, printed in the closing table (not asserted here)."""
+nodes of the tank nets, and every deck a post-layout figure is read from runs the extracted layout at its spec
+corner (read back from the decks the short check wrote), so a substitution that silently falls back to the
+schematic, or a deck of another corner, fails here. The short check runs once (module fixture); each row it
+reports must pass unless spec/unmet.yaml lists it (id post_short_<row>_<corner>)."""
+import contextlib
+import io
 import json
+import re
 
 import pytest
 
 from digitunebank import netlist
+from digitunebank.check import row_folders
+from digitunebank.deckread import hold_decks, read_deck
 from digitunebank.netlists import write_dco
 from digitunebank.pex import SPIRAL_NETS, pex_tile
-from digitunebank.postlayout import run_check_post
+from digitunebank.postlayout import DECKS, ROW_BENCH, corner_plan, run_check_post
+from digitunebank.spec import load_spec
+from digitunebank.unmet import hold
 from digitunebank.variant import build_dir
+
+ROW = re.compile(r"^(\S+)\s+(\S+)\s+.*\s(PASS|FAIL)\s")
 
 
 @pytest.fixture(scope="module")
 def tile(v):
     return pex_tile(v)
+
+
+@pytest.fixture(scope="module")
+def short(v):
+    """run_check_post(v, short=True) once: {rc, out (what it printed), raw (its measured.json raw)}."""
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = run_check_post(v, short=True)
+    raw = json.loads((build_dir(v) / "check_post" / "measured.json").read_text())["raw"]
+    return {"rc": rc, "out": buf.getvalue(), "raw": raw}
 
 
 def test_extracted_tile_carries_the_spiral_model_once(tile):
@@ -43,18 +63,37 @@ def test_post_layout_netlist_replaces_the_schematic(v, tile, tmp_path):
     assert "dtb_dco_rc" not in pre.read_text()
 
 
-def test_short_post_layout_check(v, capsys, closing):
-    run_check_post(v, short=True)
-    out = capsys.readouterr().out
+def test_short_post_layout_check(short, closing):
+    """Every row the short check reports passes, or is listed in spec/unmet.yaml as post_short_<row>_<corner>."""
+    out = short["out"]
     print(out)
     rows = closing("post-layout, short check (extracted tile; pre beside it)", out)
     assert len(rows) >= 8
-    post = json.loads((build_dir(v) / "check_post" / "measured.json").read_text())
-    raw = post["raw"]
-    # the extraction must reach every bench the check ran: each one's netlist holds the extracted tile. (A
-    # frequency-direction assertion is no longer meaningful: the pre-layout wiring allowance is calibrated on the
-    # post-layout .tran, so pre and post agree by design; how far they agree is printed by the check.)
-    for bench in ("band", "dnl_mix", "margin"):
-        nets = list((build_dir(v) / "check_post" / bench).glob("*.spice"))
-        assert nets and any("dtb_dco_rc" in n.read_text() for n in nets), (bench, nets)
+    verdict = {ROW.match(ln).group(1, 2): (ROW.match(ln).group(3) == "PASS", ln) for ln in rows}
+    assert set(verdict) == {(r, c) for r, cs in corner_plan(short=True).items() for c in cs}
+    for (row, c), (ok, ln) in verdict.items():
+        hold(f"post_short_{row}_{c}", ok, " ".join(ln.split()))
+    assert (short["rc"] == 0) == all(ok for ok, _ in verdict.values()), out
+    raw = short["raw"]
     assert raw["margin_ss_125_1v62"]["f0"] > 0 and raw["margin_pre_f0"]["ss_125_1v62"] > 0
+
+
+def test_post_layout_decks_run_the_extracted_layout_at_their_corner(short, v):
+    """Every post-layout figure's decks include the extracted block under test (the tile, or the extracted tail
+    DAC) and ran its corner's section, .temp and supply from the kit's library; the pair's gm (start-up margin)
+    is a device .op of the same corner. The pre-layout margin beside it ran the schematic."""
+    raw, spec = short["raw"], load_spec()
+    decks = raw["decks"]
+    assert raw["plan"] == corner_plan(short=True) and set(decks) == set(raw["plan"])
+    assert decks["tile_area"] == {"layout": []}     # the bounding box of the layout: no deck, said so here
+    problems = hold_decks(build_dir(v), decks, spec, row_folders(ROW_BENCH, DECKS))
+    pre = {"startup_margin": raw["decks_margin_pre"]}
+    problems += hold_decks(build_dir(v), pre, spec, {"startup_margin": [f for f, _ in DECKS["margin_pre"]]})
+    assert problems == [], "\n".join(problems)
+    extracted = {d for per in decks.values() for ds in per.values() for d, k in ds if k == "extracted"}
+    assert len(extracted) >= 10, extracted   # band 2x2, step DNL 3 codes, tail DAC 2, margin 1
+    for d in extracted:   # the block the figure is read from is the extracted one, by name
+        deck = read_deck(build_dir(v) / d)
+        assert deck.dut and set(deck.dut) <= set(deck.extracted), (d, deck.dut, deck.extracted)
+        rc = {x.removesuffix("_rc") for x in deck.rc}
+        assert "dtb_tail_dac" in rc if "/tail/" in d else "dtb_dco" in rc, (d, deck.rc)

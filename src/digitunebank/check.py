@@ -4,6 +4,7 @@ A bench that did not run or a missing measurement is a FAIL, never a pass. The t
 of the generated tile layout (pre-layout benches otherwise; post-layout re-simulation is a later stage).
 """
 import json
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -19,6 +20,78 @@ from .spec import load_spec
 from .variant import build_dir
 
 TAIL_MAX = 31
+CENTRE_CORNER = "tt_27_1v80"    # centre_frequency is held at tt only (spec/dco.yaml)
+ALL = ("tt_27_1v80", "ss_m40_1v62", "ss_125_1v62", "ff_m40_1v98", "ff_125_1v98")
+EXTREMES = ("tt_27_1v80", "ss_125_1v62", "ff_m40_1v98")
+
+# The corners each bench of the check runs at, written out (not read from the spec) so that tests/test_decks.py
+# holds the full form against spec/dco.yaml row by row; the short form (make test) is a subset.
+BENCHES = {   # bench: (full form, short form)
+    "band": (ALL, EXTREMES),                    # all banks off / all on, .tran
+    "dnl": (EXTREMES, ("tt_27_1v80",)),         # coarse codes with bit mixing, .tran
+    "tail": (EXTREMES, EXTREMES),               # tail DAC DC sweep
+    "startup": (STARTUP_CORNERS, STARTUP_CORNERS),   # hand analysis (pair .op, tail DAC, cell .ac)
+    "startup_tran": (("ss_m40_1v62", "ss_125_1v62"), ()),   # start-up transient: voids a margin that does not start
+}
+# spec row -> the bench its figure comes from (tile_area: the layout, no deck)
+ROW_BENCH = {"centre_frequency": "band", "band_covers_centre": "band", "tuning_range": "band",
+             "core_current": "band", "coarse_step_dnl": "dnl", "coarse_monotonic": "dnl",
+             "tail_dac_dnl": "tail", "tail_dac_inl": "tail", "startup_margin": "startup", "tile_area": None}
+# bench -> the folders (under build/<variant>/) of the decks its figures are read from and the netlist each runs
+DECKS = {"band": [("check/band", "schematic")], "dnl": [("check/dnl_mix", "schematic")],
+         "tail": [("check/tail", "schematic")],
+         "startup": [("analysis/pair", "none"), ("analysis/tail_dac", "schematic"), ("analysis/cell", "schematic")],
+         "startup_tran": [("check/startup", "schematic")]}
+
+
+def bench_plan(benches: dict, short: bool) -> dict:
+    return {b: list(forms[1] if short else forms[0]) for b, forms in benches.items()}
+
+
+def row_plan(benches: dict, rows: dict, short: bool) -> dict:
+    """{spec row: [corners]} a check measures: every corner of the row's bench ('layout' for the tile area)."""
+    plan = bench_plan(benches, short)
+    out = {r: (list(plan[b]) if b else ["layout"]) for r, b in rows.items()}
+    if "centre_frequency" in out:
+        out["centre_frequency"] = [c for c in out["centre_frequency"] if c == CENTRE_CORNER]
+    return out
+
+
+def corner_plan(short=False) -> dict:
+    """{spec row: [corners]} the pre-layout check (`measure`) measures, full or short form."""
+    return row_plan(BENCHES, ROW_BENCH, short)
+
+
+def deck_files(root, folders: list, corner: str, since: float) -> list:
+    """Decks (.sp / .cir) in the folders under root written for `corner` (the benches put the corner's name in
+    every deck's file name) since `since` (epoch s): [(path relative to root, netlist the deck must run)]."""
+    from pathlib import Path
+    pat = re.compile(rf"(^|_){re.escape(corner)}(_|\.)")
+    out = []
+    for folder, kind in folders:
+        d = Path(root) / folder
+        for f in sorted(d.glob("*.sp")) + sorted(d.glob("*.cir")):
+            if pat.search(f.name) and f.stat().st_mtime >= since:
+                out.append((str(f.relative_to(root)), kind))
+    return out
+
+
+def row_folders(rows: dict, decks: dict) -> dict:
+    """{spec row: [folders every corner of the row must have a deck in]} (none for the layout figure)."""
+    return {r: [f for f, _ in decks[b]] if b else [] for r, b in rows.items()}
+
+
+def deck_map(root, benches: dict, rows: dict, decks: dict, short: bool, since: float) -> dict:
+    """{row: {corner: [(deck, netlist)]}}: every deck each measured figure was read from (empty for the layout)."""
+    plan = bench_plan(benches, short)
+    out = {}
+    for row, corners in row_plan(benches, rows, short).items():
+        b = rows[row]
+        out[row] = {c: [] if b is None else deck_files(root, decks[b], c, since) for c in corners}
+        if row == "startup_margin" and "startup_tran" in benches:   # the transient voids a margin
+            for c in plan["startup_tran"]:
+                out[row][c] += deck_files(root, decks["startup_tran"], c, since)
+    return out
 
 
 def step_dnl(freqs) -> list:
@@ -86,11 +159,9 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
     meas = {k: {} for k in rows}
     raw = {}
     t0 = time.time()
-    # band, range, core current: all banks off / all on, largest tail code, at every spec corner
-    band_corners = sorted(set(rows["tuning_range"]["corners"]) | set(rows["band_covers_centre"]["corners"]))
-    if short:
-        band_corners = ["tt_27_1v80", "ss_125_1v62", "ff_m40_1v98"]
-    dnl_corners = rows["coarse_step_dnl"]["corners"] if not short else ["tt_27_1v80"]
+    plan = bench_plan(BENCHES, short)
+    # band, range, core current: all banks off / all on, largest tail code
+    band_corners, dnl_corners = plan["band"], plan["dnl"]
     coarse_codes = list(range(nc + 1)) if not short else list(range(max(0, nc // 2 - 2), min(nc, nc // 2 + 3) + 1))
     with ThreadPoolExecutor(4) as ex:
         band = {c: ex.submit(run_codes, v, c, [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)], out / "band", fault,
@@ -99,10 +170,9 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
                                    out / f"dnl_{'mix' if mix else 'nomix'}", fault, True, mix, log=log)
                for c in dnl_corners for mix in ((True,) if short else (True, False))}
         tail = {c: ex.submit(run_tail_dac, v, c, out / "tail", for_block(fault, "tail_dac"))
-                for c in rows["tail_dac_dnl"]["corners"]}
+                for c in plan["tail"]}
         ana = ex.submit(analyze, v, lambda *a: None, fault)
-        starts = {c: ex.submit(run_startup, v, c, out / "startup", fault, None, log)
-                  for c in rows["startup_margin"]["corners"] if c.startswith("ss") and not short}
+        starts = {c: ex.submit(run_startup, v, c, out / "startup", fault, None, log) for c in plan["startup_tran"]}
         for c, f in band.items():
             band_rows(meas, raw, c, *f.result())
         for (c, mix), f in dnl.items():
@@ -119,7 +189,7 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
             meas["tail_dac_inl"][c] = max(r["inl"], key=abs)
             raw[f"tail_{c}"] = r
         a = ana.result()
-        for c in rows["startup_margin"]["corners"]:
+        for c in plan["startup"]:
             meas["startup_margin"][c] = a["startup"][c]["margin"] if c in a["startup"] else None
         for c, f in starts.items():   # transient start-up: a corner that does not oscillate has no margin
             st = f.result()
@@ -139,7 +209,11 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
                     log(f"[check] {row} {c}: nominal {meas[row][c]:+.4f}, MC worst {worst:+.4f} "
                         f"({mc['runs']} runs, seed {mc['seed']})")
                     meas[row][c] = max(meas[row][c], worst, key=abs)
+                    raw.setdefault("from_mc", []).append([row, c])   # its decks are the MC's, not DECKS
     raw["seconds"] = time.time() - t0
+    raw["plan"] = corner_plan(short)
+    if not fault:   # the decks each figure came from, read back against the spec by tests/test_check.py
+        raw["decks"] = deck_map(build_dir(v), BENCHES, ROW_BENCH, DECKS, short, t0)
     (out / "measured.json").write_text(json.dumps({"meas": {k: {c: x for c, x in d.items()} for k, d in meas.items()},
                                                    "raw": raw}, indent=1, default=float))
     return meas
@@ -155,13 +229,14 @@ def run_check(v: dict, short=False, fault=None, log=print, post=False) -> int:
     except SimError as exc:
         print(f"[check] FAIL: a bench did not run: {exc}")
         return 1
+    plan = corner_plan(short)
     n_pass = n_fail = 0
     print(f"\n== check {v['name']}{' (short form)' if short else ''}{' FAULT ' + fault if fault else ''}")
     print(f"{'row':20s} {'corner':12s} {'measured':>22s} {'limit':>14s}  {'margin':>9s}  result  brief")
     for name, row in spec["rows"].items():
         corners = row["corners"]
         for c in corners:
-            if short and c not in meas[name]:
+            if short and c not in plan[name]:   # full form: every spec corner, one not measured is a FAIL
                 continue
             x = meas[name].get(c)
             ok, margin = judge(row["limit"], x)

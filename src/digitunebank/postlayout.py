@@ -26,14 +26,43 @@ from .benches.freq import run_codes
 from .benches.startup import run_startup
 from .benches.tail_dac import run_tail_dac
 from .benches.tank_loss import run_tank_loss
-from .check import TAIL_MAX, band_rows, judge, step_dnl, tile_area_mm2
+from .check import (ALL, EXTREMES, ROW_BENCH, STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map,
+                    judge,
+                    row_plan, step_dnl, tile_area_mm2)
 from .ngspice import SimError
 from .pex import pex_cell, pex_tile
 from .spec import load_spec
 from .variant import build_dir
 
 F_GUESS = 1.6e9    # measurement window sized for frequencies down to 1.6 GHz (extraction lowers them)
-SHORT_CORNERS = ["tt_27_1v80", "ss_125_1v62"]   # short form (make test): a post-layout .tran is ~2 min
+SHORT_CORNERS = ("tt_27_1v80", "ss_125_1v62")   # short form (make test): a post-layout .tran is ~2 min
+
+# The corners each post-layout bench runs at (full form, short form); tests/test_decks.py holds the full form
+# against spec/dco.yaml row by row. startup: the measured margin (tank_loss on the extracted tile, gm from the
+# hand analysis' pair .op at the same corner); dnl_nomix: the extracted no-mixing DAC, printed, not a spec figure.
+BENCHES = {
+    "band": (ALL, SHORT_CORNERS),
+    "dnl": (EXTREMES, ("tt_27_1v80",)),
+    "dnl_nomix": (("tt_27_1v80",), ()),
+    "tail": (EXTREMES, SHORT_CORNERS),
+    "startup": (STARTUP_CORNERS, ("ss_125_1v62",)),
+    "startup_tran": (("ss_m40_1v62", "ss_125_1v62"), ()),
+    "margin_pre": (STARTUP_CORNERS, ("ss_125_1v62",)),   # the pre-layout column of startup_margin
+}
+# bench -> the folders (under build/<variant>/) of its decks and the netlist each runs: post-layout figures come
+# from decks of the extracted layout; the pair's gm is a device .op (kit devices, no layout to extract)
+DECKS = {"band": [("check_post/band", "extracted")], "dnl": [("check_post/dnl_mix", "extracted")],
+         "tail": [("check_post/tail", "extracted")],
+         "startup": [("check_post/margin", "extracted"), ("analysis/pair", "none"),
+                     ("analysis/tail_dac", "schematic")],
+         "startup_tran": [("check_post/startup", "extracted")],
+         "margin_pre": [("check_post/margin_pre", "schematic"), ("analysis/pair", "none"),
+                        ("analysis/tail_dac", "schematic")]}
+
+
+def corner_plan(short=False) -> dict:
+    """{spec row: [corners]} the post-layout check (`measure_post`) measures, full or short form."""
+    return row_plan(BENCHES, ROW_BENCH, short)
 
 
 def extracted(v: dict, log=print) -> dict:
@@ -52,14 +81,12 @@ def measure_post(v: dict, short=False, log=print) -> dict:
     meas = {k: {} for k in rows}
     raw = {"margin_pre": {}}
     t0 = time.time()
-    band_corners = SHORT_CORNERS if short else sorted(set(rows["tuning_range"]["corners"]) |
-                                                      set(rows["band_covers_centre"]["corners"]))
+    plan = bench_plan(BENCHES, short)
     coarse = list(range(nc + 1)) if not short else list(range(nc // 2 - 1, nc // 2 + 2))
-    st_corners = rows["startup_margin"]["corners"] if not short else ["ss_125_1v62"]
-    dnl_corners = rows["coarse_step_dnl"]["corners"] if not short else ["tt_27_1v80"]
     ana = analyze(v, lambda *a: None)
     with ThreadPoolExecutor(4) as ex:   # pre-layout measured margin first, before the netlists switch
-        pre = {c: ex.submit(run_tank_loss, v, c, out / "margin_pre", ana["startup"][c]["gm"]) for c in st_corners}
+        pre = {c: ex.submit(run_tank_loss, v, c, out / "margin_pre", ana["startup"][c]["gm"])
+               for c in plan["margin_pre"]}
         raw["margin_pre"] = {c: f.result()["margin"] for c, f in pre.items()}
         raw["margin_pre_f0"] = {c: f.result()["f0"] for c, f in pre.items()}
     subst = extracted(v, log)
@@ -67,17 +94,16 @@ def measure_post(v: dict, short=False, log=print) -> dict:
     try:
         with ThreadPoolExecutor(8) as ex:   # the ngspice slots, not this pool, bound the load
             band = {c: ex.submit(run_codes, v, c, [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)], out / "band",
-                                 log=log, f_guess=F_GUESS) for c in band_corners}
-            # with mixing (the tile) at every spec corner of the row; without (the extracted no-mixing DAC) at tt
+                                 log=log, f_guess=F_GUESS) for c in plan["band"]}
+            # with mixing (the tile) at every corner of the row; without (the extracted no-mixing DAC) at tt
             dnl = {(c, mix): ex.submit(run_codes, v, c, [(k, 0, TAIL_MAX) for k in coarse],
                                        out / f"dnl_{'mix' if mix else 'nomix'}", None, False, mix, log=log,
                                        f_guess=F_GUESS)
-                   for c in dnl_corners for mix in ((True, False) if c == "tt_27_1v80" and not short else (True,))}
-            tail = {c: ex.submit(run_tail_dac, v, c, out / "tail") for c in rows["tail_dac_dnl"]["corners"]
-                    if not short or c in SHORT_CORNERS}
-            margin = {c: ex.submit(run_tank_loss, v, c, out / "margin", ana["startup"][c]["gm"]) for c in st_corners}
-            starts = {c: ex.submit(run_startup, v, c, out / "startup", None, None, log)
-                      for c in st_corners if c.startswith("ss") and not short}
+                   for mix, cs in ((True, plan["dnl"]), (False, plan["dnl_nomix"])) for c in cs}
+            tail = {c: ex.submit(run_tail_dac, v, c, out / "tail") for c in plan["tail"]}
+            margin = {c: ex.submit(run_tank_loss, v, c, out / "margin", ana["startup"][c]["gm"])
+                      for c in plan["startup"]}
+            starts = {c: ex.submit(run_startup, v, c, out / "startup", None, None, log) for c in plan["startup_tran"]}
             for c, f in band.items():
                 band_rows(meas, raw, c, *f.result())
             for (c, mix), f in dnl.items():
@@ -112,6 +138,10 @@ def measure_post(v: dict, short=False, log=print) -> dict:
         netlist.post_layout(None)
     meas["tile_area"]["layout"] = tile_area_mm2(v, out / "tile")
     raw["seconds"] = time.time() - t0
+    raw["plan"] = corner_plan(short)
+    # the decks each figure came from (and those of the pre-layout margin beside it), read back by the tests
+    raw["decks"] = deck_map(build_dir(v), BENCHES, ROW_BENCH, DECKS, short, t0)
+    raw["decks_margin_pre"] = {c: deck_files(build_dir(v), DECKS["margin_pre"], c, t0) for c in plan["margin_pre"]}
     out.mkdir(parents=True, exist_ok=True)
     (out / "measured.json").write_text(json.dumps({"meas": meas, "raw": raw}, indent=1, default=float))
     return meas
@@ -141,9 +171,10 @@ def run_check_post(v: dict, short=False, log=print) -> int:
           f"(pre from {'check/measured.json' if pre_file.exists() else 'nothing: run `check` first'})")
     print(f"{'row':20s} {'corner':12s} {'pre-layout':>14s} {'post-layout':>14s} {'limit':>14s} {'margin':>9s}  "
           f"result  brief")
+    plan = corner_plan(short)
     for name, row in spec["rows"].items():
         for c in row["corners"]:
-            if c not in meas[name]:
+            if short and c not in plan[name]:   # full form: every spec corner, one not measured is a FAIL
                 continue
             x = meas[name][c]
             ok, margin = judge(row["limit"], tuple(x) if isinstance(x, list) else x)

@@ -1,0 +1,149 @@
+"""The check's corner plan against spec/dco.yaml, and the deck read-back comparison on planted decks (issue 14
+item 3). No simulation here: decks are written by the benches' own deck writers and read as text; the read-back
+of the decks a short check really ran is in tests/test_check.py and tests/test_postlayout.py."""
+import re
+from pathlib import Path
+
+import pytest
+
+from digitunebank import check, netlist, postlayout
+from digitunebank.benches.freq import freq_deck
+from digitunebank.benches.pair_op import DECK as PAIR_DECK
+from digitunebank.benches.tail_dac import deck_text as tail_deck
+from digitunebank.cells.tail_dac import params_from_variant as tail_params, tail_dac
+from digitunebank.deckread import compare, parse
+from digitunebank.netlists import write_dco
+from digitunebank.ngspice import lib_line, model_lib
+from digitunebank.spec import load_spec
+
+SPEC = load_spec()
+CORNER = "ss_125_1v62"
+C = SPEC["corners"][CORNER]
+
+
+@pytest.mark.parametrize("mod", [check, postlayout], ids=["pre", "post"])
+def test_full_plan_is_the_spec_row_by_row(mod):
+    """Every corner the spec lists for a row is measured by the full check, and no other corner."""
+    plan = mod.corner_plan(short=False)
+    assert sorted(plan) == sorted(SPEC["rows"])
+    for row, spec_row in SPEC["rows"].items():
+        assert len(set(plan[row])) == len(plan[row]), (row, plan[row])
+        assert set(plan[row]) == set(spec_row["corners"]), (row, plan[row], spec_row["corners"])
+
+
+@pytest.mark.parametrize("mod", [check, postlayout], ids=["pre", "post"])
+def test_short_plan_is_a_subset(mod):
+    full, short = mod.corner_plan(short=False), mod.corner_plan(short=True)
+    assert list(short) == list(full)
+    for row in full:
+        assert short[row] and set(short[row]) <= set(full[row]), (row, short[row])
+
+
+@pytest.mark.parametrize("mod", [check, postlayout], ids=["pre", "post"])
+def test_every_planned_bench_has_its_deck_folders(mod):
+    """A row read from a bench without a deck folder would have nothing to read back (tile_area alone: layout)."""
+    for row, bench in mod.ROW_BENCH.items():
+        if bench is None:
+            assert mod.corner_plan()[row] == ["layout"]
+        else:
+            assert mod.DECKS[bench], row
+    assert all(k == "none" or k in ("schematic", "extracted")
+               for ds in mod.DECKS.values() for _, k in ds)
+
+
+@pytest.fixture(scope="module")
+def freq(v, tmp_path_factory):
+    """A frequency deck of corner ss_125 with the schematic netlist and one with the top extracted (a stand-in
+    extracted block written through netlist.post_layout, the check's own substitution)."""
+    d = tmp_path_factory.mktemp("decks")
+    net, sp, name = write_dco(v, d / "pre")
+    ports = re.search(rf"^\.SUBCKT {name}\n((?:\+.*\n)*)", net.read_text(), re.M).group(1).replace("+", " ").split()
+    rc = d / "dtb_dco_rc.spice"
+    rc.write_text(f"* RC extraction of dtb_dco (digitunebank pex)\n.subckt dtb_dco_rc {' '.join(ports)}\n"
+                  "R1 outp outn 1k\n.ends dtb_dco_rc\n")
+    netlist.post_layout({"__top__": {"rc": rc, "ports": ports, "cell": "dtb_dco"}})
+    try:
+        post, _, _ = write_dco(v, d / "post")
+    finally:
+        netlist.post_layout(None)
+    text = freq_deck(v, CORNER, net, sp, name, 0, 0, 31)
+    return {"text": text, "schematic": {net.name: net.read_text(), sp.name: sp.read_text()},
+            "extracted": {net.name: post.read_text(), sp.name: sp.read_text()}}
+
+
+def test_written_decks_match_their_corner(freq):
+    assert compare(parse(freq["text"], freq["schematic"]), C, "schematic", CORNER) == []
+    assert compare(parse(freq["text"], freq["extracted"]), C, "extracted", CORNER) == []
+
+
+def _plant(text, old, new):
+    assert old in text, old
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("plant,what", [
+    (lambda t: _plant(t, ".temp 125.0", ".temp 27.0"), "temperature 27"),
+    (lambda t: _plant(t, f"{lib_line('ss')}\n", f"{lib_line('tt')}\n"), "section tt"),
+    (lambda t: _plant(t, f"{lib_line('ss')}\n", f"{lib_line('ss_mm')}\n"), "section ss_mm"),
+    (lambda t: _plant(t, "vdd vdd 0 1.62\n", "vdd vdd 0 1.8\n"), "vdd 1.8 V"),
+    (lambda t: _plant(t, "vitail4 itail4 0 1.62\n", "vitail4 itail4 0 1.8\n"), "high level is 1.8"),
+    (lambda t: _plant(t, f"{lib_line('ss')}\n", f".lib {Path('models') / model_lib().name} ss\n"),
+     "is not the kit's"),
+    (lambda t: _plant(t, f"{lib_line('ss')}\n", f"{lib_line('ss')}\n{lib_line('ss')}\n"), "2 .lib lines"),
+    (lambda t: _plant(t, ".temp 125.0\n", ""), "no .temp"),
+    (lambda t: _plant(t, "corner ss_125_1v62", "corner ff_m40_1v98"), "title says corner ff_m40_1v98"),
+], ids=["temp", "section", "mismatch_section", "vdd", "bit_level", "library", "two_libs", "no_temp", "title"])
+def test_planted_deck_is_reported(freq, plant, what):
+    got = compare(parse(plant(freq["text"]), freq["schematic"]), C, "schematic", CORNER)
+    assert any(what in x for x in got), got
+
+
+def test_schematic_in_place_of_extracted_is_reported(freq):
+    got = compare(parse(freq["text"], freq["schematic"]), C, "extracted", CORNER)
+    assert any("runs the schematic netlist" in x and "want extracted" in x for x in got), got
+    got = compare(parse(freq["text"], freq["extracted"]), C, "schematic", CORNER)
+    assert any("runs the extracted netlist" in x and "want schematic" in x for x in got), got
+
+
+def test_missing_netlist_is_reported(freq):
+    got = compare(parse(freq["text"], {}), C, "schematic", CORNER)
+    assert any("missing" in x for x in got), got
+
+
+def test_another_corner_does_not_stand_in(v, freq, tmp_path):
+    """A deck of ff_m40 read as the figure of ss_125: section, temperature, supply and drivers all reported."""
+    net, sp, name = write_dco(v, tmp_path)
+    text = freq_deck(v, "ff_m40_1v98", net, sp, name, 0, 0, 31)
+    got = " | ".join(compare(parse(text, freq["schematic"]), C, "schematic", CORNER))
+    for what in ("section ff", "temperature -40", "vdd 1.98", "high level is 1.98", "title says corner ff_m40"):
+        assert what in got, (what, got)
+
+
+@pytest.mark.parametrize("value,ok", [("1.62", True), ("1.620", True), ("1.621", False), ("1.619", False)])
+def test_supply_compared_by_value(freq, value, ok):
+    """Just inside: the same value written differently passes; 1 mV off either way is reported."""
+    text = _plant(freq["text"], "vdd vdd 0 1.62\n", f"vdd vdd 0 {value}\n")
+    assert (compare(parse(text, freq["schematic"]), C, "schematic", CORNER) == []) is ok
+
+
+def test_tail_dac_deck_temperature_option_and_drivers(v):
+    """The tail DAC bench sets the temperature twice and its bit levels by `alter` in .control: both read."""
+    mod = tail_dac(tail_params(v))
+    net = {f"{mod.name}.spice": netlist.to_spice(mod)}
+    text = tail_deck(mod, f"{mod.name}.spice", "ss", 125.0, 1.62, 0.5)
+    assert compare(parse(text, net), C, "schematic", CORNER) == []
+    got = compare(parse(_plant(text, ".options temp=125.0", ".options temp=27.0"), net), C, "schematic", CORNER)
+    assert any("temperature 27" in x for x in got), got
+    wrong = tail_deck(mod, f"{mod.name}.spice", "ss", 125.0, 1.8, 0.5)   # vdd and every alter at 1.8 V
+    got = " | ".join(compare(parse(wrong, net), C, "schematic", CORNER))
+    assert "vdd 1.8 V" in got and "high level is 1.8" in got, got
+    assert parse(text, net).bit_levels.count(1.62) == 80    # 5 bits high in 16 of 32 codes each
+
+
+def test_pair_op_deck_runs_kit_devices_only(v):
+    pr = v["pair"]
+    text = PAIR_DECK.format(corner=CORNER, itail=1e-3, lib=lib_line("ss"), temp=125.0, vdd=1.62,
+                            wt=pr["w"] * pr["nf"], l=pr["l"], nf=pr["nf"])
+    d = parse(text)
+    assert d.netlist == "none" and compare(d, C, "none", CORNER) == []
+    assert any("want schematic" in x for x in compare(d, C, "schematic", CORNER))
