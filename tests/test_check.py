@@ -10,7 +10,7 @@ import pytest
 
 from digitunebank.analysis.run import fmt_limit
 from digitunebank.check import DECKS, ROW_BENCH, corner_plan, judge, row_folders, run_check
-from digitunebank.deckread import hold_decks, read_deck
+from digitunebank.deckread import hold_decks, logged, read_deck
 from digitunebank.spec import load_spec
 from digitunebank.variant import build_dir
 
@@ -23,8 +23,8 @@ def short(v):
     buf = io.StringIO()
     with contextlib.redirect_stdout(buf):
         rc = run_check(v, short=True)
-    raw = json.loads((build_dir(v) / "check" / "measured.json").read_text())["raw"]
-    return {"rc": rc, "out": buf.getvalue(), "raw": raw}
+    got = json.loads((build_dir(v) / "check" / "measured.json").read_text())
+    return {"rc": rc, "out": buf.getvalue(), "raw": got["raw"], "meas": got["meas"]}
 
 
 def test_check_short_passes(short, closing):
@@ -65,18 +65,35 @@ def test_decks_read_back_match_the_spec_corners(short, v):
     assert n >= 40, n
 
 
-def test_each_code_of_a_figure_has_its_deck(short, v):
-    """The band figures read two codes per corner, the step DNL one per coarse code: each its own deck, whose
-    title names that corner and code."""
+def _code(deck) -> tuple:
+    """(coarse, medium, tail) from a frequency deck's title line."""
+    return tuple(int(t) for t in re.search(r"coarse (\d+) medium (\d+) tail (\d+)",
+                                           deck.read_text().splitlines()[0]).groups())
+
+
+def test_each_figure_is_its_own_corners_deck_output(short, v):
+    """The band figures read two codes per corner, the step DNL one per coarse code, the tail DAC one sweep: each
+    value the check used is the one its own corner's deck printed (no other corner's run stands in)."""
     raw, root = short["raw"], build_dir(v)
     for c, ds in raw["decks"]["tuning_range"].items():
-        codes = {(x["coarse"], x["medium"], x["tail"]) for x in raw[f"band_{c}"]}
-        titles = {tuple(int(t) for t in re.search(r"coarse (\d+) medium (\d+) tail (\d+)",
-                                                  (root / d).read_text().splitlines()[0]).groups()) for d, _ in ds}
-        assert len(ds) == len(codes) == 2 and titles == codes, (c, ds)
+        got = {_code(root / d): logged(root / d)["f"] for d, _ in ds}
+        assert len(ds) == 2 and got == {(x["coarse"], x["medium"], x["tail"]): x["f"] for x in raw[f"band_{c}"]}, c
     for c, ds in raw["decks"]["coarse_step_dnl"].items():
-        assert len(ds) == len(raw[f"dnl_{c}_mix"]["codes"]), (c, ds)
+        got = {_code(root / d)[0]: logged(root / d)["f"] for d, _ in ds}
+        assert got == dict(zip(raw[f"dnl_{c}_mix"]["codes"], raw[f"dnl_{c}_mix"]["f"])), c
         assert all(read_deck(root / d).dut == ["dtb_dco_err_mix"] for d, _ in ds)   # bit mixing on
+    for c, ds in raw["decks"]["tail_dac_dnl"].items():
+        (d, _), = ds
+        out = logged(root / d)
+        assert [out[f"i_{k}"] for k in range(32)] == raw[f"tail_{c}"]["currents"], c
+    # start-up margin (hand analysis): gm from this corner's pair .op at the tail current of this corner's DAC run
+    ana = json.loads((root / "analysis.json").read_text())["startup"]
+    for c, ds in raw["decks"]["startup_margin"].items():
+        (p, _), = [x for x in ds if "/pair/" in x[0]]
+        (t, _), = [x for x in ds if "/tail_dac/" in x[0]]
+        assert ana[c]["gm"] == logged(root / p)["gm"], c
+        assert ana[c]["itail"] == logged(root / t)[f"i_{v['tail_dac']['nominal_code']}"], c
+        assert short["meas"]["startup_margin"][c] == ana[c]["margin"] == pytest.approx(ana[c]["gm"] * ana[c]["rp"] / 2)
     pair = [d for c, ds in raw["decks"]["startup_margin"].items() for d, _ in ds if "/pair/" in d]
     assert len(pair) == len(corner_plan(True)["startup_margin"])      # the hand analysis' pair .op, one a corner
 

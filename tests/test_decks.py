@@ -11,7 +11,7 @@ from digitunebank.benches.freq import freq_deck
 from digitunebank.benches.pair_op import DECK as PAIR_DECK
 from digitunebank.benches.tail_dac import deck_text as tail_deck
 from digitunebank.cells.tail_dac import params_from_variant as tail_params, tail_dac
-from digitunebank.deckread import compare, parse
+from digitunebank.deckread import compare, hold_decks, parse
 from digitunebank.netlists import write_dco
 from digitunebank.ngspice import lib_line, model_lib
 from digitunebank.spec import load_spec
@@ -147,3 +147,22 @@ def test_pair_op_deck_runs_kit_devices_only(v):
     d = parse(text)
     assert d.netlist == "none" and compare(d, C, "none", CORNER) == []
     assert any("want schematic" in x for x in compare(d, C, "schematic", CORNER))
+
+
+def test_deck_map_without_a_corner_or_with_an_unlisted_one_is_reported(freq, tmp_path):
+    """hold_decks on a map whose tt corner has no deck, and whose centre frequency names a corner the spec does
+    not list for that row: both reported; the ss_125 deck itself matches."""
+    band = tmp_path / "check" / "band"
+    band.mkdir(parents=True)
+    (band / "freq_ss_125_1v62_c0_m0_t31.sp").write_text(freq["text"])
+    for name, text in freq["schematic"].items():
+        (band / name).write_text(text)
+    d = [("check/band/freq_ss_125_1v62_c0_m0_t31.sp", "schematic")]
+    folders = {"tuning_range": ["check/band"], "centre_frequency": ["check/band"]}
+    assert hold_decks(tmp_path, {"tuning_range": {CORNER: d}}, SPEC, folders) == []
+    got = hold_decks(tmp_path, {"tuning_range": {CORNER: d, "tt_27_1v80": []}, "centre_frequency": {CORNER: d}},
+                     SPEC, folders)
+    assert got == ["tuning_range tt_27_1v80: no deck of tt_27_1v80 in check/band",
+                   "centre_frequency: corner ss_125_1v62 measured but not listed for the row in the spec"], got
+    got = hold_decks(tmp_path, {"tuning_range": {CORNER: [(d[0][0], "extracted")]}}, SPEC, folders)
+    assert len(got) == 1 and "want extracted" in got[0], got

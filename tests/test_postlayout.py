@@ -14,7 +14,7 @@ import pytest
 
 from digitunebank import netlist
 from digitunebank.check import row_folders
-from digitunebank.deckread import hold_decks, read_deck
+from digitunebank.deckread import hold_decks, logged, read_deck
 from digitunebank.netlists import write_dco
 from digitunebank.pex import SPIRAL_NETS, pex_tile
 from digitunebank.postlayout import DECKS, ROW_BENCH, corner_plan, run_check_post
@@ -97,3 +97,24 @@ def test_post_layout_decks_run_the_extracted_layout_at_their_corner(short, v):
         assert deck.dut and set(deck.dut) <= set(deck.extracted), (d, deck.dut, deck.extracted)
         rc = {x.removesuffix("_rc") for x in deck.rc}
         assert "dtb_tail_dac" in rc if "/tail/" in d else "dtb_dco" in rc, (d, deck.rc)
+
+
+def test_each_post_figure_is_its_own_corners_deck_output(short, v):
+    """Each value the post-layout check used is the one printed by the extracted deck of its own corner."""
+    raw, root = short["raw"], build_dir(v)
+    code = re.compile(r"coarse (\d+) medium (\d+) tail (\d+)")
+    for c, ds in raw["decks"]["tuning_range"].items():
+        got = {tuple(map(int, code.search((root / d).read_text()).groups())): logged(root / d)["f"] for d, _ in ds}
+        assert len(ds) == 2 and got == {(x["coarse"], x["medium"], x["tail"]): x["f"] for x in raw[f"band_{c}"]}, c
+    for c, ds in raw["decks"]["coarse_step_dnl"].items():
+        got = {int(code.search((root / d).read_text()).group(1)): logged(root / d)["f"] for d, _ in ds}
+        assert got == dict(zip(raw[f"dnl_{c}_mix"]["codes"], raw[f"dnl_{c}_mix"]["f"])), c
+    for c, ds in raw["decks"]["tail_dac_dnl"].items():
+        (d, _), = ds
+        assert [logged(root / d)[f"i_{k}"] for k in range(32)] == raw[f"tail_{c}"]["currents"], c
+    for c, ds in raw["decks"]["startup_margin"].items():
+        (d, _), = [x for x in ds if "/margin/" in x[0]]
+        (p, _), = [x for x in ds if "/pair/" in x[0]]
+        out, gm, m = logged(root / d), logged(root / p)["gm"], raw[f"margin_{c}"]
+        assert (out["f0"], out["gnet"]) == (m["f0"], m["gnet"]), c
+        assert m["margin"] == pytest.approx((gm / 2) / (out["gnet"] + gm / 2), rel=1e-12), c   # gm of this corner

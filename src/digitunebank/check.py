@@ -29,6 +29,7 @@ EXTREMES = ("tt_27_1v80", "ss_125_1v62", "ff_m40_1v98")
 BENCHES = {   # bench: (full form, short form)
     "band": (ALL, EXTREMES),                    # all banks off / all on, .tran
     "dnl": (EXTREMES, ("tt_27_1v80",)),         # coarse codes with bit mixing, .tran
+    "dnl_nomix": (EXTREMES, ()),                # the same without bit mixing: printed, not a spec figure
     "tail": (EXTREMES, EXTREMES),               # tail DAC DC sweep
     "startup": (STARTUP_CORNERS, STARTUP_CORNERS),   # hand analysis (pair .op, tail DAC, cell .ac)
     "startup_tran": (("ss_m40_1v62", "ss_125_1v62"), ()),   # start-up transient: voids a margin that does not start
@@ -67,6 +68,7 @@ def deck_files(root, folders: list, corner: str, since: float) -> list:
     every deck's file name) since `since` (epoch s): [(path relative to root, netlist the deck must run)]."""
     from pathlib import Path
     pat = re.compile(rf"(^|_){re.escape(corner)}(_|\.)")
+    since -= 1.0    # file times come from the kernel's coarse clock, a tick behind time.time()
     out = []
     for folder, kind in folders:
         d = Path(root) / folder
@@ -161,14 +163,14 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
     t0 = time.time()
     plan = bench_plan(BENCHES, short)
     # band, range, core current: all banks off / all on, largest tail code
-    band_corners, dnl_corners = plan["band"], plan["dnl"]
+    band_corners = plan["band"]
     coarse_codes = list(range(nc + 1)) if not short else list(range(max(0, nc // 2 - 2), min(nc, nc // 2 + 3) + 1))
     with ThreadPoolExecutor(4) as ex:
         band = {c: ex.submit(run_codes, v, c, [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)], out / "band", fault,
                              log=log) for c in band_corners}
         dnl = {(c, mix): ex.submit(run_codes, v, c, [(k, 0, TAIL_MAX) for k in coarse_codes],
                                    out / f"dnl_{'mix' if mix else 'nomix'}", fault, True, mix, log=log)
-               for c in dnl_corners for mix in ((True,) if short else (True, False))}
+               for mix, cs in ((True, plan["dnl"]), (False, plan["dnl_nomix"])) for c in cs}
         tail = {c: ex.submit(run_tail_dac, v, c, out / "tail", for_block(fault, "tail_dac"))
                 for c in plan["tail"]}
         ana = ex.submit(analyze, v, lambda *a: None, fault)

@@ -207,3 +207,17 @@ def hold_decks(root: Path, decks: dict, spec: dict, folders: dict) -> list:
             for d, kind in ds:
                 p += [f"{row} {c}: {x}" for x in compare(read_deck(Path(root) / d), spec["corners"][c], kind, c)]
     return p
+
+
+def logged(deck: Path) -> dict:
+    """{name: value} of the RESULT lines the deck's run printed (its .log beside it, as ngspice.run_deck reads)."""
+    from .ngspice import _RESULT
+    out = {}
+    for ln in Path(deck).with_suffix(".log").read_text().splitlines():
+        m = _RESULT.match(ln.strip())
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return out

@@ -27,8 +27,7 @@ from .benches.startup import run_startup
 from .benches.tail_dac import run_tail_dac
 from .benches.tank_loss import run_tank_loss
 from .check import (ALL, EXTREMES, ROW_BENCH, STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map,
-                    judge,
-                    row_plan, step_dnl, tile_area_mm2)
+                    judge, row_plan, step_dnl, tile_area_mm2)
 from .ngspice import SimError
 from .pex import pex_cell, pex_tile
 from .spec import load_spec
@@ -176,7 +175,7 @@ def run_check_post(v: dict, short=False, log=print) -> int:
         for c in row["corners"]:
             if short and c not in plan[name]:   # full form: every spec corner, one not measured is a FAIL
                 continue
-            x = meas[name][c]
+            x = meas[name].get(c)
             ok, margin = judge(row["limit"], tuple(x) if isinstance(x, list) else x)
             n_pass += ok
             n_fail += not ok
