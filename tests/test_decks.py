@@ -119,10 +119,26 @@ def test_another_corner_does_not_stand_in(v, freq, tmp_path):
         assert what in got, (what, got)
 
 
-@pytest.mark.parametrize("value,ok", [("1.62", True), ("1.620", True), ("1.621", False), ("1.619", False)])
+def _edge(gate, value, ok):
+    return pytest.param(value, ok, id=value, marks=pytest.mark.gate(gate, "inside" if ok else "past"))
+
+
+# deckread._same: equal within 1e-9 relative (1.62 nV at 1.62 V, 1.25e-7 C at 125 C): one decimal digit
+# beyond it fails, one digit within it passes
+@pytest.mark.parametrize("value,ok", [_edge("decks: supply read-back", *c) for c in (
+    ("1.62", True), ("1.620", True), ("1.62e0", True), ("1.620000001", True), ("1.62000001", False), ("1.61999999", False),
+    ("1.621", False), ("1.619", False))])
 def test_supply_compared_by_value(freq, value, ok):
-    """Just inside: the same value written differently passes; 1 mV off either way is reported."""
+    """Just inside: the same value written differently, or 1 nV off, passes; 10 nV off either way is reported."""
     text = _plant(freq["text"], "vdd vdd 0 1.62\n", f"vdd vdd 0 {value}\n")
+    assert (compare(parse(text, freq["schematic"]), C, "schematic", CORNER) == []) is ok
+
+
+@pytest.mark.parametrize("value,ok", [_edge("decks: temperature read-back", *c) for c in (
+    ("125", True), ("125.0", True), ("125.0000001", True), ("125.0000002", False), ("124.9999998", False))])
+def test_temperature_compared_by_value(freq, value, ok):
+    text = freq["text"].replace(".temp 125.0\n", f".temp {value}\n")
+    assert text != freq["text"] or value == "125.0"
     assert (compare(parse(text, freq["schematic"]), C, "schematic", CORNER) == []) is ok
 
 

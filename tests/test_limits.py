@@ -54,3 +54,16 @@ def test_every_row_has_cases_on_every_side():
         if "equals" in lim:
             assert past == [not lim["equals"]] and inside == [lim["equals"]], row
 
+
+
+@pytest.mark.parametrize("step_hz,ok", [
+    pytest.param(0.0, False, id="0Hz", marks=pytest.mark.gate("check: coarse monotonic", "past")),
+    pytest.param(1.0, False, id="+1Hz", marks=pytest.mark.gate("check: coarse monotonic", "past")),
+    pytest.param(-1.0, True, id="-1Hz", marks=pytest.mark.gate("check: coarse monotonic", "inside"))])
+def test_coarse_monotonic_edge(step_hz, ok):
+    """One step of a falling coarse line (~50 MHz steps) made flat, 1 Hz up, or 1 Hz down: only the last is
+    monotonic (the frequency is read to ~1 ppm; 1 Hz is the finest step the value carries)."""
+    from digitunebank.check import monotonic_down
+    f = [2.65e9 - 5e7 * k for k in range(9)]
+    f[5] = f[4] + step_hz
+    assert monotonic_down(f) is ok

@@ -104,6 +104,12 @@ def step_dnl(freqs) -> list:
     return (d / d.mean() - 1.0).tolist()
 
 
+def monotonic_down(freqs) -> bool:
+    """Spec row coarse_monotonic: every coarse step lowers the frequency (more capacitance); an equal neighbour
+    (a 0 Hz step) is not monotonic."""
+    return bool(np.all(np.diff(np.asarray(freqs, float)) < 0))
+
+
 def band_rows(meas: dict, raw: dict, c: str, lo: dict, hi: dict):
     """Band-edge rows (band, tuning range, core current, centre at tt) from the all-off / all-on .tran codes."""
     fmax, fmin = lo["f"], hi["f"]
@@ -184,7 +190,7 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
             log(f"[check] step DNL {c} {'mixing' if mix else 'no mixing'}: " + " ".join(f"{x:+.4f}" for x in d))
             if mix:
                 meas["coarse_step_dnl"][c] = max(d, key=abs)
-                meas["coarse_monotonic"][c] = bool(np.all(np.diff([x["f"] for x in r]) < 0))
+                meas["coarse_monotonic"][c] = monotonic_down([x["f"] for x in r])
         for c, f in tail.items():
             r = f.result()
             meas["tail_dac_dnl"][c] = max(r["dnl"], key=abs)

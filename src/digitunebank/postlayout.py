@@ -18,7 +18,6 @@ import json
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
 
 from . import netlist
 from .analysis.run import analyze, fmt_limit
@@ -26,7 +25,7 @@ from .benches.freq import run_codes
 from .benches.startup import run_startup
 from .benches.tail_dac import run_tail_dac
 from .benches.tank_loss import run_tank_loss
-from .check import (ALL, EXTREMES, ROW_BENCH, STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map,
+from .check import (ALL, monotonic_down, EXTREMES, ROW_BENCH, STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map,
                     judge, row_plan, step_dnl, tile_area_mm2)
 from .ngspice import SimError
 from .pex import pex_cell, pex_tile
@@ -116,7 +115,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
                     + " ".join(f"{x:+.4f}" for x in d))
                 if mix:
                     meas["coarse_step_dnl"][c] = max(d, key=abs)
-                    meas["coarse_monotonic"][c] = bool(np.all(np.diff(fr) < 0))
+                    meas["coarse_monotonic"][c] = monotonic_down(fr)
             for c, f in tail.items():
                 r = f.result()
                 meas["tail_dac_dnl"][c] = max(r["dnl"], key=abs)
