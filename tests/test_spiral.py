@@ -73,39 +73,23 @@ def _gate_ref(quantity):
     return L_nh if quantity == "L" else R_ohm
 
 
-SIGNS = [pytest.param(+1, id="model_high"), pytest.param(-1, id="model_low")]
+def _gate_cases():
+    out = []
+    for q in ("L", "R"):
+        for side in ("past", "inside"):
+            for sign, tag in ((+1, "model_high"), (-1, "model_low")):
+                out.append(pytest.param(q, side, sign, id=f"{q}-{side}-{tag}",
+                                        marks=pytest.mark.gate(f"spiral: {q} vs field solver", side)))
+    return out
 
 
-@pytest.mark.gate("spiral: L vs field solver", "past")
-@pytest.mark.parametrize("sign", SIGNS)
-def test_L_gate_just_past_fails(sign):
-    ref = _gate_ref("L")
-    ok, err = coilref.judge("L", ref * (1 + sign * (coilref.L_TOL + coilref.RESOLUTION)), ref)
-    assert not ok, err
-
-
-@pytest.mark.gate("spiral: L vs field solver", "inside")
-@pytest.mark.parametrize("sign", SIGNS)
-def test_L_gate_just_inside_passes(sign):
-    ref = _gate_ref("L")
-    ok, err = coilref.judge("L", ref * (1 + sign * (coilref.L_TOL - coilref.RESOLUTION)), ref)
-    assert ok, err
-
-
-@pytest.mark.gate("spiral: R vs field solver", "past")
-@pytest.mark.parametrize("sign", SIGNS)
-def test_R_gate_just_past_fails(sign):
-    ref = _gate_ref("R")
-    ok, err = coilref.judge("R", ref * (1 + sign * (coilref.R_TOL + coilref.RESOLUTION)), ref)
-    assert not ok, err
-
-
-@pytest.mark.gate("spiral: R vs field solver", "inside")
-@pytest.mark.parametrize("sign", SIGNS)
-def test_R_gate_just_inside_passes(sign):
-    ref = _gate_ref("R")
-    ok, err = coilref.judge("R", ref * (1 + sign * (coilref.R_TOL - coilref.RESOLUTION)), ref)
-    assert ok, err
+@pytest.mark.parametrize("q,side,sign", _gate_cases())
+def test_field_solver_gate_edge(q, side, sign):
+    """The model one resolution past its tolerance (must fail) or inside it (must pass), reading high and low."""
+    ref, tol = _gate_ref(q), {"L": coilref.L_TOL, "R": coilref.R_TOL}[q]
+    step = coilref.RESOLUTION if side == "past" else -coilref.RESOLUTION
+    ok, err = coilref.judge(q, ref * (1 + sign * (tol + step)), ref)
+    assert ok is (side == "inside"), err
 
 
 def test_tolerances_are_the_stated_ones():
