@@ -24,13 +24,43 @@ dco2g4`. Output goes to `build/<variant>/` (git-ignored). Options: `--short`, `-
 `tile_spacing` with `--cell tile`), `--cell NAME` (layout/drc/lvs of one cell), `--post-layout` (check),
 `--runs/--seed` (mc).
 
-`make test` ends with a closing table (tests/conftest.py): each stage with its wall time, the spec rows of the short
-pre-layout check and of the short post-layout check with PASS/FAIL and margin, each planted fault with
-CAUGHT/MISSED (from the outcome of the test that plants it; a fault test that fails is MISSED and fails the run),
-and `N passed, N failed`. `.ci/run` in a fresh clone of `3249788`, 2026-12-16 16:43 (8 cores, shared with the `make` below): 2133 s,
-90 passed, 2 skipped (two views tests that need a full `make`'s build/), 4 xfailed (the kit-coil comparison of
-milestone 1), all 15 planted faults CAUGHT. Of `109ba37` (the views change and the regenerated views), 18:30,
-machine otherwise quiet: 1022 s, 91 passed, 2 skipped, 4 xfailed, 15/15 CAUGHT; of `60529dc`: 822 s, the same counts.
+`make test` builds into a root of its own for each run (a fresh temporary folder, `$DTB_BUILD`; never the
+checkout's `build/` that `make` and the datasheet read; the ngspice slots live in it too) and ends with a closing
+table (tests/conftest.py): each stage with its wall time, the spec rows of the short pre-layout check and of the
+short post-layout check with PASS/FAIL and margin, each planted fault with CAUGHT/MISSED, **every gate's case just
+past its limit (CAUGHT) and just inside it (PASSES)**, `N passed, N failed`, and last the list of figures not yet
+met (`spec/unmet.yaml`). Nothing is skipped or xfailed: a skipped or xfailed test counts as failed and fails the
+run; a missing tool is a failure (`.ci/run` says which, up front). Cores come from the process's affinity mask
+(`os.sched_getaffinity`; `DTB_JOBS` overrides), one ngspice thread per run, and no wall-clock limit decides a
+result anywhere: work is bounded by simulated time and step, runs and iterations; seeds are fixed.
+
+**Gates** (tests/cases/gates.yaml lists them; every spec row of `spec/dco.yaml` is one too): a whole-suite run is
+refused unless each gate has a collected case one resolution past its limit that must fail and one inside that must
+pass, on each side: every spec row's limit through the check's `judge()` (values in `tests/cases/limit_edges.yaml`,
+written apart from the spec, so a mistyped limit or a swapped min/max fails: `tests/test_limits.py`); LVS (a MOSFET
+width one 5 nm grid step off fails - our netgen setup holds W/L to 1e-5, the kit allows 1 %; the spiral's rm5 marker
+1.5 % long fails and 0.5 % passes against the 1 % metal-resistor tolerance); DRC (a met1 spacing one grid step
+below met1.2 fails on Magic and on the kit's KLayout deck, exactly at the rule passes on both); density (each layer
+one 5 nm strip under its minimum / over its maximum fails); the Verilog-A agreement (500 ppm, 3 %), the LEF
+geometry (1.5 nm), the Monte Carlo tracking (1 MHz) and anchor (0.5 MHz) tolerances, the start-up and sweep
+oscillation criteria, the spiral model against the field solver, the deck read-back and coarse monotonicity
+(`tests/test_gates_layout.py`, `tests/test_gates_tolerances.py`, `tests/test_spiral.py`, `tests/test_decks.py`).
+
+**What the benches ran, held against the spec** (`tests/test_decks.py`, `tests/test_check.py`,
+`tests/test_postlayout.py`, reader `src/digitunebank/deckread.py`): the full corner plan of both checks equals
+`spec/dco.yaml` row by row; after the short checks run, every deck behind each reported figure is read back (model
+library under `$PDK_ROOT` and section, `.temp`, vdd and code-driver levels, schematic or extracted netlist) and held
+against its row's corner, and each figure is compared with what its own corner's deck printed.
+
+**Figures not yet met** stay in one list, `spec/unmet.yaml` (what, where, figure, limit, why, what would close it).
+The check that measures each calls `digitunebank.unmet.hold(id, ok, ...)`: a miss that is not listed fails, a listed
+figure that is met now fails, and a row no check held in a whole-suite run fails. `make release` tags a release only
+while the list is empty and refuses with its rows otherwise (`python -m digitunebank.unmet --release`). Today it
+holds three rows: the spiral model's series R against the FastHenry field solver (`docs/spiral_references.md`,
+`digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz for a second coil.
+
+`.ci/run` installs what it uses (apt packages after `apt-get update` when missing, the venv through `make`), checks
+the EDA tools and the kit, and passes with an empty HOME. FRESHCLONE_CI_RESULT
 
 **`make` in a fresh clone, 2026-12-16 16:50-18:27 (8 cores, shared with the test run above for its first 36 min
 and with 30 extracted .tran of the new views code):** job wall time 5780 s. analyze 11 s, netlist 1 s; pre-layout
@@ -51,6 +81,10 @@ every net) ~25 min each under this load.
 |---|---|
 | variant (every design parameter) | `variants/dco2g4.yaml`, validated by `src/digitunebank/variant.py` |
 | specification table (read by every check) | `spec/dco.yaml` |
+| figures not yet met (printed by CI, blocks `make release`) | `spec/unmet.yaml`, `src/digitunebank/unmet.py` |
+| gates and their just-past cases | `tests/cases/gates.yaml`, `tests/cases/limit_edges.yaml`, `tests/test_limits.py`, `tests/test_gates_*.py` |
+| what a deck ran (read-back) | `src/digitunebank/deckread.py`, `tests/test_decks.py` |
+| spiral model vs field solver and kit coils | `src/digitunebank/analysis/coilref.py` (`digitunebank coils dco2g4`), `docs/spiral_references.md` |
 | hand analysis | `src/digitunebank/analysis/` (`spiral.py` lumped spiral model, `stack.py` kit stack figures, `tank.py` thesis eqs. and budget, `run.py`) |
 | cells (Hdl21 schematics) | `src/digitunebank/cells/` (`medium`, `coarse`, `tuning_dac`, `tail_dac`, `core`, `dco`) |
 | placement tables (bit mixing) | `src/digitunebank/placement.py` |
@@ -139,6 +173,10 @@ while L and Q come from the lumped model (`analysis/spiral.py`), never from extr
   L (modified Wheeler), series R with skin effect and current crowding, Cs, Cox, Csub, Rsub. In netlists it is the
   subcircuit `dtb_spiral`; it is the model of a drawn spiral, not an ideal inductor. The kit publishes no substrate
   resistivity: Csub/Rsub rest on a stated assumption in `analysis/stack.py`.
+  Its series L and R are held to a field solver (FastHenry, two drawn coils, `tests/fixtures/spiral_fieldsolver.yaml`):
+  L within 10 % at every point (+3.2..+7.2 %); R within 25 % up to 2.4 GHz for the dco2g4 coil (+22.1 % there) but
+  not at 5 GHz (+77 %) nor for the 12 µm coil above 1 GHz (`spec/unmet.yaml`). The kit's coil models are reported,
+  not met (`docs/spiral_references.md`).
 - No ideal element is inside a block; ideal supplies and code drivers live in the benches only.
 
 ## Monte Carlo
