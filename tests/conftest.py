@@ -42,7 +42,10 @@ STAGES = {
     "test_layout_tail_dac": "layout+DRC+LVS: tail DAC", "test_layout_tuning_dac": "layout+DRC+LVS: tuning DAC",
     "test_layout_spiral": "layout+DRC+LVS: spiral", "test_layout_tile": "tile: layout, fill, DRC, density, LVS",
     "test_tile_faults": "tile faults (LVS/DRC)", "test_postlayout": "PEX + short post-layout check",
-    "test_views": "views: LEF, Verilog-A, symbol",
+    "test_views": "views: LEF, Verilog-A, symbol", "test_limits": "gates: spec-row limits",
+    "test_gates_layout": "gates: LVS, DRC, density", "test_gates_tolerances": "gates: tolerances",
+    "test_decks": "decks read back vs spec", "test_unmet": "unmet list + make release",
+    "test_kit": "kit under $PDK_ROOT", "test_ngspice_slots": "ngspice slots + cores",
 }
 
 # test node id (module::name[param]) -> (planted fault, the check that must catch it)

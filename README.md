@@ -60,7 +60,10 @@ holds three rows: the spiral model's series R against the FastHenry field solver
 `digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz for a second coil.
 
 `.ci/run` installs what it uses (apt packages after `apt-get update` when missing, the venv through `make`), checks
-the EDA tools and the kit, and passes with an empty HOME. FRESHCLONE_CI_RESULT
+the EDA tools and the kit, and passes with an empty HOME. `.ci/run` in a fresh clone of `3dc16c9` with HOME an
+empty folder and CI=true, 2026-12-16 23:56 (8 cores, otherwise quiet): **375 passed, 0 failed, 0 skipped, 0
+xfailed**, 862 s; every just-past case CAUGHT and every just-inside case PASSES (106 and 123 lines of the closing
+table), all 15 planted faults CAUGHT, the unmet list (3 rows) printed last.
 
 **`make` in a fresh clone, 2026-12-16 16:50-18:27 (8 cores, shared with the test run above for its first 36 min
 and with 30 extracted .tran of the new views code):** job wall time 5780 s. analyze 11 s, netlist 1 s; pre-layout
