@@ -16,8 +16,24 @@ lead resistor R = R_sheet * (Manhattan distance / pin width) for the pruned leng
 the rest of the tile is not extracted; the layout keeps >= 20 um clearance around it (layout/tile.py CLEAR).
 The model's substrate node is tied to vss.
 
-Output under build/<variant>/pex/: <cell>.spice (extracted, renamed <cell>_rc), <cell>_pex.spice (wrapper with
-the schematic's port order and the spiral model instance), and the Magic logs. Never committed.
+Exact device merge (merge_parallel), applied to every extracted netlist: the extractor writes one instance per
+finger and one per dummy; the benches run the merged netlist, which is the same circuit with fewer devices:
+* a transistor whose D, G, S and B are one net is dropped: the kit's BSIM4 device (and its body-resistor
+  network, rbodymod=1) then connects that net only to itself, so no current flows through it at any voltage or
+  time; its junction and overlap charge sit between the net and itself. The extracted wiring C of the net is a
+  separate C card on the net, kept. (Measured: tests/test_pex_merge.py, the whole tile's .op raw vs merged.)
+* transistors with the same model, the same instance parameters (value strings equal) and the same D, G, S, B
+  nets become one instance with m = N and mult = N (the kit's `mult` scales only the mismatch sigma,
+  1/sqrt(l*w*mult): N independent fingers average to sigma/sqrt(N)). For the kit's nfet_01v8 and pfet_01v8 (the
+  extracted devices) D and S swapped (with ad/as, pd/ps, nrd/nrs swapped) is the same device: their model
+  cards set every source/drain pair equal (cgso=cgdo, cgsl=cgdl, rbps=rbpd, rbsb=rbdb, rsw=rdw) and give no
+  drain-side junction parameter (BSIM4 then copies the source side); tests/test_pex_merge.py runs the swapped
+  pairs side by side. Other models merge in identical order only.
+Nothing else is merged (no R, no C, no MIM, no threshold): the merge is exact, not a reduction.
+
+Output under build/<variant>/pex/<cell>/: <cell>_rc.spice (extracted, renamed <cell>_rc, merged: what the
+benches include), <cell>_rc_raw.spice (the same before the merge: the reference), and the Magic logs.
+Never committed.
 """
 from __future__ import annotations
 
@@ -168,10 +184,107 @@ def extract(v: dict, cell: str, mag: Path, search: list, flatten: list, spiral_u
     n_c = sum(ln[:1] == "C" for ln in body)
     n_x = sum(ln[:1] == "X" for ln in body)
     print(f"[pex] {cell}: {n_x} devices, {n_r} R, {n_c} C, {time.time() - t0:.1f} s")
-    rc = out / f"{cell}_rc.spice"
-    rc.write_text(f"* RC extraction of {cell} (digitunebank pex)\n"
-                  f".subckt {cell}_rc {' '.join(ports)}\n" + "\n".join(body + extra) + f"\n.ends {cell}_rc\n")
-    return {"rc": rc, "ports": ports, "cell": cell, "n": (n_x, n_r, n_c)}
+    raw_text = (f"* RC extraction of {cell} (digitunebank pex)\n"
+                f".subckt {cell}_rc {' '.join(ports)}\n" + "\n".join(body + extra) + f"\n.ends {cell}_rc\n")
+    merged, stats = merge_parallel(raw_text)
+    print(f"[pex] {cell}: merge {stats['fets']} -> {stats['fets_after']} transistors ({stats['dropped']} tied "
+          f"dropped, {stats['merged_away']} parallel merged away, {stats['swapped']} of them D/S swapped)")
+    raw, rc = out / f"{cell}_rc_raw.spice", out / f"{cell}_rc.spice"
+    raw.write_text(raw_text)
+    rc.write_text(merged)
+    return {"rc": rc, "raw": raw, "ports": ports, "cell": cell, "n": (n_x, n_r, n_c), "merge": stats}
+
+
+# transistor models whose D/S swap is the same device (the reasons are in the module docstring; proven by
+# tests/test_pex_merge.py on the swapped pairs of the extracted tile)
+SYMMETRIC = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+_FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
+_HEAD = "* exact device merge (pex.merge_parallel)"
+_SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
+
+
+def _cards(text: str) -> list:
+    """Lines with their `+` continuations joined (one card per entry); comments and dot lines as they are."""
+    cards = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and cards:
+            cards[-1] += " " + ln[1:].strip()
+        else:
+            cards.append(ln)
+    return cards
+
+
+def _fet(card: str):
+    """(name, [d, g, s, b], model, {param: value string}) of a kit transistor instance card, else None."""
+    tok = card.split()
+    if len(tok) < 6 or tok[0][:1].upper() != "X" or not _FET.match(tok[5]) or any("=" in t for t in tok[1:6]):
+        return None
+    if not all("=" in t for t in tok[6:]):
+        return None
+    return tok[0], tok[1:5], tok[5], {k.lower(): v for k, v in (t.split("=", 1) for t in tok[6:])}
+
+
+def _key(nets, model, par, swap=False):
+    if swap:
+        nets = [nets[2], nets[1], nets[0], nets[3]]
+        par = {_SWAP.get(k, k): v for k, v in par.items()}
+    rest = tuple(sorted((k, v) for k, v in par.items() if k not in ("m", "mult")))
+    return model.lower(), tuple(nets), rest, par.get("m", "1"), par.get("mult", "1")
+
+
+def merge_parallel(spice_text: str) -> tuple:
+    """The exact device merge of an extracted netlist (rules in the module docstring).
+    Returns (merged text, stats {fets, dropped, merged_away, swapped, groups, fets_after, swapped_geometry})."""
+    cards = [c for c in _cards(spice_text) if not c.startswith(_HEAD)]   # merging twice: one header line
+    groups, dropped, swapped, geo = {}, 0, 0, set()
+    for i, card in enumerate(cards):
+        f = _fet(card)
+        if f is None:
+            continue
+        name, nets, model, par = f
+        if len(set(nets)) == 1:            # D = G = S = B: no current through it, ever
+            dropped += 1
+            continue
+        key = _key(nets, model, par)
+        if key not in groups and model.lower() in SYMMETRIC:
+            alt = _key(nets, model, par, swap=True)
+            if alt in groups:              # same device written with D and S exchanged
+                key, swapped = alt, swapped + 1
+                geo.add((model.lower(), par.get("w"), par.get("l")))
+        if key not in groups:
+            groups[key] = [i, 0]
+        groups[key][1] += 1
+    first = dict(groups.values())     # card index of a group's first instance -> instances in the group
+    fets = sum(first.values()) + dropped
+    out = []
+    for i, card in enumerate(cards):
+        f = _fet(card)
+        if f is None:
+            out.append(card)
+        elif i in first:
+            name, nets, model, par = f
+            n = first[i]
+            if n > 1:   # N instances -> m = N (current, charge), mult = N (mismatch sigma / sqrt(N))
+                par = {**par, "m": _times(par.get("m", "1"), n), "mult": _times(par.get("mult", "1"), n)}
+                out.append(" ".join([name, *nets, model] + [f"{k}={v}" for k, v in par.items()]))
+            else:
+                out.append(card)
+    n_after = len(groups)
+    stats = {"fets": fets, "dropped": dropped, "merged_away": fets - dropped - n_after, "swapped": swapped,
+             "groups": sum(n > 1 for n in first.values()), "fets_after": n_after,
+             "swapped_geometry": sorted(geo)}    # (model, w, l) of the devices merged D/S swapped
+    head = f"{_HEAD}: {fets} -> {n_after} transistors, {dropped} tied dropped, " \
+           f"{stats['merged_away']} parallel merged away ({swapped} D/S swapped)"
+    lead = 1 if out and out[0].startswith("*") else 0    # keep the `* RC extraction of` header first
+    return "\n".join(out[:lead] + [head] + out[lead:]) + "\n", stats
+
+
+def _times(value: str, n: int) -> str:
+    """value * n for a multiplier written as an integer (the extractor writes none; the schematic writes 1)."""
+    v = float(value.strip("'\""))
+    if v != int(v):
+        raise ValueError(f"pex merge: non-integer multiplier {value}")
+    return str(int(v) * n)
 
 
 def wrapper(x: dict, name: str, ports: list, rename: dict | None = None) -> str:
@@ -219,3 +332,23 @@ def cmd_pex(v: dict) -> int:
         pex_cell(v, c)
     print(f"[pex] tile extracted: {x['rc']}")
     return 0
+
+
+# raw vs merged on the same bench (tests/test_pex_merge.py): the merge is exact, so the figures agree to the
+# solver's precision; these limits are the issue's lever tolerances (node voltage at the .op, frequency,
+# amplitude and supply current of the .tran), inclusive
+MERGE_TOL = {"node_v": 1e-6, "f": 10e-6, "amp": 1e-3, "idd": 1e-3}
+
+
+def merge_problems(node_dv: float, raw: dict, merged: dict) -> list:
+    """What breaks the merge tolerances: node_dv the largest |V| difference between the raw and the merged .op
+    (V); raw and merged the .tran figures {f, amp, idd}. [] when the merge is within every limit."""
+    out = [] if abs(node_dv) <= MERGE_TOL["node_v"] else [f"node voltage differs by {node_dv * 1e6:.4g} uV"]
+    for k in ("f", "amp", "idd"):
+        if raw.get(k) is None or merged.get(k) is None:
+            out.append(f"{k}: not measured")
+            continue
+        rel = round(merged[k] / raw[k] - 1, 12)   # a figure written at the limit reads at it (float division)
+        if abs(rel) > MERGE_TOL[k]:
+            out.append(f"{k} differs by {rel * 1e6:+.4g} ppm (limit {MERGE_TOL[k] * 1e6:g} ppm)")
+    return out

@@ -27,3 +27,6 @@ gates:
   "decks: supply read-back":       "deckread.compare: a deck's vdd equal to its corner's within 1e-9 relative (10 nV off fails; 1 nV off or the same value written differently passes)"
   "decks: temperature read-back":  "deckread.compare: a deck's .temp equal to its corner's within 1e-9 relative (2e-7 C off at 125 C fails, 1e-7 C passes)"
   "check: coarse monotonic":       "check.monotonic_down: every coarse step lowers the frequency (a 0 Hz step fails, -1 Hz passes)"
+  "pex: exact merge":              "pex.merge_parallel: transistors merge only when model, every parameter and every net are equal (D/S swapped with their areas for the kit models proven symmetric); one 5 nm grid step in w or l, one digit of an area, one net, another model or multiplier keeps two devices"
+  "pex: D/S symmetric model":      "tests/test_pex_merge.py SYM_TOL 1e-9: a kit model merged D/S swapped carries the same terminal currents swapped (areas swapped with the nets) within 1e-9 of the largest; one extractor digit (1e-4 um^2) of source area off fails"
+  "pex: merge equivalence":        "pex.MERGE_TOL: raw vs merged extraction on the same bench, .op node voltages within 1 uV, .tran frequency within 10 ppm, amplitude and supply current within 0.1 % (inclusive)"
