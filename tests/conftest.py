@@ -45,7 +45,7 @@ STAGES = {
     "test_views": "views: LEF, Verilog-A, symbol", "test_limits": "gates: spec-row limits",
     "test_gates_layout": "gates: LVS, DRC, density", "test_gates_tolerances": "gates: tolerances",
     "test_decks": "decks read back vs spec", "test_unmet": "unmet list + make release",
-    "test_kit": "kit under $PDK_ROOT", "test_ngspice_slots": "ngspice slots + cores",
+    "test_kit": "kit under $PDK_ROOT", "test_pex_merge": "PEX: exact device merge", "test_ngspice_slots": "ngspice slots + cores",
 }
 
 # test node id (module::name[param]) -> (planted fault, the check that must catch it)
