@@ -63,7 +63,9 @@ holds three rows: the spiral model's series R against the FastHenry field solver
 the EDA tools and the kit, and passes with an empty HOME. `.ci/run` in a fresh clone of `3dc16c9` with HOME an
 empty folder and CI=true, 2026-12-16 23:56 (8 cores, otherwise quiet): **375 passed, 0 failed, 0 skipped, 0
 xfailed**, 862 s; every just-past case CAUGHT and every just-inside case PASSES (106 and 123 lines of the closing
-table), all 15 planted faults CAUGHT, the unmet list (3 rows) printed last.
+table), all 15 planted faults CAUGHT, the unmet list (3 rows) printed last. The same commit on 2 cores (`taskset -c 0,1`, `DTB_JOBS=2`,
+fresh clone, empty HOME; the other 6 cores busy with other jobs, which also ran on these two): 375 passed, 0
+skipped, 0 xfailed in 2528 s (post-layout check 894 s, views 432 s, MC 262 s, faults 227 s, short check 222 s).
 
 **`make` in a fresh clone, 2026-12-16 16:50-18:27 (8 cores, shared with the test run above for its first 36 min
 and with 30 extracted .tran of the new views code):** job wall time 5780 s. analyze 11 s, netlist 1 s; pre-layout
