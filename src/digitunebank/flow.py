@@ -5,13 +5,20 @@ non-zero if any stage failed.
 The stages run as two branches in parallel (each stage in its own process, its output prefixed with its name):
 the pre-layout branch (Monte Carlo, then the check, which holds the matching rows at the MC worst case) and the
 layout branch (layout, DRC, LVS, PEX, post-layout check). Both take ~the same time, so the job takes about
-half the sum of its stages. Views and datasheet read both branches' results and run last."""
+half the sum of its stages. Views and datasheet read both branches' results and run last.
+
+Every stage's simulations and tool runs are jobs on one queue (digitunebank.jobs): the flow starts the local
+cluster (or joins the one $DTB_SCHEDULER names) and hands its address to every stage, so the two branches share
+one worker per core instead of each filling the cores."""
 from __future__ import annotations
 
+import os
 import subprocess
 import sys
 import threading
 import time
+
+from . import jobs
 
 FIRST = [("analyze", []), ("netlist", [])]
 BRANCHES = {
@@ -29,14 +36,14 @@ def _say(text: str) -> None:
         print(text, flush=True)
 
 
-def run_stage(variant: str, stage: str, opts: list) -> tuple:
+def run_stage(variant: str, stage: str, opts: list, env: dict | None = None) -> tuple:
     """Run one stage in its own process, streaming its output with a prefix. Returns (label, seconds, result)."""
     label = " ".join([stage, *opts])
     _say(f"\n==== [signoff] stage {label} ({variant}) started ====")
     t0 = time.time()
     try:
         proc = subprocess.Popen([sys.executable, "-u", "-m", "digitunebank.cli", stage, variant, *opts],
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1, env=env)
         for line in proc.stdout:
             _say(f"[{label}] {line.rstrip()}")
         rc = proc.wait()
@@ -48,21 +55,27 @@ def run_stage(variant: str, stage: str, opts: list) -> tuple:
     return label, dt, "PASS" if rc == 0 else f"FAIL (rc {rc})"
 
 
-def _branch(variant: str, stages: list, rows: list) -> None:
+def _branch(variant: str, stages: list, rows: list, env: dict) -> None:
     for stage, opts in stages:
-        rows.append(run_stage(variant, stage, opts))
+        rows.append(run_stage(variant, stage, opts, env))
 
 
 def run_flow(variant: str) -> int:
     t0 = time.time()
     rows = {"first": [], "last": [], **{b: [] for b in BRANCHES}}
-    _branch(variant, FIRST, rows["first"])
-    threads = [threading.Thread(target=_branch, args=(variant, st, rows[b])) for b, st in BRANCHES.items()]
-    for t in threads:
-        t.start()
-    for t in threads:
-        t.join()
-    _branch(variant, LAST, rows["last"])
+    queue = jobs.client().scheduler.address      # the one queue every stage's jobs go to
+    env = {**os.environ, jobs.ENV: queue}
+    _say(f"[signoff] job queue: {queue} ({len(jobs.client().scheduler_info()['workers'])} workers)")
+    try:
+        _branch(variant, FIRST, rows["first"], env)
+        threads = [threading.Thread(target=_branch, args=(variant, st, rows[b], env)) for b, st in BRANCHES.items()]
+        for t in threads:
+            t.start()
+        for t in threads:
+            t.join()
+        _branch(variant, LAST, rows["last"], env)
+    finally:
+        jobs.close()
     table = rows["first"] + [r for b in BRANCHES for r in rows[b]] + rows["last"]
     print(f"\n== sign-off {variant} (branches {' | '.join(BRANCHES)} ran in parallel; "
           f"job wall time {time.time() - t0:.0f} s)")

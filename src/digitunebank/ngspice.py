@@ -5,14 +5,11 @@ so a designer rerunning a deck by hand sees the same numbers the checks read.
 """
 from __future__ import annotations
 
-import fcntl
 import os
 import re
 import subprocess
 import threading
 import time
-from contextlib import contextmanager
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -25,35 +22,6 @@ def cores() -> int:
 
 
 N_JOBS = cores()
-
-
-def _slot_dir() -> Path:
-    # one ngspice per core across every thread (benches nest thread pools) and every process (`signoff` runs its
-    # pre- and post-layout branches as two processes: with a per-process limit they ran 2x oversubscribed). The
-    # slots are N lock files in the build root (each test run has its own); flock is released if a process dies.
-    from .variant import build_root
-    return Path(os.environ.get("DTB_SLOT_DIR") or build_root() / ".ngspice_slots")
-
-
-@contextmanager
-def _slot():
-    d = _slot_dir()
-    d.mkdir(parents=True, exist_ok=True)
-    while True:
-        for i in range(N_JOBS):
-            fd = os.open(d / f"slot{i}", os.O_CREAT | os.O_RDWR, 0o644)
-            try:
-                fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                os.close(fd)
-                continue
-            try:
-                yield i
-            finally:
-                fcntl.flock(fd, fcntl.LOCK_UN)
-                os.close(fd)
-            return
-        time.sleep(0.2)
 
 
 class SimError(RuntimeError):
@@ -99,7 +67,16 @@ def run_deck(text: str, path: Path, expect: tuple = ()) -> SimResult:
     """Write `text` to `path`, run ngspice -b on it, return the RESULT values.
 
     Raises SimError when ngspice fails or an expected measurement is missing."""
-    path = Path(path)
+    path = _write(text, Path(path))
+    # one job on the queue (digitunebank.jobs): one ngspice per core across every thread of every process of
+    # the run, and on a cluster's workers when $DTB_SCHEDULER names one
+    from .jobs import run
+    res = run(_run, path.resolve(), tuple(expect))
+    res.deck = path
+    return res
+
+
+def _write(text: str, path: Path) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     # atomic: flow branches run in parallel processes and may write the same deck (same text) at once
     tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
@@ -110,11 +87,11 @@ def run_deck(text: str, path: Path, expect: tuple = ()) -> SimResult:
     init = path.parent / ".spiceinit"
     if not init.exists():
         init.write_text("set num_threads=1\n")
-    with _slot():
-        return _run(path, expect)
+    return path
 
 
 def _run(path: Path, expect: tuple) -> SimResult:
+    """The job itself (runs on a queue worker): ngspice in the deck's folder, the parsed result (picklable)."""
     t0 = time.time()
     # no wall-clock limit: a deck's work is bounded by its simulated time and step, not by how loaded the machine is
     proc = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
@@ -139,9 +116,11 @@ def _run(path: Path, expect: tuple) -> SimResult:
     return res
 
 
-def run_many(jobs: list, workers: int | None = None) -> list:
-    """Run (text, path, expect) jobs in parallel, one ngspice per core."""
-    workers = workers or N_JOBS
-    with ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = [ex.submit(run_deck, t, p, e) for (t, p, e) in jobs]
-        return [f.result() for f in futs]
+def run_many(jobs: list) -> list:
+    """Run (text, path, expect) jobs in parallel: every deck on the queue at once, one ngspice per core."""
+    from .jobs import run_all
+    paths = [_write(t, Path(p)) for (t, p, _) in jobs]
+    res = run_all(_run, [(p.resolve(), tuple(e)) for p, (_, _, e) in zip(paths, jobs)])
+    for r, p in zip(res, paths):
+        r.deck = p
+    return res

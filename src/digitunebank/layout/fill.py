@@ -34,10 +34,10 @@ FIXED_BBOX), and fill.json.
 from __future__ import annotations
 
 import json
-import subprocess
 import time
 from pathlib import Path
 
+from ..jobs import run_tool
 from ..signoff.magic import run_magic
 
 FILL_CELL = "dtb_dco_fill"
@@ -144,8 +144,7 @@ def generate_fill(gds, top: str, w_um: float, h_um: float, spiral_cell: str = "d
                filled_gds=str(d / f"{top}_filled.gds"), result=str(d / "fill.json"))
     (d / "fill_cfg.json").write_text(json.dumps(cfg, indent=1))
     (d / "fill.py").write_text(_SCRIPT)
-    proc = subprocess.run(["klayout", "-b", "-r", "fill.py", "-rd", f"cfg_path={d / 'fill_cfg.json'}"], cwd=d,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    proc = run_tool(["klayout", "-b", "-r", "fill.py", "-rd", f"cfg_path={d / 'fill_cfg.json'}"], d)   # a queue job
     (d / "fill.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not (d / "fill.json").exists():
         raise RuntimeError(f"fill failed ({proc.returncode}): {(proc.stdout + proc.stderr)[-2000:]}")

@@ -10,12 +10,12 @@ Returns dict(errors, by_rule, density={layer: fraction}, seconds)."""
 from __future__ import annotations
 
 import re
-import subprocess
 import time
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
+from ..jobs import run_tool
 from .magic import libs_tech, run_magic
 
 DENS_RES = 1e-6     # density resolution of the judgement (see judge_density)
@@ -75,9 +75,8 @@ def klayout_density(gds, cell: str, out_dir) -> dict:
     out_dir.mkdir(parents=True, exist_ok=True)
     report = (out_dir / "klayout_density.lyrdb").resolve()
     deck = libs_tech() / "klayout" / "drc" / "met_min_ca_density.lydrc"
-    proc = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
-                           "-rd", f"top_cell={cell}", "-rd", f"report={report}"], cwd=out_dir,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    proc = run_tool(["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
+                     "-rd", f"top_cell={cell}", "-rd", f"report={report}"], out_dir)   # a queue job
     log = proc.stdout + proc.stderr
     (out_dir / "klayout_density.log").write_text(log)
     if proc.returncode != 0 or not report.exists():

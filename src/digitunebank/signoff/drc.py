@@ -3,12 +3,12 @@ No rule is waived; each returns dict(errors, by_rule, seconds)."""
 from __future__ import annotations
 
 import re
-import subprocess
 import time
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
+from ..jobs import run_tool
 from .magic import libs_tech, load_cmds, run_magic
 
 _MAGIC_DRC = """{load}
@@ -53,7 +53,7 @@ def klayout_drc(gds, cell: str, out_dir, threads: int = 4) -> dict:
     deck = libs_tech() / "klayout" / "drc" / "sky130A_mr.drc"
     cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={cell}",
            "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"]
-    proc = subprocess.run(cmd, cwd=out_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    proc = run_tool(cmd, out_dir)   # a queue job
     (out_dir / "klayout_drc.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not report.exists():
         raise RuntimeError(f"klayout DRC failed ({proc.returncode}): {(proc.stdout + proc.stderr)[-2000:]}")

@@ -5,10 +5,10 @@ to match; here any property error or pin mismatch is a failure."""
 from __future__ import annotations
 
 import re
-import subprocess
 import time
 from pathlib import Path
 
+from ..jobs import run_tool
 from .magic import load_cmds, run_magic
 
 SETUP = Path(__file__).with_name("netgen_setup.tcl")
@@ -48,9 +48,8 @@ def compare(lay_spice, cell: str, schematic_spice: str, out_dir) -> dict:
     sch = out_dir / f"{cell}_sch.spice"
     sch.write_text(schematic_spice)
     report = out_dir / "lvs.out"
-    proc = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{sch.name} {cell}", str(SETUP),
-                           report.name], cwd=out_dir, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
+    proc = run_tool(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{sch.name} {cell}", str(SETUP), report.name],
+                    out_dir)   # a queue job
     log = proc.stdout + proc.stderr
     (out_dir / "netgen.log").write_text(log)
     text = report.read_text() if report.exists() else ""

@@ -2,8 +2,9 @@
 from __future__ import annotations
 
 import os
-import subprocess
 from pathlib import Path
+
+from ..jobs import run_tool
 
 
 def pdk_root() -> Path:
@@ -29,8 +30,7 @@ def run_magic(tcl: str, cwd: Path, name: str = "run") -> str:
     script = cwd / f"{name}.tcl"
     script.write_text(tcl)
     rc = libs_tech() / "magic" / "sky130A.magicrc"
-    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-                          cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    proc = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name], cwd)   # a queue job
     out = proc.stdout + proc.stderr
     (cwd / f"{name}.log").write_text(out)
     if proc.returncode != 0:
