@@ -5,14 +5,9 @@ non-zero if any stage failed.
 The stages run as two branches in parallel (each stage in its own process, its output prefixed with its name):
 the pre-layout branch (Monte Carlo, then the check, which holds the matching rows at the MC worst case) and the
 layout branch (layout, DRC, LVS, PEX, post-layout check). Both take ~the same time, so the job takes about
-half the sum of its stages. Views and datasheet read both branches' results and run last.
-
-Every stage's simulations and tool runs are jobs on one queue (digitunebank.jobs): the flow starts the local
-cluster (or joins the one $DTB_SCHEDULER names) and hands its address to every stage, so the two branches share
-one worker per core instead of each filling the cores."""
+half the sum of its stages. Views and datasheet read both branches' results and run last."""
 from __future__ import annotations
 
-import os
 import subprocess
 import sys
 import threading
@@ -63,9 +58,11 @@ def _branch(variant: str, stages: list, rows: list, env: dict) -> None:
 def run_flow(variant: str) -> int:
     t0 = time.time()
     rows = {"first": [], "last": [], **{b: [] for b in BRANCHES}}
-    queue = jobs.client().scheduler.address      # the one queue every stage's jobs go to
-    env = {**os.environ, jobs.ENV: queue}
-    _say(f"[signoff] job queue: {queue} ({len(jobs.client().scheduler_info()['workers'])} workers)")
+    # every stage's simulations and tool runs are jobs on one queue (digitunebank.jobs): the flow starts the
+    # local cluster (or joins the one $DTB_SCHEDULER names) and hands its address to every stage process, so
+    # the two branches share one worker per core instead of each filling the cores
+    env = jobs.child_env()
+    _say(f"[signoff] job queue: {env[jobs.ENV]} ({len(jobs.client().scheduler_info()['workers'])} workers)")
     try:
         _branch(variant, FIRST, rows["first"], env)
         threads = [threading.Thread(target=_branch, args=(variant, st, rows[b], env)) for b, st in BRANCHES.items()]

@@ -77,6 +77,11 @@ def client():
         return _state["client"]
 
 
+def child_env() -> dict:
+    """This process's environment with the queue's address: a process started with it joins the same queue."""
+    return {**os.environ, ENV: client().scheduler.address}
+
+
 def close() -> None:
     """Disconnect; stop the local cluster if this process started it (and stop advertising its address)."""
     with _lock:

@@ -21,9 +21,6 @@ def cores() -> int:
     return int(os.environ.get("DTB_JOBS") or len(os.sched_getaffinity(0)))
 
 
-N_JOBS = cores()
-
-
 class SimError(RuntimeError):
     """A bench did not run or did not print what it promised: never a pass."""
 
