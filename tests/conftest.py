@@ -16,10 +16,9 @@ from pathlib import Path
 import pytest
 import yaml
 
-# before any stage runs: this run's own build root (ngspice slots live in it too)
+# before any stage runs: this run's own build root
 RUN_ROOT = Path(tempfile.mkdtemp(prefix="dtb-tests-"))
 os.environ["DTB_BUILD"] = str(RUN_ROOT)
-os.environ.pop("DTB_SLOT_DIR", None)
 
 from digitunebank import unmet  # noqa: E402
 from digitunebank.unmet import format_rows, load_unmet  # noqa: E402
@@ -45,7 +44,7 @@ STAGES = {
     "test_views": "views: LEF, Verilog-A, symbol", "test_limits": "gates: spec-row limits",
     "test_gates_layout": "gates: LVS, DRC, density", "test_gates_tolerances": "gates: tolerances",
     "test_decks": "decks read back vs spec", "test_unmet": "unmet list + make release",
-    "test_kit": "kit under $PDK_ROOT", "test_pex_merge": "PEX: exact device merge", "test_ngspice_slots": "ngspice slots + cores",
+    "test_kit": "kit under $PDK_ROOT", "test_pex_merge": "PEX: exact device merge", "test_jobs": "job queue (Dask) + cores",
 }
 
 # test node id (module::name[param]) -> (planted fault, the check that must catch it)

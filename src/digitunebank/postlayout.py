@@ -90,7 +90,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
     subst = extracted(v, log)
     netlist.post_layout(subst)
     try:
-        with ThreadPoolExecutor(8) as ex:   # the ngspice slots, not this pool, bound the load
+        with ThreadPoolExecutor(8) as ex:   # the job queue (one worker per core), not this pool, bounds the load
             band = {c: ex.submit(run_codes, v, c, [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)], out / "band",
                                  log=log, f_guess=F_GUESS) for c in plan["band"]}
             # with mixing (the tile) at every corner of the row; without (the extracted no-mixing DAC) at tt

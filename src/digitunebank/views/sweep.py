@@ -82,7 +82,7 @@ def _extra(deck: str) -> str:
 def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, workers: int | None = None, netlist=None,
               label: str | None = None, log=print, points: list | None = None, sha: str | None = None,
               f_guess: float = 2.4e9) -> Path:
-    """Run the sweep (as many ngspice as the slots take) and write it as JSON; returns its path.
+    """Run the sweep (as many ngspice as the job queue has workers) and write it as JSON; returns its path.
 
     netlist: None for the pre-layout top (write_dco, mixing on, error model), or (netlist path, spiral model
     path, subcircuit name) of another netlist with the top's pin order (e.g. post-layout extraction); label
@@ -127,7 +127,7 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
         log(f"[views] sweep {kind:6s} c{c} m{m} t{t}: f={row['f']} amp={row['amp']} idd={row['idd']}")
         return row
 
-    with ThreadPoolExecutor(workers or len(pts)) as ex:   # None: as many as the ngspice slots take (DTB_JOBS)
+    with ThreadPoolExecutor(workers or len(pts)) as ex:   # None: the job queue (one worker per core) bounds the load
         rows = list(ex.map(one, pts))
     doc = dict(variant=v["name"], corner=corner_name, source=label, netlist=name, netlist_sha=sha, step_s=1e-12,
                f_guess=f_guess, seconds=round(time.time() - t0, 1), points=rows)

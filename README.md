@@ -25,7 +25,7 @@ dco2g4`. Output goes to `build/<variant>/` (git-ignored). Options: `--short`, `-
 `--runs/--seed` (mc).
 
 `make test` builds into a root of its own for each run (a fresh temporary folder, `$DTB_BUILD`; never the
-checkout's `build/` that `make` and the datasheet read; the ngspice slots live in it too) and ends with a closing
+checkout's `build/` that `make` and the datasheet read) and ends with a closing
 table (tests/conftest.py): each stage with its wall time, the spec rows of the short pre-layout check and of the
 short post-layout check with PASS/FAIL and margin, each planted fault with CAUGHT/MISSED, **every gate's case just
 past its limit (CAUGHT) and just inside it (PASSES)**, `N passed, N failed`, and last the list of figures not yet
