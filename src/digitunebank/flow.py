@@ -5,9 +5,12 @@ non-zero if any stage failed.
 The stages run as two branches in parallel (each stage in its own process, its output prefixed with its name):
 the pre-layout branch (Monte Carlo, then the check, which holds the matching rows at the MC worst case) and the
 layout branch (layout, DRC, LVS, PEX, post-layout check). Both take ~the same time, so the job takes about
-half the sum of its stages. Views and datasheet read both branches' results and run last."""
+half the sum of its stages. Views and datasheet read both branches' results and run last.
+
+Each run writes its stage times to <build root>/<variant>/signoff_times.json (read by `make bench`)."""
 from __future__ import annotations
 
+import json
 import subprocess
 import sys
 import threading
@@ -71,7 +74,24 @@ def run_flow(variant: str) -> int:
         print(f"{label:28s} {dt:8.0f}  {res}")
     n_fail = sum(not r.startswith("PASS") for _, _, r in table)
     print(f"{len(table) - n_fail} passed, {n_fail} failed")
+    write_times(variant, table, time.time() - t0)
     return 0 if n_fail == 0 else 1
+
+
+def times_path(variant: str):
+    from .variant import build_root
+    return build_root() / variant / "signoff_times.json"
+
+
+def write_times(variant: str, table: list, wall: float) -> None:
+    """The stage times of this run (wall s, result), the job's wall time and when it finished."""
+    p = times_path(variant)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    branches = {b: [" ".join([s, *o]) for s, o in st] for b, st in BRANCHES.items()}
+    p.write_text(json.dumps({"variant": variant, "finished": time.strftime("%Y-%m-%d %H:%M:%S"),
+                             "wall_s": round(wall, 1), "branches": branches,
+                             "stages": [{"stage": label, "wall_s": round(dt, 1), "result": res}
+                                        for label, dt, res in table]}, indent=1))
 
 
 if __name__ == "__main__":

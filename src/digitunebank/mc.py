@@ -30,8 +30,9 @@ then |f_map - f_tran| at the middle code, tolerance AGREE_TOL_HZ. Beyond either,
 The DNL (check.step_dnl) of a draw is taken from f_map (the linear map in y leaves the DNL unchanged; it sets
 absolute frequencies on the draw's own .tran). Validation (`python -m digitunebank.mc --tran-all`): .tran at
 every code of every draw, the agreement printed at each, and the step DNL from .tran beside the estimate.
-.tran: benches/freq's deck from the operating point (.ic kick held, no `uic`), max step STEP, start-up T_SKIP_MC
-skipped, measured over T_MEAS_MC (shorter than the check's 8 + 12 ns at 1 ps, to keep 40 runs affordable; the
+.tran: benches/freq's deck from the operating point (.ic kick held, no `uic`), benches/method.MC: KLU, max step
+STEP with the trapezoid's phase error corrected in the deck (as the check's sign-off method), start-up T_SKIP_MC
+skipped, measured over T_MEAS_MC (earlier and shorter than the check's window, to keep 40 runs affordable; the
 nominal step DNL at this setting differs from the check's by up to ~0.005 LSB, see docs/mc.md).
 
 Tail DAC: benches/tail_dac's DC bench, all 32 codes per draw, all draws in one session per corner,
@@ -49,6 +50,7 @@ import numpy as np
 from .benches.fastfreq import anchor_fit, correct
 from .benches.mc_dco import run_mc_session, seeds_for
 from .benches.mc_tail import run_mc_tail
+from .benches.method import MC as MC_METHOD
 from .check import judge, step_dnl
 from .netlists import write_dco
 from .ngspice import SimError
@@ -58,9 +60,9 @@ from .variant import build_dir
 CORNERS = ("tt_27_1v80", "ss_125_1v62")
 TAIL = 31                 # tail code of the coarse sweep (as check.py)
 TAIL_SENS = (30, 29)      # further tail codes of the nominal reference (tail-current terms)
-STEP = 2e-12              # .tran max step (reference and draws alike)
-T_SKIP_MC = 4e-9          # .tran start-up skipped (reference and draws alike)
-T_MEAS_MC = 3e-9          # .tran measurement window (reference and draws alike)
+STEP = MC_METHOD.step     # .tran max step (reference and draws alike): 2 ps, corrected in the deck
+T_SKIP_MC = MC_METHOD.t_skip   # .tran start-up skipped (reference and draws alike): 4 ns
+T_MEAS_MC = MC_METHOD.t_meas   # .tran measurement window (reference and draws alike): 3 ns
 # Both tolerances are inclusive (docs/mc.md: "<= 1 MHz", "<= 0.5 MHz"); the errors are reported in whole kHz.
 TRACK_TOL_HZ = 1.0e6      # |f_est - f_tran| at every .tran code of a draw (measured <= 0.29 MHz, tt, 4 draws)
 AGREE_TOL_HZ = 0.5e6      # middle code after the draw's two-anchor map; 0.5 MHz is 0.01 of a coarse step (~50 MHz)
@@ -203,7 +205,9 @@ def run_mc(v: dict, runs: int = 40, seed: int = 1, corners=CORNERS, log=_print, 
     reference = {k: dict(x) for k, x in (reference or {}).items()}
     res = {"variant": v["name"], "runs": runs, "seed": seed, "seeds": seeds, "corners": list(corners),
            "out_dir": str(out), "coarse_codes": cc, "tran_codes": [cc[i] for i in tran_idx], "tran_step": step,
-           "tran_skip": t_skip, "tran_window": t_meas, "error_model": error_model, "track_tol_hz": TRACK_TOL_HZ, "agree_tol_hz": AGREE_TOL_HZ,
+           "tran_skip": t_skip, "tran_window": t_meas,
+           "tran_method": MC_METHOD.with_(step=step, t_skip=t_skip, t_meas=t_meas).key(),
+           "error_model": error_model, "track_tol_hz": TRACK_TOL_HZ, "agree_tol_hz": AGREE_TOL_HZ,
            "method": "see digitunebank.mc's docstring", "reference": reference, "dnl": {}, "tail": {},
            "seconds": {}}
     jobs = [(c, fl) for c in corners for fl in flav]

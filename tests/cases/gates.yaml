@@ -27,3 +27,7 @@ gates:
   "decks: supply read-back":       "deckread.compare: a deck's vdd equal to its corner's within 1e-9 relative (10 nV off fails; 1 nV off or the same value written differently passes)"
   "decks: temperature read-back":  "deckread.compare: a deck's .temp equal to its corner's within 1e-9 relative (2e-7 C off at 125 C fails, 1e-7 C passes)"
   "check: coarse monotonic":       "check.monotonic_down: every coarse step lowers the frequency (a 0 Hz step fails, -1 Hz passes)"
+  "method: frequency vs reference": "benches/method.py F_TOL 10 ppm: the sign-off deck's frequency vs the reference deck's (less its 1 ps step error); 2 ps uncorrected and 1 Hz past fail, 1 Hz inside passes"
+  "method: amplitude vs reference": "benches/method.py AI_TOL 0.1 %: the sign-off deck's amplitude vs the reference deck's"
+  "method: supply current vs reference": "benches/method.py AI_TOL 0.1 %: the sign-off deck's supply current vs the reference deck's"
+  "method: step DNL vs reference": "benches/method.py DNL_TOL 0.001 LSB: step DNL over coarse 3-4-5, sign-off vs reference"

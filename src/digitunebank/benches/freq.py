@@ -1,42 +1,61 @@
 """Frequency per code by .tran: the DCO top with ideal bench supplies and code drivers.
 
-One deck per (corner, code), run in parallel. Each deck kicks the tank (.ic), skips the start-up, and
-measures over >= 12 ns: frequency from N differential zero crossings, amplitude, supply current.
+One deck per (corner, code), run in parallel. Each deck kicks the tank (.ic), skips the start-up and measures
+over whole periods: frequency from the differential rising zero crossings (corrected for the trapezoid's phase
+error, and raw), amplitude (max - min of v(outp) - v(outn)), supply current (exact average over the same periods).
+How (step, solver, window, correction, saved vectors): benches/method.py, SIGNOFF unless a bench says otherwise.
+
+RESULT f (the figure the checks use) and f_raw print 6 significant digits (10 kHz at 2.4 GHz, echo's format);
+f_mhz + f_hz carry the corrected figure to 1 Hz and f_raw_mhz + f_raw_hz the raw one (run_codes: f_1hz, f_raw_1hz).
 """
 from pathlib import Path
 
 from ..corners import corner
 from ..netlists import write_dco
 from ..ngspice import lib_line, run_many
+from .method import REFERENCE, SIGNOFF, Method
 
-T_SKIP = 8e-9
-T_MEAS = 12e-9
+# the reference window (8 ns skipped, 12 ns); the Verilog-A model's bench (views/veriloga.py) keeps it
+T_SKIP = REFERENCE.t_skip
+T_MEAS = REFERENCE.t_meas
 
 DECK = """* DCO frequency bench: {name}, corner {corner}, coarse {coarse} medium {medium} tail {tail}
+* method {method}: max step {step}, {solver}, {correction}
 {lib}
 .include {spiral}
 .include {netlist}
 .temp {temp}
-.options method=trap
+{options}
 vdd vdd 0 {vdd}
 vss vss 0 0
 {drivers}
 xdco outp outn vdd vss {pins} {name}
 .ic v(outp)={vkp} v(outn)={vkn}
-.tran {step} {tstop} 0 {step}
+{save}
+{tran}
 .control
 run
 let vd = v(outp) - v(outn)
-meas tran t0 when vd=0 rise=2 from={tskip}
-meas tran t1 when vd=0 rise={nlast} from={tskip}
-let f = {ncyc} / (t1 - t0)
-echo RESULT f $&f
-meas tran vmax max vd from={tskip}
-meas tran vmin min vd from={tskip}
+{freq}echo RESULT f $&f
+echo RESULT f_raw $&f_raw
+* the same two to 1 Hz (echo prints 6 significant digits): MHz, then the remainder in Hz
+let fm = floor(f / 1e6)
+let fr = f - fm * 1e6
+echo RESULT f_mhz $&fm
+echo RESULT f_hz $&fr
+let fm = floor(f_raw / 1e6)
+let fr = f_raw - fm * 1e6
+echo RESULT f_raw_mhz $&fm
+echo RESULT f_raw_hz $&fr
+* amplitude and supply current over the same whole periods (the current: exact integral between the crossings)
+meas tran vmax max vd from=t0 to=t1
+meas tran vmin min vd from=t0 to=t1
 let amp = (vmax - vmin) / 2
 echo RESULT amp $&amp
-meas tran idd avg i(vdd) from={tskip}
-let icore = -idd
+let q = integ(i(vdd))
+meas tran q0 find q at=t0
+meas tran q1 find q at=t1
+let icore = -(q1 - q0) / (t1 - t0)
 echo RESULT idd $&icore
 .endc
 .end
@@ -57,34 +76,44 @@ def code_bits(v: dict, coarse: int, medium: int, tail: int) -> dict:
     return bits
 
 
-def freq_deck(v, corner_name, netlist, spiral, name, coarse, medium, tail, step=1e-12, f_guess=2.4e9):
+def freq_deck(v, corner_name, netlist, spiral, name, coarse, medium, tail, step=None, f_guess=2.4e9,
+              method: Method = SIGNOFF):
+    """The deck text. step: overrides the method's max step (the correction then uses it)."""
+    m = method.with_(step=step)
     c = corner(corner_name)
     bits = code_bits(v, coarse, medium, tail)
     drivers = "\n".join(f"v{p} {p} 0 {c.vdd if b else 0}" for p, b in bits.items())
-    ncyc = int(T_MEAS * min(f_guess, 2.2e9)) - 2
-    return DECK.format(name=name, corner=corner_name, coarse=coarse, medium=medium, tail=tail,
+    return DECK.format(name=name, corner=corner_name, coarse=coarse, medium=medium, tail=tail, method=m.name,
+                       step=f"{m.step:.3g}", solver="KLU" if m.klu else "Sparse 1.3 (ngspice's default)",
+                       correction="trapezoid phase error corrected" if m.correct else "no correction",
                        lib=lib_line(c.process), spiral=spiral.name, netlist=netlist.name, temp=c.temp_c,
-                       vdd=c.vdd, drivers=drivers, pins=" ".join(bits), vkp=c.vdd + 0.1, vkn=c.vdd - 0.1,
-                       step=f"{step:.3g}", tstop=f"{T_SKIP + T_MEAS + 1e-9:.4g}", tskip=f"{T_SKIP:.3g}",
-                       nlast=ncyc + 2, ncyc=ncyc)
+                       options=m.options(), vdd=c.vdd, drivers=drivers, pins=" ".join(bits), vkp=c.vdd + 0.1,
+                       vkn=c.vdd - 0.1, save=m.save(), tran=m.tran(f_guess), freq=m.freq_lines(f_guess))
+
+
+def fine(r, key: str):
+    """A frequency to 1 Hz from its MHz and Hz parts (None when the deck did not print them)."""
+    hi, lo = r.values.get(f"{key}_mhz"), r.values.get(f"{key}_hz")
+    return None if hi is None or lo is None else hi * 1e6 + lo
 
 
 def run_codes(v: dict, corner_name: str, codes: list, out_dir: Path, fault=None, error_model=False,
-              mixing=None, step=1e-12, log=print, f_guess=2.4e9) -> list:
-    """codes: [(coarse, medium, tail)]. Returns [{coarse, medium, tail, f, amp, idd}] in order."""
+              mixing=None, step=None, log=print, f_guess=2.4e9, method: Method = SIGNOFF, tag: str = "freq") -> list:
+    """codes: [(coarse, medium, tail)]. Returns [{coarse, medium, tail, f, f_raw, amp, idd, f_1hz, f_raw_1hz,
+    seconds}] in order (f: the corrected figure RESULT f prints, as the checks read it)."""
     out_dir = Path(out_dir)
     net, sp, name = write_dco(v, out_dir, fault, error_model, mixing)
     jobs = []
     for (cc, mc, tc) in codes:
-        deck = freq_deck(v, corner_name, net, sp, name, cc, mc, tc, step, f_guess)
-        jobs.append((deck, out_dir / f"freq_{corner_name}_c{cc}_m{mc}_t{tc}.sp", ("f", "amp", "idd")))
-    log(f"[sim] freq .tran  {name} @ {corner_name}: {len(jobs)} codes in parallel")
+        deck = freq_deck(v, corner_name, net, sp, name, cc, mc, tc, step, f_guess, method)
+        jobs.append((deck, out_dir / f"{tag}_{corner_name}_c{cc}_m{mc}_t{tc}.sp", ("f", "f_raw", "amp", "idd")))
+    log(f"[sim] freq .tran  {name} @ {corner_name} ({method.name}): {len(jobs)} codes in parallel")
     res = run_many(jobs)
     out = []
     for i, ((cc, mc, tc), r) in enumerate(zip(codes, res)):
-        row = {"coarse": cc, "medium": mc, "tail": tc, "f": r.get("f"), "amp": r.get("amp"), "idd": r.get("idd"),
-               "seconds": r.seconds}
-        log(f"[sim]   code {i + 1}/{len(codes)} coarse {cc} medium {mc} tail {tc}: f={row['f']/1e9:.4f} GHz "
-            f"amp={row['amp']:.2f} V idd={row['idd']*1e3:.2f} mA ({r.seconds:.0f} s)")
+        row = {"coarse": cc, "medium": mc, "tail": tc, "f": r.get("f"), "f_raw": r.get("f_raw"), "amp": r.get("amp"),
+               "idd": r.get("idd"), "f_1hz": fine(r, "f"), "f_raw_1hz": fine(r, "f_raw"), "seconds": r.seconds}
+        log(f"[sim]   code {i + 1}/{len(codes)} coarse {cc} medium {mc} tail {tc}: f={row['f']/1e9:.5f} GHz "
+            f"(raw {row['f_raw']/1e9:.5f}) amp={row['amp']:.3f} V idd={row['idd']*1e3:.3f} mA ({r.seconds:.0f} s)")
         out.append(row)
     return out

@@ -6,7 +6,9 @@ a new set of mismatch values; the models are read once. Per draw the session run
   - the small-signal resonance (Im Ydiff = 0, benches/fastfreq's method: ideal differential AC probe,
     coarse 10 MHz sweep then a fine 0.5 MHz sweep) at every requested code;
   - the .tran frequency (benches/freq's deck, started from the operating point with the .ic kick held, no
-    `uic`) at the anchor and verification codes, *in the same draw* (no second deck has to reproduce it).
+    `uic`) at the anchor and verification codes, *in the same draw* (no second deck has to reproduce it); step,
+    solver, window and the trapezoid's phase-error correction from benches/method.MC (RESULT t<j>...: corrected,
+    t<j>raw_s<seed>: the raw figure, 6 digits).
 Every RESULT name carries the seed (`f<i>h_s<seed>`/`f<i>l_s<seed>`: MHz and remainder in Hz) so a failed measurement is a missing
 value of a known draw, never a shifted series.
 
@@ -20,7 +22,8 @@ from pathlib import Path
 from ..corners import corner
 from ..ngspice import SimError, lib_line, run_deck
 from .fastfreq import F_FINE_SPAN, F_HI, F_LO, N_COARSE, N_FINE
-from .freq import T_MEAS, T_SKIP, code_bits
+from .freq import code_bits
+from .method import MC, Method
 
 HEAD = """* DCO mismatch MC: {name}, corner {corner}, section {section}, {runs} draws, {ncodes} small-signal codes,
 * {ntran} .tran codes per draw, one ngspice session
@@ -28,7 +31,7 @@ HEAD = """* DCO mismatch MC: {name}, corner {corner}, section {section}, {runs} 
 .include {spiral}
 .include {netlist}
 .temp {temp}
-.options method=trap
+{options}
 vdd vdd 0 {vdd}
 vss vss 0 0
 {drivers}
@@ -36,6 +39,7 @@ vss vss 0 0
 iprobe outn outp dc 0 ac 1
 xdco outp outn vdd vss {pins} {name}
 .ic v(outp)={vkp} v(outn)={vkn}
+{save}
 .control
 foreach sd {seeds}
 setseed $sd
@@ -77,12 +81,11 @@ destroy all
 
 TRAN = """* .tran code {j}: coarse {coarse} medium {medium} tail {tail}
 {alters}
-tran {step} {tstop} 0 {step}
+{tran}
 let vd = v(outp) - v(outn)
-meas tran t0 when vd=0 rise=2 from={tskip}
-meas tran t1 when vd=0 rise={nlast} from={tskip}
-let fx = {ncyc} / (t1 - t0)
+{freq}let fx = f
 {emit_t}
+echo RESULT t{j}raw_s$sd $&f_raw
 destroy all
 """
 
@@ -113,20 +116,22 @@ def _alters(v, c, code):
 
 
 def mc_deck(v: dict, corner_name: str, netlist: Path, spiral: Path, name: str, ss_codes: list, tran_codes: list,
-            seeds: list, step: float = 1e-12, mm: bool = True, near: list | None = None,
-            near_span: float = NEAR_SPAN, near_points: int = NEAR_POINTS, t_meas: float = T_MEAS,
-            t_skip: float = T_SKIP) -> str:
+            seeds: list, step: float | None = None, mm: bool = True, near: list | None = None,
+            near_span: float = NEAR_SPAN, near_points: int = NEAR_POINTS, t_meas: float | None = None,
+            t_skip: float | None = None, method: Method = MC) -> str:
     """near: nominal small-signal frequency per ss code; when given, each code is one fine sweep of
     near_points over ±near_span around it (mismatch moves it by well under 1 MHz) instead of the coarse
     1-4 GHz sweep plus the fine one. A crossing outside the window is a missing value, never a wrong one.
-    t_meas, t_skip: .tran measurement window and the start-up skipped before it (freq: 12 ns after 8 ns).
+    step, t_meas, t_skip: override the method's max step, window and skip (benches/method.MC: 2 ps, 3 ns after
+    4 ns; None keeps them).
     Every small-signal code also prints the operating point's tail current (RESULT i<i>_s<seed>, A)."""
+    m = method.with_(step=step, t_skip=t_skip, t_meas=t_meas)
     c = corner(corner_name)
     section = c.process + ("_mm" if mm else "")
     bits0 = code_bits(v, *(ss_codes or tran_codes)[0])
     text = HEAD.format(name=name, corner=corner_name, section=section, runs=len(seeds), ncodes=len(ss_codes),
                        ntran=len(tran_codes), lib=lib_line(section), spiral=spiral.name, netlist=netlist.name,
-                       temp=c.temp_c, vdd=c.vdd,
+                       temp=c.temp_c, vdd=c.vdd, options=m.options(), save=m.save("v(outp) v(outn)"),
                        drivers="\n".join(f"v{p} {p} 0 {c.vdd if b else 0}" for p, b in bits0.items()),
                        pins=" ".join(bits0), vkp=c.vdd + 0.1, vkn=c.vdd - 0.1,
                        seeds=" ".join(str(s) for s in seeds))
@@ -139,18 +144,17 @@ def mc_deck(v: dict, corner_name: str, netlist: Path, spiral: Path, name: str, s
         text += AC.format(i=i, coarse=code[0], medium=code[1], tail=code[2], alters=_alters(v, c, code),
                           nc=N_COARSE, flo=f"{F_LO:.4g}", fhi=f"{F_HI:.4g}", span=f"{F_FINE_SPAN:.4g}", nf=N_FINE,
                           emit_f=EMIT.format(key=f"f{i}"), op=OP.format(i=i))
-    ncyc = int(t_meas * 2.2e9) - 2   # as benches/freq (f_guess 2.4 GHz, capped at 2.2 GHz)
+    tran = m.tran().removeprefix(".")   # a control-language `tran`, as benches/freq's .tran
     for j, code in enumerate(tran_codes):
         text += TRAN.format(j=j, coarse=code[0], medium=code[1], tail=code[2], alters=_alters(v, c, code),
-                            step=f"{step:.3g}", tstop=f"{t_skip + t_meas + 1e-9:.4g}", tskip=f"{t_skip:.3g}",
-                            nlast=ncyc + 2, ncyc=ncyc, emit_t=EMIT.format(key=f"t{j}"))
+                            tran=tran, freq=m.freq_lines(), emit_t=EMIT.format(key=f"t{j}"))
     return text + "end\n.endc\n.end\n"
 
 
 def run_mc_session(v: dict, corner_name: str, ss_codes: list, tran_codes: list, seeds: list, out_dir: Path,
-                   netlist: Path, spiral: Path, name: str, tag: str, step: float = 1e-12, mm: bool = True,
-                   near: list | None = None, t_meas: float = T_MEAS,
-                   t_skip: float = T_SKIP) -> dict:
+                   netlist: Path, spiral: Path, name: str, tag: str, step: float | None = None, mm: bool = True,
+                   near: list | None = None, t_meas: float | None = None,
+                   t_skip: float | None = None) -> dict:
     """One session; returns {seed: {"ss": [f per ss code], "iop": [op tail current per ss code],
     "tran": [f per tran code]}} and the wall time."""
     deck = mc_deck(v, corner_name, netlist, spiral, name, ss_codes, tran_codes, seeds, step, mm, near, t_meas=t_meas,

@@ -10,9 +10,10 @@ series resistance also leaves a DC differential current in the coil (1 mV / 11 O
 current carries most of the kick's energy: the first full half cycle peaks near 10 mV (measured, reported as
 `amp_kick`; it includes half a cycle of growth). So the effective kick is ~10 mV differential.
 
-maxstep = STEP (2 ps, trap); runs T_STOP (40 ns). Envelope: the peak |v(outp)-v(outn)| of every half cycle
-(between zero crossings). amp_final: mean envelope over the last 1 ns. t90: first time the envelope reaches
-90 % of amp_final (linear between half-cycle peaks). Oscillates: amp_final >= 0.1 V and >= 2x amp_kick.
+maxstep = STEP (2 ps, trap), KLU, only v(outp), v(outn) and i(vdd) saved (benches/method.SIGNOFF's solver and
+`.save`; the envelope needs no frequency correction); runs T_STOP (40 ns). Envelope: the peak |v(outp)-v(outn)|
+of every half cycle (between zero crossings). amp_final: mean envelope over the last 1 ns. t90: first time the
+envelope reaches 90 % of amp_final (linear between half-cycle peaks). Oscillates: amp_final >= 0.1 V and >= 2x amp_kick.
 Settled: the envelope moved < 2 % over the last 2 ns (otherwise amp_final is not final and t90 is None).
 """
 from __future__ import annotations
@@ -25,6 +26,7 @@ from ..corners import corner
 from ..netlists import write_dco
 from ..ngspice import SimError, lib_line, run_deck
 from .freq import code_bits
+from .method import SIGNOFF
 
 STEP = 2e-12
 T_STOP = 40e-9
@@ -52,12 +54,13 @@ DECK = """* DCO start-up bench: {name}, corner {corner}, coarse {coarse} medium 
 .include {spiral}
 .include {netlist}
 .temp {temp}
-.options method=trap
+{options}
 vdd vdd 0 {vdd}
 vss vss 0 0
 {drivers}
 xdco outp outn vdd vss {pins} {name}
 .ic v(outp)={vkp} v(outn)={vkn}
+{save}
 .tran {step} {tstop} 0 {step}
 .control
 run
@@ -153,6 +156,7 @@ def run_startup(v: dict, corner_name: str, out_dir, fault=None, save_plot=None, 
                        spiral=sp.name, netlist=net.name, temp=c.temp_c, vdd=c.vdd,
                        drivers="\n".join(f"v{p} {p} 0 {c.vdd if b else 0}" for p, b in bits.items()),
                        pins=" ".join(bits), vkp=c.vdd + KICK / 2, vkn=c.vdd - KICK / 2, step=f"{STEP:.3g}",
+                       options=SIGNOFF.options(), save=SIGNOFF.save(),
                        kick_mv=f"{KICK * 1e3:g}",
                        tstop=f"{T_STOP:.4g}", dat=dat, tfin=f"{T_STOP - T_FINAL:.4g}")
     log(f"[sim] start-up  {name} @ {corner_name}: coarse {cc} medium {mc} tail {tc}, .ic kick {KICK * 1e3:g} mV diff, "

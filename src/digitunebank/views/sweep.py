@@ -1,7 +1,8 @@
 """Transistor-level sweep that feeds the Verilog-A model's tables: the pre-layout top, or (views/post.py) the
 extracted tile once `check --post-layout` has measured its coarse line, in the same format.
 
-Bench: benches/freq.freq_deck (the .tran of the check: 1 ps step, 8 ns skipped, 12 ns measured, 0.2 V kick),
+Bench: benches/freq.freq_deck (the .tran of the check, benches/method.SIGNOFF: 2 ps step with the trapezoid's
+phase error corrected, KLU, the middle periods of the 8 ns + 12 ns window, 0.2 V kick),
 the DCO top with bit mixing and the pre-layout position error model (as the check's step-DNL sweep), plus
 one extra measurement: the output common mode. Points (corner tt_27_1v80 unless told):
 
@@ -20,7 +21,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..benches.freq import T_MEAS, T_SKIP, freq_deck
+from ..benches.freq import freq_deck
+from ..benches.method import SIGNOFF
 from ..netlists import write_dco
 from ..ngspice import SimError, run_deck
 from ..variant import build_dir
@@ -65,12 +67,12 @@ def default_sweep_path(v: dict, kind: str = "pre") -> Path:
     return build_dir(v) / "views" / f"sweep_{kind}.json"
 
 
-def _extra(deck: str) -> str:
-    """Add to a freq deck: the output common mode, and the amplitude over the last 2 ns (a decaying start is
-    not an oscillation)."""
-    t_end = T_SKIP + T_MEAS + 1e-9
+def _extra(deck: str, f_guess: float = 2.4e9, method=SIGNOFF) -> str:
+    """Add to a freq deck: the output common mode (over the frequency's periods), and the amplitude over the last
+    2 ns of the run (a decaying start is not an oscillation)."""
+    t_end = method.t_stop(f_guess)
     add = ("let vcm = (v(outp) + v(outn)) / 2\n"
-           f"meas tran vcmavg avg vcm from={T_SKIP:.3g}\n"
+           "meas tran vcmavg avg vcm from=t0 to=t1\n"
            "echo RESULT vcm $&vcmavg\n"
            f"meas tran vmax2 max vd from={t_end - 2e-9:.4g}\n"
            f"meas tran vmin2 min vd from={t_end - 2e-9:.4g}\n"
@@ -105,7 +107,7 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
     cached = {}
     if out.exists():    # reuse points of an earlier run of the same netlist and corner
         old = load_sweep(out)
-        if (old.get("corner") == corner_name and old.get("netlist_sha") == sha and old.get("step_s") == 1e-12
+        if (old.get("corner") == corner_name and old.get("netlist_sha") == sha and old.get("method") == SIGNOFF.key()
                 and old.get("f_guess", 2.4e9) == f_guess):
             cached = {(r["coarse"], r["medium"], r["tail"]): r for r in old["points"] if not r.get("error")}
 
@@ -113,7 +115,7 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
         kind, c, m, t = p
         if (c, m, t) in cached:
             return dict(cached[(c, m, t)], kind=kind)
-        deck = _extra(freq_deck(v, corner_name, net, sp, name, c, m, t, f_guess=f_guess))
+        deck = _extra(freq_deck(v, corner_name, net, sp, name, c, m, t, f_guess=f_guess, method=SIGNOFF), f_guess)
         try:
             r = run_deck(deck, work / f"sw_c{c}_m{m}_t{t}.sp")
             vals = {k: r.values.get(k) for k in ("f", "amp", "idd", "vcm", "amp_end")}
@@ -129,7 +131,8 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
 
     with ThreadPoolExecutor(workers or len(pts)) as ex:   # None: as many as the ngspice slots take (DTB_JOBS)
         rows = list(ex.map(one, pts))
-    doc = dict(variant=v["name"], corner=corner_name, source=label, netlist=name, netlist_sha=sha, step_s=1e-12,
+    doc = dict(variant=v["name"], corner=corner_name, source=label, netlist=name, netlist_sha=sha, step_s=SIGNOFF.step,
+               method=SIGNOFF.key(),
                f_guess=f_guess, seconds=round(time.time() - t0, 1), points=rows)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(doc, indent=1))

@@ -1,0 +1,161 @@
+"""How a .tran frequency deck is simulated and measured: one place for the step, the solver, the window and the
+trapezoid's phase-error correction (issue 15 item 1). benches/freq (check, post-layout check, views sweep),
+benches/mc_dco (Monte Carlo) and benches/startup take their settings from here.
+
+REFERENCE is the method the figures were measured with before: trapezoid at 1 ps max step, ngspice's default
+Sparse 1.3 solver, 8 ns of start-up skipped, frequency from the 24 periods after the second rising crossing past
+8 ns (the 12 ns window of today), no correction, every vector kept.
+
+SIGNOFF is what the benches run now:
+* `.options klu`: ngspice 45 uses Sparse 1.3 unless told; KLU gives the same crossings (1.26x on the extracted
+  tile, 3.2x on an extracted DAC's R network, no change pre-layout; notes/toolflow.md).
+* 2 ps max step, with the trapezoid's phase error corrected in the deck's .control: at a fixed step h the
+  trapezoid turns a sine of frequency f into one of f_raw = atan(pi f h) / (pi h) (its growth factor per step has
+  modulus 1 and phase 2 atan(w h / 2)), so f = tan(pi f_raw h) / (pi h). ngspice takes exactly h in the window
+  (measured: mean step 1.9999 ps, none below 1.99 ps after 8 ns), so the closed form applies as it stands. The deck
+  prints both (RESULT f, the corrected figure every check uses, and RESULT f_raw).
+* a shorter window with the same centre: the middle `cycles` (12) periods of the reference's 24 (same first skip, so
+  the same centre in periods after t_skip, whatever the frequency); the run ends at 18 ns instead of 21 ns. The
+  frequency still drifts here (the OFF cells' floating switch nodes pump for ~100 ns) and the drift is not linear,
+  so a shorter window at the same centre reads a little above the 24-period average: 12 periods <= 2.3 ppm (ss,
+  coarse 0, the band top), <= 1.6 ppm at coarse 4 and 8; 6 periods up to 3.0 ppm, and its two end crossings,
+  interpolated linearly on the 2 ps grid (jitter ~1.2 fs rms, 0.3 fs at 1 ps), added +-2 ppm from deck to deck.
+  Amplitude (max - min over the span) -0.024 % at most, current (averaged over whole periods) <= 0.005 %.
+  Measured on dco2g4, tt_27_1v80 and ss_125_1v62, coarse 0/4/8, on waveforms of both methods.
+* what is left: the corrected 2 ps figure sits above the corrected 1 ps one by a residual that grows with the
+  number of OFF coarse cells (tt: +6.7 ppm at coarse 0, +2.7 at 4, +1.1 at 8; the same run at 0.5 ps puts the
+  corrected 1 ps figure 4 ppm above its own at coarse 0): the tan formula is exact for a linear circuit (the
+  trapezoid maps every frequency by the same bilinear warp), not for the OFF switches' large-swing junctions.
+  tests/test_method.py holds the sign-off decks to the reference decks at 10 ppm (coarse 0 is the worst code).
+* `.save` of only the vectors the measurement reads (memory, not time: ~1.1 -> 0.63 GB on the extracted tile).
+
+Both methods measure amplitude and supply current over the frequency's own span (between the two rising crossings:
+whole periods). The old deck averaged the current from t_skip to the end of the run, which cut a period of the
+class-B supply current's 2f ripple: that read up to 0.18 % off (tt coarse 4: 2.95935 mA over 8-21 ns, 2.95402 mA
+over 24 whole periods). The average is the exact integral of i(vdd) between the crossings (`integ`, read at the
+crossing times), not `meas avg`, whose `to=` snaps to the next time point.
+
+h9 (settling) may move the window or the start: t_skip, t_meas and cycles are fields; one edit here.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, replace
+
+F_CAP = 2.2e9     # the span counts int(t_meas * min(f_guess, F_CAP)) - 2 periods (the rule of the reference deck)
+T_TAIL = 1e-9     # the reference runs this far past its window: the lowest frequency it measures sets t_stop
+
+
+@dataclass(frozen=True)
+class Method:
+    name: str
+    step: float            # .tran max step (s), trapezoid
+    klu: bool              # `.options klu` (else ngspice's default Sparse 1.3)
+    correct: bool          # trapezoid phase-error correction in the deck: f = tan(pi f_raw h) / (pi h)
+    t_skip: float          # start-up skipped before the measured span (s)
+    t_meas: float          # the reference span's window (s): sets the span's periods and so its centre
+    cycles: int | None     # periods measured: the middle ones of the span (None: the whole span)
+    save_only: bool        # `.save` only the vectors the measurement reads
+
+    def span(self, f_guess: float = 2.4e9) -> tuple:
+        """(first rising crossing, last rising crossing, periods between them, periods of the whole span),
+        crossings counted from t_skip. The whole span is crossings 2 .. ncyc+2; `cycles` takes its middle periods,
+        one more where needed so that the centre is the span's exactly."""
+        ncyc = int(self.t_meas * min(f_guess, F_CAP)) - 2
+        n = ncyc if self.cycles is None else min(ncyc, self.cycles + (ncyc - self.cycles) % 2)
+        k0 = 2 + (ncyc - n) // 2
+        return k0, k0 + n, n, ncyc
+
+    def t_stop(self, f_guess: float = 2.4e9) -> float:
+        """End of the run: the last crossing at the lowest frequency the reference deck measures (its ncyc+2
+        crossings in t_meas + T_TAIL); the reference itself ends at t_skip + t_meas + T_TAIL as before."""
+        _, k1, _, ncyc = self.span(f_guess)
+        return self.t_skip + k1 * (self.t_meas + T_TAIL) / (ncyc + 2)
+
+    def key(self) -> str:
+        """What a cached result must match to be reused (views/sweep.py)."""
+        return (f"{self.name}: step {self.step:.3g} klu {int(self.klu)} correct {int(self.correct)} skip "
+                f"{self.t_skip:.4g} window {self.t_meas:.4g} cycles {self.cycles}")
+
+    def with_(self, step=None, t_skip=None, t_meas=None) -> "Method":
+        """The same method with the given fields replaced (None keeps them)."""
+        kw = {k: x for k, x in (("step", step), ("t_skip", t_skip), ("t_meas", t_meas)) if x is not None}
+        return replace(self, **kw) if kw else self
+
+    # ---- deck text -------------------------------------------------------------------------------------------
+    def options(self) -> str:
+        return ".options method=trap" + ("\n.options klu" if self.klu else "")
+
+    def save(self, vectors: str = "v(outp) v(outn) i(vdd)") -> str:
+        """The `.save` line (empty when every vector is kept)."""
+        return f".save {vectors}" if self.save_only else ""
+
+    def tran(self, f_guess: float = 2.4e9) -> str:
+        return f".tran {self.step:.3g} {self.t_stop(f_guess):.4g} 0 {self.step:.3g}"
+
+    def freq_lines(self, f_guess: float = 2.4e9) -> str:
+        """.control lines: t0, t1 (the span's crossings), f_raw, and f (corrected, or f_raw for no correction).
+        Needs `vd` = v(outp) - v(outn)."""
+        k0, k1, n, ncyc = self.span(f_guess)
+        centre = "" if n == ncyc else f", the middle {n} of the {ncyc} after crossing 2 (same centre)"
+        text = (f"* frequency over {n} periods between rising crossings {k0} and {k1} past {self.t_skip:.3g} s"
+                f"{centre}\n"
+                f"meas tran t0 when vd=0 rise={k0} from={self.t_skip:.3g}\n"
+                f"meas tran t1 when vd=0 rise={k1} from={self.t_skip:.3g}\n"
+                f"let f_raw = {n} / (t1 - t0)\n")
+        if not self.correct:
+            return text + "* no correction: f is the trapezoid's raw figure\nlet f = f_raw\n"
+        return text + (f"* the trapezoid at max step h reads f_raw = atan(pi f h)/(pi h): corrected f below\n"
+                       f"let h = {self.step:.3g}\n"
+                       "let f = tan(pi * f_raw * h) / (pi * h)\n")
+
+
+def corrected(f_raw: float, h: float) -> float:
+    """f from the trapezoid's f_raw at max step h (the formula the decks apply)."""
+    return math.tan(math.pi * f_raw * h) / (math.pi * h)
+
+
+def trapezoid_reads(f: float, h: float) -> float:
+    """What the trapezoid at fixed step h reads for a sine of frequency f: its growth factor per step
+    (1 + j w h / 2) / (1 - j w h / 2) turns by 2 atan(w h / 2), so f_raw = atan(pi f h) / (pi h)."""
+    return math.atan(math.pi * f * h) / (math.pi * h)
+
+
+REFERENCE = Method("reference", step=1e-12, klu=False, correct=False, t_skip=8e-9, t_meas=12e-9, cycles=None,
+                   save_only=False)
+SIGNOFF = Method("signoff", step=2e-12, klu=True, correct=True, t_skip=8e-9, t_meas=12e-9, cycles=12, save_only=True)
+# Monte Carlo .tran (digitunebank.mc): the sign-off's solver, step and correction; its own earlier, shorter window
+# (4 ns skipped, 3 ns: 40 draws x 3 codes; the step DNL there differs from the check's by up to ~0.005 LSB,
+# docs/mc.md). Its session also runs .op (device currents read by @name[id]) and .ac on the same two nodes.
+MC = Method("mc", step=2e-12, klu=True, correct=True, t_skip=4e-9, t_meas=3e-9, cycles=None, save_only=True)
+
+# Sign-off against the reference on the same deck (tests/test_method.py, `make bench`); every limit inclusive.
+F_TOL = 10e-6     # frequency, relative to the reference's figure on the same footing (reference_figure)
+AI_TOL = 1e-3     # amplitude and supply current, relative
+DNL_TOL = 1e-3    # coarse step DNL (check.step_dnl), LSB, largest difference over the steps
+
+
+def reference_figure(f_raw: float, ref: Method = REFERENCE) -> float:
+    """The reference's raw .tran frequency with its own step's known phase error taken out (tan at its step:
+    1 ps reads 16-23 ppm low at 2.2-2.65 GHz). Without it the comparison would hold the sign-off to the reference's
+    step error, not to the reference's circuit: the sign-off figure is corrected, the reference's is not."""
+    return corrected(f_raw, ref.step) if not ref.correct else f_raw
+
+
+def freq_error(f: float, f_ref_raw: float, ref: Method = REFERENCE) -> float:
+    return f / reference_figure(f_ref_raw, ref) - 1
+
+
+def rel_error(x: float, x_ref: float) -> float:
+    return x / x_ref - 1
+
+
+def dnl_difference(f: list, f_ref: list) -> float:
+    """Largest |step DNL(f) - step DNL(f_ref)| (LSB) over the steps of the same coarse codes."""
+    from ..check import step_dnl      # check imports the benches: not at module level
+    return max(abs(a - b) for a, b in zip(step_dnl(f), step_dnl(f_ref)))
+
+
+def within(err: float, tol: float) -> bool:
+    """A gate of this module: |err| <= tol (inclusive)."""
+    return abs(err) <= tol
