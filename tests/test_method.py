@@ -17,6 +17,8 @@ Gates (tests/cases/gates.yaml; limits in benches/method.py, inclusive):
 - "method: step DNL vs reference": largest |step DNL difference| over coarse 3-4-5, <= 0.001 LSB. Inside: both
   corners. Resolution 1e-6 LSB (the DNL from 1 Hz figures moves ~1e-7 LSB per Hz): one code moved to 0.001 LSB
   + 1e-6 past, - 1e-6 inside.
+- "method: start-up t90 at 4 ps": benches/startup.py's t90 at its 4 ps step within 1 % of the 2 ps run (ss_125,
+  pre-layout). Inside: the two runs. Resolution 1e-4 relative (0.3 ps of ~3.2 ns): 1 % + 1e-4 past, - 1e-4 inside.
 """
 import cmath
 import math
@@ -26,6 +28,7 @@ import numpy as np
 import pytest
 
 from digitunebank.benches.freq import freq_deck, run_codes
+from digitunebank.benches.startup import STEP, STEP_T90_TOL, run_startup, step_agrees
 from digitunebank.benches.method import (AI_TOL, DNL_TOL, F_TOL, REFERENCE, SIGNOFF, corrected, dnl_difference,
                                          freq_error, reference_figure, rel_error, trapezoid_reads, within)
 from digitunebank.check import step_dnl
@@ -42,7 +45,7 @@ HZ, PRINT, LSB = 1.0, 1e-5, 1e-6        # resolutions: frequency (Hz), printed v
 
 
 def test_limits_are_the_stated_ones():
-    assert (F_TOL, AI_TOL, DNL_TOL) == (10e-6, 1e-3, 1e-3)
+    assert (F_TOL, AI_TOL, DNL_TOL, STEP_T90_TOL, STEP) == (10e-6, 1e-3, 1e-3, 0.01, 4e-12)
 
 
 @pytest.fixture(scope="module")
@@ -167,6 +170,37 @@ def test_step_dnl_limit_resolution(runs, shift, ok):
     got = dnl_difference(_moved(fr, shift), fr)
     assert got == pytest.approx(abs(shift), abs=1e-9)
     assert (got <= DNL_TOL) is ok
+
+
+# ------------------------------------------------------------------------------------------- start-up step
+@pytest.fixture(scope="module")
+def startups(v, tmp_path_factory):
+    """run_startup at ss_125_1v62 at 2 ps and at its step (4 ps): {step: result}."""
+    out = tmp_path_factory.mktemp("startup_step")
+    with ThreadPoolExecutor(2) as ex:
+        fut = {h: ex.submit(run_startup, v, "ss_125_1v62", out / f"{h * 1e12:g}ps", None, False, print, h)
+               for h in (2e-12, STEP)}
+        got = {h: f.result() for h, f in fut.items()}
+    a, b = got[2e-12], got[STEP]
+    print(f"\nstart-up ss_125_1v62: t90 {a['t90'] * 1e9:.4f} ns at 2 ps, {b['t90'] * 1e9:.4f} ns at {STEP * 1e12:g} ps "
+          f"({100 * (b['t90'] / a['t90'] - 1):+.3f} %); amplitude {a['amp_final']:.5f} / {b['amp_final']:.5f} V")
+    return got
+
+
+@gate("method: start-up t90 at 4 ps", "inside")
+def test_startup_step_keeps_t90(startups):
+    a, b = startups[2e-12], startups[STEP]
+    assert a["oscillates"] and b["oscillates"] and step_agrees(b["t90"], a["t90"])
+
+
+@pytest.mark.parametrize("rel,ok", [
+    pytest.param(STEP_T90_TOL + 1e-4, False, marks=gate("method: start-up t90 at 4 ps", "past"), id="past+"),
+    pytest.param(-STEP_T90_TOL - 1e-4, False, marks=gate("method: start-up t90 at 4 ps", "past"), id="past-"),
+    pytest.param(STEP_T90_TOL - 1e-4, True, marks=gate("method: start-up t90 at 4 ps", "inside"), id="inside+"),
+    pytest.param(-STEP_T90_TOL + 1e-4, True, marks=gate("method: start-up t90 at 4 ps", "inside"), id="inside-")])
+def test_startup_step_limit_resolution(startups, rel, ok):
+    a = startups[2e-12]
+    assert step_agrees(a["t90"] * (1 + rel), a["t90"]) is ok
 
 
 # ---------------------------------------------------------------------------------------- the decks as text

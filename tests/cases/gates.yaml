@@ -31,3 +31,4 @@ gates:
   "method: amplitude vs reference": "benches/method.py AI_TOL 0.1 %: the sign-off deck's amplitude vs the reference deck's"
   "method: supply current vs reference": "benches/method.py AI_TOL 0.1 %: the sign-off deck's supply current vs the reference deck's"
   "method: step DNL vs reference": "benches/method.py DNL_TOL 0.001 LSB: step DNL over coarse 3-4-5, sign-off vs reference"
+  "method: start-up t90 at 4 ps": "benches/startup.py STEP_T90_TOL 1 %: t90 at the start-up bench's 4 ps step vs a 2 ps run"

@@ -27,7 +27,7 @@ SIGNOFF is what the benches run now:
   corrected 1 ps figure 4 ppm above its own at coarse 0): the tan formula is exact for a linear circuit (the
   trapezoid maps every frequency by the same bilinear warp), not for the OFF switches' large-swing junctions.
   tests/test_method.py holds the sign-off decks to the reference decks at 10 ppm (coarse 0 is the worst code).
-* `.save` of only the vectors the measurement reads (memory, not time: ~1.1 -> 0.63 GB on the extracted tile).
+* `.save` of only the vectors the measurement reads (memory and the rawfile in memory, not time).
 
 Both methods measure amplitude and supply current over the frequency's own span (between the two rising crossings:
 whole periods). The old deck averaged the current from t_skip to the end of the run, which cut a period of the

@@ -10,8 +10,11 @@ series resistance also leaves a DC differential current in the coil (1 mV / 11 O
 current carries most of the kick's energy: the first full half cycle peaks near 10 mV (measured, reported as
 `amp_kick`; it includes half a cycle of growth). So the effective kick is ~10 mV differential.
 
-maxstep = STEP (2 ps, trap), KLU, only v(outp), v(outn) and i(vdd) saved (benches/method.SIGNOFF's solver and
-`.save`; the envelope needs no frequency correction); runs T_STOP (40 ns). Envelope: the peak |v(outp)-v(outn)|
+maxstep = STEP (4 ps, trap), KLU, only v(outp), v(outn) and i(vdd) saved (benches/method.SIGNOFF's solver and
+`.save`; the envelope needs no frequency correction); runs T_STOP (40 ns). The step was 2 ps: at 4 ps t90 stays
+within STEP_T90_TOL (1 %) of the 2 ps figure (measured +0.06 % ss_125 and +0.03 % ss_m40 pre-layout, +0.03 % on
+the extracted tile at ss_125; final amplitude within 0.004 %; half the time points: tile 99.8 -> 56.5 s CPU; held
+by tests/test_method.py). KLU and the `.save` leave the 2 ps result unchanged to the last digit (t90 3.1971 ns). Envelope: the peak |v(outp)-v(outn)|
 of every half cycle (between zero crossings). amp_final: mean envelope over the last 1 ns. t90: first time the
 envelope reaches 90 % of amp_final (linear between half-cycle peaks). Oscillates: amp_final >= 0.1 V and >= 2x amp_kick.
 Settled: the envelope moved < 2 % over the last 2 ns (otherwise amp_final is not final and t90 is None).
@@ -28,7 +31,8 @@ from ..ngspice import SimError, lib_line, run_deck
 from .freq import code_bits
 from .method import SIGNOFF
 
-STEP = 2e-12
+STEP = 4e-12
+STEP_T90_TOL = 0.01   # t90 at STEP within this (relative, inclusive) of t90 at 2 ps (tests/test_method.py)
 T_STOP = 40e-9
 KICK = 1e-3           # differential .ic (V): held in the op, it leaves ~10 mV-equivalent in the tank (see above)
 T_FINAL = 1e-9        # final amplitude: mean envelope over the last ns
@@ -42,6 +46,11 @@ def startup_verdict(amp_final: float, amp_kick: float, drift: float) -> tuple:
     """(oscillates, settled): amp_final >= AMP_MIN and >= GROWTH_MIN x amp_kick (inclusive); drift < DRIFT_MAX
     (strict: an envelope that moved 2 % is not settled)."""
     return bool(amp_final >= AMP_MIN and amp_final >= GROWTH_MIN * amp_kick), bool(drift < DRIFT_MAX)
+
+
+def step_agrees(t90: float, t90_fine: float) -> bool:
+    """t90 at STEP within STEP_T90_TOL (relative, inclusive) of t90 at a finer step."""
+    return abs(t90 / t90_fine - 1) <= STEP_T90_TOL
 
 
 def transient_complete(t_end: float) -> bool:
@@ -142,10 +151,12 @@ def plot(path: Path, t, vd, tp, ap, r: dict, title: str) -> None:
     plt.close(fig)
 
 
-def run_startup(v: dict, corner_name: str, out_dir, fault=None, save_plot=None, log=print) -> dict:
-    """Start-up at the hardest code. Returns t90 (s, None if it does not settle), amp_final (V, differential
-    peak), oscillates, plus amp_kick, settled, idd, seconds, code. Saves a PNG at ss cold (or if save_plot)."""
+def run_startup(v: dict, corner_name: str, out_dir, fault=None, save_plot=None, log=print, step=None) -> dict:
+    """Start-up at the hardest code (step: max step, default STEP). Returns t90 (s, None if it does not settle),
+    amp_final (V, differential peak), oscillates, plus amp_kick, settled, idd, seconds, code. Saves a PNG at ss cold
+    (or if save_plot)."""
     out_dir = Path(out_dir)
+    step = step or STEP
     c = corner(corner_name)
     net, sp, name = write_dco(v, out_dir, fault)   # write_dco holds the one elaboration lock
     cc, mc, tc = worst_code(v)
@@ -155,12 +166,12 @@ def run_startup(v: dict, corner_name: str, out_dir, fault=None, save_plot=None, 
     deck = DECK.format(name=name, corner=corner_name, coarse=cc, medium=mc, tail=tc, lib=lib_line(c.process),
                        spiral=sp.name, netlist=net.name, temp=c.temp_c, vdd=c.vdd,
                        drivers="\n".join(f"v{p} {p} 0 {c.vdd if b else 0}" for p, b in bits.items()),
-                       pins=" ".join(bits), vkp=c.vdd + KICK / 2, vkn=c.vdd - KICK / 2, step=f"{STEP:.3g}",
+                       pins=" ".join(bits), vkp=c.vdd + KICK / 2, vkn=c.vdd - KICK / 2, step=f"{step:.3g}",
                        options=SIGNOFF.options(), save=SIGNOFF.save(),
                        kick_mv=f"{KICK * 1e3:g}",
                        tstop=f"{T_STOP:.4g}", dat=dat, tfin=f"{T_STOP - T_FINAL:.4g}")
     log(f"[sim] start-up  {name} @ {corner_name}: coarse {cc} medium {mc} tail {tc}, .ic kick {KICK * 1e3:g} mV diff, "
-        f"maxstep {STEP * 1e12:.0f} ps, {T_STOP * 1e9:.0f} ns")
+        f"maxstep {step * 1e12:.0f} ps, {T_STOP * 1e9:.0f} ns")
     res = run_deck(deck, out_dir / f"{tag}.sp", expect=("done",))
     try:
         data = np.loadtxt(out_dir / dat)

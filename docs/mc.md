@@ -35,9 +35,18 @@ Method now (per corner and bank flavour):
   <= 1 MHz; anchor agreement: f_est mapped linearly in 1/f^2 through the draw's .tran at coarse 0 and 8, then
   |f_map - f_tran| at coarse 4 <= 0.5 MHz (1 % of a ~50 MHz coarse step). Without the current term the
   tracking error was 2.3-3.1 MHz on two of four tt draws: such a run fails.
-- .tran: benches/freq's deck from the operating point, 2 ps max step, 4 ns skipped, 3 ns measured (the check:
-  1 ps, 8 + 12 ns). At this setting the nominal tt step DNL differs from the check's by up to ~0.005 LSB (x-nodes
-  of the OFF cells still drift slowly); the MC worst is compared with the check's nominal, both are printed.
+- .tran: benches/freq's deck from the operating point, benches/method.MC: 2 ps max step with the trapezoid's phase
+  error corrected in the deck (f = tan(pi f_raw h) / (pi h); the raw figure is printed too), KLU, only v(outp) and
+  v(outn) saved; 4 ns skipped, 3 ns measured (the check, benches/method.SIGNOFF: the same step, correction and
+  solver, the middle 12 periods of its 8 + 12 ns window). At this setting the nominal tt step DNL differs from the
+  check's by up to ~0.005 LSB (x-nodes of the OFF cells still drift slowly); the MC worst is compared with the
+  check's nominal, both are printed.
+- The correction and KLU (issue 15) leave the MC's figures as they were: the same short job before and after
+  (3 draws, seed 7, tt, bit mixing, coarse 0-8, no tail DAC; `run_mc(v, runs=3, seed=7, corners=("tt_27_1v80",),
+  flavours=(True,), tail=False)`) moved the nominal .tran by +64..+92 ppm (the 2 ps phase error taken out), every
+  draw's step DNL by <= 1e-5 LSB (worst 0.04036 -> 0.04035 LSB), tracking and anchor agreement not at all (17-252 /
+  8-48 kHz both times); wall 280 s -> 288 s with one ngspice (KLU gains nothing pre-layout). The results below
+  were measured before the change.
 
 ## Validation (every code by .tran in every draw)
 `python -m digitunebank.mc dco2g4 --runs 4 --seed 9 --tran-all --no-tail` (both corners and flavours, 16 draws;
