@@ -61,11 +61,12 @@ def runs(v, tmp_path_factory):
           "vs the reference's figure as printed)")
     for c, k in CASES:
         r, s = got[(c, "reference")][k], got[(c, "signoff")][k]
-        print(f"{c} coarse {k}: ref f {r['f_raw_1hz']:.0f} Hz amp {r['amp']:.6g} idd {r['idd']:.6g} ({r['seconds']:.0f} s)"
-              f" | sign-off f {s['f_1hz']:.0f} raw {s['f_raw_1hz']:.0f} amp {s['amp']:.6g} idd {s['idd']:.6g} "
-              f"({s['seconds']:.0f} s) | f {1e6 * freq_error(s['f_1hz'], r['f_raw_1hz']):+.2f} ppm (printed "
-              f"{1e6 * (s['f'] / r['f'] - 1):+.1f}), uncorrected {1e6 * freq_error(s['f_raw_1hz'], r['f_raw_1hz']):+.1f}"
-              f" ppm, amp {100 * rel_error(s['amp'], r['amp']):+.4f} %, idd {100 * rel_error(s['idd'], r['idd']):+.4f} %")
+        fe, fu = freq_error(s["f_1hz"], r["f_raw_1hz"]), freq_error(s["f_raw_1hz"], r["f_raw_1hz"])
+        print(f"{c} coarse {k}: ref f {r['f_raw_1hz']:.0f} Hz amp {r['amp']:.6g} idd {r['idd']:.6g} "
+              f"({r['seconds']:.0f} s) | sign-off f {s['f_1hz']:.0f} raw {s['f_raw_1hz']:.0f} amp {s['amp']:.6g} "
+              f"idd {s['idd']:.6g} ({s['seconds']:.0f} s) | f {1e6 * fe:+.2f} ppm (printed "
+              f"{1e6 * (s['f'] / r['f'] - 1):+.1f}), uncorrected {1e6 * fu:+.1f} ppm, "
+              f"amp {100 * rel_error(s['amp'], r['amp']):+.4f} %, idd {100 * rel_error(s['idd'], r['idd']):+.4f} %")
     for c in CORNERS:
         fr = [got[(c, "reference")][k]["f_raw_1hz"] for k in DNL_CODES]
         fs = [got[(c, "signoff")][k]["f_1hz"] for k in DNL_CODES]
@@ -296,3 +297,16 @@ def test_correction_in_the_deck_on_an_ideal_lc_tank(tmp_path, h, tol):
     assert abs(f_raw / trapezoid_reads(f0, h) - 1) <= tol
     assert abs(f / f0 - 1) <= tol
     assert f_raw < f0 * (1 - 50e-6)          # the error corrected is real: 76 ppm at 2 ps
+
+
+# ------------------------------------------------------------------------------------------- make bench
+def test_bench_reads_the_signoff_stage_times(tmp_path, monkeypatch):
+    """flow.py writes the job's stage times; `make bench` prints them, or says there was no signoff run."""
+    from digitunebank import bench, flow
+    monkeypatch.setenv("DTB_BUILD", str(tmp_path))
+    assert bench.stage_times("dco2g4")[0].startswith("no signoff run")
+    flow.write_times("dco2g4", [("analyze", 12.3, "PASS"), ("check --post-layout", 600.0, "FAIL (rc 1)")], 700.0)
+    got = bench.stage_times("dco2g4")
+    assert "job wall 700 s" in got[0] and "mc > check" in got[0]
+    assert got[1].split() == ["analyze", "12", "s", "PASS"]
+    assert got[2].split()[:4] == ["check", "--post-layout", "600", "s"]

@@ -12,11 +12,12 @@ current carries most of the kick's energy: the first full half cycle peaks near 
 
 maxstep = STEP (4 ps, trap), KLU, only v(outp), v(outn) and i(vdd) saved (benches/method.SIGNOFF's solver and
 `.save`; the envelope needs no frequency correction); runs T_STOP (40 ns). The step was 2 ps: at 4 ps t90 stays
-within STEP_T90_TOL (1 %) of the 2 ps figure (measured +0.06 % ss_125 and +0.03 % ss_m40 pre-layout, +0.03 % on
-the extracted tile at ss_125; final amplitude within 0.004 %; half the time points: tile 99.8 -> 56.5 s CPU; held
-by tests/test_method.py). KLU and the `.save` leave the 2 ps result unchanged to the last digit (t90 3.1971 ns). Envelope: the peak |v(outp)-v(outn)|
-of every half cycle (between zero crossings). amp_final: mean envelope over the last 1 ns. t90: first time the
-envelope reaches 90 % of amp_final (linear between half-cycle peaks). Oscillates: amp_final >= 0.1 V and >= 2x amp_kick.
+within STEP_T90_TOL (1 %) of the 2 ps figure (measured by hand: +0.06 % ss_125 and +0.03 % ss_m40 pre-layout,
++0.03 % on the extracted tile at ss_125; final amplitude within 0.004 %; half the time points: tile 99.8 -> 56.5 s
+CPU; held by tests/test_method.py at ss_125). KLU and the `.save` leave the 2 ps result unchanged to the last digit
+(t90 3.1971 ns at ss_125). Envelope: the peak |v(outp)-v(outn)| of every half cycle (between zero crossings).
+amp_final: mean envelope over the last 1 ns. t90: first time the envelope reaches 90 % of amp_final (linear between
+half-cycle peaks). Oscillates: amp_final >= 0.1 V and >= 2x amp_kick.
 Settled: the envelope moved < 2 % over the last 2 ns (otherwise amp_final is not final and t90 is None).
 """
 from __future__ import annotations
