@@ -30,3 +30,8 @@ gates:
   "pex: exact merge":              "pex.merge_parallel: transistors merge only when model, every parameter and every net are equal (D/S swapped with their areas for the kit models proven symmetric); one 5 nm grid step in w or l, one digit of an area, one net, another model or multiplier keeps two devices"
   "pex: D/S symmetric model":      "tests/test_pex_merge.py SYM_TOL 1e-9: a kit model merged D/S swapped carries the same terminal currents swapped (areas swapped with the nets) within 1e-9 of the largest; one extractor digit (1e-4 um^2) of source area off fails"
   "pex: merge equivalence":        "pex.MERGE_TOL: raw vs merged extraction on the same bench, .op node voltages within 1 uV, .tran frequency within 10 ppm, amplitude and supply current within 0.1 % (inclusive)"
+  "method: frequency vs reference": "benches/method.py F_TOL 10 ppm: the sign-off deck's frequency vs the reference deck's (less its 1 ps step error); 2 ps uncorrected and 1 Hz past fail, 1 Hz inside passes"
+  "method: amplitude vs reference": "benches/method.py AI_TOL 0.1 %: the sign-off deck's amplitude vs the reference deck's"
+  "method: supply current vs reference": "benches/method.py AI_TOL 0.1 %: the sign-off deck's supply current vs the reference deck's"
+  "method: step DNL vs reference": "benches/method.py DNL_TOL 0.001 LSB: step DNL over coarse 3-4-5, sign-off vs reference"
+  "method: start-up t90 at 4 ps": "benches/startup.py STEP_T90_TOL 1 %: t90 at the start-up bench's 4 ps step vs a 2 ps run"
