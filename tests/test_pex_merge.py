@@ -16,7 +16,6 @@ the benches run goes through (`<cell>_rc.spice`; the raw extraction beside it as
   "pex: merge equivalence" (pex.MERGE_TOL: 1 uV, 10 ppm, 0.1 %, inclusive) has its pure edge cases here.
 """
 import re
-import resource
 from collections import Counter
 
 import pytest
@@ -325,22 +324,16 @@ def _precise(deck: str) -> str:
     return deck.replace("\n.endc", "\nset numdgt=12\nprint f amp icore\n.endc")
 
 
-def _cpu() -> float:
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 def test_tile_tran_raw_vs_merged(v, tile, op):
-    """The frequency bench on the extracted tile, raw and merged, one after the other (so that the children's
-    CPU time of this process is each run's own): frequency, amplitude and current within MERGE_TOL, and the
+    """The frequency bench on the extracted tile, raw and merged, one after the other (CPU: each ngspice
+    process's own, SimResult.cpu): frequency, amplitude and current within MERGE_TOL, and the
     merged run cheaper."""
     res, cpu = {}, {}
     for tag, rc in (("raw", tile["raw"]), ("merged", tile["rc"])):
         d = build_dir(v) / "pex_merge" / f"tran_{tag}"
         deck = _bench_deck(v, tile, rc, d, _code(v))
-        c0 = _cpu()
         r = run_deck(_precise(deck), d / "freq.sp", ("f", "amp", "idd"))
-        cpu[tag] = _cpu() - c0
+        cpu[tag] = r.cpu
         got = {k.replace("icore", "idd"): float(x) for k, x in _PRINTED.findall(r.log)}
         assert got.keys() == {"f", "amp", "idd"} and all(got[k] == pytest.approx(r.get(k), rel=1e-5) for k in got)
         res[tag] = got

@@ -3,8 +3,8 @@ side by side on the same decks - one pre-layout, one extracted tile - with the C
 ratio and their frequency difference; then the main job's stage times from the last `digitunebank signoff` run
 (<build root>/<variant>/signoff_times.json, written by flow.py).
 
-CPU: user + sys of the ngspice child, from getrusage(RUSAGE_CHILDREN) around each run; the four decks run one
-after another so that each delta is one child's. Frequency difference: the sign-off figure (to 1 Hz) against the
+CPU: user + sys of the ngspice process itself (ngspice.SimResult.cpu, from wait4 on the queue worker); the four
+decks run one after another so that they do not share the cores. Frequency difference: the sign-off figure (to 1 Hz) against the
 reference's with its own 1 ps step error taken out (method.reference_figure: the gate of tests/test_method.py),
 and against the reference's figure as printed (what the checks' figures moved by).
 
@@ -16,7 +16,6 @@ from __future__ import annotations
 
 import json
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -32,17 +31,11 @@ CORNER = "tt_27_1v80"
 TARGETS = {"pre-layout": 2.0, "extracted tile": 4.0}   # issue 15's done-when: CPU ratio at <= F_TOL
 
 
-def _cpu() -> float:
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 def _run(v, code, out, method, f_guess, error_model):
     """One deck, alone: (row, CPU s of its ngspice)."""
-    c0 = _cpu()
     row, = run_codes(v, CORNER, [code], out, None, error_model, True, log=lambda *a: None, f_guess=f_guess,
                      method=method, tag=method.name)
-    return row, _cpu() - c0
+    return row, row["cpu"]
 
 
 def _extraction(path: Path, cell: str) -> dict:

@@ -53,6 +53,7 @@ class SimResult:
     series: dict = field(default_factory=dict)  # name -> list of values (repeated RESULT lines)
     seconds: float = 0.0
     log: str = ""
+    cpu: float = 0.0     # user + sys CPU seconds of the ngspice process
 
     def get(self, name: str) -> float:
         if name not in self.values:
@@ -88,15 +89,23 @@ def _write(text: str, path: Path) -> Path:
 
 
 def _run(path: Path, expect: tuple) -> SimResult:
-    """The job itself (runs on a queue worker): ngspice in the deck's folder, the parsed result (picklable)."""
+    """The job itself (runs on a queue worker): ngspice in the deck's folder, the parsed result (picklable).
+    The CPU time (user + sys) is the ngspice process's own, from wait4: exact whatever else runs beside it."""
     t0 = time.time()
+    out, err = path.with_suffix(".out"), path.with_suffix(".err")
     # no wall-clock limit: a deck's work is bounded by its simulated time and step, not by how loaded the machine is
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    log = proc.stdout + "\n" + proc.stderr
+    with open(out, "w") as fo, open(err, "w") as fe:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=fo, stderr=fe,
+                                stdin=subprocess.DEVNULL)
+        _, status, ru = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    stdout, stderr = out.read_text(), err.read_text()
+    out.unlink()
+    err.unlink()
+    log = stdout + "\n" + stderr
     path.with_suffix(".log").write_text(log)
-    res = SimResult(deck=path, seconds=time.time() - t0, log=log)
-    for line in proc.stdout.splitlines():
+    res = SimResult(deck=path, seconds=time.time() - t0, log=log, cpu=ru.ru_utime + ru.ru_stime)
+    for line in stdout.splitlines():
         m = _RESULT.match(line.strip())
         if not m:
             continue

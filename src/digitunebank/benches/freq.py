@@ -112,7 +112,7 @@ def run_codes(v: dict, corner_name: str, codes: list, out_dir: Path, fault=None,
     out = []
     for i, ((cc, mc, tc), r) in enumerate(zip(codes, res)):
         row = {"coarse": cc, "medium": mc, "tail": tc, "f": r.get("f"), "f_raw": r.get("f_raw"), "amp": r.get("amp"),
-               "idd": r.get("idd"), "f_1hz": fine(r, "f"), "f_raw_1hz": fine(r, "f_raw"), "seconds": r.seconds}
+               "idd": r.get("idd"), "f_1hz": fine(r, "f"), "f_raw_1hz": fine(r, "f_raw"), "seconds": r.seconds, "cpu": r.cpu}
         log(f"[sim]   code {i + 1}/{len(codes)} coarse {cc} medium {mc} tail {tc}: f={row['f']/1e9:.5f} GHz "
             f"(raw {row['f_raw']/1e9:.5f}) amp={row['amp']:.3f} V idd={row['idd']*1e3:.3f} mA ({r.seconds:.0f} s)")
         out.append(row)
