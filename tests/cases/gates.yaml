@@ -27,3 +27,5 @@ gates:
   "decks: supply read-back":       "deckread.compare: a deck's vdd equal to its corner's within 1e-9 relative (10 nV off fails; 1 nV off or the same value written differently passes)"
   "decks: temperature read-back":  "deckread.compare: a deck's .temp equal to its corner's within 1e-9 relative (2e-7 C off at 125 C fails, 1e-7 C passes)"
   "check: coarse monotonic":       "check.monotonic_down: every coarse step lowers the frequency (a 0 Hz step fails, -1 Hz passes)"
+  "settle: frequency vs long run": "benches/settle.agrees: the settled method's frequency within 20 ppm of a 300 ns run started at the settled levels (tests/cases/settle_reference.yaml): 1 Hz past fails, 1 Hz inside passes; today's unsettled bench window fails"
+  "settle: 10 ppm band after a code change": "benches/code_step.settle_time: a sample 10.001 ppm off the final value counts as outside the band, 9.999 ppm inside"

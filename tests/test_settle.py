@@ -1,0 +1,177 @@
+"""The settled frequency (benches/settle.py) against a long run, and the code-change bench (benches/code_step.py).
+
+Reference: tests/cases/settle_reference.yaml, made by `python -m digitunebank.benches.settle dco2g4 --part long`
+(docs/settling.md): per code, the mean frequency of a 300 ns .tran started at the settled levels (reltol 1e-4,
+2 ps, corrected; windows from 30 ns), and today's bench (benches/freq.py) for the same code.
+Cost: the method at two codes (tt coarse 0, ss 125 C coarse 4), each 2-3 short .tran runs (6 and 29 ns at 2 ps)
+and as many one-cell DC balances: ~50-80 s CPU per code, the two in parallel. Everything else is pure Python.
+
+Gates (tests/cases/gates.yaml):
+- "settle: frequency vs long run": |f / f_ref - 1| <= 20 ppm (inclusive). Resolution 1 Hz (the decks print the
+  frequency as MHz + Hz, settle.echo_precise): 20 ppm + 1 Hz fails, 20 ppm - 1 Hz passes, on both sides; today's
+  unsettled window fails at every reference code.
+- "settle: 10 ppm band after a code change": code_step.settle_time counts a sample more than 10 ppm off as
+  outside (10 ppm exactly is inside). Resolution 0.001 ppm.
+"""
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+
+from digitunebank.benches import code_step, settle
+from digitunebank.benches.freq import code_bits
+from digitunebank.netlists import write_dco
+
+gate = pytest.mark.gate
+REF = yaml.safe_load((Path(__file__).parent / "cases" / "settle_reference.yaml").read_text())
+TEST_CODES = [("tt_27_1v80", 0), ("ss_125_1v62", 4)]
+HZ = 1.0
+
+
+def ref_of(corner, coarse):
+    return next(r for r in REF["codes"] if r["corner"] == corner and r["code"][0] == coarse)
+
+
+@pytest.fixture(scope="module")
+def nets(v, tmp_path_factory):
+    d = tmp_path_factory.mktemp("settle")
+    return {"plain": write_dco(v, d / "plain"), "dnl": write_dco(v, d / "dnl", None, True, True), "dir": d}
+
+
+@pytest.fixture(scope="module")
+def settled(v, nets):
+    net, sp, name = nets["plain"]
+    tail = v["tail_dac"]["nominal_code"]
+    with ThreadPoolExecutor(2) as ex:
+        futs = {(c, k): ex.submit(settle.settled_frequency, v, c, net, sp, name, (k, 0, tail), nets["dir"] / c)
+                for c, k in TEST_CODES}
+        return {key: f.result() for key, f in futs.items()}
+
+
+def test_reference_is_this_design(v):
+    """The fixture names this variant and the codes tested, and its long runs were flat: every 10 ns window within
+    6 ppm of their mean (single 10 ns windows at 2 ps scatter +-3-5 ppm, docs/settling.md)."""
+    assert REF["variant"] == v["name"]
+    for c, k in TEST_CODES:
+        r = ref_of(c, k)
+        assert r["code"] == [k, 0, v["tail_dac"]["nominal_code"]]
+        assert max(abs(x) for x in r["ref_spread_ppm"]) <= 6.0
+
+
+@pytest.mark.parametrize("corner,coarse", TEST_CODES)
+@gate("settle: frequency vs long run", "inside")
+def test_settled_method_equals_long_run(settled, corner, coarse):
+    m, r = settled[(corner, coarse)], ref_of(corner, coarse)
+    err = (m["f"] / r["f_ref"] - 1) * 1e6
+    print(f"\n{corner} coarse {coarse}: method {m['f'] / 1e9:.7f} GHz vs long run {r['f_ref'] / 1e9:.7f}: "
+          f"{err:+.1f} ppm ({m['runs']} runs, {m['cpu']:.0f} s CPU); today's bench {r['today_ppm']:+.0f} ppm")
+    assert m["converged"]
+    assert settle.agrees(m["f"], r["f_ref"])
+
+
+@pytest.mark.parametrize("corner,coarse", TEST_CODES)
+@gate("settle: frequency vs long run", "past")
+def test_todays_unsettled_window_fails(corner, coarse):
+    r = ref_of(corner, coarse)
+    assert not settle.agrees(r["today_f"], r["f_ref"])
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+@gate("settle: frequency vs long run", "past")
+def test_one_resolution_past_fails(sign):
+    f_ref = ref_of(*TEST_CODES[0])["f_ref"]
+    assert not settle.agrees(f_ref * (1 + sign * 20e-6) + sign * HZ, f_ref)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+@gate("settle: frequency vs long run", "inside")
+def test_one_resolution_inside_passes(sign):
+    f_ref = ref_of(*TEST_CODES[0])["f_ref"]
+    assert settle.agrees(f_ref * (1 + sign * 20e-6) - sign * HZ, f_ref)
+
+
+def test_stated_limits():
+    assert settle.AGREE_PPM == 20.0 and code_step.PPM == 10.0
+
+
+# ---- the netlist walk, the deck writers and the arithmetic (no simulation) ------------------------------------
+
+def test_floating_nodes_split_by_code(v, nets):
+    for key in ("plain", "dnl"):
+        net, _, name = nets[key]
+        cells = settle.bank_cells(net, name)
+        assert len(cells) == 4 * v["tuning_dac"]["coarse_units"] + v["tuning_dac"]["medium_cells"]
+        for k in (0, 4, 8):
+            n = settle.floating_nodes(net, name, code_bits(v, k, 0, 31))
+            assert len(n["off_x"]) == len(n["off_y"]) == len(cells) - 4 * k
+            assert len(n["on"]) == 2 * 4 * k
+            assert all(x.endswith(".x") for x in n["off_x"]) and all(y.endswith(".y") for y in n["off_y"])
+
+
+def test_settled_deck_starts_nodes_and_kicks_by_current(v, nets):
+    net, sp, name = nets["plain"]
+    nodes = settle.floating_nodes(net, name, code_bits(v, 4, 0, 31))
+    deck = settle.tran_deck(v, "tt_27_1v80", net, sp, name, (4, 0, 31), 29e-9, [(18e-9, 28e-9)],
+                            ic=settle.node_ic(nodes, 1.77, 1.76))
+    assert ".ic v(outp)" not in deck and "ikick outn outp pulse" in deck
+    ic = next(ln for ln in deck.splitlines() if ln.startswith(".ic "))
+    assert ic.count("=1.770000") == ic.count("=1.760000") == len(nodes["off_x"])
+    assert "klu" in deck and ".tran 2e-12" in deck and "RESULT f_w0_mhz" in deck
+
+
+def test_code_step_deck_switches_one_coarse_unit(v, nets):
+    net, sp, name = nets["plain"]
+    deck = code_step.step_deck(v, "tt_27_1v80", net, sp, name, (4, 0, 31), (3, 0, 31), (1.77, 1.76))
+    pwl = [ln for ln in deck.splitlines() if "pwl(" in ln]
+    assert sorted(ln.split()[0] for ln in pwl) == sorted(f"vcb{b}" for b in range(12, 16))
+    assert all(f"{code_step.T_SW:.6g} 1.8 " in ln and ln.rstrip().endswith(" 0.0)") for ln in pwl)
+    assert "reltol=1e-4" in deck and "RESULT xswx_w0" in deck and "RESULT xstayy_w0" in deck
+
+
+def test_trapezoid_correction():
+    # at 2 ps and 2.4 GHz trapezoid reads low by (pi f h)^2 / 3 ~ 75 ppm; tan(pi f h) / (pi h) undoes it
+    f, h = 2.4e9, 2e-12
+    assert (settle.corrected(f, h) / f - 1) * 1e6 == pytest.approx((math.pi * f * h) ** 2 / 3 * 1e6, rel=0.01)
+
+
+def test_precise_print_roundtrip():
+    vals = {"f_w0_mhz": 2653.0, "f_w0_hz": 806025.5}
+    assert settle.precise(vals, "f_w0") == 2653806025.5
+    assert settle.precise({}, "f_w0") is None
+
+
+def test_zero_of_averaged_current():
+    xs = np.arange(1.0, 2.4, 0.002)
+    cur = 1e-9 * np.exp(-(xs - 1.5) / 0.035) - 3e-12     # pump falls e-fold per 35 mV, a constant leak
+    x0 = 1.5 + 0.035 * math.log(1e-9 / 3e-12)
+    assert settle.zero_of(xs, cur) == pytest.approx(x0, abs=0.002)
+    with pytest.raises(settle.SimError):
+        settle.zero_of(xs, np.abs(cur))
+
+
+def test_log_creep_fit():
+    t = np.arange(20e-9, 300e-9, 10e-9) + 5e-9
+    rows = [{"t0": a - 5e-9, "t1": a + 5e-9, "xoff": 1.5 + 0.034 * math.log(a / 20e-9)} for a in t]
+    fit = settle.log_fit(rows)
+    assert fit["mv_per_doubling"] == pytest.approx(34 * math.log(2), rel=1e-6)
+    assert fit["rms_log_mv"] < 1e-6 < fit["rms_exp_mv"]
+
+
+@gate("settle: 10 ppm band after a code change", "past")
+def test_band_one_resolution_past_extends_settling():
+    f0 = 2.4e9
+    t = [1e-9, 2e-9, 3e-9, 4e-9]
+    f = [f0 * (1 + 50e-6), f0, f0 * (1 + 10.001e-6), f0]
+    assert code_step.settle_time(t, f, f0, 0.0) == 4e-9
+
+
+@gate("settle: 10 ppm band after a code change", "inside")
+def test_band_at_the_limit_is_inside():
+    f0 = 2.4e9
+    t = [1e-9, 2e-9, 3e-9, 4e-9]
+    f = [f0 * (1 + 50e-6), f0, f0 * (1 + 9.999e-6), f0]
+    assert code_step.settle_time(t, f, f0, 0.0) == 2e-9
+    assert code_step.settle_time(t[:3], f[:2] + [f0 * (1 - 10.001e-6)], f0, 0.0) is None
