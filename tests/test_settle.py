@@ -46,7 +46,7 @@ def settled(v, nets):
     net, sp, name = nets["plain"]
     tail = v["tail_dac"]["nominal_code"]
     with ThreadPoolExecutor(2) as ex:
-        futs = {(c, k): ex.submit(settle.settled_frequency, v, c, net, sp, name, (k, 0, tail), nets["dir"] / c)
+        futs = {(c, k): ex.submit(settle.settled_frequency, v, c, net, sp, name, (k, 0, tail), net.parent)
                 for c, k in TEST_CODES}
         return {key: f.result() for key, f in futs.items()}
 

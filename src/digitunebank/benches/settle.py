@@ -400,8 +400,11 @@ def off_by(r: dict) -> float:
 def settled_frequency(v, corner_name, netlist, spiral, name, code, out_dir: Path, log=print) -> dict:
     """The settled frequency of one code (see the module's docstring): run A from every OFF node at vdd, the DC
     balance on its swing; run B from the settled level (less A's offset between the .ic and the mean it ran at),
-    the balance again; a run C only when B's mean is more than TOL_X from the level B's own swing settles at."""
+    the balance again; a run C only when B's mean is more than TOL_X from the level B's own swing settles at.
+    out_dir: the netlist's folder (the decks include the netlist and the spiral by name, as benches/freq's do)."""
     out = Path(out_dir)
+    if out.resolve() != Path(netlist).parent.resolve():
+        raise SimError(f"settled_frequency: decks go beside the netlist ({Path(netlist).parent}), not in {out}")
     c = corner(corner_name)
     tagc = f"{corner_name}_c{code[0]}_m{code[1]}_t{code[2]}"
     bits = code_bits(v, *code)
