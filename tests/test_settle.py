@@ -175,3 +175,17 @@ def test_band_at_the_limit_is_inside():
     f = [f0 * (1 + 50e-6), f0, f0 * (1 + 9.999e-6), f0]
     assert code_step.settle_time(t, f, f0, 0.0) == 2e-9
     assert code_step.settle_time(t[:3], f[:2] + [f0 * (1 - 10.001e-6)], f0, 0.0) is None
+
+
+def test_check_reads_the_settled_frequency(v, nets):
+    """What the checks report today (benches/freq.run_codes, the sign-off method) against the settled long run at
+    the band top (tt, coarse 0, where the OFF cells' floating nodes weigh most). Held by spec/unmet.yaml until the
+    benches start the floating nodes settled (issue 15): this figure is measured in every run, not assumed."""
+    from digitunebank.benches.freq import run_codes
+    from digitunebank.unmet import hold
+    r = ref_of("tt_27_1v80", 0)
+    row, = run_codes(v, "tt_27_1v80", [tuple(r["code"])], nets["dir"] / "check_method", log=lambda *a: None)
+    err = (row["f"] / r["f_ref"] - 1) * 1e6
+    print(f"\ncheck's frequency at tt coarse 0: {row['f'] / 1e9:.6f} GHz, {err:+.0f} ppm vs the settled long run")
+    hold("check_frequency_settled_tt_c0", settle.agrees(row["f"], r["f_ref"]),
+         f"{err:+.0f} ppm vs the settled 300 ns run (limit {settle.AGREE_PPM:g} ppm)")

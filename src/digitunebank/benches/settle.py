@@ -23,16 +23,13 @@ docs/settling.md and tests/test_settle.py.
 from __future__ import annotations
 
 import math
-import os
 import re
-import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
 
 from ..corners import corner
-from ..ngspice import SimError, SimResult, _RESULT, _slot, lib_line
+from ..ngspice import SimError, SimResult, lib_line, run_deck
 from .freq import code_bits, freq_deck
 
 BANK_CELL = re.compile(r"dtb_medium(_s\d+)?$")
@@ -243,37 +240,10 @@ def tran_deck(v, corner_name, netlist, spiral, name, code, tstop, wins, ic=None,
 # ---- running with CPU time --------------------------------------------------------------------------------
 
 def run_cpu(text: str, path: Path, expect: tuple = ()) -> SimResult:
-    """ngspice.run_deck with the child's CPU time (user + system, s) in result.cpu: the cost figure of this study."""
+    """ngspice.run_deck (a job on the queue) with the deck's {wave} placeholder filled; result.cpu is the ngspice
+    process's own CPU time (user + system, s): the cost figure of this study."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text.replace("{wave}", path.with_suffix(".wave").name))
-    init = path.parent / ".spiceinit"
-    if not init.exists():
-        init.write_text("set num_threads=1\n")
-    with _slot():
-        t0 = time.time()
-        with open(path.with_suffix(".log"), "w") as log:
-            p = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=subprocess.PIPE,
-                                 stderr=log, stdin=subprocess.DEVNULL, text=True)
-            out = p.stdout.read()
-            _, status, ru = os.wait4(p.pid, 0)
-            p.returncode = os.waitstatus_to_exitcode(status)
-            log.write(out)
-    res = SimResult(deck=path, seconds=time.time() - t0, log=out)
-    res.cpu = ru.ru_utime + ru.ru_stime
-    for line in out.splitlines():
-        m = _RESULT.match(line.strip())
-        if m:
-            try:
-                val = float(m.group(2))
-            except ValueError:
-                continue
-            res.values[m.group(1)] = val
-    if p.returncode != 0 and not res.values:
-        raise SimError(f"{path.name}: ngspice exit {p.returncode}; see {path.with_suffix('.log')}")
-    for name in expect:
-        res.get(name)
-    return res
+    return run_deck(text.replace("{wave}", path.with_suffix(".wave").name), path, expect)
 
 
 def window_rows(res: SimResult, wins: list, step: float = STEP) -> list:
