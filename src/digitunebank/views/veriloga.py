@@ -290,7 +290,8 @@ echo RESULT idd $&icore
 
 
 def model_deck(v, coarse, medium, tail, vdd=1.8, step=1e-12) -> str:
-    """Same measurement as benches/freq (8 ns skipped, zero crossings over 12 ns, 1 ps step)."""
+    """The reference window of benches/freq (8 ns skipped, zero crossings over 12 ns, 1 ps step): the model's
+    phase is integrated, so it has no step error to correct."""
     bits = code_bits(v, coarse, medium, tail)
     drivers = "\n".join(f"v{p} {p} 0 {vdd if b else 0}" for p, b in bits.items())
     ncyc = int(T_MEAS * 2.2e9) - 2

@@ -41,7 +41,8 @@ Until 2026-12-16 the medium and tail lines were carried over from the pre-layout
 they are now measured.
 
 The pre-layout sweep `build/dco2g4/views/sweep_pre.json` (`sweep.run_sweep`: the check's `.tran` deck
-`benches/freq.freq_deck`, 1 ps step, 8 ns skipped, 12 ns measured, DCO top with bit mixing and the pre-layout error
+`benches/freq.freq_deck`, at the time of the committed tables 1 ps step, 8 ns skipped, 12 ns measured (now the
+sign-off method of `benches/method.py`), DCO top with bit mixing and the pre-layout error
 model, tt 27 °C 1.8 V, plus common mode and the amplitude of the last 2 ns) has 39 points: coarse 0..8 (medium 0,
 tail 31); medium 1..4 at coarse 4; tail 0, 2, 4, 8, …, 28 at coarse 4 and tail 4..28 at coarse 0 and 8; three
 off-line check codes that no table uses. The post-layout sweep `sweep_post.json` has the same 39 points (9 from
