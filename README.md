@@ -81,6 +81,39 @@ of the final commit from a fresh clone has not run end to end. The 20-minute aim
 5-10 min each, and the no-mixing comparison (schematic core, extracted no-mixing DAC and extracted tail DAC with R on
 every net) ~25 min each under this load.
 
+## Sign-off method, device merge, job queue, settling
+- **Sign-off method** (`src/digitunebank/benches/method.py`, used by the frequency decks of `check`, `check
+  --post-layout` and the views sweep, the Monte Carlo's .tran and the start-up bench): `.options klu`, 2 ps maximum
+  step with the trapezoid's phase error corrected in the deck (`f = tan(pi f_raw h)/(pi h)`; the deck prints `f` and
+  `f_raw`), the middle 12 periods of the old 24-period window (same centre, run ends at 18 ns), `.save` of the three
+  vectors read; the start-up bench at 4 ps (t90 within 1 % of 2 ps). `tests/test_method.py` holds it to the
+  reference (1 ps, Sparse, no merge) on the same decks at tt and ss 125 °C: frequency within 10 ppm (worst +7.8 ppm,
+  band top), amplitude and current within 0.1 %, step DNL within 0.001 LSB (4.9e-5); 2 ps without the correction
+  (−70..−86 ppm) must fail, and does.
+- **Exact device merge after extraction** (`pex.merge_parallel`): transistors with all four pins on one net are
+  dropped and exactly parallel ones (model, every parameter and nets equal; D/S swapped only for the kit models
+  proven symmetric) become one with `m = mult = N`: the tile 600 → 355 transistors, the whole-tile .op moves by at
+  most 0.09 µV, the frequency bench gives the same f, amplitude and current (`tests/test_pex_merge.py`). The benches
+  run `<cell>_rc.spice`; the raw extraction stays beside it as `<cell>_rc_raw.spice`.
+- **`make bench`** (`src/digitunebank/bench.py`), 2026-12-17 01:40 on 8 cores shared with other jobs, tt, coarse 4:
+  pre-layout deck reference 32.7 s CPU, sign-off 15.9 s: **2.06×** at +2.69 ppm (+20.8 ppm against the reference as
+  printed, its own 1 ps error); extracted tile reference (raw extraction) 133.7 s, sign-off (merged) 32.6 s:
+  **4.10×** at +1.52 ppm. CPU is the ngspice process's own (wait4).
+- **One job queue** (`src/digitunebank/jobs.py`, Dask distributed): every deck and every Magic, KLayout and netgen
+  run is a job; by default a local cluster of one single-thread worker per core (affinity mask) on 127.0.0.1, shared
+  by `signoff`'s stage processes through `$DTB_SCHEDULER`. To run on a cluster, start a Dask scheduler and workers and
+  give its address, e.g. `DTB_SCHEDULER=tcp://HOST:8786 make` (or any `digitunebank` stage); the workers need the
+  checkout's build folder and `$PDK_ROOT` at the same paths (a shared filesystem), the same digitunebank version, and
+  ngspice, Magic, netgen and KLayout on their PATH. Not yet on the queue: LEF (OpenROAD/KLayout), xschem, openvaf and
+  the datasheet's KLayout render.
+- **Settled frequency** (`docs/settling.md`, `python -m digitunebank.benches.settle dco2g4 --study`): the OFF cells'
+  floating switch nodes creep logarithmically for far longer than any bench runs; a settled method
+  (`benches/settle.settled_frequency`, one-cell DC balance of the averaged node current, nodes started there) equals
+  a 300 ns run within 3 ppm. The checks do not use it yet: at the band top they read **−1446 ppm** below the settled
+  frequency (`spec/unmet.yaml`); settled, the centre moves +820 ppm at tt and no spec row changes verdict. After a
+  coarse code change the frequency needs ~0.2-0.3 ms to come within 10 ppm (`benches/code_step.py`, node model
+  beyond the 300 ns simulated).
+
 ## Where things are
 | what | where |
 |---|---|
