@@ -133,7 +133,7 @@ def _bench_set(v, out) -> list:
 def _figures(x):
     """Results without their run times."""
     if isinstance(x, dict):
-        return {k: _figures(y) for k, y in x.items() if k != "seconds"}
+        return {k: _figures(y) for k, y in x.items() if k not in ("seconds", "cpu")}   # run costs, not figures
     if isinstance(x, list):
         return [_figures(y) for y in x]
     return x
