@@ -27,7 +27,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from digitunebank.benches.freq import freq_deck, run_codes
+from digitunebank.benches.freq import PRECISE, freq_deck, run_codes
 from digitunebank.benches.startup import STEP, STEP_T90_TOL, run_startup, step_agrees
 from digitunebank.benches.method import (AI_TOL, DNL_TOL, F_TOL, REFERENCE, SIGNOFF, corrected, dnl_difference,
                                          freq_error, reference_figure, rel_error, trapezoid_reads, within)
@@ -267,14 +267,7 @@ vdd vdd 0 0
 .control
 run
 let vd = v(outp) - v(outn)
-{freq}let fm = floor(f / 1e6)
-let fr = f - fm * 1e6
-echo RESULT f_mhz $&fm
-echo RESULT f_hz $&fr
-let fm = floor(f_raw / 1e6)
-let fr = f_raw - fm * 1e6
-echo RESULT f_raw_mhz $&fm
-echo RESULT f_raw_hz $&fr
+{freq}{precise}
 .endc
 .end
 """
@@ -288,7 +281,7 @@ def test_correction_in_the_deck_on_an_ideal_lc_tank(tmp_path, h, tol):
     f0, lh = 2.4e9, 1e-9
     m = SIGNOFF.with_(step=h)
     deck = LC.format(l=lh, c=1 / ((2 * math.pi * f0) ** 2 * lh), f0=f0, options=m.options(), tran=m.tran(),
-                     freq=m.freq_lines())
+                     freq=m.freq_lines(), precise=PRECISE)
     r = run_deck(deck, tmp_path / "lc.sp")
     f = r.get("f_mhz") * 1e6 + r.get("f_hz")
     f_raw = r.get("f_raw_mhz") * 1e6 + r.get("f_raw_hz")

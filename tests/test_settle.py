@@ -8,7 +8,7 @@ and as many one-cell DC balances: ~50-80 s CPU per code, the two in parallel. Ev
 
 Gates (tests/cases/gates.yaml):
 - "settle: frequency vs long run": |f / f_ref - 1| <= 20 ppm (inclusive). Resolution 1 Hz (the decks print the
-  frequency as MHz + Hz, settle.echo_precise): 20 ppm + 1 Hz fails, 20 ppm - 1 Hz passes, on both sides; today's
+  frequency as MHz + Hz, method.echo_precise): 20 ppm + 1 Hz fails, 20 ppm - 1 Hz passes, on both sides; today's
   unsettled window fails at every reference code.
 - "settle: 10 ppm band after a code change": code_step.settle_time counts a sample more than 10 ppm off as
   outside (10 ppm exactly is inside). Resolution 0.001 ppm.

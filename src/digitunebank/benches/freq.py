@@ -13,7 +13,9 @@ from pathlib import Path
 from ..corners import corner
 from ..netlists import write_dco
 from ..ngspice import lib_line, run_many
-from .method import REFERENCE, SIGNOFF, Method
+from .method import REFERENCE, SIGNOFF, Method, echo_precise, precise
+
+PRECISE = "\n".join(echo_precise("f", "f") + echo_precise("f_raw", "f_raw"))
 
 # the reference window (8 ns skipped, 12 ns); the Verilog-A model's bench (views/veriloga.py) keeps it
 T_SKIP = REFERENCE.t_skip
@@ -39,14 +41,7 @@ let vd = v(outp) - v(outn)
 {freq}echo RESULT f $&f
 echo RESULT f_raw $&f_raw
 * the same two to 1 Hz (echo prints 6 significant digits): MHz, then the remainder in Hz
-let fm = floor(f / 1e6)
-let fr = f - fm * 1e6
-echo RESULT f_mhz $&fm
-echo RESULT f_hz $&fr
-let fm = floor(f_raw / 1e6)
-let fr = f_raw - fm * 1e6
-echo RESULT f_raw_mhz $&fm
-echo RESULT f_raw_hz $&fr
+{precise}
 * amplitude and supply current over the same whole periods (the current: exact integral between the crossings)
 meas tran vmax max vd from=t0 to=t1
 meas tran vmin min vd from=t0 to=t1
@@ -88,13 +83,12 @@ def freq_deck(v, corner_name, netlist, spiral, name, coarse, medium, tail, step=
                        correction="trapezoid phase error corrected" if m.correct else "no correction",
                        lib=lib_line(c.process), spiral=spiral.name, netlist=netlist.name, temp=c.temp_c,
                        options=m.options(), vdd=c.vdd, drivers=drivers, pins=" ".join(bits), vkp=c.vdd + 0.1,
-                       vkn=c.vdd - 0.1, save=m.save(), tran=m.tran(f_guess), freq=m.freq_lines(f_guess))
+                       vkn=c.vdd - 0.1, save=m.save(), tran=m.tran(f_guess), freq=m.freq_lines(f_guess), precise=PRECISE)
 
 
 def fine(r, key: str):
     """A frequency to 1 Hz from its MHz and Hz parts (None when the deck did not print them)."""
-    hi, lo = r.values.get(f"{key}_mhz"), r.values.get(f"{key}_hz")
-    return None if hi is None or lo is None else hi * 1e6 + lo
+    return precise(r.values, key)
 
 
 def run_codes(v: dict, corner_name: str, codes: list, out_dir: Path, fault=None, error_model=False,

@@ -159,3 +159,18 @@ def dnl_difference(f: list, f_ref: list) -> float:
 def within(err: float, tol: float) -> bool:
     """A gate of this module: |err| <= tol (inclusive)."""
     return abs(err) <= tol
+
+
+def echo_precise(name: str, expr: str) -> list:
+    """`echo $&x` prints 6 significant digits (10 kHz at 2.4 GHz, 4 ppm): print MHz and the Hz remainder apart,
+    as RESULT <name>_mhz and <name>_hz (`precise` puts them together again)."""
+    return [f"let {name}_v = {expr}", f"let {name}_m = floor({name}_v / 1e6)",
+            f"let {name}_r = {name}_v - {name}_m * 1e6",
+            f"echo RESULT {name}_mhz $&{name}_m", f"echo RESULT {name}_hz $&{name}_r"]
+
+
+def precise(values: dict, name: str):
+    """A value printed by echo_precise, to 1 Hz (None if the deck did not print it)."""
+    if values.get(f"{name}_mhz") is None or values.get(f"{name}_hz") is None:
+        return None
+    return values[f"{name}_mhz"] * 1e6 + values[f"{name}_hz"]

@@ -31,6 +31,7 @@ import numpy as np
 from ..corners import corner
 from ..ngspice import SimError, SimResult, lib_line, run_deck
 from .freq import code_bits, freq_deck
+from .method import echo_precise, precise
 
 BANK_CELL = re.compile(r"dtb_medium(_s\d+)?$")
 STEP = 2e-12             # max step of the settling decks; frequencies corrected for the trapezoid's phase error
@@ -117,20 +118,6 @@ def cell_probe(netlist: Path, sub: str) -> str:
 def corrected(f: float, h: float = STEP) -> float:
     """Trapezoid at max step h reads low by ~(pi f h)^2/3: the true frequency is tan(pi f h)/(pi h)."""
     return math.tan(math.pi * f * h) / (math.pi * h)
-
-
-def echo_precise(name: str, expr: str) -> list:
-    """`echo $&x` prints 6 significant digits (10 kHz at 2.4 GHz, 4 ppm): print MHz and the Hz remainder apart."""
-    return [f"let {name}_v = {expr}", f"let {name}_m = floor({name}_v / 1e6)",
-            f"let {name}_r = {name}_v - {name}_m * 1e6",
-            f"echo RESULT {name}_mhz $&{name}_m", f"echo RESULT {name}_hz $&{name}_r"]
-
-
-def precise(values: dict, name: str):
-    """Reassemble a value printed by echo_precise (None if missing)."""
-    if f"{name}_mhz" not in values or f"{name}_hz" not in values:
-        return None
-    return values[f"{name}_mhz"] * 1e6 + values[f"{name}_hz"]
 
 
 def window_meas(t_from: float, t_to: float, ncross: int, tag: str, groups: dict, probe: str | None) -> list:
