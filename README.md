@@ -67,19 +67,15 @@ table), all 15 planted faults CAUGHT, the unmet list (3 rows) printed last. The 
 fresh clone, empty HOME; the other 6 cores busy with other jobs, which also ran on these two): 375 passed, 0
 skipped, 0 xfailed in 2528 s (post-layout check 894 s, views 432 s, MC 262 s, faults 227 s, short check 222 s).
 
-**`make` in a fresh clone, 2026-12-16 16:50-18:27 (8 cores, shared with the test run above for its first 36 min
-and with 30 extracted .tran of the new views code):** job wall time 5780 s. analyze 11 s, netlist 1 s; pre-layout
-branch mc (40 runs) 1564 s → check 3629 s (32/32 PASS); layout branch layout 52 s → drc 188 s → lvs 85 s → pex
-32 s → check --post-layout 5154 s (32/32 PASS); views 249 s **FAIL**, datasheet 9 s: 10 passed, 1 failed. The
-`views` failure was the model, not the tile: with the tail lines now measured on the extracted tile (`views/post.py`,
-commit `55a9aab`, pulled into that clone before its views stage) the off-line code (6, 3, 20) missed the 500 ppm
-tolerance by linear interpolation between the tail lines (+569 ppm). The model now combines the three tail lines
-quadratically in the coarse code (`views/veriloga.py`); `digitunebank views dco2g4` then passed in the same clone
-(off-line codes +4 / +39 / −40 ppm, 19 s with the cached runs) and `digitunebank datasheet dco2g4` regenerated the
-committed datasheet (`--check`: matches its regeneration). So every stage has passed on this design, but one `make`
-of the final commit from a fresh clone has not run end to end. The 20-minute aim is far off: extracted .tran take
-5-10 min each, and the no-mixing comparison (schematic core, extracted no-mixing DAC and extracted tail DAC with R on
-every net) ~25 min each under this load.
+**`make` in a fresh clone of `49b605a`, 2026-12-17 01:54-02:21 (8 cores; shared with a whole `make test` run for
+its first ~12 min):** job wall time **1586 s**, 11 passed, 0 failed. analyze 8 s, netlist 1 s; pre-layout branch mc
+(40 runs) 804 s → check 478 s (32/32 PASS); layout branch layout 175 s → drc 544 s → lvs 43 s → pex 23 s → check
+--post-layout 535 s (32/32 PASS); views 249 s (model vs the extracted tile: 272 ppm over the coarse codes and the
+all-on code, 44 ppm at the off-line codes, 500 ppm stated); datasheet 6 s. The committed views and datasheet are that
+run's output. Against the previous `make` (5780 s, 2026-12-16, reference method, lock-file slots): the figures moved
+by the sign-off method's correction of the 1 ps step error, e.g. the pre-layout DNL at tt 0.0374 → 0.0373 LSB, core
+current at tt 2.957 → 2.954 mA (whole-period average), tuning range at ss -40 °C 20.91 → 20.92 %; post-layout
+band ends unchanged to the printed digits. The settling of the floating nodes is not in these figures (below).
 
 ## Sign-off method, device merge, job queue, settling
 - **Sign-off method** (`src/digitunebank/benches/method.py`, used by the frequency decks of `check`, `check
