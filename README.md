@@ -157,7 +157,8 @@ by its three pin pads, so none of its geometry is extracted twice; its leads, th
 extracted; the model is attached at the resistance-network node nearest each pin plus a series resistor for the
 lead length Magic prunes (~0.25 ohm per side, 4.4 ohm on the centre tap, printed by `pex`).
 
-`digitunebank check dco2g4 --post-layout`, stage of the `make` above (5154 s, sharing the machine):
+`digitunebank check dco2g4 --post-layout`, stage of the `make` above (535 s; the figures below are those of the
+earlier 5154 s run with the reference method, equal to the printed digits except where the datasheet shows otherwise):
 **32 rows, 32 PASS** at the spec corners: centre 2.409 GHz (tt; pre 2.406); band and tuning range tt
 2.204-2.615 GHz 17.02 %, ss -40 °C 2.210-2.653 18.22 %, ss 125 °C 2.195-2.614 17.40 %, ff -40 °C 2.196-2.597
 16.76 %, ff 125 °C 2.175-2.568 16.54 %; step DNL with bit mixing (the tile) 0.049 / 0.061 / 0.026 LSB at tt /
@@ -229,5 +230,6 @@ wiring allowance - was revised after extraction, see above and the variant file)
 pre-layout (32/32, MC worst case) and after extraction (32/32); the tile is DRC-clean on both decks with fill and
 density, and LVS-clean (unfilled and filled). The Verilog-A model's frequency, amplitude and current tables are all
 measured on the extracted tile (coarse line from the post-layout check, medium and tail lines from `views`), and it
-agrees with the extracted tile's .tran within 263 ppm at every coarse code and the all-on code and 40 ppm at the
-off-line codes (500 ppm stated; `docs/views.md`).
+agrees with the extracted tile's .tran within 272 ppm at every coarse code and the all-on code and 44 ppm at the
+off-line codes (500 ppm stated; `docs/views.md`; `make` of `49b605a`). Not yet met: `spec/unmet.yaml` (the spiral
+model's R against the field solver at high frequency; the checks' frequency is not the settled one).
