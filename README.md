@@ -68,7 +68,7 @@ fresh clone, empty HOME; the other 6 cores busy with other jobs, which also ran 
 skipped, 0 xfailed in 2528 s (post-layout check 894 s, views 432 s, MC 262 s, faults 227 s, short check 222 s).
 **Of `a8d94b3`** (with the sign-off method, device merge, job queue, settling study; fresh clones, empty HOMEs, run
 side by side on separate cores): on 2 cores (`taskset -c 0,1`, cores from the affinity mask, no `DTB_JOBS`)
-**523 passed, 0 failed, 0 skipped, 0 xfailed in 1566 s (26 min)**, 150 just-past cases CAUGHT and 186 just-inside
+**523 passed, 0 failed, 0 skipped, 0 xfailed in 1566 s (26 min)**, 135 just-past cases CAUGHT and 186 just-inside
 cases PASSES in the closing table, 15/15 planted faults CAUGHT; on the other 6 cores (`taskset -c 2-7`, shared with a
 `make`) 523 passed in 1545 s.
 
