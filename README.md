@@ -62,7 +62,7 @@ holds three rows: the spiral model's series R against the FastHenry field solver
 `.ci/run` installs what it uses (apt packages after `apt-get update` when missing, the venv through `make`), checks
 the EDA tools and the kit, and passes with an empty HOME. `.ci/run` in a fresh clone of `3dc16c9` with HOME an
 empty folder and CI=true, 2026-12-16 23:56 (8 cores, otherwise quiet): **375 passed, 0 failed, 0 skipped, 0
-xfailed**, 862 s; every just-past case CAUGHT and every just-inside case PASSES (106 and 123 lines of the closing
+xfailed**, 862 s; every just-past case CAUGHT and every just-inside case PASSES (91 and 123 cases in the closing
 table), all 15 planted faults CAUGHT, the unmet list (3 rows) printed last. The same commit on 2 cores (`taskset -c 0,1`, `DTB_JOBS=2`,
 fresh clone, empty HOME; the other 6 cores busy with other jobs, which also ran on these two): 375 passed, 0
 skipped, 0 xfailed in 2528 s (post-layout check 894 s, views 432 s, MC 262 s, faults 227 s, short check 222 s).
