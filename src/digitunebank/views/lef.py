@@ -20,7 +20,7 @@ import tempfile
 from pathlib import Path
 
 from ..signoff.magic import pdk_root, run_magic
-from ..variant import build_dir
+from ..variant import build_dir, build_root
 
 CELL = "dtb_dco"
 GDS_LAYERS = {68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}   # sky130 drawing layer numbers
@@ -89,7 +89,9 @@ def read_lef(lef: Path, cell: str = CELL) -> dict:
     """Read the LEF back with OpenROAD (kit technology LEF first): size, class, pins with layer rectangles."""
     lef = Path(lef).resolve()
     # work files go beside a built LEF, never beside the committed one (views/ is in git)
-    work = (lef.parent if "build" in lef.parts else Path(tempfile.mkdtemp(prefix="dtb_lef_"))) / "lef_readback"
+    build_root().mkdir(parents=True, exist_ok=True)      # temporary read-backs too stay in the build root
+    built = lef.is_relative_to(build_root().resolve())
+    work = (lef.parent if built else Path(tempfile.mkdtemp(prefix="dtb_lef_", dir=build_root()))) / "lef_readback"
     work.mkdir(parents=True, exist_ok=True)
     (work / "readback.tcl").write_text(_OR_TCL.format(tech=pdk_root() / TECH_LEF, lef=lef, cell=cell))
     proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "readback.tcl"], cwd=work,
