@@ -80,7 +80,10 @@ all-on code, 44 ppm at the off-line codes, 500 ppm stated); datasheet 6 s. The c
 run's output. Against the previous `make` (5780 s, 2026-12-16, reference method, lock-file slots): the figures moved
 by the sign-off method's correction of the 1 ps step error, e.g. the pre-layout DNL at tt 0.0374 → 0.0373 LSB, core
 current at tt 2.957 → 2.954 mA (whole-period average), tuning range at ss -40 °C 20.91 → 20.92 %; post-layout
-band ends unchanged to the printed digits. The settling of the floating nodes is not in these figures (below).
+band ends unchanged to the printed digits. The settling of the floating nodes is not in these figures (below). A second
+fresh-clone `make` (of `a8d94b3`, 6 cores, 1930 s, 11/11 PASS) regenerated the same datasheet but for one figure
+(the model's worst error at the coarse and all-on codes, 267.6 vs 272.2 ppm) and the bytes of one plot (start-up at
+ss cold, extracted tile): figures read from Magic's extraction reproduce to a few ppm, not to every printed digit.
 
 ## Sign-off method, device merge, job queue, settling
 - **Sign-off method** (`src/digitunebank/benches/method.py`, used by the frequency decks of `check`, `check
