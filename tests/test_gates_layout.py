@@ -285,28 +285,24 @@ def test_spacing_square_faces_only_the_rail(runs, gap, tmp_path):
     assert pr["stub"][1] == pr["stub"][3] and pr["other"][1] == pr["other"][3], r     # horizontal edges: face on
 
 
-@pytest.mark.gate("drc: spacing, Magic", "past")
-def test_spacing_one_step_below_fails_magic(runs):
-    r = _get(runs, "medium", "gap", GAP_PAST)["magic"]
-    assert set(r["by_rule"]) == {"met1.2"} and r["errors"] > 0, r
+def _spacing_cases():
+    out = []
+    for deck, rule in (("magic", "met1.2"), ("klayout", "m1.2")):
+        name = f"drc: spacing, {'Magic' if deck == 'magic' else 'KLayout'}"
+        out.append(pytest.param(deck, rule, GAP_PAST, id=f"{deck}-one_step_below",
+                                marks=pytest.mark.gate(name, "past")))
+        out.append(pytest.param(deck, rule, GAP_AT, id=f"{deck}-at_rule", marks=pytest.mark.gate(name, "inside")))
+    return out
 
 
-@pytest.mark.gate("drc: spacing, Magic", "inside")
-def test_spacing_at_rule_passes_magic(runs):
-    r = _get(runs, "medium", "gap", GAP_AT)["magic"]
-    assert r["errors"] == 0, r
-
-
-@pytest.mark.gate("drc: spacing, KLayout", "past")
-def test_spacing_one_step_below_fails_klayout(runs):
-    r = _get(runs, "medium", "gap", GAP_PAST)["klayout"]
-    assert set(r["by_rule"]) == {"m1.2"} and r["errors"] > 0, r
-
-
-@pytest.mark.gate("drc: spacing, KLayout", "inside")
-def test_spacing_at_rule_passes_klayout(runs):
-    r = _get(runs, "medium", "gap", GAP_AT)["klayout"]
-    assert r["errors"] == 0, r
+@pytest.mark.parametrize("deck,rule,gap", _spacing_cases())
+def test_spacing_edge(runs, deck, rule, gap):
+    """One grid step below the rule fails on that deck's own rule only; exactly at the rule is clean."""
+    r = _get(runs, "medium", "gap", gap)[deck]
+    if gap == GAP_PAST:
+        assert set(r["by_rule"]) == {rule} and r["errors"] > 0, r
+    else:
+        assert r["errors"] == 0, r
 
 
 # ---- density ----------------------------------------------------------------------------------------------

@@ -160,21 +160,21 @@ def test_log_creep_fit():
     assert fit["rms_log_mv"] < 1e-6 < fit["rms_exp_mv"]
 
 
-@gate("settle: 10 ppm band after a code change", "past")
-def test_band_one_resolution_past_extends_settling():
+@pytest.mark.parametrize("off_ppm,settled_at", [
+    pytest.param(10.001, 4e-9, id="past", marks=gate("settle: 10 ppm band after a code change", "past")),
+    pytest.param(9.999, 2e-9, id="inside", marks=gate("settle: 10 ppm band after a code change", "inside"))])
+def test_band_edge(off_ppm, settled_at):
+    """A sample 10 ppm + 0.001 off after the frequency first came within the band extends the settling time to
+    the next sample; 10 ppm - 0.001 does not."""
     f0 = 2.4e9
     t = [1e-9, 2e-9, 3e-9, 4e-9]
-    f = [f0 * (1 + 50e-6), f0, f0 * (1 + 10.001e-6), f0]
-    assert code_step.settle_time(t, f, f0, 0.0) == 4e-9
+    f = [f0 * (1 + 50e-6), f0, f0 * (1 + off_ppm * 1e-6), f0]
+    assert code_step.settle_time(t, f, f0, 0.0) == settled_at
 
 
-@gate("settle: 10 ppm band after a code change", "inside")
-def test_band_at_the_limit_is_inside():
+def test_band_never_entered_has_no_settling_time():
     f0 = 2.4e9
-    t = [1e-9, 2e-9, 3e-9, 4e-9]
-    f = [f0 * (1 + 50e-6), f0, f0 * (1 + 9.999e-6), f0]
-    assert code_step.settle_time(t, f, f0, 0.0) == 2e-9
-    assert code_step.settle_time(t[:3], f[:2] + [f0 * (1 - 10.001e-6)], f0, 0.0) is None
+    assert code_step.settle_time([1e-9, 2e-9, 3e-9], [f0 * (1 + 50e-6), f0, f0 * (1 - 10.001e-6)], f0, 0.0) is None
 
 
 def test_check_reads_the_settled_frequency(v, nets):
