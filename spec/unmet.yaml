@@ -45,5 +45,7 @@ rows:
       start every bench's OFF nodes at their settled levels (benches/settle.settled_frequency: a one-cell DC balance
       of the averaged node current, 1.6x the CPU of today's deck) in freq_deck (check, views sweep), the Monte Carlo
       and the extracted tile (its OFF-node names after Magic's extraction), then regenerate the views and the
-      datasheet; or, better for a PLL, bias the OFF nodes to a defined voltage in the medium cell, which removes the
-      creep (settling after a code change is 0.2-0.3 ms today) and its dependence on ngspice's gmin at tt
+      datasheet; or bias the OFF nodes to a defined voltage in the medium cell with a device the kit models without
+      voltage-dependent expressions. Bias resistors (res_xhigh_po, ~240 kohm per node) were built and measured
+      (docs/settling.md, last section; commit 6145450): settled within 4.4 ppm and 10-25 ns after a code change, but
+      5.2-8.5x the CPU of every deck (the kit's poly model) and Q_off 747 -> 15, so not adopted

@@ -158,10 +158,48 @@ def test_benches_through_a_local_cluster_equal_in_process(v, monkeypatch):
     assert len(ts.data) == 4 and len(who) == 2, (len(ts.data), who)
 
     # the in-process reference: no queue, each job a call in a thread of this process
-    def in_threads(fn, arglist):
+    def in_threads(fn, arglist, priority=0):
         with ThreadPoolExecutor(len(arglist)) as ex:
             return list(ex.map(lambda a: fn(*a), arglist))
     monkeypatch.setattr(jobs, "run_all", in_threads)
     in_process = _bench_set(v, build_dir(v) / "jobs_in_process")
     assert on_cluster == in_process
     assert on_cluster[0][0]["f"] > on_cluster[0][1]["f"] > 0    # the figures are there: all banks off is fastest
+
+
+@pytest.mark.parametrize("priority,first", [(jobs.TOOL_PRIORITY, True), (0, False)], ids=["tool", "deck"])
+def test_tool_runs_go_before_queued_decks(monkeypatch, tmp_path, priority, first):
+    """One worker, held by a job; six decks queued behind it, then one more job: at the tool runs' priority it runs
+    before the decks still waiting on the scheduler, at the decks' own (0) after all of them (the queue is otherwise
+    first come, first served: the case that shows this test can fail). Dask hands the first tasks of a small group
+    to the worker at once (not 'root-ish' yet): those run before anything queued later, whatever its priority."""
+    jobs.close()
+    monkeypatch.delenv(jobs.ENV, raising=False)
+    monkeypatch.setenv("DTB_JOBS", "1")
+    try:
+        cl = jobs.client()
+        assert len(cl.scheduler_info()["workers"]) == 1
+        log = tmp_path / "order.log"
+        log.write_text("")
+        busy = cl.submit(jobs.stamp, str(log), "busy", 20 * SPINS, pure=False)
+        for _ in range(10 ** 7):     # until the worker has taken it (a count, not a time): the rest queue behind
+            if "busy" in log.read_text():
+                break
+        decks = [cl.submit(jobs.stamp, str(log), f"deck{k}", 10, pure=False) for k in range(6)]
+        tool = cl.submit(jobs.stamp, str(log), "tool", 10, pure=False, priority=priority)
+        for f in [busy, *decks, tool]:
+            f.result()
+        order = log.read_text().split()
+        assert order[0] == "busy" and sorted(order) == ["busy"] + [f"deck{k}" for k in range(6)] + ["tool"]
+        # at the tool priority it overtakes the decks still queued (at least the last three), else it is last
+        assert (order.index("tool") < order.index("deck3")) == first and (order[-1] == "tool") != first, order
+    finally:
+        jobs.close()
+
+
+def test_run_tool_queues_at_the_tool_priority(monkeypatch):
+    seen = {}
+    monkeypatch.setattr(jobs, "run", lambda fn, *a, **kw: seen.update(fn=fn, args=a, **kw))
+    jobs.run_tool(["magic", "-dnull"], ".", {"X": "1"})
+    assert seen["fn"] is jobs._tool and seen["priority"] == jobs.TOOL_PRIORITY > 0
+    assert seen["args"][0] == ["magic", "-dnull"] and seen["args"][2] == {"X": "1"}

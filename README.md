@@ -103,20 +103,23 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
   pre-layout deck reference 32.7 s CPU, sign-off 15.9 s: **2.06×** at +2.69 ppm (+20.8 ppm against the reference as
   printed, its own 1 ps error); extracted tile reference (raw extraction) 133.7 s, sign-off (merged) 32.6 s:
   **4.10×** at +1.52 ppm. CPU is the ngspice process's own (wait4).
-- **One job queue** (`src/digitunebank/jobs.py`, Dask distributed): every deck and every Magic, KLayout and netgen
-  run is a job; by default a local cluster of one single-thread worker per core (affinity mask) on 127.0.0.1, shared
+- **One job queue** (`src/digitunebank/jobs.py`, Dask distributed): every deck and every tool run (Magic, KLayout,
+  netgen, OpenROAD, xschem, openvaf) is a job; tool runs are queued at a higher priority than decks, so the layout
+  branch of `signoff` is not held behind the Monte Carlo's hundreds of queued decks; by default a local cluster of one single-thread worker per core (affinity mask) on 127.0.0.1, shared
   by `signoff`'s stage processes through `$DTB_SCHEDULER`. To run on a cluster, start a Dask scheduler and workers and
   give its address, e.g. `DTB_SCHEDULER=tcp://HOST:8786 make` (or any `digitunebank` stage); the workers need the
   checkout's build folder and `$PDK_ROOT` at the same paths (a shared filesystem), the same digitunebank version, and
-  ngspice, Magic, netgen and KLayout on their PATH. Not yet on the queue: LEF (OpenROAD/KLayout), xschem, openvaf and
-  the datasheet's KLayout render.
+  ngspice, Magic, netgen, KLayout, OpenROAD, xschem and openvaf on their PATH.
 - **Settled frequency** (`docs/settling.md`, `python -m digitunebank.benches.settle dco2g4 --study`): the OFF cells'
   floating switch nodes creep logarithmically for far longer than any bench runs; a settled method
   (`benches/settle.settled_frequency`, one-cell DC balance of the averaged node current, nodes started there) equals
   a 300 ns run within 3 ppm. The checks do not use it yet: at the band top they read **−1446 ppm** below the settled
   frequency (`spec/unmet.yaml`); settled, the centre moves +820 ppm at tt and no spec row changes verdict. After a
   coarse code change the frequency needs ~0.2-0.3 ms to come within 10 ppm (`benches/code_step.py`, node model
-  beyond the 300 ns simulated).
+  beyond the 300 ns simulated). The design fix, a bias resistor per node (res_xhigh_po, ~240 kohm), was built and
+  measured (commit `6145450`; `docs/settling.md`, last section): settled from the operating point (bench within
+  4.4 ppm of a long run) and within 10 ppm 10-25 ns after a coarse step, DRC and LVS clean in the cell, but the
+  kit's voltage-dependent poly model makes every deck 5.2-8.5x dearer and Q_off fell from 747 to 15: not adopted.
 
 ## Where things are
 | what | where |

@@ -213,3 +213,44 @@ Table 5 (`--part gmin`, `--report`): the balance of the coarse-0 swing again wit
 At tt the node's leak at the top of its swing is mostly ngspice's gmin (1e-12 S per junction, ~4 pA at 2 V): with
 it 1000x smaller the level rises 165-174 mV, i.e. ~+750 ppm more at coarse 0 (72 x 0.065 ppm/mV x ~170 mV), reached
 more slowly still. At ss 125 C the model's own junction and off-state leakage dominate (+2-3 mV).
+
+## A defined OFF level by bias resistors: tried, not adopted (2026-12-17)
+
+The design fix this study points to (hold each OFF switch node at a defined level) was built and measured on a
+branch kept in the history: commit `6613750` (the cell and its layout), `9e63815` (this study redone for it),
+merged as `6145450`; `git checkout 6145450` reproduces every figure below with the command named beside it.
+
+What was built: in each medium cell a bias resistor from x and from y to bb (`res_xhigh_po_0p35`, three 10 µm
+segments in series, ~240 kΩ at tt; τ = R·C_node ≈ 6-7 ns), drawn under the MIM in the cell's free band (cell
+size unchanged, 14.53 × 18.09 µm). Magic and KLayout DRC clean and LVS clean for the cell
+(`digitunebank drc|lvs dco2g4 --cell medium`); the whole tile DRC clean with fill and density (stage `drc` of
+`digitunebank signoff dco2g4`); the tile's LVS and extraction were not reached (below).
+
+What it did (all pre-layout, tt unless named):
+- The frequency is settled from the operating point: the check's bench read within −4.4..+1.1 ppm (tt) and
+  −2.2..+0.9 ppm (ss 125 °C) of a 60 ns run at coarse 0/4/8 (`python -m digitunebank.benches.settle dco2g4
+  --study` at `6145450`), against −152..−1851 ppm for the floating nodes (table 1 above).
+- After a coarse step (coarse 4 → 3 / 4 → 5) the frequency was within 10 ppm of the new code's figure after 25 /
+  10 ns (`python -m digitunebank.benches.code_step dco2g4` at `6145450`), against 0.2-0.3 ms (table 3 above).
+
+Why it is not adopted:
+- **Simulation cost.** The kit's poly resistor model (`sky130_fd_pr__res_xhigh_po__base`) is a pair of behavioural
+  resistors whose value is an expression of the voltage across them (`abs()`, `exp()` voltage coefficients) plus
+  two capacitors. The pre-layout frequency deck of `digitunebank check` (tt, coarse 0, sign-off method, the deck
+  `benches/freq.freq_deck` writes), run by hand with `ngspice -b` under `/usr/bin/time`, three decks at once on a
+  loaded machine: 41.9 s user CPU without the resistors, 219.6 s with one 30 µm device per node, 355.9 s with the
+  three segments per node as drawn: 5.2x and 8.5x, with the same 9008 time points (the cost is per evaluation,
+  not a smaller step). Every deck of every stage (check, Monte Carlo, views, post-layout) would pay it: the Monte
+  Carlo stage of `signoff` had not finished after 90 min (8 cores, shared with this study's own runs), against
+  804 s before. That undoes issue 15's 2-4x.
+- **OFF-state Q.** A resistor body is a distributed RC line that the OFF node's ~0.5 V swing drives (ωRC ≈ 13 at
+  2.4 GHz): the cell's Q_off fell from 747 to 15 (`digitunebank analyze dco2g4`: Con 9.92 fF, Coff 1.85 → 1.90 fF),
+  the band-top amplitude from 1.223 to 1.183 V (−3.2 %; same deck as above). A longer resistor does not help (the
+  line's input conductance tends to a limit set by width and sheet resistance, not length); a shorter one loses
+  more. The hand start-up margin (all cells ON, where the resistors carry no swing) did not move: 3.06 at ss 125 °C.
+- Pull-up pfets, the other defined-level device, were the first try at milestone 1 (Q_off 1.3-10,
+  `docs/milestone1.md`): their channel is the same lossy RC line, with far more C per ohm.
+
+So the floating nodes stay, and with them the unmet row `check_frequency_settled_tt_c0`: the route left is to start
+every bench's OFF nodes at their settled levels (`settle.settled_frequency`, 1.6x a deck's CPU, above), or a
+defined-level device that the kit models without voltage-dependent expressions.
