@@ -33,6 +33,8 @@ SCHEMA = {
     "switch.nf": (int, (1, 16)),
     "switch.bias_w": (float, (0.42, 5.0)),
     "switch.bias_l": (float, (0.15, 5.0)),
+    "switch.bias_r_l": (float, (2.0, 14.0)),     # a segment stands in the medium cell's height (layout/medium.py)
+    "switch.bias_r_n": (int, (1, 7)),               # odd (below): one end at the top (bb), one at the bottom (x)
     "switch.inv_wn": (float, (0.42, 5.0)),
     "switch.inv_wp": (float, (0.42, 5.0)),
     "tuning_dac.coarse_units": (int, (2, 64)),
@@ -103,6 +105,9 @@ def validate(tree: dict, source: str = "variant") -> dict:
                 raise VariantError(f"{source}: key '{key}' = {val!r} is not allowed; allowed: {_fmt(typ, allowed, key)}")
         elif not (allowed[0] <= val <= allowed[1]):
             raise VariantError(f"{source}: key '{key}' = {val!r} is out of range; allowed: {_fmt(typ, allowed, key)}")
+    if tree["switch"]["bias_r_n"] % 2 == 0:
+        raise VariantError(f"{source}: key 'switch.bias_r_n' = {tree['switch']['bias_r_n']} must be odd (the medium "
+                           f"cell's bias resistor runs from its bottom end at x/y to its top end at bb)")
     td = tree["tail_dac"]
     if td["nominal_code"] > 2 ** td["bits"] - 1:
         raise VariantError(f"{source}: key 'tail_dac.nominal_code' = {td['nominal_code']} exceeds 2^bits-1")

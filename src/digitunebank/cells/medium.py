@@ -1,10 +1,18 @@
-"""Medium unit cell: differential switched MIM (thesis Fig. 3.19b; floating-node bias as its fine cell, §3.8.2).
+"""Medium unit cell: differential switched MIM (thesis Fig. 3.19b; node bias as its fine cell, §3.8.2, plus
+resistive pull-ups to a defined OFF level).
 
 p --||-- x --[Msw]-- y --||-- n        Msw gate = b
 Bias nfets Mbx, Mby: gate at vdd, source at bb (= not b, from the cell's own inverter).
   ON  (b=1, bb=0): Mb strongly on, x, y at vss -> switch Vgs = vdd, low Ron.
-  OFF (b=0, bb=vdd): x, y rise to ~vdd-Vth and Mb sits in sub-threshold: a very high-ohmic path,
-  the switch junctions are reverse biased (small Coff) and the OFF-state Q stays high (eq. 3.8.2-1).
+  OFF (b=0, bb=vdd): Mb sits in sub-threshold, the switch junctions are reverse biased (small Coff).
+Bias resistors Rbx, Rby (res_xhigh_po_0p35, `bias_r_n` segments of `bias_r_l` in series) from x and y to bb.
+  Why: with the nfets alone an OFF node floats. The tank's swing couples through the MIM (x swings ~0.5 V), the
+  sub-threshold nfet conducts at the bottom of the swing and hardly at the top: a peak detector that pumps the
+  node up logarithmically (20-30 mV per doubling of time) for ~0.3 ms, to a level set at tt by junction leakage
+  and the simulator's gmin (docs/settling.md). The frequency then drifts for that long after every code change.
+  A resistor to bb holds the OFF node at bb = vdd (ON: at vss with the nfets) with tau = R C_node (~7 ns at
+  ~300 kohm, 27 fF); it carries no DC current in either state (both ends at bb), and its loss (the node's
+  ~0.5 V swing across R, per OFF cell) costs ~2 % of amplitude at the band top, nothing at the bottom.
 MIM bottom plates (met3, more parasitic to substrate) face the tank; top plates face the switch.
 """
 import hdl21 as h
@@ -25,6 +33,8 @@ class MediumParams:
     bias_l = h.Param(dtype=float, desc="floating-node bias nfet length (µm)", default=0.15)
     inv_wn = h.Param(dtype=float, desc="bit inverter nfet width (µm)", default=0.42)
     inv_wp = h.Param(dtype=float, desc="bit inverter pfet width (µm)", default=0.84)
+    bias_r_l = h.Param(dtype=float, desc="bias resistor segment length (µm, res_xhigh_po_0p35)", default=10.0)
+    bias_r_n = h.Param(dtype=int, desc="bias resistor segments in series per node", default=3)
     mim_scale = h.Param(dtype=float, desc="error hook: scales the MIM length (1 = healthy)", default=1.0)
 
 
@@ -32,7 +42,7 @@ def params_from_variant(v: dict, mim_scale: float = 1.0) -> MediumParams:
     sw = v["switch"]
     return MediumParams(mim_w=v["mim_unit"]["w"], mim_l=v["mim_unit"]["l"], sw_w=sw["w"], sw_l=sw["l"],
                         sw_nf=sw["nf"], bias_w=sw["bias_w"], bias_l=sw["bias_l"], inv_wn=sw["inv_wn"],
-                        inv_wp=sw["inv_wp"], mim_scale=mim_scale)
+                        inv_wp=sw["inv_wp"], bias_r_l=sw["bias_r_l"], bias_r_n=sw["bias_r_n"], mim_scale=mim_scale)
 
 
 def cell_name(p: MediumParams) -> str:
@@ -51,6 +61,12 @@ def medium_cell(p: MediumParams) -> h.Module:
     m.msw = nmos(p.sw_w, p.sw_l, p.sw_nf)(d=m.x, g=m.b, s=m.y, b=m.vss)
     m.mbx = nmos(p.bias_w, p.bias_l)(d=m.x, g=m.vdd, s=m.bb, b=m.vss)
     m.mby = nmos(p.bias_w, p.bias_l)(d=m.y, g=m.vdd, s=m.bb, b=m.vss)
+    # bias resistors: segments in series as drawn (netgen adds the lengths of series segments for LVS)
+    res = sp.PM_PREC_0p35(s.Sky130PrecResParams(l=p.bias_r_l))
+    for node, name in ((m.x, "x"), (m.y, "y")):
+        ends = [node] + [m.add(h.Signal(name=f"r{name}{k}")) for k in range(1, p.bias_r_n)] + [m.bb]
+        for k in range(p.bias_r_n):
+            m.add(res(p=ends[k], n=ends[k + 1], b=m.vss), name=f"rb{name}{k}")
     m.minvn = nmos(p.inv_wn, 0.15)(d=m.bb, g=m.b, s=m.vss, b=m.vss)
     m.minvp = sp.PMOS_1p8V_STD(s.Sky130MosParams(w=p.inv_wp, l=0.15, nf=1))(d=m.bb, g=m.b, s=m.vdd, b=m.vdd)
     return m

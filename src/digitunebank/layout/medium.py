@@ -22,6 +22,13 @@ Floorplan, mirror-symmetric about the switch axis (left half x side, right half 
   nwell reaches the top edge). b leaves on met2 at the bottom centre: leave a bit-line channel there.
 * The bias-path wiring bb (MBx/MBy sources, inverter output) is the one asymmetric net: it does not
   touch x or y.
+* Bias resistors (res_xhigh_po_0p35, `bias_r_n` segments side by side, kit generator with nx = n and no guard
+  ring): one column per side under the MIM, centred in the cell's height, in the free band between the tank
+  strip and the bias nfet's vss bar. Poly under the MIM's met3 bottom plate couples p to the resistor body by
+  well under a fF (1-2 % of the MIM). Segments are joined in series by met1 at alternate ends, the innermost
+  segment's bottom reaches the x bar on met3 (met1 and met2 are taken there: the vss bar of MB, the inverter's
+  bb riser on the y side), the outermost's top reaches bb on met2 along the bb track. The cell size does not
+  change.
 """
 from __future__ import annotations
 
@@ -45,6 +52,7 @@ CAPM_EDGE = 94     # MIM to cell edge: > capm.2a/2 so mirrored neighbours keep 0
 EDGE_GAP = 30      # any MIM metal to the cell edge: mirrored neighbours keep met3/met4 spacing
 NWELL_GAP = 68     # 0.34 µm from the nwell to the nfet guard rings
 STRIP_W = 120      # 0.6 µm met3 tank strips
+RES_GAP = 60       # 0.3 µm around the bias resistor column (its implant and poly markers are in its extent)
 
 
 @dataclass
@@ -92,6 +100,7 @@ def _devices(p, fault, work: Path, top: str, sw_w_steps: int = 0) -> dict:
         "inn": (n, dict(w=p.inv_wn, l=0.15, nf=1, m=1, guard=1, topc=1, botc=0, viagb=100, gtc=0)),
         "inp": (pf, dict(w=p.inv_wp, l=0.15, nf=1, m=1, guard=1, topc=0, botc=1, viagt=100)),
         "mim": ("sky130_fd_pr__cap_mim_m3_1", dict(w=p.mim_w, l=round(p.mim_l * p.mim_scale, 4))),
+        "res": ("sky130_fd_pr__res_xhigh_po_0p35", dict(w=0.35, l=p.bias_r_l, nx=p.bias_r_n, m=1, guard=0)),
     }
     tcl = Tcl()
     for key, (gen, prm) in specs.items():
@@ -151,6 +160,24 @@ def _floorplan(d: dict) -> dict:
     # enough from the capacitor that a mirrored neighbour keeps capm.2a
     fp["edge"] = min(fp["mim"][0] - mim.extent.x1 - EDGE_GAP, fp["mim"][0] - cap.x1 - CAPM_EDGE)
     fp["vss"] = Rect(0, fp["vss"].y0 - (fp["vdd"].y1 - fp["vss"].y0) % 2, 0, fp["vss"].y1)  # even height
+    # bias resistor column: centred between the tank strip and MB's vss bar, and in the cell's height
+    res, mb = d["res"].extent, d["mb"]
+    band = (fp["edge"] + STRIP_W + RES_GAP, mb.guard_m1.x0 + fp["mb"][0] - RES_GAP)
+    if band[1] - band[0] < res.w:
+        raise ValueError(f"bias resistor ({res.w / NM5:.2f} um wide) does not fit beside the MIM: "
+                         f"{(band[1] - band[0]) / NM5:.2f} um free; fewer segments (switch.bias_r_n)")
+    # height: the top pads must hold the via onto the bb track, the bottom pads the via whose met3 runs to the
+    # collection bar just above its lower end, and the column must stand between the rails
+    top = [c for c in d["res"]._m1() if c.cy > res.cy][0]
+    bot = [c for c in d["res"]._m1() if c.cy < res.cy][0]
+    fp["y_rx"] = min(c.cy for c in d["nsw"].cols if c.x1 <= 0) - STUB_H // 2 + 45
+    lo, hi = fp["vss"].y1 + RES_GAP, fp["vdd"].y0 - RES_GAP
+    c_lo = max(fp["y_bb"] + VP - top.y1, fp["y_rx"] + VP - bot.y1, lo - res.y0)
+    c_hi = min(fp["y_bb"] - VP - top.y0, fp["y_rx"] - VP - bot.y0, hi - res.y1)
+    if c_lo > c_hi:
+        raise ValueError(f"bias resistor segments of {d['res'].extent.h / NM5:.2f} um (with their heads) do not "
+                         f"reach both the bb track and the collection bar within the cell: change switch.bias_r_l")
+    fp["res"] = ((band[0] + band[1]) // 2 - res.cx, (c_lo + c_hi) // 2)
     return fp
 
 
@@ -220,12 +247,34 @@ def _side(t: Tcl, d: dict, fp: dict, flip: bool, fault):
     top_x = fp["mim"][0] - top.cx                               # mirrored
     h.paint("metal4", Rect(top_x, ys - M4_STRAP_H // 2, xb + STACK_HALF, ys + M4_STRAP_H // 2))
 
+    _bias_resistor(h, d, fp, bbx)
+
     # tank strip (met3, merges with the MIM bottom plate) and its port
     e = fp["edge"]
     h.paint("metal3", Rect(e, fp["vss"].y0, e + STRIP_W, fp["vdd"].y1))
     lab = h.f(Rect(e, ys - 50, e + STRIP_W, ys + 50))
     t.label("n" if flip else "p", "metal3", lab, 2 if flip else 1)
     return bbx
+
+
+def _bias_resistor(h: "_Half", d: dict, fp: dict, bbx: int):
+    """One side's bias resistor: segments in series (met1 at alternate ends), the innermost segment's bottom on
+    met3 to the collection bar, the outermost's top on met2 to the bb track."""
+    res = d["res"]
+    h.place(res, "rb" + ("y" if h.flip else "x"), fp["res"])
+    tops = sorted((c.moved(*fp["res"]) for c in res._m1() if c.cy > 0 + res.extent.cy), key=lambda r: -r.x0)
+    bots = sorted((c.moved(*fp["res"]) for c in res._m1() if c.cy < 0 + res.extent.cy), key=lambda r: -r.x0)
+    # innermost (nearest the switch) first; segment k runs from its bottom to its top for k even
+    for k in range(len(tops) - 1):
+        a, b = (tops[k], tops[k + 1]) if k % 2 == 0 else (bots[k], bots[k + 1])
+        h.paint("metal1", Rect(b.x0, max(a.y0, b.y0), a.x1, min(a.y1, b.y1)))
+    end, xb, y_bb = tops[-1], fp["xb"], fp["y_bb"]                # the far end (odd count: a top): bb
+    h.via("metal1", "metal2", end.cx, y_bb)
+    h.paint("metal2", Rect(end.cx - VP, y_bb - VP, bbx, y_bb + VP))
+    first, y = bots[0], fp["y_rx"]                                 # the near end: x (y) collection bar
+    h.via("metal1", "metal3", first.cx, y)
+    h.via("metal1", "metal3", xb, y)
+    h.paint("metal3", Rect(first.cx, y - 45, xb, y + 45))
 
 
 def layout_medium(v: dict, out_dir, fault=None, *, sw_w_steps: int = 0, spacing_gap_um: float = 0.10) -> Path:
