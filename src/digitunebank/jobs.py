@@ -128,14 +128,16 @@ def _with_env(env: dict, fn, *args):
     return fn(*args)
 
 
-def run_tool(cmd: list, cwd) -> subprocess.CompletedProcess:
-    """One tool run (Magic, KLayout, netgen) as a job: the command in folder cwd, stdin closed, output captured
-    as text; no time limit (a run's work is bounded by its input, not by the machine's load)."""
-    return run(_tool, [str(c) for c in cmd], str(Path(cwd).resolve()))
+def run_tool(cmd: list, cwd, env: dict | None = None) -> subprocess.CompletedProcess:
+    """One tool run (Magic, KLayout, netgen, OpenROAD, xschem, openvaf) as a job: the command in folder cwd, stdin
+    closed, output captured as text, `env` added to the worker's environment; no time limit (a run's work is
+    bounded by its input, not by the machine's load)."""
+    return run(_tool, [str(c) for c in cmd], str(Path(cwd).resolve()), dict(env or {}))
 
 
-def _tool(cmd: list, cwd: str) -> subprocess.CompletedProcess:
-    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+def _tool(cmd: list, cwd: str, env: dict | None = None) -> subprocess.CompletedProcess:
+    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env={**os.environ, **env} if env else None)
 
 
 def probe(log: str, limit: int, spins: int) -> str:

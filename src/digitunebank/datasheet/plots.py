@@ -6,11 +6,12 @@ regeneration from the same inputs gives the same bytes.
 """
 from __future__ import annotations
 
-import subprocess
 import json
 from pathlib import Path
 
 import numpy as np
+
+from ..jobs import run_tool
 
 DPI = 80
 _META = {"Software": None}
@@ -186,19 +187,19 @@ def render_layout(gds: Path, png: Path, lyp: Path | None = None, width: int = 40
     script.write_text(_KL_RENDER)
     # aspect from the bounding box is not known before reading; render square-ish then read the box
     try:
-        proc = subprocess.run(["klayout", "-b", "-r", str(script), "-rd", f"gds={Path(gds).resolve()}",
-                               "-rd", f"lyp={lyp or ''}", "-rd", f"png={png}", "-rd", f"w={width}",
-                               "-rd", f"h={width}", "-rd", f"js={js}"],
-                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        proc = run_tool(["klayout", "-b", "-r", str(script), "-rd", f"gds={Path(gds).resolve()}",
+                         "-rd", f"lyp={lyp or ''}", "-rd", f"png={png}", "-rd", f"w={width}",
+                         "-rd", f"h={width}", "-rd", f"js={js}"], Path(png).parent)   # a queue job
         if proc.returncode != 0 or not js.exists():
             raise RuntimeError(f"KLayout render failed: {proc.stderr[-500:]}")
         box = json.loads(js.read_text())
         h = int(round(width * box["h_um"] / box["w_um"]))
         if h != width:   # second pass with the layout's own aspect ratio
-            subprocess.run(["klayout", "-b", "-r", str(script), "-rd", f"gds={Path(gds).resolve()}",
-                            "-rd", f"lyp={lyp or ''}", "-rd", f"png={png}", "-rd", f"w={width}",
-                            "-rd", f"h={h}", "-rd", f"js={js}"],
-                           capture_output=True, text=True, stdin=subprocess.DEVNULL, check=True)
+            proc = run_tool(["klayout", "-b", "-r", str(script), "-rd", f"gds={Path(gds).resolve()}",
+                             "-rd", f"lyp={lyp or ''}", "-rd", f"png={png}", "-rd", f"w={width}",
+                             "-rd", f"h={h}", "-rd", f"js={js}"], Path(png).parent)   # a queue job
+            if proc.returncode != 0:
+                raise RuntimeError(f"KLayout render failed: {proc.stderr[-500:]}")
         return box
     finally:
         script.unlink(missing_ok=True)

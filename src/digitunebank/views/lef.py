@@ -12,13 +12,12 @@ pins (the block is not meant to be routed over: the spiral's field, met4/met5).
 from __future__ import annotations
 
 import json
-import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
+from ..jobs import run_tool
 from ..signoff.magic import pdk_root, run_magic
 from ..variant import build_dir, build_root
 
@@ -94,8 +93,7 @@ def read_lef(lef: Path, cell: str = CELL) -> dict:
     work = (lef.parent if built else Path(tempfile.mkdtemp(prefix="dtb_lef_", dir=build_root()))) / "lef_readback"
     work.mkdir(parents=True, exist_ok=True)
     (work / "readback.tcl").write_text(_OR_TCL.format(tech=pdk_root() / TECH_LEF, lef=lef, cell=cell))
-    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "readback.tcl"], cwd=work,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    proc = run_tool(["openroad", "-no_init", "-no_splash", "-exit", "readback.tcl"], work)   # a queue job
     (work / "readback.log").write_text(proc.stdout + proc.stderr)
     res = {"pins": {}, "size": None, "class": None, "log": proc.stdout + proc.stderr}
     for ln in proc.stdout.splitlines():
@@ -132,9 +130,8 @@ def gds_pins(gds: Path, cell: str = CELL) -> dict:
     gds = Path(gds).resolve()
     script = gds.parent / "gds_pins_klayout.py"
     script.write_text(_KL_PY)
-    proc = subprocess.run([shutil.which("klayout") or "klayout", "-b", "-r", str(script), "-rd", f"gds={gds}",
-                           "-rd", f"cell={cell}"], capture_output=True, text=True,
-                          env=dict(os.environ, QT_QPA_PLATFORM="offscreen"))
+    proc = run_tool([shutil.which("klayout") or "klayout", "-b", "-r", str(script), "-rd", f"gds={gds}",
+                     "-rd", f"cell={cell}"], gds.parent, {"QT_QPA_PLATFORM": "offscreen"})   # a queue job
     line = next((ln for ln in proc.stdout.splitlines() if ln.startswith("JSON ")), None)
     if line is None:
         raise RuntimeError(f"klayout did not read {gds}: {proc.stderr[-1000:]}")

@@ -11,10 +11,10 @@ The symbol is type=subcircuit: `x<name> <pins> dtb_dco`, so it takes the transis
 from __future__ import annotations
 
 import shutil
-import subprocess
 from pathlib import Path
 
 from ..benches.freq import code_bits
+from ..jobs import run_tool
 from .veriloga import CELL, view_dir
 
 HEAD = "v {xschem version=3.4.5 file_version=1.2}\nG {}\n"
@@ -110,8 +110,8 @@ def netlist_bench(sch: Path, sym_dir: Path, out_dir: Path) -> Path:
     out_dir.mkdir(parents=True, exist_ok=True)
     rc = out_dir / "xschemrc"
     rc.write_text(f"append XSCHEM_LIBRARY_PATH :{sym_dir}\n")
-    proc = subprocess.run([shutil.which("xschem") or "xschem", "--rcfile", str(rc), "-n", "-s", "-q", "-x",
-                           "--netlist_path", str(out_dir), str(sch)], capture_output=True, text=True, cwd=out_dir, stdin=subprocess.DEVNULL)
+    proc = run_tool([shutil.which("xschem") or "xschem", "--rcfile", str(rc), "-n", "-s", "-q", "-x",
+                     "--netlist_path", str(out_dir), str(sch)], out_dir)   # a queue job
     (out_dir / "xschem.log").write_text(proc.stdout + proc.stderr)
     net = out_dir / (sch.stem + ".spice")
     if not net.exists():

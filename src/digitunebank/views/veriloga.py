@@ -28,12 +28,12 @@ from __future__ import annotations
 
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from ..benches.freq import T_MEAS, T_SKIP, code_bits
+from ..jobs import run_tool
 from ..ngspice import run_deck
 from ..variant import ROOT, build_dir
 from .sweep import TAIL_FULL, default_sweep_path, load_sweep, oscillates, run_sweep
@@ -254,8 +254,7 @@ def compile_va(va: Path, out: Path | None = None) -> Path:
     va = Path(va).resolve()
     out = Path(out).resolve() if out else va.with_suffix(".osdi")
     out.parent.mkdir(parents=True, exist_ok=True)
-    proc = subprocess.run([shutil.which("openvaf") or "openvaf", str(va), "-o", str(out)], capture_output=True,
-                          text=True)
+    proc = run_tool([shutil.which("openvaf") or "openvaf", str(va), "-o", str(out)], Path(out).parent)   # a queue job
     if proc.returncode != 0 or not out.exists():
         raise RuntimeError(f"openvaf failed on {va}:\n{proc.stdout}{proc.stderr}")
     return out
