@@ -105,21 +105,25 @@ def in_worker() -> bool:
     return True
 
 
-def run(fn, *args):
+TOOL_PRIORITY = 1   # tool runs (Magic, netgen, KLayout, ...) go before decks queued earlier: see run_tool
+
+
+def run(fn, *args, priority: int = 0):
     """Run fn(*args) as one job on the queue and return its result (its exception is raised here).
     fn must be importable by the workers (a module-level function of this package) and its result picklable."""
     if in_worker():          # never wait on the queue from inside a job: run in place
         return fn(*args)
-    return run_all(fn, [args])[0]
+    return run_all(fn, [args], priority)[0]
 
 
-def run_all(fn, arglist: list) -> list:
-    """Run fn(*args) for every args in arglist as jobs on the queue, all submitted at once; results in order."""
+def run_all(fn, arglist: list, priority: int = 0) -> list:
+    """Run fn(*args) for every args in arglist as jobs on the queue, all submitted at once; results in order.
+    Among waiting jobs the scheduler starts the higher priority first, then the earlier submitted."""
     if in_worker():
         return [fn(*a) for a in arglist]
     env = {k: os.environ[k] for k in FORWARD if k in os.environ}
     cl = client()
-    futs = [cl.submit(_with_env, env, fn, *a, pure=False) for a in arglist]
+    futs = [cl.submit(_with_env, env, fn, *a, pure=False, priority=priority) for a in arglist]
     return [f.result() for f in futs]
 
 
@@ -131,8 +135,11 @@ def _with_env(env: dict, fn, *args):
 def run_tool(cmd: list, cwd, env: dict | None = None) -> subprocess.CompletedProcess:
     """One tool run (Magic, KLayout, netgen, OpenROAD, xschem, openvaf) as a job: the command in folder cwd, stdin
     closed, output captured as text, `env` added to the worker's environment; no time limit (a run's work is
-    bounded by its input, not by the machine's load)."""
-    return run(_tool, [str(c) for c in cmd], str(Path(cwd).resolve()), dict(env or {}))
+    bounded by its input, not by the machine's load).
+    Priority TOOL_PRIORITY: `signoff` runs the Monte Carlo (hundreds of decks, queued at once) beside the layout
+    branch (layout -> drc -> lvs -> pex, a few dozen tool runs in sequence); first come, first served held every
+    layout run behind the whole Monte Carlo (measured: the layout stage waited > 9 min for its first Magic run)."""
+    return run(_tool, [str(c) for c in cmd], str(Path(cwd).resolve()), dict(env or {}), priority=TOOL_PRIORITY)
 
 
 def _tool(cmd: list, cwd: str, env: dict | None = None) -> subprocess.CompletedProcess:
