@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from .analysis.run import STARTUP_CORNERS, analyze, fmt_limit
+from .benches.code_step import run_steps
 from .benches.freq import run_codes
 from .benches.startup import run_startup
 from .benches.tail_dac import run_tail_dac
@@ -181,6 +182,8 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
                 for c in plan["tail"]}
         ana = ex.submit(analyze, v, lambda *a: None, fault)
         starts = {c: ex.submit(run_startup, v, c, out / "startup", fault, None, log) for c in plan["startup_tran"]}
+        # settling after a coarse code change (reported in the datasheet, no spec row): the full form only
+        steps = ex.submit(run_steps, v, out / "code_step", log=log) if not (short or fault) else None
         for c, f in band.items():
             band_rows(meas, raw, c, *f.result())
         for (c, mix), f in dnl.items():
@@ -207,6 +210,9 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
                 f"oscillates {st['oscillates']}")
             if not st["oscillates"]:
                 meas["startup_margin"][c] = None
+        if steps is not None:
+            raw["code_step"] = [{k: r[k] for k in ("corner", "from", "to", "step_ppm", "t_10ppm")}
+                                for r in steps.result()]
     meas["tile_area"]["layout"] = tile_area_mm2(v, out / "tile")
     if not fault:   # matching rows are held at the Monte Carlo worst case where `digitunebank mc` has run
         from .mc import mc_worst

@@ -204,3 +204,27 @@ def render_layout(gds: Path, png: Path, lyp: Path | None = None, width: int = 40
     finally:
         script.unlink(missing_ok=True)
         js.unlink(missing_ok=True)
+
+
+def code_step(steps: list | None, band_ppm: float, path: Path):
+    """Frequency after a coarse code change, as the offset from the new code's own figure (ppm) against the time
+    after the switch, one line per step; the settling band shaded."""
+    if not steps:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6, 2.4))
+    for k, r in enumerate(steps):
+        t_sw = r["t_switch"]
+        rows = [w for w in r["rows"] if w["t0"] >= t_sw and w.get("f")]
+        t = np.array([(w["t0"] + w["t1"]) / 2 - t_sw for w in rows]) * 1e9
+        off = np.array([(w["f"] / r["f_final"] - 1) * 1e6 for w in rows])
+        lab = f"{r['corner']} coarse {r['from'][0]} -> {r['to'][0]} ({r['step_ppm'] / 1e4:+.2f} %)"
+        ax.plot(t, off, "o-", ms=2, lw=0.8, color=f"C{k}", label=lab)
+        if r.get("t_10ppm") is not None:
+            ax.axvline(r["t_10ppm"] * 1e9, ls="--", lw=0.6, color=f"C{k}")
+    ax.axhspan(-band_ppm, band_ppm, color="0.85", label=f"+-{band_ppm:g} ppm")
+    ax.set_yscale("symlog", linthresh=band_ppm)
+    ax.set_xlabel("time after the switch (ns), window centres")
+    ax.set_ylabel("f - f(new code) (ppm)")
+    ax.legend(loc="upper right")
+    return _save(fig, path)

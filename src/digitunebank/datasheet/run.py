@@ -36,6 +36,7 @@ COMMANDS = {
     "gds": "digitunebank layout {v} --cell tile",
     "startup_pre": "digitunebank check {v}",
     "startup_post": "digitunebank check {v} --post-layout",
+    "code_step": "digitunebank check {v}",
     "spec": "(specification, committed)",
 }
 DESCR = {
@@ -44,6 +45,7 @@ DESCR = {
     "agreement": "Verilog-A model vs .tran (agreement.json)", "lef": "tile LEF", "gds": "tile GDS",
     "startup_pre": f"start-up waveform {SS_COLD}, pre-layout (.dat)",
     "startup_post": f"start-up waveform {SS_COLD}, post-layout (.dat)", "spec": "spec table",
+    "code_step": "settling after a coarse code change (steps.json)",
 }
 
 
@@ -59,7 +61,8 @@ def default_inputs(v: dict) -> dict:
             "agreement": b / "views" / "agreement.json", "lef": ROOT / "views" / v["name"] / "dtb_dco.lef",
             "gds": b / "tile" / "dtb_dco.gds",
             "startup_pre": _startup_dat(b / "check" / "startup"),
-            "startup_post": _startup_dat(b / "check_post" / "startup")}
+            "startup_post": _startup_dat(b / "check_post" / "startup"),
+            "code_step": b / "check" / "code_step" / "steps.json"}
 
 
 # ---------------------------------------------------------------- formatting
@@ -311,6 +314,29 @@ def _startup_section(a, pre, post, spec, v) -> list:
     return lines
 
 
+def _code_step_section(steps, cmd: str, png_dir: Path, img) -> list:
+    """The row a PLL designer reads: how long the frequency takes to come within the band of the new code's own
+    figure after a coarse step (benches/code_step.py)."""
+    if not steps:
+        return [f"Not run (no `steps.json`; `{cmd}`)."]
+    from ..benches.code_step import PPM
+    ms = lambda t: "not within the run" if t is None else f"{fmt(t * 1e9, 3)} ns"
+    L = [f"A .tran from the operating point at one coarse code; at {fmt(steps[0]['t_switch'] * 1e9, 3)} ns the four "
+         "bit lines of one coarse unit switch (ideal drivers, 10 ps edge). The frequency is read in back-to-back "
+         "windows; the final value is the new code's own figure from the check's frequency bench (an independent "
+         f"deck). Settled: the time after the switch from which every window stays within {PPM:g} ppm of it.", "",
+         f"| corner | coarse | f before (GHz) | f after, final (GHz) | step | first window after the switch | "
+         f"within {PPM:g} ppm after | at the end of the run |", "|---|---|---|---|---|---|---|---|"]
+    for r in steps:
+        L.append(f"| {r['corner']} | {r['from'][0]} -> {r['to'][0]} | {fmt(r['f_start'] / 1e9, 7)} | "
+                 f"{fmt(r['f_final'] / 1e9, 7)} | {fmt(r['step_ppm'] / 1e4, 4)} % | "
+                 f"{r['first_window_ppm']:+.1f} ppm | {ms(r['t_10ppm'])} | {r['end_ppm']:+.1f} ppm |")
+    L += [""] + img(plots.code_step(steps, PPM, png_dir / "code_step.png"), "settling after a code change",
+                    f"Frequency offset from the new code's figure per window after the switch (`{cmd}`); dashed: "
+                    f"settled within {PPM:g} ppm.")
+    return L
+
+
 def _coverage(spec, src) -> list:
     """Spec (row, corner) pairs absent from a measured.json (short form or a row the stage does not measure)."""
     if src is None:
@@ -337,6 +363,7 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
     post = _load_json(inputs.get("post"))
     mc = _load_json(inputs.get("mc"))
     ag = _load_json(inputs.get("agreement"))
+    steps = _load_json(inputs.get("code_step"))
     lef = read_lef_pins(inputs["lef"]) if inputs.get("lef") and Path(inputs["lef"]).exists() else None
     name = v["name"]
     pngs = []
@@ -438,6 +465,7 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
     L += img(plots.startup([(t.replace("`", ""), p, m) for t, p, m in waves], png_dir / "startup_ss_cold.png"),
              "start-up waveform", f"Start-up at the hardest code (all cells on), {SS_COLD}: waveform files "
              + ", ".join(f"`{rel(p)}`" for _, p, _ in waves if p) + "; t90 and amplitude from measured.json.")
+    L += ["", "## Settling after a code change", ""] + _code_step_section(steps, cmd["code_step"], png_dir, img)
     L += ["", "## Monte Carlo", ""] + _mc_section(mc, spec, v, png_dir, pngs, md_dir) + [""]
     # layout
     L += ["## Layout and area", ""]
@@ -461,7 +489,8 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
                      f"(limit {fmt_limit(lim_area['limit'], lim_area['unit'])}, brief: {lim_area['brief']}).")
     # sources
     L += ["", "## Sources", "", "| input | file | written by | state |", "|---|---|---|---|"]
-    for k in ("spec", "analysis", "pre", "post", "mc", "agreement", "lef", "gds", "startup_pre", "startup_post"):
+    for k in ("spec", "analysis", "pre", "post", "mc", "agreement", "lef", "gds", "startup_pre", "startup_post",
+              "code_step"):
         p = inputs.get(k)
         L.append(f"| {DESCR[k]} | `{rel(p)}` | `{cmd[k]}` | {'present' if p and Path(p).exists() else 'absent'} |")
     L += ["", f"PNGs: `{os.path.relpath(png_dir, md_dir)}/` beside this file, written by "
