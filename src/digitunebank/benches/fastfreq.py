@@ -107,7 +107,7 @@ def correct(f: float, coef: list) -> float:
 def run_tran_settled(v: dict, corner_name: str, codes: list, out_dir: Path, fault=None, error_model=False,
                      mixing=None, step=1e-12, log=print) -> list:
     """benches/freq's .tran deck without `uic` (dropped here if freq's deck still has it): ngspice solves the
-    operating point first (with the .ic kick held), so the tail-DAC bias and the switches' floating nodes start
+    operating point first (with the .ic kick held), so the tail-DAC bias and the switches' nodes start
     settled. With `uic` they start at 0 V and are still settling during freq's 8..21 ns window (dco2g4 @ tt,
     coarse 4: core current 2.43 mA there vs 2.95 mA settled, f 2.35075 vs 2.39361 GHz; a uic run measured at
     147..160 ns gives 2.39375 GHz, 2.95 mA; code-to-code steps uneven by several MHz). Same rows as run_codes."""

@@ -15,9 +15,10 @@ SIGNOFF is what the benches run now:
   (measured: mean step 1.9999 ps, none below 1.99 ps after 8 ns), so the closed form applies as it stands. The deck
   prints both (RESULT f, the corrected figure every check uses, and RESULT f_raw).
 * a shorter window with the same centre: the middle `cycles` (12) periods of the reference's 24 (same first skip, so
-  the same centre in periods after t_skip, whatever the frequency); the run ends at 18 ns instead of 21 ns. The
-  frequency still drifts here (the OFF cells' floating switch nodes pump for ~100 ns) and the drift is not linear,
-  so a shorter window at the same centre reads a little above the 24-period average: 12 periods <= 2.3 ppm (ss,
+  the same centre in periods after t_skip, whatever the frequency); the run ends at 18 ns instead of 21 ns. When
+  this was measured the frequency still drifted in the window (the OFF cells' floating switch nodes pumped for
+  ~0.3 ms; the medium cell's bias resistors now hold them, docs/settling.md) and the drift was not linear, so a
+  shorter window at the same centre read a little above the 24-period average: 12 periods <= 2.3 ppm (ss,
   coarse 0, the band top), <= 1.6 ppm at coarse 4 and 8; 6 periods up to 3.0 ppm, and its two end crossings,
   interpolated linearly on the 2 ps grid (jitter ~1.2 fs rms, 0.3 fs at 1 ps), added +-2 ppm from deck to deck.
   Amplitude (max - min over the span) -0.024 % at most, current (averaged over whole periods) <= 0.005 %.
