@@ -35,5 +35,5 @@ gates:
   "method: supply current vs reference": "benches/method.py AI_TOL 0.1 %: the sign-off deck's supply current vs the reference deck's"
   "method: step DNL vs reference": "benches/method.py DNL_TOL 0.001 LSB: step DNL over coarse 3-4-5, sign-off vs reference"
   "method: start-up t90 at 4 ps": "benches/startup.py STEP_T90_TOL 1 %: t90 at the start-up bench's 4 ps step vs a 2 ps run"
-  "settle: frequency vs long run": "benches/settle.agrees: the settled method's frequency within 20 ppm of a 300 ns run started at the settled levels (tests/cases/settle_reference.yaml): 1 Hz past fails, 1 Hz inside passes; today's unsettled bench window fails"
-  "settle: 10 ppm band after a code change": "benches/code_step.settle_time: a sample 10.001 ppm off the final value counts as outside the band, 9.999 ppm inside"
+  "settle: frequency vs long run": "benches/settle.agrees: the check's bench (benches/freq.run_codes, sign-off method) within 20 ppm of a long .tran from the operating point (tests/cases/settle_reference.yaml, same netlist sha256): 1 Hz past fails, 1 Hz inside passes, both signs"
+  "settle: 10 ppm band after a code change": "benches/code_step.settle_time: a sample 10.001 ppm off the final value (the bench figure of the new code) counts as outside the band, 9.999 ppm inside"

@@ -1,86 +1,109 @@
 # The settled frequency's test reference (tests/test_settle.py), written by
-#   python -m digitunebank.benches.settle dco2g4 --part long       (the study: docs/settling.md)
+#   python -m digitunebank.benches.settle dco2g4 --study    (the study: docs/settling.md)
 #   python -m digitunebank.benches.settle dco2g4 --fixture tests/cases/settle_reference.yaml
-# f_ref: mean frequency (Hz, trapezoid-corrected, 2 ps, reltol 1e-4) of a 300 ns .tran whose OFF nodes start
-# at the settled levels, 10 ns windows from 30 ns; ref_spread_ppm: its windows' spread around f_ref;
-# today_f: benches/freq.py's deck as it is (1 ps, .op start, 8 ns skipped), today_ppm its offset from f_ref.
+# netlist_sha256: sha256 of the pre-layout netlist text (netlists.write_dco) the study ran on: a test refuses a
+# reference made for another design. f_ref: mean frequency (Hz, trapezoid-corrected, 2 ps, default tolerances) of a
+# 60 ns .tran from the operating point, 10 ns windows from 20 ns; ref_spread_ppm: its windows'
+# spread around f_ref; bench_f: benches/freq.run_codes (sign-off method) to 1 Hz, bench_ppm its offset from f_ref.
+# steps: `python -m digitunebank.benches.code_step dco2g4` (step/steps.json): f_final is the bench figure of the
+# new code, t_10ppm (s after the switch) the measured time to within 10 ppm of it.
 variant: dco2g4
+netlist_sha256: cbfdc970156543bb0f864f435549abb58de8a45e064085c474dc10a605a74c43
 codes:
 - corner: tt_27_1v80
   code:
   - 0
   - 0
   - 31
-  f_ref: 2653807224.0
+  f_ref: 2649792669.9
   ref_spread_ppm:
-  - -5.22
-  - 4.77
-  today_f: 2649890000.0
-  today_ppm: -1476.1
-  method_f: 2653803327.8
-  method_ppm: -1.47
+  - -1.54
+  - 1.55
+  bench_f: 2649783662.0
+  bench_ppm: -3.4
 - corner: tt_27_1v80
   code:
   - 4
   - 0
   - 31
-  f_ref: 2402056461.7
+  f_ref: 2399765343.4
   ref_spread_ppm:
-  - -1.71
-  - 0.86
-  today_f: 2400170000.0
-  today_ppm: -785.4
-  method_f: 2402052285.7
-  method_ppm: -1.74
+  - -0.39
+  - 0.45
+  bench_f: 2399754712.0
+  bench_ppm: -4.43
 - corner: tt_27_1v80
   code:
   - 8
   - 0
   - 31
-  f_ref: 2205295338.9
+  f_ref: 2204610647.7
   ref_spread_ppm:
-  - -1.41
-  - 2.92
-  today_f: 2204960000.0
-  today_ppm: -152.1
-  method_f: 2205294305.9
-  method_ppm: -0.47
+  - -0.23
+  - 0.31
+  bench_f: 2204613128.0
+  bench_ppm: 1.13
 - corner: ss_125_1v62
   code:
   - 0
   - 0
   - 31
-  f_ref: 2651827684.8
+  f_ref: 2647661087.9
   ref_spread_ppm:
-  - -3.58
-  - 2.92
-  today_f: 2646920000.0
-  today_ppm: -1850.7
-  method_f: 2651820018.9
-  method_ppm: -2.89
+  - -2.35
+  - 2.35
+  bench_f: 2647655366.0
+  bench_ppm: -2.16
 - corner: ss_125_1v62
   code:
   - 4
   - 0
   - 31
-  f_ref: 2398891539.3
+  f_ref: 2396496919.7
   ref_spread_ppm:
-  - -1.5
-  - 1.54
-  today_f: 2396620000.0
-  today_ppm: -946.9
-  method_f: 2398888497.2
-  method_ppm: -1.27
+  - -0.39
+  - 0.38
+  bench_f: 2396495565.0
+  bench_ppm: -0.57
 - corner: ss_125_1v62
   code:
   - 8
   - 0
   - 31
-  f_ref: 2199868390.4
+  f_ref: 2199454771.4
   ref_spread_ppm:
-  - -8.34
-  - 3.51
-  today_f: 2199490000.0
-  today_ppm: -172.0
-  method_f: 2199867668.7
-  method_ppm: -0.33
+  - -0.13
+  - 0.09
+  bench_f: 2199456748.0
+  bench_ppm: 0.9
+steps:
+- corner: tt_27_1v80
+  from:
+  - 4
+  - 0
+  - 31
+  to:
+  - 3
+  - 0
+  - 31
+  f_start: 2399754712.0
+  f_final: 2456025787.2
+  t_10ppm: 2.5000000000000002e-08
+  first_window_ppm: 119.3
+  end_ppm: -2.16
+  t_after: 6.0e-08
+- corner: tt_27_1v80
+  from:
+  - 4
+  - 0
+  - 31
+  to:
+  - 5
+  - 0
+  - 31
+  f_start: 2399754712.0
+  f_final: 2346830479.0
+  t_10ppm: 1.0e-08
+  first_window_ppm: 681.2
+  end_ppm: 0.53
+  t_after: 6.0e-08

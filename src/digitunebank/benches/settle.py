@@ -1,45 +1,48 @@
-"""A settled frequency: start the OFF bank cells' floating switch nodes at their settled levels.
+"""The reported frequency is the settled one (issue 15 item 2): the check's bench against a long run.
 
-Why: an OFF medium cell's switch nodes x, y (between its MIMs and the switch) are held only by two sub-threshold
-bias nfets (gate vdd, source bb = vdd). With the tank swinging, each node swings ~0.4-0.5 V around its mean and the
-bias nfet conducts exponentially more at the bottom of the swing than it leaks back at the top: a peak detector.
-The mean pumps up by ~n Vt ln 2 (~23 mV) per doubling of time, a logarithmic creep, not an exponential approach,
-and stops only where the cycle-averaged current into the node is zero: ~0.1-0.3 ms at tt (docs/settling.md).
-No .tran reaches that; an exponential or Aitken extrapolation of a few windows lands far short of it.
+Why it can be: each OFF medium cell's switch nodes x, y have a bias resistor to bb (= vdd when OFF; cells/medium.py,
+~240 kohm). The operating point puts them at bb, and the tank's swing, coupled through the MIMs, moves their mean
+only by what the sub-threshold bias nfet rectifies against the resistor: the mean settles with tau = R C_node
+(~7 ns), not in ~0.3 ms as the floating nodes before it did (docs/settling.md). So the sign-off bench
+(benches/freq.run_codes: .op start, .ic kick, 8 ns skipped, 12 periods, 2 ps corrected) reads the settled value.
 
-The method (settled_frequency), per (corner, code):
-  A. a 6 ns run with every OFF node started at vdd (the tank kicked by a current pulse, not by .ic on outp/outn,
-     which would displace every node through its MIM) records one OFF cell's x and y over one period;
-  balance: that cell alone, x and y forced to X + their recorded swing at 96 phase points, each an operating point
-     (so only conduction current flows: bias nfets, switch, junctions), swept over X; the cycle average of the
-     current into x (and into y) crosses zero at the settled level. x and y settle apart (the switch's larger
-     source area on the y side leaks more): 4 mV at tt, 27 mV at ss 125 C;
-  B. the frequency run: every OFF x and y node started at its level (less the offset between A's start and the mean
-     A ran at), 18 ns skipped, 10 ns measured; the balance again on B's own swing; run C from there only if B's
-     means sat more than TOL_X from those levels.
-Shown equal to a 300 ns run started at the same levels (flat: the levels are a fixed point of the .tran) in
-docs/settling.md and tests/test_settle.py.
+What the study (`--study`) shows, per corner and code (coarse 0/4/8, medium 0, tail nominal):
+- the bench's figure, as the checks read it;
+- a long reference run of the same deck from the operating point: T_LONG = 60 ns at 2 ps in 10 ns windows
+  (frequency by a least-squares fit through the window's zero crossings, corrected; OFF-node mean over whole
+  periods). The reference is the mean of the windows from REF_FROM = 20 ns (four windows, 20-60 ns): by then the
+  kick's amplitude transient (~10 ns) and the nodes' return from the kick (~3 tau) are over, and four windows
+  average the few-ppm scatter of a single one. Why 60 ns and not longer: ~8 tau of the bias network (a
+  mechanism of that time scale would show as a trend over the windows: reported, the windows' spread and the
+  OFF-node mean per window), and the deck costs 10-12 s CPU per simulated ns on the pre-layout top as measured
+  here (the --report CPU column: 623-745 s per 60 ns run). Longer runs would hunt for a slower mechanism that
+  the resistor leaves no room for; they are a matter of this constant.
+  Why ngspice's default tolerances and not reltol 1e-4 (the floating-node study's choice): 1e-4 was there to stop
+  a numerical leak on nodes held by nothing but pA; a resistor now holds them (a uV/ns leak against a 7 ns
+  tau is nothing). At the default the reference differs from the bench only in its length and its windows.
+- the ppm difference bench vs reference (gate "settle: frequency vs long run", AGREE_PPM).
+Every figure: `python -m digitunebank.benches.settle dco2g4 --study`, tables by `--report`.
 """
 from __future__ import annotations
 
-import math
+import hashlib
+import json
 import re
 from pathlib import Path
 
 import numpy as np
 
 from ..corners import corner
-from ..ngspice import SimError, SimResult, lib_line, run_deck
+from ..ngspice import SimResult, run_deck
 from .freq import code_bits, freq_deck
+from .method import corrected as _corrected
 from .method import echo_precise, precise
 
 BANK_CELL = re.compile(r"dtb_medium(_s\d+)?$")
-STEP = 2e-12             # max step of the settling decks; frequencies corrected for the trapezoid's phase error
-N_PHASE = 96             # phase points of one period in the DC balance
-X_GRID = (1.0, 2.4, 0.002)   # mean levels swept in the DC balance (V)
+STEP = 2e-12             # max step of the windowed decks; frequencies corrected for the trapezoid's phase error
 
 
-# ---- netlist: the bank cells and their floating nodes ----------------------------------------------------------
+# ---- netlist: the bank cells and their switch nodes ------------------------------------------------------------
 
 def _joined(text: str) -> list:
     lines = []
@@ -88,10 +91,9 @@ def bank_cells(netlist: Path, top: str, inst: str = "xdco") -> list:
     return found
 
 
-def floating_nodes(netlist: Path, top: str, bits: dict) -> dict:
-    """{'off_x', 'off_y', 'off', 'on': [nodes]}: the switch nodes of every bank cell by its bit level. x (the MIM to
-    the tank's p side, the switch's drain) and y (n side, the switch's source: its larger source area, as=1.5 ad
-    at nf=4, leaks more) settle apart: 27 mV at ss 125 C, 4 mV at tt."""
+def switch_nodes(netlist: Path, top: str, bits: dict) -> dict:
+    """{'off_x', 'off_y', 'off', 'on': [nodes]}: the switch nodes x (MIM to the tank's p side) and y (n side) of
+    every bank cell, by its bit level."""
     out = {"off_x": [], "off_y": [], "on": []}
     for path, _, bit in bank_cells(netlist, top):
         if bits[bit]:
@@ -103,27 +105,22 @@ def floating_nodes(netlist: Path, top: str, bits: dict) -> dict:
     return out
 
 
-def cell_probe(netlist: Path, sub: str) -> str:
-    """The bank cell's subcircuit with its switch nodes x, y brought out as ports (for the DC balance)."""
-    text = Path(netlist).read_text()
-    m = re.search(rf"^\.SUBCKT {re.escape(sub)}\n((?:\+[^\n]*\n)*)(.*?)^\.ENDS", text, re.M | re.S)
-    if not m:
-        raise SimError(f"{Path(netlist).name}: no subcircuit {sub}")
-    ports = m.group(1).replace("+", " ").split()
-    return f".SUBCKT {sub}_probe {' '.join(ports)} x y\n{m.group(2)}.ENDS\n"
+def netlist_sha256(netlist: Path) -> str:
+    """What a reference was made for: the pre-layout netlist text (netlists.write_dco), hashed."""
+    return hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
 
 
-# ---- decks --------------------------------------------------------------------------------------------------
+# ---- the windowed deck ---------------------------------------------------------------------------------------
 
 def corrected(f: float, h: float = STEP) -> float:
     """Trapezoid at max step h reads low by ~(pi f h)^2/3: the true frequency is tan(pi f h)/(pi h)."""
-    return math.tan(math.pi * f * h) / (math.pi * h)
+    return _corrected(f, h)
 
 
-def window_meas(t_from: float, t_to: float, ncross: int, tag: str, groups: dict, probe: str | None) -> list:
+def window_meas(t_from: float, t_to: float, ncross: int, tag: str, groups: dict) -> list:
     """.control lines for one window: frequency from a least-squares line through the times of its ncross
     successive zero crossings of vd (rising and falling: half periods), amplitude, supply current and each node
-    group's mean (vector v<group>) over the whole periods from the first crossing, and the probe node's swing.
+    group's mean (vector v<group>) over the whole periods from the first crossing.
     Why a fit: one crossing interpolated linearly between 2 ps points is off by up to ~25 fs as the time grid
     slides along the wave; first-to-last crossing over 10 ns then reads windows +-7 ppm apart, the fit ~1 ppm."""
     a, b = f"{t_from:.6g}", f"{t_to:.6g}"
@@ -139,12 +136,8 @@ def window_meas(t_from: float, t_to: float, ncross: int, tag: str, groups: dict,
           f"meas tran i_{tag} avg i(vdd) from=$&t0_{tag} to=$&t1_{tag}", f"let idd_{tag} = -i_{tag}",
           f"echo RESULT idd_{tag} $&idd_{tag}"]
     for g in groups:
-        # over whole periods: x and y swing ~0.5 V in antiphase, a part period biases each by mV
+        # over whole periods: x and y swing in antiphase, a part period would bias each mean by mV
         L += [f"meas tran x{g}_{tag} avg v{g} from=$&t0_{tag} to=$&t1_{tag}", f"echo RESULT x{g}_{tag} $&x{g}_{tag}"]
-    if probe:
-        L += [f"meas tran xhi_{tag} max v({probe}) from={a} to={b}",
-              f"meas tran xlo_{tag} min v({probe}) from={a} to={b}",
-              f"echo RESULT xhi_{tag} $&xhi_{tag}", f"echo RESULT xlo_{tag} $&xlo_{tag}"]
     return L
 
 
@@ -159,43 +152,17 @@ def windows(tstop: float, window: float, t_first: float = 0.0) -> list:
     return [(t_first + k * window, t_first + (k + 1) * window) for k in range(n)]
 
 
-KICK_W = 20e-12          # current-pulse kick width (a fifth of a quarter period at 2.4 GHz)
-KICK_Q = 1e-13           # its charge when no amplitude is known: ~0.2 V differential on ~0.5 pF
-
-
-def kick_line(q: float = KICK_Q) -> str:
-    """An ideal current pulse into outp (out of outn) carrying charge q."""
-    return f"ikick outn outp pulse(0 {q / KICK_W:.6g} 0 1p 1p {KICK_W:.3g} 1)"
-
-
-def kick_charge(amp: float, f: float, l_diff: float, fill: float = 0.9) -> float:
-    """Charge that starts the tank near `fill` x its steady amplitude: q = A C_diff, C_diff = 1 / (w^2 L_diff).
-    Starting near the final amplitude avoids the build-up transient (~7 ppm still in the 8-20 ns window)."""
-    return fill * amp / ((2 * math.pi * f) ** 2 * l_diff)
-
-
-def coil_l(spiral: Path) -> float:
-    """Series inductance of the spiral model between its ends (the lumped model's L elements)."""
-    tot = 0.0
-    for ln in Path(spiral).read_text().splitlines():
-        tok = ln.split()
-        if tok and tok[0][0].lower() == "l":
-            tot += float(tok[-1])
-    return tot
-
-
-def tran_deck(v, corner_name, netlist, spiral, name, code, tstop, wins, ic=None, capture=None, step=STEP,
-              switch=None, groups=None, f_min=2.0e9, kick_q=KICK_Q, options="") -> str:
-    """The frequency bench's deck (benches/freq.freq_deck: same top, drivers) with KLU, a 2 ps step, `wins`
-    measured windows and, optionally: .ic of floating nodes ({node: V}; the tank is then kicked by a current pulse
-    instead of .ic), a capture of one OFF cell's x, y and the tank (wrdata to <deck>.wave), a code change
-    (switch = (t, bits after): a PWL on every bit line that changes, ideal driver, 10 ps edge) and extra node
-    groups to average ({name: [nodes]}; default: off, offx, offy, on)."""
+def tran_deck(v, corner_name, netlist, spiral, name, code, tstop, wins, step=STEP, switch=None, groups=None,
+              f_min=2.0e9) -> str:
+    """The frequency bench's deck (benches/freq.freq_deck: same top, drivers, .op start and .ic kick) with KLU,
+    a 2 ps step, `wins` measured windows and, optionally, a code change (switch = (t, bits after): a PWL on every
+    bit line that changes, ideal driver, 10 ps edge) and node groups to average
+    ({name: [nodes]}; default: off, offx, offy, on)."""
     cc, mc, tc = code
     base = freq_deck(v, corner_name, netlist, spiral, name, cc, mc, tc, step)
-    head = base.split("\n.tran")[0].replace(".options method=trap", f".options method=trap klu {options}".strip())
+    head = base.split("\n.tran")[0].replace(".options method=trap", ".options method=trap klu")
     bits = code_bits(v, cc, mc, tc)
-    nodes = floating_nodes(netlist, name, bits)
+    nodes = switch_nodes(netlist, name, bits)
     if switch:
         ts, after = switch
         vdd = corner(corner_name).vdd
@@ -203,38 +170,19 @@ def tran_deck(v, corner_name, netlist, spiral, name, code, tstop, wins, ic=None,
             b0, b1 = vdd * bits[pin], vdd * after[pin]
             head = re.sub(rf"^v{pin} {pin} 0 \S+$", f"v{pin} {pin} 0 pwl(0 {b0} {ts:.6g} {b0} {ts + 10e-12:.6g} {b1})",
                           head, flags=re.M)
-    if ic is not None:
-        # the bench's kick (.ic on outp/outn) would displace every floating node through its MIM by ~0.1 V x the
-        # divider at t=0 (x down, y up: measured -89/+75 mV); a current pulse across the tank leaves them where set
-        head = re.sub(r"^\.ic v\(outp\).*$", kick_line(kick_q), head, flags=re.M)
-        if ic:
-            head += "\n.ic " + " ".join(f"v({n})={x:.6f}" for n, x in ic.items())
     groups = groups or {k.replace("_", ""): nodes[k] for k in ("off", "off_x", "off_y", "on") if nodes[k]}
-    probe = [nodes["off_x"][0], nodes["off_y"][0]] if nodes["off"] else []
-    save = ["v(outp)", "v(outn)", "i(vdd)"] + [f"v({n})" for n in nodes["off"] + nodes["on"]]
+    save = ["v(outp)", "v(outn)", "i(vdd)"] + sorted({f"v({n})" for ns in groups.values() for n in ns})
     ctl = [f".tran {step:.3g} {tstop:.6g} 0 {step:.3g}", ".control", "save " + " ".join(save), "run",
            "let vd = v(outp) - v(outn)"]
     ctl += [f"let v{g} = (" + " + ".join(f"v({n})" for n in ns) + f") / {len(ns)}" for g, ns in groups.items()]
     for k, w in enumerate(wins):
-        ctl += window_meas(w[0], w[1], crossings_in(w, f_min), f"w{k}", groups, probe[0] if probe else None)
-    if capture is not None and probe:
-        ctl += [f"linearize vd {' '.join(f'v({n})' for n in probe)}",
-                f"wrdata {{wave}} vd {' '.join(f'v({n})' for n in probe)}"]
+        ctl += window_meas(w[0], w[1], crossings_in(w, f_min), f"w{k}", groups)
     ctl += [".endc", ".end"]
     return head + "\n" + "\n".join(ctl) + "\n"
 
 
-# ---- running with CPU time --------------------------------------------------------------------------------
-
-def run_cpu(text: str, path: Path, expect: tuple = ()) -> SimResult:
-    """ngspice.run_deck (a job on the queue) with the deck's {wave} placeholder filled; result.cpu is the ngspice
-    process's own CPU time (user + system, s): the cost figure of this study."""
-    path = Path(path)
-    return run_deck(text.replace("{wave}", path.with_suffix(".wave").name), path, expect)
-
-
 def window_rows(res: SimResult, wins: list, step: float = STEP) -> list:
-    """[{t0, t1, f (corrected), amp, idd, xoff, xon, xlo, xhi}] per window (None where a measure failed)."""
+    """[{t0, t1, f (corrected), amp, idd, x<group>...}] per window (None where a measure failed)."""
     rows = []
     for k, (a, b) in enumerate(wins):
         f = precise(res.values, f"f_w{k}")
@@ -245,409 +193,138 @@ def window_rows(res: SimResult, wins: list, step: float = STEP) -> list:
     return rows
 
 
-# ---- the settled level: DC balance of one OFF cell over one period of its swing ------------------------------
-
-def read_wave(path: Path) -> np.ndarray:
-    """wrdata columns (time, value) pairs -> array [time, vd, x, y] (one time column kept)."""
-    a = np.loadtxt(path)
-    return np.column_stack([a[:, 0]] + [a[:, 2 * k + 1] for k in range(a.shape[1] // 2)])
-
-
-def one_period(wave: np.ndarray, n: int = N_PHASE) -> tuple:
-    """The last full period of the capture (between rising crossings of vd), resampled at n uniform phases:
-    (period s, swing of x around its mean, swing of y around its mean, mean x, mean y)."""
-    t, vd = wave[:, 0], wave[:, 1]
-    up = np.where((vd[:-1] < 0) & (vd[1:] >= 0))[0]
-    if len(up) < 3:
-        raise SimError("capture holds fewer than two periods")
-    ts = [t[i] - vd[i] * (t[i + 1] - t[i]) / (vd[i + 1] - vd[i]) for i in up[-2:]]
-    tt = ts[0] + (ts[1] - ts[0]) * (np.arange(n) + 0.5) / n
-    x = np.interp(tt, t, wave[:, 2])
-    y = np.interp(tt, t, wave[:, 3])
-    return ts[1] - ts[0], x - x.mean(), y - y.mean(), float(x.mean()), float(y.mean())
-
-
-BALANCE = """* DC balance of one OFF bank cell over one period of its swing: {corner}
-{lib}
-.temp {temp}
-{probe}
-vdd vdd 0 {vdd}
-vss vss 0 0
-vb b 0 0
-* p, n: the MIMs block DC; tie them to the tank's DC level (vdd through the spiral's centre tap)
-xc vdd vdd b vdd vss x y {sub}_probe
-vph ph 0 0
-vmean mean 0 {x0}
-bx x 0 v = v(mean) + pwl(v(ph), {pwx})
-by y 0 v = v(mean) + pwl(v(ph), {pwy})
-.dc vph 0 {nlast} 1 vmean {x0} {x1} {dx}
-.control
-run
-wrdata {out} i(bx) i(by)
-.endc
-.end
-"""
-
-
-def balance_deck(corner_name: str, probe: str, sub: str, sx, sy, out: str, grid=X_GRID) -> str:
-    c = corner(corner_name)
-    pw = lambda s: ", ".join(f"{k}, {x:.6f}" for k, x in enumerate(s))
-    return BALANCE.format(corner=corner_name, lib=lib_line(c.process), temp=c.temp_c, probe=probe, vdd=c.vdd,
-                          sub=sub, x0=grid[0], x1=grid[1], dx=grid[2], pwx=pw(sx), pwy=pw(sy), nlast=len(sx) - 1,
-                          out=out)
-
-
-def zero_of(xs, cur) -> float:
-    """Mean level where the averaged current crosses from charging (> 0) to discharging, linear between the two
-    grid points around the crossing."""
-    s = np.sign(cur)
-    k = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    if not len(k):
-        raise SimError(f"no settled level in {xs[0]:.3f}..{xs[-1]:.3f} V (current {cur[0]:.3g}..{cur[-1]:.3g} A)")
-    i = k[0]
-    return float(xs[i] - cur[i] * (xs[i + 1] - xs[i]) / (cur[i + 1] - cur[i]))
-
-
-# ---- the method ---------------------------------------------------------------------------------------------
-
-T_A = 6e-9                   # run A: from the first guess (every OFF node at vdd) until the amplitude has built up
-T_SKIP, T_MEAS = 18e-9, 10e-9   # run B: the tank's amplitude settles with ~4 ns: 8-20 ns read 9-12 ppm low
-TOL_X = 0.5e-3               # run B's mean within this of the settled level: taken as settled (else run C)
-
-
-def settled_level(corner_name: str, netlist: Path, sub: str, wave: Path, out_dir: Path, tag: str,
-                  options: str = "") -> dict:
-    """The settled mean level of the OFF cell's x and y for the swing in `wave` (a capture of a run)."""
-    _, sx, sy, mx, my = one_period(read_wave(wave))
-    out = Path(out_dir)
-    deck = balance_deck(corner_name, cell_probe(netlist, sub), sub, sx, sy, f"balance_{tag}.txt")
-    if options:
-        deck = deck.replace("\n.temp", f"\n.options {options}\n.temp", 1)
-    res = run_cpu(deck, out / f"balance_{tag}.sp")
-    xs = np.arange(X_GRID[0], X_GRID[1] + X_GRID[2] / 2, X_GRID[2])
-    a = np.loadtxt(out / f"balance_{tag}.txt")
-    n = len(sx)
-    ix, iy = a[:, 1].reshape(-1, n).mean(axis=1), a[:, 3].reshape(-1, n).mean(axis=1)
-    xs = xs[:len(ix)]
-    return {"x": zero_of(xs, ix), "y": zero_of(xs, iy), "swing_x": float(np.ptp(sx) / 2),
-            "swing_y": float(np.ptp(sy) / 2), "cpu": res.cpu,
-            "balance": {"levels": xs.tolist(), "current_x": ix.tolist(), "current_y": iy.tolist()}}
-
-
-def node_ic(nodes: dict, lx: float, ly: float) -> dict:
-    return {**{n: lx for n in nodes["off_x"]}, **{n: ly for n in nodes["off_y"]}}
-
-
-def _run(v, corner_name, netlist, spiral, name, code, out, tag, start, tstop, win, nodes, sub):
-    ic = node_ic(nodes, *start)
-    res = run_cpu(tran_deck(v, corner_name, netlist, spiral, name, code, tstop, [win], ic=ic, capture=True),
-                  out / f"settle{tag}.sp")
-    row = window_rows(res, [win])[0]
-    lev = settled_level(corner_name, netlist, sub, out / f"settle{tag}.wave", out, tag)
-    return {"ic": list(start), "mean": [row["xoffx"], row["xoffy"]], "f": row["f"], "amp": row["amp"],
-            "idd": row["idd"], "settled": [lev["x"], lev["y"]], "swing": lev["swing_x"], "cpu": res.cpu + lev["cpu"],
-            "cpu_tran": res.cpu, "balance": lev["balance"], "wave": str(out / f"settle{tag}.wave"), "sub": sub}
-
-
-def off_by(r: dict) -> float:
-    """How far a run's node means sat from the levels its own swing settles at (V, the larger of x and y)."""
-    return max(abs(s - m) for s, m in zip(r["settled"], r["mean"]))
-
-
-def settled_frequency(v, corner_name, netlist, spiral, name, code, out_dir: Path, log=print) -> dict:
-    """The settled frequency of one code (see the module's docstring): run A from every OFF node at vdd, the DC
-    balance on its swing; run B from the settled level (less A's offset between the .ic and the mean it ran at),
-    the balance again; a run C only when B's mean is more than TOL_X from the level B's own swing settles at.
-    out_dir: the netlist's folder (the decks include the netlist and the spiral by name, as benches/freq's do)."""
-    out = Path(out_dir)
-    if out.resolve() != Path(netlist).parent.resolve():
-        raise SimError(f"settled_frequency: decks go beside the netlist ({Path(netlist).parent}), not in {out}")
-    c = corner(corner_name)
-    tagc = f"{corner_name}_c{code[0]}_m{code[1]}_t{code[2]}"
-    bits = code_bits(v, *code)
-    nodes = floating_nodes(netlist, name, bits)
-    if not nodes["off"]:    # every cell ON: nothing floats; the same window from the same kick
-        win = (T_SKIP, T_SKIP + T_MEAS)
-        res = run_cpu(tran_deck(v, corner_name, netlist, spiral, name, code, T_SKIP + T_MEAS + 1e-9, [win], ic={}),
-                      out / f"settleB_{tagc}.sp")
-        row = window_rows(res, [win])[0]
-        log(f"[settle] {tagc}: no OFF cell, f {row['f'] / 1e9:.6f} GHz, CPU {res.cpu:.0f} s")
-        return {"corner": corner_name, "code": list(code), "f": row["f"], "amp": row["amp"], "idd": row["idd"],
-                "level": None, "mean": None, "ic": None, "converged": True, "runs": 1, "cpu": res.cpu,
-                "cpu_tran": res.cpu, "n_off": 0, "trace": []}
-    sub = next(s for p, s, b in bank_cells(netlist, name) if not bits[b])
-    args = (v, corner_name, netlist, spiral, name, code, out)
-    runs = [_run(*args, f"A_{tagc}", (c.vdd, c.vdd), T_A, (T_A - 3e-9, T_A), nodes, sub)]
-    tb = T_SKIP + T_MEAS + 1e-9
-    while True:
-        last = runs[-1]
-        # the .ic that runs at the settled mean: less the offset between the last run's .ic and its mean
-        start = tuple(s - (m - i) for s, m, i in zip(last["settled"], last["mean"], last["ic"]))
-        runs.append(_run(*args, f"{'BCDE'[len(runs) - 1]}_{tagc}", start, tb, (T_SKIP, T_SKIP + T_MEAS), nodes, sub))
-        if off_by(runs[-1]) <= TOL_X or len(runs) == 4:
-            break
-    r = runs[-1]
-    out_row = {"corner": corner_name, "code": list(code), "f": r["f"], "amp": r["amp"], "idd": r["idd"],
-               "level": r["settled"], "mean": r["mean"], "ic": r["ic"], "converged": off_by(r) <= TOL_X,
-               "runs": len(runs), "cpu": sum(x["cpu"] for x in runs), "cpu_tran": sum(x["cpu_tran"] for x in runs),
-               "n_off": len(nodes["off"]), "trace": runs}
-    log(f"[settle] {tagc}: levels x {r['settled'][0]:.4f} y {r['settled'][1]:.4f} V (means {r['mean'][0]:.4f} "
-        f"{r['mean'][1]:.4f}), "
-        f"f {r['f'] / 1e9:.6f} GHz, {len(runs)} runs, CPU {out_row['cpu']:.0f} s")
-    return out_row
-
-
-def long_run(v, corner_name, netlist, spiral, name, code, out_dir: Path, level=None, tstop=300e-9,
-             window=10e-9, tag="", kick_q=KICK_Q, step=STEP, options="") -> dict:
-    """A long run of one code in back-to-back windows: from the operating point (the bench's kick; level None) or
-    with every OFF node started at `level` (current-pulse kick). Returns {rows, cpu}."""
-    bits = code_bits(v, *code)
-    nodes = floating_nodes(netlist, name, bits)
-    ic = node_ic(nodes, *level) if level is not None else None
+def long_run(v, corner_name, netlist, spiral, name, code, out_dir: Path, tstop: float, window: float = 10e-9) -> dict:
+    """One code from the operating point (the bench's .ic kick) in back-to-back windows. Returns {rows, cpu}."""
     wins = windows(tstop, window)
-    deck = tran_deck(v, corner_name, netlist, spiral, name, code, tstop + 1e-9, wins, ic=ic, kick_q=kick_q,
-                     step=step, options=options)
-    kind = "op" if level is None else "settled"
-    res = run_cpu(deck, Path(out_dir) / f"long_{kind}{tag}_{corner_name}_c{code[0]}_m{code[1]}_t{code[2]}.sp")
-    return {"rows": window_rows(res, wins, step), "cpu": res.cpu, "level": level}
+    deck = tran_deck(v, corner_name, netlist, spiral, name, code, tstop + 1e-9, wins)
+    res = run_deck(deck, Path(out_dir) / f"long_{corner_name}_c{code[0]}_m{code[1]}_t{code[2]}.sp")
+    return {"rows": window_rows(res, wins), "cpu": res.cpu}
 
 
-AGREE_PPM = 20.0     # the settled method vs a long run (gate "settle: frequency vs long run")
+AGREE_PPM = 20.0     # the check's bench vs the long run (gate "settle: frequency vs long run")
 
 
 def agrees(f: float, f_ref: float, ppm: float = AGREE_PPM) -> bool:
-    """The settled method's frequency within ppm of the long run's (inclusive)."""
+    """The bench's frequency within ppm of the long run's (inclusive)."""
     return abs(f / f_ref - 1) * 1e6 <= ppm
 
 
-# ---- the study (docs/settling.md): python -m digitunebank.benches.settle dco2g4 --study -----------------------
+# ---- the study (docs/settling.md) ----------------------------------------------------------------------------
 
 STUDY_CORNERS = ("tt_27_1v80", "ss_125_1v62")
-STUDY_CODES = (0, 4, 8)          # coarse codes at medium 0, tail 31
-T_LONG = 300e-9
-REF_OPTIONS = "reltol=1e-4"      # the long reference: at the default reltol a floating node leaks numerically
-                                 # (~2.5 uV/ns at 2 ps, ~8 at 1 ps: Newton tolerance per step); at 1e-4 it holds
-REF_FROM = 30e-9                 # the long reference's frequency: mean of its windows from here (amplitude settled)
+STUDY_CODES = (0, 4, 8)          # coarse codes at medium 0, tail nominal
+T_LONG = 60e-9
+LONG_WINDOW = 10e-9
+REF_FROM = 20e-9                 # the reference: mean of the windows from here (see the module's docstring)
 
 
-def today(v, corner_name, netlist, spiral, name, code, out: Path) -> dict:
-    """The frequency bench as it is (benches/freq.freq_deck: .op start, 0.2 V kick, 8 ns skipped, 1 ps)."""
-    res = run_cpu(freq_deck(v, corner_name, netlist, spiral, name, *code), out / f"today_{corner_name}_c{code[0]}_"
-                  f"m{code[1]}_t{code[2]}.sp", ("f", "amp", "idd"))
-    return {"f": res.values["f"], "amp": res.values["amp"], "idd": res.values["idd"], "cpu": res.cpu}
-
-
-def log_fit(rows: list, t_from: float = 20e-9) -> dict:
-    """Fit the OFF nodes' mean to a + b ln t (the sub-threshold peak detector's creep) and report how well a
-    single exponential would do instead (both least squares over the windows from t_from)."""
-    t = np.array([(r["t0"] + r["t1"]) / 2 for r in rows if r["t0"] >= t_from])
-    x = np.array([r["xoff"] for r in rows if r["t0"] >= t_from])
-    A = np.column_stack([np.ones_like(t), np.log(t)])
-    coef, *_ = np.linalg.lstsq(A, x, rcond=None)
-    rms_log = float(np.sqrt(np.mean((A @ coef - x) ** 2)))
-    best = None
-    for tau in np.geomspace(10e-9, 10e-6, 300):     # x = c + d exp(-t/tau), best tau on a grid
-        B = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
-        cc, *_ = np.linalg.lstsq(B, x, rcond=None)
-        rms = float(np.sqrt(np.mean((B @ cc - x) ** 2)))
-        if best is None or rms < best[0]:
-            best = (rms, tau, float(cc[0]))
-    return {"mv_per_doubling": float(coef[1] * math.log(2) * 1e3), "rms_log_mv": rms_log * 1e3,
-            "rms_exp_mv": best[0] * 1e3, "exp_tau_ns": best[1] * 1e9, "exp_asymptote": best[2]}
-
-
-def study_code(v, corner_name, netlist, spiral, name, code, out: Path, log=print) -> dict:
-    """Today's figure, a long run from the operating point, the method, and a long reference run from the
-    method's start (reltol 1e-4), for one code."""
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(3) as ex:
-        ft = ex.submit(today, v, corner_name, netlist, spiral, name, code, out)
-        fo = ex.submit(long_run, v, corner_name, netlist, spiral, name, code, out, None, T_LONG)
-        m = settled_frequency(v, corner_name, netlist, spiral, name, code, out, log)
-        ref = long_run(v, corner_name, netlist, spiral, name, code, out, m["ic"], T_LONG, options=REF_OPTIONS)
-        t, op = ft.result(), fo.result()
-    fr = [r["f"] for r in ref["rows"] if r["t0"] >= REF_FROM]
+def summarise(corner_name: str, code, bench: dict, long: dict) -> dict:
+    """One study row: the bench's figure against the long run's reference, the windows' spread, the node means."""
+    rows = long["rows"]
+    late = [r for r in rows if r["t0"] >= REF_FROM - 1e-12]
+    fr = [r["f"] for r in late]
     f_ref = float(np.mean(fr))
     ppm = lambda f: (f / f_ref - 1) * 1e6
-    at = lambda rows, t0: next(r for r in rows if abs(r["t0"] - t0) < 1e-12)
-    res = {"corner": corner_name, "code": list(code), "f_ref": f_ref,
-           "ref_spread_ppm": [ppm(min(fr)), ppm(max(fr))], "ref_cpu": ref["cpu"],
-           "ref_level_drift_mv": (ref["rows"][-1]["xoff"] - at(ref["rows"], REF_FROM)["xoff"]) * 1e3,
-           "method": {k: m[k] for k in ("f", "amp", "idd", "level", "ic", "runs", "cpu", "cpu_tran", "n_off")},
-           "method_ppm": ppm(m["f"]), "today": t, "today_ppm": ppm(t["f"]),
-           "op_rows": op["rows"], "ref_rows": ref["rows"], "op_cpu": op["cpu"],
-           "op_end_ppm": ppm(op["rows"][-1]["f"]), "op_60_80_ppm": ppm(np.mean([at(op["rows"], 60e-9)["f"],
-                                                                               at(op["rows"], 70e-9)["f"]])),
-           "op_drift_ppm_per_ns_end": (op["rows"][-1]["f"] - op["rows"][-3]["f"]) / f_ref * 1e6 / 20}
-    if m["n_off"]:
-        res["creep"] = log_fit(op["rows"])
-    log(f"[study] {corner_name} coarse {code[0]}: settled {f_ref / 1e9:.6f} GHz (long ref, spread "
-        f"{res['ref_spread_ppm'][0]:+.1f}..{res['ref_spread_ppm'][1]:+.1f} ppm); method {res['method_ppm']:+.1f} ppm "
-        f"({m['cpu']:.0f} s CPU, {m['runs']} runs); today {res['today_ppm']:+.1f} ppm ({t['cpu']:.0f} s); long from "
-        f".op at {T_LONG * 1e9:.0f} ns {res['op_end_ppm']:+.1f} ppm")
-    return res
+    return {"corner": corner_name, "code": list(code), "f_bench": bench["f_1hz"], "bench_cpu": bench["cpu"],
+            "f_ref": f_ref, "bench_ppm": ppm(bench["f_1hz"]), "ref_spread_ppm": [ppm(min(fr)), ppm(max(fr))],
+            "ref_windows": len(fr), "long_cpu": long["cpu"],
+            "first_window_ppm": ppm(rows[0]["f"]), "second_window_ppm": ppm(rows[1]["f"]),
+            "off_mean_first": rows[0].get("xoff"), "off_mean_ref_span": [late[0].get("xoff"), late[-1].get("xoff")],
+            "rows": rows}
 
 
 def run_study(v, out: Path, corners=STUDY_CORNERS, codes=STUDY_CODES, log=print) -> list:
+    """Every (corner, code): the bench (run_codes) and the long run, all on the job queue at once."""
     from concurrent.futures import ThreadPoolExecutor
 
     from ..netlists import write_dco
+    from .freq import run_codes
     out = Path(out)
-    net, sp, name = write_dco(v, out)
+    net, sp, name = write_dco(v, out / "long")
     tail = v["tail_dac"]["nominal_code"]
-    with ThreadPoolExecutor(len(corners) * len(codes)) as ex:   # ngspice slots bound the parallel runs
-        futs = [ex.submit(study_code, v, c, net, sp, name, (k, 0, tail), out, log) for c in corners for k in codes]
-        rows = [f.result() for f in futs]
-    import json
-    (out / "study.json").write_text(json.dumps(rows, indent=1, default=float))
-    return rows
-
-
-def gmin_probe(v, out: Path, corners=STUDY_CORNERS, gmin: float = 1e-15, log=print) -> dict:
-    """How much of the settled level is ngspice's gmin (1e-12 S across every junction, in .tran as in .op): the
-    balance of each corner's coarse-0 swing again with gmin lowered."""
-    import json
-
-    from ..netlists import write_dco
-    out = Path(out)
-    net, sp, name = write_dco(v, out)
-    res = {}
-    for c in corners:
-        m = settled_frequency(v, c, net, sp, name, (0, 0, v["tail_dac"]["nominal_code"]), out, log)
-        last = m["trace"][-1]
-        low = settled_level(c, net, last["sub"], Path(last["wave"]), out, f"gmin_{c}", f"gmin={gmin:g}")
-        res[c] = {"level": m["level"], "level_low_gmin": [low["x"], low["y"]], "gmin": gmin,
-                  "shift_mv": [(low["x"] - m["level"][0]) * 1e3, (low["y"] - m["level"][1]) * 1e3]}
-        log(f"[gmin] {c} coarse 0: levels x {m['level'][0]:.4f} y {m['level'][1]:.4f} V at gmin 1e-12; at gmin "
-            f"{gmin:g}: {low['x']:.4f} {low['y']:.4f} V ({res[c]['shift_mv'][0]:+.0f} / "
-            f"{res[c]['shift_mv'][1]:+.0f} mV)")
-    (out / "gmin.json").write_text(json.dumps(res, indent=1))
+    todo = [(c, (k, 0, tail)) for c in corners for k in codes]
+    with ThreadPoolExecutor(len(todo) + len(corners)) as ex:    # the job queue bounds the parallel ngspice runs
+        benches = {c: ex.submit(run_codes, v, c, [(k, 0, tail) for k in codes], out / "bench", log=log)
+                   for c in corners}
+        longs = {(c, code): ex.submit(long_run, v, c, net, sp, name, code, out / "long", T_LONG, LONG_WINDOW)
+                 for c, code in todo}
+        b = {c: {r["coarse"]: r for r in f.result()} for c, f in benches.items()}
+        res = []
+        for (c, code), f in longs.items():
+            r = summarise(c, code, b[c][code[0]], f.result())
+            log(f"[study] {c} coarse {code[0]}: bench {r['f_bench'] / 1e9:.6f} GHz, long run {r['f_ref'] / 1e9:.6f} "
+                f"GHz (windows from {REF_FROM * 1e9:.0f} ns {r['ref_spread_ppm'][0]:+.1f}..{r['ref_spread_ppm'][1]:+.1f}"
+                f" ppm): {r['bench_ppm']:+.1f} ppm; CPU bench {r['bench_cpu']:.0f} s, long {r['long_cpu']:.0f} s")
+            res.append(r)
+    payload = {"variant": v["name"], "netlist_sha256": netlist_sha256(net), "t_long": T_LONG,
+               "window": LONG_WINDOW, "ref_from": REF_FROM, "rows": res}
+    (out / "study.json").write_text(json.dumps(payload, indent=1, default=float))
     return res
 
 
-def figures(band: list, dnl: list) -> dict:
-    """The short check's figures from its band-end and DNL-code rows ({f, amp, idd} each), as check.py forms them."""
-    from ..check import monotonic_down, step_dnl
-    fmax, fmin = band[0]["f"], band[1]["f"]
-    d = step_dnl([r["f"] for r in dnl])
-    return {"f_top": fmax, "f_bottom": fmin, "centre": (fmax + fmin) / 2,
-            "tuning_range_pct": 200 * (fmax - fmin) / (fmax + fmin), "current": max(band[0]["idd"], band[1]["idd"]),
-            "amp_top": band[0]["amp"], "amp_bottom": band[1]["amp"], "dnl": d, "dnl_worst": max(d, key=abs),
-            "monotonic": monotonic_down([r["f"] for r in dnl]), "dnl_f": [r["f"] for r in dnl]}
-
-
-def check_compare(v, out: Path, corners=STUDY_CORNERS, log=print) -> dict:
-    """The short check's band-end codes (plain netlist) and step-DNL codes (error model, bit mixing) at each corner,
-    today's bench vs the settled method: every figure both ways, with CPU."""
-    from concurrent.futures import ThreadPoolExecutor
-
-    from ..check import TAIL_MAX
-    from ..netlists import write_dco
-    out = Path(out)
-    nc, nm = v["tuning_dac"]["coarse_units"], v["tuning_dac"]["medium_cells"]
-    nets = {"band": write_dco(v, out / "band"), "dnl": write_dco(v, out / "dnl", None, True, True)}
-    codes = {"band": [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)],
-             "dnl": [(k, 0, TAIL_MAX) for k in range(max(0, nc // 2 - 2), min(nc, nc // 2 + 3) + 1)]}
-    jobs = {}
-    with ThreadPoolExecutor(32) as ex:     # ngspice slots bound the parallel runs
-        for c in corners:
-            for b, (net, sp, name) in nets.items():
-                for code in codes[b]:
-                    d = out / b
-                    jobs[(c, b, code, "today")] = ex.submit(today, v, c, net, sp, name, code, d)
-                    jobs[(c, b, code, "settled")] = ex.submit(settled_frequency, v, c, net, sp, name, code, d,
-                                                              lambda *a: None)
-        res = {k: f.result() for k, f in jobs.items()}
-    table = {}
-    for c in corners:
-        for way in ("today", "settled"):
-            rows = {b: [res[(c, b, code, way)] for code in codes[b]] for b in codes}
-            fig = figures(rows["band"], rows["dnl"])
-            fig["cpu"] = sum(r["cpu"] for r in rows["band"] + rows["dnl"])
-            table[f"{c}/{way}"] = fig
-        t, s = table[f"{c}/today"], table[f"{c}/settled"]
-        log(f"[check-compare] {c}: top {t['f_top'] / 1e9:.5f} -> {s['f_top'] / 1e9:.5f} GHz "
-            f"({(s['f_top'] / t['f_top'] - 1) * 1e6:+.0f} ppm), bottom {t['f_bottom'] / 1e9:.5f} -> "
-            f"{s['f_bottom'] / 1e9:.5f} ({(s['f_bottom'] / t['f_bottom'] - 1) * 1e6:+.0f} ppm), range "
-            f"{t['tuning_range_pct']:.3f} -> {s['tuning_range_pct']:.3f} %, DNL {t['dnl_worst']:+.4f} -> "
-            f"{s['dnl_worst']:+.4f}, current {t['current'] * 1e3:.4f} -> {s['current'] * 1e3:.4f} mA, "
-            f"CPU {t['cpu']:.0f} -> {s['cpu']:.0f} s")
-    import json
-    (out / "check_compare.json").write_text(json.dumps({"codes": codes, "table": table}, indent=1, default=float))
-    return table
-
-
 def report(out: Path) -> str:
-    """The tables of docs/settling.md from the study's JSON files (whichever parts have run)."""
-    import json
+    """The tables of docs/settling.md from study.json and step/steps.json (whichever have run)."""
     out, L = Path(out), []
     pp = lambda x: f"{x:+.1f}"
-    if (out / "long" / "study.json").exists():
-        rows = json.loads((out / "long" / "study.json").read_text())
-        L += ["| corner | coarse | OFF nodes | settled f (long ref) GHz | ref spread ppm | method ppm | method runs, "
-              "CPU s | today ppm, CPU s | .op start: 60-80 ns ppm | 290-300 ns ppm | drift at 300 ns ppm/ns | "
-              "levels x / y V | creep mV/doubling | exp fit: asymptote V, tau ns |", "|" + "---|" * 14]
-        for r in rows:
-            m, cr = r["method"], r.get("creep")
-            lev = "-" if m["level"] is None else f"{m['level'][0]:.4f} / {m['level'][1]:.4f}"
-            crs = "-" if not cr else f"{cr['mv_per_doubling']:.1f}"
-            exs = "-" if not cr else f"{cr['exp_asymptote']:.3f}, {cr['exp_tau_ns']:.0f}"
-            L.append(f"| {r['corner']} | {r['code'][0]} | {m['n_off']} | {r['f_ref'] / 1e9:.6f} | "
-                     f"{pp(r['ref_spread_ppm'][0])}..{pp(r['ref_spread_ppm'][1])} | {pp(r['method_ppm'])} | "
-                     f"{m['runs']}, {m['cpu']:.0f} | {pp(r['today_ppm'])}, {r['today']['cpu']:.0f} | "
-                     f"{pp(r['op_60_80_ppm'])} | {pp(r['op_end_ppm'])} | {r['op_drift_ppm_per_ns_end']:.2f} | {lev} | "
-                     f"{crs} | {exs} |")
-        L.append("")
-    if (out / "check" / "check_compare.json").exists():
-        t = json.loads((out / "check" / "check_compare.json").read_text())["table"]
-        L += ["| corner | figure | today | settled | moved |", "|---|---|---|---|---|"]
-        for c in sorted({k.split("/")[0] for k in t}):
-            a, b = t[f"{c}/today"], t[f"{c}/settled"]
-            ppm = lambda k: f"{(b[k] / a[k] - 1) * 1e6:+.0f} ppm"
-            L += [f"| {c} | top of band (all off) GHz | {a['f_top'] / 1e9:.6f} | {b['f_top'] / 1e9:.6f} | "
-                  f"{ppm('f_top')} |",
-                  f"| {c} | bottom (all on) GHz | {a['f_bottom'] / 1e9:.6f} | {b['f_bottom'] / 1e9:.6f} | "
-                  f"{ppm('f_bottom')} |",
-                  f"| {c} | centre GHz | {a['centre'] / 1e9:.6f} | {b['centre'] / 1e9:.6f} | {ppm('centre')} |",
-                  f"| {c} | tuning range % | {a['tuning_range_pct']:.4f} | {b['tuning_range_pct']:.4f} | "
-                  f"{b['tuning_range_pct'] - a['tuning_range_pct']:+.4f} points |",
-                  f"| {c} | step DNL worst (LSB) | {a['dnl_worst']:+.4f} | {b['dnl_worst']:+.4f} | "
-                  f"{b['dnl_worst'] - a['dnl_worst']:+.4f} |",
-                  f"| {c} | step DNL per step | {' '.join(f'{x:+.4f}' for x in a['dnl'])} | "
-                  f"{' '.join(f'{x:+.4f}' for x in b['dnl'])} | |",
-                  f"| {c} | monotonic | {a['monotonic']} | {b['monotonic']} | |",
-                  f"| {c} | core current mA | {a['current'] * 1e3:.4f} | {b['current'] * 1e3:.4f} | "
-                  f"{(b['current'] / a['current'] - 1) * 100:+.3f} % |",
-                  f"| {c} | amplitude top / bottom V | {a['amp_top']:.4f} / {a['amp_bottom']:.4f} | "
-                  f"{b['amp_top']:.4f} / {b['amp_bottom']:.4f} | {(b['amp_top'] / a['amp_top'] - 1) * 100:+.2f} / "
-                  f"{(b['amp_bottom'] / a['amp_bottom'] - 1) * 100:+.2f} % |",
-                  f"| {c} | CPU s (8 codes) | {a['cpu']:.0f} | {b['cpu']:.0f} | x{b['cpu'] / a['cpu']:.2f} |"]
+    if (out / "study.json").exists():
+        s = json.loads((out / "study.json").read_text())
+        L += [f"Long run: {s['t_long'] * 1e9:.0f} ns from the operating point, ngspice's default tolerances, 2 ps, "
+              f"{s['window'] * 1e9:.0f} ns windows, reference = mean of the windows from {s['ref_from'] * 1e9:.0f} ns.",
+              "", "| corner | coarse | bench (run_codes) GHz | long-run reference GHz | bench vs reference ppm | "
+              f"windows from {s['ref_from'] * 1e9:.0f} ns: spread ppm | 0-10 ns / 10-20 ns window ppm | CPU s bench / long |",
+              "|" + "---|" * 8]
+        for r in s["rows"]:
+            L.append(f"| {r['corner']} | {r['code'][0]} | {r['f_bench'] / 1e9:.6f} | {r['f_ref'] / 1e9:.6f} | "
+                     f"{pp(r['bench_ppm'])} | {pp(r['ref_spread_ppm'][0])}..{pp(r['ref_spread_ppm'][1])} | "
+                     f"{pp(r['first_window_ppm'])} / {pp(r['second_window_ppm'])} | {r['bench_cpu']:.0f} / "
+                     f"{r['long_cpu']:.0f} |")
+        L += ["", "OFF-node mean (V, all OFF x and y nodes, whole periods of each window) and the window's frequency "
+              "(ppm from the reference) vs time:", ""]
+        t_cols = [r["t0"] for r in s["rows"][0]["rows"]]
+        L += ["| corner | coarse | " + " | ".join(f"{t * 1e9:.0f}-{(t + s['window']) * 1e9:.0f} ns" for t in t_cols) + " |",
+              "|" + "---|" * (2 + len(t_cols))]
+        for r in s["rows"]:
+            cells = []
+            for w in r["rows"]:
+                x = "-" if w.get("xoff") is None else f"{w['xoff']:.4f}"
+                cells.append(f"{x} ({pp((w['f'] / r['f_ref'] - 1) * 1e6)})")
+            L.append(f"| {r['corner']} | {r['code'][0]} | " + " | ".join(cells) + " |")
         L.append("")
     if (out / "step" / "steps.json").exists():
-        rows = json.loads((out / "step" / "steps.json").read_text())
-        fmt = lambda x: "not within the deck" if x is None else f"{x * 1e9:.1f} ns" if x < 1e-6 else f"{x * 1e6:.0f} us"
-        L += ["| step | f before -> final (method) GHz | step ppm | 30-35 ns / 35-40 ns ppm | at 300 ns ppm | within "
-              "10 ppm (.tran) | within 10 ppm (with node model) | model final vs method ppm | node C fF, "
-              "ppm/mV per node |", "|" + "---|" * 9]
-        for r in rows:
-            L.append(f"| {r['corner']} coarse {r['from'][0]} -> {r['to'][0]} | {r['f_start'] / 1e9:.6f} -> "
-                     f"{r['f_final'] / 1e9:.6f} | {r['step_ppm']:+.0f} | {pp(r['first_window_ppm'])} / "
-                     f"{pp(r.get('second_window_ppm', float('nan')))} | "
-                     f"{pp(r['tran_end_ppm'])} | {fmt(r['t_10ppm_tran'])} | {fmt(r['t_10ppm_model'])} | "
-                     f"{pp(r['model_residual_ppm'])} | {r['C_node'] * 1e15:.1f}, {r['S_node_ppm_per_mv']:.4f} |")
-        L.append("")
-        for r in rows:
-            L.append(f"{r['corner']} coarse {r['from'][0]} -> {r['to'][0]}, offset from the final value (ppm) at: " +
-                     ", ".join(f"{t * 1e6:.3g} us {((f / r['f_final']) - 1) * 1e6:+.1f}"
-                               for t, f in list(zip(r["model"]["t"], r["model"]["f"]))[::10]))
-        L.append("")
-    if (out / "gmin" / "gmin.json").exists():
-        g = json.loads((out / "gmin" / "gmin.json").read_text())
-        L += ["| corner (coarse 0) | levels x / y at gmin 1e-12 V | at gmin 1e-15 V | shift mV |", "|---|---|---|---|"]
-        for c, r in g.items():
-            L.append(f"| {c} | {r['level'][0]:.4f} / {r['level'][1]:.4f} | {r['level_low_gmin'][0]:.4f} / "
-                     f"{r['level_low_gmin'][1]:.4f} | {r['shift_mv'][0]:+.0f} / {r['shift_mv'][1]:+.0f} |")
+        from .code_step import report_steps
+        L += report_steps(json.loads((out / "step" / "steps.json").read_text()))
     return "\n".join(L)
+
+
+FIXTURE_HEAD = """# The settled frequency's test reference (tests/test_settle.py), written by
+#   python -m digitunebank.benches.settle {variant} --study    (the study: docs/settling.md)
+#   python -m digitunebank.benches.settle {variant} --fixture tests/cases/settle_reference.yaml
+# netlist_sha256: sha256 of the pre-layout netlist text (netlists.write_dco) the study ran on: a test refuses a
+# reference made for another design. f_ref: mean frequency (Hz, trapezoid-corrected, 2 ps, default tolerances) of a
+# {tlong:.0f} ns .tran from the operating point, 10 ns windows from {ref_from:.0f} ns; ref_spread_ppm: its windows'
+# spread around f_ref; bench_f: benches/freq.run_codes (sign-off method) to 1 Hz, bench_ppm its offset from f_ref.
+# steps: `python -m digitunebank.benches.code_step {variant}` (step/steps.json): f_final is the bench figure of the
+# new code, t_10ppm (s after the switch) the measured time to within 10 ppm of it.
+"""
+
+
+def write_reference(v, study_json: Path, path: Path, steps_json: Path | None = None):
+    """The test reference from study.json and, when given, the code steps (step/steps.json): the live code-step test
+    takes its final value and its settling-time bound from the measured step."""
+    import yaml
+    s = json.loads(Path(study_json).read_text())
+    keep = [{"corner": r["corner"], "code": r["code"], "f_ref": round(r["f_ref"], 1),
+             "ref_spread_ppm": [round(x, 2) for x in r["ref_spread_ppm"]], "bench_f": round(r["f_bench"], 1),
+             "bench_ppm": round(r["bench_ppm"], 2)} for r in s["rows"]]
+    ref = {"variant": s["variant"], "netlist_sha256": s["netlist_sha256"], "codes": keep}
+    if steps_json is not None and Path(steps_json).exists():
+        ref["steps"] = [{"corner": r["corner"], "from": r["from"], "to": r["to"], "f_start": round(r["f_start"], 1),
+                         "f_final": round(r["f_final"], 1), "t_10ppm": r["t_10ppm"],
+                         "first_window_ppm": round(r["first_window_ppm"], 1), "end_ppm": round(r["end_ppm"], 2),
+                         "t_after": r["t_after"]} for r in json.loads(Path(steps_json).read_text())]
+    text = FIXTURE_HEAD.format(variant=v["name"], tlong=s["t_long"] * 1e9, ref_from=s["ref_from"] * 1e9)
+    path.write_text(text + yaml.safe_dump(ref, sort_keys=False))
+    print(f"[settle] wrote {path}")
 
 
 def main(argv=None) -> int:
@@ -657,55 +334,21 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m digitunebank.benches.settle",
                                  description="the settled frequency: the study behind docs/settling.md")
     ap.add_argument("variant")
-    ap.add_argument("--study", action="store_true", help="every part below")
-    ap.add_argument("--part", action="append", choices=("long", "check", "step", "gmin"),
-                    help="run only these parts")
+    ap.add_argument("--study", action="store_true", help="the bench vs long runs (writes study.json)")
     ap.add_argument("--report", action="store_true", help="print the tables of docs/settling.md from the JSONs")
-    ap.add_argument("--fixture", help="write the test reference (tests/cases/settle_reference.yaml) from the "
-                                      "long part's study.json")
+    ap.add_argument("--fixture", help="write the test reference (tests/cases/settle_reference.yaml) from study.json")
     a = ap.parse_args(argv)
+    if not (a.study or a.report or a.fixture):
+        ap.error("give --study, --report or --fixture")
     v = load_variant(a.variant)
-    parts = a.part or (["long", "check", "step", "gmin"] if a.study else [])
-    if not parts and not a.fixture and not a.report:
-        ap.error("give --study, --part, --report or --fixture")
     out = build_dir(v) / "settle"
-    if "long" in parts:
-        run_study(v, out / "long")
-    if "check" in parts:
-        check_compare(v, out / "check")
-    if "step" in parts:
-        from .code_step import run_steps
-        run_steps(v, out / "step")
-    if "gmin" in parts:
-        gmin_probe(v, out / "gmin")
+    if a.study:
+        run_study(v, out)
     if a.fixture:
-        write_reference(v, out / "long" / "study.json", Path(a.fixture))
+        write_reference(v, out / "study.json", Path(a.fixture), out / "step" / "steps.json")
     if a.report:
         print(report(out))
     return 0
-
-
-FIXTURE_HEAD = """# The settled frequency's test reference (tests/test_settle.py), written by
-#   python -m digitunebank.benches.settle {variant} --part long       (the study: docs/settling.md)
-#   python -m digitunebank.benches.settle {variant} --fixture tests/cases/settle_reference.yaml
-# f_ref: mean frequency (Hz, trapezoid-corrected, 2 ps, reltol 1e-4) of a {tlong:.0f} ns .tran whose OFF nodes start
-# at the settled levels, 10 ns windows from {ref_from:.0f} ns; ref_spread_ppm: its windows' spread around f_ref;
-# today_f: benches/freq.py's deck as it is (1 ps, .op start, 8 ns skipped), today_ppm its offset from f_ref.
-"""
-
-
-def write_reference(v, study_json: Path, path: Path):
-    import json
-
-    import yaml
-    rows = json.loads(Path(study_json).read_text())
-    keep = [{"corner": r["corner"], "code": r["code"], "f_ref": round(r["f_ref"], 1),
-             "ref_spread_ppm": [round(x, 2) for x in r["ref_spread_ppm"]], "today_f": r["today"]["f"],
-             "today_ppm": round(r["today_ppm"], 1), "method_f": round(r["method"]["f"], 1),
-             "method_ppm": round(r["method_ppm"], 2)} for r in rows]
-    text = FIXTURE_HEAD.format(variant=v["name"], tlong=T_LONG * 1e9, ref_from=REF_FROM * 1e9)
-    path.write_text(text + yaml.safe_dump({"variant": v["name"], "codes": keep}, sort_keys=False))
-    print(f"[settle] wrote {path}")
 
 
 if __name__ == "__main__":

@@ -1,215 +1,151 @@
 # A settled frequency (issue 15, item 2)
 
 Commands (each figure below comes from one of them; all write under `build/dco2g4/settle/`):
-- `python -m digitunebank.benches.settle dco2g4 --study` runs every part; `--part long|check|step|gmin` one part;
-  `--report` prints the tables below from the parts' JSON files (`long/study.json`, `check/check_compare.json`,
-  `step/steps.json`, `gmin/gmin.json`); `--fixture tests/cases/settle_reference.yaml` writes the test reference
-  from `long/study.json`.
-- `python -m digitunebank.benches.code_step dco2g4` runs the code-change part alone.
-- `pytest tests/test_settle.py` holds the method against the reference (gate "settle: frequency vs long run").
+- `python -m digitunebank.benches.settle dco2g4 --study`: the check's bench against a long run, per corner and
+  code (`study.json`);
+- `python -m digitunebank.benches.code_step dco2g4`: settling after a coarse code change (`step/steps.json`);
+- `python -m digitunebank.benches.settle dco2g4 --report` prints the tables below from those two files (pasted
+  here as printed); `--fixture tests/cases/settle_reference.yaml` writes the test reference from them;
+- `pytest tests/test_settle.py` holds the bench to the reference (gate "settle: frequency vs long run") and runs
+  one code step live (gate "settle: 10 ppm band after a code change").
 
-All .tran here: the pre-layout DCO top of `benches/freq.py` (same netlist, ideal supplies and code drivers),
-`.options klu`, trapezoid at 2 ps maximum step with the frequency corrected as f = tan(pi f h)/(pi h), h = 2 ps
-(the issue measured this within 7 ppm of 1 ps). One ngspice thread per run, two runs at a time. CPU is user +
-system time of each ngspice process (`os.wait4`), model loading (~5 s) included. "Today" is `benches/freq.freq_deck` as it is
-(.op start, 0.2 V `.ic` kick, 8 ns skipped, 12 ns measured, 1 ps).
+All decks: the pre-layout DCO top of `benches/freq.py` (same netlist, ideal supplies and code drivers, `.op` start
+with the bench's `.ic` kick), `.options klu`, trapezoid at 2 ps with the frequency corrected as
+f = tan(pi f h)/(pi h), ngspice's default tolerances. The windowed decks (`settle.tran_deck`) read the frequency
+of each window by a least-squares line through its zero crossings and print it to 1 Hz (MHz + Hz); node means are
+taken over whole periods. CPU is the ngspice process's own (user + system), measured while a full sign-off flow ran
+on the same 8 cores (with it, 10-12 s CPU per simulated ns on this top: 623-745 s per 60 ns long run, ~790 s per
+75 ns step deck, 184-216 s per 18 ns bench deck).
 
-## What the floating nodes do
+## Why the resistor (before / now)
 
-An OFF medium cell's switch nodes x (MIM to outp, the switch's drain) and y (MIM to outn, its source) are held by
-one bias nfet each (gate vdd, source bb = vdd when OFF). The tank's swing couples through the MIM: x swings
-~0.5 V (tt) around its mean, its bottom below vdd - Vth, its top above vdd. The bias nfet conducts exponentially
-more at the bottom than the node leaks at the top: a peak detector. So the mean pumps up, by about n Vt ln 2 per
-doubling of time (fit: the "creep" column of table 1, 20-30 mV per doubling), a logarithmic creep. Higher mean,
-smaller switch junction capacitance, higher frequency (~0.065 ppm/mV per node at tt coarse 3-5, table 3; 72 nodes
-float at coarse 0).
+Before (branch state up to 0c81087, the floating-node study of this file's previous version): an OFF medium cell's
+switch nodes x, y were held only by a sub-threshold bias nfet to bb. The tank's swing, coupled through the MIMs,
+made that nfet a peak detector: the node mean pumped up logarithmically (20-30 mV per doubling of time) for
+~0.1-0.3 ms, to a level set at tt by junction leakage and ngspice's gmin. So the check's bench, which reads the
+frequency at 8-20 ns, read low wherever cells were OFF: before, at tt coarse 0 / 4 / 8, -1476 / -785 / -152 ppm
+against a settled 300 ns run (ss 125 C: -1851 / -947 / -172 ppm), and after a coarse code change the frequency
+needed ~0.2-0.3 ms (node model beyond the .tran) to come within 10 ppm. A settled method (a one-cell DC balance of
+the averaged node current, nodes started there) matched the long run but cost 1.6x the CPU and depended on gmin.
 
-It stops where the cycle-averaged conduction current into the node is zero. That level is computed directly
-(`settle.settled_level`): one OFF cell alone, x and y forced to X + their recorded swing at 96 phase points of one
-period, each point a DC operating point (only conduction current: bias nfets, switch, junctions; no capacitive
-current), swept over X; the zero of the average is the level. The same averaged current drives the .tran's
-creep: on the code-change run below, dX/dt of the switched-OFF nodes over 50-300 ns equals it for one node
-capacitance, C = 26.6 fF (table 3), and the node model built on it lands on the method's independent final
-frequency within 2.6 / 6.2 ppm.
+Now (h-bias, `cells/medium.py`): each node also has a bias resistor to bb (res_xhigh_po_0p35, 3 x 10 um in series,
+~240 kohm). It holds an OFF node at bb = vdd (tau = R C_node, ~7 ns); the nfet's rectification only pulls the mean
+a fraction of a mV below it. The operating point is the settled state: the floating-node machinery (DC balance,
+node .ic starts, gmin probe, creep fits, node model) is gone from `benches/settle.py` and `benches/code_step.py`.
 
-Consequences, measured:
-- No .tran from the operating point settles: at 300 ns the frequency still rises 0.05-0.8 ppm/ns and sits 94-970
-  ppm (tt) and 95-1000 ppm (ss 125 C) below the settled value (table 1).
-- An exponential fit of the node's mean over 20-300 ns (the "Aitken / fitted asymptote" idea) follows the 300 ns
-  (time constant 100-140 ns) but its asymptote lies 0.19-0.20 V (tt) and 0.14-0.15 V (ss 125 C) below the settled
-  levels (table 1, last column, against the levels): at ~0.065 ppm/mV per node (table 3) that is ~900 ppm short
-  of the settled frequency at tt coarse 0 (72 nodes x 0.065 ppm/mV x 198 mV).
-- x and y settle apart: the switch's source (y side) has 1.5x the drain's diffusion area (nf = 4: as = 3, ad = 2
-  finger widths x 0.29 µm) and leaks more: 4-10 mV apart at tt, 28-32 mV at ss 125 C (table 1). Starting both at
-  one level leaves them drifting apart.
-- The bench's `.ic v(outp)=vdd+0.1 v(outn)=vdd-0.1` kick displaces every floating node through its MIM at t = 0
-  (by about 0.1 V times the MIM divider, x down and y up): a settled start needs a kick that leaves them alone. The
-  settled decks kick with an ideal current pulse across the tank (`settle.kick_line`, 0.1 pC in 20 ps).
-- After the kick the tank's amplitude settles over ~10-20 ns: on the long reference runs (settled start) the
-  10-20 ns window reads -1.2 to -8.2 ppm from the reference at five of six codes, the 20-30 ns window within
-  0.5 ppm (`long/study.json`, ref_rows). The settled run skips 18 ns and measures 10 ns.
-- `echo $&f` prints 6 significant digits: today's bench reports the frequency in 10 kHz steps (~4 ppm at
-  2.4 GHz). The settling decks print MHz and the Hz remainder apart (`settle.echo_precise`).
-- A zero crossing interpolated linearly between 2 ps points carries an error that changes as the time grid slides
-  along the wave. The settling decks fit a line through all crossings of a window (`settle.window_meas`) rather than
-  take the first and the last; 10 ns windows at 2 ps still scatter by table 1's "ref spread" (up to -8.3 / +4.8
-  ppm around the mean of 27 windows), 5 ns windows by about +-5 ppm (table 4's runs).
-- At ngspice's default tolerances a floating node leaks numerically (a few µV/ns on a settled start, more at 1 ps
-  than at 2 ps: the Newton tolerance per step; seen while building this, not a reported figure). With
-  `.options reltol=1e-4` the long references' node means hold to 0.01 mV over 300 ns (table 1's runs,
-  ref_level_drift_mv in `long/study.json`). The 29 ns runs of the method keep the default; the long references
-  and the code-change decks use reltol 1e-4.
-- At tt the settled level is set by ngspice's `gmin` (1e-12 S across every junction, in .tran as in .op): with
-  gmin 1e-15 the balance puts it 165-174 mV higher (table 5). At ss 125 C the junctions leak more and gmin moves it
-  2-3 mV. So at tt the deck's settled frequency is the simulator's; silicon's floating nodes would climb further
-  (~+0.06 ppm/mV per node) and for longer. This is a property of the bias scheme, not of the method.
+## The check's bench against a long run (table 1, 2)
 
-## The method and its error against a long run (table 1)
+`settle.run_study`: per corner (tt_27_1v80, ss_125_1v62) and coarse code 0 / 4 / 8 (medium 0, tail 31), the bench
+figure as the checks read it (`benches/freq.run_codes`, sign-off method) and a 60 ns run of the same deck from the
+operating point in 10 ns windows; the reference is the mean of the windows from 20 ns (why these lengths and not
+200 ns: the docstring of `benches/settle.py`; in short ~8 tau of the bias network at 10-12 s CPU per ns).
+The tables below are in the order `--report` prints them: table 1 the bench against the long run, table 2 the
+OFF-node mean and the frequency per window of the long runs, table 3 the code steps, table 4 their windows.
 
-`settle.settled_frequency(v, corner, netlist, spiral, name, code, out_dir)`:
-1. run A: 6 ns with every OFF node started at vdd (current-pulse kick), one OFF cell's x, y and vd captured;
-2. the DC balance on A's swing: levels L_x, L_y;
-3. run B: every OFF x node started at L_x, y at L_y (less the offset between A's start and the mean A ran at),
-   18 ns skipped, 10 ns measured (frequency, amplitude, current, node means over whole periods), captured;
-4. the balance on B's swing; if B's means sat more than 0.5 mV from those levels, run C from them (at most D).
-Cost: 54-82 s CPU per code, of it 40-63 s in the .tran runs, the rest the balances (mostly model loading);
-2 runs at one code, 3 at five (table 1; `long/study.json` method.cpu, cpu_tran).
-
-The reference ("long ref"): a 300 ns .tran started at the method's final .ic (reltol 1e-4), 10 ns windows, the mean
-of the windows from 30 ns. Its node means hold to +-0.01 mV over 300 ns: the levels are a fixed point of the .tran.
-
-Table 1 (`--part long`, `--report`):
-
-| corner | coarse | OFF nodes | settled f (long ref) GHz | ref spread ppm | method ppm | method runs, CPU s | today ppm, CPU s | .op start: 60-80 ns ppm | 290-300 ns ppm | drift at 300 ns ppm/ns | levels x / y V | creep mV/doubling | exp fit: asymptote V, tau ns |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27_1v80 | 0 | 72 | 2.653807 | -5.2..+4.8 | -1.5 | 2, 54 | -1476.1, 36 | -1224.3 | -970.5 | 0.65 | 1.8132 / 1.8088 | 25.7 | 1.613, 101 |
-| tt_27_1v80 | 4 | 40 | 2.402056 | -1.7..+0.9 | -1.7 | 3, 82 | -785.4, 36 | -638.1 | -509.3 | 0.21 | 1.7710 / 1.7622 | 23.6 | 1.570, 108 |
-| tt_27_1v80 | 8 | 8 | 2.205295 | -1.4..+2.9 | -0.5 | 3, 77 | -152.1, 44 | -115.5 | -93.8 | 0.05 | 1.7218 / 1.7116 | 20.0 | 1.524, 124 |
-| ss_125_1v62 | 0 | 72 | 2.651828 | -3.6..+2.9 | -2.9 | 3, 62 | -1850.7, 37 | -1405.8 | -999.1 | 0.82 | 1.5656 / 1.5379 | 29.7 | 1.402, 103 |
-| ss_125_1v62 | 4 | 40 | 2.398892 | -1.5..+1.5 | -1.3 | 3, 63 | -946.9, 36 | -725.0 | -523.6 | 0.35 | 1.5170 / 1.4858 | 26.5 | 1.355, 113 |
-| ss_125_1v62 | 8 | 8 | 2.199868 | -8.3..+3.5 | -0.3 | 3, 69 | -172.0, 40 | -128.1 | -95.4 | 0.11 | 1.4606 / 1.4290 | 21.3 | 1.307, 136 |
-
-Columns: today = the bench's figure against the settled one; ".op start" = a 300 ns run of the bench's deck
-(2 ps, corrected) from the operating point, its 60-80 ns and 290-300 ns windows against the settled one and its drift
-at 300 ns; creep = the OFF nodes' mean, fit a + b ln t over 20-300 ns (b ln 2 per doubling); exp fit = the best
-single exponential c + d exp(-t/tau) over the same windows (its asymptote c is what an Aitken-style
-extrapolation would start the nodes at).
-
-Approaches and their figures against the long reference (tt, coarse 0 / 4 / 8; CPU per code):
-- today's window: -1476 / -785 / -152 ppm (ss 125 C: -1851 / -947 / -172), 36-44 s;
-- simulate to settle from the operating point: -970 / -509 / -94 ppm (ss: -999 / -524 / -95) after 300 ns, ~250 s
-  CPU (~7x), still moving; the creep is logarithmic, so each doubling of simulated time buys ~25 mV, ~110 ppm at
-  coarse 0;
-- start at an exponential fit's asymptote (the issue's Aitken idea; needs the 300 ns too): 0.14-0.20 V short;
-- start at the DC-balance levels (the method): -0.3 to -2.9 ppm at 54-82 s CPU (2-3 short runs; 1.5-2.3x today's
-  deck). The remaining -1..-3 ppm is within the reference's own window scatter.
-
-## What freq_deck must change (for the lead; benches/freq.py not edited here)
-
-Per (corner, code) with at least one OFF cell, the simplest wiring is `settle.settled_frequency(...)` in place of
-one `freq_deck` run: it returns f (corrected), amp, idd and the node .ic it used. Written as deck lines:
-- delete `.ic v(outp)={vdd+0.1} v(outn)={vdd-0.1}`; add `ikick outn outp pulse(0 5 0 1p 1p 20p 1)` (`settle.kick_line`);
-- add `.ic v(xdco.xxtdac.<cell>.x)=L_x ... v(xdco.xxtdac.<cell>.y)=L_y` for every OFF cell
-  (`settle.floating_nodes(netlist, name, code_bits(...))`, `settle.node_ic(nodes, *m["ic"])`), L from steps 1-4;
-- window: skip 18 ns, measure 10 ns (tstop 29 ns); print the frequency with `settle.echo_precise`;
-- node means, current: average over whole periods (from the first to an odd crossing), not over the window.
-A code with every cell ON has nothing floating: one run with the same kick and window (`settled_frequency` does it).
-Cost today 36-44 s per code; settled 54-82 s (table 1). The Monte Carlo's .tran (4 ns skipped, 3 ns measured, docs/mc.md)
-is further from settled than the check's window; its draws would need the same start (the levels move with the
-draw's swing: one balance per draw).
-
-## How the short check's figures move (table 2)
-
-The short check's band-end codes (coarse 0 / all on, tail 31, plain netlist) and step-DNL codes (coarse 2-7, bit
-mixing and the gradient model), at tt and ss 125 C, today's bench vs the method:
-
-Table 2 (`--part check`, `--report`):
-
-| corner | figure | today | settled | moved |
-|---|---|---|---|---|
-| ss_125_1v62 | top of band (all off) GHz | 2.646920 | 2.651820 | +1851 ppm |
-| ss_125_1v62 | bottom (all on) GHz | 2.156630 | 2.156666 | +16 ppm |
-| ss_125_1v62 | centre GHz | 2.401775 | 2.404243 | +1027 ppm |
-| ss_125_1v62 | tuning range % | 20.4137 | 20.5950 | +0.1814 points |
-| ss_125_1v62 | step DNL worst (LSB) | -0.0258 | -0.0268 | -0.0011 |
-| ss_125_1v62 | step DNL per step | -0.0258 -0.0129 +0.0031 +0.0134 +0.0221 | -0.0268 -0.0132 +0.0034 +0.0140 +0.0227 | |
-| ss_125_1v62 | monotonic | True | True | |
-| ss_125_1v62 | core current mA | 2.4656 | 2.4623 | -0.136 % |
-| ss_125_1v62 | amplitude top / bottom V | 1.0549 / 0.7631 | 1.0605 / 0.7628 | +0.53 / -0.05 % |
-| ss_125_1v62 | CPU s (8 codes) | 276 | 464 | x1.68 |
-| tt_27_1v80 | top of band (all off) GHz | 2.649890 | 2.653803 | +1477 ppm |
-| tt_27_1v80 | bottom (all on) GHz | 2.162020 | 2.162052 | +15 ppm |
-| tt_27_1v80 | centre GHz | 2.405955 | 2.407927 | +820 ppm |
-| tt_27_1v80 | tuning range % | 20.2776 | 20.4222 | +0.1446 points |
-| tt_27_1v80 | step DNL worst (LSB) | +0.0226 | +0.0232 | +0.0005 |
-| tt_27_1v80 | step DNL per step | -0.0209 -0.0148 +0.0020 +0.0110 +0.0226 | -0.0219 -0.0150 +0.0022 +0.0116 +0.0232 | |
-| tt_27_1v80 | monotonic | True | True | |
-| tt_27_1v80 | core current mA | 2.9566 | 2.9534 | -0.108 % |
-| tt_27_1v80 | amplitude top / bottom V | 1.2236 / 0.9250 | 1.2284 / 0.9247 | +0.39 / -0.03 % |
-| tt_27_1v80 | CPU s (8 codes) | 286 | 469 | x1.64 |
-
-Reading it: the top of the band (coarse 0, 72 floating nodes) moves +1477 ppm (tt, +3.9 MHz) and +1851 ppm
-(ss 125 C); the bottom (every cell ON: nothing floats) moves +15/+16 ppm, which is the trapezoid correction alone
-(today's 1 ps deck is uncorrected and trapezoid at 1 ps reads ~15-23 ppm low at 2.4 GHz, issue 15), the same
-share sits in every frequency figure. Centre +820 ppm at tt (2.40596 -> 2.40793 GHz, limit 2.328-2.472), tuning range +0.14 points (tt) and
-+0.18 (ss 125 C), step DNL worst +0.0005 / -0.0011 LSB (limit 0.15; every step's DNL grows by 1-10 % of itself
-in the same direction), monotonic both ways,
-core current -0.11 / -0.14 % (averaged over whole periods from 18 ns instead of over 8-21 ns, which holds the
-kick's amplitude transient), amplitude at the top +0.4 / +0.5 % (settled OFF cells load the tank less). No spec
-row changes verdict. CPU for the 8 codes: 1.64x / 1.68x today's.
+Reading tables 1 and 2 (below): the bench reads within -4.4..+1.1 ppm of the long run at tt and -2.2..+0.9 ppm at
+ss 125 C (gate limit 20 ppm); the long runs' windows from 20 ns stay within +-2.3 ppm of their mean, with no trend.
+The first 10 ns hold the kick's transient (-923..+154 ppm; the amplitude above its final value), 10-20 ns is
+within 3.4 ppm. The OFF-node mean is at vdd less 0.1 mV from 20 ns on (1.7999-1.8000 V at tt, 1.6199-1.6200 V at
+ss 1.62 V), 3-4 mV below it in 0-10 ns (the kick moves the nodes through the MIMs). Before, the same bench read
+-152..-1851 ppm (above).
 
 ## Settling after a code change (table 3, 4)
 
-`benches/code_step.py`: settled at coarse 4 (tt, tail 31), at 30 ns the four bit lines of one coarse unit switch
-(ideal PWL, 10 ps edge): down to coarse 3 (cells switched OFF, frequency up) or up to coarse 5 (cells switched ON,
-frequency down). 300 ns simulated (2 ps, reltol 1e-4), 5 ns windows; final value = `settled_frequency` of the new
-code. What settles when:
-- the switch and the tank's amplitude: within 5-10 ns (the 30-35 ns window holds the switch, 35-40 ns is already
-  at the value the floating nodes hold it to);
-- cells switched OFF: their nodes start at ~0 V, the bias nfet lifts them to ~1.4 V within 5 ns, then the
-  logarithmic creep to their level: the frequency approaches from below;
-- cells that stay OFF: the new code's amplitude moves their level (a few mV; down when cells switch ON); they
-  follow through the pA the node leaks (C / |dI/dX| at the level: hundreds of µs at tt, table 4).
-Neither finishes within a .tran; beyond 300 ns the frequency is the node model (`code_step.node_model`):
-dX/dt = I(X)/C per node group with I from the new code's DC balance and C and the per-node sensitivity fitted on
-this deck's own switched-OFF nodes (the up step borrows the down step's fit), anchored on the deck's last window.
-Its extrapolated final value agrees with the method's independent final value to the "model final" column.
+`benches/code_step.py`: from the operating point at coarse 4 (tt, tail 31), at T_SW = 15 ns the four bit lines of
+one coarse unit switch (ideal PWL, 10 ps edge) to coarse 3 (cells switched OFF, frequency up) or coarse 5 (cells
+switched ON, frequency down); 60 ns after the switch in 5 ns windows. The final value is the check's bench figure of
+the new code (`run_codes`), not the step deck's own. t_10ppm (`code_step.settle_time`) is the end of the first
+window from which every window stays within 10 ppm of it, counted from the switch: a 5 ns resolution, rounded up.
 
-Table 3 (`--part step`, `--report`):
+What the tables show:
+- the coarse step itself (~2.3 %) is done within the window that holds the switch;
+- cells switched ON: the switch and the bias nfets pull their nodes to vss within the window that holds the switch
+  (mean 0.24 V over it, 0.2 mV from the next on); within 10 ppm after 10 ns, i.e. from the first whole window
+  after the switch;
+- cells switched OFF: their nodes climb from ~0 V to bb = vdd through the bias resistors (window means 1.13,
+  1.59, 1.71, 1.76, 1.79 V; the gap to vdd shrinks ~0.4x per 5 ns, tau ~5.5 ns) and the frequency comes up from
+  below with them: within 10 ppm after 25 ns;
+- the cells that stay OFF hold within 1 mV of vdd through the step; the last window is -2.2 / +0.5 ppm off the
+  bench's figure of the new code (the end-of-run column); single 5 ns windows scatter by up to ~4.6 ppm.
+Before (floating nodes): 0.2-0.3 ms to within 10 ppm. For a PLL designer: after a coarse step the frequency is
+within 10 ppm of its final value in 10-25 ns (tt, one coarse unit).
 
-| step | f before -> final (method) GHz | step ppm | 30-35 ns / 35-40 ns ppm | at 300 ns ppm | within 10 ppm (.tran) | within 10 ppm (with node model) | model final vs method ppm | node C fF, ppm/mV per node |
-|---|---|---|---|---|---|---|---|---|
-| tt_27_1v80 coarse 4 -> 3 | 2.402052 -> 2.458671 | +23571 | +292.3 / -183.4 | -139.0 | not within the deck | 306 us | -2.6 | 26.6, 0.0651 |
-| tt_27_1v80 coarse 4 -> 5 | 2.402052 -> 2.348767 | -22183 | +524.7 / +23.6 | +18.9 | not within the deck | 222 us | -6.2 | 26.6, 0.0651 |
+## Tables (`--report`)
 
-Table 4, the same with the node model beyond 300 ns (offset from the method's final value):
+Long run: 60 ns from the operating point, ngspice's default tolerances, 2 ps, 10 ns windows, reference = mean of the windows from 20 ns.
 
-tt_27_1v80 coarse 4 -> 3, offset from the final value (ppm) at: 0.3 us -139.0, 0.306 us -138.6, 0.34 us -136.5, 0.55 us -127.2, 1.88 us -105.6, 10.3 us -77.2, 63.3 us -43.7, 398 us -8.8, 2.51e+03 us -2.6, 1.58e+04 us -2.6, 1e+05 us -2.6
-tt_27_1v80 coarse 4 -> 5, offset from the final value (ppm) at: 0.3 us +18.9, 0.306 us +18.9, 0.34 us +18.9, 0.55 us +18.8, 1.88 us +18.7, 10.3 us +17.9, 63.3 us +13.3, 398 us -1.6, 2.51e+03 us -6.2, 1.58e+04 us -6.2, 1e+05 us -6.2
+| corner | coarse | bench (run_codes) GHz | long-run reference GHz | bench vs reference ppm | windows from 20 ns: spread ppm | 0-10 ns / 10-20 ns window ppm | CPU s bench / long |
+|---|---|---|---|---|---|---|---|
+| tt_27_1v80 | 0 | 2.649784 | 2.649793 | -3.4 | -1.5..+1.6 | -923.4 / -3.4 | 184 / 666 |
+| tt_27_1v80 | 4 | 2.399755 | 2.399765 | -4.4 | -0.4..+0.5 | -706.8 / -2.5 | 188 / 661 |
+| tt_27_1v80 | 8 | 2.204613 | 2.204611 | +1.1 | -0.2..+0.3 | -331.3 / -0.5 | 191 / 672 |
+| ss_125_1v62 | 0 | 2.647655 | 2.647661 | -2.2 | -2.3..+2.3 | -878.1 / -3.3 | 210 / 745 |
+| ss_125_1v62 | 4 | 2.396496 | 2.396497 | -0.6 | -0.4..+0.4 | -395.6 / -1.2 | 216 / 623 |
+| ss_125_1v62 | 8 | 2.199457 | 2.199455 | +0.9 | -0.1..+0.1 | +154.1 / +0.5 | 214 / 681 |
 
-Reading it: the coarse step (~2.3 %) is done within the 5 ns window that holds the switch (35-40 ns already at
--183 ppm / +24 ppm). Down (cells switched OFF): the four new OFF cells' nodes are at 1.39-1.40 V 5 ns after the
-switch, 1.57 V at 300 ns and still climbing to their level (1.782 / 1.774 V at coarse 3; the cells that stay OFF
-must rise 11-12 mV to it too): the frequency comes up from -183 ppm to -139
-ppm within the .tran and needs ~0.3 ms (node model) to come within 10 ppm. Up (cells switched ON): the OFF nodes
-that stay see a 3 % smaller amplitude, their level drops 12 mV (1.771 / 1.762 -> 1.759 / 1.750 V), and they
-discharge only through the pA the node leaks: +24 ppm right after the switch, ~0.22 ms to 10 ppm. The model's final value agrees with the method's
-independent one to -2.6 / -6.2 ppm, about the scatter of a single 5 ns window at 2 ps (+-5 ppm) that anchors it.
+OFF-node mean (V, all OFF x and y nodes, whole periods of each window) and the window's frequency (ppm from the reference) vs time:
 
-For a PLL designer: the coarse step itself is done in a few ns; the last ~25-200 ppm (tt) take 0.2-0.3 ms to come
-within 10 ppm, longer in silicon (gmin, above). A loop that re-locks after a coarse step sees a slow frequency
-drift of that size. Biasing the OFF nodes to a defined level (a resistor or a stronger bias device to a fixed
-voltage) would remove it; that is a design change, not made here.
+| corner | coarse | 0-10 ns | 10-20 ns | 20-30 ns | 30-40 ns | 40-50 ns | 50-60 ns |
+|---|---|---|---|---|---|---|---|
+| tt_27_1v80 | 0 | 1.7963 (-923.4) | 1.7995 (-3.4) | 1.7999 (+0.0) | 1.7999 (-1.5) | 1.8000 (+1.6) | 1.7999 (-0.1) |
+| tt_27_1v80 | 4 | 1.7965 (-706.8) | 1.7995 (-2.5) | 1.7999 (-0.4) | 1.7999 (+0.5) | 1.7999 (+0.3) | 1.7999 (-0.4) |
+| tt_27_1v80 | 8 | 1.7966 (-331.3) | 1.7996 (-0.5) | 1.7999 (-0.2) | 1.8000 (-0.1) | 1.8000 (+0.1) | 1.8000 (+0.3) |
+| ss_125_1v62 | 0 | 1.6170 (-878.1) | 1.6196 (-3.3) | 1.6199 (-0.0) | 1.6199 (-2.3) | 1.6199 (+2.3) | 1.6199 (-0.0) |
+| ss_125_1v62 | 4 | 1.6171 (-395.6) | 1.6196 (-1.2) | 1.6199 (-0.3) | 1.6199 (+0.3) | 1.6199 (+0.4) | 1.6200 (-0.4) |
+| ss_125_1v62 | 8 | 1.6171 (+154.1) | 1.6196 (+0.5) | 1.6199 (-0.1) | 1.6200 (-0.0) | 1.6200 (+0.1) | 1.6200 (+0.1) |
 
-## gmin (table 5)
+| step | f start -> final (bench) GHz | step ppm | first window after the switch ppm | t_10ppm | end of run ppm | CPU s |
+|---|---|---|---|---|---|---|
+| tt_27_1v80 coarse 4 -> 3 | 2.399755 -> 2.456026 | +23449 | +119.3 | 25 ns | -2.2 (at 75 ns) | 791 |
+| tt_27_1v80 coarse 4 -> 5 | 2.399755 -> 2.346830 | -22054 | +681.2 | 10 ns | +0.5 (at 75 ns) | 789 |
 
-Table 5 (`--part gmin`, `--report`): the balance of the coarse-0 swing again with `.options gmin=1e-15`.
+Per 5 ns window (start, ns from the switch): frequency in ppm from the final value (before the switch: from the start value), mean of the switched cells' x and y nodes (V), of the cells OFF throughout (V):
 
-| corner (coarse 0) | levels x / y at gmin 1e-12 V | at gmin 1e-15 V | shift mV |
+tt_27_1v80 coarse 4 -> 3:
+
+| window ns | ppm | switched nodes V | staying OFF V |
 |---|---|---|---|
-| tt_27_1v80 | 1.8132 / 1.8088 | 1.9873 / 1.9735 | +174 / +165 |
-| ss_125_1v62 | 1.5656 / 1.5379 | 1.5685 / 1.5395 | +3 / +2 |
+| -5 | +0.5 (vs start) | 0.0001 | 1.7993 |
+| +0 | +119.3 | 1.1348 | 1.8001 |
+| +5 | -103.6 | 1.5912 | 1.7999 |
+| +10 | -35.1 | 1.7146 | 1.7999 |
+| +15 | -13.0 | 1.7639 | 1.7999 |
+| +20 | -4.8 | 1.7857 | 1.7999 |
+| +25 | -4.0 | 1.7937 | 1.7999 |
+| +30 | +3.5 | 1.7974 | 1.7999 |
+| +35 | +4.1 | 1.7989 | 1.7999 |
+| +40 | -3.0 | 1.7995 | 1.7999 |
+| +45 | +0.8 | 1.7998 | 1.7999 |
+| +50 | +0.9 | 1.7999 | 1.7999 |
+| +55 | -2.2 | 1.7999 | 1.7999 |
 
-At tt the node's leak at the top of its swing is mostly ngspice's gmin (1e-12 S per junction, ~4 pA at 2 V): with
-it 1000x smaller the level rises 165-174 mV, i.e. ~+750 ppm more at coarse 0 (72 x 0.065 ppm/mV x ~170 mV), reached
-more slowly still. At ss 125 C the model's own junction and off-state leakage dominate (+2-3 mV).
+tt_27_1v80 coarse 4 -> 5:
+
+| window ns | ppm | switched nodes V | staying OFF V |
+|---|---|---|---|
+| -5 | +0.5 (vs start) | 1.7993 | 1.7993 |
+| +0 | +681.2 | 0.2383 | 1.7995 |
+| +5 | +4.6 | 0.0001 | 1.7999 |
+| +10 | +0.5 | 0.0002 | 1.7999 |
+| +15 | -0.2 | 0.0001 | 1.7999 |
+| +20 | +2.0 | 0.0002 | 1.7999 |
+| +25 | +3.6 | 0.0001 | 1.7999 |
+| +30 | -0.6 | 0.0002 | 1.7999 |
+| +35 | -0.2 | 0.0002 | 1.7999 |
+| +40 | +4.3 | 0.0002 | 1.7999 |
+| +45 | +2.4 | 0.0002 | 1.7999 |
+| +50 | +1.6 | 0.0002 | 1.7999 |
+| +55 | +0.5 | 0.0002 | 1.7999 |
+
+
+## What the tests hold (`tests/test_settle.py`)
+
+- the reference (`tests/cases/settle_reference.yaml`) names this variant and the sha256 of the pre-layout netlist
+  text; a reference made for another design fails; its long runs were flat (windows within 6 ppm of their mean);
+- gate "settle: frequency vs long run": the bench, run live, at tt coarse 0 and ss 125 C coarse 4 within 20 ppm of
+  the reference; 20 ppm + 1 Hz fails and 20 ppm - 1 Hz passes, both signs; the band top (tt coarse 0) is also
+  `test_check_reads_the_settled_frequency`;
+- gate "settle: 10 ppm band after a code change": the band-edge cases of `settle_time` (10.001 ppm outside, 9.999
+  inside), and one live step (tt coarse 4 -> 3, 40 ns after the switch): the first window is more than 10 ppm off,
+  t_10ppm exists and is at most the measured 25 ns plus two windows (a single window scatters a few ppm; a
+  slower mechanism would move it by more), checked against the fixture's final value (the bench figure of coarse 3).
