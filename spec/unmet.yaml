@@ -48,4 +48,4 @@ rows:
       datasheet; or bias the OFF nodes to a defined voltage in the medium cell with a device the kit models without
       voltage-dependent expressions. Bias resistors (res_xhigh_po, ~240 kohm per node) were built and measured
       (docs/settling.md, last section; commit 6145450): settled within 4.4 ppm and 10-25 ns after a code change, but
-      5.2-8.5x the CPU of every deck (the kit's poly model) and Q_off 747 -> 15, so not adopted
+      8.5x the CPU of every deck (the kit's poly model) and Q_off 747 -> 15, so not adopted

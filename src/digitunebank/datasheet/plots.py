@@ -186,20 +186,20 @@ def render_layout(gds: Path, png: Path, lyp: Path | None = None, width: int = 40
     js = work / ".render_layout.json"
     script.write_text(_KL_RENDER)
     # aspect from the bounding box is not known before reading; render square-ish then read the box
-    try:
+
+    def render(h: int):
         proc = run_tool(["klayout", "-b", "-r", str(script), "-rd", f"gds={Path(gds).resolve()}",
                          "-rd", f"lyp={lyp or ''}", "-rd", f"png={png}", "-rd", f"w={width}",
-                         "-rd", f"h={width}", "-rd", f"js={js}"], Path(png).parent)   # a queue job
+                         "-rd", f"h={h}", "-rd", f"js={js}"], work)   # a queue job
         if proc.returncode != 0 or not js.exists():
             raise RuntimeError(f"KLayout render failed: {proc.stderr[-500:]}")
-        box = json.loads(js.read_text())
+        return json.loads(js.read_text())
+
+    try:
+        box = render(width)
         h = int(round(width * box["h_um"] / box["w_um"]))
         if h != width:   # second pass with the layout's own aspect ratio
-            proc = run_tool(["klayout", "-b", "-r", str(script), "-rd", f"gds={Path(gds).resolve()}",
-                             "-rd", f"lyp={lyp or ''}", "-rd", f"png={png}", "-rd", f"w={width}",
-                             "-rd", f"h={h}", "-rd", f"js={js}"], Path(png).parent)   # a queue job
-            if proc.returncode != 0:
-                raise RuntimeError(f"KLayout render failed: {proc.stderr[-500:]}")
+            render(h)
         return box
     finally:
         script.unlink(missing_ok=True)

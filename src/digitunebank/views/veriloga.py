@@ -254,7 +254,7 @@ def compile_va(va: Path, out: Path | None = None) -> Path:
     va = Path(va).resolve()
     out = Path(out).resolve() if out else va.with_suffix(".osdi")
     out.parent.mkdir(parents=True, exist_ok=True)
-    proc = run_tool([shutil.which("openvaf") or "openvaf", str(va), "-o", str(out)], Path(out).parent)   # a queue job
+    proc = run_tool([shutil.which("openvaf") or "openvaf", str(va), "-o", str(out)], out.parent)   # a queue job
     if proc.returncode != 0 or not out.exists():
         raise RuntimeError(f"openvaf failed on {va}:\n{proc.stdout}{proc.stderr}")
     return out

@@ -107,8 +107,9 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
   printed, its own 1 ps error); extracted tile reference (raw extraction) 133.7 s, sign-off (merged) 32.6 s:
   **4.10×** at +1.52 ppm. CPU is the ngspice process's own (wait4).
 - **One job queue** (`src/digitunebank/jobs.py`, Dask distributed): every deck and every tool run (Magic, KLayout,
-  netgen, OpenROAD, xschem, openvaf) is a job; tool runs are queued at a higher priority than decks, so the layout
-  branch of `signoff` is not held behind the Monte Carlo's hundreds of queued decks; by default a local cluster of one single-thread worker per core (affinity mask) on 127.0.0.1, shared
+  netgen, OpenROAD, xschem, openvaf) is a job; tool runs are queued at a higher priority than decks, so they
+  overtake the decks waiting on the scheduler (a tool run still waits for the job in progress on the worker Dask
+  gives it, and the Monte Carlo's 8-draw sessions last minutes); by default a local cluster of one single-thread worker per core (affinity mask) on 127.0.0.1, shared
   by `signoff`'s stage processes through `$DTB_SCHEDULER`. To run on a cluster, start a Dask scheduler and workers and
   give its address, e.g. `DTB_SCHEDULER=tcp://HOST:8786 make` (or any `digitunebank` stage); the workers need the
   checkout's build folder and `$PDK_ROOT` at the same paths (a shared filesystem), the same digitunebank version, and
@@ -122,7 +123,7 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
   beyond the 300 ns simulated). The design fix, a bias resistor per node (res_xhigh_po, ~240 kohm), was built and
   measured (commit `6145450`; `docs/settling.md`, last section): settled from the operating point (bench within
   4.4 ppm of a long run) and within 10 ppm 10-25 ns after a coarse step, DRC and LVS clean in the cell, but the
-  kit's voltage-dependent poly model makes every deck 5.2-8.5x dearer and Q_off fell from 747 to 15: not adopted.
+  kit's voltage-dependent poly model makes every deck 8.5x dearer and Q_off fell from 747 to 15: not adopted.
 
 ## Where things are
 | what | where |

@@ -236,11 +236,11 @@ What it did (all pre-layout, tt unless named):
 Why it is not adopted:
 - **Simulation cost.** The kit's poly resistor model (`sky130_fd_pr__res_xhigh_po__base`) is a pair of behavioural
   resistors whose value is an expression of the voltage across them (`abs()`, `exp()` voltage coefficients) plus
-  two capacitors. The pre-layout frequency deck of `digitunebank check` (tt, coarse 0, sign-off method, the deck
+  two capacitors, and the bank as drawn has 216 such devices (36 cells, 2 nodes, 3 segments). The pre-layout
+  frequency deck of `digitunebank check` (tt, coarse 0, sign-off method, the deck
   `benches/freq.freq_deck` writes), run by hand with `ngspice -b` under `/usr/bin/time`, three decks at once on a
-  loaded machine: 41.9 s user CPU without the resistors, 219.6 s with one 30 µm device per node, 355.9 s with the
-  three segments per node as drawn: 5.2x and 8.5x, with the same 9008 time points (the cost is per evaluation,
-  not a smaller step). Every deck of every stage (check, Monte Carlo, views, post-layout) would pay it: the Monte
+  loaded machine: 41.9 s user CPU without the resistors, 355.9 s with the three segments per node as drawn:
+  8.5x. Every deck of every stage (check, Monte Carlo, views, post-layout) would pay it: the Monte
   Carlo stage of `signoff` had not finished after 90 min (8 cores, shared with this study's own runs), against
   804 s before. That undoes issue 15's 2-4x.
 - **OFF-state Q.** A resistor body is a distributed RC line that the OFF node's ~0.5 V swing drives (ωRC ≈ 13 at
