@@ -54,7 +54,10 @@ def runs(v, tmp_path_factory):
     out = tmp_path_factory.mktemp("method")
     codes = [(k, 0, 31) for k in COARSE]
     with ThreadPoolExecutor(4) as ex:
-        fut = {(c, m.name): ex.submit(run_codes, v, c, codes, out / c, None, True, True, method=m, tag=m.name)
+        # both from the operating point: this holds the levers (solver, step, correction, window), not the start
+        # (the settled start is held to a long run in tests/test_settle.py)
+        fut = {(c, m.name): ex.submit(run_codes, v, c, codes, out / c, None, True, True, method=m, tag=m.name,
+                                      settled=False)
                for c in CORNERS for m in (REFERENCE, SIGNOFF)}
         got = {k: {r["coarse"]: r for r in f.result()} for k, f in fut.items()}
     print("\nreference vs sign-off, same decks (ppm: vs the reference's figure less its 1 ps step error; printed: "

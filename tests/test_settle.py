@@ -177,15 +177,58 @@ def test_band_never_entered_has_no_settling_time():
     assert code_step.settle_time([1e-9, 2e-9, 3e-9], [f0 * (1 + 50e-6), f0, f0 * (1 - 10.001e-6)], f0, 0.0) is None
 
 
+@gate("settle: frequency vs long run", "inside")
 def test_check_reads_the_settled_frequency(v, nets):
-    """What the checks report today (benches/freq.run_codes, the sign-off method) against the settled long run at
-    the band top (tt, coarse 0, where the OFF cells' floating nodes weigh most). Held by spec/unmet.yaml until the
-    benches start the floating nodes settled (issue 15): this figure is measured in every run, not assumed."""
+    """What the checks report (benches/freq.run_codes, the sign-off method: OFF nodes started settled) against
+    the settled long run at the band top (tt, coarse 0, where the OFF cells' floating nodes weigh most)."""
     from digitunebank.benches.freq import run_codes
-    from digitunebank.unmet import hold
     r = ref_of("tt_27_1v80", 0)
     row, = run_codes(v, "tt_27_1v80", [tuple(r["code"])], nets["dir"] / "check_method", log=lambda *a: None)
-    err = (row["f"] / r["f_ref"] - 1) * 1e6
-    print(f"\ncheck's frequency at tt coarse 0: {row['f'] / 1e9:.6f} GHz, {err:+.0f} ppm vs the settled long run")
-    hold("check_frequency_settled_tt_c0", settle.agrees(row["f"], r["f_ref"]),
-         f"{err:+.0f} ppm vs the settled 300 ns run (limit {settle.AGREE_PPM:g} ppm)")
+    err = (row["f_1hz"] / r["f_ref"] - 1) * 1e6
+    print(f"\ncheck's frequency at tt coarse 0: {row['f_1hz'] / 1e9:.7f} GHz, {err:+.1f} ppm vs the settled long "
+          f"run ({row['settle']['swing_runs']} swing + {row['settle']['runs']} frequency runs, {row['cpu']:.0f} s CPU)")
+    assert row["settle"] and row["settle"]["n_off"] == 2 * len(settle.bank_cells(nets["plain"][0], nets["plain"][2]))
+    assert settle.agrees(row["f_1hz"], r["f_ref"])
+
+
+# ---- the settled start inside extracted blocks (pex.py): cells found by connectivity -------------------------
+
+BANK = Path(__file__).parent / "cases" / "extracted_bank.spice"
+
+
+@pytest.mark.parametrize("cb0,cb1", [(0, 1), (1, 0), (0, 0)])
+def test_extracted_cells_found_by_connectivity(cb0, cb1):
+    """tests/cases/extracted_bank.spice: the x net is the one whose MIM reaches outp (the block's ports are listed
+    n before p, and the wrapper maps them by name), every sub-node of a net split by a parasitic R is started, the
+    bit is the switch's gate port mapped to the top's pin; the decoupling MIM and the bias nfets are no cells."""
+    bits = {"cb0": cb0, "cb1": cb1}
+    n = settle.floating_nodes(BANK, "dtb_dco", bits)
+    cells = {"cb0": (["xdco.xrc.a_10_10#"], ["xdco.xrc.a_20_10#"]),
+             "cb1": (["xdco.xrc.a_30_10#", "xdco.xrc.a_30_10#.n1"], ["xdco.xrc.a_40_10#"])}
+    off = [b for b in ("cb0", "cb1") if not bits[b]]
+    assert n["off_x"] == [x for b in off for x in cells[b][0]]
+    assert n["off_y"] == [y for b in off for y in cells[b][1]]
+    assert sorted(n["on"]) == sorted(z for b in cells if bits[b] for z in cells[b][0] + cells[b][1])
+    assert n["n_off"] == 2 * len(off)
+    probe = settle.probe_cell(BANK, "dtb_dco", bits)
+    assert probe == ("dtb_medium", cells[off[0]][0][0], cells[off[0]][1][0])
+
+
+def test_extracted_cells_none_off():
+    assert settle.probe_cell(BANK, "dtb_dco", {"cb0": 1, "cb1": 1}) is None
+
+
+@pytest.mark.parametrize("delta,ok", [
+    pytest.param(+1e-9, False, id="past", marks=gate("settle: node levels converged", "past")),
+    pytest.param(-1e-9, True, id="inside", marks=gate("settle: node levels converged", "inside"))])
+def test_convergence_edge(delta, ok):
+    """A frequency run is accepted when n_off x S_NODE x (distance of its node means from their level) <= PPM_RUN:
+    at 72 OFF nodes the distance that gives exactly PPM_RUN, plus or minus 1 nV."""
+    n_off = 72
+    at = settle.PPM_RUN / (n_off * settle.S_NODE) * 1e-3
+    assert settle.level_error_ppm(n_off, at) == pytest.approx(settle.PPM_RUN, rel=1e-12)
+    assert settle.converged(n_off, at + delta) is ok
+
+
+def test_stated_method_limits():
+    assert (settle.PPM_RUN, settle.S_NODE, settle.K_SWING, settle.MAX_RUNS) == (5.0, 0.1, 0.04, 3)

@@ -1,7 +1,9 @@
 """`python -m digitunebank.bench VARIANT` (`make bench`): the reference and the sign-off method (benches/method.py)
 side by side on the same decks - one pre-layout, one extracted tile - with the CPU time of each ngspice run, their
-ratio and their frequency difference; then the main job's stage times from the last `digitunebank signoff` run
-(<build root>/<variant>/signoff_times.json, written by flow.py).
+ratio and their frequency difference, both from the operating point (the levers alone); then the settled start the
+checks run (benches/settle.py: its CPU, all runs summed, and how far it moves the frequency); then the main job's
+stage times from the last `digitunebank signoff` run (<build root>/<variant>/signoff_times.json, written by
+flow.py).
 
 CPU: user + sys of the ngspice process itself (ngspice.SimResult.cpu, from wait4 on the queue worker); the four
 decks run one after another so that they do not share the cores. Frequency difference: the sign-off figure (to 1 Hz) against the
@@ -31,10 +33,11 @@ CORNER = "tt_27_1v80"
 TARGETS = {"pre-layout": 2.0, "extracted tile": 4.0}   # issue 15's done-when: CPU ratio at <= F_TOL
 
 
-def _run(v, code, out, method, f_guess, error_model):
-    """One deck, alone: (row, CPU s of its ngspice)."""
+def _run(v, code, out, method, f_guess, error_model, settled=False):
+    """One code, alone: (row, CPU s of its ngspice runs). settled: the sign-off's settled start (swing runs, DC
+    balances and frequency runs of benches/settle.settled_codes, CPU summed); else one deck from the .op."""
     row, = run_codes(v, CORNER, [code], out, None, error_model, True, log=lambda *a: None, f_guess=f_guess,
-                     method=method, tag=method.name)
+                     method=method, tag=method.name, settled=settled)
     return row, row["cpu"]
 
 
@@ -76,20 +79,23 @@ def compare(v: dict, out: Path, log=print) -> list:
     for label, sub, f_guess, error_model in (("pre-layout", None, 2.4e9, True),
                                              ("extracted tile", (ref_x, so_x), F_GUESS, False)):
         got = {}
-        for method, x in ((REFERENCE, sub and sub[0]), (SIGNOFF, sub and sub[1])):
+        for key, method, x, settled in (("reference", REFERENCE, sub and sub[0], False),
+                                        ("signoff", SIGNOFF, sub and sub[1], False),
+                                        ("settled", SIGNOFF, sub and sub[1], True)):
             netlist.post_layout({"__top__": x} if x else None)
             try:
-                d = out / label.replace(" ", "_").replace("-", "_") / method.name
-                got[method.name] = _run(v, code, d, method, f_guess, error_model)
+                d = out / label.replace(" ", "_").replace("-", "_") / key
+                got[key] = _run(v, code, d, method, f_guess, error_model, settled)
             finally:
                 netlist.post_layout(None)
-            log(f"[bench] {label} {method.name}: {got[method.name][1]:.1f} s CPU, "
-                f"f {got[method.name][0]['f_1hz'] / 1e9:.6f} GHz")
-        (r, cpu_r), (s, cpu_s) = got["reference"], got["signoff"]
+            log(f"[bench] {label} {key}: {got[key][1]:.1f} s CPU, f {got[key][0]['f_1hz'] / 1e9:.6f} GHz")
+        (r, cpu_r), (s, cpu_s), (z, cpu_z) = got["reference"], got["signoff"], got["settled"]
         rows.append({"deck": label, "code": code, "cpu_ref": cpu_r, "cpu_so": cpu_s, "ratio": cpu_r / cpu_s,
                      "f_ref": r["f_raw_1hz"], "f_so": s["f_1hz"], "ppm": 1e6 * freq_error(s["f_1hz"], r["f_raw_1hz"]),
                      "ppm_printed": 1e6 * (s["f"] / r["f"] - 1), "amp_pct": 100 * (s["amp"] / r["amp"] - 1),
-                     "idd_pct": 100 * (s["idd"] / r["idd"] - 1), "note": ext_label if sub else "schematic"})
+                     "idd_pct": 100 * (s["idd"] / r["idd"] - 1), "note": ext_label if sub else "schematic",
+                     "cpu_settled": cpu_z, "f_settled": z["f_1hz"], "settled_ppm": 1e6 * (z["f_1hz"] / s["f_1hz"] - 1),
+                     "settle_runs": [z["settle"]["swing_runs"], z["settle"]["runs"]]})
     return rows
 
 
@@ -121,6 +127,15 @@ def report(v: dict, rows: list) -> str:
         lines.append(f"{r['deck']:16s} {r['cpu_ref']:9.1f} {r['cpu_so']:14.1f} {r['ratio']:5.2f}x "
                      f"{r['f_ref'] / 1e9:11.6f} {r['f_so'] / 1e9:14.6f} {r['ppm']:+6.2f} {r['ppm_printed']:+8.1f} "
                      f"{r['amp_pct']:+7.3f} {r['idd_pct']:+7.3f}  {r['note']}")
+    lines.append("\nthe settled start (what the checks run: the sign-off method with the OFF cells' floating nodes "
+                 "started at their settled levels; swing runs, DC balances and frequency runs of benches/settle.py, CPU "
+                 "summed) against the sign-off deck from the operating point")
+    lines.append(f"{'deck':16s} {'settled CPU s':>13s} {'vs sign-off':>11s} {'vs reference':>12s} {'runs':>5s} "
+                 f"{'f settled GHz':>14s} {'moved ppm':>9s}")
+    for r in rows:
+        lines.append(f"{r['deck']:16s} {r['cpu_settled']:13.1f} {r['cpu_settled'] / r['cpu_so']:10.2f}x "
+                     f"{r['cpu_ref'] / r['cpu_settled']:11.2f}x {r['settle_runs'][0]}+{r['settle_runs'][1]:<3d} "
+                     f"{r['f_settled'] / 1e9:14.6f} {r['settled_ppm']:+9.1f}")
     for r in rows:
         goal = TARGETS[r["deck"]]
         ok = r["ratio"] >= goal and abs(r["ppm"]) <= F_TOL * 1e6

@@ -5,7 +5,7 @@ import sys
 from .variant import VariantError, load_variant
 
 STAGES = ("analyze", "netlist", "sim", "check", "mc", "layout", "drc", "lvs", "pex", "views", "datasheet", "signoff",
-          "coils")
+          "coils", "settling")
 
 
 def cmd_analyze(v, args):
@@ -70,6 +70,12 @@ def cmd_datasheet(v, args):
 def cmd_check(v, args):
     from .check import run_check
     return run_check(v, short=args.short, fault=args.fault, post=args.post_layout)
+
+
+def cmd_settling(v, args):
+    """Settling of the frequency after a coarse code change (benches/code_step.py): the datasheet's row."""
+    from .benches.code_step import cmd_settling as run
+    return run(v)
 
 
 def cmd_coils(v, args):

@@ -3,9 +3,9 @@ sign-off table. A failing stage does not stop the later ones (their results are 
 non-zero if any stage failed.
 
 The stages run as two branches in parallel (each stage in its own process, its output prefixed with its name):
-the pre-layout branch (Monte Carlo, then the check, which holds the matching rows at the MC worst case) and the
-layout branch (layout, DRC, LVS, PEX, post-layout check). Both take ~the same time, so the job takes about
-half the sum of its stages. Views and datasheet read both branches' results and run last.
+the pre-layout branch (Monte Carlo, then the check, which holds the matching rows at the MC worst case), the
+layout branch (layout, DRC, LVS, PEX, post-layout check) and the settling after a code change (the datasheet's
+row; a few long decks). The first two take ~the same time, so the job takes about half the sum of its stages. Views and datasheet read both branches' results and run last.
 
 Each run writes its stage times to <build root>/<variant>/signoff_times.json (read by `make bench`)."""
 from __future__ import annotations
@@ -22,6 +22,7 @@ FIRST = [("analyze", []), ("netlist", [])]
 BRANCHES = {
     "pre": [("mc", []), ("check", [])],
     "layout": [("layout", []), ("drc", []), ("lvs", []), ("pex", []), ("check", ["--post-layout"])],
+    "settling": [("settling", [])],
 }
 LAST = [("views", []), ("datasheet", [])]
 STAGES = FIRST + [s for b in BRANCHES.values() for s in b] + LAST   # every stage, once

@@ -175,9 +175,30 @@ def run_steps(v, out: Path, corner_name="tt_27_1v80", k: int = 4, log=print) -> 
     return rows
 
 
+def steps_path(v: dict) -> Path:
+    from ..variant import build_dir
+    return build_dir(v) / "settle" / "step" / "steps.json"
+
+
+def fmt_time(x) -> str:
+    return "not within the deck" if x is None else f"{x * 1e9:.1f} ns" if x < 1e-6 else f"{x * 1e6:.0f} us"
+
+
+def cmd_settling(v: dict, log=print) -> int:
+    """`digitunebank settling VARIANT`: both code changes of run_steps, a table; fails when a step has no settling
+    time (the frequency never came within the band, even with the node model)."""
+    rows = run_steps(v, steps_path(v).parent, log=log)
+    log(f"\n== settling after a coarse code change ({v['name']}, tt_27_1v80, tail 31): time to within {PPM:g} ppm "
+        "of the final (settled) frequency")
+    for r in rows:
+        log(f"coarse {r['from'][0]} -> {r['to'][0]}: {r['f_start'] / 1e9:.6f} -> {r['f_final'] / 1e9:.6f} GHz "
+            f"({r['step_ppm']:+.0f} ppm); {fmt_time(r['t_10ppm_model'])} (.tran to {(T_SW + T_AFTER) * 1e9:.0f} ns: "
+            f"{fmt_time(r['t_10ppm_tran'])}; node model's final {r['model_residual_ppm']:+.1f} ppm off the method's)")
+    return 0 if all(r["t_10ppm_model"] is not None for r in rows) else 1
+
+
 if __name__ == "__main__":
     import sys
 
-    from ..variant import build_dir, load_variant
-    v = load_variant(sys.argv[1] if len(sys.argv) > 1 else "dco2g4")
-    run_steps(v, build_dir(v) / "settle" / "step")
+    from ..variant import load_variant
+    sys.exit(cmd_settling(load_variant(sys.argv[1] if len(sys.argv) > 1 else "dco2g4")))

@@ -35,7 +35,15 @@ class-B supply current's 2f ripple: that read up to 0.18 % off (tt coarse 4: 2.9
 over 24 whole periods). The average is the exact integral of i(vdd) between the crossings (`integ`, read at the
 crossing times), not `meas avg`, whose `to=` snaps to the next time point.
 
-h9 (settling) may move the window or the start: t_skip, t_meas and cycles are fields; one edit here.
+The crossings are measured against an origin at the window's start (origin_lines), not against t = 0:
+ngspice's `meas` keeps 7 significant digits of its result, so crossing times near 1.5e-8 s move in 10 fs steps and a
+12-period frequency from their difference in ~2 ppm steps (found while building the settled start: runs whose
+nodes sat 0.4 mV apart read the same figure to 1 Hz; a trig/targ span is formed from the two rounded times and
+does not help); from the window's start the steps are 1 fs (0.2 ppm) while the crossing is < 10 ns from it.
+
+The start: `settled` (SIGNOFF) starts the OFF cells' floating switch nodes at their settled levels
+(benches/settle.settled_codes); the reference, and the levers held by tests/test_method.py, start from the
+operating point.
 """
 from __future__ import annotations
 
@@ -56,6 +64,7 @@ class Method:
     t_meas: float          # the reference span's window (s): sets the span's periods and so its centre
     cycles: int | None     # periods measured: the middle ones of the span (None: the whole span)
     save_only: bool        # `.save` only the vectors the measurement reads
+    settled: bool = False  # the OFF cells' floating nodes started at their settled levels (benches/settle.py)
 
     def span(self, f_guess: float = 2.4e9) -> tuple:
         """(first rising crossing, last rising crossing, periods between them, periods of the whole span),
@@ -75,7 +84,7 @@ class Method:
     def key(self) -> str:
         """What a cached result must match to be reused (views/sweep.py)."""
         return (f"{self.name}: step {self.step:.3g} klu {int(self.klu)} correct {int(self.correct)} skip "
-                f"{self.t_skip:.4g} window {self.t_meas:.4g} cycles {self.cycles}")
+                f"{self.t_skip:.4g} window {self.t_meas:.4g} cycles {self.cycles} settled {int(self.settled)}")
 
     def with_(self, step=None, t_skip=None, t_meas=None) -> "Method":
         """The same method with the given fields replaced (None keeps them)."""
@@ -100,14 +109,28 @@ class Method:
         centre = "" if n == ncyc else f", the middle {n} of the {ncyc} after crossing 2 (same centre)"
         text = (f"* frequency over {n} periods between rising crossings {k0} and {k1} past {self.t_skip:.3g} s"
                 f"{centre}\n"
-                f"meas tran t0 when vd=0 rise={k0} from={self.t_skip:.3g}\n"
-                f"meas tran t1 when vd=0 rise={k1} from={self.t_skip:.3g}\n"
-                f"let f_raw = {n} / (t1 - t0)\n")
+                + origin_lines(self.t_skip)
+                + f"meas tran u0 when vd=0 rise={k0} from=0\n"
+                f"meas tran u1 when vd=0 rise={k1} from=0\n"
+                "setscale time\n"
+                f"let t0 = u0 + {self.t_skip:.6g}\n"
+                f"let t1 = u1 + {self.t_skip:.6g}\n"
+                f"let f_raw = {n} / (u1 - u0)\n")
         if not self.correct:
             return text + "* no correction: f is the trapezoid's raw figure\nlet f = f_raw\n"
         return text + (f"* the trapezoid at max step h reads f_raw = atan(pi f h)/(pi h): corrected f below\n"
                        f"let h = {self.step:.3g}\n"
                        "let f = tan(pi * f_raw * h) / (pi * h)\n")
+
+
+def origin_lines(t_origin: float) -> str:
+    """.control lines that make time - t_origin the scale of the current plot (undo with `setscale time`); measure
+    from=0 on it (a negative `from` is taken as 0).
+    Why: `meas` keeps 7 significant digits of its result, so a crossing time near 1.5e-8 s moves in 10 fs steps
+    (2 ppm of a 12-period span, the same figure read to 1 Hz for runs 0.4 mV apart in their node levels); measured
+    from an origin at the window's start (t - t_origin < 1e-8 s) it moves in 1 fs steps or finer."""
+    return ("* crossing times from the window's start: meas keeps 7 significant digits of its result\n"
+            f"let tshift = time - {t_origin:.6g}\nsetscale tshift\n")
 
 
 def corrected(f_raw: float, h: float) -> float:
@@ -123,7 +146,8 @@ def trapezoid_reads(f: float, h: float) -> float:
 
 REFERENCE = Method("reference", step=1e-12, klu=False, correct=False, t_skip=8e-9, t_meas=12e-9, cycles=None,
                    save_only=False)
-SIGNOFF = Method("signoff", step=2e-12, klu=True, correct=True, t_skip=8e-9, t_meas=12e-9, cycles=12, save_only=True)
+SIGNOFF = Method("signoff", step=2e-12, klu=True, correct=True, t_skip=8e-9, t_meas=12e-9, cycles=12, save_only=True,
+                 settled=True)
 # Monte Carlo .tran (digitunebank.mc): the sign-off's solver, step and correction; its own earlier, shorter window
 # (4 ns skipped, 3 ns: 40 draws x 3 codes; the step DNL there differs from the check's by up to ~0.005 LSB,
 # docs/mc.md). Its session also runs .op (device currents read by @name[id]) and .ac on the same two nodes.

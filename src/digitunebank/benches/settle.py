@@ -31,7 +31,7 @@ import numpy as np
 from ..corners import corner
 from ..ngspice import SimError, SimResult, lib_line, run_deck
 from .freq import code_bits, freq_deck
-from .method import echo_precise, precise
+from .method import echo_precise, origin_lines, precise
 
 BANK_CELL = re.compile(r"dtb_medium(_s\d+)?$")
 STEP = 2e-12             # max step of the settling decks; frequencies corrected for the trapezoid's phase error
@@ -69,13 +69,78 @@ def _subckts(text: str) -> dict:
     return out
 
 
+def _rc_bodies(text: str) -> dict:
+    """{name: (ports, [lines])} of the extracted subcircuits (pex.py's `<cell>_rc`, lower-case .subckt)."""
+    out, cur = {}, None
+    for ln in _joined(text):
+        tok = ln.split()
+        if tok and tok[0] == ".subckt" and tok[1].endswith("_rc"):
+            cur = tok[1]
+            out[cur] = (tok[2:], [])
+        elif tok and tok[0].lower() == ".ends":
+            cur = None
+        elif cur and tok:
+            out[cur][1].append(tok)
+    return out
+
+
+def _rc_cells(ports: list, lines: list, netmap: dict, path: str) -> list:
+    """The bank cells of an extracted block, found by connectivity (Magic names its nets by position): each unit
+    MIM with one plate on the tank's p (n) side, after the parasitic resistors are merged into nets, has its other
+    plate on a switch node x (y); the nfet between an x and a y net is the switch, its gate net the cell's bit.
+    Returns [(x nodes, y nodes, bit net at the top)], every sub-node of each net (the .ic sets them all)."""
+    parent = {}
+
+    def find(a):
+        while parent.get(a, a) != a:
+            parent[a] = parent.get(parent[a], parent[a])
+            a = parent[a]
+        return a
+    for tok in lines:
+        if tok[0][0] in "Rr":
+            parent[find(tok[1])] = find(tok[2])
+    groups = {}
+    for tok in lines:
+        for n in tok[1:]:
+            if "=" not in n and not n.startswith("sky130"):
+                groups.setdefault(find(n), set()).add(n)
+    top = {find(p): netmap.get(p) for p in ports}
+    side = {g: {"outp": "x", "outn": "y"}[t] for g, t in top.items() if t in ("outp", "outn")}
+    plate = {}          # switch-node net -> x or y
+    for tok in lines:
+        if tok[0][0] in "Xx" and any("cap_mim" in t for t in tok):
+            a, b = find(tok[1]), find(tok[2])
+            for u, w in ((a, b), (b, a)):
+                if u in side and w not in top:
+                    plate[w] = side[u]
+    cells = []
+    for tok in lines:
+        if tok[0][0] in "Xx" and any(t.startswith("sky130_fd_pr__nfet") for t in tok):
+            d, g, s_ = find(tok[1]), find(tok[2]), find(tok[3])
+            if plate.get(d) and plate.get(s_) and plate[d] != plate[s_] and top.get(g):
+                x, y = (d, s_) if plate[d] == "x" else (s_, d)
+                name = lambda grp: sorted(f"{path}.{n}" for n in groups[grp])
+                cells.append((name(x), name(y), top[g]))
+    return cells
+
+
 def bank_cells(netlist: Path, top: str, inst: str = "xdco") -> list:
-    """[(hierarchical path, subckt, bit net at the top)] of every bank cell (dtb_medium*) under `top`."""
-    subs = _subckts(Path(netlist).read_text())
-    found = []
+    """[(hierarchical path, subckt, bit net at the top)] of every schematic bank cell (dtb_medium*) under `top`."""
+    return bank_cells_all(netlist, top, inst)[0]
+
+
+def bank_cells_all(netlist: Path, top: str, inst: str = "xdco") -> tuple:
+    """(bank_cells' list, [(x nodes, y nodes, bit net at the top)] of the cells inside extracted blocks)."""
+    text = Path(netlist).read_text()
+    subs, rcs = _subckts(text), _rc_bodies(text)
+    found, extracted = [], []
 
     def walk(name, path, netmap):
         for iname, nets, sub in subs[name][1]:
+            if sub in rcs:
+                inner = {p: netmap.get(n, f"{path}.{n}") for p, n in zip(rcs[sub][0], nets)}
+                extracted.extend(_rc_cells(rcs[sub][0], rcs[sub][1], inner, f"{path}.{iname}"))
+                continue
             if sub not in subs:
                 continue
             inner = {p: netmap.get(n, f"{path}.{n}") for p, n in zip(subs[sub][0], nets)}
@@ -85,20 +150,24 @@ def bank_cells(netlist: Path, top: str, inst: str = "xdco") -> list:
                 walk(sub, f"{path}.{iname}", inner)
 
     walk(top, inst, {p: p for p in subs[top][0]})
-    return found
+    return found, extracted
 
 
 def floating_nodes(netlist: Path, top: str, bits: dict) -> dict:
-    """{'off_x', 'off_y', 'off', 'on': [nodes]}: the switch nodes of every bank cell by its bit level. x (the MIM to
-    the tank's p side, the switch's drain) and y (n side, the switch's source: its larger source area, as=1.5 ad
-    at nf=4, leaks more) settle apart: 27 mV at ss 125 C, 4 mV at tt."""
-    out = {"off_x": [], "off_y": [], "on": []}
-    for path, _, bit in bank_cells(netlist, top):
+    """{'off_x', 'off_y', 'off', 'on': [nodes], 'n_off': OFF switch nodes (two per OFF cell)}: the switch nodes of
+    every bank cell by its bit level, schematic cells and cells inside extracted blocks (every sub-node of an
+    extracted net). x (the MIM to the tank's p side, the switch's drain) and y (n side, the switch's source: its
+    larger source area, as=1.5 ad at nf=4, leaks more) settle apart: 27 mV at ss 125 C, 4 mV at tt."""
+    out = {"off_x": [], "off_y": [], "on": [], "n_off": 0}
+    found, extracted = bank_cells_all(netlist, top)
+    cells = [([f"{p}.x"], [f"{p}.y"], bit) for p, _, bit in found] + extracted
+    for xs, ys, bit in cells:
         if bits[bit]:
-            out["on"] += [f"{path}.x", f"{path}.y"]
+            out["on"] += xs + ys
         else:
-            out["off_x"].append(f"{path}.x")
-            out["off_y"].append(f"{path}.y")
+            out["off_x"] += xs
+            out["off_y"] += ys
+            out["n_off"] += 2
     out["off"] = out["off_x"] + out["off_y"]
     return out
 
@@ -129,7 +198,11 @@ def window_meas(t_from: float, t_to: float, ncross: int, tag: str, groups: dict,
     a, b = f"{t_from:.6g}", f"{t_to:.6g}"
     ks = np.arange(1, ncross + 1)
     w = (ks - ks.mean()) / ((ks - ks.mean()) ** 2).sum()     # slope weights: half period = sum w_k t_k
-    L = [f"meas tran c{k}_{tag} when vd=0 cross={k} from={a}" for k in ks]
+    # crossing times from the window's start (method.origin_lines): meas keeps 7 significant digits, so a time near
+    # 3e-7 s would move in 100 fs steps; under 10 ns from the origin the steps are 1 fs or finer
+    L = origin_lines(t_from).rstrip("\n").split("\n")
+    L += [f"meas tran u{k}_{tag} when vd=0 cross={k} from=0" for k in ks]
+    L += ["setscale time"] + [f"let c{k}_{tag} = u{k}_{tag} + {t_from:.9g}" for k in ks]
     L += [f"let h_{tag} = 0"] + [f"let h_{tag} = h_{tag} + ({wk:.12e}) * c{k}_{tag}" for k, wk in zip(ks, w)]
     L += echo_precise(f"f_{tag}", f"0.5 / h_{tag}")
     last = 1 + 2 * ((ncross - 1) // 2)
@@ -293,7 +366,7 @@ def balance_deck(corner_name: str, probe: str, sub: str, sx, sy, out: str, grid=
     c = corner(corner_name)
     pw = lambda s: ", ".join(f"{k}, {x:.6f}" for k, x in enumerate(s))
     return BALANCE.format(corner=corner_name, lib=lib_line(c.process), temp=c.temp_c, probe=probe, vdd=c.vdd,
-                          sub=sub, x0=grid[0], x1=grid[1], dx=grid[2], pwx=pw(sx), pwy=pw(sy), nlast=len(sx) - 1,
+                          sub=sub, x0=f"{grid[0]:.4f}", x1=f"{grid[1]:.4f}", dx=f"{grid[2]:.4g}", pwx=pw(sx), pwy=pw(sy), nlast=len(sx) - 1,
                           out=out)
 
 
@@ -316,15 +389,16 @@ TOL_X = 0.5e-3               # run B's mean within this of the settled level: ta
 
 
 def settled_level(corner_name: str, netlist: Path, sub: str, wave: Path, out_dir: Path, tag: str,
-                  options: str = "") -> dict:
-    """The settled mean level of the OFF cell's x and y for the swing in `wave` (a capture of a run)."""
+                  options: str = "", grid: tuple = X_GRID) -> dict:
+    """The settled mean level of the OFF cell's x and y for the swing in `wave` (a capture of a run), the mean
+    levels swept over `grid` (from, to, step; V). SimError when a zero is not inside the grid."""
     _, sx, sy, mx, my = one_period(read_wave(wave))
     out = Path(out_dir)
-    deck = balance_deck(corner_name, cell_probe(netlist, sub), sub, sx, sy, f"balance_{tag}.txt")
+    deck = balance_deck(corner_name, cell_probe(netlist, sub), sub, sx, sy, f"balance_{tag}.txt", grid)
     if options:
         deck = deck.replace("\n.temp", f"\n.options {options}\n.temp", 1)
     res = run_cpu(deck, out / f"balance_{tag}.sp")
-    xs = np.arange(X_GRID[0], X_GRID[1] + X_GRID[2] / 2, X_GRID[2])
+    xs = np.arange(grid[0], grid[1] + grid[2] / 2, grid[2])
     a = np.loadtxt(out / f"balance_{tag}.txt")
     n = len(sx)
     ix, iy = a[:, 1].reshape(-1, n).mean(axis=1), a[:, 3].reshape(-1, n).mean(axis=1)
@@ -710,3 +784,237 @@ def write_reference(v, study_json: Path, path: Path):
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+# ---- the settled start in the sign-off benches (benches/freq.run_codes, views/sweep.py) ------------------------
+
+T_A_RUN = 8e-9        # the swing run: the tank kicked to near its amplitude, every OFF node at vdd; its last period
+                      # is captured (the amplitude still falls ~0.3 % from 4 to 12 ns: a swing read at 5 ns put the
+                      # levels ~1 mV above the frequency run's own)
+STEP_SWING = 4e-12    # the swing run's max step: the trapezoid keeps an LC's amplitude at any step (its error is in the
+                      # phase), and the balance reads 96 points of one ~0.4 ns period
+AMP_GUESS = 1.0       # V: run A's kick (q = A C_diff), near the amplitudes of every corner (0.8-1.25 V)
+S_NODE = 0.1          # ppm: frequency per mV of one OFF node's level, upper bound (measured 0.065 ppm/mV at tt coarse
+                      # 3-5, docs/settling.md table 3; ~0.08-0.10 at ss 125 C from this module's repeated runs)
+PPM_RUN = 5.0         # a frequency run is taken as settled when n_off x S_NODE x (its node means' distance from the
+                      # level its own swing settles at) <= PPM_RUN ppm; else it runs again from that level
+MAX_RUNS = 3          # frequency runs per code
+SWING_RUNS = 2        # swing runs per code: a second one, from the first one's level, where predicted() > PPM_RUN
+K_SWING = 0.04        # the level a run's swing settles at moves by up to this x the distance between the run's node
+                      # means and that level (the node's junction C and the tank's amplitude move with the level):
+                      # 0.017-0.041 measured pre-layout at tt and ss 125 C and on the extracted tile at tt
+GRID_SWING = (-0.5, 0.2, 0.004)   # the first balance: levels vdd - 0.5 .. vdd + 0.2 V (all corners so far: vdd - 0.19
+                                  # .. vdd + 0.02); a probe whose zero is not inside gets the whole X_GRID
+GRID_CHECK = (-0.01, 0.01, 0.001)  # the check's balance: +-10 mV around the run's means (wider when outside)
+
+BALANCE_MANY = """* DC balance of {n} OFF bank cells, each over one period of its own swing: {corner}
+* (one deck: the models are read once; each cell is forced to its centre + the swept offset + its swing)
+{lib}
+.temp {temp}
+{probes}
+vdd vdd 0 {vdd}
+vss vss 0 0
+vb b 0 0
+vph ph 0 0
+voff off 0 0
+{cells}
+.dc vph 0 {nlast} 1 voff {x0} {x1} {dx}
+.control
+run
+wrdata {out} {vecs}
+.endc
+.end
+"""
+
+
+def level_error_ppm(n_off: int, off_v: float) -> float:
+    """Upper bound of the frequency error (ppm) of a run whose n_off OFF nodes sit off_v (V) from their levels."""
+    return n_off * S_NODE * off_v * 1e3
+
+
+def converged(n_off: int, off_v: float) -> bool:
+    """A frequency run is taken as settled: level_error_ppm <= PPM_RUN (inclusive; gate "settle: node levels
+    converged")."""
+    return level_error_ppm(n_off, off_v) <= PPM_RUN
+
+
+def balance_many(corner_name: str, netlist: Path, items: list, span: tuple, out: Path, tag: str) -> list:
+    """The DC balance (settled_level's) of several captures in one deck. items: [(subckt, wave file, centre V)];
+    the offset from each centre is swept over span (from, to, step). Returns [{x, y} or None where a zero is
+    outside the span] and the deck's CPU."""
+    c = corner(corner_name)
+    pw = lambda sw: ", ".join(f"{k}, {x:.6f}" for k, x in enumerate(sw))
+    probes = "".join(cell_probe(netlist, sub) for sub in dict.fromkeys(sub for sub, _, _ in items))
+    cells, vecs, n = [], [], None
+    for i, (sub, wave, centre) in enumerate(items):
+        _, sx, sy, _, _ = one_period(read_wave(wave))
+        n = len(sx)
+        # p, n: the MIMs block DC; tie them to the tank's DC level (vdd through the spiral's centre tap)
+        cells += [f"xc{i} vdd vdd b vdd vss x{i} y{i} {sub}_probe",
+                  f"bx{i} x{i} 0 v = v(off) + {centre:.6f} + pwl(v(ph), {pw(sx)})",
+                  f"by{i} y{i} 0 v = v(off) + {centre:.6f} + pwl(v(ph), {pw(sy)})"]
+        vecs += [f"i(bx{i})", f"i(by{i})"]
+    txt = f"balance_{tag}.txt"
+    deck = BALANCE_MANY.format(n=len(items), corner=corner_name, lib=lib_line(c.process), temp=c.temp_c,
+                               probes=probes, vdd=c.vdd, cells="\n".join(cells), nlast=n - 1, x0=f"{span[0]:.4f}",
+                               x1=f"{span[1]:.4f}", dx=f"{span[2]:.4g}", out=txt, vecs=" ".join(vecs))
+    res = run_cpu(deck, Path(out) / f"balance_{tag}.sp")
+    a = np.loadtxt(Path(out) / txt, ndmin=2)
+    offs = np.arange(span[0], span[1] + span[2] / 2, span[2])
+    got = []
+    for i, (_, _, centre) in enumerate(items):
+        ix = a[:, 4 * i + 1].reshape(-1, n).mean(axis=1)
+        iy = a[:, 4 * i + 3].reshape(-1, n).mean(axis=1)
+        xs = centre + offs[:len(ix)]
+        try:
+            got.append({"x": zero_of(xs, ix), "y": zero_of(xs, iy)})
+        except SimError:
+            got.append(None)
+    return got, res.cpu
+
+
+def levels_of(corner_name, netlist, items, span, out, tag) -> tuple:
+    """balance_many, and the whole X_GRID (settled_level, one deck each) for a capture whose zero is outside the
+    span. Returns ([{x, y}], CPU s)."""
+    got, cpu = balance_many(corner_name, netlist, items, span, out, tag)
+    for i, g in enumerate(got):
+        if g is None:
+            sub, wave, _ = items[i]
+            lev = settled_level(corner_name, netlist, sub, wave, out, f"{tag}_{i}_wide")
+            got[i], cpu = {"x": lev["x"], "y": lev["y"]}, cpu + lev["cpu"]
+    return got, cpu
+
+
+def probe_cell(netlist: Path, name: str, bits: dict):
+    """(subckt, x node, y node) of the first OFF bank cell; None when every cell is ON. In an extracted block the
+    nodes are the switch's own terminals and the balance's subckt is the schematic cell (still defined in the
+    bench's netlist: the balance is DC, where the extraction's R and C do not enter)."""
+    found, extracted = bank_cells_all(netlist, name)
+    for path, sub, bit in found:
+        if not bits[bit]:
+            return sub, f"{path}.x", f"{path}.y"
+    text = Path(netlist).read_text()
+    sub = next((s for s in _subckts(text) if BANK_CELL.match(s)), None)
+    for xs, ys, bit in extracted:
+        if not bits[bit]:
+            if sub is None:
+                raise SimError(f"{Path(netlist).name}: an extracted bank but no schematic bank cell for the balance")
+            return sub, xs[0], ys[0]
+    return None
+
+
+def _guarded(fn, *a):
+    """fn(*a), or the SimError it raised (one code that does not run must not stop the others)."""
+    try:
+        return fn(*a)
+    except SimError as exc:
+        return exc
+
+
+def settled_codes(v, corner_name, netlist, spiral, name, codes: list, out_dir: Path, method, f_guess, tag: str,
+                  extra: str = "", expect: tuple = ("f", "f_raw", "amp", "idd")) -> list:
+    """Codes with an OFF bank cell, their floating nodes started settled, in stages over all codes at once:
+    A. a swing run per code (T_A_RUN; every OFF node at vdd, the tank kicked near its amplitude; one OFF cell's
+       x, y and vd captured); one balance deck for every capture gives the levels; where the levels lie so far
+       from vdd that the frequency run would miss them (predicted), a second swing run from there;
+    B. the frequency deck (benches/freq.freq_deck with the method's window) per code, every OFF x and y started at
+       its level less A's offset between start and mean, the tank kicked by a current pulse sized to A's
+       amplitude; it prints the probe cell's node means over its measured periods and captures its swing;
+    check: one balance deck for the B captures; a code whose means sit more than PPM_RUN (through n_off x S_NODE)
+       from the level its own swing settles at runs B again from there (at most MAX_RUNS).
+    Returns per code {"res": the last frequency deck's SimResult, "cpu": every run's CPU (balances shared out),
+    "settle": {level, mean, runs, n_off, trace}}, or the SimError of a code that did not run."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .freq import freq_deck
+    out = Path(out_dir)
+    c = corner(corner_name)
+    l_diff = coil_l(spiral)
+    st = []
+    for code in codes:
+        bits = code_bits(v, *code)
+        sub, px, py = probe_cell(netlist, name, bits)
+        st.append({"code": code, "sub": sub, "probe": (px, py), "nodes": floating_nodes(netlist, name, bits),
+                   "stem": f"{tag}_{corner_name}_c{code[0]}_m{code[1]}_t{code[2]}", "cpu": 0.0, "trace": [],
+                   "done": None})
+    win = (T_A_RUN - 2e-9, T_A_RUN)
+
+    def run_a(s, j):
+        """Swing run j: from vdd (j = 0), then from the level of the last one (less its offset)."""
+        start = [c.vdd, c.vdd] if j == 0 else [lv - (m - i) for lv, m, i in zip(s["level"], s["mean"], s["start"])]
+        amp = AMP_GUESS if j == 0 else s["amp"]
+        deck = tran_deck(v, corner_name, netlist, spiral, name, s["code"], T_A_RUN, [win],
+                         ic=node_ic(s["nodes"], *start), capture=True, kick_q=kick_charge(amp, f_guess, l_diff),
+                         step=STEP_SWING)
+        r = run_cpu(deck, out / f"{s['stem']}_swing{j}.sp")
+        a = window_rows(r, [win], STEP_SWING)[0]
+        s.update(cpu=s["cpu"] + r.cpu, start=start, mean=[a["xoffx"], a["xoffy"]], amp=a["amp"],
+                 f=a["f"] or f_guess, wave=out / f"{s['stem']}_swing{j}.wave", swing_runs=j + 1)
+        return s
+
+    def predicted(s):
+        """ppm the frequency run would still miss by, from how far the last swing run sat from its level."""
+        return s["nodes"]["n_off"] * S_NODE * K_SWING * max(abs(lv - m) for lv, m in zip(s["level"], s["mean"])) * 1e3
+
+    def run_b(s, k):
+        ic = [lv - (m - i) for lv, m, i in zip(s["level"], s["mean"], s["start"])]
+        wave = f"{s['stem']}_run{k}.wave"
+        start = {"ic": node_ic(s["nodes"], *ic), "kick_q": kick_charge(s["amp"], s["f"], l_diff),
+                 "probe": s["probe"], "wave": wave}
+        cc, mc, tc = s["code"]
+        deck = freq_deck(v, corner_name, netlist, spiral, name, cc, mc, tc, None, f_guess, method, start=start,
+                         extra=extra)
+        r = run_cpu(deck, out / f"{s['stem']}_run{k}.sp", tuple(expect) + ("xmean", "ymean"))
+        s.update(cpu=s["cpu"] + r.cpu, start=ic, mean=[r.values["xmean"], r.values["ymean"]], amp=r.values["amp"],
+                 f=r.values["f"], wave=out / wave, res=r)
+        return s
+
+    def balance(live, span, centre, label):
+        items = [(s["sub"], s["wave"], centre(s)) for s in live]
+        got, cpu = levels_of(corner_name, netlist, items, span, out, f"{tag}_{corner_name}_{label}")
+        for s, g in zip(live, got):
+            s["level"] = [g["x"], g["y"]]
+            s["cpu"] += cpu / len(live)
+
+    with ThreadPoolExecutor(max(1, len(st))) as ex:     # the job queue bounds the ngspice runs
+        live = st
+        for j in range(SWING_RUNS):
+            for s, r in zip(live, list(ex.map(lambda s: _guarded(run_a, s, j), live))):
+                if isinstance(r, SimError):
+                    s["done"] = r
+            live = [s for s in live if s["done"] is None]
+            if live:
+                balance(live, GRID_SWING if j == 0 else GRID_CHECK,
+                        (lambda s: c.vdd) if j == 0 else (lambda s: sum(s["mean"]) / 2), f"swing{j}")
+            live = [s for s in live if j < SWING_RUNS - 1 and predicted(s) > PPM_RUN]
+        live = [s for s in st if s["done"] is None]
+        for k in range(MAX_RUNS):
+            if not live:
+                break
+            ran = list(ex.map(lambda s: _guarded(run_b, s, k), live))
+            for s, r in zip(live, ran):
+                if isinstance(r, SimError):
+                    s["done"] = r
+            live = [s for s in live if s["done"] is None]
+            if not live:
+                break
+            balance(live, GRID_CHECK, lambda s: sum(s["mean"]) / 2, f"check{k}")
+            nxt = []
+            for s in live:
+                off = max(abs(lv - m) for lv, m in zip(s["level"], s["mean"]))
+                est = level_error_ppm(s["nodes"]["n_off"], off)
+                s["trace"].append({"ic": s["start"], "mean": s["mean"], "level": s["level"], "off_mv": off * 1e3,
+                                   "est_ppm": est, "f": precise(s["res"].values, "f"), "cpu": s["res"].cpu})
+                if converged(s["nodes"]["n_off"], off):
+                    s["done"] = {"res": s["res"], "cpu": s["cpu"],
+                                 "settle": {"level": s["level"], "mean": s["mean"], "runs": k + 1,
+                                            "swing_runs": s["swing_runs"],
+                                            "n_off": s["nodes"]["n_off"], "trace": s["trace"]}}
+                elif k == MAX_RUNS - 1:
+                    s["done"] = SimError(f"{s['stem']}: the OFF nodes did not settle in {MAX_RUNS} runs (last "
+                                         f"{off * 1e3:.2f} mV from the level of their swing, ~{est:.1f} ppm, limit "
+                                         f"{PPM_RUN:g} ppm): {out / (s['stem'] + f'_run{k}.sp')}")
+                else:
+                    nxt.append(s)
+            live = nxt
+    return [s["done"] for s in st]

@@ -36,6 +36,7 @@ COMMANDS = {
     "gds": "digitunebank layout {v} --cell tile",
     "startup_pre": "digitunebank check {v}",
     "startup_post": "digitunebank check {v} --post-layout",
+    "settling": "digitunebank settling {v}",
     "spec": "(specification, committed)",
 }
 DESCR = {
@@ -44,6 +45,7 @@ DESCR = {
     "agreement": "Verilog-A model vs .tran (agreement.json)", "lef": "tile LEF", "gds": "tile GDS",
     "startup_pre": f"start-up waveform {SS_COLD}, pre-layout (.dat)",
     "startup_post": f"start-up waveform {SS_COLD}, post-layout (.dat)", "spec": "spec table",
+    "settling": "settling after a code change (steps.json)",
 }
 
 
@@ -59,7 +61,8 @@ def default_inputs(v: dict) -> dict:
             "agreement": b / "views" / "agreement.json", "lef": ROOT / "views" / v["name"] / "dtb_dco.lef",
             "gds": b / "tile" / "dtb_dco.gds",
             "startup_pre": _startup_dat(b / "check" / "startup"),
-            "startup_post": _startup_dat(b / "check_post" / "startup")}
+            "startup_post": _startup_dat(b / "check_post" / "startup"),
+            "settling": b / "settle" / "step" / "steps.json"}
 
 
 # ---------------------------------------------------------------- formatting
@@ -311,6 +314,26 @@ def _startup_section(a, pre, post, spec, v) -> list:
     return lines
 
 
+def _settling_section(rows, command: str) -> list:
+    """The row a PLL designer reads: time from a coarse code change until the frequency stays within 10 ppm of its
+    settled value (benches/code_step.py: the .tran to 300 ns, then the node model of the OFF cells' floating
+    nodes, anchored on the .tran and checked against the settled frequency of the new code)."""
+    if not rows:
+        return [f"**not run** (`{command}`)."]
+    from ..benches.code_step import PPM, fmt_time
+    L = [f"Pre-layout, {rows[0]['corner']}, tail 31, from the settled start at coarse {rows[0]['from'][0]} "
+         f"(`{command}`). The switch and the tank settle within ns; the OFF cells' floating switch nodes then creep "
+         "to their new levels through sub-threshold currents, which sets the tail.", "",
+         f"| code change | f before -> settled after (GHz) | step (ppm) | first 5 ns after (ppm off) | at "
+         f"300 ns (ppm off) | within {PPM:g} ppm | node model's final vs the settled frequency (ppm) |",
+         "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        L.append(f"| coarse {r['from'][0]} -> {r['to'][0]} | {r['f_start'] / 1e9:.6f} -> {r['f_final'] / 1e9:.6f} | "
+                 f"{r['step_ppm']:+.0f} | {r['first_window_ppm']:+.1f} | {r['tran_end_ppm']:+.1f} | "
+                 f"{fmt_time(r['t_10ppm_model'])} | {r['model_residual_ppm']:+.1f} |")
+    return L
+
+
 def _coverage(spec, src) -> list:
     """Spec (row, corner) pairs absent from a measured.json (short form or a row the stage does not measure)."""
     if src is None:
@@ -438,6 +461,8 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
     L += img(plots.startup([(t.replace("`", ""), p, m) for t, p, m in waves], png_dir / "startup_ss_cold.png"),
              "start-up waveform", f"Start-up at the hardest code (all cells on), {SS_COLD}: waveform files "
              + ", ".join(f"`{rel(p)}`" for _, p, _ in waves if p) + "; t90 and amplitude from measured.json.")
+    L += ["", "## Settling after a code change", ""] + _settling_section(_load_json(inputs.get("settling")),
+                                                                         cmd["settling"]) + [""]
     L += ["", "## Monte Carlo", ""] + _mc_section(mc, spec, v, png_dir, pngs, md_dir) + [""]
     # layout
     L += ["## Layout and area", ""]
@@ -461,7 +486,8 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
                      f"(limit {fmt_limit(lim_area['limit'], lim_area['unit'])}, brief: {lim_area['brief']}).")
     # sources
     L += ["", "## Sources", "", "| input | file | written by | state |", "|---|---|---|---|"]
-    for k in ("spec", "analysis", "pre", "post", "mc", "agreement", "lef", "gds", "startup_pre", "startup_post"):
+    for k in ("spec", "analysis", "pre", "post", "mc", "agreement", "lef", "gds", "startup_pre", "startup_post",
+              "settling"):
         p = inputs.get(k)
         L.append(f"| {DESCR[k]} | `{rel(p)}` | `{cmd[k]}` | {'present' if p and Path(p).exists() else 'absent'} |")
     L += ["", f"PNGs: `{os.path.relpath(png_dir, md_dir)}/` beside this file, written by "

@@ -21,8 +21,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..benches.freq import freq_deck
+from ..benches.freq import code_bits, freq_deck
 from ..benches.method import SIGNOFF
+from ..benches.settle import probe_cell, settled_codes
 from ..netlists import write_dco
 from ..ngspice import SimError, run_deck
 from ..variant import build_dir
@@ -67,18 +68,17 @@ def default_sweep_path(v: dict, kind: str = "pre") -> Path:
     return build_dir(v) / "views" / f"sweep_{kind}.json"
 
 
-def _extra(deck: str, f_guess: float = 2.4e9, method=SIGNOFF) -> str:
-    """Add to a freq deck: the output common mode (over the frequency's periods), and the amplitude over the last
-    2 ns of the run (a decaying start is not an oscillation)."""
+def extra_lines(f_guess: float = 2.4e9, method=SIGNOFF) -> str:
+    """More .control lines for a freq deck (freq_deck's `extra`): the output common mode (over the frequency's
+    periods), and the amplitude over the last 2 ns of the run (a decaying start is not an oscillation)."""
     t_end = method.t_stop(f_guess)
-    add = ("let vcm = (v(outp) + v(outn)) / 2\n"
+    return ("let vcm = (v(outp) + v(outn)) / 2\n"
            "meas tran vcmavg avg vcm from=t0 to=t1\n"
            "echo RESULT vcm $&vcmavg\n"
            f"meas tran vmax2 max vd from={t_end - 2e-9:.4g}\n"
            f"meas tran vmin2 min vd from={t_end - 2e-9:.4g}\n"
            "let amp2 = (vmax2 - vmin2) / 2\n"
            "echo RESULT amp_end $&amp2\n")
-    return deck.replace(".endc", add + ".endc")
 
 
 def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, workers: int | None = None, netlist=None,
@@ -111,26 +111,45 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
                 and old.get("f_guess", 2.4e9) == f_guess):
             cached = {(r["coarse"], r["medium"], r["tail"]): r for r in old["points"] if not r.get("error")}
 
-    def one(p):
+    extra = extra_lines(f_guess)
+    todo = list(dict.fromkeys(p[1:] for p in pts if p[1:] not in cached))     # codes, once each
+    # codes with an OFF bank cell start its floating nodes settled (benches/settle.settled_codes, all at once)
+    off = [code for code in todo if SIGNOFF.settled and probe_cell(net, name, code_bits(v, *code)) is not None]
+
+    def plain(code):
+        c, m, t = code
+        deck = freq_deck(v, corner_name, net, sp, name, c, m, t, f_guess=f_guess, method=SIGNOFF, extra=extra)
+        try:
+            return run_deck(deck, work / f"sw_c{c}_m{m}_t{t}.sp")
+        except SimError as exc:
+            return exc
+
+    def row_of(p, r):
         kind, c, m, t = p
         if (c, m, t) in cached:
             return dict(cached[(c, m, t)], kind=kind)
-        deck = _extra(freq_deck(v, corner_name, net, sp, name, c, m, t, f_guess=f_guess, method=SIGNOFF), f_guess)
-        try:
-            r = run_deck(deck, work / f"sw_c{c}_m{m}_t{t}.sp")
-            vals = {k: r.values.get(k) for k in ("f", "amp", "idd", "vcm", "amp_end")}
-            sec = r.seconds
-        except SimError as exc:     # kept as not oscillating, never reused from the cache
-            vals, sec = dict(f=None, amp=None, idd=None, vcm=None, amp_end=None, error=str(exc)[:200]), 0.0
-            log(f"[views] sweep c{c} m{m} t{t}: {exc}")
+        if isinstance(r, SimError):     # kept as not oscillating, never reused from the cache
+            vals, sec, st = dict(f=None, amp=None, idd=None, vcm=None, amp_end=None, error=str(r)[:200]), 0.0, None
+            log(f"[views] sweep c{c} m{m} t{t}: {r}")
+        else:
+            res, st = (r["res"], r["settle"]) if isinstance(r, dict) else (r, None)
+            vals = {k: res.values.get(k) for k in ("f", "amp", "idd", "vcm", "amp_end")}
+            sec = res.seconds
         if not oscillates(vals):
             vals["f"] = None          # no oscillation measured
         row = dict(kind=kind, coarse=c, medium=m, tail=t, **vals, seconds=round(sec, 1))
+        if st:
+            row["settled_levels"] = [round(x, 5) for x in st["level"]]
         log(f"[views] sweep {kind:6s} c{c} m{m} t{t}: f={row['f']} amp={row['amp']} idd={row['idd']}")
         return row
 
-    with ThreadPoolExecutor(workers or len(pts)) as ex:   # None: the job queue (one worker per core) bounds the load
-        rows = list(ex.map(one, pts))
+    with ThreadPoolExecutor(workers or max(1, len(todo))) as ex:   # None: the job queue bounds the load
+        fs = ex.submit(settled_codes, v, corner_name, net, sp, name, off, work, SIGNOFF, f_guess, "sw", extra,
+                       ()) if off else None
+        fp = {code: ex.submit(plain, code) for code in todo if code not in off}
+        got = dict(zip(off, fs.result())) if fs else {}
+        got.update({code: f.result() for code, f in fp.items()})
+    rows = [row_of(p, got.get(p[1:])) for p in pts]
     doc = dict(variant=v["name"], corner=corner_name, source=label, netlist=name, netlist_sha=sha, step_s=SIGNOFF.step,
                method=SIGNOFF.key(),
                f_guess=f_guess, seconds=round(time.time() - t0, 1), points=rows)
