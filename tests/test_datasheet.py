@@ -134,6 +134,14 @@ def inputs(tmp_path):
     np.savetxt(files["startup_pre"], np.c_[t, vd])
     files["startup_post"] = None
     files["gds"] = None
+    steps = [{"corner": "tt_27_1v80", "from": [4, 0, 31], "to": [3, 0, 31], "f_start": 2.4020461e9,
+              "f_final": 2.4586712e9, "step_ppm": 23574.3, "first_window_ppm": 291.37, "tran_end_ppm": -138.97,
+              "t_10ppm_model": 3.0567e-4, "model_residual_ppm": -2.617},
+             {"corner": "tt_27_1v80", "from": [4, 0, 31], "to": [5, 0, 31], "f_start": 2.4020461e9,
+              "f_final": 2.3487663e9, "step_ppm": -22180.9, "first_window_ppm": 524.66, "tran_end_ppm": 18.91,
+              "t_10ppm_model": 2.2234e-4, "model_residual_ppm": -6.173}]
+    files["settling"] = tmp_path / "in" / "steps.json"
+    files["settling"].write_text(json.dumps(steps))
     return files
 
 
@@ -195,6 +203,10 @@ def test_datasheet_from_synthetic_results(inputs, tmp_path):
     assert "| L (nH) | 5.432 |" in md and "| 18.23 | 339.9 | 3.142 |" in md and "| 5.358 |" in md
     assert "all-on code 287.7 ppm" in md
     assert "size 321.987 × 456.789 µm" in md and "`cb[0:31]` | 32 | INPUT" in md and "`vss` | 1 | INOUT | GROUND" in md
+    se = _section(md, "Settling after a code change")
+    assert "| coarse 4 -> 3 | 2.402046 -> 2.458671 | +23574 | +291.4 | -139.0 | 306 us | -2.6 |" in se
+    assert "| coarse 4 -> 5 | 2.402046 -> 2.348766 | -22181 | +524.7 | +18.9 | 222 us | -6.2 |" in se
+    assert "`digitunebank settling dco2g4`" in se
     st = _section(md, "Start-up")
     assert "True, 3.081, 0.6581" in st and "True, 4.432, 0.5543" in st and "2.612 **PASS**" in st
     assert "0.1781 mm2 **PASS**" in md and "Layout picture: **not rendered**" in md
@@ -216,13 +228,14 @@ def test_datasheet_from_synthetic_results(inputs, tmp_path):
 
 def test_datasheet_without_mc_and_post(inputs, tmp_path):
     v = load_variant("dco2g4")
-    inputs = dict(inputs, mc=tmp_path / "absent.json", post=None)
+    inputs = dict(inputs, mc=tmp_path / "absent.json", post=None, settling=None)
     md_path = tmp_path / "ds.md"
     r = generate(v, inputs, md_path, tmp_path / "ds", render_layout=False)
     md = md_path.read_text()
     ln = [x for x in md.splitlines() if x.startswith("| coarse_step_dnl | tt_27_1v80")][0]
     assert ln.rstrip(" |").endswith("not run | not run | not run | not run")
     assert "Monte Carlo: **not run**" in md and "mc_hist.png" not in {p.name for p in r["pngs"]}
+    assert "**not run** (`digitunebank settling dco2g4`)" in md.split("## Settling after a code change")[1]
 
 
 def test_layout_render_and_area(inputs, tmp_path):

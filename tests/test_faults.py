@@ -4,7 +4,7 @@ import pytest
 
 from digitunebank.analysis.run import analyze
 from digitunebank.benches.freq import run_codes
-from digitunebank.check import judge, step_dnl
+from digitunebank.check import DNL_SETTLED, judge, step_dnl
 from digitunebank.spec import load_spec
 
 SPEC = load_spec()["rows"]
@@ -13,7 +13,7 @@ SPEC = load_spec()["rows"]
 def dnl_around_fault(v, out, fault):
     nc = v["tuning_dac"]["coarse_units"]
     codes = [(k, 0, 31) for k in range(nc // 2 - 2, nc // 2 + 3)]   # the faulted unit is nc//2
-    r = run_codes(v, "tt_27_1v80", codes, out, fault=fault, error_model=True, mixing=True)
+    r = run_codes(v, "tt_27_1v80", codes, out, fault=fault, error_model=True, mixing=True, settled=DNL_SETTLED)
     return step_dnl([x["f"] for x in r])
 
 

@@ -232,3 +232,43 @@ def test_convergence_edge(delta, ok):
 
 def test_stated_method_limits():
     assert (settle.PPM_RUN, settle.S_NODE, settle.K_SWING, settle.MAX_RUNS) == (5.0, 0.1, 0.04, 3)
+    assert settle.DNL_START_TOL == 0.002
+
+
+# ---- the step-DNL sweeps start from the operating point (check.DNL_SETTLED): held against the settled start ----
+
+@pytest.fixture(scope="module")
+def dnl_both(v, nets):
+    """The short check's step-DNL codes (tt, bit mixing, error model) both ways."""
+    from digitunebank.benches.freq import run_codes
+    from digitunebank.check import TAIL_MAX, step_dnl
+    nc = v["tuning_dac"]["coarse_units"]
+    codes = [(k, 0, TAIL_MAX) for k in range(max(0, nc // 2 - 2), min(nc, nc // 2 + 3) + 1)]
+    with ThreadPoolExecutor(2) as ex:
+        fs = {st: ex.submit(run_codes, v, "tt_27_1v80", codes, nets["dir"] / f"dnl_{st}", None, True, True,
+                            log=lambda *a: None, settled=st) for st in (True, False)}
+        rows = {st: f.result() for st, f in fs.items()}
+    return {st: step_dnl([r["f_1hz"] for r in rows[st]]) for st in rows}
+
+
+@gate("settle: step DNL start", "inside")
+def test_dnl_from_the_operating_point_is_the_settled_dnl(dnl_both):
+    from digitunebank.check import DNL_SETTLED
+    d_s, d_o = dnl_both[True], dnl_both[False]
+    print("\nstep DNL at tt (short check codes): settled " + " ".join(f"{x:+.5f}" for x in d_s) + ", from the .op "
+          + " ".join(f"{x:+.5f}" for x in d_o) + f", largest difference {max(abs(a - b) for a, b in zip(d_s, d_o)):.5f}"
+          " LSB")
+    assert DNL_SETTLED is False
+    assert settle.dnl_start_agrees(d_s, d_o)
+
+
+@pytest.mark.parametrize("delta,ok", [
+    pytest.param(+1e-6, False, id="past", marks=gate("settle: step DNL start", "past")),
+    pytest.param(-1e-6, True, id="inside", marks=gate("settle: step DNL start", "inside"))])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_dnl_start_edge(delta, ok, sign):
+    """One step moved by DNL_START_TOL +- 1e-6 LSB (the DNL from 1 Hz figures resolves ~1e-7 LSB), either way."""
+    base = [0.01, -0.02, 0.015, 0.0, -0.005]
+    moved = list(base)
+    moved[2] += sign * (settle.DNL_START_TOL + delta)
+    assert settle.dnl_start_agrees(base, moved) is ok

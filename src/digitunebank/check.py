@@ -20,6 +20,12 @@ from .spec import load_spec
 from .variant import build_dir
 
 TAIL_MAX = 31
+# The step-DNL sweeps (here, check --post-layout, the faults) start from the operating point; the band ends (centre
+# frequency, tuning range) and the views' tables start the OFF cells' floating nodes settled. A step's DNL is a
+# ratio of neighbouring steps: the settled start moves it by <= 0.0011 LSB (docs/settling.md; held by
+# tests/test_settle.py, gate "settle: step DNL start", DNL_START_TOL 0.002 LSB, about the mismatch sigma) at 2-3x
+# the CPU of the sweep.
+DNL_SETTLED = False
 CENTRE_CORNER = "tt_27_1v80"    # centre_frequency is held at tt only (spec/dco.yaml)
 ALL = ("tt_27_1v80", "ss_m40_1v62", "ss_125_1v62", "ff_m40_1v98", "ff_125_1v98")
 EXTREMES = ("tt_27_1v80", "ss_125_1v62", "ff_m40_1v98")
@@ -175,7 +181,8 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
         band = {c: ex.submit(run_codes, v, c, [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)], out / "band", fault,
                              log=log) for c in band_corners}
         dnl = {(c, mix): ex.submit(run_codes, v, c, [(k, 0, TAIL_MAX) for k in coarse_codes],
-                                   out / f"dnl_{'mix' if mix else 'nomix'}", fault, True, mix, log=log)
+                                   out / f"dnl_{'mix' if mix else 'nomix'}", fault, True, mix, log=log,
+                                   settled=DNL_SETTLED)
                for mix, cs in ((True, plan["dnl"]), (False, plan["dnl_nomix"])) for c in cs}
         tail = {c: ex.submit(run_tail_dac, v, c, out / "tail", for_block(fault, "tail_dac"))
                 for c in plan["tail"]}

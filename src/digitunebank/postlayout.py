@@ -25,7 +25,7 @@ from .benches.freq import run_codes
 from .benches.startup import run_startup
 from .benches.tail_dac import run_tail_dac
 from .benches.tank_loss import run_tank_loss
-from .check import (ALL, monotonic_down, EXTREMES, ROW_BENCH, STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map,
+from .check import (ALL, DNL_SETTLED, monotonic_down, EXTREMES, ROW_BENCH, STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map,
                     judge, row_plan, step_dnl, tile_area_mm2)
 from .ngspice import SimError
 from .pex import pex_cell, pex_tile
@@ -96,7 +96,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
             # with mixing (the tile) at every corner of the row; without (the extracted no-mixing DAC) at tt
             dnl = {(c, mix): ex.submit(run_codes, v, c, [(k, 0, TAIL_MAX) for k in coarse],
                                        out / f"dnl_{'mix' if mix else 'nomix'}", None, False, mix, log=log,
-                                       f_guess=F_GUESS)
+                                       f_guess=F_GUESS, settled=DNL_SETTLED)
                    for mix, cs in ((True, plan["dnl"]), (False, plan["dnl_nomix"])) for c in cs}
             tail = {c: ex.submit(run_tail_dac, v, c, out / "tail") for c in plan["tail"]}
             margin = {c: ex.submit(run_tank_loss, v, c, out / "margin", ana["startup"][c]["gm"])

@@ -37,4 +37,5 @@ gates:
   "method: start-up t90 at 4 ps": "benches/startup.py STEP_T90_TOL 1 %: t90 at the start-up bench's 4 ps step vs a 2 ps run"
   "settle: frequency vs long run": "benches/settle.agrees: the settled method's frequency within 20 ppm of a 300 ns run started at the settled levels (tests/cases/settle_reference.yaml): 1 Hz past fails, 1 Hz inside passes; today's unsettled bench window fails"
   "settle: node levels converged": "benches/settle.converged PPM_RUN 5 ppm: a frequency run whose OFF nodes sit within 5 ppm (n_off x S_NODE 0.1 ppm/mV per node x their distance from the level their own swing settles at) is taken as settled, else it runs again; 1 nV past the distance at 72 nodes fails, 1 nV inside passes"
+  "settle: step DNL start":        "benches/settle.dnl_start_agrees DNL_START_TOL 0.002 LSB: the step-DNL sweeps start from the operating point (check.DNL_SETTLED); every step's DNL within 0.002 LSB of the settled start's (tt, the short check's codes); 1e-6 LSB past fails, inside passes"
   "settle: 10 ppm band after a code change": "benches/code_step.settle_time: a sample 10.001 ppm off the final value counts as outside the band, 9.999 ppm inside"

@@ -610,6 +610,82 @@ def figures(band: list, dnl: list) -> dict:
             "monotonic": monotonic_down([r["f"] for r in dnl]), "dnl_f": [r["f"] for r in dnl]}
 
 
+def reference_file() -> Path:
+    from ..variant import ROOT
+    return ROOT / "tests" / "cases" / "settle_reference.yaml"
+
+
+def signoff_compare(v, out: Path, log=print) -> list:
+    """The checks' bench as it runs now (benches/freq.run_codes, the sign-off method with the settled start) at the
+    study's codes, against the long runs of tests/cases/settle_reference.yaml: ppm, CPU and runs per code, and the
+    same deck from the operating point (CPU, ppm) beside it."""
+    import json
+
+    import yaml
+
+    from .freq import run_codes
+    ref = yaml.safe_load(reference_file().read_text())
+    rows = []
+    for c in STUDY_CORNERS:
+        codes = [tuple(r["code"]) for r in ref["codes"] if r["corner"] == c]
+        got = run_codes(v, c, codes, Path(out) / "settled", log=log)
+        op = run_codes(v, c, codes, Path(out) / "op", log=log, settled=False)
+        for code, g, o in zip(codes, got, op):
+            f_ref = next(r["f_ref"] for r in ref["codes"] if r["corner"] == c and tuple(r["code"]) == code)
+            st = g["settle"] or {}
+            rows.append({"corner": c, "code": list(code), "f_ref": f_ref, "f": g["f_1hz"],
+                         "ppm": (g["f_1hz"] / f_ref - 1) * 1e6, "cpu": g["cpu"], "op_cpu": o["cpu"],
+                         "op_ppm": (o["f_1hz"] / f_ref - 1) * 1e6, "swing_runs": st.get("swing_runs", 0),
+                         "runs": st.get("runs", 1), "level": st.get("level")})
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "signoff.json").write_text(json.dumps(rows, indent=1))
+    return rows
+
+
+def post_compare(v, out: Path, corner="tt_27_1v80", codes=((0, 0, 31), (4, 0, 31)), tlong=T_LONG,
+                 log=print) -> list:
+    """The extracted tile (the build's pex, extracted when missing, as the post-layout check substitutes it) at
+    `codes`: the settled start
+    (benches/freq.run_codes) against a tlong run started at the same levels (reltol 1e-4, 10 ns windows, mean from
+    REF_FROM), and the deck from the operating point."""
+    import json
+
+    from .. import netlist
+    from ..bench import extracted_decks
+    from ..netlists import write_dco
+    from ..postlayout import F_GUESS
+    from .freq import run_codes
+    out = Path(out)
+    netlist.post_layout({"__top__": extracted_decks(v)[0]})     # the merged extraction the check runs
+    try:
+        got = run_codes(v, corner, list(codes), out, log=log, f_guess=F_GUESS)
+        op = run_codes(v, corner, list(codes), out / "op", log=log, f_guess=F_GUESS, settled=False)
+        net, sp, name = write_dco(v, out)
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(len(codes)) as ex:
+            longs = list(ex.map(lambda gc: long_run(v, corner, net, sp, name, gc[1], out,
+                                                    gc[0]["settle"]["trace"][-1]["ic"], tlong,
+                                                    options=REF_OPTIONS), zip(got, codes)))
+    finally:
+        netlist.post_layout(None)
+    rows = []
+    for code, g, o, lr in zip(codes, got, op, longs):
+        fr = [r["f"] for r in lr["rows"] if r["t0"] >= REF_FROM]
+        f_ref = float(np.mean(fr))
+        rows.append({"corner": corner, "code": list(code), "f_ref": f_ref,
+                     "ref_spread_ppm": [(min(fr) / f_ref - 1) * 1e6, (max(fr) / f_ref - 1) * 1e6],
+                     "f": g["f_1hz"], "ppm": (g["f_1hz"] / f_ref - 1) * 1e6, "cpu": g["cpu"],
+                     "op_ppm": (o["f_1hz"] / f_ref - 1) * 1e6, "op_cpu": o["cpu"], "long_cpu": lr["cpu"],
+                     "swing_runs": g["settle"]["swing_runs"], "runs": g["settle"]["runs"],
+                     "level": g["settle"]["level"],
+                     "level_drift_mv": (lr["rows"][-1]["xoffx"] - next(r for r in lr["rows"]
+                                                                        if r["t0"] >= REF_FROM)["xoffx"]) * 1e3})
+        log(f"[post] {corner} coarse {code[0]}: settled {rows[-1]['ppm']:+.1f} ppm vs the {tlong * 1e9:.0f} ns run, "
+            f"from the .op {rows[-1]['op_ppm']:+.0f} ppm")
+    (out / "post.json").write_text(json.dumps(rows, indent=1))
+    return rows
+
+
 def check_compare(v, out: Path, corners=STUDY_CORNERS, log=print) -> dict:
     """The short check's band-end codes (plain netlist) and step-DNL codes (error model, bit mixing) at each corner,
     today's bench vs the settled method: every figure both ways, with CPU."""
@@ -715,6 +791,21 @@ def report(out: Path) -> str:
                      ", ".join(f"{t * 1e6:.3g} us {((f / r['f_final']) - 1) * 1e6:+.1f}"
                                for t, f in list(zip(r["model"]["t"], r["model"]["f"]))[::10]))
         L.append("")
+    for part, what in (("signoff", "pre-layout, the check's bench (benches/freq.run_codes) vs the long runs of "
+                                    "tests/cases/settle_reference.yaml"),
+                       ("post", "extracted tile (pex), the post-layout check's bench vs its own long run")):
+        f = out / part / f"{part}.json"
+        if f.exists():
+            rows = json.loads(f.read_text())
+            L += [f"Settled start, {what}:", "",
+                  "| corner | coarse | settled f GHz | vs long run ppm | swing + frequency runs | CPU s | from the .op: ppm, "
+                  "CPU s | levels x / y V |", "|---|---|---|---|---|---|---|---|"]
+            for r in rows:
+                lev = "-" if not r["level"] else f"{r['level'][0]:.4f} / {r['level'][1]:.4f}"
+                L.append(f"| {r['corner']} | {r['code'][0]} | {r['f'] / 1e9:.7f} | {pp(r['ppm'])} | "
+                         f"{r['swing_runs']} + {r['runs']} | {r['cpu']:.0f} | {pp(r['op_ppm'])}, {r['op_cpu']:.0f} | "
+                         f"{lev} |")
+            L.append("")
     if (out / "gmin" / "gmin.json").exists():
         g = json.loads((out / "gmin" / "gmin.json").read_text())
         L += ["| corner (coarse 0) | levels x / y at gmin 1e-12 V | at gmin 1e-15 V | shift mV |", "|---|---|---|---|"]
@@ -732,7 +823,7 @@ def main(argv=None) -> int:
                                  description="the settled frequency: the study behind docs/settling.md")
     ap.add_argument("variant")
     ap.add_argument("--study", action="store_true", help="every part below")
-    ap.add_argument("--part", action="append", choices=("long", "check", "step", "gmin"),
+    ap.add_argument("--part", action="append", choices=("long", "check", "step", "gmin", "signoff", "post"),
                     help="run only these parts")
     ap.add_argument("--report", action="store_true", help="print the tables of docs/settling.md from the JSONs")
     ap.add_argument("--fixture", help="write the test reference (tests/cases/settle_reference.yaml) from the "
@@ -752,6 +843,10 @@ def main(argv=None) -> int:
         run_steps(v, out / "step")
     if "gmin" in parts:
         gmin_probe(v, out / "gmin")
+    if "signoff" in parts:
+        signoff_compare(v, out / "signoff")
+    if "post" in parts:
+        post_compare(v, out / "post")
     if a.fixture:
         write_reference(v, out / "long" / "study.json", Path(a.fixture))
     if a.report:
@@ -799,6 +894,7 @@ S_NODE = 0.1          # ppm: frequency per mV of one OFF node's level, upper bou
 PPM_RUN = 5.0         # a frequency run is taken as settled when n_off x S_NODE x (its node means' distance from the
                       # level its own swing settles at) <= PPM_RUN ppm; else it runs again from that level
 MAX_RUNS = 3          # frequency runs per code
+BALANCE_CELLS = 4     # captures per balance deck (one cell of ~4k operating points each; decks run in parallel)
 SWING_RUNS = 2        # swing runs per code: a second one, from the first one's level, where predicted() > PPM_RUN
 K_SWING = 0.04        # the level a run's swing settles at moves by up to this x the distance between the run's node
                       # means and that level (the node's junction C and the tank's amplitude move with the level):
@@ -827,6 +923,16 @@ wrdata {out} {vecs}
 """
 
 
+DNL_START_TOL = 0.002   # LSB: step DNL with the settled start vs from the operating point (check.DNL_SETTLED), about
+                        # the mismatch sigma of the step DNL (docs/mc.md), 1.3 % of the 0.15 LSB limit
+
+
+def dnl_start_agrees(dnl_settled: list, dnl_op: list, tol: float = DNL_START_TOL) -> bool:
+    """Every step's DNL from the operating point within tol of the settled start's (inclusive; gate "settle: step
+    DNL start")."""
+    return max(abs(a - b) for a, b in zip(dnl_settled, dnl_op)) <= tol
+
+
 def level_error_ppm(n_off: int, off_v: float) -> float:
     """Upper bound of the frequency error (ppm) of a run whose n_off OFF nodes sit off_v (V) from their levels."""
     return n_off * S_NODE * off_v * 1e3
@@ -839,9 +945,10 @@ def converged(n_off: int, off_v: float) -> bool:
 
 
 def balance_many(corner_name: str, netlist: Path, items: list, span: tuple, out: Path, tag: str) -> list:
-    """The DC balance (settled_level's) of several captures in one deck. items: [(subckt, wave file, centre V)];
-    the offset from each centre is swept over span (from, to, step). Returns [{x, y} or None where a zero is
-    outside the span] and the deck's CPU."""
+    """The DC balance (settled_level's) of several captures in one deck. items: [(subckt, wave file, (centre of x,
+    centre of y) V)]; the offset from each centre is swept over span (from, to, step); x and y settle tens of mV
+    apart at ss 125 C, so each has its own centre. Returns [{x, y} or None where a zero is outside the span] and
+    the deck's CPU."""
     c = corner(corner_name)
     pw = lambda sw: ", ".join(f"{k}, {x:.6f}" for k, x in enumerate(sw))
     probes = "".join(cell_probe(netlist, sub) for sub in dict.fromkeys(sub for sub, _, _ in items))
@@ -851,8 +958,8 @@ def balance_many(corner_name: str, netlist: Path, items: list, span: tuple, out:
         n = len(sx)
         # p, n: the MIMs block DC; tie them to the tank's DC level (vdd through the spiral's centre tap)
         cells += [f"xc{i} vdd vdd b vdd vss x{i} y{i} {sub}_probe",
-                  f"bx{i} x{i} 0 v = v(off) + {centre:.6f} + pwl(v(ph), {pw(sx)})",
-                  f"by{i} y{i} 0 v = v(off) + {centre:.6f} + pwl(v(ph), {pw(sy)})"]
+                  f"bx{i} x{i} 0 v = v(off) + {centre[0]:.6f} + pwl(v(ph), {pw(sx)})",
+                  f"by{i} y{i} 0 v = v(off) + {centre[1]:.6f} + pwl(v(ph), {pw(sy)})"]
         vecs += [f"i(bx{i})", f"i(by{i})"]
     txt = f"balance_{tag}.txt"
     deck = BALANCE_MANY.format(n=len(items), corner=corner_name, lib=lib_line(c.process), temp=c.temp_c,
@@ -865,9 +972,8 @@ def balance_many(corner_name: str, netlist: Path, items: list, span: tuple, out:
     for i, (_, _, centre) in enumerate(items):
         ix = a[:, 4 * i + 1].reshape(-1, n).mean(axis=1)
         iy = a[:, 4 * i + 3].reshape(-1, n).mean(axis=1)
-        xs = centre + offs[:len(ix)]
         try:
-            got.append({"x": zero_of(xs, ix), "y": zero_of(xs, iy)})
+            got.append({"x": zero_of(centre[0] + offs[:len(ix)], ix), "y": zero_of(centre[1] + offs[:len(iy)], iy)})
         except SimError:
             got.append(None)
     return got, res.cpu
@@ -970,11 +1076,16 @@ def settled_codes(v, corner_name, netlist, spiral, name, codes: list, out_dir: P
         return s
 
     def balance(live, span, centre, label):
-        items = [(s["sub"], s["wave"], centre(s)) for s in live]
-        got, cpu = levels_of(corner_name, netlist, items, span, out, f"{tag}_{corner_name}_{label}")
-        for s, g in zip(live, got):
-            s["level"] = [g["x"], g["y"]]
-            s["cpu"] += cpu / len(live)
+        """One balance deck per BALANCE_CELLS captures (the models are read once per deck; decks in parallel)."""
+        parts = [live[i:i + BALANCE_CELLS] for i in range(0, len(live), BALANCE_CELLS)]
+
+        def one(i):
+            items = [(s["sub"], s["wave"], centre(s)) for s in parts[i]]
+            got, cpu = levels_of(corner_name, netlist, items, span, out, f"{tag}_{corner_name}_{label}_{i}")
+            for s, g in zip(parts[i], got):
+                s["level"] = [g["x"], g["y"]]
+                s["cpu"] += cpu / len(parts[i])
+        list(ex.map(one, range(len(parts))))
 
     with ThreadPoolExecutor(max(1, len(st))) as ex:     # the job queue bounds the ngspice runs
         live = st
@@ -985,7 +1096,7 @@ def settled_codes(v, corner_name, netlist, spiral, name, codes: list, out_dir: P
             live = [s for s in live if s["done"] is None]
             if live:
                 balance(live, GRID_SWING if j == 0 else GRID_CHECK,
-                        (lambda s: c.vdd) if j == 0 else (lambda s: sum(s["mean"]) / 2), f"swing{j}")
+                        (lambda s: (c.vdd, c.vdd)) if j == 0 else (lambda s: tuple(s["mean"])), f"swing{j}")
             live = [s for s in live if j < SWING_RUNS - 1 and predicted(s) > PPM_RUN]
         live = [s for s in st if s["done"] is None]
         for k in range(MAX_RUNS):
@@ -998,7 +1109,7 @@ def settled_codes(v, corner_name, netlist, spiral, name, codes: list, out_dir: P
             live = [s for s in live if s["done"] is None]
             if not live:
                 break
-            balance(live, GRID_CHECK, lambda s: sum(s["mean"]) / 2, f"check{k}")
+            balance(live, GRID_CHECK, lambda s: tuple(s["mean"]), f"check{k}")
             nxt = []
             for s in live:
                 off = max(abs(lv - m) for lv, m in zip(s["level"], s["mean"]))

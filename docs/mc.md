@@ -56,6 +56,17 @@ Eight earlier draws (seeds 1000-1003, tt mix and ss_125 nomix) gave <= 0.0014 LS
 <= 0.0034 LSB without it. The mismatch σ of the step DNL is ~0.002 LSB, so the DNL figure is set by the gradient
 model; the method's error is well below σ.
 
+## The start of the .tran: the operating point, not the settled start (issue 15)
+
+The checks' frequency decks start the OFF cells' floating switch nodes at their settled levels
+(`benches/settle.settled_codes`, docs/settling.md). The Monte Carlo's .tran does not: one session changes the code
+by `alter` between its three .tran runs per draw, and a netlist's `.ic` cannot follow the code (a level forced on
+a node that the code turns ON fights its bias nfet through the operating point). Its figures are step DNL (the
+anchored small-signal method above) and the tail DAC, not frequencies: between the operating-point start and the
+settled one the step DNL of the check's decks moved by at most 0.0011 LSB (docs/settling.md table 2, tt and ss
+125 C), about half the mismatch σ (~0.002 LSB) and under 1 % of the 0.15 LSB limit. The check prints both: its own
+nominal DNL (settled) and the MC's nominal at the MC's setting (in the `[mc]` lines).
+
 ## Results
 `digitunebank mc dco2g4 --runs 40 --seed 1` on the re-centred tank (c_fixed 0.05 pF + allowance MIM), quadratic
 current term: **1498 s wall (25 min)** with 4 parallel ngspice on 8 cores shared with other jobs (load average

@@ -1,12 +1,17 @@
 # A settled frequency (issue 15, item 2)
 
 Commands (each figure below comes from one of them; all write under `build/dco2g4/settle/`):
-- `python -m digitunebank.benches.settle dco2g4 --study` runs every part; `--part long|check|step|gmin` one part;
-  `--report` prints the tables below from the parts' JSON files (`long/study.json`, `check/check_compare.json`,
-  `step/steps.json`, `gmin/gmin.json`); `--fixture tests/cases/settle_reference.yaml` writes the test reference
-  from `long/study.json`.
-- `python -m digitunebank.benches.code_step dco2g4` runs the code-change part alone.
-- `pytest tests/test_settle.py` holds the method against the reference (gate "settle: frequency vs long run").
+- `python -m digitunebank.benches.settle dco2g4 --study` runs the parts long, check, step and gmin;
+  `--part long|check|step|gmin|signoff|post` one part; `--report` prints the tables below from the parts' JSON files
+  (`long/study.json`, `check/check_compare.json`, `step/steps.json`, `gmin/gmin.json`, `signoff/signoff.json`,
+  `post/post.json`); `--fixture tests/cases/settle_reference.yaml` writes the test reference from `long/study.json`.
+- `digitunebank settling dco2g4` (a stage of `make`; also `python -m digitunebank.benches.code_step dco2g4`) runs the
+  code-change part alone: the datasheet's row.
+- `pytest tests/test_settle.py` holds the method against the reference (gates "settle: frequency vs long run",
+  "settle: node levels converged", "settle: step DNL start").
+
+Tables 1-5 were measured before the benches took up the settled start (they compare it with the bench as it was,
+"today"); the section "The settled start in the benches" measures the benches as they run now.
 
 All .tran here: the pre-layout DCO top of `benches/freq.py` (same netlist, ideal supplies and code drivers),
 `.options klu`, trapezoid at 2 ps maximum step with the frequency corrected as f = tan(pi f h)/(pi h), h = 2 ps
