@@ -894,6 +894,7 @@ S_NODE = 0.1          # ppm: frequency per mV of one OFF node's level, upper bou
 PPM_RUN = 5.0         # a frequency run is taken as settled when n_off x S_NODE x (its node means' distance from the
                       # level its own swing settles at) <= PPM_RUN ppm; else it runs again from that level
 MAX_RUNS = 3          # frequency runs per code
+AMP_DEAD = 0.05       # V: a swing run ending below this amplitude (views/sweep.OSC_AMP_MIN) does not oscillate
 BALANCE_CELLS = 4     # captures per balance deck (one cell of ~4k operating points each; decks run in parallel)
 SWING_RUNS = 2        # swing runs per code: a second one, from the first one's level, where predicted() > PPM_RUN
 K_SWING = 0.04        # the level a run's swing settles at moves by up to this x the distance between the run's node
@@ -1058,6 +1059,12 @@ def settled_codes(v, corner_name, netlist, spiral, name, codes: list, out_dir: P
                  f=a["f"] or f_guess, wave=out / f"{s['stem']}_swing{j}.wave", swing_runs=j + 1)
         return s
 
+    def run_plain(s):
+        cc, mc, tc = s["code"]
+        deck = freq_deck(v, corner_name, netlist, spiral, name, cc, mc, tc, None, f_guess, method, extra=extra)
+        r = run_cpu(deck, out / f"{s['stem']}_op.sp", tuple(expect))
+        return {"res": r, "cpu": s["cpu"] + r.cpu, "settle": None}
+
     def predicted(s):
         """ppm the frequency run would still miss by, from how far the last swing run sat from its level."""
         return s["nodes"]["n_off"] * S_NODE * K_SWING * max(abs(lv - m) for lv, m in zip(s["level"], s["mean"])) * 1e3
@@ -1093,6 +1100,11 @@ def settled_codes(v, corner_name, netlist, spiral, name, codes: list, out_dir: P
             for s, r in zip(live, list(ex.map(lambda s: _guarded(run_a, s, j), live))):
                 if isinstance(r, SimError):
                     s["done"] = r
+            # a code whose swing run dies away does not oscillate: nothing pumps its nodes, and the bench's own
+            # deck from the operating point says so (views/sweep.oscillates reads it; a check's band code fails)
+            dead = [s for s in live if s["done"] is None and j == 0 and not s["amp"] >= AMP_DEAD]
+            for s, r in zip(dead, list(ex.map(lambda s: _guarded(run_plain, s), dead))):
+                s["done"] = r
             live = [s for s in live if s["done"] is None]
             if live:
                 balance(live, GRID_SWING if j == 0 else GRID_CHECK,
