@@ -306,3 +306,19 @@ def test_bench_reads_the_signoff_stage_times(tmp_path, monkeypatch):
     assert "job wall 700 s" in got[0] and "mc > check" in got[0]
     assert got[1].split() == ["analyze", "12", "s", "PASS"]
     assert got[2].split()[:4] == ["check", "--post-layout", "600", "s"]
+
+
+def test_bench_report_prints_the_levers_and_the_settled_start(v, tmp_path, monkeypatch):
+    """The report: per deck the reference and the sign-off from the operating point (ratio, ppm, target met or not)
+    and the settled start's CPU, its ratios and how far it moved the frequency (synthetic rows, no simulation)."""
+    from digitunebank import bench
+    monkeypatch.setenv("DTB_BUILD", str(tmp_path))
+    row = lambda deck, r, s, z: {"deck": deck, "code": (4, 0, 31), "cpu_ref": r, "cpu_so": s, "ratio": r / s,
+                                 "f_ref": 2.4e9, "f_so": 2.4e9 * (1 + 3e-6), "ppm": 3.0, "ppm_printed": 20.0,
+                                 "amp_pct": 0.01, "idd_pct": -0.002, "note": "n", "cpu_settled": z,
+                                 "f_settled": 2.4e9 * (1 + 800e-6), "settled_ppm": 800.0, "settle_runs": [2, 1]}
+    text = bench.report(v, [row("pre-layout", 36.0, 18.0, 45.0), row("extracted tile", 120.0, 40.0, 110.0)])
+    assert "target pre-layout: >= 2x at <= 10 ppm: met (2.00x, +3.00 ppm)" in text
+    assert "target extracted tile: >= 4x at <= 10 ppm: NOT met (3.00x, +3.00 ppm)" in text
+    lines = [ln.split() for ln in text.splitlines() if ln.startswith("pre-layout ") and "x" in ln]
+    assert ["pre-layout", "45.0", "2.50x", "0.80x", "2+1", "2.401920", "+800.0"] in lines

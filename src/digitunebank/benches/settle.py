@@ -636,7 +636,7 @@ def signoff_compare(v, out: Path, log=print) -> list:
             rows.append({"corner": c, "code": list(code), "f_ref": f_ref, "f": g["f_1hz"],
                          "ppm": (g["f_1hz"] / f_ref - 1) * 1e6, "cpu": g["cpu"], "op_cpu": o["cpu"],
                          "op_ppm": (o["f_1hz"] / f_ref - 1) * 1e6, "swing_runs": st.get("swing_runs", 0),
-                         "runs": st.get("runs", 1), "level": st.get("level")})
+                         "runs": st.get("runs", 1), "level": st.get("level"), "swing": st.get("swing")})
     Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "signoff.json").write_text(json.dumps(rows, indent=1))
     return rows
@@ -677,7 +677,7 @@ def post_compare(v, out: Path, corner="tt_27_1v80", codes=((0, 0, 31), (4, 0, 31
                      "f": g["f_1hz"], "ppm": (g["f_1hz"] / f_ref - 1) * 1e6, "cpu": g["cpu"],
                      "op_ppm": (o["f_1hz"] / f_ref - 1) * 1e6, "op_cpu": o["cpu"], "long_cpu": lr["cpu"],
                      "swing_runs": g["settle"]["swing_runs"], "runs": g["settle"]["runs"],
-                     "level": g["settle"]["level"],
+                     "level": g["settle"]["level"], "swing": g["settle"]["swing"],
                      "level_drift_mv": (lr["rows"][-1]["xoffx"] - next(r for r in lr["rows"]
                                                                         if r["t0"] >= REF_FROM)["xoffx"]) * 1e3})
         log(f"[post] {corner} coarse {code[0]}: settled {rows[-1]['ppm']:+.1f} ppm vs the {tlong * 1e9:.0f} ns run, "
@@ -799,12 +799,13 @@ def report(out: Path) -> str:
             rows = json.loads(f.read_text())
             L += [f"Settled start, {what}:", "",
                   "| corner | coarse | settled f GHz | vs long run ppm | swing + frequency runs | CPU s | from the .op: ppm, "
-                  "CPU s | levels x / y V |", "|---|---|---|---|---|---|---|---|"]
+                  "CPU s | levels x / y V | swing at x / y V |", "|---|---|---|---|---|---|---|---|---|"]
             for r in rows:
                 lev = "-" if not r["level"] else f"{r['level'][0]:.4f} / {r['level'][1]:.4f}"
+                sw = "-" if not r.get("swing") else f"{r['swing'][0]:.3f} / {r['swing'][1]:.3f}"
                 L.append(f"| {r['corner']} | {r['code'][0]} | {r['f'] / 1e9:.7f} | {pp(r['ppm'])} | "
                          f"{r['swing_runs']} + {r['runs']} | {r['cpu']:.0f} | {pp(r['op_ppm'])}, {r['op_cpu']:.0f} | "
-                         f"{lev} |")
+                         f"{lev} | {sw} |")
             L.append("")
     if (out / "gmin" / "gmin.json").exists():
         g = json.loads((out / "gmin" / "gmin.json").read_text())
@@ -953,10 +954,11 @@ def balance_many(corner_name: str, netlist: Path, items: list, span: tuple, out:
     c = corner(corner_name)
     pw = lambda sw: ", ".join(f"{k}, {x:.6f}" for k, x in enumerate(sw))
     probes = "".join(cell_probe(netlist, sub) for sub in dict.fromkeys(sub for sub, _, _ in items))
-    cells, vecs, n = [], [], None
+    cells, vecs, n, swings = [], [], None, []
     for i, (sub, wave, centre) in enumerate(items):
         _, sx, sy, _, _ = one_period(read_wave(wave))
         n = len(sx)
+        swings.append([float(np.ptp(sx) / 2), float(np.ptp(sy) / 2)])
         # p, n: the MIMs block DC; tie them to the tank's DC level (vdd through the spiral's centre tap)
         cells += [f"xc{i} vdd vdd b vdd vss x{i} y{i} {sub}_probe",
                   f"bx{i} x{i} 0 v = v(off) + {centre[0]:.6f} + pwl(v(ph), {pw(sx)})",
@@ -974,7 +976,8 @@ def balance_many(corner_name: str, netlist: Path, items: list, span: tuple, out:
         ix = a[:, 4 * i + 1].reshape(-1, n).mean(axis=1)
         iy = a[:, 4 * i + 3].reshape(-1, n).mean(axis=1)
         try:
-            got.append({"x": zero_of(centre[0] + offs[:len(ix)], ix), "y": zero_of(centre[1] + offs[:len(iy)], iy)})
+            got.append({"x": zero_of(centre[0] + offs[:len(ix)], ix), "y": zero_of(centre[1] + offs[:len(iy)], iy),
+                        "swing": swings[i]})
         except SimError:
             got.append(None)
     return got, res.cpu
@@ -988,7 +991,8 @@ def levels_of(corner_name, netlist, items, span, out, tag) -> tuple:
         if g is None:
             sub, wave, _ = items[i]
             lev = settled_level(corner_name, netlist, sub, wave, out, f"{tag}_{i}_wide")
-            got[i], cpu = {"x": lev["x"], "y": lev["y"]}, cpu + lev["cpu"]
+            got[i] = {"x": lev["x"], "y": lev["y"], "swing": [lev["swing_x"], lev["swing_y"]]}
+            cpu += lev["cpu"]
     return got, cpu
 
 
@@ -1090,7 +1094,7 @@ def settled_codes(v, corner_name, netlist, spiral, name, codes: list, out_dir: P
             items = [(s["sub"], s["wave"], centre(s)) for s in parts[i]]
             got, cpu = levels_of(corner_name, netlist, items, span, out, f"{tag}_{corner_name}_{label}_{i}")
             for s, g in zip(parts[i], got):
-                s["level"] = [g["x"], g["y"]]
+                s["level"], s["swing"] = [g["x"], g["y"]], g["swing"]
                 s["cpu"] += cpu / len(parts[i])
         list(ex.map(one, range(len(parts))))
 
@@ -1131,6 +1135,7 @@ def settled_codes(v, corner_name, netlist, spiral, name, codes: list, out_dir: P
                 if converged(s["nodes"]["n_off"], off):
                     s["done"] = {"res": s["res"], "cpu": s["cpu"],
                                  "settle": {"level": s["level"], "mean": s["mean"], "runs": k + 1,
+                                            "swing": s["swing"],
                                             "swing_runs": s["swing_runs"],
                                             "n_off": s["nodes"]["n_off"], "trace": s["trace"]}}
                 elif k == MAX_RUNS - 1:

@@ -14,9 +14,9 @@ make test     # the tests (.ci/run calls this and nothing else); ends with the c
 `make` installs `hdl21==7.0.0`, `sky130-hdl21==7.0.0` and this package into `.venv`, then runs
 `digitunebank signoff dco2g4`, which runs `analyze`, `netlist`, then two branches in parallel (each stage in its
 own process, its output prefixed with the stage name): the pre-layout branch `mc` (40 runs) → `check` (pre-layout,
-every spec corner, matching rows at the MC worst case) and the layout branch `layout` → `drc` (Magic + KLayout +
-density on the filled tile) → `lvs` → `pex` → `check --post-layout`; then `views` (LEF, Verilog-A, symbol) and
-`datasheet` - printing progress and one line per stage, then a sign-off table (stage, wall time, PASS/FAIL) and
+every spec corner, matching rows at the MC worst case), the layout branch `layout` → `drc` (Magic + KLayout +
+density on the filled tile) → `lvs` → `pex` → `check --post-layout`, and `settling` (the frequency's settling after a
+coarse code change, the datasheet's row); then `views` (LEF, Verilog-A, symbol) and `datasheet` - printing progress and one line per stage, then a sign-off table (stage, wall time, PASS/FAIL) and
 `N passed, N failed`. A failing stage does not stop the
 later ones; the job exits non-zero if any failed. Each stage also runs alone: `.venv/bin/digitunebank <stage>
 dco2g4`. Output goes to `build/<variant>/` (git-ignored). Options: `--short`, `--fault NAME` (planted faults:
@@ -56,9 +56,9 @@ against its row's corner, and each figure is compared with what its own corner's
 The check that measures each calls `digitunebank.unmet.hold(id, ok, ...)`: a miss that is not listed fails, a listed
 figure that is met now fails, and a row no check held in a whole-suite run fails. `make release` tags a release only
 while the list is empty and refuses with its rows otherwise (`python -m digitunebank.unmet --release`). Today it
-holds four rows: the spiral model's series R against the FastHenry field solver (`docs/spiral_references.md`,
-`digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz for a second coil, and the checks'
-frequency against the settled one at the band top (`docs/settling.md`).
+holds three rows: the spiral model's series R against the FastHenry field solver (`docs/spiral_references.md`,
+`digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz for a second coil. (The checks'
+frequency against the settled one left the list when the benches took up the settled start, below.)
 
 `.ci/run` installs what it uses (apt packages after `apt-get update` when missing, the venv through `make`), checks
 the EDA tools and the kit, and passes with an empty HOME. `.ci/run` in a fresh clone of `3dc16c9` with HOME an
@@ -247,4 +247,4 @@ density, and LVS-clean (unfilled and filled). The Verilog-A model's frequency, a
 measured on the extracted tile (coarse line from the post-layout check, medium and tail lines from `views`), and it
 agrees with the extracted tile's .tran within 272 ppm at every coarse code and the all-on code and 44 ppm at the
 off-line codes (500 ppm stated; `docs/views.md`; `make` of `49b605a`). Not yet met: `spec/unmet.yaml` (the spiral
-model's R against the field solver at high frequency; the checks' frequency is not the settled one).
+model's R against the field solver at high frequency).

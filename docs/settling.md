@@ -109,19 +109,52 @@ Approaches and their figures against the long reference (tt, coarse 0 / 4 / 8; C
 - start at the DC-balance levels (the method): -0.3 to -2.9 ppm at 54-82 s CPU (2-3 short runs; 1.5-2.3x today's
   deck). The remaining -1..-3 ppm is within the reference's own window scatter.
 
-## What freq_deck must change (for the lead; benches/freq.py not edited here)
+## The settled start in the benches (issue 15 item 2, 2026-12-17)
 
-Per (corner, code) with at least one OFF cell, the simplest wiring is `settle.settled_frequency(...)` in place of
-one `freq_deck` run: it returns f (corrected), amp, idd and the node .ic it used. Written as deck lines:
-- delete `.ic v(outp)={vdd+0.1} v(outn)={vdd-0.1}`; add `ikick outn outp pulse(0 5 0 1p 1p 20p 1)` (`settle.kick_line`);
-- add `.ic v(xdco.xxtdac.<cell>.x)=L_x ... v(xdco.xxtdac.<cell>.y)=L_y` for every OFF cell
-  (`settle.floating_nodes(netlist, name, code_bits(...))`, `settle.node_ic(nodes, *m["ic"])`), L from steps 1-4;
-- window: skip 18 ns, measure 10 ns (tstop 29 ns); print the frequency with `settle.echo_precise`;
-- node means, current: average over whole periods (from the first to an odd crossing), not over the window.
-A code with every cell ON has nothing floating: one run with the same kick and window (`settled_frequency` does it).
-Cost today 36-44 s per code; settled 54-82 s (table 1). The Monte Carlo's .tran (4 ns skipped, 3 ns measured, docs/mc.md)
-is further from settled than the check's window; its draws would need the same start (the levels move with the
-draw's swing: one balance per draw).
+`benches/freq.run_codes` and the views sweep (`views/sweep.run_sweep`) start every code that has an OFF cell settled
+(`benches/settle.settled_codes`, `benches/method.SIGNOFF.settled`); a code with every cell ON has nothing floating
+and runs the deck from the operating point as before. Per batch of codes (one corner, one netlist), in stages:
+
+1. **Swing run** per code: 8 ns at 4 ps (the trapezoid keeps an LC's amplitude at any step; its error is in the
+   phase), every OFF x and y started at vdd, the tank kicked by a current pulse sized for 1 V; one OFF cell's x, y and
+   vd captured over its last period. At 5 ns the swing still sat ~1 mV of level high: the amplitude falls ~0.3 %
+   from 4 to 12 ns. A swing run that dies away (amplitude < 50 mV: the extracted tile at tail codes 0 and 2) means
+   the code does not oscillate; it runs the bench's own deck from the operating point, which records it so.
+2. **DC balance** of every capture (`balance_many`: one deck per four captures, the models read once per deck): the
+   level where the cycle-averaged conduction current into x (into y) is zero, x and y each around their own
+   centre (they settle 20-30 mV apart at ss 125 °C). Where the levels lie so far from the swing run's start that the
+   frequency run would miss them by more than 5 ppm (`K_SWING` 0.04 of the distance, measured 0.017-0.041), a
+   second swing run from there.
+3. **Frequency run**: the sign-off deck (`benches/freq.freq_deck`, same window, step and correction), every OFF x
+   and y started at its level less the swing run's offset between its start and its mean, the tank kicked by a
+   current pulse sized to the swing run's amplitude; it prints the probe cell's x and y means over its measured
+   periods and captures its own swing.
+4. **Check**: the balance of that swing; the run is taken as settled when 2 x (OFF cells) x S_NODE x (the largest
+   distance of x or y from its level) <= 5 ppm (`converged`, gate "settle: node levels converged"; S_NODE 0.1
+   ppm/mV per node, an upper bound of the measured 0.065-0.10), else it runs again from there (at most 3 runs; a
+   code that does not converge is an error, not a figure).
+
+Extracted blocks: Magic names the switch nodes by position, so `settle.floating_nodes` finds the cells by
+connectivity: after the parasitic resistors are merged into nets, a unit MIM with one plate on the tank's p (n)
+side has its other plate on an x (y) node, and the nfet between an x and a y net is the switch, its gate the cell's
+bit (every sub-node of a net is started; `tests/cases/extracted_bank.spice` holds the rules). The balance uses the
+schematic cell still defined in the bench's netlist: it is DC, where the extraction's R and C do not enter; the
+swing is the extracted tile's own, 0.40 V at x against 0.51 V pre-layout (tt, coarse 0: the layout adds C at the
+node), and the levels sit ~100 mV lower (1.706 against 1.813 V).
+
+What stays at the operating point, and why:
+- the step-DNL sweeps of `check`, `check --post-layout` and the planted fault (`check.DNL_SETTLED = False`): a step's
+  DNL is a ratio of neighbouring steps, and the settled start moved it by at most 0.0011 LSB (table 2), while
+  settling all nine codes of every corner made `check` and `check --post-layout` 4.7x slower (2272 / 2323 s in a
+  `make` of `8dd0a2a`, against 478 / 535 s). The gate "settle: step DNL start" holds the two starts within
+  0.002 LSB (about the mismatch σ, 1.3 % of the limit) on the short check's codes at tt in every test run;
+- the Monte Carlo (docs/mc.md: its session changes codes by `alter`, and a netlist's `.ic` cannot follow the code);
+- the start-up bench (it starts from rest on purpose).
+
+A measurement found on the way: ngspice's `meas` keeps 7 significant digits of its result, so crossing times near
+1.5e-8 s moved in 10 fs steps and a 12-period frequency in ~2 ppm steps (runs whose nodes sat 0.4 mV apart read the
+same figure to 1 Hz). The frequency decks now measure crossings from the window's start (`method.origin_lines`:
+1 fs steps, 0.2 ppm), and the settling decks' windows from their own start.
 
 ## How the short check's figures move (table 2)
 
@@ -203,8 +236,8 @@ independent one to -2.6 / -6.2 ppm, about the scatter of a single 5 ns window at
 
 For a PLL designer: the coarse step itself is done in a few ns; the last ~25-200 ppm (tt) take 0.2-0.3 ms to come
 within 10 ppm, longer in silicon (gmin, above). A loop that re-locks after a coarse step sees a slow frequency
-drift of that size. Biasing the OFF nodes to a defined level (a resistor or a stronger bias device to a fixed
-voltage) would remove it; that is a design change, not made here.
+drift of that size. Biasing the OFF nodes to a defined level would remove it (tried with resistors, last section).
+`make` runs this part as the stage `settling` (`digitunebank settling dco2g4`) and the datasheet prints its rows.
 
 ## gmin (table 5)
 
@@ -256,6 +289,5 @@ Why it is not adopted:
 - Pull-up pfets, the other defined-level device, were the first try at milestone 1 (Q_off 1.3-10,
   `docs/milestone1.md`): their channel is the same lossy RC line, with far more C per ohm.
 
-So the floating nodes stay, and with them the unmet row `check_frequency_settled_tt_c0`: the route left is to start
-every bench's OFF nodes at their settled levels (`settle.settled_frequency`, 1.6x a deck's CPU, above), or a
-defined-level device that the kit models without voltage-dependent expressions.
+So the floating nodes stay; the benches start them at their settled levels instead (section "The settled start in
+the benches").
