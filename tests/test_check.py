@@ -102,3 +102,15 @@ def test_missing_measurement_is_a_fail():
     assert judge({"min": 2.5}, None) == (False, None)
     assert judge({"max_abs": 0.15}, -0.226)[0] is False
     assert judge({"contains": 2.4}, (2.2, 2.6))[0] is True
+
+
+def test_figure_decks_are_the_last_frequency_runs():
+    """The decks read back for a figure: the plain decks and, of a settled code, its last frequency run; never the
+    settled start's swing runs or balance decks, nor a frequency run that ran again (run0 when run1 exists)."""
+    from digitunebank.check import figure_deck
+    c = "tt_27_1v80"
+    names = {f"freq_{c}_c0_m0_t31_run0.sp", f"freq_{c}_c0_m0_t31_run1.sp", f"freq_{c}_c0_m0_t31_swing0.sp",
+             f"freq_{c}_c0_m0_t31_swing1.sp", f"balance_freq_{c}_swing0_0.sp", f"balance_freq_{c}_check0_0_1_wide.sp",
+             f"freq_{c}_c8_m4_t31.sp", f"freq_{c}_c4_m0_t31_run0.sp", f"freq_{c}_c4_m0_t0_op.sp"}
+    assert {n for n in names if figure_deck(n, names)} == {f"freq_{c}_c0_m0_t31_run1.sp", f"freq_{c}_c8_m4_t31.sp",
+                                                            f"freq_{c}_c4_m0_t31_run0.sp", f"freq_{c}_c4_m0_t0_op.sp"}

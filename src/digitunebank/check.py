@@ -78,10 +78,25 @@ def deck_files(root, folders: list, corner: str, since: float) -> list:
     out = []
     for folder, kind in folders:
         d = Path(root) / folder
-        for f in sorted(d.glob("*.sp")) + sorted(d.glob("*.cir")):
-            if pat.search(f.name) and f.stat().st_mtime >= since:
-                out.append((str(f.relative_to(root)), kind))
+        fresh = [f for f in sorted(d.glob("*.sp")) + sorted(d.glob("*.cir"))
+                 if pat.search(f.name) and f.stat().st_mtime >= since]
+        names = {f.name for f in fresh}
+        out += [(str(f.relative_to(root)), kind) for f in fresh if figure_deck(f.name, names)]
     return out
+
+
+_SWING = re.compile(r"_swing\d+\.sp$")
+_RUN = re.compile(r"^(.*)_run(\d+)\.sp$")
+
+
+def figure_deck(name: str, names: set) -> bool:
+    """A deck whose printed figures the check reads: not the settled start's helpers (benches/settle.py: the swing
+    runs and the DC-balance decks, which set where the frequency run starts), and of a code's frequency runs only
+    the last (the earlier ones missed their levels and were run again)."""
+    if name.startswith("balance_") or _SWING.search(name):
+        return False
+    m = _RUN.match(name)
+    return not m or f"{m.group(1)}_run{int(m.group(2)) + 1}.sp" not in names
 
 
 def row_folders(rows: dict, decks: dict) -> dict:

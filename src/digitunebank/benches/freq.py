@@ -154,7 +154,7 @@ def run_codes(v: dict, corner_name: str, codes: list, out_dir: Path, fault=None,
         r = x["res"]
         row = {"coarse": cc, "medium": mc, "tail": tc, "f": r.get("f"), "f_raw": r.get("f_raw"), "amp": r.get("amp"),
                "idd": r.get("idd"), "f_1hz": fine(r, "f"), "f_raw_1hz": fine(r, "f_raw"), "seconds": r.seconds,
-               "cpu": x["cpu"], "settle": x["settle"], "deck": str(r.deck)}
+               "cpu": x["cpu"], "settle": x["settle"]}
         st = "" if not x["settle"] else (f", nodes settled at {x['settle']['level'][0]:.4f}/"
                                          f"{x['settle']['level'][1]:.4f} V in {x['settle']['runs']} run(s)")
         log(f"[sim]   code {i + 1}/{len(codes)} coarse {cc} medium {mc} tail {tc}: f={row['f']/1e9:.5f} GHz "
