@@ -30,3 +30,23 @@ rows:
       the model's R(f) rises too fast: the current-crowding factor 1 + 0.1 (f/f_crit)^2 (Kuhn & Ibrahim; f_crit 0.73 GHz for this coil) and the 2-delta skin form overstate the rise with frequency, while the DC length leaves out the leads and crossovers (the model is 6.8 % low at 1 MHz). Not changed here: the model's R sets the tank Q, the start-up margin and the planted pair-at-half-width fault, so a change is a design iteration of its own
     close: >-
       fit the crowding term (and the skin form) to the field solver's R(f) of both coils (and add the leads and crossovers to the DC length), then re-centre the design (tank Q, start-up margin at ss), re-check that the pair at half width still fails the start-up margin, and re-run this comparison; remove the row when it passes
+  - id: check_frequency_settled_tt_c0
+    what: "the frequency the checks report (benches/freq.py, sign-off method) vs the settled frequency, band top (tt, coarse 0, tail 31)"
+    where: "tests/test_settle.py::test_check_reads_the_settled_frequency; python -m digitunebank.benches.settle dco2g4 --study (docs/settling.md)"
+    figure: "-1446 ppm (2.649970 GHz vs 2.653807 GHz of a 300 ns run started at the settled node levels)"
+    limit: "within 20 ppm of a long run (issue 15 item 2; settle.AGREE_PPM)"
+    why: >-
+      the OFF medium cells' floating switch nodes (biased by sub-threshold nfets) creep up logarithmically, 20-30 mV
+      per doubling of time, for far longer than any bench runs; the checks' .tran starts them at the operating point
+      and reads the frequency at 8-20 ns, so every figure with OFF cells reads low: -1446 ppm at the band top,
+      ~-800 ppm at coarse 4, +15 ppm at the band bottom (no OFF cells). No spec row changes verdict (docs/settling.md
+      table: centre +820 ppm, tuning range +0.14 points, step DNL within 0.001 LSB)
+    close: >-
+      switch the benches' default start to the settled one (benches/method.SIGNOFF settled=True): built and held in
+      this repository (benches/settle.settled_codes, run_codes(settled=True); tests/test_settle.py: within 20 ppm of
+      the long runs, extracted cells found by connectivity), but with it on, the model's post-layout coarse table (taken
+      from check --post-layout's step-DNL sweep, which stays at the operating point: check.DNL_SETTLED) no longer
+      matches the settled medium and tail lines (views failed: +694 ppm at the all-on code in the make of e2046c6), and
+      settling every code made check and check --post-layout 2.4-4.7x slower (make 3471-4753 s on 8 cores). Next: the
+      views sweep takes its own settled coarse line, the model agreement compares settled rows only, then one full make
+      regenerates the .va and the datasheet with every frequency figure settled

@@ -155,9 +155,7 @@ def test_benches_through_a_local_cluster_equal_in_process(v, monkeypatch):
         finally:
             jobs.close()
     who = {t["worker"] for t in ts.data}
-    # the all-ON band deck, the tail sweep, the cell .ac and the band top's settled start (swing runs, balances,
-    # frequency runs: at least one of each)
-    assert len(ts.data) >= 6 and len(who) == 2, (len(ts.data), who)
+    assert len(ts.data) == 4 and len(who) == 2, (len(ts.data), who)     # two band decks, the tail sweep, the cell
 
     # the in-process reference: no queue, each job a call in a thread of this process
     def in_threads(fn, arglist, priority=0):

@@ -177,16 +177,31 @@ def test_band_never_entered_has_no_settling_time():
     assert code_step.settle_time([1e-9, 2e-9, 3e-9], [f0 * (1 + 50e-6), f0, f0 * (1 - 10.001e-6)], f0, 0.0) is None
 
 
-@gate("settle: frequency vs long run", "inside")
 def test_check_reads_the_settled_frequency(v, nets):
-    """What the checks report (benches/freq.run_codes, the sign-off method: OFF nodes started settled) against
-    the settled long run at the band top (tt, coarse 0, where the OFF cells' floating nodes weigh most)."""
+    """What the checks report (benches/freq.run_codes with the sign-off method's default start, the operating point)
+    against the settled long run at the band top (tt, coarse 0, where the OFF cells' floating nodes weigh most).
+    Held by spec/unmet.yaml until the default start is the settled one: measured in every run, not assumed."""
     from digitunebank.benches.freq import run_codes
+    from digitunebank.unmet import hold
     r = ref_of("tt_27_1v80", 0)
     row, = run_codes(v, "tt_27_1v80", [tuple(r["code"])], nets["dir"] / "check_method", log=lambda *a: None)
     err = (row["f_1hz"] / r["f_ref"] - 1) * 1e6
-    print(f"\ncheck's frequency at tt coarse 0: {row['f_1hz'] / 1e9:.7f} GHz, {err:+.1f} ppm vs the settled long "
-          f"run ({row['settle']['swing_runs']} swing + {row['settle']['runs']} frequency runs, {row['cpu']:.0f} s CPU)")
+    print(f"\ncheck's frequency at tt coarse 0: {row['f_1hz'] / 1e9:.6f} GHz, {err:+.0f} ppm vs the settled long run")
+    hold("check_frequency_settled_tt_c0", settle.agrees(row["f_1hz"], r["f_ref"]),
+         f"{err:+.0f} ppm vs the settled 300 ns run (limit {settle.AGREE_PPM:g} ppm)")
+
+
+@gate("settle: frequency vs long run", "inside")
+def test_settled_start_of_the_bench_equals_the_long_run(v, nets):
+    """The check's bench with the settled start (benches/freq.run_codes(settled=True): swing runs, balances, the
+    sign-off deck from the levels) at the band top (tt, coarse 0) against the settled long run."""
+    from digitunebank.benches.freq import run_codes
+    r = ref_of("tt_27_1v80", 0)
+    row, = run_codes(v, "tt_27_1v80", [tuple(r["code"])], nets["dir"] / "check_settled", log=lambda *a: None,
+                     settled=True)
+    err = (row["f_1hz"] / r["f_ref"] - 1) * 1e6
+    print(f"\nsettled start at tt coarse 0: {row['f_1hz'] / 1e9:.7f} GHz, {err:+.1f} ppm vs the settled long run "
+          f"({row['settle']['swing_runs']} swing + {row['settle']['runs']} frequency runs, {row['cpu']:.0f} s CPU)")
     assert row["settle"] and row["settle"]["n_off"] == 2 * len(settle.bank_cells(nets["plain"][0], nets["plain"][2]))
     assert settle.agrees(row["f_1hz"], r["f_ref"])
 

@@ -41,9 +41,9 @@ ngspice's `meas` keeps 7 significant digits of its result, so crossing times nea
 nodes sat 0.4 mV apart read the same figure to 1 Hz; a trig/targ span is formed from the two rounded times and
 does not help); from the window's start the steps are 1 fs (0.2 ppm) while the crossing is < 10 ns from it.
 
-The start: `settled` (SIGNOFF) starts the OFF cells' floating switch nodes at their settled levels
-(benches/settle.settled_codes); the reference, and the levers held by tests/test_method.py, start from the
-operating point.
+The start: `settled` starts the OFF cells' floating switch nodes at their settled levels (benches/settle.settled_codes);
+SIGNOFF keeps it off for now (see the note at SIGNOFF), the reference and the levers held by tests/test_method.py
+start from the operating point.
 """
 from __future__ import annotations
 
@@ -146,8 +146,11 @@ def trapezoid_reads(f: float, h: float) -> float:
 
 REFERENCE = Method("reference", step=1e-12, klu=False, correct=False, t_skip=8e-9, t_meas=12e-9, cycles=None,
                    save_only=False)
+# settled=False: the benches' default start stays the operating point until the post-layout model tables and the
+# datasheet are regenerated with every frequency figure settled in one `make` (docs/settling.md, "The settled start
+# in the benches"); run_codes(..., settled=True) and settle.settled_codes run it today
 SIGNOFF = Method("signoff", step=2e-12, klu=True, correct=True, t_skip=8e-9, t_meas=12e-9, cycles=12, save_only=True,
-                 settled=True)
+                 settled=False)
 # Monte Carlo .tran (digitunebank.mc): the sign-off's solver, step and correction; its own earlier, shorter window
 # (4 ns skipped, 3 ns: 40 draws x 3 codes; the step DNL there differs from the check's by up to ~0.005 LSB,
 # docs/mc.md). Its session also runs .op (device currents read by @name[id]) and .ac on the same two nodes.

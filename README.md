@@ -56,9 +56,10 @@ against its row's corner, and each figure is compared with what its own corner's
 The check that measures each calls `digitunebank.unmet.hold(id, ok, ...)`: a miss that is not listed fails, a listed
 figure that is met now fails, and a row no check held in a whole-suite run fails. `make release` tags a release only
 while the list is empty and refuses with its rows otherwise (`python -m digitunebank.unmet --release`). Today it
-holds three rows: the spiral model's series R against the FastHenry field solver (`docs/spiral_references.md`,
-`digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz for a second coil. (The checks'
-frequency against the settled one left the list when the benches took up the settled start, below.)
+holds four rows: the spiral model's series R against the FastHenry field solver (`docs/spiral_references.md`,
+`digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz for a second coil, and the checks'
+frequency against the settled one at the band top (`docs/settling.md`: the settled start is built, not yet the
+benches' default).
 
 `.ci/run` installs what it uses (apt packages after `apt-get update` when missing, the venv through `make`), checks
 the EDA tools and the kit, and passes with an empty HOME. `.ci/run` in a fresh clone of `3dc16c9` with HOME an
@@ -247,4 +248,4 @@ density, and LVS-clean (unfilled and filled). The Verilog-A model's frequency, a
 measured on the extracted tile (coarse line from the post-layout check, medium and tail lines from `views`), and it
 agrees with the extracted tile's .tran within 272 ppm at every coarse code and the all-on code and 44 ppm at the
 off-line codes (500 ppm stated; `docs/views.md`; `make` of `49b605a`). Not yet met: `spec/unmet.yaml` (the spiral
-model's R against the field solver at high frequency).
+model's R against the field solver at high frequency; the checks' frequency is not yet the settled one).
