@@ -47,6 +47,8 @@ rows:
       the long runs, extracted cells found by connectivity), but with it on, the model's post-layout coarse table (taken
       from check --post-layout's step-DNL sweep, which stays at the operating point: check.DNL_SETTLED) no longer
       matches the settled medium and tail lines (views failed: +694 ppm at the all-on code in the make of e2046c6), and
-      settling every code made check and check --post-layout 2.4-4.7x slower (make 3471-4753 s on 8 cores). Next: the
+      settling every code made check and check --post-layout 2.4-4.7x slower (make 3471-4753 s on 8 cores); on the
+      extracted tile the sign-off window (8 ns after the kick) reads 21-33 ppm below a flat 300 ns run from the same
+      levels (docs/settling.md table 6), so extracted decks need a later window. Next: that window, the
       views sweep takes its own settled coarse line, the model agreement compares settled rows only, then one full make
       regenerates the .va and the datasheet with every frequency figure settled

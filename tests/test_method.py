@@ -216,9 +216,13 @@ def test_decks_say_their_method(v, tmp_path):
     ref = freq_deck(v, "tt_27_1v80", net, sp, name, 4, 0, 31, method=REFERENCE)
     assert ".options klu\n" in so and ".save v(outp) v(outn) i(vdd)\n" in so
     assert "let f = tan(pi * f_raw * h) / (pi * h)" in so and "let h = 2e-12" in so
-    assert ".tran 2e-12 1.8e-08 0 2e-12" in so and "rise=8 from=8e-09" in so and "rise=20 from=8e-09" in so
+    # crossings counted from the window's start, on a time axis with its origin there (method.origin_lines)
+    for d in (so, ref):
+        assert "let tshift = time - 8e-09\nsetscale tshift\n" in d and "setscale time\n" in d
+        assert "let t0 = u0 + 8e-09" in d and "/ (u1 - u0)" in d
+    assert ".tran 2e-12 1.8e-08 0 2e-12" in so and "u0 when vd=0 rise=8 from=0" in so and "rise=20 from=0" in so
     assert "klu" not in ref and ".save" not in ref and "tan(" not in ref and "let f = f_raw" in ref
-    assert ".tran 1e-12 2.1e-08 0 1e-12" in ref and "rise=2 from=8e-09" in ref and "rise=26 from=8e-09" in ref
+    assert ".tran 1e-12 2.1e-08 0 1e-12" in ref and "u0 when vd=0 rise=2 from=0" in ref and "rise=26 from=0" in ref
     for d in (so, ref):
         assert "echo RESULT f $&f\n" in d and "echo RESULT f_raw $&f_raw\n" in d
 

@@ -616,7 +616,7 @@ def reference_file() -> Path:
 
 
 def signoff_compare(v, out: Path, log=print) -> list:
-    """The checks' bench as it runs now (benches/freq.run_codes, the sign-off method with the settled start) at the
+    """The checks' bench with the settled start (benches/freq.run_codes(settled=True), the sign-off method) at the
     study's codes, against the long runs of tests/cases/settle_reference.yaml: ppm, CPU and runs per code, and the
     same deck from the operating point (CPU, ppm) beside it."""
     import json
@@ -628,7 +628,7 @@ def signoff_compare(v, out: Path, log=print) -> list:
     rows = []
     for c in STUDY_CORNERS:
         codes = [tuple(r["code"]) for r in ref["codes"] if r["corner"] == c]
-        got = run_codes(v, c, codes, Path(out) / "settled", log=log)
+        got = run_codes(v, c, codes, Path(out) / "settled", log=log, settled=True)
         op = run_codes(v, c, codes, Path(out) / "op", log=log, settled=False)
         for code, g, o in zip(codes, got, op):
             f_ref = next(r["f_ref"] for r in ref["codes"] if r["corner"] == c and tuple(r["code"]) == code)
@@ -658,7 +658,7 @@ def post_compare(v, out: Path, corner="tt_27_1v80", codes=((0, 0, 31), (4, 0, 31
     out = Path(out)
     netlist.post_layout({"__top__": extracted_decks(v)[0]})     # the merged extraction the check runs
     try:
-        got = run_codes(v, corner, list(codes), out, log=log, f_guess=F_GUESS)
+        got = run_codes(v, corner, list(codes), out, log=log, f_guess=F_GUESS, settled=True)
         op = run_codes(v, corner, list(codes), out / "op", log=log, f_guess=F_GUESS, settled=False)
         net, sp, name = write_dco(v, out)
         from concurrent.futures import ThreadPoolExecutor

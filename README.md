@@ -116,15 +116,24 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
   checkout's build folder and `$PDK_ROOT` at the same paths (a shared filesystem), the same digitunebank version, and
   ngspice, Magic, netgen, KLayout, OpenROAD, xschem and openvaf on their PATH.
 - **Settled frequency** (`docs/settling.md`, `python -m digitunebank.benches.settle dco2g4 --study`): the OFF cells'
-  floating switch nodes creep logarithmically for far longer than any bench runs; a settled method
-  (`benches/settle.settled_frequency`, one-cell DC balance of the averaged node current, nodes started there) equals
-  a 300 ns run within 3 ppm. The checks do not use it yet: at the band top they read **−1446 ppm** below the settled
-  frequency (`spec/unmet.yaml`); settled, the centre moves +820 ppm at tt and no spec row changes verdict. After a
-  coarse code change the frequency needs ~0.2-0.3 ms to come within 10 ppm (`benches/code_step.py`, node model
-  beyond the 300 ns simulated). The design fix, a bias resistor per node (res_xhigh_po, ~240 kohm), was built and
-  measured (commit `6145450`; `docs/settling.md`, last section): settled from the operating point (bench within
-  4.4 ppm of a long run) and within 10 ppm 10-25 ns after a coarse step, DRC and LVS clean in the cell, but the
-  kit's voltage-dependent poly model makes every deck 8.5x dearer and Q_off fell from 747 to 15: not adopted.
+  floating switch nodes creep logarithmically for far longer than any bench runs; from the operating point the
+  checks read **−1446 ppm** below the settled frequency at the band top (`spec/unmet.yaml`). The **settled start**
+  is built: `benches/settle.settled_codes` (swing runs, batched one-cell DC balances of the averaged node current,
+  the sign-off deck started at those levels, its own swing's balance checking it: gate "settle: node levels
+  converged", 5 ppm), used by `benches/freq.run_codes(..., settled=True)` and the views sweep, on the schematic and
+  on extracted tiles (cells found by connectivity, `tests/cases/extracted_bank.spice`); `tests/test_settle.py` holds
+  it within 20 ppm of a 300 ns run pre-layout (−8.3..+1.1 ppm at tt and ss 125 °C); on the extracted tile its 8 ns
+  window reads 21-33 ppm low (docs/settling.md table 6). It is **not the benches' default yet** (`benches/method.SIGNOFF.settled`):
+  switched on in two fresh-clone `make`s (`8dd0a2a`: 4753 s; `e2046c6`, step-DNL sweeps from the operating point:
+  3471 s, against 1586 s for `49b605a`) every check passed (centre 2.406 → 2.408 GHz pre-layout, tuning range at tt
+  20.28 → 20.42 %) but `views` failed: the post-layout model mixed the check's operating-point coarse line with
+  its own settled lines (694 ppm at the all-on code, limit 500). The step DNL moves ≤ 0.0015 LSB between the two
+  starts (gate "settle: step DNL start", 0.002 LSB). After a coarse code change the frequency needs 226-310 µs to
+  come within 10 ppm (stage `settling`, `digitunebank settling dco2g4`; the datasheet prints the row). Found on the
+  way: ngspice's `meas` keeps 7 significant digits, so every frequency read 12 periods from crossing times near
+  1.5e-8 s moved in ~2 ppm steps; the decks now measure crossings from the window's start (1 fs steps).
+  The design fix, a bias resistor per node (res_xhigh_po, ~240 kohm), was built and measured (commit `6145450`;
+  `docs/settling.md`, last section): every deck 8.5x dearer and Q_off 747 → 15, not adopted.
 
 ## Where things are
 | what | where |

@@ -111,9 +111,11 @@ Approaches and their figures against the long reference (tt, coarse 0 / 4 / 8; C
 
 ## The settled start in the benches (issue 15 item 2, 2026-12-17)
 
-`benches/freq.run_codes` and the views sweep (`views/sweep.run_sweep`) start every code that has an OFF cell settled
-(`benches/settle.settled_codes`, `benches/method.SIGNOFF.settled`); a code with every cell ON has nothing floating
-and runs the deck from the operating point as before. Per batch of codes (one corner, one netlist), in stages:
+`benches/freq.run_codes(..., settled=True)` and the views sweep (`views/sweep.run_sweep`, when
+`benches/method.SIGNOFF.settled` is on) start every code that has an OFF cell settled (`benches/settle.settled_codes`);
+a code with every cell ON has nothing floating and runs the deck from the operating point. **It is built and tested,
+but not the benches' default yet** (`SIGNOFF.settled = False`, the unmet row `check_frequency_settled_tt_c0` stays):
+see "Switched on in two makes" below. Per batch of codes (one corner, one netlist), in stages:
 
 1. **Swing run** per code: 8 ns at 4 ps (the trapezoid keeps an LC's amplitude at any step; its error is in the
    phase), every OFF x and y started at vdd, the tank kicked by a current pulse sized for 1 V; one OFF cell's x, y and
@@ -142,11 +144,13 @@ schematic cell still defined in the bench's netlist: it is DC, where the extract
 swing is the extracted tile's own, 0.40 V at x against 0.51 V pre-layout (tt, coarse 0: the layout adds C at the
 node), and the levels sit ~100 mV lower (1.706 against 1.813 V).
 
-What stays at the operating point, and why:
+Where it would not run, and why (the plan for switching it on):
 - the step-DNL sweeps of `check`, `check --post-layout` and the planted fault (`check.DNL_SETTLED = False`): a step's
-  DNL is a ratio of neighbouring steps, and the settled start moved it by at most 0.0011 LSB (table 2), while
-  settling all nine codes of every corner made `check` and `check --post-layout` 4.7x slower (2272 / 2323 s in a
-  `make` of `8dd0a2a`, against 478 / 535 s). The gate "settle: step DNL start" holds the two starts within
+  DNL is a ratio of neighbouring steps. Measured by `make` with the sweeps settled (`8dd0a2a`) and from the
+  operating point (`e2046c6`): the worst step DNL moved 0.0015 LSB at ff −40 °C pre-layout (0.01956 / 0.01803),
+  ≤ 0.0003 LSB post-layout (tt, ss 125 °C, ff −40 °C); tt and ss 125 °C pre-layout are held at the MC worst (the MC
+  keeps the operating point). Settling them made `check` and `check --post-layout` 4.7x slower (2272 / 2323 s,
+  against 478 / 535 s in the make of `49b605a`). The gate "settle: step DNL start" holds the two starts within
   0.002 LSB (about the mismatch σ, 1.3 % of the limit) on the short check's codes at tt in every test run;
 - the Monte Carlo (docs/mc.md: its session changes codes by `alter`, and a netlist's `.ic` cannot follow the code);
 - the start-up bench (it starts from rest on purpose).
@@ -155,6 +159,67 @@ A measurement found on the way: ngspice's `meas` keeps 7 significant digits of i
 1.5e-8 s moved in 10 fs steps and a 12-period frequency in ~2 ppm steps (runs whose nodes sat 0.4 mV apart read the
 same figure to 1 Hz). The frequency decks now measure crossings from the window's start (`method.origin_lines`:
 1 fs steps, 0.2 ppm), and the settling decks' windows from their own start.
+
+### Against long runs (table 6; `python -m digitunebank.benches.settle dco2g4 --part signoff --part post`, `--report`)
+
+Settled start, pre-layout, the check's bench (benches/freq.run_codes) vs the long runs of tests/cases/settle_reference.yaml:
+
+| corner | coarse | settled f GHz | vs long run ppm | swing + frequency runs | CPU s | from the .op: ppm, CPU s | levels x / y V | swing at x / y V |
+|---|---|---|---|---|---|---|---|---|
+| tt_27_1v80 | 0 | 2.6537893 | -6.7 | 1 + 1 | 48 | -1445.6, 29 | 1.8134 / 1.8092 | 0.506 / 0.503 |
+| tt_27_1v80 | 4 | 2.4020467 | -4.1 | 2 + 1 | 68 | -761.8, 27 | 1.7713 / 1.7626 | 0.456 / 0.448 |
+| tt_27_1v80 | 8 | 2.2052938 | -0.7 | 1 + 1 | 47 | -135.4, 27 | 1.7222 / 1.7122 | 0.405 / 0.395 |
+| ss_125_1v62 | 0 | 2.6518058 | -8.3 | 2 + 1 | 59 | -1820.7, 27 | 1.5657 / 1.5380 | 0.436 / 0.432 |
+| ss_125_1v62 | 4 | 2.3988835 | -3.4 | 2 + 1 | 61 | -923.0, 25 | 1.5170 / 1.4858 | 0.385 / 0.376 |
+| ss_125_1v62 | 8 | 2.1998709 | +1.1 | 2 + 1 | 58 | -154.3, 29 | 1.4607 / 1.4290 | 0.333 / 0.323 |
+
+Settled start, extracted tile (pex), the post-layout check's bench vs its own long run:
+
+| corner | coarse | settled f GHz | vs long run ppm | swing + frequency runs | CPU s | from the .op: ppm, CPU s | levels x / y V | swing at x / y V |
+|---|---|---|---|---|---|---|---|---|
+| tt_27_1v80 | 0 | 2.6178658 | -32.7 | 2 + 2 | 236 | -1291.2, 71 | 1.7059 / 1.7064 | 0.395 / 0.395 |
+| tt_27_1v80 | 4 | 2.4135982 | -21.0 | 2 + 1 | 146 | -623.7, 57 | 1.6748 / 1.6742 | 0.355 / 0.354 |
+
+Pre-layout the bench with the settled start lands within −8.3..+1.1 ppm of the 300 ns runs of
+`tests/cases/settle_reference.yaml` (gate 20 ppm), from the operating point −135..−1821 ppm. On the extracted tile
+the long run from the method's levels is flat (window spread ±1.4 ppm, node mean −0.05 mV over 30-300 ns: the
+levels are right), yet the bench's window (8 ns after the kick) reads **−33 / −21 ppm** below it: the extracted
+tile's amplitude still moves after the kick longer than the schematic's. That misses the 20 ppm the issue asks for;
+the settled start on extracted decks needs a later window (the study's 18 ns skip) before it can be the default.
+CPU per code is the settled start's swing runs, balances and frequency runs summed (1.7-2.5x the deck from the
+operating point pre-layout, 2.6-3.3x extracted; DTB_JOBS=3 beside a test run).
+
+### Switched on in two makes, then off again
+
+Both `make`s in fresh clones on 8 cores (2026-12-17; job wall time, stages in seconds):
+
+| make of | start | wall | mc | check | drc | check --post-layout | settling | views |
+|---|---|---|---|---|---|---|---|---|
+| `49b605a` (README) | operating point | 1586 | 804 | 478 | 544 | 535 | - | 249 PASS |
+| `8dd0a2a` | settled, DNL sweeps too | 4753 | 1076 | 2272 | 709 | 2323 | 1302 | 1367 FAIL |
+| `e2046c6` | settled, DNL sweeps from the .op | 3471 | 1065 | 1160 | 695 | 1262 | 1268 | 1146 FAIL |
+
+- `8dd0a2a`'s views failed on the extracted tile at tail codes 0 and 2, which do not oscillate: the swing run died
+  away and the frequency run had no crossings, so no supply current for the model's table. Fixed in `e2046c6`:
+  such a code runs the bench's own deck from the operating point (`AMP_DEAD` 50 mV).
+- `e2046c6`'s views failed the model agreement: 694 ppm at the all-on code and 558 ppm at an off-line code
+  (limit 500 ppm). The post-layout model's coarse table comes from the post-layout check's step-DNL sweep (now from
+  the operating point), its medium and tail lines from the views' own sweep (settled): the model mixed the two
+  starts. Both checks and the settling stage passed.
+- With the settled start, the figures moved as table 2 foretold (`make` of `e2046c6`, build/dco2g4/check*/measured.json,
+  against the committed datasheet of `49b605a`): centre frequency 2.406 → 2.40792 GHz pre-layout, 2.409 → 2.41114 GHz
+  post-layout; tuning range at tt 20.28 → 20.42 % pre-layout, 17.02 → 17.15 % post-layout; no verdict changed (64
+  PASS of 64).
+- Settling after a coarse code change (stage `settling`, tt, tail 31): coarse 4 → 3 (cells switched OFF) 310 µs
+  to within 10 ppm, coarse 4 → 5 (cells switched ON) 226 µs; the node model's final value +7.2 / −2.4 ppm from the
+  settled frequency of the new code.
+
+What switching it on takes: the views sweep measures its own settled coarse line (instead of the post-layout
+check's step-DNL rows), the model agreement compares settled rows only, and one full `make` regenerates the .va
+and the datasheet; the cost (the `make` of `e2046c6` took 2.2x the wall time of `49b605a`'s) is the next thing to cut: a code's
+swing runs and balances are extra .tran and DC runs beside its frequency run (`make bench` prints the settled
+start's CPU against the deck's); starting from a neighbouring code's levels, or from a per-corner table of the
+balance against the swing, would spare most of them.
 
 ## How the short check's figures move (table 2)
 
