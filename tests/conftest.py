@@ -48,34 +48,21 @@ STAGES = {
     "test_settle": "settled frequency + code step", "test_method": "sign-off method vs reference", "test_jobs": "job queue (Dask) + cores",
 }
 
-# test node id (module::name[param]) -> (planted fault, the check that must catch it)
-FAULTS = {
-    "test_faults.py::test_coarse_unit_short_of_one_medium_cell_fails_step_dnl":
-        ("coarse unit short of one medium cell", "step DNL"),
-    "test_faults.py::test_pair_at_half_width_fails_startup_at_ss": ("pair at half width", "start-up margin at ss"),
-    "test_tail_dac.py::test_msb_half_fault": ("tail-DAC MSB mirror at half width", "tail DAC DNL"),
-    "test_medium_layout.py::test_mis_size_caught_by_lvs": ("medium cell: device mis-sized", "LVS"),
-    "test_medium_layout.py::test_connectivity_faults_caught_by_lvs[short]": ("medium cell: net shorted", "LVS"),
-    "test_medium_layout.py::test_connectivity_faults_caught_by_lvs[open]": ("medium cell: net opened", "LVS"),
-    "test_medium_layout.py::test_spacing_caught_by_both_drcs": ("medium cell: spacing cut", "DRC"),
-    "test_layout_tail_dac.py::test_mis_size_caught_by_lvs": ("tail DAC: mirror mis-sized", "LVS"),
-    "test_layout_tail_dac.py::test_connectivity_faults_caught_by_lvs[short]": ("tail DAC: net shorted", "LVS"),
-    "test_layout_tail_dac.py::test_connectivity_faults_caught_by_lvs[open]": ("tail DAC: net opened", "LVS"),
-    "test_layout_tail_dac.py::test_spacing_caught_by_both_drcs": ("tail DAC: spacing cut", "DRC"),
-    "test_tile_faults.py::test_mis_size_caught_by_lvs": ("tile: pair device mis-sized", "LVS"),
-    "test_tile_faults.py::test_connectivity_faults_caught_by_lvs[tile_short]": ("tile: outp-outn shorted", "LVS"),
-    "test_tile_faults.py::test_connectivity_faults_caught_by_lvs[tile_open]": ("tile: tail net opened", "LVS"),
-    "test_tile_faults.py::test_spacing_caught_by_both_drcs": ("tile: spacing cut", "DRC"),
-}
+# planted faults: every patch in tests/faults/ (tests/faultpatch.py) is applied to a copy of the project by the tests
+# marked @pytest.mark.fault(<patch name>); the closing table lists each patch as CAUGHT (every such test passed:
+# the named check failed on the patched copy and passed on the healthy one) or MISSED
+FAULT_PATCHES = sorted(p.stem for p in (Path(__file__).parent / "faults").glob("*.patch"))
 
 _ROW = re.compile(r"^(\S+)\s+(\S+)\s+.*\s(PASS|FAIL)\s")
 _state = {"stage_s": defaultdict(float), "outcome": {}, "rows": [], "t0": time.time(), "gate_items": {},
-          "not_run": [], "whole": False}
+          "fault_items": defaultdict(list), "not_run": [], "whole": False}
 
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "gate(name, side): a case just past ('past') or just inside ('inside') "
                                        "the limit of gate `name` (tests/cases/gates.yaml)")
+    config.addinivalue_line("markers", "fault(name): applies the planted fault tests/faults/<name>.patch to a copy "
+                                       "and asserts that its named check fails there (and passes unpatched)")
 
 
 @pytest.fixture(scope="session")
@@ -119,11 +106,14 @@ def pytest_terminal_summary(terminalreporter):
         tr.write_line(f"spec rows: {title}")
         for ln in rows:
             tr.write_line("  " + ln)
-    tr.write_line("planted faults")
-    for node, (fault, check) in FAULTS.items():
-        o = _state["outcome"].get(node)
-        verdict = {"passed": "CAUGHT", "failed": "MISSED"}.get(o, "NOT RUN")
-        tr.write_line(f"  {fault:40s} {check:24s} {verdict}")
+    tr.write_line("planted faults (tests/faults/*.patch, each applied to a copy)")
+    for name in FAULT_PATCHES:
+        nodes = _state["fault_items"].get(name, [])
+        outs = [_state["outcome"].get(n) for n in nodes]
+        verdict = ("CAUGHT" if outs and all(o == "passed" for o in outs) else
+                   "MISSED" if any(o == "failed" for o in outs) else "NOT RUN")
+        fault, check = _fault_fields(name)
+        tr.write_line(f"  {name:24s} {fault[:44]:44s} {check[:40]:40s} {verdict}")
     tr.write_line("gates: a case just past each limit (must fail the gate) and one just inside (must pass)")
     for node, (name, side) in sorted(_state["gate_items"].items(), key=lambda kv: kv[1]):
         o = _state["outcome"].get(node)
@@ -144,6 +134,16 @@ def pytest_terminal_summary(terminalreporter):
         tr.write_line(ln)
 
 
+def _fault_fields(name: str) -> tuple:
+    """(fault, caught by) from the patch's header; a header that does not read is shown as such."""
+    from faultpatch import FaultError, load
+    try:
+        f = load(name).fields
+        return f["fault"], f["caught by"]
+    except FaultError as exc:
+        return f"unreadable: {exc}", "-"
+
+
 def _stale_unmet() -> list:
     """Listed rows that no check held in a whole-suite run: a row must name a figure the suite measures."""
     if not _state["whole"]:
@@ -157,12 +157,8 @@ def pytest_sessionfinish(session, exitstatus):
 
 
 def pytest_collection_modifyitems(session, config, items):
-    """A renamed fault test must not quietly drop out of the closing table."""
-    ids = {_key(i.nodeid) for i in items}
-    mods = {k.split("::")[0] for k in ids}
-    lost = [k for k in FAULTS if k.split("::")[0] in mods and k not in ids and not config.getoption("-k")]
-    if lost:
-        raise pytest.UsageError(f"fault tests named in conftest.FAULTS not collected: {lost}")
+    """Every patch in tests/faults/ must be applied by a collected test (a whole-suite run), and a fault marker
+    must name an existing patch."""
     have = defaultdict(set)
     for i in items:
         for m in i.iter_markers("gate"):
@@ -172,6 +168,11 @@ def pytest_collection_modifyitems(session, config, items):
                                         "or side is not past | inside")
             _state["gate_items"][_key(i.nodeid)] = (name, side)
             have[name].add(side)
+        for m in i.iter_markers("fault"):
+            (name,) = m.args
+            if name not in FAULT_PATCHES:
+                raise pytest.UsageError(f"{i.nodeid}: fault({name!r}) names no patch in tests/faults/")
+            _state["fault_items"][name].append(_key(i.nodeid))
     whole = not config.getoption("-k") and all(Path(a).resolve() == Path(__file__).parent.resolve()
                                                for a in config.args)
     _state["whole"] = whole
@@ -180,3 +181,6 @@ def pytest_collection_modifyitems(session, config, items):
                  if have[g] != {"past", "inside"}]
         if short:
             raise pytest.UsageError(f"gates without a just-past and a just-inside case: {short}")
+        unapplied = [f for f in FAULT_PATCHES if not _state["fault_items"].get(f)]
+        if unapplied:
+            raise pytest.UsageError(f"fault patches no collected test applies: {unapplied}")
