@@ -34,7 +34,7 @@ GATES.update({f"spec: {row}": "spec/dco.yaml limit through check.judge"
 STAGES = {
     "test_variant_spec": "variant + spec tables", "test_spiral": "analysis: spiral model",
     "test_cell_ac": "bench: cell .ac (Con/Coff/Q)", "test_check": "short spec check (pre-layout)",
-    "test_faults": "faults: step DNL / start-up", "test_tail_dac": "bench: tail DAC + MSB fault",
+    "test_faults": "faults: circuit patches on copies", "test_tail_dac": "bench: tail DAC",
     "test_startup": "bench: start-up transient", "test_fastfreq": "bench: fast frequency",
     "test_mc": "Monte Carlo (short)", "test_medium_layout": "layout+DRC+LVS: medium cell",
     "test_layout_coarse": "layout+DRC+LVS: coarse unit", "test_layout_pair": "layout+DRC+LVS: pair",

@@ -8,7 +8,7 @@ import pytest
 
 from digitunebank import check, netlist, postlayout
 from digitunebank.benches.freq import freq_deck
-from digitunebank.benches.pair_op import DECK as PAIR_DECK
+from digitunebank.benches.pair_op import CORE, DECK as PAIR_DECK, DEV, NETS, core_netlist
 from digitunebank.benches.tail_dac import deck_text as tail_deck
 from digitunebank.cells.tail_dac import params_from_variant as tail_params, tail_dac
 from digitunebank.deckread import compare, hold_decks, parse
@@ -156,13 +156,15 @@ def test_tail_dac_deck_temperature_option_and_drivers(v):
     assert parse(text, net).bit_levels.count(1.62) == 80    # 5 bits high in 16 of 32 codes each
 
 
-def test_pair_op_deck_runs_kit_devices_only(v):
-    pr = v["pair"]
-    text = PAIR_DECK.format(corner=CORNER, itail=1e-3, lib=lib_line("ss"), temp=125.0, vdd=1.62,
-                            wt=pr["w"] * pr["nf"], l=pr["l"], nf=pr["nf"])
-    d = parse(text)
-    assert d.netlist == "none" and compare(d, C, "none", CORNER) == []
-    assert any("want schematic" in x for x in compare(d, C, "schematic", CORNER))
+def test_pair_op_deck_runs_the_generated_core(v, tmp_path):
+    """The start-up gm comes from the generated core's pair device, not a pair typed into the deck."""
+    net, sp, ports = core_netlist(v, tmp_path)
+    text = PAIR_DECK.format(corner=CORNER, itail=1e-3, lib=lib_line("ss"), core=net.name, spiral=sp.name, temp=125.0,
+                            vdd=1.62, pins=" ".join(NETS[p] for p in ports), cell=CORE, dev=DEV)
+    d = parse(text, {net.name: net.read_text(), sp.name: sp.read_text()})
+    assert d.dut == [CORE] and d.netlist == "schematic" and compare(d, C, "schematic", CORNER) == []
+    assert any("want none" in x for x in compare(d, C, "none", CORNER))
+    assert "sky130_fd_pr__nfet_01v8" not in text            # no device of the deck's own
 
 
 def test_deck_map_without_a_corner_or_with_an_unlisted_one_is_reported(freq, tmp_path):

@@ -1,38 +1,111 @@
-"""Planted faults (generator options, never edited copies): each fails its check; the healthy design passes it.
-The tail-DAC MSB at half width is in test_tail_dac.py."""
+"""The circuit faults, each a patch in tests/faults/ applied to a copy of the project: the check's short form runs
+on the copy (its own sources, build root and job queue) for the spec row the fault must fail, and the same rows
+run on an unpatched copy, which must pass them. The copies run side by side, once per module.
+
+  coarse_short_medium  cells/tuning_dac.py   coarse_step_dnl at tt (bit mixing)
+  msb_half             cells/tail_dac.py     tail_dac_dnl at tt, ss 125 C, ff -40 C
+  pair_half            cells/core.py         startup_margin at ss (the gm of the generated core's pair device)"""
+import json
+import re
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
-from digitunebank.analysis.run import analyze
-from digitunebank.benches.freq import run_codes
-from digitunebank.check import DNL_SETTLED, judge, step_dnl
+import faultpatch
+from digitunebank.check import judge
+from digitunebank.ngspice import cores
 from digitunebank.spec import load_spec
 
 SPEC = load_spec()["rows"]
+ROW_OF = {"coarse_short_medium": "coarse_step_dnl", "msb_half": "tail_dac_dnl", "pair_half": "startup_margin"}
+HEALTHY = "healthy"
+LINE = re.compile(r"^(\S+)\s+(\S+)\s+.*\s(PASS|FAIL)\s", re.M)
 
 
-def dnl_around_fault(v, out, fault):
-    nc = v["tuning_dac"]["coarse_units"]
-    codes = [(k, 0, 31) for k in range(nc // 2 - 2, nc // 2 + 3)]   # the faulted unit is nc//2
-    r = run_codes(v, "tt_27_1v80", codes, out, fault=fault, error_model=True, mixing=True, settled=DNL_SETTLED)
-    return step_dnl([x["f"] for x in r])
+def run_copy(base, fault: str | None, rows: list, jobs: int) -> dict:
+    """Copy the project into base/<fault>, apply the patch (none for the healthy copy), run
+    `digitunebank check dco2g4 --short --rows ...` there: {rc, out, meas, raw, verdicts {(row, corner): PASS|FAIL}}."""
+    tag = fault or HEALTHY
+    copy = faultpatch.copy_project(base / tag / "project")
+    if fault:
+        faultpatch.apply(fault, copy)
+    build = base / tag / "build"
+    p = faultpatch.run_stage(copy, ["check", "dco2g4", "--short", "--rows", ",".join(rows)], build, jobs,
+                             log=base / tag / "check.txt")
+    measured = build / "dco2g4" / "check" / "measured.json"
+    got = json.loads(measured.read_text()) if measured.is_file() else {}
+    return dict(rc=p.returncode, out=p.stdout + p.stderr, meas=got.get("meas"), raw=got.get("raw"),
+                verdicts={(r, c): x for r, c, x in LINE.findall(p.stdout)})
 
 
-def test_coarse_unit_short_of_one_medium_cell_fails_step_dnl(v, tmp_path):
-    lim = SPEC["coarse_step_dnl"]["limit"]
-    healthy = dnl_around_fault(v, tmp_path / "ok", None)
-    faulted = dnl_around_fault(v, tmp_path / "bad", "coarse_short_medium")
-    worst_ok, worst_bad = max(healthy, key=abs), max(faulted, key=abs)
-    print(f"step DNL healthy {worst_ok:+.4f}  faulted {worst_bad:+.4f}  limit ±{lim['max_abs']}")
-    assert judge(lim, worst_ok)[0], healthy
-    assert not judge(lim, worst_bad)[0], faulted
-    assert worst_bad < -0.15   # the short unit's step is about 3/4 of the others
+@pytest.fixture(scope="module")
+def copies(tmp_path_factory):
+    base = tmp_path_factory.mktemp("faults")
+    runs = {HEALTHY: sorted(set(ROW_OF.values()))} | {f: [r] for f, r in ROW_OF.items()}
+    jobs = max(1, cores() // len(runs))
+    with ThreadPoolExecutor(len(runs)) as ex:
+        futs = {f: ex.submit(run_copy, base, None if f == HEALTHY else f, rows, jobs) for f, rows in runs.items()}
+        return {f: x.result() for f, x in futs.items()}
 
 
-def test_pair_at_half_width_fails_startup_at_ss(v):
-    lim = SPEC["startup_margin"]["limit"]
-    ok = analyze(v, log=lambda *a: None)["startup"]
-    bad = analyze(v, log=lambda *a: None, fault="pair_half")["startup"]
-    ss = [c for c in SPEC["startup_margin"]["corners"] if c.startswith("ss")]
-    print({c: (round(ok[c]["margin"], 3), round(bad[c]["margin"], 3)) for c in ss})
-    assert all(judge(lim, ok[c]["margin"])[0] for c in SPEC["startup_margin"]["corners"])
-    assert any(not judge(lim, bad[c]["margin"])[0] for c in ss)
+def _healthy_passes(copies, row):
+    h = copies[HEALTHY]
+    assert h["meas"] is not None, h["out"][-3000:]
+    corners = h["raw"]["plan"][row]
+    assert corners, f"the healthy copy measured no corner of {row}"
+    for c in corners:
+        assert h["verdicts"].get((row, c)) == "PASS", (row, c, h["out"][-3000:])
+        assert judge(SPEC[row]["limit"], h["meas"][row][c])[0], (row, c, h["meas"][row][c])
+    return h
+
+
+def _faulted(copies, fault):
+    r = copies[fault]
+    assert r["meas"] is not None, r["out"][-3000:]     # a stage that did not run is never a catch
+    assert r["rc"] == 1, r["out"][-3000:]
+    row = ROW_OF[fault]
+    assert set(r["raw"]["rows"]) == {row}
+    return r, row
+
+
+def test_patches_read_and_name_their_row():
+    for f, row in ROW_OF.items():
+        x = faultpatch.load(f)
+        assert row in x.fields["caught by"], (f, x.fields)
+        assert x.fields["target"] == "sources" and all(p.startswith("src/digitunebank/cells/") for p in x.files)
+
+
+@pytest.mark.fault("coarse_short_medium")
+def test_coarse_unit_short_of_one_medium_cell_fails_step_dnl(copies, v):
+    h = _healthy_passes(copies, "coarse_step_dnl")
+    r, row = _faulted(copies, "coarse_short_medium")
+    lim = SPEC[row]["limit"]
+    assert r["verdicts"][(row, "tt_27_1v80")] == "FAIL", r["out"][-3000:]
+    d_bad = r["raw"]["dnl_tt_27_1v80_mix"]["dnl"]
+    d_ok = h["raw"]["dnl_tt_27_1v80_mix"]["dnl"]
+    print(f"step DNL healthy {max(d_ok, key=abs):+.4f}  faulted {max(d_bad, key=abs):+.4f}  limit ±{lim['max_abs']}")
+    assert not judge(lim, r["meas"][row]["tt_27_1v80"])[0]
+    codes = r["raw"]["dnl_tt_27_1v80_mix"]["codes"]
+    k = codes.index(v["tuning_dac"]["coarse_units"] // 2)   # the step that turns the short unit on
+    assert d_bad[k] < -0.15 and min(d_bad) == d_bad[k], d_bad   # about 3/4 of a step, the only outlier
+
+
+@pytest.mark.fault("msb_half")
+def test_msb_mirror_at_half_width_fails_tail_dac_dnl(copies):
+    _healthy_passes(copies, "tail_dac_dnl")
+    r, row = _faulted(copies, "msb_half")
+    for c in r["raw"]["plan"][row]:
+        assert r["verdicts"][(row, c)] == "FAIL", (c, r["out"][-3000:])
+        t = r["raw"][f"tail_{c}"]
+        assert t["dnl"][16] < -8.0 and not t["monotonic"], (c, t["dnl"])   # the MSB step goes backwards
+
+
+@pytest.mark.fault("pair_half")
+def test_pair_at_half_width_fails_startup_at_ss(copies):
+    h = _healthy_passes(copies, "startup_margin")
+    r, row = _faulted(copies, "pair_half")
+    ss = [c for c in r["raw"]["plan"][row] if c.startswith("ss")]
+    print({c: (round(h["meas"][row][c], 3), round(r["meas"][row][c], 3)) for c in r["raw"]["plan"][row]})
+    assert ss and any(r["verdicts"][(row, c)] == "FAIL" for c in ss), r["out"][-3000:]
+    for c in r["raw"]["plan"][row]:      # the generated pair reached the figure at every corner
+        assert r["meas"][row][c] < 0.9 * h["meas"][row][c], (c, r["meas"][row][c], h["meas"][row][c])

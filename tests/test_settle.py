@@ -38,7 +38,7 @@ def ref_of(corner, coarse):
 @pytest.fixture(scope="module")
 def nets(v, tmp_path_factory):
     d = tmp_path_factory.mktemp("settle")
-    return {"plain": write_dco(v, d / "plain"), "dnl": write_dco(v, d / "dnl", None, True, True), "dir": d}
+    return {"plain": write_dco(v, d / "plain"), "dnl": write_dco(v, d / "dnl", True, True), "dir": d}
 
 
 @pytest.fixture(scope="module")

@@ -1,4 +1,5 @@
-"""Tail DAC DC bench: linearity, monotonicity and full scale over corners; the planted MSB fault is caught."""
+"""Tail DAC DC bench: linearity, monotonicity and full scale over corners (the MSB mirror at half width is a
+patch in tests/faults/, applied to a copy by tests/test_faults.py)."""
 import pytest
 
 from digitunebank.benches.tail_dac import run_tail_dac
@@ -23,9 +24,3 @@ def test_healthy(variant, corner_name, tmp_path):
     if corner_name == "tt_27_1v80":                       # bias sized for a 90 µA unit at tt
         assert r["currents"][1] == pytest.approx(90e-6, rel=0.03)
 
-
-def test_msb_half_fault(variant, tmp_path):
-    r = run_tail_dac(variant, "tt_27_1v80", tmp_path, fault="msb_half")
-    assert r["dnl_max_abs"] > 0.5
-    assert r["dnl"][16] < -8.0                            # the MSB step goes backwards
-    assert not r["monotonic"]

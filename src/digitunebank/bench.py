@@ -36,7 +36,7 @@ TARGETS = {"pre-layout": 2.0, "extracted tile": 4.0}   # issue 15's done-when: C
 def _run(v, code, out, method, f_guess, error_model, settled=False):
     """One code, alone: (row, CPU s of its ngspice runs). settled: the sign-off's settled start (swing runs, DC
     balances and frequency runs of benches/settle.settled_codes, CPU summed); else one deck from the .op."""
-    row, = run_codes(v, CORNER, [code], out, None, error_model, True, log=lambda *a: None, f_guess=f_guess,
+    row, = run_codes(v, CORNER, [code], out, error_model, True, log=lambda *a: None, f_guess=f_guess,
                      method=method, tag=method.name, settled=settled)
     return row, row["cpu"]
 

@@ -14,13 +14,12 @@ from .analysis.run import STARTUP_CORNERS, analyze, fmt_limit
 from .benches.freq import run_codes
 from .benches.startup import run_startup
 from .benches.tail_dac import run_tail_dac
-from .faults import for_block
 from .ngspice import SimError
 from .spec import load_spec
 from .variant import build_dir
 
 TAIL_MAX = 31
-# The step-DNL sweeps (here, check --post-layout, the faults) start from the operating point; the band ends (centre
+# The step-DNL sweeps (here, check --post-layout) start from the operating point; the band ends (centre
 # frequency, tuning range) and the views' tables start the OFF cells' floating nodes settled. A step's DNL is a
 # ratio of neighbouring steps: the settled start moves it by <= 0.0011 LSB (docs/settling.md; held by
 # tests/test_settle.py, gate "settle: step DNL start", DNL_START_TOL 0.002 LSB, about the mismatch sigma) at 2-3x
@@ -47,7 +46,7 @@ ROW_BENCH = {"centre_frequency": "band", "band_covers_centre": "band", "tuning_r
 # bench -> the folders (under build/<variant>/) of the decks its figures are read from and the netlist each runs
 DECKS = {"band": [("check/band", "schematic")], "dnl": [("check/dnl_mix", "schematic")],
          "tail": [("check/tail", "schematic")],
-         "startup": [("analysis/pair", "none"), ("analysis/tail_dac", "schematic"), ("analysis/cell", "schematic")],
+         "startup": [("analysis/pair", "schematic"), ("analysis/tail_dac", "schematic"), ("analysis/cell", "schematic")],
          "startup_tran": [("check/startup", "schematic")]}
 
 
@@ -174,35 +173,56 @@ def tile_area_mm2(v: dict, out_dir):
     return w * h * 1e-6
 
 
-def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
+def select_rows(names) -> list:
+    """The spec rows a check measures: all (None) or the named ones; an unknown name is an error."""
+    rows = list(load_spec()["rows"])
+    if names is None:
+        return rows
+    unknown = [n for n in names if n not in rows]
+    if unknown or not names:
+        raise ValueError(f"unknown spec row(s) {', '.join(unknown) or '(none given)'}; rows: {', '.join(rows)}")
+    return [r for r in rows if r in names]
+
+
+def measure(v: dict, short=False, log=print, post=False, rows=None) -> dict:
     """Run the benches the spec rows need; return {row: {corner: value}} plus raw data.
+    rows: only these spec rows (and only the benches they need); None: every row.
     post: the same benches on the extracted layout (see pex.py, postlayout.py)."""
     if post:
+        if rows is not None:
+            raise ValueError("a choice of rows is for the pre-layout check")
         from .postlayout import measure_post
         return measure_post(v, short, log)
     spec = load_spec()
+    chosen = select_rows(rows)
     rows = spec["rows"]
-    out = build_dir(v) / ("check" if not fault else f"check_{fault}")
+    need = {ROW_BENCH[r] for r in chosen} - {None}
+    if "startup" in need:
+        need.add("startup_tran")      # the transient voids a margin that does not start
+    if rows.keys() == set(chosen):
+        need.add("dnl_nomix")         # printed beside the figure, not a spec figure
+    out = build_dir(v) / "check"
+    out.mkdir(parents=True, exist_ok=True)
     nc = v["tuning_dac"]["coarse_units"]
     nm = v["tuning_dac"]["medium_cells"]
     meas = {k: {} for k in rows}
     raw = {}
     t0 = time.time()
-    plan = bench_plan(BENCHES, short)
+    plan = {b: (cs if b in need else []) for b, cs in bench_plan(BENCHES, short).items()}
     # band, range, core current: all banks off / all on, largest tail code
     band_corners = plan["band"]
     coarse_codes = list(range(nc + 1)) if not short else list(range(max(0, nc // 2 - 2), min(nc, nc // 2 + 3) + 1))
     with ThreadPoolExecutor(4) as ex:
-        band = {c: ex.submit(run_codes, v, c, [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)], out / "band", fault,
+        band = {c: ex.submit(run_codes, v, c, [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)], out / "band",
                              log=log) for c in band_corners}
         dnl = {(c, mix): ex.submit(run_codes, v, c, [(k, 0, TAIL_MAX) for k in coarse_codes],
-                                   out / f"dnl_{'mix' if mix else 'nomix'}", fault, True, mix, log=log,
+                                   out / f"dnl_{'mix' if mix else 'nomix'}", True, mix, log=log,
                                    settled=DNL_SETTLED)
                for mix, cs in ((True, plan["dnl"]), (False, plan["dnl_nomix"])) for c in cs}
-        tail = {c: ex.submit(run_tail_dac, v, c, out / "tail", for_block(fault, "tail_dac"))
+        tail = {c: ex.submit(run_tail_dac, v, c, out / "tail")
                 for c in plan["tail"]}
-        ana = ex.submit(analyze, v, lambda *a: None, fault)
-        starts = {c: ex.submit(run_startup, v, c, out / "startup", fault, None, log) for c in plan["startup_tran"]}
+        ana = ex.submit(analyze, v, lambda *a: None) if plan["startup"] else None
+        starts = {c: ex.submit(run_startup, v, c, out / "startup", None, log) for c in plan["startup_tran"]}
         for c, f in band.items():
             band_rows(meas, raw, c, *f.result())
         for (c, mix), f in dnl.items():
@@ -218,7 +238,7 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
             meas["tail_dac_dnl"][c] = max(r["dnl"], key=abs)
             meas["tail_dac_inl"][c] = max(r["inl"], key=abs)
             raw[f"tail_{c}"] = r
-        a = ana.result()
+        a = ana.result() if ana else {"startup": {}}
         for c in plan["startup"]:
             meas["startup_margin"][c] = a["startup"][c]["margin"] if c in a["startup"] else None
         for c, f in starts.items():   # transient start-up: a corner that does not oscillate has no margin
@@ -229,41 +249,55 @@ def measure(v: dict, short=False, fault=None, log=print, post=False) -> dict:
                 f"oscillates {st['oscillates']}")
             if not st["oscillates"]:
                 meas["startup_margin"][c] = None
-    meas["tile_area"]["layout"] = tile_area_mm2(v, out / "tile")
-    if not fault:   # matching rows are held at the Monte Carlo worst case where `digitunebank mc` has run
-        from .mc import mc_worst
-        mc = mc_worst(v)
-        for row in ("coarse_step_dnl", "tail_dac_dnl", "tail_dac_inl"):
-            for c, worst in mc.get(row, {}).items():
-                if c in meas[row] and meas[row][c] is not None:
-                    log(f"[check] {row} {c}: nominal {meas[row][c]:+.4f}, MC worst {worst:+.4f} "
-                        f"({mc['runs']} runs, seed {mc['seed']})")
-                    meas[row][c] = max(meas[row][c], worst, key=abs)
-                    raw.setdefault("from_mc", []).append([row, c])   # its decks are the MC's, not DECKS
+    if "tile_area" in chosen:
+        meas["tile_area"]["layout"] = tile_area_mm2(v, out / "tile")
+    # matching rows are held at the Monte Carlo worst case where `digitunebank mc` has run
+    from .mc import mc_worst
+    mc = mc_worst(v)
+    for row in ("coarse_step_dnl", "tail_dac_dnl", "tail_dac_inl"):
+        for c, worst in mc.get(row, {}).items():
+            if c in meas[row] and meas[row][c] is not None:
+                log(f"[check] {row} {c}: nominal {meas[row][c]:+.4f}, MC worst {worst:+.4f} "
+                    f"({mc['runs']} runs, seed {mc['seed']})")
+                meas[row][c] = max(meas[row][c], worst, key=abs)
+                raw.setdefault("from_mc", []).append([row, c])   # its decks are the MC's, not DECKS
     raw["seconds"] = time.time() - t0
-    raw["plan"] = corner_plan(short)
-    if not fault:   # the decks each figure came from, read back against the spec by tests/test_check.py
-        raw["decks"] = deck_map(build_dir(v), BENCHES, ROW_BENCH, DECKS, short, t0)
+    raw["rows"] = chosen
+    raw["plan"] = {r: cs for r, cs in corner_plan(short).items() if r in chosen}
+    # the decks each figure came from, read back against the spec by tests/test_check.py
+    raw["decks"] = deck_map(build_dir(v), {b: BENCHES[b] for b in need},
+                            {r: ROW_BENCH[r] for r in chosen}, DECKS, short, t0)
     (out / "measured.json").write_text(json.dumps({"meas": {k: {c: x for c, x in d.items()} for k, d in meas.items()},
                                                    "raw": raw}, indent=1, default=float))
     return meas
 
 
-def run_check(v: dict, short=False, fault=None, log=print, post=False) -> int:
+def run_check(v: dict, short=False, log=print, post=False, rows=None) -> int:
+    """Every spec row (or the named `rows`, pre-layout only) against its limit; 0 when all pass."""
+    try:
+        chosen = select_rows(rows)
+        if post and rows is not None:
+            raise ValueError("--rows is for the pre-layout check")
+    except ValueError as exc:
+        print(f"[check] {exc}")
+        return 2
     if post:
         from .postlayout import run_check_post
         return run_check_post(v, short, log)
     spec = load_spec()
     try:
-        meas = measure(v, short, fault, log)
+        meas = measure(v, short, log, rows=rows)
     except SimError as exc:
         print(f"[check] FAIL: a bench did not run: {exc}")
         return 1
     plan = corner_plan(short)
     n_pass = n_fail = 0
-    print(f"\n== check {v['name']}{' (short form)' if short else ''}{' FAULT ' + fault if fault else ''}")
+    print(f"\n== check {v['name']}{' (short form)' if short else ''}"
+          f"{'' if rows is None else ' rows ' + ', '.join(chosen)}")
     print(f"{'row':20s} {'corner':12s} {'measured':>22s} {'limit':>14s}  {'margin':>9s}  result  brief")
     for name, row in spec["rows"].items():
+        if name not in chosen:
+            continue
         corners = row["corners"]
         for c in corners:
             if short and c not in plan[name]:   # full form: every spec corner, one not measured is a FAIL

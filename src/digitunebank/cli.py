@@ -10,7 +10,7 @@ STAGES = ("analyze", "netlist", "sim", "check", "mc", "layout", "drc", "lvs", "p
 
 def cmd_analyze(v, args):
     from .analysis.run import analyze, spec_table, table
-    r = analyze(v, fault=args.fault)
+    r = analyze(v)
     print(table(r))
     print(spec_table(r))
     return 0
@@ -18,7 +18,7 @@ def cmd_analyze(v, args):
 
 def cmd_netlist(v, args):
     from .netlists import write_all
-    for p in write_all(v, fault=args.fault):
+    for p in write_all(v):
         print(f"[netlist] wrote {p}")
     return 0
 
@@ -32,13 +32,13 @@ def cmd_layout(v, args):
 def cmd_drc(v, args):
     from .layout.run import drc_all
     from .layout.run import drc_clean
-    res = drc_all(v, args.cell, fault=args.fault)
+    res = drc_all(v, args.cell)
     return 0 if all(drc_clean(r) for r in res.values()) else 1
 
 
 def cmd_lvs(v, args):
     from .layout.run import lvs_all
-    res = lvs_all(v, args.cell, fault=args.fault)
+    res = lvs_all(v, args.cell)
     return 0 if all(r["match"] for r in res.values()) else 1
 
 
@@ -69,7 +69,8 @@ def cmd_datasheet(v, args):
 
 def cmd_check(v, args):
     from .check import run_check
-    return run_check(v, short=args.short, fault=args.fault, post=args.post_layout)
+    rows = None if args.rows is None else [r.strip() for r in args.rows.split(",") if r.strip()]
+    return run_check(v, short=args.short, post=args.post_layout, rows=rows)
 
 
 def cmd_settling(v, args):
@@ -88,10 +89,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="digitunebank", description=__doc__)
     ap.add_argument("stage", choices=STAGES)
     ap.add_argument("variant", nargs="?", default="dco2g4")
-    ap.add_argument("--fault", default=None, help="planted fault (generator option), e.g. coarse_short_medium")
     ap.add_argument("--cell", default=None, help="one cell (layout/drc/lvs): medium, coarse, tail_dac, pair, "
-                    "tuning_dac, tuning_dac_nomix, spiral, tile (drc/lvs --cell tile --fault tile_short|tile_open|"
-                    "tile_mis_size|tile_spacing plants a tile fault)")
+                    "tuning_dac, tuning_dac_nomix, spiral, tile")
+    ap.add_argument("--rows", default=None, help="check: only these spec rows, comma-separated (pre-layout), "
+                    "e.g. coarse_step_dnl,startup_margin")
     ap.add_argument("--runs", type=int, default=40, help="Monte Carlo runs (mc)")
     ap.add_argument("--seed", type=int, default=1, help="Monte Carlo seed (mc)")
     ap.add_argument("--post-layout", action="store_true", help="check: re-simulate the extracted layout (pex)")

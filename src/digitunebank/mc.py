@@ -197,7 +197,7 @@ def run_mc(v: dict, runs: int = 40, seed: int = 1, corners=CORNERS, log=_print, 
     flav = {("mix" if m else "nomix"): m for m in flavours}
     nets = {}
     for fl, m in flav.items():   # sequential, main thread: Hdl21 elaboration is not thread-safe
-        nets[fl] = write_dco(v, out / fl, None, error_model, m)
+        nets[fl] = write_dco(v, out / fl, error_model, m)
     log(f"[mc] {v['name']}: {runs} draws (setseed {seeds[0]}..{seeds[-1]}), corners {', '.join(corners)}, "
         f"coarse codes {cc} (medium 0, tail {TAIL}), flavours {', '.join(flav)}, .tran per draw at coarse "
         f"{' '.join(str(cc[i]) for i in tran_idx)}, step {step * 1e12:g} ps, skip {t_skip * 1e9:g} ns, "

@@ -14,7 +14,7 @@ from pathlib import Path
 import hdl21 as h
 
 _SUBST: dict = {}
-_TOP = "__top__"     # key for the DCO top itself (its name varies with fault / mixing options)
+_TOP = "__top__"     # key for the DCO top itself (its name varies with the error-model and mixing options)
 
 
 def to_spice(module) -> str:

@@ -12,18 +12,18 @@ def spiral_subckt(v: dict) -> str:
     return spiral_model(from_variant(v["spiral"])).subckt("dtb_spiral", v["f_centre_target"])
 
 
-def write_dco(v: dict, out_dir: Path, fault=None, error_model=False, mixing=None) -> tuple:
+def write_dco(v: dict, out_dir: Path, error_model=False, mixing=None) -> tuple:
     """Write the top netlist and the spiral model; return (netlist path, spiral path, module name)."""
     out_dir = Path(out_dir)
     with _BUILD:   # Hdl21 elaboration is not thread-safe (benches build netlists from worker threads)
-        return _write_dco(v, out_dir, fault, error_model, mixing)
+        return _write_dco(v, out_dir, error_model, mixing)
 
 
 _BUILD = threading.Lock()
 
 
-def _write_dco(v, out_dir, fault, error_model, mixing):
-    mod = dco_cell.dco(dco_cell.params_from_variant(v, fault, error_model, mixing))
+def _write_dco(v, out_dir, error_model, mixing):
+    mod = dco_cell.dco(dco_cell.params_from_variant(v, error_model, mixing))
     # post-layout: the extracted tile stands for the top unless a no-mixing bank is asked for (the tile is
     # laid out with mixing; the no-mixing bank is then its extracted DAC in the schematic core)
     net = write_spice(mod, out_dir / f"{mod.name}.spice", top=None if mixing is False else mod.name)
@@ -32,7 +32,7 @@ def _write_dco(v, out_dir, fault, error_model, mixing):
     return net, sp, mod.name
 
 
-def write_all(v: dict, fault=None) -> list:
+def write_all(v: dict) -> list:
     out = build_dir(v) / "netlist"
-    net, sp, _ = write_dco(v, out, fault)
+    net, sp, _ = write_dco(v, out)
     return [net, sp]

@@ -48,13 +48,13 @@ BENCHES = {
     "margin_pre": (STARTUP_CORNERS, ("ss_125_1v62",)),   # the pre-layout column of startup_margin
 }
 # bench -> the folders (under build/<variant>/) of its decks and the netlist each runs: post-layout figures come
-# from decks of the extracted layout; the pair's gm is a device .op (kit devices, no layout to extract)
+# from decks of the extracted layout; the pair's gm is an .op of the generated core (schematic netlist)
 DECKS = {"band": [("check_post/band", "extracted")], "dnl": [("check_post/dnl_mix", "extracted")],
          "tail": [("check_post/tail", "extracted")],
-         "startup": [("check_post/margin", "extracted"), ("analysis/pair", "none"),
+         "startup": [("check_post/margin", "extracted"), ("analysis/pair", "schematic"),
                      ("analysis/tail_dac", "schematic")],
          "startup_tran": [("check_post/startup", "extracted")],
-         "margin_pre": [("check_post/margin_pre", "schematic"), ("analysis/pair", "none"),
+         "margin_pre": [("check_post/margin_pre", "schematic"), ("analysis/pair", "schematic"),
                         ("analysis/tail_dac", "schematic")]}
 
 

@@ -41,8 +41,8 @@ F_LOW = 1e6         # "static": far below every self-resonance, above the skin o
 #   inside this tolerance still puts 2.4 GHz inside the band the layout is then trimmed in (band_covers_centre).
 # R within 25 %: the coil carries about three quarters to four fifths of the tank's loss (docs/milestone1.md,
 #   start-up table), so 25 % in R moves Rp and the start-up margin gm*Rp/2 by at most ~20 %, less than the
-#   ~25 % the planted pair-at-half-width fault removes (gm 0.74-0.76x): within it the model's error stays
-#   smaller than the fault the start-up check must tell apart. The field solver's own error (filament
+#   ~25 % a pair at half width removes (gm 0.74-0.76x; a test patch plants it): within it the model's
+#   error stays smaller than the damage the start-up check must tell apart. The field solver's own error (filament
 #   refinement moved R by < 0.35 %) is far inside both.
 L_TOL = 0.10
 R_TOL = 0.25

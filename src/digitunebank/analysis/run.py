@@ -1,5 +1,5 @@
 """`digitunebank analyze`: hand analysis as code. Spiral model, tank equations, Con/Coff from a kit-model .ac,
-capacitance budget, start-up margin from a kit-model .op, mismatch from the kit's *_mm models."""
+capacitance budget, start-up margin from a kit-model .op of the generated core, mismatch from the kit's *_mm models."""
 import json
 import math
 from concurrent.futures import ThreadPoolExecutor
@@ -21,21 +21,20 @@ def tail_current(v: dict, corner_name: str, out_dir, code=None) -> float:
     return run_tail_dac(v, corner_name, out_dir / "tail_dac")["currents"][code]
 
 
-def analyze(v: dict, log=print, fault=None) -> dict:
+def analyze(v: dict, log=print) -> dict:
     out = build_dir(v) / "analysis"
     out.mkdir(parents=True, exist_ok=True)
     f0 = v["f_centre_target"]
     geom = from_variant(v["spiral"])
     sp = spiral_model(geom)
     log(f"[analyze] spiral {geom}: L={sp.L*1e9:.3f} nH  Q(f0)={float(sp.Q(f0)):.2f}  f_srf={sp.f_srf()/1e9:.2f} GHz")
-    ws = 0.5 if fault == "pair_half" else 1.0
     with ThreadPoolExecutor(8) as ex:   # independent kit-model runs in parallel
         cells = {c: ex.submit(run_cell_ac, v, c, out / "cell") for c in STARTUP_CORNERS}
         itail = {c: ex.submit(tail_current, v, c, out) for c in STARTUP_CORNERS}
         mm = ex.submit(run_cell_mismatch, v, out / "mm", 30, 1)
         cells = {c: f.result() for c, f in cells.items()}
         itail = {c: f.result() for c, f in itail.items()}
-        pairs = {c: ex.submit(run_pair_op, v, c, itail[c], out / "pair", ws) for c in STARTUP_CORNERS}
+        pairs = {c: ex.submit(run_pair_op, v, c, itail[c], out / "pair") for c in STARTUP_CORNERS}
         pairs = {c: f.result() for c, f in pairs.items()}
         mm = mm.result()
     tt = "tt_27_1v80"
@@ -55,7 +54,7 @@ def analyze(v: dict, log=print, fault=None) -> dict:
     td = v["tuning_dac"]
     sig_cell = mm["dc_sigma_rel"]
     result = {
-        "variant": v["name"], "fault": fault, "tail_code": v["tail_dac"]["nominal_code"],
+        "variant": v["name"], "tail_code": v["tail_dac"]["nominal_code"],
         # hand estimate until the tile exists: spiral with a 50 µm keep-out all round, the cells at twice
         # their drawn area for wiring (medium cell 263 µm² as laid out), pair + tail DAC + bias 0.02 mm²
         "area_estimate_mm2": ((v["spiral"]["outer"] + 100) ** 2 + 2 * 263 * bud["n_cells"]) * 1e-6 + 0.02,
@@ -69,7 +68,7 @@ def analyze(v: dict, log=print, fault=None) -> dict:
         "mismatch": {**mm, "sigma_coarse_step_lsb": sig_cell / 2,
                      "sigma_coarse_dnl_lsb": sig_cell / 2 * math.sqrt(1 + 1 / td["coarse_units"])},
     }
-    (build_dir(v) / ("analysis.json" if not fault else f"analysis_{fault}.json")).write_text(
+    (build_dir(v) / "analysis.json").write_text(
         json.dumps(result, indent=1, default=float))
     return result
 

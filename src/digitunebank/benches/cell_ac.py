@@ -92,15 +92,12 @@ def run_cell_mismatch(v: dict, out_dir: Path, runs: int = 30, seed: int = 1, cor
             "dc_sigma_rel": float(dc.std(ddof=1) / dc.mean()), "con_sigma_rel": float(con.std(ddof=1) / con.mean())}
 
 
-def run_cell_ac(v: dict, corner_name: str, out_dir: Path, f: float = None, mim_scale: float = 1.0) -> dict:
+def run_cell_ac(v: dict, corner_name: str, out_dir: Path, f: float = None) -> dict:
     """Return Con, Coff (F, differential), their ratio and Q on/off of one medium cell."""
     out_dir = Path(out_dir)
     f = f or v["f_centre_target"]
     c = corner(corner_name)
-    p = params_from_variant(v)
-    if mim_scale != 1.0:
-        p = type(p)(**{**p.__dict__, "mim_scale": mim_scale})
-    mod = medium_cell(p)
+    mod = medium_cell(params_from_variant(v))
     net = write_spice(mod, out_dir / f"{mod.name}.spice")
     deck = DECK.format(f=f, corner=corner_name, lib=lib_line(c.process), netlist=net.name, temp=c.temp_c,
                        vdd=c.vdd, cell=mod.name)

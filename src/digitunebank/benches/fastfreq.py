@@ -79,11 +79,11 @@ def fast_deck(v: dict, corner_name: str, netlist: Path, spiral: Path, name: str,
     return text + ".endc\n.end\n"
 
 
-def small_signal(v: dict, corner_name: str, codes: list, out_dir: Path, fault=None, error_model=False,
+def small_signal(v: dict, corner_name: str, codes: list, out_dir: Path, error_model=False,
                  mixing=None) -> tuple:
     """Uncorrected small-signal resonance per code (Hz) and the session's wall time (s)."""
     out_dir = Path(out_dir)
-    net, sp, name = write_dco(v, out_dir, fault, error_model, mixing)
+    net, sp, name = write_dco(v, out_dir, error_model, mixing)
     deck = fast_deck(v, corner_name, net, sp, name, codes)
     r = run_deck(deck, out_dir / f"fastfreq_{corner_name}.sp",
                  expect=tuple(f"f_{i}" for i in range(len(codes))))
@@ -104,7 +104,7 @@ def correct(f: float, coef: list) -> float:
     return float((np.polyval(coef, 1e18 / f ** 2) / 1e18) ** -0.5)
 
 
-def run_tran_settled(v: dict, corner_name: str, codes: list, out_dir: Path, fault=None, error_model=False,
+def run_tran_settled(v: dict, corner_name: str, codes: list, out_dir: Path, error_model=False,
                      mixing=None, step=1e-12, log=print) -> list:
     """benches/freq's .tran deck without `uic` (dropped here if freq's deck still has it): ngspice solves the
     operating point first (with the .ic kick held), so the tail-DAC bias and the switches' floating nodes start
@@ -112,7 +112,7 @@ def run_tran_settled(v: dict, corner_name: str, codes: list, out_dir: Path, faul
     coarse 4: core current 2.43 mA there vs 2.95 mA settled, f 2.35075 vs 2.39361 GHz; a uic run measured at
     147..160 ns gives 2.39375 GHz, 2.95 mA; code-to-code steps uneven by several MHz). Same rows as run_codes."""
     out_dir = Path(out_dir)
-    net, sp, name = write_dco(v, out_dir, fault, error_model, mixing)
+    net, sp, name = write_dco(v, out_dir, error_model, mixing)
     jobs = []
     for (cc, mc, tc) in codes:
         deck = freq_deck(v, corner_name, net, sp, name, cc, mc, tc, step)
@@ -137,7 +137,7 @@ def _verify_code(v: dict, codes: list, anchors: tuple, verify):
     return (v["tuning_dac"]["coarse_units"] // 2, 0, anchors[0][2])
 
 
-def run_fast(v: dict, corner_name: str, codes: list, out_dir, anchors=None, fault=None, error_model=False,
+def run_fast(v: dict, corner_name: str, codes: list, out_dir, anchors=None, error_model=False,
              mixing=None, verify=None, tran_rows=None, tran="settled", step=1e-12, log=print) -> dict:
     """Frequency per code by the anchored small-signal method.
 
@@ -155,7 +155,7 @@ def run_fast(v: dict, corner_name: str, codes: list, out_dir, anchors=None, faul
     vcode = _verify_code(v, codes, anchors, verify)
     ss_codes = list(dict.fromkeys(codes + list(anchors) + [vcode]))
     log(f"[fast] small-signal resonance @ {corner_name}: {len(ss_codes)} codes in one ngspice session")
-    f_ss_all, sec_fast = small_signal(v, corner_name, ss_codes, out_dir, fault, error_model, mixing)
+    f_ss_all, sec_fast = small_signal(v, corner_name, ss_codes, out_dir, error_model, mixing)
     ss = dict(zip(ss_codes, f_ss_all))
     log(f"[fast]   session {sec_fast:.1f} s ({sec_fast / len(ss_codes):.2f} s/code incl. model load)")
 
@@ -165,7 +165,7 @@ def run_fast(v: dict, corner_name: str, codes: list, out_dir, anchors=None, faul
     runner = {"settled": run_tran_settled, "run_codes": run_codes}[tran]
     t0 = time.time()
     if need:
-        for r in runner(v, corner_name, need, out_dir, fault, error_model, mixing, step, log=log):
+        for r in runner(v, corner_name, need, out_dir, error_model, mixing, step, log=log):
             have[(r["coarse"], r["medium"], r["tail"])] = r
     sec_tran = time.time() - t0 if need else sum(have[k]["seconds"] for k in tran_codes)
     ftran = {k: have[k]["f"] for k in tran_codes}

@@ -115,7 +115,7 @@ def fine(r, key: str):
     return precise(r.values, key)
 
 
-def run_codes(v: dict, corner_name: str, codes: list, out_dir: Path, fault=None, error_model=False,
+def run_codes(v: dict, corner_name: str, codes: list, out_dir: Path, error_model=False,
               mixing=None, step=None, log=print, f_guess=2.4e9, method: Method = SIGNOFF, tag: str = "freq",
               settled: bool | None = None) -> list:
     """codes: [(coarse, medium, tail)]. Returns [{coarse, medium, tail, f, f_raw, amp, idd, f_1hz, f_raw_1hz,
@@ -127,7 +127,7 @@ def run_codes(v: dict, corner_name: str, codes: list, out_dir: Path, fault=None,
 
     from .settle import probe_cell, settled_codes
     out_dir = Path(out_dir)
-    net, sp, name = write_dco(v, out_dir, fault, error_model, mixing)
+    net, sp, name = write_dco(v, out_dir, error_model, mixing)
     settled = method.settled if settled is None else settled
     expect = ("f", "f_raw", "amp", "idd")
     off = [settled and probe_cell(net, name, code_bits(v, *code)) is not None for code in codes]

@@ -695,7 +695,7 @@ def check_compare(v, out: Path, corners=STUDY_CORNERS, log=print) -> dict:
     from ..netlists import write_dco
     out = Path(out)
     nc, nm = v["tuning_dac"]["coarse_units"], v["tuning_dac"]["medium_cells"]
-    nets = {"band": write_dco(v, out / "band"), "dnl": write_dco(v, out / "dnl", None, True, True)}
+    nets = {"band": write_dco(v, out / "band"), "dnl": write_dco(v, out / "dnl", True, True)}
     codes = {"band": [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)],
              "dnl": [(k, 0, TAIL_MAX) for k in range(max(0, nc // 2 - 2), min(nc, nc // 2 + 3) + 1)]}
     jobs = {}

@@ -152,14 +152,14 @@ def plot(path: Path, t, vd, tp, ap, r: dict, title: str) -> None:
     plt.close(fig)
 
 
-def run_startup(v: dict, corner_name: str, out_dir, fault=None, save_plot=None, log=print, step=None) -> dict:
+def run_startup(v: dict, corner_name: str, out_dir, save_plot=None, log=print, step=None) -> dict:
     """Start-up at the hardest code (step: max step, default STEP). Returns t90 (s, None if it does not settle),
     amp_final (V, differential peak), oscillates, plus amp_kick, settled, idd, seconds, code. Saves a PNG at ss cold
     (or if save_plot)."""
     out_dir = Path(out_dir)
     step = step or STEP
     c = corner(corner_name)
-    net, sp, name = write_dco(v, out_dir, fault)   # write_dco holds the one elaboration lock
+    net, sp, name = write_dco(v, out_dir)   # write_dco holds the one elaboration lock
     cc, mc, tc = worst_code(v)
     bits = code_bits(v, cc, mc, tc)
     tag = f"startup_{name}_{corner_name}"
@@ -183,7 +183,7 @@ def run_startup(v: dict, corner_name: str, out_dir, fault=None, save_plot=None, 
         raise SimError(f"{tag}: transient stopped at {t[-1] * 1e9:.2f} ns")
     r = analyse(t, vd)
     tp, ap = r.pop("env_t"), r.pop("env_a")
-    r.update(idd=res.values.get("idd"), seconds=res.seconds, code=(cc, mc, tc), corner=corner_name, fault=fault)
+    r.update(idd=res.values.get("idd"), seconds=res.seconds, code=(cc, mc, tc), corner=corner_name)
     t90s = "none" if r["t90"] is None else f"{r['t90'] * 1e9:.2f} ns"
     log(f"[sim]   start-up {name} @ {corner_name}: oscillates={r['oscillates']} t90={t90s} "
         f"amp_final={r['amp_final']:.3f} V amp_kick={r['amp_kick'] * 1e3:.1f} mV settled={r['settled']} "

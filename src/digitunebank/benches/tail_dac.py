@@ -47,9 +47,9 @@ def linearity(currents) -> dict:
                 i_fullscale=float(i[-1]), lsb=float(lsb))
 
 
-def run_tail_dac(v: dict, corner_name: str, out_dir, fault: str | None = None, vout: float = 0.5) -> dict:
+def run_tail_dac(v: dict, corner_name: str, out_dir, vout: float = 0.5) -> dict:
     c = corner(corner_name)
-    mod = tail_dac(params_from_variant(v, fault))
+    mod = tail_dac(params_from_variant(v))
     out_dir = Path(out_dir)
     net = write_spice(mod, out_dir / f"{mod.name}.spice")
     text = deck_text(mod, net.name, c.process, c.temp_c, c.vdd, vout)

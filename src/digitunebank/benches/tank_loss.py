@@ -36,11 +36,11 @@ echo RESULT gnet $&gnet
 """
 
 
-def run_tank_loss(v: dict, corner_name: str, out_dir, gm: float, fault=None) -> dict:
+def run_tank_loss(v: dict, corner_name: str, out_dir, gm: float) -> dict:
     """{f0, gnet, g_tank, margin} at the start-up code; gm (S) of the pair at this corner's bias."""
     out_dir = Path(out_dir)
     c = corner(corner_name)
-    net, sp, name = write_dco(v, out_dir, fault)
+    net, sp, name = write_dco(v, out_dir)
     cc, mc, tc = worst_code(v)
     bits = code_bits(v, cc, mc, tc)
     deck = DECK.format(name=name, corner=corner_name, ncodes=1, lib=lib_line(c.process),

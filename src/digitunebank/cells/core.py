@@ -22,7 +22,6 @@ class CoreParams:
     cfix_w = h.Param(dtype=float, desc="fixed tank MIM width (µm)", default=10.0)
     cfix_l = h.Param(dtype=float, desc="fixed tank MIM length (µm)", default=10.0)
     cfix_n = h.Param(dtype=int, desc="fixed tank MIMs in parallel (outp-outn)", default=1)
-    width_scale = h.Param(dtype=float, desc="fault hook: pair width scale (0.5 = planted fault)", default=1.0)
     cwire_w = h.Param(dtype=float, desc="pre-layout wiring allowance MIM width (µm), 0 = none", default=0.0)
     cwire_l = h.Param(dtype=float, desc="pre-layout wiring allowance MIM length (µm)", default=0.0)
 
@@ -38,21 +37,21 @@ def mim_for(c: float, n_max_side: float = 25.0) -> tuple:
         n += 1
 
 
-def params_from_variant(v: dict, fault=None) -> CoreParams:
+def params_from_variant(v: dict) -> CoreParams:
     w, l, n = mim_for(v["tank"]["c_fixed"]) if v["tank"]["c_fixed"] > 0 else (2.0, 2.0, 0)
     cw, cl, cn = mim_for(v["tank"]["layout_allowance"], n_max_side=40.0) if v["tank"]["layout_allowance"] > 0 \
         else (0.0, 0.0, 1)
     assert cn == 1, "layout allowance: one MIM"
     return CoreParams(pair_w=v["pair"]["w"], pair_l=v["pair"]["l"], pair_nf=v["pair"]["nf"],
-                      cfix_w=w, cfix_l=l, cfix_n=n, width_scale=0.5 if fault == "pair_half" else 1.0,
+                      cfix_w=w, cfix_l=l, cfix_n=n,
                       cwire_w=cw, cwire_l=cl)
 
 
 @cell
 def core(p: CoreParams) -> h.Module:
-    m = h.Module(name="dtb_core" if p.width_scale == 1.0 else "dtb_core_pairhalf")
+    m = h.Module(name="dtb_core")
     m.outp, m.outn, m.tail, m.vdd, m.vss = (h.Inout() for _ in range(5))
-    wt = round(p.pair_w * p.width_scale * p.pair_nf, 3)
+    wt = round(p.pair_w * p.pair_nf, 3)
     pair = sp.NMOS_1p8V_STD(s.Sky130MosParams(w=wt, l=p.pair_l, nf=p.pair_nf))
     m.m1 = pair(d=m.outp, g=m.outn, s=m.tail, b=m.vss)
     m.m2 = pair(d=m.outn, g=m.outp, s=m.tail, b=m.vss)

@@ -15,14 +15,12 @@ class DcoParams:
     name = h.Param(dtype=str, desc="module name", default="dtb_dco")
 
 
-def params_from_variant(v: dict, fault=None, error_model=False, mixing=None) -> DcoParams:
-    from ..faults import for_block
+def params_from_variant(v: dict, error_model=False, mixing=None) -> DcoParams:
     from . import core as c, tail_dac as t, tuning_dac as d
-    name = "dtb_dco" + (f"_{fault}" if fault else "") + ("_err" if error_model else "") + \
+    name = "dtb_dco" + ("_err" if error_model else "") + \
         ("" if mixing is None else ("_mix" if mixing else "_nomix"))
-    return DcoParams(core=c.params_from_variant(v, for_block(fault, "core")),
-                     tail=t.params_from_variant(v, for_block(fault, "tail_dac")),
-                     tdac=d.params_from_variant(v, error_model, mixing, for_block(fault, "tuning_dac")), name=name)
+    return DcoParams(core=c.params_from_variant(v), tail=t.params_from_variant(v),
+                     tdac=d.params_from_variant(v, error_model, mixing), name=name)
 
 
 @cell

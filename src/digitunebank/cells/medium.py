@@ -25,14 +25,14 @@ class MediumParams:
     bias_l = h.Param(dtype=float, desc="floating-node bias nfet length (µm)", default=0.15)
     inv_wn = h.Param(dtype=float, desc="bit inverter nfet width (µm)", default=0.42)
     inv_wp = h.Param(dtype=float, desc="bit inverter pfet width (µm)", default=0.84)
-    mim_scale = h.Param(dtype=float, desc="error hook: scales the MIM length (1 = healthy)", default=1.0)
+    mim_scale = h.Param(dtype=float, desc="error model: MIM length scale (gradient across the array; 1 in the signed-off netlist)", default=1.0)
 
 
-def params_from_variant(v: dict, mim_scale: float = 1.0) -> MediumParams:
+def params_from_variant(v: dict) -> MediumParams:
     sw = v["switch"]
     return MediumParams(mim_w=v["mim_unit"]["w"], mim_l=v["mim_unit"]["l"], sw_w=sw["w"], sw_l=sw["l"],
                         sw_nf=sw["nf"], bias_w=sw["bias_w"], bias_l=sw["bias_l"], inv_wn=sw["inv_wn"],
-                        inv_wp=sw["inv_wp"], mim_scale=mim_scale)
+                        inv_wp=sw["inv_wp"])
 
 
 def cell_name(p: MediumParams) -> str:

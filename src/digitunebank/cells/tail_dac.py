@@ -34,12 +34,8 @@ class TailDacParams:
     res_w = h.Param(dtype=float, desc="xhigh_po width: 0.35 | 0.69 | 1.41 | 2.85 | 5.73 (µm)", default=0.69)
     res_l = h.Param(dtype=float, desc="bias resistor length (µm)", default=3.35)
     ref_units = h.Param(dtype=int, desc="reference diode = this many unit mirrors", default=1)
-    msb_scale = h.Param(dtype=float, desc="fault hook: scales the MSB mirror width (1 = healthy)", default=1.0)
     dummies = h.Param(dtype=int, desc="dummy unit mirrors (all terminals at vss) of the common-centroid array",
                       default=28)
-
-
-FAULTS = {"msb_half": {"msb_scale": 0.5}}
 
 
 def dummy_count(ref_units: int) -> int:
@@ -48,15 +44,11 @@ def dummy_count(ref_units: int) -> int:
     return pattern_counts(mirror_pattern(ref_units))["D"]
 
 
-def params_from_variant(v: dict, fault: str | None = None) -> TailDacParams:
+def params_from_variant(v: dict) -> TailDacParams:
     td, b = v["tail_dac"], v["bias"]
     kw = dict(unit_current=td["unit_current"], mirror_w=td["mirror_w"], mirror_l=td["mirror_l"],
               switch_w=td["switch_w"], switch_l=td["switch_l"], res_w=b["res_w"], res_l=b["res_l"],
               ref_units=b["ref_units"], dummies=dummy_count(b["ref_units"]))
-    if fault is not None:
-        if fault not in FAULTS:
-            raise KeyError(f"unknown tail-DAC fault '{fault}'; known: {', '.join(FAULTS)}")
-        kw.update(FAULTS[fault])
     return TailDacParams(**kw)
 
 
@@ -69,8 +61,7 @@ def _mos(kind, w, l, nf=1, m=1):
 def tail_dac(p: TailDacParams) -> h.Module:
     if p.res_w not in RES_MODELS:
         raise ValueError(f"res_w {p.res_w} not an xhigh_po width: {sorted(RES_MODELS)}")
-    name = "dtb_tail_dac" if p.msb_scale == 1.0 else f"dtb_tail_dac_msb{int(round(p.msb_scale * 1000))}"
-    m = h.Module(name=name)
+    m = h.Module(name="dtb_tail_dac")
     m.out, m.dump, m.vdd, m.vss = (h.Inout() for _ in range(4))
     m.ref = h.Signal()
     m.rbias = RES_MODELS[p.res_w](s.Sky130PrecResParams(l=p.res_l))(p=m.vdd, n=m.ref, b=m.vss)
@@ -81,8 +72,7 @@ def tail_dac(p: TailDacParams) -> h.Module:
         bk, bkb, tk = h.Input(name=f"b{k}"), h.Signal(name=f"b{k}b"), h.Signal(name=f"t{k}")
         for sig in (bk, bkb, tk):
             m.add(sig)
-        w = p.mirror_w * (p.msb_scale if k == BITS - 1 else 1.0)
-        m.add(_mos(sp.NMOS_1p8V_STD, w, p.mirror_l, p.mirror_nf, n)(d=tk, g=m.ref, s=m.vss, b=m.vss),
+        m.add(_mos(sp.NMOS_1p8V_STD, p.mirror_w, p.mirror_l, p.mirror_nf, n)(d=tk, g=m.ref, s=m.vss, b=m.vss),
               name=f"mm{k}")
         m.add(_mos(sp.NMOS_1p8V_STD, p.switch_w, p.switch_l, 1, n)(d=m.out, g=bk, s=tk, b=m.vss),
               name=f"mson{k}")

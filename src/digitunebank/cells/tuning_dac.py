@@ -25,10 +25,9 @@ class TuningDacParams:
     grad_col = h.Param(dtype=float, desc="error model: relative MIM gradient per column", default=0.0)
     grad_row = h.Param(dtype=float, desc="error model: relative MIM gradient per row", default=0.0)
     row_r = h.Param(dtype=float, desc="error model: interconnect Ω per row from the feed", default=0.0)
-    short_unit = h.Param(dtype=int, desc="fault: this coarse unit lacks its last medium cell (-1: none)", default=-1)
 
 
-def params_from_variant(v: dict, error_model: bool = False, mixing=None, fault=None) -> TuningDacParams:
+def params_from_variant(v: dict, error_model: bool = False, mixing=None) -> TuningDacParams:
     from .medium import params_from_variant as medium_params
     td = v["tuning_dac"]
     return TuningDacParams(
@@ -36,16 +35,13 @@ def params_from_variant(v: dict, error_model: bool = False, mixing=None, fault=N
         bit_mixing=td["bit_mixing"] if mixing is None else mixing, cols=td["array_cols"],
         grad_col=td["gradient_per_col"] if error_model else 0.0,
         grad_row=td["gradient_per_row"] if error_model else 0.0,
-        row_r=td["row_wire_r"] if error_model else 0.0,
-        short_unit=td["coarse_units"] // 2 if fault == "coarse_short_medium" else -1)
+        row_r=td["row_wire_r"] if error_model else 0.0)
 
 
 def dac_name(p: TuningDacParams) -> str:
     name = "dtb_tuning_dac" + ("" if p.bit_mixing else "_nomix")
     if p.grad_col or p.grad_row or p.row_r:
         name += "_errmodel"
-    if p.short_unit >= 0:
-        name += f"_short{p.short_unit}"
     return name
 
 
@@ -77,8 +73,6 @@ def tuning_dac(p: TuningDacParams) -> h.Module:
             feeds[r] = (m.p, m.n)
     rmid, cmid = (rows - 1) / 2, (p.cols - 1) / 2
     for k, j, r, c in table:
-        if k == p.short_unit and j == 3:
-            continue    # planted fault: this coarse unit is one medium cell short
         scale = round(1.0 + p.grad_col * (c - cmid) + p.grad_row * (r - rmid), 4)
         cellp = MediumParams(**{**p.medium.__dict__, "mim_scale": scale})
         fp, fn = feeds[r]

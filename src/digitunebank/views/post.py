@@ -71,7 +71,7 @@ def run_post_points(v: dict, pts: list, log=print) -> dict:
         return got
     netlist.post_layout(extracted(v, log))
     try:
-        net = write_dco(v, out.parent / "post_tran", None, False, True)
+        net = write_dco(v, out.parent / "post_tran", False, True)
     finally:
         netlist.post_layout(None)
     log(f"[views] {len(keys)} .tran of the extracted tile (medium line, tail lines, off-line codes)")

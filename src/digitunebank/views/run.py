@@ -106,7 +106,7 @@ def transistor_freqs(v: dict, codes: list, log=print, sweep_path=None, post=Fals
                                                 origin="check measured.json"))
     missing = [c for c in codes if tuple(c) not in got]
     if missing:
-        for r in run_codes(v, "tt_27_1v80", missing, build_dir(v) / "views" / "tran", None, True, True, log=log):
+        for r in run_codes(v, "tt_27_1v80", missing, build_dir(v) / "views" / "tran", True, True, log=log):
             got[(r["coarse"], r["medium"], r["tail"])] = dict(r, origin="fresh .tran")
     return {tuple(c): got[tuple(c)] for c in codes}
 

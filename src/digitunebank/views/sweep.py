@@ -96,7 +96,7 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
     if netlist is not None:      # decks beside the netlist they include by name
         work = Path(netlist[0]).parent
     if netlist is None:
-        net, sp, name = write_dco(v, work, None, True, True)
+        net, sp, name = write_dco(v, work, True, True)
         label = label or "pre-layout .tran (benches/freq.freq_deck, bit mixing on, pre-layout error model)"
     else:
         net, sp, name = netlist
