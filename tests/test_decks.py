@@ -164,7 +164,8 @@ def test_pair_op_deck_runs_the_generated_core(v, tmp_path):
     d = parse(text, {net.name: net.read_text(), sp.name: sp.read_text()})
     assert d.dut == [CORE] and d.netlist == "schematic" and compare(d, C, "schematic", CORNER) == []
     assert any("want none" in x for x in compare(d, C, "none", CORNER))
-    assert "sky130_fd_pr__nfet_01v8" not in text            # no device of the deck's own
+    own = [ln for ln in text.splitlines() if ln[:1].lower() in ("x", "m") and not ln.startswith("xcore ")]
+    assert own == [], own                                    # no device of the deck's own
 
 
 def test_deck_map_without_a_corner_or_with_an_unlisted_one_is_reported(freq, tmp_path):

@@ -19,15 +19,25 @@ density on the filled tile) → `lvs` → `pex` → `check --post-layout`, and `
 coarse code change, the datasheet's row); then `views` (LEF, Verilog-A, symbol) and `datasheet` - printing progress and one line per stage, then a sign-off table (stage, wall time, PASS/FAIL) and
 `N passed, N failed`. A failing stage does not stop the
 later ones; the job exits non-zero if any failed. Each stage also runs alone: `.venv/bin/digitunebank <stage>
-dco2g4`. Output goes to `build/<variant>/` (git-ignored). Options: `--short`, `--fault NAME` (planted faults:
-`coarse_short_medium`, `msb_half`, `pair_half`; layout: `tile_mis_size`, `tile_short`, `tile_open`,
-`tile_spacing` with `--cell tile`), `--cell NAME` (layout/drc/lvs of one cell), `--post-layout` (check),
+dco2g4`. Output goes to `build/<variant>/` (git-ignored). Options: `--short`, `--rows A,B` (check: only these spec
+rows and the benches they need, pre-layout), `--cell NAME` (layout/drc/lvs of one cell), `--post-layout` (check),
 `--runs/--seed` (mc).
+
+**Planted faults are not in the product.** `digitunebank` has no fault option or hook: each planted fault is a patch
+in `tests/faults/` (its first lines: `# DELIBERATE TEST BUG`, what it breaks, which check must catch it) that a test
+applies with `git apply` to a copy of the project (`tests/faultpatch.py`), then runs the stage on the copy in a
+process of its own (the copy's sources, build root and job queue) and asserts that the named check fails there
+while an unpatched copy passes. The circuit faults (a coarse unit short of one medium cell, the tail DAC's MSB
+mirror at half width, the pair at half width) patch the cell generators and are caught by `check --short --rows`
+on the copy (`tests/test_faults.py`); the start-up margin's gm is an .op of the generated core's pair device
+(`benches/pair_op.py`), so a patch to the core reaches it. `tests/test_no_fault_switch.py` holds src/ free of
+fault switches.
 
 `make test` builds into a root of its own for each run (a fresh temporary folder, `$DTB_BUILD`; never the
 checkout's `build/` that `make` and the datasheet read) and ends with a closing
 table (tests/conftest.py): each stage with its wall time, the spec rows of the short pre-layout check and of the
-short post-layout check with PASS/FAIL and margin, each planted fault with CAUGHT/MISSED, **every gate's case just
+short post-layout check with PASS/FAIL and margin, each patch in `tests/faults/` with CAUGHT/MISSED (a
+whole-suite run is refused while a patch has no test that applies it), **every gate's case just
 past its limit (CAUGHT) and just inside it (PASSES)**, `N passed, N failed`, and last the list of figures not yet
 met (`spec/unmet.yaml`). Nothing is skipped or xfailed: a skipped or xfailed test counts as failed and fails the
 run; a missing tool is a failure (`.ci/run` says which, up front). Cores come from the process's affinity mask

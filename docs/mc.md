@@ -95,9 +95,11 @@ for the draw with the largest tail-current error (+157 µA): the reason the curr
 
 Short form (`make test`, tests/test_mc.py: tt, 3 draws, coarse 3-5, bit mixing, tail DAC; same seed run twice,
 once with one session per draw, gives identical numbers; another seed differs): 172 s with `DTB_JOBS=2` at
-moderate load, 419 s at load average ~10. The planted fault still fails the check:
-`digitunebank check dco2g4 --short --fault coarse_short_medium` gives coarse_step_dnl -0.2086 LSB at tt (FAIL,
-21 passed, 1 failed); the check takes no MC figures for a faulted design.
+moderate load, 419 s at load average ~10. The planted fault still failed the check then:
+`digitunebank check dco2g4 --short --fault coarse_short_medium` (an option since removed: the fault is now the
+patch tests/faults/coarse_short_medium.patch, applied to a copy by tests/test_faults.py) gave coarse_step_dnl
+-0.2086 LSB at tt (FAIL, 21 passed, 1 failed). A patched copy has a build root of its own and no mc.json, so its
+check holds the matching rows at nominal.
 
 A failing tail-DAC session no longer discards the DNL sessions' results (a run started 05:11 had lost 32 min
 that way to a half-written netlist, since fixed by atomic netlist writes); the run still fails.
