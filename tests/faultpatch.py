@@ -124,18 +124,44 @@ def stage_env(copy: Path, build: Path, jobs: int) -> dict:
     return env
 
 
-def run_stage(copy: Path, args: list, build: Path, jobs: int, log: Path | None = None) -> subprocess.CompletedProcess:
-    """Run `python -m digitunebank.cli <args>` on the copy; the imported package must be the copy's (checked
-    first: otherwise the checkout's own code would run and the patch would reach nothing)."""
+def _env_checked(copy: Path, build: Path, jobs: int) -> dict:
+    """stage_env, after checking that a process started with it imports the copy's package (otherwise the
+    checkout's own code would run and the patch would reach nothing)."""
     env = stage_env(copy, build, jobs)
     where = subprocess.run([sys.executable, "-c", "import digitunebank; print(digitunebank.__file__)"],
                            cwd=copy, env=env, capture_output=True, text=True)
     got = Path(where.stdout.strip() or "/nonexistent").resolve()
     if where.returncode != 0 or Path(copy).resolve() not in got.parents:
         raise FaultError(f"the stage would not import the copy's sources (got {got}):\n{where.stderr}")
-    p = subprocess.run([sys.executable, "-m", "digitunebank.cli", *args], cwd=copy, env=env,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return env
+
+
+def _run(cmd: list, copy: Path, env: dict, log: Path | None, title: str) -> subprocess.CompletedProcess:
+    p = subprocess.run(cmd, cwd=copy, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if log is not None:
         Path(log).parent.mkdir(parents=True, exist_ok=True)
-        Path(log).write_text(f"$ digitunebank {' '.join(args)}\nexit {p.returncode}\n{p.stdout}\n{p.stderr}")
+        Path(log).write_text(f"$ {title}\nexit {p.returncode}\n{p.stdout}\n{p.stderr}")
     return p
+
+
+def run_stage(copy: Path, args: list, build: Path, jobs: int, log: Path | None = None) -> subprocess.CompletedProcess:
+    """Run `python -m digitunebank.cli <args>` on the copy (its own sources, build root and job queue)."""
+    env = _env_checked(copy, build, jobs)
+    return _run([sys.executable, "-m", "digitunebank.cli", *args], copy, env, log, f"digitunebank {' '.join(args)}")
+
+
+def run_python(copy: Path, body: str, build: Path, jobs: int, log: Path | None = None) -> dict:
+    """Run a script on the copy (its own sources, build root and job queue): `body` is the code under
+    `if __name__ == "__main__":` (the job queue's workers import the main module) and must bind `result` to a
+    JSON-able value; returns it. A script that fails raises with its output."""
+    import json
+    import textwrap
+    env = _env_checked(copy, build, jobs)
+    script = Path(copy) / "_fault_run.py"
+    script.write_text("import json\n\nif __name__ == '__main__':\n" + textwrap.indent(textwrap.dedent(body), "    ")
+                      + "\n    print('RESULT_JSON ' + json.dumps(result, default=float))\n")
+    p = _run([sys.executable, script.name], copy, env, log, f"python {script.name}")
+    lines = [ln for ln in p.stdout.splitlines() if ln.startswith("RESULT_JSON ")]
+    if p.returncode != 0 or len(lines) != 1:
+        raise FaultError(f"script on {copy} failed (exit {p.returncode}):\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}")
+    return json.loads(lines[0][len("RESULT_JSON "):])

@@ -5,13 +5,16 @@ Kick: .ic 1 mV differential held in the operating point, ~10 mV effective (bench
 Measured (dco2g4, Dec 2026): healthy t90 3.63 ns, growth 2.06 /ns, amp 0.674 V; pair_half t90 4.43 ns,
 growth 1.45 /ns, amp 0.684 V (class-B current-limited: the half-width pair still reaches the same swing).
 Bounds (stated): healthy t90 < T90_MAX = 8 ns; pair_half starts slower: t90 at least 10 % longer and
-small-signal growth rate at most 85 % of the healthy one.
+small-signal growth rate at most 85 % of the healthy one. The half-width pair is the patch
+tests/faults/pair_half.patch, applied to a copy of the project; the same bench runs there (its own process).
 """
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+import faultpatch
 from digitunebank.benches.startup import run_startup
+from digitunebank.ngspice import cores
 from digitunebank.variant import load_variant
 
 CORNER = "ss_125_1v62"
@@ -22,9 +25,17 @@ T90_MAX = 8e-9
 def results(tmp_path_factory):
     v = load_variant("dco2g4")
     out = tmp_path_factory.mktemp("startup")
+    copy = faultpatch.copy_project(out / "pair_half" / "project")
+    faultpatch.apply("pair_half", copy)
+    body = f"""
+from digitunebank.benches.startup import run_startup
+from digitunebank.variant import load_variant
+result = run_startup(load_variant("dco2g4"), {CORNER!r}, {str(out / "pair_half" / "run")!r}, False, print)
+"""
     with ThreadPoolExecutor(2) as ex:
-        ok = ex.submit(run_startup, v, CORNER, out / "healthy", None)
-        bad = ex.submit(run_startup, v, CORNER, out / "pair_half", "pair_half")
+        ok = ex.submit(run_startup, v, CORNER, out / "healthy")
+        bad = ex.submit(faultpatch.run_python, copy, body, out / "pair_half" / "build", max(1, cores() // 2),
+                        out / "pair_half" / "run.txt")
         return ok.result(), bad.result()
 
 
