@@ -55,10 +55,8 @@ def medium_geometry(out: Path) -> dict:
     return dict(w=fixed.w, h=fixed.h, pins=pins)
 
 
-def layout_coarse(v: dict, out_dir, fault=None) -> Path:
+def layout_coarse(v: dict, out_dir) -> Path:
     """Generate dtb_coarse (and the dtb_medium it instantiates) in out_dir; return the GDS."""
-    if fault is not None:
-        raise ValueError("dtb_coarse has no planted faults (they exist for the medium cell)")
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{CELL}.mag").unlink(missing_ok=True)   # Magic would load and add to a stale cell

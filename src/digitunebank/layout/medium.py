@@ -32,8 +32,6 @@ from ..cells.medium import cell_name, params_from_variant
 from ..signoff.magic import run_magic
 from . import NM5, Rect, Tcl, bbox_of, components, gencell_device, read_mag
 
-FAULTS = (None, "mis_size", "short", "open", "spacing")
-
 RAIL_H = 96        # 0.48 µm supply rails
 BAR_W = 40         # 0.20 µm x/y collection bars (met1)
 STUB_H = 46        # 0.23 µm met1 stubs from device columns
@@ -81,10 +79,9 @@ class Dev:
         return bbox_of(r for k, v in self.layers.items() if k not in ("checkpaint", "pwell") for r in v)
 
 
-def _devices(p, fault, work: Path, top: str, sw_w_steps: int = 0) -> dict:
-    """Pass 1: draw the devices with the kit generators and read their geometry back.
-    sw_w_steps: the top switch finger drawn this many 5 nm grid steps wider (negative: narrower)."""
-    sw_w = round(p.sw_w * (1.5 if fault == "mis_size" else 1.0), 2)
+def _devices(p, work: Path, top: str) -> dict:
+    """Pass 1: draw the devices with the kit generators and read their geometry back."""
+    sw_w = round(p.sw_w, 2)
     n, pf = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     specs = {
         "nsw": (n, dict(w=sw_w, l=p.sw_l, nf=1, m=p.sw_nf, guard=1, topc=1, botc=1)),
@@ -98,32 +95,7 @@ def _devices(p, fault, work: Path, top: str, sw_w_steps: int = 0) -> dict:
         gencell_device(tcl, gen, f"{top}_{key}", prm)
     tcl("quit -noprompt")
     run_magic(tcl.text(), work, "devices")
-    if sw_w_steps:
-        _resize_top_finger(work, f"{top}_nsw", sw_w_steps)
     return {k: Dev(f"{top}_{k}", *read_mag(work / f"{top}_{k}.mag")) for k in specs}
-
-
-def _resize_top_finger(work: Path, name: str, steps: int):
-    """Move the far (top) edge of the generated switch's top finger by `steps` grid steps: diffusion painted
-    beyond it (over the gate poly it becomes channel), or erased and the gate poly restored. The kit
-    generator centres each finger and snaps W to 0.01 µm; one 5 nm step on one finger is drawn this way."""
-    layers, _ = read_mag(work / f"{name}.mag")
-    y = max(r.y1 for r in layers["nmos"])                                     # top edge of the top channel
-    diff = [r for r in layers["ndiff"] + layers["nmos"] if r.y1 == y]
-    gate = [r for r in layers["nmos"] if r.y1 == y][0]
-    x0, x1 = min(r.x0 for r in diff), max(r.x1 for r in diff)
-    t = Tcl()
-    t(f"load {name}")
-    if steps > 0:
-        t.paint("ndiff", Rect(x0, y, x1, y + steps))
-    else:
-        t.box(Rect(x0, y + steps, x1, y))
-        t("erase ndiff")
-        t("erase nmos")
-        t.paint("poly", Rect(gate.x0, y + steps, gate.x1, y))
-    t(f"save {name}")
-    t("quit -noprompt")
-    run_magic(t.text(), work, "resize_finger")
 
 
 def _floorplan(d: dict) -> dict:
@@ -173,11 +145,10 @@ class _Half:
         self.t.place(dev.name, inst, -xy[0] if self.flip else xy[0], xy[1], mirror != self.flip)
 
 
-def _side(t: Tcl, d: dict, fp: dict, flip: bool, fault):
+def _side(t: Tcl, d: dict, fp: dict, flip: bool):
     h = _Half(t, flip)
     nsw, mb, mim = d["nsw"], d["mb"], d["mim"]
     xb, side = fp["xb"], "y" if flip else "x"
-    planted = not flip  # faults go on the x side only
 
     # switch columns of this side -> collection bar
     cols = [c for c in nsw.cols if c.x1 <= 0]
@@ -198,22 +169,16 @@ def _side(t: Tcl, d: dict, fp: dict, flip: bool, fault):
     gm = mb.guard_m1.moved(*fp["mb"])                       # outer guard bar (met1) -> vss rail
     h.paint("metal1", Rect(gm.x0, fp["vss"].y1 - 10, gm.x1, gm.y1))
 
-    # collection bar; the `short` fault runs it down into the inverter's vss guard bar
+    # collection bar
     lo = min(c.cy for c in cols) - STUB_H // 2
-    if fault == "short" and planted:
-        lo = fp["vss"].y1 - 10
     h.paint("metal1", Rect(xb - BAR_W // 2, lo, xb + BAR_W // 2, drn.cy + STUB_H // 2))
     if not lo + STACK_HALF <= fp["y_stack"] <= drn.cy - STACK_HALF:
         raise ValueError("MIM centre off the collection bar: this floorplan does not fit the variant")
 
-    # stack bar -> met4 -> MIM top plate (the `open` fault drops the via3: MIM cut from the switch)
+    # stack bar -> met4 -> MIM top plate
     ys = fp["y_stack"]
     h.via("metal1", "metal3", xb, ys)
-    if fault == "open" and planted:
-        for layer in ("metal3", "metal4"):
-            h.paint(layer, Rect(xb - STACK_HALF, ys - STACK_HALF, xb + STACK_HALF, ys + STACK_HALF))
-    else:
-        h.via("metal3", "metal4", xb, ys)
+    h.via("metal3", "metal4", xb, ys)
     h.paint("metal3", Rect(xb - 52, ys - 52, xb + 52, ys + 52))  # met3.6: landing >= 0.24 µm²
     h.place(mim, f"c{2 if flip else 1}", fp["mim"], mirror=True)
     top = [c for c in components(mim.layers["metal4"]) if c.overlaps(mim.layer("mimcap"))][0]
@@ -228,20 +193,13 @@ def _side(t: Tcl, d: dict, fp: dict, flip: bool, fault):
     return bbx
 
 
-def layout_medium(v: dict, out_dir, fault=None, *, sw_w_steps: int = 0, spacing_gap_um: float = 0.10) -> Path:
-    """Generate the medium cell (.mag files + .gds) for variant `v` in out_dir; return the GDS.
-    fault: None | mis_size | short | open | spacing (planted errors for the sign-off tests).
-    sw_w_steps: draw the top switch finger this many 5 nm grid steps wider (negative: narrower) than the
-    schematic (the LVS device-width gate's cases; +1 also brings the diffusion 5 nm under licon.14, which only
-    Magic's DRC sees). spacing_gap_um: with fault="spacing", the gap between the planted met1 square and the
-    vss rail (met1.2 is 0.14 µm; on the 5 nm grid)."""
-    if fault not in FAULTS:
-        raise ValueError(f"fault must be one of {FAULTS}")
+def layout_medium(v: dict, out_dir) -> Path:
+    """Generate the medium cell (.mag files + .gds) for variant `v` in out_dir; return the GDS."""
     p = params_from_variant(v)
     top = cell_name(p)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    d = _devices(p, fault, out, top, sw_w_steps)
+    d = _devices(p, out, top)
     fp = _floorplan(d)
     nsw, inn, inp = d["nsw"], d["inn"], d["inp"]
     edge, right, lo, hi = fp["edge"], -fp["edge"], fp["vss"].y0, fp["vdd"].y1
@@ -249,7 +207,7 @@ def layout_medium(v: dict, out_dir, fault=None, *, sw_w_steps: int = 0, spacing_
     t = Tcl(offset=(-edge, -lo))                                # lower-left corner at (0, 0)
     t(f"load {top} -silent")
     t.place(nsw.name, "msw", 0, 0)
-    bbx = [_side(t, d, fp, flip, fault) for flip in (False, True)][0]
+    bbx = [_side(t, d, fp, flip) for flip in (False, True)][0]
 
     # switch gate chain: join the pads between stacked fingers
     pads = nsw.pads
@@ -284,15 +242,6 @@ def layout_medium(v: dict, out_dir, fault=None, *, sw_w_steps: int = 0, spacing_
     t.label("vss", "metal1", Rect(edge, lo, right, fp["vss"].y1), 5)
     nw = inp.layer("nwell").moved(*fp["inp"])
     t.paint("nwell", Rect(nw.x0, nw.y0, nw.x1, hi))
-    if fault == "spacing":
-        # floating met1 square (0.3 µm: above met1.1 width and met1.6 area) `spacing_gap_um` above the vss
-        # rail, well inside the rail's x span: only the edge-to-edge gap to the rail is in play (no corner,
-        # no other met1 within 1 µm; the rail is 0.48 µm tall, no wide-metal rule)
-        gap = round(spacing_gap_um * NM5)
-        if abs(gap - spacing_gap_um * NM5) > 1e-6:
-            raise ValueError(f"spacing_gap_um {spacing_gap_um} is off the 5 nm grid")
-        x = edge + STRIP_W + 100
-        t.paint("metal1", Rect(x, fp["vss"].y1 + gap, x + 60, fp["vss"].y1 + gap + 60))
     # Magic takes this property in lambda (10 nm = 2 internal units); the cell size is kept even
     t(f"property FIXED_BBOX {{0 0 {(right - edge) // 2} {(hi - lo) // 2}}}")
     t(f"save {top}")

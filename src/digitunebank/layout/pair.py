@@ -110,10 +110,8 @@ def _draw(lay: Lay, u: Dev, m: int) -> None:
     lay.label("vss", "metal1", Rect(b.x0 + PX // 2, 0, b.x1 + PX // 2, len(pat) * PY), 4)
 
 
-def layout_pair(v: dict, out_dir, fault=None) -> Path:
+def layout_pair(v: dict, out_dir) -> Path:
     """Generate dtb_pair (.mag + .gds) in out_dir; return the GDS path."""
-    if fault is not None:
-        raise ValueError("dtb_pair has no planted faults")
     pv = v["pair"]
     m, u_nf = split_fingers(int(pv["nf"]))
     out = Path(out_dir)

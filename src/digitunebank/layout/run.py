@@ -5,8 +5,7 @@
     lvs_all(v, cell=None)      -> {cell: lvs result}
 
 The tile (build/<variant>/tile/): DRC runs on the FILLED tile (dtb_dco_filled.gds, fill from layout/fill.py)
-with density; LVS on both the unfilled dtb_dco (what PEX reads) and the filled one. `fault` (tile only):
-a planted tile fault (layout/tile.py TILE_FAULTS) on a copy under build/<variant>/tile_faults/<fault>/.
+with density; LVS on both the unfilled dtb_dco (what PEX reads) and the filled one.
 
 Output goes to build/<variant>/layout (GDS, .mag) and build/<variant>/signoff/<cell>/ (reports). Every
 function (re)generates the layout it checks, so results always belong to the current generator code.
@@ -90,15 +89,11 @@ def layout_all(v: dict, cell=None) -> dict:
     return out
 
 
-def _tile_gds(v, fault):
-    """(unfilled tile GDS, tile size µm, signoff dir): the generated tile, or a copy with `fault` planted."""
-    from .tile import CELL, plant_tile_fault, tile_size_um
+def _tile_gds(v):
+    """(unfilled tile GDS, tile size µm, signoff dir) of the generated tile."""
+    from .tile import CELL, tile_size_um
     gds, _, _, _ = _layout_one(v, "tile")
-    chk = build_dir(v) / "signoff" / CELL
-    if fault:
-        gds = plant_tile_fault(gds.parent, fault, build_dir(v) / "tile_faults" / fault)
-        chk = chk / "faults" / fault
-    return gds, tile_size_um(gds), chk
+    return gds, tile_size_um(gds), build_dir(v) / "signoff" / CELL
 
 
 def tile_drc(gds, size_um, chk, threads: int = 2) -> dict:
@@ -120,14 +115,12 @@ def _dens(d: dict) -> str:
     return " ".join(f"{k} {100 * x:.1f}" for k, x in d["density"].items())
 
 
-def drc_all(v: dict, cell=None, threads: int = 2, fault=None) -> dict:
+def drc_all(v: dict, cell=None, threads: int = 2) -> dict:
     from ..signoff import klayout_drc, magic_drc
-    if fault and cell != "tile":
-        raise ValueError("--fault with drc/lvs: only the tile's faults (--cell tile)")
     out = {}
     for c in _cells(cell):
         if c == "tile":
-            gds, size, chk = _tile_gds(v, fault)
+            gds, size, chk = _tile_gds(v)
             r = tile_drc(gds, size, chk, threads)
             m, k, d = r["magic"], r["klayout"], r["density"]
             out[c] = r
@@ -173,14 +166,12 @@ def tile_lvs(v, gds, chk) -> dict:
     return dict(r, match=ok, reason=reason, unfilled=r, filled=rf, seconds=round(r["seconds"] + rf["seconds"], 1))
 
 
-def lvs_all(v: dict, cell=None, fault=None) -> dict:
+def lvs_all(v: dict, cell=None) -> dict:
     from ..signoff import lvs
-    if fault and cell != "tile":
-        raise ValueError("--fault with drc/lvs: only the tile's faults (--cell tile)")
     out = {}
     for c in _cells(cell):
         if c == "tile":
-            gds, _, chk = _tile_gds(v, fault)
+            gds, _, chk = _tile_gds(v)
             r = tile_lvs(v, gds, chk)
             out[c] = r
             print(f"{'dtb_dco':24s} LVS  {'match' if r['match'] else 'MISMATCH'}: {r['reason']}  "

@@ -101,8 +101,9 @@ class SpiralLayout:
         return self.geom.parallel_metal == "met4"
 
 
-def plan(geom: SpiralGeom, rm_len: int = RM_LEN) -> SpiralLayout:
-    """rm_len: rm5 marker length in internal units (default RM_LEN, what the LVS schematic carries)."""
+def plan(geom: SpiralGeom) -> SpiralLayout:
+    """The rings, crossings and rm5 markers (RM_LEN long, what the LVS schematic carries) of the coil."""
+    rm_len = RM_LEN
     if geom.metal != "met5":
         raise ValueError("the spiral layout is drawn on met5")
     w, s = _g(geom.width * NM5), _g(geom.spacing * NM5)
@@ -266,21 +267,10 @@ def bbox(sl: SpiralLayout) -> Rect:
     return Rect(-r0.ho, -r0.ho - LEAD_LEN, r0.ho, top)
 
 
-FAULTS = (None, "short")
-
-
-def layout_spiral(v: dict, out_dir, fault=None, *, rm_len_um: float | None = None) -> Path:
+def layout_spiral(v: dict, out_dir) -> Path:
     """Generate dtb_spiral (.mag + .gds) in out_dir from the variant's spiral; return the GDS path.
-    The cell's lower-left corner is (0, 0); the coil centre is at spiral_centre(v).
-    fault="short" (a test hook) bridges ring 0 and ring 1 on the right flat with met5.
-    rm_len_um: draw every rm5 marker this long instead of RM_LEN (2 µm, which the LVS schematic keeps): the
-    cases of the metal-resistor tolerance gate (on a 10 nm grid: the marker is centred on its flat)."""
-    if fault not in FAULTS:
-        raise ValueError(f"unknown spiral fault {fault!r}; known: {FAULTS[1:]}")
-    rm_len = RM_LEN if rm_len_um is None else round(rm_len_um * NM5)
-    if rm_len_um is not None and abs(rm_len - rm_len_um * NM5) > 1e-6:
-        raise ValueError(f"rm_len_um {rm_len_um} is off the 5 nm grid")
-    sl = plan(from_variant(v["spiral"]), rm_len)
+    The cell's lower-left corner is (0, 0); the coil centre is at spiral_centre(v)."""
+    sl = plan(from_variant(v["spiral"]))
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     for old in out.glob(f"{CELL}.mag"):
@@ -289,8 +279,6 @@ def layout_spiral(v: dict, out_dir, fault=None, *, rm_len_um: float | None = Non
     t = Tcl(offset=(-bb.x0, -bb.y0))
     t(f"load {CELL} -silent")
     _draw(t, sl)
-    if fault == "short" and len(sl.rings) > 1:
-        t.paint("metal5", Rect(sl.rings[1].hi, 4000, sl.rings[0].ho, 6000))
     t(f"property FIXED_BBOX {{0 0 {bb.w // 2} {bb.h // 2}}}")
     t(f"save {CELL}")
     t(f"gds write {CELL}.gds")

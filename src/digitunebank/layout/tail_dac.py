@@ -37,7 +37,6 @@ from ..signoff.magic import run_magic
 from . import NM5, Rect, Tcl, bbox_of, components, gencell_device, read_mag
 
 CELL = "dtb_tail_dac"
-FAULTS = (None, "mis_size", "short", "open", "spacing")
 N = "sky130_fd_pr__nfet_01v8"
 P = "sky130_fd_pr__pfet_01v8"
 RES = {0.35: "sky130_fd_pr__res_xhigh_po_0p35", 0.69: "sky130_fd_pr__res_xhigh_po_0p69",
@@ -127,8 +126,7 @@ def pattern_counts(pattern) -> dict:
 
 
 # ------------------------------------------------------------------------------------------- devices
-def _devices(p, fault, work: Path) -> dict:
-    sw = p.switch_w * (1.5 if fault == "mis_size" else 1.0)
+def _devices(p, work: Path) -> dict:
     specs = {
         "unit": (N, dict(w=round(p.mirror_w / p.mirror_nf, 3), l=p.mirror_l, nf=p.mirror_nf, guard=1,
                          topc=1, botc=0, viagl=100, viagr=100)),
@@ -137,7 +135,7 @@ def _devices(p, fault, work: Path) -> dict:
         "res": (RES[p.res_w], dict(l=p.res_l, viagl=100)),
     }
     for k in range(BITS):
-        w = round(sw, 3) if k == BITS - 1 else p.switch_w     # mis_size: the MSB switches only
+        w = p.switch_w
         specs[f"son{k}"] = (N, dict(w=w, l=p.switch_l, nf=2 ** k, guard=1, topc=1, botc=0, viagl=100, viagr=100))
         specs[f"soff{k}"] = (N, dict(w=w, l=p.switch_l, nf=2 ** k, guard=1, topc=0, botc=1, viagl=100,
                                      viagr=100))
@@ -189,7 +187,7 @@ def _gate_via_y(pad: Rect, top: bool) -> int:
     return pad.y0 + L1 if top else pad.y1 - L1
 
 
-def _draw(lay: Lay, d: dict, p, fault) -> dict:
+def _draw(lay: Lay, d: dict, p) -> dict:
     pat = mirror_pattern(p.ref_units)[::-1]            # row 0 = bottom
     u = d["unit"]
     PX, PY = u.fixed.w, u.fixed.h
@@ -312,8 +310,7 @@ def _draw(lay: Lay, d: dict, p, fault) -> dict:
             for x in dx:
                 lay.via("metal1", "metal2", x, yy)
             lay.paint("metal2", Rect(xbus - L2, yy - L1, max(dx) + L1, yy + L1))
-            if not (fault == "open" and k == BITS - 1 and xbus == x_out):   # open: MSB drains cut from out
-                lay.via("metal2", "metal3", xbus, yy)
+            lay.via("metal2", "metal3", xbus, yy)
             lst.append(yy)
         # gates: pad rows joined on met1, via1 up to met2 pieces, met3 risers gL (b_k) / gR (b_kb)
         x_gr = xb + b.fixed.x1 + 150
@@ -359,11 +356,6 @@ def _draw(lay: Lay, d: dict, p, fault) -> dict:
             lay.via("metal1", "metal2", dvx + xd, dr.cy + yc)
             lay.paint("metal2", Rect(dvx - L1 + xd, y_bb - L1, dvx + L1 + xd, dr.cy + yc))
         lay.paint("metal2", Rect(x_gr - L1, y_bb - L1, min(invp.cols[0].cx, invp.cols[1].x0 - 40 - L1) + x_invp + L1, y_bb + L1))
-    if fault == "short":        # met3 bridge between the out and dump buses
-        lay.paint("metal3", Rect(x_out, out_y[0] - 45, x_dump, out_y[0] + 45))
-    if fault == "spacing":      # floating met1 square 0.10 µm right of the vss spine (met1.2 is 0.14 µm)
-        yq = y_spine[1] + 300
-        lay.paint("metal1", Rect(x_vss + BUS_W + 20, yq, x_vss + BUS_W + 80, yq + 60))
     # one nwell over all pfets; vdd spine over their right bars, vss spine
     lay.paint("nwell", bbox_of(nw))
     y_hi = y_top + ROW_GAP
@@ -389,14 +381,9 @@ def _draw(lay: Lay, d: dict, p, fault) -> dict:
     return dict(array=(NC * PX, NR * PY), y_hi=y_hi)
 
 
-def layout_tail_dac(v: dict, out_dir, fault=None) -> Path:
+def layout_tail_dac(v: dict, out_dir) -> Path:
     """Generate dtb_tail_dac (.mag + .gds) in out_dir; return the GDS path. Prints the mirror placement
-    pattern and writes it to out_dir/dtb_tail_dac_pattern.txt.
-    fault (planted errors for the sign-off tests): mis_size (MSB steering switches 1.5x wider), short (met3
-    bridge out-dump), open (MSB on-switch drains not joined to out), spacing (met1 square 0.10 µm from the
-    vss spine)."""
-    if fault not in FAULTS:
-        raise ValueError(f"fault must be one of {FAULTS}")
+    pattern and writes it to out_dir/dtb_tail_dac_pattern.txt."""
     p = params_from_variant(v)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
@@ -405,15 +392,15 @@ def layout_tail_dac(v: dict, out_dir, fault=None) -> Path:
     (out / f"{CELL}_pattern.txt").write_text(pat + "\n")
     for old in out.glob(f"{CELL}*.mag"):        # Magic would load and add to a stale cell
         old.unlink()
-    d = _devices(p, fault, out)
+    d = _devices(p, out)
     probe = Lay(Tcl())
-    _draw(probe, d, p, fault)
+    _draw(probe, d, p)
     bb = bbox_of(probe.ext)
     x0, y0 = even_floor(bb.x0), even_floor(bb.y0)
     t = Tcl(offset=(-x0, -y0))
     t(f"load {CELL} -silent")
     lay = Lay(t)
-    _draw(lay, d, p, fault)
+    _draw(lay, d, p)
     w, h = bb.x1 - x0 + (bb.x1 - x0) % 2, bb.y1 - y0 + (bb.y1 - y0) % 2
     t(f"property FIXED_BBOX {{0 0 {w // 2} {h // 2}}}")
     t(f"save {CELL}")

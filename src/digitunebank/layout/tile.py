@@ -35,13 +35,10 @@ Floorplan (x to the right, y up; not to scale):
   pre-layout allowance until extracted).
 * Density fill: layout/fill.py writes dtb_dco_fill.gds and dtb_dco_filled.gds beside dtb_dco.mag, which
   stays unfilled (PEX reads it). Left for later: LEF, a tile guard ring, PEX.
-* Planted faults (tests/test_tile_faults.py): `plant_tile_fault` edits a copy of the generated tile.
 """
 from __future__ import annotations
 
-import json
 import re
-import shutil
 from pathlib import Path
 
 import hdl21 as h
@@ -366,18 +363,6 @@ def layout_tile(v: dict, out_dir) -> Path:
             lab(name, "metal2", Rect(x - 39, 0, x + 39, 200), idx)
             idx += 1
     assert n_dac_pins == len(dl) + len(dr)
-
-    # where the planted tile faults go (plant_tile_fault edits a copy of the saved tile; internal units)
-    fx = (outt.x1 + tailc.x0) // 2
-    faults = dict(
-        tile_mis_size=dict(cell=PAIR, inst="ma_r0c0"),      # one of the six outp-side pair units removed
-        tile_short=dict(layer="metal5", rect=[0, OUTP_Y[0], EDGE_W, OUTN_Y[1]]),   # outp-outn at the edge
-        tile_open=dict(layer="metal3", rect=[fx - 100, TAIL_Y[0] - 50, fx + 100, TAIL_Y[1] + 50]),  # tail cut
-        tile_spacing=dict(layer="metal3", rect=[100, VSS_Y[1] + 40, 300, VSS_Y[1] + 240]),  # 0.2 µm < met3.2
-    )
-    if not (outt.x1 + 200 < fx - 100 and fx + 100 < tailc.x0 - 200):
-        raise ValueError("no room for the tile_open cut on the tail run")
-    (out / f"{CELL}_faults.json").write_text(json.dumps(faults, indent=1))
     t(f"property FIXED_BBOX {{0 0 {W // 2} {H // 2}}}")
     t(f"save {CELL}")
     t(f"gds write {CELL}.gds")
@@ -391,42 +376,3 @@ def layout_tile(v: dict, out_dir) -> Path:
 def tile_size_um(gds) -> tuple[float, float]:
     _, fixed = read_mag(Path(gds).with_suffix(".mag"))
     return fixed.w / NM5, fixed.h / NM5
-
-
-TILE_FAULTS = ("tile_mis_size", "tile_short", "tile_open", "tile_spacing")
-
-
-def plant_tile_fault(tile_dir, fault: str, out_dir) -> Path:
-    """Copy the generated tile (.mag hierarchy) from tile_dir to out_dir, plant `fault` with a Magic Tcl
-    edit of the copy and write out_dir/dtb_dco.gds; the healthy tile is not touched.
-      tile_mis_size: one of the six units of the pair's outp-side device removed (W 5/6 of the schematic)
-      tile_short:    met5 bridge outp-outn at the left edge
-      tile_open:     the tail run (pair sources - tail DAC out, met3) cut
-      tile_spacing:  floating met3 square 0.2 µm above the vss rail (met3.2: 0.3 µm)"""
-    if fault not in TILE_FAULTS:
-        raise ValueError(f"unknown tile fault '{fault}'; known: {', '.join(TILE_FAULTS)}")
-    src, out = Path(tile_dir), Path(out_dir)
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
-    for f in src.glob("*.mag"):
-        shutil.copy(f, out / f.name)
-    shutil.copy(src / "dtb_tuning_dac.gds", out / "dtb_tuning_dac.gds")   # check_placement reads it
-    spec = json.loads((src / f"{CELL}_faults.json").read_text())[fault]
-    t = Tcl()
-    if "inst" in spec:
-        t(f"load {spec['cell']}")
-        t(f"select cell {spec['inst']}")
-        t("delete")
-        t(f"save {spec['cell']}")
-        t(f"load {CELL}")
-    else:
-        t(f"load {CELL}")
-        r = Rect(*spec["rect"])
-        t.box(r)
-        t(f"{'erase' if fault == 'tile_open' else 'paint'} {spec['layer']}")
-        t(f"save {CELL}")
-    t(f"gds write {CELL}.gds")
-    t("quit -noprompt")
-    run_magic(t.text(), out, f"plant_{fault}")
-    return out / f"{CELL}.gds"

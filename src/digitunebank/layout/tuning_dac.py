@@ -66,11 +66,9 @@ def _half_tracks(drops) -> int:
     return n
 
 
-def layout_tuning_dac(v: dict, out_dir, fault=None, mixing=None) -> Path:
+def layout_tuning_dac(v: dict, out_dir, mixing=None) -> Path:
     """Generate the tuning DAC (cell dtb_tuning_dac or dtb_tuning_dac_nomix) in out_dir; return the GDS.
     mixing: None = the variant's bit_mixing."""
-    if fault is not None:
-        raise ValueError("the tuning DAC has no planted faults")
     p = params_from_variant(v, mixing=mixing)
     top = dac_name(p)
     table = coarse_array(p.coarse_units, p.cols, p.bit_mixing)
