@@ -1,6 +1,9 @@
 """Own differential centre-tapped spiral `dtb_spiral` (layout/spiral.py): clean on Magic drc(full) and the
 KLayout deck (feol/beol/offgrid), LVS-clean against the LVS flavour (cells/spiral.py: a chain of res_generic_m5, one per turn half, of the
-rm5-marked W/L, a-ct and ct-b); a planted turn-to-turn short must fail LVS. Runs in ~30 s."""
+rm5-marked W/L, a-ct and ct-b); a planted turn-to-turn short (tests/faults/spiral_short.patch, applied to a copy
+of the project whose own code lays the coil out and runs LVS: tests/layoutfaults.py, alongside the healthy flow)
+must fail LVS. Runs in ~15 s."""
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -10,18 +13,22 @@ from digitunebank.layout.spiral import CELL, layout_spiral, marker_wl, plan
 from digitunebank.netlist import to_spice
 from digitunebank.signoff import klayout_drc, lvs, magic_drc
 from digitunebank.variant import build_dir, load_variant
-
+from layoutfaults import run_copies, verdict
 
 
 @pytest.fixture(scope="module")
-def flow():
-    v = load_variant("dco2g4")
-    base = build_dir(v)
-    gds = layout_spiral(v, base / "layout")
-    chk = base / "signoff" / CELL
-    sch = to_spice(spiral_lvs(params_from_variant(v)))
-    return dict(v=v, sch=sch, magic=magic_drc(gds, CELL, chk / "magic_drc"),
-                klayout=klayout_drc(gds, CELL, chk / "klayout_drc", threads=2), lvs=lvs(gds, CELL, sch, chk / "lvs"))
+def flow(tmp_path_factory):
+    with ThreadPoolExecutor(1) as ex:     # the patched copy (LVS only) runs beside the healthy flow
+        short = ex.submit(run_copies, {"spiral_short": ("lvs",)}, "spiral", tmp_path_factory.mktemp("spiral_faults"))
+        v = load_variant("dco2g4")
+        base = build_dir(v)
+        gds = layout_spiral(v, base / "layout")
+        chk = base / "signoff" / CELL
+        sch = to_spice(spiral_lvs(params_from_variant(v)))
+        out = dict(v=v, sch=sch, magic=magic_drc(gds, CELL, chk / "magic_drc"),
+                   klayout=klayout_drc(gds, CELL, chk / "klayout_drc", threads=2), lvs=lvs(gds, CELL, sch, chk / "lvs"))
+        out["faults"] = short.result()
+    return out
 
 
 def test_geometry_is_the_model_geometry():
@@ -50,7 +57,8 @@ def test_lvs_match(flow):
     assert flow["sch"].count("sky130_fd_pr__res_generic_m5") == 2 * flow["v"]["spiral"]["turns"]
 
 
-def test_planted_short_fails_lvs(flow, tmp_path):
-    gds = layout_spiral(flow["v"], tmp_path / "layout", fault="short")
-    r = lvs(gds, CELL, flow["sch"], tmp_path / "lvs")
+@pytest.mark.fault("spiral_short")
+def test_planted_short_fails_lvs(flow):
+    assert flow["lvs"]["match"], flow["lvs"]
+    r = verdict(flow["faults"], "spiral_short")["lvs"]
     assert not r["match"], r

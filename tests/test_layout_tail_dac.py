@@ -1,40 +1,29 @@
 """Tail DAC layout: common-centroid mirror array with dummies, switches, inverters and the xhigh_po bias.
-Healthy: clean on both DRC decks and LVS match with no property errors. Each planted fault is caught by the
-check it targets. LVS reference = schematic + one all-vss dummy line (netgen keeps drawn dummies)."""
+Healthy: clean on both DRC decks and LVS match with no property errors. Each planted fault
+(tests/faults/tail_dac_*.patch, applied to a copy of the project whose own code lays the cell out and signs it
+off: tests/layoutfaults.py) is caught by the check it targets, which the healthy cell passes. LVS reference =
+schematic + one all-vss dummy line (netgen keeps drawn dummies)."""
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from digitunebank.cells.tail_dac import params_from_variant, tail_dac
-from digitunebank.layout.tail_dac import (CELL, layout_tail_dac, mirror_pattern, pattern_counts,
-                                          pattern_text)
-from digitunebank.netlist import to_spice
-from digitunebank.signoff import klayout_drc, lvs, magic_drc
-from digitunebank.variant import build_dir, load_variant
+from digitunebank.layout.tail_dac import mirror_pattern, pattern_counts, pattern_text
+from layoutfaults import lvs_clean, run_copies, signoff, verdict
 
-FAULTS = ["mis_size", "short", "open", "spacing"]
-
-
-
-def _flow(v, fault):
-    base = build_dir(v)
-    tag = fault or "healthy"
-    lay = base / "layout" if fault is None else base / "layout_faults" / "tail_dac" / tag
-    gds = layout_tail_dac(v, lay, fault=fault)
-    chk = base / "signoff" / "tail_dac" / tag
-    p = params_from_variant(v)
-    sch = to_spice(tail_dac(p))
-    return dict(magic=magic_drc(gds, CELL, chk / "magic_drc"),
-                klayout=klayout_drc(gds, CELL, chk / "klayout_drc", threads=1),
-                lvs=lvs(gds, CELL, sch, chk / "lvs"))
+CELL = "tail_dac"
+# patch -> the checks its test reads (connectivity faults: LVS only)
+FAULTS = {"tail_dac_mis_size": ("drc", "lvs"), "tail_dac_short": ("lvs",), "tail_dac_open": ("lvs",),
+          "tail_dac_spacing": ("drc", "lvs")}
 
 
 @pytest.fixture(scope="module")
-def results():
-    v = load_variant("dco2g4")
-    runs = [None] + FAULTS
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        return dict(zip(runs, ex.map(lambda f: _flow(v, f), runs)))
+def results(tmp_path_factory):
+    root = tmp_path_factory.mktemp("tail_dac_faults")
+    with ThreadPoolExecutor(1) as ex:
+        healthy = ex.submit(signoff, CELL)
+        out = run_copies(FAULTS, CELL, root)
+        out[None] = healthy.result()
+    return out
 
 
 def test_pattern_common_centroid():
@@ -57,19 +46,27 @@ def test_healthy_clean(results):
     assert r["lvs"]["match"] and r["lvs"]["property_errors"] == 0 and not r["lvs"]["pin_mismatch"], r["lvs"]
 
 
+@pytest.mark.fault("tail_dac_mis_size")
 def test_mis_size_caught_by_lvs(results):
-    r = results["mis_size"]
-    assert r["magic"]["errors"] == 0 and r["klayout"]["errors"] == 0
+    assert lvs_clean(results[None]["lvs"]), results[None]["lvs"]
+    r = verdict(results, "tail_dac_mis_size")
+    assert r["magic"]["errors"] == 0 and r["klayout"]["errors"] == 0, (r["magic"], r["klayout"])
     assert not r["lvs"]["match"] and r["lvs"]["property_errors"] > 0, r["lvs"]
 
 
-@pytest.mark.parametrize("fault", ["short", "open"])
+@pytest.mark.parametrize("fault", [pytest.param(f, marks=pytest.mark.fault(f))
+                                   for f in ("tail_dac_short", "tail_dac_open")])
 def test_connectivity_faults_caught_by_lvs(results, fault):
-    r = results[fault]["lvs"]
+    assert results[None]["lvs"]["match"], results[None]["lvs"]
+    r = verdict(results, fault)["lvs"]
     assert not r["match"] and r["reason"].startswith("netlists do not match"), r
 
 
+@pytest.mark.fault("tail_dac_spacing")
 def test_spacing_caught_by_both_drcs(results):
-    r = results["spacing"]
+    h = results[None]
+    assert h["magic"]["by_rule"].get("met1.2", 0) == 0 and h["klayout"]["by_rule"].get("m1.2", 0) == 0, h
+    r = verdict(results, "tail_dac_spacing")
     assert r["magic"]["by_rule"].get("met1.2", 0) > 0, r["magic"]
     assert r["klayout"]["by_rule"].get("m1.2", 0) > 0, r["klayout"]
+    assert lvs_clean(r["lvs"]), r["lvs"]          # floating metal: LVS still clean

@@ -1,37 +1,27 @@
-"""Medium unit cell layout: clean on both DRC decks and LVS; each planted fault caught by the check it
-targets. All five layouts and their checks run in parallel once per session (~15 s on 8 cores)."""
+"""Medium unit cell layout: clean on both DRC decks and LVS; each planted fault (tests/faults/medium_*.patch,
+applied to a copy of the project whose own code lays the cell out and signs it off: tests/layoutfaults.py) is
+caught by the check it targets, which the healthy cell passes. The healthy sign-off (in-process) and the four
+patched copies run in parallel once per module."""
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from digitunebank.cells.medium import medium_cell, params_from_variant
-from digitunebank.layout.medium import layout_medium
-from digitunebank.netlist import to_spice
-from digitunebank.signoff import klayout_drc, lvs, magic_drc
-from digitunebank.variant import build_dir, load_variant
+from layoutfaults import lvs_clean, run_copies, signoff, verdict
 
-CELL = "dtb_medium"
-FAULTS = ["mis_size", "short", "open", "spacing"]
-
-
-
-def _flow(v, fault):
-    base = build_dir(v)
-    tag = fault or "healthy"
-    lay = base / "layout" if fault is None else base / "layout_faults" / tag  # files overwritten in place
-    gds = layout_medium(v, lay, fault=fault)
-    chk = base / "signoff" / "medium" / tag
-    sch = to_spice(medium_cell(params_from_variant(v)))  # the healthy schematic, always
-    return dict(magic=magic_drc(gds, CELL, chk / "magic_drc"), klayout=klayout_drc(gds, CELL, chk / "klayout_drc"),
-                lvs=lvs(gds, CELL, sch, chk / "lvs"))
+CELL = "medium"
+# patch -> the checks its test reads (connectivity faults: LVS only)
+FAULTS = {"medium_mis_size": ("drc", "lvs"), "medium_short": ("lvs",), "medium_open": ("lvs",),
+          "medium_spacing": ("drc", "lvs")}
 
 
 @pytest.fixture(scope="module")
-def results():
-    v = load_variant("dco2g4")
-    runs = [None] + FAULTS
-    with ThreadPoolExecutor(max_workers=len(runs)) as ex:
-        return dict(zip(runs, ex.map(lambda f: _flow(v, f), runs)))
+def results(tmp_path_factory):
+    root = tmp_path_factory.mktemp("medium_faults")
+    with ThreadPoolExecutor(1) as ex:
+        healthy = ex.submit(signoff, CELL)
+        out = run_copies(FAULTS, CELL, root)
+        out[None] = healthy.result()
+    return out
 
 
 def test_healthy_clean(results):
@@ -41,18 +31,26 @@ def test_healthy_clean(results):
     assert r["lvs"]["match"] and r["lvs"]["property_errors"] == 0 and not r["lvs"]["pin_mismatch"], r["lvs"]
 
 
+@pytest.mark.fault("medium_mis_size")
 def test_mis_size_caught_by_lvs(results):
-    r = results["mis_size"]["lvs"]
-    assert not r["match"] and r["property_errors"] > 0, r
+    assert lvs_clean(results[None]["lvs"]), results[None]["lvs"]
+    r = verdict(results, "medium_mis_size")
+    assert not r["lvs"]["match"] and r["lvs"]["property_errors"] > 0, r["lvs"]
+    assert r["magic"]["errors"] == 0 and r["klayout"]["errors"] == 0, (r["magic"], r["klayout"])
 
 
-@pytest.mark.parametrize("fault", ["short", "open"])
+@pytest.mark.parametrize("fault", [pytest.param(f, marks=pytest.mark.fault(f)) for f in ("medium_short", "medium_open")])
 def test_connectivity_faults_caught_by_lvs(results, fault):
-    r = results[fault]["lvs"]
+    assert results[None]["lvs"]["match"], results[None]["lvs"]
+    r = verdict(results, fault)["lvs"]
     assert not r["match"] and r["reason"].startswith("netlists do not match"), r
 
 
+@pytest.mark.fault("medium_spacing")
 def test_spacing_caught_by_both_drcs(results):
-    r = results["spacing"]
+    h = results[None]
+    assert h["magic"]["by_rule"].get("met1.2", 0) == 0 and h["klayout"]["by_rule"].get("m1.2", 0) == 0, h
+    r = verdict(results, "medium_spacing")
     assert r["magic"]["by_rule"].get("met1.2", 0) > 0, r["magic"]
     assert r["klayout"]["by_rule"].get("m1.2", 0) > 0, r["klayout"]
+    assert lvs_clean(r["lvs"]), r["lvs"]          # floating metal: LVS still clean
