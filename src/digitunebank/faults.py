@@ -3,11 +3,6 @@ FAULTS = {
     "coarse_short_medium": ("tuning_dac", "coarse_step_dnl"),   # a coarse unit short of one medium cell
     "msb_half": ("tail_dac", "tail_dac_dnl"),                   # tail-DAC MSB mirror at half width
     "pair_half": ("core", "startup_margin"),                    # cross-coupled pair at half width
-    # layout faults planted on the tile (layout/tile.py plant_tile_fault; drc/lvs --cell tile --fault ...)
-    "tile_mis_size": ("tile", "lvs"),      # one of the pair's outp-side units removed (W 5/6)
-    "tile_short": ("tile", "lvs"),         # outp-outn met5 bridge
-    "tile_open": ("tile", "lvs"),          # tail run cut
-    "tile_spacing": ("tile", "drc"),       # met3 square 0.2 µm from the vss rail
 }
 
 
