@@ -50,23 +50,27 @@ L/Q come from the model. Extracting the filled tile would add ~76 k floating fil
 Hdl21 schematic; both match with no property errors (fill stays floating, no device).
 
 ## Planted tile faults
-Planted by a Magic Tcl edit of a copy of the generated tile (`layout/tile.py plant_tile_fault`, coordinates
-saved by `layout_tile` in `dtb_dco_faults.json`), under build/dco2g4/tile_faults/<fault>/; the same
-sign-off as the healthy tile then runs on the copy. CLI: `digitunebank lvs dco2g4 --cell tile --fault
-tile_short` (or `drc ... --fault tile_spacing`), exit 1 when caught.
+Each fault is a patch of the layout generators (tests/faults/tile_*.patch; the product carries no fault
+switch). tests/test_tile_faults.py applies each patch to a copy of the project, whose own code then generates
+the whole tile and runs the same sign-off as the healthy tile (layout/run.py tile_drc / tile_lvs, through
+tests/layoutfaults.py); the healthy tile's sign-off runs beside the four copies and must pass each check that
+its fault fails.
 
-| fault | plant | caught by |
+| fault | patch | caught by |
 |---|---|---|
-| tile_mis_size | one of the six units of the pair's outp-side device removed | LVS property error: W 100 vs 120 |
-| tile_short | met5 bridge outp–outn at the left edge | LVS: top cell failed pin matching |
-| tile_open | tail run (pair sources – tail DAC out, met3) cut | LVS: netlists do not match |
-| tile_spacing | met3 square 0.2 µm above the vss rail | Magic met3.2 (4), KLayout m3.2 (1) |
+| tile_mis_size | layout/pair.py: the unit instance ma_r0c0 (one of the six of the outp-side device) deleted | LVS property error: W 100 vs 120 |
+| tile_short | layout/tile.py: met5 bridge outp–outn at the left edge | LVS: top cell failed pin matching |
+| tile_open | layout/tile.py: tail run (pair sources – tail DAC out, met3) cut | LVS: netlists do not match |
+| tile_spacing | layout/tile.py: met3 square 0.2 µm above the vss rail | Magic met3.2 (4), KLayout m3.2 (1) |
 
-`tile_mis_size` is DRC-clean on both decks; `tile_spacing` is LVS-clean (floating metal): each fault is
-caught only by the check it targets. Tests: tests/test_tile_faults.py, tests/test_layout_tile.py.
+The tests also assert that `tile_mis_size` is DRC-clean on both decks and `tile_spacing` LVS-clean (floating
+metal). Tests: tests/test_tile_faults.py, tests/test_layout_tile.py.
 
 ## Times (this machine, measured)
 - `digitunebank drc dco2g4 --cell tile`: 36 s wall (layout ~10 s, fill 5 s, Magic DRC 5.6 s, KLayout 5.5 s,
   density 5 s for each of unfilled/filled).
 - `digitunebank lvs dco2g4 --cell tile`: 16 s wall (LVS unfilled 1.6 s, filled 3.1 s, fill 5 s).
-- `taskset -c 0,1 pytest tests/test_layout_tile.py tests/test_tile_faults.py`: 12 passed in 133 s.
+- `taskset -c 0,1 pytest tests/test_layout_tile.py tests/test_tile_faults.py`: 12 passed in 133 s (when the faults
+  were Tcl edits of one generated tile).
+- `taskset -c 3-5 pytest tests/test_tile_faults.py` (the patched copies, 3 at a time, beside the healthy sign-off):
+  4 passed in 132-147 s.
