@@ -24,6 +24,7 @@ from .tail_dac import BUS_PITCH, BUS_W, L1, L2, N, Dev, Lay, _col_via_x, _gate_v
 
 CELL = "dtb_pair"
 TRACK_DY = 120     # track pitch over the diffusion (less for short fingers)
+PORTS = ("outp", "outn", "tail", "vss")   # pair_schematic's port order: the label indices follow it
 
 
 def pair_schematic(v: dict) -> h.Module:
@@ -101,13 +102,13 @@ def _draw(lay: Lay, u: Dev, m: int) -> None:
             lay.paint("metal2", Rect(PX // 2 + _col_via_x(cols, 0) - L1, y + yc - L1, xcol[n] + L2, y + yc + L1))
             lay.via("metal2", "metal3", xcol[n], y + yc)
             ys[n].append(y + yc)
-    for i, (n, lst) in enumerate(ys.items()):
+    for n, lst in ys.items():
         r = Rect(xcol[n] - BUS_W // 2, min(lst) - L2, xcol[n] + BUS_W // 2, max(lst) + L2)
         lay.paint("metal3", r)
-        lay.label(n, "metal3", Rect(r.x0, r.y1 - 2 * L2, r.x1, r.y1), i + 1)
+        lay.label(n, "metal3", Rect(r.x0, r.y1 - 2 * L2, r.x1, r.y1), PORTS.index(n) + 1)
     # vss: a met1 strap along the left column's outer bars (the rings are the vss mesh)
     b = u.bars[0]
-    lay.label("vss", "metal1", Rect(b.x0 + PX // 2, 0, b.x1 + PX // 2, len(pat) * PY), 4)
+    lay.label("vss", "metal1", Rect(b.x0 + PX // 2, 0, b.x1 + PX // 2, len(pat) * PY), PORTS.index("vss") + 1)
 
 
 def layout_pair(v: dict, out_dir, fault=None) -> Path:

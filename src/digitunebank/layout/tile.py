@@ -347,14 +347,18 @@ def layout_tile(v: dict, out_dir) -> Path:
         t.via3(Rect(strap.x0, VSS_Y[0], strap.x0 + 300, VSS_Y[1]))
 
     # ---------------------------------------------------------------- bit pins to the bottom edge (met2)
-    idx = 5
+    # port indices in tile_schematic's order: outp outn vdd vss (1-4), cb*, mb*, itail0..4
+    n_cb = len([k for k in dc_lab if re.fullmatch(r"cb\d+", k)])
+
+    def idx(name):
+        kind, k = re.fullmatch(r"(cb|mb|itail)(\d+)", name).groups()
+        return 5 + int(k) + {"cb": 0, "mb": n_cb, "itail": n_dac_pins}[kind]
     for k in range(5):                                     # tail DAC b_k: lowest pin -> nearest column
         r = td_lab[f"b{k}"][1].moved(*TD)
         x = col_td(k)
         t.paint("metal2", Rect(r.x0, r.y0, x + 39, r.y1))
         t.paint("metal2", Rect(x - 39, 0, x + 39, r.y1))
-        lab(f"itail{k}", "metal2", Rect(x - 39, 0, x + 39, 200), idx)
-        idx += 1
+        lab(f"itail{k}", "metal2", Rect(x - 39, 0, x + 39, 200), idx(f"itail{k}"))
     for side, names in (("l", dl), ("r", dr)):
         for j, name in enumerate(sorted(names, key=lambda k: dc_lab[k][1].y0)):
             r = dc_lab[name][1].moved(DX, DY)
@@ -363,8 +367,7 @@ def layout_tile(v: dict, out_dir) -> Path:
             t.paint("metal1", Rect(min(x - 39, r.x0), r.y0, max(x + 39, r.x1), r.y1))
             t.stack12(x, y)
             t.paint("metal2", Rect(x - 39, 0, x + 39, y + 39))
-            lab(name, "metal2", Rect(x - 39, 0, x + 39, 200), idx)
-            idx += 1
+            lab(name, "metal2", Rect(x - 39, 0, x + 39, 200), idx(name))
     assert n_dac_pins == len(dl) + len(dr)
 
     # where the planted tile faults go (plant_tile_fault edits a copy of the saved tile; internal units)

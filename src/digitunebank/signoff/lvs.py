@@ -1,7 +1,10 @@
 """LVS: Magic extraction of the layout, netgen against the Hdl21 schematic netlist.
 
 Netgen says "Circuits match uniquely." even when device properties differ or pins were altered
-to match; here any property error or pin mismatch is a failure."""
+to match; here any property error or pin mismatch is a failure. Netgen matches the top cell's pins by name, so
+two ports swapped in one netlist's .subckt line still match; the symbol, the LEF and the Verilog-A model use one
+port order, so the verdict also holds the extracted `.subckt <cell>` port list (Magic writes it in the order of
+the port labels' indices) against the schematic's, in order: any difference fails."""
 from __future__ import annotations
 
 import re
@@ -53,7 +56,57 @@ def compare(lay_spice, cell: str, schematic_spice: str, out_dir) -> dict:
     log = proc.stdout + proc.stderr
     (out_dir / "netgen.log").write_text(log)
     text = report.read_text() if report.exists() else ""
-    return _verdict(text + "\n" + log)
+    res = _verdict(text + "\n" + log)
+    return _with_ports(res, subckt_ports(lay.read_text(), cell), subckt_ports(schematic_spice, cell))
+
+
+def subckt_ports(spice: str, cell: str) -> list | None:
+    """The port list of `.subckt <cell>` (any case, '+' continuation lines joined, parameters `k=v` and a
+    `PARAMS:` tail left out), in order; None if the text holds no such subckt."""
+    lines: list = []
+    for ln in spice.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    for ln in lines:
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            ports = []
+            for t in tok[2:]:
+                if "=" in t or t.upper() == "PARAMS:":
+                    break
+                ports.append(t)
+            return ports
+    return None
+
+
+def port_order_problem(layout: list | None, schematic: list | None) -> str:
+    """'' if the two port lists are equal in order, else what differs (the first position, or the names only
+    one side has)."""
+    if layout is None or schematic is None:
+        return f"no .subckt in the {'extracted' if layout is None else 'schematic'} netlist"
+    if layout == schematic:
+        return ""
+    only_l = [p for p in layout if p not in schematic]
+    only_s = [p for p in schematic if p not in layout]
+    if only_l or only_s or len(layout) != len(schematic):
+        return (f"port sets differ: only in the layout {only_l}, only in the schematic {only_s}"
+                f" ({len(layout)} vs {len(schematic)} ports)")
+    i = next(k for k, (a, b) in enumerate(zip(layout, schematic)) if a != b)
+    n = sum(a != b for a, b in zip(layout, schematic))
+    return (f"port {i + 1} is {layout[i]} in the layout, {schematic[i]} in the schematic "
+            f"({n} of {len(layout)} ports out of place)")
+
+
+def _with_ports(res: dict, layout: list | None, schematic: list | None) -> dict:
+    """The netgen verdict with the port-order check added: a difference fails the match with its own reason."""
+    prob = port_order_problem(layout, schematic)
+    res = dict(res, port_order_differs=bool(prob), ports_layout=layout, ports_schematic=schematic)
+    if prob:
+        why = f"port order differs: {prob}"
+        res.update(match=False, reason=why if res["match"] else f"{res['reason']}; {why}")
+    return res
 
 
 def _verdict(text: str) -> dict:
