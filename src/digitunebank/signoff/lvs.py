@@ -106,6 +106,8 @@ def _with_ports(res: dict, layout: list | None, schematic: list | None) -> dict:
     if prob:
         why = f"port order differs: {prob}"
         res.update(match=False, reason=why if res["match"] else f"{res['reason']}; {why}")
+    elif res["match"]:
+        res["reason"] += "; port order as the schematic's"
     return res
 
 
