@@ -1,45 +1,64 @@
 """Layout sign-off gates, each with a case just past its limit (the gate must fail it) and one just inside (the
-gate must pass it), as close to the limit as the gate resolves:
+gate must pass it), as close to the limit as the gate resolves. Every damaged layout or netlist is a copy of the
+generated healthy one, damaged by test code here (the functions under "deliberate damage", each a deliberate test
+bug) or by a patch of tests/faults/ (faultpatch.apply); the product draws healthy layouts only.
 
-* lvs: device width (signoff/netgen_setup.tcl, MOSFET W/L within 1e-5): one finger of the medium cell's switch
-  drawn one 5 nm grid step wider / narrower than the schematic fails (8.005 / 7.995 µm merged vs 8), drawn as the
-  schematic passes. At the finest step the gate must resolve, the tile's largest merged device (the tail DAC's
-  dummy row, 28 units x 12 µm = 336 µm) with one unit 5 nm wide fails and the healthy tail DAC passes; there the
-  5 nm sits in the schematic (the layout's unit cell is shared by every unit, so one unit cannot be drawn wider
-  alone; netgen compares both sides alike, relative to their mean).
-* lvs: metal-resistor tolerance (res_generic_m* W/L within 1 %): the spiral's rm5 markers drawn 2.03 / 1.97 µm
-  (+-1.5 %) against the schematic's 2.0 µm fail, 2.01 / 1.99 µm (+-0.5 %) pass.
-* drc: spacing, Magic / KLayout: a floating met1 square 0.135 µm from the medium cell's vss rail (met1.2 / m1.2 is
-  0.14 µm) fails on that rule alone; at exactly 0.140 µm both decks are clean.
+* lvs: device width (signoff/netgen_setup.tcl, MOSFET W/L within 1e-5): in a copy of the medium cell's layout,
+  the top finger of the switch (dtb_medium_nsw.mag) drawn one 5 nm grid step wider / narrower than the schematic
+  fails (8.005 / 7.995 µm merged vs 8); the undamaged copy passes. The narrower copy is the patch
+  tests/faults/lvs_width_past.patch, also clean on both DRC decks (the wider one brings the diffusion 5 nm under
+  licon.14 to the gate contact, which Magic's deck reports: an LVS case only). At the finest step the gate must
+  resolve, the tile's largest merged device (the tail DAC's dummy row, 28 units x 12 µm = 336 µm) with one unit
+  5 nm wide fails and the healthy tail DAC passes; there the 5 nm sits in the schematic (the layout's unit cell is
+  shared by every unit, so one unit cannot be drawn wider alone; netgen compares both sides alike, relative to
+  their mean).
+* lvs: device length (same tolerance): the medium cell's inverter nfet (dtb_medium_inn.mag, one device) with its
+  gate one grid step longer (0.155 vs 0.15 µm; tests/faults/lvs_length_past.patch) fails on that property alone
+  and is clean on both DRC decks; the undamaged copy passes.
+* lvs: port order (signoff/lvs.py: the extracted .subckt port list against the schematic's, in order; netgen
+  matches top-level pins by name): outp and outn of dtb_dco swapped in a copy of the schematic's .subckt line
+  (tests/faults/lvs_port_swap.patch) fails against the healthy tile's extraction, so does a copy of dtb_pair's
+  layout with the port indices of outp and outn swapped; the healthy tile and pair pass.
+* lvs: metal-resistor tolerance (res_generic_m* W/L within 1 %): the spiral's rm5 markers redrawn 2.03 / 1.97
+  µm (+-1.5 %) in a copy of its layout, against the schematic's 2.0 µm, fail; 2.01 / 1.99 µm (+-0.5 %) pass.
+* drc: spacing, Magic / KLayout: a floating met1 square added to a copy of the medium cell 0.135 µm from its vss
+  rail (met1.2 / m1.2 is 0.14 µm) fails on that rule alone; at exactly 0.140 µm both decks are clean.
 * density: minimum / maximum (signoff/density.py, limits of layout/fill.py; KLayout's met_min_ca_density deck for
   the maxima): a synthetic 700 x 700 µm window (the rules' window) with every layer one 5 nm strip across the
   window (0.005 / 700 = 7.1e-6 of the window, the density step of the grid) below / above each limit.
 
-Every layout and check runs once per module, submitted together to a pool of cores() workers."""
+Each healthy layout is generated once per module and every damaged copy is taken from it; the tile is extracted
+once and both its port-order cases run netgen alone (compare) on that extraction. Every run is submitted at once,
+one thread each; the job queue (jobs.py) runs cores() tools at a time."""
 import json
 import re
+import shutil
 import subprocess
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+import faultpatch
 from digitunebank.cells.medium import medium_cell
 from digitunebank.cells.medium import params_from_variant as medium_params
 from digitunebank.cells.spiral import params_from_variant as spiral_params
 from digitunebank.cells.spiral import spiral_lvs
 from digitunebank.cells.tail_dac import params_from_variant as tail_params
 from digitunebank.cells.tail_dac import tail_dac
+from digitunebank.layout import NM5, Rect, read_mag
 from digitunebank.layout.fill import LAYERS, LIMITS
 from digitunebank.layout.medium import layout_medium
+from digitunebank.layout.pair import CELL as PAIR, pair_schematic
 from digitunebank.layout.spiral import CELL as SPIRAL, layout_spiral, marker_wl
 from digitunebank.layout.tail_dac import CELL as TAIL, layout_tail_dac
-from digitunebank.layout.tile import tile_schematic
+from digitunebank.layout.tile import CELL as TILE, layout_tile, tile_schematic
 from digitunebank.netlist import to_spice
-from digitunebank.ngspice import cores
 from digitunebank.signoff import klayout_drc, lvs, magic_drc
 from digitunebank.signoff.density import density
-from digitunebank.signoff.lvs import SETUP, compare
+from digitunebank.signoff.lvs import SETUP, compare, extract, port_order_problem, subckt_ports
+from digitunebank.signoff.magic import run_magic
 from digitunebank.variant import build_dir, load_variant
 
 MEDIUM = "dtb_medium"
@@ -47,6 +66,7 @@ GRID = 0.005                    # µm, the manufacturing grid
 WIDTH_STEPS = (1, -1)           # one switch finger one grid step wider / narrower
 RM_PAST, RM_INSIDE = (2.03, 1.97), (2.01, 1.99)   # µm, rm5 marker drawn vs 2.0 in the schematic
 GAP_PAST, GAP_AT = 0.135, 0.140                  # µm, met1 square to the vss rail; met1.2 / m1.2 = 0.14
+SQUARE, SQUARE_X = 60, 220      # internal units (5 nm): the square's side (0.3 µm), its x from the rail's left end
 WINDOW = 700.0                  # µm, the density rules' window
 KL_LAYER = {"li": "li1", "m1": "m1", "m2": "m2", "m3": "m3", "m4": "m4", "m5": "m5"}   # KLayout deck names
 KL_CLEAR = {"li": 0.4, "m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.24}   # the deck's min clear area
@@ -126,23 +146,217 @@ def density_window(out: Path, side: str, step: int) -> dict:
     return dict(density(out / "dtb_dens.gds", "dtb_dens", out, WINDOW, WINDOW), stripes=stripes)
 
 
-# ---- every run of the module, submitted at once ----------------------------------------------------------
+# ---- deliberate damage: test code that edits a COPY of a generated layout ---------------------------------
 
-def _medium(v, base, *, sw_w_steps=0, gap=None, drc=False):
-    tag = f"w{sw_w_steps:+d}" if gap is None else f"gap{gap:.3f}"
+_RECT = re.compile(r"^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$")
+
+
+def copy_layout(src_dir: Path, dst: Path, cell: str) -> Path:
+    """The .mag files of `cell` and of its own device cells (<cell>*.mag) in a generated layout folder, copied
+    into dst (emptied first)."""
+    if dst.exists():
+        shutil.rmtree(dst)
+    dst.mkdir(parents=True)
+    for f in Path(src_dir).glob(f"{cell}*.mag"):
+        shutil.copy(f, dst / f.name)
+    return dst
+
+
+def mag_to_gds(folder: Path, cell: str) -> Path:
+    """Magic writes folder/<cell>.gds from the .mag files in folder."""
+    run_magic(f"addpath {{{Path(folder).resolve()}}}\nload {cell}\ngds write {cell}.gds\nquit -noprompt\n",
+              folder, "gds_write")
+    return Path(folder) / f"{cell}.gds"
+
+
+def _edit_rects(mag: Path, edit) -> dict:
+    """Rewrite the `rect` lines of a .mag: edit(layer, Rect) returns the new Rect, or None to keep it.
+    Returns {layer: rectangles changed}."""
+    layer, n, out = None, Counter(), []
+    for ln in mag.read_text().splitlines():
+        if ln.startswith("<< "):
+            layer = ln[3:-3].strip()
+        m = _RECT.match(ln)
+        if m and layer:
+            r = Rect(*map(int, m.groups()))
+            new = edit(layer, r)
+            if new is not None and new != r:
+                ln = f"rect {new.x0} {new.y0} {new.x1} {new.y1}"
+                n[layer] += 1
+        out.append(ln)
+    mag.write_text("\n".join(out) + "\n")
+    return dict(n)
+
+
+def resize_top_finger(mag: Path, steps: int) -> dict:
+    """Deliberate test bug (test code, on a copy): the top finger of a generated nfet cell drawn `steps` 5 nm
+    grid steps wider (negative: narrower) at its top edge: the channel and the diffusion beside it end `steps`
+    further up, the gate poly above the channel starts there."""
+    layers, _ = read_mag(mag)
+    g = max(layers["nmos"], key=lambda r: r.y1)          # the top channel
+    y = g.y1
+
+    def edit(layer, r):
+        if layer == "nmos" and r == g:
+            return Rect(r.x0, r.y0, r.x1, y + steps)
+        if layer == "ndiff" and r.y1 == y and (r.x1 == g.x0 or r.x0 == g.x1):
+            return Rect(r.x0, r.y0, r.x1, y + steps)
+        if layer == "poly" and r.y0 == y and (r.x0, r.x1) == (g.x0, g.x1):
+            return Rect(r.x0, y + steps, r.x1, r.y1)
+        return None
+    n = _edit_rects(mag, edit)
+    if n != {"nmos": 1, "ndiff": 2, "poly": 1}:
+        raise AssertionError(f"{mag.name}: the top finger is not drawn as this edit expects: {n}")
+    return n
+
+
+def lengthen_gate(mag: Path, steps: int) -> dict:
+    """Deliberate test bug (test code, on a copy): the gate of a generated one-finger nfet cell drawn `steps`
+    5 nm grid steps longer: the right edge of its channel and of the gate poly above and below it moved right,
+    the diffusion right of the gate starts there."""
+    layers, _ = read_mag(mag)
+    if len(layers["nmos"]) != 1:
+        raise AssertionError(f"{mag.name}: not a one-finger device")
+    g = layers["nmos"][0]
+    x = g.x1
+
+    def edit(layer, r):
+        if layer == "nmos":
+            return Rect(r.x0, r.y0, x + steps, r.y1)
+        if layer == "ndiff" and r.x0 == x and g.y0 <= r.y0 and r.y1 <= g.y1:
+            return Rect(x + steps, r.y0, r.x1, r.y1)
+        if layer == "poly" and (r.x0, r.x1) == (g.x0, x):
+            return Rect(r.x0, r.y0, x + steps, r.y1)
+        return None
+    n = _edit_rects(mag, edit)
+    if n != {"nmos": 1, "ndiff": 3, "poly": 2}:
+        raise AssertionError(f"{mag.name}: the gate is not drawn as this edit expects: {n}")
+    return n
+
+
+def _label(mag: Path, name: str) -> Rect:
+    m = re.search(rf"^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ {re.escape(name)}$", mag.read_text(), re.M)
+    return Rect(*map(int, m.groups()))
+
+
+def add_met1_square(mag: Path, gap_um: float) -> Rect:
+    """Deliberate test bug (test code, on a copy): a floating met1 square (0.3 µm: above met1.1 width and met1.6
+    area) added gap_um above the vss rail (its label's rectangle), 1.1 µm in from the rail's left end: only
+    its gap to the rail is in play (test_spacing_square_faces_only_the_rail)."""
+    gap = round(gap_um * NM5)
+    if abs(gap - gap_um * NM5) > 1e-6:
+        raise ValueError(f"gap {gap_um} µm is off the 5 nm grid")
+    rail = _label(mag, "vss")
+    sq = Rect(rail.x0 + SQUARE_X, rail.y1 + gap, rail.x0 + SQUARE_X + SQUARE, rail.y1 + gap + SQUARE)
+    text = mag.read_text()
+    if "<< metal1 >>\n" not in text:
+        raise AssertionError(f"{mag.name}: no metal1 section")
+    mag.write_text(text.replace("<< metal1 >>\n", f"<< metal1 >>\nrect {sq.x0} {sq.y0} {sq.x1} {sq.y1}\n", 1))
+    return sq
+
+
+def redraw_markers(mag: Path, length_um: float) -> int:
+    """Deliberate test bug (test code, on a copy): every rm5 marker of a spiral layout redrawn length_um long
+    (along the flat it sits on, y), centred where it was. In Magic rm5 is the met5 resistor type itself, in
+    place of met5: a shorter marker gives its ends back to met5. The met4 cut under each marker stays as drawn
+    (0.6 µm beyond the ends of a 2 µm marker). Returns the number of markers."""
+    half = length_um * NM5 / 2
+    if abs(half - round(half)) > 1e-6:
+        raise ValueError(f"{length_um} µm: a centred marker needs a multiple of 10 nm")
+    half = round(half)
+    freed = []
+
+    def edit(layer, r):
+        if layer != "rm5":
+            return None
+        new = Rect(r.x0, r.cy - half, r.x1, r.cy + half)
+        if new.y0 > r.y0:
+            freed.extend([Rect(r.x0, r.y0, r.x1, new.y0), Rect(r.x0, new.y1, r.x1, r.y1)])
+        return new
+    n = _edit_rects(mag, edit).get("rm5", 0)
+    if freed:
+        text = mag.read_text()
+        add = "".join(f"rect {r.x0} {r.y0} {r.x1} {r.y1}\n" for r in freed)
+        mag.write_text(text.replace("<< metal5 >>\n", "<< metal5 >>\n" + add, 1))
+    layers, _ = read_mag(mag)
+    if not n or {r.h for r in layers["rm5"]} != {2 * half}:
+        raise AssertionError(f"{mag.name}: rm5 markers not redrawn ({n})")
+    return n
+
+
+def swap_port_indices(mag: Path, a: str, b: str) -> tuple:
+    """Deliberate test bug (test code, on a copy): the port indices of labels a and b swapped (the `port N`
+    lines after their rlabels). Returns their indices as drawn."""
+    lines = mag.read_text().splitlines()
+    at = {}
+    for i, ln in enumerate(lines):
+        m = re.match(r"rlabel .* (\S+)$", ln)
+        if m and m.group(1) in (a, b) and lines[i + 1].startswith("port "):
+            at[m.group(1)] = i + 1
+    ia, ib = (int(lines[at[n]].split()[1]) for n in (a, b))
+    lines[at[a]] = lines[at[a]].replace(f"port {ia} ", f"port {ib} ", 1)
+    lines[at[b]] = lines[at[b]].replace(f"port {ib} ", f"port {ia} ", 1)
+    mag.write_text("\n".join(lines) + "\n")
+    return ia, ib
+
+
+def patched_copy(fault: str, src_dir: Path, dst: Path, cell: str) -> Path:
+    """A copy of a generated layout folder (copy_layout) with tests/faults/<fault>.patch applied."""
+    copy_layout(src_dir, dst, cell)
+    faultpatch.apply(fault, dst)
+    return dst
+
+
+# ---- every run of the module: the healthy layouts first, then the copies taken from them ----------------
+
+def _medium_copy(v, base, medium, tag, damage=None, patch=None, drc=False, check_lvs=True):
+    """A copy of the healthy medium layout (future `medium`), damaged by test code (`damage(folder)`) or by a
+    patch of tests/faults/; its GDS written by Magic, LVS against the healthy schematic, with drc both decks."""
     out = base / "medium" / tag
-    gds = layout_medium(v, out / "layout", fault="spacing" if gap is not None else None, sw_w_steps=sw_w_steps,
-                        spacing_gap_um=gap if gap is not None else 0.10)
+    src = medium.result().parent
+    lay = patched_copy(patch, src, out / "layout", MEDIUM) if patch else copy_layout(src, out / "layout", MEDIUM)
+    info = damage(lay) if damage else None
+    gds = mag_to_gds(lay, MEDIUM)
+    r = dict(gds=gds, info=info)
+    if check_lvs:
+        r["lvs"] = lvs(gds, MEDIUM, to_spice(medium_cell(medium_params(v))), out / "lvs")
     if drc:
-        return dict(gds=gds, magic=magic_drc(gds, MEDIUM, out / "magic_drc"),
-                    klayout=klayout_drc(gds, MEDIUM, out / "klayout_drc", threads=1))
-    return lvs(gds, MEDIUM, to_spice(medium_cell(medium_params(v))), out / "lvs")
+        r.update(magic=magic_drc(gds, MEDIUM, out / "magic_drc"),
+                 klayout=klayout_drc(gds, MEDIUM, out / "klayout_drc", threads=1))
+    return r
 
 
-def _spiral(v, base, rm_len):
+def _spiral_copy(v, base, spiral, rm_len):
     out = base / "spiral" / f"rm{rm_len:.3f}"
-    gds = layout_spiral(v, out / "layout", rm_len_um=rm_len)
-    return lvs(gds, SPIRAL, to_spice(spiral_lvs(spiral_params(v))), out / "lvs")
+    lay = copy_layout(spiral.result().parent, out / "layout", SPIRAL)
+    redraw_markers(lay / f"{SPIRAL}.mag", rm_len)
+    return lvs(mag_to_gds(lay, SPIRAL), SPIRAL, to_spice(spiral_lvs(spiral_params(v))), out / "lvs")
+
+
+def _tile_ports(v, base, tile):
+    """The healthy tile extracted once; netgen alone (compare) against the healthy schematic and against a copy
+    of it with tests/faults/lvs_port_swap.patch applied."""
+    out = base / "tile"
+    lay = extract(tile.result(), TILE, out / "extract")
+    sch = to_spice(tile_schematic(v))
+    d = out / "sch_port_swap"
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    (d / f"{TILE}_sch.spice").write_text(sch)
+    faultpatch.apply("lvs_port_swap", d)
+    swapped = (d / f"{TILE}_sch.spice").read_text()
+    return dict(healthy=compare(lay, TILE, sch, out / "lvs"), swapped=compare(lay, TILE, swapped, out / "lvs_swap"),
+                sch=sch, swapped_sch=swapped)
+
+
+def _pair_copy(v, base, tile, tag, swap=None):
+    """A copy of the pair's layout as generated with the tile, its port indices of `swap` (two labels) swapped
+    by test code; LVS against the pair's schematic."""
+    out = base / "pair" / tag
+    lay = copy_layout(tile.result().parent, out / "layout", PAIR)
+    info = swap_port_indices(lay / f"{PAIR}.mag", *swap) if swap else None
+    return dict(info=info, lvs=lvs(mag_to_gds(lay, PAIR), PAIR, to_spice(pair_schematic(v)), out / "lvs"))
 
 
 def _tail(v, base):
@@ -165,20 +379,42 @@ def _density(v, base, side, step):
 def runs():
     v = load_variant("dco2g4")
     base = build_dir(v) / "gates_layout"
-    jobs = {("medium", "w", s): (_medium, dict(sw_w_steps=s)) for s in (0,) + WIDTH_STEPS}
-    jobs.update({("medium", "gap", g): (_medium, dict(gap=g, drc=True)) for g in (GAP_PAST, GAP_AT)})
-    jobs.update({("spiral", r): (_spiral, dict(rm_len=r)) for r in RM_PAST + RM_INSIDE})
-    jobs[("tail",)] = (_tail, {})
-    jobs.update({("density", side, st): (_density, dict(side=side, step=st)) for side in ("min", "max")
+    # one thread per job (threads only submit and wait: the job queue of jobs.py runs cores() tools at a time);
+    # a copy's job waits on its healthy layout's future, submitted before it
+    ex = ThreadPoolExecutor(max_workers=64)
+    medium = ex.submit(layout_medium, v, base / "medium" / "healthy_layout")
+    spiral = ex.submit(layout_spiral, v, base / "spiral" / "healthy_layout")
+    tile = ex.submit(layout_tile, v, base / "tile" / "layout")
+    futs = {("tail",): ex.submit(_tail, v, base)}
+    futs.update({("density", side, st): ex.submit(_density, v, base, side, st) for side in ("min", "max")
                  for st in (-1, 1)})
-    ex = ThreadPoolExecutor(max_workers=cores())
-    futs = {k: ex.submit(fn, v, base, **kw) for k, (fn, kw) in jobs.items()}
+    futs[("tile",)] = ex.submit(_tile_ports, v, base, tile)
+    futs[("pair", "healthy")] = ex.submit(_pair_copy, v, base, tile, "healthy")
+    futs[("pair", "swap")] = ex.submit(_pair_copy, v, base, tile, "swap_outp_outn", swap=("outp", "outn"))
+    med = {("medium", "healthy"): dict(drc=True),
+           ("medium", "fault", "lvs_width_past"): dict(patch="lvs_width_past", drc=True),
+           ("medium", "fault", "lvs_length_past"): dict(patch="lvs_length_past", drc=True)}
+    # one step narrower: the patch lvs_width_past; one step wider: resize_top_finger
+    med[("medium", "w", 1)] = dict(damage=lambda d: resize_top_finger(d / f"{MEDIUM}_nsw.mag", 1), drc=True)
+    med.update({("medium", "gap", g): dict(damage=lambda d, g=g: add_met1_square(d / f"{MEDIUM}.mag", g), drc=True,
+                                           check_lvs=False) for g in (GAP_PAST, GAP_AT)})
+    for k, kw in med.items():
+        futs[k] = ex.submit(_medium_copy, v, base, medium, "_".join(map(str, k[1:])), **kw)
+    futs.update({("spiral", r): ex.submit(_spiral_copy, v, base, spiral, r) for r in RM_PAST + RM_INSIDE})
     yield futs
     ex.shutdown(wait=True)
 
 
 def _get(runs, *key):
     return runs[key].result()
+
+
+def _passes(r):
+    return r["match"] and r["property_errors"] == 0 and not r["pin_mismatch"] and not r["port_order_differs"]
+
+
+def _drc_clean(r):
+    return r["magic"]["errors"] == 0 and r["klayout"]["errors"] == 0
 
 
 # ---- lvs: device width ------------------------------------------------------------------------------------
@@ -198,14 +434,13 @@ def test_width_tolerance_below_one_step_on_the_largest_device():
 
 @pytest.mark.gate("lvs: device width", "inside")
 def test_width_as_drawn_passes(runs):
-    r = _get(runs, "medium", "w", 0)
-    assert r["match"] and r["property_errors"] == 0 and not r["pin_mismatch"], r
+    """The undamaged copy of the medium layout (copied, GDS written again) passes LVS and both DRC decks."""
+    r = _get(runs, "medium", "healthy")
+    assert _passes(r["lvs"]), r["lvs"]
+    assert _drc_clean(r), r
 
 
-@pytest.mark.gate("lvs: device width", "past")
-@pytest.mark.parametrize("steps", WIDTH_STEPS)
-def test_width_one_step_off_fails(runs, steps):
-    r = _get(runs, "medium", "w", steps)
+def _switch_w_error(r, steps):
     m = medium_params(load_variant("dco2g4"))
     drawn = round(m.sw_w * m.sw_nf + steps * GRID, 4)
     assert not r["match"] and r["reason"] == "property errors", r
@@ -213,11 +448,45 @@ def test_width_one_step_off_fails(runs, steps):
     assert any(re.search(rf"w circuit1: {drawn:g}\s+circuit2: {m.sw_w * m.sw_nf:g}\b", d) for d in r["details"]), r
 
 
+def _width_copy(runs, steps):
+    """One grid step wider: resize_top_finger(+1) on a copy; narrower: the copy patched with lvs_width_past (the
+    same edit, steps -1)."""
+    return _get(runs, "medium", "w", 1) if steps == 1 else _get(runs, "medium", "fault", "lvs_width_past")
+
+
+@pytest.mark.gate("lvs: device width", "past")
+@pytest.mark.parametrize("steps", WIDTH_STEPS)
+def test_width_one_step_off_fails(runs, steps):
+    """A copy with the switch's top finger one grid step wider / narrower fails LVS on the switch's W."""
+    _switch_w_error(_width_copy(runs, steps)["lvs"], steps)
+
+
+def test_wider_copy_trips_magic_licon14(runs):
+    """The wider copy brings the top finger's diffusion 5 nm under licon.14 (0.19 µm to the gate contact above
+    it), which Magic's deck reports and the KLayout deck does not: an LVS case, not one that fails LVS alone."""
+    wide = _get(runs, "medium", "w", 1)
+    assert wide["info"] == {"nmos": 1, "ndiff": 2, "poly": 1}, wide["info"]
+    assert set(wide["magic"]["by_rule"]) == {"licon.14"} and wide["klayout"]["errors"] == 0, wide
+
+
+@pytest.mark.fault("lvs_width_past")
+@pytest.mark.gate("lvs: device width", "past")
+def test_width_patch_fails_lvs_alone(runs):
+    """tests/faults/lvs_width_past.patch (the switch's top finger one grid step narrower, on a copy): LVS fails on
+    the switch's W alone (7.995 vs 8 µm), both DRC decks are clean; the undamaged copy passes both."""
+    r = _get(runs, "medium", "fault", "lvs_width_past")
+    _switch_w_error(r["lvs"], -1)
+    assert len(r["lvs"]["details"]) == 1, r["lvs"]          # one property line: W of one device
+    assert _drc_clean(r), r
+    h = _get(runs, "medium", "healthy")
+    assert _passes(h["lvs"]) and _drc_clean(h), h
+
+
 @pytest.mark.gate("lvs: device width", "inside")
 def test_largest_device_as_drawn_passes(runs):
     t = _get(runs, "tail")
     r = t["healthy"]
-    assert r["match"] and r["property_errors"] == 0 and not r["pin_mismatch"], r
+    assert _passes(r), r
     # the case sits on the tile's largest merged device
     assert t["w"] == largest(to_spice(tile_schematic(load_variant("dco2g4"))))[1][0], t
 
@@ -228,6 +497,96 @@ def test_largest_device_one_finger_step_off_fails(runs):
     r = t["off"]
     assert not r["match"] and r["reason"] == "property errors", (t["inst"], t["w"], r)
     assert any(re.search(rf"w circuit1: {t['w']:g}\s+circuit2: {t['w'] + GRID:g}\b", d) for d in r["details"]), r
+
+
+def test_resize_top_finger_edits_the_channel(tmp_path):
+    """The damage function moves one channel edge by the steps asked, nothing else."""
+    mag = tmp_path / "dev.mag"
+    mag.write_text("<< nmos >>\nrect -15 0 15 400\n<< ndiff >>\nrect -73 388 -15 400\nrect 15 388 73 400\n"
+                   "rect -73 0 -15 12\n<< poly >>\nrect -15 400 15 422\nrect -15 -22 15 0\n")
+    assert resize_top_finger(mag, -1) == {"nmos": 1, "ndiff": 2, "poly": 1}
+    assert mag.read_text() == ("<< nmos >>\nrect -15 0 15 399\n<< ndiff >>\nrect -73 388 -15 399\nrect 15 388 73 399\n"
+                               "rect -73 0 -15 12\n<< poly >>\nrect -15 399 15 422\nrect -15 -22 15 0\n")
+
+
+# ---- lvs: device length -----------------------------------------------------------------------------------
+
+@pytest.mark.gate("lvs: device length", "inside")
+def test_length_as_drawn_passes(runs):
+    """The undamaged copy of the medium layout passes LVS: every device's L as in the schematic."""
+    r = _get(runs, "medium", "healthy")
+    assert _passes(r["lvs"]), r["lvs"]
+
+
+@pytest.mark.fault("lvs_length_past")
+@pytest.mark.gate("lvs: device length", "past")
+def test_length_patch_fails_lvs_alone(runs):
+    """tests/faults/lvs_length_past.patch (the inverter nfet's gate one grid step longer, on a copy): LVS fails on
+    that device's L alone (0.155 vs 0.15 µm), both DRC decks are clean; the undamaged copy passes both."""
+    r = _get(runs, "medium", "fault", "lvs_length_past")
+    lv = r["lvs"]
+    assert not lv["match"] and lv["reason"] == "property errors", lv
+    # one property line, the inverter nfet's L as drawn (one 5 nm longer) against the schematic's
+    sch = to_spice(medium_cell(medium_params(load_variant("dco2g4"))))
+    ln = float(re.search(r"^xminvn\n(?:\+ .*\n){2}\+ .*\bl='([^']+)'", sch, re.M).group(1))   # schematic's L
+    assert len(lv["details"]) == 1 and re.match(rf"l circuit1: {ln + GRID:g}\s+circuit2: {ln:g}\s",
+                                                  lv["details"][0]), lv
+    assert _drc_clean(r), r
+    h = _get(runs, "medium", "healthy")
+    assert _passes(h["lvs"]) and _drc_clean(h), h
+
+
+# ---- lvs: port order --------------------------------------------------------------------------------------
+
+def test_port_lists_read_in_order():
+    """subckt_ports reads both netlist forms (Magic's one line with + continuations, Hdl21's names on + lines);
+    port_order_problem names the first port out of place, or the names one side lacks."""
+    lay = ".subckt top a b\n+ c d\nX0 a b top_dev\n.ends\n.subckt top_dev x y\n.ends\n"
+    sch = ".SUBCKT top\n+ a c b d \n* No parameters\n.ENDS\n"
+    assert subckt_ports(lay, "top") == ["a", "b", "c", "d"] and subckt_ports(sch, "top") == ["a", "c", "b", "d"]
+    assert subckt_ports(lay, "top_d") is None
+    assert port_order_problem(["a", "b"], ["a", "b"]) == ""
+    assert port_order_problem(["a", "b", "c", "d"], ["a", "c", "b", "d"]).startswith("port 2 is b in the layout")
+    assert "only in the schematic ['e']" in port_order_problem(["a", "b"], ["a", "b", "e"])
+
+
+@pytest.mark.gate("lvs: port order", "inside")
+def test_port_order_healthy_tile_passes(runs):
+    r = _get(runs, "tile")["healthy"]
+    assert _passes(r) and r["ports_layout"] == r["ports_schematic"], r
+    assert r["ports_layout"][:4] == ["outp", "outn", "vdd", "vss"], r
+
+
+@pytest.mark.fault("lvs_port_swap")
+@pytest.mark.gate("lvs: port order", "past")
+def test_port_swap_patch_fails_on_port_order(runs):
+    """tests/faults/lvs_port_swap.patch (outp and outn swapped in a copy of the schematic's .subckt dtb_dco line):
+    netgen matches the pins by name (no property error, no pin mismatch), the LVS verdict fails on the port order
+    alone; the healthy schematic passes against the same extraction."""
+    t = _get(runs, "tile")
+    r = t["swapped"]
+    assert subckt_ports(t["swapped_sch"], TILE)[:2] == ["outn", "outp"], t["swapped_sch"][:300]
+    assert not r["match"] and r["port_order_differs"] and r["property_errors"] == 0 and not r["pin_mismatch"], r
+    assert r["reason"] == ("port order differs: port 1 is outp in the layout, outn in the schematic "
+                           f"(2 of {len(r['ports_layout'])} ports out of place)"), r
+    assert _passes(t["healthy"]), t["healthy"]
+
+
+@pytest.mark.gate("lvs: port order", "inside")
+def test_pair_as_drawn_passes(runs):
+    r = _get(runs, "pair", "healthy")["lvs"]
+    assert _passes(r) and r["ports_layout"] == ["outp", "outn", "tail", "vss"], r
+
+
+@pytest.mark.gate("lvs: port order", "past")
+def test_pair_port_indices_swapped_fails(runs):
+    """A copy of the pair's layout with the port indices of outp and outn swapped (swap_port_indices): the
+    extracted port order differs from the schematic's and LVS fails on that alone."""
+    p = _get(runs, "pair", "swap")
+    r = p["lvs"]
+    assert p["info"] == (1, 2), p
+    assert not r["match"] and r["port_order_differs"] and r["property_errors"] == 0 and not r["pin_mismatch"], r
+    assert r["reason"].startswith("port order differs: port 1 is outn in the layout, outp in the schematic"), r
 
 
 # ---- lvs: metal-resistor tolerance ------------------------------------------------------------------------
@@ -248,7 +607,7 @@ def test_marker_1p5_percent_off_fails(runs, rm_len):
 @pytest.mark.parametrize("rm_len", RM_INSIDE)
 def test_marker_0p5_percent_off_passes(runs, rm_len):
     r = _get(runs, "spiral", rm_len)
-    assert r["match"] and r["property_errors"] == 0 and not r["pin_mismatch"], r
+    assert _passes(r), r
 
 
 # ---- drc: spacing -----------------------------------------------------------------------------------------

@@ -38,8 +38,10 @@ result anywhere: work is bounded by simulated time and step, runs and iterations
 refused unless each gate has a collected case one resolution past its limit that must fail and one inside that must
 pass, on each side: every spec row's limit through the check's `judge()` (values in `tests/cases/limit_edges.yaml`,
 written apart from the spec, so a mistyped limit or a swapped min/max fails: `tests/test_limits.py`); LVS (a MOSFET
-width one 5 nm grid step off fails - our netgen setup holds W/L to 1e-5, the kit allows 1 %; the spiral's rm5 marker
-1.5 % long fails and 0.5 % passes against the 1 % metal-resistor tolerance); DRC (a met1 spacing one grid step
+width one 5 nm grid step off fails, as does a length one step longer - our netgen setup holds W/L to 1e-5, the kit
+allows 1 %; two ports of `dtb_dco` swapped in the schematic's `.subckt` line fail on the port order; the spiral's rm5
+marker 1.5 % long fails and 0.5 % passes against the 1 % metal-resistor tolerance; each damage is made on a copy of
+the generated layout or netlist by test code or a patch of `tests/faults/`); DRC (a met1 spacing one grid step
 below met1.2 fails on Magic and on the kit's KLayout deck, exactly at the rule passes on both); density (each layer
 one 5 nm strip under its minimum / over its maximum fails); the Verilog-A agreement (500 ppm, 3 %), the LEF
 geometry (1.5 nm), the Monte Carlo tracking (1 MHz) and anchor (0.5 MHz) tolerances, the start-up and sweep
@@ -217,10 +219,11 @@ array position, which LVS cannot see), the tail DAC as a common-centroid 6×10 a
 pattern is printed), the cross-coupled pair (checkerboard, guard rings), the own spiral, and the whole tile
 (0.178 mm²). DRC: Magic `drc(full)` and the kit's KLayout `sky130A_mr.drc` (feol, beol, offgrid); LVS: Magic
 extraction + netgen with a setup of our own that sources the kit's and tightens the metal-resistor tolerance to 1 %;
-property errors count as failures. The tile is filled by the project's own generator and passes the kit's
-density rules (both definitions) with no rule waived; details, numbers and the coil keep-out in
-`docs/tile_signoff.md`. Tile faults (mis-sized pair device, outp-outn short, open tail net, spacing cut) are
-planted on a copy and each is caught (`--fault tile_*`).
+property errors count as failures, and so does an extracted `.subckt` port list that is not in the schematic's order
+(netgen matches top-level pins by name; the xschem symbol and the Verilog-A model take the ports in the schematic's
+order). The tile is filled by the project's own generator and passes the kit's density rules (both definitions)
+with no rule waived; details, numbers and the coil keep-out in `docs/tile_signoff.md`. Tile faults (mis-sized pair
+device, outp-outn short, open tail net, spacing cut) are planted on a copy and each is caught (`--fault tile_*`).
 
 **The spiral for LVS.** No kit device extracts a custom spiral. Every half-turn of the spiral carries a 2 µm piece of
 the kit's `rm5` metal-resistor marker, so it extracts as a chain of `sky130_fd_pr__res_generic_m5`, which the LVS
