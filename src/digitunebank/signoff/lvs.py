@@ -2,9 +2,10 @@
 
 Netgen says "Circuits match uniquely." even when device properties differ or pins were altered
 to match; here any property error or pin mismatch is a failure. Netgen matches the top cell's pins by name, so
-two ports swapped in one netlist's .subckt line still match; the xschem symbol and the Verilog-A model take the
-ports in the schematic's order, so the verdict also holds the extracted `.subckt <cell>` port list (Magic writes
-it in the order of the port labels' indices) against the schematic's, in order: any difference fails."""
+two ports swapped in one netlist's .subckt line still match; the xschem symbol, the Verilog-A model and the LEF
+(Magic writes its pins in port-index order) take the ports in the schematic's order, so the verdict also holds
+the extracted `.subckt <cell>` port list (Magic writes it in the order of the port labels' indices) against the
+schematic's, in order: any difference fails."""
 from __future__ import annotations
 
 import re

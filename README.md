@@ -220,8 +220,8 @@ pattern is printed), the cross-coupled pair (checkerboard, guard rings), the own
 (0.178 mm²). DRC: Magic `drc(full)` and the kit's KLayout `sky130A_mr.drc` (feol, beol, offgrid); LVS: Magic
 extraction + netgen with a setup of our own that sources the kit's and tightens the metal-resistor tolerance to 1 %;
 property errors count as failures, and so does an extracted `.subckt` port list that is not in the schematic's order
-(netgen matches top-level pins by name; the xschem symbol and the Verilog-A model take the ports in the schematic's
-order). The tile is filled by the project's own generator and passes the kit's density rules (both definitions)
+(netgen matches top-level pins by name; the xschem symbol, the Verilog-A model and the LEF, whose pins Magic writes
+in port-index order, take the ports in the schematic's order). The tile is filled by the project's own generator and passes the kit's density rules (both definitions)
 with no rule waived; details, numbers and the coil keep-out in `docs/tile_signoff.md`. Tile faults (mis-sized pair
 device, outp-outn short, open tail net, spacing cut) are planted on a copy and each is caught (`--fault tile_*`).
 
