@@ -232,8 +232,12 @@ extraction + netgen with a setup of our own that sources the kit's and tightens 
 property errors count as failures, and so does an extracted `.subckt` port list that is not in the schematic's order
 (netgen matches top-level pins by name; the xschem symbol, the Verilog-A model and the LEF, whose pins Magic writes
 in port-index order, take the ports in the schematic's order). The tile is filled by the project's own generator and passes the kit's density rules (both definitions)
-with no rule waived; details, numbers and the coil keep-out in `docs/tile_signoff.md`. Tile faults (mis-sized pair
-device, outp-outn short, open tail net, spacing cut) are planted on a copy and each is caught (`--fault tile_*`).
+with no rule waived; details, numbers and the coil keep-out in `docs/tile_signoff.md`. Layout faults (on the medium
+cell, the tail DAC and the tile: a device mis-sized, a net shorted, a net opened, a spacing cut; the spiral's turn
+short) are patches of the layout generators in `tests/faults/`, each laid out and signed off on a patched copy and
+caught by the check it names (`tests/layoutfaults.py`). LVS also fails three damaged copies alone (DRC clean): a
+switch finger one 5 nm step narrower, an nfet gate one step longer, and outp/outn swapped in the schematic's
+`.subckt dtb_dco` line (`tests/test_gates_layout.py`).
 
 **The spiral for LVS.** No kit device extracts a custom spiral. Every half-turn of the spiral carries a 2 µm piece of
 the kit's `rm5` metal-resistor marker, so it extracts as a chain of `sky130_fd_pr__res_generic_m5`, which the LVS
