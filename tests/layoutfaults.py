@@ -91,6 +91,15 @@ def run_copies(faults: dict, cell: str, root: Path, workers: int | None = None) 
         return dict(ex.map(one, faults.items()))
 
 
+def with_healthy(cell: str, faults: dict, root: Path) -> dict:
+    """run_copies(faults, cell, root) and, beside them in-process, the healthy sign-off of `cell` (key None)."""
+    with ThreadPoolExecutor(1) as ex:
+        healthy = ex.submit(signoff, cell)
+        out = run_copies(faults, cell, root)
+        out[None] = healthy.result()
+    return out
+
+
 def verdict(results: dict, name: str) -> dict:
     r = results[name]
     if isinstance(r, Exception):

@@ -3,12 +3,10 @@ Healthy: clean on both DRC decks and LVS match with no property errors. Each pla
 (tests/faults/tail_dac_*.patch, applied to a copy of the project whose own code lays the cell out and signs it
 off: tests/layoutfaults.py) is caught by the check it targets, which the healthy cell passes. LVS reference =
 schematic + one all-vss dummy line (netgen keeps drawn dummies)."""
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 
 from digitunebank.layout.tail_dac import mirror_pattern, pattern_counts, pattern_text
-from layoutfaults import lvs_clean, run_copies, signoff, verdict
+from layoutfaults import lvs_clean, verdict, with_healthy
 
 CELL = "tail_dac"
 # patch -> the checks its test reads (connectivity faults: LVS only)
@@ -18,12 +16,7 @@ FAULTS = {"tail_dac_mis_size": ("drc", "lvs"), "tail_dac_short": ("lvs",), "tail
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
-    root = tmp_path_factory.mktemp("tail_dac_faults")
-    with ThreadPoolExecutor(1) as ex:
-        healthy = ex.submit(signoff, CELL)
-        out = run_copies(FAULTS, CELL, root)
-        out[None] = healthy.result()
-    return out
+    return with_healthy(CELL, FAULTS, tmp_path_factory.mktemp("tail_dac_faults"))
 
 
 def test_pattern_common_centroid():

@@ -2,11 +2,9 @@
 applied to a copy of the project whose own code lays the cell out and signs it off: tests/layoutfaults.py) is
 caught by the check it targets, which the healthy cell passes. The healthy sign-off (in-process) and the four
 patched copies run in parallel once per module."""
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 
-from layoutfaults import lvs_clean, run_copies, signoff, verdict
+from layoutfaults import lvs_clean, verdict, with_healthy
 
 CELL = "medium"
 # patch -> the checks its test reads (connectivity faults: LVS only)
@@ -16,12 +14,7 @@ FAULTS = {"medium_mis_size": ("drc", "lvs"), "medium_short": ("lvs",), "medium_o
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
-    root = tmp_path_factory.mktemp("medium_faults")
-    with ThreadPoolExecutor(1) as ex:
-        healthy = ex.submit(signoff, CELL)
-        out = run_copies(FAULTS, CELL, root)
-        out[None] = healthy.result()
-    return out
+    return with_healthy(CELL, FAULTS, tmp_path_factory.mktemp("medium_faults"))
 
 
 def test_healthy_clean(results):

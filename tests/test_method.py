@@ -56,7 +56,7 @@ def runs(v, tmp_path_factory):
     with ThreadPoolExecutor(4) as ex:
         # both from the operating point: this holds the levers (solver, step, correction, window), not the start
         # (the settled start is held to a long run in tests/test_settle.py)
-        fut = {(c, m.name): ex.submit(run_codes, v, c, codes, out / c, None, True, True, method=m, tag=m.name,
+        fut = {(c, m.name): ex.submit(run_codes, v, c, codes, out / c, error_model=True, mixing=True, method=m, tag=m.name,
                                       settled=False)
                for c in CORNERS for m in (REFERENCE, SIGNOFF)}
         got = {k: {r["coarse"]: r for r in f.result()} for k, f in fut.items()}
@@ -182,7 +182,7 @@ def startups(v, tmp_path_factory):
     """run_startup at ss_125_1v62 at 2 ps and at its step (4 ps): {step: result}."""
     out = tmp_path_factory.mktemp("startup_step")
     with ThreadPoolExecutor(2) as ex:
-        fut = {h: ex.submit(run_startup, v, "ss_125_1v62", out / f"{h * 1e12:g}ps", None, False, print, h)
+        fut = {h: ex.submit(run_startup, v, "ss_125_1v62", out / f"{h * 1e12:g}ps", save_plot=False, log=print, step=h)
                for h in (2e-12, STEP)}
         got = {h: f.result() for h, f in fut.items()}
     a, b = got[2e-12], got[STEP]

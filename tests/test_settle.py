@@ -260,7 +260,7 @@ def dnl_both(v, nets):
     nc = v["tuning_dac"]["coarse_units"]
     codes = [(k, 0, TAIL_MAX) for k in range(max(0, nc // 2 - 2), min(nc, nc // 2 + 3) + 1)]
     with ThreadPoolExecutor(2) as ex:
-        fs = {st: ex.submit(run_codes, v, "tt_27_1v80", codes, nets["dir"] / f"dnl_{st}", None, True, True,
+        fs = {st: ex.submit(run_codes, v, "tt_27_1v80", codes, nets["dir"] / f"dnl_{st}", error_model=True, mixing=True,
                             log=lambda *a: None, settled=st) for st in (True, False)}
         rows = {st: f.result() for st, f in fs.items()}
     return {st: step_dnl([r["f_1hz"] for r in rows[st]]) for st in rows}

@@ -7,12 +7,10 @@ applied to a copy of the project whose own code generates the whole tile and sig
   tile_short     met5 bridge outp-outn at the tile edge                     -> LVS mismatch
   tile_open      the tail run (pair sources to tail DAC out) cut             -> LVS mismatch
   tile_spacing   met3 square 0.2 µm from the vss rail                         -> met3.2 on both DRC decks"""
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 
 from digitunebank.variant import load_variant
-from layoutfaults import lvs_clean, run_copies, signoff, verdict
+from layoutfaults import lvs_clean, verdict, with_healthy
 
 # patch -> the checks its test reads (connectivity faults: LVS only)
 FAULTS = {"tile_mis_size": ("drc", "lvs"), "tile_short": ("lvs",), "tile_open": ("lvs",),
@@ -21,12 +19,7 @@ FAULTS = {"tile_mis_size": ("drc", "lvs"), "tile_short": ("lvs",), "tile_open": 
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
-    root = tmp_path_factory.mktemp("tile_faults")
-    with ThreadPoolExecutor(1) as ex:
-        healthy = ex.submit(signoff, "tile")
-        out = run_copies(FAULTS, "tile", root)
-        out[None] = healthy.result()
-    return out
+    return with_healthy("tile", FAULTS, tmp_path_factory.mktemp("tile_faults"))
 
 
 def _drc_clean(d):

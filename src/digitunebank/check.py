@@ -216,13 +216,13 @@ def measure(v: dict, short=False, log=print, post=False, rows=None) -> dict:
         band = {c: ex.submit(run_codes, v, c, [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)], out / "band",
                              log=log) for c in band_corners}
         dnl = {(c, mix): ex.submit(run_codes, v, c, [(k, 0, TAIL_MAX) for k in coarse_codes],
-                                   out / f"dnl_{'mix' if mix else 'nomix'}", True, mix, log=log,
+                                   out / f"dnl_{'mix' if mix else 'nomix'}", error_model=True, mixing=mix, log=log,
                                    settled=DNL_SETTLED)
                for mix, cs in ((True, plan["dnl"]), (False, plan["dnl_nomix"])) for c in cs}
         tail = {c: ex.submit(run_tail_dac, v, c, out / "tail")
                 for c in plan["tail"]}
         ana = ex.submit(analyze, v, lambda *a: None) if plan["startup"] else None
-        starts = {c: ex.submit(run_startup, v, c, out / "startup", None, log) for c in plan["startup_tran"]}
+        starts = {c: ex.submit(run_startup, v, c, out / "startup", save_plot=None, log=log) for c in plan["startup_tran"]}
         for c, f in band.items():
             band_rows(meas, raw, c, *f.result())
         for (c, mix), f in dnl.items():

@@ -95,13 +95,13 @@ def measure_post(v: dict, short=False, log=print) -> dict:
                                  log=log, f_guess=F_GUESS) for c in plan["band"]}
             # with mixing (the tile) at every corner of the row; without (the extracted no-mixing DAC) at tt
             dnl = {(c, mix): ex.submit(run_codes, v, c, [(k, 0, TAIL_MAX) for k in coarse],
-                                       out / f"dnl_{'mix' if mix else 'nomix'}", None, False, mix, log=log,
+                                       out / f"dnl_{'mix' if mix else 'nomix'}", error_model=False, mixing=mix, log=log,
                                        f_guess=F_GUESS, settled=DNL_SETTLED)
                    for mix, cs in ((True, plan["dnl"]), (False, plan["dnl_nomix"])) for c in cs}
             tail = {c: ex.submit(run_tail_dac, v, c, out / "tail") for c in plan["tail"]}
             margin = {c: ex.submit(run_tank_loss, v, c, out / "margin", ana["startup"][c]["gm"])
                       for c in plan["startup"]}
-            starts = {c: ex.submit(run_startup, v, c, out / "startup", None, None, log) for c in plan["startup_tran"]}
+            starts = {c: ex.submit(run_startup, v, c, out / "startup", save_plot=None, log=log) for c in plan["startup_tran"]}
             for c, f in band.items():
                 band_rows(meas, raw, c, *f.result())
             for (c, mix), f in dnl.items():
