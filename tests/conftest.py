@@ -114,7 +114,8 @@ def pytest_terminal_summary(terminalreporter):
         verdict = ("CAUGHT" if outs and all(o == "passed" for o in outs) else
                    "MISSED" if any(o == "failed" for o in outs) else "NOT RUN")
         fault, check = _fault_fields(name)
-        tr.write_line(f"  {name:24s} {fault[:44]:44s} {check[:40]:40s} {verdict}")
+        tr.write_line(f"  {name:22s} {verdict:8s} {fault}")
+        tr.write_line(f"  {'':22s} {'':8s} caught by: {check}")
     tr.write_line("gates: a case just past each limit (must fail the gate) and one just inside (must pass)")
     for node, (name, side) in sorted(_state["gate_items"].items(), key=lambda kv: kv[1]):
         o = _state["outcome"].get(node)

@@ -88,6 +88,12 @@ cases PASSES in the closing table, 15/15 planted faults CAUGHT; on the other 6 c
 
 **Of `938d122`** (every tool run on the queue, tool priority; fresh clone, empty HOME, CI=true, 2026-12-17 06:33-07:12, 8 cores, otherwise quiet): **527 passed, 0 failed, 0 skipped, 0 xfailed in 2222 s**, 135 just-past cases CAUGHT and 186 just-inside cases PASSES, 15/15 planted faults CAUGHT. This session's machine is slower per deck than the one of the runs above: the pre-layout sign-off deck at tt, coarse 4 (`benches/freq.freq_deck`, one thread, run by hand with `ngspice -b` under `/usr/bin/time`) took 38.2 s CPU here against 15.9 s in the `make bench` below, about the ratio of the two whole runs (2222 s against 714-819 s).
 
+**Of `f2a870f`** (planted faults as patches on copies, LVS port order and damaged copies; `.ci/run` in a fresh clone,
+HOME an empty folder, CI=true, 2026-12-17 16:31-17:00, 8 cores, otherwise quiet): **618 passed, 0 failed, 0 skipped,
+0 xfailed in 1691 s**; 142 just-past cases CAUGHT and 194 just-inside cases PASSES; all 19 patches in `tests/faults/`
+CAUGHT (3 circuit faults, 13 layout faults, 3 LVS damaged copies); the circuit-fault copies took 108 s of the run
+(`tests/test_faults.py`, four copies side by side), the tile-fault copies 79 s.
+
 **`make` in a fresh clone of `49b605a`, 2026-12-17 01:54-02:21 (8 cores; shared with a whole `make test` run for
 its first ~12 min):** job wall time **1586 s**, 11 passed, 0 failed. analyze 8 s, netlist 1 s; pre-layout branch mc
 (40 runs) 804 s → check 478 s (32/32 PASS); layout branch layout 175 s → drc 544 s → lvs 43 s → pex 23 s → check
