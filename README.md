@@ -233,7 +233,7 @@ Layout generators (`src/digitunebank/layout/`, one per cell, Magic Tcl written b
 same placement table as the schematic (mixing on and off; `check_placement` reads back which bit line drives which
 array position, which LVS cannot see), the tail DAC as a common-centroid 6×10 array with dummies all round (its
 pattern is printed), the cross-coupled pair (checkerboard, guard rings), the own spiral, and the whole tile
-(0.178 mm²). DRC: Magic `drc(full)` and the kit's KLayout `sky130A_mr.drc` (feol, beol, offgrid); LVS: Magic
+(0.1955 mm², 392.6 × 498.05 µm). DRC: Magic `drc(full)` and the kit's KLayout `sky130A_mr.drc` (feol, beol, offgrid); LVS: Magic
 extraction + netgen with a setup of our own that sources the kit's and tightens the metal-resistor tolerance to 1 %;
 property errors count as failures, and so does an extracted `.subckt` port list that is not in the schematic's order
 (netgen matches top-level pins by name; the xschem symbol, the Verilog-A model and the LEF, whose pins Magic writes
