@@ -12,7 +12,7 @@ current carries most of the kick's energy: the first full half cycle peaks near 
 
 maxstep = STEP (4 ps, trap), KLU, only v(outp), v(outn) and i(vdd) saved (benches/method.SIGNOFF's solver and
 `.save`; the envelope needs no frequency correction); runs T_STOP (40 ns). The step was 2 ps: at 4 ps t90 stays
-within STEP_T90_TOL (1 %) of the 2 ps figure (measured by hand: +0.06 % ss_125 and +0.03 % ss_m40 pre-layout,
+within STEP_T90_TOL (1 %) of the 2 ps figure (this bench at both steps: +0.06 % ss_125 and +0.03 % ss_m40 pre-layout,
 +0.03 % on the extracted tile at ss_125; final amplitude within 0.004 %; half the time points: tile 99.8 -> 56.5 s
 CPU; held by tests/test_method.py at ss_125). KLU and the `.save` leave the 2 ps result unchanged to the last digit
 (t90 3.1971 ns at ss_125). Envelope: the peak |v(outp)-v(outn)| of every half cycle (between zero crossings).

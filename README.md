@@ -86,7 +86,7 @@ side by side on separate cores): on 2 cores (`taskset -c 0,1`, cores from the af
 cases PASSES in the closing table, 15/15 planted faults CAUGHT; on the other 6 cores (`taskset -c 2-7`, shared with a
 `make`) 523 passed in 1545 s.
 
-**Of `938d122`** (every tool run on the queue, tool priority; fresh clone, empty HOME, CI=true, 2026-12-17 06:33-07:12, 8 cores, otherwise quiet): **527 passed, 0 failed, 0 skipped, 0 xfailed in 2222 s**, 135 just-past cases CAUGHT and 186 just-inside cases PASSES, 15/15 planted faults CAUGHT. This session's machine is slower per deck than the one of the runs above: the pre-layout sign-off deck at tt, coarse 4 (`benches/freq.freq_deck`, one thread, run by hand with `ngspice -b` under `/usr/bin/time`) took 38.2 s CPU here against 15.9 s in the `make bench` below, about the ratio of the two whole runs (2222 s against 714-819 s).
+**Of `938d122`** (every tool run on the queue, tool priority; fresh clone, empty HOME, CI=true, 2026-12-17 06:33-07:12, 8 cores, otherwise quiet): **527 passed, 0 failed, 0 skipped, 0 xfailed in 2222 s**, 135 just-past cases CAUGHT and 186 just-inside cases PASSES, 15/15 planted faults CAUGHT. The machine of that run is slower per deck than the one of the runs above: the pre-layout sign-off deck at tt, coarse 4 (`benches/freq.freq_deck`, one thread, run alone with `ngspice -b` under `/usr/bin/time`) took 38.2 s CPU here against 15.9 s in the `make bench` below, about the ratio of the two whole runs (2222 s against 714-819 s).
 
 **Of `f2a870f`** (planted faults as patches on copies, LVS port order and damaged copies; `.ci/run` in a fresh clone,
 HOME an empty folder, CI=true, 2026-12-17 16:31-17:00, 8 cores, otherwise quiet): **618 passed, 0 failed, 0 skipped,

@@ -341,7 +341,7 @@ Why it is not adopted:
   resistors whose value is an expression of the voltage across them (`abs()`, `exp()` voltage coefficients) plus
   two capacitors, and the bank as drawn has 216 such devices (36 cells, 2 nodes, 3 segments). The pre-layout
   frequency deck of `digitunebank check` (tt, coarse 0, sign-off method, the deck
-  `benches/freq.freq_deck` writes), run by hand with `ngspice -b` under `/usr/bin/time`, three decks at once on a
+  `benches/freq.freq_deck` writes), run alone with `ngspice -b` under `/usr/bin/time`, three decks at once on a
   loaded machine: 41.9 s user CPU without the resistors, 355.9 s with the three segments per node as drawn:
   8.5x. Every deck of every stage (check, Monte Carlo, views, post-layout) would pay it: the Monte
   Carlo stage of `signoff` had not finished after 90 min (8 cores, shared with this study's own runs), against
