@@ -114,3 +114,18 @@ def test_figure_decks_are_the_last_frequency_runs():
              f"freq_{c}_c8_m4_t31.sp", f"freq_{c}_c4_m0_t31_run0.sp", f"freq_{c}_c4_m0_t0_op.sp"}
     assert {n for n in names if figure_deck(n, names)} == {f"freq_{c}_c0_m0_t31_run1.sp", f"freq_{c}_c8_m4_t31.sp",
                                                             f"freq_{c}_c4_m0_t31_run0.sp", f"freq_{c}_c4_m0_t0_op.sp"}
+
+
+def test_rows_choice_refuses_unknown_or_empty_rows(v, capsys):
+    """`check --rows`: a row the spec does not have, or none at all, is refused before any bench runs (exit 2);
+    a known subset comes back in the spec's order."""
+    from digitunebank.check import select_rows
+    assert select_rows(["tail_dac_dnl", "coarse_step_dnl"]) == ["coarse_step_dnl", "tail_dac_dnl"]
+    assert select_rows(None) == list(load_spec()["rows"])
+    for bad in (["no_such_row"], ["tail_dac_dnl", "tail_dnl"], []):
+        with pytest.raises(ValueError):
+            select_rows(bad)
+        assert run_check(v, short=True, rows=bad) == 2
+        assert "unknown spec row" in capsys.readouterr().out
+    assert run_check(v, short=True, post=True, rows=["tail_dac_dnl"]) == 2
+    assert "pre-layout" in capsys.readouterr().out
