@@ -1,5 +1,6 @@
 # The one specification table of the DCO. Read by every check (digitunebank check / analyze).
-# Each row: the brief's figure (never dropped, always printed beside the limit), the milestone-1 limit,
+# Each row: the figure as the specification first stated it (`stated`: never dropped, always printed beside the
+# limit), the milestone-1 limit,
 # whether milestone 1 confirmed or revised it and why (revised at most once, at milestone 1, from hand
 # analysis; docs/milestone1.md has the numbers), the corners it is held at, and how it is measured.
 corners:
@@ -11,18 +12,18 @@ corners:
 
 rows:
   centre_frequency:
-    brief: "centre 2.4 GHz"
+    stated: "centre 2.4 GHz"
     unit: GHz
     limit: {min: 2.328, max: 2.472}
     status: revised
     reason: >-
-      The brief gives a target, not a tolerance. Held as (fmax+fmin)/2 within ±3 % of 2.4 GHz at tt: the MIM
+      The stated figure is a target, not a tolerance. Held as (fmax+fmin)/2 within ±3 % of 2.4 GHz at tt: the MIM
       (±~5 % capacitance spread in the kit's corners, hand analysis) and the spiral's model set the centre, and ±3 %
       at tt leaves the coverage row below to hold the band over corners.
     corners: [tt_27_1v80]
     measure: "(f(code min C) + f(code max C)) / 2 from the .tran frequency bench (freq_per_code)"
   band_covers_centre:
-    brief: "centre 2.4 GHz (added row: the band must reach 2.4 GHz at every corner)"
+    stated: "centre 2.4 GHz (added row: the band must reach 2.4 GHz at every corner)"
     unit: GHz
     limit: {contains: 2.4}
     status: added
@@ -30,7 +31,7 @@ rows:
     corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98]
     measure: "fmin <= 2.4 GHz <= fmax from the .tran frequency bench"
   tuning_range:
-    brief: "tuning range >= 15 %"
+    stated: "tuning range >= 15 %"
     unit: "%"
     limit: {min: 15.0}
     status: confirmed
@@ -38,7 +39,7 @@ rows:
     corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98]
     measure: "200 * (fmax - fmin) / (fmax + fmin), coarse and medium banks all off vs all on, .tran bench"
   coarse_step_dnl:
-    brief: "coarse step DNL <= ±0.25 LSB with bit mixing"
+    stated: "coarse step DNL <= ±0.25 LSB with bit mixing"
     unit: LSB
     limit: {max_abs: 0.15}
     status: revised
@@ -54,7 +55,7 @@ rows:
       d(k) = y(k+1) - y(k) for coarse codes k = 0..N-1; DNL(k) = d(k)/mean(d) - 1. Bit mixing on.
       f(k) by .tran (or the anchored small-signal method, its .tran agreement printed).
   coarse_monotonic:
-    brief: "(added) coarse-code monotonicity"
+    stated: "(added) coarse-code monotonicity"
     unit: ""
     limit: {equals: true}
     status: added
@@ -62,7 +63,7 @@ rows:
     corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98]
     measure: "f(k+1) < f(k) for every coarse code k (more capacitance, lower frequency)"
   core_current:
-    brief: "core current <= 4 mA"
+    stated: "core current <= 4 mA"
     unit: mA
     limit: {max: 4.0}
     status: confirmed
@@ -70,7 +71,7 @@ rows:
     corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98]
     measure: "average supply current of the core (tail DAC output) at tail code 31, oscillating, .tran bench"
   startup_margin:
-    brief: "start-up margin >= 2.5"
+    stated: "start-up margin >= 2.5"
     unit: ""
     limit: {min: 2.5}
     status: confirmed
@@ -83,7 +84,7 @@ rows:
       differential parallel resistance at the worst code (all cells ON: lowest f, lowest Q) from the spiral model
       and the banks' Q: margin = gm * Rp / 2.
   tail_dac_dnl:
-    brief: "tail DAC DNL <= 0.5 LSB"
+    stated: "tail DAC DNL <= 0.5 LSB"
     unit: LSB
     limit: {max_abs: 0.5}
     status: confirmed
@@ -91,7 +92,7 @@ rows:
     corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98]
     measure: "DC sweep of 32 codes into a load held at the core's tail voltage; DNL(k) = step(k)/mean step - 1"
   tail_dac_inl:
-    brief: "(added) tail DAC INL"
+    stated: "(added) tail DAC INL"
     unit: LSB
     limit: {max_abs: 1.0}
     status: added
@@ -99,7 +100,7 @@ rows:
     corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98]
     measure: "same sweep; INL(k) = (I(k) - I(0) - k*(I(31)-I(0))/31) / LSB"
   tile_area:
-    brief: "tile area <= 0.5 mm2"
+    stated: "tile area <= 0.5 mm2"
     unit: mm2
     limit: {max: 0.5}
     status: confirmed

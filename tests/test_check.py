@@ -35,7 +35,7 @@ def test_check_short_passes(short, closing):
     for row in ("centre_frequency", "tuning_range", "coarse_step_dnl", "core_current", "startup_margin",
                 "tail_dac_dnl", "tail_dac_inl", "coarse_monotonic", "band_covers_centre"):
         assert f"\n{row}" in out
-    assert "tile area <= 0.5 mm2" in out and "tile_area" in out   # the brief's figure beside the limit
+    assert "tile area <= 0.5 mm2" in out and "tile_area" in out   # the stated figure beside the limit
     assert " FAIL " not in out
 
 

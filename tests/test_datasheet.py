@@ -119,7 +119,7 @@ def inputs(tmp_path):
             mc["summary"][f"{row}/{fl}/{c}"] = {
                 "n": 6, "mean": worst / 2, "sigma": sig, "worst": worst, "yield": 5 / 6 if worst > 1 else 1.0,
                 "n_pass": 5 if worst > 1 else 6, "label": lab, "limit": lim, "unit": ROWS[row]["unit"],
-                "brief": ROWS[row]["brief"]}
+                "stated": ROWS[row]["stated"]}
     ag = {"rows": [{}] * 12, "worst_rel": 2.87654e-4, "tol_rel": 5e-4, "ok": True}
     files = {}
     for k, d in (("analysis", ana), ("pre", pre), ("post", post), ("mc", mc), ("agreement", ag)):
@@ -170,7 +170,7 @@ def test_datasheet_from_synthetic_results(inputs, tmp_path):
     spec_tab = _section(md, "Specification at every corner")
     lines = {tuple(c.strip() for c in ln.strip("|").split("|")[:2]): ln for ln in spec_tab.splitlines()
              if ln.startswith("| ") and not ln.startswith("| row")}
-    # planted figures, PASS/FAIL per column with the limit and the brief
+    # planted figures, PASS/FAIL per column with the limit and the stated figure
     cf = lines[("centre_frequency", "tt_27_1v80")]
     assert "2.412 **PASS**" in cf and "2.014 **FAIL**" in cf and "2.328..2.472 GHz" in cf and "centre 2.4 GHz" in cf
     assert "13.58 **FAIL**" in lines[("tuning_range", "tt_27_1v80")]

@@ -63,7 +63,7 @@ def test_field_solver(coil, f, quantity):
              if (p.coil, p.f, p.quantity) == (coil, f, quantity))
     m = spiral_model(from_variant(FS["coils"][coil]["geom"]))
     L_nh, R_ohm = _points(coil)[f]
-    # the point compares what the brief says: series L (H -> nH) and R_at(f), against this fixture row
+    # the point compares the figures the fixture gives: series L (H -> nH) and R_at(f), against this fixture row
     assert (p.model, p.ref) == ((m.L * 1e9, L_nh) if quantity == "L" else (float(m.R_at(f)), R_ohm))
     unmet.hold(p.id, p.ok, p.detail)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from digitunebank.spec import BRIEF_ROWS, load_spec, validate_spec
+from digitunebank.spec import STATED_ROWS, load_spec, validate_spec
 from digitunebank.variant import VariantError, build_root, validate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,10 +55,10 @@ def test_bad_variant_writes_nothing(tmp_path, v):
 
 def test_spec_schema():
     spec = load_spec()
-    for row in BRIEF_ROWS:
+    for row in STATED_ROWS:
         assert row in spec["rows"]
     for name, row in spec["rows"].items():
-        assert row["brief"] and row["reason"] and row["measure"]
+        assert row["stated"] and row["reason"] and row["measure"]
         if row["status"] == "revised":
             assert len(row["reason"]) > 80, f"{name}: a revision needs its written reason"
     s = copy.deepcopy(spec)

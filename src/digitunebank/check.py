@@ -294,7 +294,7 @@ def run_check(v: dict, short=False, log=print, post=False, rows=None) -> int:
     n_pass = n_fail = 0
     print(f"\n== check {v['name']}{' (short form)' if short else ''}"
           f"{'' if rows is None else ' rows ' + ', '.join(chosen)}")
-    print(f"{'row':20s} {'corner':12s} {'measured':>22s} {'limit':>14s}  {'margin':>9s}  result  brief")
+    print(f"{'row':20s} {'corner':12s} {'measured':>22s} {'limit':>14s}  {'margin':>9s}  result  stated")
     for name, row in spec["rows"].items():
         if name not in chosen:
             continue
@@ -310,6 +310,6 @@ def run_check(v: dict, short=False, log=print, post=False, rows=None) -> int:
                                               str(x) if isinstance(x, bool) else f"{x:.4g}")
             ms = "" if margin is None else f"{margin:+.3g}"
             print(f"{name:20s} {c:12s} {xs + ' ' + row['unit']:>22s} {fmt_limit(row['limit'], row['unit']):>14s}"
-                  f"  {ms:>9s}  {'PASS' if ok else 'FAIL'}    {row['brief']}")
+                  f"  {ms:>9s}  {'PASS' if ok else 'FAIL'}    {row['stated']}")
     print(f"{n_pass} passed, {n_fail} failed")
     return 0 if n_fail == 0 else 1

@@ -303,7 +303,7 @@ def summarize(res: dict, spec: dict) -> dict:
                 continue
             st = _stats(vals, spec[row]["limit"])
             st.update(row=row, flavour=fl, label=label, limit=spec[row]["limit"], unit=spec[row]["unit"],
-                      brief=spec[row]["brief"])
+                      stated=spec[row]["stated"])
             if row == "coarse_step_dnl":
                 rr = res["dnl"][c][fl]
                 st["monotonic_yield"] = float(np.mean([r["monotonic"] for r in rr]))
@@ -322,11 +322,11 @@ def table(res: dict, spec: dict | None = None) -> str:
     from .analysis.run import fmt_limit
     lines = [f"\n== Monte Carlo (mismatch, kit *_mm) {res['variant']}: {res['runs']} runs, seed {res['seed']}",
              f"{'figure':22s} {'corner':12s} {'mean':>9s} {'sigma':>9s} {'worst':>9s} {'yield':>7s} "
-             f"{'limit':>12s}  brief"]
+             f"{'limit':>12s}  stated"]
     for key, st in res["summary"].items():
         c = key.split("/")[-1]
         lines.append(f"{st['label']:22s} {c:12s} {st['mean']:9.5f} {st['sigma']:9.5f} {st['worst']:9.5f} "
-                     f"{100 * st['yield']:6.1f}% {fmt_limit(st['limit'], st['unit']):>12s}  {st['brief']}")
+                     f"{100 * st['yield']:6.1f}% {fmt_limit(st['limit'], st['unit']):>12s}  {st['stated']}")
     lines.append("(statistics of max |value| over the codes of each run; worst: largest over runs; yield: runs inside "
                  "the limit)")
     for key, st in res["summary"].items():

@@ -168,7 +168,7 @@ def run_check_post(v: dict, short=False, log=print) -> int:
     print(f"\n== post-layout check {v['name']}{' (short form)' if short else ''} "
           f"(pre from {'check/measured.json' if pre_file.exists() else 'nothing: run `check` first'})")
     print(f"{'row':20s} {'corner':12s} {'pre-layout':>14s} {'post-layout':>14s} {'limit':>14s} {'margin':>9s}  "
-          f"result  brief")
+          f"result  stated")
     plan = corner_plan(short)
     for name, row in spec["rows"].items():
         for c in row["corners"]:
@@ -182,6 +182,6 @@ def run_check_post(v: dict, short=False, log=print) -> int:
             ps = "-" if p == "-" else _fmt(p)
             ms = "" if margin is None else f"{margin:+.3g}"
             print(f"{name:20s} {c:12s} {ps:>14s} {_fmt(x) + ' ' + row['unit']:>14s} "
-                  f"{fmt_limit(row['limit'], row['unit']):>14s} {ms:>9s}  {'PASS' if ok else 'FAIL'}    {row['brief']}")
+                  f"{fmt_limit(row['limit'], row['unit']):>14s} {ms:>9s}  {'PASS' if ok else 'FAIL'}    {row['stated']}")
     print(f"{n_pass} passed, {n_fail} failed (post-layout)")
     return 0 if n_fail == 0 else 1

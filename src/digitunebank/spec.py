@@ -6,9 +6,9 @@ import yaml
 from .corners import CORNERS
 
 SPEC = Path(__file__).resolve().parents[2] / "spec" / "dco.yaml"
-BRIEF_ROWS = ("centre_frequency", "tuning_range", "coarse_step_dnl", "core_current", "startup_margin",
+STATED_ROWS = ("centre_frequency", "tuning_range", "coarse_step_dnl", "core_current", "startup_margin",
               "tail_dac_dnl", "tile_area")
-ROW_KEYS = ("brief", "unit", "limit", "status", "reason", "corners", "measure")
+ROW_KEYS = ("stated", "unit", "limit", "status", "reason", "corners", "measure")
 LIMIT_KEYS = {"min", "max", "max_abs", "contains", "equals"}
 
 
@@ -20,9 +20,9 @@ def load_spec(path: Path = SPEC) -> dict:
 
 def validate_spec(spec: dict) -> None:
     rows = spec.get("rows", {})
-    for name in BRIEF_ROWS:
+    for name in STATED_ROWS:
         if name not in rows:
-            raise ValueError(f"spec: row '{name}' of the brief is missing (no brief row is ever dropped)")
+            raise ValueError(f"spec: row '{name}' of the stated figures is missing (no stated row is ever dropped)")
     for name, row in rows.items():
         for k in ROW_KEYS:
             if k not in row:

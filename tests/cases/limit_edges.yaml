@@ -1,5 +1,5 @@
 # Values one measurement resolution past each spec row's limit (the check must FAIL them) and one resolution
-# inside (it must PASS them), on every side of the limit. Written here from the brief and the milestone-1
+# inside (it must PASS them), on every side of the limit. Written here from the stated figures and the milestone-1
 # revision, independently of spec/dco.yaml: a limit typed wrong there, or a min and max swapped, flips a case.
 # Resolutions: frequency 1e-5 GHz (10 kHz, ~4 ppm: the .tran frequency resolves ~1 ppm), tuning range 0.001 %,
 # step DNL 1e-4 LSB, core current 1e-3 mA, start-up margin 1e-3, tail DNL/INL 1e-3 LSB, area 1e-6 mm2 (1 um2).

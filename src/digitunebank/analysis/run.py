@@ -104,7 +104,7 @@ def table(r: dict) -> str:
 
 
 def spec_table(r: dict) -> str:
-    """Every spec row with the brief's figure, the milestone limit, confirmed/revised and the hand estimate."""
+    """Every spec row with its stated figure, the milestone limit, confirmed/revised and the hand estimate."""
     spec = load_spec()
     b = r["budget"]
     est = {"centre_frequency": f"{b['f_centre']/1e9:.3f} GHz", "band_covers_centre": f"{b['fmin']/1e9:.3f}..{b['fmax']/1e9:.3f} GHz",
@@ -113,9 +113,9 @@ def spec_table(r: dict) -> str:
            "core_current": f"{max(x['itail'] for x in r['startup'].values())*1e3:.2f} mA (tail code "
                            f"{r['tail_code']}, worst of {', '.join(r['startup'])})",
            "tile_area": f"{r['area_estimate_mm2']:.3f} mm2 (hand estimate)"}
-    lines = ["== specification (spec/dco.yaml): row | brief | limit | status | hand estimate"]
+    lines = ["== specification (spec/dco.yaml): row | stated | limit | status | hand estimate"]
     for name, row in spec["rows"].items():
-        lines.append(f"{name:20s} | {row['brief']:45s} | {fmt_limit(row['limit'], row['unit']):14s} | "
+        lines.append(f"{name:20s} | {row['stated']:45s} | {fmt_limit(row['limit'], row['unit']):14s} | "
                      f"{row['status']:9s} | {est.get(name, '-')}")
     return "\n".join(lines)
 

@@ -6,7 +6,7 @@
     cmd_datasheet(v, check=False)        -> int    CLI hook
 
 Nothing in the datasheet is typed: every number is formatted from one of the input files (each named, with the
-command that writes it, in the datasheet's source table), from spec/dco.yaml (limits, the brief's
+command that writes it, in the datasheet's source table), from spec/dco.yaml (limits, the stated
 figures) or from the variant (design parameters, block diagram). An input that is absent is said to be absent
 ("not run"); a missing measurement is shown as missing, and a figure outside its limit as FAIL.
 """
@@ -199,7 +199,7 @@ MC_FLAVOUR = {"coarse_step_dnl": "mix", "tail_dac_dnl": "tail", "tail_dac_inl": 
 
 
 def _spec_table(spec: dict, pre, post, mc) -> tuple[list, dict]:
-    lines = ["| row | corner | brief's figure | limit | pre-layout | post-layout | MC worst | MC σ | MC yield |",
+    lines = ["| row | corner | stated figure | limit | pre-layout | post-layout | MC worst | MC σ | MC yield |",
              "|---|---|---|---|---|---|---|---|---|"]
     counts = {"pre": [0, 0], "post": [0, 0], "mc": [0, 0]}
     summ = (mc or {}).get("summary", {})
@@ -230,7 +230,7 @@ def _spec_table(spec: dict, pre, post, mc) -> tuple[list, dict]:
                                   f"{fmt(100 * st['yield'])} % ({st['n_pass']}/{st['n']})"]
             else:
                 cells += ["-", "-", "-"]
-            lines.append(f"| {name} | {c} | {row['brief']} | {fmt_limit(row['limit'], unit)} | " +
+            lines.append(f"| {name} | {c} | {row['stated']} | {fmt_limit(row['limit'], unit)} | " +
                          " | ".join(cells) + " |")
     return lines, counts
 
@@ -242,14 +242,14 @@ def _mc_section(mc, spec, v, png_dir, pngs, md_dir) -> list:
     cmd = COMMANDS["mc"].format(v=v["name"], runs=mc["runs"], seed=mc["seed"])
     lines = [f"`{cmd}`: {mc['runs']} runs, seed {mc['seed']}, corners {', '.join(mc['corners'])} (mismatch: the kit's "
              "`*_mm` sections). Statistics of max |value| over the codes of each run; yield: runs inside the limit.",
-             "", "| figure | corner | mean | σ | worst | yield | limit | brief |", "|---|---|---|---|---|---|---|---|"]
+             "", "| figure | corner | mean | σ | worst | yield | limit | stated |", "|---|---|---|---|---|---|---|---|"]
     per_run = {}
     for key, st in mc.get("summary", {}).items():
         row, fl, c = key.split("/")
         ok, _ = judge(st["limit"], st["worst"])
         lines.append(f"| {st['label']} | {c} | {fmt(st['mean'])} | {fmt(st['sigma'])} | {fmt(st['worst'])} "
                      f"**{'PASS' if ok else 'FAIL'}** | {fmt(100 * st['yield'])} % | "
-                     f"{fmt_limit(st['limit'], st['unit'])} | {st['brief']} |")
+                     f"{fmt_limit(st['limit'], st['unit'])} | {st['stated']} |")
         if row == "coarse_step_dnl":
             vals = [abs(r["dnl_worst"]) for r in mc.get("dnl", {}).get(c, {}).get(fl, [])]
         else:
@@ -397,7 +397,7 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
     L += ["", "## Block diagram", ""] + _block_diagram(v, lef) + [""]
     # spec table
     L += ["## Specification at every corner", "",
-          f"Limits and the brief's figures from `spec/dco.yaml`. pre-layout: `{cmd['pre']}`; post-layout: "
+          f"Limits and the stated figures from `spec/dco.yaml`. pre-layout: `{cmd['pre']}`; post-layout: "
           f"`{cmd['post']}`; MC: `{cmd['mc']}`. For the matching rows (coarse step DNL, tail DAC DNL/INL) the "
           "pre-layout column is the nominal run and the MC columns the mismatch statistics (max |value| over the "
           "codes per run). Start-up margin: pre-layout column is the hand figure gm·Rp/2 that `check` holds; the "
@@ -483,7 +483,7 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
         if src:
             x = src.get("meas", {}).get("tile_area", {}).get("layout", "absent")
             L.append(f"Spec row tile_area from `{cmd[k]}`: {_cell(lim_area['limit'], x, lim_area['unit'])} "
-                     f"(limit {fmt_limit(lim_area['limit'], lim_area['unit'])}, brief: {lim_area['brief']}).")
+                     f"(limit {fmt_limit(lim_area['limit'], lim_area['unit'])}, stated: {lim_area['stated']}).")
     # sources
     L += ["", "## Sources", "", "| input | file | written by | state |", "|---|---|---|---|"]
     for k in ("spec", "analysis", "pre", "post", "mc", "agreement", "lef", "gds", "startup_pre", "startup_post",

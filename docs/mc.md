@@ -74,7 +74,7 @@ current term: **1498 s wall (25 min)** with 4 parallel ngspice on 8 cores shared
 DAC 197 / 272 s for 40 draws (tt / ss_125).
 
 ```
-figure                 corner            mean     sigma     worst   yield        limit  brief
+figure                 corner            mean     sigma     worst   yield        limit  stated
 step DNL, bit mixing   tt_27_1v80     0.05137   0.00149   0.05406  100.0%    ±0.15 LSB  coarse step DNL <= ±0.25 LSB with bit mixing
 step DNL, bit mixing   ss_125_1v62    0.04006   0.00291   0.04566  100.0%    ±0.15 LSB  coarse step DNL <= ±0.25 LSB with bit mixing
 step DNL, no mixing    tt_27_1v80     0.06179   0.00133   0.06424  100.0%    ±0.15 LSB  coarse step DNL <= ±0.25 LSB with bit mixing

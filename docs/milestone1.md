@@ -28,7 +28,7 @@ Q_on and the pair's gds (.op at the tail DAC's own current per corner, `benches/
 Mismatch: 30 draws of one medium cell in `tt_mm` give σ(ΔC) = 0.165 %; a coarse unit (four cells) σ = 0.083 % LSB.
 
 ## Specification rows: confirmed or revised (spec/dco.yaml holds the same text)
-| row | brief | milestone limit | status | number behind it |
+| row | stated | milestone limit | status | number behind it |
 |---|---|---|---|---|
 | centre frequency | 2.4 GHz | 2.328–2.472 GHz at tt | revised (tolerance added) | hand centre 2.393 GHz; band-coverage row added to hold 2.4 GHz at all corners |
 | band covers 2.4 GHz | — | fmin ≤ 2.4 ≤ fmax, 5 corners | added | 2.177–2.609 GHz at tt |
