@@ -9,7 +9,7 @@ The spiral, without double counting: its L, its series R (skin effect and curren
 and its capacitance (oxide to substrate, turn to turn) come from the lumped model of the drawn coil
 (analysis/spiral.py), which the extractor cannot give (no L; DC sheet R only). So the coil's own geometry is
 not extracted: for extraction, the spiral cell is replaced by its three pin pads (a, b, ct) and nothing else.
-Everything outside the coil - the leads, the tank buses, the collectors, the DACs - is extracted.
+Everything outside the coil - its leads, the tank buses, the collectors, the DACs - is extracted.
 Magic's resistance network drops dangling wire (a lead whose far end has no device is pruned), so the model
 is attached at the node of the resistance network nearest the coil's pin (on the pin's net), plus a series
 lead resistor R = R_sheet * (Manhattan distance / pin width) for the pruned length. The coil's coupling to

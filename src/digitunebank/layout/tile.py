@@ -187,7 +187,7 @@ def layout_tile(v: dict, out_dir) -> Path:
     TD = (1000, 1000)
     td_top = TD[1] + td_f.h
     col_td = lambda k: TD[0] + td_f.w + 300 + 200 * k                          # noqa: E731
-    # tank column: spiral leads at the pair's right, cfix right of the leads, DAC p/n risers right of cfix
+    # tank column: spiral leads at the pair's right, cfix right of the spiral leads, DAC p/n risers right of cfix
     SPX = 5000
     a_l = sp_lab["a"][1].moved(SPX, 0)
     b_l = sp_lab["b"][1].moved(SPX, 0)
