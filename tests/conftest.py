@@ -24,11 +24,15 @@ from digitunebank import unmet  # noqa: E402
 from digitunebank.unmet import format_rows, load_unmet  # noqa: E402
 from digitunebank.variant import load_variant  # noqa: E402
 
-# gate -> what it holds; every gate needs a collected case just past its limit ("past", must fail the gate)
-# and one just inside ("inside", must pass): tests mark them with @pytest.mark.gate(name, side)
+# gate -> what it holds; every gate needs a collected case just past its limit ("past", must fail the gate),
+# one just inside ("inside", must pass), one with its input removed ("removed": a missing report, file, tool or
+# figure; must fail) and one with its input garbled ("garbled": a truncated report, an unparsed line, a tool that
+# exits non-zero, a missing section; must fail): tests mark them with @pytest.mark.gate(name, side)
 GATES = yaml.safe_load((Path(__file__).parent / "cases" / "gates.yaml").read_text())["gates"]
 GATES.update({f"spec: {row}": "spec/dco.yaml limit through check.judge"
               for row in yaml.safe_load((Path(__file__).parents[1] / "spec" / "dco.yaml").read_text())["rows"]})
+
+SIDES = ("past", "inside", "removed", "garbled")
 
 # test module -> stage of the flow it exercises
 STAGES = {
@@ -55,13 +59,14 @@ STAGES = {
 FAULT_PATCHES = sorted(p.stem for p in (Path(__file__).parent / "faults").glob("*.patch"))
 
 _ROW = re.compile(r"^(\S+)\s+(\S+)\s+.*\s(PASS|FAIL)\s")
-_state = {"stage_s": defaultdict(float), "outcome": {}, "rows": [], "t0": time.time(), "gate_items": {},
+_state = {"stage_s": defaultdict(float), "outcome": {}, "rows": [], "t0": time.time(), "gate_items": [],
           "fault_items": defaultdict(list), "not_run": [], "whole": False}
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "gate(name, side): a case just past ('past') or just inside ('inside') "
-                                       "the limit of gate `name` (tests/cases/gates.yaml)")
+    config.addinivalue_line("markers", "gate(name, side): a case of gate `name` (tests/cases/gates.yaml): just past "
+                                       "('past') or just inside ('inside') its limit, or its input removed "
+                                       "('removed') or garbled ('garbled')")
     config.addinivalue_line("markers", "fault(name): applies the planted fault tests/faults/<name>.patch to a copy "
                                        "and asserts that its named check fails there (and passes unpatched)")
 
@@ -116,10 +121,12 @@ def pytest_terminal_summary(terminalreporter):
         fault, check = _fault_fields(name)
         tr.write_line(f"  {name:22s} {verdict:8s} {fault}")
         tr.write_line(f"  {'':22s} {'':8s} caught by: {check}")
-    tr.write_line("gates: a case just past each limit (must fail the gate) and one just inside (must pass)")
-    for node, (name, side) in sorted(_state["gate_items"].items(), key=lambda kv: kv[1]):
+    tr.write_line("gates: a case just past each limit, its input removed and garbled (each must fail the gate: "
+                  "CAUGHT) and one just inside (must pass: PASSES)")
+    for node, name, side in sorted(_state["gate_items"], key=lambda t: (t[1], SIDES.index(t[2]), t[0])):
         o = _state["outcome"].get(node)
-        ok = {"passed": "CAUGHT" if side == "past" else "PASSES", "failed": "MISSED" if side == "past" else "FAILS"}
+        must_fail = side != "inside"
+        ok = {"passed": "CAUGHT" if must_fail else "PASSES", "failed": "MISSED" if must_fail else "FAILS"}
         tr.write_line(f"  {name:44s} {side:6s} {ok.get(o, 'NOT RUN'):8s} {node.split('::', 1)[-1]}")
     stale = _stale_unmet()
     if stale:
@@ -165,10 +172,10 @@ def pytest_collection_modifyitems(session, config, items):
     for i in items:
         for m in i.iter_markers("gate"):
             name, side = m.args
-            if name not in GATES or side not in ("past", "inside"):
+            if name not in GATES or side not in SIDES:
                 raise pytest.UsageError(f"{i.nodeid}: gate({name!r}, {side!r}) is not in tests/cases/gates.yaml "
-                                        "or side is not past | inside")
-            _state["gate_items"][_key(i.nodeid)] = (name, side)
+                                        f"or side is not one of {' | '.join(SIDES)}")
+            _state["gate_items"].append((_key(i.nodeid), name, side))
             have[name].add(side)
         for m in i.iter_markers("fault"):
             (name,) = m.args
@@ -178,11 +185,12 @@ def pytest_collection_modifyitems(session, config, items):
     whole = not config.getoption("-k") and all(Path(a).resolve() == Path(__file__).parent.resolve()
                                                for a in config.args)
     _state["whole"] = whole
-    if whole:   # the whole suite: every gate has both cases
-        short = [f"{g} ({', '.join(sorted({'past', 'inside'} - have[g]))})" for g in GATES
-                 if have[g] != {"past", "inside"}]
+    if whole:   # the whole suite: every gate has all four cases
+        short = [f"{g} ({', '.join(s for s in SIDES if s not in have[g])})" for g in GATES
+                 if have[g] != set(SIDES)]
         if short:
-            raise pytest.UsageError(f"gates without a just-past and a just-inside case: {short}")
+            raise pytest.UsageError(f"gates without a just-past, a just-inside, a removed-input and a garbled-input "
+                                    f"case: {short}")
         unapplied = [f for f in FAULT_PATCHES if not _state["fault_items"].get(f)]
         if unapplied:
             raise pytest.UsageError(f"fault patches no collected test applies: {unapplied}")
