@@ -1,9 +1,17 @@
-# Figures the project does not meet yet: one row per figure (what, where it is measured, the figure, the
-# limit, why, what would close it). CI prints this list at the end of every run; `make release` refuses while
-# it holds a row. The check that measures each figure calls digitunebank.unmet.hold(id, ...): a miss that is not
-# listed here fails the run, and so does a listed figure that is met now (remove its row then).
+# What the project does not meet or has not built yet: the one list (src/digitunebank/unmet.py).
+# kind "figure": a figure measured and not within its limit; the check that measures it calls
+#   digitunebank.unmet.hold(id, ...): a miss that is not listed fails the run, and so does a listed figure that
+#   is met now (remove its row then).
+# kind "not built": a row, cell, variant, fault, bench or view of the specification, or a not-done item the docs
+#   name; `built_when` says what exists once it is built, and tests/test_unmet.py probes it in every run (a row
+#   whose item exists now fails until the row goes).
+# Every row: what, where, figure (the best reached), limit, why, what would close it, and its attempts (what was
+# tried, the figure reached, the run). A row may stand at a release only with `out_of_reach` (an analysis and the
+# best figure) after at least three recorded attempts; `make release` refuses while any other row is listed.
+# CI prints this list at the end of every run.
 rows:
   - id: spiral_fieldsolver_g1_R_5GHz
+    kind: figure
     what: "series R of the dco2g4 coil (g1) at 5 GHz, lumped model vs FastHenry"
     where: "tests/test_spiral.py::test_field_solver[spiral_fieldsolver_g1_R_5GHz]; python -m digitunebank.analysis.coilref (docs/spiral_references.md)"
     figure: "model 20.346 ohm vs FastHenry 11.482 ohm: +77.2 %"
@@ -12,7 +20,9 @@ rows:
       the model's R(f) rises too fast: the current-crowding factor 1 + 0.1 (f/f_crit)^2 (Kuhn & Ibrahim; f_crit 1.74 GHz for this coil) and the 2-delta skin form overstate the rise with frequency, while the DC length leaves out the coil's leads and crossovers (the model is 4.4 % low at 1 MHz). Not changed here: the model's R sets the tank Q, the start-up margin and the planted pair-at-half-width fault, so a change is a design iteration of its own
     close: >-
       fit the crowding term (and the skin form) to the field solver's R(f) of both coils (and add the coil's leads and crossovers to the DC length), then re-centre the design (tank Q, start-up margin at ss), re-check that the pair at half width still fails the start-up margin, and re-run this comparison; remove the row when it passes
+    attempts: []
   - id: spiral_fieldsolver_g2_R_2.4GHz
+    kind: figure
     what: "series R of the 2-turn 12 um coil (g2) at 2.4 GHz, lumped model vs FastHenry"
     where: "tests/test_spiral.py::test_field_solver[spiral_fieldsolver_g2_R_2.4GHz]; python -m digitunebank.analysis.coilref (docs/spiral_references.md)"
     figure: "model 6.396 ohm vs FastHenry 3.314 ohm: +93.0 %"
@@ -21,7 +31,9 @@ rows:
       the model's R(f) rises too fast: the current-crowding factor 1 + 0.1 (f/f_crit)^2 (Kuhn & Ibrahim; f_crit 0.73 GHz for this coil) and the 2-delta skin form overstate the rise with frequency, while the DC length leaves out the coil's leads and crossovers (the model is 6.8 % low at 1 MHz). Not changed here: the model's R sets the tank Q, the start-up margin and the planted pair-at-half-width fault, so a change is a design iteration of its own
     close: >-
       fit the crowding term (and the skin form) to the field solver's R(f) of both coils (and add the coil's leads and crossovers to the DC length), then re-centre the design (tank Q, start-up margin at ss), re-check that the pair at half width still fails the start-up margin, and re-run this comparison; remove the row when it passes
+    attempts: []
   - id: spiral_fieldsolver_g2_R_5GHz
+    kind: figure
     what: "series R of the 2-turn 12 um coil (g2) at 5 GHz, lumped model vs FastHenry"
     where: "tests/test_spiral.py::test_field_solver[spiral_fieldsolver_g2_R_5GHz]; python -m digitunebank.analysis.coilref (docs/spiral_references.md)"
     figure: "model 18.579 ohm vs FastHenry 3.820 ohm: +386.4 %"
@@ -30,7 +42,9 @@ rows:
       the model's R(f) rises too fast: the current-crowding factor 1 + 0.1 (f/f_crit)^2 (Kuhn & Ibrahim; f_crit 0.73 GHz for this coil) and the 2-delta skin form overstate the rise with frequency, while the DC length leaves out the coil's leads and crossovers (the model is 6.8 % low at 1 MHz). Not changed here: the model's R sets the tank Q, the start-up margin and the planted pair-at-half-width fault, so a change is a design iteration of its own
     close: >-
       fit the crowding term (and the skin form) to the field solver's R(f) of both coils (and add the coil's leads and crossovers to the DC length), then re-centre the design (tank Q, start-up margin at ss), re-check that the pair at half width still fails the start-up margin, and re-run this comparison; remove the row when it passes
+    attempts: []
   - id: check_frequency_settled_tt_c0
+    kind: figure
     what: "the frequency the checks report (benches/freq.py, sign-off method) vs the settled frequency, band top (tt, coarse 0, tail 31)"
     where: "tests/test_settle.py::test_check_reads_the_settled_frequency; python -m digitunebank.benches.settle dco2g4 --study (docs/settling.md)"
     figure: "-1446 ppm (2.649970 GHz vs 2.653807 GHz of a 300 ns run started at the settled node levels)"
@@ -52,3 +66,126 @@ rows:
       levels (docs/settling.md table 6), so extracted decks need a later window. Next: that window, the
       views sweep takes its own settled coarse line, the model agreement compares settled rows only, then one full make
       regenerates the .va and the datasheet with every frequency figure settled
+    attempts:
+      - what: >-
+          the benches' default start switched to the settled one (benches/method.SIGNOFF settled=True,
+          benches/settle.settled_codes) and a full make run with it
+        figure: >-
+          the pre-layout frequency within -8.3..+1.1 ppm of the long runs (docs/settling.md table 6), but the views
+          failed (+694 ppm at the all-on code: the model's post-layout coarse table comes from the operating-point
+          step-DNL sweep) and check / check --post-layout ran 2.4-4.7x longer (make 3471-4753 s on 8 cores); the
+          default start went back to the operating point
+        run: "make of e2046c6 (2026-12-17); reverted in 89dd0fb"
+  - id: variant_low_band
+    kind: not built
+    what: "the named low-band variant (a variant file, its tile signed off, its datasheet)"
+    where: "variants/ (only dco2g4 exists)"
+    figure: "not built"
+    limit: "every spec row of spec/dco.yaml at the variant's own centre"
+    why: "phase 2 of the specification; milestone 1 built the 2.4 GHz variant only"
+    close: >-
+      a variants/<name>_low*.yaml with its centre and spiral, its spec rows (centre from the variant), then make
+      and make test on it: check, MC, layout, DRC, LVS, PEX, post-layout check, views and datasheet
+    built_when: {glob: "variants/*low*.yaml"}
+    attempts: []
+  - id: variant_high_band
+    kind: not built
+    what: "the named high-band variant (a variant file, its tile signed off, its datasheet)"
+    where: "variants/ (only dco2g4 exists)"
+    figure: "not built"
+    limit: "every spec row of spec/dco.yaml at the variant's own centre"
+    why: "phase 2 of the specification; milestone 1 built the 2.4 GHz variant only"
+    close: >-
+      a variants/<name>_high*.yaml with its centre and spiral, its spec rows, then the whole flow on it as for the
+      low band
+    built_when: {glob: "variants/*high*.yaml"}
+    attempts: []
+  - id: pvt_bank
+    kind: not built
+    what: "the PVT bank (a coarse capacitor bank that re-centres the band over process, supply and temperature)"
+    where: "src/digitunebank/cells/ (coarse and medium banks only)"
+    figure: "not built"
+    limit: "band_covers_centre and tuning_range of spec/dco.yaml held with the PVT bank set per corner"
+    why: "phase 2 of the specification"
+    close: >-
+      a cell generator cells/pvt_bank.py (schematic and layout), its bench (frequency per PVT code at every corner),
+      its rows in spec/dco.yaml and its place in the tile
+    built_when: {glob: "src/digitunebank/cells/pvt_bank.py"}
+    attempts: []
+  - id: phase_noise_trnoise_vs_noise
+    kind: not built
+    what: "phase noise from a transient noise run (trnoise) checked against .noise"
+    where: "src/digitunebank/benches/ (no phase-noise bench)"
+    figure: "not built"
+    limit: "phase noise at 1 MHz offset from trnoise within a stated tolerance of the .noise (or periodic) figure"
+    why: "phase 2 of the specification"
+    close: >-
+      benches/phase_noise.py: a trnoise .tran deck and a .noise deck of the same core at tt, the two figures
+      compared in a test, a datasheet row
+    built_when: {glob: "src/digitunebank/benches/phase_noise.py"}
+    attempts: []
+  - id: stage_sim
+    kind: not built
+    what: "the `sim` stage of the CLI (cli.STAGES lists it; it prints 'not built yet' and exits 3)"
+    where: "src/digitunebank/cli.py"
+    figure: "not built"
+    limit: "`digitunebank sim <variant>` runs the benches (frequency and step per code, tail DAC, start-up) without judging"
+    why: "listed in cli.STAGES since the first stages; check runs the same benches and judges them"
+    close: "cli.cmd_sim: run the check's benches at the spec corners and write their tables; a test that runs it short"
+    built_when: {function: "digitunebank.cli:cmd_sim"}
+    attempts: []
+  - id: veriloga_supply_temperature
+    kind: not built
+    what: "the Verilog-A model's dependence on supply and temperature (it holds one corner, tt 27 C 1.8 V)"
+    where: "views/dco2g4/dtb_dco.va, src/digitunebank/views/veriloga.py (docs/views.md: not modelled)"
+    figure: "not built: the model's frequency, amplitude and current do not move with V(vdd) or $temperature"
+    limit: "model vs .tran within the views' tolerances (500 ppm, 3 %) at the spec corners"
+    why: "the model was built from one corner's sweep; supply and temperature need their own sweep tables"
+    close: >-
+      sweep tables at the spec corners, the model interpolating in V(vdd) and $temperature, and the views'
+      agreement run at those corners
+    built_when: {contains: {file: views/dco2g4/dtb_dco.va, text: "$temperature"}}
+    attempts: []
+  - id: mc_ff_m40
+    kind: not built
+    what: "the Monte Carlo at ff_m40_1v98, a corner the matching rows (coarse_step_dnl, tail_dac_dnl, tail_dac_inl) are held at"
+    where: "digitunebank mc (docs/mc.md; the committed datasheet's MC table: tt_27_1v80 and ss_125_1v62 only)"
+    figure: "not run: the committed datasheet's MC figures are from the make of 49b605a at tt_27_1v80 and ss_125_1v62"
+    limit: "every matching row at every corner it is held at, at the MC worst of 40 runs"
+    why: "the MC was built for two corners to keep the 40 runs affordable"
+    close: >-
+      the MC at ff_m40_1v98 (40 runs) in a full make, the datasheet regenerated with its rows
+    built_when: {contains: {file: docs/datasheet_dco2g4.md, text: "| step DNL, bit mixing | ff_m40_1v98 |"}}
+    attempts: []
+  - id: fill_effect_on_L_and_Q
+    kind: not built
+    what: "the density fill's effect on the coil's L and Q (fill squares in the spiral's hollow and around it)"
+    where: "docs/tile_signoff.md (not modelled, not in PEX either)"
+    figure: "not built: the spiral model and the extraction see no fill"
+    limit: "L and Q of the filled coil within the spiral model's tolerances of the unfilled one, or the model carries the fill"
+    why: "the fill is placed after the coil and is floating metal; neither the lumped model nor Magic's extraction holds its eddy currents and added capacitance"
+    close: >-
+      a field-solver run of the coil with and without its fill (as tests/fixtures/spiral_fieldsolver.yaml), the
+      difference held in a test
+    built_when: {test: "tests/test_spiral.py::test_fill_effect_on_L_and_Q"}
+    attempts: []
+  - id: met4_cut_in_spiral_model
+    kind: not built
+    what: "the met4 cut under each rm5 marker of the coil (RM_LEN + 2 x 0.6 um per ring half) in the spiral model"
+    where: "src/digitunebank/layout/spiral.py docstring; src/digitunebank/analysis/spiral.py (parallel met4 everywhere)"
+    figure: "not built: the model takes met5 and met4 in parallel over the whole length"
+    limit: "the model's series R and L within the field solver's tolerances with the cuts drawn"
+    why: "the cuts were added to the layout for the LVS resistor markers after the model was written"
+    close: "the cuts' length on met5 alone in analysis/spiral.py's DC and AC resistance, and a test of that term"
+    built_when: {test: "tests/test_spiral.py::test_met4_cut_under_rm5_in_model"}
+    attempts: []
+  - id: datasheet_settling_section
+    kind: not built
+    what: "the committed datasheet's settling section (settling after a code change; the README names it)"
+    where: "docs/datasheet_dco2g4.md (committed from the make of 49b605a, before the settling stage)"
+    figure: "not built in the committed file: the generator writes the section, the committed datasheet lacks it"
+    limit: "the committed datasheet holds every section the generator writes"
+    why: "the datasheet was last committed from a make before the settling stage existed"
+    close: "one full make, the datasheet regenerated and committed"
+    built_when: {contains: {file: docs/datasheet_dco2g4.md, text: "## Settling after a code change"}}
+    attempts: []
