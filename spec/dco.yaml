@@ -76,8 +76,10 @@ rows:
     limit: {min: 2.5}
     status: confirmed
     reason: >-
-      Kept at 2.5. The pair is sized so the worst-corner margin stays below 2.5 / 0.7: a pair at half width
-      (gm down to ~0.7-0.8x at fixed current) then fails at ss, which is the planted fault.
+      Kept at 2.5, the requirement's figure: the oscillation starts when gm * Rp / 2 exceeds 1; milestone 1's hand
+      analysis (docs/milestone1.md) found no reason to revise it. The figure is a hand figure (the spiral model's R
+      sets most of Rp), so the start-up transient at both ss corners is run beside it and voids a margin that does
+      not start.
     corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62]
     measure: >-
       gm of one pair device at its .op (tail at the nominal tail code, outputs balanced) times Rp/2, Rp the tank's

@@ -127,7 +127,8 @@ def report(v: dict, rows: list) -> str:
         lines.append(f"{r['deck']:16s} {r['cpu_ref']:9.1f} {r['cpu_so']:14.1f} {r['ratio']:5.2f}x "
                      f"{r['f_ref'] / 1e9:11.6f} {r['f_so'] / 1e9:14.6f} {r['ppm']:+6.2f} {r['ppm_printed']:+8.1f} "
                      f"{r['amp_pct']:+7.3f} {r['idd_pct']:+7.3f}  {r['note']}")
-    lines.append("\nthe settled start (what the checks run: the sign-off method with the OFF cells' floating nodes "
+    lines.append("\nthe settled start (not what the checks run: they start from the operating point, "
+                 "benches/method.SIGNOFF settled=False; the sign-off method with the OFF cells' floating nodes "
                  "started at their settled levels; swing runs, DC balances and frequency runs of benches/settle.py, CPU "
                  "summed) against the sign-off deck from the operating point")
     lines.append(f"{'deck':16s} {'settled CPU s':>13s} {'vs sign-off':>11s} {'vs reference':>12s} {'runs':>5s} "

@@ -13,7 +13,7 @@ README's "After extraction"; the spec limits were not changed.)
 | medium cell | MIM 3×3 µm (×2, series through the switch), switch nfet 4×2 µm / 0.15, floating nodes biased by two 0.42/0.15 nfets (gate vdd, source = inverted bit: ON low-ohmic to vss, OFF sub-threshold), bit inverter in the cell | Con 9.92 fF, Coff 1.85 fF (ratio 5.36), Q_on 59, Q_off 747 at tt (.ac of one cell, `benches/cell_ac.py`). Pull-up pfets (the first try) gave Q_off 1.3–10: the OFF cell's loss dominated the tank; the sub-threshold bias of the thesis's fine cell fixes it. The switch width is the Q_on/ratio compromise of §3.8.2: 2×4 µm gives Q_on 59 at ratio 5.4 (1×4 µm: ratio 6.4 but Q_on 28). |
 | tuning DAC | 8 coarse units × 4 medium cells (array 4×8, bit mixing on), medium bank 4 cells | ΔC per cell 8.07 fF; 36 cells span 0.60–0.89 pF. Coarse step 51.8 MHz, medium step 12.9 MHz at the centre. |
 | fixed tank C | MIM 0.43 pF differential, layout allowance 0.06 pF, pair 0.044 pF, bank OFF 0.067 pF | Puts the centre at 2.393 GHz: band 2.177–2.609 GHz, **tuning range 18.1 %**. |
-| pair | nfet_01v8 60 fingers × 2 µm / 0.15 per side | gm 18.2 mS at tt / 14.1 mS at ss 125 °C at the full-scale tail current; sized for a worst-corner margin between 2.5 and 2.5/0.7 (see below). |
+| pair | nfet_01v8 60 fingers × 2 µm / 0.15 per side | gm 18.2 mS at tt / 14.1 mS at ss 125 °C at the full-scale tail current; sized for a worst-corner margin of at least 2.5 (see below). |
 | tail DAC | 5-bit binary, unit nfet mirror 12 µm (nf 2) / 1 µm, switch pairs 2/0.15 scaled with the bit, res_xhigh_po 0.69 × 3.35 µm bias | 90.0 µA unit, 2.79 mA full scale at tt; 2.24 mA (ss −40 °C 1.62 V) … 3.33 mA (ff 125 °C 1.98 V) (`benches/tail_dac.py`, `pytest tests/test_tail_dac.py`). Start-up and frequency benches run at the full-scale code 31: the amplitude loop starts there. |
 
 Start-up gm margin = gm·Rp/2 at the worst code (all cells ON, lowest f = 2.18 GHz); Rp from the spiral model, the cells'
@@ -55,10 +55,9 @@ mismatch σ 0.09 % LSB per coarse step (so 4σ < 0.004 LSB) and the systematic r
 layout. The limit is revised once to ±0.15 LSB: the healthy bank passes with > 0.1 LSB margin, leaving room for the
 interconnect errors extraction will add, and the faulted bank fails by ~0.08 LSB (`pytest tests/test_faults.py`).
 
-Likewise for the other two planted faults: the pair at half width drops the ss 125 °C margin from 2.65 to 2.13 (< 2.5,
-fails), because the nominal margin was held below 2.5/0.7 ≈ 3.6 at every start-up corner (here gm falls to 0.74–0.76×
-at half width, strong inversion at this current density); the tail-DAC MSB mirror at half width gives DNL −13 LSB at
-code 16 against the ±0.5 LSB limit.
+For the other two planted faults (measured at milestone 1, not a reason for any size): the pair at half width dropped
+the ss 125 °C margin from 2.65 to 2.13 (< 2.5, fails; gm falls to 0.74–0.76× at half width, strong inversion at this
+current density); the tail-DAC MSB mirror at half width gives DNL −13 LSB at code 16 against the ±0.5 LSB limit.
 
 ## Known limits of this analysis
 - The kit's inductor models (`ind_05_125`, `ind_05_220`) are not a clean reference for a met5 coil: their layouts
