@@ -51,6 +51,7 @@ STAGES = {
     "test_kit": "kit under $PDK_ROOT", "test_pex_merge": "PEX: exact device merge",
     "test_settle": "settled frequency + code step", "test_method": "sign-off method vs reference", "test_jobs": "job queue (Dask) + cores",
     "test_faultpatch": "faults: patch machinery", "test_no_fault_switch": "faults: none in src/",
+    "test_words": "words: the project's own terms",
 }
 
 # planted faults: every patch in tests/faults/ (tests/faultpatch.py) is applied to a copy of the project by the tests
