@@ -23,6 +23,14 @@ dco2g4`. Output goes to `build/<variant>/` (git-ignored). Options: `--short`, `-
 rows and the benches they need, pre-layout), `--cell NAME` (layout/drc/lvs of one cell), `--post-layout` (check),
 `--runs/--seed` (mc).
 
+**Where a figure comes from.** Each measured figure in this file and in `docs/milestone1.md`, `docs/views.md`,
+`docs/settling.md`, `docs/spiral_references.md` and `docs/tile_signoff.md` names the run that made it: the
+command, the commit and the date. "of `abc1234`" is the commit the run was made of (a fresh clone where it says
+so); "committed in `abc1234`" is the commit that wrote the figure into the file, where the run's own commit was
+not recorded; "(datasheet)" points to the committed `docs/datasheet_dco2g4.md`, the output of the `make` of
+`49b605a` (2026-12-17, below), which names the command behind each of its tables; "run not recorded" says that git
+does not trace the run. Design parameters, limits and tolerances are not measured and name no run.
+
 **Planted faults are not in the product.** `digitunebank` has no fault option or hook: each planted fault is a patch
 in `tests/faults/` (its first lines: `# DELIBERATE TEST BUG`, what it breaks, which check must catch it) that a test
 applies with `git apply` to a copy of the project (`tests/faultpatch.py`), then runs the stage on the copy in a
@@ -37,18 +45,22 @@ fault switches.
 checkout's `build/` that `make` and the datasheet read) and ends with a closing
 table (tests/conftest.py): each stage with its wall time, the spec rows of the short pre-layout check and of the
 short post-layout check with PASS/FAIL and margin, each patch in `tests/faults/` with CAUGHT/MISSED (a
-whole-suite run is refused while a patch has no test that applies it), **every gate's case just
-past its limit (CAUGHT) and just inside it (PASSES)**, `N passed, N failed`, and last the list of figures not yet
-met (`spec/unmet.yaml`). Nothing is skipped or xfailed: a skipped or xfailed test counts as failed and fails the
+whole-suite run is refused while a patch has no test that applies it), **every gate's four cases: just past its
+limit, its input removed and its input garbled (each must fail the gate: CAUGHT), and just inside it (must pass:
+PASSES)**, `N passed, N failed`, and last the list of what is not met or not built (`spec/unmet.yaml`: 4 figure
+rows and 10 not-built rows today, below). Nothing is skipped or xfailed: a skipped or xfailed test counts as failed and fails the
 run; a missing tool is a failure (`.ci/run` says which, up front). Cores come from the process's affinity mask
 (`os.sched_getaffinity`; `DTB_JOBS` overrides), one ngspice thread per run, and no wall-clock limit decides a
 result anywhere: work is bounded by simulated time and step, runs and iterations; seeds are fixed.
 
 **Gates** (tests/cases/gates.yaml lists them; every spec row of `spec/dco.yaml` is one too): a whole-suite run is
-refused unless each gate has a collected case one resolution past its limit that must fail and one inside that must
-pass, on each side: every spec row's limit through the check's `judge()` (values in `tests/cases/limit_edges.yaml`,
+refused unless each gate has four collected cases (tests/conftest.py, `@pytest.mark.gate(name, side)`): side `past`,
+one resolution past its limit, and side `inside`, inside it, on each side of the limit; side `removed`, its input
+removed (a missing report, file, tool or figure); side `garbled`, its input garbled (a truncated report, an
+unparsed line, a tool that exits non-zero, a missing section). `past`, `removed` and `garbled` must fail the gate
+(CAUGHT), `inside` must pass (PASSES). The gates: every spec row's limit through the check's `judge()` (values in `tests/cases/limit_edges.yaml`,
 written apart from the spec, so a mistyped limit or a swapped min/max fails: `tests/test_limits.py`); LVS (a MOSFET
-width one 5 nm grid step off fails, as does a length one step longer - our netgen setup holds W/L to 1e-5, the kit
+width one 5 nm grid step off fails, as does a length one step longer - the project's netgen setup holds W/L to 1e-5, the kit
 allows 1 %; two ports of `dtb_dco` swapped in the schematic's `.subckt` line fail on the port order; the spiral's rm5
 marker 1.5 % long fails and 0.5 % passes against the 1 % metal-resistor tolerance; each damage is made on a copy of
 the generated layout or netlist by test code or a patch of `tests/faults/`); DRC (a met1 spacing one grid step
@@ -64,31 +76,40 @@ oscillation criteria, the spiral model against the field solver, the deck read-b
 library under `$PDK_ROOT` and section, `.temp`, vdd and code-driver levels, schematic or extracted netlist) and held
 against its row's corner, and each figure is compared with what its own corner's deck printed.
 
-**Figures not yet met** stay in one list, `spec/unmet.yaml` (what, where, figure, limit, why, what would close it).
-The check that measures each calls `digitunebank.unmet.hold(id, ok, ...)`: a miss that is not listed fails, a listed
-figure that is met now fails, and a row no check held in a whole-suite run fails. `make release` tags a release only
-while the list is empty and refuses with its rows otherwise (`python -m digitunebank.unmet --release`). Today it
-holds four rows: the spiral model's series R against the FastHenry field solver (`docs/spiral_references.md`,
-`digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz for a second coil, and the checks'
-frequency against the settled one at the band top (`docs/settling.md`: the settled start is built, not yet the
-benches' default).
+**What is not met or not built** stays in one list, `spec/unmet.yaml` (`src/digitunebank/unmet.py`; each row: what,
+where, figure, limit, why, what would close it, its attempts). It holds two kinds of row. A `figure` row is a
+measured figure not within its limit; the check that measures it holds it through
+`digitunebank.unmet.hold(id, ok, ...)`: a miss that is not listed fails, a listed figure that is met now fails,
+and a row no check held in a whole-suite run fails. A `not built` row is a row, cell, variant, bench or view of the
+specification, or a not-done item the docs name, that does not exist yet; its `built_when` (a file, a text in a
+file, a function, a test) is probed in every run by `tests/test_unmet.py`, so a row whose item exists now fails
+until the row goes. Each row records its attempts (what was tried, the figure reached, the run). A row may stand
+at a release only with `out_of_reach` (an analysis and the best figure) after three recorded attempts; `make
+release` (`python -m digitunebank.unmet --release`) names such rows and refuses while any other row is listed.
+Today it holds 14 rows, none out of reach. 4 `figure` rows: the spiral model's series R against the FastHenry field
+solver (`docs/spiral_references.md`, `digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz
+for a second coil, and the checks' frequency against the settled one at the band top (`docs/settling.md`: the
+settled start is built, not yet the benches' default). 10 `not built` rows: the low-band and the high-band
+variants, the PVT bank, phase noise from trnoise against .noise, the `sim` stage, the Verilog-A model's supply and
+temperature dependence, the Monte Carlo at ff_m40_1v98, the fill's effect on the coil's L and Q, the met4 cut under
+each rm5 marker in the spiral model, and the committed datasheet's settling section.
 
 `.ci/run` installs what it uses (apt packages after `apt-get update` when missing, the venv through `make`), checks
 the EDA tools and the kit, and passes with an empty HOME. `.ci/run` in a fresh clone of `3dc16c9` with HOME an
 empty folder and CI=true, 2026-12-16 23:56 (8 cores, otherwise quiet): **375 passed, 0 failed, 0 skipped, 0
 xfailed**, 862 s; every just-past case CAUGHT and every just-inside case PASSES (91 and 123 cases in the closing
-table), all 15 planted faults CAUGHT, the unmet list (3 rows) printed last. The same commit on 2 cores (`taskset -c 0,1`, `DTB_JOBS=2`,
-fresh clone, empty HOME; the other 6 cores busy with other jobs, which also ran on these two): 375 passed, 0
-skipped, 0 xfailed in 2528 s (post-layout check 894 s, views 432 s, MC 262 s, faults 227 s, short check 222 s).
-**Of `a8d94b3`** (with the sign-off method, device merge, job queue, settling study; fresh clones, empty HOMEs, run
-side by side on separate cores): on 2 cores (`taskset -c 0,1`, cores from the affinity mask, no `DTB_JOBS`)
+table), all 15 planted faults CAUGHT, the unmet list (3 rows) printed last. The same commit on 2 cores (`.ci/run`,
+`taskset -c 0,1`, `DTB_JOBS=2`, fresh clone, empty HOME; the other 6 cores busy with other jobs, which also ran on
+these two; recorded 2026-12-17 00:57, committed in `eb5f452`): 375 passed, 0 skipped, 0 xfailed in 2528 s (post-layout check 894 s, views 432 s, MC 262 s, faults 227 s, short check 222 s).
+**`.ci/run` of `a8d94b3`** (with the sign-off method, device merge, job queue, settling study; fresh clones, empty
+HOMEs, run side by side on separate cores; recorded 2026-12-17 02:58, committed in `5df1437`): on 2 cores (`taskset -c 0,1`, cores from the affinity mask, no `DTB_JOBS`)
 **523 passed, 0 failed, 0 skipped, 0 xfailed in 1566 s (26 min)**, 135 just-past cases CAUGHT and 186 just-inside
 cases PASSES in the closing table, 15/15 planted faults CAUGHT; on the other 6 cores (`taskset -c 2-7`, shared with a
 `make`) 523 passed in 1545 s.
 
-**Of `938d122`** (every tool run on the queue, tool priority; fresh clone, empty HOME, CI=true, 2026-12-17 06:33-07:12, 8 cores, otherwise quiet): **527 passed, 0 failed, 0 skipped, 0 xfailed in 2222 s**, 135 just-past cases CAUGHT and 186 just-inside cases PASSES, 15/15 planted faults CAUGHT. The machine of that run is slower per deck than the one of the runs above: the pre-layout sign-off deck at tt, coarse 4 (`benches/freq.freq_deck`, one thread, run alone with `ngspice -b` under `/usr/bin/time`) took 38.2 s CPU here against 15.9 s in the `make bench` below, about the ratio of the two whole runs (2222 s against 714-819 s).
+**`.ci/run` of `938d122`** (every tool run on the queue, tool priority; fresh clone, empty HOME, CI=true, 2026-12-17 06:33-07:12, 8 cores, otherwise quiet): **527 passed, 0 failed, 0 skipped, 0 xfailed in 2222 s**, 135 just-past cases CAUGHT and 186 just-inside cases PASSES, 15/15 planted faults CAUGHT. The machine of that run is slower per deck than the one of the runs above: the pre-layout sign-off deck at tt, coarse 4 (`benches/freq.freq_deck`, one thread, run alone with `ngspice -b` under `/usr/bin/time`) took 38.2 s CPU here (2026-12-17, committed in `3c84316`) against 15.9 s in the `make bench` below, about the ratio of the two whole runs (2222 s against 714-819 s; the runs of 714-819 s: run not recorded).
 
-**Of `f2a870f`** (planted faults as patches on copies, LVS port order and damaged copies; `.ci/run` in a fresh clone,
+**`.ci/run` of `f2a870f`** (planted faults as patches on copies, LVS port order and damaged copies; `.ci/run` in a fresh clone,
 HOME an empty folder, CI=true, 2026-12-17 16:31-17:00, 8 cores, otherwise quiet): **618 passed, 0 failed, 0 skipped,
 0 xfailed in 1691 s**; 142 just-past cases CAUGHT and 194 just-inside cases PASSES; all 19 patches in `tests/faults/`
 CAUGHT (3 circuit faults, 13 layout faults, 3 LVS damaged copies); the circuit-fault copies took 108 s of the run
@@ -98,12 +119,13 @@ CAUGHT (3 circuit faults, 13 layout faults, 3 LVS damaged copies); the circuit-f
 its first ~12 min):** job wall time **1586 s**, 11 passed, 0 failed. analyze 8 s, netlist 1 s; pre-layout branch mc
 (40 runs) 804 s → check 478 s (32/32 PASS); layout branch layout 175 s → drc 544 s → lvs 43 s → pex 23 s → check
 --post-layout 535 s (32/32 PASS); views 249 s (model vs the extracted tile: 272 ppm over the coarse codes and the
-all-on code, 44 ppm at the off-line codes, 500 ppm stated); datasheet 6 s. The committed views and datasheet are that
-run's output. Against the previous `make` (5780 s, 2026-12-16, reference method, lock-file slots): the figures moved
+all-on code, 44 ppm at the off-line codes, tolerance 500 ppm); datasheet 6 s. The committed views and datasheet are that
+run's output. Against the previous `make` (fresh clone, 2026-12-16 16:50-18:27, its commit not recorded, committed in `109ba37`;
+5780 s, reference method, lock-file slots): the figures moved
 by the sign-off method's correction of the 1 ps step error, e.g. the pre-layout DNL at tt 0.0374 → 0.0373 LSB, core
 current at tt 2.957 → 2.954 mA (whole-period average), tuning range at ss -40 °C 20.91 → 20.92 %; post-layout
 band ends unchanged to the printed digits. The settling of the floating nodes is not in these figures (below). A second
-fresh-clone `make` (of `a8d94b3`, 6 cores, 1930 s, 11/11 PASS) regenerated the same datasheet but for one figure
+fresh-clone `make` (of `a8d94b3`, 6 cores, 1930 s, 11/11 PASS; recorded 2026-12-17 03:04, committed in `66a024f`) regenerated the same datasheet but for one figure
 (the model's worst error at the coarse and all-on codes, 267.6 vs 272.2 ppm) and the bytes of one plot (start-up at
 ss cold, extracted tile): figures read from Magic's extraction reproduce to a few ppm, not to every printed digit.
 
@@ -115,13 +137,15 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
   vectors read; the start-up bench at 4 ps (t90 within 1 % of 2 ps). `tests/test_method.py` holds it to the
   reference (1 ps, Sparse, no merge) on the same decks at tt and ss 125 °C: frequency within 10 ppm (worst +7.8 ppm,
   band top), amplitude and current within 0.1 %, step DNL within 0.001 LSB (4.9e-5); 2 ps without the correction
-  (−70..−86 ppm) must fail, and does.
+  (−70..−86 ppm) must fail, and does (a run of `pytest tests/test_method.py`, committed in `cb745a4`, 2026-12-17).
 - **Exact device merge after extraction** (`pex.merge_parallel`): transistors with all four pins on one net are
   dropped and exactly parallel ones (model, every parameter and nets equal; D/S swapped only for the kit models
   proven symmetric) become one with `m = mult = N`: the tile 600 → 355 transistors, the whole-tile .op moves by at
-  most 0.09 µV, the frequency bench gives the same f, amplitude and current (`tests/test_pex_merge.py`). The benches
+  most 0.09 µV, the frequency bench gives the same f, amplitude and current (`tests/test_pex_merge.py`; committed in
+  `5f5f10c`, 2026-12-17). The benches
   run `<cell>_rc.spice`; the raw extraction stays beside it as `<cell>_rc_raw.spice`.
-- **`make bench`** (`src/digitunebank/bench.py`), 2026-12-17 01:40 on 8 cores shared with other jobs, tt, coarse 4:
+- **`make bench`** (`src/digitunebank/bench.py`), 2026-12-17 01:40 on 8 cores shared with other jobs (committed in
+  `cb745a4`), tt, coarse 4:
   pre-layout deck reference 32.7 s CPU, sign-off 15.9 s: **2.06×** at +2.69 ppm (+20.8 ppm against the reference as
   printed, its own 1 ps error); extracted tile reference (raw extraction) 133.7 s, sign-off (merged) 32.6 s:
   **4.10×** at +1.52 ppm. CPU is the ngspice process's own (wait4).
@@ -135,30 +159,34 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
   ngspice, Magic, netgen, KLayout, OpenROAD, xschem and openvaf on their PATH.
 - **Settled frequency** (`docs/settling.md`, `python -m digitunebank.benches.settle dco2g4 --study`): the OFF cells'
   floating switch nodes creep logarithmically for far longer than any bench runs; from the operating point the
-  checks read **−1446 ppm** below the settled frequency at the band top (`spec/unmet.yaml`). The **settled start**
+  checks read **−1446 ppm** below the settled frequency at the band top (`spec/unmet.yaml`; docs/settling.md
+  table 6, `python -m digitunebank.benches.settle dco2g4 --part signoff`, committed in `73b771b`, 2026-12-17). The **settled start**
   is built: `benches/settle.settled_codes` (swing runs, batched one-cell DC balances of the averaged node current,
   the sign-off deck started at those levels, its own swing's balance checking it: gate "settle: node levels
-  converged", 5 ppm), used by `benches/freq.run_codes(..., settled=True)` and the views sweep, on the schematic and
-  on extracted tiles (cells found by connectivity, `tests/cases/extracted_bank.spice`); `tests/test_settle.py` holds
-  it within 20 ppm of a 300 ns run pre-layout (−8.3..+1.1 ppm at tt and ss 125 °C); on the extracted tile its 8 ns
-  window reads 21-33 ppm low (docs/settling.md table 6). It is **not the benches' default yet** (`benches/method.SIGNOFF.settled`):
-  switched on in two fresh-clone `make`s (`8dd0a2a`: 4753 s; `e2046c6`, step-DNL sweeps from the operating point:
-  3471 s, against 1586 s for `49b605a`) every check passed (centre 2.406 → 2.408 GHz pre-layout, tuning range at tt
+  converged", 5 ppm), used by `benches/freq.run_codes(..., settled=True)` and, when `benches/method.SIGNOFF.settled` is on, by the views
+  sweep, on the schematic and on extracted tiles (cells found by connectivity, `tests/cases/extracted_bank.spice`);
+  `tests/test_settle.py` holds it within 20 ppm of a 300 ns run pre-layout (−8.3..+1.1 ppm at tt and ss 125 °C); on
+  the extracted tile its 8 ns window reads 21-33 ppm low (both: docs/settling.md table 6, the same run). It is **not the benches' default yet** (`benches/method.SIGNOFF.settled`):
+  switched on in two fresh-clone `make`s (2026-12-17; `8dd0a2a`: 4753 s; `e2046c6`, step-DNL sweeps from the
+  operating point: 3471 s, against 1586 s for `49b605a`) every check passed (centre 2.406 → 2.408 GHz pre-layout, tuning range at tt
   20.28 → 20.42 %) but `views` failed: the post-layout model mixed the check's operating-point coarse line with
   its own settled lines (694 ppm at the all-on code, limit 500). The step DNL moves ≤ 0.0015 LSB between the two
   starts (gate "settle: step DNL start", 0.002 LSB). After a coarse code change the frequency needs 226-310 µs to
-  come within 10 ppm (stage `settling`, `digitunebank settling dco2g4`; the datasheet prints the row). Found on the
+  come within 10 ppm (stage `settling`, `digitunebank settling dco2g4`, in a `make` of `8dd0a2a` or `e2046c6`,
+  2026-12-17: which of the two is not recorded). The datasheet generator writes a settling section; the committed
+  datasheet predates the stage and lacks it (`spec/unmet.yaml`, `datasheet_settling_section`). Found on the
   way: ngspice's `meas` keeps 7 significant digits, so every frequency read 12 periods from crossing times near
   1.5e-8 s moved in ~2 ppm steps; the decks now measure crossings from the window's start (1 fs steps).
-  The design fix, a bias resistor per node (res_xhigh_po, ~240 kohm), was built and measured (commit `6145450`;
-  `docs/settling.md`, last section): every deck 8.5x dearer and Q_off 747 → 15, not adopted.
+  The design fix, a bias resistor per node (res_xhigh_po, ~240 kohm), was built and measured (commit `6145450`,
+  2026-12-17; `docs/settling.md`, last section, names the command behind each figure): every deck 8.5x dearer and
+  Q_off 747 → 15, not adopted.
 
 ## Where things are
 | what | where |
 |---|---|
-| variant (every design parameter) | `variants/dco2g4.yaml`, validated by `src/digitunebank/variant.py` |
+| variant (every design parameter) | `variants/dco2g4.yaml`, checked on loading by `src/digitunebank/variant.py` |
 | specification table (read by every check) | `spec/dco.yaml` |
-| figures not yet met (printed by CI, blocks `make release`) | `spec/unmet.yaml`, `src/digitunebank/unmet.py` |
+| what is not met (`figure` rows) or not built (`not built` rows); printed at the end of every test run; `make release` refuses while a row is not out of reach | `spec/unmet.yaml`, `src/digitunebank/unmet.py`, `tests/test_unmet.py` |
 | gates and their just-past cases | `tests/cases/gates.yaml`, `tests/cases/limit_edges.yaml`, `tests/test_limits.py`, `tests/test_gates_*.py` |
 | what a deck ran (read-back) | `src/digitunebank/deckread.py`, `tests/test_decks.py` |
 | spiral model vs field solver and kit coils | `src/digitunebank/analysis/coilref.py` (`digitunebank coils dco2g4`), `docs/spiral_references.md` |
@@ -177,18 +205,19 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
 | the main job | `src/digitunebank/flow.py` (`digitunebank signoff`) |
 | milestone report | `docs/milestone1.md` |
 
-Every deck is written under `build/dco2g4/...` and can be rerun by hand with `ngspice -b deck.sp`; each prints
+Every deck is written under `build/dco2g4/...` and can be rerun alone with `ngspice -b deck.sp`; each prints
 its measurements as `RESULT name value` lines, which is what the Python reads.
 
 ## The check of dco2g4, pre-layout (a real run)
 `digitunebank check dco2g4` (all corners of spec/dco.yaml; .tran started from the operating point with a 0.2 V
-kick; measured with the reference method below, 1 ps, 8 ns skipped, 12 ns measured, for the figures of this section;
-the benches now run the sign-off method of `benches/method.py`, see *Sign-off method*). Its full table at every corner, with the stated figure beside each
-limit, is in the datasheet `docs/datasheet_dco2g4.md` (generated by `digitunebank datasheet dco2g4` from
-`build/dco2g4/check/measured.json`). Run inside `make` of 2026-12-16 (12:00, stage `check`, 1809 s), matching rows
-held at the worst of the 40-run MC: **32 rows, 32 PASS**; centre 2.406 GHz (tt), band 2.141-2.671 GHz over
-corners, tuning range 19.91-20.91 %, step DNL ≤ 0.044 LSB, core current ≤ 3.58 mA (ff 125 °C), start-up margin
-(hand) 3.06 at ss 125 °C, tail DAC DNL ≤ 0.122 LSB (MC worst), tile 0.1955 mm². The step DNL is defined in the
+differential kick, not from the settled start (`benches/method.SIGNOFF`, `settled=False`); the sign-off method of
+`benches/method.py`, see *Sign-off method*). Its full table at every corner, with the requirement (the row's `stated`
+figure) beside each limit, is in the datasheet `docs/datasheet_dco2g4.md` (generated by `digitunebank datasheet dco2g4` from
+`build/dco2g4/check/measured.json`). Run: stage `check` of the fresh-clone `make` of `49b605a`, 2026-12-17 (478 s),
+matching rows held at the worst of the 40-run MC; every figure below is the datasheet's: **32 rows, 32 PASS**;
+centre 2.406 GHz (tt), band 2.141-2.671 GHz over corners, tuning range 19.92-20.92 %, step DNL ≤ 0.044 LSB (MC
+worst), core current ≤ 3.58 mA (ff 125 °C), start-up margin (hand, gm·Rp/2) 3.06 at ss 125 °C, tail DAC DNL
+≤ 0.122 LSB (MC worst), tile 0.1955 mm². The step DNL is defined in the
 capacitance domain (1/f², spec row `coarse_step_dnl`).
 
 ## After extraction (a real run)
@@ -198,16 +227,16 @@ prints pre- and post-layout side by side. **The spiral without double counting:*
 at f0) and C (oxide, substrate, turn-to-turn) come from its lumped model; for extraction the coil cell is replaced
 by its three pin pads, so none of its geometry is extracted twice; its leads, the buses and everything else are
 extracted; the model is attached at the resistance-network node nearest each pin plus a series resistor for the
-lead length Magic prunes (~0.25 ohm per side, 4.4 ohm on the centre tap, printed by `pex`).
+lead length Magic prunes (~0.25 ohm per side, 4.4 ohm on the centre tap, printed by `digitunebank pex dco2g4`;
+these values committed in `bb0d558`, 2026-12-16).
 
-`digitunebank check dco2g4 --post-layout`, stage of the `make` above (535 s; the figures below are those of the
-earlier 5154 s run with the reference method, equal to the printed digits except where the datasheet shows otherwise):
-**32 rows, 32 PASS** at the spec corners: centre 2.409 GHz (tt; pre 2.406); band and tuning range tt
+`digitunebank check dco2g4 --post-layout`: stage of the `make` of `49b605a`, 2026-12-17 (535 s); every figure
+below is the datasheet's: **32 rows, 32 PASS** at the spec corners: centre 2.409 GHz (tt; pre 2.406); band and tuning range tt
 2.204-2.615 GHz 17.02 %, ss -40 °C 2.210-2.653 18.22 %, ss 125 °C 2.195-2.614 17.40 %, ff -40 °C 2.196-2.597
 16.76 %, ff 125 °C 2.175-2.568 16.54 %; step DNL with bit mixing (the tile) 0.049 / 0.061 / 0.026 LSB at tt /
 ss 125 °C / ff -40 °C, monotonic at each; core current ≤ 3.58 mA; start-up margin measured (tank admittance at
 resonance, `benches/tank_loss.py`) 3.96 / 3.42 / 2.65 at tt / ss -40 °C / ss 125 °C (pre 3.18 / 3.27 / 2.77),
-start-up transients on the extracted tile oscillate at both ss corners (t90 2.75 ns cold, 3.22 ns hot); tail DAC
+start-up transients on the extracted tile oscillate at both ss corners (t90 2.76 ns cold, 3.23 ns hot); tail DAC
 (extracted) DNL ≤ 0.055 LSB, INL ≤ 0.060 LSB; tile 0.1955 mm². Step DNL without bit mixing, the extracted
 no-mixing DAC in the schematic core (tt): ≤ 0.033 LSB; both are dominated by the same smooth ±0.04 LSB trend
 (amplitude-dependent tank C), the interconnect difference between the two layouts is below it. (That comparison's
@@ -216,20 +245,26 @@ comparison only.)
 
 The tank iteration that got here (`variants/dco2g4.yaml` says why beside each value; each step measured
 post-layout before the next):
-1. The first landing failed two rows post-layout (centre 2.526 GHz; measured margin 2.48 at ss 125 °C): the
-   wiring added 0.38-0.41 pF across the tank, not the 0.06 pF budgeted.
-2. Coil outer 300 → 320 µm (lower f without fixed C, which costs tuning range): centre 2.409 GHz, TR 16.22 %.
-3. Pair fingers 2.0 → 2.4 µm for margin: TR at ff 125 °C 14.91 % (fail); fixed MIM removed, coil 325 µm: every
-   band row passed. The width went back to 2.0 µm then because the planted fault "pair at half width" was no
-   longer caught (hand margin 2.61 at half width, ss 125 °C). That is not a design reason and the width does not
-   rest on it: at 2.0 µm the margin holds at every start-up corner (hand 3.06 at ss 125 °C, the worst) with less
-   fixed capacitance across the tank (tuning range >= 16.5 % extracted at every corner, datasheet). Were a
+1. The first landing failed two rows post-layout (centre 2.526 GHz; measured margin 2.48 at ss 125 °C;
+   `digitunebank check dco2g4 --post-layout`, 2026-12-16 05:45-06:36, committed in `837d0bb`): the wiring added
+   0.38-0.41 pF across the tank (small-signal resonance pre vs post on that first extraction, committed in
+   `2db796f`, 2026-12-16; command not recorded), not the 0.06 pF budgeted.
+2. Coil outer 300 → 320 µm (lower f without fixed C, which costs tuning range): centre 2.409 GHz, TR 16.22 % (a
+   short post-layout check, `digitunebank check dco2g4 --post-layout --short`, committed in `ba64a5d`, 2026-12-16).
+3. Pair fingers 2.0 → 2.4 µm for margin: TR at ff 125 °C 14.91 % (fail; the post-layout band of a `make` started
+   2026-12-16 07:14 and stopped, committed in `ba64a5d`); fixed MIM removed, coil 325 µm: every band row passed.
+   The width went back to 2.0 µm then because the planted fault "pair at half width" was no longer caught (hand
+   margin 2.61 at half width, ss 125 °C; committed in `049aeb2`, 2026-12-16, command not recorded). That is not a
+   design reason and the width does not rest on it: at 2.0 µm the margin holds at every start-up corner (hand 3.06
+   at ss 125 °C, the worst, datasheet) with less fixed capacitance across the tank (tuning range >= 16.5 %
+   extracted at every corner, datasheet). Were a
    sounder pair to let the fault through, the start-up check would need sharpening or the miss would be listed
    in `spec/unmet.yaml`; the design is not held back for it.
-4. With 2.0 µm the post-layout centre rose to 2.481 GHz (CI run of the previous landing, above the 2.472 limit):
-   coil 325 → 338 µm (model L_eff at 2.4 GHz 7.14 nH): 2.409 GHz. The pre-layout wiring allowance is calibrated
-   on the .tran band ends (0.29 pF: pre 2.406 vs post 2.409 GHz). The band is narrower after extraction
-   (17.0 % vs 20.3 % tt): the drawn switch drains add Coff, not only fixed C.
+4. With 2.0 µm the post-layout centre rose to 2.481 GHz (a CI run of the previous landing, above the 2.472 limit;
+   committed in `137ea6e`, 2026-12-16, that run's commit not recorded): coil 325 → 338 µm (model L_eff at 2.4 GHz
+   7.14 nH, `digitunebank analyze dco2g4`, committed in `137ea6e`): 2.409 GHz. The pre-layout wiring allowance is
+   calibrated on the .tran band ends (0.29 pF: pre 2.406 vs post 2.409 GHz, datasheet). The band is narrower after
+   extraction (17.0 % vs 20.3 % tt, datasheet): the drawn switch drains add Coff, not only fixed C.
 
 ## Layout and sign-off
 Layout generators (`src/digitunebank/layout/`, one per cell, Magic Tcl written by Python; devices from the kit's
@@ -237,8 +272,8 @@ Layout generators (`src/digitunebank/layout/`, one per cell, Magic Tcl written b
 same placement table as the schematic (mixing on and off; `check_placement` reads back which bit line drives which
 array position, which LVS cannot see), the tail DAC as a common-centroid 6×10 array with dummies all round (its
 pattern is printed), the cross-coupled pair (checkerboard, guard rings), the own spiral, and the whole tile
-(0.1955 mm², 392.6 × 498.05 µm). DRC: Magic `drc(full)` and the kit's KLayout `sky130A_mr.drc` (feol, beol, offgrid); LVS: Magic
-extraction + netgen with a setup of our own that sources the kit's and tightens the metal-resistor tolerance to 1 %;
+(0.1955 mm², 392.6 × 498.05 µm, datasheet). DRC: Magic `drc(full)` and the kit's KLayout `sky130A_mr.drc` (feol, beol, offgrid); LVS: Magic
+extraction + netgen with the project's own setup that sources the kit's and tightens the metal-resistor tolerance to 1 %;
 property errors count as failures, and so does an extracted `.subckt` port list that is not in the schematic's order
 (netgen matches top-level pins by name; the xschem symbol, the Verilog-A model and the LEF, whose pins Magic writes
 in port-index order, take the ports in the schematic's order). The tile is filled by the project's own generator and passes the kit's density rules (both definitions)
@@ -260,10 +295,12 @@ while L and Q come from the lumped model (`analysis/spiral.py`), never from extr
 - The spiral inductor is the project's own lumped Yue–Wong model of the drawn spiral (`analysis/spiral.py`):
   L (modified Wheeler), series R with skin effect and current crowding, Cs, Cox, Csub, Rsub. In netlists it is the
   subcircuit `dtb_spiral`; it is the model of a drawn spiral, not an ideal inductor. The kit publishes no substrate
-  resistivity: Csub/Rsub rest on a stated assumption in `analysis/stack.py`.
+  resistivity: Csub/Rsub rest on an assumption written in `analysis/stack.py`.
   Its series L and R are held to a field solver (FastHenry, two drawn coils, `tests/fixtures/spiral_fieldsolver.yaml`):
   L within 10 % at every point (+3.2..+7.2 %); R within 25 % up to 2.4 GHz for the dco2g4 coil (+22.1 % there) but
-  not at 5 GHz (+77 %) nor for the 12 µm coil above 1 GHz (`spec/unmet.yaml`). The kit's coil models are reported,
+  not at 5 GHz (+77 %) nor for the 12 µm coil above 1 GHz (`spec/unmet.yaml`; `python -m
+  digitunebank.analysis.coilref`, committed in `b73fda8`, 2026-12-16, and held to that command's output in every
+  test run: `docs/spiral_references.md`). The kit's coil models are reported,
   not met (`docs/spiral_references.md`).
 - What each non-kit element of a netlist models: the spiral's L, R and C elements (`dtb_spiral`) are the lumped
   model of the drawn coil above; the pre-layout core's wiring allowance is a kit MIM (`cap_mim_m3_1`) standing
@@ -275,18 +312,25 @@ while L and Q come from the lumped model (`analysis/spiral.py`), never from extr
 ## Monte Carlo
 `digitunebank mc dco2g4 --runs 40 --seed S` (kit `*_mm` sections, `setseed` + `reset` in one session per 8 draws):
 step DNL with and without bit mixing at every coarse code, tail-DAC DNL/INL over 32 codes, at tt and ss 125 °C.
-Method, tolerances (tracking 1 MHz, anchor agreement 0.5 MHz; a draw beyond either fails the run) and validation
-in `docs/mc.md`. On the final design (stage `mc` of `make`, 40 runs, seed 1, 2618 s wall beside the layout branch):
-worst step DNL 0.044 LSB with mixing, 0.056 LSB without (tt), worst tail DAC DNL 0.122 LSB, INL 0.073 LSB,
-yield 100 %, monotonic in every run.
+Method, tolerances (tracking 1 MHz, anchor agreement 0.5 MHz; a draw beyond either fails the run) and the check
+of every code by .tran in every draw: `docs/mc.md`. On the final design (stage `mc` of the fresh-clone `make` of
+`49b605a`, 2026-12-17, 40 runs, seed 1, 804 s beside the layout branch; figures: datasheet): worst step DNL
+0.044 LSB with mixing, 0.056 LSB without (tt), worst tail DAC DNL 0.122 LSB, INL 0.073 LSB, yield 100 %. Monotonic
+in every run: the 40-run MC of the `make` of 2026-12-16 12:00 (committed in `bb0d558`; the datasheet does not print
+it).
 The check holds the matching rows at the MC worst case when `build/dco2g4/mc/mc.json` exists.
 
 ## Status
 See `docs/milestone1.md` for the sizing and the spec table as confirmed/revised (the tank - coil, pair, fixed MIM,
 wiring allowance - was revised after extraction, see above and the variant file). dco2g4 passes every spec row
 pre-layout (32/32, MC worst case) and after extraction (32/32); the tile is DRC-clean on both decks with fill and
-density, and LVS-clean (unfilled and filled). The Verilog-A model's frequency, amplitude and current tables are all
+density, and LVS-clean (unfilled and filled): the `make` of `49b605a`, 2026-12-17 (datasheet; stages `drc` and
+`lvs` PASS). The Verilog-A model's frequency, amplitude and current tables are all
 measured on the extracted tile (coarse line from the post-layout check, medium and tail lines from `views`), and it
 agrees with the extracted tile's .tran within 272 ppm at every coarse code and the all-on code and 44 ppm at the
-off-line codes (500 ppm stated; `docs/views.md`; `make` of `49b605a`). Not yet met: `spec/unmet.yaml` (the spiral
-model's R against the field solver at high frequency; the checks' frequency is not yet the settled one).
+off-line codes (tolerance 500 ppm; `docs/views.md`; `make` of `49b605a`, 2026-12-17, datasheet). Not met and not built:
+`spec/unmet.yaml`, 4 `figure` rows (the spiral model's R against the field solver at high frequency; the checks'
+frequency is not yet the settled one) and 10 `not built` rows (the low- and high-band variants, the PVT bank, phase
+noise trnoise vs .noise, the `sim` stage, the Verilog-A model's supply and temperature dependence, the MC at
+ff_m40_1v98, the fill's effect on L and Q, the met4 cut under rm5 in the spiral model, the committed datasheet's
+settling section).
