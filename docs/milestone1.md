@@ -1,7 +1,10 @@
 # Milestone 1: hand analysis and sizing of dco2g4 (2.4 GHz)
 
 Every number here was printed by `digitunebank analyze dco2g4` (writes `build/dco2g4/analysis.json`) unless a line
-names another command. Kit models: `libs.tech/combined/sky130.lib.spice` (tt/ss/ff, `tt_mm` for mismatch).
+names another command. Run: the figures were committed in `3e31334` (2026-12-16 01:39) with the code that printed
+them, on milestone 1's tank (coil outer 300 µm, fixed MIM 0.43 pF); the run's own commit is not recorded. Today's
+hand analysis of the committed design (338 µm coil) is the datasheet's *Hand analysis* (`docs/datasheet_dco2g4.md`).
+Kit models: `libs.tech/combined/sky130.lib.spice` (tt/ss/ff, `tt_mm` for mismatch).
 
 ## Chosen sizes and why
 (The tank below is milestone 1's. After extraction it was revised - coil outer 338 µm, pair finger 2.0 µm (2.4 µm tried and backed out), no fixed

@@ -10,16 +10,26 @@ Commands (each figure below comes from one of them; all write under `build/dco2g
 - `pytest tests/test_settle.py` holds the method against the reference (gates "settle: frequency vs long run",
   "settle: node levels converged", "settle: step DNL start").
 
+Runs (each table's caption repeats its own): tables 1-5, with the figures of the sections that hold them, were
+committed in `9fd6c84` (2026-12-17 01:51) with the code that ran them, the run's own commit not recorded; the
+section "The settled start in the benches" was written in `931631a` and `73b771b` (2026-12-17; table 6 and the two
+`make`s in `73b771b`); the bias-resistor section was measured at commit `6145450` (2026-12-17) and committed in
+`0895d87`. A figure from none of these says so beside it.
+
 Tables 1-5 were measured before the benches took up the settled start (they compare it with the bench as it was,
 "today"); the section "The settled start in the benches" measures the benches as they run now.
 
 All .tran here: the pre-layout DCO top of `benches/freq.py` (same netlist, ideal supplies and code drivers),
 `.options klu`, trapezoid at 2 ps maximum step with the frequency corrected as f = tan(pi f h)/(pi h), h = 2 ps
-(the issue measured this within 7 ppm of 1 ps). One ngspice thread per run, two runs at a time. CPU is user +
-system time of each ngspice process (`os.wait4`), model loading (~5 s) included. "Today" is `benches/freq.freq_deck` as it is
-(.op start, 0.2 V `.ic` kick, 8 ns skipped, 12 ns measured, 1 ps).
+(issue 15 gives this within 7 ppm of 1 ps, a run not recorded here; `tests/test_method.py` holds it within 10 ppm,
+README *Sign-off method*). One ngspice thread per run, two runs at a time. CPU is user +
+system time of each ngspice process (`os.wait4`), model loading (~5 s) included. "Today" in tables 1-5 is `benches/freq.freq_deck` as it was when they ran
+(.op start, 0.2 V `.ic` kick, 8 ns skipped, 12 ns measured, 1 ps: the reference method of `benches/method.py`); the
+benches now run the sign-off method (2 ps, corrected), still from the operating point (`SIGNOFF.settled = False`).
 
 ## What the floating nodes do
+
+(Figures: the study of tables 1 and 3, committed in `9fd6c84`, 2026-12-17.)
 
 An OFF medium cell's switch nodes x (MIM to outp, the switch's drain) and y (MIM to outn, its source) are held by
 one bias nfet each (gate vdd, source bb = vdd when OFF). The tank's swing couples through the MIM: x swings
@@ -37,7 +47,8 @@ creep: on the code-change run below, dX/dt of the switched-OFF nodes over 50-300
 capacitance, C = 26.6 fF (table 3), and the node model built on it lands on the method's independent final
 frequency within 2.6 / 6.2 ppm.
 
-Consequences, measured:
+Consequences, measured (the study of table 1, `--part long`, committed in `9fd6c84`, 2026-12-17, unless a line
+names another table):
 - No .tran from the operating point settles: at 300 ns the frequency still rises 0.05-0.8 ppm/ns and sits 94-970
   ppm (tt) and 95-1000 ppm (ss 125 C) below the settled value (table 1).
 - An exponential fit of the node's mean over 20-300 ns (the "Aitken / fitted asymptote" idea) follows the 300 ns
@@ -60,7 +71,7 @@ Consequences, measured:
   take the first and the last; 10 ns windows at 2 ps still scatter by table 1's "ref spread" (up to -8.3 / +4.8
   ppm around the mean of 27 windows), 5 ns windows by about +-5 ppm (table 4's runs).
 - At ngspice's default tolerances a floating node leaks numerically (a few µV/ns on a settled start, more at 1 ps
-  than at 2 ps: the Newton tolerance per step; seen while building this, not a reported figure). With
+  than at 2 ps: the Newton tolerance per step; seen while building this, not a reported figure; run not recorded). With
   `.options reltol=1e-4` the long references' node means hold to 0.01 mV over 300 ns (table 1's runs,
   ref_level_drift_mv in `long/study.json`). The 29 ns runs of the method keep the default; the long references
   and the code-change decks use reltol 1e-4.
@@ -83,7 +94,7 @@ Cost: 54-82 s CPU per code, of it 40-63 s in the .tran runs, the rest the balanc
 The reference ("long ref"): a 300 ns .tran started at the method's final .ic (reltol 1e-4), 10 ns windows, the mean
 of the windows from 30 ns. Its node means hold to +-0.01 mV over 300 ns: the levels are a fixed point of the .tran.
 
-Table 1 (`--part long`, `--report`):
+Table 1 (`python -m digitunebank.benches.settle dco2g4 --part long`, `--report`; committed in `9fd6c84`, 2026-12-17):
 
 | corner | coarse | OFF nodes | settled f (long ref) GHz | ref spread ppm | method ppm | method runs, CPU s | today ppm, CPU s | .op start: 60-80 ns ppm | 290-300 ns ppm | drift at 300 ns ppm/ns | levels x / y V | creep mV/doubling | exp fit: asymptote V, tau ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -120,12 +131,12 @@ see "Switched on in two makes" below. Per batch of codes (one corner, one netlis
 1. **Swing run** per code: 8 ns at 4 ps (the trapezoid keeps an LC's amplitude at any step; its error is in the
    phase), every OFF x and y started at vdd, the tank kicked by a current pulse sized for 1 V; one OFF cell's x, y and
    vd captured over its last period. At 5 ns the swing still sat ~1 mV of level high: the amplitude falls ~0.3 %
-   from 4 to 12 ns. A swing run that dies away (amplitude < 50 mV: the extracted tile at tail codes 0 and 2) means
+   from 4 to 12 ns (run not recorded; committed in `931631a`, 2026-12-17). A swing run that dies away (amplitude < 50 mV: the extracted tile at tail codes 0 and 2) means
    the code does not oscillate; it runs the bench's own deck from the operating point, which records it so.
 2. **DC balance** of every capture (`balance_many`: one deck per four captures, the models read once per deck): the
    level where the cycle-averaged conduction current into x (into y) is zero, x and y each around their own
    centre (they settle 20-30 mV apart at ss 125 °C). Where the levels lie so far from the swing run's start that the
-   frequency run would miss them by more than 5 ppm (`K_SWING` 0.04 of the distance, measured 0.017-0.041), a
+   frequency run would miss them by more than 5 ppm (`K_SWING` 0.04 of the distance, measured 0.017-0.041: run not recorded, committed in `931631a`), a
    second swing run from there.
 3. **Frequency run**: the sign-off deck (`benches/freq.freq_deck`, same window, step and correction), every OFF x
    and y started at its level less the swing run's offset between its start and its mean, the tank kicked by a
@@ -133,7 +144,7 @@ see "Switched on in two makes" below. Per batch of codes (one corner, one netlis
    periods and captures its own swing.
 4. **Check**: the balance of that swing; the run is taken as settled when 2 x (OFF cells) x S_NODE x (the largest
    distance of x or y from its level) <= 5 ppm (`converged`, gate "settle: node levels converged"; S_NODE 0.1
-   ppm/mV per node, an upper bound of the measured 0.065-0.10), else it runs again from there (at most 3 runs; a
+   ppm/mV per node, an upper bound of the measured 0.065-0.10: 0.065 is table 3's, the 0.10 run not recorded), else it runs again from there (at most 3 runs; a
    code that does not converge is an error, not a figure).
 
 Extracted blocks: Magic names the switch nodes by position, so `settle.floating_nodes` finds the cells by
@@ -142,7 +153,7 @@ side has its other plate on an x (y) node, and the nfet between an x and a y net
 bit (every sub-node of a net is started; `tests/cases/extracted_bank.spice` holds the rules). The balance uses the
 schematic cell still defined in the bench's netlist: it is DC, where the extraction's R and C do not enter; the
 swing is the extracted tile's own, 0.40 V at x against 0.51 V pre-layout (tt, coarse 0: the layout adds C at the
-node), and the levels sit ~100 mV lower (1.706 against 1.813 V).
+node), and the levels sit ~100 mV lower (1.706 against 1.813 V; both from table 6).
 
 Where it would not run, and why (the plan for switching it on):
 - the step-DNL sweeps of `check`, `check --post-layout` and the planted fault (`check.DNL_SETTLED = False`): a step's
@@ -157,10 +168,10 @@ Where it would not run, and why (the plan for switching it on):
 
 A measurement found on the way: ngspice's `meas` keeps 7 significant digits of its result, so crossing times near
 1.5e-8 s moved in 10 fs steps and a 12-period frequency in ~2 ppm steps (runs whose nodes sat 0.4 mV apart read the
-same figure to 1 Hz). The frequency decks now measure crossings from the window's start (`method.origin_lines`:
+same figure to 1 Hz; run not recorded, committed in `931631a`, 2026-12-17). The frequency decks now measure crossings from the window's start (`method.origin_lines`:
 1 fs steps, 0.2 ppm), and the settling decks' windows from their own start.
 
-### Against long runs (table 6; `python -m digitunebank.benches.settle dco2g4 --part signoff --part post`, `--report`)
+### Against long runs (table 6; `python -m digitunebank.benches.settle dco2g4 --part signoff --part post`, `--report`; committed in `73b771b`, 2026-12-17)
 
 Settled start, pre-layout, the check's bench (benches/freq.run_codes) vs the long runs of tests/cases/settle_reference.yaml:
 
@@ -184,7 +195,7 @@ Pre-layout the bench with the settled start lands within −8.3..+1.1 ppm of the
 `tests/cases/settle_reference.yaml` (gate 20 ppm), from the operating point −135..−1821 ppm. On the extracted tile
 the long run from the method's levels is flat (window spread ±1.4 ppm, node mean −0.05 mV over 30-300 ns: the
 levels are right), yet the bench's window (8 ns after the kick) reads **−33 / −21 ppm** below it: the extracted
-tile's amplitude still moves after the kick longer than the schematic's. That misses the 20 ppm the issue asks for;
+tile's amplitude still moves after the kick longer than the schematic's. That misses the 20 ppm limit (`settle.AGREE_PPM`, the limit of the unmet row `check_frequency_settled_tt_c0`);
 the settled start on extracted decks needs a later window (the study's 18 ns skip) before it can be the default.
 CPU per code is the settled start's swing runs, balances and frequency runs summed (1.7-2.5x the deck from the
 operating point pre-layout, 2.6-3.3x extracted; DTB_JOBS=3 beside a test run).
@@ -210,7 +221,8 @@ Both `make`s in fresh clones on 8 cores (2026-12-17; job wall time, stages in se
   against the committed datasheet of `49b605a`): centre frequency 2.406 → 2.40792 GHz pre-layout, 2.409 → 2.41114 GHz
   post-layout; tuning range at tt 20.28 → 20.42 % pre-layout, 17.02 → 17.15 % post-layout; no verdict changed (64
   PASS of 64).
-- Settling after a coarse code change (stage `settling`, tt, tail 31): coarse 4 → 3 (cells switched OFF) 310 µs
+- Settling after a coarse code change (stage `settling`, `digitunebank settling dco2g4`, tt, tail 31, in one of
+  the two makes above; which one is not recorded): coarse 4 → 3 (cells switched OFF) 310 µs
   to within 10 ppm, coarse 4 → 5 (cells switched ON) 226 µs; the node model's final value +7.2 / −2.4 ppm from the
   settled frequency of the new code.
 
@@ -226,7 +238,7 @@ balance against the swing, would spare most of them.
 The short check's band-end codes (coarse 0 / all on, tail 31, plain netlist) and step-DNL codes (coarse 2-7, bit
 mixing and the gradient model), at tt and ss 125 C, today's bench vs the method:
 
-Table 2 (`--part check`, `--report`):
+Table 2 (`python -m digitunebank.benches.settle dco2g4 --part check`, `--report`; committed in `9fd6c84`, 2026-12-17):
 
 | corner | figure | today | settled | moved |
 |---|---|---|---|---|
@@ -253,7 +265,8 @@ Table 2 (`--part check`, `--report`):
 
 Reading it: the top of the band (coarse 0, 72 floating nodes) moves +1477 ppm (tt, +3.9 MHz) and +1851 ppm
 (ss 125 C); the bottom (every cell ON: nothing floats) moves +15/+16 ppm, which is the trapezoid correction alone
-(today's 1 ps deck is uncorrected and trapezoid at 1 ps reads ~15-23 ppm low at 2.4 GHz, issue 15), the same
+(today's 1 ps deck is uncorrected and trapezoid at 1 ps reads ~15-23 ppm low at 2.4 GHz: issue 15's figure, its
+run not recorded here), the same
 share sits in every frequency figure. Centre +820 ppm at tt (2.40596 -> 2.40793 GHz, limit 2.328-2.472), tuning range +0.14 points (tt) and
 +0.18 (ss 125 C), step DNL worst +0.0005 / -0.0011 LSB (limit 0.15; every step's DNL grows by 1-10 % of itself
 in the same direction), monotonic both ways,
@@ -278,14 +291,14 @@ dX/dt = I(X)/C per node group with I from the new code's DC balance and C and th
 this deck's own switched-OFF nodes (the up step borrows the down step's fit), anchored on the deck's last window.
 Its extrapolated final value agrees with the method's independent final value to the "model final" column.
 
-Table 3 (`--part step`, `--report`):
+Table 3 (`python -m digitunebank.benches.settle dco2g4 --part step`, `--report`; committed in `9fd6c84`, 2026-12-17):
 
 | step | f before -> final (method) GHz | step ppm | 30-35 ns / 35-40 ns ppm | at 300 ns ppm | within 10 ppm (.tran) | within 10 ppm (with node model) | model final vs method ppm | node C fF, ppm/mV per node |
 |---|---|---|---|---|---|---|---|---|
 | tt_27_1v80 coarse 4 -> 3 | 2.402052 -> 2.458671 | +23571 | +292.3 / -183.4 | -139.0 | not within the deck | 306 us | -2.6 | 26.6, 0.0651 |
 | tt_27_1v80 coarse 4 -> 5 | 2.402052 -> 2.348767 | -22183 | +524.7 / +23.6 | +18.9 | not within the deck | 222 us | -6.2 | 26.6, 0.0651 |
 
-Table 4, the same with the node model beyond 300 ns (offset from the method's final value):
+Table 4, the same run with the node model beyond 300 ns (offset from the method's final value):
 
 tt_27_1v80 coarse 4 -> 3, offset from the final value (ppm) at: 0.3 us -139.0, 0.306 us -138.6, 0.34 us -136.5, 0.55 us -127.2, 1.88 us -105.6, 10.3 us -77.2, 63.3 us -43.7, 398 us -8.8, 2.51e+03 us -2.6, 1.58e+04 us -2.6, 1e+05 us -2.6
 tt_27_1v80 coarse 4 -> 5, offset from the final value (ppm) at: 0.3 us +18.9, 0.306 us +18.9, 0.34 us +18.9, 0.55 us +18.8, 1.88 us +18.7, 10.3 us +17.9, 63.3 us +13.3, 398 us -1.6, 2.51e+03 us -6.2, 1.58e+04 us -6.2, 1e+05 us -6.2
@@ -302,11 +315,14 @@ independent one to -2.6 / -6.2 ppm, about the scatter of a single 5 ns window at
 For a PLL designer: the coarse step itself is done in a few ns; the last ~25-200 ppm (tt) take 0.2-0.3 ms to come
 within 10 ppm, longer in silicon (gmin, above). A loop that re-locks after a coarse step sees a slow frequency
 drift of that size. Biasing the OFF nodes to a defined level would remove it (tried with resistors, last section).
-`make` runs this part as the stage `settling` (`digitunebank settling dco2g4`) and the datasheet prints its rows.
+`make` runs this part as the stage `settling` (`digitunebank settling dco2g4`) and the datasheet generator writes
+its section; the committed datasheet (from the `make` of `49b605a`, before the stage existed) lacks it: a `not
+built` row of `spec/unmet.yaml`, `datasheet_settling_section`.
 
 ## gmin (table 5)
 
-Table 5 (`--part gmin`, `--report`): the balance of the coarse-0 swing again with `.options gmin=1e-15`.
+Table 5 (`python -m digitunebank.benches.settle dco2g4 --part gmin`, `--report`; committed in `9fd6c84`,
+2026-12-17): the balance of the coarse-0 swing again with `.options gmin=1e-15`.
 
 | corner (coarse 0) | levels x / y at gmin 1e-12 V | at gmin 1e-15 V | shift mV |
 |---|---|---|---|
@@ -345,12 +361,13 @@ Why it is not adopted:
   loaded machine: 41.9 s user CPU without the resistors, 355.9 s with the three segments per node as drawn:
   8.5x. Every deck of every stage (check, Monte Carlo, views, post-layout) would pay it: the Monte
   Carlo stage of `signoff` had not finished after 90 min (8 cores, shared with this study's own runs), against
-  804 s before. That undoes issue 15's 2-4x.
+  804 s before (stage `mc` of the `make` of `49b605a`). That undoes issue 15's 2-4x.
 - **OFF-state Q.** A resistor body is a distributed RC line that the OFF node's ~0.5 V swing drives (ωRC ≈ 13 at
   2.4 GHz): the cell's Q_off fell from 747 to 15 (`digitunebank analyze dco2g4`: Con 9.92 fF, Coff 1.85 → 1.90 fF),
   the band-top amplitude from 1.223 to 1.183 V (−3.2 %; same deck as above). A longer resistor does not help (the
   line's input conductance tends to a limit set by width and sheet resistance, not length); a shorter one loses
-  more. The hand start-up margin (all cells ON, where the resistors carry no swing) did not move: 3.06 at ss 125 °C.
+  more. The hand start-up margin (all cells ON, where the resistors carry no swing) did not move: 3.06 at ss 125 °C
+  (`digitunebank analyze dco2g4` at `6145450`).
 - Pull-up pfets, the other defined-level device, were the first try at milestone 1 (Q_off 1.3-10,
   `docs/milestone1.md`): their channel is the same lossy RC line, with far more C per ohm.
 

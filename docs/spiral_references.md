@@ -15,11 +15,12 @@ the run itself). It exits 1 when a field-solver verdict and `spec/unmet.yaml` di
    a miss must have its row in `spec/unmet.yaml`.
    - **L within ±10 %**: the closed form (Mohan 1999) claims 2–3 % typical on the bare winding, and FastHenry also
      counts the two 12 µm leads and the crossover lanes the closed form leaves out. f ∝ L^−1/2, so 10 % in L is 5 %
-     in frequency, less than half the coarse band (17–20 % wide): a model inside it still puts 2.4 GHz inside the band.
+     in frequency, less than half the coarse band (17–20 % wide, datasheet): a model inside it still puts 2.4 GHz inside the band.
    - **R within ±25 %**: the coil carries about three quarters to four fifths of the tank's loss (start-up table of
      `docs/milestone1.md`), so 25 % in R moves Rp and the start-up margin by at most ~20 %, less than the ~25 % the
      planted pair-at-half-width fault removes (gm 0.74–0.76×): within it the model's error stays smaller than the
-     fault the start-up check must tell apart. FastHenry's own refinement error (< 0.35 % in R) is far inside.
+     fault the start-up check must tell apart. FastHenry's own refinement error (< 0.35 % in R; the fixture's
+     header, from the run outside the project) is far inside.
    - Gates `spiral: L vs field solver` and `spiral: R vs field solver` (`coilref.judge`, the function the comparison
      uses): a model error of the tolerance + 0.1 % (the resolution: the fixture carries 4–5 significant digits) fails,
      the tolerance − 0.1 % passes, model high and model low (`tests/test_spiral.py::test_[LR]_gate_*`).
@@ -30,6 +31,11 @@ the run itself). It exits 1 when a field-solver verdict and `spec/unmet.yaml` di
    kit models disagree with their own layouts, so they are no reference to meet; they were strict xfails before.
 
 ## Output
+Run: `python -m digitunebank.analysis.coilref`, committed in `b73fda8` (2026-12-16); the block is held to the
+command's output in every test run (`test_doc_shows_what_the_command_prints`): a run fails when the command prints
+otherwise. The FastHenry columns are the fixture `tests/fixtures/spiral_fieldsolver.yaml`: FastHenry 3.0, run outside
+the project on `layout/spiral.py` of commit `883c72f`, copied in 2026-12-16 (`tests/fixtures/README.md`).
+
 ```text
 Field solver (held): series L and R, own model vs FastHenry 3.0 field solver, run outside the project, 2026-12-16
 tolerances: L +-10 %, R +-25 % (digitunebank.analysis.coilref)

@@ -16,13 +16,16 @@ drawn shapes (1–3 µm), from every front-end shape (FOM, li: 3 µm), from MIMs
 (1 µm), and from the coil's own metal by 10 µm on every layer. No kit rule exempts an inductor: the kit's
 inductor marker (82/24) is defined in `sky130A_mr.drc` but used by no check, and the periphery rules exempt
 `inductor.dg` only from x.22 (floating interconnect). The coil with its hollow centre covers ~55 % of the
-tile, so the minimum densities cannot be met with the whole coil area kept out; the keep-out is a 10 µm
-band around the winding and the 252 µm hollow centre is filled with small isolated squares. Their effect on
-L and Q is not modelled (not in PEX either, see below).
+tile (measured on the tile of the 300 µm coil, 386 x 460 µm, by the run committed in `e2a5780`, 2026-12-16; not
+measured again on the 338 µm coil's tile), so the minimum densities cannot be met with the whole coil area kept
+out; the keep-out is a 10 µm band around the winding and the hollow centre (290 µm across for the 338 µm coil,
+datasheet *Hand analysis*) is filled with small isolated squares. Their effect on L and Q is not modelled (not in
+PEX either, see below): a `not built` row of `spec/unmet.yaml`, `fill_effect_on_L_and_Q`.
 
 `digitunebank drc dco2g4 --cell tile` generates the tile, the fill, runs Magic drc(full) and KLayout
-feol/beol/offgrid on the **filled** tile, and density before and after fill. Measured (this machine, `make` of
-2026-12-16 12:00, tile of the 338 µm coil, 392.60 × 498.05 µm):
+feol/beol/offgrid on the **filled** tile, and density before and after fill. Measured (stage `drc` of the `make` of
+2026-12-16 12:00 on the working checkout, its commit not recorded; committed in `b910a6d`, 2026-12-16; tile of the
+338 µm coil, 392.60 × 498.05 µm):
 
 | layer | unfilled % | filled % | kit limits % |
 |---|---|---|---|
@@ -36,18 +39,22 @@ feol/beol/offgrid on the **filled** tile, and density before and after fill. Mea
 | met5 | 13.3 | 48.9 | 45–76 |
 
 Unfilled: 7 density errors (every minimum). Filled: 0 density errors (Magic and KLayout), Magic 0, KLayout 0
-DRC errors. Magic checks fill with the drawn-layer rules (a met1 stub 0.1 µm from a fill square gave met1.2
-errors); the KLayout deck does not read the fill datatypes.
+DRC errors (both committed in `e2a5780`, 2026-12-16, on the tile of the 300 µm coil; the filled tile's DRC and
+density passed again as stage `drc` of the `make` of `49b605a`, 2026-12-17). Magic checks fill with the drawn-layer rules (a met1
+stub 0.1 µm from a fill square gave met1.2 errors; run not recorded, committed in `e2a5780`); the KLayout deck does
+not read the fill datatypes.
 
 **Files** (build/dco2g4/tile/): `dtb_dco.mag` / `dtb_dco.gds` stay **unfilled**; `dtb_dco_fill.gds` holds
 only the fill cell `dtb_dco_fill`; `dtb_dco_filled.gds` is the tile to hand over (top cell `dtb_dco` = the
 tile + one `dtb_dco_fill` instance; written by Magic from the .mag hierarchy, which is not saved).
 **PEX should use the unfilled `dtb_dco.mag`**: the pre-layout models carry no fill, the fill is floating
 and ≥ 10 µm from the coil, and floating fill adds only small series coupling to the routing; the coil's
-L/Q come from the model. Extracting the filled tile would add ~76 k floating fill squares (count in fill.json).
+L/Q come from the model. Extracting the filled tile would add ~76 k floating fill squares (count in fill.json of
+`digitunebank drc dco2g4 --cell tile`, committed in `e2a5780`, 2026-12-16, on the tile of the 300 µm coil).
 
 **LVS** (`digitunebank lvs dco2g4 --cell tile`) compares both the unfilled and the filled tile with the
-Hdl21 schematic; both match with no property errors (fill stays floating, no device).
+Hdl21 schematic; both match with no property errors (fill stays floating, no device): stage `lvs` of the `make`
+of `49b605a`, 2026-12-17, PASS.
 
 ## Planted tile faults
 Each fault is a patch of the layout generators (tests/faults/tile_*.patch; the product carries no fault
@@ -55,6 +62,10 @@ switch). tests/test_tile_faults.py applies each patch to a copy of the project, 
 the whole tile and runs the same sign-off as the healthy tile (layout/run.py tile_drc / tile_lvs, through
 tests/layoutfaults.py); the healthy tile's sign-off runs beside the four copies and must pass each check that
 its fault fails.
+
+Run: `pytest tests/test_tile_faults.py`; the messages in the last column (property values, error counts) are those
+of the faults as Tcl edits of the tile of the 300 µm coil, committed in `e2a5780` (2026-12-16); the patch form
+(commit `70a6d0c`, 2026-12-17) recorded the pass count below, not these messages.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -66,11 +77,13 @@ its fault fails.
 The tests also assert that `tile_mis_size` is DRC-clean on both decks and `tile_spacing` LVS-clean (floating
 metal). Tests: tests/test_tile_faults.py, tests/test_layout_tile.py.
 
-## Times (this machine, measured)
+## Times (measured)
 - `digitunebank drc dco2g4 --cell tile`: 36 s wall (layout ~10 s, fill 5 s, Magic DRC 5.6 s, KLayout 5.5 s,
-  density 5 s for each of unfilled/filled).
-- `digitunebank lvs dco2g4 --cell tile`: 16 s wall (LVS unfilled 1.6 s, filled 3.1 s, fill 5 s).
+  density 5 s for each of unfilled/filled); committed in `e2a5780`, 2026-12-16, tile of the 300 µm coil. In the
+  `make` of `49b605a` (2026-12-17) the stage `drc` took 544 s.
+- `digitunebank lvs dco2g4 --cell tile`: 16 s wall (LVS unfilled 1.6 s, filled 3.1 s, fill 5 s); committed in
+  `e2a5780`, 2026-12-16, tile of the 300 µm coil.
 - `taskset -c 0,1 pytest tests/test_layout_tile.py tests/test_tile_faults.py`: 12 passed in 133 s (when the faults
-  were Tcl edits of one generated tile).
+  were Tcl edits of one generated tile; committed in `e2a5780`, 2026-12-16).
 - `taskset -c 3-5 pytest tests/test_tile_faults.py` (the patched copies, 3 at a time, beside the healthy sign-off):
-  4 passed in 132-147 s.
+  4 passed in 132-147 s (committed in `70a6d0c`, 2026-12-17).

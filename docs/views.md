@@ -4,7 +4,7 @@
 its work files into `build/dco2g4/views/` (not committed): LEF run, read-back logs, the transistor-level sweep
 `sweep_pre.json` and `sweep_post.json`, the compiled `dtb_dco.osdi`, the model benches, `agreement.json`. Code: `src/digitunebank/views/`
 (`lef.py`, `sweep.py`, `post.py`, `veriloga.py`, `symbol.py`, `run.py`). Exit code 0 only if the LEF read-back matches the
-GDS, the model agrees with the transistor level within the stated tolerance, and xschem netlists the bench.
+GDS, the model agrees with the transistor level within its tolerance (below), and xschem netlists the bench.
 
 ### LEF (`views/dco2g4/dtb_dco.lef`)
 The tile is regenerated (`layout/tile.py`), then Magic sets each port's class and use and writes
@@ -18,7 +18,9 @@ Read-back (`lef.read_lef`): OpenROAD reads the kit's technology LEF
 size, class and every pin rectangle from its database; KLayout in batch reads the tile GDS (`lef.gds_pins`).
 `lef.compare` requires equal size, equal pin names, each GDS label point inside a LEF pin rectangle on its layer,
 and each GDS pin box (datatype 16) equal to a LEF pin rectangle. Measured: 392.600 × 498.050 µm (tile of the 338 µm coil), CLASS BLOCK,
-45 pins, no difference.
+45 pins, no difference (`digitunebank views dco2g4`, committed in `bb0d558`, 2026-12-16). The stage, whose exit
+code needs this read-back to match, passed again in the fresh-clone `make` of `49b605a` (2026-12-17), and the
+datasheet's pin table reads the committed LEF: 392.6 × 498.05 µm, 45 pins (datasheet).
 
 ### Verilog-A model (`views/dco2g4/dtb_dco.va`)
 A behavioural view of the DCO top (same pins, same order as the transistor-level `dtb_dco`); compiled by `openvaf`
@@ -37,12 +39,12 @@ bit mixing, the check's measurement window):
   so the netlist text cannot be the key); a run that failed is never reused;
 - only the output common mode is carried over from the pre-layout sweep (the check's deck does not measure it).
 Until 2026-12-16 the medium and tail lines were carried over from the pre-layout sweep; at (7, 1, 12) that gave
-+4680 ppm against the extracted tile (the frequency falls more with the tail code after extraction), which is why
-they are now measured.
++4680 ppm against the extracted tile (the frequency falls more with the tail code after extraction; `digitunebank
+views dco2g4`, committed in `bb0d558`, 2026-12-16), which is why they are now measured.
 
 The pre-layout sweep `build/dco2g4/views/sweep_pre.json` (`sweep.run_sweep`: the check's `.tran` deck
-`benches/freq.freq_deck`, at the time of the committed tables 1 ps step, 8 ns skipped, 12 ns measured (now the
-sign-off method of `benches/method.py`), DCO top with bit mixing and the pre-layout error
+`benches/freq.freq_deck` with the sign-off method of `benches/method.py`, which the `make` of `49b605a` that wrote
+the committed tables ran (before it: the 1 ps reference method, 8 ns skipped, 12 ns measured), DCO top with bit mixing and the pre-layout error
 model, tt 27 °C 1.8 V, plus common mode and the amplitude of the last 2 ns) has 39 points: coarse 0..8 (medium 0,
 tail 31); medium 1..4 at coarse 4; tail 0, 2, 4, 8, …, 28 at coarse 4 and tail 4..28 at coarse 0 and 8; three
 off-line check codes that no table uses. The post-layout sweep `sweep_post.json` has the same 39 points (9 from
@@ -54,9 +56,10 @@ linear extrapolation, for the all-on code), divided by the square of the tail li
 (interpolated in x between coarse 0, 4 and 8); amplitude, common mode and supply current likewise. Tail codes
 that did not oscillate in the sweep have amplitude 0 in the model. Outputs are ideal voltage sources
 vcm ± amp/2·sin(2πφ), φ integrated from f on an internal node; supply current is a constant vdd→vss current. Not
-modelled: tank impedance, start-up, phase noise, supply/temperature/corner dependence (one corner).
+modelled: tank impedance, start-up, phase noise, supply/temperature/corner dependence (one corner; a `not built`
+row of `spec/unmet.yaml`, `veriloga_supply_temperature`).
 
-**Stated tolerance: the model's frequency agrees with the transistor-level `.tran` within 500 ppm (1.2 MHz, a
+**Tolerance: the model's frequency agrees with the transistor-level `.tran` within 500 ppm (1.2 MHz, a
 tenth of a medium step) at every coarse code (medium 0, tail 31), at the all-on code (coarse 8, medium 4) and at
 the off-line check codes; amplitude and supply current within 3 % at the coarse codes and the all-on code (the
 off-line codes are held on frequency only).** Every limit is inclusive and decided by one function the stage calls,
@@ -78,7 +81,8 @@ The committed model against the transistor level: its coarse line against this r
 (the short `check --post-layout` that `tests/test_postlayout.py` runs, or the test runs it itself: coarse 0, 3, 4, 5
 and the all-on code); the committed `.va` read back into its tables and rewritten by the generator (line for line),
 and its form against a `.va` the suite writes itself. The generator end to end on a sweep the suite makes itself
-(`views/sweep.py check_sweep_points`: 19 pre-layout `.tran` at tt, ~34 s CPU each, the three off-line codes kept
+(`views/sweep.py check_sweep_points`: 19 pre-layout `.tran` at tt, ~34 s CPU each with the 1 ps reference method of
+then (`pytest tests/test_views.py`, `DTB_JOBS=2`, committed in `04dab65`, 2026-12-16), the three off-line codes kept
 out of the tables): regenerated twice identically, compiled by openvaf and run through OSDI, exact at the table
 points and within 500 ppm at the off-line codes; the Python form likewise. The composition of the post-layout
 sweep (synthetic inputs) and its cache key; the symbol's pins against the top netlist, the xschem bench. Not
