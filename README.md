@@ -16,7 +16,7 @@ make test     # the tests (.ci/run calls this and nothing else); ends with the c
 own process, its output prefixed with the stage name): the pre-layout branch `mc` (40 runs) → `check` (pre-layout,
 every spec corner, matching rows at the MC worst case), the layout branch `layout` → `drc` (Magic + KLayout +
 density on the filled tile) → `lvs` → `pex` → `check --post-layout`, and `settling` (the frequency's settling after a
-coarse code change, the datasheet's row); then `views` (LEF, Verilog-A, symbol) and `datasheet` - printing progress and one line per stage, then a sign-off table (stage, wall time, PASS/FAIL) and
+coarse code change, for the datasheet generator's settling section, which the committed datasheet predates); then `views` (LEF, Verilog-A, symbol) and `datasheet` - printing progress and one line per stage, then a sign-off table (stage, wall time, PASS/FAIL) and
 `N passed, N failed`. A failing stage does not stop the
 later ones; the job exits non-zero if any failed. Each stage also runs alone: `.venv/bin/digitunebank <stage>
 dco2g4`. Output goes to `build/<variant>/` (git-ignored). Options: `--short`, `--rows A,B` (check: only these spec

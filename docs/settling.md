@@ -6,7 +6,7 @@ Commands (each figure below comes from one of them; all write under `build/dco2g
   (`long/study.json`, `check/check_compare.json`, `step/steps.json`, `gmin/gmin.json`, `signoff/signoff.json`,
   `post/post.json`); `--fixture tests/cases/settle_reference.yaml` writes the test reference from `long/study.json`.
 - `digitunebank settling dco2g4` (a stage of `make`; also `python -m digitunebank.benches.code_step dco2g4`) runs the
-  code-change part alone: the datasheet's row.
+  code-change part alone: the datasheet generator's settling section (the committed datasheet predates it).
 - `pytest tests/test_settle.py` holds the method against the reference (gates "settle: frequency vs long run",
   "settle: node levels converged", "settle: step DNL start").
 
