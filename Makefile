@@ -21,7 +21,8 @@ test: $(DTB)
 bench: $(DTB)
 	$(PY) -m digitunebank.bench $(VARIANT)
 
-# A release is tagged only while spec/unmet.yaml is empty; otherwise it is refused with the rows.
+# A release is tagged only while every row of spec/unmet.yaml stands out of reach (analysis and three recorded
+# attempts); otherwise it is refused with the rows.
 release: $(DTB)
 	$(PY) -m digitunebank.unmet --release --file spec/unmet.yaml
 	git tag -a v$$($(PY) -c 'import importlib.metadata as m; print(m.version("digitunebank"))') -m "digitunebank release"
