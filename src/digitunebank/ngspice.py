@@ -2,18 +2,21 @@
 
 Decks print what they measure from their .control block as lines `RESULT <name> <value>`,
 so a designer rerunning a deck by hand sees the same numbers the checks read.
+
+A run that cannot be read is a SimError, never a partial result: ngspice missing from PATH, ngspice exiting
+non-zero (whatever it printed before), a RESULT line whose value is not a finite number or that has more than
+one value, an expected measurement absent. `RESULT <name>` with no value is what ngspice's echo prints for a
+variable a failed `.meas` left undefined: that name is missing (SimResult.get names the line).
 """
 from __future__ import annotations
 
+import math
 import os
-import re
 import subprocess
 import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
-
-_RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)")
 
 
 def cores() -> int:
@@ -54,17 +57,49 @@ class SimResult:
     seconds: float = 0.0
     log: str = ""
     cpu: float = 0.0     # user + sys CPU seconds of the ngspice process
+    failed: dict = field(default_factory=dict)  # name -> output line of a `RESULT <name>` printed with no value
 
     def get(self, name: str) -> float:
         if name not in self.values:
-            raise SimError(f"{self.deck.name}: measurement '{name}' missing (see {self.deck.with_suffix('.log')})")
+            why = (f"printed with no value on output line {self.failed[name]} (its measurement failed)"
+                   if name in self.failed else "missing")
+            raise SimError(f"{self.deck.name}: measurement '{name}' {why} (see {self.deck.with_suffix('.log')})")
         return self.values[name]
+
+
+def read_results(text: str, source: str) -> tuple:
+    """(values, series, failed) of the RESULT lines in ngspice's standard output `text`: values {name: last
+    value}, series {name: [every value in order]}, failed {name: line number} of `RESULT <name>` printed with no
+    value. A RESULT line with more than one value, or a value that is not a finite number, raises SimError
+    naming `source` and the line."""
+    values, series, failed = {}, {}, {}
+    for n, raw in enumerate(text.splitlines(), 1):
+        tok = raw.split()
+        if not tok or tok[0] != "RESULT":
+            continue
+        if len(tok) == 1:
+            raise SimError(f"{source}: line {n} {raw.strip()!r}: a RESULT line with no name")
+        if len(tok) == 2:
+            failed[tok[1]] = n
+            continue
+        if len(tok) > 3:
+            raise SimError(f"{source}: line {n} {raw.strip()!r}: more than one value, want 'RESULT <name> <number>'")
+        try:
+            val = float(tok[2])
+        except ValueError:
+            raise SimError(f"{source}: line {n} {raw.strip()!r}: value {tok[2]!r} is not a number") from None
+        if not math.isfinite(val):
+            raise SimError(f"{source}: line {n} {raw.strip()!r}: value {tok[2]!r} is not a finite number")
+        values[tok[1]] = val
+        series.setdefault(tok[1], []).append(val)
+    return values, series, failed
 
 
 def run_deck(text: str, path: Path, expect: tuple = ()) -> SimResult:
     """Write `text` to `path`, run ngspice -b on it, return the RESULT values.
 
-    Raises SimError when ngspice fails or an expected measurement is missing."""
+    Raises SimError when ngspice is missing or exits non-zero, a RESULT line does not read (read_results) or an
+    expected measurement is missing."""
     path = _write(text, Path(path))
     # one job on the queue (digitunebank.jobs): one ngspice per core across every thread of every process of
     # the run, and on a cluster's workers when $DTB_SCHEDULER names one
@@ -95,8 +130,13 @@ def _run(path: Path, expect: tuple) -> SimResult:
     out, err = path.with_suffix(".out"), path.with_suffix(".err")
     # no wall-clock limit: a deck's work is bounded by its simulated time and step, not by how loaded the machine is
     with open(out, "w") as fo, open(err, "w") as fe:
-        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=fo, stderr=fe,
-                                stdin=subprocess.DEVNULL)
+        try:
+            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=fo, stderr=fe,
+                                    stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            out.unlink()
+            err.unlink()
+            raise SimError(f"{path.name}: the simulator ngspice is not on PATH") from None
         _, status, ru = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     stdout, stderr = out.read_text(), err.read_text()
@@ -104,19 +144,13 @@ def _run(path: Path, expect: tuple) -> SimResult:
     err.unlink()
     log = stdout + "\n" + stderr
     path.with_suffix(".log").write_text(log)
-    res = SimResult(deck=path, seconds=time.time() - t0, log=log, cpu=ru.ru_utime + ru.ru_stime)
-    for line in stdout.splitlines():
-        m = _RESULT.match(line.strip())
-        if not m:
-            continue
-        try:
-            val = float(m.group(2))
-        except ValueError:
-            continue  # a failed .meas prints text: leave it missing
-        res.values[m.group(1)] = val
-        res.series.setdefault(m.group(1), []).append(val)
-    if proc.returncode != 0 and not res.values:
-        raise SimError(f"{path.name}: ngspice exit {proc.returncode}; see {path.with_suffix('.log')}")
+    if proc.returncode != 0:    # whatever it printed before: a run that failed is not read
+        n = sum(1 for ln in stdout.splitlines() if ln.split()[:1] == ["RESULT"])
+        raise SimError(f"{path.name}: ngspice exit {proc.returncode}"
+                       f"{f' after printing {n} RESULT line(s)' if n else ''}; see {path.with_suffix('.log')}")
+    values, series, failed = read_results(stdout, f"{path.name} (output in {path.with_suffix('.log')})")
+    res = SimResult(deck=path, values=values, series=series, failed=failed, seconds=time.time() - t0, log=log,
+                    cpu=ru.ru_utime + ru.ru_stime)
     for name in expect:
         res.get(name)
     return res
