@@ -8,6 +8,10 @@ Conventions read (the deck writers in benches/ and netlist.py, not copies of the
   pins cb*, mb*, itail* (DCO top), b0..b4 (tail DAC), b (medium cell), set in the netlist or by `alter` in .control;
 * netlist.post_layout() writes `* <subckt>: extracted layout (digitunebank pex)` where it replaces a schematic
   subcircuit by the wrapper around pex.py's `<cell>_rc` (itself headed `* RC extraction of <cell>`).
+
+A line of one of these kinds that does not read (a `.temp` or `temp=` value, or the level of a supply or code
+driver, that is not a number; a `.lib` without its section; an `.include` without its file) is kept in
+Deck.unread and reported by `compare` with its line number and text: never dropped as if it were not there.
 """
 from __future__ import annotations
 
@@ -46,6 +50,7 @@ class Deck:
     extracted: list = field(default_factory=list)     # schematic subcircuits the includes replace by layout
     rc: list = field(default_factory=list)            # extracted subcircuits (<cell>_rc) the includes define
     header_corner: str | None = None                  # `corner X` in the deck's title line
+    unread: list = field(default_factory=list)        # [(line number, line, why)] lines read that did not parse
 
     @property
     def netlist(self) -> str:
@@ -68,7 +73,11 @@ def parse(text: str, netlists: dict | None = None, name: str = "deck") -> Deck:
         m = _HEADER_CORNER.search(lines[0] + " ")
         d.header_corner = m.group(1) if m else None
     bit_src, control, top_x = {}, False, []
-    for raw in lines:
+
+    def unread(n, raw, why):
+        d.unread.append((n, raw.strip(), why))
+
+    for n, raw in enumerate(lines, 1):
         ln = raw.strip()
         low = ln.lower()
         if not ln or ln.startswith("*"):
@@ -79,30 +88,54 @@ def parse(text: str, netlists: dict | None = None, name: str = "deck") -> Deck:
         if low.startswith(".endc"):
             control = False
             continue
-        if control:
-            m = _ALTER.match(ln)
-            if m and m.group(1).lower() in bit_src and _num(m.group(2)) is not None:
-                d.bit_levels.append(_num(m.group(2)))
-            continue
         tok = ln.split()
-        if low.startswith(".lib ") and len(tok) >= 3:
-            d.libs.append((tok[1], tok[2]))
+        if control:
+            if tok[0].lower() == "alter" and len(tok) > 1 and tok[1].lower() in bit_src:
+                m = _ALTER.match(ln)
+                if m is None or _num(m.group(2)) is None:
+                    unread(n, raw, f"the level of code driver {tok[1]} is not a number (want 'alter {tok[1]} dc = <V>')")
+                else:
+                    d.bit_levels.append(_num(m.group(2)))
+            continue
+        if low.startswith(".lib"):
+            if len(tok) >= 3:
+                d.libs.append((tok[1], tok[2]))
+            else:
+                unread(n, raw, "a .lib line without a library and a section")
         elif low.startswith(".temp"):
-            d.temp += [x for x in map(_num, tok[1:]) if x is not None]
+            if len(tok) < 2:
+                unread(n, raw, "a .temp line without a temperature")
+            for t in tok[1:]:
+                if _num(t) is None:
+                    unread(n, raw, f".temp value {t!r} is not a number")
+                else:
+                    d.temp.append(_num(t))
         elif low.startswith(".option"):
-            d.options_temp += [_num(t.split("=", 1)[1]) for t in tok[1:] if t.lower().startswith("temp=")]
-        elif low.startswith(".include") and len(tok) >= 2:
-            d.includes.append(tok[1].strip("'\""))
-        elif low[0] == "v" and len(tok) >= 4:
-            val = _num(tok[4]) if tok[3].lower() == "dc" and len(tok) > 4 else _num(tok[3])
-            pos, neg = tok[1].lower(), tok[2]
-            if neg != "0" or val is None:
-                continue
-            if pos == "vdd":
+            for t in tok[1:]:
+                if t.lower().startswith("temp="):
+                    x = _num(t.split("=", 1)[1])
+                    if x is None:
+                        unread(n, raw, f"option {t!r}: the temperature is not a number")
+                    else:
+                        d.options_temp.append(x)
+        elif low.startswith(".include"):
+            if len(tok) >= 2:
+                d.includes.append(tok[1].strip("'\""))
+            else:
+                unread(n, raw, "an .include line without a file")
+        elif low[0] == "v" and len(tok) >= 3 and tok[2] == "0" and (
+                tok[1].lower() in ("vdd", "vss") or _BIT.match(tok[1])):
+            # a supply (vdd, vss) or a code driver to ground: its level must read
+            pos = tok[1].lower()
+            text = tok[4] if len(tok) > 4 and tok[3].lower() == "dc" else tok[3] if len(tok) > 3 else None
+            val = None if text is None else _num(text)
+            if val is None:
+                unread(n, raw, f"source {tok[0]} on {tok[1]}: level {text!r} is not a number")
+            elif pos == "vdd":
                 d.vdd.append(val)
             elif pos == "vss":
                 d.vss.append(val)
-            elif _BIT.match(pos):
+            else:
                 bit_src[tok[0].lower()] = pos
                 d.bit_levels.append(val)
         elif low[0] == "x":
@@ -173,6 +206,8 @@ def compare(deck: Deck, corner: dict, netlist: str, corner_name: str | None = No
     for x in sorted(set(deck.bit_levels)):
         if x != 0 and not _same(x, corner["vdd"]):
             p.append(f"{deck.name}: a code driver's high level is {x:g} V, corner wants vdd {corner['vdd']:g} V")
+    for n, line, why in deck.unread:
+        p.append(f"{deck.name}: line {n} {line!r} does not read: {why}")
     if corner_name and deck.header_corner and deck.header_corner != corner_name:
         p.append(f"{deck.name}: title says corner {deck.header_corner}, read as {corner_name}")
     if deck.missing:
@@ -205,19 +240,19 @@ def hold_decks(root: Path, decks: dict, spec: dict, folders: dict) -> list:
                 if not any(Path(d).parent == Path(f) for d, _ in ds):
                     p.append(f"{row} {c}: no deck of {c} in {f}")
             for d, kind in ds:
+                if not (Path(root) / d).is_file():
+                    p.append(f"{row} {c}: deck {d} missing")
+                    continue
                 p += [f"{row} {c}: {x}" for x in compare(read_deck(Path(root) / d), spec["corners"][c], kind, c)]
     return p
 
 
 def logged(deck: Path) -> dict:
-    """{name: value} of the RESULT lines the deck's run printed (its .log beside it, as ngspice.run_deck reads)."""
-    from .ngspice import _RESULT
-    out = {}
-    for ln in Path(deck).with_suffix(".log").read_text().splitlines():
-        m = _RESULT.match(ln.strip())
-        if m:
-            try:
-                out[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    return out
+    """{name: value} of the RESULT lines the deck's run printed (its .log beside it), read by ngspice.read_results
+    as run_deck reads them: a missing log, or a RESULT line whose value is not a finite number, raises SimError
+    naming the log and the line."""
+    from .ngspice import SimError, read_results
+    log = Path(deck).with_suffix(".log")
+    if not log.is_file():
+        raise SimError(f"{deck}: no ngspice log {log.name} beside the deck")
+    return read_results(log.read_text(), str(log))[0]
