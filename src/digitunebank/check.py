@@ -126,7 +126,15 @@ def step_dnl(freqs) -> list:
 
 def monotonic_down(freqs) -> bool:
     """Spec row coarse_monotonic: every coarse step lowers the frequency (more capacitance); an equal neighbour
-    (a 0 Hz step) is not monotonic."""
+    (a 0 Hz step) is not monotonic. Fewer than two frequencies, or one that is None or not a finite number,
+    is no line to judge: SimError naming the code (index) that is missing or not a number."""
+    freqs = list(freqs)
+    if len(freqs) < 2:
+        raise SimError(f"coarse monotonic: {len(freqs)} coarse-code frequencies, need at least two")
+    bad = [k for k, f in enumerate(freqs) if f is None or not np.isfinite(f)]
+    if bad:
+        raise SimError(f"coarse monotonic: the frequency of coarse code index {bad[0]} is {freqs[bad[0]]!r}, "
+                       "not a finite number")
     return bool(np.all(np.diff(np.asarray(freqs, float)) < 0))
 
 
@@ -141,9 +149,19 @@ def band_rows(meas: dict, raw: dict, c: str, lo: dict, hi: dict):
     raw[f"band_{c}"] = [lo, hi]
 
 
+def _unmeasured(x) -> bool:
+    """A figure that is missing: None, NaN or infinite (or a (lo, hi) pair with such a part)."""
+    if isinstance(x, (tuple, list)):
+        return len(x) != 2 or any(_unmeasured(y) for y in x)
+    if isinstance(x, (bool, np.bool_)):
+        return False
+    return x is None or not np.isfinite(x)
+
+
 def judge(lim: dict, x) -> tuple:
-    """(pass, margin) of value x against a limit dict; margin > 0 means inside."""
-    if x is None:
+    """(pass, margin) of value x against a limit dict; margin > 0 means inside. A missing figure (None, NaN,
+    infinite, or a band with such an end) fails with no margin."""
+    if _unmeasured(x):
         return False, None
     if "max_abs" in lim:
         return abs(x) <= lim["max_abs"], lim["max_abs"] - abs(x)
@@ -306,8 +324,9 @@ def run_check(v: dict, short=False, log=print, post=False, rows=None) -> int:
             ok, margin = judge(row["limit"], x)
             n_pass += ok
             n_fail += not ok
-            xs = "missing" if x is None else (f"{x[0]:.3f}..{x[1]:.3f}" if isinstance(x, tuple) else
-                                              str(x) if isinstance(x, bool) else f"{x:.4g}")
+            xs = "missing" if x is None else (
+                "..".join("missing" if _unmeasured(y) else f"{y:.3f}" for y in x) if isinstance(x, tuple) else
+                str(x) if isinstance(x, bool) else f"{x:.4g}")
             ms = "" if margin is None else f"{margin:+.3g}"
             print(f"{name:20s} {c:12s} {xs + ' ' + row['unit']:>22s} {fmt_limit(row['limit'], row['unit']):>14s}"
                   f"  {ms:>9s}  {'PASS' if ok else 'FAIL'}    {row['stated']}")
