@@ -19,9 +19,13 @@ CPU; held by tests/test_method.py at ss_125). KLU and the `.save` leave the 2 ps
 amp_final: mean envelope over the last 1 ns. t90: first time the envelope reaches 90 % of amp_final (linear between
 half-cycle peaks). Oscillates: amp_final >= 0.1 V and >= 2x amp_kick.
 Settled: the envelope moved < 2 % over the last 2 ns (otherwise amp_final is not final and t90 is None).
+A waveform that does not read (file missing, no samples, fewer than two columns, a value that is not a finite
+number), a run that stopped early, or a verdict input that is missing or not a number raises SimError naming it.
 """
 from __future__ import annotations
 
+import math
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -43,9 +47,20 @@ DRIFT_MAX = 0.02      # settled: the envelope moved less than this (relative) ov
 T_DONE = 0.99         # a transient that stopped before this fraction of T_STOP did not run
 
 
+def _figure(name: str, x) -> float:
+    """x as a finite number, else SimError naming the start-up figure that is missing or not a number."""
+    if x is None or isinstance(x, bool) or not isinstance(x, (int, float, np.integer, np.floating)) \
+            or not math.isfinite(x):
+        raise SimError(f"start-up verdict: {name} is {x!r}, not a finite number (missing or unread)")
+    return float(x)
+
+
 def startup_verdict(amp_final: float, amp_kick: float, drift: float) -> tuple:
     """(oscillates, settled): amp_final >= AMP_MIN and >= GROWTH_MIN x amp_kick (inclusive); drift < DRIFT_MAX
-    (strict: an envelope that moved 2 % is not settled)."""
+    (strict: an envelope that moved 2 % is not settled). An input that is None or not a finite number raises
+    SimError naming it."""
+    amp_final, amp_kick, drift = (_figure(n, x) for n, x in (("amp_final", amp_final), ("amp_kick", amp_kick),
+                                                             ("drift", drift)))
     return bool(amp_final >= AMP_MIN and amp_final >= GROWTH_MIN * amp_kick), bool(drift < DRIFT_MAX)
 
 
@@ -55,8 +70,32 @@ def step_agrees(t90: float, t90_fine: float) -> bool:
 
 
 def transient_complete(t_end: float) -> bool:
-    """The transient reached T_DONE x T_STOP (inclusive); shorter means ngspice stopped early (a failed run)."""
-    return t_end >= T_DONE * T_STOP
+    """The transient reached T_DONE x T_STOP (inclusive); shorter means ngspice stopped early (a failed run).
+    A t_end that is None or not a finite number raises SimError."""
+    return _figure("t_end", t_end) >= T_DONE * T_STOP
+
+
+def read_waveform(path: Path) -> tuple:
+    """(t, vd) from the deck's wrdata file (time, v(outp)-v(outn) columns). SimError, naming the file, when it is
+    missing, does not read as numbers, has fewer than two samples or two columns, or holds a value that is not a
+    finite number."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"{path.name}: waveform file missing")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")     # an empty file: numpy warns, the shape below says it
+            data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise SimError(f"{path.name}: waveform file unreadable: {exc}") from exc
+    if data.shape[0] < 2:
+        raise SimError(f"{path.name}: waveform file holds {data.shape[0]} sample(s), want the whole transient")
+    if data.shape[1] < 2:
+        raise SimError(f"{path.name}: waveform file has {data.shape[1]} column(s), want time and v(outp)-v(outn)")
+    bad = np.flatnonzero(~np.isfinite(data[:, :2]).all(axis=1))
+    if len(bad):
+        raise SimError(f"{path.name}: sample {bad[0] + 1} {data[bad[0], :2].tolist()} is not a finite number")
+    return data[:, 0], data[:, 1]
 
 DECK = """* DCO start-up bench: {name}, corner {corner}, coarse {coarse} medium {medium} tail {tail}
 * kick: .ic {kick_mv} mV differential, operating point solved with the tank held (no uic); maxstep {step}
@@ -173,12 +212,9 @@ def run_startup(v: dict, corner_name: str, out_dir, save_plot=None, log=print, s
                        tstop=f"{T_STOP:.4g}", dat=dat, tfin=f"{T_STOP - T_FINAL:.4g}")
     log(f"[sim] start-up  {name} @ {corner_name}: coarse {cc} medium {mc} tail {tc}, .ic kick {KICK * 1e3:g} mV diff, "
         f"maxstep {step * 1e12:.0f} ps, {T_STOP * 1e9:.0f} ns")
+    (out_dir / dat).unlink(missing_ok=True)     # the waveform read below is this run's, never an earlier one's
     res = run_deck(deck, out_dir / f"{tag}.sp", expect=("done",))
-    try:
-        data = np.loadtxt(out_dir / dat)
-    except (OSError, ValueError) as exc:
-        raise SimError(f"{tag}: waveform file missing or unreadable: {exc}") from exc
-    t, vd = data[:, 0], data[:, 1]
+    t, vd = read_waveform(out_dir / dat)
     if not transient_complete(t[-1]):
         raise SimError(f"{tag}: transient stopped at {t[-1] * 1e9:.2f} ns")
     r = analyse(t, vd)
