@@ -34,7 +34,14 @@ def deck_text(mod, netlist_name: str, section: str, temp_c: float, vdd: float, v
 
 
 def linearity(currents) -> dict:
-    """Endpoint fit, in LSB of the measured average step."""
+    """Endpoint fit, in LSB of the measured average step. SimError when there are not 2**BITS currents, a current
+    is None or not a finite number (naming its code), or the full scale is not above the zero code."""
+    currents = list(currents)
+    if len(currents) != 2 ** BITS:
+        raise SimError(f"tail DAC: {len(currents)} code currents, want {2 ** BITS}")
+    bad = [k for k, x in enumerate(currents) if x is None or not np.isfinite(x)]
+    if bad:
+        raise SimError(f"tail DAC: the current of code {bad[0]} is {currents[bad[0]]!r}, not a finite number")
     i = np.asarray(currents, float)
     n = len(i) - 1
     lsb = (i[-1] - i[0]) / n
