@@ -48,12 +48,19 @@ def test_healthy_starts(results):
 
 
 def test_pair_half_slower(results):
+    """Both runs must have a t90 and a growth rate to be compared: a run without one (it did not oscillate, or did
+    not settle in T_STOP) fails here, it is never taken as slower."""
     ok, bad = results
     t90_bad = "none" if bad["t90"] is None else f"{bad['t90'] * 1e9:.2f} ns"
-    print(f"\nstart-up @ {CORNER}: healthy t90={ok['t90'] * 1e9:.2f} ns growth={ok['growth_per_ns']:.2f}/ns "
-          f"amp={ok['amp_final']:.3f} V; pair_half oscillates={bad['oscillates']} t90={t90_bad} "
-          f"growth={bad['growth_per_ns'] or 0:.2f}/ns amp={bad['amp_final']:.3f} V")
-    if not bad["oscillates"] or bad["t90"] is None:
-        return                                    # not starting (or not settled in 40 ns) is slower still
+    t90_ok = "none" if ok["t90"] is None else f"{ok['t90'] * 1e9:.2f} ns"
+    print(f"\nstart-up @ {CORNER}: healthy t90={t90_ok} growth={ok['growth_per_ns']}/ns "
+          f"amp={ok['amp_final']:.3f} V; pair_half oscillates={bad['oscillates']} settled={bad['settled']} "
+          f"t90={t90_bad} growth={bad['growth_per_ns']}/ns amp={bad['amp_final']:.3f} V")
+    assert ok["t90"] is not None and ok["growth_per_ns"] is not None, \
+        f"healthy run at {CORNER}: no t90 or growth rate (oscillates {ok['oscillates']}, settled {ok['settled']})"
+    assert bad["t90"] is not None, \
+        (f"pair_half at {CORNER}: no t90 (oscillates {bad['oscillates']}, settled {bad['settled']}): a t90 is expected "
+         f"(measured 4.43 ns) and a missing one is a failure, not a slower start")
+    assert bad["growth_per_ns"] is not None, f"pair_half at {CORNER}: no small-signal growth rate"
     assert bad["t90"] > 1.10 * ok["t90"]
     assert bad["growth_per_ns"] < 0.85 * ok["growth_per_ns"]
