@@ -1,7 +1,7 @@
 """One runner for every ngspice deck: write the deck, run ngspice in batch, parse measured values.
 
 Decks print what they measure from their .control block as lines `RESULT <name> <value>`,
-so a designer rerunning a deck by hand sees the same numbers the checks read.
+so a designer who reruns a deck with `ngspice -b` sees the same numbers the checks read.
 
 A run that cannot be read is a SimError, never a partial result: ngspice missing from PATH, ngspice exiting
 non-zero (whatever it printed before), a RESULT line whose value is not a finite number or that has more than
