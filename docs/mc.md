@@ -2,7 +2,7 @@
 
 Command: `digitunebank mc dco2g4 --runs 40 --seed S` (writes `build/dco2g4/mc/mc.json`, histograms `hist_*.png`
 and per-code envelopes `env_*.png`; prints the statistics table). `python -m digitunebank.mc --show` prints the
-table of the last run again; `python -m digitunebank.mc --tran-all --runs N --seed S` is the validation run
+table of the last run again; `python -m digitunebank.mc --tran-all --runs N --seed S` is the comparison at every code
 (below, written to `build/dco2g4/mc/validate/`). The check (`digitunebank check`) holds the rows coarse_step_dnl
 (bit mixing), tail_dac_dnl and tail_dac_inl at max(|nominal|, MC worst) at the corners the MC covers
 (tt_27_1v80, ss_125_1v62) whenever `mc.json` exists; ff_m40_1v98 stays at its nominal value.
@@ -48,9 +48,10 @@ Method now (per corner and bank flavour):
   8-48 kHz both times); wall 280 s -> 288 s with one ngspice (KLU gains nothing pre-layout). The results below
   were measured before the change.
 
-## Validation (every code by .tran in every draw)
+## Every code by .tran in every draw (run on the tank before the re-centring; not repeated since)
 `python -m digitunebank.mc dco2g4 --runs 4 --seed 9 --tran-all --no-tail` (both corners and flavours, 16 draws;
-tank before the re-centring of commit dfb745c, c_fixed 0.43 pF; linear current term only): max |step DNL of the
+tank before the re-centring of commit dfb745c, c_fixed 0.43 pF; linear current term only; the current tank,
+coil and quadratic current term have not had this comparison, so it shows the method on that tank only): max |step DNL of the
 method - step DNL from .tran at every code| = 0.0006 LSB; tracking <= 118 kHz, anchor agreement <= 69 kHz.
 Eight earlier draws (seeds 1000-1003, tt mix and ss_125 nomix) gave <= 0.0014 LSB with the current term and
 <= 0.0034 LSB without it. The mismatch σ of the step DNL is ~0.002 LSB, so the DNL figure is set by the gradient
@@ -58,14 +59,17 @@ model; the method's error is well below σ.
 
 ## The start of the .tran: the operating point, not the settled start (issue 15)
 
-The checks' frequency decks start the OFF cells' floating switch nodes at their settled levels
-(`benches/settle.settled_codes`, docs/settling.md). The Monte Carlo's .tran does not: one session changes the code
-by `alter` between its three .tran runs per draw, and a netlist's `.ic` cannot follow the code (a level forced on
-a node that the code turns ON fights its bias nfet through the operating point). Its figures are step DNL (the
+The checks' frequency decks start from the operating point (`benches/method.SIGNOFF`, settled=False); the settled
+start (the OFF cells' floating switch nodes at their settled levels, `benches/settle.settled_codes`,
+docs/settling.md) is built but not their default (`spec/unmet.yaml`, row check_frequency_settled_tt_c0). The Monte
+Carlo's .tran starts from the operating point too, and could not start settled as built: one session changes the
+code by `alter` between its three .tran runs per draw, and a netlist's `.ic` cannot follow the code (a level forced
+on a node that the code turns ON fights its bias nfet through the operating point). Its figures are step DNL (the
 anchored small-signal method above) and the tail DAC, not frequencies: between the operating-point start and the
 settled one the step DNL of the check's decks moved by at most 0.0011 LSB (docs/settling.md table 2, tt and ss
-125 C), about half the mismatch σ (~0.002 LSB) and under 1 % of the 0.15 LSB limit. The check prints both: its own
-nominal DNL (settled) and the MC's nominal at the MC's setting (in the `[mc]` lines).
+125 C; `python -m digitunebank.benches.settle dco2g4 --part check`, committed in 9fd6c84, 2026-12-17), about half
+the mismatch σ (~0.002 LSB) and under 1 % of the 0.15 LSB limit. The check prints both its own nominal DNL and the
+MC's nominal at the MC's setting (in the `[mc]` lines).
 
 ## Results
 `digitunebank mc dco2g4 --runs 40 --seed 1` on the re-centred tank (c_fixed 0.05 pF + allowance MIM), quadratic
