@@ -6,17 +6,23 @@
 * KLayout: the kit's met_min_ca_density.lydrc unchanged (maximum density as minimum clear area, over the
   boundary layer 235/4 that the tile's FIXED_BBOX writes).
 
-Returns dict(errors, by_rule, density={layer: fraction}, seconds)."""
+Returns dict(errors, by_rule, density={layer: fraction}, seconds).
+
+A check that cannot run fails: each tool's report and log are removed before it runs; Magic must have loaded the
+named cell (signoff/magic.py load_cmds) and printed its box and one numeric DENS line per layer; KLayout must exit
+0, write a whole report database (signoff/drc.py read_lyrdb) and print the six clear-area figures, each numeric.
+Anything else raises, naming the file or the line."""
 from __future__ import annotations
 
+import math
 import re
 import time
-import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
 from ..jobs import run_tool
-from .magic import libs_tech, run_magic
+from .drc import read_lyrdb
+from .magic import check_loaded, libs_tech, load_cmds, run_magic
 
 DENS_RES = 1e-6     # density resolution of the judgement (see judge_density)
 MAGIC_LAYERS = {"fom": "fom_all", "poly": "poly_all", "li": "li_all", "m1": "m1_all", "m2": "m2_all",
@@ -24,12 +30,7 @@ MAGIC_LAYERS = {"fom": "fom_all", "poly": "poly_all", "li": "li_all", "m1": "m1_
 
 _TCL = """crashbackups stop
 drc off
-gds readonly true
-gds rescale false
-gds read {{{gds}}}
-load {cell}
-select top cell
-expand
+{load}expand
 flatten -nolabels {cell}_flat
 load {cell}_flat
 select top cell
@@ -38,19 +39,46 @@ cif ostyle density
 {lines}
 quit -noprompt
 """
+KL_LAYERS = ("li1", "m1", "m2", "m3", "m4", "m5")    # the clear-area figures met_min_ca_density.lydrc prints
 
 
 def magic_density(gds, cell: str, out_dir, w_um: float, h_um: float) -> dict:
     lines = "\n".join(f'puts "DENS {k} [cif list cover {v}]"' for k, v in MAGIC_LAYERS.items())
-    log = run_magic(_TCL.format(gds=Path(gds).resolve(), cell=cell, lines=lines), Path(out_dir), "magic_density")
-    box = [int(x) for x in re.search(r"BOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", log).groups()]
+    out_dir = Path(out_dir)
+    log = run_magic(_TCL.format(load=load_cmds(gds, cell), cell=cell, lines=lines), out_dir, "magic_density")
+    where = out_dir / "magic_density.log"
+    check_loaded(log, cell, where)
+    boxes = re.findall(r"^BOX (.*)$", log, re.M)
+    box = re.fullmatch(r"(-?\d+) (-?\d+) (-?\d+) (-?\d+)", boxes[-1].strip()) if boxes else None
+    if box is None:
+        raise RuntimeError(f"magic density: no box of the flattened cell (BOX line) in {where}")
+    x0, y0, x1, y1 = map(int, box.groups())
+    if x1 <= x0 or y1 <= y0:
+        raise RuntimeError(f"magic density: the flattened cell's box {x0} {y0} {x1} {y1} is empty ({where})")
     # Magic's box is in internal units (5 nm with magscale 1 2 -> 200 per µm)
-    bbox_area = (box[2] - box[0]) * (box[3] - box[1]) / 200.0 ** 2
-    dens = {k: float(v) * bbox_area / (w_um * h_um) for k, v in re.findall(r"DENS (\w+) ([0-9.eE+-]+)", log)}
+    bbox_area = (x1 - x0) * (y1 - y0) / 200.0 ** 2
+    dens = {}
+    for ln in log.splitlines():
+        if not ln.startswith("DENS "):
+            continue
+        m = re.fullmatch(r"DENS (\w+) (\S+)", ln.strip())
+        val = _number(m.group(2)) if m else None
+        if val is None or m.group(1) not in MAGIC_LAYERS or m.group(1) in dens or val < 0:
+            raise RuntimeError(f"magic density: unparsed line in {where}: {ln!r}")
+        dens[m.group(1)] = val * bbox_area / (w_um * h_um)
     if set(dens) != set(MAGIC_LAYERS):
-        raise RuntimeError(f"magic density: layers missing in {out_dir}/magic_density.log")
+        raise RuntimeError(f"magic density: layers {sorted(set(MAGIC_LAYERS) - set(dens))} missing in {where}")
     by_rule = judge_density(dens)
     return dict(errors=sum(by_rule.values()), by_rule=by_rule, density=dens)
+
+
+def _number(text: str):
+    """A finite float from text, else None."""
+    try:
+        x = float(text)
+    except ValueError:
+        return None
+    return x if math.isfinite(x) else None
 
 
 def judge_density(dens: dict) -> dict:
@@ -74,18 +102,32 @@ def klayout_density(gds, cell: str, out_dir) -> dict:
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     report = (out_dir / "klayout_density.lyrdb").resolve()
+    log_path = out_dir / "klayout_density.log"
+    for f in (report, log_path):
+        f.unlink(missing_ok=True)
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise RuntimeError(f"klayout density: layout {gds} does not exist (cell {cell})")
     deck = libs_tech() / "klayout" / "drc" / "met_min_ca_density.lydrc"
-    proc = run_tool(["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
+    proc = run_tool(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}",
                      "-rd", f"top_cell={cell}", "-rd", f"report={report}"], out_dir)   # a queue job
     log = proc.stdout + proc.stderr
-    (out_dir / "klayout_density.log").write_text(log)
-    if proc.returncode != 0 or not report.exists():
-        raise RuntimeError(f"klayout density failed ({proc.returncode}): {log[-2000:]}")
-    by_rule = Counter(it.findtext("category", "").strip().strip("'")
-                      for it in ET.parse(report).getroot().iter("item"))
-    clear = {k: float(v) for k, v in re.findall(r"(\w+)_ca_density is ([0-9.eE+-]+)", log)}
-    if len(clear) != 6:
-        raise RuntimeError(f"klayout density: clear-area figures missing, see {out_dir}/klayout_density.log")
+    log_path.write_text(log)
+    if proc.returncode != 0:
+        raise RuntimeError(f"klayout density failed (exit {proc.returncode}), see {log_path}: {log[-2000:]}")
+    by_rule = Counter(read_lyrdb(report, cell, "klayout density"))
+    clear = {}
+    for ln in log.splitlines():
+        m = re.search(r"(\w+)_ca_density is (.*)$", ln)
+        if not m:
+            continue
+        val = _number(m.group(2).strip())
+        if val is None or m.group(1) not in KL_LAYERS or m.group(1) in clear:
+            raise RuntimeError(f"klayout density: unparsed line in {log_path}: {ln!r}")
+        clear[m.group(1)] = val
+    if set(clear) != set(KL_LAYERS):
+        raise RuntimeError(f"klayout density: clear-area figures of {sorted(set(KL_LAYERS) - set(clear))} "
+                           f"missing in {log_path}")
     return dict(errors=sum(by_rule.values()), by_rule=dict(by_rule), clear_area=clear)
 
 

@@ -1,5 +1,11 @@
 """DRC: Magic full deck (with latch-up tap checks) and the kit's KLayout deck (feol+beol+offgrid).
-No rule is waived; each returns dict(errors, by_rule, seconds)."""
+No rule is waived; each returns dict(errors, by_rule, seconds).
+
+A check that cannot run fails: every report is removed before its tool runs (an earlier run's report is never
+read as this one's), the tool must exit 0, Magic must have loaded the named cell (signoff/magic.py load_cmds:
+the cell is in the GDS / its .mag is in the folder before the load, and Magic prints it back with a non-empty
+bbox), and the report must read whole (Magic's: a TOTAL line, every RULE block with its AT lines, the END
+line; KLayout's: XML with its top cell, categories, cells and items). Anything else raises, naming the file."""
 from __future__ import annotations
 
 import re
@@ -9,7 +15,10 @@ from collections import Counter
 from pathlib import Path
 
 from ..jobs import run_tool
-from .magic import libs_tech, load_cmds, run_magic
+from .magic import check_loaded, libs_tech, load_cmds, run_magic
+
+REPORT = "drc_result.txt"
+AT_SHOWN = 4            # boxes the report lists per rule (lrange 0 3 below)
 
 _MAGIC_DRC = """{load}
 drc style drc(full)
@@ -22,6 +31,7 @@ foreach {{why boxes}} [drc listall why] {{
     puts $fh "RULE [llength $boxes]\t$why"
     foreach b [lrange $boxes 0 3] {{ puts $fh "  AT $b" }}
 }}
+puts $fh "END"
 close $fh
 quit -noprompt
 """
@@ -36,13 +46,57 @@ def _rule_key(msg: str) -> str:
 def magic_drc(gds_or_mag, cell: str, out_dir) -> dict:
     t0 = time.time()
     out_dir = Path(out_dir)
-    run_magic(_MAGIC_DRC.format(load=load_cmds(gds_or_mag, cell)), out_dir, "magic_drc")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    report = out_dir / REPORT
+    report.unlink(missing_ok=True)
+    log = run_magic(_MAGIC_DRC.format(load=load_cmds(gds_or_mag, cell)), out_dir, "magic_drc")
+    check_loaded(log, cell, out_dir / "magic_drc.log")
+    by_rule = read_magic_report(report)
+    return dict(errors=sum(by_rule.values()), by_rule=by_rule, seconds=round(time.time() - t0, 1))
+
+
+def read_magic_report(report: Path) -> dict:
+    """{rule key: boxes} of a Magic DRC report (the format _MAGIC_DRC writes). Raises, naming the file and the
+    line, when it is missing, holds a line of no known form, lacks the TOTAL or the END line (a truncated
+    report), a RULE block lacks its AT lines, or TOTAL and the RULE lines disagree on whether there are errors."""
+    report = Path(report)
+    if not report.is_file():
+        raise RuntimeError(f"magic DRC: no report {report}")
+    lines = report.read_text().splitlines()
     by_rule: Counter = Counter()
-    for line in (out_dir / "drc_result.txt").read_text().splitlines():
-        if line.startswith("RULE "):
-            n, why = line[5:].split("\t", 1)
-            by_rule[_rule_key(why)] += int(n)
-    return dict(errors=sum(by_rule.values()), by_rule=dict(by_rule), seconds=round(time.time() - t0, 1))
+    total, at_due, ended = None, 0, False
+    for k, line in enumerate(lines, 1):
+        where = f"{report}:{k}"
+        if ended:
+            raise RuntimeError(f"magic DRC: line after END at {where}: {line!r}")
+        if line == "END":
+            ended = True
+        elif m := re.fullmatch(r"TOTAL (\d+)", line):
+            if total is not None:
+                raise RuntimeError(f"magic DRC: a second TOTAL line at {where}")
+            total = int(m.group(1))
+        elif m := re.fullmatch(r"RULE (\d+)\t(.+)", line):
+            if at_due:
+                raise RuntimeError(f"magic DRC: {at_due} AT line(s) missing before {where}")
+            n = int(m.group(1))
+            by_rule[_rule_key(m.group(2))] += n
+            at_due = min(n, AT_SHOWN)
+            continue
+        elif re.fullmatch(r"  AT -?\d+ -?\d+ -?\d+ -?\d+", line) and at_due:
+            at_due -= 1
+            continue
+        else:
+            raise RuntimeError(f"magic DRC: unparsed line at {where}: {line!r}")
+        if at_due:
+            raise RuntimeError(f"magic DRC: {at_due} AT line(s) missing before {where}")
+    if total is None:
+        raise RuntimeError(f"magic DRC: no TOTAL line in {report}")
+    if not ended or at_due:
+        raise RuntimeError(f"magic DRC: {report} is truncated (no END line)")
+    if (total > 0) != (sum(by_rule.values()) > 0):
+        raise RuntimeError(f"magic DRC: TOTAL {total} but {sum(by_rule.values())} boxes in the RULE lines of "
+                           f"{report}")
+    return dict(by_rule)
 
 
 def klayout_drc(gds, cell: str, out_dir, threads: int = 4) -> dict:
@@ -50,15 +104,51 @@ def klayout_drc(gds, cell: str, out_dir, threads: int = 4) -> dict:
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     report = (Path(out_dir) / "klayout_drc.lyrdb").resolve()
+    log_path = out_dir / "klayout_drc.log"
+    for f in (report, log_path):
+        f.unlink(missing_ok=True)
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise RuntimeError(f"klayout DRC: layout {gds} does not exist (cell {cell})")
     deck = libs_tech() / "klayout" / "drc" / "sky130A_mr.drc"
-    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={cell}",
+    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={cell}",
            "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"]
     proc = run_tool(cmd, out_dir)   # a queue job
-    (out_dir / "klayout_drc.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or not report.exists():
-        raise RuntimeError(f"klayout DRC failed ({proc.returncode}): {(proc.stdout + proc.stderr)[-2000:]}")
-    by_rule = Counter(_strip(it.findtext("category", "")) for it in ET.parse(report).getroot().iter("item"))
+    log_path.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise RuntimeError(f"klayout DRC failed (exit {proc.returncode}), see {log_path}: "
+                           f"{(proc.stdout + proc.stderr)[-2000:]}")
+    by_rule = Counter(read_lyrdb(report, cell, "klayout DRC"))
     return dict(errors=sum(by_rule.values()), by_rule=dict(by_rule), seconds=round(time.time() - t0, 1))
+
+
+def read_lyrdb(report: Path, cell: str, what: str) -> list:
+    """The category of every item of a KLayout report database (quotes stripped), one entry per item. Raises,
+    naming the file (and `what` ran), when it is missing, is not XML (a truncated file), is not a
+    report-database, names another top cell, lacks one of its sections (categories, cells, items) or holds an
+    item without a category."""
+    report = Path(report)
+    if not report.is_file():
+        raise RuntimeError(f"{what}: no report {report}")
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as exc:
+        raise RuntimeError(f"{what}: report {report} is not XML ({exc})") from exc
+    if root.tag != "report-database":
+        raise RuntimeError(f"{what}: {report} is no KLayout report database (root <{root.tag}>)")
+    top = (root.findtext("top-cell") or "").strip()
+    if top != cell:
+        raise RuntimeError(f"{what}: {report} is the report of cell {top or '(none)'}, not {cell}")
+    missing = [s for s in ("categories", "cells", "items") if root.find(s) is None]
+    if missing:
+        raise RuntimeError(f"{what}: {report} lacks its section(s) {', '.join(missing)}")
+    cats = []
+    for k, it in enumerate(root.find("items").findall("item"), 1):
+        c = _strip(it.findtext("category") or "")
+        if not c:
+            raise RuntimeError(f"{what}: item {k} of {report} has no category")
+        cats.append(c)
+    return cats
 
 
 def _strip(cat: str) -> str:
