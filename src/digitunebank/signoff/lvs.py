@@ -5,7 +5,13 @@ to match; here any property error or pin mismatch is a failure. Netgen matches t
 two ports swapped in one netlist's .subckt line still match; the xschem symbol, the Verilog-A model and the LEF
 (Magic writes its pins in port-index order) take the ports in the schematic's order, so the verdict also holds
 the extracted `.subckt <cell>` port list (Magic writes it in the order of the port labels' indices) against the
-schematic's, in order: any difference fails."""
+schematic's, in order: any difference fails.
+
+A check that cannot run fails (raises, naming the input): the layout file or cell Magic cannot load
+(signoff/magic.py load_cmds), an extracted netlist that is missing or holds no `.subckt <cell>` ... `.ends`, a
+schematic netlist without that subckt, netgen exiting non-zero, and a report (lvs.out) that is missing or lacks
+the `Final result:` line netgen writes last (a truncated report). Every output of a run (the extracted netlist
+and .ext files, lvs.out, netgen.log) is removed before the run, so an earlier run's files are never read."""
 from __future__ import annotations
 
 import re
@@ -13,7 +19,7 @@ import time
 from pathlib import Path
 
 from ..jobs import run_tool
-from .magic import load_cmds, run_magic
+from .magic import check_loaded, load_cmds, run_magic
 
 SETUP = Path(__file__).with_name("netgen_setup.tcl")
 
@@ -29,8 +35,30 @@ quit -noprompt
 
 def extract(gds_or_mag, cell: str, out_dir) -> Path:
     out_dir = Path(out_dir)
-    run_magic(_EXTRACT.format(load=load_cmds(gds_or_mag, cell), cell=cell), out_dir, "extract")
-    return out_dir / f"{cell}_lay.spice"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    lay = out_dir / f"{cell}_lay.spice"
+    for f in [lay, *out_dir.glob("*.ext")]:
+        f.unlink(missing_ok=True)
+    log = run_magic(_EXTRACT.format(load=load_cmds(gds_or_mag, cell), cell=cell), out_dir, "extract")
+    check_loaded(log, cell, out_dir / "extract.log")
+    netlist_problem(lay, cell, "extracted")
+    return lay
+
+
+def netlist_problem(path, cell: str, what: str, text: str | None = None) -> None:
+    """Raises, naming the netlist (`what`: extracted | schematic; `path` where it is or was written), unless it
+    exists and holds `.subckt <cell>` (any case) closed by an `.ends` line after it."""
+    if text is None:
+        if not Path(path).is_file():
+            raise RuntimeError(f"lvs: no {what} netlist {path}")
+        text = Path(path).read_text()
+    lines = [ln.split() for ln in text.splitlines()]
+    start = next((k for k, t in enumerate(lines) if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell),
+                 None)
+    if start is None:
+        raise RuntimeError(f"lvs: the {what} netlist {path} holds no .subckt {cell}")
+    if not any(t and t[0].lower() == ".ends" for t in lines[start + 1:]):
+        raise RuntimeError(f"lvs: the {what} netlist {path} is truncated: .subckt {cell} has no .ends")
 
 
 def lvs(gds_or_mag, cell: str, schematic_spice: str, out_dir) -> dict:
@@ -50,14 +78,24 @@ def compare(lay_spice, cell: str, schematic_spice: str, out_dir) -> dict:
     out_dir.mkdir(parents=True, exist_ok=True)
     lay = Path(lay_spice).resolve()
     sch = out_dir / f"{cell}_sch.spice"
+    report, log_path = out_dir / "lvs.out", out_dir / "netgen.log"
+    for f in (sch, report, log_path):
+        f.unlink(missing_ok=True)
+    netlist_problem(lay, cell, "extracted")
+    netlist_problem(sch, cell, "schematic", schematic_spice)
     sch.write_text(schematic_spice)
-    report = out_dir / "lvs.out"
     proc = run_tool(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{sch.name} {cell}", str(SETUP), report.name],
                     out_dir)   # a queue job
     log = proc.stdout + proc.stderr
-    (out_dir / "netgen.log").write_text(log)
-    text = report.read_text() if report.exists() else ""
-    res = _verdict(text + "\n" + log)
+    log_path.write_text(log)
+    if proc.returncode != 0:
+        raise RuntimeError(f"netgen exited {proc.returncode} (see {log_path}): {log[-2000:]}")
+    if not report.is_file():
+        raise RuntimeError(f"netgen wrote no report {report} (see {log_path}): {log[-2000:]}")
+    text = report.read_text()
+    if not re.search(r"^Final result:", text, re.M):
+        raise RuntimeError(f"netgen report {report} is truncated: no 'Final result:' line (see {log_path})")
+    res = _verdict(text, log)
     return _with_ports(res, subckt_ports(lay.read_text(), cell), subckt_ports(schematic_spice, cell))
 
 
@@ -112,12 +150,13 @@ def _with_ports(res: dict, layout: list | None, schematic: list | None) -> dict:
     return res
 
 
-def _verdict(text: str) -> dict:
-    """Read netgen's report: match only if the final result is a unique match, no device property
-    differs beyond tolerance and the top-level pin lists agree by name."""
+def _verdict(report: str, log: str = "") -> dict:
+    """Read netgen's report (and its log): match only if the report's final result is a unique match, no device
+    property differs beyond tolerance and the top-level pin lists agree by name."""
+    text = report + "\n" + log
     prop_lines = re.findall(r"^\s+\S+ circuit1: .* circuit2: .*$", text, re.M)   # one per property
     has_prop = bool(prop_lines) or "Property errors were found" in text
-    final = re.findall(r"Final result:\s*(.*)", text)
+    final = re.findall(r"^Final result:[ \t]*(.*)$", report, re.M)
     unique = any("match uniquely" in f for f in final)
     pins_bad = bool(re.search(r"altered to match|failed pin matching|pin.*\*\*Mismatch\*\*", text))
     match = unique and not has_prop and not pins_bad
