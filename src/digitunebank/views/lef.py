@@ -8,6 +8,11 @@ OpenROAD's LEF reader (`read_lef` on the kit's technology LEF, then the macro) a
 Pin directions: cb*, mb*, itail* INPUT (code bits, CMOS levels); outp, outn OUTPUT (tank nodes); vdd INOUT
 POWER, vss INOUT GROUND. Obstructions: Magic's `-hide 1um` covers every used layer except a 1 µm strip at the
 pins (the block is not meant to be routed over: the spiral's field, met4/met5).
+
+Both read-backs fail (raise, naming the file) when they cannot read: a missing LEF, technology LEF or GDS, a tool
+exiting non-zero, a cell the file does not hold, a LEF macro without SIZE (OpenROAD reads it as 0 x 0) or with a
+pin that has no geometry, an output line of the read-back that does not parse, output cut short (no end line).
+compare() lists a missing size, a pin without rectangles and an empty pin list as problems.
 """
 from __future__ import annotations
 
@@ -71,6 +76,7 @@ foreach lib [[ord::get_db] getLibs] {{
   if {{$m == "NULL"}} {{ continue }}
   puts "RB SIZE [expr {{[$m getWidth] / double($dbu)}}] [expr {{[$m getHeight] / double($dbu)}}] [$m getType]"
   foreach t [$m getMTerms] {{
+    puts "RB TERM [$t getName] [$t getIoType] [$t getSigType]"
     foreach p [$t getMPins] {{
       foreach b [$p getGeometry] {{
         puts "RB PIN [$t getName] [$t getIoType] [$t getSigType] [[$b getTechLayer] getName] \
@@ -80,31 +86,65 @@ foreach lib [[ord::get_db] getLibs] {{
     }}
   }}
 }}
+puts "RB END"
 exit
 """
+_NUM = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+_RB = {"SIZE": re.compile(rf"RB SIZE {_NUM} {_NUM} (\S+)"),
+       "TERM": re.compile(r"RB TERM (\S+) (\S+) (\S+)"),
+       "PIN": re.compile(rf"RB PIN (\S+) (\S+) (\S+) (\S+) {_NUM} {_NUM} {_NUM} {_NUM}"),
+       "END": re.compile(r"RB END")}
 
 
 def read_lef(lef: Path, cell: str = CELL) -> dict:
-    """Read the LEF back with OpenROAD (kit technology LEF first): size, class, pins with layer rectangles."""
+    """Read the LEF back with OpenROAD (kit technology LEF first): size, class, pins with layer rectangles.
+    Raises, naming the LEF and the read-back log, when it cannot: see the module docstring."""
     lef = Path(lef).resolve()
+    if not lef.is_file():
+        raise RuntimeError(f"LEF read-back: no LEF {lef}")
+    tech = pdk_root() / TECH_LEF
+    if not tech.is_file():
+        raise RuntimeError(f"LEF read-back: no technology LEF {tech}")
     # work files go beside a built LEF, never beside the committed one (views/ is in git)
     build_root().mkdir(parents=True, exist_ok=True)      # temporary read-backs too stay in the build root
     built = lef.is_relative_to(build_root().resolve())
     work = (lef.parent if built else Path(tempfile.mkdtemp(prefix="dtb_lef_", dir=build_root()))) / "lef_readback"
     work.mkdir(parents=True, exist_ok=True)
-    (work / "readback.tcl").write_text(_OR_TCL.format(tech=pdk_root() / TECH_LEF, lef=lef, cell=cell))
+    log_path = work / "readback.log"
+    log_path.unlink(missing_ok=True)
+    (work / "readback.tcl").write_text(_OR_TCL.format(tech=tech, lef=lef, cell=cell))
     proc = run_tool(["openroad", "-no_init", "-no_splash", "-exit", "readback.tcl"], work)   # a queue job
-    (work / "readback.log").write_text(proc.stdout + proc.stderr)
+    log_path.write_text(proc.stdout + proc.stderr)
+    where = f"{lef} (see {log_path})"
     res = {"pins": {}, "size": None, "class": None, "log": proc.stdout + proc.stderr}
+    if proc.returncode != 0 or "[ERROR" in res["log"]:
+        raise RuntimeError(f"OpenROAD did not read {where}: exit {proc.returncode}")
+    terms, ended = [], False
     for ln in proc.stdout.splitlines():
-        f = ln.split()
-        if f[:2] == ["RB", "SIZE"]:
-            res["size"], res["class"] = (float(f[2]), float(f[3])), f[4]
-        elif f[:2] == ["RB", "PIN"]:
-            pin = res["pins"].setdefault(f[2], {"dir": f[3], "use": f[4], "rects": []})
-            pin["rects"].append((f[5], *map(float, f[6:10])))
-    if res["size"] is None or "[ERROR" in res["log"]:
-        raise RuntimeError(f"OpenROAD did not read {lef} (see {work / 'readback.log'})")
+        if not ln.startswith("RB "):
+            continue
+        kind = ln.split()[1] if len(ln.split()) > 1 else ""
+        m = _RB[kind].fullmatch(ln.strip()) if kind in _RB else None
+        if m is None or ended or (kind == "SIZE" and res["size"] is not None):
+            raise RuntimeError(f"LEF read-back: unparsed line {ln!r} reading {where}")
+        if kind == "SIZE":
+            res["size"], res["class"] = (float(m.group(1)), float(m.group(2))), m.group(3)
+        elif kind == "TERM":
+            terms.append(m.group(1))
+        elif kind == "PIN":
+            pin = res["pins"].setdefault(m.group(1), {"dir": m.group(2), "use": m.group(3), "rects": []})
+            pin["rects"].append((m.group(4), *map(float, m.group(5, 6, 7, 8))))
+        else:
+            ended = True
+    if not ended:
+        raise RuntimeError(f"LEF read-back: output cut short (no end line) reading {where}")
+    if res["size"] is None:
+        raise RuntimeError(f"LEF read-back: no macro {cell} in {where}")
+    if min(res["size"]) <= 0:
+        raise RuntimeError(f"LEF read-back: macro {cell} has no SIZE (read as {res['size']}) in {where}")
+    bare = [t for t in terms if t not in res["pins"]]
+    if bare or not terms:
+        raise RuntimeError(f"LEF read-back: pin(s) {bare or '(none)'} of {cell} without geometry in {where}")
     return res
 
 
@@ -126,23 +166,35 @@ print("JSON " + json.dumps(out))
 
 
 def gds_pins(gds: Path, cell: str = CELL) -> dict:
-    """Bounding box and pin labels of a GDS top cell, read by KLayout in batch (klayout -b)."""
+    """Bounding box and pin labels of a GDS top cell, read by KLayout in batch (klayout -b). Raises, naming the
+    GDS, when it is missing, KLayout exits non-zero, its JSON line is missing or does not parse, or the cell is
+    empty."""
     gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise RuntimeError(f"GDS read-back: no GDS {gds}")
     script = gds.parent / "gds_pins_klayout.py"
     script.write_text(_KL_PY)
     proc = run_tool([shutil.which("klayout") or "klayout", "-b", "-r", str(script), "-rd", f"gds={gds}",
                      "-rd", f"cell={cell}"], gds.parent, {"QT_QPA_PLATFORM": "offscreen"})   # a queue job
-    line = next((ln for ln in proc.stdout.splitlines() if ln.startswith("JSON ")), None)
-    if line is None:
-        raise RuntimeError(f"klayout did not read {gds}: {proc.stderr[-1000:]}")
-    d = json.loads(line[5:])
-    u = d["dbu"]
-    x0, y0, x1, y1 = d["bbox"]
+    lines = [ln for ln in proc.stdout.splitlines() if ln.startswith("JSON ")]
+    if proc.returncode != 0 or len(lines) != 1:
+        raise RuntimeError(f"klayout did not read cell {cell} of {gds} (exit {proc.returncode}, {len(lines)} "
+                           f"JSON lines): {proc.stderr[-1000:]}")
+    try:
+        d = json.loads(lines[0][5:])
+        u = d["dbu"]
+        x0, y0, x1, y1 = d["bbox"]
+        texts = [(str(n), int(l), int(dt), float(x), float(y)) for n, l, dt, x, y in d["texts"]]
+        boxes = [(int(l), *map(float, b)) for l, *b in d["pins"] if len(b) == 4]
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as exc:
+        raise RuntimeError(f"GDS read-back of {gds}: unparsed JSON line from klayout ({exc})") from exc
+    if len(boxes) != len(d["pins"]) or x1 <= x0 or y1 <= y0:
+        raise RuntimeError(f"GDS read-back of {gds}: cell {cell} is empty or a pin box is malformed")
     labels = {}
-    for name, layer, _dt, x, y in d["texts"]:
+    for name, layer, _dt, x, y in texts:
         if layer in GDS_LAYERS:
             labels.setdefault(name, []).append((GDS_LAYERS[layer], x * u, y * u))
-    pins = [(GDS_LAYERS.get(l, str(l)), a * u, b * u, c * u, e * u) for l, a, b, c, e in d["pins"]]
+    pins = [(GDS_LAYERS.get(l, str(l)), a * u, b * u, c * u, e * u) for l, a, b, c, e in boxes]
     return {"size": ((x1 - x0) * u, (y1 - y0) * u), "origin": (x0 * u, y0 * u), "labels": labels, "pins": pins}
 
 
@@ -169,6 +221,17 @@ def compare(lef: dict, gds: dict, tol: float = TOL_UM) -> list:
     """Problems between a read-back LEF and the GDS: size, pin names, every label inside a pin rect of its layer,
     every GDS pin box a LEF pin rectangle, no two pins sharing metal. Geometry within `tol` (inclusive)."""
     probs = []
+    for side, d in (("LEF", lef), ("GDS", gds)):
+        size = d.get("size")
+        if size is None or len(size) != 2 or min(size) <= 0:
+            probs.append(f"{side} has no size ({size})")
+    if not lef.get("pins"):
+        probs.append("LEF has no pins")
+    if not gds.get("labels"):
+        probs.append("GDS has no pin labels")
+    probs += [f"{n}: LEF pin without geometry" for n, p in lef.get("pins", {}).items() if not p.get("rects")]
+    if probs:
+        return probs
     if not all(within(a, b, tol) for a, b in zip(lef["size"], gds["size"])):
         probs.append(f"size LEF {lef['size']} vs GDS {gds['size']}")
     if set(lef["pins"]) != set(gds["labels"]):
