@@ -15,6 +15,7 @@ the benches run goes through (`<cell>_rc.spice`; the raw extraction beside it as
   post-layout check runs it) raw vs merged, with the CPU time (user + sys) of each ngspice run. Gate
   "pex: merge equivalence" (pex.MERGE_TOL: 1 uV, 10 ppm, 0.1 %, inclusive) has its pure edge cases here.
 """
+import math
 import re
 from collections import Counter
 
@@ -24,8 +25,9 @@ from digitunebank import netlist
 from digitunebank.benches.freq import freq_deck
 from digitunebank.check import TAIL_MAX
 from digitunebank.netlists import write_dco
-from digitunebank.ngspice import lib_line, run_deck
-from digitunebank.pex import MERGE_TOL, SYMMETRIC, _cards, _fet, merge_parallel, merge_problems, pex_tile
+from digitunebank.ngspice import SimError, lib_line, run_deck
+from digitunebank.pex import (MERGE_TOL, SYMMETRIC, _cards, _fet, merge_figures, merge_parallel, merge_problems,
+                              pex_tile)
 from digitunebank.postlayout import F_GUESS
 from digitunebank.variant import build_dir
 
@@ -164,7 +166,7 @@ def test_merge_equivalence_gate(quantity, err, ok):
 
 
 def test_merge_equivalence_needs_every_figure():
-    assert merge_problems(0.0, REF, {**REF, "amp": None}) == ["amp: not measured"]
+    assert merge_problems(0.0, REF, {**REF, "amp": None}) == ["amp: not measured (raw 1.1, merged None)"]
 
 
 # ------------------------------------------------------------------------------------ the kit: D/S symmetry
@@ -194,13 +196,29 @@ def _sym_deck() -> str:
     return "\n".join(out + [".tran 1p 4n 0 1p", ".control", "run"] + ctl + [".endc", ".end"]) + "\n"
 
 
+SYM_NAMES = tuple(f"{q}_{k}_{t}" for q in ("err", "max") for k in range(len(SYM_CASES)) for t in "dgsb")
+
+
+def asymmetry(res) -> dict:
+    """{case: largest terminal-current difference / largest terminal current} of the swapped vs the original,
+    from the symmetry deck's run. A measurement the deck did not print raises (SimResult.get); one that is not
+    a finite number, or a largest current that is not above 0, raises naming it: never a ratio the gate reads."""
+    out = {}
+    for k, case in enumerate(SYM_CASES):
+        vals = {n: res.get(n) for n in (f"{q}_{k}_{t}" for q in ("err", "max") for t in "dgsb")}
+        bad = [f"{n}={x!r}" for n, x in vals.items() if not math.isfinite(x) or x < 0]
+        top = max(vals[f"max_{k}_{t}"] for t in "dgsb")
+        if bad or not top > 0:
+            raise SimError(f"{res.deck}: symmetry case {case}: {', '.join(bad) or 'no current'} (see "
+                           f"{res.deck.with_suffix('.log')})")
+        out[case] = max(vals[f"err_{k}_{t}"] for t in "dgsb") / top
+    return out
+
+
 @pytest.fixture(scope="module")
 def symmetry(v):
     """{case: largest terminal-current difference / largest terminal current} of the swapped vs the original."""
-    res = run_deck(_sym_deck(), build_dir(v) / "pex_merge" / "symmetry.sp",
-                   tuple(f"{q}_{k}_{t}" for q in ("err", "max") for k in range(len(SYM_CASES)) for t in "dgsb"))
-    return {case: max(res.get(f"err_{k}_{t}") for t in "dgsb") / max(res.get(f"max_{k}_{t}") for t in "dgsb")
-            for k, case in enumerate(SYM_CASES)}
+    return asymmetry(run_deck(_sym_deck(), build_dir(v) / "pex_merge" / "symmetry.sp", SYM_NAMES))
 
 
 @pytest.mark.parametrize("case,ok", [
@@ -314,9 +332,6 @@ def test_tile_op_raw_vs_merged(op, tag):
     assert abs(dv) <= MERGE_TOL["node_v"] and abs(di) < 1e-9
 
 
-_PRINTED = re.compile(r"^(f|amp|icore) = (\S+)$", re.M)
-
-
 def _precise(deck: str) -> str:
     """The deck with its figures also printed to 12 digits: the RESULT lines (`echo $&x`) carry 6, 4 ppm of f;
     what is left is the resolution of `meas` itself (7 digits of t0 and t1: ~0.2 ppm of f, 1e-7 of amp)."""
@@ -334,9 +349,7 @@ def test_tile_tran_raw_vs_merged(v, tile, op):
         deck = _bench_deck(v, tile, rc, d, _code(v))
         r = run_deck(_precise(deck), d / "freq.sp", ("f", "amp", "idd"))
         cpu[tag] = r.cpu
-        got = {k.replace("icore", "idd"): float(x) for k, x in _PRINTED.findall(r.log)}
-        assert got.keys() == {"f", "amp", "idd"} and all(got[k] == pytest.approx(r.get(k), rel=1e-5) for k in got)
-        res[tag] = got
+        res[tag] = merge_figures(r)     # each printed once, numeric, and as its RESULT line to 1e-5
     node, dv, _ = _largest(op["raw"], op["merged"], "v(")
     problems = merge_problems(dv, res["raw"], res["merged"])
     rel = {k: res["merged"][k] / res["raw"][k] - 1 for k in ("f", "amp", "idd")}

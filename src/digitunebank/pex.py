@@ -31,18 +31,25 @@ finger and one per dummy; the benches run the merged netlist, which is the same 
   pairs side by side. Other models merge in identical order only.
 Nothing else is merged (no R, no C, no MIM, no threshold): the merge is exact, not a reduction.
 
+An extraction that cannot be read fails (raises, naming the file): the layout or the cell Magic cannot load,
+an extracted netlist Magic did not write (every output of an earlier run is removed first) or one whose
+`.subckt` has no `.ends` (truncated), and a card naming a kit transistor that does not read as
+`X<name> d g s b <model> k=v ...` (merge_parallel never passes such a card over). The raw-vs-merged bench
+comparison (merge_problems, merge_figures) fails on a figure the bench did not print or printed garbled.
+
 Output under build/<variant>/pex/<cell>/: <cell>_rc.spice (extracted, renamed <cell>_rc, merged: what the
 benches include), <cell>_rc_raw.spice (the same before the merge: the reference), and the Magic logs.
 Never committed.
 """
 from __future__ import annotations
 
+import math
 import re
 import time
 from pathlib import Path
 
 from .layout import NM5
-from .signoff.magic import run_magic
+from .signoff.magic import check_loaded, run_magic
 from .variant import build_dir
 
 SHEET = {"metal5": 0.0285, "metal4": 0.047, "metal3": 0.047}   # Ω/sq, sky130A typical (lead estimate only)
@@ -51,6 +58,7 @@ SHEET = {"metal5": 0.0285, "metal4": 0.047, "metal3": 0.047}   # Ω/sq, sky130A 
 RF_NETS = ("outp", "outn", "xpair/tail")
 SPIRAL_NETS = {"a": "outp", "b": "outn", "ct": "vdd"}          # tile_schematic: xl(a=outp, b=outn, ct=vdd)
 
+LOADED = 'puts "DTB_LOADED [cellname list self] [select bbox]"\n'     # signoff/magic.py check_loaded
 EXTRACT = """extract path .
 extract do capacitance
 extract do coupling
@@ -124,9 +132,10 @@ def _port_node(nodes: Path, net: str, x, y) -> tuple:
     raise RuntimeError(f"pex: net {net} not in {nodes}")
 
 
-def _split_subckt(text: str, name: str) -> tuple:
-    """(port list, body lines) of `.subckt name` in an ext2spice file (with + continuations)."""
-    lines, out, ports, inside = text.splitlines(), [], [], False
+def _split_subckt(text: str, name: str, where="the extracted netlist") -> tuple:
+    """(port list, body lines) of `.subckt name` in an ext2spice file (with + continuations). Raises, naming
+    `where`, when the subckt is missing or not closed by `.ends` (a truncated netlist)."""
+    lines, out, ports, inside, closed = text.splitlines(), [], [], False, False
     for ln in lines:
         if ln.startswith(f".subckt {name} "):
             inside, ports = True, ln.split()[2:]
@@ -135,11 +144,14 @@ def _split_subckt(text: str, name: str) -> tuple:
             ports += ln[1:].split()
             continue
         if inside and ln.startswith(".ends"):
+            closed = True
             break
         if inside:
             out.append(ln)
     if not ports:
-        raise RuntimeError(f"pex: no .subckt {name} in the extracted netlist")
+        raise RuntimeError(f"pex: no .subckt {name} in {where}")
+    if not closed:
+        raise RuntimeError(f"pex: {where} is truncated: .subckt {name} has no .ends")
     return ports, out
 
 
@@ -148,8 +160,13 @@ def extract(v: dict, cell: str, mag: Path, search: list, flatten: list, spiral_u
     coupling C everywhere. Returns {rc: path, ports: [...], cell, n: (devices, R, C)}."""
     out = build_dir(v) / "pex" / cell
     out.mkdir(parents=True, exist_ok=True)
-    for f in out.glob("*.ext"):
-        f.unlink()
+    netlist = out / f"{cell}_ext.spice"
+    # every output of an earlier run goes first: a netlist the run did not write is never read as its own
+    for f in [netlist, out / f"{cell}_rc.spice", out / f"{cell}_rc_raw.spice", out / f"{cell}.nodes",
+              *out.glob("*.ext"), *out.glob("*.sim")]:
+        f.unlink(missing_ok=True)
+    if not Path(mag).is_file():
+        raise RuntimeError(f"pex: no layout {mag} (cell {cell})")
     tcl = "".join(f"addpath {{{Path(d).resolve()}}}\n" for d in search)
     pins = None
     if spiral_use:
@@ -159,12 +176,15 @@ def extract(v: dict, cell: str, mag: Path, search: list, flatten: list, spiral_u
     tcl += f"load {cell}\nselect top cell\n"
     for inst in flatten:
         tcl += f"select cell {inst}\nflatten -doinplace\n"
-    tcl += "select top cell\n" + EXTRACT.format(out=f"{cell}_ext.spice",
+    tcl += "select top cell\n" + LOADED + EXTRACT.format(out=f"{cell}_ext.spice",
                                                     include="".join(f"extresist include {n}\n" for n in include or ()))
     t0 = time.time()
-    run_magic(tcl, out, "pex")
-    text = (out / f"{cell}_ext.spice").read_text()
-    ports, body = _split_subckt(text, cell)
+    check_loaded(run_magic(tcl, out, "pex"), cell, out / "pex.log")
+    if not netlist.is_file():
+        raise RuntimeError(f"pex: Magic wrote no extracted netlist {netlist} (see {out / 'pex.log'})")
+    ports, body = _split_subckt(netlist.read_text(), cell, netlist)
+    for card in _cards("\n".join(body)):
+        _fet(card)          # an unparsed transistor card raises here, naming it
     extra = []
     if spiral_use:
         _, _, (a, b, c, d, e, f) = spiral_use
@@ -215,12 +235,15 @@ def _cards(text: str) -> list:
 
 
 def _fet(card: str):
-    """(name, [d, g, s, b], model, {param: value string}) of a kit transistor instance card, else None."""
+    """(name, [d, g, s, b], model, {param: value string}) of a kit transistor instance card, else None (a card
+    naming no kit transistor model). A card that names one but does not read as `X<name> d g s b <model>
+    k=v ...` (an unparsed device line) raises ValueError naming it: it is never passed over as some other card."""
     tok = card.split()
-    if len(tok) < 6 or tok[0][:1].upper() != "X" or not _FET.match(tok[5]) or any("=" in t for t in tok[1:6]):
+    if not tok or tok[0][:1] in "*.$" or not any(_FET.match(t.split("=")[-1]) for t in tok):
         return None
-    if not all("=" in t for t in tok[6:]):
-        return None
+    if len(tok) < 6 or tok[0][:1].upper() != "X" or not _FET.match(tok[5]) or any("=" in t for t in tok[1:6]) \
+            or not all(re.fullmatch(r"[^=\s]+=[^=\s]+", t) for t in tok[6:]):
+        raise ValueError(f"pex merge: unparsed device line: {card!r}")
     return tok[0], tok[1:5], tok[5], {k.lower(): v for k, v in (t.split("=", 1) for t in tok[6:])}
 
 
@@ -342,13 +365,56 @@ MERGE_TOL = {"node_v": 1e-6, "f": 10e-6, "amp": 1e-3, "idd": 1e-3}
 
 def merge_problems(node_dv: float, raw: dict, merged: dict) -> list:
     """What breaks the merge tolerances: node_dv the largest |V| difference between the raw and the merged .op
-    (V); raw and merged the .tran figures {f, amp, idd}. [] when the merge is within every limit."""
-    out = [] if abs(node_dv) <= MERGE_TOL["node_v"] else [f"node voltage differs by {node_dv * 1e6:.4g} uV"]
+    (V); raw and merged the .tran figures {f, amp, idd}. [] when the merge is within every limit. A figure that
+    is missing, not a number or not finite (the bench printed none) is a problem, never a pass; so is a raw
+    figure of 0 (no ratio)."""
+    if not _finite(node_dv):
+        out = [f"node voltage: not measured ({node_dv!r})"]
+    elif abs(node_dv) <= MERGE_TOL["node_v"]:
+        out = []
+    else:
+        out = [f"node voltage differs by {node_dv * 1e6:.4g} uV"]
     for k in ("f", "amp", "idd"):
-        if raw.get(k) is None or merged.get(k) is None:
-            out.append(f"{k}: not measured")
+        a, b = raw.get(k), merged.get(k)
+        if not _finite(a) or not _finite(b):
+            out.append(f"{k}: not measured (raw {a!r}, merged {b!r})")
             continue
-        rel = round(merged[k] / raw[k] - 1, 12)   # a figure written at the limit reads at it (float division)
+        if a == 0:
+            out.append(f"{k}: raw figure is 0, no ratio")
+            continue
+        rel = round(b / a - 1, 12)   # a figure written at the limit reads at it (float division)
         if abs(rel) > MERGE_TOL[k]:
             out.append(f"{k} differs by {rel * 1e6:+.4g} ppm (limit {MERGE_TOL[k] * 1e6:g} ppm)")
+    return out
+
+
+def _finite(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+# the frequency bench's figures printed to 12 digits (`print f amp icore` after `set numdgt=12`) -> their names
+PRINTED = {"f": "f", "amp": "amp", "icore": "idd"}
+RESULT_AGREE = 1e-5      # the printed figure vs its RESULT line (`echo $&x`: 6 digits)
+
+
+def merge_figures(res) -> dict:
+    """{f, amp, idd} of one frequency-bench run (an ngspice.SimResult) for the merge comparison: the figures the
+    deck printed to 12 digits, each exactly once, numeric and finite, and within RESULT_AGREE of its RESULT value.
+    Raises, naming the figure and the run's log, when one is missing or garbled."""
+    log = getattr(res, "log", "") or ""
+    where = Path(res.deck).with_suffix(".log") if getattr(res, "deck", None) else "the bench's log"
+    out = {}
+    for name, key in PRINTED.items():
+        found = re.findall(rf"^{name} = (.*)$", log, re.M)
+        if len(found) != 1:
+            raise RuntimeError(f"pex merge bench: {len(found)} printed '{name} =' lines in {where} (one expected)")
+        try:
+            x = float(found[0].strip())
+        except ValueError:
+            raise RuntimeError(f"pex merge bench: unparsed line '{name} = {found[0]}' in {where}") from None
+        ref = res.values.get(key)
+        if not _finite(x) or not _finite(ref) or ref == 0 or abs(x / ref - 1) > RESULT_AGREE:
+            raise RuntimeError(f"pex merge bench: {name} printed {found[0].strip()} vs RESULT {key} {ref!r} in "
+                               f"{where}")
+        out[key] = x
     return out
