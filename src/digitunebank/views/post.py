@@ -20,7 +20,7 @@ import json
 from pathlib import Path
 
 from ..variant import build_dir
-from .sweep import load_sweep, run_sweep
+from .sweep import ABSENT_HELD, load_sweep, run_sweep
 
 
 def post_coarse_line(v: dict) -> dict | None:
@@ -82,10 +82,12 @@ def run_post_points(v: dict, pts: list, log=print) -> dict:
 
 
 def post_sweep(v: dict, pre_path: Path, out: Path | None = None, log=print) -> Path | None:
-    """Write the post-layout sweep file (None when the full post-layout check has not run)."""
+    """Write the post-layout sweep file (None when the full post-layout check has not run: views then fails, it
+    never takes the pre-layout tables in its place)."""
     line = post_coarse_line(v)
     if line is None:
-        log("[views] no full post-layout check (build/<v>/check_post/measured.json): tables stay pre-layout")
+        log(f"[views] no full post-layout check ({build_dir(v) / 'check_post' / 'measured.json'} lacks a coarse "
+            "code at tt): no post-layout sweep written")
         return None
     pre = load_sweep(pre_path)
     pts = pre["points"]
@@ -94,13 +96,18 @@ def post_sweep(v: dict, pre_path: Path, out: Path | None = None, log=print) -> P
     new = []
     for r in pts:
         r = copy.deepcopy(r)          # keeps the pre-layout common mode (vcm), the one carried-over quantity
+        r.pop("error", None)          # a pre-layout run's failure is not this point's: its run is below
         key = (r["coarse"], r["medium"], r["tail"])
         if r["kind"] == "coarse":
-            r.update(line[r["coarse"]], amp_end=None, origin="post-layout check .tran (extracted tile)")
+            r.update(line[r["coarse"]], amp_end=None, origin="post-layout check .tran (extracted tile)",
+                     **{ABSENT_HELD: "the post-layout check's deck (benches/freq.freq_deck) does not measure the "
+                                     "amplitude of the last 2 ns"})
         else:
             g = got[key]
             r.update({k: g.get(k) for k in ("f", "amp", "idd", "amp_end", "seconds")},
                      origin="views .tran (extracted tile)")
+            if g.get("error"):        # a failed extracted-tile run stays failed (views fails it), not a quiet point
+                r["error"] = g["error"]
         new.append(r)
     out = Path(out) if out else Path(pre_path).with_name("sweep_post.json")
     doc = dict(pre, source="post-layout: .tran of the extracted tile (coarse line from check --post-layout, "

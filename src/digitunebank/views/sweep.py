@@ -11,12 +11,16 @@ one extra measurement: the output common mode. Points (corner tt_27_1v80 unless 
     tail     TAIL_CODES at coarse 0, Nc/2, Nc, medium 0 -> frequency / amplitude / current vs tail code
     check    a few codes off those lines           -> validation only, never used by the tables
 
-A code that does not oscillate (no zero crossings measured) is stored with f = None.
+A code that does not oscillate (no zero crossings measured) is stored with f = None. A run whose deck did not print
+what it promises (sweep_row: amp_end, which the deck measures whatever the oscillation; amplitude, current and
+common mode wherever it measured a frequency; a figure that is not a number) is stored with an `error`, as a run
+that failed: never a table point, never a pass.
 """
 from __future__ import annotations
 
 import hashlib
 import json
+import math
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -105,8 +109,13 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
     pts = points if points is not None else sweep_points(v)
     t0 = time.time()
     cached = {}
+    old = {}
     if out.exists():    # reuse points of an earlier run of the same netlist and corner
-        old = load_sweep(out)
+        try:
+            old = load_sweep(out)
+        except SweepError as exc:       # nothing reused: every point runs again
+            log(f"[views] {exc}: no point reused")
+    if old:
         if (old.get("corner") == corner_name and old.get("netlist_sha") == sha and old.get("method") == SIGNOFF.key()
                 and old.get("f_guess", 2.4e9) == f_guess):
             cached = {(r["coarse"], r["medium"], r["tail"]): r for r in old["points"] if not r.get("error")}
@@ -128,20 +137,7 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
         kind, c, m, t = p
         if (c, m, t) in cached:
             return dict(cached[(c, m, t)], kind=kind)
-        if isinstance(r, SimError):     # kept as not oscillating, never reused from the cache
-            vals, sec, st = dict(f=None, amp=None, idd=None, vcm=None, amp_end=None, error=str(r)[:200]), 0.0, None
-            log(f"[views] sweep c{c} m{m} t{t}: {r}")
-        else:
-            res, st = (r["res"], r["settle"]) if isinstance(r, dict) else (r, None)
-            vals = {k: res.values.get(k) for k in ("f", "amp", "idd", "vcm", "amp_end")}
-            sec = res.seconds
-        if not oscillates(vals):
-            vals["f"] = None          # no oscillation measured
-        row = dict(kind=kind, coarse=c, medium=m, tail=t, **vals, seconds=round(sec, 1))
-        if st:
-            row["settled_levels"] = [round(x, 5) for x in st["level"]]
-        log(f"[views] sweep {kind:6s} c{c} m{m} t{t}: f={row['f']} amp={row['amp']} idd={row['idd']}")
-        return row
+        return sweep_row(kind, (c, m, t), r, log)
 
     with ThreadPoolExecutor(workers or max(1, len(todo))) as ex:   # None: the job queue bounds the load
         fs = ex.submit(settled_codes, v, corner_name, net, sp, name, off, work, SIGNOFF, f_guess, "sw", extra,
@@ -160,15 +156,93 @@ def run_sweep(v: dict, out: Path | None = None, corner_name: str = CORNER, worke
 
 OSC_AMP_MIN = 0.05     # V: a point oscillates from this amplitude up (inclusive)
 OSC_HELD_MIN = 0.5     # the last 2 ns keep at least this fraction of the window's amplitude (inclusive)
+FIGURES = ("f", "amp", "idd", "vcm", "amp_end")    # what a sweep deck prints (RESULT lines) and a point stores
+ABSENT_HELD = "amp_end_absent"   # a point whose bench does not measure amp_end names why under this key
+
+
+class SweepError(ValueError):
+    """A sweep file that is missing, does not parse, or holds a figure that is not a number."""
+
+
+def number(x):
+    """x as a float when it is a finite real number, else None (missing, text, NaN, infinite)."""
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        return None
+    return float(x)
 
 
 def oscillates(r: dict) -> bool:
-    """A point oscillates when it has a frequency, an amplitude >= 50 mV and (where measured) the amplitude of
-    the last 2 ns is at least half of the whole window's."""
-    if r.get("f") is None or r.get("amp") is None or r["amp"] < OSC_AMP_MIN:
+    """A point oscillates when it has a frequency, an amplitude >= 50 mV and the amplitude of the last 2 ns is at
+    least half of the whole window's. A point without a held amplitude (amp_end) does not oscillate, unless its
+    row names (ABSENT_HELD) why its bench does not measure it (the post-layout check's coarse line, views/post.py).
+    A figure that is not a number counts as missing."""
+    f, amp, held = number(r.get("f")), number(r.get("amp")), number(r.get("amp_end"))
+    if f is None or amp is None or amp < OSC_AMP_MIN:
         return False
-    return r.get("amp_end") is None or r["amp_end"] >= OSC_HELD_MIN * r["amp"]
+    if held is None:
+        return r.get("amp_end") is None and bool(r.get(ABSENT_HELD))
+    return held >= OSC_HELD_MIN * amp
+
+
+def figure_problems(vals: dict, deck: str) -> list:
+    """What a sweep deck's printed figures lack: amp_end (measured from a fixed time, so printed whatever the
+    oscillation), any figure printed that is not a number, and amplitude, current and common mode where a
+    frequency was measured (over the same periods). [] when the run printed what it promises."""
+    out = []
+    for k in FIGURES:
+        if vals.get(k) is not None and number(vals[k]) is None:
+            out.append(f"{deck}: RESULT {k} is not a number ({vals[k]!r})")
+    if vals.get("amp_end") is None:
+        out.append(f"{deck}: RESULT amp_end missing (the deck prints it whatever the oscillation)")
+    if number(vals.get("f")) is not None:
+        out += [f"{deck}: RESULT {k} missing where a frequency was measured" for k in ("amp", "idd", "vcm")
+                if vals.get(k) is None]
+    return out
+
+
+def sweep_row(kind: str, code: tuple, r, log=print) -> dict:
+    """One sweep point from its run. r: the deck's SimResult, a settled start's {"res": SimResult, "settle": ...}
+    (benches/settle.settled_codes), or the SimError of a run that failed. A failed run, or one whose deck did not
+    print what it promises (figure_problems), is stored with `error` (views fails it; the cache never reuses it);
+    a point that does not oscillate is stored with f = None."""
+    c, m, t = code
+    st = None
+    if isinstance(r, Exception):     # kept as not oscillating, never reused from the cache
+        vals, sec = dict(dict.fromkeys(FIGURES), error=str(r)[:200]), 0.0
+        log(f"[views] sweep c{c} m{m} t{t}: {r}")
+    else:
+        res, st = (r["res"], r["settle"]) if isinstance(r, dict) else (r, None)
+        vals = {k: res.values.get(k) for k in FIGURES}
+        sec = res.seconds
+        bad = figure_problems(vals, Path(res.deck).name)
+        if bad:
+            vals = dict({k: number(x) for k, x in vals.items()}, error="; ".join(bad)[:400])
+            log(f"[views] sweep c{c} m{m} t{t}: {'; '.join(bad)}")
+    if not oscillates(vals):
+        vals["f"] = None          # no oscillation measured
+    row = dict(kind=kind, coarse=c, medium=m, tail=t, **vals, seconds=round(sec, 1))
+    if st:
+        row["settled_levels"] = [round(x, 5) for x in st["level"]]
+    log(f"[views] sweep {kind:6s} c{c} m{m} t{t}: f={row['f']} amp={row['amp']} idd={row['idd']}")
+    return row
 
 
 def load_sweep(path) -> dict:
-    return json.loads(Path(path).read_text())
+    """A sweep file (run_sweep's JSON). SweepError naming the file when it is missing, does not parse, has no
+    points, or a point lacks its code or holds a figure that is not a number (None is a figure not measured)."""
+    path = Path(path)
+    try:
+        doc = json.loads(path.read_text())
+    except (OSError, ValueError) as exc:
+        raise SweepError(f"sweep file {path}: missing or unreadable ({exc})") from exc
+    if not isinstance(doc, dict) or not isinstance(doc.get("points"), list) or not doc["points"]:
+        raise SweepError(f"sweep file {path}: no 'points' list")
+    for i, r in enumerate(doc["points"]):
+        if not isinstance(r, dict) or any(not isinstance(r.get(k), int) for k in ("coarse", "medium", "tail")) \
+                or "kind" not in r:
+            raise SweepError(f"sweep file {path}: point {i} has no kind and (coarse, medium, tail) code: {r!r}")
+        bad = [k for k in FIGURES if r.get(k) is not None and number(r[k]) is None]
+        if bad:
+            raise SweepError(f"sweep file {path}: point c{r['coarse']} m{r['medium']} t{r['tail']}: "
+                             + ", ".join(f"{k} is not a number ({r[k]!r})" for k in bad))
+    return doc
