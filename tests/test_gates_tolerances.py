@@ -122,14 +122,30 @@ def test_model_amplitude_and_current(v, quantity, err, ok):
 
 
 def test_model_verdict_fails_without_a_comparison(v):
-    """A code without .tran, a failed sweep run, or no line code compared: never a pass."""
+    """A code without .tran, a failed sweep run, an off-line code that stopped oscillating or was not compared, no
+    line code compared, or a term not compared (amplitude and current at a line code, frequency anywhere): never a
+    pass, and the verdict names what and where."""
     rows = _rows(v, (0, 0, 31), "f", 0.0)
-    assert model_verdict(rows, _checks(v))["ok"]
-    assert not model_verdict(rows, _checks(v), missing=[(3, 0, 31)])["ok"]
-    assert not model_verdict(rows, _checks(v), failed=[(3, 0, 31)])["ok"]
-    assert not model_verdict([r for r in rows if r["code"] in _checks(v)], _checks(v))["ok"]
-    no_amp = [dict(r, amp_err_rel=None, idd_err_rel=None) for r in rows]     # the check's rows carry no amplitude
-    assert model_verdict(no_amp, _checks(v))["ok"] and model_verdict(no_amp)["worst_amp_rel"] is None
+    checks = _checks(v)
+    assert model_verdict(rows, checks)["ok"] and model_verdict(rows, checks)["problems"] == []
+
+    def fails(got, text):
+        assert not got["ok"] and any(text in p for p in got["problems"]), got["problems"]
+    fails(model_verdict(rows, checks, missing=[(3, 0, 31)]), "no transistor-level .tran at c3 m0 t31")
+    fails(model_verdict(rows, checks, failed=[(3, 0, 31)]), "sweep run failed at c3 m0 t31")
+    fails(model_verdict([r for r in rows if r["code"] in checks], checks), "no coarse code or all-on code compared")
+    fails(model_verdict([r for r in rows if r["code"] != checks[0]], checks, dead=[checks[0]]),
+          f"off-line check code c{checks[0][0]} m{checks[0][1]} t{checks[0][2]} does not oscillate")
+    fails(model_verdict([r for r in rows if r["code"] != checks[0]], checks), "not compared")
+    no_amp = [dict(r, amp_err_rel=None, idd_err_rel=None) for r in rows]     # rows whose .tran carries no amplitude
+    fails(model_verdict(no_amp, checks), "amplitude at c0 m0 t31 not compared")
+    fails(model_verdict(no_amp, checks), "supply current at c8 m4 t31 not compared")
+    assert model_verdict(no_amp)["worst_amp_rel"] is None
+    # the off-line codes are held on frequency only: no amplitude there is no failure
+    off_no_amp = [dict(r, amp_err_rel=None, idd_err_rel=None) if r["code"] in checks else r for r in rows]
+    assert model_verdict(off_no_amp, checks)["ok"]
+    fails(model_verdict([dict(r, err_rel=float("nan")) if r["code"] == checks[1] else r for r in rows], checks),
+          f"frequency at c{checks[1][0]} m{checks[1][1]} t{checks[1][2]} not compared")
 
 
 # ------------------------------------------------------------------------------------- LEF vs GDS
@@ -291,8 +307,9 @@ def test_startup_transient_complete(t_end, ok):
 # ------------------------------------------------------------------------------------- views sweep: oscillates
 @pytest.mark.parametrize("amp,ok", minimum("views: sweep oscillation amplitude", STATED["OSC_AMP_MIN"], MV))
 def test_sweep_oscillation_amplitude(amp, ok):
-    assert oscillates(dict(f=2.4e9, amp=amp, amp_end=None)) is ok
     assert oscillates(dict(f=2.4e9, amp=amp, amp_end=amp)) is ok
+    # a point whose bench does not measure amp_end, naming why (views/post.py's coarse line)
+    assert oscillates(dict(f=2.4e9, amp=amp, amp_end=None, amp_end_absent="the check's deck")) is ok
 
 
 @pytest.mark.parametrize("amp_end,ok", minimum("views: sweep amplitude held", STATED["OSC_HELD_MIN"] * 1.0, MV))
@@ -303,6 +320,8 @@ def test_sweep_amplitude_held(amp_end, ok):
 
 def test_sweep_without_frequency_does_not_oscillate():
     assert not oscillates(dict(f=None, amp=1.0, amp_end=1.0)) and not oscillates(dict(f=2.4e9, amp=None))
+    # no amp_end and no reason named: not held, so not oscillating
+    assert not oscillates(dict(f=2.4e9, amp=1.0, amp_end=None)) and not oscillates(dict(f=2.4e9, amp=1.0))
 
 
 # ------------------------------------------------------------------------------------- tail DAC: a dead DAC

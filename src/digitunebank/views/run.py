@@ -1,10 +1,14 @@
 """`digitunebank views <variant>`: LEF, Verilog-A model (+ its agreement with the transistor level), xschem symbol.
 
     views_all(v, source=None)        -> dict   everything below, printed; committed copies in views/<variant>/
+    model_stage(v, source=None)      -> dict   the Verilog-A part: post-layout tables (fails without them) or the
+                                               sweep file given, the .va, its agreement (agreement.json)
     transistor_freqs(v, codes)       -> dict   {(c, m, t): f} from the sweep cache, the check's measured.json,
                                                or fresh .tran runs (benches/freq.run_codes) for what is missing
     model_agreement(v, va=None, ...) -> dict   model (OSDI in ngspice) vs transistor-level .tran per code
-    model_verdict(rows, checks, ...) -> dict   worst errors and pass/fail of compared rows (every tolerance below)
+    compare(model, tran)             -> list   compared rows: the model's bench vs the transistor level per code
+    model_verdict(rows, checks, ...) -> dict   worst errors, pass/fail and the problems of the compared rows (every
+                                               tolerance below; a term or code not compared fails, named)
     F_TOL_REL, F_TOL_OFF, A_TOL_REL            the stated tolerances of the model (docs/views.md), inclusive
 
 Output: build/<variant>/views/ (LEF run, read-back, sweep, .osdi, model benches, agreement.json).
@@ -16,9 +20,9 @@ import shutil
 from pathlib import Path
 
 from ..variant import build_dir
-from .post import post_sweep
-from .lef import CELL, compare, gds_pins, read_lef, write_lef
-from .sweep import default_sweep_path, load_sweep, oscillates, run_sweep
+from .lef import CELL, compare as lef_compare, gds_pins, read_lef, write_lef
+from .post import post_coarse_line, post_sweep
+from .sweep import default_sweep_path, load_sweep, number, oscillates, run_sweep
 from .symbol import netlist_bench, write_bench, write_symbol
 from .veriloga import compile_va, run_model, view_dir, write_va
 
@@ -30,34 +34,89 @@ A_TOL_REL = 0.03      # amplitude and supply current, relative, at the coarse co
 
 
 def rel_err(model, tran):
-    """(model - tran) / tran; None when the transistor level has no figure (the check's rows carry no amplitude)."""
-    return None if model is None or tran is None else (model - tran) / tran
+    """(model - tran) / tran; None when either side has no figure, or one that is not a finite number, or tran is 0:
+    the term is then not compared, and model_verdict fails it."""
+    model, tran = number(model), number(tran)
+    return None if model is None or tran is None or tran == 0 else (model - tran) / tran
 
 
 def _worst(xs):
-    xs = [abs(x) for x in xs if x is not None]
+    xs = [abs(x) for x in xs if number(x) is not None]
     return max(xs) if xs else None
 
 
-def model_verdict(rows: list, checks=(), missing=(), failed=()) -> dict:
-    """Pass/fail of the model from its compared rows (each: code, err_rel, amp_err_rel, idd_err_rel).
+def code_name(c) -> str:
+    return f"c{c[0]} m{c[1]} t{c[2]}"
 
-    checks: the off-line check codes (held at F_TOL_OFF); every other row is a line code (coarse codes and the
-    all-on code), held at F_TOL_REL in frequency and A_TOL_REL in amplitude and supply current where the .tran
-    measured them. missing: codes without a transistor-level .tran; failed: sweep runs that failed; either fails.
-    No line code compared is a fail too."""
+
+# the terms of a compared row: (error key, figure key, name); off-line rows are held on frequency only
+TERMS = (("err_rel", "f", "frequency"), ("amp_err_rel", "amp", "amplitude"), ("idd_err_rel", "idd", "supply current"))
+
+
+def compare(model: list, tran: dict) -> list:
+    """Compared rows, one per model bench row (run_model's {coarse, medium, tail, f, amp, idd}) against the
+    transistor level's row of the same code (transistor_freqs' {(c, m, t): row}); a figure either side lacks
+    leaves its error None (model_verdict fails it, naming the term and the code)."""
+    rows = []
+    for m in model:
+        key = (m["coarse"], m["medium"], m["tail"])
+        t = tran[key]
+        rows.append(dict(code=key, f_model=m.get("f"), f_tran=t.get("f"), err_rel=rel_err(m.get("f"), t.get("f")),
+                         amp_model=m.get("amp"), amp_tran=t.get("amp"), amp_err_rel=rel_err(m.get("amp"), t.get("amp")),
+                         idd_model=m.get("idd"), idd_tran=t.get("idd"), idd_err_rel=rel_err(m.get("idd"), t.get("idd")),
+                         origin=t.get("origin"), kind=t.get("kind")))
+    return rows
+
+
+def model_verdict(rows: list, checks=(), missing=(), failed=(), dead=()) -> dict:
+    """Pass/fail of the model from its compared rows (each: code, err_rel, amp_err_rel, idd_err_rel, and where
+    compare() made them the figures either side).
+
+    checks: the off-line check codes (held at F_TOL_OFF, frequency only); every other row is a line code (coarse
+    codes and the all-on code), held at F_TOL_REL in frequency and A_TOL_REL in amplitude and supply current.
+    Each of those terms must have been compared: a term whose error is None (a figure missing on either side, or
+    not a number) fails, named with its code in `problems`; so does an off-line code with no row, a code in
+    missing (no transistor-level .tran), failed (a sweep run that failed) or dead (an off-line check code that
+    does not oscillate in the sweep), and no line code compared at all. ok: no problem and every worst error within
+    its tolerance (inclusive)."""
     checks = {tuple(c) for c in checks}
     line = [r for r in rows if tuple(r["code"]) not in checks]
     off = [r for r in rows if tuple(r["code"]) in checks]
+    problems = []
+    for r in rows:
+        code = tuple(r["code"])
+        for key, fig, name in TERMS[:1] if code in checks else TERMS:
+            if number(r.get(key)) is None:
+                problems.append(f"{name} at {code_name(code)} not compared (model {r.get(fig + '_model')!r}, "
+                                f".tran {r.get(fig + '_tran')!r})")
+    compared = {tuple(r["code"]) for r in rows}
+    dead = [tuple(c) for c in dead]
+    problems += [f"off-line check code {code_name(c)} does not oscillate in the sweep" for c in dead]
+    problems += [f"no transistor-level .tran at {code_name(c)}" for c in missing]
+    problems += [f"sweep run failed at {code_name(c)}" for c in failed]
+    problems += [f"off-line check code {code_name(c)} not compared" for c in sorted(checks - compared)
+                 if c not in dead and c not in [tuple(x) for x in missing]]
+    if not line:
+        problems.append("no coarse code or all-on code compared")
     out = dict(worst_rel=_worst(r["err_rel"] for r in line),
                worst_offline_rel=_worst(r["err_rel"] for r in off),
                worst_amp_rel=_worst(r.get("amp_err_rel") for r in line),
                worst_idd_rel=_worst(r.get("idd_err_rel") for r in line),
                tol_rel=F_TOL_REL, tol_offline_rel=F_TOL_OFF, tol_amp_rel=A_TOL_REL)
-    within = lambda x, tol: x is None or x <= tol      # noqa: E731  (None: nothing of that kind compared)
-    out["ok"] = bool(line and within(out["worst_rel"], F_TOL_REL) and within(out["worst_offline_rel"], F_TOL_OFF)
-                     and within(out["worst_amp_rel"], A_TOL_REL) and within(out["worst_idd_rel"], A_TOL_REL)
-                     and not missing and not failed)
+    held = [("worst_rel", F_TOL_REL, "frequency"), ("worst_amp_rel", A_TOL_REL, "amplitude"),
+            ("worst_idd_rel", A_TOL_REL, "supply current")]
+    if checks:
+        held.append(("worst_offline_rel", F_TOL_OFF, "off-line frequency"))
+    within = True
+    for key, tol, name in held:
+        x = out[key]
+        if x is None:        # nothing of that kind compared: the problems above name why
+            within = False
+        elif x > tol:
+            within = False
+            problems.append(f"worst {name} error {x:.6g} exceeds {tol:g}")
+    out["problems"] = problems
+    out["ok"] = bool(within and not problems)
     return out
 
 
@@ -125,16 +184,100 @@ def model_agreement(v: dict, va: Path | None = None, codes: list | None = None, 
     osdi = compile_va(va, build_dir(v) / "views" / f"{CELL}.osdi")
     post = va_is_post_layout(va)
     tran = transistor_freqs(v, codes, log, sweep_path, post)
-    model = run_model(v, [c for c in codes if tuple(c) in tran], osdi)
-    rows = []
-    for m in model:
-        key = (m["coarse"], m["medium"], m["tail"])
-        t = tran[key]
-        rows.append(dict(code=key, f_model=m["f"], f_tran=t["f"], err_rel=rel_err(m["f"], t["f"]),
-                         amp_model=m["amp"], amp_tran=t.get("amp"), amp_err_rel=rel_err(m["amp"], t.get("amp")),
-                         idd_model=m["idd"], idd_tran=t.get("idd"), idd_err_rel=rel_err(m["idd"], t.get("idd")),
-                         origin=t["origin"], kind=t.get("kind")))
-    return dict(rows=rows, va=str(va.name), post_layout=post, **model_verdict(rows))
+    rows = compare(run_model(v, [c for c in codes if tuple(c) in tran], osdi), tran)
+    missing = [tuple(c) for c in codes if tuple(c) not in tran]     # asked for, no .tran: fails the verdict
+    return dict(rows=rows, va=str(va.name), post_layout=post, **model_verdict(rows, missing=missing))
+
+
+def sweep_checks(sw: dict) -> tuple:
+    """(every off-line check code of a sweep document, those of them that do not oscillate there): a check code
+    that stops oscillating is a failure of the model's agreement, never a code left out of the checks."""
+    checks = [(r["coarse"], r["medium"], r["tail"]) for r in sw["points"] if r["kind"] == "check"]
+    dead = [(r["coarse"], r["medium"], r["tail"]) for r in sw["points"] if r["kind"] == "check" and not oscillates(r)]
+    return checks, dead
+
+
+def stage_codes(v: dict, sw: dict) -> tuple:
+    """(codes the stage compares, the sweep's off-line check codes, those of them that do not oscillate): every
+    coarse code (medium 0, tail 31), the band's low end (every cell on) and every check code that oscillates."""
+    checks, dead = sweep_checks(sw)
+    nc, nm = v["tuning_dac"]["coarse_units"], v["tuning_dac"]["medium_cells"]
+    return [(c, 0, 31) for c in range(nc + 1)] + [(nc, nm, 31)] + [c for c in checks if c not in dead], checks, dead
+
+
+def stage_verdict(v: dict, sw: dict, rows: list) -> dict:
+    """model_verdict of the stage: rows (compare()) against the sweep document the tables came from. Fails on any
+    code of stage_codes not compared, any sweep run that failed (an ngspice error, or a deck that did not print
+    what it promises: it would enter the tables, or drop out of the checks, as a code that does not oscillate) and
+    any off-line check code that does not oscillate."""
+    want, checks, dead = stage_codes(v, sw)
+    compared = {tuple(r["code"]) for r in rows}
+    missing = [c for c in want if c not in compared]
+    failed = [(r["coarse"], r["medium"], r["tail"]) for r in sw["points"] if r.get("error")]
+    return model_verdict(rows, checks, missing, failed, dead)
+
+
+def _va_failed(v: dict, problem: str) -> dict:
+    """The model stage's result when it cannot run; an agreement.json of an earlier run is removed (the datasheet
+    then says the agreement has not run, instead of reporting that earlier run as this one's)."""
+    (build_dir(v) / "views" / "agreement.json").unlink(missing_ok=True)
+    return dict(path=None, worst_rel=None, worst_offline_rel=None, worst_amp_rel=None, worst_idd_rel=None,
+                tol_rel=F_TOL_REL, ok=False, problems=[problem])
+
+
+def model_stage(v: dict, source=None, log=print) -> dict:
+    """The Verilog-A part of `views`: tables, .va, its agreement with the transistor level (agreement.json).
+
+    source None: the post-layout tables, from the full post-layout check's coarse line and the extracted tile's
+    .tran (views/post.py); when that check has not run the stage FAILS, naming its file (no model is written from
+    the pre-layout sweep in its place). source: a sweep file asked for by name (pre- or post-layout), printed as
+    such. Returns out["va"] of views_all: path, worst errors, ok, problems."""
+    vd = view_dir(v)
+    if source is None:
+        measured = build_dir(v) / "check_post" / "measured.json"
+        if post_coarse_line(v) is None:
+            msg = (f"no post-layout sweep: {measured} holds no full post-layout check (every coarse code at tt; "
+                   f"`digitunebank check {v['name']} --post-layout`); the model's tables are not taken from the "
+                   "pre-layout sweep in its place")
+            log(f"[views] {msg}: Verilog-A model FAIL")
+            return _va_failed(v, msg)
+        pre = default_sweep_path(v)
+        run_sweep(v, pre, log=log)      # cached points are reused
+        source = post_sweep(v, pre, log=log)
+        if source is None:
+            msg = f"no post-layout sweep written (post_sweep, from {measured})"
+            log(f"[views] {msg}: Verilog-A model FAIL")
+            return _va_failed(v, msg)
+    else:
+        log(f"[views] tables from the sweep file given: {source} ({load_sweep(source).get('source', 'no source')})")
+    va = write_va(v, source, vd / f"{CELL}.va", log=log)
+    sw = load_sweep(source)
+    want, checks, _ = stage_codes(v, sw)
+    ag = model_agreement(v, va, want, log, source)
+    fmt = lambda x, k: "not compared" if number(x) is None else f"{x * k:+.0f}"      # noqa: E731
+    for r in ag["rows"]:
+        f_m, f_t = number(r["f_model"]), number(r["f_tran"])
+        log(f"[views] model {code_name(r['code'])}: f model "
+            f"{'none' if f_m is None else format(f_m / 1e9, '.5f')} GHz, .tran "
+            f"{'none' if f_t is None else format(f_t / 1e9, '.5f')} GHz ({r['origin']}), error "
+            f"{fmt(r['err_rel'], 1e6)} ppm")
+    # the stated criterion: every coarse code and the all-on code; the off-line codes measure what the separable
+    # model misses (its tables are measured on the same netlist: the extracted tile, or the schematic)
+    ag.update(stage_verdict(v, sw, ag["rows"]))
+    for p in ag["problems"]:
+        log(f"[views] model agreement: {p}")
+    n_off = sum(tuple(r["code"]) in checks for r in ag["rows"])
+    pct = lambda x: "none compared" if x is None else f"{x * 100:.1f} %"     # noqa: E731
+    ppm = lambda x: "none compared" if x is None else f"{x * 1e6:.0f} ppm"    # noqa: E731
+    log(f"[views] Verilog-A {va.name}: worst |error| over the coarse codes and the all-on code "
+        f"{ppm(ag['worst_rel'])} (tolerance {F_TOL_REL * 1e6:.0f} ppm)"
+        + (f", at {n_off} of {len(checks)} off-line codes {ppm(ag['worst_offline_rel'])} (tolerance "
+           f"{F_TOL_OFF * 1e6:.0f} ppm)" if checks else "")
+        + f"; amplitude {pct(ag['worst_amp_rel'])}, supply current {pct(ag['worst_idd_rel'])} (tolerance "
+        f"{A_TOL_REL * 100:.0f} %): {'PASS' if ag['ok'] else 'FAIL'}")
+    (build_dir(v) / "views" / "agreement.json").write_text(json.dumps(ag, indent=1, default=str))
+    return dict(path=str(va), **{k: ag[k] for k in ("worst_rel", "worst_offline_rel", "worst_amp_rel",
+                                                   "worst_idd_rel", "tol_rel", "ok", "problems")})
 
 
 def views_all(v: dict, source=None, log=print) -> dict:
@@ -146,49 +289,13 @@ def views_all(v: dict, source=None, log=print) -> dict:
     shutil.copyfile(lef, vd / f"{CELL}.lef")
     rb = read_lef(lef)
     g = gds_pins(build_dir(v) / "tile" / f"{CELL}.gds")
-    probs = compare(rb, g)
+    probs = lef_compare(rb, g)
     out["lef"] = dict(path=str(vd / f"{CELL}.lef"), size=rb["size"], pins=len(rb["pins"]), problems=probs)
     log(f"[views] LEF {CELL}: {rb['size'][0]:.3f} x {rb['size'][1]:.3f} um, class {rb['class']}, "
         f"{len(rb['pins'])} pins; read back by OpenROAD vs GDS (KLayout): "
         f"{'match' if not probs else 'MISMATCH ' + probs[0]}")
     # 2. Verilog-A
-    if source is None:
-        source = default_sweep_path(v)
-        run_sweep(v, source, log=log)      # cached points are reused
-        source = post_sweep(v, source, log=log) or source   # post-layout tables when check --post-layout ran
-    va = write_va(v, source, vd / f"{CELL}.va", log=log)
-    sw = load_sweep(source)
-    checks = [(r["coarse"], r["medium"], r["tail"]) for r in sw["points"] if r["kind"] == "check" and oscillates(r)]
-    nc, nm = v["tuning_dac"]["coarse_units"], v["tuning_dac"]["medium_cells"]
-    want = [(c, 0, 31) for c in range(nc + 1)] + [(nc, nm, 31)] + checks   # (nc, nm): the band's low end
-    ag = model_agreement(v, va, want, log, source)
-    missing = [c for c in want if c not in [tuple(r["code"]) for r in ag["rows"]]]
-    if missing:      # every coarse code and every check code must have been compared
-        ag["ok"] = False
-        log(f"[views] no transistor-level .tran for {missing}: model agreement FAIL")
-    # a sweep run that failed (ngspice error) would enter the tables, or drop out of the checks, as a code that
-    # does not oscillate: never a pass
-    failed = [(r["coarse"], r["medium"], r["tail"]) for r in sw["points"] if r.get("error")]
-    if failed:
-        log(f"[views] sweep runs failed at {failed}: model agreement FAIL")
-    for r in ag["rows"]:
-        log(f"[views] model c{r['code'][0]} m{r['code'][1]} t{r['code'][2]}: f model {r['f_model'] / 1e9:.5f} GHz"
-            f", .tran {r['f_tran'] / 1e9:.5f} GHz ({r['origin']}), error {r['err_rel'] * 1e6:+.0f} ppm")
-    # the stated criterion: every coarse code and the all-on code; the off-line codes measure what the separable
-    # model misses (its tables are measured on the same netlist: the extracted tile, or the schematic)
-    ag.update(model_verdict(ag["rows"], checks, missing, failed))
-    n_off = sum(tuple(r["code"]) in checks for r in ag["rows"])
-    pct = lambda x: "none compared" if x is None else f"{x * 100:.1f} %"     # noqa: E731
-    ppm = lambda x: "none compared" if x is None else f"{x * 1e6:.0f} ppm"    # noqa: E731
-    log(f"[views] Verilog-A {va.name}: worst |error| over the coarse codes and the all-on code "
-        f"{ppm(ag['worst_rel'])} (tolerance {F_TOL_REL * 1e6:.0f} ppm)"
-        + (f", at {n_off} off-line codes {ppm(ag['worst_offline_rel'])} (tolerance "
-           f"{F_TOL_OFF * 1e6:.0f} ppm)" if n_off else "")
-        + f"; amplitude {pct(ag['worst_amp_rel'])}, supply current {pct(ag['worst_idd_rel'])} (tolerance "
-        f"{A_TOL_REL * 100:.0f} %): {'PASS' if ag['ok'] else 'FAIL'}")
-    (build_dir(v) / "views" / "agreement.json").write_text(json.dumps(ag, indent=1, default=str))
-    out["va"] = dict(path=str(va), **{k: ag[k] for k in ("worst_rel", "worst_offline_rel", "worst_amp_rel",
-                                                        "worst_idd_rel", "tol_rel", "ok")})
+    out["va"] = model_stage(v, source, log)
     # 3. xschem symbol
     sym = write_symbol(v, vd / f"{CELL}.sym")
     bench = write_bench(v, build_dir(v) / "views" / "xschem" / f"{CELL}_tb.sch")
@@ -196,5 +303,5 @@ def views_all(v: dict, source=None, log=print) -> dict:
     ok = any(ln.startswith("xdco1 outp outn vdd vss") for ln in net.read_text().splitlines())
     out["symbol"] = dict(path=str(sym), netlisted=ok)
     log(f"[views] xschem symbol {sym.name}: bench netlisted by xschem: {'ok' if ok else 'FAIL'}")
-    out["ok"] = not probs and ag["ok"] and ok
+    out["ok"] = not probs and out["va"]["ok"] and ok
     return out
