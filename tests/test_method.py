@@ -118,14 +118,14 @@ def test_frequency_limit_resolution(runs, sign, off, ok):
 @gate("method: amplitude vs reference", "inside")
 def test_amplitude_agrees(runs, c, k):
     r, s = _pair(runs, c, k)
-    assert within(rel_error(s["amp"], r["amp"]), AI_TOL), (r["amp"], s["amp"])
+    assert within(rel_error(s["amp"], r["amp"], "amplitude"), AI_TOL), (r["amp"], s["amp"])
 
 
 @pytest.mark.parametrize("c,k", CASES, ids=IDS)
 @gate("method: supply current vs reference", "inside")
 def test_supply_current_agrees(runs, c, k):
     r, s = _pair(runs, c, k)
-    assert within(rel_error(s["idd"], r["idd"]), AI_TOL), (r["idd"], s["idd"])
+    assert within(rel_error(s["idd"], r["idd"], "supply current"), AI_TOL), (r["idd"], s["idd"])
 
 
 def _edges(name):
@@ -138,13 +138,13 @@ def _edges(name):
 @pytest.mark.parametrize("err,ok", _edges("method: amplitude vs reference"))
 def test_amplitude_limit_resolution(runs, err, ok):
     r, _ = _pair(runs, "tt_27_1v80", 4)
-    assert within(rel_error(r["amp"] * (1 + err), r["amp"]), AI_TOL) is ok
+    assert within(rel_error(r["amp"] * (1 + err), r["amp"], "amplitude"), AI_TOL) is ok
 
 
 @pytest.mark.parametrize("err,ok", _edges("method: supply current vs reference"))
 def test_supply_current_limit_resolution(runs, err, ok):
     r, _ = _pair(runs, "tt_27_1v80", 4)
-    assert within(rel_error(r["idd"] * (1 + err), r["idd"]), AI_TOL) is ok
+    assert within(rel_error(r["idd"] * (1 + err), r["idd"], "supply current"), AI_TOL) is ok
 
 
 # ------------------------------------------------------------------------------------------------ step DNL

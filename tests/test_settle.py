@@ -19,20 +19,20 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-import yaml
 
 from digitunebank.benches import code_step, settle
 from digitunebank.benches.freq import code_bits
 from digitunebank.netlists import write_dco
 
 gate = pytest.mark.gate
-REF = yaml.safe_load((Path(__file__).parent / "cases" / "settle_reference.yaml").read_text())
+# read through settle.load_reference: a missing, truncated or non-numeric reference fails naming the file
+REF = settle.load_reference(Path(__file__).parent / "cases" / "settle_reference.yaml")
 TEST_CODES = [("tt_27_1v80", 0), ("ss_125_1v62", 4)]
 HZ = 1.0
 
 
 def ref_of(corner, coarse):
-    return next(r for r in REF["codes"] if r["corner"] == corner and r["code"][0] == coarse)
+    return settle.reference_for(REF, corner, coarse)
 
 
 @pytest.fixture(scope="module")
@@ -256,14 +256,14 @@ def test_stated_method_limits():
 def dnl_both(v, nets):
     """The short check's step-DNL codes (tt, bit mixing, error model) both ways."""
     from digitunebank.benches.freq import run_codes
-    from digitunebank.check import TAIL_MAX, step_dnl
+    from digitunebank.check import TAIL_MAX
     nc = v["tuning_dac"]["coarse_units"]
     codes = [(k, 0, TAIL_MAX) for k in range(max(0, nc // 2 - 2), min(nc, nc // 2 + 3) + 1)]
     with ThreadPoolExecutor(2) as ex:
         fs = {st: ex.submit(run_codes, v, "tt_27_1v80", codes, nets["dir"] / f"dnl_{st}", error_model=True, mixing=True,
                             log=lambda *a: None, settled=st) for st in (True, False)}
         rows = {st: f.result() for st, f in fs.items()}
-    return {st: step_dnl([r["f_1hz"] for r in rows[st]]) for st in rows}
+    return {st: settle.step_dnl_of(rows[st]) for st in rows}
 
 
 @gate("settle: step DNL start", "inside")

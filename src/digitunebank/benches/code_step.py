@@ -20,7 +20,9 @@ from pathlib import Path
 
 import numpy as np
 
+from ..ngspice import SimError
 from .freq import code_bits
+from .method import figure
 from .settle import (REF_OPTIONS, bank_cells, floating_nodes, node_ic, run_cpu, settled_frequency, tran_deck,
                      window_rows, windows)
 
@@ -95,8 +97,15 @@ def node_model(rows: list, bal: dict, grp: dict, final_levels, f_final: float) -
 
 
 def settle_time(t, f, f_final: float, t0: float, ppm: float = PPM):
-    """First time after t0 from which every sample stays within ppm of f_final (None if the last one is outside)."""
-    t, dev = np.asarray(t), np.abs(np.asarray(f) / f_final - 1) * 1e6
+    """First time after t0 from which every sample stays within ppm of f_final (None if the last one is outside).
+    SimError when there is no sample, the times and frequencies differ in number, or a sample or f_final is not a
+    measured figure (a window whose crossings were not measured is not inside the band: it is named)."""
+    if not len(t) or len(t) != len(f):
+        raise SimError(f"settling time: {len(t)} sample times and {len(f)} frequencies; one frequency per time, at "
+                       "least one, is needed")
+    f_final = figure(f_final, "final (settled) frequency")
+    f = [figure(x, f"frequency of the window ending at {tk * 1e9:.6g} ns") for tk, x in zip(t, f)]
+    t, dev = np.asarray(t, float), np.abs(np.asarray(f) / f_final - 1) * 1e6
     out = np.where(dev > ppm)[0]
     if not len(out):
         return 0.0

@@ -50,6 +50,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, replace
 
+from ..ngspice import SimError
+
 F_CAP = 2.2e9     # the span counts int(t_meas * min(f_guess, F_CAP)) - 2 periods (the rule of the reference deck)
 T_TAIL = 1e-9     # the reference runs this far past its window: the lowest frequency it measures sets t_stop
 
@@ -169,23 +171,43 @@ def reference_figure(f_raw: float, ref: Method = REFERENCE) -> float:
     return corrected(f_raw, ref.step) if not ref.correct else f_raw
 
 
+def figure(x, what: str) -> float:
+    """x as a float when it is a measured figure (a finite real number); SimError naming `what` when it is missing
+    (None: the deck did not print it), text, NaN or infinite. Every comparison of this module reads its figures
+    through it: a figure that was not measured fails, it never compares as within or past a limit."""
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise SimError(f"{what}: no measured figure ({x!r})")
+    return float(x)
+
+
 def freq_error(f: float, f_ref_raw: float, ref: Method = REFERENCE) -> float:
-    return f / reference_figure(f_ref_raw, ref) - 1
+    return figure(f, "sign-off frequency") / reference_figure(figure(f_ref_raw, "reference frequency"), ref) - 1
 
 
-def rel_error(x: float, x_ref: float) -> float:
-    return x / x_ref - 1
+def rel_error(x: float, x_ref: float, what: str = "figure") -> float:
+    """x / x_ref - 1; SimError naming `what` when either is not a measured figure (or the reference is 0)."""
+    x_ref = figure(x_ref, f"reference {what}")
+    if x_ref == 0:
+        raise SimError(f"reference {what}: 0, nothing to compare against")
+    return figure(x, f"sign-off {what}") / x_ref - 1
 
 
 def dnl_difference(f: list, f_ref: list) -> float:
-    """Largest |step DNL(f) - step DNL(f_ref)| (LSB) over the steps of the same coarse codes."""
+    """Largest |step DNL(f) - step DNL(f_ref)| (LSB) over the steps of the same coarse codes. SimError when the two
+    lists differ in length (a code dropped), hold fewer than three codes (no DNL), or a frequency is not a measured
+    figure (named by its place in the list)."""
     from ..check import step_dnl      # check imports the benches: not at module level
+    if len(f) != len(f_ref) or len(f) < 3:
+        raise SimError(f"step DNL: {len(f)} sign-off and {len(f_ref)} reference frequencies; the same codes, at "
+                       "least three, are needed")
+    f = [figure(x, f"sign-off frequency {i} of {len(f)}") for i, x in enumerate(f)]
+    f_ref = [figure(x, f"reference frequency {i} of {len(f_ref)}") for i, x in enumerate(f_ref)]
     return max(abs(a - b) for a, b in zip(step_dnl(f), step_dnl(f_ref)))
 
 
 def within(err: float, tol: float) -> bool:
-    """A gate of this module: |err| <= tol (inclusive)."""
-    return abs(err) <= tol
+    """A gate of this module: |err| <= tol (inclusive); SimError when err is not a figure."""
+    return abs(figure(err, "error")) <= tol
 
 
 def echo_precise(name: str, expr: str) -> list:

@@ -31,7 +31,7 @@ import numpy as np
 from ..corners import corner
 from ..ngspice import SimError, SimResult, lib_line, run_deck
 from .freq import code_bits, freq_deck
-from .method import echo_precise, origin_lines, precise
+from .method import echo_precise, figure, origin_lines, precise
 
 BANK_CELL = re.compile(r"dtb_medium(_s\d+)?$")
 STEP = 2e-12             # max step of the settling decks; frequencies corrected for the trapezoid's phase error
@@ -321,9 +321,31 @@ def window_rows(res: SimResult, wins: list, step: float = STEP) -> list:
 # ---- the settled level: DC balance of one OFF cell over one period of its swing ------------------------------
 
 def read_wave(path: Path) -> np.ndarray:
-    """wrdata columns (time, value) pairs -> array [time, vd, x, y] (one time column kept)."""
-    a = np.loadtxt(path)
+    """wrdata columns (time, value) pairs -> array [time, vd, x, y] (one time column kept). SimError naming the
+    file when it is missing, does not parse, or holds fewer than two rows or an odd number of columns."""
+    try:
+        a = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise SimError(f"capture {path}: missing or unreadable ({exc})") from exc
+    if a.shape[0] < 2 or a.shape[1] < 4 or a.shape[1] % 2 or not np.all(np.isfinite(a)):
+        raise SimError(f"capture {path}: {a.shape[0]} rows x {a.shape[1]} columns, not (time, value) pairs of vd "
+                       "and the probe nodes, or a value that is not a number")
     return np.column_stack([a[:, 0]] + [a[:, 2 * k + 1] for k in range(a.shape[1] // 2)])
+
+
+def read_balance(path: Path, n_vectors: int, n_levels: int, n_phase: int) -> np.ndarray:
+    """A balance deck's wrdata output: n_levels x n_phase rows of n_vectors (sweep, current) column pairs.
+    SimError naming the file when it is missing, does not parse, is short (a truncated sweep would shorten the
+    levels swept and so move or hide the settled level) or holds a value that is not a number."""
+    try:
+        a = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise SimError(f"balance output {path}: missing or unreadable ({exc})") from exc
+    if a.shape != (n_levels * n_phase, 2 * n_vectors) or not np.all(np.isfinite(a)):
+        raise SimError(f"balance output {path}: {a.shape[0]} rows x {a.shape[1]} columns, expected "
+                       f"{n_levels * n_phase} x {2 * n_vectors} ({n_levels} levels x {n_phase} phases, {n_vectors} "
+                       "currents), or a value that is not a number")
+    return a
 
 
 def one_period(wave: np.ndarray, n: int = N_PHASE) -> tuple:
@@ -399,10 +421,9 @@ def settled_level(corner_name: str, netlist: Path, sub: str, wave: Path, out_dir
         deck = deck.replace("\n.temp", f"\n.options {options}\n.temp", 1)
     res = run_cpu(deck, out / f"balance_{tag}.sp")
     xs = np.arange(grid[0], grid[1] + grid[2] / 2, grid[2])
-    a = np.loadtxt(out / f"balance_{tag}.txt")
     n = len(sx)
+    a = read_balance(out / f"balance_{tag}.txt", 2, len(xs), n)
     ix, iy = a[:, 1].reshape(-1, n).mean(axis=1), a[:, 3].reshape(-1, n).mean(axis=1)
-    xs = xs[:len(ix)]
     return {"x": zero_of(xs, ix), "y": zero_of(xs, iy), "swing_x": float(np.ptp(sx) / 2),
             "swing_y": float(np.ptp(sy) / 2), "cpu": res.cpu,
             "balance": {"levels": xs.tolist(), "current_x": ix.tolist(), "current_y": iy.tolist()}}
@@ -417,6 +438,8 @@ def _run(v, corner_name, netlist, spiral, name, code, out, tag, start, tstop, wi
     res = run_cpu(tran_deck(v, corner_name, netlist, spiral, name, code, tstop, [win], ic=ic, capture=True),
                   out / f"settle{tag}.sp")
     row = window_rows(res, [win])[0]
+    for k in ("f", "amp", "idd", "xoffx", "xoffy"):      # every figure the method reads of this run
+        figure(row.get(k), f"{res.deck}: {k} of window {win[0] * 1e9:g}-{win[1] * 1e9:g} ns")
     lev = settled_level(corner_name, netlist, sub, out / f"settle{tag}.wave", out, tag)
     return {"ic": list(start), "mean": [row["xoffx"], row["xoffy"]], "f": row["f"], "amp": row["amp"],
             "idd": row["idd"], "settled": [lev["x"], lev["y"]], "swing": lev["swing_x"], "cpu": res.cpu + lev["cpu"],
@@ -490,8 +513,49 @@ AGREE_PPM = 20.0     # the settled method vs a long run (gate "settle: frequency
 
 
 def agrees(f: float, f_ref: float, ppm: float = AGREE_PPM) -> bool:
-    """The settled method's frequency within ppm of the long run's (inclusive)."""
-    return abs(f / f_ref - 1) * 1e6 <= ppm
+    """The settled method's frequency within ppm of the long run's (inclusive). SimError when either is not a
+    measured figure (a window whose crossings were not measured, a reference without its f_ref)."""
+    return abs(figure(f, "settled frequency") / figure(f_ref, "long-run reference frequency") - 1) * 1e6 <= ppm
+
+
+REF_FIELDS = ("f_ref", "today_f")
+
+
+def load_reference(path: Path | None = None) -> dict:
+    """The long-run reference (tests/cases/settle_reference.yaml, write_reference's format). SimError naming the
+    file when it is missing, does not parse, has no codes, or a code lacks its corner, its code or a figure
+    (f_ref, today_f, the two ref_spread_ppm) that is a finite number."""
+    import yaml
+    path = Path(path) if path else reference_file()
+    try:
+        doc = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as exc:
+        raise SimError(f"settle reference {path}: missing or unreadable ({exc})") from exc
+    if not isinstance(doc, dict) or not doc.get("variant") or not isinstance(doc.get("codes"), list) \
+            or not doc["codes"]:
+        raise SimError(f"settle reference {path}: no 'variant' and 'codes' list")
+    for i, r in enumerate(doc["codes"]):
+        if not isinstance(r, dict) or not isinstance(r.get("corner"), str) or not isinstance(r.get("code"), list) \
+                or len(r["code"]) != 3:
+            raise SimError(f"settle reference {path}: code entry {i} has no corner and (coarse, medium, tail): "
+                           f"{r!r}")
+        where = f"settle reference {path}: {r['corner']} code {r['code']}"
+        for k in REF_FIELDS:
+            figure(r.get(k), f"{where}: {k}")
+        spread = r.get("ref_spread_ppm")
+        if not isinstance(spread, list) or len(spread) != 2:
+            raise SimError(f"{where}: ref_spread_ppm is not two figures ({spread!r})")
+        for x in spread:
+            figure(x, f"{where}: ref_spread_ppm")
+    return doc
+
+
+def reference_for(ref: dict, corner_name: str, coarse: int) -> dict:
+    """The reference's entry of a corner and coarse code; SimError when it has none."""
+    got = [r for r in ref["codes"] if r["corner"] == corner_name and r["code"][0] == coarse]
+    if len(got) != 1:
+        raise SimError(f"settle reference: {len(got)} entries for {corner_name} coarse {coarse}, one needed")
+    return got[0]
 
 
 # ---- the study (docs/settling.md): python -m digitunebank.benches.settle dco2g4 --study -----------------------
@@ -621,10 +685,8 @@ def signoff_compare(v, out: Path, log=print) -> list:
     same deck from the operating point (CPU, ppm) beside it."""
     import json
 
-    import yaml
-
     from .freq import run_codes
-    ref = yaml.safe_load(reference_file().read_text())
+    ref = load_reference()
     rows = []
     for c in STUDY_CORNERS:
         codes = [tuple(r["code"]) for r in ref["codes"] if r["corner"] == c]
@@ -931,13 +993,27 @@ DNL_START_TOL = 0.002   # LSB: step DNL with the settled start vs from the opera
 
 def dnl_start_agrees(dnl_settled: list, dnl_op: list, tol: float = DNL_START_TOL) -> bool:
     """Every step's DNL from the operating point within tol of the settled start's (inclusive; gate "settle: step
-    DNL start")."""
-    return max(abs(a - b) for a, b in zip(dnl_settled, dnl_op)) <= tol
+    DNL start"). SimError when the two differ in their number of steps (a code dropped), have none, or a step's
+    DNL is not a figure."""
+    if len(dnl_settled) != len(dnl_op) or not dnl_op:
+        raise SimError(f"step DNL start: {len(dnl_settled)} settled and {len(dnl_op)} operating-point steps; the "
+                       "same steps are needed")
+    return max(abs(figure(a, f"settled step DNL {i}") - figure(b, f"operating-point step DNL {i}"))
+               for i, (a, b) in enumerate(zip(dnl_settled, dnl_op))) <= tol
+
+
+def step_dnl_of(rows: list, key: str = "f_1hz") -> list:
+    """check.step_dnl of benches/freq.run_codes rows (coarse codes in order); SimError naming the code whose
+    frequency (key) is not a measured figure."""
+    from ..check import step_dnl
+    return step_dnl([figure(r.get(key), f"{key} at coarse {r.get('coarse')} medium {r.get('medium')} tail "
+                                        f"{r.get('tail')}") for r in rows])
 
 
 def level_error_ppm(n_off: int, off_v: float) -> float:
-    """Upper bound of the frequency error (ppm) of a run whose n_off OFF nodes sit off_v (V) from their levels."""
-    return n_off * S_NODE * off_v * 1e3
+    """Upper bound of the frequency error (ppm) of a run whose n_off OFF nodes sit off_v (V) from their levels;
+    SimError when that distance is not a figure (a node mean or a level not measured)."""
+    return n_off * S_NODE * figure(off_v, "OFF nodes' distance from their settled level") * 1e3
 
 
 def converged(n_off: int, off_v: float) -> bool:
@@ -969,15 +1045,14 @@ def balance_many(corner_name: str, netlist: Path, items: list, span: tuple, out:
                                probes=probes, vdd=c.vdd, cells="\n".join(cells), nlast=n - 1, x0=f"{span[0]:.4f}",
                                x1=f"{span[1]:.4f}", dx=f"{span[2]:.4g}", out=txt, vecs=" ".join(vecs))
     res = run_cpu(deck, Path(out) / f"balance_{tag}.sp")
-    a = np.loadtxt(Path(out) / txt, ndmin=2)
     offs = np.arange(span[0], span[1] + span[2] / 2, span[2])
+    a = read_balance(Path(out) / txt, 2 * len(items), len(offs), n)
     got = []
     for i, (_, _, centre) in enumerate(items):
         ix = a[:, 4 * i + 1].reshape(-1, n).mean(axis=1)
         iy = a[:, 4 * i + 3].reshape(-1, n).mean(axis=1)
         try:
-            got.append({"x": zero_of(centre[0] + offs[:len(ix)], ix), "y": zero_of(centre[1] + offs[:len(iy)], iy),
-                        "swing": swings[i]})
+            got.append({"x": zero_of(centre[0] + offs, ix), "y": zero_of(centre[1] + offs, iy), "swing": swings[i]})
         except SimError:
             got.append(None)
     return got, res.cpu
@@ -1059,8 +1134,16 @@ def settled_codes(v, corner_name, netlist, spiral, name, codes: list, out_dir: P
                          step=STEP_SWING)
         r = run_cpu(deck, out / f"{s['stem']}_swing{j}.sp")
         a = window_rows(r, [win], STEP_SWING)[0]
-        s.update(cpu=s["cpu"] + r.cpu, start=start, mean=[a["xoffx"], a["xoffy"]], amp=a["amp"],
-                 f=a["f"] or f_guess, wave=out / f"{s['stem']}_swing{j}.wave", swing_runs=j + 1)
+        # the amplitude over a fixed window is printed whatever the oscillation; the node means and the frequency
+        # only where the tank swings (a run that dies away goes to run_plain below)
+        amp = figure(a.get("amp"), f"{r.deck}: amp_w0 (swing run amplitude)")
+        if amp >= AMP_DEAD:
+            for k in ("f", "xoffx", "xoffy"):
+                figure(a.get(k), f"{r.deck}: {k} of a swing run that oscillates (amplitude {amp:.3g} V)")
+        elif j:
+            raise SimError(f"{r.deck}: swing run {j + 1} died away (amplitude {amp:.3g} V) where run 1 oscillated")
+        s.update(cpu=s["cpu"] + r.cpu, start=start, mean=[a.get("xoffx"), a.get("xoffy")], amp=amp,
+                 f=a["f"], wave=out / f"{s['stem']}_swing{j}.wave", swing_runs=j + 1)
         return s
 
     def run_plain(s):
