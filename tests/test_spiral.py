@@ -36,7 +36,7 @@ MU0 = 4e-7 * math.pi
 
 KIT = coilref.load_kit_coils()
 PUB = yaml.safe_load((HERE / "fixtures/published_inductors.yaml").read_text())
-FS = yaml.safe_load((HERE / "fixtures/spiral_fieldsolver.yaml").read_text())
+FS = coilref.load_field_solver(HERE / "fixtures/spiral_fieldsolver.yaml")   # fails naming a missing or garbled point
 DOC = HERE.parent / "docs/spiral_references.md"
 
 

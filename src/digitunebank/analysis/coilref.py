@@ -52,6 +52,17 @@ TOL = {"L": L_TOL, "R": R_TOL}
 RESOLUTION = 0.001
 
 
+class FieldSolverError(ValueError):
+    """The field-solver fixture is missing, does not parse, or lacks a figure: no comparison can be made."""
+
+
+def _figure(x, what: str) -> float:
+    """x as a float when it is a finite positive number; FieldSolverError naming `what` otherwise."""
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) or x <= 0:
+        raise FieldSolverError(f"{what}: not a positive number ({x!r})")
+    return float(x)
+
+
 def rel_error(model: float, ref: float) -> float:
     """Model error relative to the reference (+ = model high)."""
     return model / ref - 1.0
@@ -62,7 +73,9 @@ def within_tolerance(model: float, ref: float, tol: float) -> bool:
 
 
 def judge(quantity: str, model: float, ref: float) -> tuple:
-    """(ok, relative error) of a model figure against the field solver: the gates 'spiral: L|R vs field solver'."""
+    """(ok, relative error) of a model figure against the field solver: the gates 'spiral: L|R vs field solver'.
+    FieldSolverError when either figure is not a positive number (never a pass, never a plain miss)."""
+    model, ref = _figure(model, f"model {quantity}"), _figure(ref, f"field-solver {quantity}")
     return within_tolerance(model, ref, TOL[quantity]), rel_error(model, ref)
 
 
@@ -95,7 +108,33 @@ class Point:
 
 
 def load_field_solver(path: Path = FIELD_SOLVER) -> dict:
-    return yaml.safe_load(Path(path).read_text())
+    """The field-solver fixture, read and checked: FieldSolverError naming the file (and the coil, point and
+    quantity) when it is missing or does not parse, has no source or no coils, a coil lacks its geometry or its
+    points, a point's frequency is not a positive number, or a point is not [L nH, R ohm], two positive numbers."""
+    path = Path(path)
+    try:
+        doc = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as exc:
+        raise FieldSolverError(f"field-solver fixture {path}: missing or unreadable ({exc})") from exc
+    if not isinstance(doc, dict) or not doc.get("source") or not isinstance(doc.get("coils"), dict) \
+            or not doc["coils"]:
+        raise FieldSolverError(f"field-solver fixture {path}: no 'source' and 'coils' section")
+    for coil, c in doc["coils"].items():
+        where = f"field-solver fixture {path}: coil {coil}"
+        if not isinstance(c, dict) or not isinstance(c.get("geom"), dict) or not isinstance(c.get("points"), dict) \
+                or not c["points"]:
+            raise FieldSolverError(f"{where}: no 'geom' and 'points' section")
+        for f, pt in c["points"].items():
+            try:
+                fx = float(f)
+            except (TypeError, ValueError):
+                raise FieldSolverError(f"{where}: frequency {f!r} is not a number") from None
+            _figure(fx, f"{where}: frequency {f!r}")
+            if not isinstance(pt, list) or len(pt) != 2:
+                raise FieldSolverError(f"{where} at {freq_label(fx)}: {pt!r} is not [L nH, R ohm]")
+            for q, x in zip(("L", "R"), pt):
+                _figure(x, f"{where} at {freq_label(fx)}: {q}")
+    return doc
 
 
 def field_solver_points(path: Path = FIELD_SOLVER) -> list:
