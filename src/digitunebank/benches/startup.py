@@ -65,8 +65,9 @@ def startup_verdict(amp_final: float, amp_kick: float, drift: float) -> tuple:
 
 
 def step_agrees(t90: float, t90_fine: float) -> bool:
-    """t90 at STEP within STEP_T90_TOL (relative, inclusive) of t90 at a finer step."""
-    return abs(t90 / t90_fine - 1) <= STEP_T90_TOL
+    """t90 at STEP within STEP_T90_TOL (relative, inclusive) of t90 at a finer step. A t90 that is None (the run
+    never reached 90 % of its final amplitude) or not a finite number raises SimError naming which."""
+    return abs(_figure("t90", t90) / _figure("t90 at the finer step", t90_fine) - 1) <= STEP_T90_TOL
 
 
 def transient_complete(t_end: float) -> bool:

@@ -28,7 +28,11 @@ into `build/` and run in ngspice through OSDI (`osdi <file>` in the bench direct
 `set num_threads=1`; `run_deck` keeps an existing `.spiceinit`). Its tables are generated from a sweep file, never
 typed: `veriloga.write_va(v, source=...)`.
 
-**Tables after extraction** (`views/post.py`, used when a full `check --post-layout` has run, as in `make`):
+**Tables after extraction** (`views/post.py`; the `views` stage needs a full `check --post-layout`, as `make` runs
+it, and fails naming `check_post/measured.json` without one: it writes no model from pre-layout tables unless a
+sweep file is named, which it prints as such). A sweep point without its held amplitude (`amp_end`) does not
+oscillate unless its row says why its bench does not print it (the post-layout check's coarse line); a term or
+off-line code the agreement could not compare is a failure named with its code (`problems`):
 every frequency, amplitude and supply current in the model's tables is a `.tran` of the extracted tile (tt,
 bit mixing, the check's measurement window):
 - the coarse line (coarse 0..8, medium 0, tail 31) is taken from `check --post-layout`
@@ -90,6 +94,7 @@ proven by the suite: that the committed medium and tail tables are the current e
 30 extracted `.tran` of a full `make`).
 
 ### For the datasheet
-`views.run.model_agreement(v)` (rows: code, f_model, f_tran, err_rel, amp, idd; `F_TOL_REL`),
+`views.run.model_agreement(v)` (rows: code, f_model, f_tran, err_rel, amp, idd; `F_TOL_REL`; `problems`: every
+term or code not compared),
 `views.veriloga.model_tables(load_sweep(path))`, `views.lef.read_lef(path)` (size, pins with directions and
 rectangles), `views.symbol.pin_order(v)`.
