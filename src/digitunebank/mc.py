@@ -35,12 +35,25 @@ STEP with the trapezoid's phase error corrected in the deck (as the check's sign
 skipped, measured over T_MEAS_MC (earlier and shorter than the check's window, to keep 40 runs affordable; the
 nominal step DNL at this setting differs from the check's by up to ~0.005 LSB, see docs/mc.md).
 
+Direct run (run_mc direct=True; the short check's own MC, check.SHORT_MC): .tran at every code of every draw and
+the step DNL from those, no nominal reference and no estimate (so no tracking or anchor agreement): for the three
+codes the short check uses, 9 .tran for 3 draws instead of the estimate's 9 nominal .tran plus 9 in the draws.
+
 Tail DAC: benches/tail_dac's DC bench, all 32 codes per draw, all draws in one session per corner,
 benches/tail_dac.linearity per draw.
+
+mc.json is written only when every part ran (every corner and figure asked for has every run, every agreement
+code a number): aside, then renamed; a run that fails leaves no mc.json (an earlier one is removed when the run
+starts). It carries the variant, runs, seed, corners, coarse codes and the sha256 of each netlist it measured
+(the DCO per bank flavour with its spiral model, the tail DAC), so that a check can tell whether it measured the
+design the check runs now (load_mc, figure_worst, netlist_mismatch).
 """
 from __future__ import annotations
 
+import hashlib
 import json
+import math
+import os
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -57,7 +70,8 @@ from .ngspice import SimError
 from .spec import load_spec
 from .variant import build_dir
 
-CORNERS = ("tt_27_1v80", "ss_125_1v62")
+# every corner the full check holds the matching rows at (check.BENCHES "dnl" and "tail": check.EXTREMES)
+CORNERS = ("tt_27_1v80", "ss_125_1v62", "ff_m40_1v98")
 TAIL = 31                 # tail code of the coarse sweep (as check.py)
 TAIL_SENS = (30, 29)      # further tail codes of the nominal reference (tail-current terms)
 STEP = MC_METHOD.step     # .tran max step (reference and draws alike): 2 ps, corrected in the deck
@@ -122,15 +136,31 @@ def estimate(ref: dict, f_ss: list, i_tail: list) -> list:
                                            ref["i_tail"])]
 
 
+def _finite(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
 def agreement_maxima(track_err: dict, verify_err: dict) -> tuple:
     """(tracking, anchor agreement) of a draw: max |error| over its .tran codes, and over its verification codes
-    after the anchor map (0 when every .tran code is an anchor). Errors are signed, Hz."""
-    return (max(abs(e) for e in track_err.values()), max([abs(e) for e in verify_err.values()] or [0.0]))
+    after the anchor map. Errors are signed, Hz. No .tran code, no verification code (every .tran code an
+    anchor) or an error that is not a number raises SimError: an agreement that was not measured is no zero."""
+    for what, err in (("tracking", track_err), ("anchor agreement", verify_err)):
+        if not err:
+            raise SimError(f"mc: no {what} code: the draw has no "
+                           f"{'.tran code' if what == 'tracking' else 'verification code besides the two anchors'}")
+        bad = {k: e for k, e in err.items() if not _finite(e)}
+        if bad:
+            raise SimError(f"mc: {what} error at code(s) {', '.join(map(str, bad))} is not a number "
+                           f"({', '.join(repr(e) for e in bad.values())})")
+    return (max(abs(e) for e in track_err.values()), max(abs(e) for e in verify_err.values()))
 
 
 def check_draw_agreement(t_max: float, v_max: float, label: str) -> None:
     """Raise SimError when a draw's tracking exceeds TRACK_TOL_HZ or its anchor agreement AGREE_TOL_HZ (a value
-    equal to the tolerance passes)."""
+    equal to the tolerance passes), or when either is not a number."""
+    for what, x in (("tracking", t_max), ("anchor agreement", v_max)):
+        if not _finite(x):
+            raise SimError(f"mc {label}: {what} error is not a number ({x!r})")
     if t_max > TRACK_TOL_HZ:
         raise SimError(f"mc {label}: tracking error {t_max / 1e3:.0f} kHz exceeds {TRACK_TOL_HZ / 1e3:.0f} "
                        f"kHz: the estimate does not follow this draw's .tran")
@@ -139,9 +169,42 @@ def check_draw_agreement(t_max: float, v_max: float, label: str) -> None:
                        f"{AGREE_TOL_HZ / 1e3:.0f} kHz at the verification code")
 
 
+def check_draw_data(codes: list, tran_idx: list, d: dict, label: str, estimate: bool = True) -> None:
+    """A draw's session output as reduce_draw reads it: one small-signal frequency and one tail current per code,
+    one .tran frequency per .tran code (at least three: two anchors and a verification code), every one a number
+    (estimate False, a direct run: one .tran frequency per code only). Raise SimError naming what is absent or not
+    a number."""
+    if len(tran_idx) < 3:
+        raise SimError(f"mc {label}: {len(tran_idx)} .tran code(s); two anchors and a verification code are needed")
+    for key, n, what in ((("ss", len(codes), "small-signal frequency"), ("iop", len(codes), "tail current"))
+                         if estimate else ()) + (("tran", len(tran_idx), ".tran frequency"),):
+        x = d.get(key)
+        if x is None or len(x) != n:
+            raise SimError(f"mc {label}: {0 if x is None else len(x)} {what} value(s) for {n} code(s)")
+        bad = [i for i, y in enumerate(x) if not _finite(y)]
+        if bad:
+            at = [codes[i][0] if key != "tran" else codes[tran_idx[i]][0] for i in bad]
+            raise SimError(f"mc {label}: {what} at coarse {', '.join(map(str, at))} is not a number "
+                           f"({', '.join(repr(x[i]) for i in bad)})")
+
+
+def reduce_direct(codes: list, s: int, d: dict, label: str, log) -> dict:
+    """One draw of a direct run (run_mc direct=True): its .tran frequency at every code, the step DNL from them."""
+    check_draw_data(codes, list(range(len(codes))), d, f"{label} seed {s}", estimate=False)
+    f = list(d["tran"])
+    dnl = step_dnl(f)
+    out = {"seed": s, "f": f, "tran": {str(k[0]): x for k, x in zip(codes, f)}, "dnl": dnl,
+           "dnl_worst": _worst(dnl), "monotonic": bool(np.all(np.diff(f) < 0))}
+    log(f"[mc]   {label} seed {s}: .tran at coarse {' '.join(str(k[0]) for k in codes)}; worst step DNL "
+        f"{out['dnl_worst']:+.4f} LSB")
+    return out
+
+
 def reduce_draw(codes: list, tran_idx: list, ref: dict, s: int, d: dict, label: str, log) -> dict:
     """One draw: estimate, tracking and anchor agreement (raise beyond tolerance), mapped frequencies, step DNL.
-    tran_idx: indices into codes of the draw's .tran codes, first anchor, last anchor, then the others."""
+    tran_idx: indices into codes of the draw's .tran codes, first anchor, last anchor, then the others.
+    A figure of the draw absent (fewer values than codes) or not a number raises SimError naming it."""
+    check_draw_data(codes, tran_idx, d, f"{label} seed {s}")
     f_est = estimate(ref, d["ss"], d["iop"])
     ft = dict(zip(tran_idx, d["tran"]))
     a0, a1 = tran_idx[0], tran_idx[1]
@@ -175,46 +238,68 @@ def _stats(vals, lim) -> dict:
             "worst": _worst(a), "yield": float(np.mean(passed)), "n_pass": int(sum(passed))}
 
 
+def _sha256(path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def run_mc(v: dict, runs: int = 40, seed: int = 1, corners=CORNERS, log=_print, coarse_codes=None,
            flavours=(True, False), tail: bool = True, out_dir=None, step: float = STEP, reference=None,
            plots: bool = True, t_meas: float = T_MEAS_MC, t_skip: float = T_SKIP_MC, tran_all: bool = False,
-           chunk: int = CHUNK, error_model: bool = True) -> dict:
+           chunk: int = CHUNK, error_model: bool = True, tail_corners=None, direct: bool = False) -> dict:
     """Mismatch MC; returns (and writes to <out>/mc.json) per corner and figure: per-run values, per-code
     data, summary stats and yields against spec/dco.yaml. reference: the 'reference' entry of an earlier
     result with the same variant, codes, step and windows (its nominal decks are then not rerun).
-    tran_all: validation, .tran at every code of every draw (else first, middle, last)."""
+    tran_all: validation, .tran at every code of every draw (else first, middle, last).
+    corners: the step-DNL corners (every bank flavour); tail_corners: the tail DAC's (default: the same).
+    direct: every draw's frequency at every code is its own .tran (no nominal reference, no small-signal
+    estimate, so no tracking or anchor agreement to hold): for a few codes (the short check's) it costs fewer
+    .tran than the estimate's nominal reference; mc.json says so ('method').
+    Any part that fails (a session, a draw beyond tolerance, a figure or corner without its runs) raises
+    SimError; mc.json is then not written (and one left from an earlier run is gone: removed at the start)."""
     t0 = time.time()
     spec = load_spec()["rows"]
     out = Path(out_dir) if out_dir else mc_dir(v)
     out.mkdir(parents=True, exist_ok=True)
+    (out / "mc.json").unlink(missing_ok=True)
     nc = v["tuning_dac"]["coarse_units"]
     cc = list(coarse_codes) if coarse_codes is not None else list(range(nc + 1))
-    if len(cc) < 3:
+    flav = {("mix" if m else "nomix"): m for m in flavours}
+    corners = list(corners) if flav else []
+    tcorners = (list(corners) if tail_corners is None else list(tail_corners)) if tail else []
+    if not (flav and corners) and not tcorners:
+        raise ValueError("mc: nothing to run (no bank flavour at a corner and no tail DAC corner)")
+    if flav and len(cc) < 3:
         raise ValueError("mc: give at least three coarse codes (two anchors and a verification code)")
     codes = [(k, 0, TAIL) for k in cc]
-    tran_idx = [0, len(cc) - 1] + ([i for i in range(1, len(cc) - 1)] if tran_all else [len(cc) // 2])
+    tran_idx = ([0, len(cc) - 1] + ([i for i in range(1, len(cc) - 1)] if tran_all else [len(cc) // 2])
+                if not direct else list(range(len(cc))))
     seeds = seeds_for(seed, runs)
-    flav = {("mix" if m else "nomix"): m for m in flavours}
     nets = {}
     for fl, m in flav.items():   # sequential, main thread: Hdl21 elaboration is not thread-safe
         nets[fl] = write_dco(v, out / fl, error_model, m)
-    log(f"[mc] {v['name']}: {runs} draws (setseed {seeds[0]}..{seeds[-1]}), corners {', '.join(corners)}, "
-        f"coarse codes {cc} (medium 0, tail {TAIL}), flavours {', '.join(flav)}, .tran per draw at coarse "
-        f"{' '.join(str(cc[i]) for i in tran_idx)}, step {step * 1e12:g} ps, skip {t_skip * 1e9:g} ns, "
-        f"window {t_meas * 1e9:g} ns; {chunk} draws per session")
+    log(f"[mc] {v['name']}: {runs} draws (setseed {seeds[0]}..{seeds[-1]}), step DNL at "
+        f"{', '.join(corners) or 'no corner'}, coarse codes {cc} (medium 0, tail {TAIL}), flavours "
+        f"{', '.join(flav) or 'none'}, .tran per draw at coarse {' '.join(str(cc[i]) for i in tran_idx)}, step "
+        f"{step * 1e12:g} ps, skip {t_skip * 1e9:g} ns, window {t_meas * 1e9:g} ns; {chunk} draws per session; "
+        f"tail DAC at {', '.join(tcorners) or 'no corner'}")
     reference = {k: dict(x) for k, x in (reference or {}).items()}
-    res = {"variant": v["name"], "runs": runs, "seed": seed, "seeds": seeds, "corners": list(corners),
+    res = {"variant": v["name"], "runs": runs, "seed": seed, "seeds": seeds, "corners": corners,
+           "tail_corners": tcorners, "flavours": list(flav),
            "out_dir": str(out), "coarse_codes": cc, "tran_codes": [cc[i] for i in tran_idx], "tran_step": step,
            "tran_skip": t_skip, "tran_window": t_meas,
            "tran_method": MC_METHOD.with_(step=step, t_skip=t_skip, t_meas=t_meas).key(),
            "error_model": error_model, "track_tol_hz": TRACK_TOL_HZ, "agree_tol_hz": AGREE_TOL_HZ,
-           "method": "see digitunebank.mc's docstring", "reference": reference, "dnl": {}, "tail": {},
+           "method": ("direct: .tran at every code of every draw" if direct else
+                      "estimate anchored on .tran: see digitunebank.mc's docstring"),
+           "reference": reference, "dnl": {}, "tail": {},
+           "netlists": {fl: {Path(f).name: _sha256(f) for f in nets[fl][:2]} for fl in flav},
            "seconds": {}}
     jobs = [(c, fl) for c in corners for fl in flav]
     chunks = [seeds[i:i + chunk] for i in range(0, len(seeds), chunk)]
+    t1 = time.time()
     with ThreadPoolExecutor(64) as ex:
-        tails = {ex.submit(run_mc_tail, v, c, seeds, out / "tail"): c for c in corners} if tail else {}
-        need = [(c, fl) for (c, fl) in jobs if f"{c}/{fl}" not in reference]
+        tails = {ex.submit(run_mc_tail, v, c, seeds, out / "tail"): c for c in tcorners}
+        need = [(c, fl) for (c, fl) in jobs if f"{c}/{fl}" not in reference and not direct]
         rf = {(c, fl): ex.submit(_reference, ex, v, c, cc, out / fl, *nets[fl], step, t_meas, t_skip)
               for (c, fl) in need}
         for (c, fl), f in rf.items():
@@ -227,8 +312,9 @@ def run_mc(v: dict, runs: int = 40, seed: int = 1, corners=CORNERS, log=_print, 
         fut = {}
         for (c, fl) in jobs:
             for j, ch in enumerate(chunks):
-                f = ex.submit(run_mc_session, v, c, codes, [codes[i] for i in tran_idx], ch, out / fl, *nets[fl],
-                              f"{fl}_{j}", step, True, reference[f"{c}/{fl}"]["f_ss"], t_meas, t_skip)
+                f = ex.submit(run_mc_session, v, c, [] if direct else codes, [codes[i] for i in tran_idx], ch,
+                              out / fl, *nets[fl], f"{fl}_{j}", step, True,
+                              None if direct else reference[f"{c}/{fl}"]["f_ss"], t_meas, t_skip)
                 fut[f] = (c, fl, j, ch)
         done = {}
         draws = {}
@@ -238,12 +324,15 @@ def run_mc(v: dict, runs: int = 40, seed: int = 1, corners=CORNERS, log=_print, 
                 c = tails[f]
                 try:
                     tr = f.result()
-                except SimError as exc:   # the DNL sessions still finish and are written; the run fails at the end
+                    tail_draws = [{"seed": s, **d} for s, d in tr["draws"].items()]
+                    check_tail_draws(tail_draws, seeds, f"tail DAC {c}")
+                except SimError as exc:   # the DNL sessions still finish (their raw data is kept); the run fails
                     tail_err.append(exc)
                     log(f"[mc] tail DAC {c}: FAILED: {exc}")
                     continue
+                res["netlists"]["tail"] = {Path(tr["netlist"]).name: _sha256(tr["netlist"])}
                 res["seconds"][f"tail_{c}"] = tr["seconds"]
-                res["tail"][c] = [{"seed": s, **d} for s, d in tr["draws"].items()]
+                res["tail"][c] = tail_draws
                 log(f"[mc] tail DAC {c}: {runs} draws in {tr['seconds']:.0f} s; worst DNL "
                     f"{_worst([_worst(d['dnl']) for d in tr['draws'].values()]):+.4f} LSB")
                 continue
@@ -259,16 +348,15 @@ def run_mc(v: dict, runs: int = 40, seed: int = 1, corners=CORNERS, log=_print, 
                 (out / fl).mkdir(parents=True, exist_ok=True)
             for s in ch:   # raises on a draw beyond tolerance (raw data of the finished sessions is kept below)
                 try:
-                    red = reduce_draw(codes, tran_idx, reference[f"{c}/{fl}"], s, sres["draws"][s], label, log)
+                    red = (reduce_direct(codes, s, sres["draws"][s], label, log) if direct else
+                           reduce_draw(codes, tran_idx, reference[f"{c}/{fl}"], s, sres["draws"][s], label, log))
                 except SimError:
-                    for (cx, flx), dd in draws.items():
-                        (out / flx / f"raw_{cx}.json").write_text(json.dumps(
-                            {"reference": reference[f"{cx}/{flx}"], "draws": dd}, default=str))
+                    _write_raw(out, reference, draws)
                     raise
                 res["dnl"].setdefault(c, {}).setdefault(fl, []).append(red)
-    for (c, fl), dd in draws.items():
-        (out / fl / f"raw_{c}.json").write_text(json.dumps({"reference": reference[f"{c}/{fl}"], "draws": dd},
-                                                           default=str))
+    _write_raw(out, reference, draws)
+    if tail_err:
+        raise SimError(f"tail DAC MC failed at {len(tail_err)} corner(s): {tail_err[0]}")
     for c in res["dnl"]:
         for fl in res["dnl"][c]:
             res["dnl"][c][fl].sort(key=lambda r: r["seed"])
@@ -276,45 +364,81 @@ def run_mc(v: dict, runs: int = 40, seed: int = 1, corners=CORNERS, log=_print, 
     res["seconds"]["sessions_wall"] = time.time() - t1
     res["summary"] = summarize(res, spec)
     res["seconds"]["total"] = time.time() - t0
-    (out / "mc.json").write_text(json.dumps(res, indent=1, default=str))
     if plots:
         make_plots(res, out)
     log(table(res, spec))
+    tmp = out / f".mc.json.{os.getpid()}"
+    tmp.write_text(json.dumps(res, indent=1, default=str))
+    os.replace(tmp, out / "mc.json")
     log(f"[mc] wrote {out / 'mc.json'}; total {res['seconds']['total']:.0f} s wall")
-    if tail_err:
-        raise SimError(f"tail DAC MC failed at {len(tail_err)} corner(s): {tail_err[0]}")
     return res
 
 
+def _write_raw(out: Path, reference: dict, draws: dict) -> None:
+    """The finished sessions' raw data, per (corner, flavour) (kept also when the run fails)."""
+    for (c, fl), dd in draws.items():
+        (out / fl / f"raw_{c}.json").write_text(json.dumps({"reference": reference[f"{c}/{fl}"], "draws": dd},
+                                                           default=str))
+
+
+def check_tail_draws(draws: list, seeds: list, label: str) -> None:
+    """Every seed has its draw, with 32 currents, DNL and INL values that are all numbers; SimError otherwise."""
+    got = [d.get("seed") for d in draws]
+    if got != list(seeds):
+        raise SimError(f"mc {label}: draws of seeds {got}, expected {list(seeds)}")
+    for d in draws:
+        for key in ("currents", "dnl", "inl"):
+            x = d.get(key)
+            if not x:
+                raise SimError(f"mc {label} seed {d['seed']}: no {key}")
+            bad = [i for i, y in enumerate(x) if not _finite(y)]
+            if bad:
+                raise SimError(f"mc {label} seed {d['seed']}: {key} at code {bad[0]} is not a number ({x[bad[0]]!r})")
+
+
 def _per_run(res, row, fl, c):
-    """Per run: max |value| over the codes (what the spec limit judges)."""
+    """Per run: max |value| over the codes (what the spec limit judges); [] when the corner has no runs."""
     if row == "coarse_step_dnl":
-        return [abs(r["dnl_worst"]) for r in res["dnl"].get(c, {}).get(fl, [])]
+        return [abs(r["dnl_worst"]) for r in (res["dnl"].get(c) or {}).get(fl) or []]
     key = {"tail_dac_dnl": "dnl", "tail_dac_inl": "inl"}[row]
-    return [abs(_worst(d[key])) for d in res["tail"].get(c, [])]
+    return [abs(_worst(d[key])) for d in res["tail"].get(c) or []]
+
+
+def asked(res: dict) -> list:
+    """[(row, flavour, label, corner)]: every figure and corner the run was asked for (FIGURES)."""
+    missing = [k for k in ("runs", "corners", "tail_corners", "flavours", "method") if k not in res]
+    if missing:
+        raise SimError(f"mc.json has no {', '.join(missing)} (written by an earlier digitunebank mc): run it again")
+    return [(row, fl, label, c) for row, fl, label in FIGURES
+            for c in (res["tail_corners"] if fl == "tail" else res["corners"] if fl in res["flavours"] else [])]
 
 
 def summarize(res: dict, spec: dict) -> dict:
+    """Statistics per figure and corner asked for; a figure or corner with fewer runs than asked, or a value that
+    is not a number, raises SimError (never dropped from the summary)."""
     out = {}
-    for row, fl, label in FIGURES:
-        for c in res["corners"]:
-            vals = _per_run(res, row, fl, c)
-            if not vals:
-                continue
-            st = _stats(vals, spec[row]["limit"])
-            st.update(row=row, flavour=fl, label=label, limit=spec[row]["limit"], unit=spec[row]["unit"],
-                      stated=spec[row]["stated"])
-            if row == "coarse_step_dnl":
-                rr = res["dnl"][c][fl]
-                st["monotonic_yield"] = float(np.mean([r["monotonic"] for r in rr]))
+    for row, fl, label, c in asked(res):
+        vals = _per_run(res, row, fl, c)
+        if len(vals) != res["runs"]:
+            raise SimError(f"mc: {label} at {c}: {len(vals)} of {res['runs']} runs")
+        bad = [x for x in vals if not _finite(x)]
+        if bad:
+            raise SimError(f"mc: {label} at {c}: a run's value is not a number ({bad[0]!r})")
+        st = _stats(vals, spec[row]["limit"])
+        st.update(row=row, flavour=fl, label=label, limit=spec[row]["limit"], unit=spec[row]["unit"],
+                  stated=spec[row]["stated"])
+        if row == "coarse_step_dnl":
+            rr = res["dnl"][c][fl]
+            st["monotonic_yield"] = float(np.mean([r["monotonic"] for r in rr]))
+            if not res["method"].startswith("direct"):     # a direct run has no estimate to hold
                 st["agreement_max_hz"] = max(r["agreement_hz"] for r in rr)
                 st["tracking_max_hz"] = max(r["tracking_hz"] for r in rr)
-                if all("dnl_err" in r for r in rr):
-                    st["dnl_err_max"] = max(r["dnl_err"] for r in rr)
-                d = np.array([r["dnl"] for r in rr])
-                st["per_code_mean"] = d.mean(0).tolist()
-                st["per_code_sigma"] = (d.std(0, ddof=1) if len(rr) > 1 else 0 * d[0]).tolist()
-            out[f"{row}/{fl}/{c}"] = st
+            if all("dnl_err" in r for r in rr):
+                st["dnl_err_max"] = max(r["dnl_err"] for r in rr)
+            d = np.array([r["dnl"] for r in rr])
+            st["per_code_mean"] = d.mean(0).tolist()
+            st["per_code_sigma"] = (d.std(0, ddof=1) if len(rr) > 1 else 0 * d[0]).tolist()
+        out[f"{row}/{fl}/{c}"] = st
     return out
 
 
@@ -385,21 +509,99 @@ def make_plots(res: dict, out: Path) -> list:
     return paths
 
 
-def mc_worst(v: dict) -> dict:
-    """Worst case of the last `digitunebank mc` run (build/<variant>/mc/mc.json), or {} when there is none:
-    {"coarse_step_dnl": {corner: largest max-|step DNL| over the runs, bit mixing}, "tail_dac_dnl": {corner: ...},
-    "tail_dac_inl": {...}, "runs": n, "seed": s} (unsigned: what the limit judges)."""
-    p = build_dir(v) / "mc" / "mc.json"
-    if not p.exists():
-        return {}
-    res = json.loads(p.read_text())
-    out = {"runs": res["runs"], "seed": res["seed"], "coarse_step_dnl": {}, "tail_dac_dnl": {}, "tail_dac_inl": {}}
-    for key, st in res["summary"].items():
-        row, fl, c = key.split("/")
-        if row == "coarse_step_dnl" and fl != "mix":
-            continue
-        out[row][c] = st["worst"]
-    return out
+# spec row -> the MC figure the check holds it at (bit mixing for the step DNL), and the netlist group it measured
+MC_FIGURE = {"coarse_step_dnl": "mix", "tail_dac_dnl": "tail", "tail_dac_inl": "tail"}
+
+
+class McInputError(ValueError):
+    """mc.json cannot stand for a matching row: absent, unreadable, of another variant or design, or without the
+    runs at a corner (the message names the file and what is wrong)."""
+
+
+def load_mc(path) -> dict:
+    """mc.json as run_mc wrote it; McInputError when it is absent, does not read as JSON or lacks a part the check
+    reads (variant, runs, seed, corners, tail_corners, dnl, tail, netlists)."""
+    p = Path(path)
+    if not p.is_file():
+        raise McInputError(f"no Monte Carlo result {p}")
+    try:
+        res = json.loads(p.read_text())
+    except (ValueError, UnicodeDecodeError) as exc:
+        raise McInputError(f"{p} does not read as JSON (truncated or garbled: {exc})") from exc
+    if not isinstance(res, dict):
+        raise McInputError(f"{p} is not a Monte Carlo result (a JSON {type(res).__name__}, not an object)")
+    missing = [k for k in ("variant", "runs", "seed", "corners", "tail_corners", "dnl", "tail", "netlists")
+               if k not in res]
+    if missing:
+        raise McInputError(f"{p} has no {', '.join(missing)}")
+    if not isinstance(res["runs"], int) or isinstance(res["runs"], bool) or res["runs"] < 1:
+        raise McInputError(f"{p}: runs {res['runs']!r} is not a positive count")
+    res["path"] = str(p)
+    return res
+
+
+def figure_worst(res: dict, row: str, corner: str) -> float:
+    """The MC worst of a spec row at a corner, from mc.json's per-run data: the largest max |value| over the codes
+    of each run (unsigned: what a max_abs limit judges). McInputError when the corner has no runs of the figure,
+    fewer than the run's count, or a value that is not a number."""
+    fl = MC_FIGURE[row]
+    p = res.get("path", "mc.json")
+    if fl == "tail":
+        per = res["tail"].get(corner) if isinstance(res["tail"], dict) else None
+        key = {"tail_dac_dnl": "dnl", "tail_dac_inl": "inl"}[row]
+        items = [(d.get("seed") if isinstance(d, dict) else None, d.get(key) if isinstance(d, dict) else None)
+                 for d in per or []]
+    else:
+        per = res["dnl"].get(corner) if isinstance(res["dnl"], dict) else None
+        per = per.get(fl) if isinstance(per, dict) else None
+        items = [(r.get("seed") if isinstance(r, dict) else None, r.get("dnl") if isinstance(r, dict) else None)
+                 for r in per or []]
+    if not isinstance(per, list) or not items:
+        raise McInputError(f"no Monte Carlo runs of {row} at {corner} in {p}")
+    if len(items) != res["runs"]:
+        raise McInputError(f"{p}: {len(items)} of {res['runs']} runs of {row} at {corner}")
+    worst = 0.0
+    for seed, vals in items:
+        if not isinstance(vals, list) or not vals or not all(_finite(x) for x in vals):
+            raise McInputError(f"{p}: {row} at {corner}, run seed {seed}: the per-code values are not numbers "
+                               f"({json.dumps(vals)[:80]})")
+        worst = max(worst, max(abs(x) for x in vals))
+    return worst
+
+
+def netlist_files(v: dict, flavour: str, folder) -> list:
+    """The netlist files a bench of the given group writes into `folder` for this variant (netlists.write_dco with
+    the error model, bit mixing on for 'mix' and off for 'nomix', and its spiral model; the tail DAC for 'tail'):
+    what a check compares with mc.json's hashes. Nothing is written here."""
+    folder = Path(folder)
+    from .netlists import _BUILD
+    with _BUILD:   # Hdl21 is not thread-safe
+        if flavour == "tail":
+            from .cells.tail_dac import params_from_variant, tail_dac
+            return [folder / f"{tail_dac(params_from_variant(v)).name}.spice"]
+        from .cells import dco as dco_cell
+        name = dco_cell.dco(dco_cell.params_from_variant(v, True, flavour == "mix")).name
+    return [folder / f"{name}.spice", folder / "dtb_spiral.spice"]
+
+
+def netlist_mismatch(res: dict, flavour: str, files: list) -> str | None:
+    """Why mc.json did not measure these netlist files (a file absent, another name or another sha256), or None
+    when it measured exactly them."""
+    p = res.get("path", "mc.json")
+    had = res["netlists"].get(flavour) if isinstance(res["netlists"], dict) else None
+    if not had:
+        return f"{p} records no {flavour} netlist"
+    absent = [str(f) for f in files if not Path(f).is_file()]
+    if absent:
+        return f"the check's netlist {', '.join(absent)} is not there"
+    now = {Path(f).name: _sha256(f) for f in files}
+    if set(now) != set(had):
+        return f"{p} measured {', '.join(sorted(had))}, the check runs {', '.join(sorted(now))}"
+    diff = [n for n in sorted(now) if had[n] != now[n]]
+    if diff:
+        return (f"{p} measured another netlist: {', '.join(f'{n} sha256 {str(had[n])[:12]} there, {now[n][:12]} now' for n in diff)}"
+                " (the design changed since the Monte Carlo ran)")
+    return None
 
 
 def cmd_mc(v: dict, runs: int = 40, seed: int = 1, **kw) -> int:
@@ -432,8 +634,12 @@ def main(argv=None) -> int:
     v = load_variant(a.variant)
     if a.show:
         p = (mc_dir(v) / "validate" if a.tran_all else mc_dir(v)) / "mc.json"
-        res = json.loads(p.read_text())
-        res["summary"] = summarize(res, load_spec()["rows"])
+        try:
+            res = load_mc(p)
+            res["summary"] = summarize(res, load_spec()["rows"])
+        except (McInputError, SimError) as exc:
+            print(f"[mc] FAIL: {exc}")
+            return 1
         print(table(res, load_spec()["rows"]))
         print(f"[mc] {p.relative_to(build_dir(v).parent.parent) if p.is_absolute() else p}: {res['runs']} runs, "
               f"seed {res['seed']}, wall {res['seconds']['total']:.0f} s")

@@ -31,7 +31,8 @@ def mc_tail_deck(v: dict, corner_name: str, netlist_name: str, mod, seeds: list,
 
 
 def run_mc_tail(v: dict, corner_name: str, seeds: list, out_dir: Path, vout: float = 0.5) -> dict:
-    """{seed: linearity() of that draw's 32 currents (plus 'currents')}, and the session's wall time."""
+    """{seed: linearity() of that draw's 32 currents (plus 'currents')}, the session's wall time and the netlist
+    file the deck includes (mc.json records its sha256)."""
     out_dir = Path(out_dir)
     from ..netlists import _BUILD   # Hdl21 elaboration is not thread-safe: the lock write_dco holds
     with _BUILD:
@@ -43,4 +44,4 @@ def run_mc_tail(v: dict, corner_name: str, seeds: list, out_dir: Path, vout: flo
     for s in seeds:
         cur = [r.get(f"i_{k}_s{s}") for k in range(2 ** BITS)]
         draws[s] = dict(currents=cur, **linearity(cur))
-    return {"draws": draws, "seconds": r.seconds}
+    return {"draws": draws, "seconds": r.seconds, "netlist": str(net)}
