@@ -2,11 +2,24 @@
 
 A bench that did not run or a missing measurement is a FAIL, never a pass. The tile area is the bounding box
 of the generated tile layout (pre-layout benches otherwise; post-layout re-simulation is a later stage).
+
+The matching rows (coarse_step_dnl, tail_dac_dnl, tail_dac_inl) are held at the worse of the nominal bench and the
+mismatch Monte Carlo's worst run, at every corner the row is measured at (hold_at_mc):
+- the full check reads build/<variant>/mc/mc.json (`digitunebank mc`, which `signoff` runs before it);
+- the short check runs its own short Monte Carlo (SHORT_MC: 3 draws, seed 1; the step DNL at the short form's DNL
+  corners from .tran at the three middle coarse codes of every draw (mc.run_mc direct), the tail DAC at the short
+  form's tail corners) into build/<variant>/check/mc and reads that.
+A row FAILS at a corner, with the reason printed under it, when mc.json is absent or does not read, is of another
+variant, measured another netlist than the one the check's bench ran (sha256 of the netlist files), or has no runs
+(or fewer than its count, or a value that is not a number) at that corner.
 """
 import json
+import math
 import re
+import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -160,17 +173,96 @@ def judge(lim: dict, x) -> tuple:
     return min(m) >= 0, min(m)
 
 
-def tile_area_mm2(v: dict, out_dir):
-    """Bounding box of the generated tile (layout/tile.py), mm²; None if the tile cannot be generated.
+# what a tile that cannot be generated or read raises: a tool that failed or is not there (RuntimeError, OSError,
+# SubprocessError), a file that is not there or does not read (OSError, ValueError), a floorplan that does not fit
+# (ValueError, NotImplementedError is a RuntimeError). Anything else is an error in the code and stops the check.
+LAYOUT_ERRORS = (OSError, RuntimeError, ValueError, KeyError, subprocess.SubprocessError)
+
+
+def tile_area(v: dict, out_dir) -> tuple:
+    """(bounding box of the generated tile (layout/tile.py) in mm², None) or (None, why) when the tile cannot be
+    generated or its size not read (the row then fails with that message).
     out_dir: a folder of the calling check's own (the layout branch of `signoff` works on build/<v>/tile
     at the same time)."""
     from .layout.tile import layout_tile, tile_size_um
     try:
         w, h = tile_size_um(layout_tile(v, out_dir))
-    except Exception as exc:    # a layout that does not build has no area: the row fails
-        print(f"[check] tile layout failed: {exc}")
-        return None
-    return w * h * 1e-6
+    except LAYOUT_ERRORS as exc:    # a layout that does not build has no area: the row fails, naming the cause
+        return None, f"tile layout: {type(exc).__name__}: {exc}"
+    return w * h * 1e-6, None
+
+
+def tile_area_mm2(v: dict, out_dir):
+    """tile_area's value, mm²; None (the cause printed) when the tile cannot be generated or read."""
+    x, why = tile_area(v, out_dir)
+    if why:
+        print(f"[check] tile_area: FAIL: {why}")
+    return x
+
+
+MATCHING = {"coarse_step_dnl": "dnl_mix", "tail_dac_dnl": "tail", "tail_dac_inl": "tail"}   # row: bench folder
+SHORT_MC = {"runs": 3, "seed": 1}     # the short check's own Monte Carlo (module doc)
+
+
+def short_mc_codes(v: dict) -> list:
+    """The short Monte Carlo's coarse codes: the three middle codes (two anchors and a verification code)."""
+    k = v["tuning_dac"]["coarse_units"] // 2
+    return [k - 1, k, k + 1]
+
+
+def _fail(meas: dict, why: dict, row: str, c: str, msg: str, log) -> None:
+    meas[row][c] = None
+    why.setdefault(row, {})[c] = msg
+    log(f"[check] {row} {c}: FAIL: {msg}")
+
+
+def hold_at_mc(v: dict, meas: dict, why: dict, raw: dict, mc_path, bench_root, hint: str, log=print,
+               mc_error: str | None = None) -> None:
+    """Hold the matching rows (MATCHING) measured in `meas` at the worse of their nominal figure and the MC worst of
+    mc_path (mc.load_mc, figure_worst), at each corner measured. A row fails at a corner (meas None, the reason in
+    why[row][corner], ending with `hint`: what to run) when mc_error is given (the MC did not run), mc.json is
+    absent or does not read, is of another variant, measured other netlists than the bench's files under
+    bench_root (MATCHING's folder: mc.netlist_files, netlist_mismatch), has no runs of the figure at the corner, or
+    when the nominal figure is not a number. raw gets 'mc' (file, runs, seed, worst per row and corner) and
+    'from_mc' ([row, corner] where the MC worst is the held figure: its decks are the MC's, not DECKS)."""
+    from .mc import MC_FIGURE, McInputError, figure_worst, load_mc, netlist_files, netlist_mismatch
+    rows = [r for r in MATCHING if meas.get(r)]
+    if not rows:
+        return
+    res, err = None, mc_error
+    if err is None:
+        try:
+            res = load_mc(mc_path)
+            if res["variant"] != v["name"]:
+                err = f"{mc_path} is the Monte Carlo of variant {res['variant']!r}, not {v['name']!r}"
+        except McInputError as exc:
+            err = str(exc)
+    info = raw.setdefault("mc", {"file": str(mc_path), "worst": {}})
+    if res is not None:
+        info.update(runs=res["runs"], seed=res["seed"])
+    for row in rows:
+        stale = err or netlist_mismatch(res, MC_FIGURE[row], netlist_files(v, MC_FIGURE[row],
+                                                                             bench_root / MATCHING[row]))
+        for c, nominal in list(meas[row].items()):
+            if nominal is None:
+                continue          # the bench's own figure is missing: already a FAIL
+            if not (isinstance(nominal, (int, float)) and math.isfinite(nominal)):
+                _fail(meas, why, row, c, f"the nominal figure is not a number ({nominal!r})", log)
+                continue
+            if stale:
+                _fail(meas, why, row, c, f"{stale}: {hint}" if hint else stale, log)
+                continue
+            try:
+                worst = figure_worst(res, row, c)
+            except McInputError as exc:
+                _fail(meas, why, row, c, f"{exc}: {hint}" if hint else str(exc), log)
+                continue
+            info["worst"].setdefault(row, {})[c] = worst
+            log(f"[check] {row} {c}: nominal {nominal:+.4f}, MC worst {worst:.4f} ({res['runs']} runs, seed "
+                f"{res['seed']}, {Path(mc_path).name})")
+            if worst > abs(nominal):
+                meas[row][c] = worst
+                raw.setdefault("from_mc", []).append([row, c])
 
 
 def select_rows(names) -> list:
@@ -184,10 +276,13 @@ def select_rows(names) -> list:
     return [r for r in rows if r in names]
 
 
-def measure(v: dict, short=False, log=print, post=False, rows=None) -> dict:
+def measure(v: dict, short=False, log=print, post=False, rows=None, why: dict | None = None) -> dict:
     """Run the benches the spec rows need; return {row: {corner: value}} plus raw data.
     rows: only these spec rows (and only the benches they need); None: every row.
-    post: the same benches on the extracted layout (see pex.py, postlayout.py)."""
+    post: the same benches on the extracted layout (see pex.py, postlayout.py).
+    why: filled with {row: {corner: reason}} for the figures that fail for a reason other than their value (the
+    Monte Carlo the matching rows are held at, the tile layout); also written to measured.json (raw 'why')."""
+    why = {} if why is None else why
     if post:
         if rows is not None:
             raise ValueError("a choice of rows is for the pre-layout check")
@@ -212,6 +307,18 @@ def measure(v: dict, short=False, log=print, post=False, rows=None) -> dict:
     # band, range, core current: all banks off / all on, largest tail code
     band_corners = plan["band"]
     coarse_codes = list(range(nc + 1)) if not short else list(range(max(0, nc // 2 - 2), min(nc, nc // 2 + 3) + 1))
+    mc_ex = ThreadPoolExecutor(1)
+    short_mc = None
+    if short and any(r in chosen for r in MATCHING):   # first on the queue: the longest chain of the short form
+        from .mc import run_mc
+        dnl_c = plan["dnl"] if "coarse_step_dnl" in chosen else []
+        tail_c = plan["tail"] if {"tail_dac_dnl", "tail_dac_inl"} & set(chosen) else []
+        short_mc = mc_ex.submit(run_mc, v, runs=SHORT_MC["runs"], seed=SHORT_MC["seed"], corners=dnl_c,
+                                tail_corners=tail_c, tail=bool(tail_c), coarse_codes=short_mc_codes(v),
+                                flavours=(True,) if dnl_c else (), out_dir=out / "mc", plots=False, chunk=1,
+                                direct=True,
+                                log=lambda *a: log(*(x.replace("[mc]", "[check mc]") for x in map(str, a))))
+    mc_ex.shutdown(wait=False)
     with ThreadPoolExecutor(4) as ex:
         band = {c: ex.submit(run_codes, v, c, [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)], out / "band",
                              log=log) for c in band_corners}
@@ -250,17 +357,24 @@ def measure(v: dict, short=False, log=print, post=False, rows=None) -> dict:
             if not st["oscillates"]:
                 meas["startup_margin"][c] = None
     if "tile_area" in chosen:
-        meas["tile_area"]["layout"] = tile_area_mm2(v, out / "tile")
-    # matching rows are held at the Monte Carlo worst case where `digitunebank mc` has run
-    from .mc import mc_worst
-    mc = mc_worst(v)
-    for row in ("coarse_step_dnl", "tail_dac_dnl", "tail_dac_inl"):
-        for c, worst in mc.get(row, {}).items():
-            if c in meas[row] and meas[row][c] is not None:
-                log(f"[check] {row} {c}: nominal {meas[row][c]:+.4f}, MC worst {worst:+.4f} "
-                    f"({mc['runs']} runs, seed {mc['seed']})")
-                meas[row][c] = max(meas[row][c], worst, key=abs)
-                raw.setdefault("from_mc", []).append([row, c])   # its decks are the MC's, not DECKS
+        meas["tile_area"]["layout"], w = tile_area(v, out / "tile")
+        if w:
+            why.setdefault("tile_area", {})["layout"] = w
+            log(f"[check] tile_area layout: FAIL: {w}")
+    # the matching rows: held at the worse of nominal and the Monte Carlo's worst run (module doc)
+    if short:
+        mc_error = None
+        if short_mc is not None:
+            from .mc import McInputError
+            try:
+                short_mc.result()
+            except (SimError, McInputError, ValueError) as exc:
+                mc_error = f"the short check's Monte Carlo did not run: {exc}"
+        hold_at_mc(v, meas, why, raw, out / "mc" / "mc.json", out, "", log, mc_error)
+    else:
+        hold_at_mc(v, meas, why, raw, build_dir(v) / "mc" / "mc.json", out, f"run `digitunebank mc {v['name']}`",
+                   log)
+    raw["why"] = why
     raw["seconds"] = time.time() - t0
     raw["rows"] = chosen
     raw["plan"] = {r: cs for r, cs in corner_plan(short).items() if r in chosen}
@@ -284,16 +398,26 @@ def run_check(v: dict, short=False, log=print, post=False, rows=None) -> int:
     if post:
         from .postlayout import run_check_post
         return run_check_post(v, short, log)
-    spec = load_spec()
+    why = {}
     try:
-        meas = measure(v, short, log, rows=rows)
+        meas = measure(v, short, log, rows=rows, why=why)
     except SimError as exc:
         print(f"[check] FAIL: a bench did not run: {exc}")
         return 1
-    plan = corner_plan(short)
-    n_pass = n_fail = 0
     print(f"\n== check {v['name']}{' (short form)' if short else ''}"
           f"{'' if rows is None else ' rows ' + ', '.join(chosen)}")
+    n_pass, n_fail = print_table(meas, why, chosen, short)
+    print(f"{n_pass} passed, {n_fail} failed")
+    return 0 if n_fail == 0 else 1
+
+
+def print_table(meas: dict, why: dict, chosen: list, short: bool) -> tuple:
+    """The check's table: one line per chosen spec row and corner (the short form: the corners it measures; the
+    full form: every spec corner, one not measured is a FAIL), and under a failing line the reason in `why`.
+    Returns (passed, failed)."""
+    spec = load_spec()
+    plan = corner_plan(short)
+    n_pass = n_fail = 0
     print(f"{'row':20s} {'corner':12s} {'measured':>22s} {'limit':>14s}  {'margin':>9s}  result  stated")
     for name, row in spec["rows"].items():
         if name not in chosen:
@@ -311,5 +435,6 @@ def run_check(v: dict, short=False, log=print, post=False, rows=None) -> int:
             ms = "" if margin is None else f"{margin:+.3g}"
             print(f"{name:20s} {c:12s} {xs + ' ' + row['unit']:>22s} {fmt_limit(row['limit'], row['unit']):>14s}"
                   f"  {ms:>9s}  {'PASS' if ok else 'FAIL'}    {row['stated']}")
-    print(f"{n_pass} passed, {n_fail} failed")
-    return 0 if n_fail == 0 else 1
+            if not ok and why.get(name, {}).get(c):
+                print(f"{'':20s}   why: {why[name][c]}")
+    return n_pass, n_fail

@@ -377,5 +377,19 @@ def layout_tile(v: dict, out_dir) -> Path:
 
 
 def tile_size_um(gds) -> tuple[float, float]:
-    _, fixed = read_mag(Path(gds).with_suffix(".mag"))
-    return fixed.w / NM5, fixed.h / NM5
+    """Width and height (µm) of the tile: the FIXED_BBOX line of its .mag beside the GDS. A .mag that is not
+    there, without exactly one FIXED_BBOX line, or with one that does not read as a non-empty box of four integers
+    raises (FileNotFoundError, ValueError), naming the file."""
+    mag = Path(gds).with_suffix(".mag")
+    if not mag.is_file():
+        raise FileNotFoundError(f"tile layout {mag} is not there")
+    lines = [ln for ln in mag.read_text().splitlines() if ln.startswith("string FIXED_BBOX")]
+    if len(lines) != 1:
+        raise ValueError(f"{mag}: {len(lines)} FIXED_BBOX lines (one expected)")
+    try:
+        x0, y0, x1, y1 = map(int, lines[0].split()[2:])
+    except ValueError:
+        raise ValueError(f"{mag}: the FIXED_BBOX line does not read as four integers: {lines[0]!r}") from None
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"{mag}: FIXED_BBOX {x0} {y0} {x1} {y1} is an empty box")
+    return (x1 - x0) / NM5, (y1 - y0) / NM5
