@@ -3,12 +3,17 @@
     default_inputs(v)                    -> dict   the result files of the project's commands (paths)
     generate(name, inputs, md, png_dir)  -> dict   writes the datasheet; {"md": text, "pngs": [paths]}
     check(v)                             -> list   differences between the committed datasheet and a regeneration
-    cmd_datasheet(v, check=False)        -> int    CLI hook
+    input_problems(inputs)               -> list   inputs that are absent or do not read (the stage fails on any)
+    cmd_datasheet(v, check=False)        -> int    CLI hook (the `datasheet` stage)
 
 Nothing in the datasheet is typed: every number is formatted from one of the input files (each named, with the
 command that writes it, in the datasheet's source table), from spec/dco.yaml (limits, the stated
-figures) or from the variant (design parameters, block diagram). An input that is absent is said to be absent
-("not run"); a missing measurement is shown as missing, and a figure outside its limit as FAIL.
+figures) or from the variant (design parameters, block diagram). generate() says of an absent input that it is
+absent ("not run"); a missing measurement is shown as missing, and a figure outside its limit as FAIL.
+The `datasheet` stage (cmd_datasheet) fails, naming each: on an input of default_inputs that is absent or does not
+read (then it writes nothing), and on a spec-table cell that is not a PASS (FAIL, missing, not measured, not run;
+the datasheet is then written, complete, and the stage exits 1). It writes beside the targets first and moves the
+finished files into place, so an interrupted run leaves the earlier datasheet whole.
 """
 from __future__ import annotations
 
@@ -177,9 +182,12 @@ def _worst_signed(x):
 
 
 def _pre_value(pre: dict, row: str, c: str):
-    """Pre-layout nominal figure. The check holds the matching rows at the MC worst case when mc.json existed
-    when it ran; the nominal is taken from its raw data so that the MC columns stay separate."""
+    """Pre-layout nominal figure. The check holds the matching rows at the worse of nominal and the MC worst case;
+    the nominal is taken from its raw data so that the MC columns stay separate; a row the check failed for want
+    of its Monte Carlo (measured None, the reason in raw 'why') is shown as the check's verdict (missing)."""
     raw = pre.get("raw", {})
+    if row in MC_FLAVOUR and c in pre.get("meas", {}).get(row, {}) and pre["meas"][row][c] is None:
+        return None
     if row == "coarse_step_dnl" and f"dnl_{c}_mix" in raw:
         return _worst_signed(raw[f"dnl_{c}_mix"]["dnl"])
     if row in ("tail_dac_dnl", "tail_dac_inl") and f"tail_{c}" in raw:
@@ -198,10 +206,13 @@ def _cell(lim, x, unit: str = "") -> str:
 MC_FLAVOUR = {"coarse_step_dnl": "mix", "tail_dac_dnl": "tail", "tail_dac_inl": "tail"}
 
 
-def _spec_table(spec: dict, pre, post, mc) -> tuple[list, dict]:
+def _spec_table(spec: dict, pre, post, mc) -> tuple[list, dict, list]:
+    """(table lines, PASS/FAIL counts per column, problems: every cell that is not a PASS, as 'row corner: column
+    cell')."""
     lines = ["| row | corner | stated figure | limit | pre-layout | post-layout | MC worst | MC σ | MC yield |",
              "|---|---|---|---|---|---|---|---|---|"]
     counts = {"pre": [0, 0], "post": [0, 0], "mc": [0, 0]}
+    problems = []
     summ = (mc or {}).get("summary", {})
     for name, row in spec["rows"].items():
         for c in row["corners"]:
@@ -210,29 +221,37 @@ def _spec_table(spec: dict, pre, post, mc) -> tuple[list, dict]:
             for key, src in (("pre", pre), ("post", post)):
                 if src is None:
                     cells.append("not run")
+                    problems.append(f"{name} {c}: {key}-layout not run")
                     continue
                 x = _pre_value(src, name, c) if key == "pre" else src.get("meas", {}).get(name, {}).get(c, "absent")
                 s = _cell(row["limit"], x)
                 cells.append(s)
                 if "PASS" in s or "FAIL" in s:
                     counts[key][0 if "PASS" in s else 1] += 1
+                if "**PASS**" not in s:
+                    why = src.get("raw", {}).get("why", {}).get(name, {}).get(c)
+                    problems.append(f"{name} {c}: {key}-layout {s.replace('**', '')}" + (f" ({why})" if why else ""))
             if name in MC_FLAVOUR:
                 if mc is None:
                     cells += ["not run"] * 3
+                    problems.append(f"{name} {c}: Monte Carlo not run")
                 else:
                     st = summ.get(f"{name}/{MC_FLAVOUR[name]}/{c}")
                     if st is None:
                         cells += ["not run at this corner", "-", "-"]
+                        problems.append(f"{name} {c}: Monte Carlo not run at this corner")
                     else:
                         ok, _ = judge(row["limit"], st["worst"])
                         counts["mc"][0 if ok else 1] += 1
                         cells += [f"{fmt(st['worst'])} **{'PASS' if ok else 'FAIL'}**", fmt(st["sigma"]),
                                   f"{fmt(100 * st['yield'])} % ({st['n_pass']}/{st['n']})"]
+                        if not ok:
+                            problems.append(f"{name} {c}: Monte Carlo worst {fmt(st['worst'])} FAIL")
             else:
                 cells += ["-", "-", "-"]
             lines.append(f"| {name} | {c} | {row['stated']} | {fmt_limit(row['limit'], unit)} | " +
                          " | ".join(cells) + " |")
-    return lines, counts
+    return lines, counts, problems
 
 
 def _mc_section(mc, spec, v, png_dir, pngs, md_dir) -> list:
@@ -404,7 +423,7 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
           "post-layout column is measured from the extracted tank (see *Start-up*, which also gives the measured "
           "pre-layout margin). \"not measured\": the stage does not measure this row/corner (or ran in short "
           "form); \"missing\": it ran and produced no value, which fails.", ""]
-    tab, counts = _spec_table(spec, pre, post, mc)
+    tab, counts, problems = _spec_table(spec, pre, post, mc)
     L += tab
     L += ["", "Totals: " + ("no check run" if pre is None and post is None and mc is None else "") + "; ".join(f"{k}: {p} PASS, {f} FAIL" for k, (p, f) in counts.items()
                                      if (pre if k == "pre" else post if k == "post" else mc) is not None), ""]
@@ -495,7 +514,7 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
     text = "\n".join(L)
     md_path.parent.mkdir(parents=True, exist_ok=True)
     md_path.write_text(text)
-    return {"md": text, "pngs": pngs, "counts": counts}
+    return {"md": text, "pngs": pngs, "counts": counts, "problems": problems}
 
 
 def committed_paths(v: dict) -> tuple[Path, Path]:
@@ -532,16 +551,96 @@ def check(v: dict, inputs: dict | None = None, render_layout: bool = True, md=No
     return diffs
 
 
-def cmd_datasheet(v: dict, check_only: bool = False, log=print) -> int:
+def input_problems(inputs: dict, vname: str) -> list:
+    """Every input of the datasheet (the keys of DESCR) that is absent or does not read, named with its file and
+    the command that writes it: a JSON result that does not parse or lacks what the datasheet reads, a LEF without
+    SIZE or pins, a start-up waveform that is not two columns of numbers."""
+    import numpy as np
+    import yaml
+
+    from ..mc import McInputError, load_mc
+    need = {"pre": ("meas", "raw"), "post": ("meas", "raw"), "mc": ("summary",),
+            "analysis": ("spiral", "budget", "mismatch", "cell", "startup"),
+            "agreement": ("rows", "worst_rel", "tol_rel", "ok")}
+    out = []
+    for k in DESCR:
+        p = inputs.get(k) or (SPEC if k == "spec" else None)    # as generate(): the committed spec by default
+        cmd = COMMANDS[k].split(" --runs")[0].format(v=vname)
+        what = f"{DESCR[k]} ({rel(p) if p else 'no file'}; {cmd if k == 'spec' else 'written by `' + cmd + '`'})"
+        if not p or not Path(p).is_file():
+            out.append(f"{what}: absent")
+            continue
+        try:
+            if k == "spec":
+                load_spec(Path(p))
+            elif k == "mc":
+                load_mc(p)
+            if k in need or k == "settling":
+                d = json.loads(Path(p).read_text())
+                miss = [x for x in need.get(k, ()) if not isinstance(d, dict) or x not in d]
+                if miss or (k == "settling" and not isinstance(d, list)):
+                    out.append(f"{what}: no {', '.join(miss) or 'list of code changes'}")
+            elif k == "lef":
+                lef = read_lef_pins(p)
+                if lef["size"] is None or not lef["pins"]:
+                    out.append(f"{what}: no {'SIZE' if lef['size'] is None else 'PIN'} statement")
+            elif k.startswith("startup_"):
+                d = np.loadtxt(p, ndmin=2)
+                if d.shape[0] < 2 or d.shape[1] < 2 or not np.all(np.isfinite(d)):
+                    out.append(f"{what}: not two columns of numbers (shape {d.shape})")
+            elif k == "gds" and Path(p).stat().st_size == 0:
+                out.append(f"{what}: empty")
+        except (McInputError, ValueError, OSError, KeyError, IndexError, yaml.YAMLError) as exc:
+            out.append(f"{what}: does not read ({type(exc).__name__}: {exc})")
+    return out
+
+
+# what an input that reads but cannot be drawn raises (a plot or the KLayout render that fails, a value of the wrong
+# kind): the stage then fails and writes nothing
+GENERATE_ERRORS = (RuntimeError, OSError, ValueError, KeyError, IndexError, TypeError)
+
+
+def cmd_datasheet(v: dict, check_only: bool = False, log=print, inputs: dict | None = None, md=None, pd=None,
+                  render_layout: bool = True) -> int:
+    """The `datasheet` stage: 1 (naming each) when an input is absent or does not read (nothing written) or when a
+    spec-table cell is not a PASS (the datasheet written); 0 otherwise. md, pd: the datasheet and its PNG folder
+    (default: the committed ones under docs/)."""
+    inputs = inputs or default_inputs(v)
     if check_only:
-        d = check(v)
+        d = check(v, inputs)
         for x in d:
             log(f"[datasheet] {x}")
         log(f"[datasheet] {'matches its regeneration' if not d else str(len(d)) + ' difference(s)'}")
         return 0 if not d else 1
-    md, pd = committed_paths(v)
-    r = generate(v, default_inputs(v), md, pd)
-    for p in [md] + r["pngs"]:
+    bad = input_problems(inputs, v["name"])
+    if bad:
+        for x in bad:
+            log(f"[datasheet] FAIL: input {x}")
+        log(f"[datasheet] {len(bad)} input(s) absent or unreadable: nothing written")
+        return 1
+    if md is None:
+        md, pd = committed_paths(v)
+    md, pd = Path(md), Path(pd)
+    md.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=md.parent, prefix=".datasheet-") as td:
+        tmd, tpd = Path(td) / md.name, Path(td) / pd.name
+        try:
+            r = generate(v, inputs, tmd, tpd, render_layout)
+        except GENERATE_ERRORS as exc:
+            log(f"[datasheet] FAIL: the datasheet could not be generated ({type(exc).__name__}: {exc}): nothing "
+                "written")
+            return 1
+        old = Path(td) / "previous"
+        if pd.exists():
+            os.replace(pd, old)
+        os.replace(tpd, pd)
+        os.replace(tmd, md)
+    for p in [md] + [pd / Path(x).name for x in r["pngs"]]:
         log(f"[datasheet] wrote {rel(p)} ({Path(p).stat().st_size // 1024} kB)")
     log("[datasheet] " + "; ".join(f"{k}: {p} PASS, {f} FAIL" for k, (p, f) in r["counts"].items()))
+    for x in r["problems"]:
+        log(f"[datasheet] FAIL: {x}")
+    if r["problems"]:
+        log(f"[datasheet] {len(r['problems'])} spec-table cell(s) not a PASS")
+        return 1
     return 0
