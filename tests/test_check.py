@@ -1,6 +1,8 @@
 """The short form of the check: every spec row at tt and two extreme corners, healthy design passes;
 a missing measurement is a FAIL, never a pass. The short check runs once (module fixture); its decks are then
-read back and held against spec/dco.yaml corner by corner (issue 14 item 3)."""
+read back and held against spec/dco.yaml corner by corner (issue 14 item 3). Its matching rows are held at the
+worse of the nominal bench and its own short Monte Carlo (check.SHORT_MC), which measured the netlists the benches
+ran (sha256 in its mc.json)."""
 import contextlib
 import io
 import json
@@ -58,11 +60,34 @@ def test_decks_read_back_match_the_spec_corners(short, v):
     decks = short["raw"]["decks"]
     assert set(decks) == set(corner_plan(short=True))
     assert decks["tile_area"] == {"layout": []}     # the bounding box of the layout: no deck, said so here
-    assert "from_mc" not in short["raw"]            # no `mc` in this build root: every figure is the nominal bench's
     problems = hold_decks(build_dir(v), decks, load_spec(), row_folders(ROW_BENCH, DECKS))
     assert problems == [], "\n".join(problems)
     n = sum(len(ds) for per in decks.values() for ds in per.values())
     assert n >= 40, n
+
+
+def test_matching_rows_held_at_the_short_mc(short, v):
+    """The short check's own Monte Carlo (3 draws, seed 1) ran at every corner the short plan holds each matching row
+    at, on the netlists the benches ran; each row's figure is the worse of the nominal bench's and the MC worst, and
+    `from_mc` lists exactly the figures the MC set (their decks are the MC's, not DECKS')."""
+    from digitunebank.check import MATCHING, SHORT_MC
+    from digitunebank.mc import MC_FIGURE, load_mc, netlist_files, netlist_mismatch
+    raw, meas = short["raw"], short["meas"]
+    mc_file = build_dir(v) / "check" / "mc" / "mc.json"
+    assert raw["mc"]["file"] == str(mc_file) and raw["why"] == {}
+    assert (raw["mc"]["runs"], raw["mc"]["seed"]) == (SHORT_MC["runs"], SHORT_MC["seed"])
+    res = load_mc(mc_file)
+    held = []
+    for row, folder in MATCHING.items():
+        assert netlist_mismatch(res, MC_FIGURE[row], netlist_files(v, MC_FIGURE[row], build_dir(v) / "check" /
+                                                                    folder)) is None
+        for c in raw["plan"][row]:
+            nominal = (max(raw[f"dnl_{c}_mix"]["dnl"], key=abs) if row == "coarse_step_dnl" else
+                       max(raw[f"tail_{c}"]["dnl" if row == "tail_dac_dnl" else "inl"], key=abs))
+            worst = raw["mc"]["worst"][row][c]
+            assert worst > 0 and meas[row][c] == (worst if worst > abs(nominal) else nominal), (row, c)
+            held += [[row, c]] if worst > abs(nominal) else []
+    assert sorted(raw.get("from_mc", [])) == sorted(held)
 
 
 def _code(deck) -> tuple:

@@ -6,15 +6,18 @@ tail DAC on.
   tail current and .tran codes);
 - a different seed -> different numbers;
 - yields computed (between 0 and 1) for every figure, against the spec limits; mc.json written;
-- the per-draw tracking and anchor agreement are inside the stated tolerances (run_mc raises otherwise).
+- the per-draw tracking and anchor agreement are inside the stated tolerances (run_mc raises otherwise);
+- mc.json records the sha256 of the netlists it measured and what was asked (corners, flavours);
+- the default corners are every corner the full check holds the matching rows at (no simulation).
 """
+import hashlib
 import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from digitunebank.mc import AGREE_TOL_HZ, TRACK_TOL_HZ, run_mc
+from digitunebank.mc import AGREE_TOL_HZ, CORNERS, TRACK_TOL_HZ, netlist_files, run_mc
 
 # .tran settings as in the full run; what is tested here is the MC machinery (the estimate's accuracy against
 # .tran at every code is the validation run of docs/mc.md)
@@ -50,7 +53,7 @@ def test_different_seed_differs(runs):
     assert len(set(a["seeds"]) & set(c["seeds"])) == 0
 
 
-def test_yields_and_json(runs):
+def test_yields_and_json(runs, v):
     a = runs[0]
     keys = {"coarse_step_dnl/mix/tt_27_1v80", "tail_dac_dnl/tail/tt_27_1v80", "tail_dac_inl/tail/tt_27_1v80"}
     assert keys <= set(a["summary"])
@@ -64,3 +67,14 @@ def test_yields_and_json(runs):
     assert [r["seed"] for r in a["dnl"]["tt_27_1v80"]["mix"]] == a["seeds"]
     j = json.loads((Path(a["out_dir"]) / "mc.json").read_text())
     assert j["summary"].keys() == a["summary"].keys()
+    assert (j["corners"], j["tail_corners"], j["flavours"]) == (["tt_27_1v80"], ["tt_27_1v80"], ["mix"])
+    out = Path(a["out_dir"])
+    for fl, folder in (("mix", out / "mix"), ("tail", out / "tail")):
+        files = netlist_files(v, fl, folder)
+        assert j["netlists"][fl] == {f.name: hashlib.sha256(f.read_bytes()).hexdigest() for f in files}, fl
+
+
+def test_default_corners_cover_the_full_check():
+    """`digitunebank mc` with its defaults measures every corner the full check holds the matching rows at."""
+    from digitunebank.check import BENCHES
+    assert set(BENCHES["dnl"][0]) | set(BENCHES["tail"][0]) <= set(CORNERS)
