@@ -377,7 +377,7 @@ def run_mc(v: dict, runs: int = 40, seed: int = 1, corners=CORNERS, log=_print, 
 def _write_raw(out: Path, reference: dict, draws: dict) -> None:
     """The finished sessions' raw data, per (corner, flavour) (kept also when the run fails)."""
     for (c, fl), dd in draws.items():
-        (out / fl / f"raw_{c}.json").write_text(json.dumps({"reference": reference[f"{c}/{fl}"], "draws": dd},
+        (out / fl / f"raw_{c}.json").write_text(json.dumps({"reference": reference.get(f"{c}/{fl}"), "draws": dd},
                                                            default=str))
 
 
