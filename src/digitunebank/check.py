@@ -217,16 +217,17 @@ def _fail(meas: dict, why: dict, row: str, c: str, msg: str, log) -> None:
 
 
 def hold_at_mc(v: dict, meas: dict, why: dict, raw: dict, mc_path, bench_root, hint: str, log=print,
-               mc_error: str | None = None) -> None:
+               mc_error: str | None = None, rows=tuple(MATCHING)) -> None:
     """Hold the matching rows (MATCHING) measured in `meas` at the worse of their nominal figure and the MC worst of
     mc_path (mc.load_mc, figure_worst), at each corner measured. A row fails at a corner (meas None, the reason in
     why[row][corner], ending with `hint`: what to run) when mc_error is given (the MC did not run), mc.json is
     absent or does not read, is of another variant, measured other netlists than the bench's files under
     bench_root (MATCHING's folder: mc.netlist_files, netlist_mismatch), has no runs of the figure at the corner, or
-    when the nominal figure is not a number. raw gets 'mc' (file, runs, seed, worst per row and corner) and
+    when the nominal figure is not a number. rows: the matching rows the check reports (the others are left as
+    measured). raw gets 'mc' (file, runs, seed, worst per row and corner) and
     'from_mc' ([row, corner] where the MC worst is the held figure: its decks are the MC's, not DECKS)."""
     from .mc import MC_FIGURE, McInputError, figure_worst, load_mc, netlist_files, netlist_mismatch
-    rows = [r for r in MATCHING if meas.get(r)]
+    rows = [r for r in MATCHING if r in rows and meas.get(r)]
     if not rows:
         return
     res, err = None, mc_error
@@ -370,10 +371,10 @@ def measure(v: dict, short=False, log=print, post=False, rows=None, why: dict | 
                 short_mc.result()
             except (SimError, McInputError, ValueError) as exc:
                 mc_error = f"the short check's Monte Carlo did not run: {exc}"
-        hold_at_mc(v, meas, why, raw, out / "mc" / "mc.json", out, "", log, mc_error)
+        hold_at_mc(v, meas, why, raw, out / "mc" / "mc.json", out, "", log, mc_error, chosen)
     else:
         hold_at_mc(v, meas, why, raw, build_dir(v) / "mc" / "mc.json", out, f"run `digitunebank mc {v['name']}`",
-                   log)
+                   log, rows=chosen)
     raw["why"] = why
     raw["seconds"] = time.time() - t0
     raw["rows"] = chosen
