@@ -173,11 +173,13 @@ def test_draw_input_removed_or_garbled_fails(case):
 
 
 @pytest.mark.parametrize("track,verify,name", [
-    pytest.param({0: 1e3, 8: 2e3}, {}, "anchor agreement", marks=gate("mc: anchor agreement", "removed")),
-    pytest.param({}, {4: 1e3}, "tracking", marks=gate("mc: tracking", "removed")),
-    pytest.param({0: float("nan"), 8: 0.0, 4: 0.0}, {4: 0.0}, "tracking", marks=gate("mc: tracking", "garbled")),
+    pytest.param({0: 1e3, 8: 2e3}, {}, "anchor agreement", marks=gate("mc: anchor agreement", "removed"),
+                 id="no_verification_code"),
+    pytest.param({}, {4: 1e3}, "tracking", marks=gate("mc: tracking", "removed"), id="no_tran_code"),
+    pytest.param({0: float("nan"), 8: 0.0, 4: 0.0}, {4: 0.0}, "tracking", marks=gate("mc: tracking", "garbled"),
+                 id="tracking_nan"),
     pytest.param({0: 0.0, 8: 0.0, 4: 0.0}, {4: float("inf")}, "anchor agreement",
-                 marks=gate("mc: anchor agreement", "garbled"))])
+                 marks=gate("mc: anchor agreement", "garbled"), id="agreement_inf")])
 def test_agreement_of_no_code_or_not_a_number_fails(track, verify, name):
     """mc.agreement_maxima: no code to measure at is an error (it was a zero), a non-number error too."""
     with pytest.raises(SimError, match=name):
@@ -185,8 +187,9 @@ def test_agreement_of_no_code_or_not_a_number_fails(track, verify, name):
 
 
 @pytest.mark.parametrize("t,a,name", [
-    pytest.param(float("nan"), 0.0, "tracking", marks=gate("mc: tracking", "garbled")),
-    pytest.param(0.0, float("nan"), "anchor agreement", marks=gate("mc: anchor agreement", "garbled"))])
+    pytest.param(float("nan"), 0.0, "tracking", marks=gate("mc: tracking", "garbled"), id="tracking_nan"),
+    pytest.param(0.0, float("nan"), "anchor agreement", marks=gate("mc: anchor agreement", "garbled"),
+                 id="agreement_nan")])
 def test_tolerance_of_not_a_number_fails(t, a, name):
     with pytest.raises(SimError, match=f"{name} error is not a number"):
         check_draw_agreement(t, a, "test")

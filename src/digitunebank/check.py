@@ -205,7 +205,7 @@ SHORT_MC = {"runs": 3, "seed": 1}     # the short check's own Monte Carlo (modul
 
 
 def short_mc_codes(v: dict) -> list:
-    """The short Monte Carlo's coarse codes: the three middle codes (two anchors and a verification code)."""
+    """The short Monte Carlo's coarse codes: the three middle codes (two coarse steps, .tran at each)."""
     k = v["tuning_dac"]["coarse_units"] // 2
     return [k - 1, k, k + 1]
 
