@@ -1,6 +1,6 @@
 # The one specification table of the DCO. Read by every check (digitunebank check / analyze).
-# Each row: the figure as the specification first stated it (`stated`: never dropped, always printed beside the
-# limit), the milestone-1 limit,
+# Each row: the requirement, the figure as first asked for (`stated`: never dropped, always printed beside the
+# limit; "(added)" marks a row the specification added), the specification's limit (set at milestone 1),
 # whether milestone 1 confirmed or revised it and why (revised at most once, at milestone 1, from hand
 # analysis; docs/milestone1.md has the numbers), the corners it is held at, and how it is measured.
 corners:

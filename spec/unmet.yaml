@@ -150,9 +150,11 @@ rows:
     kind: not built
     what: "the Monte Carlo at ff_m40_1v98, a corner the matching rows (coarse_step_dnl, tail_dac_dnl, tail_dac_inl) are held at"
     where: "digitunebank mc (docs/mc.md; the committed datasheet's MC table: tt_27_1v80 and ss_125_1v62 only)"
-    figure: "not run: the committed datasheet's MC figures are from the make of 49b605a at tt_27_1v80 and ss_125_1v62"
+    figure: >-
+      not run: ff_m40_1v98 is among mc.CORNERS now (the full check fails the matching rows there without its runs),
+      but the committed datasheet's MC figures are from the make of 49b605a at tt_27_1v80 and ss_125_1v62
     limit: "every matching row at every corner it is held at, at the MC worst of 40 runs"
-    why: "the MC was built for two corners to keep the 40 runs affordable"
+    why: "the MC was built for two corners to keep the 40 runs affordable; the third was added without a full run since"
     close: >-
       the MC at ff_m40_1v98 (40 runs) in a full make, the datasheet regenerated with its rows
     built_when: {contains: {file: docs/datasheet_dco2g4.md, text: "| step DNL, bit mixing | ff_m40_1v98 |"}}

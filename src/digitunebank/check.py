@@ -32,11 +32,11 @@ from .spec import load_spec
 from .variant import build_dir
 
 TAIL_MAX = 31
-# The step-DNL sweeps (here, check --post-layout) start from the operating point; the band ends (centre
-# frequency, tuning range) and the views' tables start the OFF cells' floating nodes settled. A step's DNL is a
-# ratio of neighbouring steps: the settled start moves it by <= 0.0011 LSB (docs/settling.md; held by
-# tests/test_settle.py, gate "settle: step DNL start", DNL_START_TOL 0.002 LSB, about the mismatch sigma) at 2-3x
-# the CPU of the sweep.
+# The step-DNL sweeps (here, check --post-layout) start from the operating point, as every frequency bench of the
+# checks does today (benches/method.SIGNOFF settled=False; spec/unmet.yaml, row check_frequency_settled_tt_c0).
+# A step's DNL is a ratio of neighbouring steps: the settled start moves it by <= 0.0011 LSB (docs/settling.md;
+# held by tests/test_settle.py, gate "settle: step DNL start", DNL_START_TOL 0.002 LSB, about the mismatch sigma)
+# at 2-3x the CPU of the sweep; DNL_SETTLED keeps these sweeps at the operating point when the default changes.
 DNL_SETTLED = False
 CENTRE_CORNER = "tt_27_1v80"    # centre_frequency is held at tt only (spec/dco.yaml)
 ALL = ("tt_27_1v80", "ss_m40_1v62", "ss_125_1v62", "ff_m40_1v98", "ff_125_1v98")
@@ -437,7 +437,7 @@ def print_table(meas: dict, why: dict, chosen: list, short: bool) -> tuple:
     spec = load_spec()
     plan = corner_plan(short)
     n_pass = n_fail = 0
-    print(f"{'row':20s} {'corner':12s} {'measured':>22s} {'limit':>14s}  {'margin':>9s}  result  stated")
+    print(f"{'row':20s} {'corner':12s} {'measured':>22s} {'limit':>14s}  {'margin':>9s}  result  requirement")
     for name, row in spec["rows"].items():
         if name not in chosen:
             continue

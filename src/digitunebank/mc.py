@@ -446,7 +446,7 @@ def table(res: dict, spec: dict | None = None) -> str:
     from .analysis.run import fmt_limit
     lines = [f"\n== Monte Carlo (mismatch, kit *_mm) {res['variant']}: {res['runs']} runs, seed {res['seed']}",
              f"{'figure':22s} {'corner':12s} {'mean':>9s} {'sigma':>9s} {'worst':>9s} {'yield':>7s} "
-             f"{'limit':>12s}  stated"]
+             f"{'limit':>12s}  requirement"]
     for key, st in res["summary"].items():
         c = key.split("/")[-1]
         lines.append(f"{st['label']:22s} {c:12s} {st['mean']:9.5f} {st['sigma']:9.5f} {st['worst']:9.5f} "

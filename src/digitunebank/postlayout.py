@@ -168,7 +168,7 @@ def run_check_post(v: dict, short=False, log=print) -> int:
     print(f"\n== post-layout check {v['name']}{' (short form)' if short else ''} "
           f"(pre from {'check/measured.json' if pre_file.exists() else 'nothing: run `check` first'})")
     print(f"{'row':20s} {'corner':12s} {'pre-layout':>14s} {'post-layout':>14s} {'limit':>14s} {'margin':>9s}  "
-          f"result  stated")
+          f"result  requirement")
     plan = corner_plan(short)
     for name, row in spec["rows"].items():
         for c in row["corners"]:

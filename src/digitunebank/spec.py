@@ -22,7 +22,7 @@ def validate_spec(spec: dict) -> None:
     rows = spec.get("rows", {})
     for name in STATED_ROWS:
         if name not in rows:
-            raise ValueError(f"spec: row '{name}' of the stated figures is missing (no stated row is ever dropped)")
+            raise ValueError(f"spec: row '{name}' of the requirements is missing (no requirement's row is ever dropped)")
     for name, row in rows.items():
         for k in ROW_KEYS:
             if k not in row:

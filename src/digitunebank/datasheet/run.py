@@ -7,7 +7,7 @@
     cmd_datasheet(v, check=False)        -> int    CLI hook (the `datasheet` stage)
 
 Nothing in the datasheet is typed: every number is formatted from one of the input files (each named, with the
-command that writes it, in the datasheet's source table), from spec/dco.yaml (limits, the stated
+command that writes it, in the datasheet's source table), from spec/dco.yaml (limits, the requirement
 figures) or from the variant (design parameters, block diagram). generate() says of an absent input that it is
 absent ("not run"); a missing measurement is shown as missing, and a figure outside its limit as FAIL.
 The `datasheet` stage (cmd_datasheet) fails, naming each: on an input of default_inputs that is absent or does not
@@ -209,7 +209,7 @@ MC_FLAVOUR = {"coarse_step_dnl": "mix", "tail_dac_dnl": "tail", "tail_dac_inl": 
 def _spec_table(spec: dict, pre, post, mc) -> tuple[list, dict, list]:
     """(table lines, PASS/FAIL counts per column, problems: every cell that is not a PASS, as 'row corner: column
     cell')."""
-    lines = ["| row | corner | stated figure | limit | pre-layout | post-layout | MC worst | MC σ | MC yield |",
+    lines = ["| row | corner | requirement | limit | pre-layout | post-layout | MC worst | MC σ | MC yield |",
              "|---|---|---|---|---|---|---|---|---|"]
     counts = {"pre": [0, 0], "post": [0, 0], "mc": [0, 0]}
     problems = []
@@ -261,7 +261,7 @@ def _mc_section(mc, spec, v, png_dir, pngs, md_dir) -> list:
     cmd = COMMANDS["mc"].format(v=v["name"], runs=mc["runs"], seed=mc["seed"])
     lines = [f"`{cmd}`: {mc['runs']} runs, seed {mc['seed']}, corners {', '.join(mc['corners'])} (mismatch: the kit's "
              "`*_mm` sections). Statistics of max |value| over the codes of each run; yield: runs inside the limit.",
-             "", "| figure | corner | mean | σ | worst | yield | limit | stated |", "|---|---|---|---|---|---|---|---|"]
+             "", "| figure | corner | mean | σ | worst | yield | limit | requirement |", "|---|---|---|---|---|---|---|---|"]
     per_run = {}
     for key, st in mc.get("summary", {}).items():
         row, fl, c = key.split("/")
@@ -416,7 +416,7 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
     L += ["", "## Block diagram", ""] + _block_diagram(v, lef) + [""]
     # spec table
     L += ["## Specification at every corner", "",
-          f"Limits and the stated figures from `spec/dco.yaml`. pre-layout: `{cmd['pre']}`; post-layout: "
+          f"Limits and the requirements (each row's `stated` figure) from `spec/dco.yaml`. pre-layout: `{cmd['pre']}`; post-layout: "
           f"`{cmd['post']}`; MC: `{cmd['mc']}`. For the matching rows (coarse step DNL, tail DAC DNL/INL) the "
           "pre-layout column is the nominal run and the MC columns the mismatch statistics (max |value| over the "
           "codes per run). Start-up margin: pre-layout column is the hand figure gm·Rp/2 that `check` holds; the "
@@ -502,7 +502,7 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
         if src:
             x = src.get("meas", {}).get("tile_area", {}).get("layout", "absent")
             L.append(f"Spec row tile_area from `{cmd[k]}`: {_cell(lim_area['limit'], x, lim_area['unit'])} "
-                     f"(limit {fmt_limit(lim_area['limit'], lim_area['unit'])}, stated: {lim_area['stated']}).")
+                     f"(limit {fmt_limit(lim_area['limit'], lim_area['unit'])}, requirement: {lim_area['stated']}).")
     # sources
     L += ["", "## Sources", "", "| input | file | written by | state |", "|---|---|---|---|"]
     for k in ("spec", "analysis", "pre", "post", "mc", "agreement", "lef", "gds", "startup_pre", "startup_post",

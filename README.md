@@ -311,14 +311,17 @@ while L and Q come from the lumped model (`analysis/spiral.py`), never from extr
 
 ## Monte Carlo
 `digitunebank mc dco2g4 --runs 40 --seed S` (kit `*_mm` sections, `setseed` + `reset` in one session per 8 draws):
-step DNL with and without bit mixing at every coarse code, tail-DAC DNL/INL over 32 codes, at tt and ss 125 °C.
+step DNL with and without bit mixing at every coarse code, tail-DAC DNL/INL over 32 codes, at tt, ss 125 °C and
+ff −40 °C (the last added after the committed datasheet's run: `spec/unmet.yaml`, row mc_ff_m40).
 Method, tolerances (tracking 1 MHz, anchor agreement 0.5 MHz; a draw beyond either fails the run) and the check
 of every code by .tran in every draw: `docs/mc.md`. On the final design (stage `mc` of the fresh-clone `make` of
 `49b605a`, 2026-12-17, 40 runs, seed 1, 804 s beside the layout branch; figures: datasheet): worst step DNL
 0.044 LSB with mixing, 0.056 LSB without (tt), worst tail DAC DNL 0.122 LSB, INL 0.073 LSB, yield 100 %. Monotonic
 in every run: the 40-run MC of the `make` of 2026-12-16 12:00 (committed in `bb0d558`; the datasheet does not print
 it).
-The check holds the matching rows at the MC worst case when `build/dco2g4/mc/mc.json` exists.
+The check holds the matching rows at the worse of nominal and the MC worst at every corner it measures them at;
+the full check fails a row at a corner when `build/dco2g4/mc/mc.json` is absent, measured other netlists (sha256
+recorded in it) or lacks the corner's runs; the short check runs its own 3-draw MC (`docs/mc.md`).
 
 ## Status
 See `docs/milestone1.md` for the sizing and the spec table as confirmed/revised (the tank - coil, pair, fixed MIM,

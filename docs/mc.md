@@ -4,8 +4,15 @@ Command: `digitunebank mc dco2g4 --runs 40 --seed S` (writes `build/dco2g4/mc/mc
 and per-code envelopes `env_*.png`; prints the statistics table). `python -m digitunebank.mc --show` prints the
 table of the last run again; `python -m digitunebank.mc --tran-all --runs N --seed S` is the comparison at every code
 (below, written to `build/dco2g4/mc/validate/`). The check (`digitunebank check`) holds the rows coarse_step_dnl
-(bit mixing), tail_dac_dnl and tail_dac_inl at max(|nominal|, MC worst) at the corners the MC covers
-(tt_27_1v80, ss_125_1v62) whenever `mc.json` exists; ff_m40_1v98 stays at its nominal value.
+(bit mixing), tail_dac_dnl and tail_dac_inl at the worse of |nominal| and the MC worst at every corner it measures
+them at (check.hold_at_mc). The full check reads `build/dco2g4/mc/mc.json`; the MC's default corners are the three
+the rows are held at (tt_27_1v80, ss_125_1v62, ff_m40_1v98; ff_m40_1v98 was added after the committed datasheet's
+run, which covered the first two: `spec/unmet.yaml`, row mc_ff_m40). A row fails at a corner, with the reason under
+its line, when mc.json is absent or does not read, is of another variant, measured other netlists than the check's
+bench ran (mc.json records the sha256 of each netlist it measured), or lacks that corner's runs. mc.json is written
+only when every part of the run ran (aside, then renamed). The short check (`check --short`) runs its own short MC
+(3 draws, seed 1, .tran at the three middle coarse codes of every draw at tt, the tail DAC at its three corners)
+into `build/dco2g4/check/mc` and holds the rows at that.
 
 ## What is drawn
 The kit's `<process>_mm` sections of the combined library (nfet_01v8, cap_mim_m3_1, res_xhigh_po carry
@@ -102,8 +109,8 @@ once with one session per draw, gives identical numbers; another seed differs): 
 moderate load, 419 s at load average ~10. The planted fault still failed the check then:
 `digitunebank check dco2g4 --short --fault coarse_short_medium` (an option since removed: the fault is now the
 patch tests/faults/coarse_short_medium.patch, applied to a copy by tests/test_faults.py) gave coarse_step_dnl
--0.2086 LSB at tt (FAIL, 21 passed, 1 failed). A patched copy has a build root of its own and no mc.json, so its
-check holds the matching rows at nominal.
+-0.2086 LSB at tt (FAIL, 21 passed, 1 failed). A patched copy has a build root of its own; its short check runs
+its own short MC on the patched netlists.
 
 A failing tail-DAC session no longer discards the DNL sessions' results (a run started 05:11 had lost 32 min
 that way to a half-written netlist, since fixed by atomic netlist writes); the run still fails.

@@ -159,8 +159,8 @@ Where it would not run, and why (the plan for switching it on):
 - the step-DNL sweeps of `check`, `check --post-layout` and the planted fault (`check.DNL_SETTLED = False`): a step's
   DNL is a ratio of neighbouring steps. Measured by `make` with the sweeps settled (`8dd0a2a`) and from the
   operating point (`e2046c6`): the worst step DNL moved 0.0015 LSB at ff −40 °C pre-layout (0.01956 / 0.01803),
-  ≤ 0.0003 LSB post-layout (tt, ss 125 °C, ff −40 °C); tt and ss 125 °C pre-layout are held at the MC worst (the MC
-  keeps the operating point). Settling them made `check` and `check --post-layout` 4.7x slower (2272 / 2323 s,
+  ≤ 0.0003 LSB post-layout (tt, ss 125 °C, ff −40 °C); pre-layout the rows are held at the worse of nominal and
+  the MC worst (the MC keeps the operating point). Settling them made `check` and `check --post-layout` 4.7x slower (2272 / 2323 s,
   against 478 / 535 s in the make of `49b605a`). The gate "settle: step DNL start" holds the two starts within
   0.002 LSB (about the mismatch σ, 1.3 % of the limit) on the short check's codes at tt in every test run;
 - the Monte Carlo (docs/mc.md: its session changes codes by `alter`, and a netlist's `.ic` cannot follow the code);
