@@ -24,6 +24,8 @@ job with one session per draw and gets identical numbers. The tuning bank carrie
 mixing" would differ only by noise. So the MC is systematic gradient + random mismatch.
 
 ## Why the anchored small-signal method did not track a draw, and what fixed it
+Runs of this section: the MC's development runs (`python -m digitunebank.mc`, tt), committed in `79fd27d`
+(2026-12-16), on the tank of then (before the re-centring); the exact commands are not recorded.
 Measured (tt, bit mixing, coarse 0, 20 ns .tran): a draw with the tail DAC 2.5 % low (idd 2.88 vs 2.95 mA)
 oscillates 20 mV smaller and 2.5 MHz higher than nominal, while its small-signal resonance moves 0.1 MHz. The
 .tran frequency depends on the amplitude (switch junctions and pair under a ~1.1 V swing), most at the codes
@@ -52,13 +54,14 @@ Method now (per corner and bank flavour):
   (3 draws, seed 7, tt, bit mixing, coarse 0-8, no tail DAC; `run_mc(v, runs=3, seed=7, corners=("tt_27_1v80",),
   flavours=(True,), tail=False)`) moved the nominal .tran by +64..+92 ppm (the 2 ps phase error taken out), every
   draw's step DNL by <= 1e-5 LSB (worst 0.04036 -> 0.04035 LSB), tracking and anchor agreement not at all (17-252 /
-  8-48 kHz both times); wall 280 s -> 288 s with one ngspice (KLU gains nothing pre-layout). The results below
-  were measured before the change.
+  8-48 kHz both times); wall 280 s -> 288 s with one ngspice (KLU gains nothing pre-layout); committed in `25bec67`,
+  2026-12-17. The results below were measured before the change.
 
 ## Every code by .tran in every draw (run on the tank before the re-centring; not repeated since)
 `python -m digitunebank.mc dco2g4 --runs 4 --seed 9 --tran-all --no-tail` (both corners and flavours, 16 draws;
 tank before the re-centring of commit dfb745c, c_fixed 0.43 pF; linear current term only; the current tank,
-coil and quadratic current term have not had this comparison, so it shows the method on that tank only): max |step DNL of the
+coil and quadratic current term have not had this comparison, so it shows the method on that tank only;
+committed in `79fd27d`, 2026-12-16): max |step DNL of the
 method - step DNL from .tran at every code| = 0.0006 LSB; tracking <= 118 kHz, anchor agreement <= 69 kHz.
 Eight earlier draws (seeds 1000-1003, tt mix and ss_125 nomix) gave <= 0.0014 LSB with the current term and
 <= 0.0034 LSB without it. The mismatch σ of the step DNL is ~0.002 LSB, so the DNL figure is set by the gradient
@@ -78,14 +81,16 @@ settled one the step DNL of the check's decks moved by at most 0.0011 LSB (docs/
 the mismatch σ (~0.002 LSB) and under 1 % of the 0.15 LSB limit. The check prints both its own nominal DNL and the
 MC's nominal at the MC's setting (in the `[mc]` lines).
 
-## Results
-`digitunebank mc dco2g4 --runs 40 --seed 1` on the re-centred tank (c_fixed 0.05 pF + allowance MIM), quadratic
-current term: **1498 s wall (25 min)** with 4 parallel ngspice on 8 cores shared with other jobs (load average
+## Results (an earlier tank; the current design's MC figures are the datasheet's)
+`digitunebank mc dco2g4 --runs 40 --seed 1` on the re-centred tank of then (c_fixed 0.05 pF + allowance MIM; the
+current variant has c_fixed 0 and the 338 µm coil), quadratic current term, committed in `7ffcc9c` (2026-12-16); the
+commit the run was made of is not recorded. The current design's 40-run figures (tt and ss 125 °C, the make of
+`49b605a`, 2026-12-17) are in the committed datasheet's *Monte Carlo* section: **1498 s wall (25 min)** with 4 parallel ngspice on 8 cores shared with other jobs (load average
 ~10); per draw and flavour 9 small-signal codes + 3 .tran codes; 20 sessions of 8 draws at 160-240 s each; tail
 DAC 197 / 272 s for 40 draws (tt / ss_125).
 
 ```
-figure                 corner            mean     sigma     worst   yield        limit  stated
+figure                 corner            mean     sigma     worst   yield        limit  requirement
 step DNL, bit mixing   tt_27_1v80     0.05137   0.00149   0.05406  100.0%    ±0.15 LSB  coarse step DNL <= ±0.25 LSB with bit mixing
 step DNL, bit mixing   ss_125_1v62    0.04006   0.00291   0.04566  100.0%    ±0.15 LSB  coarse step DNL <= ±0.25 LSB with bit mixing
 step DNL, no mixing    tt_27_1v80     0.06179   0.00133   0.06424  100.0%    ±0.15 LSB  coarse step DNL <= ±0.25 LSB with bit mixing
@@ -100,12 +105,14 @@ Agreement over the 40 draws (tolerances 1000 / 500 kHz): tracking <= 437 kHz and
 tt, <= 602 / 250 kHz at ss_125; every draw monotonic. The "no mixing" rows are judged against the bit-mixing
 limit for information only.
 
-Earlier complete job (same command, tank before the re-centring, linear current term only): 1348 s wall; step DNL
+Earlier complete job (same command, tank before the re-centring, linear current term only; committed in `79fd27d`,
+2026-12-16): 1348 s wall; step DNL
 worst 0.0545 / 0.0471 LSB with mixing (tt / ss_125), 0.0654 / 0.0573 without; anchor agreement up to 438 kHz at tt
 for the draw with the largest tail-current error (+157 µA): the reason the current term is now quadratic.
 
 Short form (`make test`, tests/test_mc.py: tt, 3 draws, coarse 3-5, bit mixing, tail DAC; same seed run twice,
-once with one session per draw, gives identical numbers; another seed differs): 172 s with `DTB_JOBS=2` at
+once with one session per draw, gives identical numbers; another seed differs; `pytest tests/test_mc.py`, committed
+in `7ffcc9c`, 2026-12-16): 172 s with `DTB_JOBS=2` at
 moderate load, 419 s at load average ~10. The planted fault still failed the check then:
 `digitunebank check dco2g4 --short --fault coarse_short_medium` (an option since removed: the fault is now the
 patch tests/faults/coarse_short_medium.patch, applied to a copy by tests/test_faults.py) gave coarse_step_dnl
