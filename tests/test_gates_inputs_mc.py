@@ -216,9 +216,11 @@ def test_session_through_standin_ngspice_passes(v, standin, tmp_path):
                  marks=gate("mc: anchor agreement", "removed"), id="verification_tran_left_out"),
     pytest.param(dict(drop=r"t0[hl]_s7000"), "'t0h_s7000' missing", marks=gate("mc: tracking", "removed"),
                  id="anchor_tran_left_out"),
-    pytest.param(dict(garble=r"t0l_s7000"), "not a number", marks=gate("mc: tracking", "garbled"),
+    pytest.param(dict(garble=r"t0l_s7000"), "'RESULT t0l_s7000 nan': value 'nan' is not a finite number",
+                 marks=gate("mc: tracking", "garbled"),
                  id="anchor_tran_nan"),
-    pytest.param(dict(garble=r"t2h_s7001"), "not a number", marks=gate("mc: anchor agreement", "garbled"),
+    pytest.param(dict(garble=r"t2h_s7001"), "'RESULT t2h_s7001 nan': value 'nan' is not a finite number",
+                 marks=gate("mc: anchor agreement", "garbled"),
                  id="verification_tran_nan"),
     pytest.param(dict(exit=1, drop=".*"), "ngspice exit 1", marks=gate("mc: tracking", "garbled"),
                  id="ngspice_exits_1")])

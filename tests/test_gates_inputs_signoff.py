@@ -790,11 +790,11 @@ def test_ds_symmetry_nothing_printed(tmp_path, standin):
 
 @marked(SYM, "garbled")
 @pytest.mark.parametrize("over,msg", [
-    ({"err_1_d": "nan"}, r"symmetry case nfet_w6_l1: err_1_d=nan"),
-    ({"max_2_g": "inf"}, r"symmetry case pfet_w0\.84_l0\.15: max_2_g=inf"),
+    ({"err_1_d": "nan"}, r"symmetry\.sp .*'RESULT err_1_d nan': value 'nan' is not a finite number"),
+    ({"max_2_g": "inf"}, r"symmetry\.sp .*'RESULT max_2_g inf': value 'inf' is not a finite number"),
     ({"err_0_g": "-1e-9"}, r"symmetry case nfet_w2_l0\.15: err_0_g=-1e-09"),
     ({f"max_0_{t}": 0 for t in "dgsb"}, r"symmetry case nfet_w2_l0\.15: no current"),
-    ({"err_0_d": "1.0e-1x"}, r"measurement 'err_0_d' missing"),
+    ({"err_0_d": "1.0e-1x"}, r"symmetry\.sp .*'RESULT err_0_d 1\.0e-1x': value '1\.0e-1x' is not a number"),
 ], ids=["nan", "inf", "negative", "no_current", "not_a_number"])
 def test_ds_symmetry_measurement_garbled(tmp_path, standin, over, msg):
     ngspice_standin(standin, _sym_values(**over))

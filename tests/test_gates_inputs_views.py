@@ -253,7 +253,7 @@ def test_offline_frequency_nan_fails(views_case):
     """The model's bench prints 'RESULT f nan' at the off-line code c6 m3 t20."""
     code = views_case.checks[1]
     msg = failure(views_case(bench=_on(code, f="nan")))
-    assert "frequency at c6 m3 t20 not compared" in msg, msg
+    assert "va_c6_m3_t20" in msg and "'RESULT f nan': value 'nan' is not a finite number" in msg, msg
 
 
 @gate("views: model frequency off-line", "garbled")
@@ -287,7 +287,7 @@ def test_tran_supply_current_removed_fails(views_case):
 @gate("views: model amplitude and current", "garbled")
 def test_model_amplitude_nan_fails(views_case):
     msg = failure(views_case(bench=_on((4, 0, 31), amp="nan")))
-    assert "amplitude at c4 m0 t31 not compared" in msg, msg
+    assert "va_c4_m0_t31" in msg and "'RESULT amp nan': value 'nan' is not a finite number" in msg, msg
 
 
 @gate("views: model amplitude and current", "garbled")
@@ -328,11 +328,12 @@ def test_sweep_point_as_printed_oscillates(ngspice, tmp_path):
                  marks=gate("views: sweep oscillation amplitude", "removed")),
     pytest.param(dict(amp="1.1V"), "amp", id="garbled-amp-unit",
                  marks=gate("views: sweep oscillation amplitude", "garbled")),
-    pytest.param(dict(amp="nan"), "RESULT amp is not a number", id="garbled-amp-nan",
+    pytest.param(dict(amp="nan"), "'RESULT amp nan': value 'nan' is not a finite number", id="garbled-amp-nan",
                  marks=gate("views: sweep oscillation amplitude", "garbled")),
     pytest.param(dict(amp_end=None), "RESULT amp_end missing", id="removed-amp_end",
                  marks=gate("views: sweep amplitude held", "removed")),
-    pytest.param(dict(amp_end="nan"), "RESULT amp_end is not a number", id="garbled-amp_end-nan",
+    pytest.param(dict(amp_end="nan"), "'RESULT amp_end nan': value 'nan' is not a finite number",
+                 id="garbled-amp_end-nan",
                  marks=gate("views: sweep amplitude held", "garbled")),
     pytest.param(dict(amp_end=None, vcm=None, idd=None), "RESULT amp_end missing", id="garbled-output-cut-short",
                  marks=gate("views: sweep amplitude held", "garbled"))])
@@ -398,7 +399,8 @@ def test_method_case_passes_as_printed(v, ngspice, tmp_path):
 @pytest.mark.parametrize("per,match", [
     pytest.param({4: dict(f_mhz=None, f_hz=None)}, "sign-off frequency: no measured figure \\(None\\)",
                  id="removed-1hz-parts", marks=gate("method: frequency vs reference", "removed")),
-    pytest.param({4: dict(f_hz="nan")}, "sign-off frequency: no measured figure \\(nan\\)", id="garbled-nan",
+    pytest.param({4: dict(f_hz="nan")}, "freq_tt_27_1v80_c4_m0_t31.sp .*'RESULT f_hz nan': value 'nan' is not a finite number",
+                 id="garbled-nan",
                  marks=gate("method: frequency vs reference", "garbled")),
     pytest.param({4: dict(f_hz="806025.5x")}, "(sign-off frequency|freq_tt_27_1v80_c4)", id="garbled-text",
                  marks=gate("method: frequency vs reference", "garbled"))])
@@ -416,9 +418,9 @@ def test_method_frequency_input_fails(v, ngspice, tmp_path, per, match):
     for value, side in ((None, "removed"), ("nan", "garbled"))])
 def test_method_amplitude_and_current_input_fails(v, ngspice, tmp_path, name, what, value):
     """The deck's amplitude or supply current left out (run_codes expects it: SimError naming the measurement) or
-    printed as nan (rel_error raises naming the figure)."""
+    printed as nan (the runner's reader, ngspice.read_results, refuses the line, naming it)."""
     _freq_plan(ngspice, {4: {name: value}}, (4,))
-    with pytest.raises(SimError, match=f"'{name}' missing|sign-off {what}: no measured figure"):
+    with pytest.raises(SimError, match=f"'{name}' missing|'RESULT {name} nan': value 'nan' is not a finite number"):
         row, = _rows(v, tmp_path, (4,))
         within(rel_error(row[name], 1.1 if name == "amp" else 2.95e-3, what), 1e-3)
 
@@ -426,13 +428,14 @@ def test_method_amplitude_and_current_input_fails(v, ngspice, tmp_path, name, wh
 @pytest.mark.parametrize("per,match", [
     pytest.param({4: dict(f_mhz=None, f_hz=None)}, "sign-off frequency 1 of 3: no measured figure", id="removed-c4",
                  marks=gate("method: step DNL vs reference", "removed")),
-    pytest.param({4: dict(f_hz="nan")}, "sign-off frequency 1 of 3: no measured figure \\(nan\\)", id="garbled-c4",
+    pytest.param({4: dict(f_hz="nan")}, "freq_tt_27_1v80_c4_m0_t31.sp .*'RESULT f_hz nan': value 'nan' is not a finite number",
+                 id="garbled-c4",
                  marks=gate("method: step DNL vs reference", "garbled"))])
 def test_method_step_dnl_input_fails(v, ngspice, tmp_path, per, match):
     _freq_plan(ngspice, per, (3, 4, 5))
-    rows = _rows(v, tmp_path, (3, 4, 5))
     ref = [2.6e9 - 3e7 * c for c in (3, 4, 5)]
     with pytest.raises(SimError, match=match):
+        rows = _rows(v, tmp_path, (3, 4, 5))
         dnl_difference([r["f_1hz"] for r in rows], ref)
 
 
@@ -455,7 +458,7 @@ def test_startup_waveform_removed_fails(v, ngspice, tmp_path):
     """The start-up deck ran but left no waveform file: t90 cannot be measured at either step."""
     from digitunebank.benches.startup import run_startup
     _startup_plan(ngspice, {})
-    with pytest.raises(SimError, match="startup_dtb_dco_ss_125_1v62: waveform file missing or unreadable"):
+    with pytest.raises(SimError, match=r"startup_dtb_dco_ss_125_1v62\.dat: waveform file (missing|unreadable)"):
         run_startup(v, "ss_125_1v62", tmp_path / "su", save_plot=False, log=lambda *a: None)
 
 
@@ -466,7 +469,7 @@ def test_startup_waveform_cut_short_fails(v, ngspice, tmp_path):
     t = np.arange(0, 2e-9, 4e-12)
     text = "".join(f"{a:.6e} {1e-3 * np.sin(2 * np.pi * 2.4e9 * a):.6e}\n" for a in t) + "2.000000e-09 "
     _startup_plan(ngspice, {"startup_dtb_dco_ss_125_1v62.dat": text})
-    with pytest.raises(SimError, match="startup_dtb_dco_ss_125_1v62: waveform file missing or unreadable"):
+    with pytest.raises(SimError, match=r"startup_dtb_dco_ss_125_1v62\.dat: waveform file (missing|unreadable)"):
         run_startup(v, "ss_125_1v62", tmp_path / "su", save_plot=False, log=lambda *a: None)
 
 
@@ -529,9 +532,10 @@ def _window_result(ngspice, tmp_path, lines):
                  marks=gate("settle: frequency vs long run", "garbled"))])
 def test_settled_window_frequency_removed_or_garbled_fails(ngspice, tmp_path, lines):
     """The settled method's window prints no frequency, or a nan: agrees raises naming the settled frequency."""
-    row = settle.window_rows(_window_result(ngspice, tmp_path, lines), [(18e-9, 28e-9)])[0]
     ref = settle.reference_for(settle.load_reference(REF_FILE), TT, 0)["f_ref"]
-    with pytest.raises(SimError, match="settled frequency: no measured figure"):
+    with pytest.raises(SimError, match="settled frequency: no measured figure|'RESULT f_w0_hz nan': value 'nan' is "
+                                       "not a finite number"):
+        row = settle.window_rows(_window_result(ngspice, tmp_path, lines), [(18e-9, 28e-9)])[0]
         settle.agrees(row["f"], ref)
 
 
@@ -576,13 +580,13 @@ def test_balance_output_removed_or_garbled_fails(v, ngspice, tmp_path, cut):
 @pytest.mark.parametrize("missing,match", [
     pytest.param({4: dict(f_mhz=None, f_hz=None)}, "f_1hz at coarse 4 medium 0 tail 31: no measured figure \\(None\\)",
                  id="removed-c4", marks=gate("settle: step DNL start", "removed")),
-    pytest.param({4: dict(f_hz="nan")}, "f_1hz at coarse 4 medium 0 tail 31: no measured figure \\(nan\\)",
+    pytest.param({4: dict(f_hz="nan")}, "freq_tt_27_1v80_c4_m0_t31.sp .*'RESULT f_hz nan': value 'nan' is not a finite number",
                  id="garbled-c4", marks=gate("settle: step DNL start", "garbled"))])
 def test_step_dnl_start_input_fails(v, ngspice, tmp_path, missing, match):
     """The step-DNL sweep's coarse-4 deck prints no 1 Hz frequency, or a nan: the step DNL is not formed."""
     _freq_plan(ngspice, missing, (3, 4, 5))
-    rows = _rows(v, tmp_path, (3, 4, 5))
     with pytest.raises(SimError, match=match):
+        rows = _rows(v, tmp_path, (3, 4, 5))
         settle.dnl_start_agrees(settle.step_dnl_of(rows), [0.0, 0.0])
 
 
@@ -615,12 +619,13 @@ def _step_lines(f0, skip=(), garble=()):
 def test_code_change_band_input_fails(ngspice, tmp_path, skip, garble):
     """The code-step deck's windows after the change: one printed no frequency, one printed nan, or the output
     stops before the last windows. settle_time raises naming the window (a window not measured is not inside the
-    band), where today's arithmetic would count a nan sample as inside."""
+    band); a nan printed is refused first by the runner's reader (ngspice.read_results), naming the line."""
     f0 = 2.4e9
-    wins, rows = _band_rows(ngspice, tmp_path, _step_lines(f0, skip, garble))
-    after = [r for r in rows if r["t0"] >= code_step.T_SW]
-    assert len(after) == 2
-    with pytest.raises(SimError, match="frequency of the window ending at"):
+    with pytest.raises(SimError, match="frequency of the window ending at|'RESULT f_w\\d+_hz nan': value 'nan' is "
+                                       "not a finite number"):
+        wins, rows = _band_rows(ngspice, tmp_path, _step_lines(f0, skip, garble))
+        after = [r for r in rows if r["t0"] >= code_step.T_SW]
+        assert len(after) == 2
         code_step.settle_time([r["t1"] for r in after], [r["f"] for r in after], f0, code_step.T_SW)
 
 
