@@ -52,6 +52,9 @@ STAGES = {
     "test_settle": "settled frequency + code step", "test_method": "sign-off method vs reference", "test_jobs": "job queue (Dask) + cores",
     "test_faultpatch": "faults: patch machinery", "test_no_fault_switch": "faults: none in src/",
     "test_words": "words: the project's own terms",
+    "test_gates_inputs_signoff": "gates: LVS/DRC/density/LEF/PEX inputs", "test_gates_inputs_mc": "gates: MC, matching rows, tile, datasheet inputs",
+    "test_gates_inputs_sim": "gates: simulator, decks, start-up inputs", "test_gates_inputs_views": "gates: views, method, settle, spiral inputs",
+    "test_datasheet": "datasheet", "test_faults_layout_patches": "faults: layout patches read",
 }
 
 # planted faults: every patch in tests/faults/ (tests/faultpatch.py) is applied to a copy of the project by the tests

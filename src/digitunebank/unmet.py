@@ -4,7 +4,7 @@ Two kinds of row:
 - `figure`: a figure measured and not within its limit. Every check that measures it goes through
   `hold(id, ok, detail)`: a miss that is not listed fails, and a listed figure that is met now fails too (its row
   must go), so the list can neither hide a new miss nor keep a stale one.
-- `not built`: a row, cell, variant, fault, bench or view of the specification (or a not-done item the docs name)
+- `not built`: a row, cell, variant, bench or view of the specification (or a not-done item the docs name)
   that does not exist yet. Its `built_when` says what would exist once it is built (a file, a text in a file, a
   function, a test); tests/test_unmet.py probes each one through `hold`, so a row whose item now exists fails
   until its row goes.
