@@ -146,19 +146,6 @@ rows:
       agreement run at those corners
     built_when: {contains: {file: views/dco2g4/dtb_dco.va, text: "$temperature"}}
     attempts: []
-  - id: mc_ff_m40
-    kind: not built
-    what: "the Monte Carlo at ff_m40_1v98, a corner the matching rows (coarse_step_dnl, tail_dac_dnl, tail_dac_inl) are held at"
-    where: "digitunebank mc (docs/mc.md; the committed datasheet's MC table: tt_27_1v80 and ss_125_1v62 only)"
-    figure: >-
-      not run: ff_m40_1v98 is among mc.CORNERS now (the full check fails the matching rows there without its runs),
-      but the committed datasheet's MC figures are from the make of 49b605a at tt_27_1v80 and ss_125_1v62
-    limit: "every matching row at every corner it is held at, at the MC worst of 40 runs"
-    why: "the MC was built for two corners to keep the 40 runs affordable; the third was added without a full run since"
-    close: >-
-      the MC at ff_m40_1v98 (40 runs) in a full make, the datasheet regenerated with its rows
-    built_when: {contains: {file: docs/datasheet_dco2g4.md, text: "| step DNL, bit mixing | ff_m40_1v98 |"}}
-    attempts: []
   - id: fill_effect_on_L_and_Q
     kind: not built
     what: "the density fill's effect on the coil's L and Q (fill squares in the spiral's hollow and around it)"
@@ -180,14 +167,4 @@ rows:
     why: "the cuts were added to the layout for the LVS resistor markers after the model was written"
     close: "the cuts' length on met5 alone in analysis/spiral.py's DC and AC resistance, and a test of that term"
     built_when: {test: "tests/test_spiral.py::test_met4_cut_under_rm5_in_model"}
-    attempts: []
-  - id: datasheet_settling_section
-    kind: not built
-    what: "the committed datasheet's settling section (settling after a code change; the README names it)"
-    where: "docs/datasheet_dco2g4.md (committed from the make of 49b605a, before the settling stage)"
-    figure: "not built in the committed file: the generator writes the section, the committed datasheet lacks it"
-    limit: "the committed datasheet holds every section the generator writes"
-    why: "the datasheet was last committed from a make before the settling stage existed"
-    close: "one full make, the datasheet regenerated and committed"
-    built_when: {contains: {file: docs/datasheet_dco2g4.md, text: "## Settling after a code change"}}
     attempts: []

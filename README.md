@@ -27,8 +27,11 @@ rows and the benches they need, pre-layout), `--cell NAME` (layout/drc/lvs of on
 `docs/settling.md`, `docs/spiral_references.md` and `docs/tile_signoff.md` names the run that made it: the
 command, the commit and the date. "of `abc1234`" is the commit the run was made of (a fresh clone where it says
 so); "committed in `abc1234`" is the commit that wrote the figure into the file, where the run's own commit was
-not recorded; "(datasheet)" points to the committed `docs/datasheet_dco2g4.md`, the output of the `make` of
-`49b605a` (2026-12-17, below), which names the command behind each of its tables; "run not recorded" says that git
+not recorded; "(datasheet)" points to the committed `docs/datasheet_dco2g4.md`, which names the command behind each of
+its tables: the output of the fresh-clone `make` of `7e94b88` (2026-12-17 20:30-21:43, 8 cores shared with a
+`.ci/run`, 12 stages PASS, job wall time 4369 s). Figures this file gives as "make of `49b605a`, datasheet" were
+printed in the datasheet of that earlier make; the `make` of `7e94b88` moved them in the third or fourth digit (the
+commit that brought its datasheet shows each change) and added the MC at ff −40 °C and the settling section; "run not recorded" says that git
 does not trace the run. Design parameters, limits and tolerances are not measured and name no run.
 
 **Planted faults are not in the product.** `digitunebank` has no fault option or hook: each planted fault is a patch
@@ -48,7 +51,7 @@ short post-layout check with PASS/FAIL and margin, each patch in `tests/faults/`
 whole-suite run is refused while a patch has no test that applies it), **every gate's four cases: just past its
 limit, its input removed and its input garbled (each must fail the gate: CAUGHT), and just inside it (must pass:
 PASSES)**, `N passed, N failed`, and last the list of what is not met or not built (`spec/unmet.yaml`: 4 figure
-rows and 10 not-built rows today, below). Nothing is skipped or xfailed: a skipped or xfailed test counts as failed and fails the
+rows and 8 not-built rows today, below). Nothing is skipped or xfailed: a skipped or xfailed test counts as failed and fails the
 run; a missing tool is a failure (`.ci/run` says which, up front). Cores come from the process's affinity mask
 (`os.sched_getaffinity`; `DTB_JOBS` overrides), one ngspice thread per run, and no wall-clock limit decides a
 result anywhere: work is bounded by simulated time and step, runs and iterations; seeds are fixed.
@@ -89,10 +92,11 @@ release` (`python -m digitunebank.unmet --release`) names such rows and refuses 
 Today it holds 14 rows, none out of reach. 4 `figure` rows: the spiral model's series R against the FastHenry field
 solver (`docs/spiral_references.md`, `digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz
 for a second coil, and the checks' frequency against the settled one at the band top (`docs/settling.md`: the
-settled start is built, not yet the benches' default). 10 `not built` rows: the low-band and the high-band
+settled start is built, not yet the benches' default). 8 `not built` rows: the low-band and the high-band
 variants, the PVT bank, phase noise from trnoise against .noise, the `sim` stage, the Verilog-A model's supply and
-temperature dependence, the Monte Carlo at ff_m40_1v98, the fill's effect on the coil's L and Q, the met4 cut under
-each rm5 marker in the spiral model, and the committed datasheet's settling section.
+temperature dependence, the fill's effect on the coil's L and Q, and the met4 cut under each rm5 marker in the
+spiral model. (Two more, the Monte Carlo at ff_m40_1v98 and the committed datasheet's settling section, were listed
+and are built: the `make` of `7e94b88` ran both.)
 
 `.ci/run` installs what it uses (apt packages after `apt-get update` when missing, the venv through `make`), checks
 the EDA tools and the kit, and passes with an empty HOME. `.ci/run` in a fresh clone of `3dc16c9` with HOME an
@@ -173,8 +177,8 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
   its own settled lines (694 ppm at the all-on code, limit 500). The step DNL moves ≤ 0.0015 LSB between the two
   starts (gate "settle: step DNL start", 0.002 LSB). After a coarse code change the frequency needs 226-310 µs to
   come within 10 ppm (stage `settling`, `digitunebank settling dco2g4`, in a `make` of `8dd0a2a` or `e2046c6`,
-  2026-12-17: which of the two is not recorded). The datasheet generator writes a settling section; the committed
-  datasheet predates the stage and lacks it (`spec/unmet.yaml`, `datasheet_settling_section`). Found on the
+  2026-12-17: which of the two is not recorded); the committed datasheet's settling section (`make` of `7e94b88`,
+  2026-12-17) gives 310 µs (coarse 4 → 3) and 226 µs (4 → 5). Found on the
   way: ngspice's `meas` keeps 7 significant digits, so every frequency read 12 periods from crossing times near
   1.5e-8 s moved in ~2 ppm steps; the decks now measure crossings from the window's start (1 fs steps).
   The design fix, a bias resistor per node (res_xhigh_po, ~240 kohm), was built and measured (commit `6145450`,
@@ -312,7 +316,8 @@ while L and Q come from the lumped model (`analysis/spiral.py`), never from extr
 ## Monte Carlo
 `digitunebank mc dco2g4 --runs 40 --seed S` (kit `*_mm` sections, `setseed` + `reset` in one session per 8 draws):
 step DNL with and without bit mixing at every coarse code, tail-DAC DNL/INL over 32 codes, at tt, ss 125 °C and
-ff −40 °C (the last added after the committed datasheet's run: `spec/unmet.yaml`, row mc_ff_m40).
+ff −40 °C (the third since the `make` of `7e94b88`, 2026-12-17: worst step DNL 0.024 LSB with mixing, tail DAC DNL
+0.133 LSB, INL 0.080 LSB, yield 100 %; datasheet).
 Method, tolerances (tracking 1 MHz, anchor agreement 0.5 MHz; a draw beyond either fails the run) and the check
 of every code by .tran in every draw: `docs/mc.md`. On the final design (stage `mc` of the fresh-clone `make` of
 `49b605a`, 2026-12-17, 40 runs, seed 1, 804 s beside the layout branch; figures: datasheet): worst step DNL
@@ -333,7 +338,6 @@ measured on the extracted tile (coarse line from the post-layout check, medium a
 agrees with the extracted tile's .tran within 272 ppm at every coarse code and the all-on code and 44 ppm at the
 off-line codes (tolerance 500 ppm; `docs/views.md`; `make` of `49b605a`, 2026-12-17, datasheet). Not met and not built:
 `spec/unmet.yaml`, 4 `figure` rows (the spiral model's R against the field solver at high frequency; the checks'
-frequency is not yet the settled one) and 10 `not built` rows (the low- and high-band variants, the PVT bank, phase
-noise trnoise vs .noise, the `sim` stage, the Verilog-A model's supply and temperature dependence, the MC at
-ff_m40_1v98, the fill's effect on L and Q, the met4 cut under rm5 in the spiral model, the committed datasheet's
-settling section).
+frequency is not yet the settled one) and 8 `not built` rows (the low- and high-band variants, the PVT bank, phase
+noise trnoise vs .noise, the `sim` stage, the Verilog-A model's supply and temperature dependence, the fill's effect
+on L and Q, the met4 cut under rm5 in the spiral model).

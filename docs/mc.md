@@ -6,8 +6,8 @@ table of the last run again; `python -m digitunebank.mc --tran-all --runs N --se
 (below, written to `build/dco2g4/mc/validate/`). The check (`digitunebank check`) holds the rows coarse_step_dnl
 (bit mixing), tail_dac_dnl and tail_dac_inl at the worse of |nominal| and the MC worst at every corner it measures
 them at (check.hold_at_mc). The full check reads `build/dco2g4/mc/mc.json`; the MC's default corners are the three
-the rows are held at (tt_27_1v80, ss_125_1v62, ff_m40_1v98; ff_m40_1v98 was added after the committed datasheet's
-run, which covered the first two: `spec/unmet.yaml`, row mc_ff_m40). A row fails at a corner, with the reason under
+the rows are held at (tt_27_1v80, ss_125_1v62, ff_m40_1v98; the third added in this form and first run in the
+fresh-clone `make` of `7e94b88`, 2026-12-17, stage `mc` 2066 s: datasheet). A row fails at a corner, with the reason under
 its line, when mc.json is absent or does not read, is of another variant, measured other netlists than the check's
 bench ran (mc.json records the sha256 of each netlist it measured), or lacks that corner's runs. mc.json is written
 only when every part of the run ran (aside, then renamed). The short check (`check --short`) runs its own short MC
@@ -84,8 +84,8 @@ MC's nominal at the MC's setting (in the `[mc]` lines).
 ## Results (an earlier tank; the current design's MC figures are the datasheet's)
 `digitunebank mc dco2g4 --runs 40 --seed 1` on the re-centred tank of then (c_fixed 0.05 pF + allowance MIM; the
 current variant has c_fixed 0 and the 338 µm coil), quadratic current term, committed in `7ffcc9c` (2026-12-16); the
-commit the run was made of is not recorded. The current design's 40-run figures (tt and ss 125 °C, the make of
-`49b605a`, 2026-12-17) are in the committed datasheet's *Monte Carlo* section: **1498 s wall (25 min)** with 4 parallel ngspice on 8 cores shared with other jobs (load average
+commit the run was made of is not recorded. The current design's 40-run figures (tt, ss 125 °C and ff −40 °C, the
+`make` of `7e94b88`, 2026-12-17) are in the committed datasheet's *Monte Carlo* section. That earlier run: **1498 s wall (25 min)** with 4 parallel ngspice on 8 cores shared with other jobs (load average
 ~10); per draw and flavour 9 small-signal codes + 3 .tran codes; 20 sessions of 8 draws at 160-240 s each; tail
 DAC 197 / 272 s for 40 draws (tt / ss_125).
 

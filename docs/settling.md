@@ -316,8 +316,8 @@ For a PLL designer: the coarse step itself is done in a few ns; the last ~25-200
 within 10 ppm, longer in silicon (gmin, above). A loop that re-locks after a coarse step sees a slow frequency
 drift of that size. Biasing the OFF nodes to a defined level would remove it (tried with resistors, last section).
 `make` runs this part as the stage `settling` (`digitunebank settling dco2g4`) and the datasheet generator writes
-its section; the committed datasheet (from the `make` of `49b605a`, before the stage existed) lacks it: a `not
-built` row of `spec/unmet.yaml`, `datasheet_settling_section`.
+its section; the committed datasheet's (the `make` of `7e94b88`, 2026-12-17) gives 310 µs (coarse 4 → 3) and 226 µs
+(4 → 5) to come within 10 ppm.
 
 ## gmin (table 5)
 

@@ -19,7 +19,7 @@ size, class and every pin rectangle from its database; KLayout in batch reads th
 `lef.compare` requires equal size, equal pin names, each GDS label point inside a LEF pin rectangle on its layer,
 and each GDS pin box (datatype 16) equal to a LEF pin rectangle. Measured: 392.600 × 498.050 µm (tile of the 338 µm coil), CLASS BLOCK,
 45 pins, no difference (`digitunebank views dco2g4`, committed in `bb0d558`, 2026-12-16). The stage, whose exit
-code needs this read-back to match, passed again in the fresh-clone `make` of `49b605a` (2026-12-17), and the
+code needs this read-back to match, passed again in the fresh-clone `make`s of `49b605a` and `7e94b88` (2026-12-17), and the
 datasheet's pin table reads the committed LEF: 392.6 × 498.05 µm, 45 pins (datasheet).
 
 ### Verilog-A model (`views/dco2g4/dtb_dco.va`)
@@ -47,8 +47,8 @@ Until 2026-12-16 the medium and tail lines were carried over from the pre-layout
 views dco2g4`, committed in `bb0d558`, 2026-12-16), which is why they are now measured.
 
 The pre-layout sweep `build/dco2g4/views/sweep_pre.json` (`sweep.run_sweep`: the check's `.tran` deck
-`benches/freq.freq_deck` with the sign-off method of `benches/method.py`, which the `make` of `49b605a` that wrote
-the committed tables ran (before it: the 1 ps reference method, 8 ns skipped, 12 ns measured), DCO top with bit mixing and the pre-layout error
+`benches/freq.freq_deck` with the sign-off method of `benches/method.py`, which the `make` of `7e94b88` that wrote
+the committed tables ran (as the `make` of `49b605a` before it) (before it: the 1 ps reference method, 8 ns skipped, 12 ns measured), DCO top with bit mixing and the pre-layout error
 model, tt 27 °C 1.8 V, plus common mode and the amplitude of the last 2 ns) has 39 points: coarse 0..8 (medium 0,
 tail 31); medium 1..4 at coarse 4; tail 0, 2, 4, 8, …, 28 at coarse 4 and tail 4..28 at coarse 0 and 8; three
 off-line check codes that no table uses. The post-layout sweep `sweep_post.json` has the same 39 points (9 from
