@@ -554,11 +554,12 @@ def check(v: dict, inputs: dict | None = None, render_layout: bool = True, md=No
 def input_problems(inputs: dict, vname: str) -> list:
     """Every input of the datasheet (the keys of DESCR) that is absent or does not read, named with its file and
     the command that writes it: a JSON result that does not parse or lacks what the datasheet reads, a LEF without
-    SIZE or pins, a start-up waveform that is not two columns of numbers."""
-    import numpy as np
+    SIZE or pins, a start-up waveform that benches/startup.read_waveform refuses."""
     import yaml
 
+    from ..benches.startup import read_waveform
     from ..mc import McInputError, load_mc
+    from ..ngspice import SimError
     need = {"pre": ("meas", "raw"), "post": ("meas", "raw"), "mc": ("summary",),
             "analysis": ("spiral", "budget", "mismatch", "cell", "startup"),
             "agreement": ("rows", "worst_rel", "tol_rel", "ok")}
@@ -585,12 +586,10 @@ def input_problems(inputs: dict, vname: str) -> list:
                 if lef["size"] is None or not lef["pins"]:
                     out.append(f"{what}: no {'SIZE' if lef['size'] is None else 'PIN'} statement")
             elif k.startswith("startup_"):
-                d = np.loadtxt(p, ndmin=2)
-                if d.shape[0] < 2 or d.shape[1] < 2 or not np.all(np.isfinite(d)):
-                    out.append(f"{what}: not two columns of numbers (shape {d.shape})")
+                read_waveform(p)      # the start-up bench's own reader: SimError naming what is wrong
             elif k == "gds" and Path(p).stat().st_size == 0:
                 out.append(f"{what}: empty")
-        except (McInputError, ValueError, OSError, KeyError, IndexError, yaml.YAMLError) as exc:
+        except (McInputError, SimError, ValueError, OSError, KeyError, IndexError, yaml.YAMLError) as exc:
             out.append(f"{what}: does not read ({type(exc).__name__}: {exc})")
     return out
 
