@@ -20,9 +20,8 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from ..jobs import run_tool
-from .drc import read_lyrdb
-from .magic import check_loaded, libs_tech, load_cmds, run_magic
+from .drc import run_klayout_deck
+from .magic import check_loaded, load_cmds, run_magic
 
 DENS_RES = 1e-6     # density resolution of the judgement (see judge_density)
 MAGIC_LAYERS = {"fom": "fom_all", "poly": "poly_all", "li": "li_all", "m1": "m1_all", "m2": "m2_all",
@@ -99,23 +98,8 @@ def judge_density(dens: dict) -> dict:
 
 
 def klayout_density(gds, cell: str, out_dir) -> dict:
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    report = (out_dir / "klayout_density.lyrdb").resolve()
-    log_path = out_dir / "klayout_density.log"
-    for f in (report, log_path):
-        f.unlink(missing_ok=True)
-    gds = Path(gds).resolve()
-    if not gds.is_file():
-        raise RuntimeError(f"klayout density: layout {gds} does not exist (cell {cell})")
-    deck = libs_tech() / "klayout" / "drc" / "met_min_ca_density.lydrc"
-    proc = run_tool(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}",
-                     "-rd", f"top_cell={cell}", "-rd", f"report={report}"], out_dir)   # a queue job
-    log = proc.stdout + proc.stderr
-    log_path.write_text(log)
-    if proc.returncode != 0:
-        raise RuntimeError(f"klayout density failed (exit {proc.returncode}), see {log_path}: {log[-2000:]}")
-    by_rule = Counter(read_lyrdb(report, cell, "klayout density"))
+    log, log_path, by_rule = run_klayout_deck("met_min_ca_density.lydrc", gds, cell, out_dir, "klayout_density",
+                                              "klayout density")
     clear = {}
     for ln in log.splitlines():
         m = re.search(r"(\w+)_ca_density is (.*)$", ln)

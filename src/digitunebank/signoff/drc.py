@@ -99,26 +99,36 @@ def read_magic_report(report: Path) -> dict:
     return dict(by_rule)
 
 
-def klayout_drc(gds, cell: str, out_dir, threads: int = 4) -> dict:
-    t0 = time.time()
+def run_klayout_deck(deck: str, gds, cell: str, out_dir, stem: str, what: str, extra=()) -> tuple:
+    """Run one of the kit's KLayout decks (libs.tech/klayout/drc/<deck>) in batch on `cell` of `gds`, as a queue job:
+    (its log text and path, Counter of its report's items by category). The report (<stem>.lyrdb) and log
+    (<stem>.log) of an earlier run are removed first; a missing layout, a non-zero exit or a report that does not
+    read (read_lyrdb) raises, naming `what` ran."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    report = (Path(out_dir) / "klayout_drc.lyrdb").resolve()
-    log_path = out_dir / "klayout_drc.log"
+    report = (out_dir / f"{stem}.lyrdb").resolve()
+    log_path = out_dir / f"{stem}.log"
     for f in (report, log_path):
         f.unlink(missing_ok=True)
     gds = Path(gds).resolve()
     if not gds.is_file():
-        raise RuntimeError(f"klayout DRC: layout {gds} does not exist (cell {cell})")
-    deck = libs_tech() / "klayout" / "drc" / "sky130A_mr.drc"
-    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={cell}",
-           "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"]
+        raise RuntimeError(f"{what}: layout {gds} does not exist (cell {cell})")
+    cmd = ["klayout", "-b", "-r", str(libs_tech() / "klayout" / "drc" / deck), "-rd", f"input={gds}",
+           "-rd", f"top_cell={cell}", "-rd", f"report={report}"]
+    for x in extra:
+        cmd += ["-rd", x]
     proc = run_tool(cmd, out_dir)   # a queue job
-    log_path.write_text(proc.stdout + proc.stderr)
+    log = proc.stdout + proc.stderr
+    log_path.write_text(log)
     if proc.returncode != 0:
-        raise RuntimeError(f"klayout DRC failed (exit {proc.returncode}), see {log_path}: "
-                           f"{(proc.stdout + proc.stderr)[-2000:]}")
-    by_rule = Counter(read_lyrdb(report, cell, "klayout DRC"))
+        raise RuntimeError(f"{what} failed (exit {proc.returncode}), see {log_path}: {log[-2000:]}")
+    return log, log_path, Counter(read_lyrdb(report, cell, what))
+
+
+def klayout_drc(gds, cell: str, out_dir, threads: int = 4) -> dict:
+    t0 = time.time()
+    _, _, by_rule = run_klayout_deck("sky130A_mr.drc", gds, cell, out_dir, "klayout_drc", "klayout DRC",
+                                     ("feol=1", "beol=1", "offgrid=1", f"thr={threads}"))
     return dict(errors=sum(by_rule.values()), by_rule=dict(by_rule), seconds=round(time.time() - t0, 1))
 
 
