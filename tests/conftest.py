@@ -3,8 +3,8 @@
 the test that plants each one), every gate's just-past case (CAUGHT/MISSED) and just-inside case, the list of
 figures not yet met (spec/unmet.yaml), and a last line `N passed, N failed`.
 
-Nothing is skipped or xfailed: a skipped or xfailed test counts as failed and fails the run (a figure not yet
-met belongs in spec/unmet.yaml). Each run builds into a root of its own ($DTB_BUILD, a fresh temporary folder),
+Nothing is skipped or xfailed: a skipped or xfailed test, or a module or class skipped while it is collected,
+counts as failed and fails the run (a figure not yet met belongs in spec/unmet.yaml). Each run builds into a root of its own ($DTB_BUILD, a fresh temporary folder),
 never into the checkout's build/ that `make` and the datasheet read."""
 import os
 import re
@@ -54,7 +54,7 @@ STAGES = {
     "test_words": "words: the project's own terms",
     "test_gates_inputs_signoff": "gates: LVS/DRC/density/LEF/PEX inputs", "test_gates_inputs_mc": "gates: MC, matching rows, tile, datasheet inputs",
     "test_gates_inputs_sim": "gates: simulator, decks, start-up inputs", "test_gates_inputs_views": "gates: views, method, settle, spiral inputs",
-    "test_datasheet": "datasheet", "test_faults_layout_patches": "faults: layout patches read",
+    "test_datasheet": "datasheet", "test_not_run": "a check that did not run fails the run", "test_faults_layout_patches": "faults: layout patches read",
 }
 
 # planted faults: every patch in tests/faults/ (tests/faultpatch.py) is applied to a copy of the project by the tests
@@ -92,6 +92,14 @@ def closing():
 
 def _key(nodeid: str) -> str:
     return nodeid.split("/")[-1]
+
+
+def pytest_collectreport(report):
+    """A module (or class) that skips itself while it is collected - `pytest.skip(..., allow_module_level=True)`,
+    a module-level `pytest.importorskip` of a missing tool or package, a skip marker on a class - never reaches
+    pytest_runtest_logreport: pytest reports it through the collection report. It is a check that did not run."""
+    if report.skipped:
+        _state["not_run"].append(_key(report.nodeid) or "(collection)")
 
 
 def pytest_runtest_logreport(report):

@@ -51,8 +51,10 @@ short post-layout check with PASS/FAIL and margin, each patch in `tests/faults/`
 whole-suite run is refused while a patch has no test that applies it), **every gate's four cases: just past its
 limit, its input removed and its input garbled (each must fail the gate: CAUGHT), and just inside it (must pass:
 PASSES)**, `N passed, N failed`, and last the list of what is not met or not built (`spec/unmet.yaml`: 4 figure
-rows and 8 not-built rows today, below). Nothing is skipped or xfailed: a skipped or xfailed test counts as failed and fails the
-run; a missing tool is a failure (`.ci/run` says which, up front). Cores come from the process's affinity mask
+rows and 8 not-built rows today, below). Nothing is skipped or xfailed: a skipped or xfailed test, and a module or class skipped while
+it is collected (a module-level `pytest.skip` or `pytest.importorskip`, which pytest reports through the collection
+report only), counts as failed, is named in the closing table and fails the run (`tests/test_not_run.py` runs six
+such modules, the shared case `c-modskip` among them, on a copy of the project); a missing tool is a failure (`.ci/run` says which, up front). Cores come from the process's affinity mask
 (`os.sched_getaffinity`; `DTB_JOBS` overrides), one ngspice thread per run, and no wall-clock limit decides a
 result anywhere: work is bounded by simulated time and step, runs and iterations; seeds are fixed.
 
