@@ -2,6 +2,10 @@
 temperature, the supply and code-driver levels, and whether the block under test is the schematic or the
 extracted layout. Held against the spec's corners by `compare` (tests/test_check.py, tests/test_postlayout.py).
 
+A deck read from disk (read_deck) is also held to the `.spiceinit` that ngspice read in its folder: it must hold
+the kit's ngspice init (`libs.tech/combined/spinit`: ngbehavior=hsa, multi-finger devices binned per finger) and
+one OpenMP thread (ngspice.init_lines); a missing one is reported.
+
 Conventions read (the deck writers in benches/ and netlist.py, not copies of them):
 * `.lib <kit library> <section>`, `.temp T` (the tail DAC bench adds `.options temp=T`);
 * a supply is a voltage source from node `vdd` to `0`, ground `vss` to `0`; code drivers are sources on the
@@ -51,6 +55,8 @@ class Deck:
     rc: list = field(default_factory=list)            # extracted subcircuits (<cell>_rc) the includes define
     header_corner: str | None = None                  # `corner X` in the deck's title line
     unread: list = field(default_factory=list)        # [(line number, line, why)] lines read that did not parse
+    init: list | None = None                          # lines of the .spiceinit ngspice read beside the deck on
+                                                      # disk ([] when there is none); None: a text not read from disk
 
     @property
     def netlist(self) -> str:
@@ -165,7 +171,10 @@ def read_deck(path: Path) -> Deck:
         p = path.parent / inc
         if p.is_file():
             nets[inc] = p.read_text()
-    return parse(text, nets, name=str(path))
+    d = parse(text, nets, name=str(path))
+    init = path.parent / ".spiceinit"     # ngspice reads it from the folder it runs in (run_deck: the deck's)
+    d.init = [ln.strip() for ln in init.read_text().splitlines()] if init.is_file() else []
+    return d
 
 
 def _same(a: float, b: float) -> bool:
@@ -176,12 +185,18 @@ def compare(deck: Deck, corner: dict, netlist: str, corner_name: str | None = No
     """Problems (empty when none) of a deck held against a spec corner {process, temp_c, vdd} and the netlist
     it must run: 'schematic', 'extracted' (the block under test is the extracted layout) or 'none' (kit
     devices only). The model library must be the kit's combined library under $PDK_ROOT."""
-    from .ngspice import SimError, model_lib, pdk_root
+    from .ngspice import SimError, init_lines, model_lib, pdk_root
     p = []
     try:
         kit, root = model_lib().resolve(), pdk_root().resolve()
+        want_init = init_lines()
     except SimError as exc:
         return [f"{deck.name}: {exc}"]
+    if deck.init is not None:     # a deck read from disk: ngspice ran it with the kit's init (ngbehavior=hsa ...)
+        lacking = [ln for ln in want_init if ln not in deck.init]
+        if lacking:
+            p.append(f"{deck.name}: its folder's .spiceinit {'lacks ' + str(lacking) if deck.init else 'is missing'}"
+                     " (the kit's ngspice init and one thread)")
     if len(deck.libs) != 1:
         p.append(f"{deck.name}: {len(deck.libs)} .lib lines, want exactly one: {deck.libs}")
     for lib, section in deck.libs:

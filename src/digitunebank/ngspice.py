@@ -49,6 +49,48 @@ def lib_line(section: str) -> str:
     return f".lib {model_lib()} {section}"
 
 
+# The kit's ngspice init, beside its combined library: "Copy this file to the directory where ngspice is run, and
+# rename it to .spiceinit". It sets ngbehavior=hsa, the BSIM compatibility mode in which a multi-finger device
+# takes its model bin from the width per finger (without it, a w=120 nf=60 device lands on a wide-device bin:
+# +28 % Id at the pair's bias), and ng_nomodcheck.
+KIT_INIT = Path("libs.tech") / "combined" / "spinit"
+# ours after the kit's: ngspice is built with OpenMP and by default spawns a thread per core in every run; parallel
+# runs then thrash (measured: 30 s alone, > 7 min with two runs on two cores). One thread per run, one run per core.
+OWN_INIT = ("set num_threads=1",)
+
+
+def kit_init() -> list:
+    """The command lines (`set ...`) of the kit's ngspice init under $PDK_ROOT; a missing or empty one is a
+    SimError (a deck run without it would not be simulated as the kit prescribes)."""
+    pdk = os.environ.get("PDK", "sky130A")
+    path = pdk_root() / pdk / KIT_INIT
+    if not path.is_file():
+        raise SimError(f"kit '{pdk}': no ngspice init {KIT_INIT} under $PDK_ROOT")
+    lines = [ln.strip() for ln in path.read_text().splitlines() if ln.strip() and not ln.lstrip().startswith("*")]
+    if not any(ln.split()[:1] == ["set"] for ln in lines):
+        raise SimError(f"kit '{pdk}': its ngspice init {KIT_INIT} sets nothing")
+    return lines
+
+
+def init_lines() -> list:
+    """Every line a deck folder's .spiceinit must hold: the kit's init, then one OpenMP thread."""
+    return kit_init() + list(OWN_INIT)
+
+
+def write_init(folder: Path, extra: tuple = ()) -> Path:
+    """The .spiceinit of a deck folder: the kit's init, one thread, then `extra` lines (e.g. an `osdi` load).
+    Written unless one holding every required line and `extra` is there already (atomic: parallel writers)."""
+    init = Path(folder) / ".spiceinit"
+    want = init_lines() + list(extra)
+    if init.is_file() and set(want) <= {ln.strip() for ln in init.read_text().splitlines()}:
+        return init
+    text = "* the kit's ngspice init (libs.tech/combined/spinit under $PDK_ROOT), then this project's\n"
+    tmp = init.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(text + "\n".join(want) + "\n")
+    os.replace(tmp, init)
+    return init
+
+
 @dataclass
 class SimResult:
     deck: Path
@@ -115,11 +157,7 @@ def _write(text: str, path: Path) -> Path:
     tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
     tmp.write_text(text)
     os.replace(tmp, path)
-    # ngspice is built with OpenMP: by default each run spawns a thread per core, and parallel runs then
-    # thrash (measured: 30 s alone, > 7 min with two runs on two cores). One thread per run, one run per core.
-    init = path.parent / ".spiceinit"
-    if not init.exists():
-        init.write_text("set num_threads=1\n")
+    write_init(path.parent)    # the kit's init and one thread per run (an .spiceinit holding them is kept)
     return path
 
 

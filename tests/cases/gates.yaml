@@ -26,6 +26,7 @@ gates:
   "views: sweep oscillation amplitude": "views/sweep.py oscillates: amplitude >= 50 mV"
   "views: sweep amplitude held":   "views/sweep.py oscillates: amplitude of the last 2 ns >= half the window's"
   "tail dac: full scale above zero code": "benches/tail_dac.py linearity: full-scale current above the zero code's (a dead DAC raises)"
+  "sim: kit ngspice init":        "ngspice.write_init / deckread.compare: every deck's folder holds the kit's ngspice init (libs.tech/combined/spinit: ngbehavior=hsa) and one thread; one line lacking fails, the written init passes; a missing init (deck folder or kit) or one that sets nothing / is cut short fails"
   "decks: supply read-back":       "deckread.compare: a deck's vdd equal to its corner's within 1e-9 relative (10 nV off fails; 1 nV off or the same value written differently passes)"
   "decks: temperature read-back":  "deckread.compare: a deck's .temp equal to its corner's within 1e-9 relative (2e-7 C off at 125 C fails, 1e-7 C passes)"
   "check: coarse monotonic":       "check.monotonic_down: every coarse step lowers the frequency (a 0 Hz step fails, -1 Hz passes)"

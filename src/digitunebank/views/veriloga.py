@@ -34,7 +34,7 @@ import numpy as np
 
 from ..benches.freq import T_MEAS, T_SKIP, code_bits
 from ..jobs import run_tool
-from ..ngspice import run_deck
+from ..ngspice import run_deck, write_init
 from ..variant import ROOT, build_dir
 from .sweep import TAIL_FULL, default_sweep_path, load_sweep, oscillates, run_sweep
 
@@ -304,8 +304,8 @@ def run_model(v: dict, codes: list, osdi: Path, out_dir: Path | None = None, vdd
     from concurrent.futures import ThreadPoolExecutor
     out_dir = Path(out_dir) if out_dir else build_dir(v) / "views" / "model_bench"
     out_dir.mkdir(parents=True, exist_ok=True)
-    # run_deck keeps an existing .spiceinit: this one also loads the model (and keeps one OpenMP thread)
-    (out_dir / ".spiceinit").write_text(f"set num_threads=1\nosdi {Path(osdi).resolve()}\n")
+    # the deck folder's .spiceinit (the kit's init, one thread) also loads the model; run_deck keeps it
+    write_init(out_dir, (f"osdi {Path(osdi).resolve()}",))
 
     def one(code):
         c, m, t = code
