@@ -13,7 +13,7 @@ from digitunebank.benches.tail_dac import deck_text as tail_deck
 from digitunebank.cells.tail_dac import params_from_variant as tail_params, tail_dac
 from digitunebank.deckread import compare, hold_decks, parse
 from digitunebank.netlists import write_dco
-from digitunebank.ngspice import lib_line, model_lib
+from digitunebank.ngspice import lib_line, model_lib, write_init
 from digitunebank.spec import load_spec
 
 SPEC = load_spec()
@@ -176,6 +176,7 @@ def test_deck_map_without_a_corner_or_with_an_unlisted_one_is_reported(freq, tmp
     (band / "freq_ss_125_1v62_c0_m0_t31.sp").write_text(freq["text"])
     for name, text in freq["schematic"].items():
         (band / name).write_text(text)
+    write_init(band)     # the kit's ngspice init beside the deck, as run_deck writes it
     d = [("check/band/freq_ss_125_1v62_c0_m0_t31.sp", "schematic")]
     folders = {"tuning_range": ["check/band"], "centre_frequency": ["check/band"]}
     assert hold_decks(tmp_path, {"tuning_range": {CORNER: d}}, SPEC, folders) == []

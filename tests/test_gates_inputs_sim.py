@@ -33,7 +33,7 @@ from digitunebank.benches.tail_dac import deck_text as tail_deck, linearity, run
 from digitunebank.cells.tail_dac import params_from_variant as tail_params, tail_dac
 from digitunebank.check import judge, monotonic_down, run_check
 from digitunebank.deckread import compare, hold_decks, logged, parse
-from digitunebank.ngspice import SimError, read_results
+from digitunebank.ngspice import SimError, read_results, write_init
 from digitunebank.spec import load_spec
 
 gate = pytest.mark.gate
@@ -496,6 +496,7 @@ def test_deck_file_removed_is_reported(tail_text, tmp_path, gate_name):
     d.mkdir(parents=True)
     for name, body in nets.items():
         (d / name).write_text(body)
+    write_init(d)     # the kit's ngspice init beside the deck, as run_deck writes it
     deck = "check/tail/tail_dac_dtb_tail_dac_ss_125_1v62.cir"
     (tmp_path / deck).write_text(text)
     folders = {"tail_dac_dnl": ["check/tail"]}

@@ -297,7 +297,15 @@ while L and Q come from the lumped model (`analysis/spiral.py`), never from extr
 
 ## Models, and what is a model
 - Kit models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (sections tt/ss/ff and `*_mm` for mismatch).
-  Its MIM model is area-only (no perimeter C, no series R).
+  Its MIM model is area-only (no perimeter C, no series R). Every deck runs as the kit prescribes, beside the kit's
+  own ngspice init (`libs.tech/combined/spinit` read from `$PDK_ROOT`, written as the deck folder's `.spiceinit`
+  with one OpenMP thread after it): its `ngbehavior=hsa` makes a multi-finger device take its model bin from the
+  width per finger. Decks run before this (every figure of the committed datasheet, and the figures this file
+  quotes from the `make` of `49b605a` or `7e94b88`) ran without it: a w=120 nf=60 device then sat on a wide-device
+  bin (the shared case `c-nf-fingers`: 1.800 mA against 1.406 mA for sixty 2 µm fingers at one bias), which put the
+  pre-layout band 0.05-0.21 % low and the core current up to 0.3 % high; the extracted tile's devices are single
+  fingers and are not moved. `tests/test_spiceinit.py` runs that case through the project's deck runner (equal
+  within 0.1 %), and the deck read-back (`deckread.compare`) refuses a deck whose folder lacks the kit's init.
 - The spiral inductor is the project's own lumped Yue–Wong model of the drawn spiral (`analysis/spiral.py`):
   L (modified Wheeler), series R with skin effect and current crowding, Cs, Cox, Csub, Rsub. In netlists it is the
   subcircuit `dtb_spiral`; it is the model of a drawn spiral, not an ideal inductor. The kit publishes no substrate
