@@ -5,7 +5,8 @@ it runs here in-process for the healthy (unpatched) result, and in each copy as 
     python tests/layoutfaults.py <cell> <out.json> [drc,lvs]      (cwd: the copy; its sources first on the path)
 
 The sign-off is the one of `digitunebank drc|lvs --cell <cell>` (layout/run.py): the cell's layout, Magic and
-KLayout DRC, LVS against the cell's schematic; for the tile, fill, DRC and density on the filled tile and LVS of
+KLayout DRC, LVS against the cell's schematic (run.cell_lvs: for the tuning DACs with the placement read back
+from the drawn array); for the tile, fill, DRC and density on the filled tile and LVS of
 the unfilled and the filled tile. `checks` picks DRC, LVS or both. The verdicts are written as JSON, with the
 path of the digitunebank package that ran (it must lie in the copy)."""
 from __future__ import annotations
@@ -25,7 +26,7 @@ def signoff(cell: str, checks=CHECKS, variant: str = VARIANT, threads: int = 1) 
     the tile: {"drc": layout.run.tile_drc(...), "lvs": layout.run.tile_lvs(...)}. JSON-ready (paths as text)."""
     import digitunebank
     from digitunebank.layout import run
-    from digitunebank.signoff import klayout_drc, lvs, magic_drc
+    from digitunebank.signoff import klayout_drc, magic_drc
     from digitunebank.variant import build_dir, load_variant
     bad = set(checks) - set(CHECKS)
     if bad or not checks:
@@ -47,7 +48,7 @@ def signoff(cell: str, checks=CHECKS, variant: str = VARIANT, threads: int = 1) 
                 jobs["magic"] = ex.submit(magic_drc, gds, top, chk / "magic_drc")
                 jobs["klayout"] = ex.submit(klayout_drc, gds, top, chk / "klayout_drc", threads=threads)
             if "lvs" in checks:
-                jobs["lvs"] = ex.submit(lvs, gds, top, sch(), chk / "lvs")
+                jobs["lvs"] = ex.submit(run.cell_lvs, v, cell, gds, top, sch(), chk)
             out = {k: f.result() for k, f in jobs.items()}
     out["package"] = digitunebank.__file__
     return json.loads(json.dumps(out, default=str))

@@ -158,7 +158,7 @@ def tile_lvs(v, gds, chk) -> dict:
     if r["match"]:
         probs = check_placement(v, chk / "lvs" / f"{CELL}_lay.spice", gds.parent / "dtb_tuning_dac.gds", mixing=True)
         if probs:
-            r = dict(r, match=False, reason=f"placement differs from the table: {probs[0]} (+{len(probs) - 1})")
+            r = dict(r, match=False, reason=_placement_reason(probs))
     filled = generate_fill(gds, CELL, *tile_size_um(gds))["filled_gds"]
     rf = lvs(filled, CELL, sch, chk / "lvs_filled")
     ok = r["match"] and rf["match"]
@@ -166,8 +166,25 @@ def tile_lvs(v, gds, chk) -> dict:
     return dict(r, match=ok, reason=reason, unfilled=r, filled=rf, seconds=round(r["seconds"] + rf["seconds"], 1))
 
 
-def lvs_all(v: dict, cell=None) -> dict:
+def _placement_reason(probs: list) -> str:
+    return f"tuning DAC placement read back: {probs[0]} (+{len(probs) - 1} more)"
+
+
+def cell_lvs(v: dict, cell: str, gds, top: str, sch: str, chk) -> dict:
+    """LVS of one cell (not the tile) in chk/lvs; for the tuning DACs, which LVS cannot tell apart cell by
+    cell, a match also needs tuning_dac.check_placement on the drawn array (the table's positions and bit
+    lines, and with mixing on every coarse unit centred: placement.check_mixed)."""
     from ..signoff import lvs
+    r = lvs(gds, top, sch, Path(chk) / "lvs")
+    if cell in ("tuning_dac", "tuning_dac_nomix") and r["match"]:
+        from .tuning_dac import check_placement
+        probs = check_placement(v, Path(chk) / "lvs" / f"{top}_lay.spice", gds, mixing=cell != "tuning_dac_nomix")
+        if probs:
+            r = dict(r, match=False, reason=_placement_reason(probs))
+    return r
+
+
+def lvs_all(v: dict, cell=None) -> dict:
     out = {}
     for c in _cells(cell):
         if c == "tile":
@@ -178,13 +195,7 @@ def lvs_all(v: dict, cell=None) -> dict:
                   f"(unfilled {r['unfilled']['seconds']} s, filled {r['filled']['seconds']} s)")
             continue
         gds, top, sch, _ = _layout_one(v, c)
-        chk = build_dir(v) / "signoff" / top
-        r = lvs(gds, top, sch(), chk / "lvs")
-        if c in ("tuning_dac", "tuning_dac_nomix") and r["match"]:   # LVS can't see which bit drives which cell
-            from .tuning_dac import check_placement
-            probs = check_placement(v, chk / "lvs" / f"{top}_lay.spice", gds, mixing=c != "tuning_dac_nomix")
-            if probs:
-                r = dict(r, match=False, reason=f"placement differs from the table: {probs[0]} (+{len(probs) - 1})")
+        r = cell_lvs(v, c, gds, top, sch(), build_dir(v) / "signoff" / top)
         out[c] = r
         verdict = "match" if r["match"] else "MISMATCH"
         print(f"{top:24s} LVS  {verdict}: {r['reason']}  {r['seconds']} s")

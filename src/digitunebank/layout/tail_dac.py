@@ -26,9 +26,18 @@ Floorplan (x grows to the right):
   spine over the pfets' right guard bars (n-tap rings), one nwell over all pfets.
 * LVS: the 28 dummy units are drawn devices with every terminal at vss. netgen does not drop them, so
   the schematic carries the dummies too (cells/tail_dac.py `dummies`, counted from this pattern).
+* Read-back (LVS cannot see it: the units are interchangeable): after drawing, `layout_tail_dac` extracts the
+  cell and reads, for every unit instance of the .mag, its array row and column (rank of its drawn centre
+  among the units') and what its two fingers connect to in the extracted netlist (bit k: gate ref, drain t_k,
+  source vss; R: drain = gate = ref; D: every terminal at vss). `check_common_centroid` holds that array to
+  the pattern's promise: dummies all round, 2^k units of bit k and ref_units of R, every kind of more than
+  one unit centred on the array centre (both axes, exact in the array's grid), the one-unit kinds (bit 0, R)
+  in the cells next to the centre and point-symmetric to each other. The printed pattern is the one read
+  back; a failure stops the layout, naming the bit.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -382,14 +391,13 @@ def _draw(lay: Lay, d: dict, p) -> dict:
 
 
 def layout_tail_dac(v: dict, out_dir) -> Path:
-    """Generate dtb_tail_dac (.mag + .gds) in out_dir; return the GDS path. Prints the mirror placement
-    pattern and writes it to out_dir/dtb_tail_dac_pattern.txt."""
+    """Generate dtb_tail_dac (.mag + .gds) in out_dir; return the GDS path. Reads the mirror array back from the
+    drawn cell (read_back: .mag positions, extracted connections), prints that pattern, writes it to
+    out_dir/dtb_tail_dac_pattern.txt and raises (naming the bit) unless check_common_centroid passes it."""
     p = params_from_variant(v)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    pat = pattern_text(mirror_pattern(p.ref_units))
-    print(f"{CELL} mirror array (top row first; 0-4 bit units, R reference, D dummy):\n{pat}")
-    (out / f"{CELL}_pattern.txt").write_text(pat + "\n")
+    (out / f"{CELL}_pattern.txt").unlink(missing_ok=True)
     for old in out.glob(f"{CELL}*.mag"):        # Magic would load and add to a stale cell
         old.unlink()
     d = _devices(p, out)
@@ -407,7 +415,191 @@ def layout_tail_dac(v: dict, out_dir) -> Path:
     t(f"gds write {CELL}.gds")
     t("quit -noprompt")
     run_magic(t.text(), out, "layout_tail_dac")
-    return out / f"{CELL}.gds"
+    gds = out / f"{CELL}.gds"
+    from ..signoff.lvs import extract
+    lay_spice = extract(gds, CELL, out / f"{CELL}_readback")
+    pat, problems = read_back(out / f"{CELL}.mag", lay_spice)
+    text = pattern_text(pat[::-1])
+    print(f"{CELL} mirror array read back from the drawn cell (top row first; 0-4 bit units, R reference, "
+          f"D dummy):\n{text}")
+    (out / f"{CELL}_pattern.txt").write_text(text + "\n")
+    problems += check_common_centroid(pat[::-1], p.ref_units)
+    if problems:
+        raise ValueError(f"{CELL}: the drawn mirror array is not the common-centroid array: " + "; ".join(problems))
+    return gds
+
+
+# ------------------------------------------------------------------------------------------- read-back
+UNIT = f"{CELL}_unit"
+
+
+def _spice_lines(text: str) -> list:
+    lines: list = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        elif ln.strip() and not ln.startswith("*"):
+            lines.append(ln)
+    return [ln.split() for ln in lines]
+
+
+def unit_positions(mag: Path) -> dict:
+    """{instance: (x, y)} centre of every use of the unit cell in the drawn .mag (its box through its
+    transform). Raises if the .mag is missing or holds no unit."""
+    mag = Path(mag)
+    if not mag.is_file():
+        raise RuntimeError(f"{CELL} read-back: no layout {mag}")
+    lines = mag.read_text().splitlines()
+    pos = {}
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if len(tok) == 3 and tok[0] == "use" and tok[1] == UNIT:
+            tr = next((x.split()[1:] for x in lines[i + 1:i + 4] if x.startswith("transform")), None)
+            bx = next((x.split()[1:] for x in lines[i + 1:i + 4] if x.startswith("box")), None)
+            if tr is None or bx is None or len(tr) != 6 or len(bx) != 4:
+                raise RuntimeError(f"{CELL} read-back: {mag.name}: use {tok[2]} has no transform/box")
+            a, b, c, dd, e, f = map(int, tr)
+            bxc, byc = (int(bx[0]) + int(bx[2])) / 2, (int(bx[1]) + int(bx[3])) / 2
+            pos[tok[2]] = (a * bxc + b * byc + c, dd * bxc + e * byc + f)
+    if not pos:
+        raise RuntimeError(f"{CELL} read-back: {mag.name} holds no {UNIT}")
+    return pos
+
+
+def unit_kinds(lay_spice: Path) -> dict:
+    """{instance: kind} from the extracted netlist: for each instance of the unit cell, the nets its fingers
+    (the unit subckt's devices, d g s b) connect to. Kind: 'k' (bit k: every finger gate ref, bulk vss, one
+    of d/s vss and the other t_k), 'R' (the other terminal ref), 'D' (every terminal vss); '?' otherwise."""
+    lay_spice = Path(lay_spice)
+    if not lay_spice.is_file():
+        raise RuntimeError(f"{CELL} read-back: no extracted netlist {lay_spice}")
+    lines = _spice_lines(lay_spice.read_text())
+    start = next((i for i, t in enumerate(lines) if t[0].lower() == ".subckt" and len(t) > 1 and t[1] == UNIT), None)
+    if start is None:
+        raise RuntimeError(f"{CELL} read-back: {lay_spice.name} holds no .subckt {UNIT}")
+    ports = lines[start][2:]
+    fingers = []
+    for t in lines[start + 1:]:
+        if t[0].lower() == ".ends":
+            break
+        if t[0][0].upper() in "XM" and len(t) >= 6:
+            fingers.append(t[1:5])
+    if not fingers or any(n not in ports for f in fingers for n in f):
+        raise RuntimeError(f"{CELL} read-back: .subckt {UNIT} in {lay_spice.name}: no device, or a device "
+                           f"terminal that is not a port")
+    out = {}
+    for t in lines:
+        if t[0][0].upper() == "X" and t[-1] == UNIT:
+            nets = t[1:-1]
+            if len(nets) != len(ports):
+                out[t[0][1:]] = "?"
+                continue
+            m = dict(zip(ports, nets))
+            fs = [[m[n] for n in f] for f in fingers]          # [d, g, s, b] nets per finger
+            kinds = set()
+            for dn, g, sn, b in fs:
+                if {dn, g, sn, b} == {"vss"}:
+                    kinds.add("D")
+                elif g == "ref" and b == "vss" and "vss" in (dn, sn):
+                    other = sn if dn == "vss" else dn
+                    mt = re.fullmatch(r"t(\d+)", other)
+                    kinds.add("R" if other == "ref" else (mt.group(1) if mt and int(mt.group(1)) < BITS else "?"))
+                else:
+                    kinds.add("?")
+            out[t[0][1:]] = kinds.pop() if len(kinds) == 1 else "?"
+    return out
+
+
+def read_back(mag: Path, lay_spice: Path) -> tuple:
+    """(pattern, problems): the drawn mirror array, row 0 = bottom (rank of the unit centres' y, columns by
+    rank of x), each cell the kind unit_kinds reads for the unit drawn there; problems: a position without
+    exactly one unit, a unit without an extracted instance or of no kind ('?')."""
+    pos = unit_positions(mag)
+    kinds = unit_kinds(lay_spice)
+    ys = sorted({y for _, y in pos.values()})
+    xs = sorted({x for x, _ in pos.values()})
+    grid = [["?"] * len(xs) for _ in ys]
+    seen: dict = {}
+    problems = []
+    for inst, (x, y) in sorted(pos.items()):
+        r, c = ys.index(y), xs.index(x)
+        if (r, c) in seen:
+            problems.append(f"units {seen[(r, c)]} and {inst} both at row {r} col {c}")
+        seen[(r, c)] = inst
+        if inst not in kinds:
+            problems.append(f"unit {inst} (row {r} col {c}) not in the extracted netlist")
+        elif kinds[inst] == "?":
+            problems.append(f"unit {inst} (row {r} col {c}) is neither a bit unit, the reference nor a dummy")
+        grid[r][c] = kinds.get(inst, "?")
+    for r in range(len(ys)):
+        for c in range(len(xs)):
+            if (r, c) not in seen:
+                problems.append(f"no unit at row {r} col {c}")
+    return grid, problems
+
+
+def _name(kind: str) -> str:
+    return "the reference" if kind == "R" else f"bit {kind}"
+
+
+def check_common_centroid(pattern, ref_units: int = 1, bits: int = BITS) -> list:
+    """Problems (empty = none) of a mirror array (rows, top row first as mirror_pattern gives it; '0'.. bit
+    units, 'R' reference, 'D' dummy) against what the floorplan promises:
+    - a rectangular array of known kinds only, with dummies all round (every cell of the outer ring 'D');
+    - 2^k units of bit k, ref_units of R;
+    - every kind of more than one unit centred on the array centre on both axes (2 * sum of rows ==
+      units * (rows - 1), likewise for columns: exact integers, so a linear gradient adds the same to every unit
+      of the kind in proportion to its size);
+    - a kind of one unit (bit 0; R when ref_units = 1) within half a cell of the centre on both axes, and the
+      one-unit kinds together centred (bit 0 and R point-symmetric about the centre).
+    Each problem names the bit."""
+    rows = [list(r) for r in (pattern or [])]
+    if not rows or not rows[0]:
+        return ["mirror array: empty"]
+    nr, nc = len(rows), len(rows[0])
+    if any(len(r) != nc for r in rows):
+        return [f"mirror array: rows of unequal length {[len(r) for r in rows]}"]
+    kinds = [str(k) for k in range(bits)] + ["R", "D"]
+    bad = [(r, c, x) for r in range(nr) for c in range(nc) if (x := rows[r][c]) not in kinds]
+    if bad:
+        return [f"mirror array: row {r} col {c} holds '{x}', not one of {' '.join(kinds)}" for r, c, x in bad]
+    problems = []
+    ring = [(r, c) for r in range(nr) for c in range(nc) if r in (0, nr - 1) or c in (0, nc - 1)]
+    broken = [(r, c) for r, c in ring if rows[r][c] != "D"]
+    if broken:
+        problems.append("dummy ring broken: " + ", ".join(f"row {r} col {c} holds {_name(rows[r][c])}"
+                                                          for r, c in broken))
+    where: dict = {}
+    for r in range(nr):
+        for c in range(nc):
+            where.setdefault(rows[r][c], []).append((r, c))
+    want = {str(k): 2 ** k for k in range(bits)}
+    want["R"] = ref_units
+    cr, cc = (nr - 1) / 2, (nc - 1) / 2
+    singles = []
+    for kind, n in want.items():
+        pos = where.get(kind, [])
+        if len(pos) != n:
+            problems.append(f"{_name(kind)}: {len(pos)} units drawn, {n} expected")
+            continue
+        sr, sc = sum(r for r, _ in pos), sum(c for _, c in pos)
+        if n == 1:
+            (r, c), = pos
+            singles.append((kind, r, c))
+            if abs(2 * r - (nr - 1)) > 1 or abs(2 * c - (nc - 1)) > 1:
+                problems.append(f"{_name(kind)} (1 unit) at row {r} col {c}, not next to the array centre "
+                                f"(row {cr:g}, col {cc:g})")
+        elif 2 * sr != n * (nr - 1) or 2 * sc != n * (nc - 1):
+            problems.append(f"{_name(kind)} ({n} units): centroid (row {sr / n:g}, col {sc / n:g}), array centre "
+                            f"(row {cr:g}, col {cc:g})")
+    if len(singles) > 1:
+        n = len(singles)
+        sr, sc = sum(r for _, r, _ in singles), sum(c for _, _, c in singles)
+        if 2 * sr != n * (nr - 1) or 2 * sc != n * (nc - 1):
+            names = " and ".join(_name(k) for k, _, _ in singles)
+            problems.append(f"{names} (one unit each) not point-symmetric about the array centre: centroid "
+                            f"(row {sr / n:g}, col {sc / n:g}), centre (row {cr:g}, col {cc:g})")
+    return problems
 
 
 def cell_size_um(gds) -> tuple[float, float]:

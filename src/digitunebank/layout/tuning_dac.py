@@ -20,7 +20,10 @@
 * vss rails are joined by a met2 strap in the left margin, vdd rails by one in the right margin.
 * Layout instance xa_r{r}c{c} sits at array row r, column c (row 0 at the bottom) and drives cb{4k+j} for
   the table entry (k, j, r, c), exactly as the schematic names them; `check_placement` reads this back
-  from the extracted netlist (LVS alone cannot: the medium cells are interchangeable).
+  from the extracted netlist (LVS alone cannot: the medium cells are interchangeable). With bit mixing on it
+  also holds the array read back (each cell's drawn position and the bit line its b pin is on) to
+  `placement.check_mixed`, so a table that lost the mixing fails on the drawn array even if schematic and
+  layout follow it alike.
 """
 from __future__ import annotations
 
@@ -28,7 +31,7 @@ import re
 from pathlib import Path
 
 from ..cells.tuning_dac import dac_name, params_from_variant
-from ..placement import coarse_array
+from ..placement import PlacementError, check_mixed, coarse_array
 from ..signoff.magic import run_magic
 from . import NM5, Rect, Tcl, read_mag
 from .coarse import medium_geometry, place_oriented
@@ -218,10 +221,12 @@ def layout_tuning_dac(v: dict, out_dir, mixing=None) -> Path:
 
 def check_placement(v: dict, layout_spice: Path, gds: Path, mixing=None) -> list:
     """Problems (empty = none) between the placement table and the drawn array: every xa_r{r}c{c} instance
-    sits at row r / column c (from the .mag transforms) and its b pin is on cb{4k+j} (extracted netlist)."""
+    sits at row r / column c (from the .mag transforms) and its b pin is on cb{4k+j} (extracted netlist).
+    With mixing on, the array read back from the drawing ((unit, sub-cell) of the bit line cb{4k+j} each drawn
+    cell's b pin is on, at the row and column of its drawn position) must also pass placement.check_mixed:
+    every coarse unit's four cells centred on the array centre."""
     p = params_from_variant(v, mixing=mixing)
     table = coarse_array(p.coarse_units, p.cols, p.bit_mixing)
-    top = dac_name(p)
     mag = Path(gds).with_suffix(".mag").read_text().splitlines()
     _, med = read_mag(Path(gds).parent / "dtb_medium.mag")
     pos = {}
@@ -233,7 +238,6 @@ def check_placement(v: dict, layout_spice: Path, gds: Path, mixing=None) -> list
             x0 = cx + min(0, a * med.w)
             pos[inst] = (x0, cy + min(0, e * med.h))
     problems = []
-    xs = sorted({x for x, _ in pos.values()})
     ys = sorted({y for (x, y), n in ((pos[k], k) for k in pos) if n.startswith("xa_")})
     nets = {}
     for ln in Path(layout_spice).read_text().splitlines():
@@ -250,7 +254,34 @@ def check_placement(v: dict, layout_spice: Path, gds: Path, mixing=None) -> list
             problems.append(f"{inst} at {x, y}, expected column {c} row {r}")
         if nets.get(inst, [None] * 3)[2] != f"cb{4 * k + j}":
             problems.append(f"{inst} b pin on {nets.get(inst)}, expected cb{4 * k + j}")
+    if p.bit_mixing:
+        problems += mixing_problems(drawn_table(pos, nets, med.w), len(table) // p.cols, p.cols)
     return problems
+
+
+def drawn_table(pos: dict, nets: dict, cell_w: int) -> list:
+    """The array as drawn: [(unit, sub, row, col)] for every array instance (xa_*) of the .mag, its row and
+    column from its drawn position (rank of its y and of its x among the array's), its unit and sub-cell from
+    the bit line cb{4k+j} its b pin is on in the extracted netlist (None where it is on no cb line)."""
+    arr = {n: xy for n, xy in pos.items() if n.startswith("xa_")}
+    ys = sorted({y for _, y in arr.values()})
+    xs = sorted({x for x, _ in arr.values()})
+    out = []
+    for inst, (x, y) in sorted(arr.items()):
+        b = (nets.get(inst) or [None] * 3)[2]
+        m = re.fullmatch(r"cb(\d+)", b or "")
+        k, j = (int(m.group(1)) // 4, int(m.group(1)) % 4) if m else (None, None)
+        out.append((k, j, ys.index(y), xs.index(x)))
+    return out
+
+
+def mixing_problems(drawn: list, rows: int, cols: int) -> list:
+    """[] if the drawn array passes placement.check_mixed, else one problem naming the check's finding."""
+    try:
+        check_mixed(drawn, rows, cols)
+    except PlacementError as exc:
+        return [f"drawn array is not bit-mixed: {exc}"]
+    return []
 
 
 def cell_size_um(gds) -> tuple[float, float]:
