@@ -54,7 +54,7 @@ STAGES = {
     "test_words": "words: the project's own terms",
     "test_gates_inputs_signoff": "gates: LVS/DRC/density/LEF/PEX inputs", "test_gates_inputs_mc": "gates: MC, matching rows, tile, datasheet inputs",
     "test_gates_inputs_sim": "gates: simulator, decks, start-up inputs", "test_gates_inputs_views": "gates: views, method, settle, spiral inputs",
-    "test_datasheet": "datasheet", "test_faults_layout_patches": "faults: layout patches read",
+    "test_datasheet": "datasheet", "test_placement": "placement: bit-mixing table", "test_faults_layout_patches": "faults: layout patches read",
 }
 
 # planted faults: every patch in tests/faults/ (tests/faultpatch.py) is applied to a copy of the project by the tests

@@ -25,6 +25,8 @@ gates:
   "startup: transient complete":   "benches/startup.py transient_complete: the transient reached 0.99 T_STOP (one max step short fails)"
   "views: sweep oscillation amplitude": "views/sweep.py oscillates: amplitude >= 50 mV"
   "views: sweep amplitude held":   "views/sweep.py oscillates: amplitude of the last 2 ns >= half the window's"
+  "placement: bit mixing centroid": "placement.check_mixed: a table with bit mixing on passes only if every coarse unit's four cells are centred on the array centre (integer sums in the table's grid, exact for a linear gradient); one cell of two units swapped (a quarter column off each) fails, the mixed tables pass; applied by coarse_array and, on the array read back from the drawn tuning DAC, by layout/tuning_dac.py check_placement"
+  "tail dac: common centroid read back": "layout/tail_dac.py check_common_centroid on the mirror array read back from the drawn cell (read_back: .mag positions, extracted connections): dummies all round, 2^k units of bit k, every bit of more than one unit centred on the array centre (exact), bit 0 and R next to the centre and point-symmetric; two units of bits 3 and 4 swapped fails, the drawn array passes"
   "tail dac: full scale above zero code": "benches/tail_dac.py linearity: full-scale current above the zero code's (a dead DAC raises)"
   "decks: supply read-back":       "deckread.compare: a deck's vdd equal to its corner's within 1e-9 relative (10 nV off fails; 1 nV off or the same value written differently passes)"
   "decks: temperature read-back":  "deckread.compare: a deck's .temp equal to its corner's within 1e-9 relative (2e-7 C off at 125 C fails, 1e-7 C passes)"

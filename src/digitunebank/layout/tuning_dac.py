@@ -255,11 +255,11 @@ def check_placement(v: dict, layout_spice: Path, gds: Path, mixing=None) -> list
         if nets.get(inst, [None] * 3)[2] != f"cb{4 * k + j}":
             problems.append(f"{inst} b pin on {nets.get(inst)}, expected cb{4 * k + j}")
     if p.bit_mixing:
-        problems += mixing_problems(drawn_table(pos, nets, med.w), len(table) // p.cols, p.cols)
+        problems += mixing_problems(drawn_table(pos, nets), len(table) // p.cols, p.cols)
     return problems
 
 
-def drawn_table(pos: dict, nets: dict, cell_w: int) -> list:
+def drawn_table(pos: dict, nets: dict) -> list:
     """The array as drawn: [(unit, sub, row, col)] for every array instance (xa_*) of the .mag, its row and
     column from its drawn position (rank of its y and of its x among the array's), its unit and sub-cell from
     the bit line cb{4k+j} its b pin is on in the extracted netlist (None where it is on no cb line)."""
