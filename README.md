@@ -274,8 +274,13 @@ post-layout before the next):
 Layout generators (`src/digitunebank/layout/`, one per cell, Magic Tcl written by Python; devices from the kit's
 `magic::gencell` generators, renamed `dtb_*`; no fixed kit cell): medium cell, coarse unit, tuning-DAC array from the
 same placement table as the schematic (mixing on and off; `check_placement` reads back which bit line drives which
-array position, which LVS cannot see), the tail DAC as a common-centroid 6×10 array with dummies all round (its
-pattern is printed), the cross-coupled pair (checkerboard, guard rings), the own spiral, and the whole tile
+array position, which LVS cannot see, and with mixing on holds that drawn array to `placement.check_mixed`: every
+coarse unit's four cells centred on the array centre, exact in the array's grid, or the `lvs` stage fails naming
+the units; `coarse_array` returns a mixed table only if it passes the same check), the tail DAC as a
+common-centroid 6×10 array with dummies all round, read back from the drawn cell (`read_back`: each unit's row and
+column from the .mag, what it drives from the extraction) and held to `check_common_centroid` (bits 1-4 centred
+on the array centre, bit 0 and the reference next to it and point-symmetric, dummies all round; the `layout` stage
+stops naming the bit otherwise; the pattern printed is the one read back), the cross-coupled pair (checkerboard, guard rings), the own spiral, and the whole tile
 (0.1955 mm², 392.6 × 498.05 µm, datasheet). DRC: Magic `drc(full)` and the kit's KLayout `sky130A_mr.drc` (feol, beol, offgrid); LVS: Magic
 extraction + netgen with the project's own setup that sources the kit's and tightens the metal-resistor tolerance to 1 %;
 property errors count as failures, and so does an extracted `.subckt` port list that is not in the schematic's order
@@ -283,7 +288,8 @@ property errors count as failures, and so does an extracted `.subckt` port list 
 in port-index order, take the ports in the schematic's order). The tile is filled by the project's own generator and passes the kit's density rules (both definitions)
 with no rule waived; details, numbers and the coil keep-out in `docs/tile_signoff.md`. Layout faults (on the medium
 cell, the tail DAC and the tile: a device mis-sized, a net shorted, a net opened, a spacing cut; the spiral's turn
-short) are patches of the layout generators in `tests/faults/`, each laid out and signed off on a patched copy and
+short; the tail DAC's units drawn in sorted order; the coarse array's mixed placement never taken) are patches in
+`tests/faults/`, each laid out and signed off on a patched copy and
 caught by the check it names (`tests/layoutfaults.py`). LVS also fails three damaged copies alone (DRC clean): a
 switch finger one 5 nm step narrower, an nfet gate one step longer, and outp/outn swapped in the schematic's
 `.subckt dtb_dco` line (`tests/test_gates_layout.py`).
