@@ -137,6 +137,18 @@ def step_dnl(freqs) -> list:
     return (d / d.mean() - 1.0).tolist()
 
 
+def worst_signed(xs):
+    """The value of largest magnitude, its sign kept (the first of equal magnitudes): the step DNL, tail DAC DNL and
+    INL figure a max_abs row judges and the tables print (check, check --post-layout, mc, datasheet, settle).
+    An empty xs raises ValueError."""
+    return max(xs, key=abs)
+
+
+def band_current(lo: dict, hi: dict) -> float:
+    """Core current of a corner (spec row core_current, A): the greater of its two band ends' supply currents."""
+    return max(lo["idd"], hi["idd"])
+
+
 def monotonic_down(freqs) -> bool:
     """Spec row coarse_monotonic: every coarse step lowers the frequency (more capacitance); an equal neighbour
     (a 0 Hz step) is not monotonic. Fewer than two frequencies, or one that is None or not a finite number,
@@ -156,7 +168,7 @@ def band_rows(meas: dict, raw: dict, c: str, lo: dict, hi: dict):
     fmax, fmin = lo["f"], hi["f"]
     meas["band_covers_centre"][c] = (fmin / 1e9, fmax / 1e9)
     meas["tuning_range"][c] = 200 * (fmax - fmin) / (fmax + fmin)
-    meas["core_current"][c] = max(lo["idd"], hi["idd"]) * 1e3
+    meas["core_current"][c] = band_current(lo, hi) * 1e3
     if c == "tt_27_1v80":
         meas["centre_frequency"][c] = (fmax + fmin) / 2e9
     raw[f"band_{c}"] = [lo, hi]
@@ -357,12 +369,12 @@ def measure(v: dict, short=False, log=print, post=False, rows=None, why: dict | 
             raw[f"dnl_{c}_{'mix' if mix else 'nomix'}"] = {"codes": coarse_codes, "f": [x["f"] for x in r], "dnl": d}
             log(f"[check] step DNL {c} {'mixing' if mix else 'no mixing'}: " + " ".join(f"{x:+.4f}" for x in d))
             if mix:
-                meas["coarse_step_dnl"][c] = max(d, key=abs)
+                meas["coarse_step_dnl"][c] = worst_signed(d)
                 meas["coarse_monotonic"][c] = monotonic_down([x["f"] for x in r])
         for c, f in tail.items():
             r = f.result()
-            meas["tail_dac_dnl"][c] = max(r["dnl"], key=abs)
-            meas["tail_dac_inl"][c] = max(r["inl"], key=abs)
+            meas["tail_dac_dnl"][c] = worst_signed(r["dnl"])
+            meas["tail_dac_inl"][c] = worst_signed(r["inl"])
             raw[f"tail_{c}"] = r
         a = ana.result() if ana else {"startup": {}}
         for c in plan["startup"]:

@@ -64,7 +64,7 @@ from .benches.fastfreq import anchor_fit, correct
 from .benches.mc_dco import run_mc_session, seeds_for
 from .benches.mc_tail import run_mc_tail
 from .benches.method import MC as MC_METHOD
-from .check import judge, step_dnl
+from .check import judge, step_dnl, worst_signed
 from .netlists import write_dco
 from .ngspice import SimError
 from .spec import load_spec
@@ -98,7 +98,7 @@ def mc_dir(v: dict) -> Path:
 
 
 def _worst(x) -> float:
-    return float(max(x, key=abs))
+    return float(worst_signed(x))
 
 
 def _reference(ex, v, c, cc, out, net, sp, name, step, t_meas, t_skip):

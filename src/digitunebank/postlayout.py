@@ -27,6 +27,7 @@ from .benches.tail_dac import run_tail_dac
 from .benches.tank_loss import run_tank_loss
 from .check import (ALL, DNL_SETTLED, monotonic_down, EXTREMES, ROW_BENCH, STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map,
                     judge, row_plan, step_dnl, tile_area_mm2)
+from .check import worst_signed
 from .ngspice import SimError
 from .pex import pex_cell, pex_tile
 from .spec import load_spec
@@ -114,12 +115,12 @@ def measure_post(v: dict, short=False, log=print) -> dict:
                 log(f"[post] step DNL {c} {'mixing (tile)' if mix else 'no mixing (extracted DAC)'}: "
                     + " ".join(f"{x:+.4f}" for x in d))
                 if mix:
-                    meas["coarse_step_dnl"][c] = max(d, key=abs)
+                    meas["coarse_step_dnl"][c] = worst_signed(d)
                     meas["coarse_monotonic"][c] = monotonic_down(fr)
             for c, f in tail.items():
                 r = f.result()
-                meas["tail_dac_dnl"][c] = max(r["dnl"], key=abs)
-                meas["tail_dac_inl"][c] = max(r["inl"], key=abs)
+                meas["tail_dac_dnl"][c] = worst_signed(r["dnl"])
+                meas["tail_dac_inl"][c] = worst_signed(r["inl"])
                 raw[f"tail_{c}"] = r
             for c, f in margin.items():
                 r = f.result()

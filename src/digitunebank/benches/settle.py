@@ -446,9 +446,19 @@ def _run(v, corner_name, netlist, spiral, name, code, out, tag, start, tstop, wi
             "cpu_tran": res.cpu, "balance": lev["balance"], "wave": str(out / f"settle{tag}.wave"), "sub": sub}
 
 
+def level_offset(level, mean) -> float:
+    """How far node means sat from their levels (V): the larger of the x and y differences' magnitudes."""
+    return max(abs(lv - m) for lv, m in zip(level, mean))
+
+
+def spread_ppm(fr, f_ref: float) -> list:
+    """[lowest, highest] of a reference run's window frequencies fr, in ppm from f_ref."""
+    return [(min(fr) / f_ref - 1) * 1e6, (max(fr) / f_ref - 1) * 1e6]
+
+
 def off_by(r: dict) -> float:
     """How far a run's node means sat from the levels its own swing settles at (V, the larger of x and y)."""
-    return max(abs(s - m) for s, m in zip(r["settled"], r["mean"]))
+    return level_offset(r["settled"], r["mean"])
 
 
 def settled_frequency(v, corner_name, netlist, spiral, name, code, out_dir: Path, log=print) -> dict:
@@ -609,7 +619,7 @@ def study_code(v, corner_name, netlist, spiral, name, code, out: Path, log=print
     ppm = lambda f: (f / f_ref - 1) * 1e6
     at = lambda rows, t0: next(r for r in rows if abs(r["t0"] - t0) < 1e-12)
     res = {"corner": corner_name, "code": list(code), "f_ref": f_ref,
-           "ref_spread_ppm": [ppm(min(fr)), ppm(max(fr))], "ref_cpu": ref["cpu"],
+           "ref_spread_ppm": spread_ppm(fr, f_ref), "ref_cpu": ref["cpu"],
            "ref_level_drift_mv": (ref["rows"][-1]["xoff"] - at(ref["rows"], REF_FROM)["xoff"]) * 1e3,
            "method": {k: m[k] for k in ("f", "amp", "idd", "level", "ic", "runs", "cpu", "cpu_tran", "n_off")},
            "method_ppm": ppm(m["f"]), "today": t, "today_ppm": ppm(t["f"]),
@@ -665,12 +675,12 @@ def gmin_probe(v, out: Path, corners=STUDY_CORNERS, gmin: float = 1e-15, log=pri
 
 def figures(band: list, dnl: list) -> dict:
     """The short check's figures from its band-end and DNL-code rows ({f, amp, idd} each), as check.py forms them."""
-    from ..check import monotonic_down, step_dnl
+    from ..check import band_current, monotonic_down, step_dnl, worst_signed
     fmax, fmin = band[0]["f"], band[1]["f"]
     d = step_dnl([r["f"] for r in dnl])
     return {"f_top": fmax, "f_bottom": fmin, "centre": (fmax + fmin) / 2,
-            "tuning_range_pct": 200 * (fmax - fmin) / (fmax + fmin), "current": max(band[0]["idd"], band[1]["idd"]),
-            "amp_top": band[0]["amp"], "amp_bottom": band[1]["amp"], "dnl": d, "dnl_worst": max(d, key=abs),
+            "tuning_range_pct": 200 * (fmax - fmin) / (fmax + fmin), "current": band_current(band[0], band[1]),
+            "amp_top": band[0]["amp"], "amp_bottom": band[1]["amp"], "dnl": d, "dnl_worst": worst_signed(d),
             "monotonic": monotonic_down([r["f"] for r in dnl]), "dnl_f": [r["f"] for r in dnl]}
 
 
@@ -735,7 +745,7 @@ def post_compare(v, out: Path, corner="tt_27_1v80", codes=((0, 0, 31), (4, 0, 31
         fr = [r["f"] for r in lr["rows"] if r["t0"] >= REF_FROM]
         f_ref = float(np.mean(fr))
         rows.append({"corner": corner, "code": list(code), "f_ref": f_ref,
-                     "ref_spread_ppm": [(min(fr) / f_ref - 1) * 1e6, (max(fr) / f_ref - 1) * 1e6],
+                     "ref_spread_ppm": spread_ppm(fr, f_ref),
                      "f": g["f_1hz"], "ppm": (g["f_1hz"] / f_ref - 1) * 1e6, "cpu": g["cpu"],
                      "op_ppm": (o["f_1hz"] / f_ref - 1) * 1e6, "op_cpu": o["cpu"], "long_cpu": lr["cpu"],
                      "swing_runs": g["settle"]["swing_runs"], "runs": g["settle"]["runs"],
@@ -1154,7 +1164,7 @@ def settled_codes(v, corner_name, netlist, spiral, name, codes: list, out_dir: P
 
     def predicted(s):
         """ppm the frequency run would still miss by, from how far the last swing run sat from its level."""
-        return s["nodes"]["n_off"] * S_NODE * K_SWING * max(abs(lv - m) for lv, m in zip(s["level"], s["mean"])) * 1e3
+        return s["nodes"]["n_off"] * S_NODE * K_SWING * level_offset(s["level"], s["mean"]) * 1e3
 
     def run_b(s, k):
         ic = [lv - (m - i) for lv, m, i in zip(s["level"], s["mean"], s["start"])]
@@ -1211,7 +1221,7 @@ def settled_codes(v, corner_name, netlist, spiral, name, codes: list, out_dir: P
             balance(live, GRID_CHECK, lambda s: tuple(s["mean"]), f"check{k}")
             nxt = []
             for s in live:
-                off = max(abs(lv - m) for lv, m in zip(s["level"], s["mean"]))
+                off = level_offset(s["level"], s["mean"])
                 est = level_error_ppm(s["nodes"]["n_off"], off)
                 s["trace"].append({"ic": s["start"], "mean": s["mean"], "level": s["level"], "off_mv": off * 1e3,
                                    "est_ppm": est, "f": precise(s["res"].values, "f"), "cpu": s["res"].cpu})

@@ -24,7 +24,7 @@ import tempfile
 from pathlib import Path
 
 from ..analysis.run import fmt_limit
-from ..check import judge
+from ..check import band_current, judge, worst_signed
 from ..spec import SPEC, load_spec
 from ..variant import ROOT, build_dir
 from . import plots
@@ -177,8 +177,19 @@ def _block_diagram(v: dict, lef: dict | None) -> list:
             "(Drawn from the design parameters in `variants/" + v["name"] + ".yaml`; the pins are in the table above.)"]
 
 
+def band_lines(pre, post) -> list:
+    """The band-end table's lines: per source and corner, f max, f min and the core current (check.band_current)."""
+    band = []
+    for k, src in (("pre", pre), ("post", post)):
+        for bk, (lo, hi) in sorted(((k2, x) for k2, x in (src or {}).get("raw", {}).items()
+                                    if k2.startswith("band_"))):
+            band.append(f"| {k} | {bk[5:]} | {fmt(lo['f'] / 1e9)} | {fmt(hi['f'] / 1e9)} | "
+                        f"{fmt(band_current(lo, hi) * 1e3)} |")
+    return band
+
+
 def _worst_signed(x):
-    return max(x, key=abs) if x else None
+    return worst_signed(x) if x else None
 
 
 def _pre_value(pre: dict, row: str, c: str):
@@ -435,12 +446,7 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
     L += ["## Frequency vs code", ""]
     L += img(plots.freq_vs_code(praw, qraw, png_dir / "freq_vs_code.png"), "frequency vs code",
              f"Measured by `.tran` (pre: `{cmd['pre']}`, post: `{cmd['post']}`), coarse codes at medium 0, tail 31.")
-    band = []
-    for k, src in (("pre", pre), ("post", post)):
-        for bk, (lo, hi) in sorted(((k2, x) for k2, x in (src or {}).get("raw", {}).items()
-                                    if k2.startswith("band_"))):
-            band.append(f"| {k} | {bk[5:]} | {fmt(lo['f'] / 1e9)} | {fmt(hi['f'] / 1e9)} | "
-                        f"{fmt(max(lo['idd'], hi['idd']) * 1e3)} |")
+    band = band_lines(pre, post)
     if band:
         L += ["", "Band ends (all banks off / all on, tail 31):", "",
               "| source | corner | f max (GHz) | f min (GHz) | core current (mA) |", "|---|---|---|---|---|"] + band
