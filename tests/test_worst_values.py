@@ -219,6 +219,8 @@ def test_mc_reduce_draw_dnl_err_is_the_largest_difference(k, sign):
     diff = np.abs(np.array(out["dnl"]) - np.array(out["dnl_tran"]))
     assert diff.min() < 1e-9 < diff.max()            # unequal: the untouched steps agree
     assert out["dnl_err"] == pytest.approx(diff.max())
+    d = out["dnl"]
+    assert out["dnl_worst"] == d[int(np.argmax(np.abs(d)))] and abs(out["dnl_worst"]) > 2 * min(abs(x) for x in d)
 
 
 def _mc_res(rev: bool):
@@ -426,3 +428,48 @@ def test_lef_compare_refuses_a_size_with_a_zero_side(size):
     good = {"size": (50.0, 50.0), "pins": {}, "labels": {}}
     probs = lef_mod.compare(dict(good, size=size), good)
     assert any(p.startswith("LEF has no size") for p in probs), probs
+
+
+@pytest.mark.parametrize("size", [(0.0, 50.0), (50.0, 0.0)], ids=["no_width", "no_height"])
+def test_lef_read_back_refuses_a_size_with_a_zero_side(monkeypatch, tmp_path, size):
+    from types import SimpleNamespace
+    (tmp_path / lef_mod.TECH_LEF).parent.mkdir(parents=True)
+    (tmp_path / lef_mod.TECH_LEF).write_text("")
+    lef = tmp_path / "dtb_dco.lef"
+    lef.write_text("")
+    out = (f"RB SIZE {size[0]} {size[1]} BLOCK\nRB TERM outp OUTPUT SIGNAL\n"
+           "RB PIN outp OUTPUT SIGNAL met2 0.0 0.0 1.0 1.0\nRB END\n")
+    monkeypatch.setattr(lef_mod, "pdk_root", lambda: tmp_path)
+    monkeypatch.setattr(lef_mod, "build_root", lambda: tmp_path)
+    monkeypatch.setattr(lef_mod, "run_tool", lambda *a, **kw: SimpleNamespace(returncode=0, stdout=out, stderr=""))
+    with pytest.raises(RuntimeError, match="has no SIZE"):
+        lef_mod.read_lef(lef)
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rising", "falling"])
+def test_startup_amplitudes_without_half_cycles_are_the_peaks(rising):
+    t = np.arange(5001) * 1e-12                       # 5 ns, no zero crossing: no half-cycle peaks
+    vd = np.linspace(0.1, 1.0, t.size) if rising else np.linspace(1.0, 0.1, t.size)
+    r = startup.analyse(t, vd)
+    last = np.abs(vd[t >= t[-1] - startup.T_FINAL])
+    assert len(r["env_a"]) == 0
+    assert r["amp_kick"] == pytest.approx(1.0)
+    assert r["amp_final"] == pytest.approx(last.max()) and last.max() > last.min() + 0.1
+
+
+@pytest.mark.parametrize("rev", [False, True], ids=["in_order", "reversed"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["negative_worst", "positive_worst"])
+def test_mc_run_logs_the_signed_worst_tail_dnl(v, monkeypatch, tmp_path, rev, sign):
+    seeds = mc.seeds_for(1, 2)
+    dnl = [[0.0, -0.3 * sign, 0.1 * sign], [0.0, 0.02 * sign, 0.2 * sign]]
+    if rev:                                # the worst in the other draw, at the other end of the codes
+        dnl = [d[::-1] for d in dnl[::-1]]
+    draws = {s: {"currents": [1.0, 2.0, 3.0], "dnl": d, "inl": [0.0, 0.01, 0.02]} for s, d in zip(seeds, dnl)}
+    net = tmp_path / "tail.spice"
+    net.write_text("* tail DAC\n")
+    monkeypatch.setattr(mc, "run_mc_tail", lambda *a, **kw: {"draws": draws, "netlist": str(net), "seconds": 1.0})
+    lines = []
+    mc.run_mc(v, runs=2, seed=1, corners=(), flavours=(), tail=True, tail_corners=["tt_27_1v80"],
+              out_dir=tmp_path / "mc", plots=False, log=lambda *a: lines.append(" ".join(map(str, a))))
+    worst = [ln for ln in lines if "tail DAC tt_27_1v80" in ln and "worst DNL" in ln]
+    assert len(worst) == 1 and worst[0].endswith(f"worst DNL {-0.3 * sign:+.4f} LSB"), worst
