@@ -201,6 +201,7 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
 | placement tables (bit mixing) | `src/digitunebank/placement.py` |
 | benches (plain ngspice decks with `.control`) | `src/digitunebank/benches/` (`cell_ac` Con/Coff and mismatch, `pair_op` start-up gm, `freq` .tran per code, `tail_dac` DC sweep) |
 | check against the spec | `src/digitunebank/check.py` (pre-layout), `src/digitunebank/postlayout.py` (post-layout) |
+| worst, least and greatest values judged or reported (one selection each: `check.worst_signed`, the largest magnitude with its sign, for step DNL and tail DAC DNL/INL; `check.band_current`, the greater band-end current) and their tests on unequal inputs in both orders, with the shared case `c-band-ends` | `src/digitunebank/check.py`, `tests/test_worst_values.py` |
 | layouts (one generator per cell, tile, fill) | `src/digitunebank/layout/` (`medium`, `coarse`, `tuning_dac`, `tail_dac`, `pair`, `spiral`, `tile`, `fill`) |
 | sign-off (DRC, density, LVS) | `src/digitunebank/signoff/`; tile sign-off notes in `docs/tile_signoff.md` |
 | RC extraction | `src/digitunebank/pex.py` |
