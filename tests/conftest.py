@@ -57,6 +57,7 @@ STAGES = {
     "test_datasheet": "datasheet", "test_not_run": "a check that did not run fails the run",
     "test_spiceinit": "kit ngspice init (nf vs fingers)", "test_placement": "placement: bit-mixing table",
     "test_faults_layout_patches": "faults: layout patches read",
+    "test_worst_values": "worst/least/greatest values, both orders",
 }
 
 # planted faults: every patch in tests/faults/ (tests/faultpatch.py) is applied to a copy of the project by the tests
