@@ -236,3 +236,16 @@ def test_sorted_units_stop_the_layout_naming_the_bits(results):
     msg = str(e.value)
     assert "the drawn mirror array is not the common-centroid array" in msg, msg
     assert "bit 4 (16 units): centroid" in msg and "array centre (row 2.5, col 4.5)" in msg, msg
+
+
+def test_layout_stage_prints_a_refused_array_as_a_failure(monkeypatch, capsys):
+    """`digitunebank layout` turns a generator's refusal (the read-back above) into one FAIL line and exit 1."""
+    from digitunebank import cli
+    from digitunebank.layout import run
+
+    def refuse(v, cell=None):
+        raise ValueError(f"{TOP}: the drawn mirror array is not the common-centroid array: bit 4 ...")
+    monkeypatch.setattr(run, "layout_all", refuse)
+    assert cli.main(["layout", "dco2g4", "--cell", "tail_dac"]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("digitunebank layout: FAIL: ") and "not the common-centroid array" in err, err

@@ -25,7 +25,11 @@ def cmd_netlist(v, args):
 
 def cmd_layout(v, args):
     from .layout.run import layout_all
-    layout_all(v, args.cell)
+    try:
+        layout_all(v, args.cell)
+    except (RuntimeError, ValueError) as exc:   # a generator's own check refused what it drew, or a tool failed
+        print(f"digitunebank layout: FAIL: {exc}", file=sys.stderr)
+        return 1
     return 0
 
 
