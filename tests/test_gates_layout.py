@@ -41,20 +41,15 @@ from pathlib import Path
 import pytest
 
 import faultpatch
-from digitunebank.cells.medium import medium_cell
 from digitunebank.cells.medium import params_from_variant as medium_params
-from digitunebank.cells.spiral import params_from_variant as spiral_params
-from digitunebank.cells.spiral import spiral_lvs
-from digitunebank.cells.tail_dac import params_from_variant as tail_params
-from digitunebank.cells.tail_dac import tail_dac
 from digitunebank.layout import NM5, Rect, read_mag
 from digitunebank.layout.fill import LAYERS, LIMITS
 from digitunebank.layout.medium import layout_medium
-from digitunebank.layout.pair import CELL as PAIR, pair_schematic
+from digitunebank.layout.pair import CELL as PAIR
+from digitunebank.layout.reference import reference, tile_reference
 from digitunebank.layout.spiral import CELL as SPIRAL, layout_spiral, marker_wl
 from digitunebank.layout.tail_dac import CELL as TAIL, layout_tail_dac
-from digitunebank.layout.tile import CELL as TILE, layout_tile, tile_schematic
-from digitunebank.netlist import to_spice
+from digitunebank.layout.tile import CELL as TILE, layout_tile
 from digitunebank.signoff import klayout_drc, lvs, magic_drc
 from digitunebank.signoff.density import density
 from digitunebank.signoff.lvs import SETUP, compare, extract, port_order_problem, subckt_ports
@@ -319,7 +314,7 @@ def _medium_copy(v, base, medium, tag, damage=None, patch=None, drc=False, check
     gds = mag_to_gds(lay, MEDIUM)
     r = dict(gds=gds, info=info)
     if check_lvs:
-        r["lvs"] = lvs(gds, MEDIUM, to_spice(medium_cell(medium_params(v))), out / "lvs")
+        r["lvs"] = lvs(gds, MEDIUM, reference(v, "medium"), out / "lvs")
     if drc:
         r.update(magic=magic_drc(gds, MEDIUM, out / "magic_drc"),
                  klayout=klayout_drc(gds, MEDIUM, out / "klayout_drc", threads=1))
@@ -330,7 +325,7 @@ def _spiral_copy(v, base, spiral, rm_len):
     out = base / "spiral" / f"rm{rm_len:.3f}"
     lay = copy_layout(spiral.result().parent, out / "layout", SPIRAL)
     redraw_markers(lay / f"{SPIRAL}.mag", rm_len)
-    return lvs(mag_to_gds(lay, SPIRAL), SPIRAL, to_spice(spiral_lvs(spiral_params(v))), out / "lvs")
+    return lvs(mag_to_gds(lay, SPIRAL), SPIRAL, reference(v, "spiral"), out / "lvs")
 
 
 def _tile_ports(v, base, tile):
@@ -338,7 +333,7 @@ def _tile_ports(v, base, tile):
     of it with tests/faults/lvs_port_swap.patch applied."""
     out = base / "tile"
     lay = extract(tile.result(), TILE, out / "extract")
-    sch = to_spice(tile_schematic(v))
+    sch = tile_reference(v)
     d = out / "sch_port_swap"
     if d.exists():
         shutil.rmtree(d)
@@ -356,7 +351,7 @@ def _pair_copy(v, base, tile, tag, swap=None):
     out = base / "pair" / tag
     lay = copy_layout(tile.result().parent, out / "layout", PAIR)
     info = swap_port_indices(lay / f"{PAIR}.mag", *swap) if swap else None
-    return dict(info=info, lvs=lvs(mag_to_gds(lay, PAIR), PAIR, to_spice(pair_schematic(v)), out / "lvs"))
+    return dict(info=info, lvs=lvs(mag_to_gds(lay, PAIR), PAIR, reference(v, "pair"), out / "lvs"))
 
 
 def _tail(v, base):
@@ -364,7 +359,7 @@ def _tail(v, base):
     device one grid step wider."""
     out = base / "tail_dac"
     gds = layout_tail_dac(v, out / "layout")
-    sch = to_spice(tail_dac(tail_params(v)))
+    sch = reference(v, "tail_dac")
     healthy = lvs(gds, TAIL, sch, out / "lvs")
     key, (w, insts) = largest(sch)
     off = compare(out / "lvs" / f"{TAIL}_lay.spice", TAIL, split_one_unit(sch, insts[0], GRID), out / "lvs_one_step")
@@ -424,7 +419,7 @@ def test_width_tolerance_below_one_step_on_the_largest_device():
     the tile (the largest: the tail DAC's dummy row, 336 µm; a pair side is 120 µm)."""
     v = load_variant("dco2g4")
     tol = mos_tolerance()
-    sch = to_spice(tile_schematic(v))
+    sch = tile_reference(v)
     widths = merged_widths(sch)
     key, (w, _) = largest(sch)
     assert GRID / w > tol, f"one grid step on {key} ({w} µm) is {GRID / w:.2e} relative, tolerance {tol:g}"
@@ -488,7 +483,7 @@ def test_largest_device_as_drawn_passes(runs):
     r = t["healthy"]
     assert _passes(r), r
     # the case sits on the tile's largest merged device
-    assert t["w"] == largest(to_spice(tile_schematic(load_variant("dco2g4"))))[1][0], t
+    assert t["w"] == largest(tile_reference(load_variant("dco2g4")))[1][0], t
 
 
 @pytest.mark.gate("lvs: device width", "past")
@@ -527,7 +522,7 @@ def test_length_patch_fails_lvs_alone(runs):
     lv = r["lvs"]
     assert not lv["match"] and lv["reason"] == "property errors", lv
     # one property line, the inverter nfet's L as drawn (one 5 nm longer) against the schematic's
-    sch = to_spice(medium_cell(medium_params(load_variant("dco2g4"))))
+    sch = reference(load_variant("dco2g4"), "medium")
     ln = float(re.search(r"^xminvn\n(?:\+ .*\n){2}\+ .*\bl='([^']+)'", sch, re.M).group(1))   # schematic's L
     assert len(lv["details"]) == 1 and re.match(rf"l circuit1: {ln + GRID:g}\s+circuit2: {ln:g}\s",
                                                   lv["details"][0]), lv

@@ -1,11 +1,10 @@
-"""Coarse unit layout (four medium cells, four bit lines to the edge): clean on both DRC decks, LVS match."""
+"""Coarse unit layout (four medium cells, four bit lines to the edge): clean on both DRC decks, LVS match against
+its reference (layout/reference.py: cells/coarse.py with the simulated dtb_medium)."""
 
 import pytest
 
-from digitunebank.cells.coarse import CoarseParams, coarse_unit
-from digitunebank.cells.medium import params_from_variant
 from digitunebank.layout.coarse import CELL, layout_coarse
-from digitunebank.netlist import to_spice
+from digitunebank.layout.reference import reference
 from digitunebank.signoff import klayout_drc, lvs, magic_drc
 from digitunebank.variant import build_dir, load_variant
 
@@ -17,7 +16,7 @@ def flow():
     base = build_dir(v)
     gds = layout_coarse(v, base / "layout")
     chk = base / "signoff" / "coarse"
-    sch = to_spice(coarse_unit(CoarseParams(medium=params_from_variant(v))))
+    sch = reference(v, "coarse")
     return dict(magic=magic_drc(gds, CELL, chk / "magic_drc"), klayout=klayout_drc(gds, CELL, chk / "klayout_drc", threads=2),
                 lvs=lvs(gds, CELL, sch, chk / "lvs"))
 

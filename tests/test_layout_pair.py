@@ -1,25 +1,12 @@
 """Cross-coupled pair layout (2 x m common-centroid checkerboard of guarded units): clean on both DRC decks
-and LVS against a two-nfet cross-coupled Hdl21 module built here (sizes from the variant's `pair`)."""
+and LVS against its reference (layout/reference.py: the two nfets of the simulated dtb_core as dtb_pair)."""
 
-import hdl21 as h
 import pytest
-import sky130_hdl21 as s
-from sky130_hdl21 import primitives as sp
 
 from digitunebank.layout.pair import CELL, layout_pair, pair_pattern, split_fingers
-from digitunebank.netlist import to_spice
+from digitunebank.layout.reference import reference
 from digitunebank.signoff import klayout_drc, lvs, magic_drc
 from digitunebank.variant import build_dir, load_variant
-
-
-
-def pair_module(pv: dict) -> h.Module:
-    m = h.Module(name=CELL)
-    m.outp, m.outn, m.tail, m.vss = (h.Inout() for _ in range(4))
-    dev = sp.NMOS_1p8V_STD(s.Sky130MosParams(w=round(pv["w"] * pv["nf"], 3), l=pv["l"], nf=pv["nf"]))
-    m.m1 = dev(d=m.outp, g=m.outn, s=m.tail, b=m.vss)
-    m.m2 = dev(d=m.outn, g=m.outp, s=m.tail, b=m.vss)
-    return m
 
 
 @pytest.fixture(scope="module")
@@ -29,7 +16,7 @@ def flow():
     gds = layout_pair(v, base / "layout")
     chk = base / "signoff" / "pair"
     return dict(magic=magic_drc(gds, CELL, chk / "magic_drc"), klayout=klayout_drc(gds, CELL, chk / "klayout_drc", threads=2),
-                lvs=lvs(gds, CELL, to_spice(pair_module(v["pair"])), chk / "lvs"))
+                lvs=lvs(gds, CELL, reference(v, "pair"), chk / "lvs"))
 
 
 def test_split_and_pattern():

@@ -8,9 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from digitunebank.analysis.spiral import from_variant
-from digitunebank.cells.spiral import params_from_variant, spiral_lvs
 from digitunebank.layout.spiral import CELL, layout_spiral, marker_wl, plan
-from digitunebank.netlist import to_spice
+from digitunebank.layout.reference import reference
 from digitunebank.signoff import klayout_drc, lvs, magic_drc
 from digitunebank.variant import build_dir, load_variant
 from layoutfaults import run_copies, verdict
@@ -24,7 +23,7 @@ def flow(tmp_path_factory):
         base = build_dir(v)
         gds = layout_spiral(v, base / "layout")
         chk = base / "signoff" / CELL
-        sch = to_spice(spiral_lvs(params_from_variant(v)))
+        sch = reference(v, "spiral")
         out = dict(v=v, sch=sch, magic=magic_drc(gds, CELL, chk / "magic_drc"),
                    klayout=klayout_drc(gds, CELL, chk / "klayout_drc", threads=2), lvs=lvs(gds, CELL, sch, chk / "lvs"))
         out["faults"] = short.result()

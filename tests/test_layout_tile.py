@@ -4,16 +4,17 @@ dtb_dco (layout/tile.py): own spiral + pair + fixed tank MIM + tuning DAC (bit m
 decap MIM, rails and pins; density fill from layout/fill.py. The FILLED tile is clean on Magic drc(full),
 the KLayout deck (feol/beol/offgrid) and the kit's density rules (Magic density style with the limits of
 check_density.py, KLayout met_min_ca_density.lydrc); the unfilled tile fails density (so the check can
-fail). LVS-clean against tile_schematic(v) (Hdl21, the spiral in its LVS flavour) both unfilled (what PEX
-reads) and filled (fill floating); bounding box within the spec row tile_area <= 0.5 mm2."""
+fail). LVS-clean against tile_reference(v) (layout/reference.py: the simulated DCO netlist with the listed
+substitutions, the spiral in its LVS flavour) both unfilled (what PEX reads) and filled (fill floating);
+bounding box within the spec row tile_area <= 0.5 mm2."""
 
 import pytest
 
 from digitunebank.layout.fill import LIMITS
 from digitunebank.layout.run import tile_drc, tile_lvs
-from digitunebank.layout.tile import CELL, layout_tile, tile_schematic, tile_size_um
+from digitunebank.layout.reference import tile_reference
+from digitunebank.layout.tile import CELL, layout_tile, tile_size_um
 from digitunebank.layout.tuning_dac import check_placement
-from digitunebank.netlist import to_spice
 from digitunebank.variant import build_dir, load_variant
 
 
@@ -24,7 +25,7 @@ def flow():
     base = build_dir(v)
     gds = layout_tile(v, base / "tile")
     chk = base / "signoff" / CELL
-    sch = to_spice(tile_schematic(v))
+    sch = tile_reference(v)
     d = tile_drc(gds, tile_size_um(gds), chk, threads=2)
     return dict(v=v, gds=gds, chk=chk, sch=sch, lvs=tile_lvs(v, gds, chk), **d)
 

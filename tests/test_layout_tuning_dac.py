@@ -4,9 +4,9 @@ back from the .mag and the extracted netlist: LVS alone cannot tell interchangea
 
 import pytest
 
-from digitunebank.cells.tuning_dac import dac_name, params_from_variant, tuning_dac
+from digitunebank.cells.tuning_dac import dac_name, params_from_variant
 from digitunebank.layout.tuning_dac import check_placement, layout_tuning_dac
-from digitunebank.netlist import to_spice
+from digitunebank.layout.reference import reference
 from digitunebank.signoff import klayout_drc, lvs, magic_drc
 from digitunebank.variant import build_dir, load_variant
 
@@ -22,7 +22,7 @@ def flow(request):
     gds = layout_tuning_dac(v, base / "layout", mixing=mix)
     chk = base / "signoff" / top
     r = dict(magic=magic_drc(gds, top, chk / "magic_drc"), klayout=klayout_drc(gds, top, chk / "klayout_drc", threads=2),
-             lvs=lvs(gds, top, to_spice(tuning_dac(p)), chk / "lvs"))
+             lvs=lvs(gds, top, reference(v, "tuning_dac" if mix else "tuning_dac_nomix"), chk / "lvs"))
     r["placement"] = check_placement(v, chk / "lvs" / f"{top}_lay.spice", gds, mixing=mix)
     return r
 

@@ -22,8 +22,14 @@ def write_dco(v: dict, out_dir: Path, error_model=False, mixing=None) -> tuple:
 _BUILD = threading.Lock()
 
 
+def dco_module(v: dict, error_model=False, mixing=None):
+    """The DCO module the benches simulate (cells/dco.py); the LVS references are cut from its netlist
+    (layout/reference.py). Call under _BUILD."""
+    return dco_cell.dco(dco_cell.params_from_variant(v, error_model, mixing))
+
+
 def _write_dco(v, out_dir, error_model, mixing):
-    mod = dco_cell.dco(dco_cell.params_from_variant(v, error_model, mixing))
+    mod = dco_module(v, error_model, mixing)
     # post-layout: the extracted tile stands for the top unless a no-mixing bank is asked for (the tile is
     # laid out with mixing; the no-mixing bank is then its extracted DAC in the schematic core)
     net = write_spice(mod, out_dir / f"{mod.name}.spice", top=None if mixing is False else mod.name)

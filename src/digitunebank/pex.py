@@ -56,7 +56,7 @@ SHEET = {"metal5": 0.0285, "metal4": 0.047, "metal3": 0.047}   # Ω/sq, sky130A 
 # R networks on the nets the tank current flows in (and the tail): extracted R on every control and supply
 # net made a 10k-node netlist that ran one .tran code in > 5 min; those nets carry DC (their C is kept)
 RF_NETS = ("outp", "outn", "xpair/tail")
-SPIRAL_NETS = {"a": "outp", "b": "outn", "ct": "vdd"}          # tile_schematic: xl(a=outp, b=outn, ct=vdd)
+SPIRAL_NETS = {"a": "outp", "b": "outn", "ct": "vdd"}          # the tile's LVS reference: xxl(a=outp, b=outn, ct=vdd)
 
 LOADED = 'puts "DTB_LOADED [cellname list self] [select bbox]"\n'     # signoff/magic.py check_loaded
 EXTRACT = """extract path .

@@ -7,6 +7,7 @@ gates:
   "lvs: device length":            "netgen (signoff/netgen_setup.tcl): a MOSFET length one grid step (5 nm) longer fails, clean on both DRC decks; drawn as in the schematic passes"
   "lvs: port order":               "signoff/lvs.py: the extracted .subckt port list in the schematic's order (netgen matches top-level pins by name): two ports swapped fails; the healthy netlists pass"
   "lvs: metal-resistor tolerance": "netgen: res_generic_m* W/L within 1 %: the spiral's rm5 marker 1.5 % long fails, 0.5 % passes"
+  "lvs: reference":                "layout/reference.py check: the LVS reference differs from the simulated netlist by exactly the listed substitutions: one MOSFET a grid step wider, a substitution not made or one device more fails; the healthy references pass"
   "drc: spacing, Magic":           "Magic drc(full): a spacing one grid step below the rule fails, exactly at the rule passes"
   "drc: spacing, KLayout":         "the kit's sky130A_mr.drc: a spacing one grid step below the rule fails, exactly at the rule passes"
   "density: minimum":              "signoff/density.py (limits of layout/fill.py): a layer just under its minimum density fails, just over passes"

@@ -14,28 +14,13 @@ from __future__ import annotations
 
 from pathlib import Path
 
-import hdl21 as h
-import sky130_hdl21 as s
-from sky130_hdl21 import primitives as sp
-
 from ..signoff.magic import run_magic
 from . import NM5, Rect, Tcl, bbox_of, gencell_device, read_mag
 from .tail_dac import BUS_PITCH, BUS_W, L1, L2, N, Dev, Lay, _col_via_x, _gate_via_y, at, even_floor
 
 CELL = "dtb_pair"
 TRACK_DY = 120     # track pitch over the diffusion (less for short fingers)
-PORTS = ("outp", "outn", "tail", "vss")   # pair_schematic's port order: the label indices follow it
-
-
-def pair_schematic(v: dict) -> h.Module:
-    """LVS reference: the two cross-coupled nfets of dtb_core (outp outn tail vss), sizes from the variant."""
-    pv = v["pair"]
-    m = h.Module(name=CELL)
-    m.outp, m.outn, m.tail, m.vss = (h.Inout() for _ in range(4))
-    dev = sp.NMOS_1p8V_STD(s.Sky130MosParams(w=round(pv["w"] * pv["nf"], 3), l=pv["l"], nf=pv["nf"]))
-    m.m1 = dev(d=m.outp, g=m.outn, s=m.tail, b=m.vss)
-    m.m2 = dev(d=m.outn, g=m.outp, s=m.tail, b=m.vss)
-    return m
+PORTS = ("outp", "outn", "tail", "vss")   # dtb_pair's port order (layout/reference.py): the label indices follow it
 
 
 def split_fingers(nf: int, max_unit: int = 12) -> tuple[int, int]:

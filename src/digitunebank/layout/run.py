@@ -4,8 +4,10 @@
     drc_all(v, cell=None)      -> {cell: {"magic": ..., "klayout": ...}}
     lvs_all(v, cell=None)      -> {cell: lvs result}
 
-The tile (build/<variant>/tile/): DRC runs on the FILLED tile (dtb_dco_filled.gds, fill from layout/fill.py)
-with density; LVS on both the unfilled dtb_dco (what PEX reads) and the filled one.
+Every cell's LVS reference is the schematic the benches simulate, cut from the DCO netlist with only the
+substitutions that layout/reference.py lists and checks. The tile (build/<variant>/tile/): DRC runs on the FILLED
+tile (dtb_dco_filled.gds, fill from layout/fill.py) with density; LVS on both the unfilled dtb_dco (what PEX
+reads) and the filled one.
 
 Output goes to build/<variant>/layout (GDS, .mag) and build/<variant>/signoff/<cell>/ (reports). Every
 function (re)generates the layout it checks, so results always belong to the current generator code.
@@ -15,47 +17,41 @@ from __future__ import annotations
 import time
 from pathlib import Path
 
-from ..netlist import to_spice
 from ..variant import build_dir
 
 CELLS = ("medium", "coarse", "tail_dac", "pair", "tuning_dac", "tuning_dac_nomix", "spiral", "tile")
 
 
 def _spec(v: dict, cell: str):
-    """(layout function(out_dir) -> gds, top cell name, schematic SPICE thunk) for one cell."""
+    """(layout function(out_dir) -> gds, top cell name, LVS reference SPICE thunk) for one cell; the reference
+    is the schematic the benches simulate (layout/reference.py)."""
+    from .reference import reference
+    sch = lambda: reference(v, cell)   # noqa: E731
     if cell == "medium":
-        from ..cells.medium import cell_name, medium_cell, params_from_variant
+        from ..cells.medium import cell_name, params_from_variant
         from .medium import layout_medium
-        p = params_from_variant(v)
-        return (lambda out: layout_medium(v, out)), cell_name(p), (lambda: to_spice(medium_cell(p)))
+        return (lambda out: layout_medium(v, out)), cell_name(params_from_variant(v)), sch
     if cell == "coarse":
-        from ..cells.coarse import CoarseParams, coarse_unit
-        from ..cells.medium import params_from_variant
         from .coarse import CELL, layout_coarse
-        return ((lambda out: layout_coarse(v, out)), CELL,
-                lambda: to_spice(coarse_unit(CoarseParams(medium=params_from_variant(v)))))
+        return (lambda out: layout_coarse(v, out)), CELL, sch
     if cell == "tail_dac":
-        from ..cells.tail_dac import params_from_variant, tail_dac
         from .tail_dac import CELL, layout_tail_dac
-        p = params_from_variant(v)
-        return (lambda out: layout_tail_dac(v, out)), CELL, lambda: to_spice(tail_dac(p))
+        return (lambda out: layout_tail_dac(v, out)), CELL, sch
     if cell == "pair":
-        from .pair import CELL, layout_pair, pair_schematic
-        return (lambda out: layout_pair(v, out)), CELL, (lambda: to_spice(pair_schematic(v)))
+        from .pair import CELL, layout_pair
+        return (lambda out: layout_pair(v, out)), CELL, sch
     if cell == "spiral":
-        from ..cells.spiral import params_from_variant, spiral_lvs
         from .spiral import CELL, layout_spiral
-        return (lambda out: layout_spiral(v, out)), CELL, lambda: to_spice(spiral_lvs(params_from_variant(v)))
+        return (lambda out: layout_spiral(v, out)), CELL, sch
     if cell == "tile":
-        from .tile import CELL, layout_tile, tile_schematic
-        return (lambda out: layout_tile(v, out.parent / "tile")), CELL, lambda: to_spice(tile_schematic(v))
+        from .tile import CELL, layout_tile
+        return (lambda out: layout_tile(v, out.parent / "tile")), CELL, sch
     if cell in ("tuning_dac", "tuning_dac_nomix"):
-        from ..cells.tuning_dac import dac_name, params_from_variant, tuning_dac
+        from ..cells.tuning_dac import dac_name, params_from_variant
         from .tuning_dac import layout_tuning_dac
         mix = cell == "tuning_dac"
         p = params_from_variant(v, mixing=mix)
-        return ((lambda out: layout_tuning_dac(v, out, mixing=mix)), dac_name(p),
-                lambda: to_spice(tuning_dac(p)))
+        return (lambda out: layout_tuning_dac(v, out, mixing=mix)), dac_name(p), sch
     raise KeyError(f"unknown cell '{cell}'; known: {', '.join(CELLS)}")
 
 
@@ -148,12 +144,12 @@ def drc_clean(r: dict) -> bool:
 def tile_lvs(v, gds, chk) -> dict:
     """LVS of the unfilled tile (what PEX extracts) and of the filled one (fill must stay floating), plus
     the tuning DAC placement read back; match only if all hold."""
-    from ..netlist import to_spice
     from ..signoff import lvs
     from .fill import generate_fill
-    from .tile import CELL, tile_schematic, tile_size_um
+    from .reference import tile_reference
+    from .tile import CELL, tile_size_um
     from .tuning_dac import check_placement
-    sch = to_spice(tile_schematic(v))
+    sch = tile_reference(v)
     r = lvs(gds, CELL, sch, chk / "lvs")
     if r["match"]:
         probs = check_placement(v, chk / "lvs" / f"{CELL}_lay.spice", gds.parent / "dtb_tuning_dac.gds", mixing=True)

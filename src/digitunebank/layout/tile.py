@@ -1,6 +1,7 @@
 """Layout of the whole DCO tile `dtb_dco`: own spiral, cross-coupled pair, fixed tank MIM, tuning DAC (bit
-mixing on), tail DAC, supply decoupling MIM, rails and pins. LVS reference: `tile_schematic(v)`, built with
-Hdl21 from the project's cell generators, the spiral in its LVS flavour (cells/spiral.py).
+mixing on), tail DAC, supply decoupling MIM, rails and pins. LVS reference: the DCO netlist the benches
+simulate with the substitutions of layout/reference.py (the spiral in its LVS flavour, the pre-layout wiring
+allowance removed, the decaps added, the pair as its own subcircuit).
 
 Floorplan (x to the right, y up; not to scale):
 
@@ -41,10 +42,6 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-import hdl21 as h
-import sky130_hdl21 as s
-from sky130_hdl21 import primitives as sp
-
 from ..signoff.magic import run_magic
 from . import NM5, Rect, Tcl, components, gencell_device, read_mag
 
@@ -56,36 +53,6 @@ V4_IN = 90
 CLEAR = 4000           # 20 µm between the coil and anything else on met4/met5
 EDGE_W = 400          # outp / outn runs to the tile edge (met5, 2 µm)
 RW = 600               # DAC p / n risers (met4, 3 µm)
-
-
-def tile_schematic(v: dict) -> h.Module:
-    """LVS reference for dtb_dco with the same hierarchy as the layout (pair, spiral, DACs as subcircuits)."""
-    from ..cells.core import params_from_variant as core_params
-    from ..cells.spiral import params_from_variant as spiral_params, spiral_lvs
-    from ..cells.tail_dac import params_from_variant as tail_params, tail_dac
-    from ..cells.tuning_dac import params_from_variant as tdac_params, tuning_dac
-    from .pair import pair_schematic
-    cp = core_params(v)
-    tp = tdac_params(v, mixing=True)
-    m = h.Module(name=CELL)
-    m.outp, m.outn, m.vdd, m.vss = (h.Inout() for _ in range(4))
-    m.tail = h.Signal()
-    cb = {f"cb{i}": m.add(h.Inout(name=f"cb{i}")) for i in range(4 * tp.coarse_units)}
-    mb = {f"mb{i}": m.add(h.Inout(name=f"mb{i}")) for i in range(tp.medium_cells)}
-    it = {f"itail{i}": m.add(h.Inout(name=f"itail{i}")) for i in range(5)}
-    m.xpair = pair_schematic(v)(outp=m.outp, outn=m.outn, tail=m.tail, vss=m.vss)
-    m.xl = spiral_lvs(spiral_params(v))(a=m.outp, b=m.outn, ct=m.vdd)
-    mim = sp.MIM_M3(s.Sky130MimParams(w=cp.cfix_w, l=cp.cfix_l))
-    for i in range(cp.cfix_n):
-        a, b = (m.outp, m.outn) if i % 2 == 0 else (m.outn, m.outp)
-        m.add(mim(p=a, n=b), name=f"cfix{i}")
-    dec = sp.MIM_M3(s.Sky130MimParams(w=DECAP_W, l=DECAP_L))
-    for i in range(DECAP_UNITS):
-        m.add(dec(p=m.vdd, n=m.vss), name=f"cdec{i}")
-    m.xtdac = tuning_dac(tp)(p=m.outp, n=m.outn, vdd=m.vdd, vss=m.vss, **cb, **mb)
-    m.xtail = tail_dac(tail_params(v))(out=m.tail, dump=m.vdd, vdd=m.vdd, vss=m.vss,
-                                      **{f"b{i}": it[f"itail{i}"] for i in range(5)})
-    return m
 
 
 def _labels(mag: Path) -> dict:
@@ -243,7 +210,7 @@ def layout_tile(v: dict, out_dir) -> Path:
         t.place(f"{CELL}_cfix", "cfix0", CF_X, CF_Y)
     t.place(f"{CELL}_decap", "cdec0", decap_x, decap_y)
     if 1 + len(decap_array) != DECAP_UNITS:
-        raise ValueError(f"{1 + len(decap_array)} decap units fit, the schematic has DECAP_UNITS = {DECAP_UNITS}")
+        raise ValueError(f"{1 + len(decap_array)} decap units fit, the LVS reference has DECAP_UNITS = {DECAP_UNITS}")
 
     # ---------------------------------------------------------------- tank
     t.paint("metal5", Rect(outpc.x0 - 400, OUTP_Y[0], XP + RW + 100, OUTP_Y[1]))       # outp bus (met5)
@@ -344,7 +311,7 @@ def layout_tile(v: dict, out_dir) -> Path:
         t.via3(Rect(strap.x0, VSS_Y[0], strap.x0 + 300, VSS_Y[1]))
 
     # ---------------------------------------------------------------- bit pins to the bottom edge (met2)
-    # port indices in tile_schematic's order: outp outn vdd vss (1-4), cb*, mb*, itail0..4
+    # port indices in the schematic's order (cells/dco.py): outp outn vdd vss (1-4), cb*, mb*, itail0..4
     n_cb = len([k for k in dc_lab if re.fullmatch(r"cb\d+", k)])
 
     def idx(name):
