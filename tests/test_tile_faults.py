@@ -6,7 +6,8 @@ applied to a copy of the project whose own code generates the whole tile and sig
   tile_mis_size  one of the six units of the pair's outp-side device left out -> LVS property error (W 5/6)
   tile_short     met5 bridge outp-outn at the tile edge                     -> LVS mismatch
   tile_open      the tail run (pair sources to tail DAC out) cut             -> LVS mismatch
-  tile_spacing   met3 square 0.2 µm from the vss rail                         -> met3.2 on both DRC decks"""
+  tile_spacing   met3 square 0.2 µm from the vss rail                         -> met3.2 on both DRC decks
+  pair_wide      the simulated pair (cells/core.py) 1.25x wider, layout unchanged -> LVS property error (W)"""
 import pytest
 
 from digitunebank.variant import load_variant
@@ -14,7 +15,7 @@ from layoutfaults import lvs_clean, verdict, with_healthy
 
 # patch -> the checks its test reads (connectivity faults: LVS only)
 FAULTS = {"tile_mis_size": ("drc", "lvs"), "tile_short": ("lvs",), "tile_open": ("lvs",),
-          "tile_spacing": ("drc", "lvs")}
+          "tile_spacing": ("drc", "lvs"), "pair_wide": ("lvs",)}
 
 
 @pytest.fixture(scope="module")
@@ -56,3 +57,18 @@ def test_spacing_caught_by_both_drcs(results):
     assert r["drc"]["magic"]["by_rule"].get("met3.2", 0) > 0, r["drc"]["magic"]
     assert r["drc"]["klayout"]["by_rule"].get("m3.2", 0) > 0, r["drc"]["klayout"]
     assert r["lvs"]["match"], r["lvs"]   # floating: LVS-clean
+
+
+@pytest.mark.fault("pair_wide")
+def test_simulated_pair_wider_than_drawn_fails_tile_lvs(results):
+    """The copy's schematic (cells/core.py, what its benches simulate) has the pair 1.25x wider, its layout is the
+    healthy one: LVS of the unfilled and the filled tile fails on the pair's W (120 µm drawn, 150 in the
+    schematic); the healthy tile passes."""
+    for k in ("unfilled", "filled"):
+        assert lvs_clean(results[None]["lvs"][k]), results[None]["lvs"][k]
+    r = verdict(results, "pair_wide")["lvs"]
+    pv = load_variant("dco2g4")["pair"]
+    w = pv["w"] * pv["nf"]
+    for k in ("unfilled", "filled"):
+        assert not r[k]["match"] and r[k]["property_errors"] > 0, r[k]
+        assert any(f"circuit1: {w:g}" in d and f"circuit2: {w * 1.25:g}" in d for d in r[k]["details"]), r[k]

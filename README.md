@@ -280,7 +280,15 @@ pattern is printed), the cross-coupled pair (checkerboard, guard rings), the own
 extraction + netgen with the project's own setup that sources the kit's and tightens the metal-resistor tolerance to 1 %;
 property errors count as failures, and so does an extracted `.subckt` port list that is not in the schematic's order
 (netgen matches top-level pins by name; the xschem symbol, the Verilog-A model and the LEF, whose pins Magic writes
-in port-index order, take the ports in the schematic's order). The tile is filled by the project's own generator and passes the kit's density rules (both definitions)
+in port-index order, take the ports in the schematic's order). The schematic LVS compares each layout with is the one
+the benches simulate: every cell's reference is cut from the DCO netlist that `digitunebank netlist` writes
+(`layout/reference.py`; the no-mixing DAC's from the same generator with mixing off), with only the substitutions
+listed there: the spiral in its LVS flavour (`cells/spiral.py`, no `sub` pin), the pre-layout wiring allowance MIM
+removed, the tile's five decoupling MIMs added, and the pair's two nfets grouped as the pair cell `dtb_pair`. A
+device-by-device comparison with the simulated netlist refuses any other difference before netgen runs (gate
+`lvs: reference`, `tests/test_lvs_reference.py`); the coarse unit, which the DCO does not instance, is its own
+generator's with the simulated medium cell. A copy whose simulated pair is 1.25x wider or half as wide as the drawn
+one, the layout unchanged, fails LVS (`tests/faults/pair_wide.patch`, `pair_half.patch`). The tile is filled by the project's own generator and passes the kit's density rules (both definitions)
 with no rule waived; details, numbers and the coil keep-out in `docs/tile_signoff.md`. Layout faults (on the medium
 cell, the tail DAC and the tile: a device mis-sized, a net shorted, a net opened, a spacing cut; the spiral's turn
 short) are patches of the layout generators in `tests/faults/`, each laid out and signed off on a patched copy and

@@ -53,14 +53,17 @@ L/Q come from the model. Extracting the filled tile would add ~76 k floating fil
 `digitunebank drc dco2g4 --cell tile`, committed in `e2a5780`, 2026-12-16, on the tile of the 300 µm coil).
 
 **LVS** (`digitunebank lvs dco2g4 --cell tile`) compares both the unfilled and the filled tile with the
-Hdl21 schematic; both match with no property errors (fill stays floating, no device): stage `lvs` of the `make`
-of `49b605a`, 2026-12-17, PASS.
+tile's LVS reference: the DCO netlist the benches simulate with the substitutions that `layout/reference.py`
+lists and checks (the spiral in its LVS flavour, the wiring allowance MIM removed, the decaps added, the pair as
+`dtb_pair`); both match with no property errors (fill stays floating, no device): stage `lvs` of the `make`
+of `49b605a`, 2026-12-17, PASS (then against `tile_schematic`, a second construction, whose text for dco2g4 is the
+same as the reference's).
 
 ## Planted tile faults
-Each fault is a patch of the layout generators (tests/faults/tile_*.patch; the product carries no fault
-switch). tests/test_tile_faults.py applies each patch to a copy of the project, whose own code then generates
+Each fault is a patch of the layout generators (tests/faults/tile_*.patch) or, for pair_wide, of the schematic
+generator the benches simulate (cells/core.py; the product carries no fault switch). tests/test_tile_faults.py applies each patch to a copy of the project, whose own code then generates
 the whole tile and runs the same sign-off as the healthy tile (layout/run.py tile_drc / tile_lvs, through
-tests/layoutfaults.py); the healthy tile's sign-off runs beside the four copies and must pass each check that
+tests/layoutfaults.py); the healthy tile's sign-off runs beside the copies and must pass each check that
 its fault fails.
 
 Run: `pytest tests/test_tile_faults.py`; the messages in the last column (property values, error counts) are those
@@ -73,6 +76,7 @@ of the faults as Tcl edits of the tile of the 300 µm coil, committed in `e2a578
 | tile_short | layout/tile.py: met5 bridge outp–outn at the left edge | LVS: top cell failed pin matching |
 | tile_open | layout/tile.py: tail run (pair sources – tail DAC out, met3) cut | LVS: netlists do not match |
 | tile_spacing | layout/tile.py: met3 square 0.2 µm above the vss rail | Magic met3.2 (4), KLayout m3.2 (1) |
+| pair_wide | cells/core.py: the simulated pair 1.25x wider, the layout unchanged | LVS property error on dtb_pair's W (no message recorded here) |
 
 The tests also assert that `tile_mis_size` is DRC-clean on both decks and `tile_spacing` LVS-clean (floating
 metal). Tests: tests/test_tile_faults.py, tests/test_layout_tile.py.
