@@ -109,7 +109,7 @@ def test_healthy_references_pass(cell):
 @pytest.mark.gate("lvs: reference", "past")
 def test_pair_one_grid_step_wider_in_the_reference_fails(sim, ref):
     bad = _edit(ref, "xm1", "w='120'", "w='120.005'")
-    with pytest.raises(R.ReferenceError, match=r"only in the reference: 1 x sky130_fd_pr__nfet_01v8 outp outn tail "
+    with pytest.raises(R.LvsReferenceError, match=r"only in the reference: 1 x sky130_fd_pr__nfet_01v8 outp outn tail "
                                                r"vss w='120.005'"):
         R.check(V, sim, bad, R.TILE)
 
@@ -118,7 +118,7 @@ def test_pair_one_grid_step_wider_in_the_reference_fails(sim, ref):
 def test_a_listed_substitution_not_made_fails(sim, ref):
     bad = re.sub(r"^xcdec4\n(?:\+ .*\n){3}", "", ref, flags=re.M)
     assert bad != ref
-    with pytest.raises(R.ReferenceError, match=r"listed but not found: none / 1 x sky130_fd_pr__cap_mim_m3_1 vdd vss"):
+    with pytest.raises(R.LvsReferenceError, match=r"listed but not found: none / 1 x sky130_fd_pr__cap_mim_m3_1 vdd vss"):
         R.check(V, sim, bad, R.TILE)
 
 
@@ -127,7 +127,7 @@ def test_a_cut_cell_with_one_device_more_fails(sim):
     cut = R.parse(sim).under("dtb_medium").text()
     extra = cut.replace(".ENDS", "xc3\n+ x p \n+ sky130_fd_pr__cap_mim_m3_1\n+ w='3' l='3' mf='1' \n\n.ENDS", 1)
     R.check(V, sim, cut, "dtb_medium")
-    with pytest.raises(R.ReferenceError, match=r"only in the reference: 1 x sky130_fd_pr__cap_mim_m3_1 x p"):
+    with pytest.raises(R.LvsReferenceError, match=r"only in the reference: 1 x sky130_fd_pr__cap_mim_m3_1 x p"):
         R.check(V, sim, extra, "dtb_medium")
 
 
@@ -135,26 +135,26 @@ def test_a_cut_cell_with_one_device_more_fails(sim):
 def test_simulated_netlist_without_its_core_fails(sim):
     no_core = re.sub(r"^\.SUBCKT dtb_core\n.*?^\.ENDS\n", "", sim, flags=re.M | re.S)
     assert ".SUBCKT dtb_core" not in no_core
-    with pytest.raises(R.ReferenceError, match="dtb_core"):
+    with pytest.raises(R.LvsReferenceError, match="dtb_core"):
         R.tile_reference(V, sim=no_core)
 
 
 @pytest.mark.gate("lvs: reference", "removed")
 def test_reference_without_its_top_fails(sim, ref):
     no_top = re.sub(r"^\.SUBCKT dtb_dco\n.*?^\.ENDS\n", "", ref, flags=re.M | re.S)
-    with pytest.raises(R.ReferenceError, match="no .SUBCKT dtb_dco"):
+    with pytest.raises(R.LvsReferenceError, match="no .SUBCKT dtb_dco"):
         R.check(V, sim, no_top, R.TILE)
 
 
 @pytest.mark.gate("lvs: reference", "garbled")
 def test_truncated_simulated_netlist_fails(sim):
     cut = sim[:sim.index(".ENDS", sim.index(".SUBCKT dtb_tail_dac"))]
-    with pytest.raises(R.ReferenceError, match="truncated: .SUBCKT dtb_tail_dac has no .ENDS"):
+    with pytest.raises(R.LvsReferenceError, match="truncated: .SUBCKT dtb_tail_dac has no .ENDS"):
         R.tile_reference(V, sim=cut)
 
 
 @pytest.mark.gate("lvs: reference", "garbled")
 def test_unparsed_line_fails(sim, ref):
     bad = ref.replace("xxtail\n+ ", "xxtail\n", 1)
-    with pytest.raises(R.ReferenceError, match="instance 'xxtail' without its nets and model lines"):
+    with pytest.raises(R.LvsReferenceError, match="instance 'xxtail' without its nets and model lines"):
         R.check(V, sim, bad, R.TILE)

@@ -48,7 +48,8 @@ BENCHES = {
     "margin_pre": (STARTUP_CORNERS, ("ss_125_1v62",)),   # the pre-layout column of startup_margin
 }
 # bench -> the folders (under build/<variant>/) of its decks and the netlist each runs: post-layout figures come
-# from decks of the extracted layout; the pair's gm is an .op of the generated core (schematic netlist)
+# from decks of the extracted layout; the pair's gm is an .op of the generated core (schematic netlist), which the
+# `lvs` stage holds the drawn pair to (the tile's LVS reference is that netlist: layout/reference.py)
 DECKS = {"band": [("check_post/band", "extracted")], "dnl": [("check_post/dnl_mix", "extracted")],
          "tail": [("check_post/tail", "extracted")],
          "startup": [("check_post/margin", "extracted"), ("analysis/pair", "schematic"),

@@ -40,7 +40,7 @@ CORE_INST = "xxcore"               # cells/dco.py m.xcore, as netlisted
 SUBSTITUTIONS = ("spiral", "allowance", "decap", "pair")
 
 
-class ReferenceError(RuntimeError):
+class LvsReferenceError(RuntimeError):
     pass
 
 
@@ -82,7 +82,7 @@ class Netlist:
     def under(self, top: str) -> "Netlist":
         """The subcircuit `top` and every subcircuit it instances (at any depth), in the order written."""
         if top not in self.subckts:
-            raise ReferenceError(f"the simulated netlist holds no .SUBCKT {top}")
+            raise LvsReferenceError(f"the simulated netlist holds no .SUBCKT {top}")
         need, todo = set(), [top]
         while todo:
             n = todo.pop()
@@ -100,7 +100,7 @@ def parse(text: str) -> Netlist:
     k = 0
     while k < len(lines) and not lines[k].startswith(".SUBCKT"):
         if lines[k].strip() and not lines[k].startswith("*"):
-            raise ReferenceError(f"netlist line {k + 1} outside a .SUBCKT: {lines[k]!r}")
+            raise LvsReferenceError(f"netlist line {k + 1} outside a .SUBCKT: {lines[k]!r}")
         k += 1
     header = "\n".join(lines[:k]) + "\n"
     subckts: dict = {}
@@ -109,27 +109,27 @@ def parse(text: str) -> Netlist:
         ln = lines[k]
         if ln.startswith(".SUBCKT"):
             if cur is not None:
-                raise ReferenceError(f"netlist line {k + 1}: .SUBCKT inside .SUBCKT {cur.name}")
+                raise LvsReferenceError(f"netlist line {k + 1}: .SUBCKT inside .SUBCKT {cur.name}")
             tok = ln.split()
             if len(tok) != 2 or k + 1 >= len(lines) or not lines[k + 1].startswith("+"):
-                raise ReferenceError(f"netlist line {k + 1}: a .SUBCKT line without its port line: {ln!r}")
+                raise LvsReferenceError(f"netlist line {k + 1}: a .SUBCKT line without its port line: {ln!r}")
             cur = Subckt(tok[1], lines[k + 1][1:].split())
             k += 2
             continue
         if cur is None:
             if ln.strip() and not ln.startswith("*"):
-                raise ReferenceError(f"netlist line {k + 1} outside a .SUBCKT: {ln!r}")
+                raise LvsReferenceError(f"netlist line {k + 1} outside a .SUBCKT: {ln!r}")
         elif ln.startswith(".ENDS"):
             if cur.name in subckts:
-                raise ReferenceError(f"netlist: .SUBCKT {cur.name} twice")
+                raise LvsReferenceError(f"netlist: .SUBCKT {cur.name} twice")
             subckts[cur.name] = cur
             cur, inst = None, None
         elif ln and ln[0] not in "+* ":
             if k + 2 >= len(lines) or not (lines[k + 1].startswith("+") and lines[k + 2].startswith("+")):
-                raise ReferenceError(f"netlist line {k + 1}: instance {ln!r} without its nets and model lines")
+                raise LvsReferenceError(f"netlist line {k + 1}: instance {ln!r} without its nets and model lines")
             model = lines[k + 2][1:].split()
             if len(model) != 1:
-                raise ReferenceError(f"netlist line {k + 3}: not one model name: {lines[k + 2]!r}")
+                raise LvsReferenceError(f"netlist line {k + 3}: not one model name: {lines[k + 2]!r}")
             inst = Inst(ln.strip(), lines[k + 1][1:].split(), model[0], [])
             cur.insts.append(inst)
             k += 3
@@ -140,9 +140,9 @@ def parse(text: str) -> Netlist:
             inst.rest.append(ln)
         k += 1
     if cur is not None:
-        raise ReferenceError(f"netlist truncated: .SUBCKT {cur.name} has no .ENDS")
+        raise LvsReferenceError(f"netlist truncated: .SUBCKT {cur.name} has no .ENDS")
     if not subckts:
-        raise ReferenceError("netlist holds no .SUBCKT")
+        raise LvsReferenceError("netlist holds no .SUBCKT")
     return Netlist(header, subckts)
 
 
@@ -154,24 +154,24 @@ def flatten(net: Netlist, top: str) -> Counter:
 
     def walk(name, conn, path, depth):
         if depth > 20:
-            raise ReferenceError(f"netlist: subcircuits nested deeper than 20 at {path}")
+            raise LvsReferenceError(f"netlist: subcircuits nested deeper than 20 at {path}")
         s = net.subckts[name]
         for i in s.insts:
             nets = tuple(conn.get(n, f"{path}{n}") for n in i.nets)
             sub = net.subckts.get(i.model)
             if sub is None:
                 if not (i.model.startswith("sky130_fd_pr__") or i.model == SPIRAL):
-                    raise ReferenceError(f"netlist: {path}{i.name} instances {i.model}, neither a kit device, "
+                    raise LvsReferenceError(f"netlist: {path}{i.name} instances {i.model}, neither a kit device, "
                                          f"the external {SPIRAL} nor a subcircuit it defines")
                 out[(i.model, nets, i.params)] += 1
             else:
                 if len(sub.ports) != len(nets):
-                    raise ReferenceError(f"netlist: {path}{i.name} has {len(nets)} nets, {i.model} "
+                    raise LvsReferenceError(f"netlist: {path}{i.name} has {len(nets)} nets, {i.model} "
                                          f"{len(sub.ports)} ports")
                 walk(i.model, dict(zip(sub.ports, nets)), f"{path}{i.name}.", depth + 1)
 
     if top not in net.subckts:
-        raise ReferenceError(f"netlist holds no .SUBCKT {top}")
+        raise LvsReferenceError(f"netlist holds no .SUBCKT {top}")
     walk(top, {p: p for p in net.subckts[top].ports}, "", 0)
     return out
 
@@ -224,20 +224,20 @@ def tile_reference(v: dict, sim: str | None = None) -> str:
     top = net.subckts[TILE]
     cores = [i for i in top.insts if i.model == CORE]
     if len(cores) != 1 or cores[0].name != CORE_INST:
-        raise ReferenceError(f"the simulated {TILE} has {len(cores)} instances of {CORE}, expected one {CORE_INST}")
+        raise LvsReferenceError(f"the simulated {TILE} has {len(cores)} instances of {CORE}, expected one {CORE_INST}")
     if CORE not in net.subckts:
-        raise ReferenceError(f"the simulated netlist holds no .SUBCKT {CORE}")
+        raise LvsReferenceError(f"the simulated netlist holds no .SUBCKT {CORE}")
     xcore, core = cores[0], net.subckts[CORE]
     inner = {n for i in core.insts for n in i.nets} - set(core.ports)
     if inner:
-        raise ReferenceError(f"{CORE} has internal nets {sorted(inner)}: the pair regrouping places its devices "
+        raise LvsReferenceError(f"{CORE} has internal nets {sorted(inner)}: the pair regrouping places its devices "
                              f"in the top by port only")
     conn = dict(zip(core.ports, xcore.nets))
     # pair: dtb_core's MOSFETs as dtb_pair (ports PORTS, as the layout's pair cell)
     mos = [i for i in core.insts if _is_mos(i.model)]
     used = {n for i in mos for n in i.nets}
     if not mos or used != set(PORTS):
-        raise ReferenceError(f"{CORE}'s MOSFETs touch {sorted(used)}, the pair cell's ports are {list(PORTS)}")
+        raise LvsReferenceError(f"{CORE}'s MOSFETs touch {sorted(used)}, the pair cell's ports are {list(PORTS)}")
     pair = Subckt(PAIR, list(PORTS), [Inst(i.name, list(i.nets), i.model, list(i.rest)) for i in mos],
                   list(core.head))
     inline = []
@@ -251,7 +251,7 @@ def tile_reference(v: dict, sim: str | None = None) -> str:
             ports = [p.name for p in Spiral.port_list]
             lvs_ports = _spiral_lvs(v).ports
             if len(ports) != len(i.nets) or not set(lvs_ports) <= set(ports):
-                raise ReferenceError(f"{SPIRAL} ports {ports} vs its LVS flavour's {lvs_ports}")
+                raise LvsReferenceError(f"{SPIRAL} ports {ports} vs its LVS flavour's {lvs_ports}")
             nets = [nets[ports.index(p)] for p in lvs_ports]
         inline.append(Inst(i.name, nets, i.model, list(i.rest)))
     new_top = Subckt(TILE, list(top.ports), [], list(top.head))
@@ -285,10 +285,10 @@ def expected_differences(v: dict, sim: str) -> tuple:
     core = net.subckts.get(CORE)
     top = net.subckts.get(TILE)
     if core is None or top is None:
-        raise ReferenceError(f"the simulated netlist lacks .SUBCKT {CORE if core is None else TILE}")
+        raise LvsReferenceError(f"the simulated netlist lacks .SUBCKT {CORE if core is None else TILE}")
     xcore = next((i for i in top.insts if i.name == CORE_INST), None)
     if xcore is None:
-        raise ReferenceError(f"the simulated {TILE} has no instance {CORE_INST}")
+        raise LvsReferenceError(f"the simulated {TILE} has no instance {CORE_INST}")
     conn = dict(zip(core.ports, xcore.nets))
     removed, added = Counter(), Counter()
     lvs = _spiral_lvs(v)
@@ -321,7 +321,7 @@ def check(v: dict, sim: str, ref: str, top: str) -> None:
         def show(c):
             return "; ".join(f"{n} x {m} {' '.join(nets)} {p}".strip() for (m, nets, p), n in sorted(c.items())) \
                 or "none"
-        raise ReferenceError(
+        raise LvsReferenceError(
             f"the LVS reference of {top} differs from the simulated netlist beyond the listed substitutions "
             f"({', '.join(SUBSTITUTIONS)}): only in the simulated netlist: {show(only_sim - want[0])}; "
             f"only in the reference: {show(only_ref - want[1])}; listed but not found: "
@@ -357,7 +357,7 @@ def coarse_reference(v: dict) -> str:
     medium = parse(ref).subckts.get("dtb_medium")
     sim = parse(simulated(v)).subckts.get("dtb_medium")
     if medium is None or sim is None or medium.text() != sim.text():
-        raise ReferenceError("dtb_coarse's medium cell is not the simulated dtb_medium")
+        raise LvsReferenceError("dtb_coarse's medium cell is not the simulated dtb_medium")
     return ref
 
 
