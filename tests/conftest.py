@@ -58,6 +58,7 @@ STAGES = {
     "test_spiceinit": "kit ngspice init (nf vs fingers)", "test_placement": "placement: bit-mixing table",
     "test_faults_layout_patches": "faults: layout patches read",
     "test_worst_values": "worst/least/greatest values, both orders",
+    "test_lvs_reference": "LVS references vs the simulated netlist",
 }
 
 # planted faults: every patch in tests/faults/ (tests/faultpatch.py) is applied to a copy of the project by the tests
