@@ -118,3 +118,33 @@ def test_each_post_figure_is_its_own_corners_deck_output(short, v):
         out, gm, m = logged(root / d), logged(root / p)["gm"], raw[f"margin_{c}"]
         assert (out["f0"], out["gnet"]) == (m["f0"], m["gnet"]), c
         assert m["margin"] == pytest.approx((gm / 2) / (out["gnet"] + gm / 2), rel=1e-12), c   # gm of this corner
+
+
+def test_post_check_holds_the_tile_to_the_simulated_schematic(short):
+    """The short check above ran hold_lvs on the tile it extracted: a match (else it would have stopped)."""
+    assert short["raw"]["lvs"]["match"] is True, short["raw"]["lvs"]
+
+
+@pytest.mark.fault("pair_wide")
+def test_post_check_refuses_a_tile_that_is_not_the_simulated_schematic(tmp_path):
+    """On a copy whose simulated pair is 1.25x wider than the drawn one (tests/faults/pair_wide.patch), the
+    post-layout check's LVS of the tile it extracts fails, so no post-layout figure (the start-up margin takes the
+    schematic pair's gm) stands on a layout that is not the schematic."""
+    import faultpatch
+    copy = faultpatch.copy_project(tmp_path / "copy")
+    faultpatch.apply("pair_wide", copy)
+    got = faultpatch.run_python(copy, """
+        from digitunebank import postlayout
+        from digitunebank.layout.tile import layout_tile
+        from digitunebank.ngspice import SimError
+        from digitunebank.variant import build_dir, load_variant
+        v = load_variant("dco2g4")
+        layout_tile(v, build_dir(v) / "tile")
+        try:
+            postlayout.hold_lvs(v, build_dir(v) / "check_post", log=lambda *a: None)
+            result = {"refused": False}
+        except SimError as exc:
+            result = {"refused": True, "why": str(exc)}
+    """, tmp_path / "build", jobs=2)
+    assert got["refused"], got
+    assert "not the schematic the benches simulate" in got["why"] and "property" in got["why"].lower(), got

@@ -16,6 +16,7 @@ from __future__ import annotations
 
 import json
 import time
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 
@@ -74,6 +75,26 @@ def extracted(v: dict, log=print) -> dict:
     return subst
 
 
+def hold_lvs(v: dict, out, log=print) -> dict:
+    """LVS of the tile that pex_tile extracted (unfilled, build/<variant>/tile) against the schematic the benches
+    simulate (layout/reference.py: the written netlist with its listed substitutions). The post-layout figures
+    take some quantities from that schematic (the pair's gm in the start-up margin, the pre-layout column), so
+    they stand only on a layout that is that schematic: a mismatch is a SimError and the check fails."""
+    from .layout.reference import tile_reference
+    from .layout.tile import CELL
+    from .signoff import lvs
+    gds = build_dir(v) / "tile" / f"{CELL}.gds"
+    if not gds.is_file():
+        raise SimError(f"post-layout check: no tile layout {gds} to hold against the schematic")
+    r = lvs(gds, CELL, tile_reference(v), Path(out) / "lvs")
+    log(f"[post] LVS of the extracted tile against the simulated schematic: "
+        f"{'match' if r['match'] else 'MISMATCH'}: {r['reason']}")
+    if not r["match"]:
+        raise SimError(f"the extracted tile is not the schematic the benches simulate (LVS: {r['reason']}); "
+                       "the figures that take the schematic's pair gm cannot stand on it")
+    return r
+
+
 def measure_post(v: dict, short=False, log=print) -> dict:
     rows = load_spec()["rows"]
     out = build_dir(v) / "check_post"
@@ -90,6 +111,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
         raw["margin_pre"] = {c: f.result()["margin"] for c, f in pre.items()}
         raw["margin_pre_f0"] = {c: f.result()["f0"] for c, f in pre.items()}
     subst = extracted(v, log)
+    raw["lvs"] = {k: hold_lvs(v, out, log)[k] for k in ("match", "reason")}
     netlist.post_layout(subst)
     try:
         with ThreadPoolExecutor(8) as ex:   # the job queue (one worker per core), not this pool, bounds the load
