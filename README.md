@@ -318,8 +318,11 @@ while L and Q come from the lumped model (`analysis/spiral.py`), never from extr
   width per finger. Decks run before this (every figure of the committed datasheet, and the figures this file
   quotes from the `make` of `49b605a` or `7e94b88`) ran without it: a w=120 nf=60 device then sat on a wide-device
   bin (the shared case `c-nf-fingers`: 1.800 mA against 1.406 mA for sixty 2 µm fingers at one bias), which put the
-  pre-layout band 0.05-0.21 % low and the core current up to 0.3 % high; the extracted tile's devices are single
-  fingers and are not moved. `tests/test_spiceinit.py` runs that case through the project's deck runner (equal
+  pre-layout band low and the core current high: against the datasheet's pre-layout figures (the `make` of
+  `7e94b88`), `digitunebank check dco2g4 --rows core_current,tuning_range` of `eb10ec8` (2026-12-18, kit init on)
+  reads the band ends at tt 2.1631..2.6533 GHz (was 2.162..2.65) and at ff 125 °C 2.1453..2.6204 GHz (was
+  2.141..2.615), +0.05..+0.21 %, and the core current 2.946 mA at tt (was 2.954) and 3.573 mA at ff 125 °C (was
+  3.581). The extracted tile's devices are single fingers and are not moved. `tests/test_spiceinit.py` runs that case through the project's deck runner (equal
   within 0.1 %), and the deck read-back (`deckread.compare`) refuses a deck whose folder lacks the kit's init.
 - The spiral inductor is the project's own lumped Yue–Wong model of the drawn spiral (`analysis/spiral.py`):
   L (modified Wheeler), series R with skin effect and current crowding, Cs, Cox, Csub, Rsub. In netlists it is the
