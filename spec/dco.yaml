@@ -90,7 +90,11 @@ rows:
     unit: LSB
     limit: {max_abs: 0.5}
     status: confirmed
-    reason: "A half-width MSB mirror gives -13 LSB at code 16 (in LSB of the measured mean step); 16 tt_mm draws gave |DNL| <= 0.12 LSB. 0.5 separates both."
+    reason: >-
+      A half-width MSB mirror gives a worst DNL of -11.0 LSB at tt (-11.6 at ss 125 C, -10.6 at ff -40 C; in LSB of
+      the measured mean step; benches/tail_dac.run_tail_dac on a copy with tests/faults/msb_half.patch, of 66678dc,
+      2026-12-18, the kit's ngspice init on; -13 LSB at code 16 in milestone 1's run, made without it); 16 tt_mm
+      draws gave |DNL| <= 0.12 LSB. 0.5 separates both.
     corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98]
     measure: "DC sweep of 32 codes into a load held at the core's tail voltage; DNL(k) = step(k)/mean step - 1"
   tail_dac_inl:

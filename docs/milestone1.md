@@ -60,7 +60,7 @@ interconnect errors extraction will add, and the faulted bank fails by ~0.08 LSB
 
 For the other two planted faults (measured at milestone 1, not a reason for any size): the pair at half width dropped
 the ss 125 °C margin from 2.65 to 2.13 (< 2.5, fails; gm falls to 0.74–0.76× at half width, strong inversion at this
-current density); the tail-DAC MSB mirror at half width gives DNL −13 LSB at code 16 against the ±0.5 LSB limit.
+current density); the tail-DAC MSB mirror at half width gives DNL −13 LSB at code 16 against the ±0.5 LSB limit. (That run, like every run before 2026-12-18, was made without the kit's ngspice init; with it the same fault reads −11.0 LSB at tt: spec/dco.yaml, tail_dac_dnl.)
 
 ## Known limits of this analysis
 - The kit's inductor models (`ind_05_125`, `ind_05_220`) are not a clean reference for a met5 coil: their layouts
