@@ -11,76 +11,76 @@ codes:
   - 0
   - 0
   - 31
-  f_ref: 2653807224.0
+  f_ref: 2657185417.5
   ref_spread_ppm:
-  - -5.22
-  - 4.77
-  today_f: 2649890000.0
-  today_ppm: -1476.1
-  method_f: 2653803327.8
-  method_ppm: -1.47
+  - -1.39
+  - 1.93
+  today_f: 2653280000.0
+  today_ppm: -1469.8
+  method_f: 2657182500.2
+  method_ppm: -1.1
 - corner: tt_27_1v80
   code:
   - 4
   - 0
   - 31
-  f_ref: 2402056461.7
+  f_ref: 2404409614.8
   ref_spread_ppm:
-  - -1.71
-  - 0.86
-  today_f: 2400170000.0
-  today_ppm: -785.4
-  method_f: 2402052285.7
-  method_ppm: -1.74
+  - -1.15
+  - 0.97
+  today_f: 2402550000.0
+  today_ppm: -773.4
+  method_f: 2404404821.0
+  method_ppm: -1.99
 - corner: tt_27_1v80
   code:
   - 8
   - 0
   - 31
-  f_ref: 2205295338.9
+  f_ref: 2206585499.8
   ref_spread_ppm:
-  - -1.41
-  - 2.92
-  today_f: 2204960000.0
-  today_ppm: -152.1
-  method_f: 2205294305.9
-  method_ppm: -0.47
+  - -0.1
+  - 0.14
+  today_f: 2206280000.0
+  today_ppm: -138.4
+  method_f: 2206584403.6
+  method_ppm: -0.5
 - corner: ss_125_1v62
   code:
   - 0
   - 0
   - 31
-  f_ref: 2651827684.8
+  f_ref: 2652643480.9
   ref_spread_ppm:
-  - -3.58
-  - 2.92
-  today_f: 2646920000.0
-  today_ppm: -1850.7
-  method_f: 2651820018.9
-  method_ppm: -2.89
+  - -2.85
+  - 2.27
+  today_f: 2647770000.0
+  today_ppm: -1837.2
+  method_f: 2652634213.9
+  method_ppm: -3.49
 - corner: ss_125_1v62
   code:
   - 4
   - 0
   - 31
-  f_ref: 2398891539.3
+  f_ref: 2398359173.1
   ref_spread_ppm:
-  - -1.5
-  - 1.54
-  today_f: 2396620000.0
-  today_ppm: -946.9
-  method_f: 2398888497.2
-  method_ppm: -1.27
+  - -0.84
+  - 1.39
+  today_f: 2396130000.0
+  today_ppm: -929.5
+  method_f: 2398356313.3
+  method_ppm: -1.19
 - corner: ss_125_1v62
   code:
   - 8
   - 0
   - 31
-  f_ref: 2199868390.4
+  f_ref: 2198569839.3
   ref_spread_ppm:
-  - -8.34
-  - 3.51
-  today_f: 2199490000.0
-  today_ppm: -172.0
-  method_f: 2199867668.7
-  method_ppm: -0.33
+  - -0.12
+  - 0.19
+  today_f: 2198230000.0
+  today_ppm: -154.6
+  method_f: 2198568667.7
+  method_ppm: -0.53
