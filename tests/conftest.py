@@ -90,6 +90,23 @@ def closing():
     return record
 
 
+def plan_title(kind: str, plan: dict, note: str = "") -> str:
+    """The closing table's title of a short check's rows, written from the corner plan the check ran
+    (corner_plan(short=True) of check or postlayout), so that it says what the short check holds: the corners most
+    rows are held at, and the rows held elsewhere with their corners."""
+    sets = [tuple(cs) for cs in plan.values()]
+    common = max(sets, key=sets.count)
+    other = [f"{r} at {', '.join(cs)}" for r, cs in plan.items() if tuple(cs) != common]
+    return (f"{kind}, short check{' (' + note + ')' if note else ''}: rows at {', '.join(common)}"
+            + (f", but {'; '.join(other)}" if other else ""))
+
+
+@pytest.fixture(scope="session")
+def short_title():
+    """plan_title(kind, plan): the title a short check's rows are recorded under (`closing`)."""
+    return plan_title
+
+
 def _key(nodeid: str) -> str:
     return nodeid.split("/")[-1]
 

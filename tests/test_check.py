@@ -29,10 +29,10 @@ def short(v):
     return {"rc": rc, "out": buf.getvalue(), "raw": got["raw"], "meas": got["meas"]}
 
 
-def test_check_short_passes(short, closing):
+def test_check_short_passes(short, closing, short_title):
     out = short["out"]
     print(out)
-    assert len(closing("pre-layout, short check (tt + extreme corners)", out)) >= 9
+    assert len(closing(short_title("pre-layout", short["raw"]["plan"]), out)) >= 9
     assert short["rc"] == 0, out
     for row in ("centre_frequency", "tuning_range", "coarse_step_dnl", "core_current", "startup_margin",
                 "tail_dac_dnl", "tail_dac_inl", "coarse_monotonic", "band_covers_centre"):
@@ -121,6 +121,22 @@ def test_each_figure_is_its_own_corners_deck_output(short, v):
         assert short["meas"]["startup_margin"][c] == ana[c]["margin"] == pytest.approx(ana[c]["gm"] * ana[c]["rp"] / 2)
     pair = [d for c, ds in raw["decks"]["startup_margin"].items() for d, _ in ds if "/pair/" in d]
     assert len(pair) == len(corner_plan(True)["startup_margin"])      # the hand analysis' pair .op, one a corner
+
+
+def test_short_form_runs_every_coarse_code_and_the_startup_transient(short, v):
+    """The step DNL of the short form at each of its corners is taken over its codes (check.dnl_codes: every coarse
+    code, so a unit a quarter short reads past the limit wherever it sits: tests/test_dnl_forms.py), the short MC at
+    the same codes; the start-up transient ran at both ss corners of startup_margin and its decks are among the
+    row's, and the margin stands only where it oscillated."""
+    from digitunebank.check import STARTUP_TRAN, dnl_codes
+    raw = short["raw"]
+    for c in corner_plan(short=True)["coarse_step_dnl"]:
+        assert raw[f"dnl_{c}_mix"]["codes"] == dnl_codes(v, short=True), c
+    assert json.loads((build_dir(v) / "check" / "mc" / "mc.json").read_text())["coarse_codes"] == dnl_codes(v, True)
+    for c in STARTUP_TRAN:
+        st = raw[f"startup_{c}"]
+        assert st["oscillates"] and st["corner"] == c, (c, st)
+        assert any("/startup/" in d for d, _ in raw["decks"]["startup_margin"][c]), c
 
 
 def test_missing_measurement_is_a_fail():

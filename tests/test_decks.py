@@ -39,6 +39,43 @@ def test_short_plan_is_a_subset(mod):
         assert short[row] and set(short[row]) <= set(full[row]), (row, short[row])
 
 
+TT = "tt_27_1v80"
+
+
+@pytest.mark.parametrize("mod", [check, postlayout], ids=["pre", "post"])
+def test_short_plan_holds_tt_and_two_extreme_corners(mod):
+    """The short form (make test) holds every row at tt and at least two extreme corners (spec corners other than tt)
+    of the row's spec corners, every one where the spec lists fewer; the start-up margin at all of its spec corners,
+    and the start-up transient that voids it at every ss corner of the row, in both forms."""
+    short = mod.corner_plan(short=True)
+    for row, spec_row in SPEC["rows"].items():
+        listed = spec_row["corners"]
+        if listed == ["layout"]:
+            assert short[row] == ["layout"], row
+            continue
+        extreme = [c for c in listed if c != TT]
+        assert (TT in short[row]) == (TT in listed), (row, short[row])
+        assert len(set(short[row]) & set(extreme)) >= min(2, len(extreme)), (row, short[row], listed)
+    assert set(short["startup_margin"]) == set(SPEC["rows"]["startup_margin"]["corners"])
+    ss = {c for c in SPEC["rows"]["startup_margin"]["corners"] if c.startswith("ss")}
+    for is_short in (False, True):
+        tran = check.bench_plan(mod.BENCHES, is_short)["startup_tran"]
+        assert ss and ss <= set(tran) <= set(SPEC["rows"]["startup_margin"]["corners"]), (is_short, tran)
+
+
+def test_short_mc_runs_at_the_corners_of_the_rows_it_holds(v):
+    """The short check's own Monte Carlo measures each matching row at every corner the short form holds it at,
+    at the short form's coarse codes; none for a row not chosen."""
+    short = check.corner_plan(short=True)
+    dnl, tail = check.short_mc_corners(list(SPEC["rows"]))
+    assert dnl == short["coarse_step_dnl"] and tail == short["tail_dac_dnl"] == short["tail_dac_inl"], (dnl, tail)
+    assert len(dnl) >= 3 and len(tail) >= 3
+    assert check.short_mc_corners(["coarse_step_dnl"]) == (dnl, [])
+    assert check.short_mc_corners(["tail_dac_inl"]) == ([], tail)
+    assert check.short_mc_corners(["tuning_range"]) == ([], [])
+    assert check.short_mc_codes(v) == check.dnl_codes(v, short=True)
+
+
 @pytest.mark.parametrize("mod", [check, postlayout], ids=["pre", "post"])
 def test_every_planned_bench_has_its_deck_folders(mod):
     """A row read from a bench without a deck folder would have nothing to read back (tile_area alone: layout)."""

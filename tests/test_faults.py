@@ -2,7 +2,7 @@
 on the copy (its own sources, build root and job queue) for the spec row the fault must fail, and the same rows
 run on an unpatched copy, which must pass them. The copies run side by side, once per module.
 
-  coarse_short_medium  cells/tuning_dac.py   coarse_step_dnl at tt (bit mixing)
+  coarse_short_medium  cells/tuning_dac.py   coarse_step_dnl at tt (bit mixing; the short form runs every coarse code)
   msb_half             cells/tail_dac.py     tail_dac_dnl at tt, ss 125 C, ff -40 C
   pair_half            cells/core.py         startup_margin at ss (the gm of the generated core's pair device)"""
 import json
@@ -42,9 +42,12 @@ def run_copy(base, fault: str | None, rows: list, jobs: int) -> dict:
 def copies(tmp_path_factory):
     base = tmp_path_factory.mktemp("faults")
     runs = {HEALTHY: sorted(set(ROW_OF.values()))} | {f: [r] for f, r in ROW_OF.items()}
-    jobs = max(1, cores() // len(runs))
+    # cores by the work of each copy: the step DNL (every coarse code at three corners, and the short MC at the
+    # same) is most of it, in the healthy copy and the coarse fault's
+    weight = {f: 3 if f in (HEALTHY, "coarse_short_medium") else 1 for f in runs}
+    jobs = {f: max(1, cores() * w // sum(weight.values())) for f, w in weight.items()}
     with ThreadPoolExecutor(len(runs)) as ex:
-        futs = {f: ex.submit(run_copy, base, None if f == HEALTHY else f, rows, jobs) for f, rows in runs.items()}
+        futs = {f: ex.submit(run_copy, base, None if f == HEALTHY else f, rows, jobs[f]) for f, rows in runs.items()}
         return {f: x.result() for f, x in futs.items()}
 
 

@@ -63,11 +63,11 @@ def test_post_layout_netlist_replaces_the_schematic(v, tile, tmp_path):
     assert "dtb_dco_rc" not in pre.read_text()
 
 
-def test_short_post_layout_check(short, closing):
+def test_short_post_layout_check(short, closing, short_title):
     """Every row the short check reports passes, or is listed in spec/unmet.yaml as post_short_<row>_<corner>."""
     out = short["out"]
     print(out)
-    rows = closing("post-layout, short check (extracted tile; pre beside it)", out)
+    rows = closing(short_title("post-layout", short["raw"]["plan"], "extracted tile; pre beside it"), out)
     assert len(rows) >= 8
     verdict = {ROW.match(ln).group(1, 2): (ROW.match(ln).group(3) == "PASS", ln) for ln in rows}
     assert set(verdict) == {(r, c) for r, cs in corner_plan(short=True).items() for c in cs}
@@ -75,7 +75,23 @@ def test_short_post_layout_check(short, closing):
         hold(f"post_short_{row}_{c}", ok, " ".join(ln.split()))
     assert (short["rc"] == 0) == all(ok for ok, _ in verdict.values()), out
     raw = short["raw"]
-    assert raw["margin_ss_125_1v62"]["f0"] > 0 and raw["margin_pre_f0"]["ss_125_1v62"] > 0
+    for c in corner_plan(short=True)["startup_margin"]:
+        assert raw[f"margin_{c}"]["f0"] > 0 and raw["margin_pre_f0"][c] > 0, c
+
+
+def test_short_post_form_runs_every_coarse_code_and_the_startup_transient(short, v):
+    """The post-layout short step DNL at each of its corners is taken over its codes (check.dnl_codes: every coarse
+    code, tests/test_dnl_forms.py); the start-up transient on the extracted tile ran at both ss corners of
+    startup_margin, oscillated, and its decks are among the row's."""
+    from digitunebank.check import STARTUP_TRAN, dnl_codes
+    raw = short["raw"]
+    for c in corner_plan(short=True)["coarse_step_dnl"]:
+        assert raw[f"dnl_{c}_mix"]["codes"] == dnl_codes(v, short=True, post=True), c
+    for c in STARTUP_TRAN:
+        st = raw[f"startup_{c}"]
+        assert st["oscillates"] and st["corner"] == c, (c, st)
+        assert any(d.startswith("check_post/startup/") and k == "extracted"
+                   for d, k in raw["decks"]["startup_margin"][c]), c
 
 
 def test_post_layout_decks_run_the_extracted_layout_at_their_corner(short, v):
@@ -91,7 +107,7 @@ def test_post_layout_decks_run_the_extracted_layout_at_their_corner(short, v):
     problems += hold_decks(build_dir(v), pre, spec, {"startup_margin": [f for f, _ in DECKS["margin_pre"]]})
     assert problems == [], "\n".join(problems)
     extracted = {d for per in decks.values() for ds in per.values() for d, k in ds if k == "extracted"}
-    assert len(extracted) >= 10, extracted   # band 2x2, step DNL 3 codes, tail DAC 2, margin 1
+    assert len(extracted) >= 41, extracted   # band 3x2, step DNL 3x9 codes, tail DAC 3, margin 3, start-up 2
     for d in extracted:   # the block the figure is read from is the extracted one, by name
         deck = read_deck(build_dir(v) / d)
         assert deck.dut and set(deck.dut) <= set(deck.extracted), (d, deck.dut, deck.extracted)

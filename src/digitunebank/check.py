@@ -7,8 +7,8 @@ The matching rows (coarse_step_dnl, tail_dac_dnl, tail_dac_inl) are held at the 
 mismatch Monte Carlo's worst run, at every corner the row is measured at (hold_at_mc):
 - the full check reads build/<variant>/mc/mc.json (`digitunebank mc`, which `signoff` runs before it);
 - the short check runs its own short Monte Carlo (SHORT_MC: 3 draws, seed 1; the step DNL at the short form's DNL
-  corners from .tran at the three middle coarse codes of every draw (mc.run_mc direct), the tail DAC at the short
-  form's tail corners) into build/<variant>/check/mc and reads that.
+  corners from .tran at every coarse code of the short form (dnl_codes) in every draw (mc.run_mc direct), the tail
+  DAC at the short form's tail corners: short_mc_corners) into build/<variant>/check/mc and reads that.
 A row FAILS at a corner, with the reason printed under it, when mc.json is absent or does not read, is of another
 variant, measured another netlist than the one the check's bench ran (sha256 of the netlist files), or has no runs
 (or fewer than its count, or a value that is not a number) at that corner.
@@ -41,17 +41,36 @@ DNL_SETTLED = False
 CENTRE_CORNER = "tt_27_1v80"    # centre_frequency is held at tt only (spec/dco.yaml)
 ALL = ("tt_27_1v80", "ss_m40_1v62", "ss_125_1v62", "ff_m40_1v98", "ff_125_1v98")
 EXTREMES = ("tt_27_1v80", "ss_125_1v62", "ff_m40_1v98")
+STARTUP_TRAN = ("ss_m40_1v62", "ss_125_1v62")   # the start-up transient: both ss corners of startup_margin
 
 # The corners each bench of the check runs at, written out (not read from the spec) so that tests/test_decks.py
-# holds the full form against spec/dco.yaml row by row; the short form (make test) is a subset.
+# holds the full form against spec/dco.yaml row by row; the short form (make test) is a subset that holds every
+# row at tt and at least two extreme corners of the row's spec corners (the start-up margin at its three, with the
+# transient at both ss corners), also held there (tests/test_decks.py).
 BENCHES = {   # bench: (full form, short form)
     "band": (ALL, EXTREMES),                    # all banks off / all on, .tran
-    "dnl": (EXTREMES, ("tt_27_1v80",)),         # coarse codes with bit mixing, .tran
+    "dnl": (EXTREMES, EXTREMES),                # coarse codes with bit mixing, .tran (dnl_codes)
     "dnl_nomix": (EXTREMES, ()),                # the same without bit mixing: printed, not a spec figure
     "tail": (EXTREMES, EXTREMES),               # tail DAC DC sweep
     "startup": (STARTUP_CORNERS, STARTUP_CORNERS),   # hand analysis (pair .op, tail DAC, cell .ac)
-    "startup_tran": (("ss_m40_1v62", "ss_125_1v62"), ()),   # start-up transient: voids a margin that does not start
+    "startup_tran": (STARTUP_TRAN, STARTUP_TRAN),    # start-up transient: voids a margin that does not start
 }
+
+# The forms of the step-DNL check, (short, post-layout) each, for dnl_codes: the full and the short check,
+# pre-layout (this module) and post-layout (postlayout.py).
+DNL_FORMS = {"full": (False, False), "short": (True, False), "post-layout full": (False, True),
+             "post-layout short": (True, True)}
+
+
+def dnl_codes(v: dict, short: bool = False, post: bool = False) -> list:
+    """The coarse codes a form of the step-DNL check (DNL_FORMS) runs, the one place each form takes them from:
+    every code 0..N in every form. Why not fewer in the short forms: over n steps a unit whose step is 3/4 of the
+    others (the specified fault, a coarse unit short of one medium cell) reads 0.75/((n - 0.25)/n) - 1 LSB
+    (-0.2258 over the eight steps of N = 8, -0.2105 over five, -0.1429 over two: inside the +-0.15 LSB limit), and
+    a step left out is a unit the form cannot see at all; the fault can sit on any unit. Held by
+    tests/test_dnl_forms.py on the banks of the shared case c-dnl-twostep (the unit at the first, the middle and
+    the last coarse unit)."""
+    return list(range(v["tuning_dac"]["coarse_units"] + 1))
 # spec row -> the bench its figure comes from (tile_area: the layout, no deck)
 ROW_BENCH = {"centre_frequency": "band", "band_covers_centre": "band", "tuning_range": "band",
              "core_current": "band", "coarse_step_dnl": "dnl", "coarse_monotonic": "dnl",
@@ -135,6 +154,12 @@ def step_dnl(freqs) -> list:
     y = 1.0 / np.asarray(freqs, float) ** 2
     d = np.diff(y)
     return (d / d.mean() - 1.0).tolist()
+
+
+def step_dnl_figure(freqs) -> float:
+    """The figure of spec row coarse_step_dnl from a form's coarse-code frequencies: the step DNL (step_dnl) of
+    greatest magnitude, with its sign (a short step is negative)."""
+    return max(step_dnl(freqs), key=abs)
 
 
 def monotonic_down(freqs) -> bool:
@@ -223,9 +248,18 @@ SHORT_MC = {"runs": 3, "seed": 1}     # the short check's own Monte Carlo (modul
 
 
 def short_mc_codes(v: dict) -> list:
-    """The short Monte Carlo's coarse codes: the three middle codes (two coarse steps, .tran at each)."""
-    k = v["tuning_dac"]["coarse_units"] // 2
-    return [k - 1, k, k + 1]
+    """The short Monte Carlo's coarse codes: the short form's (dnl_codes), so that the step DNL it holds the row at
+    is taken over the same steps as the nominal bench's (.tran at each code of every draw)."""
+    return dnl_codes(v, short=True)
+
+
+def short_mc_corners(chosen) -> tuple:
+    """(step-DNL corners, tail DAC corners) of the short check's own Monte Carlo for the chosen spec rows: every
+    corner the short form measures the matching rows it holds at (BENCHES 'dnl' and 'tail', short form)."""
+    plan = bench_plan(BENCHES, short=True)
+    dnl = list(plan["dnl"]) if "coarse_step_dnl" in chosen else []
+    tail = list(plan["tail"]) if {"tail_dac_dnl", "tail_dac_inl"} & set(chosen) else []
+    return dnl, tail
 
 
 def _fail(meas: dict, why: dict, row: str, c: str, msg: str, log) -> None:
@@ -325,13 +359,12 @@ def measure(v: dict, short=False, log=print, post=False, rows=None, why: dict | 
     plan = {b: (cs if b in need else []) for b, cs in bench_plan(BENCHES, short).items()}
     # band, range, core current: all banks off / all on, largest tail code
     band_corners = plan["band"]
-    coarse_codes = list(range(nc + 1)) if not short else list(range(max(0, nc // 2 - 2), min(nc, nc // 2 + 3) + 1))
+    coarse_codes = dnl_codes(v, short)
     mc_ex = ThreadPoolExecutor(1)
     short_mc = None
     if short and any(r in chosen for r in MATCHING):   # first on the queue: the longest chain of the short form
         from .mc import run_mc
-        dnl_c = plan["dnl"] if "coarse_step_dnl" in chosen else []
-        tail_c = plan["tail"] if {"tail_dac_dnl", "tail_dac_inl"} & set(chosen) else []
+        dnl_c, tail_c = short_mc_corners(chosen)
         short_mc = mc_ex.submit(run_mc, v, runs=SHORT_MC["runs"], seed=SHORT_MC["seed"], corners=dnl_c,
                                 tail_corners=tail_c, tail=bool(tail_c), coarse_codes=short_mc_codes(v),
                                 flavours=(True,) if dnl_c else (), out_dir=out / "mc", plots=False, chunk=1,
@@ -357,7 +390,7 @@ def measure(v: dict, short=False, log=print, post=False, rows=None, why: dict | 
             raw[f"dnl_{c}_{'mix' if mix else 'nomix'}"] = {"codes": coarse_codes, "f": [x["f"] for x in r], "dnl": d}
             log(f"[check] step DNL {c} {'mixing' if mix else 'no mixing'}: " + " ".join(f"{x:+.4f}" for x in d))
             if mix:
-                meas["coarse_step_dnl"][c] = max(d, key=abs)
+                meas["coarse_step_dnl"][c] = step_dnl_figure([x["f"] for x in r])
                 meas["coarse_monotonic"][c] = monotonic_down([x["f"] for x in r])
         for c, f in tail.items():
             r = f.result()

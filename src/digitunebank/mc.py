@@ -36,8 +36,9 @@ skipped, measured over T_MEAS_MC (earlier and shorter than the check's window, t
 nominal step DNL at this setting differs from the check's by up to ~0.005 LSB, see docs/mc.md).
 
 Direct run (run_mc direct=True; the short check's own MC, check.SHORT_MC): .tran at every code of every draw and
-the step DNL from those, no nominal reference and no estimate (so no tracking or anchor agreement): for the three
-codes the short check uses, 9 .tran for 3 draws instead of the estimate's 9 nominal .tran plus 9 in the draws.
+the step DNL from those, no nominal reference and no estimate (so no tracking or anchor agreement): for the short
+check's codes (every coarse code, 9 for N = 8) and 3 draws, 27 .tran a corner instead of the estimate's 27 nominal
+.tran (three tail codes at each code) plus 9 in the draws.
 
 Tail DAC: benches/tail_dac's DC bench, all 32 codes per draw, all draws in one session per corner,
 benches/tail_dac.linearity per draw.

@@ -25,27 +25,31 @@ from .benches.freq import run_codes
 from .benches.startup import run_startup
 from .benches.tail_dac import run_tail_dac
 from .benches.tank_loss import run_tank_loss
-from .check import (ALL, DNL_SETTLED, monotonic_down, EXTREMES, ROW_BENCH, STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map,
-                    judge, row_plan, step_dnl, tile_area_mm2)
+from .check import (ALL, DNL_SETTLED, EXTREMES, ROW_BENCH, STARTUP_CORNERS, STARTUP_TRAN, TAIL_MAX, band_rows,
+                    bench_plan, deck_files, deck_map, dnl_codes, judge, monotonic_down, row_plan, step_dnl,
+                    step_dnl_figure, tile_area_mm2)
 from .ngspice import SimError
 from .pex import pex_cell, pex_tile
 from .spec import load_spec
 from .variant import build_dir
 
 F_GUESS = 1.6e9    # measurement window sized for frequencies down to 1.6 GHz (extraction lowers them)
-SHORT_CORNERS = ("tt_27_1v80", "ss_125_1v62")   # short form (make test): a post-layout .tran is ~2 min
 
 # The corners each post-layout bench runs at (full form, short form); tests/test_decks.py holds the full form
-# against spec/dco.yaml row by row. startup: the measured margin (tank_loss on the extracted tile, gm from the
-# hand analysis' pair .op at the same corner); dnl_nomix: the extracted no-mixing DAC, printed, not a spec figure.
+# against spec/dco.yaml row by row, and the short form (make test) as a subset that holds every row at tt and at
+# least two extreme corners of the row's spec corners (the start-up margin at its three, the start-up transient on
+# the extracted tile at both ss corners). A post-layout .tran is ~2 min of one core: the short form's frequency
+# benches are 6 band codes, 27 step-DNL codes (every coarse code, check.dnl_codes, at three corners) and 2 start-up
+# transients. startup: the measured margin (tank_loss on the extracted tile, gm from the hand analysis' pair .op at
+# the same corner); dnl_nomix: the extracted no-mixing DAC, printed, not a spec figure.
 BENCHES = {
-    "band": (ALL, SHORT_CORNERS),
-    "dnl": (EXTREMES, ("tt_27_1v80",)),
+    "band": (ALL, EXTREMES),
+    "dnl": (EXTREMES, EXTREMES),
     "dnl_nomix": (("tt_27_1v80",), ()),
-    "tail": (EXTREMES, SHORT_CORNERS),
-    "startup": (STARTUP_CORNERS, ("ss_125_1v62",)),
-    "startup_tran": (("ss_m40_1v62", "ss_125_1v62"), ()),
-    "margin_pre": (STARTUP_CORNERS, ("ss_125_1v62",)),   # the pre-layout column of startup_margin
+    "tail": (EXTREMES, EXTREMES),
+    "startup": (STARTUP_CORNERS, STARTUP_CORNERS),
+    "startup_tran": (STARTUP_TRAN, STARTUP_TRAN),
+    "margin_pre": (STARTUP_CORNERS, STARTUP_CORNERS),   # the pre-layout column of startup_margin
 }
 # bench -> the folders (under build/<variant>/) of its decks and the netlist each runs: post-layout figures come
 # from decks of the extracted layout; the pair's gm is an .op of the generated core (schematic netlist)
@@ -80,7 +84,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
     raw = {"margin_pre": {}}
     t0 = time.time()
     plan = bench_plan(BENCHES, short)
-    coarse = list(range(nc + 1)) if not short else list(range(nc // 2 - 1, nc // 2 + 2))
+    coarse = dnl_codes(v, short, post=True)
     ana = analyze(v, lambda *a: None)
     with ThreadPoolExecutor(4) as ex:   # pre-layout measured margin first, before the netlists switch
         pre = {c: ex.submit(run_tank_loss, v, c, out / "margin_pre", ana["startup"][c]["gm"])
@@ -114,7 +118,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
                 log(f"[post] step DNL {c} {'mixing (tile)' if mix else 'no mixing (extracted DAC)'}: "
                     + " ".join(f"{x:+.4f}" for x in d))
                 if mix:
-                    meas["coarse_step_dnl"][c] = max(d, key=abs)
+                    meas["coarse_step_dnl"][c] = step_dnl_figure(fr)
                     meas["coarse_monotonic"][c] = monotonic_down(fr)
             for c, f in tail.items():
                 r = f.result()
