@@ -108,7 +108,11 @@ def test_pair_at_half_width_fails_startup_at_ss(copies):
     h = _healthy_passes(copies, "startup_margin")
     r, row = _faulted(copies, "pair_half")
     ss = [c for c in r["raw"]["plan"][row] if c.startswith("ss")]
-    print({c: (round(h["meas"][row][c], 3), round(r["meas"][row][c], 3)) for c in r["raw"]["plan"][row]})
+    print({c: (h["meas"][row][c], r["meas"][row][c]) for c in r["raw"]["plan"][row]})
     assert ss and any(r["verdicts"][(row, c)] == "FAIL" for c in ss), r["out"][-3000:]
     for c in r["raw"]["plan"][row]:      # the generated pair reached the figure at every corner
-        assert r["meas"][row][c] < 0.9 * h["meas"][row][c], (c, r["meas"][row][c], h["meas"][row][c])
+        x = r["meas"][row][c]
+        if x is None:    # the short form's start-up transient (both ss corners) did not start: no margin stands
+            assert not r["raw"][f"startup_{c}"]["oscillates"], (c, r["raw"].get(f"startup_{c}"))
+            continue
+        assert x < 0.9 * h["meas"][row][c], (c, x, h["meas"][row][c])

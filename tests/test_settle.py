@@ -254,11 +254,10 @@ def test_stated_method_limits():
 
 @pytest.fixture(scope="module")
 def dnl_both(v, nets):
-    """The short check's step-DNL codes (tt, bit mixing, error model) both ways."""
+    """The short check's step-DNL codes (check.dnl_codes: every coarse code; tt, bit mixing, error model) both ways."""
     from digitunebank.benches.freq import run_codes
-    from digitunebank.check import TAIL_MAX
-    nc = v["tuning_dac"]["coarse_units"]
-    codes = [(k, 0, TAIL_MAX) for k in range(max(0, nc // 2 - 2), min(nc, nc // 2 + 3) + 1)]
+    from digitunebank.check import TAIL_MAX, dnl_codes
+    codes = [(k, 0, TAIL_MAX) for k in dnl_codes(v, short=True)]
     with ThreadPoolExecutor(2) as ex:
         fs = {st: ex.submit(run_codes, v, "tt_27_1v80", codes, nets["dir"] / f"dnl_{st}", error_model=True, mixing=True,
                             log=lambda *a: None, settled=st) for st in (True, False)}

@@ -115,7 +115,8 @@ def committed_agreement(post_rows):
 def test_model_frequency_agrees_with_tran_over_all_coarse_codes(post_rows, committed_agreement):
     """The committed .va against the transistor level it was made from. Post-layout tables: against the
     extracted tile's .tran rows of the post-layout check in this run's build root - every coarse code after a
-    full `check --post-layout`, the codes of the short one otherwise (coarse 3, 4, 5 and both band ends at tt)."""
+    full `check --post-layout`, the codes of the short one otherwise (every coarse code, check.dnl_codes, and both
+    band ends at tt)."""
     from digitunebank.views.run import A_TOL_REL, F_TOL_REL
     from digitunebank.views.post import post_coarse_line
     ag = committed_agreement

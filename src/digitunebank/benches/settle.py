@@ -749,8 +749,9 @@ def post_compare(v, out: Path, corner="tt_27_1v80", codes=((0, 0, 31), (4, 0, 31
 
 
 def check_compare(v, out: Path, corners=STUDY_CORNERS, log=print) -> dict:
-    """The short check's band-end codes (plain netlist) and step-DNL codes (error model, bit mixing) at each corner,
-    today's bench vs the settled method: every figure both ways, with CPU."""
+    """The short check's band-end codes (plain netlist) and its step-DNL codes of the study (coarse N/2-2..N/2+3,
+    error model, bit mixing; the short check runs every coarse code since issue 40) at each corner, today's bench vs
+    the settled method: every figure both ways, with CPU (docs/settling.md table 2)."""
     from concurrent.futures import ThreadPoolExecutor
 
     from ..check import TAIL_MAX

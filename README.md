@@ -47,7 +47,10 @@ fault switches.
 `make test` builds into a root of its own for each run (a fresh temporary folder, `$DTB_BUILD`; never the
 checkout's `build/` that `make` and the datasheet read) and ends with a closing
 table (tests/conftest.py): each stage with its wall time, the spec rows of the short pre-layout check and of the
-short post-layout check with PASS/FAIL and margin, each patch in `tests/faults/` with CAUGHT/MISSED (a
+short post-layout check with PASS/FAIL and margin (each block titled with the corners its check ran, written from
+the check's own plan: every row at tt, ss 125 °C and ff −40 °C, the centre frequency at tt, its one spec corner, the
+start-up margin at tt, ss −40 °C and ss 125 °C with the start-up transient at both ss corners, the tile area from
+the layout; the step DNL over every coarse code 0..N in both short checks, as in the full ones), each patch in `tests/faults/` with CAUGHT/MISSED (a
 whole-suite run is refused while a patch has no test that applies it), **every gate's four cases: just past its
 limit, its input removed and its input garbled (each must fail the gate: CAUGHT), and just inside it (must pass:
 PASSES)**, `N passed, N failed`, and last the list of what is not met or not built (`spec/unmet.yaml`: 4 figure
@@ -75,9 +78,24 @@ oscillation criteria, the spiral model against the field solver, the deck read-b
 
 **What the benches ran, held against the spec** (`tests/test_decks.py`, `tests/test_check.py`,
 `tests/test_postlayout.py`, reader `src/digitunebank/deckread.py`): the full corner plan of both checks equals
-`spec/dco.yaml` row by row; after the short checks run, every deck behind each reported figure is read back (model
-library under `$PDK_ROOT` and section, `.temp`, vdd and code-driver levels, schematic or extracted netlist) and held
-against its row's corner, and each figure is compared with what its own corner's deck printed.
+`spec/dco.yaml` row by row, and each short plan (`check --short`, `check --post-layout --short`) is a subset that
+holds every row at tt and at least two extreme corners of the row's spec corners (every one where the row lists
+fewer), the start-up margin at all three of its corners and the start-up transient at both ss corners; the short
+check's own Monte Carlo runs at the corners and coarse codes of the rows it holds. After the short checks run, every
+deck behind each reported figure is read back (model library under `$PDK_ROOT` and section, `.temp`, vdd and
+code-driver levels, schematic or extracted netlist) and held against its row's corner, and each figure is compared
+with what its own corner's deck printed.
+
+**The step DNL is judged over every coarse code in every form** (full and short, pre- and post-layout; the one list,
+`check.dnl_codes`). With n steps judged, a unit whose step is 3/4 of the others (the specified fault, a coarse unit
+short of one medium cell) reads 0.75/((n − 0.25)/n) − 1 LSB: −0.226 over the 8 steps of dco2g4, but −0.143 over
+two, inside the ±0.15 LSB limit (the post-layout short form judged coarse 3, 4, 5 before issue 40; the pre-layout
+short form judged coarse 2..7 and could not see units 0, 1 and 7). A step left out is a unit the form cannot see,
+and the fault can sit on any unit, so no form leaves one out. `tests/test_dnl_forms.py` feeds the shared case
+`c-dnl-twostep` (unit 4 a quarter short, `../shared/cases/` beside the checkout; missing is a failure) and banks of
+the same kind with the short unit at every coarse unit, the first and the last among them, through each form's
+codes and the check's own `step_dnl`, `step_dnl_figure` and `judge`: every form must fail each of them (and pass
+the same bank with no unit short).
 
 **What is not met or not built** stays in one list, `spec/unmet.yaml` (`src/digitunebank/unmet.py`; each row: what,
 where, figure, limit, why, what would close it, its attempts). It holds two kinds of row. A `figure` row is a
@@ -326,7 +344,9 @@ in every run: the 40-run MC of the `make` of 2026-12-16 12:00 (committed in `bb0
 it).
 The check holds the matching rows at the worse of nominal and the MC worst at every corner it measures them at;
 the full check fails a row at a corner when `build/dco2g4/mc/mc.json` is absent, measured other netlists (sha256
-recorded in it) or lacks the corner's runs; the short check runs its own 3-draw MC (`docs/mc.md`).
+recorded in it) or lacks the corner's runs; the short check runs its own 3-draw MC (`docs/mc.md`) at every corner
+it holds each matching row at (step DNL at tt, ss 125 °C and ff −40 °C over every coarse code; tail DAC at the same
+three).
 
 ## Status
 See `docs/milestone1.md` for the sizing and the spec table as confirmed/revised (the tank - coil, pair, fixed MIM,

@@ -11,8 +11,10 @@ fresh-clone `make` of `7e94b88`, 2026-12-17, stage `mc` 2066 s: datasheet). A ro
 its line, when mc.json is absent or does not read, is of another variant, measured other netlists than the check's
 bench ran (mc.json records the sha256 of each netlist it measured), or lacks that corner's runs. mc.json is written
 only when every part of the run ran (aside, then renamed). The short check (`check --short`) runs its own short MC
-(3 draws, seed 1, .tran at the three middle coarse codes of every draw at tt, the tail DAC at its three corners)
-into `build/dco2g4/check/mc` and holds the rows at that.
+(3 draws, seed 1, .tran at every coarse code of every draw at the three corners the short check holds the step DNL
+at, tt, ss 125 °C and ff −40 °C, the tail DAC at its three corners: `check.short_mc_corners`, `check.short_mc_codes`)
+into `build/dco2g4/check/mc` and holds the rows at that. Before issue 40 it ran the step DNL at tt only, at the three
+middle coarse codes.
 
 ## What is drawn
 The kit's `<process>_mm` sections of the combined library (nfet_01v8, cap_mim_m3_1, res_xhigh_po carry

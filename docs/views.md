@@ -82,8 +82,8 @@ Verilog-A model. Pins on the left: code bits; right: outp, outn; top vdd, bottom
 ### Tests (`tests/test_views.py`; in the suite's own build root, nothing of a `make` is read)
 LEF size/pins/positions against the GDS, a moved pin is caught, pin directions, the committed LEF is current.
 The committed model against the transistor level: its coarse line against this run's extracted-tile `.tran` rows
-(the short `check --post-layout` that `tests/test_postlayout.py` runs, or the test runs it itself: coarse 0, 3, 4, 5
-and the all-on code); the committed `.va` read back into its tables and rewritten by the generator (line for line),
+(the short `check --post-layout` that `tests/test_postlayout.py` runs, or the test runs it itself: every coarse code
+and the all-on code since issue 40, coarse 0, 3, 4, 5 and the all-on code before); the committed `.va` read back into its tables and rewritten by the generator (line for line),
 and its form against a `.va` the suite writes itself. The generator end to end on a sweep the suite makes itself
 (`views/sweep.py check_sweep_points`: 19 pre-layout `.tran` at tt, ~34 s CPU each with the 1 ps reference method of
 then (`pytest tests/test_views.py`, `DTB_JOBS=2`, committed in `04dab65`, 2026-12-16), the three off-line codes kept
