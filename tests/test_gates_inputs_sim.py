@@ -120,10 +120,18 @@ def band_plan(v, lo=None, hi=None, exit_code=0) -> list:
 
 
 def dnl_plan(v, garble_code=None, out=None) -> list:
-    """Rules for the coarse-code decks (check/dnl_mix): falling 50 MHz steps; code `garble_code` prints `out`."""
-    nc = v["tuning_dac"]["coarse_units"]
-    return [{"match": f"/dnl_mix/freq_tt_27_1v80_c{k}_m0_t31.sp",
-             "stdout": out if k == garble_code else freq_out(2.65e9 - 5e7 * k)} for k in range(nc + 1)]
+    """Rules for the coarse-code decks (check/dnl_mix) of every corner and code the short form runs (check.corner_plan,
+    check.dnl_codes): falling 50 MHz steps; code `garble_code` prints `out` at tt (the other corners healthy)."""
+    from digitunebank.check import corner_plan, dnl_codes
+    return [{"match": f"/dnl_mix/freq_{c}_c{k}_m0_t31.sp",
+             "stdout": out if (k, c) == (garble_code, "tt_27_1v80") else freq_out(2.65e9 - 5e7 * k)}
+            for c in corner_plan(short=True)["coarse_monotonic"] for k in dnl_codes(v, short=True)]
+
+
+def startup_tran_plan(wave: str) -> list:
+    """Rule for the short form's start-up transient decks (check/startup, both ss corners): a healthy start, the
+    waveform file `wave` (the `waves` fixture's)."""
+    return [{"match": "/check/startup/startup_", "stdout": DONE, "copy": {".dat": wave}}]
 
 
 def startup_plan(pair_out=None) -> list:
@@ -210,8 +218,8 @@ def test_standin_healthy_answers_pass(v, standin, capsys):
         assert any(ln.startswith(row) and " PASS " in ln for ln in out.splitlines()), (row, out)
 
 
-def test_standin_healthy_answers_pass_monotonic_and_margin(v, standin, capsys):
-    standin.plan(dnl_plan(v) + startup_plan())
+def test_standin_healthy_answers_pass_monotonic_and_margin(v, standin, waves, capsys):
+    standin.plan(dnl_plan(v) + startup_plan() + startup_tran_plan(waves["healthy"]))
     rc, out = check_rows(v, capsys, ["coarse_monotonic", "startup_margin"])
     assert rc == 0, out
     for row in ("coarse_monotonic", "startup_margin"):
@@ -263,8 +271,8 @@ def _band(v, which, out, exit_code=0):
                  ["pair_op_", "'RESULT gm 2.0e-2S'", "is not a number"],
                  marks=gate("spec: startup_margin", "garbled"), id="startup_margin-garbled"),
 ])
-def test_spec_row_input_removed_or_garbled_fails(v, standin, capsys, row, plan, causes):
-    standin.plan(plan(v))
+def test_spec_row_input_removed_or_garbled_fails(v, standin, waves, capsys, row, plan, causes):
+    standin.plan(plan(v) + startup_tran_plan(waves["healthy"]))
     rc, out = check_rows(v, capsys, [row])
     assert standin.calls(), "the stand-in simulator was not run"
     assert_row_fails(rc, out, row, "[check] FAIL: a bench did not run", *causes)
