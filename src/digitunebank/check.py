@@ -68,9 +68,11 @@ def dnl_codes(v: dict, short: bool = False, post: bool = False) -> list:
     others (the specified fault, a coarse unit short of one medium cell) reads 0.75/((n - 0.25)/n) - 1 LSB
     (-0.2258 over the eight steps of N = 8, -0.2105 over five, -0.1429 over two: inside the +-0.15 LSB limit), and
     a step left out is a unit the form cannot see at all; the fault can sit on any unit. Held by
-    tests/test_dnl_forms.py on the banks of the shared case c-dnl-twostep (the unit at the first, the middle and
-    the last coarse unit)."""
+    tests/test_dnl_forms.py on the bank of the shared case c-dnl-twostep and on banks with the short unit at every
+    coarse unit, the first and the last among them."""
     return list(range(v["tuning_dac"]["coarse_units"] + 1))
+
+
 # spec row -> the bench its figure comes from (tile_area: the layout, no deck)
 ROW_BENCH = {"centre_frequency": "band", "band_covers_centre": "band", "tuning_range": "band",
              "core_current": "band", "coarse_step_dnl": "dnl", "coarse_monotonic": "dnl",
