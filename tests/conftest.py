@@ -55,6 +55,7 @@ STAGES = {
     "test_gates_inputs_signoff": "gates: LVS/DRC/density/LEF/PEX inputs", "test_gates_inputs_mc": "gates: MC, matching rows, tile, datasheet inputs",
     "test_gates_inputs_sim": "gates: simulator, decks, start-up inputs", "test_gates_inputs_views": "gates: views, method, settle, spiral inputs",
     "test_datasheet": "datasheet", "test_faults_layout_patches": "faults: layout patches read",
+    "test_dnl_forms": "step DNL: every form vs a short unit",
 }
 
 # planted faults: every patch in tests/faults/ (tests/faultpatch.py) is applied to a copy of the project by the tests
