@@ -95,7 +95,12 @@ and the fault can sit on any unit, so no form leaves one out. `tests/test_dnl_fo
 `c-dnl-twostep` (unit 4 a quarter short, `../shared/cases/` beside the checkout; missing is a failure) and banks of
 the same kind with the short unit at every coarse unit, the first and the last among them, through each form's
 codes and the check's own `step_dnl`, `step_dnl_figure` and `judge`: every form must fail each of them (and pass
-the same bank with no unit short).
+the same bank with no unit short). What the short forms run for it (deck counts, dco2g4): the pre-layout short
+check 6 band-end and 27 step-DNL `.tran` (9 codes at 3 corners), 2 start-up transients and its MC's 81 `.tran` (3
+draws, 9 codes, 3 corners), against 6, 6, none and 9 before issue 40; the post-layout short check 6 band-end and 27
+step-DNL `.tran` of the extracted tile (a post-layout `.tran` is ~2 min of one core) and 2 start-up transients,
+against 4, 3 and none; `tests/test_faults.py` runs the pre-layout short step DNL on two copies (healthy, coarse unit
+short).
 
 **What is not met or not built** stays in one list, `spec/unmet.yaml` (`src/digitunebank/unmet.py`; each row: what,
 where, figure, limit, why, what would close it, its attempts). It holds two kinds of row. A `figure` row is a
