@@ -162,7 +162,13 @@ Where it would not run, and why (the plan for switching it on):
   ≤ 0.0003 LSB post-layout (tt, ss 125 °C, ff −40 °C); pre-layout the rows are held at the worse of nominal and
   the MC worst (the MC keeps the operating point). Settling them made `check` and `check --post-layout` 4.7x slower (2272 / 2323 s,
   against 478 / 535 s in the make of `49b605a`). The gate "settle: step DNL start" holds the two starts within
-  0.002 LSB (about the mismatch σ, 1.3 % of the limit) on the short check's codes at tt in every test run;
+  0.002 LSB (about the mismatch σ, 1.3 % of the limit) on the short check's codes at tt in every test run. Since
+  issue 40 those are every coarse code (they were coarse 2..7), and there the gate fails: the step from coarse 0 to
+  1 reads −0.02399 LSB settled and −0.02181 LSB from the operating point, 0.00217 LSB apart (the other steps
+  ≤ 0.0012 LSB; `DTB_JOBS=2 pytest tests/test_settle.py` of `3525b48`, 2026-12-18, test
+  `test_dnl_from_the_operating_point_is_the_settled_dnl` FAILS). Not yet mended and not yet listed in
+  `spec/unmet.yaml`: either the sweeps start settled (`check.DNL_SETTLED = True`, the cost above) or the miss is
+  listed;
 - the Monte Carlo (docs/mc.md: its session changes codes by `alter`, and a netlist's `.ic` cannot follow the code);
 - the start-up bench (it starts from rest on purpose).
 
