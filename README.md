@@ -100,7 +100,10 @@ check 6 band-end and 27 step-DNL `.tran` (9 codes at 3 corners), 2 start-up tran
 draws, 9 codes, 3 corners), against 6, 6, none and 9 before issue 40; the post-layout short check 6 band-end and 27
 step-DNL `.tran` of the extracted tile (a post-layout `.tran` is ~2 min of one core) and 2 start-up transients,
 against 4, 3 and none; `tests/test_faults.py` runs the pre-layout short step DNL on two copies (healthy, coarse unit
-short).
+short). Wall times (`DTB_JOBS=3 pytest tests/<module>.py`, 2026-12-18, 8 cores shared with other runs at load
+average 15-40, so slower than a quiet machine): `test_check.py` 1235 s at `c7a0d7c`, 4061 s at `3b154a9` (its short
+MC 3093 s of it: 9 sessions of 9 codes); `test_postlayout.py` 1977 s at `c7a0d7c`, about 4800 s at `3525b48` (the
+post-layout short check wrote its figures 4790 s into the run; 4633 s in `measure_post`).
 
 **What is not met or not built** stays in one list, `spec/unmet.yaml` (`src/digitunebank/unmet.py`; each row: what,
 where, figure, limit, why, what would close it, its attempts). It holds two kinds of row. A `figure` row is a
@@ -197,8 +200,9 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
   switched on in two fresh-clone `make`s (2026-12-17; `8dd0a2a`: 4753 s; `e2046c6`, step-DNL sweeps from the
   operating point: 3471 s, against 1586 s for `49b605a`) every check passed (centre 2.406 → 2.408 GHz pre-layout, tuning range at tt
   20.28 → 20.42 %) but `views` failed: the post-layout model mixed the check's operating-point coarse line with
-  its own settled lines (694 ppm at the all-on code, limit 500). The step DNL moves ≤ 0.0015 LSB between the two
-  starts (gate "settle: step DNL start", 0.002 LSB). After a coarse code change the frequency needs 226-310 µs to
+  its own settled lines (694 ppm at the all-on code, limit 500). The worst step DNL moves ≤ 0.0015 LSB between the two
+  starts (gate "settle: step DNL start", 0.002 LSB per step); per step at tt over every coarse code, the codes the
+  short check runs since issue 40, the step coarse 0 → 1 moves 0.00217 LSB and the gate fails (docs/settling.md). After a coarse code change the frequency needs 226-310 µs to
   come within 10 ppm (stage `settling`, `digitunebank settling dco2g4`, in a `make` of `8dd0a2a` or `e2046c6`,
   2026-12-17: which of the two is not recorded); the committed datasheet's settling section (`make` of `7e94b88`,
   2026-12-17) gives 310 µs (coarse 4 → 3) and 226 µs (4 → 5). Found on the
