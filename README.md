@@ -102,8 +102,8 @@ step-DNL `.tran` of the extracted tile (a post-layout `.tran` is ~2 min of one c
 against 4, 3 and none; `tests/test_faults.py` runs the pre-layout short step DNL on two copies (healthy, coarse unit
 short). Wall times (`DTB_JOBS=3 pytest tests/<module>.py`, 2026-12-18, 8 cores shared with other runs at load
 average 15-40, so slower than a quiet machine): `test_check.py` 1235 s at `c7a0d7c`, 4061 s at `3b154a9` (its short
-MC 3093 s of it: 9 sessions of 9 codes); `test_postlayout.py` 1977 s at `c7a0d7c`, about 4800 s at `3525b48` (the
-post-layout short check wrote its figures 4790 s into the run; 4633 s in `measure_post`).
+MC 3093 s of it: 9 sessions of 9 codes); `test_postlayout.py` 1977 s at `c7a0d7c`, 4778 s at `3525b48` (4633 s of it in
+`measure_post`; run together with `tests/test_views.py`, 303 s, which passed over every coarse code).
 
 **What is not met or not built** stays in one list, `spec/unmet.yaml` (`src/digitunebank/unmet.py`; each row: what,
 where, figure, limit, why, what would close it, its attempts). It holds two kinds of row. A `figure` row is a
