@@ -47,7 +47,10 @@ fault switches.
 `make test` builds into a root of its own for each run (a fresh temporary folder, `$DTB_BUILD`; never the
 checkout's `build/` that `make` and the datasheet read) and ends with a closing
 table (tests/conftest.py): each stage with its wall time, the spec rows of the short pre-layout check and of the
-short post-layout check with PASS/FAIL and margin, each patch in `tests/faults/` with CAUGHT/MISSED (a
+short post-layout check with PASS/FAIL and margin (each block titled with the corners its check ran, written from
+the check's own plan: every row at tt, ss 125 °C and ff −40 °C, the centre frequency at tt, its one spec corner, the
+start-up margin at tt, ss −40 °C and ss 125 °C with the start-up transient at both ss corners, the tile area from
+the layout; the step DNL over every coarse code 0..N in both short checks, as in the full ones), each patch in `tests/faults/` with CAUGHT/MISSED (a
 whole-suite run is refused while a patch has no test that applies it), **every gate's four cases: just past its
 limit, its input removed and its input garbled (each must fail the gate: CAUGHT), and just inside it (must pass:
 PASSES)**, `N passed, N failed`, and last the list of what is not met or not built (`spec/unmet.yaml`: 4 figure
@@ -77,9 +80,32 @@ oscillation criteria, the spiral model against the field solver, the deck read-b
 
 **What the benches ran, held against the spec** (`tests/test_decks.py`, `tests/test_check.py`,
 `tests/test_postlayout.py`, reader `src/digitunebank/deckread.py`): the full corner plan of both checks equals
-`spec/dco.yaml` row by row; after the short checks run, every deck behind each reported figure is read back (model
-library under `$PDK_ROOT` and section, `.temp`, vdd and code-driver levels, schematic or extracted netlist) and held
-against its row's corner, and each figure is compared with what its own corner's deck printed.
+`spec/dco.yaml` row by row, and each short plan (`check --short`, `check --post-layout --short`) is a subset that
+holds every row at tt and at least two extreme corners of the row's spec corners (every one where the row lists
+fewer), the start-up margin at all three of its corners and the start-up transient at both ss corners; the short
+check's own Monte Carlo runs at the corners and coarse codes of the rows it holds. After the short checks run, every
+deck behind each reported figure is read back (model library under `$PDK_ROOT` and section, `.temp`, vdd and
+code-driver levels, schematic or extracted netlist) and held against its row's corner, and each figure is compared
+with what its own corner's deck printed.
+
+**The step DNL is judged over every coarse code in every form** (full and short, pre- and post-layout; the one list,
+`check.dnl_codes`). With n steps judged, a unit whose step is 3/4 of the others (the specified fault, a coarse unit
+short of one medium cell) reads 0.75/((n − 0.25)/n) − 1 LSB: −0.226 over the 8 steps of dco2g4, but −0.143 over
+two, inside the ±0.15 LSB limit (the post-layout short form judged coarse 3, 4, 5 before issue 40; the pre-layout
+short form judged coarse 2..7 and could not see units 0, 1 and 7). A step left out is a unit the form cannot see,
+and the fault can sit on any unit, so no form leaves one out. `tests/test_dnl_forms.py` feeds the shared case
+`c-dnl-twostep` (unit 4 a quarter short, `../shared/cases/` beside the checkout; missing is a failure) and banks of
+the same kind with the short unit at every coarse unit, the first and the last among them, through each form's
+codes and the check's own `step_dnl`, `step_dnl_figure` and `judge`: every form must fail each of them (and pass
+the same bank with no unit short). What the short forms run for it (deck counts, dco2g4): the pre-layout short
+check 6 band-end and 27 step-DNL `.tran` (9 codes at 3 corners), 2 start-up transients and its MC's 81 `.tran` (3
+draws, 9 codes, 3 corners), against 6, 6, none and 9 before issue 40; the post-layout short check 6 band-end and 27
+step-DNL `.tran` of the extracted tile (a post-layout `.tran` is ~2 min of one core) and 2 start-up transients,
+against 4, 3 and none; `tests/test_faults.py` runs the pre-layout short step DNL on two copies (healthy, coarse unit
+short). Wall times (`DTB_JOBS=3 pytest tests/<module>.py`, 2026-12-18, 8 cores shared with other runs at load
+average 15-40, so slower than a quiet machine): `test_check.py` 1235 s at `c7a0d7c`, 4061 s at `3b154a9` (its short
+MC 3093 s of it: 9 sessions of 9 codes); `test_postlayout.py` 1977 s at `c7a0d7c`, 4778 s at `3525b48` (4633 s of it in
+`measure_post`; run together with `tests/test_views.py`, 303 s, which passed over every coarse code).
 
 **What is not met or not built** stays in one list, `spec/unmet.yaml` (`src/digitunebank/unmet.py`; each row: what,
 where, figure, limit, why, what would close it, its attempts). It holds two kinds of row. A `figure` row is a
@@ -176,8 +202,9 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
   switched on in two fresh-clone `make`s (2026-12-17; `8dd0a2a`: 4753 s; `e2046c6`, step-DNL sweeps from the
   operating point: 3471 s, against 1586 s for `49b605a`) every check passed (centre 2.406 → 2.408 GHz pre-layout, tuning range at tt
   20.28 → 20.42 %) but `views` failed: the post-layout model mixed the check's operating-point coarse line with
-  its own settled lines (694 ppm at the all-on code, limit 500). The step DNL moves ≤ 0.0015 LSB between the two
-  starts (gate "settle: step DNL start", 0.002 LSB). After a coarse code change the frequency needs 226-310 µs to
+  its own settled lines (694 ppm at the all-on code, limit 500). The worst step DNL moves ≤ 0.0015 LSB between the two
+  starts (gate "settle: step DNL start", 0.002 LSB per step); per step at tt over every coarse code, the codes the
+  short check runs since issue 40, the step coarse 0 → 1 moves 0.00217 LSB and the gate fails (docs/settling.md). After a coarse code change the frequency needs 226-310 µs to
   come within 10 ppm (stage `settling`, `digitunebank settling dco2g4`, in a `make` of `8dd0a2a` or `e2046c6`,
   2026-12-17: which of the two is not recorded); the committed datasheet's settling section (`make` of `7e94b88`,
   2026-12-17) gives 310 µs (coarse 4 → 3) and 226 µs (4 → 5). Found on the
@@ -354,7 +381,9 @@ in every run: the 40-run MC of the `make` of 2026-12-16 12:00 (committed in `bb0
 it).
 The check holds the matching rows at the worse of nominal and the MC worst at every corner it measures them at;
 the full check fails a row at a corner when `build/dco2g4/mc/mc.json` is absent, measured other netlists (sha256
-recorded in it) or lacks the corner's runs; the short check runs its own 3-draw MC (`docs/mc.md`).
+recorded in it) or lacks the corner's runs; the short check runs its own 3-draw MC (`docs/mc.md`) at every corner
+it holds each matching row at (step DNL at tt, ss 125 °C and ff −40 °C over every coarse code; tail DAC at the same
+three).
 
 ## Status
 See `docs/milestone1.md` for the sizing and the spec table as confirmed/revised (the tank - coil, pair, fixed MIM,
