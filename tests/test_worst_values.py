@@ -156,6 +156,7 @@ def test_measure_post_takes_the_worst_of_each_figure(v, monkeypatch, tmp_path, d
                                                                              for c in corners}})
     monkeypatch.setattr(postlayout, "run_tank_loss", lambda *a, **kw: {"margin": 2.0, "f0": 2.4e9})
     monkeypatch.setattr(postlayout, "extracted", lambda *a, **kw: {})
+    monkeypatch.setattr(postlayout, "hold_lvs", lambda *a, **kw: {"match": True, "reason": "stand-in"})
     monkeypatch.setattr(postlayout.netlist, "post_layout", lambda subst: None)
     monkeypatch.setattr(postlayout, "tile_area_mm2", lambda *a, **kw: 0.1)
     monkeypatch.setattr(postlayout, "deck_files", lambda *a, **kw: [])
