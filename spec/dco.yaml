@@ -9,6 +9,17 @@ corners:
   ss_125_1v62: {process: ss, temp_c: 125, vdd: 1.62}
   ff_m40_1v98: {process: ff, temp_c: -40, vdd: 1.98}
   ff_125_1v98: {process: ff, temp_c: 125, vdd: 1.98}
+  # The kit's resistor/capacitor corner sections (tt devices; first letter the resistors low/high, about +-15 % on
+  # res_xhigh_po, second the capacitors low/high, about +-11 % on the MIM). The tail current is set by a
+  # res_xhigh_po bias resistor: low R at the high supply gives the most current, high R at the low supply the least.
+  ll_125_1v98: {process: ll, temp_c: 125, vdd: 1.98}
+  ll_m40_1v98: {process: ll, temp_c: -40, vdd: 1.98}
+  lh_125_1v98: {process: lh, temp_c: 125, vdd: 1.98}
+  lh_m40_1v98: {process: lh, temp_c: -40, vdd: 1.98}
+  hh_125_1v62: {process: hh, temp_c: 125, vdd: 1.62}
+  hh_m40_1v62: {process: hh, temp_c: -40, vdd: 1.62}
+  hl_125_1v62: {process: hl, temp_c: 125, vdd: 1.62}
+  hl_m40_1v62: {process: hl, temp_c: -40, vdd: 1.62}
 
 rows:
   centre_frequency:
@@ -28,7 +39,8 @@ rows:
     limit: {contains: 2.4}
     status: added
     reason: "Added at milestone 1 so the 2.4 GHz target is held over PVT, not only at tt."
-    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98]
+    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
+              ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
     measure: "fmin <= 2.4 GHz <= fmax from the .tran frequency bench"
   tuning_range:
     stated: "tuning range >= 15 %"
@@ -36,7 +48,8 @@ rows:
     limit: {min: 15.0}
     status: confirmed
     reason: "Hand analysis gives ~18-19 % with Con/Coff ~5 at the chosen switch; 15 % holds with margin."
-    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98]
+    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
+              ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
     measure: "200 * (fmax - fmin) / (fmax + fmin), coarse and medium banks all off vs all on, .tran bench"
   coarse_step_dnl:
     stated: "coarse step DNL <= ±0.25 LSB with bit mixing"
@@ -68,7 +81,8 @@ rows:
     limit: {max: 4.0}
     status: confirmed
     reason: "Tail DAC full scale 31 x unit current; the unit is sized so the full scale stays below 4 mA at ff 1.98 V."
-    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98]
+    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
+              ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98]
     measure: "average supply current of the core (tail DAC output) at tail code 31, oscillating, .tran bench"
   startup_margin:
     stated: "start-up margin >= 2.5"
@@ -80,7 +94,7 @@ rows:
       analysis (docs/milestone1.md) found no reason to revise it. The figure is a hand figure (the spiral model's R
       sets most of Rp), so the start-up transient at both ss corners is run beside it and voids a margin that does
       not start.
-    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62]
+    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
     measure: >-
       gm of one pair device at its .op (tail at the nominal tail code, outputs balanced) times Rp/2, Rp the tank's
       differential parallel resistance at the worst code (all cells ON: lowest f, lowest Q) from the spiral model
@@ -91,7 +105,7 @@ rows:
     limit: {max_abs: 0.5}
     status: confirmed
     reason: "A half-width MSB mirror gives -13 LSB at code 16 (in LSB of the measured mean step); 16 tt_mm draws gave |DNL| <= 0.12 LSB. 0.5 separates both."
-    corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98]
+    corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98, hh_m40_1v62, ll_125_1v98]
     measure: "DC sweep of 32 codes into a load held at the core's tail voltage; DNL(k) = step(k)/mean step - 1"
   tail_dac_inl:
     stated: "(added) tail DAC INL"
@@ -99,7 +113,7 @@ rows:
     limit: {max_abs: 1.0}
     status: added
     reason: "End-point INL of a 5-bit DAC; 1 LSB keeps the amplitude-control loop's gain within ~3 %."
-    corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98]
+    corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98, hh_m40_1v62, ll_125_1v98]
     measure: "same sweep; INL(k) = (I(k) - I(0) - k*(I(31)-I(0))/31) / LSB"
   tile_area:
     stated: "tile area <= 0.5 mm2"

@@ -77,4 +77,5 @@ def test_yields_and_json(runs, v):
 def test_default_corners_cover_the_full_check():
     """`digitunebank mc` with its defaults measures every corner the full check holds the matching rows at."""
     from digitunebank.check import BENCHES
-    assert set(BENCHES["dnl"][0]) | set(BENCHES["tail"][0]) <= set(CORNERS)
+    from digitunebank.mc import TAIL_CORNERS
+    assert set(BENCHES["dnl"][0]) <= set(CORNERS) and set(BENCHES["tail"][0]) <= set(TAIL_CORNERS)

@@ -41,17 +41,26 @@ DNL_SETTLED = False
 CENTRE_CORNER = "tt_27_1v80"    # centre_frequency is held at tt only (spec/dco.yaml)
 ALL = ("tt_27_1v80", "ss_m40_1v62", "ss_125_1v62", "ff_m40_1v98", "ff_125_1v98")
 EXTREMES = ("tt_27_1v80", "ss_125_1v62", "ff_m40_1v98")
+# the kit's R/C corner sections (corners.py): low R at 1.98 V (the most tail current: a res_xhigh_po sets it) and
+# high R at 1.62 V (the least); each at both temperature extremes. Their C moves the band and the tuning range.
+R_LOW = ("ll_125_1v98", "ll_m40_1v98", "lh_125_1v98", "lh_m40_1v98")
+R_HIGH = ("hh_125_1v62", "hh_m40_1v62", "hl_125_1v62", "hl_m40_1v62")
+TAIL_R = ("hh_m40_1v62", "ll_125_1v98")   # the least and the most bias current: the tail DAC's mirror overdrive
+R_WORST_CURRENT = "lh_125_1v98"   # the R corner of the most core current (low R, 1.98 V, 125 C): in the short forms
 
 # The corners each bench of the check runs at, written out (not read from the spec) so that tests/test_decks.py
 # holds the full form against spec/dco.yaml row by row; the short form (make test) is a subset.
 BENCHES = {   # bench: (full form, short form)
-    "band": (ALL, EXTREMES),                    # all banks off / all on, .tran
+    "band": (ALL + R_LOW + R_HIGH, EXTREMES + (R_WORST_CURRENT,)),   # all banks off / all on, .tran
     "dnl": (EXTREMES, ("tt_27_1v80",)),         # coarse codes with bit mixing, .tran
     "dnl_nomix": (EXTREMES, ()),                # the same without bit mixing: printed, not a spec figure
-    "tail": (EXTREMES, EXTREMES),               # tail DAC DC sweep
+    "tail": (EXTREMES + TAIL_R, EXTREMES),      # tail DAC DC sweep
     "startup": (STARTUP_CORNERS, STARTUP_CORNERS),   # hand analysis (pair .op, tail DAC, cell .ac)
     "startup_tran": (("ss_m40_1v62", "ss_125_1v62"), ()),   # start-up transient: voids a margin that does not start
 }
+# spec rows held at only some of their bench's corners (the rest of the bench's corners do not bear on them):
+# the centre at tt; the core current not at the high-R corners, which lower it
+ROW_CORNERS = {"centre_frequency": (CENTRE_CORNER,), "core_current": ALL + R_LOW}
 # spec row -> the bench its figure comes from (tile_area: the layout, no deck)
 ROW_BENCH = {"centre_frequency": "band", "band_covers_centre": "band", "tuning_range": "band",
              "core_current": "band", "coarse_step_dnl": "dnl", "coarse_monotonic": "dnl",
@@ -71,8 +80,9 @@ def row_plan(benches: dict, rows: dict, short: bool) -> dict:
     """{spec row: [corners]} a check measures: every corner of the row's bench ('layout' for the tile area)."""
     plan = bench_plan(benches, short)
     out = {r: (list(plan[b]) if b else ["layout"]) for r, b in rows.items()}
-    if "centre_frequency" in out:
-        out["centre_frequency"] = [c for c in out["centre_frequency"] if c == CENTRE_CORNER]
+    for r, only in ROW_CORNERS.items():
+        if r in out:
+            out[r] = [c for c in out[r] if c in only]
     return out
 
 

@@ -3,7 +3,8 @@ temperature, the supply and code-driver levels, and whether the block under test
 extracted layout. Held against the spec's corners by `compare` (tests/test_check.py, tests/test_postlayout.py).
 
 Conventions read (the deck writers in benches/ and netlist.py, not copies of them):
-* `.lib <kit library> <section>`, `.temp T` (the tail DAC bench adds `.options temp=T`);
+* `.lib <kit library> <section>` (a section the kit's library defines: a device corner or an R/C corner),
+  `.temp T` (the tail DAC bench adds `.options temp=T`);
 * a supply is a voltage source from node `vdd` to `0`, ground `vss` to `0`; code drivers are sources on the
   pins cb*, mb*, itail* (DCO top), b0..b4 (tail DAC), b (medium cell), set in the netlist or by `alter` in .control;
 * netlist.post_layout() writes `* <subckt>: extracted layout (digitunebank pex)` where it replaces a schematic
@@ -172,15 +173,27 @@ def _same(a: float, b: float) -> bool:
     return abs(a - b) <= 1e-9 * max(1.0, abs(b))
 
 
+_LIB_SECTION = re.compile(r"^\.lib\s+(\S+)\s*$", re.M | re.I)
+
+
+def kit_sections(lib: Path) -> set:
+    """The sections the kit's combined library defines (its `.lib <section>` lines: the device corners, the
+    R/C corners ll lh hl hh, their `_mm` mismatch forms, ...), read from the library itself."""
+    return set(_LIB_SECTION.findall(Path(lib).read_text(errors="replace")))
+
+
 def compare(deck: Deck, corner: dict, netlist: str, corner_name: str | None = None) -> list:
     """Problems (empty when none) of a deck held against a spec corner {process, temp_c, vdd} and the netlist
     it must run: 'schematic', 'extracted' (the block under test is the extracted layout) or 'none' (kit
-    devices only). The model library must be the kit's combined library under $PDK_ROOT."""
+    devices only). The model library must be the kit's combined library under $PDK_ROOT, and the section one it
+    defines (a device corner or an R/C corner such as ll): a section the kit does not ship is reported even when
+    the corner names it."""
     from .ngspice import SimError, model_lib, pdk_root
     p = []
     try:
         kit, root = model_lib().resolve(), pdk_root().resolve()
-    except SimError as exc:
+        sections = kit_sections(kit)
+    except (SimError, OSError) as exc:
         return [f"{deck.name}: {exc}"]
     if len(deck.libs) != 1:
         p.append(f"{deck.name}: {len(deck.libs)} .lib lines, want exactly one: {deck.libs}")
@@ -188,6 +201,9 @@ def compare(deck: Deck, corner: dict, netlist: str, corner_name: str | None = No
         lp = Path(lib).resolve()
         if lp != kit or not lp.is_relative_to(root):
             p.append(f"{deck.name}: model library {lib} is not the kit's ({kit.relative_to(root)} under $PDK_ROOT)")
+        if section not in sections:
+            p.append(f"{deck.name}: model section {section} is not a section of the kit's library "
+                     f"{kit.relative_to(root)}")
         if section != corner["process"]:
             p.append(f"{deck.name}: model section {section}, corner wants {corner['process']}")
     if not deck.temp:

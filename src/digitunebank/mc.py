@@ -72,6 +72,9 @@ from .variant import build_dir
 
 # every corner the full check holds the matching rows at (check.BENCHES "dnl" and "tail": check.EXTREMES)
 CORNERS = ("tt_27_1v80", "ss_125_1v62", "ff_m40_1v98")
+# every corner the full check holds the tail DAC rows at (check.BENCHES "tail"): the step-DNL corners and the kit's
+# R corners of the least and the most bias current (the mirrors' overdrive, hence their mismatch, follows it)
+TAIL_CORNERS = CORNERS + ("hh_m40_1v62", "ll_125_1v98")
 TAIL = 31                 # tail code of the coarse sweep (as check.py)
 TAIL_SENS = (30, 29)      # further tail codes of the nominal reference (tail-current terms)
 STEP = MC_METHOD.step     # .tran max step (reference and draws alike): 2 ps, corrected in the deck
@@ -605,7 +608,9 @@ def netlist_mismatch(res: dict, flavour: str, files: list) -> str | None:
 
 
 def cmd_mc(v: dict, runs: int = 40, seed: int = 1, **kw) -> int:
-    """CLI hook: 0 when every MC figure has 100 % yield against its spec limit, 1 otherwise or on a failed run."""
+    """CLI hook: 0 when every MC figure has 100 % yield against its spec limit, 1 otherwise or on a failed run.
+    The tail DAC runs at TAIL_CORNERS unless told."""
+    kw.setdefault("tail_corners", TAIL_CORNERS)
     try:
         res = run_mc(v, runs=runs, seed=seed, **kw)
     except SimError as exc:
@@ -624,6 +629,7 @@ def main(argv=None) -> int:
     ap.add_argument("--runs", type=int, default=40)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--corners", default=",".join(CORNERS))
+    ap.add_argument("--tail-corners", default=",".join(TAIL_CORNERS))
     ap.add_argument("--flavours", default="mix,nomix")
     ap.add_argument("--no-tail", action="store_true", help="skip the tail DAC")
     ap.add_argument("--tran-all", action="store_true",
@@ -645,7 +651,7 @@ def main(argv=None) -> int:
               f"seed {res['seed']}, wall {res['seconds']['total']:.0f} s")
         return 0
     kw = dict(corners=tuple(a.corners.split(",")), flavours=tuple(f == "mix" for f in a.flavours.split(",")),
-              tail=not a.no_tail, tran_all=a.tran_all)
+              tail=not a.no_tail, tran_all=a.tran_all, tail_corners=tuple(a.tail_corners.split(",")))
     if a.tran_all:
         kw["out_dir"] = mc_dir(v) / "validate"
     return cmd_mc(v, a.runs, a.seed, **kw)

@@ -25,8 +25,9 @@ from .benches.freq import run_codes
 from .benches.startup import run_startup
 from .benches.tail_dac import run_tail_dac
 from .benches.tank_loss import run_tank_loss
-from .check import (ALL, DNL_SETTLED, monotonic_down, EXTREMES, ROW_BENCH, STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map,
-                    judge, row_plan, step_dnl, tile_area_mm2)
+from .check import (ALL, DNL_SETTLED, monotonic_down, EXTREMES, R_HIGH, R_LOW, R_WORST_CURRENT, ROW_BENCH, TAIL_R,
+                    STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map, judge, row_plan, step_dnl,
+                    tile_area_mm2)
 from .ngspice import SimError
 from .pex import pex_cell, pex_tile
 from .spec import load_spec
@@ -39,10 +40,10 @@ SHORT_CORNERS = ("tt_27_1v80", "ss_125_1v62")   # short form (make test): a post
 # against spec/dco.yaml row by row. startup: the measured margin (tank_loss on the extracted tile, gm from the
 # hand analysis' pair .op at the same corner); dnl_nomix: the extracted no-mixing DAC, printed, not a spec figure.
 BENCHES = {
-    "band": (ALL, SHORT_CORNERS),
+    "band": (ALL + R_LOW + R_HIGH, SHORT_CORNERS + (R_WORST_CURRENT,)),
     "dnl": (EXTREMES, ("tt_27_1v80",)),
     "dnl_nomix": (("tt_27_1v80",), ()),
-    "tail": (EXTREMES, SHORT_CORNERS),
+    "tail": (EXTREMES + TAIL_R, SHORT_CORNERS),
     "startup": (STARTUP_CORNERS, ("ss_125_1v62",)),
     "startup_tran": (("ss_m40_1v62", "ss_125_1v62"), ()),
     "margin_pre": (STARTUP_CORNERS, ("ss_125_1v62",)),   # the pre-layout column of startup_margin

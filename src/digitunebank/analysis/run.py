@@ -11,7 +11,10 @@ from ..variant import build_dir
 from .spiral import from_variant, spiral_model
 from .tank import budget, rp_worst, thesis_choice, thesis_f_osc
 
-STARTUP_CORNERS = ("tt_27_1v80", "ss_m40_1v62", "ss_125_1v62")
+# the device corners of least gm at the low supply, and the kit's high-R corners at the low supply (the bias
+# resistor high: the least tail current), at both temperature extremes (spec/dco.yaml startup_margin)
+STARTUP_CORNERS = ("tt_27_1v80", "ss_m40_1v62", "ss_125_1v62", "hh_125_1v62", "hh_m40_1v62", "hl_125_1v62",
+                   "hl_m40_1v62")
 
 
 def tail_current(v: dict, corner_name: str, out_dir, code=None) -> float:
