@@ -123,6 +123,24 @@ def test_each_figure_is_its_own_corners_deck_output(short, v):
     assert len(pair) == len(corner_plan(True)["startup_margin"])      # the hand analysis' pair .op, one a corner
 
 
+def test_core_current_held_at_the_worst_r_corner(short, v):
+    """The short check measures the core current at the kit's R corner of the most tail current (low R, 1.98 V,
+    125 C: check.R_WORST_CURRENT) and holds it at the spec's limit; the figure is the larger of the two band
+    codes' currents its own decks printed, and those decks ran the kit's `lh` section."""
+    from digitunebank.check import R_WORST_CURRENT
+    c = R_WORST_CURRENT
+    raw, root = short["raw"], build_dir(v)
+    assert c in raw["plan"]["core_current"]
+    x = short["meas"]["core_current"][c]
+    lim = load_spec()["rows"]["core_current"]["limit"]
+    assert judge(lim, x)[0], (c, x, lim)
+    ds = raw["decks"]["core_current"][c]
+    assert len(ds) == 2
+    assert x == pytest.approx(max(logged(root / d)["idd"] for d, _ in ds) * 1e3, rel=1e-12)
+    assert all(read_deck(root / d).libs[0][1] == "lh" for d, _ in ds)
+    assert re.search(rf"^core_current\s+{c}\s.*\sPASS\s", short["out"], re.M), short["out"]
+
+
 def test_missing_measurement_is_a_fail():
     assert judge({"min": 2.5}, None) == (False, None)
     assert judge({"max_abs": 0.15}, -0.226)[0] is False

@@ -185,3 +185,84 @@ def test_deck_map_without_a_corner_or_with_an_unlisted_one_is_reported(freq, tmp
                    "centre_frequency: corner ss_125_1v62 measured but not listed for the row in the spec"], got
     got = hold_decks(tmp_path, {"tuning_range": {CORNER: [(d[0][0], "extracted")]}}, SPEC, folders)
     assert len(got) == 1 and "want extracted" in got[0], got
+
+
+# the kit's resistor/capacitor corner sections (corners.py, spec/dco.yaml corners)
+RC_CORNER = "ll_125_1v98"
+
+
+def test_kit_sections_are_read_from_the_kit_library():
+    """The sections deckread accepts are the kit's own `.lib <section>` lines: the device corners and the R/C
+    corners (with their mismatch forms); every spec corner's section is one of them."""
+    from digitunebank.corners import RC_SECTIONS
+    from digitunebank.deckread import kit_sections
+    got = kit_sections(model_lib())
+    assert {"tt", "ss", "ff", "ll", "lh", "hl", "hh", "tt_mm", "ll_mm", "hh_mm"} <= got, got
+    assert set(RC_SECTIONS) <= got
+    assert {c["process"] for c in SPEC["corners"].values()} <= got
+    assert {"ll", "lh", "hl", "hh"} <= {c["process"] for c in SPEC["corners"].values()}
+
+
+def test_rc_corner_deck_reads_back_with_its_section(v, freq, tmp_path):
+    """A deck written at a kit R/C corner runs `.lib <kit> ll` and reads back clean against that corner; read as
+    the tt corner (or a device-corner deck read as the R/C corner) the section is reported."""
+    net, sp, name = write_dco(v, tmp_path)
+    text = freq_deck(v, RC_CORNER, net, sp, name, 0, 0, 31)
+    assert f"{lib_line('ll')}\n" in text
+    d = parse(text, freq["schematic"])
+    assert d.libs == [(str(model_lib()), "ll")]
+    rc = SPEC["corners"][RC_CORNER]
+    assert compare(d, rc, "schematic", RC_CORNER) == []
+    as_tt = dict(rc, process="tt")
+    assert any("model section ll, corner wants tt" in x for x in compare(d, as_tt, "schematic", None))
+    got = compare(parse(freq["text"], freq["schematic"]), rc, "schematic", None)
+    assert any("model section ss, corner wants ll" in x for x in got), got
+
+
+@pytest.mark.parametrize("section", ["lx", "ll_typ", "xx"])
+def test_section_not_in_the_kit_is_refused(freq, section):
+    """A section the kit's library does not define is refused by the read-back even when the corner names the same
+    section, by corners.py as a corner's process, and by the spec's schema."""
+    from digitunebank.corners import Corner
+    from digitunebank.spec import validate_spec
+    text = _plant(freq["text"], f"{lib_line('ss')}\n", f"{lib_line(section)}\n")
+    got = compare(parse(text, freq["schematic"]), dict(C, process=section), "schematic", CORNER)
+    assert any(f"model section {section} is not a section of the kit's library" in x for x in got), got
+    with pytest.raises(ValueError, match="not a corner section of the kit"):
+        Corner(f"{section}_125_1v98", section, 125.0, 1.98)
+    bad = {"corners": dict(SPEC["corners"], **{f"{section}_125_1v98": {"process": section, "temp_c": 125,
+                                                                        "vdd": 1.98}}),
+           "rows": SPEC["rows"]}
+    with pytest.raises(ValueError, match="disagrees with corners.py"):
+        validate_spec(bad)
+
+
+def test_rc_corners_sit_on_the_rows_they_bear_on():
+    """The kit's low-R sections at 1.98 V on the core current (most tail current), the high-R sections at 1.62 V on
+    the start-up margin (least), every R/C corner on the band and the tuning range (the MIM's spread), the least and
+    most bias current on the tail DAC rows; none on the rows of ratios the global R/C spread does not move."""
+    rows = SPEC["rows"]
+    low = {"ll_125_1v98", "ll_m40_1v98", "lh_125_1v98", "lh_m40_1v98"}
+    high = {"hh_125_1v62", "hh_m40_1v62", "hl_125_1v62", "hl_m40_1v62"}
+    rc = {c for c, d in SPEC["corners"].items() if d["process"] in ("ll", "lh", "hl", "hh")}
+    assert rc == low | high
+    assert low <= set(rows["core_current"]["corners"]) and not high & set(rows["core_current"]["corners"])
+    assert high <= set(rows["startup_margin"]["corners"])
+    for r in ("band_covers_centre", "tuning_range"):
+        assert rc <= set(rows[r]["corners"]), r
+    for r in ("tail_dac_dnl", "tail_dac_inl"):
+        assert {"hh_m40_1v62", "ll_125_1v98"} <= set(rows[r]["corners"]), r
+    for r in ("centre_frequency", "coarse_step_dnl", "coarse_monotonic"):
+        assert not rc & set(rows[r]["corners"]), r
+    for c in low:
+        assert SPEC["corners"][c]["vdd"] == 1.98
+    for c in high:
+        assert SPEC["corners"][c]["vdd"] == 1.62
+
+
+@pytest.mark.parametrize("mod", [check, postlayout], ids=["pre", "post"])
+def test_short_plan_holds_core_current_at_the_worst_r_corner(mod):
+    """The short forms measure the core current at the kit's R corner of the most current (check.R_WORST_CURRENT:
+    low R, 1.98 V, 125 C), beside the device corners."""
+    assert check.R_WORST_CURRENT in mod.corner_plan(short=True)["core_current"]
+    assert SPEC["corners"][check.R_WORST_CURRENT] == {"process": "lh", "temp_c": 125, "vdd": 1.98}
