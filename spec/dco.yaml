@@ -38,7 +38,11 @@ rows:
     unit: GHz
     limit: {contains: 2.4}
     status: added
-    reason: "Added at milestone 1 so the 2.4 GHz target is held over PVT, not only at tt."
+    reason: >-
+      Added at milestone 1 so the 2.4 GHz target is held over PVT, not only at tt. Held also at the kit's R/C
+      sections: the MIM's spread (about +-11 %) moves the whole band (high C down: lh, hh; low C up: ll, hl) and the
+      bias resistor moves the swing, hence the tank's amplitude-dependent C (low R at 1.98 V, high R at 1.62 V),
+      each at both temperature extremes.
     corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
               ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
     measure: "fmin <= 2.4 GHz <= fmax from the .tran frequency bench"
@@ -47,7 +51,10 @@ rows:
     unit: "%"
     limit: {min: 15.0}
     status: confirmed
-    reason: "Hand analysis gives ~18-19 % with Con/Coff ~5 at the chosen switch; 15 % holds with margin."
+    reason: >-
+      Hand analysis gives ~18-19 % with Con/Coff ~5 at the chosen switch; 15 % holds with margin. Held also at the
+      kit's R/C sections: the bank's swing is the MIM's, the fixed C (pair, wiring, switch drains) is not, so the
+      low-C sections (ll, hl) narrow the range and the high-C ones widen it; each at both temperature extremes.
     corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
               ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
     measure: "200 * (fmax - fmin) / (fmax + fmin), coarse and medium banks all off vs all on, .tran bench"
@@ -61,7 +68,9 @@ rows:
       step), so a ±0.25 limit cannot reject it. Mismatch (kit tt_mm: sigma of a medium cell's ON-OFF step 0.17 %, of a
       coarse step 0.09 % LSB) and the systematic residue with bit mixing under the pre-layout gradient model (<0.01 LSB)
       put a healthy bank far below 0.05 LSB; ±0.15 leaves >3x margin to the healthy bank (also for the larger
-      interconnect errors expected after extraction) and rejects the faulted one by ~0.09 LSB.
+      interconnect errors expected after extraction) and rejects the faulted one by ~0.09 LSB. Not held at the kit's
+      R/C sections: their C spread is global (every MIM alike), so it scales every step alike and leaves their
+      ratio (to first order).
     corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98]
     measure: >-
       Capacitance domain so that a perfect bank gives 0: y(k) = 1/f(k)^2 (proportional to tank C); step
@@ -104,7 +113,11 @@ rows:
     unit: LSB
     limit: {max_abs: 0.5}
     status: confirmed
-    reason: "A half-width MSB mirror gives -13 LSB at code 16 (in LSB of the measured mean step); 16 tt_mm draws gave |DNL| <= 0.12 LSB. 0.5 separates both."
+    reason: >-
+      A half-width MSB mirror gives -13 LSB at code 16 (in LSB of the measured mean step); 16 tt_mm draws gave
+      |DNL| <= 0.12 LSB. 0.5 separates both. Held also at the kit's R corners of the least (hh, 1.62 V, -40 C) and
+      the most (ll, 1.98 V, 125 C) bias current: the bias resistor sets the LSB and with it the mirrors' overdrive,
+      so their mismatch in LSB (largest at the least current) and their headroom (least at the most current).
     corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98, hh_m40_1v62, ll_125_1v98]
     measure: "DC sweep of 32 codes into a load held at the core's tail voltage; DNL(k) = step(k)/mean step - 1"
   tail_dac_inl:
@@ -112,7 +125,9 @@ rows:
     unit: LSB
     limit: {max_abs: 1.0}
     status: added
-    reason: "End-point INL of a 5-bit DAC; 1 LSB keeps the amplitude-control loop's gain within ~3 %."
+    reason: >-
+      End-point INL of a 5-bit DAC; 1 LSB keeps the amplitude-control loop's gain within ~3 %. Held at the same
+      R corners as the DNL (the bias current sets the mirrors' overdrive).
     corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98, hh_m40_1v62, ll_125_1v98]
     measure: "same sweep; INL(k) = (I(k) - I(0) - k*(I(31)-I(0))/31) / LSB"
   tile_area:
