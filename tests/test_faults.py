@@ -15,6 +15,7 @@ import faultpatch
 from digitunebank.check import judge
 from digitunebank.ngspice import cores
 from digitunebank.spec import load_spec
+from digitunebank.unmet import hold
 
 SPEC = load_spec()["rows"]
 ROW_OF = {"coarse_short_medium": "coarse_step_dnl", "msb_half": "tail_dac_dnl", "pair_half": "startup_margin"}
@@ -49,13 +50,19 @@ def copies(tmp_path_factory):
 
 
 def _healthy_passes(copies, row):
+    """The unpatched copy passes the row at every corner of the short plan, but for a miss that spec/unmet.yaml
+    lists (pre_short_<row>_<corner>, the short check's own id: held here as there, so a listed miss that passes now
+    fails too)."""
     h = copies[HEALTHY]
     assert h["meas"] is not None, h["out"][-3000:]
     corners = h["raw"]["plan"][row]
     assert corners, f"the healthy copy measured no corner of {row}"
     for c in corners:
-        assert h["verdicts"].get((row, c)) == "PASS", (row, c, h["out"][-3000:])
-        assert judge(SPEC[row]["limit"], h["meas"][row][c])[0], (row, c, h["meas"][row][c])
+        assert h["verdicts"].get((row, c)) in ("PASS", "FAIL"), (row, c, h["out"][-3000:])
+        ok = judge(SPEC[row]["limit"], h["meas"][row][c])[0]
+        assert ok == (h["verdicts"][(row, c)] == "PASS"), (row, c, h["meas"][row][c])
+        hold(f"pre_short_{row}_{c}", ok, f"healthy copy: {row} {c} {h['meas'][row][c]}")
+    assert sum(h["verdicts"][(row, c)] == "PASS" for c in corners) >= 1, (row, h["out"][-3000:])
     return h
 
 

@@ -31,7 +31,7 @@ from digitunebank import jobs, netlist
 from digitunebank.benches import startup as su
 from digitunebank.benches.tail_dac import deck_text as tail_deck, linearity, run_tail_dac
 from digitunebank.cells.tail_dac import params_from_variant as tail_params, tail_dac
-from digitunebank.check import judge, monotonic_down, run_check
+from digitunebank.check import BENCHES, bench_plan, judge, monotonic_down, run_check
 from digitunebank.deckread import compare, hold_decks, logged, parse
 from digitunebank.ngspice import SimError, read_results
 from digitunebank.spec import load_spec
@@ -205,7 +205,8 @@ def test_standin_healthy_answers_pass(v, standin, capsys):
     standin.plan(band_plan(v))
     rc, out = check_rows(v, capsys, ["centre_frequency", "band_covers_centre", "tuning_range", "core_current"])
     assert rc == 0, out
-    assert len(standin.calls()) == 6 and all(Path(c).parent.name == "band" for c in standin.calls())
+    n = 2 * len(bench_plan(BENCHES, short=True)["band"])     # two codes at each corner of the short band bench
+    assert len(standin.calls()) == n and all(Path(c).parent.name == "band" for c in standin.calls())
     for row in ("centre_frequency", "band_covers_centre", "tuning_range", "core_current"):
         assert any(ln.startswith(row) and " PASS " in ln for ln in out.splitlines()), (row, out)
 

@@ -21,6 +21,6 @@ def test_healthy(variant, corner_name, tmp_path):
     assert r["monotonic"]
     assert r["dnl_max_abs"] <= 0.5 and r["inl_max_abs"] <= 0.5
     assert 2.0e-3 < r["i_fullscale"] <= FS_MAX
-    if corner_name == "tt_27_1v80":                       # bias sized for a 90 µA unit at tt
-        assert r["currents"][1] == pytest.approx(90e-6, rel=0.03)
+    if corner_name == "tt_27_1v80":                       # the bias gives the variant's design unit at tt
+        assert r["currents"][1] == pytest.approx(variant["tail_dac"]["unit_current"], rel=0.01)
 

@@ -45,7 +45,7 @@ BENCHES = {
     "dnl_nomix": (("tt_27_1v80",), ()),
     "tail": (EXTREMES + TAIL_R, SHORT_CORNERS),
     "startup": (STARTUP_CORNERS, ("ss_125_1v62",)),
-    "startup_tran": (("ss_m40_1v62", "ss_125_1v62"), ()),
+    "startup_tran": (("ss_m40_1v62", "ss_125_1v62", "hh_125_1v62"), ()),
     "margin_pre": (STARTUP_CORNERS, ("ss_125_1v62",)),   # the pre-layout column of startup_margin
 }
 # bench -> the folders (under build/<variant>/) of its decks and the netlist each runs: post-layout figures come
