@@ -76,6 +76,38 @@ rows:
           step-DNL sweep) and check / check --post-layout ran 2.4-4.7x longer (make 3471-4753 s on 8 cores); the
           default start went back to the operating point
         run: "make of e2046c6 (2026-12-17); reverted in 89dd0fb"
+  - id: pre_short_startup_margin_hh_125_1v62
+    kind: figure
+    what: "start-up margin at the kit's hh section (high R, high C; tt devices), 1.62 V, 125 C: pre-layout hand gm*Rp/2 and post-layout measured"
+    where: "tests/test_check.py::test_check_short_passes and tests/test_faults.py (healthy copy): the short check's startup_margin row at hh_125_1v62; `digitunebank check dco2g4` and `digitunebank check dco2g4 --post-layout` (full forms)"
+    figure: "hand 2.478 pre-layout, measured 2.214 pre-layout and 2.436 post-layout (tank admittance, benches/tank_loss.py)"
+    limit: ">= 2.5 (spec/dco.yaml startup_margin)"
+    why: >-
+      the tail current comes from a res_xhigh_po resistor from vdd into a diode, I = (vdd - Vgs)/R, so it follows
+      the kit's sheet-resistance corner (+-15 %, the same at every width) and the supply: the tail DAC's full scale
+      (DC bench, res_l 3.50 um) is 3.607 mA at ll 125 C 1.98 V and 2.044 mA at hh 125 C 1.62 V, a ratio of 1.76.
+      The core current limit (4 mA) bounds the top of that spread, the start-up margin the bottom; the pair's gm
+      follows the current and widening the pair adds little gm (moderate inversion) while it costs tuning range.
+      With res_l 3.35 um the start-up figure was higher (hand 2.54) but the core current 4.034 mA at ll/lh 125 C
+      1.98 V, over its limit; res_l 3.50 um holds the core current (3.886 mA there) and leaves this corner 2.6 %
+      short post-layout. Every other start-up corner passes (post-layout measured: ss 125 C 2.585, hl 125 C 2.731,
+      hh -40 C 2.923)
+    close: >-
+      a tail bias whose current follows neither the supply nor the resistor's corner as much (e.g. a
+      beta-multiplier/constant-gm reference, which sets the pair's gm by a resistor alone, or a trimmed bias), so
+      that the full scale at ll 1.98 V and the gm at hh 1.62 V fit between the two limits; or more tank Rp (the
+      spiral sets 76 % of the loss at this corner). Then the cell, its layout, DRC, LVS, extraction and both checks
+      again; remove the row when the short check passes at hh_125_1v62
+    attempts:
+      - what: "bias res_l 3.35 um (the design before the kit's R/C sections were spec corners)"
+        figure: "start-up hand 2.54 at hh 125 C 1.62 V (passes), but core current 4.034 mA at ll and lh 125 C 1.98 V (over 4.0)"
+        run: "`digitunebank analyze dco2g4` and `digitunebank check dco2g4 --rows core_current,band_covers_centre,tuning_range,centre_frequency` on c7a0d7c with the R/C corners committed in 90ccf52, res_l 3.35, 2026-12-18"
+      - what: "bias res_l 3.50 um (core current below 4 mA with 2.9 % kept at the worst kit section)"
+        figure: "hand 2.478 pre-layout (fails), measured 2.214 pre-layout and 2.436 post-layout (fail); core current 3.886 mA at ll/lh 125 C 1.98 V (passes)"
+        run: "`digitunebank check dco2g4 --rows centre_frequency,band_covers_centre,tuning_range,core_current,startup_margin` of 90ccf52, 2026-12-18; measured pre-layout: the margin_pre decks of a `digitunebank check dco2g4 --post-layout` of f12295a stopped after them; post-layout: benches/tank_loss.run_tank_loss at every start-up corner on the tile extracted by `digitunebank pex dco2g4` of 90ccf52 (layout, drc, lvs PASS), 2026-12-18"
+      - what: "pair finger width 2.0 -> 2.4 um with res_l 3.50 um (pre-layout only, not adopted)"
+        figure: "hand 2.563 at hh 125 C 1.62 V (+3.4 %), but tuning range at ll 125 C 1.98 V 17.46 -> 16.64 % and at tt 20.43 -> 19.66 % pre-layout, centre 2.409 -> 2.369 GHz; extraction takes ~3.4 points more tuning range and the post-layout margin sits below the hand figure at the ss corners"
+        run: "`digitunebank analyze` and the band bench (benches/freq.run_codes) at tt and ll 125 C 1.98 V on a variant copy with pair.w 2.4, of f12295a, 2026-12-18"
   - id: variant_low_band
     kind: not built
     what: "the named low-band variant (a variant file, its tile signed off, its datasheet)"
