@@ -89,7 +89,12 @@ rows:
     unit: mA
     limit: {max: 4.0}
     status: confirmed
-    reason: "Tail DAC full scale 31 x unit current; the unit is sized so the full scale stays below 4 mA at ff 1.98 V."
+    reason: >-
+      Tail DAC full scale 31 x unit current. The unit is set by a res_xhigh_po bias resistor from vdd, so the most
+      current flows at the kit's low-R sections (ll, lh) at 1.98 V, at both temperature extremes (held there beside
+      the device corners). The bias resistor (variants/dco2g4.yaml bias.res_l 3.50 um) keeps the full scale below
+      4 mA there: 3.886 mA at ll/lh 125 C 1.98 V pre-layout, 2.9 % inside (3.447 mA at ff 125 C 1.98 V;
+      `digitunebank check dco2g4 --rows ...` of 90ccf52, 2026-12-18).
     corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
               ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98]
     measure: "average supply current of the core (tail DAC output) at tail code 31, oscillating, .tran bench"
@@ -101,8 +106,10 @@ rows:
     reason: >-
       Kept at 2.5, the requirement's figure: the oscillation starts when gm * Rp / 2 exceeds 1; milestone 1's hand
       analysis (docs/milestone1.md) found no reason to revise it. The figure is a hand figure (the spiral model's R
-      sets most of Rp), so the start-up transient at both ss corners is run beside it and voids a margin that does
-      not start.
+      sets most of Rp), so the start-up transient at both ss corners (and at hh 125 C 1.62 V) is run beside it and
+      voids a margin that does not start. Held also at the kit's high-R sections (hh, hl) at 1.62 V at both
+      temperature extremes: the bias resistor high gives the least tail current, hence the least gm, and hh's high C
+      the lowest frequency, hence the lowest Rp. Not met at hh 125 C 1.62 V (spec/unmet.yaml).
     corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
     measure: >-
       gm of one pair device at its .op (tail at the nominal tail code, outputs balanced) times Rp/2, Rp the tank's

@@ -50,7 +50,7 @@ table (tests/conftest.py): each stage with its wall time, the spec rows of the s
 short post-layout check with PASS/FAIL and margin, each patch in `tests/faults/` with CAUGHT/MISSED (a
 whole-suite run is refused while a patch has no test that applies it), **every gate's four cases: just past its
 limit, its input removed and its input garbled (each must fail the gate: CAUGHT), and just inside it (must pass:
-PASSES)**, `N passed, N failed`, and last the list of what is not met or not built (`spec/unmet.yaml`: 4 figure
+PASSES)**, `N passed, N failed`, and last the list of what is not met or not built (`spec/unmet.yaml`: 5 figure
 rows and 8 not-built rows today, below). Nothing is skipped or xfailed: a skipped or xfailed test counts as failed and fails the
 run; a missing tool is a failure (`.ci/run` says which, up front). Cores come from the process's affinity mask
 (`os.sched_getaffinity`; `DTB_JOBS` overrides), one ngspice thread per run, and no wall-clock limit decides a
@@ -89,10 +89,11 @@ file, a function, a test) is probed in every run by `tests/test_unmet.py`, so a 
 until the row goes. Each row records its attempts (what was tried, the figure reached, the run). A row may stand
 at a release only with `out_of_reach` (an analysis and the best figure) after three recorded attempts; `make
 release` (`python -m digitunebank.unmet --release`) names such rows and refuses while any other row is listed.
-Today it holds 14 rows, none out of reach. 4 `figure` rows: the spiral model's series R against the FastHenry field
+Today it holds 15 rows, none out of reach. 5 `figure` rows: the spiral model's series R against the FastHenry field
 solver (`docs/spiral_references.md`, `digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz
-for a second coil, and the checks' frequency against the settled one at the band top (`docs/settling.md`: the
-settled start is built, not yet the benches' default). 8 `not built` rows: the low-band and the high-band
+for a second coil, the checks' frequency against the settled one at the band top (`docs/settling.md`: the
+settled start is built, not yet the benches' default), and the start-up margin at the kit's `hh` section, 1.62 V,
+125 °C (*The kit's resistor and capacitor corners*, below). 8 `not built` rows: the low-band and the high-band
 variants, the PVT bank, phase noise from trnoise against .noise, the `sim` stage, the Verilog-A model's supply and
 temperature dependence, the fill's effect on the coil's L and Q, and the met4 cut under each rm5 marker in the
 spiral model. (Two more, the Monte Carlo at ff_m40_1v98 and the committed datasheet's settling section, were listed
@@ -222,7 +223,37 @@ matching rows held at the worst of the 40-run MC; every figure below is the data
 centre 2.406 GHz (tt), band 2.141-2.671 GHz over corners, tuning range 19.92-20.92 %, step DNL ≤ 0.044 LSB (MC
 worst), core current ≤ 3.58 mA (ff 125 °C), start-up margin (hand, gm·Rp/2) 3.06 at ss 125 °C, tail DAC DNL
 ≤ 0.122 LSB (MC worst), tile 0.1955 mm². The step DNL is defined in the
-capacitance domain (1/f², spec row `coarse_step_dnl`).
+capacitance domain (1/f², spec row `coarse_step_dnl`). These figures predate the kit's R/C corners and the bias
+resistor's change below (bias `res_l` 3.35 µm then); the committed datasheet is that run's until a fresh `make`.
+
+### The kit's resistor and capacitor corners
+The tail current is set by a `res_xhigh_po` resistor from vdd into a diode, so it follows the kit's sheet-resistance
+corner (about ±15 %, the same at every width) and the supply. The spec's corners (`spec/dco.yaml`, `corners.py`) hold
+the kit's R/C sections (tt devices; `ll lh hl hh`: first letter R low/high, second C low/high, the MIM about ±11 %)
+at the supply and temperature extremes that bear on each row: low R at 1.98 V (the most tail current) on the core
+current, high R at 1.62 V (the least) on the start-up margin, all eight on the band and the tuning range (the MIM),
+`hh` −40 °C and `ll` 125 °C on the tail DAC rows (its mirrors' overdrive; the MC runs the tail DAC there too), none on
+the step DNL (a global C spread scales every step alike). Decks write `.lib <kit> <section>` and the read-back
+refuses a section the kit's library does not define (`deckread.compare`, `tests/test_decks.py`).
+
+With the bias at `res_l` 3.35 µm the core current was **4.034 mA** at `ll` and `lh` 125 °C 1.98 V, over the 4 mA
+limit (`digitunebank check dco2g4 --rows core_current,band_covers_centre,tuning_range,centre_frequency` on `c7a0d7c`
+with these corners, 2026-12-18). `res_l` is now 3.50 µm (`variants/dco2g4.yaml` says why). Pre-layout, `digitunebank
+check dco2g4 --rows centre_frequency,band_covers_centre,tuning_range,core_current,startup_margin` of `90ccf52`,
+2026-12-18 (42 PASS, 1 FAIL): core current ≤ **3.886 mA** (`ll`/`lh` 125 °C 1.98 V; 3.447 mA at ff 125 °C), centre
+2.409 GHz, every band contains 2.4 GHz (2.025-2.783 GHz over the 13 corners; nearest: `lh` 125 °C top 2.522, `hl` −40 °C bottom 2.300), tuning range ≥ 17.46 % (`ll` 125 °C),
+start-up margin (hand) 2.995 at ss 125 °C and **2.478 at `hh` 125 °C 1.62 V: not met** (≥ 2.5). Measured margins
+(tank admittance, `benches/tank_loss.py`) on the tile extracted by `digitunebank pex dco2g4` of `90ccf52` (layout,
+drc, lvs PASS, 2026-12-18): ss 125 °C 2.585, ss −40 °C 3.334, tt 3.869, `hh` 125 °C **2.436**, `hh` −40 °C 2.923,
+`hl` 125 °C 2.731, `hl` −40 °C 3.214. POSTBAND
+The tail DAC's 40-run MC (seed 1, `mc.run_mc` of `90ccf52`, 2026-12-18): worst DNL 0.170 LSB at `hh` −40 °C
+1.62 V, 0.088 at `ll` 125 °C 1.98 V (0.125 at tt), INL 0.102 / 0.053 LSB, yield 100 %.
+**Not met:** the start-up margin at `hh` 125 °C 1.62 V (`spec/unmet.yaml`, with its attempts). The resistor-set bias
+spreads the full scale 1.76 : 1 between `ll` 1.98 V 125 °C and `hh` 1.62 V 125 °C (tail DAC DC bench); no bias
+resistor length holds both the 4 mA at the top and the 2.5 margin at the bottom after extraction (at 3.35 µm the
+margin was 2.54 by hand but the current over its limit), and a wider pair buys little gm for the tuning range it
+costs. What would close it: a bias that follows neither the supply nor the resistor's corner as much (e.g. a
+constant-gm reference), or more tank Rp.
 
 ## After extraction (a real run)
 `digitunebank pex dco2g4` extracts the tile with Magic (R on the tank and tail nets, coupling C everywhere;
@@ -294,7 +325,7 @@ schematic flavour (`cells/spiral.py`) carries too: LVS proves the spiral's conne
 while L and Q come from the lumped model (`analysis/spiral.py`), never from extraction.
 
 ## Models, and what is a model
-- Kit models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (sections tt/ss/ff and `*_mm` for mismatch).
+- Kit models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (device sections tt/ss/ff, the R/C sections ll/lh/hl/hh, and `*_mm` for mismatch).
   Its MIM model is area-only (no perimeter C, no series R).
 - The spiral inductor is the project's own lumped Yue–Wong model of the drawn spiral (`analysis/spiral.py`):
   L (modified Wheeler), series R with skin effect and current crowding, Cs, Cox, Csub, Rsub. In netlists it is the
@@ -330,14 +361,17 @@ recorded in it) or lacks the corner's runs; the short check runs its own 3-draw 
 
 ## Status
 See `docs/milestone1.md` for the sizing and the spec table as confirmed/revised (the tank - coil, pair, fixed MIM,
-wiring allowance - was revised after extraction, see above and the variant file). dco2g4 passes every spec row
-pre-layout (32/32, MC worst case) and after extraction (32/32); the tile is DRC-clean on both decks with fill and
+wiring allowance - was revised after extraction, see above and the variant file). At the spec's device corners dco2g4
+passed every spec row pre-layout (32/32, MC worst case) and after extraction (32/32) in the `make` of `49b605a`
+(bias `res_l` 3.35 µm); at the kit's R/C corners, since added, the core current needed a longer bias resistor and
+**the start-up margin at `hh` 125 °C 1.62 V is not met** (2.478 hand, 2.436 extracted; *The kit's resistor and
+capacitor corners*, above); the tile is DRC-clean on both decks with fill and
 density, and LVS-clean (unfilled and filled): the `make` of `49b605a`, 2026-12-17 (datasheet; stages `drc` and
 `lvs` PASS). The Verilog-A model's frequency, amplitude and current tables are all
 measured on the extracted tile (coarse line from the post-layout check, medium and tail lines from `views`), and it
 agrees with the extracted tile's .tran within 272 ppm at every coarse code and the all-on code and 44 ppm at the
 off-line codes (tolerance 500 ppm; `docs/views.md`; `make` of `49b605a`, 2026-12-17, datasheet). Not met and not built:
-`spec/unmet.yaml`, 4 `figure` rows (the spiral model's R against the field solver at high frequency; the checks'
-frequency is not yet the settled one) and 8 `not built` rows (the low- and high-band variants, the PVT bank, phase
+`spec/unmet.yaml`, 5 `figure` rows (the spiral model's R against the field solver at high frequency; the checks'
+frequency is not yet the settled one; the start-up margin at `hh` 125 °C 1.62 V) and 8 `not built` rows (the low- and high-band variants, the PVT bank, phase
 noise trnoise vs .noise, the `sim` stage, the Verilog-A model's supply and temperature dependence, the fill's effect
 on L and Q, the met4 cut under rm5 in the spiral model).
