@@ -348,7 +348,8 @@ def test_matching_row_fails_without_a_valid_mc(v, bench, row, case, capsys):
     capsys.readouterr()
     n_pass, n_fail = print_table(meas, why, [row], short=False)
     out = capsys.readouterr().out
-    assert n_fail == len(bad) and n_pass == len(EXTREMES) - len(bad), out
+    unmeasured = [c for c in SPEC[row]["corners"] if c not in EXTREMES]   # full form: a spec corner not measured fails
+    assert n_fail == len(bad) + len(unmeasured) and n_pass == len(EXTREMES) - len(bad), out
     for c in bad:
         line = next(ln for ln in out.splitlines() if ln.startswith(f"{row:20s} {c}"))
         assert " FAIL " in line and "missing" in line, line
@@ -600,17 +601,27 @@ def test_datasheet_stage_passes_when_every_cell_passes(v, inputs, tmp_path, tile
             x["dnl"] = [0.1 * y for y in x["dnl"]]
             if k.endswith("_mix"):
                 pre["meas"]["coarse_step_dnl"][k[4:-4]] = max(x["dnl"], key=abs)
+    for row in ("startup_margin", "tail_dac_dnl", "tail_dac_inl"):   # the spec corners the fixture predates (the
+        got = pre["meas"][row]                                        # kit's R/C sections): a passing figure there
+        for c in SPEC[row]["corners"]:
+            got.setdefault(c, got["tt_27_1v80"])
+            if row == "startup_margin":
+                pre["raw"].setdefault(f"margin_{c}", {"margin": got[c]})
+                pre["raw"].setdefault("margin_pre", {}).setdefault(c, got[c])
     d["pre"].write_text(json.dumps(pre))
     d["post"] = d["pre"]
     mc = json.loads(d["mc"].read_text())
+    tail_corners = sorted(set(SPEC["tail_dac_dnl"]["corners"]) | set(EXTREMES))
     for key in list(mc["summary"]):
         st = mc["summary"][key]
         st.update(worst=min(st["worst"], 0.9 * st["limit"]["max_abs"]), **{"yield": 1.0, "n_pass": st["n"]})
         row, fl, _ = key.split("/")
-        mc["summary"][f"{row}/{fl}/ff_m40_1v98"] = dict(st)
-    mc["corners"] = mc["tail_corners"] = list(EXTREMES)
+        for c in (tail_corners if fl == "tail" else ["ff_m40_1v98"]):
+            mc["summary"].setdefault(f"{row}/{fl}/{c}", dict(st))
+    mc["corners"], mc["tail_corners"] = list(EXTREMES), tail_corners
     mc["dnl"]["ff_m40_1v98"] = mc["dnl"]["tt_27_1v80"]
-    mc["tail"]["ff_m40_1v98"] = mc["tail"]["tt_27_1v80"]
+    for c in tail_corners:
+        mc["tail"].setdefault(c, mc["tail"]["tt_27_1v80"])
     d["mc"].write_text(json.dumps(mc))
     md = tmp_path / "docs" / "datasheet_dco2g4.md"
     md.parent.mkdir()

@@ -47,11 +47,12 @@ R_LOW = ("ll_125_1v98", "ll_m40_1v98", "lh_125_1v98", "lh_m40_1v98")
 R_HIGH = ("hh_125_1v62", "hh_m40_1v62", "hl_125_1v62", "hl_m40_1v62")
 TAIL_R = ("hh_m40_1v62", "ll_125_1v98")   # the least and the most bias current: the tail DAC's mirror overdrive
 R_WORST_CURRENT = "lh_125_1v98"   # the R corner of the most core current (low R, 1.98 V, 125 C): in the short forms
+R_WORST_RANGE = "ll_125_1v98"     # low C at 1.98 V, 125 C: the least tuning range (and the same current as lh)
 
 # The corners each bench of the check runs at, written out (not read from the spec) so that tests/test_decks.py
 # holds the full form against spec/dco.yaml row by row; the short form (make test) is a subset.
 BENCHES = {   # bench: (full form, short form)
-    "band": (ALL + R_LOW + R_HIGH, EXTREMES + (R_WORST_CURRENT,)),   # all banks off / all on, .tran
+    "band": (ALL + R_LOW + R_HIGH, EXTREMES + (R_WORST_CURRENT, R_WORST_RANGE)),   # all banks off / all on, .tran
     "dnl": (EXTREMES, ("tt_27_1v80",)),         # coarse codes with bit mixing, .tran
     "dnl_nomix": (EXTREMES, ()),                # the same without bit mixing: printed, not a spec figure
     "tail": (EXTREMES + TAIL_R, EXTREMES),      # tail DAC DC sweep

@@ -25,9 +25,9 @@ from .benches.freq import run_codes
 from .benches.startup import run_startup
 from .benches.tail_dac import run_tail_dac
 from .benches.tank_loss import run_tank_loss
-from .check import (ALL, DNL_SETTLED, monotonic_down, EXTREMES, R_HIGH, R_LOW, R_WORST_CURRENT, ROW_BENCH, TAIL_R,
-                    STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map, judge, row_plan, step_dnl,
-                    tile_area_mm2)
+from .check import (ALL, DNL_SETTLED, monotonic_down, EXTREMES, R_HIGH, R_LOW, R_WORST_CURRENT, R_WORST_RANGE,
+                    ROW_BENCH, TAIL_R, STARTUP_CORNERS, TAIL_MAX, band_rows, bench_plan, deck_files, deck_map, judge,
+                    row_plan, step_dnl, tile_area_mm2)
 from .ngspice import SimError
 from .pex import pex_cell, pex_tile
 from .spec import load_spec
@@ -40,7 +40,7 @@ SHORT_CORNERS = ("tt_27_1v80", "ss_125_1v62")   # short form (make test): a post
 # against spec/dco.yaml row by row. startup: the measured margin (tank_loss on the extracted tile, gm from the
 # hand analysis' pair .op at the same corner); dnl_nomix: the extracted no-mixing DAC, printed, not a spec figure.
 BENCHES = {
-    "band": (ALL + R_LOW + R_HIGH, SHORT_CORNERS + (R_WORST_CURRENT,)),
+    "band": (ALL + R_LOW + R_HIGH, SHORT_CORNERS + (R_WORST_CURRENT, R_WORST_RANGE)),
     "dnl": (EXTREMES, ("tt_27_1v80",)),
     "dnl_nomix": (("tt_27_1v80",), ()),
     "tail": (EXTREMES + TAIL_R, SHORT_CORNERS),
