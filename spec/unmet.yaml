@@ -108,6 +108,24 @@ rows:
       - what: "pair finger width 2.0 -> 2.4 um with res_l 3.50 um (pre-layout only, not adopted)"
         figure: "hand 2.563 at hh 125 C 1.62 V (+3.4 %), but tuning range at ll 125 C 1.98 V 17.46 -> 16.64 % and at tt 20.43 -> 19.66 % pre-layout, centre 2.409 -> 2.369 GHz; extraction takes ~3.4 points more tuning range and the post-layout margin sits below the hand figure at the ss corners"
         run: "`digitunebank analyze` and the band bench (benches/freq.run_codes) at tt and ll 125 C 1.98 V on a variant copy with pair.w 2.4, of f12295a, 2026-12-18"
+  - id: post_short_tuning_range_ll_125_1v98
+    kind: figure
+    what: "tuning range after extraction at the kit's low-C sections (ll: low R, low C; hl: high R, low C), worst at ll 1.98 V 125 C"
+    where: "tests/test_postlayout.py::test_short_post_layout_check (the short post-layout check's tuning_range row at ll_125_1v98); `digitunebank check dco2g4 --post-layout` (full form: ll and hl at both temperatures)"
+    figure: "13.32 % at ll 125 C 1.98 V post-layout (band 2.2491..2.5701 GHz); ll -40 C 1.98 V 13.45 %, hl 125 C 1.62 V 14.98 %; pre-layout 17.46 / 17.53 / 18.53 % (post: benches/freq.run_codes, the check's band bench, on the tile extracted by `digitunebank pex dco2g4` of 90ccf52; pre: `digitunebank check dco2g4 --rows ...` of 90ccf52; 2026-12-18)"
+    limit: ">= 15 % (spec/dco.yaml tuning_range)"
+    why: >-
+      the bank's swing is the MIM's (about -11 % in the low-C sections) while the fixed C across the tank - the pair,
+      the drawn switch drains' Coff and the wiring that extraction adds (about 3.4 points of tuning range at the
+      device corners) - is not, so the low-C sections lose the most range after extraction; at 1.98 V with low R the
+      swing is largest and the amplitude-dependent C lowers the band top further (ll 125 C: top 2.570 GHz
+      post-layout against 2.697 pre-layout). At the device corners the post-layout range was 16.5-18.2 % (make of
+      49b605a, datasheet), so the low-C sections were not covered by that margin
+    close: >-
+      a tank iteration with the low-C sections in it: more bank swing against the fixed C (a larger MIM unit with the
+      coil re-centred, or less drawn switch-drain Coff), measured post-layout at ll and hl at both temperatures (the
+      full post-layout check holds all four); remove the row when the short post-layout check passes at ll_125_1v98
+    attempts: []
   - id: variant_low_band
     kind: not built
     what: "the named low-band variant (a variant file, its tile signed off, its datasheet)"
