@@ -50,7 +50,7 @@ table (tests/conftest.py): each stage with its wall time, the spec rows of the s
 short post-layout check with PASS/FAIL and margin, each patch in `tests/faults/` with CAUGHT/MISSED (a
 whole-suite run is refused while a patch has no test that applies it), **every gate's four cases: just past its
 limit, its input removed and its input garbled (each must fail the gate: CAUGHT), and just inside it (must pass:
-PASSES)**, `N passed, N failed`, and last the list of what is not met or not built (`spec/unmet.yaml`: 5 figure
+PASSES)**, `N passed, N failed`, and last the list of what is not met or not built (`spec/unmet.yaml`: 6 figure
 rows and 8 not-built rows today, below). Nothing is skipped or xfailed: a skipped or xfailed test counts as failed and fails the
 run; a missing tool is a failure (`.ci/run` says which, up front). Cores come from the process's affinity mask
 (`os.sched_getaffinity`; `DTB_JOBS` overrides), one ngspice thread per run, and no wall-clock limit decides a
@@ -89,11 +89,12 @@ file, a function, a test) is probed in every run by `tests/test_unmet.py`, so a 
 until the row goes. Each row records its attempts (what was tried, the figure reached, the run). A row may stand
 at a release only with `out_of_reach` (an analysis and the best figure) after three recorded attempts; `make
 release` (`python -m digitunebank.unmet --release`) names such rows and refuses while any other row is listed.
-Today it holds 15 rows, none out of reach. 5 `figure` rows: the spiral model's series R against the FastHenry field
+Today it holds 14 rows, none out of reach. 6 `figure` rows: the spiral model's series R against the FastHenry field
 solver (`docs/spiral_references.md`, `digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz
 for a second coil, the checks' frequency against the settled one at the band top (`docs/settling.md`: the
-settled start is built, not yet the benches' default), and the start-up margin at the kit's `hh` section, 1.62 V,
-125 °C (*The kit's resistor and capacitor corners*, below). 8 `not built` rows: the low-band and the high-band
+settled start is built, not yet the benches' default), the start-up margin at the kit's `hh` section, 1.62 V,
+125 °C, and the tuning range after extraction at the kit's low-C sections (*The kit's resistor and capacitor
+corners*, below). 8 `not built` rows: the low-band and the high-band
 variants, the PVT bank, phase noise from trnoise against .noise, the `sim` stage, the Verilog-A model's supply and
 temperature dependence, the fill's effect on the coil's L and Q, and the met4 cut under each rm5 marker in the
 spiral model. (Two more, the Monte Carlo at ff_m40_1v98 and the committed datasheet's settling section, were listed
@@ -245,10 +246,15 @@ check dco2g4 --rows centre_frequency,band_covers_centre,tuning_range,core_curren
 start-up margin (hand) 2.995 at ss 125 °C and **2.478 at `hh` 125 °C 1.62 V: not met** (≥ 2.5). Measured margins
 (tank admittance, `benches/tank_loss.py`) on the tile extracted by `digitunebank pex dco2g4` of `90ccf52` (layout,
 drc, lvs PASS, 2026-12-18): ss 125 °C 2.585, ss −40 °C 3.334, tt 3.869, `hh` 125 °C **2.436**, `hh` −40 °C 2.923,
-`hl` 125 °C 2.731, `hl` −40 °C 3.214. POSTBAND
+`hl` 125 °C 2.731, `hl` −40 °C 3.214. Band bench (`benches/freq.run_codes`) on the same extracted tile: core
+current 3.880 mA at `lh` 125 °C 1.98 V (3.879 at `ll`); tuning range **13.32 %** at `ll` 125 °C 1.98 V (band
+2.249-2.570 GHz), **13.45 %** at `ll` −40 °C 1.98 V, **14.98 %** at `hl` 125 °C 1.62 V (pre-layout 17.46 / 17.53 /
+18.53 %), 19.20 % at `lh` 125 °C: **not met** at the low-C sections (≥ 15 %).
 The tail DAC's 40-run MC (seed 1, `mc.run_mc` of `90ccf52`, 2026-12-18): worst DNL 0.170 LSB at `hh` −40 °C
 1.62 V, 0.088 at `ll` 125 °C 1.98 V (0.125 at tt), INL 0.102 / 0.053 LSB, yield 100 %.
-**Not met:** the start-up margin at `hh` 125 °C 1.62 V (`spec/unmet.yaml`, with its attempts). The resistor-set bias
+**Not met** (`spec/unmet.yaml`): the start-up margin at `hh` 125 °C 1.62 V (with its attempts), and the tuning
+range after extraction at the low-C sections (no attempt yet: the MIM's −11 % shrinks the bank's swing against the
+fixed C that extraction adds, and at 1.98 V with low R the large swing lowers the band top further). The resistor-set bias
 spreads the full scale 1.76 : 1 between `ll` 1.98 V 125 °C and `hh` 1.62 V 125 °C (tail DAC DC bench); no bias
 resistor length holds both the 4 mA at the top and the 2.5 margin at the bottom after extraction (at 3.35 µm the
 margin was 2.54 by hand but the current over its limit), and a wider pair buys little gm for the tuning range it
@@ -364,14 +370,16 @@ See `docs/milestone1.md` for the sizing and the spec table as confirmed/revised 
 wiring allowance - was revised after extraction, see above and the variant file). At the spec's device corners dco2g4
 passed every spec row pre-layout (32/32, MC worst case) and after extraction (32/32) in the `make` of `49b605a`
 (bias `res_l` 3.35 µm); at the kit's R/C corners, since added, the core current needed a longer bias resistor and
-**the start-up margin at `hh` 125 °C 1.62 V is not met** (2.478 hand, 2.436 extracted; *The kit's resistor and
-capacitor corners*, above); the tile is DRC-clean on both decks with fill and
+**the start-up margin at `hh` 125 °C 1.62 V is not met** (2.478 hand, 2.436 extracted) **nor the tuning range
+after extraction at the low-C sections** (13.32 % at `ll` 125 °C 1.98 V; *The kit's resistor and capacitor
+corners*, above), so `make`'s `check` and `check --post-layout` stages fail there; the tile is DRC-clean on both decks with fill and
 density, and LVS-clean (unfilled and filled): the `make` of `49b605a`, 2026-12-17 (datasheet; stages `drc` and
 `lvs` PASS). The Verilog-A model's frequency, amplitude and current tables are all
 measured on the extracted tile (coarse line from the post-layout check, medium and tail lines from `views`), and it
 agrees with the extracted tile's .tran within 272 ppm at every coarse code and the all-on code and 44 ppm at the
 off-line codes (tolerance 500 ppm; `docs/views.md`; `make` of `49b605a`, 2026-12-17, datasheet). Not met and not built:
-`spec/unmet.yaml`, 5 `figure` rows (the spiral model's R against the field solver at high frequency; the checks'
-frequency is not yet the settled one; the start-up margin at `hh` 125 °C 1.62 V) and 8 `not built` rows (the low- and high-band variants, the PVT bank, phase
+`spec/unmet.yaml`, 6 `figure` rows (the spiral model's R against the field solver at high frequency; the checks'
+frequency is not yet the settled one; the start-up margin at `hh` 125 °C 1.62 V; the tuning range after
+extraction at the low-C sections) and 8 `not built` rows (the low- and high-band variants, the PVT bank, phase
 noise trnoise vs .noise, the `sim` stage, the Verilog-A model's supply and temperature dependence, the fill's effect
 on L and Q, the met4 cut under rm5 in the spiral model).
