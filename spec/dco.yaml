@@ -55,6 +55,7 @@ rows:
       Hand analysis gives ~18-19 % with Con/Coff ~5 at the chosen switch; 15 % holds with margin. Held also at the
       kit's R/C sections: the bank's swing is the MIM's, the fixed C (pair, wiring, switch drains) is not, so the
       low-C sections (ll, hl) narrow the range and the high-C ones widen it; each at both temperature extremes.
+      Not met after extraction at the low-C sections (spec/unmet.yaml).
     corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
               ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
     measure: "200 * (fmax - fmin) / (fmax + fmin), coarse and medium banks all off vs all on, .tran bench"
