@@ -112,7 +112,7 @@ rows:
     kind: figure
     what: "tuning range after extraction at the kit's low-C sections (ll: low R, low C; hl: high R, low C), worst at ll 1.98 V 125 C"
     where: "tests/test_postlayout.py::test_short_post_layout_check (the short post-layout check's tuning_range row at ll_125_1v98); `digitunebank check dco2g4 --post-layout` (full form: ll and hl at both temperatures)"
-    figure: "13.32 % at ll 125 C 1.98 V post-layout (band 2.2491..2.5701 GHz); ll -40 C 1.98 V 13.45 %, hl 125 C 1.62 V 14.98 %; pre-layout 17.46 / 17.53 / 18.53 % (post: benches/freq.run_codes, the check's band bench, on the tile extracted by `digitunebank pex dco2g4` of 90ccf52; pre: `digitunebank check dco2g4 --rows ...` of 90ccf52; 2026-12-18)"
+    figure: "13.32 % at ll 125 C 1.98 V post-layout (band 2.2491..2.5701 GHz); ll -40 C 1.98 V 13.45 %, hl 125 C 1.62 V 14.98 % (hl -40 C 1.62 V 15.64 % passes); pre-layout 17.46 / 17.53 / 18.53 % (post: benches/freq.run_codes, the check's band bench, on the tile extracted by `digitunebank pex dco2g4` of 90ccf52; pre: `digitunebank check dco2g4 --rows ...` of 90ccf52; 2026-12-18)"
     limit: ">= 15 % (spec/dco.yaml tuning_range)"
     why: >-
       the bank's swing is the MIM's (about -11 % in the low-C sections) while the fixed C across the tank - the pair,

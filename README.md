@@ -249,7 +249,7 @@ drc, lvs PASS, 2026-12-18): ss 125 °C 2.585, ss −40 °C 3.334, tt 3.869, `hh`
 `hl` 125 °C 2.731, `hl` −40 °C 3.214. Band bench (`benches/freq.run_codes`) on the same extracted tile: core
 current 3.880 mA at `lh` 125 °C 1.98 V (3.879 at `ll`); tuning range **13.32 %** at `ll` 125 °C 1.98 V (band
 2.249-2.570 GHz), **13.45 %** at `ll` −40 °C 1.98 V, **14.98 %** at `hl` 125 °C 1.62 V (pre-layout 17.46 / 17.53 /
-18.53 %), 19.20 % at `lh` 125 °C: **not met** at the low-C sections (≥ 15 %).
+18.53 %), 15.64 % at `hl` −40 °C 1.62 V, 19.20 % at `lh` 125 °C: **not met** at the low-C sections (≥ 15 %).
 The tail DAC's 40-run MC (seed 1, `mc.run_mc` of `90ccf52`, 2026-12-18): worst DNL 0.170 LSB at `hh` −40 °C
 1.62 V, 0.088 at `ll` 125 °C 1.98 V (0.125 at tt), INL 0.102 / 0.053 LSB, yield 100 %.
 **Not met** (`spec/unmet.yaml`): the start-up margin at `hh` 125 °C 1.62 V (with its attempts), and the tuning
