@@ -259,7 +259,9 @@ def _mc_section(mc, spec, v, png_dir, pngs, md_dir) -> list:
         return ["Monte Carlo: **not run** (no `mc.json`; `" + COMMANDS["mc"].format(v=v["name"], runs=40, seed=1)
                 + "` writes it)."]
     cmd = COMMANDS["mc"].format(v=v["name"], runs=mc["runs"], seed=mc["seed"])
-    lines = [f"`{cmd}`: {mc['runs']} runs, seed {mc['seed']}, corners {', '.join(mc['corners'])} (mismatch: the kit's "
+    tail_c = mc.get("tail_corners", mc["corners"])
+    lines = [f"`{cmd}`: {mc['runs']} runs, seed {mc['seed']}, corners {', '.join(mc['corners'])}"
+             + ("" if tail_c == mc["corners"] else f" (tail DAC: {', '.join(tail_c)})") + " (mismatch: the kit's "
              "`*_mm` sections). Statistics of max |value| over the codes of each run; yield: runs inside the limit.",
              "", "| figure | corner | mean | σ | worst | yield | limit | requirement |", "|---|---|---|---|---|---|---|---|"]
     per_run = {}
