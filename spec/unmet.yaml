@@ -91,7 +91,8 @@ rows:
       With res_l 3.35 um the start-up figure was higher (hand 2.54) but the core current 4.034 mA at ll/lh 125 C
       1.98 V, over its limit; res_l 3.50 um holds the core current (3.886 mA there) and leaves this corner 2.6 %
       short post-layout. Every other start-up corner passes (post-layout measured: ss 125 C 2.585, hl 125 C 2.731,
-      hh -40 C 2.923)
+      hh -40 C 2.923). The start-up transient at this corner oscillates (t90 3.97 ns pre-layout, 3.69 ns on the
+      extracted tile: benches/startup.run_startup of 90ccf52's design, 2026-12-18): the margin is short, the start is not
     close: >-
       a tail bias whose current follows neither the supply nor the resistor's corner as much (e.g. a
       beta-multiplier/constant-gm reference, which sets the pair's gm by a resistor alone, or a trimmed bias), so

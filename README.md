@@ -246,7 +246,8 @@ check dco2g4 --rows centre_frequency,band_covers_centre,tuning_range,core_curren
 start-up margin (hand) 2.995 at ss 125 °C and **2.478 at `hh` 125 °C 1.62 V: not met** (≥ 2.5). Measured margins
 (tank admittance, `benches/tank_loss.py`) on the tile extracted by `digitunebank pex dco2g4` of `90ccf52` (layout,
 drc, lvs PASS, 2026-12-18): ss 125 °C 2.585, ss −40 °C 3.334, tt 3.869, `hh` 125 °C **2.436**, `hh` −40 °C 2.923,
-`hl` 125 °C 2.731, `hl` −40 °C 3.214. Band bench (`benches/freq.run_codes`) on the same extracted tile: core
+`hl` 125 °C 2.731, `hl` −40 °C 3.214; the start-up transient (`benches/startup.py`) at `hh` 125 °C 1.62 V
+oscillates pre- and post-layout (t90 3.97 / 3.69 ns). Band bench (`benches/freq.run_codes`) on the same extracted tile: core
 current 3.880 mA at `lh` 125 °C 1.98 V (3.879 at `ll`); tuning range **13.32 %** at `ll` 125 °C 1.98 V (band
 2.249-2.570 GHz), **13.45 %** at `ll` −40 °C 1.98 V, **14.98 %** at `hl` 125 °C 1.62 V (pre-layout 17.46 / 17.53 /
 18.53 %), 15.64 % at `hl` −40 °C 1.62 V, 19.20 % at `lh` 125 °C: **not met** at the low-C sections (≥ 15 %).
