@@ -253,6 +253,11 @@ current 3.880 mA at `lh` 125 °C 1.98 V (3.879 at `ll`); tuning range **13.32 %*
 18.53 %), 15.64 % at `hl` −40 °C 1.62 V, 19.20 % at `lh` 125 °C: **not met** at the low-C sections (≥ 15 %).
 The tail DAC's 40-run MC (seed 1, `mc.run_mc` of `90ccf52`, 2026-12-18): worst DNL 0.170 LSB at `hh` −40 °C
 1.62 V, 0.088 at `ll` 125 °C 1.98 V (0.125 at tt), INL 0.102 / 0.053 LSB, yield 100 %.
+The short checks of `make test` measure the band bench at `lh` and `ll` 125 °C 1.98 V too (`check.R_WORST_CURRENT`,
+`R_WORST_RANGE`) and the hand start-up margin at every start-up corner: `pytest tests/test_check.py` (9 passed,
+1246 s) and `pytest tests/test_postlayout.py` (5 passed, 1510 s) of `6796474`, 2026-12-18, 8 cores shared with other
+jobs, printed the figures above (pre: core current 3.886 mA at both, tuning range 17.46 % at `ll`, margin 2.478 at
+`hh` 125 °C; post: 3.880 / 3.879 mA, 13.32 % at `ll`, margin 2.585 at ss 125 °C), each miss held by its row.
 **Not met** (`spec/unmet.yaml`): the start-up margin at `hh` 125 °C 1.62 V (with its attempts), and the tuning
 range after extraction at the low-C sections (no attempt yet: the MIM's −11 % shrinks the bank's swing against the
 fixed C that extraction adds, and at 1.98 V with low R the large swing lowers the band top further). The resistor-set bias
