@@ -57,7 +57,8 @@ BENCHES = {   # bench: (full form, short form)
     "dnl_nomix": (EXTREMES, ()),                # the same without bit mixing: printed, not a spec figure
     "tail": (EXTREMES + TAIL_R, EXTREMES),      # tail DAC DC sweep
     "startup": (STARTUP_CORNERS, STARTUP_CORNERS),   # hand analysis (pair .op, tail DAC, cell .ac)
-    "startup_tran": (("ss_m40_1v62", "ss_125_1v62", "hh_125_1v62"), ()),   # start-up transient: voids a margin that does not start
+    # start-up transient: voids a margin that does not start
+    "startup_tran": (("ss_m40_1v62", "ss_125_1v62", "hh_125_1v62"), ()),
 }
 # spec rows held at only some of their bench's corners (the rest of the bench's corners do not bear on them):
 # the centre at tt; the core current not at the high-R corners, which lower it
