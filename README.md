@@ -255,16 +255,16 @@ The tail DAC's 40-run MC (seed 1, `mc.run_mc` of `90ccf52`, 2026-12-18): worst D
 1.62 V, 0.088 at `ll` 125 °C 1.98 V (0.125 at tt), INL 0.102 / 0.053 LSB, yield 100 %.
 The short checks of `make test` measure the band bench at `lh` and `ll` 125 °C 1.98 V too (`check.R_WORST_CURRENT`,
 `R_WORST_RANGE`) and the hand start-up margin at every start-up corner: `pytest tests/test_check.py` (9 passed,
-1246 s) and `pytest tests/test_postlayout.py` (5 passed, 1510 s) of `6796474`, 2026-12-18, 8 cores shared with other
-jobs, printed the figures above (pre: core current 3.886 mA at both, tuning range 17.46 % at `ll`, margin 2.478 at
+1246 s) and `pytest tests/test_postlayout.py` (5 passed, 1510 s) started on `6796474` (the unmet rows as of
+`40cbe9a` when they were held), 2026-12-18, 8 cores shared with other jobs, printed the figures above (pre: core current 3.886 mA at both, tuning range 17.46 % at `ll`, margin 2.478 at
 `hh` 125 °C; post: 3.880 / 3.879 mA, 13.32 % at `ll`, margin 2.585 at ss 125 °C), each miss held by its row.
 **Not met** (`spec/unmet.yaml`): the start-up margin at `hh` 125 °C 1.62 V (with its attempts), and the tuning
 range after extraction at the low-C sections (no attempt yet: the MIM's −11 % shrinks the bank's swing against the
 fixed C that extraction adds, and at 1.98 V with low R the large swing lowers the band top further). The resistor-set bias
-spreads the full scale 1.76 : 1 between `ll` 1.98 V 125 °C and `hh` 1.62 V 125 °C (tail DAC DC bench); no bias
-resistor length holds both the 4 mA at the top and the 2.5 margin at the bottom after extraction (at 3.35 µm the
-margin was 2.54 by hand but the current over its limit), and a wider pair buys little gm for the tuning range it
-costs. What would close it: a bias that follows neither the supply nor the resistor's corner as much (e.g. a
+spreads the full scale 1.76 : 1 between `ll` 1.98 V 125 °C and `hh` 1.62 V 125 °C (tail DAC DC bench); the bias
+resistor length trades one end against the other (at 3.35 µm the hand margin was 2.54 with the current over its
+limit; at 3.50 µm the current keeps 2.9 % and the extracted margin is 2.6 % short), and a wider pair buys little gm
+(2.4 µm: +3.4 % by hand) for the tuning range it costs. What would close it: a bias that follows neither the supply nor the resistor's corner as much (e.g. a
 constant-gm reference), or more tank Rp.
 
 ## After extraction (a real run)
