@@ -9,6 +9,17 @@ corners:
   ss_125_1v62: {process: ss, temp_c: 125, vdd: 1.62}
   ff_m40_1v98: {process: ff, temp_c: -40, vdd: 1.98}
   ff_125_1v98: {process: ff, temp_c: 125, vdd: 1.98}
+  # The kit's resistor/capacitor corner sections (tt devices; first letter the resistors low/high, about +-15 % on
+  # res_xhigh_po, second the capacitors low/high, about +-11 % on the MIM). The tail current is set by a
+  # res_xhigh_po bias resistor: low R at the high supply gives the most current, high R at the low supply the least.
+  ll_125_1v98: {process: ll, temp_c: 125, vdd: 1.98}
+  ll_m40_1v98: {process: ll, temp_c: -40, vdd: 1.98}
+  lh_125_1v98: {process: lh, temp_c: 125, vdd: 1.98}
+  lh_m40_1v98: {process: lh, temp_c: -40, vdd: 1.98}
+  hh_125_1v62: {process: hh, temp_c: 125, vdd: 1.62}
+  hh_m40_1v62: {process: hh, temp_c: -40, vdd: 1.62}
+  hl_125_1v62: {process: hl, temp_c: 125, vdd: 1.62}
+  hl_m40_1v62: {process: hl, temp_c: -40, vdd: 1.62}
 
 rows:
   centre_frequency:
@@ -27,16 +38,26 @@ rows:
     unit: GHz
     limit: {contains: 2.4}
     status: added
-    reason: "Added at milestone 1 so the 2.4 GHz target is held over PVT, not only at tt."
-    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98]
+    reason: >-
+      Added at milestone 1 so the 2.4 GHz target is held over PVT, not only at tt. Held also at the kit's R/C
+      sections: the MIM's spread (about +-11 %) moves the whole band (high C down: lh, hh; low C up: ll, hl) and the
+      bias resistor moves the swing, hence the tank's amplitude-dependent C (low R at 1.98 V, high R at 1.62 V),
+      each at both temperature extremes.
+    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
+              ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
     measure: "fmin <= 2.4 GHz <= fmax from the .tran frequency bench"
   tuning_range:
     stated: "tuning range >= 15 %"
     unit: "%"
     limit: {min: 15.0}
     status: confirmed
-    reason: "Hand analysis gives ~18-19 % with Con/Coff ~5 at the chosen switch; 15 % holds with margin."
-    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98]
+    reason: >-
+      Hand analysis gives ~18-19 % with Con/Coff ~5 at the chosen switch; 15 % holds with margin. Held also at the
+      kit's R/C sections: the bank's swing is the MIM's, the fixed C (pair, wiring, switch drains) is not, so the
+      low-C sections (ll, hl) narrow the range and the high-C ones widen it; each at both temperature extremes.
+      Not met after extraction at the low-C sections (spec/unmet.yaml).
+    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
+              ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
     measure: "200 * (fmax - fmin) / (fmax + fmin), coarse and medium banks all off vs all on, .tran bench"
   coarse_step_dnl:
     stated: "coarse step DNL <= ±0.25 LSB with bit mixing"
@@ -48,7 +69,9 @@ rows:
       step), so a ±0.25 limit cannot reject it. Mismatch (kit tt_mm: sigma of a medium cell's ON-OFF step 0.17 %, of a
       coarse step 0.09 % LSB) and the systematic residue with bit mixing under the pre-layout gradient model (<0.01 LSB)
       put a healthy bank far below 0.05 LSB; ±0.15 leaves >3x margin to the healthy bank (also for the larger
-      interconnect errors expected after extraction) and rejects the faulted one by ~0.09 LSB.
+      interconnect errors expected after extraction) and rejects the faulted one by ~0.09 LSB. Not held at the kit's
+      R/C sections: their C spread is global (every MIM alike), so it scales every step alike and leaves their
+      ratio (to first order).
     corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98]
     measure: >-
       Capacitance domain so that a perfect bank gives 0: y(k) = 1/f(k)^2 (proportional to tank C); step
@@ -67,8 +90,14 @@ rows:
     unit: mA
     limit: {max: 4.0}
     status: confirmed
-    reason: "Tail DAC full scale 31 x unit current; the unit is sized so the full scale stays below 4 mA at ff 1.98 V."
-    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98]
+    reason: >-
+      Tail DAC full scale 31 x unit current. The unit is set by a res_xhigh_po bias resistor from vdd, so the most
+      current flows at the kit's low-R sections (ll, lh) at 1.98 V, at both temperature extremes (held there beside
+      the device corners). The bias resistor (variants/dco2g4.yaml bias.res_l 3.50 um) keeps the full scale below
+      4 mA there: 3.886 mA at ll/lh 125 C 1.98 V pre-layout, 2.9 % inside (3.447 mA at ff 125 C 1.98 V;
+      `digitunebank check dco2g4 --rows ...` of 90ccf52, 2026-12-18).
+    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
+              ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98]
     measure: "average supply current of the core (tail DAC output) at tail code 31, oscillating, .tran bench"
   startup_margin:
     stated: "start-up margin >= 2.5"
@@ -78,9 +107,11 @@ rows:
     reason: >-
       Kept at 2.5, the requirement's figure: the oscillation starts when gm * Rp / 2 exceeds 1; milestone 1's hand
       analysis (docs/milestone1.md) found no reason to revise it. The figure is a hand figure (the spiral model's R
-      sets most of Rp), so the start-up transient at both ss corners is run beside it and voids a margin that does
-      not start.
-    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62]
+      sets most of Rp), so the start-up transient at both ss corners (and at hh 125 C 1.62 V) is run beside it and
+      voids a margin that does not start. Held also at the kit's high-R sections (hh, hl) at 1.62 V at both
+      temperature extremes: the bias resistor high gives the least tail current, hence the least gm, and hh's high C
+      the lowest frequency, hence the lowest Rp. Not met at hh 125 C 1.62 V (spec/unmet.yaml).
+    corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
     measure: >-
       gm of one pair device at its .op (tail at the nominal tail code, outputs balanced) times Rp/2, Rp the tank's
       differential parallel resistance at the worst code (all cells ON: lowest f, lowest Q) from the spiral model
@@ -94,16 +125,21 @@ rows:
       A half-width MSB mirror gives a worst DNL of -11.0 LSB at tt (-11.6 at ss 125 C, -10.6 at ff -40 C; in LSB of
       the measured mean step; benches/tail_dac.run_tail_dac on a copy with tests/faults/msb_half.patch, of 66678dc,
       2026-12-18, the kit's ngspice init on; -13 LSB at code 16 in milestone 1's run, made without it); 16 tt_mm
-      draws gave |DNL| <= 0.12 LSB. 0.5 separates both.
-    corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98]
+      draws gave |DNL| <= 0.12 LSB. 0.5 separates both. Held also at the kit's R corners of the least (hh, 1.62 V,
+      -40 C) and the most (ll, 1.98 V, 125 C) bias current: the bias resistor sets the LSB and with it the mirrors'
+      overdrive, so their mismatch in LSB (largest at the least current) and their headroom (least at the most
+      current).
+    corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98, hh_m40_1v62, ll_125_1v98]
     measure: "DC sweep of 32 codes into a load held at the core's tail voltage; DNL(k) = step(k)/mean step - 1"
   tail_dac_inl:
     stated: "(added) tail DAC INL"
     unit: LSB
     limit: {max_abs: 1.0}
     status: added
-    reason: "End-point INL of a 5-bit DAC; 1 LSB keeps the amplitude-control loop's gain within ~3 %."
-    corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98]
+    reason: >-
+      End-point INL of a 5-bit DAC; 1 LSB keeps the amplitude-control loop's gain within ~3 %. Held at the same
+      R corners as the DNL (the bias current sets the mirrors' overdrive).
+    corners: [tt_27_1v80, ss_125_1v62, ff_m40_1v98, hh_m40_1v62, ll_125_1v98]
     measure: "same sweep; INL(k) = (I(k) - I(0) - k*(I(31)-I(0))/31) / LSB"
   tile_area:
     stated: "tile area <= 0.5 mm2"

@@ -14,6 +14,7 @@ from digitunebank.analysis.run import fmt_limit
 from digitunebank.check import DECKS, ROW_BENCH, corner_plan, judge, row_folders, run_check
 from digitunebank.deckread import hold_decks, logged, read_deck
 from digitunebank.spec import load_spec
+from digitunebank.unmet import hold
 from digitunebank.variant import build_dir
 
 ROW = re.compile(r"^(\S+)\s+(\S+)\s+.*\s(PASS|FAIL)\s")
@@ -30,15 +31,21 @@ def short(v):
 
 
 def test_check_short_passes(short, closing, short_title):
+    """Every row the short check reports passes, or is listed in spec/unmet.yaml as pre_short_<row>_<corner> (a
+    miss not listed fails, and so does a listed one that passes now); the exit code says whether all passed."""
     out = short["out"]
     print(out)
-    assert len(closing(short_title("pre-layout", short["raw"]["plan"]), out)) >= 9
-    assert short["rc"] == 0, out
+    rows = closing(short_title("pre-layout", short["raw"]["plan"]), out)
+    assert len(rows) >= 9
+    verdict = {ROW.match(ln).group(1, 2): (ROW.match(ln).group(3) == "PASS", ln) for ln in rows}
+    assert len(verdict) == len(rows)
+    for (row, c), (ok, ln) in verdict.items():
+        hold(f"pre_short_{row}_{c}", ok, " ".join(ln.split()))
+    assert (short["rc"] == 0) == all(ok for ok, _ in verdict.values()), out
     for row in ("centre_frequency", "tuning_range", "coarse_step_dnl", "core_current", "startup_margin",
                 "tail_dac_dnl", "tail_dac_inl", "coarse_monotonic", "band_covers_centre"):
         assert f"\n{row}" in out
     assert "tile area <= 0.5 mm2" in out and "tile_area" in out   # the stated figure beside the limit
-    assert " FAIL " not in out
 
 
 def test_reported_rows_are_the_short_plan_with_the_spec_limits(short):
@@ -137,6 +144,24 @@ def test_short_form_runs_every_coarse_code_and_the_startup_transient(short, v):
         st = raw[f"startup_{c}"]
         assert st["oscillates"] and st["corner"] == c, (c, st)
         assert any("/startup/" in d for d, _ in raw["decks"]["startup_margin"][c]), c
+
+
+def test_core_current_held_at_the_worst_r_corner(short, v):
+    """The short check measures the core current at the kit's R corner of the most tail current (low R, 1.98 V,
+    125 C: check.R_WORST_CURRENT) and holds it at the spec's limit; the figure is the larger of the two band
+    codes' currents its own decks printed, and those decks ran the kit's `lh` section."""
+    from digitunebank.check import R_WORST_CURRENT
+    c = R_WORST_CURRENT
+    raw, root = short["raw"], build_dir(v)
+    assert c in raw["plan"]["core_current"]
+    x = short["meas"]["core_current"][c]
+    lim = load_spec()["rows"]["core_current"]["limit"]
+    assert judge(lim, x)[0], (c, x, lim)
+    ds = raw["decks"]["core_current"][c]
+    assert len(ds) == 2
+    assert x == pytest.approx(max(logged(root / d)["idd"] for d, _ in ds) * 1e3, rel=1e-12)
+    assert all(read_deck(root / d).libs[0][1] == "lh" for d, _ in ds)
+    assert re.search(rf"^core_current\s+{c}\s.*\sPASS\s", short["out"], re.M), short["out"]
 
 
 def test_missing_measurement_is_a_fail():

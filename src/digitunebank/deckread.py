@@ -7,7 +7,8 @@ the kit's ngspice init (`libs.tech/combined/spinit`: ngbehavior=hsa, multi-finge
 one OpenMP thread (ngspice.init_lines); a missing one is reported.
 
 Conventions read (the deck writers in benches/ and netlist.py, not copies of them):
-* `.lib <kit library> <section>`, `.temp T` (the tail DAC bench adds `.options temp=T`);
+* `.lib <kit library> <section>` (a section the kit's library defines: a device corner or an R/C corner),
+  `.temp T` (the tail DAC bench adds `.options temp=T`);
 * a supply is a voltage source from node `vdd` to `0`, ground `vss` to `0`; code drivers are sources on the
   pins cb*, mb*, itail* (DCO top), b0..b4 (tail DAC), b (medium cell), set in the netlist or by `alter` in .control;
 * netlist.post_layout() writes `* <subckt>: extracted layout (digitunebank pex)` where it replaces a schematic
@@ -181,16 +182,28 @@ def _same(a: float, b: float) -> bool:
     return abs(a - b) <= 1e-9 * max(1.0, abs(b))
 
 
+_LIB_SECTION = re.compile(r"^\.lib\s+(\S+)\s*$", re.M | re.I)
+
+
+def kit_sections(lib: Path) -> set:
+    """The sections the kit's combined library defines (its `.lib <section>` lines: the device corners, the
+    R/C corners ll lh hl hh, their `_mm` mismatch forms, ...), read from the library itself."""
+    return set(_LIB_SECTION.findall(Path(lib).read_text(errors="replace")))
+
+
 def compare(deck: Deck, corner: dict, netlist: str, corner_name: str | None = None) -> list:
     """Problems (empty when none) of a deck held against a spec corner {process, temp_c, vdd} and the netlist
     it must run: 'schematic', 'extracted' (the block under test is the extracted layout) or 'none' (kit
-    devices only). The model library must be the kit's combined library under $PDK_ROOT."""
+    devices only). The model library must be the kit's combined library under $PDK_ROOT, and the section one it
+    defines (a device corner or an R/C corner such as ll): a section the kit does not ship is reported even when
+    the corner names it."""
     from .ngspice import SimError, init_lines, model_lib, pdk_root
     p = []
     try:
         kit, root = model_lib().resolve(), pdk_root().resolve()
+        sections = kit_sections(kit)
         want_init = init_lines()
-    except SimError as exc:
+    except (SimError, OSError) as exc:
         return [f"{deck.name}: {exc}"]
     if deck.init is not None:     # a deck read from disk: ngspice ran it with the kit's init (ngbehavior=hsa ...)
         lacking = [ln for ln in want_init if ln not in deck.init]
@@ -203,6 +216,9 @@ def compare(deck: Deck, corner: dict, netlist: str, corner_name: str | None = No
         lp = Path(lib).resolve()
         if lp != kit or not lp.is_relative_to(root):
             p.append(f"{deck.name}: model library {lib} is not the kit's ({kit.relative_to(root)} under $PDK_ROOT)")
+        if section not in sections:
+            p.append(f"{deck.name}: model section {section} is not a section of the kit's library "
+                     f"{kit.relative_to(root)}")
         if section != corner["process"]:
             p.append(f"{deck.name}: model section {section}, corner wants {corner['process']}")
     if not deck.temp:

@@ -26,31 +26,36 @@ from .benches.freq import run_codes
 from .benches.startup import run_startup
 from .benches.tail_dac import run_tail_dac
 from .benches.tank_loss import run_tank_loss
-from .check import (ALL, DNL_SETTLED, EXTREMES, ROW_BENCH, STARTUP_CORNERS, STARTUP_TRAN, TAIL_MAX, band_rows,
-                    bench_plan, deck_files, deck_map, dnl_codes, judge, monotonic_down, row_plan, step_dnl,
-                    step_dnl_figure, tile_area_mm2, worst_signed)
+from .check import (ALL, DNL_SETTLED, EXTREMES, R_HIGH, R_LOW, R_WORST_CURRENT, R_WORST_RANGE, ROW_BENCH,
+                    STARTUP_CORNERS, STARTUP_TRAN, TAIL_MAX, TAIL_R, band_rows, bench_plan, deck_files, deck_map,
+                    dnl_codes, judge, monotonic_down, row_plan, step_dnl, step_dnl_figure, tile_area_mm2,
+                    worst_signed)
 from .ngspice import SimError
 from .pex import pex_cell, pex_tile
 from .spec import load_spec
 from .variant import build_dir
 
 F_GUESS = 1.6e9    # measurement window sized for frequencies down to 1.6 GHz (extraction lowers them)
+# the short form's measured start-up margin (tank admittance on the extracted tile): tt, both ss corners and the
+# kit's R corner of the least margin (high R at 1.62 V, 125 C; spec/unmet.yaml lists its miss)
+SHORT_STARTUP = ("tt_27_1v80", "ss_m40_1v62", "ss_125_1v62", "hh_125_1v62")
 
 # The corners each post-layout bench runs at (full form, short form); tests/test_decks.py holds the full form
 # against spec/dco.yaml row by row, and the short form (make test) as a subset that holds every row at tt and at
-# least two extreme corners of the row's spec corners (the start-up margin at its three, the start-up transient on
-# the extracted tile at both ss corners). A post-layout .tran is ~2 min of one core: the short form's frequency
-# benches are 6 band codes, 27 step-DNL codes (every coarse code, check.dnl_codes, at three corners) and 2 start-up
+# least two extreme corners of the row's spec corners (the start-up margin at tt, both ss corners and hh 125 C, the
+# start-up transient on the extracted tile at both ss corners; the band also at the kit's R/C corners of the most
+# current and the least tuning range). A post-layout .tran is ~2 min of one core: the short form's frequency
+# benches are 10 band codes, 27 step-DNL codes (every coarse code, check.dnl_codes, at three corners) and 2 start-up
 # transients. startup: the measured margin (tank_loss on the extracted tile, gm from the hand analysis' pair .op at
 # the same corner); dnl_nomix: the extracted no-mixing DAC, printed, not a spec figure.
 BENCHES = {
-    "band": (ALL, EXTREMES),
+    "band": (ALL + R_LOW + R_HIGH, EXTREMES + (R_WORST_CURRENT, R_WORST_RANGE)),
     "dnl": (EXTREMES, EXTREMES),
     "dnl_nomix": (("tt_27_1v80",), ()),
-    "tail": (EXTREMES, EXTREMES),
-    "startup": (STARTUP_CORNERS, STARTUP_CORNERS),
-    "startup_tran": (STARTUP_TRAN, STARTUP_TRAN),
-    "margin_pre": (STARTUP_CORNERS, STARTUP_CORNERS),   # the pre-layout column of startup_margin
+    "tail": (EXTREMES + TAIL_R, EXTREMES),
+    "startup": (STARTUP_CORNERS, SHORT_STARTUP),
+    "startup_tran": (STARTUP_TRAN + ("hh_125_1v62",), STARTUP_TRAN),
+    "margin_pre": (STARTUP_CORNERS, SHORT_STARTUP),   # the pre-layout column of startup_margin
 }
 # bench -> the folders (under build/<variant>/) of its decks and the netlist each runs: post-layout figures come
 # from decks of the extracted layout; the pair's gm is an .op of the generated core (schematic netlist), which the
