@@ -115,6 +115,7 @@ def _fake_benches(mod, monkeypatch, tmp_path, dnl, tail_dnl, tail_inl, i_lo, i_h
 
     monkeypatch.setattr(mod, "run_codes", run_codes)
     monkeypatch.setattr(mod, "step_dnl", lambda f: list(dnl))
+    monkeypatch.setattr(check, "step_dnl", lambda f: list(dnl))     # check.step_dnl_figure's own (both checks use it)
     monkeypatch.setattr(mod, "run_tail_dac", lambda v, c, out, *a, **kw: {"dnl": list(tail_dnl),
                                                                          "inl": list(tail_inl)})
     monkeypatch.setattr(mod, "run_startup", lambda *a, **kw: {"oscillates": True, "t90": 1e-9, "amp_final": 0.5})

@@ -76,9 +76,9 @@ DNL_FORMS = {"full": (False, False), "short": (True, False), "post-layout full":
 def dnl_codes(v: dict, short: bool = False, post: bool = False) -> list:
     """The coarse codes a form of the step-DNL check (DNL_FORMS) runs, the one place each form takes them from:
     every code 0..N in every form. Why not fewer in the short forms: over n steps a unit whose step is 3/4 of the
-    others (the specified fault, a coarse unit short of one medium cell) reads 0.75/((n - 0.25)/n) - 1 LSB
-    (-0.2258 over the eight steps of N = 8, -0.2105 over five, -0.1429 over two: inside the +-0.15 LSB limit), and
-    a step left out is a unit the form cannot see at all; the fault can sit on any unit. Held by
+    others (a coarse unit short of one medium cell, a defect the specification names) reads 0.75/((n - 0.25)/n) - 1
+    LSB (-0.2258 over the eight steps of N = 8, -0.2105 over five, -0.1429 over two: inside the +-0.15 LSB limit),
+    and a step left out is a unit the form cannot see at all; the short unit can be any unit. Held by
     tests/test_dnl_forms.py on the bank of the shared case c-dnl-twostep and on banks with the short unit at every
     coarse unit, the first and the last among them."""
     return list(range(v["tuning_dac"]["coarse_units"] + 1))

@@ -36,13 +36,10 @@ from .spec import load_spec
 from .variant import build_dir
 
 F_GUESS = 1.6e9    # measurement window sized for frequencies down to 1.6 GHz (extraction lowers them)
-# the short form's measured start-up margin (tank admittance on the extracted tile): tt, both ss corners and the
-# kit's R corner of the least margin (high R at 1.62 V, 125 C; spec/unmet.yaml lists its miss)
-SHORT_STARTUP = ("tt_27_1v80", "ss_m40_1v62", "ss_125_1v62", "hh_125_1v62")
 
 # The corners each post-layout bench runs at (full form, short form); tests/test_decks.py holds the full form
 # against spec/dco.yaml row by row, and the short form (make test) as a subset that holds every row at tt and at
-# least two extreme corners of the row's spec corners (the start-up margin at tt, both ss corners and hh 125 C, the
+# least two extreme corners of the row's spec corners (the start-up margin at every corner of its row, the
 # start-up transient on the extracted tile at both ss corners; the band also at the kit's R/C corners of the most
 # current and the least tuning range). A post-layout .tran is ~2 min of one core: the short form's frequency
 # benches are 10 band codes, 27 step-DNL codes (every coarse code, check.dnl_codes, at three corners) and 2 start-up
@@ -53,9 +50,9 @@ BENCHES = {
     "dnl": (EXTREMES, EXTREMES),
     "dnl_nomix": (("tt_27_1v80",), ()),
     "tail": (EXTREMES + TAIL_R, EXTREMES),
-    "startup": (STARTUP_CORNERS, SHORT_STARTUP),
+    "startup": (STARTUP_CORNERS, STARTUP_CORNERS),
     "startup_tran": (STARTUP_TRAN + ("hh_125_1v62",), STARTUP_TRAN),
-    "margin_pre": (STARTUP_CORNERS, SHORT_STARTUP),   # the pre-layout column of startup_margin
+    "margin_pre": (STARTUP_CORNERS, STARTUP_CORNERS),   # the pre-layout column of startup_margin
 }
 # bench -> the folders (under build/<variant>/) of its decks and the netlist each runs: post-layout figures come
 # from decks of the extracted layout; the pair's gm is an .op of the generated core (schematic netlist), which the
