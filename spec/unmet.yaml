@@ -76,11 +76,11 @@ rows:
           step-DNL sweep) and check / check --post-layout ran 2.4-4.7x longer (make 3471-4753 s on 8 cores); the
           default start went back to the operating point
         run: "make of e2046c6 (2026-12-17); reverted in 89dd0fb"
-  - id: pre_short_startup_margin_hh_125_1v62
+  - id: post_short_startup_margin_hh_125_1v62
     kind: figure
-    what: "start-up margin at the kit's hh section (high R, high C; tt devices), 1.62 V, 125 C: pre-layout hand gm*Rp/2 and post-layout measured"
-    where: "tests/test_check.py::test_check_short_passes and tests/test_faults.py (healthy copy): the short check's startup_margin row at hh_125_1v62; `digitunebank check dco2g4` and `digitunebank check dco2g4 --post-layout` (full forms)"
-    figure: "hand 2.478 pre-layout, measured 2.214 pre-layout and 2.436 post-layout (tank admittance, benches/tank_loss.py)"
+    what: "start-up margin after extraction at the kit's hh section (high R, high C; tt devices), 1.62 V, 125 C: measured (tank admittance at resonance, benches/tank_loss.py) on the extracted tile"
+    where: "tests/test_postlayout.py::test_short_post_layout_check (the short post-layout check's startup_margin row at hh_125_1v62); `digitunebank check dco2g4 --post-layout` (full form)"
+    figure: "2.380 post-layout (2.299 measured pre-layout; the hand figure gm*Rp/2 of the pre-layout check is 2.582 and passes), with the kit's ngspice init on: benches/tank_loss.run_tank_loss at hh_125_1v62 with the pair's .op gm, on the tile extracted by postlayout.extracted (what `digitunebank check dco2g4 --post-layout` runs), of dd2877d, 2026-12-18 (ss 125 C in the same run: 2.683). Without the kit's init (of 90ccf52): hand 2.478, measured 2.214 pre and 2.436 post"
     limit: ">= 2.5 (spec/dco.yaml startup_margin)"
     why: >-
       the tail current comes from a res_xhigh_po resistor from vdd into a diode, I = (vdd - Vgs)/R, so it follows
@@ -88,17 +88,18 @@ rows:
       (DC bench, res_l 3.50 um) is 3.607 mA at ll 125 C 1.98 V and 2.044 mA at hh 125 C 1.62 V, a ratio of 1.76.
       The core current limit (4 mA) bounds the top of that spread, the start-up margin the bottom; the pair's gm
       follows the current and widening the pair adds little gm (moderate inversion) while it costs tuning range.
-      With res_l 3.35 um the start-up figure was higher (hand 2.54) but the core current 4.034 mA at ll/lh 125 C
-      1.98 V, over its limit; res_l 3.50 um holds the core current (3.886 mA there) and leaves this corner 2.6 %
-      short post-layout. Every other start-up corner passes (post-layout measured: ss 125 C 2.585, hl 125 C 2.731,
-      hh -40 C 2.923). The start-up transient at this corner oscillates (t90 3.97 ns pre-layout, 3.69 ns on the
-      extracted tile: benches/startup.run_startup of 90ccf52's design, 2026-12-18): the margin is short, the start is not
+      With res_l 3.35 um the start-up figure was higher (hand 2.54, without the kit's init) but the core current
+      4.034 mA at ll/lh 125 C 1.98 V, over its limit; res_l 3.50 um holds the core current (3.876 mA there in the
+      short check of dd2877d) and leaves this corner short after extraction. The pre-layout hand figure passes here
+      since the kit's ngspice init (issue 39) puts the pair on its right model bin (2.582). The start-up transient
+      at this corner oscillates (t90 3.97 ns pre-layout, 3.69 ns on the extracted tile: benches/startup.run_startup
+      of 90ccf52's design, 2026-12-18): the margin is short, the start is not
     close: >-
       a tail bias whose current follows neither the supply nor the resistor's corner as much (e.g. a
       beta-multiplier/constant-gm reference, which sets the pair's gm by a resistor alone, or a trimmed bias), so
       that the full scale at ll 1.98 V and the gm at hh 1.62 V fit between the two limits; or more tank Rp (the
       spiral sets 76 % of the loss at this corner). Then the cell, its layout, DRC, LVS, extraction and both checks
-      again; remove the row when the short check passes at hh_125_1v62
+      again; remove the row when the short post-layout check passes at hh_125_1v62
     attempts:
       - what: "bias res_l 3.35 um (the design before the kit's R/C sections were spec corners)"
         figure: "start-up hand 2.54 at hh 125 C 1.62 V (passes), but core current 4.034 mA at ll and lh 125 C 1.98 V (over 4.0)"

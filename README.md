@@ -49,8 +49,8 @@ checkout's `build/` that `make` and the datasheet read) and ends with a closing
 table (tests/conftest.py): each stage with its wall time, the spec rows of the short pre-layout check and of the
 short post-layout check with PASS/FAIL and margin (each block titled with the corners its check ran, written from
 the check's own plan: every row at tt, ss 125 °C and ff −40 °C, the centre frequency at tt, its one spec corner, the
-start-up margin at tt, ss −40 °C and ss 125 °C with the start-up transient at both ss corners, the tile area from
-the layout; the step DNL over every coarse code 0..N in both short checks, as in the full ones), each patch in `tests/faults/` with CAUGHT/MISSED (a
+band rows also at the kit's `lh` and `ll` 125 °C 1.98 V, the start-up margin at every one of its seven spec corners
+with the start-up transient at both ss corners, the tile area from the layout; the step DNL over every coarse code 0..N in both short checks, as in the full ones), each patch in `tests/faults/` with CAUGHT/MISSED (a
 whole-suite run is refused while a patch has no test that applies it), **every gate's four cases: just past its
 limit, its input removed and its input garbled (each must fail the gate: CAUGHT), and just inside it (must pass:
 PASSES)**, `N passed, N failed`, and last the list of what is not met or not built (`spec/unmet.yaml`: 6 figure
@@ -82,7 +82,7 @@ oscillation criteria, the spiral model against the field solver, the deck read-b
 `tests/test_postlayout.py`, reader `src/digitunebank/deckread.py`): the full corner plan of both checks equals
 `spec/dco.yaml` row by row, and each short plan (`check --short`, `check --post-layout --short`) is a subset that
 holds every row at tt and at least two extreme corners of the row's spec corners (every one where the row lists
-fewer), the start-up margin at all three of its corners and the start-up transient at both ss corners; the short
+fewer), the start-up margin at all of its corners and the start-up transient at both ss corners; the short
 check's own Monte Carlo runs at the corners and coarse codes of the rows it holds. After the short checks run, every
 deck behind each reported figure is read back (model library under `$PDK_ROOT` and section, `.temp`, vdd and
 code-driver levels, schematic or extracted netlist) and held against its row's corner, and each figure is compared
@@ -98,10 +98,10 @@ and the fault can sit on any unit, so no form leaves one out. `tests/test_dnl_fo
 the same kind with the short unit at every coarse unit, the first and the last among them, through each form's
 codes and the check's own `step_dnl`, `step_dnl_figure` and `judge`: every form must fail each of them (and pass
 the same bank with no unit short). What the short forms run for it (deck counts, dco2g4): the pre-layout short
-check 6 band-end and 27 step-DNL `.tran` (9 codes at 3 corners), 2 start-up transients and its MC's 81 `.tran` (3
-draws, 9 codes, 3 corners), against 6, 6, none and 9 before issue 40; the post-layout short check 6 band-end and 27
-step-DNL `.tran` of the extracted tile (a post-layout `.tran` is ~2 min of one core) and 2 start-up transients,
-against 4, 3 and none; `tests/test_faults.py` runs the pre-layout short step DNL on two copies (healthy, coarse unit
+check 27 step-DNL `.tran` (9 codes at 3 corners), 2 start-up transients and its MC's 81 `.tran` (3 draws, 9 codes,
+3 corners), against 6, none and 9 before issue 40; the post-layout short check 27 step-DNL `.tran` of the extracted
+tile (a post-layout `.tran` is ~2 min of one core) and 2 start-up transients, against 3 and none (the band-end
+`.tran`: 10 in each short check since the kit's R/C corners, 6 and 4 before); `tests/test_faults.py` runs the pre-layout short step DNL on two copies (healthy, coarse unit
 short). Wall times (`DTB_JOBS=3 pytest tests/<module>.py`, 2026-12-18, 8 cores shared with other runs at load
 average 15-40, so slower than a quiet machine): `test_check.py` 1235 s at `c7a0d7c`, 4061 s at `3b154a9` (its short
 MC 3093 s of it: 9 sessions of 9 codes); `test_postlayout.py` 1977 s at `c7a0d7c`, 4778 s at `3525b48` (4633 s of it in
@@ -288,7 +288,14 @@ The short checks of `make test` measure the band bench at `lh` and `ll` 125 °C 
 1246 s) and `pytest tests/test_postlayout.py` (5 passed, 1510 s) started on `6796474` (the unmet rows as of
 `40cbe9a` when they were held), 2026-12-18, 8 cores shared with other jobs, printed the figures above (pre: core current 3.886 mA at both, tuning range 17.46 % at `ll`, margin 2.478 at
 `hh` 125 °C; post: 3.880 / 3.879 mA, 13.32 % at `ll`, margin 2.585 at ss 125 °C), each miss held by its row.
-**Not met** (`spec/unmet.yaml`): the start-up margin at `hh` 125 °C 1.62 V (with its attempts), and the tuning
+Every figure of this paragraph so far was made without the kit's ngspice init (*Models*, below); with it (issue
+39), the short check of `.ci/run` on a fresh clone of `dd2877d` (`tests/test_check.py`, 2026-12-18; that run was
+stopped after it) read core current 3.876 mA at `lh` and `ll` 125 °C 1.98 V (2.835 at tt), tuning range 17.48 % at
+`ll` 125 °C, the hand start-up margin **2.582 at `hh` 125 °C 1.62 V (passes)** and 2.898 at ss 125 °C; the
+measured margin (`benches/tank_loss.run_tank_loss` with the pair's .op gm, on the tile extracted by
+`postlayout.extracted`, as `check --post-layout` runs them, of `dd2877d`, 2026-12-18) is 2.299 pre-layout and
+**2.380 after extraction at `hh` 125 °C: not met** (2.683 at ss 125 °C).
+**Not met** (`spec/unmet.yaml`): the start-up margin after extraction at `hh` 125 °C 1.62 V (with its attempts), and the tuning
 range after extraction at the low-C sections (no attempt yet: the MIM's −11 % shrinks the bank's swing against the
 fixed C that extraction adds, and at 1.98 V with low R the large swing lowers the band top further). The resistor-set bias
 spreads the full scale 1.76 : 1 between `ll` 1.98 V 125 °C and `hh` 1.62 V 125 °C (tail DAC DC bench); the bias
@@ -433,7 +440,8 @@ See `docs/milestone1.md` for the sizing and the spec table as confirmed/revised 
 wiring allowance - was revised after extraction, see above and the variant file). At the spec's device corners dco2g4
 passed every spec row pre-layout (32/32, MC worst case) and after extraction (32/32) in the `make` of `49b605a`
 (bias `res_l` 3.35 µm); at the kit's R/C corners, since added, the core current needed a longer bias resistor and
-**the start-up margin at `hh` 125 °C 1.62 V is not met** (2.478 hand, 2.436 extracted) **nor the tuning range
+**the start-up margin after extraction at `hh` 125 °C 1.62 V is not met** (2.380 measured on the extracted tile;
+the hand figure, 2.582 with the kit's ngspice init, passes) **nor the tuning range
 after extraction at the low-C sections** (13.32 % at `ll` 125 °C 1.98 V; *The kit's resistor and capacitor
 corners*, above), so `make`'s `check` and `check --post-layout` stages fail there; the tile is DRC-clean on both decks with fill and
 density, and LVS-clean (unfilled and filled): the `make` of `49b605a`, 2026-12-17 (datasheet; stages `drc` and
