@@ -206,7 +206,8 @@ ss cold, extracted tile): figures read from Magic's extraction reproduce to a fe
   20.28 → 20.42 %) but `views` failed: the post-layout model mixed the check's operating-point coarse line with
   its own settled lines (694 ppm at the all-on code, limit 500). The worst step DNL moves ≤ 0.0015 LSB between the two
   starts (gate "settle: step DNL start", 0.002 LSB per step); per step at tt over every coarse code, the codes the
-  short check runs since issue 40, the step coarse 0 → 1 moves 0.00217 LSB and the gate fails (docs/settling.md). After a coarse code change the frequency needs 226-310 µs to
+  short check runs since issue 40, the step coarse 0 → 1 moves the most: 0.00192 LSB with the kit's ngspice init and
+  the bias at 3.50 µm (inside the gate; 0.00217 LSB, a fail, before both: docs/settling.md). After a coarse code change the frequency needs 226-310 µs to
   come within 10 ppm (stage `settling`, `digitunebank settling dco2g4`, in a `make` of `8dd0a2a` or `e2046c6`,
   2026-12-17: which of the two is not recorded); the committed datasheet's settling section (`make` of `7e94b88`,
   2026-12-17) gives 310 µs (coarse 4 → 3) and 226 µs (4 → 5). Found on the

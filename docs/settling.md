@@ -169,12 +169,14 @@ Where it would not run, and why (the plan for switching it on):
   the MC worst (the MC keeps the operating point). Settling them made `check` and `check --post-layout` 4.7x slower (2272 / 2323 s,
   against 478 / 535 s in the make of `49b605a`). The gate "settle: step DNL start" holds the two starts within
   0.002 LSB (about the mismatch σ, 1.3 % of the limit) on the short check's codes at tt in every test run. Since
-  issue 40 those are every coarse code (they were coarse 2..7), and there the gate fails: the step from coarse 0 to
-  1 reads −0.02399 LSB settled and −0.02181 LSB from the operating point, 0.00217 LSB apart (the other steps
-  ≤ 0.0012 LSB; `DTB_JOBS=2 pytest tests/test_settle.py` of `3525b48`, 2026-12-18, test
-  `test_dnl_from_the_operating_point_is_the_settled_dnl` FAILS). Not yet mended and not yet listed in
-  `spec/unmet.yaml`: either the sweeps start settled (`check.DNL_SETTLED = True`, the cost above) or the miss is
-  listed;
+  issue 40 those are every coarse code (they were coarse 2..7). The step from coarse 0 to 1 is the closest: without
+  the kit's ngspice init and with the bias at 3.35 µm it read −0.02399 LSB settled and −0.02181 LSB from the
+  operating point, 0.00217 LSB apart, and the gate failed (`DTB_JOBS=2 pytest tests/test_settle.py` of `3525b48`,
+  2026-12-18); with the kit's init and the bias at 3.50 µm (issues 39 and 37) it reads −0.03167 settled and
+  −0.02975 from the operating point, 0.00192 LSB apart, inside the gate (the other steps ≤ 0.0011 LSB; the test's
+  own sweep, `benches/freq.run_codes` at tt with the error model and mixing, both starts, of `dd2877d`,
+  2026-12-18). The margin is thin: a later change that moves it past 0.002 LSB fails the gate, and then either the
+  sweeps start settled (`check.DNL_SETTLED = True`, the cost above) or the miss is listed in `spec/unmet.yaml`;
 - the Monte Carlo (docs/mc.md: its session changes codes by `alter`, and a netlist's `.ic` cannot follow the code);
 - the start-up bench (it starts from rest on purpose).
 
