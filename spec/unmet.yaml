@@ -47,7 +47,7 @@ rows:
     kind: figure
     what: "the frequency the checks report (benches/freq.py, sign-off method) vs the settled frequency, band top (tt, coarse 0, tail 31)"
     where: "tests/test_settle.py::test_check_reads_the_settled_frequency; python -m digitunebank.benches.settle dco2g4 --study (docs/settling.md)"
-    figure: "-1446 ppm (2.649970 GHz vs 2.653807 GHz of a 300 ns run started at the settled node levels)"
+    figure: "-1514 ppm at tt coarse 0 (the bench as it is, 1 ps, .op start, against 2.661969 GHz of a 300 ns run started at the settled node levels; `python -m digitunebank.benches.settle dco2g4 --part long` of dd2877d, 2026-12-18, kit's ngspice init on, bias 3.50 um); -1446 ppm before both (2.649970 vs 2.653807 GHz)"
     limit: "within 20 ppm of a long run (issue 15 item 2; settle.AGREE_PPM)"
     why: >-
       the OFF medium cells' floating switch nodes (biased by sub-threshold nfets) creep up logarithmically, 20-30 mV

@@ -11,76 +11,76 @@ codes:
   - 0
   - 0
   - 31
-  f_ref: 2657185417.5
+  f_ref: 2661969482.0
   ref_spread_ppm:
-  - -1.39
-  - 1.93
-  today_f: 2653280000.0
-  today_ppm: -1469.8
-  method_f: 2657182500.2
-  method_ppm: -1.1
+  - -1.47
+  - 2.03
+  today_f: 2657940000.0
+  today_ppm: -1513.7
+  method_f: 2661967596.1
+  method_ppm: -0.71
 - corner: tt_27_1v80
   code:
   - 4
   - 0
   - 31
-  f_ref: 2404409614.8
+  f_ref: 2407387247.1
   ref_spread_ppm:
-  - -1.15
-  - 0.97
-  today_f: 2402550000.0
-  today_ppm: -773.4
-  method_f: 2404404821.0
-  method_ppm: -1.99
+  - -0.63
+  - 0.67
+  today_f: 2405500000.0
+  today_ppm: -783.9
+  method_f: 2407383022.4
+  method_ppm: -1.75
 - corner: tt_27_1v80
   code:
   - 8
   - 0
   - 31
-  f_ref: 2206585499.8
+  f_ref: 2207465184.3
+  ref_spread_ppm:
+  - -0.13
+  - 0.34
+  today_f: 2207160000.0
+  today_ppm: -138.3
+  method_f: 2207464188.8
+  method_ppm: -0.45
+- corner: ss_125_1v62
+  code:
+  - 0
+  - 0
+  - 31
+  f_ref: 2655328661.7
+  ref_spread_ppm:
+  - -2.59
+  - 2.79
+  today_f: 2650380000.0
+  today_ppm: -1863.7
+  method_f: 2655318125.8
+  method_ppm: -3.97
+- corner: ss_125_1v62
+  code:
+  - 4
+  - 0
+  - 31
+  f_ref: 2398913490.9
+  ref_spread_ppm:
+  - -1.08
+  - 1.19
+  today_f: 2396680000.0
+  today_ppm: -931.0
+  method_f: 2398910599.2
+  method_ppm: -1.21
+- corner: ss_125_1v62
+  code:
+  - 8
+  - 0
+  - 31
+  f_ref: 2198111597.8
   ref_spread_ppm:
   - -0.1
-  - 0.14
-  today_f: 2206280000.0
-  today_ppm: -138.4
-  method_f: 2206584403.6
-  method_ppm: -0.5
-- corner: ss_125_1v62
-  code:
-  - 0
-  - 0
-  - 31
-  f_ref: 2652643480.9
-  ref_spread_ppm:
-  - -2.85
-  - 2.27
-  today_f: 2647770000.0
-  today_ppm: -1837.2
-  method_f: 2652634213.9
-  method_ppm: -3.49
-- corner: ss_125_1v62
-  code:
-  - 4
-  - 0
-  - 31
-  f_ref: 2398359173.1
-  ref_spread_ppm:
-  - -0.84
-  - 1.39
-  today_f: 2396130000.0
-  today_ppm: -929.5
-  method_f: 2398356313.3
-  method_ppm: -1.19
-- corner: ss_125_1v62
-  code:
-  - 8
-  - 0
-  - 31
-  f_ref: 2198569839.3
-  ref_spread_ppm:
-  - -0.12
-  - 0.19
-  today_f: 2198230000.0
-  today_ppm: -154.6
-  method_f: 2198568667.7
-  method_ppm: -0.53
+  - 0.18
+  today_f: 2197780000.0
+  today_ppm: -150.9
+  method_f: 2198109959.2
+  method_ppm: -0.75

@@ -9,11 +9,14 @@ Commands (each figure below comes from one of them; all write under `build/dco2g
   code-change part alone: the datasheet generator's settling section (the committed datasheet predates it).
 - `pytest tests/test_settle.py` holds the method against the reference (gates "settle: frequency vs long run",
   "settle: node levels converged", "settle: step DNL start").
-- The reference `tests/cases/settle_reference.yaml` was made again with the kit's ngspice init on (every deck
-  since 2026-12-18: README, *Models*): `--part long` of `1f32c59` (2026-12-18 02:30-03:53, 4 workers beside other
-  runs), then `--fixture`. The settled frequencies moved +1273 ppm at tt coarse 0 (2.657185 against 2.653807 GHz),
-  less at the higher codes (tt coarse 8: 2.206585 against 2.205295 GHz), as the pre-layout band did; the method's
-  error against them stayed within -3.5..-0.5 ppm. Every table below was made before, without the kit's init: its
+- The reference `tests/cases/settle_reference.yaml` was made again twice on 2026-12-18, each time by `--part long`
+  then `--fixture`: with the kit's ngspice init on (every deck since then: README, *Models*), `--part long` of
+  `1f32c59` (02:30-03:53, 4 workers beside other runs): the settled frequencies moved +1273 ppm at tt coarse 0
+  (2.657185 against 2.653807 GHz), less at the higher codes (tt coarse 8: 2.206585 against 2.205295 GHz), as the
+  pre-layout band did; then with the bias resistor at 3.50 µm (issue 37: less tail current, less amplitude),
+  `--part long` of `dd2877d` (04:36-05:32, 3 workers beside other runs): tt coarse 0 2.661969, coarse 4 2.407387,
+  coarse 8 2.207465 GHz, ss 125 °C 2.655329 / 2.398913 / 2.198112 GHz. The method's error against them stayed
+  within -4.0..-0.5 ppm; the bench as it is (1 ps, .op start) reads -1514 ppm at tt coarse 0. Every table below was made before, without the kit's init: its
   absolute frequencies are those of that run, its differences (method vs long run) hold as measured then.
 
 Runs (each table's caption repeats its own): tables 1-5, with the figures of the sections that hold them, were
