@@ -80,7 +80,7 @@ rows:
     kind: figure
     what: "start-up margin after extraction at the kit's hh section (high R, high C; tt devices), 1.62 V, 125 C: measured (tank admittance at resonance, benches/tank_loss.py) on the extracted tile"
     where: "tests/test_postlayout.py::test_short_post_layout_check (the short post-layout check's startup_margin row at hh_125_1v62); `digitunebank check dco2g4 --post-layout` (full form)"
-    figure: "2.380 post-layout (2.299 measured pre-layout; the hand figure gm*Rp/2 of the pre-layout check is 2.582 and passes), with the kit's ngspice init on: benches/tank_loss.run_tank_loss at hh_125_1v62 with the pair's .op gm, on the tile extracted by postlayout.extracted (what `digitunebank check dco2g4 --post-layout` runs), of dd2877d, 2026-12-18 (ss 125 C in the same run: 2.683). Without the kit's init (of 90ccf52): hand 2.478, measured 2.214 pre and 2.436 post"
+    figure: "2.380 post-layout (2.299 measured pre-layout; the hand figure gm*Rp/2 of the pre-layout check is 2.582 and passes), with the kit's ngspice init on: `digitunebank check dco2g4 --post-layout --short` of dd2877d (fresh clone), 2026-12-18 (ss 125 C 2.683, hl 125 C 2.656, hh -40 C 3.051 in the same run; 34 rows PASS, 2 FAIL: this row and post_short_tuning_range_ll_125_1v98). Without the kit's init (of 90ccf52): hand 2.478, measured 2.214 pre and 2.436 post"
     limit: ">= 2.5 (spec/dco.yaml startup_margin)"
     why: >-
       the tail current comes from a res_xhigh_po resistor from vdd into a diode, I = (vdd - Vgs)/R, so it follows
@@ -114,7 +114,7 @@ rows:
     kind: figure
     what: "tuning range after extraction at the kit's low-C sections (ll: low R, low C; hl: high R, low C), worst at ll 1.98 V 125 C"
     where: "tests/test_postlayout.py::test_short_post_layout_check (the short post-layout check's tuning_range row at ll_125_1v98); `digitunebank check dco2g4 --post-layout` (full form: ll and hl at both temperatures)"
-    figure: "13.32 % at ll 125 C 1.98 V post-layout (band 2.2491..2.5701 GHz); ll -40 C 1.98 V 13.45 %, hl 125 C 1.62 V 14.98 % (hl -40 C 1.62 V 15.64 % passes); pre-layout 17.46 / 17.53 / 18.53 % (post: benches/freq.run_codes, the check's band bench, on the tile extracted by `digitunebank pex dco2g4` of 90ccf52; pre: `digitunebank check dco2g4 --rows ...` of 90ccf52; 2026-12-18)"
+    figure: "13.32 % at ll 125 C 1.98 V post-layout (band 2.2491..2.5701 GHz; again 13.32 % in `digitunebank check dco2g4 --post-layout --short` of dd2877d, kit's ngspice init on, 2026-12-18); ll -40 C 1.98 V 13.45 %, hl 125 C 1.62 V 14.98 % (hl -40 C 1.62 V 15.64 % passes); pre-layout 17.46 / 17.53 / 18.53 % (post: benches/freq.run_codes, the check's band bench, on the tile extracted by `digitunebank pex dco2g4` of 90ccf52; pre: `digitunebank check dco2g4 --rows ...` of 90ccf52; 2026-12-18)"
     limit: ">= 15 % (spec/dco.yaml tuning_range)"
     why: >-
       the bank's swing is the MIM's (about -11 % in the low-C sections) while the fixed C across the tank - the pair,

@@ -293,9 +293,9 @@ Every figure of this paragraph so far was made without the kit's ngspice init (*
 39), the short check of `.ci/run` on a fresh clone of `dd2877d` (`tests/test_check.py`, 2026-12-18; that run was
 stopped after it) read core current 3.876 mA at `lh` and `ll` 125 °C 1.98 V (2.835 at tt), tuning range 17.48 % at
 `ll` 125 °C, the hand start-up margin **2.582 at `hh` 125 °C 1.62 V (passes)** and 2.898 at ss 125 °C; the
-measured margin (`benches/tank_loss.run_tank_loss` with the pair's .op gm, on the tile extracted by
-`postlayout.extracted`, as `check --post-layout` runs them, of `dd2877d`, 2026-12-18) is 2.299 pre-layout and
-**2.380 after extraction at `hh` 125 °C: not met** (2.683 at ss 125 °C).
+measured margin (`digitunebank check dco2g4 --post-layout --short` of `dd2877d` in a fresh clone, 2026-12-18: 34
+rows PASS, 2 FAIL, both listed) is 2.299 pre-layout and **2.380 after extraction at `hh` 125 °C: not met** (2.683
+at ss 125 °C, 2.656 at `hl` 125 °C), and the tuning range after extraction 13.32 % at `ll` 125 °C (not met).
 **Not met** (`spec/unmet.yaml`): the start-up margin after extraction at `hh` 125 °C 1.62 V (with its attempts), and the tuning
 range after extraction at the low-C sections (no attempt yet: the MIM's −11 % shrinks the bank's swing against the
 fixed C that extraction adds, and at 1.98 V with low R the large swing lowers the band top further). The resistor-set bias
