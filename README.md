@@ -447,9 +447,14 @@ after extraction at the low-C sections** (13.32 % at `ll` 125 °C 1.98 V; *The k
 corners*, above), so `make`'s `check` and `check --post-layout` stages fail there; the tile is DRC-clean on both decks with fill and
 density, and LVS-clean (unfilled and filled): the `make` of `49b605a`, 2026-12-17 (datasheet; stages `drc` and
 `lvs` PASS). The Verilog-A model's frequency, amplitude and current tables are all
-measured on the extracted tile (coarse line from the post-layout check, medium and tail lines from `views`), and it
-agrees with the extracted tile's .tran within 272 ppm at every coarse code and the all-on code and 44 ppm at the
-off-line codes (tolerance 500 ppm; `docs/views.md`; `make` of `49b605a`, 2026-12-17, datasheet). Not met and not built:
+measured on the extracted tile (coarse line from the post-layout check, medium and tail lines from `views`). The
+committed `.va` is of the current design (bias 3.50 µm, the kit's ngspice init): `digitunebank check dco2g4
+--post-layout --short` then `digitunebank views dco2g4` in a fresh clone of `dd2877d`, 2026-12-18; it agrees with
+the extracted tile's .tran within 281 ppm at every coarse code and the all-on code and 45 ppm at the off-line codes
+(tolerance 500 ppm; amplitude and current 0.0 %, tolerance 3 %). **No whole `make` ran on the current design in
+this session** (one was started and stopped for time): the committed datasheet (`docs/datasheet_dco2g4.md`) is still
+the `make` of `7e94b88`'s, of the 3.35 µm bias, without the kit's init and without the R/C corners; its figures are
+that run's, not the current design's. Not met and not built:
 `spec/unmet.yaml`, 6 `figure` rows (the spiral model's R against the field solver at high frequency; the checks'
 frequency is not yet the settled one; the start-up margin at `hh` 125 °C 1.62 V; the tuning range after
 extraction at the low-C sections) and 8 `not built` rows (the low- and high-band variants, the PVT bank, phase

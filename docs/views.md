@@ -54,6 +54,12 @@ tail 31); medium 1..4 at coarse 4; tail 0, 2, 4, 8, …, 28 at coarse 4 and tail
 off-line check codes that no table uses. The post-layout sweep `sweep_post.json` has the same 39 points (9 from
 the post-layout check, 30 run by `views`).
 
+The committed `.va` was made again on 2026-12-18 for the current design (bias resistor 3.50 µm, the kit's ngspice
+init on every deck): `digitunebank check dco2g4 --post-layout --short` (its tt step-DNL sweep runs every coarse code,
+the coarse line) then `digitunebank views dco2g4`, in a fresh clone of `dd2877d`, not a whole `make`: worst model
+error 281 ppm over the coarse codes and the all-on code, 45 ppm at the three off-line codes, amplitude and current
+0.0 % (PASS). The figures above that name earlier runs are those runs'.
+
 Model: inputs are bits against vdd/2. Effective coarse code x = n(cb high)/4 + the medium code's fraction of a
 coarse step (from the medium line); 1/f² from the coarse line at x (extended one coarse step past code 8 by
 linear extrapolation, for the all-on code), divided by the square of the tail lines' frequency ratio to tail 31
