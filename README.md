@@ -153,8 +153,9 @@ CAUGHT (3 circuit faults, 13 layout faults, 3 LVS damaged copies); the circuit-f
 its first ~12 min):** job wall time **1586 s**, 11 passed, 0 failed. analyze 8 s, netlist 1 s; pre-layout branch mc
 (40 runs) 804 s → check 478 s (32/32 PASS); layout branch layout 175 s → drc 544 s → lvs 43 s → pex 23 s → check
 --post-layout 535 s (32/32 PASS); views 249 s (model vs the extracted tile: 272 ppm over the coarse codes and the
-all-on code, 44 ppm at the off-line codes, tolerance 500 ppm); datasheet 6 s. The committed views and datasheet are that
-run's output. Against the previous `make` (fresh clone, 2026-12-16 16:50-18:27, its commit not recorded, committed in `109ba37`;
+all-on code, 44 ppm at the off-line codes, tolerance 500 ppm); datasheet 6 s. The committed views and datasheet were that
+run's output (since replaced: the datasheet by the `make` of `7e94b88`, the `.va` by the run of `dd2877d` in
+*Status*). Against the previous `make` (fresh clone, 2026-12-16 16:50-18:27, its commit not recorded, committed in `109ba37`;
 5780 s, reference method, lock-file slots): the figures moved
 by the sign-off method's correction of the 1 ps step error, e.g. the pre-layout DNL at tt 0.0374 → 0.0373 LSB, core
 current at tt 2.957 → 2.954 mA (whole-period average), tuning range at ss -40 °C 20.91 → 20.92 %; post-layout
