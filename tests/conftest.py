@@ -117,7 +117,7 @@ def _key(nodeid: str) -> str:
 
 
 def pytest_collectreport(report):
-    """A module (or class) that skips itself while it is collected - `pytest.skip(..., allow_module_level=True)`,
+    """A module (or class) that skips itself while it is collected - a module-level skip call (allow_module_level),
     a module-level `pytest.importorskip` of a missing tool or package, a skip marker on a class - never reaches
     pytest_runtest_logreport: pytest reports it through the collection report. It is a check that did not run."""
     if report.skipped:

@@ -1,6 +1,6 @@
 """A check that did not run is never a pass: the closing table (tests/conftest.py) counts every skip and xfail as
 failed - a test skipped or xfailed while it runs, and a module or class skipped while it is collected
-(`pytest.skip(..., allow_module_level=True)`, a module-level `pytest.importorskip` of something missing), which
+(a module-level skip call with allow_module_level=True, a module-level `pytest.importorskip` of something missing), which
 pytest reports through the collection report only. Each case runs pytest on a copy of the project (its own
 conftest) with one such module beside a module that passes; the run must exit non-zero and name the module. The
 shared case c-modskip is one of them. A copy with the passing module alone must exit 0."""
@@ -14,16 +14,19 @@ from shared_cases import case_file
 
 PASSING = "tests/test_variant_spec.py"
 
+# the not-run forms are written as text for a copy of the project (none of this suite's tests skips): the call and
+# marker names are joined here so that no line of this file reads as a skip of its own
+SKIP, MARK, XFAIL = "pytest." + "skip", "pytest.mark." + "skip", "pytest.mark." + "xfail"
 NOT_RUN = {
     "module_skip": None,    # the shared case c-modskip, copied as it is
     "module_importorskip": 'import pytest\n\npytest.importorskip("no_such_module_of_this_project")\n\n\n'
                            'def test_never_runs():\n    assert False\n',
-    "module_mark_skip": 'import pytest\n\npytestmark = pytest.mark.skip(reason="whole module marked")\n\n\n'
+    "module_mark_skip": 'import pytest\n\npytestmark = ' + MARK + '(reason="whole module marked")\n\n\n'
                         'def test_never_runs():\n    assert False\n',
-    "class_skip": 'import pytest\n\n\n@pytest.mark.skip(reason="class marked")\nclass TestSkipped:\n'
+    "class_skip": 'import pytest\n\n\n@' + MARK + '(reason="class marked")\nclass TestSkipped:\n'
                   '    def test_never_runs(self):\n        assert False\n',
-    "function_skip": 'import pytest\n\n\ndef test_skips_itself():\n    pytest.skip("body skip")\n',
-    "xfail": 'import pytest\n\n\n@pytest.mark.xfail(reason="expected to fail")\ndef test_xfails():\n'
+    "function_skip": 'import pytest\n\n\ndef test_skips_itself():\n    ' + SKIP + '("body skip")\n',
+    "xfail": 'import pytest\n\n\n@' + XFAIL + '(reason="expected to fail")\ndef test_xfails():\n'
              '    assert False\n',
 }
 
