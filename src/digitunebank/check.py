@@ -261,6 +261,13 @@ def tile_area(v: dict, out_dir) -> tuple:
     return w * h * 1e-6, None
 
 
+def design_items(v: dict, tile_dir=None) -> dict:
+    """{item: [what, fingerprint]} of the design a result file is of (datasheet/design.py); tile_dir: the tile
+    layout the stage drew (its layout item), None or absent: 'not there'."""
+    from .datasheet.design import record
+    return record(v, tile_dir)["items"]
+
+
 def tile_area_mm2(v: dict, out_dir):
     """tile_area's value, mm²; None (the cause printed) when the tile cannot be generated or read."""
     x, why = tile_area(v, out_dir)
@@ -459,6 +466,8 @@ def measure(v: dict, short=False, log=print, post=False, rows=None, why: dict | 
     # the decks each figure came from, read back against the spec by tests/test_check.py
     raw["decks"] = deck_map(build_dir(v), {b: BENCHES[b] for b in need},
                             {r: ROW_BENCH[r] for r in chosen}, DECKS, short, t0)
+    # which design these figures are of (the datasheet holds it); the layout only when this run drew the tile
+    raw["design"] = design_items(v, out / "tile" if "tile_area" in chosen else None)
     (out / "measured.json").write_text(json.dumps({"meas": {k: {c: x for c, x in d.items()} for k, d in meas.items()},
                                                    "raw": raw}, indent=1, default=float))
     return meas

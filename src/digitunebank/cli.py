@@ -67,7 +67,9 @@ def cmd_signoff(v, args):
 
 
 def cmd_datasheet(v, args):
-    from .datasheet.run import cmd_datasheet as run
+    from .datasheet.run import cmd_datasheet as run, cmd_design
+    if getattr(args, "design", False):
+        return cmd_design(v)
     return run(v, check_only=getattr(args, "check", False))
 
 
@@ -101,6 +103,8 @@ def main(argv=None):
     ap.add_argument("--seed", type=int, default=1, help="Monte Carlo seed (mc)")
     ap.add_argument("--post-layout", action="store_true", help="check: re-simulate the extracted layout (pex)")
     ap.add_argument("--check", action="store_true", help="datasheet: compare the committed datasheet with a regeneration")
+    ap.add_argument("--design", action="store_true", help="datasheet: is the committed datasheet of the current design "
+                    "(spec corners and rows, variant, netlist, kit init, layout)?")
     ap.add_argument("--short", action="store_true", help="short form of the benches (for make test)")
     args = ap.parse_args(argv)
     try:

@@ -371,6 +371,8 @@ def run_mc(v: dict, runs: int = 40, seed: int = 1, corners=CORNERS, log=_print, 
     if plots:
         make_plots(res, out)
     log(table(res, spec))
+    from .check import design_items
+    res["design"] = design_items(v)   # which design these figures are of (the datasheet holds it; no layout)
     tmp = out / f".mc.json.{os.getpid()}"
     tmp.write_text(json.dumps(res, indent=1, default=str))
     os.replace(tmp, out / "mc.json")

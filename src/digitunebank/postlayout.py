@@ -27,7 +27,7 @@ from .benches.startup import run_startup
 from .benches.tail_dac import run_tail_dac
 from .benches.tank_loss import run_tank_loss
 from .check import (ALL, DNL_SETTLED, EXTREMES, R_HIGH, R_LOW, R_WORST_CURRENT, R_WORST_RANGE, ROW_BENCH,
-                    STARTUP_CORNERS, STARTUP_TRAN, TAIL_MAX, TAIL_R, band_rows, bench_plan, deck_files, deck_map,
+                    STARTUP_CORNERS, STARTUP_TRAN, TAIL_MAX, TAIL_R, band_rows, bench_plan, deck_files, deck_map, design_items,
                     dnl_codes, judge, monotonic_down, row_plan, step_dnl, step_dnl_figure, tile_area_mm2,
                     worst_signed)
 from .ngspice import SimError
@@ -169,6 +169,7 @@ def measure_post(v: dict, short=False, log=print) -> dict:
     # the decks each figure came from (and those of the pre-layout margin beside it), read back by the tests
     raw["decks"] = deck_map(build_dir(v), BENCHES, ROW_BENCH, DECKS, short, t0)
     raw["decks_margin_pre"] = {c: deck_files(build_dir(v), DECKS["margin_pre"], c, t0) for c in plan["margin_pre"]}
+    raw["design"] = design_items(v, out / "tile")   # which design these figures are of (the datasheet holds it)
     out.mkdir(parents=True, exist_ok=True)
     (out / "measured.json").write_text(json.dumps({"meas": meas, "raw": raw}, indent=1, default=float))
     return meas
