@@ -60,6 +60,7 @@ STAGES = {
     "test_worst_values": "worst/least/greatest values, both orders",
     "test_lvs_reference": "LVS references vs the simulated netlist",
     "test_dnl_forms": "step DNL: every form vs a short unit",
+    "test_drc_front_end": "DRC: front-end rules, both decks",
 }
 
 # planted faults: every patch in tests/faults/ (tests/faultpatch.py) is applied to a copy of the project by the tests

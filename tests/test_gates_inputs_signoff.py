@@ -6,10 +6,12 @@ that names the input.
 How the inputs go missing or bad: a file the gate reads is deleted, cut short or written wrong; a tool is replaced
 by a stand-in, a small shell script named as the tool (magic, netgen, klayout, openroad, ngspice) put first on PATH
 in the test's own folder, that exits 1, writes nothing, writes a truncated report or prints a line that does not
-parse. Where a stand-in leaves no report, the folder first holds a report of an earlier (passing) run: it must be
-removed, never read. The tool runs go through the real wrappers (jobs.run_tool, ngspice.run_deck) run in this
-process (jobs.in_worker made true for the module), so that the PATH they search is the test's; the queue's
-workers keep the PATH they were started with.
+parse. The KLayout DRC stand-in also prints the log of a real run of the kit's deck on the tiny cell (kl_log),
+whole or with a section's line taken out, cut short, a rule group's END line dropped or lines reordered (the deck
+ran in part: signoff/drc.py check_deck_log). Where a stand-in leaves no report, the folder first holds a report of
+an earlier (passing) run: it must be removed, never read. The tool runs go through the real wrappers
+(jobs.run_tool, ngspice.run_deck) run in this process (jobs.in_worker made true for the module), so that the PATH
+they search is the test's; the queue's workers keep the PATH they were started with.
 
 Each tool wrapper also has an unmarked healthy case on the same small inputs (the real tool, or a stand-in that
 writes a whole report), so a failure below comes from the input the case breaks. Small inputs only: a 1 x 1 µm
@@ -38,7 +40,9 @@ from digitunebank.views.lef import gds_pins, read_lef
 from test_pex_merge import SYM_NAMES, SYM_TOL, _sym_deck, asymmetry
 
 LVS = ("lvs: device width", "lvs: device length", "lvs: port order", "lvs: metal-resistor tolerance")
-DRC_MAGIC, DRC_KLAYOUT = ("drc: spacing, Magic",), ("drc: spacing, KLayout",)
+# the front-end gates run the same wrappers (magic_drc, klayout_drc) on the shared case c-feol-drc
+DRC_MAGIC = ("drc: spacing, Magic", "drc: front-end rules, Magic")
+DRC_KLAYOUT = ("drc: spacing, KLayout", "drc: front-end rules, KLayout")
 DENSITY = ("density: minimum", "density: maximum")
 LEF_GATE = ("lef: pin and size geometry",)
 MERGE, SYM, EQUIV = ("pex: exact merge",), ("pex: D/S symmetric model",), ("pex: merge equivalence",)
@@ -352,10 +356,34 @@ def test_magic_report_reader_counts_rules(tmp_path):
 
 
 # ================================================================================================== DRC: KLayout
-def test_klayout_drc_standin_whole_report_reads(tiny, tmp_path, standin):
-    """The stand-in route itself: a stand-in writing a whole report gives its one item (so the cases below fail
-    on the report they break)."""
-    standin("klayout", report_arg() + "\n" + heredoc('"$R"', LYRDB))
+@pytest.fixture(scope="module")
+def kl_log(tiny, tmp_path_factory):
+    """The whole log of a real run of the kit's deck (every section on) on the tiny cell: clean, its report
+    whole; the stand-ins below print it, or it cut, as their log."""
+    out = tmp_path_factory.mktemp("kl_real")
+    assert klayout_drc(tiny["gds"], CELL, out, threads=1)["errors"] == 0
+    return (out / "klayout_drc.log").read_text()
+
+
+def kl_standin(standin, tmp_path, report=LYRDB, log="", code=0):
+    """KLayout (stand-in) for the DRC deck: writes `report` (None: none), prints `log`, exits `code`."""
+    f = tmp_path / "standin_log.txt"
+    f.write_text(log)
+    lines = [report_arg()] + ([heredoc('"$R"', report)] if report is not None else [])
+    standin("klayout", "\n".join(lines + [f"cat {f}", f"exit {code}"]))
+
+
+def test_klayout_drc_real_log_holds_every_section(kl_log):
+    """The real run's log (kl_log) holds each section's line the deck logs with its switch on."""
+    lines = kl_log.splitlines()
+    assert lines.count("FEOL section") == 2 and lines.count("BEOL section") == 1, lines[:5]
+    assert lines.count("OFFGRID-ANGLES section") == 1 and lines.count("START: 66/20 (poly)") == 1
+
+
+def test_klayout_drc_standin_whole_report_reads(tiny, tmp_path, standin, kl_log):
+    """The stand-in route itself: a stand-in writing a whole report and printing the real run's whole log gives
+    its one item (so the cases below fail on the report or log they break)."""
+    kl_standin(standin, tmp_path, log=kl_log)
     assert klayout_drc(tiny["gds"], CELL, tmp_path / "drc", threads=1)["by_rule"] == {"m1.2": 1}
 
 
@@ -366,20 +394,20 @@ def test_klayout_drc_layout_missing(tmp_path):
 
 
 @marked(DRC_KLAYOUT, "removed")
-def test_klayout_drc_report_not_written_earlier_one_not_read(tiny, tmp_path, standin):
+def test_klayout_drc_report_not_written_earlier_one_not_read(tiny, tmp_path, standin, kl_log):
     out = tmp_path / "drc"
     out.mkdir()
     (out / "klayout_drc.lyrdb").write_text(LYRDB.replace(" <item>", " <!--").replace("</item>", "-->"))
-    standin("klayout", "echo 'klayout stand-in: no report'")
+    kl_standin(standin, tmp_path, report=None, log=kl_log)
     with pytest.raises(RuntimeError, match=r"klayout DRC: no report .*klayout_drc\.lyrdb"):
         klayout_drc(tiny["gds"], CELL, out, threads=1)
 
 
 @marked(DRC_KLAYOUT, "removed")
 @pytest.mark.parametrize("section", ["categories", "cells", "items"])
-def test_klayout_drc_report_lacks_section(tiny, tmp_path, standin, section):
+def test_klayout_drc_report_lacks_section(tiny, tmp_path, standin, kl_log, section):
     text = re.sub(rf" <{section}>.*?</{section}>\n", "", LYRDB, flags=re.S)
-    standin("klayout", report_arg() + "\n" + heredoc('"$R"', text))
+    kl_standin(standin, tmp_path, report=text, log=kl_log)
     with pytest.raises(RuntimeError, match=rf"klayout_drc\.lyrdb lacks its section\(s\) {section}"):
         klayout_drc(tiny["gds"], CELL, tmp_path / "drc", threads=1)
 
@@ -396,18 +424,80 @@ KL_GARBLED = {
 
 @marked(DRC_KLAYOUT, "garbled")
 @pytest.mark.parametrize("key", list(KL_GARBLED))
-def test_klayout_drc_report_garbled(tiny, tmp_path, standin, key):
+def test_klayout_drc_report_garbled(tiny, tmp_path, standin, kl_log, key):
     text, msg = KL_GARBLED[key]
-    standin("klayout", report_arg() + "\n" + heredoc('"$R"', text))
+    kl_standin(standin, tmp_path, report=text, log=kl_log)
     with pytest.raises(RuntimeError, match=msg):
         klayout_drc(tiny["gds"], CELL, tmp_path / "drc", threads=1)
 
 
 @marked(DRC_KLAYOUT, "garbled")
-def test_klayout_drc_exits_nonzero(tiny, tmp_path, standin):
-    """KLayout (stand-in) writes a whole report and exits 1: the exit code fails the check."""
-    standin("klayout", report_arg() + "\n" + heredoc('"$R"', LYRDB) + "\nexit 1")
+def test_klayout_drc_exits_nonzero(tiny, tmp_path, standin, kl_log):
+    """KLayout (stand-in) writes a whole report, prints a whole log and exits 1: the exit code fails the check."""
+    kl_standin(standin, tmp_path, log=kl_log, code=1)
     with pytest.raises(RuntimeError, match=r"klayout DRC failed \(exit 1\), see .*klayout_drc\.log"):
+        klayout_drc(tiny["gds"], CELL, tmp_path / "drc", threads=1)
+
+
+def _drop(log: str, *lines: str) -> str:
+    """The log without every line equal to one of `lines` (each must be there)."""
+    keep = log.splitlines()
+    assert all(ln in keep for ln in lines), lines
+    return "\n".join(ln for ln in keep if ln not in lines) + "\n"
+
+
+@marked(DRC_KLAYOUT, "removed")
+@pytest.mark.parametrize("line,section", [("FEOL section", "feol"), ("BEOL section", "beol"),
+                                          ("OFFGRID-ANGLES section", "offgrid")], ids=["feol", "beol", "offgrid"])
+def test_klayout_drc_log_lacks_a_section(tiny, tmp_path, standin, kl_log, line, section):
+    """A whole, clean-reading report, and the log without one section's line (as a run with that switch off
+    would lack it): the deck ran in part."""
+    kl_standin(standin, tmp_path, log=_drop(kl_log, line))
+    with pytest.raises(RuntimeError, match=rf"the deck ran in part \(section {section} not run\): no '{line}'.* in "
+                                           r".*klayout_drc\.log"):
+        klayout_drc(tiny["gds"], CELL, tmp_path / "drc", threads=1)
+
+
+@marked(DRC_KLAYOUT, "removed")
+def test_klayout_drc_log_empty(tiny, tmp_path, standin):
+    """A whole report and nothing printed: no section is shown to have run."""
+    kl_standin(standin, tmp_path, log="")
+    with pytest.raises(RuntimeError, match=r"section feol, beol, offgrid not run\): no 'DRC section', 'FEOL "
+                                           r"section' x2, .* and \d+ more in .*klayout_drc\.log"):
+        klayout_drc(tiny["gds"], CELL, tmp_path / "drc", threads=1)
+
+
+def _cut(log: str, at: str) -> str:
+    return log[:log.index(at)]
+
+
+def _swap_first(log: str, a: str, b: str) -> str:
+    lines = log.splitlines()
+    i, j = lines.index(a), lines.index(b)
+    lines[i], lines[j] = lines[j], lines[i]
+    return "\n".join(lines) + "\n"
+
+
+KL_LOG_GARBLED = {
+    "cut_in_beol": (lambda g: _cut(g, "START: 69/20 (m2)"), r"ran in part \(section feol, offgrid not run\): no "
+                                                            r"'FEOL section', 'START: 69/20 \(m2\)'"),
+    "group_not_ended": (lambda g: _drop(g, "END: 66/20 (poly)"), r"ran in part: no 'END: 66/20 \(poly\)' in"),
+    "no_release_line": (lambda g: re.sub(r"(?m)^release \S+$", "", g), r"did not reach its end \(no release line"),
+    "out_of_order": (lambda g: _swap_first(g, "START: 64/18 (dnwell)", "START: 64/20 (nwell)"),
+                     r"ran in part: its marker lines out of the deck's order or repeated"),
+    "section_twice": (lambda g: g.replace("BEOL section\n", "BEOL section\nBEOL section\n"),
+                      r"out of the deck's order or repeated"),
+}
+
+
+@marked(DRC_KLAYOUT, "garbled")
+@pytest.mark.parametrize("key", list(KL_LOG_GARBLED))
+def test_klayout_drc_log_garbled(tiny, tmp_path, standin, kl_log, key):
+    """A whole, clean-reading report and the real log garbled: cut short, a rule group begun and not ended, no
+    closing line, marker lines out of order or repeated."""
+    edit, msg = KL_LOG_GARBLED[key]
+    kl_standin(standin, tmp_path, log=edit(kl_log))
+    with pytest.raises(RuntimeError, match=msg):
         klayout_drc(tiny["gds"], CELL, tmp_path / "drc", threads=1)
 
 

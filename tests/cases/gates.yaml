@@ -10,6 +10,8 @@ gates:
   "lvs: reference":                "layout/reference.py check: the LVS reference differs from the simulated netlist by exactly the listed substitutions: one MOSFET a grid step wider, a substitution not made or one device more fails; the healthy references pass"
   "drc: spacing, Magic":           "Magic drc(full): a spacing one grid step below the rule fails, exactly at the rule passes"
   "drc: spacing, KLayout":         "the kit's sky130A_mr.drc: a spacing one grid step below the rule fails, exactly at the rule passes"
+  "drc: front-end rules, Magic":   "Magic drc(full) on the shared case c-feol-drc: poly.2 (0.20 um, rule 0.21) and capm.2a (0.80 um, rule 0.84) fail, each exactly at its rule passes"
+  "drc: front-end rules, KLayout": "the kit's sky130A_mr.drc with every section switch on (signoff/drc.py KLAYOUT_SECTIONS) and its log holding every section and rule-group line the deck logs (check_deck_log), on the shared case c-feol-drc: poly.2 (0.20 um) and capm.2a (0.80 um) fail, each exactly at its rule passes; a log lacking a section fails"
   "density: minimum":              "signoff/density.py (limits of layout/fill.py): a layer just under its minimum density fails, just over passes"
   "density: maximum":              "signoff/density.py: a layer just over its maximum density fails, just under passes"
   "views: model frequency":        "views/run.py F_TOL_REL 500 ppm: Verilog-A vs .tran at the coarse codes and the all-on code"

@@ -5,7 +5,17 @@ A check that cannot run fails: every report is removed before its tool runs (an 
 read as this one's), the tool must exit 0, Magic must have loaded the named cell (signoff/magic.py load_cmds:
 the cell is in the GDS / its .mag is in the folder before the load, and Magic prints it back with a non-empty
 bbox), and the report must read whole (Magic's: a TOTAL line, every RULE block with its AT lines, the END
-line; KLayout's: XML with its top cell, categories, cells and items). Anything else raises, naming the file."""
+line; KLayout's: XML with its top cell, categories, cells and items). Anything else raises, naming the file.
+
+The KLayout deck runs a rule section only when its switch is on, and a section switched off reports nothing, so
+an empty report alone does not show the rules ran (issue 48: feol=0 leaves out poly, diffusion, licon, implants,
+wells and the MIM layers, and the report stays clean). The switches are held in KLAYOUT_SECTIONS, each on, with
+the line the deck logs as it enters that section; klayout_drc then reads the deck's log (check_deck_log) and
+raises unless it holds every section line and every rule group's START/END line the deck logs, in the deck's
+order, and the deck's last line (its release): a deck that ran in part is never a pass. Run for this: each deck
+on the shared case c-feol-drc (poly.2 and capm.2a just past their rules reported, nothing at the rules), a copy
+passing feol=0 (raises here, its own report empty) and the log cut or garbled (tests/test_drc_front_end.py,
+tests/test_gates_inputs_signoff.py)."""
 from __future__ import annotations
 
 import re
@@ -125,11 +135,57 @@ def run_klayout_deck(deck: str, gds, cell: str, out_dir, stem: str, what: str, e
     return log, log_path, Counter(read_lyrdb(report, cell, what))
 
 
+KLAYOUT_DECK = "sky130A_mr.drc"
+# The deck's section switches, held here only: name -> (the value passed, `-rd name=value`; the line the deck logs
+# on entering that section; the FEOL section logs it twice, its rules before and after the BEOL section's). The
+# deck's other switches (seal, floating_met, sram_exclude) are left at its defaults.
+KLAYOUT_SECTIONS = {"feol": ("1", "FEOL section"), "beol": ("1", "BEOL section"),
+                    "offgrid": ("1", "OFFGRID-ANGLES section")}
+_DECK_LOG = re.compile(r'^\s*log\("([^"]+)"\)', re.M)     # the deck's own log("...") lines (not logger.info)
+
+
 def klayout_drc(gds, cell: str, out_dir, threads: int = 4) -> dict:
     t0 = time.time()
-    _, _, by_rule = run_klayout_deck("sky130A_mr.drc", gds, cell, out_dir, "klayout_drc", "klayout DRC",
-                                     ("feol=1", "beol=1", "offgrid=1", f"thr={threads}"))
+    switches = tuple(f"{k}={val}" for k, (val, _) in KLAYOUT_SECTIONS.items())
+    log, log_path, by_rule = run_klayout_deck(KLAYOUT_DECK, gds, cell, out_dir, "klayout_drc", "klayout DRC",
+                                              switches + (f"thr={threads}",))
+    check_deck_log(log, log_path, libs_tech() / "klayout" / "drc" / KLAYOUT_DECK)
     return dict(errors=sum(by_rule.values()), by_rule=dict(by_rule), seconds=round(time.time() - t0, 1))
+
+
+def deck_markers(deck: Path) -> list:
+    """The lines the deck logs with every section on: each log("...") of its text, in order. Raises when the deck
+    is missing or does not log the line of a section of KLAYOUT_SECTIONS (a deck of another form)."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise RuntimeError(f"klayout DRC: no deck {deck}")
+    marks = _DECK_LOG.findall(deck.read_text())
+    lost = [m for _, m in KLAYOUT_SECTIONS.values() if m not in marks]
+    if lost:
+        raise RuntimeError(f"klayout DRC: the deck {deck} logs no {', '.join(map(repr, lost))} line")
+    return marks
+
+
+def check_deck_log(log: str, log_path, deck: Path) -> None:
+    """Raise unless the KLayout log holds the deck's marker lines (deck_markers) exactly, in the deck's order, and
+    after them the deck's last line (`release <tag>`; Ruby's warnings on stderr follow it in the log): a section
+    switched off, a rule group begun and not ended, a log cut short or missing each fail, naming the log and what
+    it lacks."""
+    want = deck_markers(deck)
+    lines = [ln.strip() for ln in (log or "").splitlines()]
+    got = [ln for ln in lines if ln in set(want)]
+    if got != want:
+        lost = Counter(want) - Counter(got)
+        off = [k for k, (_, m) in KLAYOUT_SECTIONS.items() if lost.get(m)]
+        names = [f"{m!r}" + (f" x{n}" if n > 1 else "") for m, n in lost.items()]
+        what = (f"no {', '.join(names[:4])}{f' and {len(names) - 4} more' if len(names) > 4 else ''}" if lost
+                else "its marker lines out of the deck's order or repeated")
+        off = f" (section {', '.join(off)} not run)" if off else ""
+        raise RuntimeError(f"klayout DRC: the deck ran in part{off}: {what} in {log_path}")
+    last = max(k for k, ln in enumerate(lines) if ln == want[-1])
+    if not any(re.fullmatch(r"release \S+", ln) for ln in lines[last:]):
+        raise RuntimeError(f"klayout DRC: the deck did not reach its end (no release line after {want[-1]!r}) "
+                           f"in {log_path}")
 
 
 def read_lyrdb(report: Path, cell: str, what: str) -> list:

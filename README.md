@@ -72,8 +72,9 @@ width one 5 nm grid step off fails, as does a length one step longer - the proje
 allows 1 %; two ports of `dtb_dco` swapped in the schematic's `.subckt` line fail on the port order; the spiral's rm5
 marker 1.5 % long fails and 0.5 % passes against the 1 % metal-resistor tolerance; each damage is made on a copy of
 the generated layout or netlist by test code or a patch of `tests/faults/`); DRC (a met1 spacing one grid step
-below met1.2 fails on Magic and on the kit's KLayout deck, exactly at the rule passes on both); density (each layer
-one 5 nm strip under its minimum / over its maximum fails); the Verilog-A agreement (500 ppm, 3 %), the LEF
+below met1.2 fails on Magic and on the kit's KLayout deck, exactly at the rule passes on both; the front-end rules
+poly.2 and capm.2a on the shared case `c-feol-drc`, each deck on its own; a KLayout log lacking a section fails);
+density (each layer one 5 nm strip under its minimum / over its maximum fails); the Verilog-A agreement (500 ppm, 3 %), the LEF
 geometry (1.5 nm), the Monte Carlo tracking (1 MHz) and anchor (0.5 MHz) tolerances, the start-up and sweep
 oscillation criteria, the spiral model against the field solver, the deck read-back and coarse monotonicity
 (`tests/test_gates_layout.py`, `tests/test_gates_tolerances.py`, `tests/test_spiral.py`, `tests/test_decks.py`).
@@ -372,7 +373,12 @@ common-centroid 6×10 array with dummies all round, read back from the drawn cel
 column from the .mag, what it drives from the extraction) and held to `check_common_centroid` (bits 1-4 centred
 on the array centre, bit 0 and the reference next to it and point-symmetric, dummies all round; the `layout` stage
 stops naming the bit otherwise; the pattern printed is the one read back), the cross-coupled pair (checkerboard, guard rings), the own spiral, and the whole tile
-(0.1955 mm², 392.6 × 498.05 µm, datasheet). DRC: Magic `drc(full)` and the kit's KLayout `sky130A_mr.drc` (feol, beol, offgrid); LVS: Magic
+(0.1955 mm², 392.6 × 498.05 µm, datasheet). DRC: Magic `drc(full)` and the kit's KLayout `sky130A_mr.drc` with
+its three section switches on (feol, beol, offgrid, held in `signoff/drc.py` `KLAYOUT_SECTIONS`); a section
+switched off reports nothing, so the KLayout run fails unless its log holds every section and rule-group line the
+deck logs, in the deck's order, and its closing release line (`check_deck_log`, issue 48; a copy passing feol=0,
+`tests/faults/klayout_feol_off.patch`, fails there). Both decks fail the shared case `c-feol-drc` just past poly.2
+(0.20 µm) and capm.2a (0.80 µm) and pass it at the rules (`tests/test_drc_front_end.py`); LVS: Magic
 extraction + netgen with the project's own setup that sources the kit's and tightens the metal-resistor tolerance to 1 %;
 property errors count as failures, and so does an extracted `.subckt` port list that is not in the schematic's order
 (netgen matches top-level pins by name; the xschem symbol, the Verilog-A model and the LEF, whose pins Magic writes

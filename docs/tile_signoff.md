@@ -23,7 +23,9 @@ datasheet *Hand analysis*) is filled with small isolated squares. Their effect o
 PEX either, see below): a `not built` row of `spec/unmet.yaml`, `fill_effect_on_L_and_Q`.
 
 `digitunebank drc dco2g4 --cell tile` generates the tile, the fill, runs Magic drc(full) and KLayout
-feol/beol/offgrid on the **filled** tile, and density before and after fill. Measured (stage `drc` of the `make` of
+feol/beol/offgrid on the **filled** tile, and density before and after fill. Since issue 48 the KLayout run also
+fails unless its log holds every section and rule-group line the deck logs (`signoff/drc.py` `check_deck_log`);
+the tile figures in this file are from runs before that check. Measured (stage `drc` of the `make` of
 2026-12-16 12:00 on the working checkout, its commit not recorded; committed in `b910a6d`, 2026-12-16; tile of the
 338 µm coil, 392.60 × 498.05 µm):
 
