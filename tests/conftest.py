@@ -46,7 +46,7 @@ STAGES = {
     "test_layout_spiral": "layout+DRC+LVS: spiral", "test_layout_tile": "tile: layout, fill, DRC, density, LVS",
     "test_tile_faults": "tile faults (LVS/DRC)", "test_postlayout": "PEX + short post-layout check",
     "test_views": "views: LEF, Verilog-A, symbol", "test_limits": "gates: spec-row limits",
-    "test_gates_layout": "gates: LVS, DRC, density", "test_gates_tolerances": "gates: tolerances",
+    "test_gates_layout": "gates: LVS, DRC, density", "test_coil_keepout": "gates: coil keep-out of the fill", "test_gates_tolerances": "gates: tolerances",
     "test_decks": "decks read back vs spec", "test_unmet": "unmet list + make release",
     "test_kit": "kit under $PDK_ROOT", "test_pex_merge": "PEX: exact device merge",
     "test_settle": "settled frequency + code step", "test_method": "sign-off method vs reference", "test_jobs": "job queue (Dask) + cores",

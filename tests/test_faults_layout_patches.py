@@ -9,7 +9,7 @@ import faultpatch
 
 LAYOUT_FAULTS = ["medium_mis_size", "medium_short", "medium_open", "medium_spacing",
                  "tail_dac_mis_size", "tail_dac_short", "tail_dac_open", "tail_dac_spacing", "tail_dac_sorted",
-                 "spiral_short", "tile_mis_size", "tile_short", "tile_open", "tile_spacing"]
+                 "spiral_short", "tile_mis_size", "tile_short", "tile_open", "tile_spacing", "coil_keep_zero"]
 
 
 @pytest.mark.parametrize("name", LAYOUT_FAULTS)

@@ -4,7 +4,8 @@ dtb_dco (layout/tile.py): own spiral + pair + fixed tank MIM + tuning DAC (bit m
 decap MIM, rails and pins; density fill from layout/fill.py. The FILLED tile is clean on Magic drc(full),
 the KLayout deck (feol/beol/offgrid) and the kit's density rules (Magic density style with the limits of
 check_density.py, KLayout met_min_ca_density.lydrc); the unfilled tile fails density (so the check can
-fail). LVS-clean against tile_reference(v) (layout/reference.py: the simulated DCO netlist with the listed
+fail). No fill shape lies closer than 10 µm to the coil's metal (signoff/keepout.py, on the filled GDS; its gate
+cases in tests/test_coil_keepout.py, the fault coil_keep_zero in tests/test_tile_faults.py). LVS-clean against tile_reference(v) (layout/reference.py: the simulated DCO netlist with the listed
 substitutions, the spiral in its LVS flavour) both unfilled (what PEX reads) and filled (fill floating);
 bounding box within the spec row tile_area <= 0.5 mm2."""
 
@@ -50,6 +51,20 @@ def test_density_clean_after_fill(flow):
         assert lo <= d["density"][k] <= hi, (k, d["density"][k])
     assert flow["fill"]["filled_gds"].name == f"{CELL}_filled.gds"
     assert flow["gds"].with_suffix(".mag").read_text().count("dtb_dco_fill") == 0   # PEX's .mag: unfilled
+
+
+def test_coil_keepout_held(flow):
+    """No fill shape on any layer closer than 10 µm in plan view to the coil's met3-met5 (signoff/keepout.py, read
+    from the filled GDS); every fill layer is read (each one's closest distance is measured, at least 10 µm)."""
+    from digitunebank.layout.fill import LAYERS
+    from digitunebank.signoff.keepout import KEEP_UM
+    k = flow["keepout"]
+    assert k["errors"] == 0 and k["by_layer"] == {} and k["keep_um"] == KEEP_UM == 10.0, k
+    fill_layers = {f"{fl[0]}/{fl[1]}" for _, fl, *_ in LAYERS.values()}
+    assert set(k["layers"]) == fill_layers, k
+    for key, r in k["layers"].items():
+        assert r["shapes"] > 0 and r["inside"] == 0, (key, r)
+        assert r["closest_um"] is not None and r["closest_um"] >= KEEP_UM, (key, r)
 
 
 def test_density_fails_without_fill(flow):

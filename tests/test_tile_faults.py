@@ -7,7 +7,9 @@ applied to a copy of the project whose own code generates the whole tile and sig
   tile_short     met5 bridge outp-outn at the tile edge                     -> LVS mismatch
   tile_open      the tail run (pair sources to tail DAC out) cut             -> LVS mismatch
   tile_spacing   met3 square 0.2 µm from the vss rail                         -> met3.2 on both DRC decks
-  pair_wide      the simulated pair (cells/core.py) 1.25x wider, layout unchanged -> LVS property error (W)"""
+  pair_wide      the simulated pair (cells/core.py) 1.25x wider, layout unchanged -> LVS property error (W)
+  coil_keep_zero the fill's coil keep-out (layout/fill.py COIL_KEEP) 0 instead of 10 µm -> the coil keep-out
+                 (signoff/keepout.py) on the filled tile, every fill layer; Magic, KLayout and density stay clean"""
 import pytest
 
 from digitunebank.variant import load_variant
@@ -15,7 +17,7 @@ from layoutfaults import lvs_clean, verdict, with_healthy
 
 # patch -> the checks its test reads (connectivity faults: LVS only)
 FAULTS = {"tile_mis_size": ("drc", "lvs"), "tile_short": ("lvs",), "tile_open": ("lvs",),
-          "tile_spacing": ("drc", "lvs"), "pair_wide": ("lvs",)}
+          "tile_spacing": ("drc", "lvs"), "pair_wide": ("lvs",), "coil_keep_zero": ("drc",)}
 
 
 @pytest.fixture(scope="module")
@@ -72,3 +74,21 @@ def test_simulated_pair_wider_than_drawn_fails_tile_lvs(results):
     for k in ("unfilled", "filled"):
         assert not r[k]["match"] and r[k]["property_errors"] > 0, r[k]
         assert any(f"circuit1: {w:g}" in d and f"circuit2: {w * 1.25:g}" in d for d in r[k]["details"]), r[k]
+
+
+@pytest.mark.fault("coil_keep_zero")
+def test_fill_up_to_the_coil_caught_by_keepout(results):
+    """The copy fills right up to the coil's metal: its tile is clean on both DRC decks and on density (what the
+    sign-off held before issue 49), and the coil keep-out fails on every fill layer, naming it; the healthy tile
+    passes the keep-out."""
+    from digitunebank.layout.fill import LAYERS
+    from digitunebank.signoff.keepout import KEEP_UM
+    h = results[None]["drc"]
+    assert h["keepout"]["errors"] == 0 and h["keepout"]["closest_um"] >= KEEP_UM, h["keepout"]
+    r = verdict(results, "coil_keep_zero")["drc"]
+    assert _drc_clean(r) and r["density"]["errors"] == 0, r
+    k = r["keepout"]
+    fill_layers = {f"{fl[0]}/{fl[1]}" for _, fl, *_ in LAYERS.values()}
+    assert {key for key, x in k["layers"].items() if x["inside"] > 0} == fill_layers, k
+    assert k["errors"] == sum(k["by_layer"].values()) > 0 and len(k["problems"]) == len(fill_layers), k
+    assert k["closest_um"] < KEEP_UM, k

@@ -12,6 +12,7 @@ gates:
   "drc: spacing, KLayout":         "the kit's sky130A_mr.drc: a spacing one grid step below the rule fails, exactly at the rule passes"
   "density: minimum":              "signoff/density.py (limits of layout/fill.py): a layer just under its minimum density fails, just over passes"
   "density: maximum":              "signoff/density.py: a layer just over its maximum density fails, just under passes"
+  "coil keep-out":                 "signoff/keepout.py KEEP_UM 10 um: a fill shape one 5 nm grid step closer than 10 um in plan view to the coil's met3-met5 fails (every fill layer, a corner measured Euclidean), exactly at 10 um passes"
   "views: model frequency":        "views/run.py F_TOL_REL 500 ppm: Verilog-A vs .tran at the coarse codes and the all-on code"
   "views: model frequency off-line": "views/run.py F_TOL_OFF 500 ppm: at the sweep's off-line check codes"
   "views: model amplitude and current": "views/run.py A_TOL_REL 3 %: amplitude and supply current of the model vs .tran"

@@ -26,6 +26,12 @@ with the drawn-layer rules) go where, per layer,
     coil area: the hollow centre (252 µm across flats) is filled, >= COIL_KEEP from the innermost turn.
     Fill in the centre is small isolated squares (eddy loops limited to one square); its effect on L
     and Q is not modelled. PEX uses the unfilled tile (dtb_dco.mag): see docs/tile_signoff.md.
+    The keep-out is held on the filled GDS by the tile's DRC sign-off (signoff/keepout.py, run by
+    layout/run.py tile_drc), which reads the coil and the fill cell from the GDS and holds its own 10 µm,
+    not COIL_KEEP: no fill shape on any layer closer than 10 µm in plan view to the coil's met3-met5
+    (exactly 10 µm passes: a square may lie on the grown coil's edge; on the tile of 2026-12-18, 37 met4
+    squares sit at exactly 10 µm, none closer on any layer: docs/tile_signoff.md).
+    A smaller COIL_KEEP fails there (planted on a copy: tests/test_tile_faults.py); DRC and density would not.
 
 Outputs in the tile directory: dtb_dco_fill.gds (cell dtb_dco_fill, fill only) and dtb_dco_filled.gds
 (top cell dtb_dco = the tile + one instance of dtb_dco_fill; the boundary 235/4 comes from the tile's
@@ -44,7 +50,7 @@ FILL_CELL = "dtb_dco_fill"
 EDGE = 1.0          # µm, fill inset from the tile edge
 FEOL_KEEP = 3.0     # µm, FOM / li fill from any front-end shape
 CAPM_KEEP = 2.0     # µm, any fill from a MIM
-COIL_KEEP = 10.0    # µm, any fill from the coil's metal
+COIL_KEEP = 10.0    # µm, any fill from the coil's metal (held on the filled GDS: signoff/keepout.py)
 
 # layer: (drawn GDS layers, fill GDS layer, square µm, gap µm, keep-away from drawn µm)
 LAYERS = {

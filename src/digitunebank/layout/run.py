@@ -6,8 +6,8 @@
 
 Every cell's LVS reference is the schematic the benches simulate, cut from the DCO netlist with only the
 substitutions that layout/reference.py lists and checks. The tile (build/<variant>/tile/): DRC runs on the FILLED
-tile (dtb_dco_filled.gds, fill from layout/fill.py) with density; LVS on both the unfilled dtb_dco (what PEX
-reads) and the filled one.
+tile (dtb_dco_filled.gds, fill from layout/fill.py) with density and the coil keep-out (signoff/keepout.py: no
+fill within 10 µm of the coil's metal); LVS on both the unfilled dtb_dco (what PEX reads) and the filled one.
 
 Output goes to build/<variant>/layout (GDS, .mag) and build/<variant>/signoff/<cell>/ (reports). Every
 function (re)generates the layout it checks, so results always belong to the current generator code.
@@ -94,9 +94,11 @@ def _tile_gds(v):
 
 def tile_drc(gds, size_um, chk, threads: int = 2) -> dict:
     """Tile DRC sign-off: fill generated, Magic full deck + KLayout feol/beol/offgrid on the FILLED tile,
-    density (both kit definitions) before and after fill."""
+    density (both kit definitions) before and after fill, and the coil keep-out read from the filled GDS
+    (signoff/keepout.py, its own 10 µm, not the generator's COIL_KEEP)."""
     from ..signoff import klayout_drc, magic_drc
     from ..signoff.density import density
+    from ..signoff.keepout import coil_keepout
     from .fill import generate_fill
     from .tile import CELL
     f = generate_fill(gds, CELL, *size_um)
@@ -104,7 +106,8 @@ def tile_drc(gds, size_um, chk, threads: int = 2) -> dict:
     return dict(fill=f, magic=magic_drc(filled, CELL, chk / "magic_drc"),
                 klayout=klayout_drc(filled, CELL, chk / "klayout_drc", threads=threads),
                 density_before=density(gds, CELL, chk / "density_unfilled", *size_um),
-                density=density(filled, CELL, chk / "density", *size_um))
+                density=density(filled, CELL, chk / "density", *size_um),
+                keepout=coil_keepout(filled, CELL, chk / "coil_keepout"))
 
 
 def _dens(d: dict) -> str:
@@ -113,6 +116,7 @@ def _dens(d: dict) -> str:
 
 def drc_all(v: dict, cell=None, threads: int = 2) -> dict:
     from ..signoff import klayout_drc, magic_drc
+    from ..signoff.keepout import closest_text
     out = {}
     for c in _cells(cell):
         if c == "tile":
@@ -126,6 +130,11 @@ def drc_all(v: dict, cell=None, threads: int = 2) -> dict:
                   f"({r['density_before']['errors']} rule errors)")
             print(f"{'':24s} density % filled:   {_dens(d)}  ({d['errors']} rule errors: {_rules(d['by_rule'])}) "
                   f"{d['seconds']} s; filled GDS {r['fill']['filled_gds']}")
+            ko = r["keepout"]
+            print(f"{'':24s} coil keep-out {ko['keep_um']:g} um: {ko['errors']} fill shapes inside "
+                  f"({_rules(ko['by_layer'])}), closest {closest_text(ko)} {ko['seconds']} s")
+            for p in ko["problems"]:
+                print(f"{'':24s}   {p}")
             continue
         gds, top, _, _ = _layout_one(v, c)
         chk = build_dir(v) / "signoff" / top
@@ -138,7 +147,10 @@ def drc_all(v: dict, cell=None, threads: int = 2) -> dict:
 
 
 def drc_clean(r: dict) -> bool:
-    return all(r[k]["errors"] == 0 for k in ("magic", "klayout", "density") if k in r)
+    """Every check of the result clean (a cell: Magic, KLayout; the tile, whose result holds its fill, also
+    density and the coil keep-out: one missing is a KeyError, never a pass)."""
+    keys = ("magic", "klayout") + (("density", "keepout") if "fill" in r else ())
+    return all(r[k]["errors"] == 0 for k in keys)
 
 
 def tile_lvs(v, gds, chk) -> dict:

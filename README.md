@@ -15,7 +15,7 @@ make test     # the tests (.ci/run calls this and nothing else); ends with the c
 `digitunebank signoff dco2g4`, which runs `analyze`, `netlist`, then two branches in parallel (each stage in its
 own process, its output prefixed with the stage name): the pre-layout branch `mc` (40 runs) → `check` (pre-layout,
 every spec corner, matching rows at the MC worst case), the layout branch `layout` → `drc` (Magic + KLayout +
-density on the filled tile) → `lvs` → `pex` → `check --post-layout`, and `settling` (the frequency's settling after a
+density + coil keep-out on the filled tile) → `lvs` → `pex` → `check --post-layout`, and `settling` (the frequency's settling after a
 coarse code change, for the datasheet generator's settling section, which the committed datasheet predates); then `views` (LEF, Verilog-A, symbol) and `datasheet` - printing progress and one line per stage, then a sign-off table (stage, wall time, PASS/FAIL) and
 `N passed, N failed`. A failing stage does not stop the
 later ones; the job exits non-zero if any failed. Each stage also runs alone: `.venv/bin/digitunebank <stage>
@@ -73,7 +73,8 @@ allows 1 %; two ports of `dtb_dco` swapped in the schematic's `.subckt` line fai
 marker 1.5 % long fails and 0.5 % passes against the 1 % metal-resistor tolerance; each damage is made on a copy of
 the generated layout or netlist by test code or a patch of `tests/faults/`); DRC (a met1 spacing one grid step
 below met1.2 fails on Magic and on the kit's KLayout deck, exactly at the rule passes on both); density (each layer
-one 5 nm strip under its minimum / over its maximum fails); the Verilog-A agreement (500 ppm, 3 %), the LEF
+one 5 nm strip under its minimum / over its maximum fails); the coil keep-out (a fill square one 5 nm step inside
+10 µm of the coil fails on every layer tried, exactly at 10 µm passes: `tests/test_coil_keepout.py`); the Verilog-A agreement (500 ppm, 3 %), the LEF
 geometry (1.5 nm), the Monte Carlo tracking (1 MHz) and anchor (0.5 MHz) tolerances, the start-up and sweep
 oscillation criteria, the spiral model against the field solver, the deck read-back and coarse monotonicity
 (`tests/test_gates_layout.py`, `tests/test_gates_tolerances.py`, `tests/test_spiral.py`, `tests/test_decks.py`).
@@ -385,9 +386,13 @@ device-by-device comparison with the simulated netlist refuses any other differe
 `lvs: reference`, `tests/test_lvs_reference.py`); the coarse unit, which the DCO does not instance, is its own
 generator's with the simulated medium cell. A copy whose simulated pair is 1.25x wider or half as wide as the drawn
 one, the layout unchanged, fails LVS (`tests/faults/pair_wide.patch`, `pair_half.patch`). The tile is filled by the project's own generator and passes the kit's density rules (both definitions)
-with no rule waived; details, numbers and the coil keep-out in `docs/tile_signoff.md`. Layout faults (on the medium
+with no rule waived; the tile's DRC sign-off also holds the coil keep-out: no fill shape on any layer closer than
+10 µm in plan view to the coil's met3-met5 (exactly 10 µm passes), a check that reads the filled GDS on its own (`signoff/keepout.py`), run by the tile's DRC
+sign-off (`drc --cell tile`, stage `drc`) with its gate cases in `tests/test_coil_keepout.py`; DRC and density alone
+do not see the keep-out (issue 49). Details, numbers and the keep-out in `docs/tile_signoff.md`. Layout faults (on the medium
 cell, the tail DAC and the tile: a device mis-sized, a net shorted, a net opened, a spacing cut; the spiral's turn
-short; the tail DAC's units drawn in sorted order; the coarse array's mixed placement never taken) are patches in
+short; the tail DAC's units drawn in sorted order; the coarse array's mixed placement never taken; the fill drawn up to
+the coil) are patches in
 `tests/faults/`, each laid out and signed off on a patched copy and
 caught by the check it names (`tests/layoutfaults.py`). LVS also fails three damaged copies alone (DRC clean): a
 switch finger one 5 nm step narrower, an nfet gate one step longer, and outp/outn swapped in the schematic's

@@ -23,7 +23,8 @@ datasheet *Hand analysis*) is filled with small isolated squares. Their effect o
 PEX either, see below): a `not built` row of `spec/unmet.yaml`, `fill_effect_on_L_and_Q`.
 
 `digitunebank drc dco2g4 --cell tile` generates the tile, the fill, runs Magic drc(full) and KLayout
-feol/beol/offgrid on the **filled** tile, and density before and after fill. Measured (stage `drc` of the `make` of
+feol/beol/offgrid on the **filled** tile, density before and after fill, and the coil keep-out (below) on the
+filled tile. Measured (stage `drc` of the `make` of
 2026-12-16 12:00 on the working checkout, its commit not recorded; committed in `b910a6d`, 2026-12-16; tile of the
 338 µm coil, 392.60 × 498.05 µm):
 
@@ -44,11 +45,40 @@ density passed again as stage `drc` of the `make` of `49b605a`, 2026-12-17). Mag
 stub 0.1 µm from a fill square gave met1.2 errors; run not recorded, committed in `e2a5780`); the KLayout deck does
 not read the fill datatypes.
 
+**Coil keep-out** (`signoff/keepout.py`, run by `layout/run.py` `tile_drc`, so by `digitunebank drc --cell tile`,
+the `drc` stage of `signoff` and tests/test_layout_tile.py; issue 49). DRC and density do not see the keep-out:
+a copy with `COIL_KEEP = 0.0` fills up to the coil and stays clean on both decks and on density. The check reads
+the filled GDS on its own (KLayout Python in batch), not the generator's output, and holds its own 10 µm (its
+`KEEP_UM`), not `fill.py`'s `COIL_KEEP`. What is held: no shape of the fill cell `dtb_dco_fill` (every layer, every
+place it is instanced under the top) lies closer than 10 µm in plan view to the coil's metal, the shapes of
+`dtb_spiral` on met3/met4/met5 drawn (70/20, 71/20, 72/20) in the top's coordinates, merged. Distance is the least
+Euclidean distance between outlines (a shape overlapping or touching the coil is at 0; a corner is measured as a
+corner), compared squared and exactly in database units; **exactly 10 µm passes** ("no fill closer than the
+keep-out"; the generator may place a square on the edge of the grown coil). A fill shape inside fails, naming the
+fill layer, the count and the closest distance; an unreadable GDS, a missing top, coil or fill cell (or one not
+instanced), a coil with no met3-met5 shape, an empty fill cell, or a KLayout run that writes no whole result fails
+the check (it raises). Gate cases (tests/test_coil_keepout.py, gate `coil keep-out`): one fill square on met5, met1,
+FOM (from the coil's met3), li (off a corner, 7.070 µm in x and y) and met2 (off a 45° edge) one 5 nm grid step
+inside 10 µm fails, the same at 10.000 µm (corner and 45° edge: 10.006 µm) passes; the shared case `c-coil-fill`
+fails at 3 µm and passes at 12 µm. Planted fault `coil_keep_zero` below.
+
+Measured on the project's filled tile (`digitunebank drc dco2g4 --cell tile`, working tree of this change on
+`7bc5303`, 2026-12-18; no layout or fill geometry changed; report `build/dco2g4/signoff/dtb_dco/coil_keepout/coil_keepout.json`):
+no fill shape inside the keep-out on any layer; closest per fill layer FOM 10.200, li / met1 / met2 10.214, met3
+10.143, met4 10.000, met5 10.356 µm; 37 met4 squares at exactly 10.000 µm (they pass). KLayout's own
+`separation_check` (Euclidean) on the same GDS, run alone, also gave 37 met4 squares at 10.000 µm and none closer.
+Issue 49 counts 41 at "10 µm or less": that is the count of met4 squares that touch the coil grown by 10 µm with
+KLayout's default sizing (mode 2, run alone on the same GDS: 41), whose grown corners reach past 10 µm; 4 of them
+sit off the coil's corners, further than 10 µm. On the `COIL_KEEP = 0.0` copy the same grown-coil count gives the
+issue's figures exactly (li/met1/met2 3638, FOM 1472, met3 1436, met4 1129, met5 82); the check's Euclidean
+counts (< 10 µm) are in the fault table below. The same command took 87 s wall on 3 cores
+(`taskset -c 5-7`), the keep-out check 7.9 s of it; DRC Magic 0, KLayout 0, density as in the table above.
+
 **Files** (build/dco2g4/tile/): `dtb_dco.mag` / `dtb_dco.gds` stay **unfilled**; `dtb_dco_fill.gds` holds
 only the fill cell `dtb_dco_fill`; `dtb_dco_filled.gds` is the tile to hand over (top cell `dtb_dco` = the
 tile + one `dtb_dco_fill` instance; written by Magic from the .mag hierarchy, which is not saved).
 **PEX should use the unfilled `dtb_dco.mag`**: the pre-layout models carry no fill, the fill is floating
-and ≥ 10 µm from the coil, and floating fill adds only small series coupling to the routing; the coil's
+and ≥ 10 µm from the coil (held by the coil keep-out above), and floating fill adds only small series coupling to the routing; the coil's
 L/Q come from the model. Extracting the filled tile would add ~76 k floating fill squares (count in fill.json of
 `digitunebank drc dco2g4 --cell tile`, committed in `e2a5780`, 2026-12-16, on the tile of the 300 µm coil).
 
@@ -77,9 +107,13 @@ of the faults as Tcl edits of the tile of the 300 µm coil, committed in `e2a578
 | tile_open | layout/tile.py: tail run (pair sources – tail DAC out, met3) cut | LVS: netlists do not match |
 | tile_spacing | layout/tile.py: met3 square 0.2 µm above the vss rail | Magic met3.2 (4), KLayout m3.2 (1) |
 | pair_wide | cells/core.py: the simulated pair 1.25x wider, the layout unchanged | LVS property error on dtb_pair's W (no message recorded here) |
+| coil_keep_zero | layout/fill.py: `COIL_KEEP` 0.0 instead of 10.0 (fill drawn up to the coil) | coil keep-out on every fill layer (FOM 1470, li 3627, met1 3627, met2 3627, met3 1435, met4 1085, met5 81 shapes closer than 10 µm; closest 0 µm, met5 3.497 µm); Magic 0, KLayout 0, density 0 errors (met4 56.1 %, met5 54.9 %) |
 
-The tests also assert that `tile_mis_size` is DRC-clean on both decks and `tile_spacing` LVS-clean (floating
-metal). Tests: tests/test_tile_faults.py, tests/test_layout_tile.py.
+The tests also assert that `tile_mis_size` is DRC-clean on both decks, `tile_spacing` LVS-clean (floating
+metal) and `coil_keep_zero` clean on both DRC decks and on density (only the keep-out sees it). The
+`coil_keep_zero` figures in the table: `layoutfaults.run_copy("coil_keep_zero", "tile", ..., ("drc",))` (the copy
+lays out, fills and signs off the whole tile: 77 s wall on 3 cores, fill 8.4 s, keep-out 13.1 s), 2026-12-18,
+working tree of this change on `7bc5303`. Tests: tests/test_tile_faults.py, tests/test_layout_tile.py.
 
 ## Times (measured)
 - `digitunebank drc dco2g4 --cell tile`: 36 s wall (layout ~10 s, fill 5 s, Magic DRC 5.6 s, KLayout 5.5 s,
@@ -91,3 +125,6 @@ metal). Tests: tests/test_tile_faults.py, tests/test_layout_tile.py.
   were Tcl edits of one generated tile; committed in `e2a5780`, 2026-12-16).
 - `taskset -c 3-5 pytest tests/test_tile_faults.py` (the patched copies, 3 at a time, beside the healthy sign-off):
   4 passed in 132-147 s (committed in `70a6d0c`, 2026-12-17).
+- `CI=true taskset -c 5-7 pytest tests/test_tile_faults.py` with `coil_keep_zero` added (six copies, 3 at a time,
+  beside the healthy sign-off, on a shared machine at load ~12): 6 passed in 355 s (2026-12-18, working tree of
+  this change on `7bc5303`). `tests/test_coil_keepout.py` (22 small GDS checks at once): 28 passed in 52-76 s.
