@@ -20,8 +20,9 @@ case:
   passing result in the folder must be removed, never read); one that writes half a result.
 
 The shared case c-coil-fill (../shared/cases/, issue 49): coil_fill_near.gds (eleven met5 fill squares 3 µm from
-the coil's ring) fails, coil_fill_far.gds (12 µm) passes; an absent case fails. The project's own filled tile is
-held in tests/test_layout_tile.py, the planted fault tests/faults/coil_keep_zero.patch in tests/test_tile_faults.py.
+the coil's ring) fails, coil_fill_far.gds (12 µm) passes; an absent case fails the test (shared_cases.case_file).
+The project's own filled tile is held in tests/test_layout_tile.py, the planted fault
+tests/faults/coil_keep_zero.patch in tests/test_tile_faults.py.
 Every case's GDS is written in one KLayout run and the checks run at once, cores() at a time; tools run in this
 process (jobs.in_worker made true for the module), so the stand-ins on a test's PATH are found. Each check is one
 KLayout run of about 2 s (its start-up)."""
@@ -41,7 +42,7 @@ from shared_cases import case_file
 GATE = "coil keep-out"
 TOP = "dtb_dco"
 GRID = 0.005                  # µm, the manufacturing grid
-OFFSET = (37.5, 12.25)        # µm, where the coil and the fill cells sit in the top
+OFFSET = (37.5, 12.25)        # µm, where the coil cell sits in the top (the fill cell sits at the origin)
 
 # the coil, in its cell's coordinates: a met5 ring of four bars (outer 100..200, inner 106..194), a met3 bar, a
 # met4 triangle whose 45° edge runs from (300, 40) to (240, 100)

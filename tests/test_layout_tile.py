@@ -5,7 +5,8 @@ decap MIM, rails and pins; density fill from layout/fill.py. The FILLED tile is 
 the KLayout deck (feol/beol/offgrid) and the kit's density rules (Magic density style with the limits of
 check_density.py, KLayout met_min_ca_density.lydrc); the unfilled tile fails density (so the check can
 fail). No fill shape lies closer than 10 µm to the coil's metal (signoff/keepout.py, on the filled GDS; its gate
-cases in tests/test_coil_keepout.py, the fault coil_keep_zero in tests/test_tile_faults.py). LVS-clean against tile_reference(v) (layout/reference.py: the simulated DCO netlist with the listed
+cases in tests/test_coil_keepout.py, the fault coil_keep_zero in tests/test_tile_faults.py).
+LVS-clean against tile_reference(v) (layout/reference.py: the simulated DCO netlist with the listed
 substitutions, the spiral in its LVS flavour) both unfilled (what PEX reads) and filled (fill floating);
 bounding box within the spec row tile_area <= 0.5 mm2."""
 

@@ -21,8 +21,9 @@ or no fill cell, either of them not instanced under the top, a coil with no met3
 shape, a script that exits non-zero or writes no whole result.
 
 coil_keepout(gds, top, out_dir) -> dict(errors (fill shapes inside the keep-out), by_layer {"<name> <l>/<d>":
-count} of the failing layers, layers {key: dict(shapes, inside, at_limit (exactly at KEEP_UM), closest_um, at_um)}, closest_um (over all layers, None
-when no fill lies within 2 x KEEP_UM), problems (one line per failing layer), keep_um, seconds)."""
+count} of the failing layers, layers {"<l>/<d>": dict(shapes, inside, at_limit (exactly at KEEP_UM), closest_um,
+at_um)}, closest_um (over all layers, None when no fill lies within 2 x KEEP_UM), problems (one line per failing
+layer), keep_um, seconds)."""
 from __future__ import annotations
 
 import json
