@@ -127,4 +127,5 @@ working tree of this change on `7bc5303`. Tests: tests/test_tile_faults.py, test
   4 passed in 132-147 s (committed in `70a6d0c`, 2026-12-17).
 - `CI=true taskset -c 5-7 pytest tests/test_tile_faults.py` with `coil_keep_zero` added (six copies, 3 at a time,
   beside the healthy sign-off, on a shared machine at load ~12): 6 passed in 355 s (2026-12-18, working tree of
-  this change on `7bc5303`). `tests/test_coil_keepout.py` (22 small GDS checks at once): 28 passed in 52-76 s.
+  this change on `7bc5303`; 269 s for the module's fixture in a second run, commit `6b479b0`, with the modules
+  below). `tests/test_coil_keepout.py` (22 small GDS checks at once): 28 passed in 52-84 s (the same runs).
