@@ -14,6 +14,7 @@ gates:
   "drc: front-end rules, KLayout": "the kit's sky130A_mr.drc with every section switch on (signoff/drc.py KLAYOUT_SECTIONS) and its log holding every section and rule-group line the deck logs (check_deck_log), on the shared case c-feol-drc: poly.2 (0.20 um) and capm.2a (0.80 um) fail, each exactly at its rule passes; a log lacking a section fails"
   "density: minimum":              "signoff/density.py (limits of layout/fill.py): a layer just under its minimum density fails, just over passes"
   "density: maximum":              "signoff/density.py: a layer just over its maximum density fails, just under passes"
+  "coil keep-out":                 "signoff/keepout.py KEEP_UM 10 um: a fill shape one 5 nm grid step closer than 10 um in plan view to the coil's met3-met5 fails (every fill layer, a corner measured Euclidean), exactly at 10 um passes"
   "views: model frequency":        "views/run.py F_TOL_REL 500 ppm: Verilog-A vs .tran at the coarse codes and the all-on code"
   "views: model frequency off-line": "views/run.py F_TOL_OFF 500 ppm: at the sweep's off-line check codes"
   "views: model amplitude and current": "views/run.py A_TOL_REL 3 %: amplitude and supply current of the model vs .tran"
