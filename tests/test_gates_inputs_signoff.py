@@ -1,7 +1,9 @@
 """The sign-off gates with their input removed or garbled (issue 25: a check that cannot run fails): LVS, DRC
-(Magic, KLayout), density, the LEF read-back and the extraction's merge gates. Each case here must FAIL its gate:
-the reader or tool wrapper the gate runs raises (or, for the pure comparisons, returns a problem) with a message
-that names the input.
+(Magic, KLayout), density, the LEF read-back (pins and size; obstructions: the OBS section removed, a layer's
+obstruction removed, OBS statements garbled, OpenROAD's obstruction lines garbled or other than the text's, the
+GDS read-back without the coil or with a layer box cut) and the extraction's merge gates. Each case here must FAIL
+its gate: the reader or tool wrapper the gate runs raises (or, for the pure comparisons, returns a problem) with a
+message that names the input.
 
 How the inputs go missing or bad: a file the gate reads is deleted, cut short or written wrong; a tool is replaced
 by a stand-in, a small shell script named as the tool (magic, netgen, klayout, openroad, ngspice) put first on PATH
@@ -34,13 +36,15 @@ from digitunebank.signoff.lvs import compare
 from digitunebank.signoff.magic import run_magic
 from digitunebank.variant import ROOT
 from digitunebank.views.lef import compare as lef_compare
-from digitunebank.views.lef import gds_pins, read_lef
+from digitunebank.views.lef import gds_pins, read_lef, read_obs
+from test_gates_tolerances import _pair as lef_gds_pair
 from test_pex_merge import SYM_NAMES, SYM_TOL, _sym_deck, asymmetry
 
 LVS = ("lvs: device width", "lvs: device length", "lvs: port order", "lvs: metal-resistor tolerance")
 DRC_MAGIC, DRC_KLAYOUT = ("drc: spacing, Magic",), ("drc: spacing, KLayout",)
 DENSITY = ("density: minimum", "density: maximum")
 LEF_GATE = ("lef: pin and size geometry",)
+OBS_GATE = ("lef: obstructions",)
 MERGE, SYM, EQUIV = ("pex: exact merge",), ("pex: D/S symmetric model",), ("pex: merge equivalence",)
 CELL = "dtb_tiny"
 LEF = ROOT / "views" / "dco2g4" / "dtb_dco.lef"
@@ -577,10 +581,8 @@ def test_lef_pin_geometry_missing_compare(tmp_path):
     """The LEF text's reader (datasheet.read_lef_pins, as the gate's edge cases read it) gives outp no
     rectangles: compare lists it."""
     lef = read_lef_pins(_lef_without(tmp_path, NO_OUTP_PORT, r"\1"))
-    full = read_lef_pins(LEF)
-    gds = {"size": full["size"], "pins": [tuple(r) for p in full["pins"].values() for r in p["rects"]],
-           "labels": {n: [(r[0], (r[1] + r[3]) / 2, (r[2] + r[4]) / 2) for r in p["rects"]]
-                      for n, p in full["pins"].items()}}
+    full, gds = lef_gds_pair()
+    lef["obs"] = full["obs"]
     assert lef_compare(full, gds) == []
     assert lef_compare(lef, gds) == ["outp: LEF pin without geometry"]
 
@@ -657,10 +659,122 @@ def test_lef_gds_truncated(tiny, tmp_path):
     ('JSON {"dbu": 0.001, "bbox": [0, 0, 1000', r"unparsed JSON line from klayout"),
     ('JSON {"dbu": 0.001, "bbox": [0, 0, 1000, 1000], "texts": [["a", 68]], "pins": []}',
      r"unparsed JSON line from klayout"),
-    ('JSON {"dbu": 0.001, "bbox": [0, 0, 0, 0], "texts": [], "pins": []}', r"cell dtb_tiny is empty"),
+    ('JSON {"dbu": 0.001, "bbox": [0, 0, 0, 0], "texts": [], "pins": [], "layers": {}, "coil": []}',
+     r"cell dtb_tiny is empty"),
     ("klayout stand-in: no JSON line", r"klayout did not read cell dtb_tiny .*0 JSON lines"),
 ], ids=["cut", "short_text_record", "empty_bbox", "no_json"])
 def test_lef_gds_readback_garbled(tiny, standin, out, msg):
+    standin("klayout", f"echo '{out}'")
+    with pytest.raises(RuntimeError, match=msg):
+        gds_pins(tiny["gds"], CELL)
+
+
+# ================================================================================================== LEF obstructions
+NO_OBS = r"^  OBS\n(?:      .*\n)*  END\n"
+OBS_RECTS = [f"RB OBS {r[0]} {' '.join(map(str, r[1:]))}" for r in read_obs(LEF)]
+
+
+def _obs_layer(layer):
+    """The pattern of one layer's LAYER + RECT in the OBS section (group 1 keeps what is before it)."""
+    return rf"(^  OBS\n(?:.*\n)*?)      LAYER {layer} ;\n        RECT [^\n]*\n"
+
+
+def test_lef_obs_of_the_committed_lef_read_twice():
+    """The reference of the obstruction cases: the committed LEF's OBS from its text and from OpenROAD are the
+    same seven rectangles (nwell, li1, met1..met5) and cover the tile's layers and coil (compare: no problem)."""
+    r = read_lef(LEF)
+    assert [o[0] for o in r["obs"]] == ["nwell", "li1", "met1", "met2", "met3", "met4", "met5"], r["obs"]
+    full, gds = lef_gds_pair()
+    assert lef_compare(dict(full, obs=r["obs"]), gds) == []
+
+
+@marked(OBS_GATE, "removed")
+def test_lef_obs_section_removed(tmp_path):
+    """No OBS section (as the shared case c-lef-obs dtb_dco_no_obs.lef): OpenROAD reads it without a word;
+    compare names every layer and the coil."""
+    r = read_lef(_lef_without(tmp_path, NO_OBS))
+    assert r["obs"] is None
+    full, gds = lef_gds_pair()
+    probs = lef_compare(dict(full, obs=r["obs"]), gds)
+    assert probs == ["LEF has no OBS section: no obstruction on li1, met1, met2, met3, met4, met5 (drawn in the "
+                     "GDS) nor over the coil (25.000, 129.050)-(363.000, 479.050)"]
+
+
+@marked(OBS_GATE, "removed")
+@pytest.mark.parametrize("layer", ["li1", "met1", "met2", "met3", "met4", "met5"])
+def test_lef_obs_layer_removed(tmp_path, layer):
+    r = read_lef(_lef_without(tmp_path, _obs_layer(layer), r"\1"))
+    assert len(r["obs"]) == 6
+    full, gds = lef_gds_pair()
+    probs = lef_compare(dict(full, obs=r["obs"]), gds)
+    assert probs and all(p.startswith(f"{layer}: no LEF obstruction over ") for p in probs), probs
+    assert (layer in ("met4", "met5")) == any("the coil" in p for p in probs), probs
+
+
+@marked(OBS_GATE, "removed")
+def test_lef_obs_gds_without_coil(tiny):
+    """The GDS read-back (real KLayout) of a cell without the coil: the obstructions cannot be checked."""
+    g = gds_pins(tiny["gds"], CELL)
+    assert g["coil"] is None and set(g["layers"]) == {"met1"}, g
+    full, _ = lef_gds_pair()
+    assert any(p.startswith("GDS read-back has no coil (met4/met5 of cell dtb_spiral)") for p in lef_compare(full, g))
+    assert lef_compare(full, dict(g, layers={}))[-1].startswith("GDS read-back has no routing layer")
+
+
+@marked(OBS_GATE, "garbled")
+@pytest.mark.parametrize("pattern,repl,msg", [
+    (r"(RECT 2\.000 66\.780 363\.000) 479\.050 ;", r"\1 ;", r"unparsed statement 'RECT 2\.000 66\.780 363\.000'"),
+    (r"(LAYER met5) ;(\n        RECT 2\.000 66\.780)", r"\1\2", r"unparsed statement 'LAYER met5 RECT 2\.000"),
+    (r"(RECT 2\.000 66\.780 363\.000) 479\.050", r"\1 479.05O", r"unparsed statement 'RECT .* 479\.05O'"),
+    (r"^      LAYER nwell ;\n", "", r"unparsed statement 'RECT 5\.005 5\.005 363\.470 115\.550'"),
+    (r"^(  OBS\n)", r"\1      POLYGON 2 66 363 66 363 479 ;\n", r"unparsed statement 'POLYGON 2 66"),
+    (r"^  END\n(?=END dtb_dco)", "", r"section without END"),
+    (r"RECT 2\.000 66\.780 363\.000 479\.050", "RECT 363.000 66.780 2.000 479.050", r"empty or inverted rectangle"),
+    (r"^  OBS\n", "  OBS LAYER met5 RECT 0 0 1 1 ;\n", r"unparsed statement 'LAYER met5 RECT 0 0 1 1'"),
+], ids=["rect_cut", "layer_without_semicolon", "number_garbled", "rect_before_layer", "polygon", "no_end",
+        "inverted", "run_together"])
+def test_lef_obs_text_garbled(tmp_path, pattern, repl, msg):
+    """An OBS statement the reader does not parse: read_lef raises naming it and the LEF (before OpenROAD runs,
+    which would discard the whole LEF on some of these and read others in part)."""
+    p = _lef_without(tmp_path, pattern, repl)
+    with pytest.raises(RuntimeError, match=rf"LEF OBS of dtb_dco: {msg}.* in .*edited\.lef"):
+        read_lef(p)
+
+
+def test_lef_obs_openroad_standin_whole(standin):
+    """The stand-in route itself: OpenROAD's lines with the seven rectangles of the committed LEF read whole."""
+    standin("openroad", "\n".join(f"echo '{ln}'" for ln in OR_OK[:3] + OBS_RECTS + OR_OK[3:]))
+    assert read_lef(LEF)["obs"] == read_obs(LEF)
+
+
+@marked(OBS_GATE, "garbled")
+@pytest.mark.parametrize("obs,msg", [
+    (OBS_RECTS[:-1] + ["RB OBS met5 2.0 66.78 363.0"], r"unparsed line 'RB OBS met5 2\.0 66\.78 363\.0'"),
+    (OBS_RECTS[:-1] + ["RB OBS met5 2.0 66.78 363.0 479.05x"], r"unparsed line 'RB OBS met5"),
+    ([], r"OpenROAD read 0 obstruction rectangle\(s\) of dtb_dco, the LEF text holds 7"),
+    (OBS_RECTS[:-1], r"OpenROAD read 6 obstruction rectangle\(s\) of dtb_dco, the LEF text holds 7"),
+    (OBS_RECTS[:-1] + ["RB OBS met5 2.0 66.78 362.998 479.05"],
+     r"text holds 7; first difference \(\('met5', .*362\.998"),
+    (OBS_RECTS[:-1] + ["RB OBS NULL 2.0 66.78 363.0 479.05"], r"text holds 7; first difference \(\('li1'"),
+], ids=["cut", "not_a_number", "none", "one_left_out", "met5_2nm_short", "no_layer"])
+def test_lef_obs_openroad_output_garbled(standin, obs, msg):
+    """OpenROAD's obstruction lines cut, garbled or other than the LEF text's: read_lef raises."""
+    standin("openroad", "\n".join(f"echo '{ln}'" for ln in OR_OK[:3] + obs + OR_OK[3:]))
+    with pytest.raises(RuntimeError, match=msg):
+        read_lef(LEF)
+
+
+@marked(OBS_GATE, "garbled")
+@pytest.mark.parametrize("out,msg", [
+    ('JSON {"dbu": 0.001, "bbox": [0, 0, 1000, 1000], "texts": [], "pins": []}', r"unparsed JSON line from klayout"),
+    ('JSON {"dbu": 0.001, "bbox": [0, 0, 1000, 1000], "texts": [], "pins": [], "layers": {"72": [0, 0, 1000]}, '
+     '"coil": []}', r"a pin, layer or coil box is malformed"),
+    ('JSON {"dbu": 0.001, "bbox": [0, 0, 1000, 1000], "texts": [], "pins": [], "layers": {"68": [0, 0, 1000, 1000]},'
+     ' "coil": [[0, 0, 1000]]}', r"a pin, layer or coil box is malformed"),
+    ('JSON {"dbu": 0.001, "bbox": [0, 0, 1000, 1000], "texts": [], "pins": [], "layers": {"99": [0, 0, 1, 1]}, '
+     '"coil": []}', r"unparsed JSON line from klayout"),
+], ids=["no_layers", "layer_box_cut", "coil_box_cut", "not_a_routing_layer"])
+def test_lef_obs_gds_readback_garbled(tiny, standin, out, msg):
     standin("klayout", f"echo '{out}'")
     with pytest.raises(RuntimeError, match=msg):
         gds_pins(tiny["gds"], CELL)

@@ -8,7 +8,9 @@ Resolution: how far from the limit the cases sit, the smallest step the quantity
   docs/views.md).
 - lef (views/lef.py compare): 1 nm, the database unit of both read-backs (OpenROAD: the kit's tech LEF,
   DATABASE MICRONS 1000; KLayout: GDS dbu 0.001 µm). A real difference is whole nm: 1 nm is the largest inside
-  the 1.5 nm tolerance, 2 nm the smallest past it. Inclusive: exactly 1.5 nm passes.
+  the 1.5 nm tolerance, 2 nm the smallest past it. Inclusive: exactly 1.5 nm passes. The obstructions (views/lef.py
+  obs_problems) on the same 1 nm: the met5 obstruction's edges moved in by 2 nm, or cut by a 2 nm gap across the
+  coil, fail; 1 nm and 1.5 nm pass, as do the obstruction exactly as written and one grown past the coil.
 - mc (mc.py check_draw_agreement): 1 kHz (errors printed in kHz). Inclusive (docs/mc.md "<= 1 MHz").
 - startup (benches/startup.py startup_verdict, transient_complete): amplitude 1 mV (printed in mV), envelope
   drift 0.1 %, time one max step (2 ps). Amplitude limits inclusive; "settled" is strict (docs: moved < 2 %).
@@ -16,7 +18,10 @@ Resolution: how far from the limit the cases sit, the smallest step the quantity
 - tail DAC (benches/tail_dac.py linearity): the full-scale step above the zero code, 1 pA (far below the
   ~92 µA LSB; the guard only catches a dead DAC).
 """
+from pathlib import Path
+
 import pytest
+import yaml
 
 from digitunebank.benches.startup import (AMP_MIN, DRIFT_MAX, GROWTH_MIN, STEP, T_DONE, T_STOP, startup_verdict,
                                           transient_complete)
@@ -25,7 +30,7 @@ from digitunebank.datasheet.run import read_lef_pins
 from digitunebank.mc import (AGREE_TOL_HZ, TRACK_TOL_HZ, agreement_maxima, check_draw_agreement, reduce_draw)
 from digitunebank.ngspice import SimError
 from digitunebank.variant import ROOT
-from digitunebank.views.lef import TOL_UM, compare
+from digitunebank.views.lef import TOL_UM, compare, read_obs
 from digitunebank.views.run import A_TOL_REL, F_TOL_OFF, F_TOL_REL, model_verdict, rel_err
 from digitunebank.views.sweep import OSC_AMP_MIN, OSC_HELD_MIN, oscillates, sweep_points
 
@@ -153,15 +158,24 @@ LEF = ROOT / "views" / "dco2g4" / "dtb_dco.lef"
 PIN = "cb7"       # a one-rectangle pin (as test_views' moved pin)
 
 
+TILE_GDS = Path(__file__).parent / "cases" / "lef_obs_gds.yaml"
+
+
 def _pair():
-    """The committed LEF (parsed from its text) and a GDS read-back that matches it: the same size, every pin
-    box equal to its LEF rectangle, a label at each rectangle's centre (the shape gds_pins returns)."""
+    """The committed LEF (parsed from its text, obstructions by views.lef.read_obs) and a GDS read-back that
+    matches it: the same size, every pin box equal to its LEF rectangle, a label at each rectangle's centre (the
+    shape gds_pins returns), the routing layers' and the coil's extents of the tile (tests/cases/lef_obs_gds.yaml,
+    the KLayout read-back of the tile the committed LEF was written from)."""
     lef = read_lef_pins(LEF)
-    gds = {"size": tuple(lef["size"]),
+    lef["obs"] = read_obs(LEF)
+    t = yaml.safe_load(TILE_GDS.read_text())
+    gds = {"size": tuple(lef["size"]), "origin": tuple(t["origin"]),
            "labels": {n: [(r[0], (r[1] + r[3]) / 2, (r[2] + r[4]) / 2) for r in p["rects"]]
                       for n, p in lef["pins"].items()},
-           "pins": [tuple(r) for p in lef["pins"].values() for r in p["rects"]]}
-    assert len(lef["pins"][PIN]["rects"]) == 1
+           "pins": [tuple(r) for p in lef["pins"].values() for r in p["rects"]],
+           "layers": {k: tuple(b) for k, b in t["layers"].items()}, "coil": tuple(t["coil"]),
+           "coil_cell": t["coil_cell"]}
+    assert len(lef["pins"][PIN]["rects"]) == 1 and tuple(t["size"]) == gds["size"]
     return lef, gds
 
 
@@ -221,6 +235,78 @@ def test_lef_tolerance_has_no_slack():
     lef, gds = _pair()
     lef["size"] = (lef["size"][0] + STATED["TOL_UM"] + 1e-6, lef["size"][1])
     assert compare(lef, gds)
+
+
+def _met5(lef) -> int:
+    (i,) = [k for k, r in enumerate(lef["obs"]) if r[0] == "met5"]
+    return i
+
+
+def obs_cases():
+    out = []
+    for d, side, ok in ((2 * NM, "past", False), (1 * NM, "inside", True), (STATED["TOL_UM"], "inside", True),
+                        (0.0, "inside", True), (-2 * NM, "inside", True)):
+        how = "_in" if d > 0 else "_out" if d < 0 else "_exact"
+        out.append(pytest.param(d, ok, marks=gate("lef: obstructions", side), id=f"{side}{how}{abs(round(d / NM, 1))}nm"))
+    return out
+
+
+@pytest.mark.parametrize("d,ok", obs_cases())
+@pytest.mark.parametrize("edge", [1, 2, 3, 4], ids=["x0", "y0", "x1", "y1"])
+def test_lef_obs_met5_edge(edge, d, ok):
+    """The met5 obstruction's edge moved in by d (d < 0: out). Its right and top edges lie on the coil's
+    (363.000, 479.050): there the coil is named; its left and bottom edges on the drawn met5's, less the 2 µm
+    of the outp / outn pins at the left edge."""
+    lef, gds = _pair()
+    i = _met5(lef)
+    r = list(lef["obs"][i])
+    r[edge] += d if edge <= 2 else -d
+    lef["obs"][i] = tuple(r)
+    probs = compare(lef, gds)
+    assert (probs == []) is ok, probs
+    assert ok or all(p.startswith("met5: LEF obstruction leaves") for p in probs), probs
+    assert ok or edge <= 2 or any("of the coil (25.000, 129.050)-(363.000, 479.050) uncovered" in p for p in probs)
+
+
+@pytest.mark.parametrize("d,ok", [c for c in obs_cases() if c.values[0] >= 0])
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_lef_obs_met5_gap_over_the_coil(axis, d, ok):
+    """The met5 obstruction cut in two by a gap d wide across the middle of the coil."""
+    lef, gds = _pair()
+    i = _met5(lef)
+    layer, x0, y0, x1, y1 = lef["obs"][i]
+    c = gds["coil"]
+    if axis == "x":
+        m = (c[0] + c[2]) / 2
+        lef["obs"][i:i + 1] = [(layer, x0, y0, m, y1), (layer, m + d, y0, x1, y1)]
+    else:
+        m = (c[1] + c[3]) / 2
+        lef["obs"][i:i + 1] = [(layer, x0, y0, x1, m), (layer, x0, m + d, x1, y1)]
+    probs = compare(lef, gds)
+    assert (probs == []) is ok, probs
+    assert ok or any(p.startswith("met5: LEF obstruction leaves") and "of the coil" in p for p in probs), probs
+
+
+def test_lef_obs_tolerance_has_no_slack():
+    """The met5 obstruction short of the coil's right edge by the tolerance and a picometre already fails."""
+    lef, gds = _pair()
+    i = _met5(lef)
+    layer, x0, y0, x1, y1 = lef["obs"][i]
+    lef["obs"][i] = (layer, x0, y0, x1 - STATED["TOL_UM"] - 1e-6, y1)
+    assert any("of the coil" in p for p in compare(lef, gds))
+
+
+@gate("lef: obstructions", "past")
+def test_lef_obs_met4_short_of_the_coil_only():
+    """The met4 obstruction cut by a 2 nm strip at the coil's right edge (x 362.998..363, its whole height): the
+    problems name met4, over its drawn extent and over the coil."""
+    lef, gds = _pair()
+    (i,) = [k for k, r in enumerate(lef["obs"]) if r[0] == "met4"]
+    layer, x0, y0, x1, y1 = lef["obs"][i]
+    lef["obs"][i:i + 1] = [(layer, x0, y0, 363.0 - 2 * NM, y1), (layer, 363.0, y0, x1, y1)]
+    probs = compare(lef, gds)
+    assert probs and all(p.startswith("met4: LEF obstruction leaves (362.998, ") for p in probs), probs
+    assert any("of the coil" in p for p in probs)
 
 
 # ------------------------------------------------------------------------------------- Monte Carlo agreement

@@ -1,5 +1,7 @@
-"""Hand-over views of dtb_dco (issue 7): LEF read back against the GDS, the Verilog-A model against the
-transistor-level .tran, the xschem symbol netlisted in a bench. Nothing here is skipped: a missing tool fails.
+"""Hand-over views of dtb_dco (issue 7): LEF read back against the GDS (size, pins and, since issue 47, the
+obstructions: every routing layer drawn and the coil on met4/met5; shared case c-lef-obs), the Verilog-A model
+against the transistor-level .tran, the xschem symbol netlisted in a bench. Nothing here is skipped: a missing
+tool fails.
 
 The model is tested on what this run builds itself, in its own build root: the committed .va against the
 extracted tile's .tran rows of the short post-layout check (tests/test_postlayout.py runs it earlier; run here if
@@ -14,10 +16,12 @@ rows are test_postlayout's (the check is run here only when this module runs alo
 import math
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
 from digitunebank.variant import ROOT, build_dir, load_variant
+from shared_cases import case_file
 
 V = load_variant("dco2g4")
 VIEWS = ROOT / "views" / "dco2g4"
@@ -72,6 +76,46 @@ def test_lef_pin_directions(lef):
 def test_committed_lef_is_current(lef):
     assert (VIEWS / "dtb_dco.lef").read_text() == lef["path"].read_text(), \
         "views/dco2g4/dtb_dco.lef differs from the tile's LEF: run `digitunebank views dco2g4` and commit"
+
+
+def test_lef_obstructions_cover_the_tile(lef):
+    """The obstructions of the LEF this run writes and of the committed LEF (both read back by OpenROAD and from
+    the text) against this run's tile GDS: every routing layer drawn and the coil on met4 and met5 covered
+    (views.lef.obs_problems; compare above holds them too)."""
+    from digitunebank.views.lef import obs_problems, read_lef
+    g = lef["gds"]
+    assert set(g["layers"]) == {"li1", "met1", "met2", "met3", "met4", "met5"} and g["coil"] is not None, g
+    for rb in (lef["rb"], read_lef(VIEWS / "dtb_dco.lef")):
+        assert {r[0] for r in rb["obs"]} >= set(g["layers"]), rb["obs"]
+        assert obs_problems(rb, g) == []
+
+
+def test_lef_obs_gate_figures_are_this_tile(lef):
+    """tests/cases/lef_obs_gds.yaml (the tile's layer and coil extents the gate cases of "lef: obstructions" sit
+    on) equals this run's GDS read-back within the LEF tolerance."""
+    import yaml
+
+    from digitunebank.views.lef import within
+    t = yaml.safe_load((Path(__file__).parent / "cases" / "lef_obs_gds.yaml").read_text())
+    g = lef["gds"]
+    assert set(t["layers"]) == set(g["layers"]) and t["coil_cell"] == g["coil_cell"]
+    for name, a, b in [("size", t["size"], g["size"]), ("coil", t["coil"], g["coil"])] + \
+            [(k, t["layers"][k], g["layers"][k]) for k in t["layers"]]:
+        assert len(a) == len(b) and all(within(x, y) for x, y in zip(a, b)), (name, a, b)
+
+
+@pytest.mark.parametrize("name,expect", [
+    ("dtb_dco_no_obs.lef", [r"^LEF has no OBS section: no obstruction on li1, met1, met2, met3, met4, met5 .*coil"]),
+    ("dtb_dco_obs_without_met4_met5.lef", [r"^met4: no LEF obstruction over the met4 ", r"^met4: .* the coil \(",
+                                           r"^met5: no LEF obstruction over the met5 ", r"^met5: .* the coil \("]),
+])
+def test_lef_obs_shared_case_refused(lef, name, expect):
+    """Shared case c-lef-obs (issue 47): LEFs cut from the committed one, pins untouched, one without its OBS
+    section, one without its met4 and met5 obstructions. The LEF check (OpenROAD read-back, compare against this
+    run's tile GDS) refuses each, naming what is missing, and finds nothing else wrong."""
+    from digitunebank.views.lef import compare, read_lef
+    probs = compare(read_lef(case_file("c-lef-obs", name)), lef["gds"])
+    assert len(probs) == len(expect) and all(re.search(e, p) for e, p in zip(expect, probs)), probs
 
 
 # ------------------------------------------------------------------------------------------------ Verilog-A

@@ -438,7 +438,7 @@ def test_lef_read_back_refuses_a_size_with_a_zero_side(monkeypatch, tmp_path, si
     (tmp_path / lef_mod.TECH_LEF).parent.mkdir(parents=True)
     (tmp_path / lef_mod.TECH_LEF).write_text("")
     lef = tmp_path / "dtb_dco.lef"
-    lef.write_text("")
+    lef.write_text("MACRO dtb_dco\nEND dtb_dco\n")      # the text read_lef reads itself (OBS: none); the rest is `out`
     out = (f"RB SIZE {size[0]} {size[1]} BLOCK\nRB TERM outp OUTPUT SIGNAL\n"
            "RB PIN outp OUTPUT SIGNAL met2 0.0 0.0 1.0 1.0\nRB END\n")
     monkeypatch.setattr(lef_mod, "pdk_root", lambda: tmp_path)

@@ -16,6 +16,7 @@ gates:
   "views: model frequency off-line": "views/run.py F_TOL_OFF 500 ppm: at the sweep's off-line check codes"
   "views: model amplitude and current": "views/run.py A_TOL_REL 3 %: amplitude and supply current of the model vs .tran"
   "lef: pin and size geometry":    "views/lef.py compare: LEF vs GDS within 1.5 nm"
+  "lef: obstructions":             "views/lef.py compare (obs_problems): every routing layer the GDS draws (li1, met1..met5) obstructed in the LEF over its drawn extent less the edge strip (1 um, or its pins' depth), met4 and met5 over the coil (dtb_spiral's met4/met5 extent), within 1.5 nm: the met5 obstruction 2 nm short of an edge or cut by a 2 nm gap over the coil fails, 1 or 1.5 nm short, exact or grown passes; no OBS section, a layer left out, an OBS statement that does not parse, OpenROAD reading other rectangles than the text holds, a GDS read-back without the coil fail"
   "mc: tracking":                  "mc.py TRACK_TOL_HZ 1 MHz: |f_est - f_tran| at every .tran code of a draw"
   "mc: anchor agreement":          "mc.py AGREE_TOL_HZ 0.5 MHz: the middle code after the two-anchor map"
   "spiral: L vs field solver":     "tests/test_spiral.py: the lumped model's series L vs FastHenry within the stated tolerance"

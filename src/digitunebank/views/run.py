@@ -292,7 +292,8 @@ def views_all(v: dict, source=None, log=print) -> dict:
     probs = lef_compare(rb, g)
     out["lef"] = dict(path=str(vd / f"{CELL}.lef"), size=rb["size"], pins=len(rb["pins"]), problems=probs)
     log(f"[views] LEF {CELL}: {rb['size'][0]:.3f} x {rb['size'][1]:.3f} um, class {rb['class']}, "
-        f"{len(rb['pins'])} pins; read back by OpenROAD vs GDS (KLayout): "
+        f"{len(rb['pins'])} pins, {len(rb['obs'] or [])} obstruction rectangles; read back by OpenROAD vs GDS "
+        f"(KLayout, obstructions over every routing layer and the coil): "
         f"{'match' if not probs else 'MISMATCH ' + probs[0]}")
     # 2. Verilog-A
     out["va"] = model_stage(v, source, log)

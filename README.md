@@ -74,8 +74,10 @@ marker 1.5 % long fails and 0.5 % passes against the 1 % metal-resistor toleranc
 the generated layout or netlist by test code or a patch of `tests/faults/`); DRC (a met1 spacing one grid step
 below met1.2 fails on Magic and on the kit's KLayout deck, exactly at the rule passes on both); density (each layer
 one 5 nm strip under its minimum / over its maximum fails); the Verilog-A agreement (500 ppm, 3 %), the LEF
-geometry (1.5 nm), the Monte Carlo tracking (1 MHz) and anchor (0.5 MHz) tolerances, the start-up and sweep
-oscillation criteria, the spiral model against the field solver, the deck read-back and coarse monotonicity
+geometry (1.5 nm) and obstructions (every routing layer the tile's GDS draws, and met4 and met5 over the coil,
+covered within 1.5 nm; a LEF without OBS section or without a layer fails; shared case `c-lef-obs`), the Monte
+Carlo tracking (1 MHz) and anchor (0.5 MHz) tolerances, the start-up and sweep oscillation criteria, the spiral
+model against the field solver, the deck read-back and coarse monotonicity
 (`tests/test_gates_layout.py`, `tests/test_gates_tolerances.py`, `tests/test_spiral.py`, `tests/test_decks.py`).
 
 **What the benches ran, held against the spec** (`tests/test_decks.py`, `tests/test_check.py`,

@@ -10,8 +10,9 @@ GDS, the model agrees with the transistor level within its tolerance (below), an
 The tile is regenerated (`layout/tile.py`), then Magic sets each port's class and use and writes
 `property LEFclass BLOCK; lef write dtb_dco.lef -hide 1um`. Pins: `cb0..cb31`, `mb0..mb3`, `itail0..itail4`
 INPUT (met2 at the bottom edge), `outp`, `outn` OUTPUT (met5 at the left edge), `vdd` INOUT POWER, `vss` INOUT
-GROUND (met3 rails, reachable at both ends). Obstructions: every used layer covered except a 1 µm strip at the
-pins; the block is not meant to be routed over (the spiral's field on met4/met5).
+GROUND (met3 rails, reachable at both ends). Obstructions: Magic writes one rectangle per used layer, the layer's
+extent less a 1 µm strip along the cell edge (and the pins' own depth where pins sit); the block is not meant to
+be routed over (the spiral's field on met4/met5).
 
 Read-back (`lef.read_lef`): OpenROAD reads the kit's technology LEF
 (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`) and then the macro, and prints
@@ -21,6 +22,23 @@ and each GDS pin box (datatype 16) equal to a LEF pin rectangle. Measured: 392.6
 45 pins, no difference (`digitunebank views dco2g4`, committed in `bb0d558`, 2026-12-16). The stage, whose exit
 code needs this read-back to match, passed again in the fresh-clone `make`s of `49b605a` and `7e94b88` (2026-12-17), and the
 datasheet's pin table reads the committed LEF: 392.6 × 498.05 µm, 45 pins (datasheet).
+
+Obstructions (issue 47; `lef.obs_problems`, part of `compare`): the OBS section is read from the LEF text
+(`lef.read_obs`: only `LAYER <name> ;` and `RECT x0 y0 x1 y1 ;`; any other statement, a RECT before a LAYER, an
+inverted rectangle or an OBS without END raises) and from OpenROAD's database, and the two must hold the same
+rectangles. What they must cover comes from the GDS (KLayout), not from the LEF: every routing layer drawn (li1,
+met1..met5, datatype 20) over its extent less its edge strip (1 µm from each cell edge, or the depth of that
+layer's pins on that edge), and met4 and met5 both over the coil (the met4/met5 extent of the `dtb_spiral`
+instance, leads included: 25.000..363.000 × 129.050..479.050 µm in the current tile). Within 1.5 nm: an
+uncovered area counts when it holds a square wider than that (a 2 nm shortfall or gap fails, 1 nm passes; gate
+`lef: obstructions`). A LEF without OBS section, a layer without obstruction, an uncovered part of a layer's
+extent or of the coil, and a GDS read-back without routing layers or without the coil are each a problem naming
+the layer and the area. The committed LEF and the one the stage writes pass (the met5 obstruction ends exactly at
+the coil's right and top edges, 363.000 and 479.050); the shared case `c-lef-obs` (no OBS section; no met4/met5
+obstruction) is refused (`CI=true pytest -q tests/test_views.py -k lef` on 7bc5303 with this change,
+2026-12-18). Not held: a keep-out beyond the coil. The tile keeps 20 µm (`CLEAR`) between the coil and anything
+else on met4/met5, but the LEF obstructs met5 only up to the coil's edge: open from x 363 to the right edge and
+from y 479.05 to the top edge, where a router may run met5 beside the coil.
 
 ### Verilog-A model (`views/dco2g4/dtb_dco.va`)
 A behavioural view of the DCO top (same pins, same order as the transistor-level `dtb_dco`); compiled by `openvaf`
@@ -86,7 +104,10 @@ Verilog-A model. Pins on the left: code bits; right: outp, outn; top vdd, bottom
 `xschem --rcfile <rc> -n -s -q -x --netlist_path <dir> tests/cases/dtb_dco_tb.sch`.
 
 ### Tests (`tests/test_views.py`; in the suite's own build root, nothing of a `make` is read)
-LEF size/pins/positions against the GDS, a moved pin is caught, pin directions, the committed LEF is current.
+LEF size/pins/positions against the GDS, a moved pin is caught, pin directions, the committed LEF is current;
+the obstructions of the written and the committed LEF against this run's tile GDS, the shared case `c-lef-obs`
+refused (each LEF naming what is missing), the tile extents the gate cases use (`tests/cases/lef_obs_gds.yaml`)
+equal to this run's.
 The committed model against the transistor level: its coarse line against this run's extracted-tile `.tran` rows
 (the short `check --post-layout` that `tests/test_postlayout.py` runs, or the test runs it itself: every coarse code
 and the all-on code since issue 40, coarse 0, 3, 4, 5 and the all-on code before); the committed `.va` read back into its tables and rewritten by the generator (line for line),
@@ -103,4 +124,4 @@ proven by the suite: that the committed medium and tail tables are the current e
 `views.run.model_agreement(v)` (rows: code, f_model, f_tran, err_rel, amp, idd; `F_TOL_REL`; `problems`: every
 term or code not compared),
 `views.veriloga.model_tables(load_sweep(path))`, `views.lef.read_lef(path)` (size, pins with directions and
-rectangles), `views.symbol.pin_order(v)`.
+rectangles, obstructions), `views.symbol.pin_order(v)`.
