@@ -4,22 +4,45 @@
 # whether milestone 1 confirmed or revised it and why (revised at most once, at milestone 1, from hand
 # analysis; docs/milestone1.md has the numbers), the corners it is held at, and how it is measured.
 corners:
-  tt_27_1v80:  {process: tt, temp_c: 27,  vdd: 1.80}
-  ss_m40_1v62: {process: ss, temp_c: -40, vdd: 1.62}
-  ss_125_1v62: {process: ss, temp_c: 125, vdd: 1.62}
-  ff_m40_1v98: {process: ff, temp_c: -40, vdd: 1.98}
-  ff_125_1v98: {process: ff, temp_c: 125, vdd: 1.98}
+  # `interconnect`: the extraction a corner's post-layout figures are taken on, one of the kit's Magic extraction
+  # styles (corners.INTERCONNECT: nominal = ngspice(); hrhc, lrhc, hrlc, lrlc = ngspice(<that>)); the reasons are in
+  # the `interconnect:` block below. `digitunebank check --post-layout` extracts the tile (and the tail DAC where it
+  # runs) once per interconnect corner it needs and runs each corner's decks on its pair's extraction.
+  tt_27_1v80:  {process: tt, temp_c: 27,  vdd: 1.80, interconnect: nominal}
+  ss_m40_1v62: {process: ss, temp_c: -40, vdd: 1.62, interconnect: nominal}
+  ss_125_1v62: {process: ss, temp_c: 125, vdd: 1.62, interconnect: nominal}
+  ff_m40_1v98: {process: ff, temp_c: -40, vdd: 1.98, interconnect: nominal}
+  ff_125_1v98: {process: ff, temp_c: 125, vdd: 1.98, interconnect: nominal}
   # The kit's resistor/capacitor corner sections (tt devices; first letter the resistors low/high, about +-15 % on
   # res_xhigh_po, second the capacitors low/high, about +-11 % on the MIM). The tail current is set by a
   # res_xhigh_po bias resistor: low R at the high supply gives the most current, high R at the low supply the least.
-  ll_125_1v98: {process: ll, temp_c: 125, vdd: 1.98}
-  ll_m40_1v98: {process: ll, temp_c: -40, vdd: 1.98}
-  lh_125_1v98: {process: lh, temp_c: 125, vdd: 1.98}
-  lh_m40_1v98: {process: lh, temp_c: -40, vdd: 1.98}
-  hh_125_1v62: {process: hh, temp_c: 125, vdd: 1.62}
-  hh_m40_1v62: {process: hh, temp_c: -40, vdd: 1.62}
-  hl_125_1v62: {process: hl, temp_c: 125, vdd: 1.62}
-  hl_m40_1v62: {process: hl, temp_c: -40, vdd: 1.62}
+  ll_125_1v98: {process: ll, temp_c: 125, vdd: 1.98, interconnect: lrlc}
+  ll_m40_1v98: {process: ll, temp_c: -40, vdd: 1.98, interconnect: lrlc}
+  lh_125_1v98: {process: lh, temp_c: 125, vdd: 1.98, interconnect: lrhc}
+  lh_m40_1v98: {process: lh, temp_c: -40, vdd: 1.98, interconnect: lrhc}
+  hh_125_1v62: {process: hh, temp_c: 125, vdd: 1.62, interconnect: hrhc}
+  hh_m40_1v62: {process: hh, temp_c: -40, vdd: 1.62, interconnect: hrhc}
+  hl_125_1v62: {process: hl, temp_c: 125, vdd: 1.62, interconnect: hrlc}
+  hl_m40_1v62: {process: hl, temp_c: -40, vdd: 1.62, interconnect: hrlc}
+
+# Why each corner takes the extraction it names (spec.py: every corner's interconnect has a reason here).
+interconnect:
+  nominal: >-
+    The device corners (tt, ss, ff) move the transistors only: the kit's model sections for them hold every
+    resistor and capacitor at its typical value, so the wiring is extracted at its typical value too (ngspice()).
+    An interconnect corner at a device corner would stack a second spread, independent of the one the corner
+    stands for, on its figures; the kit's R/C sections below carry the wiring spread instead.
+  lrlc: >-
+    With ll (resistors low, MIM low): the kit's R/C section and the wiring's interconnect corner of the same
+    letters (metal sheet R low, area/perimeter/sidewall C low), so the section's figure is taken with the passive
+    spread all one way. Low wiring C lowers the fixed C like the MIM's low C lowers the bank's swing.
+  lrhc: >-
+    With lh (resistors low, MIM high): metal R low, wiring C high, the letters of the section.
+  hrhc: >-
+    With hh (resistors high, MIM high): metal R high, wiring C high; the least tail current (high bias R at 1.62 V)
+    with the most wiring C and R across the tank: the start-up margin's worst case.
+  hrlc: >-
+    With hl (resistors high, MIM low): metal R high, wiring C low, the letters of the section.
 
 rows:
   centre_frequency:

@@ -11,6 +11,22 @@ DEVICE_SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 RC_SECTIONS = ("ll", "lh", "hl", "hh")      # resistor low/high, then capacitor low/high; tt devices
 SECTIONS = DEVICE_SECTIONS + RC_SECTIONS
 
+# The interconnect corners: the kit's Magic extraction style for each (sky130A.tech, `style ngspice variants
+# (),(orig),(si),(hrhc),(lrhc),(hrlc),(lrlc)`: metal sheet R and area, perimeter and sidewall C; first letter the
+# wiring R high/low, the `c` pair the wiring C high/low). `orig` and `si` are not corners (other units / an older
+# rule set) and are not offered. spec/dco.yaml pairs each corner with one of these (its `interconnect`); pex.py
+# extracts under that style and postlayout.py runs each corner's decks on its pair's extraction.
+INTERCONNECT = {"nominal": "ngspice()", "hrhc": "ngspice(hrhc)", "lrhc": "ngspice(lrhc)",
+                "hrlc": "ngspice(hrlc)", "lrlc": "ngspice(lrlc)"}
+
+
+def magic_style(name: str) -> str:
+    """The Magic extraction style of an interconnect corner; an unknown name raises ValueError naming the known."""
+    if name not in INTERCONNECT:
+        raise ValueError(f"interconnect corner '{name}' is not one of the kit's extraction styles "
+                         f"({', '.join(f'{k} = {s}' for k, s in INTERCONNECT.items())})")
+    return INTERCONNECT[name]
+
 
 @dataclass(frozen=True)
 class Corner:

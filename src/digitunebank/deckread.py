@@ -12,7 +12,10 @@ Conventions read (the deck writers in benches/ and netlist.py, not copies of the
 * a supply is a voltage source from node `vdd` to `0`, ground `vss` to `0`; code drivers are sources on the
   pins cb*, mb*, itail* (DCO top), b0..b4 (tail DAC), b (medium cell), set in the netlist or by `alter` in .control;
 * netlist.post_layout() writes `* <subckt>: extracted layout (digitunebank pex)` where it replaces a schematic
-  subcircuit by the wrapper around pex.py's `<cell>_rc` (itself headed `* RC extraction of <cell>`).
+  subcircuit by the wrapper around pex.py's `<cell>_rc` (itself headed `* RC extraction of <cell> (digitunebank
+  pex), extraction style <Magic style>`: the style pex.py had Magic take and found in every .ext it wrote).
+  An extracted block is held to the extraction style of the interconnect corner spec/dco.yaml pairs with the
+  deck's corner (`interconnect`); one without a style line is reported.
 
 A line of one of these kinds that does not read (a `.temp` or `temp=` value, or the level of a supply or code
 driver, that is not a number; a `.lib` without its section; an `.include` without its file) is kept in
@@ -26,6 +29,7 @@ from pathlib import Path
 
 _EXTRACTED = re.compile(r"^\* (\S+): extracted layout \(digitunebank pex\)$", re.M)
 _RC = re.compile(r"^\.subckt (\S+_rc)\s", re.M | re.I)
+_STYLE = re.compile(r"^\* RC extraction of (\S+) \(digitunebank pex\), extraction style (\S+)$", re.M)
 _SUBCKT = re.compile(r"^\.subckt (\S+)", re.M | re.I)
 _BIT = re.compile(r"^(cb\d+|mb\d+|itail\d+|b\d*)$", re.I)
 _ALTER = re.compile(r"^alter\s+(\S+)\s+dc\s*=\s*(\S+)", re.I)
@@ -54,6 +58,7 @@ class Deck:
     dut: list = field(default_factory=list)           # subcircuits instanced by the deck defined in its includes
     extracted: list = field(default_factory=list)     # schematic subcircuits the includes replace by layout
     rc: list = field(default_factory=list)            # extracted subcircuits (<cell>_rc) the includes define
+    styles: list = field(default_factory=list)        # [(cell, Magic extraction style)] of the extracted blocks
     header_corner: str | None = None                  # `corner X` in the deck's title line
     unread: list = field(default_factory=list)        # [(line number, line, why)] lines read that did not parse
     init: list | None = None                          # lines of the .spiceinit ngspice read beside the deck on
@@ -156,6 +161,7 @@ def parse(text: str, netlists: dict | None = None, name: str = "deck") -> Deck:
         defined |= set(_SUBCKT.findall(body))
         d.extracted += _EXTRACTED.findall(body)
         d.rc += _RC.findall(body)
+        d.styles += _STYLE.findall(body)
         d.libs += [(t[1], t[2]) for t in (ln.split() for ln in body.splitlines())
                    if len(t) >= 3 and t[0].lower() == ".lib"]
     d.dut = [x for x in top_x if x in defined]
@@ -243,6 +249,18 @@ def compare(deck: Deck, corner: dict, netlist: str, corner_name: str | None = No
         p.append(f"{deck.name}: title says corner {deck.header_corner}, read as {corner_name}")
     if deck.missing:
         p.append(f"{deck.name}: included netlist(s) missing: {deck.missing}")
+    if deck.rc and "interconnect" in corner:     # every extracted block under the style the corner pairs with
+        from .corners import INTERCONNECT
+        want = INTERCONNECT.get(corner["interconnect"], f"unknown ({corner['interconnect']})")
+        styled = {f"{c}_rc" for c, _ in deck.styles}
+        unstyled = [x for x in deck.rc if x not in styled]
+        if unstyled:
+            p.append(f"{deck.name}: extracted block(s) {unstyled} name no extraction style, "
+                     f"corner wants {want} ({corner['interconnect']})")
+        for cell, st in deck.styles:
+            if st != want:
+                p.append(f"{deck.name}: {cell} extracted with style {st}, corner wants {want} "
+                         f"(interconnect {corner['interconnect']})")
     if deck.netlist != netlist:
         p.append(f"{deck.name}: runs the {deck.netlist} netlist (block {deck.dut or 'kit devices'}; "
                  f"extracted: {deck.extracted or 'none'}), want {netlist}")

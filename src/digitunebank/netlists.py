@@ -12,11 +12,12 @@ def spiral_subckt(v: dict) -> str:
     return spiral_model(from_variant(v["spiral"])).subckt("dtb_spiral", v["f_centre_target"])
 
 
-def write_dco(v: dict, out_dir: Path, error_model=False, mixing=None) -> tuple:
-    """Write the top netlist and the spiral model; return (netlist path, spiral path, module name)."""
+def write_dco(v: dict, out_dir: Path, error_model=False, mixing=None, corner=None) -> tuple:
+    """Write the top netlist and the spiral model; return (netlist path, spiral path, module name). `corner`: the
+    spec corner the netlist is for (post-layout check: it picks the extraction, netlist.post_layout_corners)."""
     out_dir = Path(out_dir)
     with _BUILD:   # Hdl21 elaboration is not thread-safe (benches build netlists from worker threads)
-        return _write_dco(v, out_dir, error_model, mixing)
+        return _write_dco(v, out_dir, error_model, mixing, corner)
 
 
 _BUILD = threading.Lock()
@@ -28,11 +29,11 @@ def dco_module(v: dict, error_model=False, mixing=None):
     return dco_cell.dco(dco_cell.params_from_variant(v, error_model, mixing))
 
 
-def _write_dco(v, out_dir, error_model, mixing):
+def _write_dco(v, out_dir, error_model, mixing, corner=None):
     mod = dco_module(v, error_model, mixing)
     # post-layout: the extracted tile stands for the top unless a no-mixing bank is asked for (the tile is
     # laid out with mixing; the no-mixing bank is then its extracted DAC in the schematic core)
-    net = write_spice(mod, out_dir / f"{mod.name}.spice", top=None if mixing is False else mod.name)
+    net = write_spice(mod, out_dir / f"{mod.name}.spice", top=None if mixing is False else mod.name, corner=corner)
     sp = out_dir / "dtb_spiral.spice"
     write_atomic(sp, spiral_subckt(v))
     return net, sp, mod.name

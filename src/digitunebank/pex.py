@@ -37,7 +37,17 @@ an extracted netlist Magic did not write (every output of an earlier run is remo
 `X<name> d g s b <model> k=v ...` (merge_parallel never passes such a card over). The raw-vs-merged bench
 comparison (merge_problems, merge_figures) fails on a figure the bench did not print or printed garbled.
 
-Output under build/<variant>/pex/<cell>/: <cell>_rc.spice (extracted, renamed <cell>_rc, merged: what the
+Interconnect corners: every extraction runs under one of the kit's extraction styles (corners.INTERCONNECT:
+nominal = `ngspice()`, the kit's default; hrhc, lrhc, hrlc, lrlc = `ngspice(<that>)`: metal sheet R and area,
+perimeter and sidewall C per interconnect corner), set by one line `extract style <style>` before the extraction
+commands. Magic prints an error for a style it does not know and goes on under the one it had, so the style is
+held, not assumed (style_problems): Magic's log must say `Extraction style is now "<style>"` after the line, and
+every .ext file the run wrote must record `style <style>`; else the extraction raises. The extracted netlist's
+first line names the style (`* RC extraction of <cell> (digitunebank pex), extraction style <style>`): the decks'
+read-back holds it to the style spec/dco.yaml pairs with the deck's corner (deckread.compare).
+
+Output under build/<variant>/pex/<cell>/ (nominal) or build/<variant>/pex/<interconnect corner>/<cell>/ (the
+others): <cell>_rc.spice (extracted, renamed <cell>_rc, merged: what the
 benches include), <cell>_rc_raw.spice (the same before the merge: the reference), and the Magic logs.
 Never committed.
 """
@@ -48,6 +58,7 @@ import re
 import time
 from pathlib import Path
 
+from .corners import magic_style
 from .layout import NM5
 from .signoff.magic import check_loaded, run_magic
 from .variant import build_dir
@@ -59,6 +70,8 @@ RF_NETS = ("outp", "outn", "xpair/tail")
 SPIRAL_NETS = {"a": "outp", "b": "outn", "ct": "vdd"}          # the tile's LVS reference: xxl(a=outp, b=outn, ct=vdd)
 
 LOADED = 'puts "DTB_LOADED [cellname list self] [select bbox]"\n'     # signoff/magic.py check_loaded
+STYLE_MARK = "DTB_EXTRACT_STYLE"
+STYLE = 'puts "{mark} {style}"\nextract style {style}\n'     # style_problems reads Magic's answer after the mark
 EXTRACT = """extract path .
 extract do capacitance
 extract do coupling
@@ -155,10 +168,44 @@ def _split_subckt(text: str, name: str, where="the extracted netlist") -> tuple:
     return ports, out
 
 
-def extract(v: dict, cell: str, mag: Path, search: list, flatten: list, spiral_use=None, include=None) -> dict:
-    """Extract `cell` (from .mag in the search dirs); R networks on the `include` nets only (all when None),
-    coupling C everywhere. Returns {rc: path, ports: [...], cell, n: (devices, R, C)}."""
-    out = build_dir(v) / "pex" / cell
+def style_problems(log: str, ext_texts: dict, style: str) -> list:
+    """Why an extraction did not run under the Magic extraction `style` ([] when it did): Magic's log (run_magic's
+    text) must hold `Extraction style is now "<style>"` after pex's mark line, with no other style taken after it,
+    and each .ext file the run wrote ({name: text}, at least one) its `style <style>` line. Magic answers an
+    unknown style with an error and keeps the one it had: that reads here as a style not taken."""
+    p = []
+    at = log.rfind(f"{STYLE_MARK} {style}")
+    if at < 0:
+        p.append(f"the log has no '{STYLE_MARK} {style}' line: the style was never asked for")
+    else:
+        taken = re.findall(r'^Extraction style is now "([^"]*)"', log[at:], re.M)
+        if not taken:
+            p.append(f"Magic did not take the extraction style {style} (no 'Extraction style is now' line after it)")
+        elif set(taken) != {style}:
+            p.append(f"Magic took the extraction style(s) {taken}, not {style}")
+    if not ext_texts:
+        p.append("no .ext file was written")
+    for name, text in sorted(ext_texts.items()):
+        got = re.findall(r"^style (\S+)$", text, re.M)
+        if got != [style]:
+            p.append(f"{name} records style {got or 'none'}, want {style}")
+    return p
+
+
+def pex_dir(v: dict, cell: str, interconnect: str = "nominal") -> Path:
+    """Where an extraction of `cell` under an interconnect corner goes (nominal: build/<v>/pex/<cell>)."""
+    magic_style(interconnect)          # an unknown interconnect corner raises here, naming the known ones
+    base = build_dir(v) / "pex"
+    return base / cell if interconnect == "nominal" else base / interconnect / cell
+
+
+def extract(v: dict, cell: str, mag: Path, search: list, flatten: list, spiral_use=None, include=None,
+            interconnect: str = "nominal") -> dict:
+    """Extract `cell` (from .mag in the search dirs) under the interconnect corner's extraction style; R networks
+    on the `include` nets only (all when None), coupling C everywhere. Returns {rc: path, ports: [...], cell,
+    n: (devices, R, C), interconnect, style, seconds}."""
+    style = magic_style(interconnect)
+    out = pex_dir(v, cell, interconnect)
     out.mkdir(parents=True, exist_ok=True)
     netlist = out / f"{cell}_ext.spice"
     # every output of an earlier run goes first: a netlist the run did not write is never read as its own
@@ -167,7 +214,9 @@ def extract(v: dict, cell: str, mag: Path, search: list, flatten: list, spiral_u
         f.unlink(missing_ok=True)
     if not Path(mag).is_file():
         raise RuntimeError(f"pex: no layout {mag} (cell {cell})")
-    tcl = "".join(f"addpath {{{Path(d).resolve()}}}\n" for d in search)
+    # no file locks: extractions of one layout under several interconnect corners run at once, and a cell another
+    # Magic holds locked loads read-only (the spiral stub's erase and the flatten then fail); nothing is saved
+    tcl = "locking disable\n" + "".join(f"addpath {{{Path(d).resolve()}}}\n" for d in search)
     pins = None
     if spiral_use:
         scell, _, _ = spiral_use
@@ -176,10 +225,18 @@ def extract(v: dict, cell: str, mag: Path, search: list, flatten: list, spiral_u
     tcl += f"load {cell}\nselect top cell\n"
     for inst in flatten:
         tcl += f"select cell {inst}\nflatten -doinplace\n"
-    tcl += "select top cell\n" + LOADED + EXTRACT.format(out=f"{cell}_ext.spice",
+    tcl += "select top cell\n" + LOADED + STYLE.format(mark=STYLE_MARK, style=style) + EXTRACT.format(out=f"{cell}_ext.spice",
                                                     include="".join(f"extresist include {n}\n" for n in include or ()))
     t0 = time.time()
-    check_loaded(run_magic(tcl, out, "pex"), cell, out / "pex.log")
+    log = run_magic(tcl, out, "pex")
+    check_loaded(log, cell, out / "pex.log")
+    if "not editable" in log:    # an edit (the spiral stub, a flatten) Magic refused: the layout is not the one meant
+        raise RuntimeError(f"pex: Magic refused an edit of {cell} ('not editable', see {out / 'pex.log'})")
+    bad = style_problems(log, {f.name: f.read_text() for f in out.glob("*.ext") if not f.name.endswith(".res.ext")},
+                         style)
+    if bad:
+        raise RuntimeError(f"pex: {cell} was not extracted under {style} ({interconnect}): {'; '.join(bad)} "
+                           f"(see {out / 'pex.log'})")
     if not netlist.is_file():
         raise RuntimeError(f"pex: Magic wrote no extracted netlist {netlist} (see {out / 'pex.log'})")
     ports, body = _split_subckt(netlist.read_text(), cell, netlist)
@@ -203,8 +260,9 @@ def extract(v: dict, cell: str, mag: Path, search: list, flatten: list, spiral_u
     n_r = sum(ln[:1] == "R" for ln in body)
     n_c = sum(ln[:1] == "C" for ln in body)
     n_x = sum(ln[:1] == "X" for ln in body)
-    print(f"[pex] {cell}: {n_x} devices, {n_r} R, {n_c} C, {time.time() - t0:.1f} s")
-    raw_text = (f"* RC extraction of {cell} (digitunebank pex)\n"
+    seconds = time.time() - t0
+    print(f"[pex] {cell} ({style}): {n_x} devices, {n_r} R, {n_c} C, {seconds:.1f} s")
+    raw_text = (f"* RC extraction of {cell} (digitunebank pex), extraction style {style}\n"
                 f".subckt {cell}_rc {' '.join(ports)}\n" + "\n".join(body + extra) + f"\n.ends {cell}_rc\n")
     merged, stats = merge_parallel(raw_text)
     print(f"[pex] {cell}: merge {stats['fets']} -> {stats['fets_after']} transistors ({stats['dropped']} tied "
@@ -212,7 +270,8 @@ def extract(v: dict, cell: str, mag: Path, search: list, flatten: list, spiral_u
     raw, rc = out / f"{cell}_rc_raw.spice", out / f"{cell}_rc.spice"
     raw.write_text(raw_text)
     rc.write_text(merged)
-    return {"rc": rc, "raw": raw, "ports": ports, "cell": cell, "n": (n_x, n_r, n_c), "merge": stats}
+    return {"rc": rc, "raw": raw, "ports": ports, "cell": cell, "n": (n_x, n_r, n_c), "merge": stats,
+            "interconnect": interconnect, "style": style, "seconds": seconds}
 
 
 # transistor models whose D/S swap is the same device (the reasons are in the module docstring; proven by
@@ -323,8 +382,9 @@ def wrapper(x: dict, name: str, ports: list, rename: dict | None = None) -> str:
             f"Xrc {conn} {x['cell']}_rc\n.ends {name}\n")
 
 
-def pex_tile(v: dict, regenerate: bool = True) -> dict:
-    """Extract the whole tile (layout/tile.py output, unfilled)."""
+def pex_tile(v: dict, regenerate: bool = True, interconnect: str = "nominal") -> dict:
+    """Extract the whole tile (layout/tile.py output, unfilled) under an interconnect corner (corners.INTERCONNECT).
+    With regenerate=False the tile laid out before is extracted (several corners at once: lay out once first)."""
     from .layout.tile import CELL, layout_tile
     tdir = build_dir(v) / "tile"
     if regenerate or not (tdir / f"{CELL}.mag").exists():
@@ -334,19 +394,30 @@ def pex_tile(v: dict, regenerate: bool = True) -> dict:
     if len(spiral) != 1:
         raise RuntimeError("pex: the tile must hold exactly one dtb_spiral use")
     flat = [inst for cell, inst, _ in uses if cell != "dtb_spiral"]
-    return extract(v, CELL, tdir / f"{CELL}.mag", [tdir], flat, spiral[0], include=RF_NETS)
+    return extract(v, CELL, tdir / f"{CELL}.mag", [tdir], flat, spiral[0], include=RF_NETS, interconnect=interconnect)
 
 
-def pex_cell(v: dict, cell: str) -> dict:
+def layout_cell(v: dict, cell: str) -> tuple:
+    """(top cell, .mag path) of a block's layout, generated now (layout/run.py)."""
+    from .layout.run import _layout_one
+    gds, top, _, _ = _layout_one(v, cell)
+    return top, Path(gds).with_suffix(".mag")
+
+
+def pex_laid_out(v: dict, cell: str, top: str, mag: Path, interconnect: str = "nominal") -> dict:
+    """pex_cell on a block laid out before (layout_cell): several interconnect corners of one layout."""
+    include = ("p", "n") if cell.startswith("tuning_dac") else None
+    return extract(v, top, mag, [mag.parent], [inst for _, inst, _ in _uses(mag)], include=include,
+                   interconnect=interconnect)
+
+
+def pex_cell(v: dict, cell: str, interconnect: str = "nominal") -> dict:
     """Extract one block layout (tail_dac, tuning_dac, tuning_dac_nomix) flattened. The tuning DACs get R
     networks on their tank nets p, n only, the policy of the tile (RF_NETS), so that the mixed DAC (in the
     tile) and the no-mixing one are compared on equal terms; R on every bit line made one .tran ~26 min.
     The tail DAC gets R everywhere (its DNL is a DC figure: a DC run is seconds)."""
-    from .layout.run import _layout_one
-    gds, top, _, _ = _layout_one(v, cell)
-    mag = Path(gds).with_suffix(".mag")
-    include = ("p", "n") if cell.startswith("tuning_dac") else None
-    return extract(v, top, mag, [mag.parent], [inst for _, inst, _ in _uses(mag)], include=include)
+    top, mag = layout_cell(v, cell)
+    return pex_laid_out(v, cell, top, mag, interconnect)
 
 
 def cmd_pex(v: dict) -> int:

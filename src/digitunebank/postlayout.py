@@ -11,6 +11,14 @@ What stands in for what (pex.py says how the spiral is attached without double c
 * start-up margin: measured (benches/tank_loss.py: (gm/2)/G_tank at resonance), pre and post, plus the
   start-up transient on the extracted tile at the ss corners.
 Pre-layout values are read from build/<variant>/check/measured.json when a `check` has run.
+
+Interconnect corners: each spec corner names the extraction its figures are taken on (spec/dco.yaml corners,
+`interconnect`: nominal at the device corners, the kit's ngspice(<rc>) style of the same letters at its R/C
+sections). The check extracts the tile once per interconnect corner its plan needs (five in both forms), the
+tail DAC once per interconnect corner of the tail DAC's corners (nominal only in the short form; nominal, hrhc and
+lrlc in the full form) and the no-mixing DAC at nominal (tt), all in parallel, and each deck's netlist is written
+for its corner with its pair's extraction (netlist.post_layout_corners). raw["extraction"] records each
+extraction (style, devices/R/C, seconds) and raw["interconnect"] the pairs the decks ran.
 """
 from __future__ import annotations
 
@@ -31,8 +39,8 @@ from .check import (ALL, DNL_SETTLED, EXTREMES, R_HIGH, R_LOW, R_WORST_CURRENT, 
                     dnl_codes, judge, monotonic_down, row_plan, step_dnl, step_dnl_figure, tile_area_mm2,
                     worst_signed)
 from .ngspice import SimError
-from .pex import pex_cell, pex_tile
-from .spec import load_spec
+from .pex import layout_cell, pex_cell, pex_laid_out, pex_tile
+from .spec import interconnect_pairs, load_spec
 from .variant import build_dir
 
 F_GUESS = 1.6e9    # measurement window sized for frequencies down to 1.6 GHz (extraction lowers them)
@@ -71,8 +79,58 @@ def corner_plan(short=False) -> dict:
     return row_plan(BENCHES, ROW_BENCH, short)
 
 
+# bench -> the extracted block its decks run (the substitution key of netlist.post_layout)
+BLOCK = {"band": "__top__", "dnl": "__top__", "startup": "__top__", "startup_tran": "__top__",
+         "tail": "dtb_tail_dac", "dnl_nomix": "dtb_tuning_dac_nomix"}
+CELLS = {"dtb_tail_dac": "tail_dac", "dtb_tuning_dac_nomix": "tuning_dac_nomix"}
+
+
+def extraction_plan(short=False, spec=None) -> dict:
+    """{interconnect corner: [substitution keys]}: the extractions the post-layout check needs, each block under
+    every interconnect corner spec/dco.yaml pairs with a corner its benches run it at."""
+    pairs = interconnect_pairs(spec or load_spec())
+    plan = bench_plan(BENCHES, short)
+    out = {}
+    for b, key in BLOCK.items():
+        for c in plan[b]:
+            keys = out.setdefault(pairs[c], [])
+            if key not in keys:
+                keys.append(key)
+    return out
+
+
+def extracted_corners(v: dict, short=False, log=print) -> tuple:
+    """Extract what extraction_plan asks for, in parallel (the tile and the blocks laid out once first):
+    ({interconnect corner: substitution table}, {interconnect corner: {block: (devices, R, C), seconds}})."""
+    from .layout.tile import CELL, layout_tile
+    t0 = time.time()
+    want = extraction_plan(short)
+    layout_tile(v, build_dir(v) / "tile")
+    laid = {key: layout_cell(v, CELLS[key]) for key in {k for ks in want.values() for k in ks if k in CELLS}}
+
+    def one(ic, key):
+        if key == "__top__":
+            return pex_tile(v, regenerate=False, interconnect=ic)
+        top, mag = laid[key]
+        return pex_laid_out(v, CELLS[key], top, mag, ic)
+
+    with ThreadPoolExecutor(8) as ex:      # Magic runs are queue jobs: the queue bounds the load
+        jobs = {(ic, key): ex.submit(one, ic, key) for ic, keys in want.items() for key in keys}
+        got = {k: f.result() for k, f in jobs.items()}
+    tables = {ic: {key: got[(ic, key)] for key in keys} for ic, keys in want.items()}
+    record = {ic: {key: {"style": x["style"], "n": list(x["n"]), "seconds": round(x["seconds"], 1)}
+                   for key, x in t.items()} for ic, t in tables.items()}
+    for ic, t in record.items():
+        log(f"[post] extraction {ic}: " + ", ".join(f"{CELL if k == '__top__' else k} {x['style']} "
+                                                   f"{x['n'][0]} devices {x['n'][1]} R {x['n'][2]} C {x['seconds']} s"
+                                                   for k, x in t.items()))
+    log(f"[post] {len(got)} extractions under {len(tables)} interconnect corners done in {time.time() - t0:.0f} s")
+    return tables, record
+
+
 def extracted(v: dict, log=print) -> dict:
-    """Extract the tile and the blocks; the substitution table for netlist.post_layout()."""
+    """Extract the tile and the blocks (nominal interconnect: ngspice()); the substitution table for
+    netlist.post_layout() (views/post.py: the extracted tile at tt)."""
     t0 = time.time()
     subst = {"__top__": pex_tile(v), "dtb_tail_dac": pex_cell(v, "tail_dac"),
              "dtb_tuning_dac_nomix": pex_cell(v, "tuning_dac_nomix")}
@@ -115,9 +173,11 @@ def measure_post(v: dict, short=False, log=print) -> dict:
                for c in plan["margin_pre"]}
         raw["margin_pre"] = {c: f.result()["margin"] for c, f in pre.items()}
         raw["margin_pre_f0"] = {c: f.result()["f0"] for c, f in pre.items()}
-    subst = extracted(v, log)
+    tables, raw["extraction"] = extracted_corners(v, short, log)
     raw["lvs"] = {k: hold_lvs(v, out, log)[k] for k in ("match", "reason")}
-    netlist.post_layout(subst)
+    pairs = interconnect_pairs(load_spec())
+    raw["interconnect"] = {c: pairs[c] for c in sorted({c for cs in plan.values() for c in cs})}
+    netlist.post_layout_corners(tables, pairs)
     try:
         with ThreadPoolExecutor(8) as ex:   # the job queue (one worker per core), not this pool, bounds the load
             band = {c: ex.submit(run_codes, v, c, [(0, 0, TAIL_MAX), (nc, nm, TAIL_MAX)], out / "band",

@@ -83,7 +83,7 @@ def small_signal(v: dict, corner_name: str, codes: list, out_dir: Path, error_mo
                  mixing=None) -> tuple:
     """Uncorrected small-signal resonance per code (Hz) and the session's wall time (s)."""
     out_dir = Path(out_dir)
-    net, sp, name = write_dco(v, out_dir, error_model, mixing)
+    net, sp, name = write_dco(v, out_dir, error_model, mixing, corner=corner_name)
     deck = fast_deck(v, corner_name, net, sp, name, codes)
     r = run_deck(deck, out_dir / f"fastfreq_{corner_name}.sp",
                  expect=tuple(f"f_{i}" for i in range(len(codes))))
@@ -112,7 +112,7 @@ def run_tran_settled(v: dict, corner_name: str, codes: list, out_dir: Path, erro
     coarse 4: core current 2.43 mA there vs 2.95 mA settled, f 2.35075 vs 2.39361 GHz; a uic run measured at
     147..160 ns gives 2.39375 GHz, 2.95 mA; code-to-code steps uneven by several MHz). Same rows as run_codes."""
     out_dir = Path(out_dir)
-    net, sp, name = write_dco(v, out_dir, error_model, mixing)
+    net, sp, name = write_dco(v, out_dir, error_model, mixing, corner=corner_name)
     jobs = []
     for (cc, mc, tc) in codes:
         deck = freq_deck(v, corner_name, net, sp, name, cc, mc, tc, step)

@@ -127,7 +127,7 @@ def run_codes(v: dict, corner_name: str, codes: list, out_dir: Path, error_model
 
     from .settle import probe_cell, settled_codes
     out_dir = Path(out_dir)
-    net, sp, name = write_dco(v, out_dir, error_model, mixing)
+    net, sp, name = write_dco(v, out_dir, error_model, mixing, corner=corner_name)
     settled = method.settled if settled is None else settled
     expect = ("f", "f_raw", "amp", "idd")
     off = [settled and probe_cell(net, name, code_bits(v, *code)) is not None for code in codes]

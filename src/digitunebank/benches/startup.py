@@ -199,7 +199,7 @@ def run_startup(v: dict, corner_name: str, out_dir, save_plot=None, log=print, s
     out_dir = Path(out_dir)
     step = step or STEP
     c = corner(corner_name)
-    net, sp, name = write_dco(v, out_dir)   # write_dco holds the one elaboration lock
+    net, sp, name = write_dco(v, out_dir, corner=corner_name)   # write_dco holds the one elaboration lock
     cc, mc, tc = worst_code(v)
     bits = code_bits(v, cc, mc, tc)
     tag = f"startup_{name}_{corner_name}"

@@ -58,7 +58,7 @@ def run_tail_dac(v: dict, corner_name: str, out_dir, vout: float = 0.5) -> dict:
     c = corner(corner_name)
     mod = tail_dac(params_from_variant(v))
     out_dir = Path(out_dir)
-    net = write_spice(mod, out_dir / f"{mod.name}.spice")
+    net = write_spice(mod, out_dir / f"{mod.name}.spice", corner=c.name)
     text = deck_text(mod, net.name, c.process, c.temp_c, c.vdd, vout)
     codes = list(range(2 ** BITS))
     res = run_deck(text, out_dir / f"tail_dac_{mod.name}_{c.name}.cir",

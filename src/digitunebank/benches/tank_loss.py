@@ -40,7 +40,7 @@ def run_tank_loss(v: dict, corner_name: str, out_dir, gm: float) -> dict:
     """{f0, gnet, g_tank, margin} at the start-up code; gm (S) of the pair at this corner's bias."""
     out_dir = Path(out_dir)
     c = corner(corner_name)
-    net, sp, name = write_dco(v, out_dir)
+    net, sp, name = write_dco(v, out_dir, corner=corner_name)
     cc, mc, tc = worst_code(v)
     bits = code_bits(v, cc, mc, tc)
     deck = DECK.format(name=name, corner=corner_name, ncodes=1, lib=lib_line(c.process),
