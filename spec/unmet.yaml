@@ -128,6 +128,44 @@ rows:
       coil re-centred, or less drawn switch-drain Coff), measured post-layout at ll and hl at both temperatures (the
       full post-layout check holds all four); remove the row when the short post-layout check passes at ll_125_1v98
     attempts: []
+  - id: pex_coupling_counted_to_substrate
+    kind: figure
+    what: "the substrate C that pex's extraction flow gives a net with a port (or an R network): the shared case c-rc-corners, two met3 wires, extracted through pex.extract under the style spec/dco.yaml pairs with each corner"
+    where: "tests/test_interconnect.py::test_each_corner_extracts_the_wires_of_its_pair (every spec corner); src/digitunebank/pex.py EXTRACT"
+    figure: "C(w, substrate) 15.280 fF under ngspice() against the case's 7.058 fF (12.522 vs 6.022 under lrlc/hrlc, 16.250 vs 8.675 under lrhc/hrhc), while C(w, v) is the case's at every style (8.222 / 6.500 / 7.575 fF): the substrate C is the case's plus C(w, v). `pytest tests/test_interconnect.py` of the h46 branch (issue 46), 2026-12-18"
+    limit: "the case's figures to their printed precision (3 decimals in fF)"
+    why: >-
+      pex's flow runs extresist and `ext2spice extresist on`; Magic's extresist (8.3.629 here) adds every coupling
+      C of a net it writes a resistance node for to that node's capacitance, and ext2spice adds the node's C to the
+      net's substrate C while keeping the coupling C cards: each coupling C of such a net is counted twice, once as
+      coupling and once to substrate (a plain `extract all; ext2spice` of the same wires gives the case's 7.058 fF).
+      On the tile the nets with R networks are outp, outn and the tail (pex.RF_NETS): outp's .ext substrate C is
+      132.8 fF and its coupling C 168.2 fF, and the extracted netlist puts 300.4 fF from outp to vss beside its
+      coupling cards (build of the h46 branch, nominal style, 2026-12-18). Every post-layout figure of the project
+      is taken on that extraction; not changed here (issue 46 is the interconnect corners): a change moves every
+      post-layout frequency and needs its own run
+    close: >-
+      take the resistance networks without extresist's capacitance (e.g. R from extresist, C from the plain
+      extraction's node and coupling cards, or subtract the net's coupling C from the resistance nodes' C before
+      ext2spice), re-run the post-layout check and re-list its misses; remove the row when this case passes at
+      every corner
+    attempts: []
+  - id: coil_model_interconnect_corners
+    kind: not built
+    what: "the coil's lumped model at the interconnect corners: metal sheet R and dielectric of the kit's R/C extraction styles"
+    where: "src/digitunebank/analysis/spiral.py, src/digitunebank/analysis/stack.py (RPERSQ and thickness from the tech LEF, nominal at every corner)"
+    figure: "not built: the coil (the spiral model, not extracted) takes the nominal met5/met4 sheet R and oxide at every corner, also where the rest of the tile is extracted under ngspice(hrhc) etc.; met5 is 29 mOhm/sq in ngspice() and 36 in the high-R variants, 21 in the low-R ones (sky130A.tech extract section), met3 47 / 56 / 38"
+    limit: "the coil's series R and C at each corner's interconnect corner (spec/dco.yaml `interconnect`)"
+    why: >-
+      issue 46 paired the extraction with the corners; the coil's L, R and C come from the lumped model, which has
+      one stack (analysis/stack.py); the start-up margin at hh (high R) and the band at the high-C sections would
+      move with it. Left as it is so the coil model changes in one design iteration of its own
+    close: >-
+      analysis/stack.py takes the sheet R and dielectric of an interconnect corner (from the kit's tech variants),
+      netlists.spiral_subckt writes the model of the deck's corner's pair, a test holds the model's R at hrhc
+      against nominal by the ratio of the sheet resistances, then the post-layout check again
+    built_when: {function: "digitunebank.analysis.stack:stack_at_interconnect"}
+    attempts: []
   - id: variant_low_band
     kind: not built
     what: "the named low-band variant (a variant file, its tile signed off, its datasheet)"

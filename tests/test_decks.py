@@ -96,7 +96,8 @@ def freq(v, tmp_path_factory):
     net, sp, name = write_dco(v, d / "pre")
     ports = re.search(rf"^\.SUBCKT {name}\n((?:\+.*\n)*)", net.read_text(), re.M).group(1).replace("+", " ").split()
     rc = d / "dtb_dco_rc.spice"
-    rc.write_text(f"* RC extraction of dtb_dco (digitunebank pex)\n.subckt dtb_dco_rc {' '.join(ports)}\n"
+    rc.write_text(f"* RC extraction of dtb_dco (digitunebank pex), extraction style ngspice()\n"
+                  f".subckt dtb_dco_rc {' '.join(ports)}\n"
                   "R1 outp outn 1k\n.ends dtb_dco_rc\n")
     netlist.post_layout({"__top__": {"rc": rc, "ports": ports, "cell": "dtb_dco"}})
     try:
@@ -303,4 +304,36 @@ def test_short_plan_holds_core_current_at_the_worst_r_corner(mod):
     """The short forms measure the core current at the kit's R corner of the most current (check.R_WORST_CURRENT:
     low R, 1.98 V, 125 C), beside the device corners."""
     assert check.R_WORST_CURRENT in mod.corner_plan(short=True)["core_current"]
-    assert SPEC["corners"][check.R_WORST_CURRENT] == {"process": "lh", "temp_c": 125, "vdd": 1.98}
+    assert SPEC["corners"][check.R_WORST_CURRENT] == {"process": "lh", "temp_c": 125, "vdd": 1.98,
+                                                       "interconnect": "lrhc"}
+
+
+def _styled(freq, style):
+    return {k: v.replace("extraction style ngspice()", f"extraction style {style}")
+            for k, v in freq["extracted"].items()}
+
+
+def test_extraction_style_is_held_to_the_corners_pair(freq):
+    """An extracted deck reads back clean only with the extraction style spec/dco.yaml pairs with its corner
+    (ss 125: nominal, ngspice()); the same deck with another style, or with an extracted block that names no style,
+    is reported; a schematic deck has no style to hold."""
+    assert C["interconnect"] == "nominal"
+    d = parse(freq["text"], freq["extracted"])
+    assert d.styles == [("dtb_dco", "ngspice()")] and compare(d, C, "extracted", CORNER) == []
+    got = compare(parse(freq["text"], _styled(freq, "ngspice(lrlc)")), C, "extracted", CORNER)
+    assert any("dtb_dco extracted with style ngspice(lrlc), corner wants ngspice() (interconnect nominal)" in x
+               for x in got), got
+    bare = {k: v.replace(", extraction style ngspice()", "") for k, v in freq["extracted"].items()}
+    got = compare(parse(freq["text"], bare), C, "extracted", CORNER)
+    assert any("name no extraction style" in x for x in got), got
+    assert compare(parse(freq["text"], freq["schematic"]), C, "schematic", CORNER) == []
+
+
+@pytest.mark.parametrize("ic", ["lrlc", "hrhc"])
+def test_rc_corner_wants_its_interconnect_style(freq, ic):
+    """Read as a corner paired with an interconnect corner, the nominal extraction is reported and the pair's style
+    passes (the section, temperature and supply of the stand-in corner are those of ss 125)."""
+    corner = dict(C, interconnect=ic)
+    got = compare(parse(freq["text"], freq["extracted"]), corner, "extracted", CORNER)
+    assert got == [f"deck: dtb_dco extracted with style ngspice(), corner wants ngspice({ic}) (interconnect {ic})"], got
+    assert compare(parse(freq["text"], _styled(freq, f"ngspice({ic})")), corner, "extracted", CORNER) == []

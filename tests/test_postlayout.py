@@ -115,6 +115,33 @@ def test_post_layout_decks_run_the_extracted_layout_at_their_corner(short, v):
         assert "dtb_tail_dac" in rc if "/tail/" in d else "dtb_dco" in rc, (d, deck.rc)
 
 
+def test_post_layout_decks_ran_the_spec_pairs_extraction(short, v):
+    """The pairs corner -> extraction style the short check's decks ran (read from the extracted netlist each deck
+    includes: pex's first line names the style Magic took) are the pairs spec/dco.yaml lists, at every corner the
+    check measured on extracted layout; the tile was extracted under each interconnect corner its plan needs (five),
+    the tail DAC under nominal only (its short-form corners are device corners)."""
+    from digitunebank.corners import INTERCONNECT
+    from digitunebank.postlayout import extraction_plan
+    from digitunebank.spec import interconnect_pairs
+    raw, pairs = short["raw"], interconnect_pairs(load_spec())
+    ran = {}
+    for per in raw["decks"].values():
+        for c, ds in per.items():
+            for d, kind in ds:
+                if kind == "extracted":
+                    deck = read_deck(build_dir(v) / d)
+                    assert deck.styles and len(deck.styles) == len(deck.rc), (d, deck.styles, deck.rc)
+                    ran.setdefault(c, set()).update(st for _, st in deck.styles)
+    want = {c: {INTERCONNECT[pairs[c]]} for c in ran}
+    assert ran == want, (ran, want)
+    assert {pairs[c] for c in ran} == set(INTERCONNECT), ran        # all five interconnect corners ran
+    assert raw["interconnect"] == {c: pairs[c] for c in raw["interconnect"]}
+    got = {ic: sorted(t) for ic, t in raw["extraction"].items()}
+    assert got == {ic: sorted(k) for ic, k in extraction_plan(short=True).items()}, got
+    for ic, t in raw["extraction"].items():
+        assert all(x["style"] == INTERCONNECT[ic] and x["seconds"] > 0 for x in t.values()), (ic, t)
+
+
 def test_each_post_figure_is_its_own_corners_deck_output(short, v):
     """Each value the post-layout check used is the one printed by the extracted deck of its own corner."""
     raw, root = short["raw"], build_dir(v)

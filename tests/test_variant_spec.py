@@ -1,5 +1,6 @@
 """Variant validation (one clear error, nothing written) and the spec table's schema."""
 import copy
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -69,3 +70,49 @@ def test_spec_schema():
     s["rows"]["core_current"]["corners"] = ["zz_99"]
     with pytest.raises(ValueError, match="unknown corner"):
         validate_spec(s)
+
+
+def test_every_corner_names_its_interconnect_corner():
+    """spec/dco.yaml pairs each corner with the extraction its post-layout figures are taken on: the kit's R/C
+    sections with the interconnect corner of the same letters (ll lrlc, lh lrhc, hh hrhc, hl hrlc), the device
+    corners with the nominal style, each interconnect corner used with its reason."""
+    from digitunebank.spec import interconnect_pairs
+    spec = load_spec()
+    pairs = interconnect_pairs(spec)
+    assert set(pairs) == set(spec["corners"])
+    want = {"tt": "nominal", "ss": "nominal", "ff": "nominal", "ll": "lrlc", "lh": "lrhc", "hh": "hrhc", "hl": "hrlc"}
+    for c, d in spec["corners"].items():
+        assert pairs[c] == want[d["process"]], (c, pairs[c])
+    for ic in set(pairs.values()):
+        assert len(spec["interconnect"][ic].split()) >= 10, ic
+
+
+@pytest.mark.parametrize("change,msg", [
+    (lambda s: s["corners"]["ll_125_1v98"].update(interconnect="lrxc"), "interconnect 'lrxc' is not one of"),
+    (lambda s: s["corners"]["ll_125_1v98"].update(interconnect="orig"), "interconnect 'orig' is not one of"),
+    (lambda s: s["corners"]["tt_27_1v80"].pop("interconnect"), "no `interconnect`"),
+    (lambda s: s["interconnect"].pop("lrlc"), "has no reason"),
+    (lambda s: s["interconnect"].update(lrlc="  "), "has no reason"),
+    (lambda s: s.pop("interconnect"), "no `interconnect:` block"),
+    (lambda s: s["interconnect"].update(hrxc="a reason"), "not extraction styles of the kit"),
+], ids=["unknown", "not_a_corner_style", "missing", "no_reason", "blank_reason", "no_block", "unknown_reason"])
+def test_interconnect_field_refused_when_unknown_or_missing(change, msg):
+    s = copy.deepcopy(load_spec())
+    change(s)
+    with pytest.raises(ValueError, match=re.escape(msg)):
+        validate_spec(s)
+
+
+def test_interconnect_corners_are_the_kits_extraction_styles():
+    """corners.INTERCONNECT offers exactly the kit's ngspice extraction variants that are interconnect corners
+    (sky130A.tech `style ngspice variants ...`, less `orig` and `si`), nominal as ngspice()."""
+    from digitunebank.corners import INTERCONNECT, magic_style
+    from digitunebank.signoff.magic import libs_tech
+    tech = (libs_tech() / "magic" / "sky130A.tech").read_text()
+    m = re.search(r"^\s*style\s+ngspice\s+variants\s+(\S+)\s*$", tech, re.M)
+    assert m, "no `style ngspice variants` line in the kit's tech"
+    variants = [x.strip("()") for x in m.group(1).split(",")]
+    assert sorted(INTERCONNECT) == sorted(["nominal" if x == "" else x for x in variants if x not in ("orig", "si")])
+    assert all(INTERCONNECT[k] == f"ngspice({'' if k == 'nominal' else k})" for k in INTERCONNECT)
+    with pytest.raises(ValueError, match="not one of the kit's extraction styles"):
+        magic_style("hrhx")

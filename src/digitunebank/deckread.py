@@ -198,11 +198,12 @@ def kit_sections(lib: Path) -> set:
 
 
 def compare(deck: Deck, corner: dict, netlist: str, corner_name: str | None = None) -> list:
-    """Problems (empty when none) of a deck held against a spec corner {process, temp_c, vdd} and the netlist
-    it must run: 'schematic', 'extracted' (the block under test is the extracted layout) or 'none' (kit
+    """Problems (empty when none) of a deck held against a spec corner {process, temp_c, vdd[, interconnect]} and
+    the netlist it must run: 'schematic', 'extracted' (the block under test is the extracted layout) or 'none' (kit
     devices only). The model library must be the kit's combined library under $PDK_ROOT, and the section one it
     defines (a device corner or an R/C corner such as ll): a section the kit does not ship is reported even when
-    the corner names it."""
+    the corner names it. With the corner's `interconnect` (spec/dco.yaml), every extracted block the deck includes
+    must name the Magic style of that interconnect corner (pex's first line)."""
     from .ngspice import SimError, init_lines, model_lib, pdk_root
     p = []
     try:

@@ -225,8 +225,8 @@ def extract(v: dict, cell: str, mag: Path, search: list, flatten: list, spiral_u
     tcl += f"load {cell}\nselect top cell\n"
     for inst in flatten:
         tcl += f"select cell {inst}\nflatten -doinplace\n"
-    tcl += "select top cell\n" + LOADED + STYLE.format(mark=STYLE_MARK, style=style) + EXTRACT.format(out=f"{cell}_ext.spice",
-                                                    include="".join(f"extresist include {n}\n" for n in include or ()))
+    tcl += "select top cell\n" + LOADED + STYLE.format(mark=STYLE_MARK, style=style)
+    tcl += EXTRACT.format(out=f"{cell}_ext.spice", include="".join(f"extresist include {n}\n" for n in include or ()))
     t0 = time.time()
     log = run_magic(tcl, out, "pex")
     check_loaded(log, cell, out / "pex.log")

@@ -34,13 +34,14 @@ def validate_spec(spec: dict) -> None:
         for c in row["corners"]:
             if c != "layout" and c not in CORNERS:
                 raise ValueError(f"spec row '{name}': unknown corner '{c}'")
-    reasons = spec.get("interconnect")
-    if not isinstance(reasons, dict):
-        raise ValueError("spec: no `interconnect:` block (the reason for each interconnect corner a corner names)")
     for c, d in spec.get("corners", {}).items():
         k = CORNERS.get(c)
         if k is None or (k.process, k.temp_c, k.vdd) != (d["process"], d["temp_c"], d["vdd"]):
             raise ValueError(f"spec corner '{c}' disagrees with corners.py")
+    reasons = spec.get("interconnect")
+    if not isinstance(reasons, dict):
+        raise ValueError("spec: no `interconnect:` block (the reason for each interconnect corner a corner names)")
+    for c, d in spec.get("corners", {}).items():
         ic = d.get("interconnect")
         if ic is None:
             raise ValueError(f"spec corner '{c}': no `interconnect` (the extraction its post-layout figures are "
