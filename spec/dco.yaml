@@ -65,10 +65,11 @@ rows:
       Added at milestone 1 so the 2.4 GHz target is held over PVT, not only at tt. Held also at the kit's R/C
       sections: the MIM's spread (about +-11 %) moves the whole band (high C down: lh, hh; low C up: ll, hl) and the
       bias resistor moves the swing, hence the tank's amplitude-dependent C (low R at 1.98 V, high R at 1.62 V),
-      each at both temperature extremes.
+      each at both temperature extremes. Not met after extraction at lh 125 C 1.98 V on its lrhc extraction (the top
+      347 Hz below 2.4 GHz; spec/unmet.yaml).
     corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
               ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
-    measure: "fmin <= 2.4 GHz <= fmax from the .tran frequency bench"
+    measure: "fmin <= 2.4 GHz <= fmax from the .tran frequency bench (band ends read to 1 Hz)"
   tuning_range:
     stated: "tuning range >= 15 %"
     unit: "%"
@@ -78,7 +79,7 @@ rows:
       Hand analysis gives ~18-19 % with Con/Coff ~5 at the chosen switch; 15 % holds with margin. Held also at the
       kit's R/C sections: the bank's swing is the MIM's, the fixed C (pair, wiring, switch drains) is not, so the
       low-C sections (ll, hl) narrow the range and the high-C ones widen it; each at both temperature extremes.
-      Not met after extraction at the low-C sections (spec/unmet.yaml).
+      Not met after extraction at ll 125 C 1.98 V on its lrlc extraction (spec/unmet.yaml).
     corners: [tt_27_1v80, ss_m40_1v62, ss_125_1v62, ff_m40_1v98, ff_125_1v98,
               ll_125_1v98, ll_m40_1v98, lh_125_1v98, lh_m40_1v98, hh_125_1v62, hh_m40_1v62, hl_125_1v62, hl_m40_1v62]
     measure: "200 * (fmax - fmin) / (fmax + fmin), coarse and medium banks all off vs all on, .tran bench"

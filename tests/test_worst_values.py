@@ -66,6 +66,27 @@ def test_band_rows_judges_the_greater_band_end_current(name, i_lo, i_hi):
     assert meas["core_current"]["ff_125_1v98"] == pytest.approx(4.1)
 
 
+@pytest.mark.parametrize("top_hz,ok", [(2399999653.0, False), (2400000347.0, True), (2400000000.0, True)],
+                         ids=["347Hz_below", "347Hz_above", "at"])
+def test_band_rows_judge_the_band_end_to_1hz(top_hz, ok):
+    """The band rows read a band end to 1 Hz (check.band_freq): a top 347 Hz below 2.4 GHz, whose 6-digit RESULT f
+    reads 2.40000e9 (issue 46, lh 125 C on its lrhc extraction), does not contain 2.4 GHz; 347 Hz above it does."""
+    meas, raw = _meas(), {}
+    lo = {"coarse": 0, "medium": 0, "f": 2.4e9, "f_1hz": top_hz, "idd": 3.88e-3}
+    hi = {"coarse": 8, "medium": 4, "f": 2.00711e9, "f_1hz": 2007109289.0, "idd": 3.88e-3}
+    check.band_rows(meas, raw, "lh_125_1v98", lo, hi)
+    assert meas["band_covers_centre"]["lh_125_1v98"][1] == top_hz / 1e9
+    assert check.judge(load_spec()["rows"]["band_covers_centre"]["limit"],
+                       tuple(meas["band_covers_centre"]["lh_125_1v98"]))[0] is ok
+
+
+def test_band_rows_refuse_a_band_end_without_its_1hz_figure():
+    from digitunebank.ngspice import SimError
+    lo = {"coarse": 0, "medium": 0, "f": 2.4e9, "f_1hz": None, "idd": 3.88e-3}
+    with pytest.raises(SimError, match="no frequency to 1 Hz"):
+        check.band_rows(_meas(), {}, "lh_125_1v98", lo, dict(lo, f_1hz=2.0e9))
+
+
 def test_shared_case_band_ends_fail_in_both_orders():
     case = yaml.safe_load(case_file("c-band-ends", "band_ends.yaml").read_text())
     row = load_spec()["rows"]["core_current"]

@@ -202,9 +202,23 @@ def monotonic_down(freqs) -> bool:
     return bool(np.all(np.diff(np.asarray(freqs, float)) < 0))
 
 
+def band_freq(end: dict) -> float:
+    """The frequency of a band end the band rows judge: the deck's figure to 1 Hz (run_codes' f_1hz). The RESULT
+    line's f has 6 digits, 10 kHz steps at 2.4 GHz, so a band end within 10 kHz of 2.4 GHz would be judged on its
+    rounding (issue 46: 2399999653 Hz read as 2.40000e9 at lh 125 C). A run_codes row whose 1 Hz figure the deck did
+    not print raises SimError; a band end given without the key (a figure written by hand, tests) is read as given."""
+    if "f_1hz" not in end:
+        return end["f"]
+    if end["f_1hz"] is None:
+        raise SimError(f"band end coarse {end.get('coarse')} medium {end.get('medium')}: the deck printed no "
+                       "frequency to 1 Hz (f_mhz, f_hz)")
+    return end["f_1hz"]
+
+
 def band_rows(meas: dict, raw: dict, c: str, lo: dict, hi: dict):
-    """Band-edge rows (band, tuning range, core current, centre at tt) from the all-off / all-on .tran codes."""
-    fmax, fmin = lo["f"], hi["f"]
+    """Band-edge rows (band, tuning range, core current, centre at tt) from the all-off / all-on .tran codes
+    (frequencies to 1 Hz: band_freq)."""
+    fmax, fmin = band_freq(lo), band_freq(hi)
     meas["band_covers_centre"][c] = (fmin / 1e9, fmax / 1e9)
     meas["tuning_range"][c] = 200 * (fmax - fmin) / (fmax + fmin)
     meas["core_current"][c] = band_current(lo, hi) * 1e3
