@@ -315,6 +315,25 @@ limit; at 3.50 µm the current keeps 2.9 % and the extracted margin is 2.6 % sho
 (2.4 µm: +3.4 % by hand) for the tuning range it costs. What would close it: a bias that follows neither the supply nor the resistor's corner as much (e.g. a
 constant-gm reference), or more tank Rp.
 
+**Interconnect corners (issue 46).** Each spec corner names the extraction its post-layout figures are taken on
+(`spec/dco.yaml` corners, `interconnect`; the reasons in its `interconnect:` block; `spec.py` refuses a name that is
+not one of the kit's styles): the R/C sections take the kit's Magic extraction style of the same letters (`ll` →
+`ngspice(lrlc)`, `lh` → `lrhc`, `hh` → `hrhc`, `hl` → `hrlc`: metal sheet R and area, perimeter and sidewall C), the
+device corners the nominal `ngspice()` (their model sections hold every passive typical). On the tile these move
+the wiring C on `outp` from 468.6 fF (nominal) to 639.2 fF (high C) and 381.5 fF (low C) (sums of the extracted C
+cards, h46 build, 2026-12-18, as the issue measured). `digitunebank check dco2g4 --post-layout --short` of `575e667`
+(branch h46, 2026-12-18; 34 PASS, 2 FAIL, band ends then judged on their 6-digit figure) with each corner on its
+pair's extraction: tuning range **13.96 %** at `ll` 125 °C on `lrlc` (13.32 % on the nominal one; still not met),
+17.83 % at `lh` 125 °C on `lrhc` (19.20 %), band at `lh` 125 °C **2.007109–2.399999653 GHz** on `lrhc` (2.097–2.542
+nominal): read to 1 Hz (`check.band_freq`, since `3ad2e54`) its top is 347 Hz below 2.4 GHz, **not met**; the
+6-digit RESULT line read it as 2.40000 and passed it. Measured start-up margin **2.242** at `hh` 125 °C on `hrhc`
+(2.380 nominal; not met), 2.930 at `hh` −40 °C, 2.758 at `hl` 125 °C and 3.586 at `hl` −40 °C on `hrlc`; the device
+corners' figures are the nominal ones, unchanged. The `hl` tuning range is not in the short form; the issue's own
+decks gave 15.74 % at `hl` 125 °C on `hrlc` (met; 14.98 % nominal), which only the full post-layout check would
+hold. The coil is not extracted (its lumped model, *After extraction*), so the interconnect corners do not reach its
+R and C: `analysis/stack.py` takes the nominal metal sheet R and dielectric at every corner (met5 29 mΩ/sq; 36 in
+the high-R styles, 21 in the low-R ones): not built, listed in `spec/unmet.yaml` (`coil_model_interconnect_corners`).
+
 ## After extraction (a real run)
 `digitunebank pex dco2g4` extracts the tile with Magic (R on the tank and tail nets, coupling C everywhere;
 `src/digitunebank/pex.py` says how) and `digitunebank check dco2g4 --post-layout` re-runs the benches on it and
@@ -324,6 +343,32 @@ by its three pin pads, so none of its geometry is extracted twice; its leads, th
 extracted; the model is attached at the resistance-network node nearest each pin plus a series resistor for the
 lead length Magic prunes (~0.25 ohm per side, 4.4 ohm on the centre tap, printed by `digitunebank pex dco2g4`;
 these values committed in `bb0d558`, 2026-12-16).
+
+What runs now (issue 46): `digitunebank pex dco2g4` extracts under the nominal style `ngspice()`; the post-layout
+check (`postlayout.measure_post`, full and short form) lays the tile out once and extracts it once per interconnect
+corner its plan needs (all five in both forms), the tail DAC once per interconnect corner of its corners (nominal in
+the short form; nominal, `hrhc` and `lrlc` in the full form: `hh` −40 °C and `ll` 125 °C) and the no-mixing DAC at
+nominal, in parallel, each under one line `extract style <style>` before the extraction commands, into
+`build/<v>/pex/<interconnect corner>/<cell>/` (nominal: `build/<v>/pex/<cell>/`). `pex.style_problems` refuses an
+extraction whose Magic log does not say the style was taken, or whose `.ext` files record another style (Magic
+answers an unknown style with a message and goes on under the one it had). The extracted netlist's first line names
+the style; each deck's netlist is written for its corner with its pair's extraction (`netlist.post_layout_corners`,
+a file per interconnect corner), and the decks' read-back (`deckread.compare`, `tests/test_postlayout.py`) holds every
+extracted deck to the style its corner's pair names. Magic runs of one layout in parallel load it with file locking
+off (`locking disable`: a cell another Magic holds locked loads read-only and the spiral's stub and the flatten were
+refused). Extraction times in the short check of `575e667` (2026-12-18, cores 0-4): tile 2.7 s nominal, 1.6 / 1.5 /
+1.6 / 1.5 s under `lrhc` / `lrlc` / `hrhc` / `hrlc`, tail DAC 0.8 s; all six with the layouts 14 s (one nominal
+tile, tail DAC and no-mixing DAC: 19 s before). Wall time of `digitunebank check dco2g4 --post-layout --short` on
+cores 0-4: 461 s before (`7bc5303`), 534 s after (`575e667`; about 3.5 min of it beside another test run on the same
+cores); the deck count is the same. `views/post.py`, `bench.py` and `benches/settle.py` still run the nominal
+extraction at tt (`netlist.post_layout`). The shared case `c-rc-corners` (two met3 wires) runs in
+`tests/test_interconnect.py`: through `pex.extract` under each spec corner's pair its coupling C is the case's at
+every style (8.222 / 6.500 / 7.575 fF), a style other than the pair's does not match, and a copy without the style
+line (`tests/faults/style_dropped.patch`) is refused. Its substrate C is **not** the case's: pex's flow (`extresist`,
+`ext2spice extresist on`, Magic 8.3.629) adds each coupling C of a net it writes resistance nodes for to that net's
+substrate C while keeping the coupling card (15.280 fF against 7.058 under `ngspice()`); on the tile that is `outp`,
+`outn` and the tail, whose coupling C is counted twice (`outp`: 168.2 fF). Listed in `spec/unmet.yaml`
+(`pex_coupling_counted_to_substrate`); every post-layout figure above stands on that extraction.
 
 `digitunebank check dco2g4 --post-layout`: stage of the `make` of `49b605a`, 2026-12-17 (535 s); every figure
 below is the datasheet's: **32 rows, 32 PASS** at the spec corners: centre 2.409 GHz (tt; pre 2.406); band and tuning range tt
