@@ -85,8 +85,9 @@ holds every row at tt and at least two extreme corners of the row's spec corners
 fewer), the start-up margin at all of its corners and the start-up transient at both ss corners; the short
 check's own Monte Carlo runs at the corners and coarse codes of the rows it holds. After the short checks run, every
 deck behind each reported figure is read back (model library under `$PDK_ROOT` and section, `.temp`, vdd and
-code-driver levels, schematic or extracted netlist) and held against its row's corner, and each figure is compared
-with what its own corner's deck printed.
+code-driver levels, schematic or extracted netlist, and for an extracted netlist the Magic extraction style named
+in its first line against the interconnect corner `spec/dco.yaml` pairs with the deck's corner) and held against its
+row's corner, and each figure is compared with what its own corner's deck printed.
 
 **The step DNL is judged over every coarse code in every form** (full and short, pre- and post-layout; the one list,
 `check.dnl_codes`). With n steps judged, a unit whose step is 3/4 of the others (the specified fault, a coarse unit
@@ -322,8 +323,9 @@ not one of the kit's styles): the R/C sections take the kit's Magic extraction s
 device corners the nominal `ngspice()` (their model sections hold every passive typical). On the tile these move
 the wiring C on `outp` from 468.6 fF (nominal) to 639.2 fF (high C) and 381.5 fF (low C) (sums of the extracted C
 cards, h46 build, 2026-12-18, as the issue measured). `digitunebank check dco2g4 --post-layout --short` of `575e667`
-(branch h46, 2026-12-18; 34 PASS, 2 FAIL, band ends then judged on their 6-digit figure) with each corner on its
-pair's extraction: tuning range **13.96 %** at `ll` 125 °C on `lrlc` (13.32 % on the nominal one; still not met),
+(branch h46, 2026-12-18; 34 PASS, 2 FAIL, band ends then judged on their 6-digit figure; the same figures in
+`CI=true pytest tests/test_postlayout.py tests/test_interconnect.py` of `3ad2e54`, 32 passed, 543 s, its short check
+33 PASS, 3 FAIL, all three listed) with each corner on its pair's extraction: tuning range **13.96 %** at `ll` 125 °C on `lrlc` (13.32 % on the nominal one; still not met),
 17.83 % at `lh` 125 °C on `lrhc` (19.20 %), band at `lh` 125 °C **2.007109–2.399999653 GHz** on `lrhc` (2.097–2.542
 nominal): read to 1 Hz (`check.band_freq`, since `3ad2e54`) its top is 347 Hz below 2.4 GHz, **not met**; the
 6-digit RESULT line read it as 2.40000 and passed it. Measured start-up margin **2.242** at `hh` 125 °C on `hrhc`
