@@ -177,9 +177,10 @@ def test_measure_post_takes_the_worst_of_each_figure(v, monkeypatch, tmp_path, d
     monkeypatch.setattr(postlayout, "analyze", lambda *a, **kw: {"startup": {c: {"gm": 1e-2, "margin": 2.0}
                                                                              for c in corners}})
     monkeypatch.setattr(postlayout, "run_tank_loss", lambda *a, **kw: {"margin": 2.0, "f0": 2.4e9})
-    monkeypatch.setattr(postlayout, "extracted", lambda *a, **kw: {})
+    monkeypatch.setattr(postlayout, "extracted_corners", lambda *a, **kw: ({}, {}))
     monkeypatch.setattr(postlayout, "hold_lvs", lambda *a, **kw: {"match": True, "reason": "stand-in"})
     monkeypatch.setattr(postlayout.netlist, "post_layout", lambda subst: None)
+    monkeypatch.setattr(postlayout.netlist, "post_layout_corners", lambda tables, pairs: None)
     monkeypatch.setattr(postlayout, "tile_area_mm2", lambda *a, **kw: 0.1)
     monkeypatch.setattr(postlayout, "deck_files", lambda *a, **kw: [])
     meas = postlayout.measure_post(v, log=lambda *a: None)
