@@ -101,7 +101,8 @@ def extraction_plan(short=False, spec=None) -> dict:
 
 def extracted_corners(v: dict, short=False, log=print) -> tuple:
     """Extract what extraction_plan asks for, in parallel (the tile and the blocks laid out once first):
-    ({interconnect corner: substitution table}, {interconnect corner: {block: (devices, R, C), seconds}})."""
+    ({interconnect corner: substitution table}, {interconnect corner: {block: {style, n: [devices, R, C],
+    seconds}}}: the record measure_post keeps in raw["extraction"])."""
     from .layout.tile import CELL, layout_tile
     t0 = time.time()
     want = extraction_plan(short)
