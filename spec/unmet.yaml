@@ -78,9 +78,9 @@ rows:
         run: "make of e2046c6 (2026-12-17); reverted in 89dd0fb"
   - id: post_short_startup_margin_hh_125_1v62
     kind: figure
-    what: "start-up margin after extraction at the kit's hh section (high R, high C; tt devices), 1.62 V, 125 C: measured (tank admittance at resonance, benches/tank_loss.py) on the extracted tile"
+    what: "start-up margin after extraction at the kit's hh section (high R, high C; tt devices), 1.62 V, 125 C: measured (tank admittance at resonance, benches/tank_loss.py) on the tile extracted under ngspice(hrhc), the interconnect corner spec/dco.yaml pairs with hh"
     where: "tests/test_postlayout.py::test_short_post_layout_check (the short post-layout check's startup_margin row at hh_125_1v62); `digitunebank check dco2g4 --post-layout` (full form)"
-    figure: "2.380 post-layout (2.299 measured pre-layout; the hand figure gm*Rp/2 of the pre-layout check is 2.582 and passes), with the kit's ngspice init on: `digitunebank check dco2g4 --post-layout --short` of dd2877d (fresh clone), 2026-12-18 (ss 125 C 2.683, hl 125 C 2.656, hh -40 C 3.051 in the same run; 34 rows PASS, 2 FAIL: this row and post_short_tuning_range_ll_125_1v98). Without the kit's init (of 90ccf52): hand 2.478, measured 2.214 pre and 2.436 post"
+    figure: "2.242 post-layout on the hrhc extraction (2.299 measured pre-layout; the hand figure gm*Rp/2 of the pre-layout check is 2.582 and passes): `digitunebank check dco2g4 --post-layout --short` of 575e667 (branch h46, issue 46), 2026-12-18 (ss 125 C 2.683, hl 125 C 2.758 on hrlc, hh -40 C 2.930 on hrhc in the same run; 34 rows PASS, 2 FAIL: this row and post_short_tuning_range_ll_125_1v98, band ends then read to 6 digits); the same figures in `CI=true pytest tests/test_postlayout.py` of 3ad2e54, 2026-12-18 (33 PASS, 3 FAIL, all listed: band ends read to 1 Hz). On the nominal extraction (before issue 46): 2.380, with the kit's ngspice init on, `digitunebank check dco2g4 --post-layout --short` of dd2877d (fresh clone), 2026-12-18 (ss 125 C 2.683, hl 125 C 2.656, hh -40 C 3.051 in the same run; 34 rows PASS, 2 FAIL: this row and post_short_tuning_range_ll_125_1v98). Without the kit's init (of 90ccf52): hand 2.478, measured 2.214 pre and 2.436 post"
     limit: ">= 2.5 (spec/dco.yaml startup_margin)"
     why: >-
       the tail current comes from a res_xhigh_po resistor from vdd into a diode, I = (vdd - Vgs)/R, so it follows
@@ -112,9 +112,9 @@ rows:
         run: "`digitunebank analyze` and the band bench (benches/freq.run_codes) at tt and ll 125 C 1.98 V on a variant copy with pair.w 2.4, of f12295a, 2026-12-18"
   - id: post_short_tuning_range_ll_125_1v98
     kind: figure
-    what: "tuning range after extraction at the kit's low-C sections (ll: low R, low C; hl: high R, low C), worst at ll 1.98 V 125 C"
+    what: "tuning range after extraction at the kit's low-C section ll (low R, low C) at 1.98 V, 125 C, on the tile extracted under ngspice(lrlc), the interconnect corner spec/dco.yaml pairs with ll"
     where: "tests/test_postlayout.py::test_short_post_layout_check (the short post-layout check's tuning_range row at ll_125_1v98); `digitunebank check dco2g4 --post-layout` (full form: ll and hl at both temperatures)"
-    figure: "13.32 % at ll 125 C 1.98 V post-layout (band 2.2491..2.5701 GHz; again 13.32 % in `digitunebank check dco2g4 --post-layout --short` of dd2877d, kit's ngspice init on, 2026-12-18); ll -40 C 1.98 V 13.45 %, hl 125 C 1.62 V 14.98 % (hl -40 C 1.62 V 15.64 % passes); pre-layout 17.46 / 17.53 / 18.53 % (post: benches/freq.run_codes, the check's band bench, on the tile extracted by `digitunebank pex dco2g4` of 90ccf52; pre: `digitunebank check dco2g4 --rows ...` of 90ccf52; 2026-12-18)"
+    figure: "13.96 % at ll 125 C 1.98 V post-layout on the lrlc extraction (band 2.3251..2.6739 GHz; `digitunebank check dco2g4 --post-layout --short` of 575e667, branch h46, issue 46, 2026-12-18; 13.957 % read to 1 Hz in `CI=true pytest tests/test_postlayout.py` of 3ad2e54, 2026-12-18). Not run on the paired extractions: ll -40 C, hl 125 C and hl -40 C (the full post-layout check holds them; the issue's own band decks on hrlc gave hl 125 C 15.74 %, met). On the nominal extraction (before issue 46): 13.32 % (band 2.2491..2.5701 GHz; again 13.32 % in `digitunebank check dco2g4 --post-layout --short` of dd2877d, kit's ngspice init on, 2026-12-18); ll -40 C 1.98 V 13.45 %, hl 125 C 1.62 V 14.98 % (hl -40 C 1.62 V 15.64 % passes); pre-layout 17.46 / 17.53 / 18.53 % (post: benches/freq.run_codes, the check's band bench, on the tile extracted by `digitunebank pex dco2g4` of 90ccf52; pre: `digitunebank check dco2g4 --rows ...` of 90ccf52; 2026-12-18)"
     limit: ">= 15 % (spec/dco.yaml tuning_range)"
     why: >-
       the bank's swing is the MIM's (about -11 % in the low-C sections) while the fixed C across the tank - the pair,
@@ -127,6 +127,63 @@ rows:
       a tank iteration with the low-C sections in it: more bank swing against the fixed C (a larger MIM unit with the
       coil re-centred, or less drawn switch-drain Coff), measured post-layout at ll and hl at both temperatures (the
       full post-layout check holds all four); remove the row when the short post-layout check passes at ll_125_1v98
+    attempts: []
+  - id: post_short_band_covers_centre_lh_125_1v98
+    kind: figure
+    what: "the band's top at the kit's lh section (low R, high C; tt devices), 1.98 V, 125 C, on the tile extracted under ngspice(lrhc), the interconnect corner spec/dco.yaml pairs with lh"
+    where: "tests/test_postlayout.py::test_short_post_layout_check (the short post-layout check's band_covers_centre row at lh_125_1v98); `digitunebank check dco2g4 --post-layout` (full form: lh at both temperatures)"
+    figure: "band 2.007109..2.399999653 GHz: the top 347 Hz below 2.4 GHz (read to 1 Hz, check.band_freq; its 6-digit RESULT line reads 2.40000 GHz). `CI=true pytest tests/test_postlayout.py` of 3ad2e54 (branch h46, issue 46), 2026-12-18 (33 PASS, 3 FAIL, all listed); the same band in `digitunebank check dco2g4 --post-layout --short` of 575e667, which read it to 6 digits and passed it; 2.097..2.542 GHz on the nominal extraction before it"
+    limit: "contains 2.4 GHz (spec/dco.yaml band_covers_centre)"
+    why: >-
+      the high-C interconnect corner adds about +36 % wiring C on the tank nets (outp: 639.2 fF against 468.6 fF
+      nominal, the issue's sums of the extracted C cards) on top of the MIM's high section, which lowers the whole
+      band; at 1.98 V with low R the swing is largest and the amplitude-dependent C lowers the top further. The band
+      top reads about 1500 ppm low against a settled long run (row check_frequency_settled_tt_c0), so the settled
+      top is likely above 2.4 GHz, but the check reads the sign-off figure. The wiring C also holds the extraction's
+      coupling C counted twice on outp and outn (row pex_coupling_counted_to_substrate)
+    close: >-
+      a band centred higher or wider at the high-C sections (less fixed C on the tank nets: shorter or narrower
+      tank buses, less drawn switch-drain Coff), or the extraction's double-counted coupling C removed (row
+      pex_coupling_counted_to_substrate) and the post-layout check run again; remove the row when the short
+      post-layout check passes at lh_125_1v98
+    attempts: []
+  - id: pex_coupling_counted_to_substrate
+    kind: figure
+    what: "the substrate C that pex's extraction flow gives a net with a port (or an R network): the shared case c-rc-corners, two met3 wires, extracted through pex.extract under the style spec/dco.yaml pairs with each corner"
+    where: "tests/test_interconnect.py::test_each_corner_extracts_the_wires_of_its_pair (every spec corner); src/digitunebank/pex.py EXTRACT"
+    figure: "C(w, substrate) 15.280 fF under ngspice() against the case's 7.058 fF (12.522 vs 6.022 under lrlc/hrlc, 16.250 vs 8.675 under lrhc/hrhc), while C(w, v) is the case's at every style (8.222 / 6.500 / 7.575 fF): the substrate C is the case's plus C(w, v). `pytest tests/test_interconnect.py` of the h46 branch (issue 46), 2026-12-18"
+    limit: "the case's figures to their printed precision (3 decimals in fF)"
+    why: >-
+      pex's flow runs extresist and `ext2spice extresist on`; Magic's extresist (8.3.629 here) adds every coupling
+      C of a net it writes a resistance node for to that node's capacitance, and ext2spice adds the node's C to the
+      net's substrate C while keeping the coupling C cards: each coupling C of such a net is counted twice, once as
+      coupling and once to substrate (a plain `extract all; ext2spice` of the same wires gives the case's 7.058 fF).
+      On the tile the nets with R networks are outp, outn and the tail (pex.RF_NETS): outp's .ext substrate C is
+      132.8 fF and its coupling C 168.2 fF, and the extracted netlist puts 300.4 fF from outp to vss beside its
+      coupling cards (build of the h46 branch, nominal style, 2026-12-18). Every post-layout figure of the project
+      is taken on that extraction; not changed here (issue 46 is the interconnect corners): a change moves every
+      post-layout frequency and needs its own run
+    close: >-
+      take the resistance networks without extresist's capacitance (e.g. R from extresist, C from the plain
+      extraction's node and coupling cards, or subtract the net's coupling C from the resistance nodes' C before
+      ext2spice), re-run the post-layout check and re-list its misses; remove the row when this case passes at
+      every corner
+    attempts: []
+  - id: coil_model_interconnect_corners
+    kind: not built
+    what: "the coil's lumped model at the interconnect corners: metal sheet R and dielectric of the kit's R/C extraction styles"
+    where: "src/digitunebank/analysis/spiral.py, src/digitunebank/analysis/stack.py (RPERSQ and thickness from the tech LEF, nominal at every corner)"
+    figure: "not built: the coil (the spiral model, not extracted) takes the nominal met5/met4 sheet R and oxide at every corner, also where the rest of the tile is extracted under ngspice(hrhc) etc.; met5 is 29 mOhm/sq in ngspice() and 36 in the high-R variants, 21 in the low-R ones (sky130A.tech extract section), met3 47 / 56 / 38"
+    limit: "the coil's series R and C at each corner's interconnect corner (spec/dco.yaml `interconnect`)"
+    why: >-
+      issue 46 paired the extraction with the corners; the coil's L, R and C come from the lumped model, which has
+      one stack (analysis/stack.py); the start-up margin at hh (high R) and the band at the high-C sections would
+      move with it. Left as it is so the coil model changes in one design iteration of its own
+    close: >-
+      analysis/stack.py takes the sheet R and dielectric of an interconnect corner (from the kit's tech variants),
+      netlists.spiral_subckt writes the model of the deck's corner's pair, a test holds the model's R at hrhc
+      against nominal by the ratio of the sheet resistances, then the post-layout check again
+    built_when: {function: "digitunebank.analysis.stack:stack_at_interconnect"}
     attempts: []
   - id: variant_low_band
     kind: not built
