@@ -881,13 +881,19 @@ C0 a vss 1f
 """
 
 
+# what Magic prints and writes once it took the nominal extraction style (pex.style_problems reads both): the
+# stand-ins below that get as far as the netlist take the style, so each fails on what it garbles, not on the style
+STYLED = (LOADED + "\necho 'DTB_EXTRACT_STYLE ngspice()'\necho 'Extraction style is now \"ngspice()\"'\n"
+          + heredoc(f"{CELL}.ext", "style ngspice()"))
+
+
 def _extract(v, tiny):
     return extract(v, CELL, tiny["mag"], [tiny["mag"].parent], [])
 
 
 def test_pex_extract_standin_whole_netlist_merges(v, tiny, standin):
     """The stand-in route itself: a whole extracted netlist is read and its two parallel fingers merge."""
-    standin("magic", LOADED + "\n" + heredoc(f"{CELL}_ext.spice", EXT))
+    standin("magic", STYLED + "\n" + heredoc(f"{CELL}_ext.spice", EXT))
     x = _extract(v, tiny)
     assert x["ports"] == ["a", "b", "g", "vss"] and x["merge"]["fets_after"] == 1, x
 
@@ -898,7 +904,7 @@ def test_pex_extracted_netlist_not_written_earlier_one_not_read(v, tiny, standin
     out = build_dir(v) / "pex" / CELL
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{CELL}_ext.spice").write_text(EXT)                # an earlier run's netlist
-    standin("magic", LOADED)
+    standin("magic", STYLED)
     with pytest.raises(RuntimeError, match=rf"Magic wrote no extracted netlist .*{CELL}_ext\.spice"):
         _extract(v, tiny)
     assert not (out / f"{CELL}_ext.spice").exists()
@@ -926,7 +932,7 @@ def test_pex_cell_not_loaded(v, tiny, standin):
     (EXT.replace(f".subckt {CELL}", ".subckt dtb_other"), rf"no \.subckt {CELL} in .*{CELL}_ext\.spice"),
 ], ids=["no_ends", "cut_mid_device", "device_net_missing", "parameter_without_value", "other_cell"])
 def test_pex_extracted_netlist_garbled(v, tiny, standin, text, msg):
-    standin("magic", LOADED + "\n" + heredoc(f"{CELL}_ext.spice", text.rstrip("\n")))
+    standin("magic", STYLED + "\n" + heredoc(f"{CELL}_ext.spice", text.rstrip("\n")))
     with pytest.raises((RuntimeError, ValueError), match=msg):
         _extract(v, tiny)
 

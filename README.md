@@ -34,6 +34,21 @@ printed in the datasheet of that earlier make; the `make` of `7e94b88` moved the
 commit that brought its datasheet shows each change) and added the MC at ff −40 °C and the settling section; "run not recorded" says that git
 does not trace the run. Design parameters, limits and tolerances are not measured and name no run.
 
+**Which design the datasheet is of (issue 45).** The datasheet ends with a *Design of record* section: a SHA-256 of
+the spec's corners (with each corner's interconnect corner), of its rows (limits and corners), of the variant as
+loaded (every parameter also written out one by one), of the schematic netlist the benches simulate (and the
+spiral's model), of the kit's ngspice init lines, and of the unfilled tile's Magic hierarchy (`timestamp` lines
+left out) (`src/digitunebank/datasheet/design.py`). `check`, `check --post-layout` and `mc` write the same record
+into their result files, and `digitunebank datasheet` counts a result file of another design (or one recording
+none) as a problem, like a FAIL cell. `digitunebank datasheet dco2g4 --design` lays the tile out afresh and holds
+the committed datasheet against the design as it is now; it also reads the datasheet's specification table, so every
+(row, corner) pair of `spec/dco.yaml` must be a line of it with the spec's limit. `make test` runs it
+(`tests/test_datasheet_design.py`, with the shared case `c-stale-datasheet`, refused for its five corners and its
+missing section, and one changed item at a time). What it does not see: a change to a bench's method, to the
+extraction procedure or to the check's own code that leaves all of those items as they were; `digitunebank
+datasheet dco2g4 --check` after a `make` (the regeneration from the same result files) is what compares figures.
+The datasheet opens with its verdict: every specification-table cell that is not a PASS is listed at the top.
+
 **Planted faults are not in the product.** `digitunebank` has no fault option or hook: each planted fault is a patch
 in `tests/faults/` (its first lines: `# DELIBERATE TEST BUG`, what it breaks, which check must catch it) that a test
 applies with `git apply` to a copy of the project (`tests/faultpatch.py`), then runs the stage on the copy in a
