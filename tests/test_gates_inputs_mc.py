@@ -20,6 +20,7 @@ with a message naming that input. No simulation and no layout tool runs for real
 The stand-in tools run where the real ones would: the job queue (digitunebank.jobs) is set to run each job in this
 process for the test, so that the stand-in first on this process's PATH is the one that runs.
 """
+import copy
 import hashlib
 import json
 import os
@@ -33,7 +34,7 @@ import pytest
 from digitunebank import jobs
 from digitunebank.benches.mc_dco import run_mc_session
 from digitunebank.cells.tail_dac import params_from_variant as tail_params, tail_dac
-from digitunebank.check import EXTREMES, MATCHING, hold_at_mc, judge, print_table, tile_area
+from digitunebank.check import EXTREMES, MATCHING, design_items, hold_at_mc, judge, print_table, tile_area
 from digitunebank.datasheet.run import cmd_datasheet
 from digitunebank.layout.tile import tile_size_um
 from digitunebank.mc import (MC_FIGURE, agreement_maxima, check_draw_agreement, netlist_files, reduce_draw,
@@ -608,9 +609,11 @@ def test_datasheet_stage_passes_when_every_cell_passes(v, inputs, tmp_path, tile
             if row == "startup_margin":
                 pre["raw"].setdefault(f"margin_{c}", {"margin": got[c]})
                 pre["raw"].setdefault("margin_pre", {}).setdefault(c, got[c])
+    pre["raw"]["design"] = design_items(v)      # of this design (datasheet/design.py; no layout compared)
     d["pre"].write_text(json.dumps(pre))
     d["post"] = d["pre"]
     mc = json.loads(d["mc"].read_text())
+    mc["design"] = design_items(v)
     tail_corners = sorted(set(SPEC["tail_dac_dnl"]["corners"]) | set(EXTREMES))
     for key in list(mc["summary"]):
         st = mc["summary"][key]
@@ -629,3 +632,10 @@ def test_datasheet_stage_passes_when_every_cell_passes(v, inputs, tmp_path, tile
     rc, log, md, pd = _stage(v, d, tmp_path)
     assert rc == 0, log
     assert md.read_text().startswith("# Datasheet: dco2g4") and (pd / "step_dnl.png").is_file()
+    # the same inputs with the Monte Carlo of another design (the bias resistor of an earlier variant): exit 1
+    other = copy.deepcopy(v)
+    other["bias"]["res_l"] = 3.35
+    mc["design"] = design_items(other)
+    d["mc"].write_text(json.dumps(mc))
+    rc, log, md, pd = _stage(v, d, tmp_path)
+    assert rc == 1 and "FAIL: Monte Carlo (mc.json): of another design (variant, schematic netlist differ)" in log, log
