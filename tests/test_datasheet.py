@@ -255,3 +255,20 @@ def test_layout_render_and_area(inputs, tmp_path):
     assert "123.45 × 234.56 µm = 0.02896 mm²" in md
     png = tmp_path / "ds" / "layout.png"
     assert png in r["pngs"] and 1000 < png.stat().st_size < 150_000
+
+
+@pytest.mark.parametrize("lim,x,want", [
+    ({"contains": 2.4}, [2.007109, 2.399999653], "2.007109..2.3999997"),    # under: digits until it reads FAIL
+    ({"contains": 2.4}, [2.4000001, 2.7], "2.4000001..2.7"),                # over at the bottom end
+    ({"contains": 2.4}, [2.007109, 2.400000347], "2.007..2.4"),             # inside: 4 digits
+    ({"min": 15.0}, 14.99996, "14.99996"), ({"min": 15.0}, 15.00004, "15"),
+    ({"max": 4.0}, 4.00002, "4.00002"), ({"max_abs": 0.5}, -0.500004, "-0.500004"),
+])
+def test_fail_cell_never_reads_inside(lim, x, want):
+    from digitunebank.check import judge
+    from digitunebank.datasheet.run import fmt_judged
+    assert fmt_judged(lim, x) == want
+    ok, _ = judge(lim, tuple(x) if isinstance(x, list) else x)
+    shown = fmt_judged(lim, x).split("..")
+    val = tuple(map(float, shown)) if len(shown) == 2 else float(shown[0])
+    assert judge(lim, val)[0] == ok          # the figure as written is judged as the value is

@@ -206,12 +206,27 @@ def _pre_value(pre: dict, row: str, c: str):
     return pre.get("meas", {}).get(row, {}).get(c, "absent")
 
 
+def fmt_judged(lim, x, digits: int = 4) -> str:
+    """fmt(x), with more digits (up to 12) where the figure at `digits` would read inside a limit the value is
+    outside of (a band top 347 Hz under 2.4 GHz is written 2.3999997, not 2.4, beside its FAIL)."""
+    if x is None or isinstance(x, (bool, str)):
+        return fmt(x, digits)
+    ok, _ = judge(lim, tuple(x) if isinstance(x, list) else x)
+    d = digits
+    while not ok and d < 12:
+        r = tuple(float(fmt(y, d)) for y in x) if isinstance(x, (list, tuple)) else float(fmt(x, d))
+        if not judge(lim, r)[0]:
+            break
+        d += 1
+    return fmt(x, d)
+
+
 def _cell(lim, x, unit: str = "") -> str:
     """'value [unit] PASS/FAIL'; key absent -> not measured."""
     if isinstance(x, str) and x == "absent":
         return "not measured"
     ok, _ = judge(lim, tuple(x) if isinstance(x, list) else x)
-    return f"{fmt(x)}{' ' + unit if unit and x is not None else ''} **{'PASS' if ok else 'FAIL'}**"
+    return f"{fmt_judged(lim, x)}{' ' + unit if unit and x is not None else ''} **{'PASS' if ok else 'FAIL'}**"
 
 
 MC_FLAVOUR = {"coarse_step_dnl": "mix", "tail_dac_dnl": "tail", "tail_dac_inl": "tail"}
