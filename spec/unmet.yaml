@@ -80,7 +80,7 @@ rows:
     kind: figure
     what: "start-up margin after extraction at the kit's hh section (high R, high C; tt devices), 1.62 V, 125 C: measured (tank admittance at resonance, benches/tank_loss.py) on the tile extracted under ngspice(hrhc), the interconnect corner spec/dco.yaml pairs with hh"
     where: "tests/test_postlayout.py::test_short_post_layout_check (the short post-layout check's startup_margin row at hh_125_1v62); `digitunebank check dco2g4 --post-layout` (full form)"
-    figure: "2.242 post-layout on the hrhc extraction (2.299 measured pre-layout; the hand figure gm*Rp/2 of the pre-layout check is 2.582 and passes): `digitunebank check dco2g4 --post-layout --short` of 575e667 (branch h46, issue 46), 2026-12-18 (ss 125 C 2.683, hl 125 C 2.758 on hrlc, hh -40 C 2.930 on hrhc in the same run; 34 rows PASS, 2 FAIL: this row and post_short_tuning_range_ll_125_1v98, band ends then read to 6 digits); the same figures in `CI=true pytest tests/test_postlayout.py` of 3ad2e54, 2026-12-18 (33 PASS, 3 FAIL, all listed: band ends read to 1 Hz). On the nominal extraction (before issue 46): 2.380, with the kit's ngspice init on, `digitunebank check dco2g4 --post-layout --short` of dd2877d (fresh clone), 2026-12-18 (ss 125 C 2.683, hl 125 C 2.656, hh -40 C 3.051 in the same run; 34 rows PASS, 2 FAIL: this row and post_short_tuning_range_ll_125_1v98). Without the kit's init (of 90ccf52): hand 2.478, measured 2.214 pre and 2.436 post"
+    figure: "2.242 post-layout on the hrhc extraction (2.299 measured pre-layout; the hand figure gm*Rp/2 of the pre-layout check is 2.582 and passes): `digitunebank check dco2g4 --post-layout --short` of 575e667 (branch h46, issue 46), 2026-12-18, and again 2.242 in the full post-layout check of the fresh-clone `make` of bcaae4d, 2026-12-18 (ss 125 C 2.683, hl 125 C 2.758 on hrlc, hh -40 C 2.930 on hrhc in the same run; 34 rows PASS, 2 FAIL: this row and post_short_tuning_range_ll_125_1v98, band ends then read to 6 digits); the same figures in `CI=true pytest tests/test_postlayout.py` of 3ad2e54, 2026-12-18 (33 PASS, 3 FAIL, all listed: band ends read to 1 Hz). On the nominal extraction (before issue 46): 2.380, with the kit's ngspice init on, `digitunebank check dco2g4 --post-layout --short` of dd2877d (fresh clone), 2026-12-18 (ss 125 C 2.683, hl 125 C 2.656, hh -40 C 3.051 in the same run; 34 rows PASS, 2 FAIL: this row and post_short_tuning_range_ll_125_1v98). Without the kit's init (of 90ccf52): hand 2.478, measured 2.214 pre and 2.436 post"
     limit: ">= 2.5 (spec/dco.yaml startup_margin)"
     why: >-
       the tail current comes from a res_xhigh_po resistor from vdd into a diode, I = (vdd - Vgs)/R, so it follows
@@ -114,7 +114,7 @@ rows:
     kind: figure
     what: "tuning range after extraction at the kit's low-C section ll (low R, low C) at 1.98 V, 125 C, on the tile extracted under ngspice(lrlc), the interconnect corner spec/dco.yaml pairs with ll"
     where: "tests/test_postlayout.py::test_short_post_layout_check (the short post-layout check's tuning_range row at ll_125_1v98); `digitunebank check dco2g4 --post-layout` (full form: ll and hl at both temperatures)"
-    figure: "13.96 % at ll 125 C 1.98 V post-layout on the lrlc extraction (band 2.3251..2.6739 GHz; `digitunebank check dco2g4 --post-layout --short` of 575e667, branch h46, issue 46, 2026-12-18; 13.957 % read to 1 Hz in `CI=true pytest tests/test_postlayout.py` of 3ad2e54, 2026-12-18). Not run on the paired extractions: ll -40 C, hl 125 C and hl -40 C (the full post-layout check holds them; the issue's own band decks on hrlc gave hl 125 C 15.74 %, met). On the nominal extraction (before issue 46): 13.32 % (band 2.2491..2.5701 GHz; again 13.32 % in `digitunebank check dco2g4 --post-layout --short` of dd2877d, kit's ngspice init on, 2026-12-18); ll -40 C 1.98 V 13.45 %, hl 125 C 1.62 V 14.98 % (hl -40 C 1.62 V 15.64 % passes); pre-layout 17.46 / 17.53 / 18.53 % (post: benches/freq.run_codes, the check's band bench, on the tile extracted by `digitunebank pex dco2g4` of 90ccf52; pre: `digitunebank check dco2g4 --rows ...` of 90ccf52; 2026-12-18)"
+    figure: "13.96 % at ll 125 C 1.98 V post-layout on the lrlc extraction (band 2.3251..2.6739 GHz; `digitunebank check dco2g4 --post-layout --short` of 575e667, branch h46, issue 46, 2026-12-18; 13.957 % read to 1 Hz in `CI=true pytest tests/test_postlayout.py` of 3ad2e54, 2026-12-18). The full post-layout check on the paired extractions (stage `check --post-layout` of the fresh-clone `make` of bcaae4d, 2026-12-18): ll 125 C 13.96 %, ll -40 C 14.08 % on lrlc (not met), hl 125 C 15.75 % and hl -40 C 16.48 % on hrlc (met). On the nominal extraction (before issue 46): 13.32 % (band 2.2491..2.5701 GHz; again 13.32 % in `digitunebank check dco2g4 --post-layout --short` of dd2877d, kit's ngspice init on, 2026-12-18); ll -40 C 1.98 V 13.45 %, hl 125 C 1.62 V 14.98 % (hl -40 C 1.62 V 15.64 % passes); pre-layout 17.46 / 17.53 / 18.53 % (post: benches/freq.run_codes, the check's band bench, on the tile extracted by `digitunebank pex dco2g4` of 90ccf52; pre: `digitunebank check dco2g4 --rows ...` of 90ccf52; 2026-12-18)"
     limit: ">= 15 % (spec/dco.yaml tuning_range)"
     why: >-
       the bank's swing is the MIM's (about -11 % in the low-C sections) while the fixed C across the tank - the pair,
@@ -132,7 +132,7 @@ rows:
     kind: figure
     what: "the band's top at the kit's lh section (low R, high C; tt devices), 1.98 V, 125 C, on the tile extracted under ngspice(lrhc), the interconnect corner spec/dco.yaml pairs with lh"
     where: "tests/test_postlayout.py::test_short_post_layout_check (the short post-layout check's band_covers_centre row at lh_125_1v98); `digitunebank check dco2g4 --post-layout` (full form: lh at both temperatures)"
-    figure: "band 2.007109..2.399999653 GHz: the top 347 Hz below 2.4 GHz (read to 1 Hz, check.band_freq; its 6-digit RESULT line reads 2.40000 GHz). `CI=true pytest tests/test_postlayout.py` of 3ad2e54 (branch h46, issue 46), 2026-12-18 (33 PASS, 3 FAIL, all listed); the same band in `digitunebank check dco2g4 --post-layout --short` of 575e667, which read it to 6 digits and passed it; 2.097..2.542 GHz on the nominal extraction before it"
+    figure: "band 2.007109..2.399999653 GHz: the top 347 Hz below 2.4 GHz (read to 1 Hz, check.band_freq; its 6-digit RESULT line reads 2.40000 GHz). `CI=true pytest tests/test_postlayout.py` of 3ad2e54 (branch h46, issue 46), 2026-12-18 (33 PASS, 3 FAIL, all listed); the same band in `digitunebank check dco2g4 --post-layout --short` of 575e667, which read it to 6 digits and passed it, and in the full post-layout check of the fresh-clone `make` of bcaae4d, 2026-12-18 (2.0071093..2.3999997 GHz, FAIL); 2.097..2.542 GHz on the nominal extraction before it"
     limit: "contains 2.4 GHz (spec/dco.yaml band_covers_centre)"
     why: >-
       the high-C interconnect corner adds about +36 % wiring C on the tank nets (outp: 639.2 fF against 468.6 fF
