@@ -277,3 +277,13 @@ rows:
     close: "the cuts' length on met5 alone in analysis/spiral.py's DC and AC resistance, and a test of that term"
     built_when: {test: "tests/test_spiral.py::test_met4_cut_under_rm5_in_model"}
     attempts: []
+  - id: lef_coil_keepout
+    kind: not built
+    what: "a routing keep-out around the coil in the tile LEF: met4/met5 obstructed beyond the coil's metal, as the tile keeps 20 um (layout/tile.py CLEAR) between the coil and anything else"
+    where: "views/dco2g4/dtb_dco.lef (Magic's `lef write -hide 1um`), src/digitunebank/views/lef.py; docs/views.md (not held)"
+    figure: "not built: the met5 obstruction ends at the coil's right and top edges (x 363.0, y 479.05 um); met5 is open from there to the cell's edges (392.6 x 498.05 um), 29.6 and 19.0 um (the LEF check of issue 47 holds met4/met5 over the coil's extent only)"
+    limit: "no route within the tile's coil clearance: met4/met5 obstructed from the coil's edge to the cell's edge (or to CLEAR), held by the LEF check"
+    why: "Magic's -hide obstructs each layer over its drawn extent; the coil's clearance is space inside the cell, not metal, so it is not obstructed"
+    close: "the LEF writer grows the met4/met5 obstructions to the cell's edges (the pin strips kept), lef.obs_problems holds the coil grown by CLEAR (clipped to the cell), a gate case one step short on each edge"
+    built_when: {function: "digitunebank.views.lef:coil_keepout_problems"}
+    attempts: []

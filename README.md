@@ -71,7 +71,7 @@ with the start-up transient at both ss corners, the tile area from the layout; t
 whole-suite run is refused while a patch has no test that applies it), **every gate's four cases: just past its
 limit, its input removed and its input garbled (each must fail the gate: CAUGHT), and just inside it (must pass:
 PASSES)**, `N passed, N failed`, and last the list of what is not met or not built (`spec/unmet.yaml`: 8 figure
-rows and 9 not-built rows today, below). Nothing is skipped or xfailed: a skipped or xfailed test, and a module or class skipped while
+rows and 10 not-built rows today, below). Nothing is skipped or xfailed: a skipped or xfailed test, and a module or class skipped while
 it is collected (a module-level `pytest.skip` or `pytest.importorskip`, which pytest reports through the collection
 report only), counts as failed, is named in the closing table and fails the run (`tests/test_not_run.py` runs six
 such modules, the shared case `c-modskip` among them, on a copy of the project); a missing tool is a failure (`.ci/run` says which, up front). Cores come from the process's affinity mask
@@ -139,17 +139,18 @@ file, a function, a test) is probed in every run by `tests/test_unmet.py`, so a 
 until the row goes. Each row records its attempts (what was tried, the figure reached, the run). A row may stand
 at a release only with `out_of_reach` (an analysis and the best figure) after three recorded attempts; `make
 release` (`python -m digitunebank.unmet --release`) names such rows and refuses while any other row is listed.
-Today it holds 17 rows, none out of reach. 8 `figure` rows: the spiral model's series R against the FastHenry field
+Today it holds 18 rows, none out of reach. 8 `figure` rows: the spiral model's series R against the FastHenry field
 solver (`docs/spiral_references.md`, `digitunebank coils dco2g4`) at 5 GHz for the dco2g4 coil and at 2.4 and 5 GHz
 for a second coil, the checks' frequency against the settled one at the band top (`docs/settling.md`: the
 settled start is built, not yet the benches' default), the start-up margin at the kit's `hh` section, 1.62 V,
 125 °C, the tuning range after extraction at the kit's low-C sections, the band's top after extraction at the kit's
 `lh` section, 125 °C, 1.98 V on its `lrhc` extraction (347 Hz below 2.4 GHz) (*The kit's resistor and capacitor
 corners*, below), and the extraction's coupling C counted again to substrate on the R-extracted nets (*After
-extraction*). 9 `not built` rows: the low-band and the high-band
+extraction*). 10 `not built` rows: the low-band and the high-band
 variants, the PVT bank, phase noise from trnoise against .noise, the `sim` stage, the Verilog-A model's supply and
 temperature dependence, the fill's effect on the coil's L and Q, the met4 cut under each rm5 marker in the
-spiral model, and the coil's model at the interconnect corners (it keeps the nominal sheet R and oxide). (Two more, the Monte Carlo at ff_m40_1v98 and the committed datasheet's settling section, were listed
+spiral model, the coil's model at the interconnect corners (it keeps the nominal sheet R and oxide), and a routing
+keep-out around the coil in the LEF (met5 open between the coil and the cell's edges). (Two more, the Monte Carlo at ff_m40_1v98 and the committed datasheet's settling section, were listed
 and are built: the `make` of `7e94b88` ran both.)
 
 `.ci/run` installs what it uses (apt packages after `apt-get update` when missing, the venv through `make`), checks
@@ -553,6 +554,7 @@ Verilog-A model's tables are all measured on the extracted tile (coarse line fro
 tail lines from `views`): 281 ppm at the coarse codes and the all-on code, 45 ppm at the off-line codes (tolerance
 500 ppm; amplitude and current 0.0 %, tolerance 3 %; stage `views` of the same `make`). The LEF obstructs each
 routing layer over its drawn extent and met4/met5 over the coil; it does not keep routing away from the coil beyond
-its metal (met5 is open between the coil and the cell's right and top edges; `docs/views.md`). Not met and not built:
-`spec/unmet.yaml`, 8 `figure` rows and 9 `not built` rows (listed under *make test*, above); no release while any
+its metal (met5 is open between the coil and the cell's right and top edges; `docs/views.md`; listed,
+`lef_coil_keepout`). Not met and not built:
+`spec/unmet.yaml`, 8 `figure` rows and 10 `not built` rows (listed under *make test*, above); no release while any
 stands.
