@@ -109,20 +109,17 @@ def record(v: dict, tile_dir=None, spec_path=SPEC) -> dict:
     return {"items": items, "params": {k: _canon(x) for k, x in leaves(v).items()}}
 
 
-RESULT_NAMES = {"pre": "pre-layout check (measured.json)", "post": "post-layout check (measured.json)",
-                "mc": "Monte Carlo (mc.json)"}
-
-
-def results_of(now: dict, results: dict) -> list:
-    """One line per result file that is there: 'of this design', or what of its recorded design (check.design_items,
-    written by check, check --post-layout and mc) differs from `now`; a file that records none is named too. An
-    item a stage does not draw (the layout of mc) is 'not there' in its record and not compared."""
+def results_of(now: dict, results: dict, names: dict | None = None) -> list:
+    """One line per result file that is there ({"pre"|"post"|"mc": the loaded JSON}, each named by `names`, the
+    datasheet's DESCR): 'of this design', or what of its recorded design (check.design_items, written by check,
+    check --post-layout and mc) differs from `now`; a file that records none is named too. An item a stage does
+    not draw (the layout of mc) is 'not there' in its record and not compared."""
     out = []
     for key, res in results.items():
         if res is None:
             continue
         got = (res.get("raw", {}) if key != "mc" else res).get("design")
-        name = RESULT_NAMES.get(key, key)
+        name = (names or {}).get(key, key)
         if not isinstance(got, dict):
             out.append(f"{name}: does not say which design it is of (written before the design of record)")
             continue

@@ -430,7 +430,7 @@ def generate(vname: str | dict, inputs: dict, md_path, png_dir, render_layout: b
     # a result file made of another design (or not saying which) is a problem like a FAIL cell
     gds = inputs.get("gds")
     now = design.record(v, Path(gds).parent if gds else None, Path(inputs["spec"]))
-    of_design = design.results_of(now, {"pre": pre, "post": post, "mc": mc})
+    of_design = design.results_of(now, {"pre": pre, "post": post, "mc": mc}, DESCR)
     problems += [x for x in of_design if not x.endswith(": of this design")]
     L += ["**Verdict: " + ("every cell of the specification table is a PASS" if not problems else
                            f"{len(problems)} cell(s) of the specification table are not a PASS") + "** ("
